@@ -1,0 +1,336 @@
+# tcl/celab/main.tcl -- bin/celab subcommands (run in plain tclsh)
+#
+#   celab build <cell>...          generator -> build/mag, build/gds (Magic)
+#   celab extract <cell>           build/ext: netgen-style and parasitic SPICE
+#   celab drc <cell>               kit run_drc.py --no_density, build/drc/<cell>
+#   celab lvs <cell>               kit run_lvs.py and netgen, build/lvs/<cell>
+#   celab check <cell>             template check (checks/template_check.py)
+#   celab table                    one line per cell: sites, DRC, LVS
+
+namespace eval ::celab::main {
+    variable root ""
+}
+
+#-----------------------------------------------------------------------
+# pdk: the kit folder
+# result: $PDK_ROOT/ihp-sg13g2, or an error naming what is missing
+#-----------------------------------------------------------------------
+proc ::celab::main::pdk {} {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set: the kit is needed" }
+    set p [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $p]} { error "no kit at $p" }
+    return $p
+}
+
+#-----------------------------------------------------------------------
+# cells: every lab cell in cells/
+# result: sorted list of cell names
+#-----------------------------------------------------------------------
+proc ::celab::main::cells {} {
+    variable root
+    return [lsort [lmap d [glob -nocomplain -type d [file join $root cells celab_*]] {file tail $d}]]
+}
+
+#-----------------------------------------------------------------------
+# magic_run: run a Tcl script in batch Magic with the kit's rc file
+#   script  path of the script
+#   log     path of the log to write
+# result: Magic's output; an error if Magic failed or printed "CELAB-ERROR"
+#-----------------------------------------------------------------------
+proc ::celab::main::magic_run {script log} {
+    set rc [file join [pdk] libs.tech magic ihp-sg13g2.magicrc]
+    set st [catch {exec magic -dnull -noconsole -rcfile $rc $script </dev/null >& $log} msg]
+    set f [open $log]; set out [read $f]; close $f
+    if {[regexp -line {^CELAB-ERROR: (.*)$} $out -> why]} { error $why }
+    if {$st} { error "magic failed: $msg (see $log)" }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# build_script: Magic script text that draws one cell from a generator
+#   cell    cell name
+#   gen     generator .tcl file defining celab::<cell>::draw
+#   outdir  build folder (mag/ and gds/ are written below it)
+# result: script text
+#-----------------------------------------------------------------------
+proc ::celab::main::build_script {cell gen outdir} {
+    variable root
+    return [string map [list @ROOT@ $root @GEN@ $gen @CELL@ $cell @OUT@ $outdir] {
+if {[catch {
+    source @ROOT@/tech/celab.tcl
+    source @ROOT@/tcl/celab/util.tcl
+    source @GEN@
+    ::celab::@CELL@::draw
+    set psd_p [expr {[info exists ::celab::@CELL@::psd_p] ? $::celab::@CELL@::psd_p : 1}]
+    ::celab::util::finish @OUT@/mag @OUT@/gds $psd_p
+} err]} { puts "CELAB-ERROR: $err" }
+quit -noprompt
+}]
+}
+
+#-----------------------------------------------------------------------
+# build: draw cells from their generators
+#   cells   cell names (each cells/<cell>/<cell>.tcl)
+# result: none; writes build/mag/<cell>.mag and build/gds/<cell>.gds
+#-----------------------------------------------------------------------
+proc ::celab::main::build {cells} {
+    variable root
+    set out [file join $root build]
+    file mkdir [file join $out scripts] [file join $out log]
+    foreach cell $cells {
+        set gen [file join $root cells $cell $cell.tcl]
+        if {![file exists $gen]} { error "no generator $gen" }
+        set s [file join $out scripts build_$cell.tcl]
+        set f [open $s w]; puts $f [build_script $cell $gen $out]; close $f
+        magic_run $s [file join $out log build_$cell.log]
+        puts "built $out/gds/$cell.gds"
+    }
+}
+
+#-----------------------------------------------------------------------
+# run: dispatch a bin/celab command line
+#   r     repository root
+#   argv  command words
+# result: exit status
+#-----------------------------------------------------------------------
+proc ::celab::main::run {r argv} {
+    variable root $r
+    set cmd [lindex $argv 0]
+    set args [lrange $argv 1 end]
+    if {[catch {
+        switch -- $cmd {
+            build   { build [expr {[llength $args] ? $args : [cells]}] }
+            cells   { puts [join [cells] \n] }
+            extract { foreach c $args { puts [extract $c] } }
+            drc     { foreach c $args { set ok [cmd_drc $c]; if {!$ok} { return 1 } } }
+            lvs     { foreach c $args { set ok [cmd_lvs $c]; if {!$ok} { return 1 } } }
+            table   { table [expr {[llength $args] ? $args : [cells]}] }
+            default { error "usage: celab build|extract|drc|lvs|check|grade|table ..." }
+        }
+    } err]} {
+        puts stderr "celab: $err"
+        return 1
+    }
+    return 0
+}
+
+#-----------------------------------------------------------------------
+# extract: Magic extraction of a built cell
+#   cell   cell name (build/mag/<cell>.mag must exist)
+#   dir    output folder (default build/ext/<cell>)
+# result: dict lvs <netlist for netgen> pex <netlist with parasitic C>
+#-----------------------------------------------------------------------
+proc ::celab::main::extract {cell {dir ""} {magdir ""}} {
+    variable root
+    if {$dir eq ""} { set dir [file join $root build ext $cell] }
+    if {$magdir eq ""} { set magdir [file join $root build mag] }
+    file mkdir $dir
+    set s [file join $dir extract.tcl]
+    set f [open $s w]
+    puts $f [string map [list @MAG@ $magdir @CELL@ $cell @DIR@ $dir] {
+if {[catch {
+    load @MAG@/@CELL@ -silent
+    cd @DIR@
+    extract all
+    ext2spice lvs
+    ext2spice -o @CELL@.spice
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice -o @CELL@_pex.spice
+} err]} { puts "CELAB-ERROR: $err" }
+quit -noprompt
+}]
+    close $f
+    magic_run $s [file join $dir extract.log]
+    return [dict create lvs [file join $dir $cell.spice] pex [file join $dir ${cell}_pex.spice]]
+}
+
+#-----------------------------------------------------------------------
+# cdl_to_netgen: rewrite a kit-style CDL (M lines, m= ng=) as the X-line
+#       SPICE that netgen's ihp-sg13g2 setup compares with Magic's output
+#   cdl   input CDL file
+#   out   output SPICE file
+# result: out
+#-----------------------------------------------------------------------
+proc ::celab::main::cdl_to_netgen {cdl out} {
+    set f [open $cdl]; set text [read $f]; close $f
+    set lines {}
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        if {[regexp -nocase {^\s*M(\S+)\s+(.*)$} $line -> name rest]} {
+            set words {}
+            foreach w $rest {
+                if {[regexp -nocase {^(ng|m)=} $w]} {
+                    if {![regexp -nocase {=1$} $w]} { error "$cdl: $w not supported for netgen" }
+                    continue
+                }
+                lappend words $w
+            }
+            set line "XM$name [join $words]"
+        }
+        lappend lines $line
+    }
+    set f [open $out w]; puts $f [join $lines \n]; close $f
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# drc: the kit's KLayout sign-off DRC (run_drc.py --no_density)
+#   gds    layout file
+#   top    top cell
+#   dir    run folder
+# result: dict count <violations> rules <list of rule names> report <lyrdb>
+#-----------------------------------------------------------------------
+proc ::celab::main::drc {gds top dir} {
+    file delete -force $dir
+    file mkdir $dir
+    set deck [file join [pdk] libs.tech klayout tech drc run_drc.py]
+    catch {exec $::env(PYTHON_EXE) $deck --path=$gds --topcell=$top --no_density \
+               --run_dir=$dir >& [file join $dir run.log]}
+    set db [lindex [glob -nocomplain [file join $dir *.lyrdb]] 0]
+    if {$db eq ""} { error "DRC did not run on $gds (see $dir/run.log)" }
+    set f [open $db]; set x [read $f]; close $f
+    set rules {}
+    set n 0
+    foreach {- r} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>'?([^<']+)'?</category>} $x] {
+        incr n
+        if {$r ni $rules} { lappend rules $r }
+    }
+    if {$n == 0} {
+        # items are written with tags in some versions, without in others
+        foreach {- r} [regexp -all -inline {<item>.*?<category>'?([^<']+)'?</category>} $x] {
+            incr n
+            if {$r ni $rules} { lappend rules $r }
+        }
+    }
+    return [dict create count $n rules $rules report $db]
+}
+
+#-----------------------------------------------------------------------
+# lvs_klayout: the kit's KLayout LVS (run_lvs.py) against a CDL
+#   gds cdl top dir   layout, reference schematic, top cell, run folder
+# result: dict match 0|1 reason <text> report <log>
+#-----------------------------------------------------------------------
+proc ::celab::main::lvs_klayout {gds cdl top dir} {
+    file delete -force $dir
+    file mkdir $dir
+    set deck [file join [pdk] libs.tech klayout tech lvs run_lvs.py]
+    catch {exec $::env(PYTHON_EXE) $deck --layout=$gds --netlist=$cdl --topcell=$top \
+               --run_dir=$dir >& [file join $dir run.log]}
+    set f [open [file join $dir run.log]]; set x [read $f]; close $f
+    set match [regexp {Netlists match} $x]
+    set reason [expr {$match ? "netlists match" : "netlists do not match"}]
+    if {!$match && [regexp -line {(ERROR.*)$} $x -> e]} { set reason [string trim $e] }
+    return [dict create match $match reason $reason report [file join $dir run.log]]
+}
+
+#-----------------------------------------------------------------------
+# lvs_netgen: Magic extraction compared by netgen with the kit's setup
+#   spice  netlist from ext2spice lvs
+#   cdl    reference CDL (rewritten to X lines for netgen)
+#   top    top cell
+#   dir    run folder
+# result: dict match 0|1 reason <text> report <file>
+#-----------------------------------------------------------------------
+proc ::celab::main::lvs_netgen {spice cdl top dir} {
+    file mkdir $dir
+    set ref [cdl_to_netgen $cdl [file join $dir ${top}_ref.spice]]
+    set setup [file join [pdk] libs.tech netgen ihp-sg13g2_setup.tcl]
+    set out [file join $dir netgen.out]
+    catch {exec netgen -batch lvs "$spice $top" "$ref $top" $setup $out >& [file join $dir netgen.log]}
+    set x ""
+    if {[file exists $out]} { set f [open $out]; set x [read $f]; close $f }
+    set match [regexp {Circuits match (uniquely|correctly)} $x]
+    set reason [expr {$match ? "circuits match" : "circuits do not match"}]
+    if {!$match && [regexp {Netlists do not match} $x]} { set reason "netlists do not match (devices or nets differ)" }
+    if {!$match && [regexp {pin lists are not equivalent|Cell pin lists.*altered} $x]} { append reason "; pins differ" }
+    return [dict create match $match reason $reason report $out]
+}
+
+#-----------------------------------------------------------------------
+# cmd_drc / cmd_lvs: the make drc-% / lvs-% targets on a built cell
+#   cell   cell name
+# result: 1 when clean / matched, 0 otherwise; prints one line and writes
+#         build/result/<cell>.{drc,lvs}
+#-----------------------------------------------------------------------
+proc ::celab::main::cmd_drc {cell} {
+    variable root
+    set b [file join $root build]
+    set r [drc [file join $b gds $cell.gds] $cell [file join $b drc $cell]]
+    set line "DRC $cell [dict get $r count] [join [dict get $r rules] ,]"
+    save_result $cell drc $line
+    puts $line
+    return [expr {[dict get $r count] == 0}]
+}
+proc ::celab::main::cmd_lvs {cell} {
+    variable root
+    set b [file join $root build]
+    set cdl [file join $root cells $cell $cell.cdl]
+    set k [lvs_klayout [file join $b gds $cell.gds] $cdl $cell [file join $b lvs $cell klayout]]
+    set e [extract $cell]
+    set n [lvs_netgen [dict get $e lvs] $cdl $cell [file join $b lvs $cell netgen]]
+    set kl [expr {[dict get $k match] ? "match" : "MISMATCH"}]
+    set ng [expr {[dict get $n match] ? "match" : "MISMATCH"}]
+    set line "LVS $cell klayout=$kl netgen=$ng"
+    save_result $cell lvs $line
+    puts $line
+    return [expr {[dict get $k match] && [dict get $n match]}]
+}
+
+#-----------------------------------------------------------------------
+# save_result / read_result: one-line results kept in build/result
+#   cell kind line
+# result: none / the line, or "-" when the check has not run
+#-----------------------------------------------------------------------
+proc ::celab::main::save_result {cell kind line} {
+    variable root
+    set d [file join $root build result]
+    file mkdir $d
+    set f [open [file join $d $cell.$kind] w]; puts $f $line; close $f
+}
+proc ::celab::main::read_result {cell kind} {
+    variable root
+    set p [file join $root build result $cell.$kind]
+    if {![file exists $p]} { return - }
+    set f [open $p]; set x [string trim [read $f]]; close $f
+    return $x
+}
+
+#-----------------------------------------------------------------------
+# sites_of: width of a built cell in sites, read from its GDS boundary
+#   gds    layout file
+#   top    top cell
+# result: number of sites, or an error when the width is off the site grid
+#-----------------------------------------------------------------------
+proc ::celab::main::sites_of {gds top} {
+    variable root
+    set w [exec $::env(PYTHON_EXE) [file join $root checks template_check.py] --width $gds $top]
+    return $w
+}
+
+#-----------------------------------------------------------------------
+# table: the summary printed by make
+#   cells   cell names
+# result: none; prints a Markdown table and writes build/table.md
+#-----------------------------------------------------------------------
+proc ::celab::main::table {cells} {
+    variable root
+    set out "| cell | sites | DRC | LVS KLayout | LVS netgen | template | sim | grade |\n|---|---|---|---|---|---|---|---|\n"
+    foreach c $cells {
+        set d [read_result $c drc]
+        set drc [expr {$d eq "-" ? "-" : ([lindex $d 2] == 0 ? "clean" : "[lindex $d 2] errors")}]
+        set l [read_result $c lvs]
+        set kl [expr {$l eq "-" ? "-" : [string map {klayout= ""} [lindex $l 2]]}]
+        set ng [expr {$l eq "-" ? "-" : [string map {netgen= ""} [lindex $l 3]]}]
+        set t [read_result $c check]
+        set sites [expr {$t eq "-" ? "-" : [lindex $t 2]}]
+        set tc [expr {$t eq "-" ? "-" : [lindex $t 3]}]
+        set s [read_result $c sim]
+        set sim [expr {$s eq "-" ? "-" : [lindex $s 2]}]
+        set g [read_result $c grade]
+        set grade [expr {$g eq "-" ? "-" : [lindex $g 2]}]
+        append out "| $c | $sites | $drc | $kl | $ng | $tc | $sim | $grade |\n"
+    }
+    file mkdir [file join $root build]
+    set f [open [file join $root build table.md] w]; puts -nonewline $f $out; close $f
+    puts -nonewline $out
+}

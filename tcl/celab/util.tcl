@@ -1,0 +1,210 @@
+# tcl/celab/util.tcl -- layout helpers run inside Magic 8.3 (ihp-sg13g2 tech)
+#
+# Every dimension comes from tech/celab.tcl (array celab::T).  Coordinates are
+# microns; Magic is put in "units microns" by celab::util::begin.
+
+package provide celab::util 1.0
+
+namespace eval ::celab::util {
+    variable cell ""        ;# cell being drawn
+    variable width 0        ;# its width in um
+    variable pins {}        ;# pin names in port order
+    namespace export rect sites um pin gate dcont pcont wire
+}
+
+#-----------------------------------------------------------------------
+# um: round a value to the manufacturing grid
+#   v   value in um
+# result: the value on T(grid), as a number
+#-----------------------------------------------------------------------
+proc ::celab::util::um {v} {
+    set g $::celab::T(grid)
+    return [expr {round($v / $g) * $g}]
+}
+
+#-----------------------------------------------------------------------
+# rect: paint a Magic layer over a box
+#   layer   Magic type (m1, ndiff, pdiff, nmos, pmos, poly, pc, ndc, ...)
+#   x1..y2  box corners in um
+# result: none
+#-----------------------------------------------------------------------
+proc ::celab::util::rect {layer x1 y1 x2 y2} {
+    set c [list [um $x1] [um $y1] [um $x2] [um $y2]]
+    box values {*}[lmap v $c {format %.3fum $v}]
+    paint $layer
+}
+
+#-----------------------------------------------------------------------
+# sites: width of n sites
+#   n   number of CoreSite columns
+# result: width in um
+#-----------------------------------------------------------------------
+proc ::celab::util::sites {n} {
+    return [um [expr {$n * $::celab::T(site_w)}]]
+}
+
+#-----------------------------------------------------------------------
+# begin: open a new cell and draw the template: rails, NWell, ties
+#   name    cell name
+#   nsites  width in sites
+#   ties    1 = tie strips under both rails as the kit's cells do, 0 = none
+# result: cell width in um
+#-----------------------------------------------------------------------
+proc ::celab::util::begin {name nsites {ties 1}} {
+    variable cell $name
+    variable width [sites $nsites]
+    variable pins {}
+    upvar #0 ::celab::T T
+    units microns
+    snap internal
+    load $name -silent
+    select top cell
+    erase *
+    set w $width
+    set hw [expr {$T(rail_w) / 2.0}]
+    rect m1 0 [expr {$T(vss_y) - $hw}] $w [expr {$T(vss_y) + $hw}]
+    rect m1 0 [expr {$T(vdd_y) - $hw}] $w [expr {$T(vdd_y) + $hw}]
+    rect nwell -$T(nwell_x_ext) $T(nwell_y1) [expr {$w + $T(nwell_x_ext)}] $T(nwell_y2)
+    if {$ties} {
+        rect psd 0 $T(ptap_y1) $w $T(ptap_y2)
+        rect nsd 0 $T(ntap_y1) $w $T(ntap_y2)
+        tie_contacts psc [expr {($T(ptap_y1) + $T(ptap_y2) - $T(cont)) / 2.0}]
+        tie_contacts nsc [expr {($T(ntap_y1) + $T(ntap_y2) - $T(cont)) / 2.0}]
+    }
+    return $w
+}
+
+#-----------------------------------------------------------------------
+# tie_contacts: one tie contact per site along a rail, kit positions
+#   type  psc (substrate tie) or nsc (NWell tie)
+#   y     contact bottom in um
+# result: none
+#-----------------------------------------------------------------------
+proc ::celab::util::tie_contacts {type y} {
+    variable width
+    upvar #0 ::celab::T T
+    for {set x $T(tie_cont_x0)} {$x + $T(cont) <= $width} {set x [expr {$x + $T(tie_cont_pitch)}]} {
+        rect $type $x $y [expr {$x + $T(cont)}] [expr {$y + $T(cont)}]
+    }
+}
+
+#-----------------------------------------------------------------------
+# pin: a Metal1 pin pad with its label and port
+#   name   port name (kit names: A, B, Y, X, CLK, D, Q, Q_N, RESET_B, ...)
+#   x1..y2 pad in um (Metal1 is painted there)
+#   dir    input | output | inout
+# result: none
+#-----------------------------------------------------------------------
+proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
+    variable pins
+    rect m1 $x1 $y1 $x2 $y2
+    label $name c m1
+    port make
+    port class $dir
+    port use signal
+    lappend pins $name
+}
+
+#-----------------------------------------------------------------------
+# power_pins: VDD and VSS labels on the rails
+# result: none
+#-----------------------------------------------------------------------
+proc ::celab::util::power_pins {} {
+    variable width
+    upvar #0 ::celab::T T
+    set hw [expr {$T(rail_w) / 2.0}]
+    foreach {n y use} [list VDD $T(vdd_y) power VSS $T(vss_y) ground] {
+        box values 0um [format %.3fum [expr {$y - $hw}]] [format %.3fum $width] [format %.3fum [expr {$y + $hw}]]
+        label $n c m1
+        port make
+        port class inout
+        port use $use
+    }
+}
+
+#-----------------------------------------------------------------------
+# finish: fix the boundary, write .mag and .gds
+#   magdir  folder for the .mag
+#   gdsdir  folder for the .gds
+#   psd_p   1 = pSD strip over the PMOS area as the kit's cells, 0 = tie strip only
+# result: path of the GDS written
+#-----------------------------------------------------------------------
+proc ::celab::util::finish {magdir gdsdir {psd_p 1}} {
+    variable cell
+    variable width
+    upvar #0 ::celab::T T
+    power_pins
+    property FIXED_BBOX "0 0 $width $T(row_h)"
+    # pSD as the kit's strips (pSD.b across abutment); kept only in this session
+    set x1 -$T(psd_x_ext)
+    set x2 [expr {$width + $T(psd_x_ext)}]
+    set hints "$x1 $T(psd_tie_y1) $x2 $T(psd_tie_y2)"
+    if {$psd_p} { append hints " $x1 $T(psd_p_y1) $x2 $T(psd_p_y2)" }
+    property MASKHINTS_PSD $hints
+    file mkdir $magdir $gdsdir
+    gds write [file join $gdsdir $cell.gds]
+    cellname filepath $cell $magdir
+    save $cell
+    return [file join $gdsdir $cell.gds]
+}
+
+#-----------------------------------------------------------------------
+# gate: a transistor gate over diffusion with its GatPoly end caps
+#   type   nmos | pmos
+#   x      gate left edge in um
+#   l      gate length in um
+#   y1 y2  diffusion bottom and top (the device width is y2 - y1)
+# result: none (diffusion on both sides is drawn by the caller)
+#-----------------------------------------------------------------------
+proc ::celab::util::gate {type x l y1 y2} {
+    upvar #0 ::celab::T T
+    set x2 [expr {$x + $l}]
+    rect $type $x $y1 $x2 $y2
+    rect poly $x [expr {$y1 - $T(poly_endcap)}] $x2 $y1
+    rect poly $x $y2 $x2 [expr {$y2 + $T(poly_endcap)}]
+}
+
+#-----------------------------------------------------------------------
+# dcont: a column of diffusion contacts with its Metal1
+#   type   ndc | pdc | psc | nsc
+#   x      contact column left edge in um (column is T(cont) wide)
+#   y1 y2  contact span in um (Magic places the cuts inside)
+# result: none; Metal1 covers the span plus the end enclosure (M1.c1)
+#-----------------------------------------------------------------------
+proc ::celab::util::dcont {type x y1 y2} {
+    upvar #0 ::celab::T T
+    set x2 [expr {$x + $T(cont)}]
+    rect $type $x $y1 $x2 $y2
+    rect m1 $x [expr {$y1 - $T(m1_end_enc)}] $x2 [expr {$y2 + $T(m1_end_enc)}]
+}
+
+#-----------------------------------------------------------------------
+# pcont: a GatPoly contact pad with its Metal1 landing
+#   x y    pad lower-left corner in um (pad is T(pc_pad) square)
+# result: list {x1 y1 x2 y2} of the Metal1 landing in um
+#-----------------------------------------------------------------------
+proc ::celab::util::pcont {x y} {
+    upvar #0 ::celab::T T
+    set p $T(pc_pad)
+    rect poly $x $y [expr {$x + $p}] [expr {$y + $p}]
+    set cx [expr {$x + $T(cont_poly_enc)}]
+    set cy [expr {$y + $T(cont_poly_enc)}]
+    rect pc $cx $cy [expr {$cx + $T(cont)}] [expr {$cy + $T(cont)}]
+    set m [list [expr {$cx - $T(m1_end_enc)}] $cy [expr {$cx + $T(cont) + $T(m1_end_enc)}] [expr {$cy + $T(cont)}]]
+    rect m1 {*}$m
+    return $m
+}
+
+#-----------------------------------------------------------------------
+# wire: a Metal1 wire between two points, horizontal or vertical
+#   x1 y1 x2 y2   centre-line end points in um
+#   w             width in um (default T(m1_w))
+# result: none; the ends are extended by half the width
+#-----------------------------------------------------------------------
+proc ::celab::util::wire {x1 y1 x2 y2 {w ""}} {
+    upvar #0 ::celab::T T
+    if {$w eq ""} { set w $T(m1_w) }
+    set h [expr {$w / 2.0}]
+    rect m1 [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
+            [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+}
