@@ -4,99 +4,97 @@
 # name from SG13G2_os_layout_rules.pdf, or the kit cell geometry it matches
 # (measured from libs.ref/sg13g2_stdcell/gds and lef, see shared/notes/kit-facts.md).
 # Every other file reads these values: Magic draw procs through celab::T(),
-# KLayout checks and docs through checks/celab_tech.py (which parses "set T(x) v").
+# KLayout checks and docs through checks/celab_tech.py (which parses "set ::celab::T(x) v").
 # Do not type any of these numbers anywhere else.
 
-namespace eval ::celab {
-    variable T
+namespace eval ::celab { variable T }
 
-    #--- process and supply ----------------------------------------------
-    set T(pdk)            ihp-sg13g2      ;# kit directory under $PDK_ROOT
-    set T(vdd)            1.20            ;# V, typical supply (kit typ_1p20V_25C)
-    set T(vdd_slow)       1.08            ;# V, slow corner supply (kit slow_1p08V_125C)
-    set T(vdd_fast)       1.32            ;# V, fast corner supply (kit fast_1p32V_m40C)
-    set T(nmos)           sg13_lv_nmos    ;# kit low-voltage NMOS model/device name
-    set T(pmos)           sg13_lv_pmos    ;# kit low-voltage PMOS model/device name
+#--- process and supply ----------------------------------------------
+set ::celab::T(pdk)            ihp-sg13g2      ;# kit directory under $PDK_ROOT
+set ::celab::T(vdd)            1.20            ;# V, typical supply (kit typ_1p20V_25C)
+set ::celab::T(vdd_slow)       1.08            ;# V, slow corner supply (kit slow_1p08V_125C)
+set ::celab::T(vdd_fast)       1.32            ;# V, fast corner supply (kit fast_1p32V_m40C)
+set ::celab::T(nmos)           sg13_lv_nmos    ;# kit low-voltage NMOS model/device name
+set ::celab::T(pmos)           sg13_lv_pmos    ;# kit low-voltage PMOS model/device name
 
-    #--- row and site ------------------------------------------------------
-    set T(site_w)         0.48            ;# CoreSite width (kit LEF SITE CoreSite)
-    set T(row_h)          3.78            ;# CoreSite height, 9 Metal1 tracks of 0.42
-    set T(grid)           0.005           ;# manufacturing grid (kit tech LEF)
+#--- row and site ------------------------------------------------------
+set ::celab::T(site_w)         0.48            ;# CoreSite width (kit LEF SITE CoreSite)
+set ::celab::T(row_h)          3.78            ;# CoreSite height, 9 Metal1 tracks of 0.42
+set ::celab::T(grid)           0.005           ;# manufacturing grid (kit tech LEF)
 
-    #--- supply rails (Metal1, centred on the cell's bottom/top edge) ------
-    set T(rail_w)         0.44            ;# kit rails VSS y -0.22..0.22, VDD y 3.56..4.00
-    set T(vss_y)          0.00            ;# VSS rail centre
-    set T(vdd_y)          3.78            ;# VDD rail centre = row_h
+#--- supply rails (Metal1, centred on the cell's bottom/top edge) ------
+set ::celab::T(rail_w)         0.44            ;# kit rails VSS y -0.22..0.22, VDD y 3.56..4.00
+set ::celab::T(vss_y)          0.00            ;# VSS rail centre
+set ::celab::T(vdd_y)          3.78            ;# VDD rail centre = row_h
 
-    #--- wells and implants ------------------------------------------------
-    set T(nwell_y1)       1.75            ;# NWell bottom edge, as every kit cell
-    set T(nwell_y2)       4.17            ;# NWell top edge (0.39 past VDD centre: NW.d tie enclosure)
-    set T(nwell_x_ext)    0.24            ;# NWell past the left/right cell edge (kit cells)
-    set T(psd_x_ext)      0.07            ;# pSD past the cell edge, as the kit's strips (pSD.b across abutment)
-    set T(psd_tie_y1)    -0.18            ;# pSD strip over the ptap, bottom
-    set T(psd_tie_y2)     0.18            ;# pSD strip over the ptap, top
-    set T(psd_p_y1)       1.76            ;# pSD over the PMOS area, bottom (kit strip)
-    set T(psd_p_y2)       3.60            ;# pSD over the PMOS area, top (pSD.d to ntap Activ at 3.63)
+#--- wells and implants ------------------------------------------------
+set ::celab::T(nwell_y1)       1.75            ;# NWell bottom edge, as every kit cell
+set ::celab::T(nwell_y2)       4.17            ;# NWell top edge (0.39 past VDD centre: NW.d tie enclosure)
+set ::celab::T(nwell_x_ext)    0.24            ;# NWell past the left/right cell edge (kit cells)
+set ::celab::T(psd_x_ext)      0.07            ;# pSD past the cell edge, as the kit's strips (pSD.b across abutment)
+set ::celab::T(psd_tie_y1)    -0.18            ;# pSD strip over the ptap, bottom
+set ::celab::T(psd_tie_y2)     0.18            ;# pSD strip over the ptap, top
+set ::celab::T(psd_p_y1)       1.76            ;# pSD over the PMOS area, bottom (kit strip)
+set ::celab::T(psd_p_y2)       3.60            ;# pSD over the PMOS area, top (pSD.d to ntap Activ at 3.63)
 
-    #--- ties (the kit's cells tie the substrate and NWell under the rails) -
-    set T(ptap_y1)       -0.15            ;# ptap Activ under VSS, bottom
-    set T(ptap_y2)        0.15            ;# ptap Activ under VSS, top
-    set T(ntap_y1)        3.63            ;# ntap Activ under VDD, bottom
-    set T(ntap_y2)        3.93            ;# ntap Activ under VDD, top
-    set T(tie_cont_x0)    0.16            ;# first tie contact left edge (kit: 0.16 + 0.48k)
-    set T(tie_cont_pitch) 0.48            ;# tie contact pitch = site width
+#--- ties (the kit's cells tie the substrate and NWell under the rails) -
+set ::celab::T(ptap_y1)       -0.15            ;# ptap Activ under VSS, bottom
+set ::celab::T(ptap_y2)        0.15            ;# ptap Activ under VSS, top
+set ::celab::T(ntap_y1)        3.63            ;# ntap Activ under VDD, bottom
+set ::celab::T(ntap_y2)        3.93            ;# ntap Activ under VDD, top
+set ::celab::T(tie_cont_x0)    0.16            ;# first tie contact left edge (kit: 0.16 + 0.48k)
+set ::celab::T(tie_cont_pitch) 0.48            ;# tie contact pitch = site width
 
-    #--- devices -----------------------------------------------------------
-    set T(gate_l)         0.13            ;# minimum LV gate length (Gat.a)
-    set T(nmos_w)         0.74            ;# NMOS width of a x1 kit cell (inv_1 MN0)
-    set T(pmos_w)         1.12            ;# PMOS width of a x1 kit cell (inv_1 MP0)
-    set T(ndiff_y1)       0.59            ;# NMOS Activ bottom (kit inv_1/nand2_1)
-    set T(pdiff_y2)       3.18            ;# PMOS Activ top (kit inv_1/nand2_1)
-    set T(poly_endcap)    0.18            ;# GatPoly past Activ (Gat.c min 0.18)
-    set T(activ_x_margin) 0.12            ;# Activ to cell edge (kit decap_4; half of Act.b 0.21 plus grid)
-    set T(activ_space)    0.21            ;# Activ to Activ (Act.b)
-    set T(poly_space)     0.18            ;# GatPoly to GatPoly (Gat.b)
-    set T(poly_activ_sp)  0.07            ;# GatPoly (field) to Activ (Gat.d)
+#--- devices -----------------------------------------------------------
+set ::celab::T(gate_l)         0.13            ;# minimum LV gate length (Gat.a)
+set ::celab::T(nmos_w)         0.74            ;# NMOS width of a x1 kit cell (inv_1 MN0)
+set ::celab::T(pmos_w)         1.12            ;# PMOS width of a x1 kit cell (inv_1 MP0)
+set ::celab::T(ndiff_y1)       0.59            ;# NMOS Activ bottom (kit inv_1/nand2_1)
+set ::celab::T(pdiff_y2)       3.18            ;# PMOS Activ top (kit inv_1/nand2_1)
+set ::celab::T(poly_endcap)    0.18            ;# GatPoly past Activ (Gat.c min 0.18)
+set ::celab::T(activ_x_margin) 0.12            ;# Activ to cell edge (kit decap_4; half of Act.b 0.21 plus grid)
+set ::celab::T(activ_space)    0.21            ;# Activ to Activ (Act.b)
+set ::celab::T(poly_space)     0.18            ;# GatPoly to GatPoly (Gat.b)
+set ::celab::T(poly_activ_sp)  0.07            ;# GatPoly (field) to Activ (Gat.d)
 
-    #--- contacts ----------------------------------------------------------
-    set T(cont)           0.16            ;# Cont square size (Cnt.a)
-    set T(cont_space)     0.18            ;# Cont to Cont (Cnt.b)
-    set T(cont_activ_enc) 0.07            ;# Activ enclosure of Cont (Cnt.c)
-    set T(cont_poly_enc)  0.07            ;# GatPoly enclosure of Cont (Cnt.d)
-    set T(cont_gate_sp)   0.11            ;# Cont on Activ to gate (Cnt.f)
-    set T(pc_pad)         0.30            ;# poly contact pad = cont + 2 * cont_poly_enc
+#--- contacts ----------------------------------------------------------
+set ::celab::T(cont)           0.16            ;# Cont square size (Cnt.a)
+set ::celab::T(cont_space)     0.18            ;# Cont to Cont (Cnt.b)
+set ::celab::T(cont_activ_enc) 0.07            ;# Activ enclosure of Cont (Cnt.c)
+set ::celab::T(cont_poly_enc)  0.07            ;# GatPoly enclosure of Cont (Cnt.d)
+set ::celab::T(cont_gate_sp)   0.11            ;# Cont on Activ to gate (Cnt.f)
+set ::celab::T(pc_pad)         0.30            ;# poly contact pad = cont + 2 * cont_poly_enc
 
-    #--- Metal1 and Metal2 -------------------------------------------------
-    set T(m1_w)           0.16            ;# Metal1 minimum width (M1.a)
-    set T(m1_wire)        0.26            ;# Metal1 signal wire width drawn (kit cells use 0.26)
-    set T(m1_space)       0.18            ;# Metal1 spacing (M1.b)
-    set T(m1_end_enc)     0.05            ;# Metal1 end-of-line enclosure of Cont (M1.c1)
-    set T(m1_area)        0.09            ;# Metal1 minimum area um2 (M1.d)
-    set T(m1_pitch)       0.42            ;# Metal1 routing pitch (kit tech LEF)
-    set T(m2_w)           0.20            ;# Metal2 minimum width (M2.a)
-    set T(m2_space)       0.21            ;# Metal2 spacing (M2.b)
-    set T(m2_pitch)       0.48            ;# Metal2 routing pitch (kit tech LEF)
-    set T(via1)           0.19            ;# Via1 size (V1.a)
-    set T(via1_m1_enc)    0.05            ;# Metal1 enclosure of Via1 on two sides (V1.c1)
+#--- Metal1 and Metal2 -------------------------------------------------
+set ::celab::T(m1_w)           0.16            ;# Metal1 minimum width (M1.a)
+set ::celab::T(m1_wire)        0.26            ;# Metal1 signal wire width drawn (kit cells use 0.26)
+set ::celab::T(m1_space)       0.18            ;# Metal1 spacing (M1.b)
+set ::celab::T(m1_end_enc)     0.05            ;# Metal1 end-of-line enclosure of Cont (M1.c1)
+set ::celab::T(m1_area)        0.09            ;# Metal1 minimum area um2 (M1.d)
+set ::celab::T(m1_pitch)       0.42            ;# Metal1 routing pitch (kit tech LEF)
+set ::celab::T(m2_w)           0.20            ;# Metal2 minimum width (M2.a)
+set ::celab::T(m2_space)       0.21            ;# Metal2 spacing (M2.b)
+set ::celab::T(m2_pitch)       0.48            ;# Metal2 routing pitch (kit tech LEF)
+set ::celab::T(via1)           0.19            ;# Via1 size (V1.a)
+set ::celab::T(via1_m1_enc)    0.05            ;# Metal1 enclosure of Via1 on two sides (V1.c1)
 
-    #--- pins and boundary -------------------------------------------------
-    set T(pin_y1)         1.47            ;# input pin pads sit in the band between the devices
-    set T(pin_y2)         1.90            ;# (kit inv_1/nand2_1 input pins y 1.47..1.90)
-    set T(boundary_layer) 189             ;# prBoundary
-    set T(boundary_dtype) 4               ;# .boundary purpose (kit cells; not 189/0)
-    set T(pin_dtype)      2               ;# Metal1 pin purpose 8/2
-    set T(label_dtype)    25              ;# Metal1 text purpose 8/25
+#--- pins and boundary -------------------------------------------------
+set ::celab::T(pin_y1)         1.47            ;# input pin pads sit in the band between the devices
+set ::celab::T(pin_y2)         1.90            ;# (kit inv_1/nand2_1 input pins y 1.47..1.90)
+set ::celab::T(boundary_layer) 189             ;# prBoundary
+set ::celab::T(boundary_dtype) 4               ;# .boundary purpose (kit cells; not 189/0)
+set ::celab::T(pin_dtype)      2               ;# Metal1 pin purpose 8/2
+set ::celab::T(label_dtype)    25              ;# Metal1 text purpose 8/25
 
-    #--- GDS layer numbers (kit layer map) ----------------------------------
-    set T(L_activ)        1               ;# Activ
-    set T(L_gatpoly)      5               ;# GatPoly
-    set T(L_cont)         6               ;# Cont
-    set T(L_metal1)       8               ;# Metal1
-    set T(L_psd)          14              ;# pSD
-    set T(L_nwell)        31              ;# NWell
+#--- GDS layer numbers (kit layer map) ----------------------------------
+set ::celab::T(L_activ)        1               ;# Activ
+set ::celab::T(L_gatpoly)      5               ;# GatPoly
+set ::celab::T(L_cont)         6               ;# Cont
+set ::celab::T(L_metal1)       8               ;# Metal1
+set ::celab::T(L_psd)          14              ;# pSD
+set ::celab::T(L_nwell)        31              ;# NWell
 
-    #--- band between the NMOS and PMOS rows ---------------------------------
-    set T(cont_poly_act)  0.14            ;# Cont on GatPoly to Activ (Cnt.e)
-    set T(tap_sites)      1               ;# celab_tap_1 width in sites (one contact column per tie)
-    set T(decap_sites)    3               ;# celab_decap_1 width in sites (gate length follows from it)
-}
+#--- band between the NMOS and PMOS rows ---------------------------------
+set ::celab::T(cont_poly_act)  0.14            ;# Cont on GatPoly to Activ (Cnt.e)
+set ::celab::T(tap_sites)      1               ;# celab_tap_1 width in sites (one contact column per tie)
+set ::celab::T(decap_sites)    3               ;# celab_decap_1 width in sites (gate length follows from it)

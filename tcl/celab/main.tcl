@@ -95,6 +95,10 @@ proc ::celab::main::build {cells} {
 #-----------------------------------------------------------------------
 proc ::celab::main::run {r argv} {
     variable root $r
+    # every other file of the package may add ::celab::cmd::<name> procs
+    foreach f [lsort [glob -nocomplain [file join $r tcl celab *.tcl]]] {
+        if {[file tail $f] ni {main.tcl util.tcl}} { source $f }
+    }
     set cmd [lindex $argv 0]
     set args [lrange $argv 1 end]
     if {[catch {
@@ -105,7 +109,14 @@ proc ::celab::main::run {r argv} {
             drc     { foreach c $args { set ok [cmd_drc $c]; if {!$ok} { return 1 } } }
             lvs     { foreach c $args { set ok [cmd_lvs $c]; if {!$ok} { return 1 } } }
             table   { table [expr {[llength $args] ? $args : [cells]}] }
-            default { error "usage: celab build|extract|drc|lvs|check|grade|table ..." }
+            default {
+                # commands added by other files of the package: ::celab::cmd::<name>
+                if {[info commands ::celab::cmd::$cmd] eq ""} {
+                    error "usage: celab build|extract|drc|lvs|table|[join [lsort [lmap c [info commands ::celab::cmd::*] {namespace tail $c}]] |] ..."
+                }
+                set st [::celab::cmd::$cmd {*}$args]
+                if {[string is integer -strict $st]} { return $st }
+            }
         }
     } err]} {
         puts stderr "celab: $err"

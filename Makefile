@@ -1,0 +1,45 @@
+# celab13 -- graded layout labs for IHP SG13G2
+#   make            build every cell, run DRC, LVS and the template check, print the table
+#   make test       every check (tests/*.test), ends with "N passed, N failed"
+#   make cells      build/gds/<cell>.gds for every cell
+#   make drc-<cell> lvs-<cell> sim-<cell> check-<cell> grade-<cell>
+SHELL  := /bin/bash
+CELAB  := tclsh bin/celab
+CELLS  := $(sort $(notdir $(wildcard cells/celab_*)))
+GDS    := $(CELLS:%=build/gds/%.gds)
+SRC     = tech/celab.tcl tcl/celab/util.tcl cells/$*/$*.tcl
+
+.PHONY: all cells table test views block clean $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=sim-%) $(CELLS:%=check-%)
+
+all: cells
+	$(MAKE) -k $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=check-%) $(CELLS:%=sim-%) $(CELLS:%=grade-%) ; \
+	$(CELAB) table
+
+cells: $(GDS)
+
+build/gds/%.gds: $(SRC)
+	$(CELAB) build $*
+
+drc-%: build/gds/%.gds
+	$(CELAB) drc $*
+
+lvs-%: build/gds/%.gds
+	$(CELAB) lvs $*
+
+check-%: build/gds/%.gds
+	$(CELAB) check $*
+
+sim-%: build/gds/%.gds
+	$(CELAB) sim $*
+
+grade-%: build/gds/%.gds
+	$(CELAB) grade $* cells/$*/$*.tcl
+
+table:
+	$(CELAB) table
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build
