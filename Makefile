@@ -38,7 +38,7 @@ grade-%: build/gds/%.gds
 table:
 	$(CELAB) table
 
-test:
+test: cells
 	tclsh tests/all.tcl
 
 clean:

@@ -98,3 +98,30 @@ set ::celab::T(L_nwell)        31              ;# NWell
 set ::celab::T(cont_poly_act)  0.14            ;# Cont on GatPoly to Activ (Cnt.e)
 set ::celab::T(tap_sites)      1               ;# celab_tap_1 width in sites (one contact column per tie)
 set ::celab::T(decap_sites)    3               ;# celab_decap_1 width in sites (gate length follows from it)
+#--- simulation corners and benches (tcl/celab/sim.tcl) ------------------
+set ::celab::T(temp)           25              ;# C, typical corner temperature (kit typ_1p20V_25C)
+set ::celab::T(temp_slow)      125             ;# C, slow corner temperature (kit slow_1p08V_125C)
+set ::celab::T(mos_typ)        mos_tt          ;# cornerMOSlv.lib section for the typical corner
+set ::celab::T(mos_slow)       mos_ss          ;# cornerMOSlv.lib section for the slow corner
+set ::celab::T(sim_step)       3.0             ;# ns, one step of the functional bench (settles at mos_ss 1.08 V with sim_load)
+set ::celab::T(sim_slew)       0.10            ;# ns, 0-100% input ramp of the functional bench
+set ::celab::T(sim_load)       0.0648          ;# pF, load on every output in the functional bench (kit Liberty index 3)
+set ::celab::T(sim_margin)     0.30            ;# fraction of VDD past VDD/2: a 1 is > 0.8 VDD, a 0 is < 0.2 VDD, else fail
+set ::celab::T(meas_slew)      0.3294          ;# ns, 20-80% input slew of the delay bench (kit Liberty index 3)
+set ::celab::T(meas_load)      0.0648          ;# pF, output load of the delay bench (kit Liberty index 3)
+set ::celab::T(meas_slew_lo)   0.20            ;# kit Liberty slew_lower_threshold_pct (20%)
+set ::celab::T(meas_slew_hi)   0.80            ;# kit Liberty slew_upper_threshold_pct (80%)
+set ::celab::T(meas_step)      4.0             ;# ns, one step of the delay/leakage bench
+set ::celab::T(leak_hold)      20.0            ;# ns, hold time of each static state; leakage averaged over its last half
+set ::celab::T(ring_stages)    11              ;# odd number of NAND stages in the ring-oscillator bench
+set ::celab::T(ring_time)      20.0            ;# ns, enabled time of the ring bench (frequency from the last half)
+set ::celab::T(rostage1_sites) 4               ;# celab_rostage_1 width in sites (kit sg13g2_nand2_1 is 4)
+set ::celab::T(rostage2_sites) 6               ;# celab_rostage_2 width in sites (kit sg13g2_nand2_2 is 6)
+set ::celab::T(rostage2_fingers) 2             ;# gate fingers per input in celab_rostage_2 (double drive)
+#--- stateful labs: cross-coupled NAND pair (celab_arbiter_1, celab_srpuf_1, celab_alarm_1) ---
+set ::celab::T(latch_sites)    6               ;# width of the NAND pair in sites: 2.58 um of Activ from Cnt/Gat/M1 rules + 2 x activ_x_margin fits 6 (kit: two nand2_1 = 8)
+set ::celab::T(via1_border)    0.005           ;# Magic via1 paint past the 0.19 cut (cifout squares-grid border 5 nm = Mn.c)
+set ::celab::T(via1_m2_enc)    0.005           ;# Metal2 enclosure of Via1 (Mn.c)
+set ::celab::T(via1_m2_end)    0.05            ;# Metal2 endcap enclosure of Via1 (Mn.c1)
+set ::celab::T(tap_sites)      2               ;# celab_tap_1 width: a 1-site tie strip pSD is 0.62x0.36 = 0.22 um2 < pSD.k 0.25 (kit fill_1 fails pSD.k alone the same way); 2 sites = 0.40 um2
+set ::celab::T(via1_m1_side)   0.01            ;# Metal1 side enclosure of Via1 (V1.c); endcaps use via1_m1_enc (V1.c1)

@@ -2,6 +2,7 @@
 # Usage: tclsh tests/all.tcl ?pattern...?   (pattern matches test file names)
 # Each .test file runs in a child tclsh so that one file cannot break another.
 # The last line is "N passed, N failed" (CI reads it).
+set ::T0 [clock milliseconds]
 set here [file dirname [file normalize [info script]]]
 set pats [expr {[llength $argv] ? $argv : {*}]
 set files {}
@@ -20,5 +21,6 @@ foreach f $files {
     puts [format "== %s: %d passed, %d failed, %.1f s" [file tail $f] $p $q [expr {([clock milliseconds]-$t0)/1000.0}]]
 }
 if {[llength $bad]} { puts "failing files: [join $bad {, }]" }
+puts [format "test time: %.0f s" [expr {([clock milliseconds] - $::T0) / 1000.0}]]
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -6,6 +6,7 @@
 namespace eval ::celab::celab_decap_1 {
     variable sites $::celab::T(decap_sites)  ;# width in sites
     variable pins  {}                         ;# no signal pins
+    variable lefclass "CORE SPACER"            ;# as the kit marks sg13g2_decap_4
 }
 
 #-----------------------------------------------------------------------

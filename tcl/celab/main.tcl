@@ -10,6 +10,7 @@
 namespace eval ::celab::main {
     variable root ""
 }
+namespace eval ::celab::cmd {}   ;# bin/celab subcommands added by the other files
 
 #-----------------------------------------------------------------------
 # pdk: the kit folder
@@ -97,7 +98,9 @@ proc ::celab::main::run {r argv} {
     variable root $r
     # every other file of the package may add ::celab::cmd::<name> procs
     foreach f [lsort [glob -nocomplain [file join $r tcl celab *.tcl]]] {
-        if {[file tail $f] ni {main.tcl util.tcl}} { source $f }
+        if {[file tail $f] ni {main.tcl util.tcl}} {
+            if {[catch {source $f} e]} { puts stderr "celab: [file tail $f] not loaded: $e" }
+        }
     }
     set cmd [lindex $argv 0]
     set args [lrange $argv 1 end]
@@ -118,7 +121,8 @@ proc ::celab::main::run {r argv} {
                 if {[string is integer -strict $st]} { return $st }
             }
         }
-    } err]} {
+    } err opts]} {
+        if {[dict get $opts -code] == 2} { return $err }   ;# a command's own exit status
         puts stderr "celab: $err"
         return 1
     }

@@ -134,7 +134,12 @@ proc ::celab::util::finish {magdir gdsdir {psd_p 1}} {
     variable width
     upvar #0 ::celab::T T
     power_pins
-    property FIXED_BBOX "0 0 $width $T(row_h)"
+    # FIXED_BBOX is stored in internal units (a value in microns would be
+    # read back as internal units when the .mag is loaded again)
+    box values 0um 0um [format %.3fum $width] [format %.3fum $T(row_h)]
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
     # pSD as the kit's strips (pSD.b across abutment); kept only in this session
     set x1 -$T(psd_x_ext)
     set x2 [expr {$width + $T(psd_x_ext)}]
@@ -143,8 +148,8 @@ proc ::celab::util::finish {magdir gdsdir {psd_p 1}} {
     property MASKHINTS_PSD $hints
     file mkdir $magdir $gdsdir
     gds write [file join $gdsdir $cell.gds]
-    cellname filepath $cell $magdir
-    save $cell
+    # save after gds write: saving under a path renames the cell to that path
+    save [file join $magdir $cell]
     return [file join $gdsdir $cell.gds]
 }
 
@@ -207,4 +212,30 @@ proc ::celab::util::wire {x1 y1 x2 y2 {w ""}} {
     set h [expr {$w / 2.0}]
     rect m1 [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
             [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+}
+
+#-----------------------------------------------------------------------
+# via1: one Via1 cut with its Metal1 and Metal2 landings
+#   cx cy   cut centre in um
+#   m1dir   h | v: direction of the Metal1 endcaps (V1.c1 0.05 on those two
+#           ends, V1.c 0.01 on the other two)
+#   m2dir   h | v: direction of the Metal2 endcaps (Mn.c1 0.05 / Mn.c 0.005)
+# result: list {x1 y1 x2 y2} of the Metal2 landing in um (the caller draws
+#         Metal2 wires from it at least T(m2_w) wide)
+#-----------------------------------------------------------------------
+proc ::celab::util::via1 {cx cy {m1dir v} {m2dir h}} {
+    upvar #0 ::celab::T T
+    set h  [expr {$T(via1) / 2.0}]
+    set hb [expr {$h + $T(via1_border)}]
+    rect via1 [expr {$cx - $hb}] [expr {$cy - $hb}] [expr {$cx + $hb}] [expr {$cy + $hb}]
+    set s [expr {$h + $T(via1_m1_side)}]
+    set e [expr {$h + $T(via1_m1_enc)}]
+    if {$m1dir eq "v"} { set mx $s; set my $e } else { set mx $e; set my $s }
+    rect m1 [expr {$cx - $mx}] [expr {$cy - $my}] [expr {$cx + $mx}] [expr {$cy + $my}]
+    set s2 [expr {max($h + $T(via1_m2_enc), $T(m2_w) / 2.0)}]
+    set e2 [expr {$h + $T(via1_m2_end)}]
+    if {$m2dir eq "v"} { set mx $s2; set my $e2 } else { set mx $e2; set my $s2 }
+    set m [list [expr {$cx - $mx}] [expr {$cy - $my}] [expr {$cx + $mx}] [expr {$cy + $my}]]
+    rect m2 {*}$m
+    return $m
 }

@@ -1,0 +1,17 @@
+* celab_srpuf_1 -- reference schematic (hand-written, kit CDL style)
+* PUF bit: cross-coupled NAND2 pair, both inputs RESET_B.
+* Q = !(RESET_B & Q_N), Q_N = !(RESET_B & Q). Matched halves: MP0/MP3,
+* MP1/MP2, MN0/MN2, MN1/MN3 are mirror images in the layout.
+* Series stacks as drawn: RESET_B device next to the output, feedback device
+* next to the shared VSS column (KLayout LVS does not swap series devices).
+.SUBCKT celab_srpuf_1 Q Q_N RESET_B VDD VSS
+*.PININFO RESET_B:I Q:O Q_N:O VDD:B VSS:B
+MP0 Q RESET_B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Q Q_N VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP2 Q_N Q VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP3 Q_N RESET_B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN0 Q RESET_B net1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 net1 Q_N VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 Q_N RESET_B net2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3 net2 Q VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""checks/abut.py -- abutment test of lab cells with the kit's cells.
+
+Usage (KLayout Python, $PYTHON_EXE):  abut.py [cell ...]   (default: every cell in cells/)
+
+For each lab cell (build/gds/<cell>.gds) writes build/abut/<cell>/abut_<cell>.gds:
+four rows stacked as a placer stacks them, sharing rails:
+    row 0  N   (R0)                       y 0 .. row_h
+    row 1  FS  (mirror about x, MX)       shares row 0's VDD rail
+    row 2  FN  (mirror about y, M90)      shares row 1's VSS rail
+    row 3  S   (R180)                     shares row 2's VDD rail
+Each row is  inv_1 | L | nand2_1 | L L | inv_1 | L | nand2_1  (L = the lab cell),
+shifted by one place per row so that the lab cell has kit cells and itself
+above, below and on both sides. The kit cells sg13g2_inv_1 and sg13g2_nand2_1
+are read from the kit's GDS in place at run time (the array is build output).
+Then runs the kit DRC (run_drc.py --no_density) on each array, 4 in parallel.
+Prints "ABUT <cell> <errors> <rule:count,...>" per cell and writes
+build/abut/abut.txt; exit 0 when every array has 0 errors.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import celab_tech  # noqa: E402
+import kitdrc  # noqa: E402
+import klayout.db as db  # noqa: E402
+
+KIT = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+ORIENT = ["N", "FS", "FN", "S"]
+
+
+def place(top, cell, orient, x, y0, w, h):
+    """instance cell at site position x (dbu) in the row whose bottom is y0"""
+    t = {"N": db.Trans(db.Trans.R0, x, y0),
+         "FS": db.Trans(db.Trans.M0, x, y0 + h),
+         "FN": db.Trans(db.Trans.M90, x + w, y0),
+         "S": db.Trans(db.Trans.R180, x + w, y0 + h)}[orient]
+    top.insert(db.CellInstArray(cell.cell_index(), t))
+
+
+def build(cell, outdir):
+    """write the abutment array of one lab cell; result: (gds path, top name)"""
+    T = celab_tech.load()
+    kit = kitdrc.read(kitdrc.kit_gds())
+    lab = kitdrc.read(os.path.join(kitdrc.ROOT, "build", "gds", cell + ".gds"))
+    ly = db.Layout()
+    ly.dbu = kit.dbu
+    cells = {n: kitdrc.copy_cell(ly, kit, n) for n in KIT}
+    cells[cell] = kitdrc.copy_cell(ly, lab, cell)
+    widths = {n: kitdrc.width_dbu(ly, c) for n, c in cells.items()}
+    seq = [KIT[0], cell, KIT[1], cell, cell, KIT[0], cell, KIT[1]]
+    h = int(round(T["row_h"] / ly.dbu))
+    top_name = "abut_" + cell
+    top = ly.create_cell(top_name)
+    for r, o in enumerate(ORIENT):
+        row = seq[r:] + seq[:r]
+        x = 0
+        for n in row:
+            place(top, cells[n], o, x, r * h, widths[n], h)
+            x += widths[n]
+    os.makedirs(outdir, exist_ok=True)
+    path = os.path.join(outdir, top_name + ".gds")
+    ly.write(path)
+    return path, top_name
+
+
+def main(argv):
+    cells = argv[1:] or [c for c in kitdrc.lab_cells()
+                         if os.path.exists(os.path.join(kitdrc.ROOT, "build", "gds", c + ".gds"))]
+    base = os.path.join(kitdrc.ROOT, "build", "abut")
+    jobs = []
+    for c in cells:
+        gds, top = build(c, os.path.join(base, c))
+        jobs.append((gds, top, os.path.join(base, c, "drc")))
+    res = kitdrc.run_many(jobs)
+    lines = []
+    bad = 0
+    for c, (n, rules, _) in zip(cells, res):
+        lines.append("ABUT %s %d %s" % (c, n, kitdrc.summary(rules)))
+        bad += n > 0
+    os.makedirs(base, exist_ok=True)
+    with open(os.path.join(base, "abut.txt"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""checks/kitdrc.py -- run the kit's sign-off DRC and read its report; small
+GDS assembly helpers shared by abut.py and tap_reach.py (KLayout Python).
+
+The deck is run exactly as bin/celab drc runs it: run_drc.py --no_density,
+no rule switched off, no option changed.
+"""
+import glob
+import os
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import celab_tech  # noqa: E402
+import klayout.db as db  # noqa: E402
+
+ROOT = celab_tech.ROOT
+
+
+def pdk():
+    """the kit folder $PDK_ROOT/<T(pdk)>"""
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT is not set: the kit is needed")
+    return os.path.join(os.environ["PDK_ROOT"], celab_tech.load()["pdk"])
+
+
+def kit_gds():
+    """the kit's standard-cell GDS, read in place"""
+    return os.path.join(pdk(), "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+
+
+def lab_cells():
+    """every lab cell in cells/ (sorted)"""
+    return sorted(os.path.basename(d) for d in glob.glob(os.path.join(ROOT, "cells", "celab_*"))
+                  if os.path.isdir(d))
+
+
+def run_drc(gds, top, run_dir):
+    """Kit DRC on one layout. Result: (count, {rule: count}, lyrdb path)."""
+    shutil.rmtree(run_dir, ignore_errors=True)
+    os.makedirs(run_dir)
+    deck = os.path.join(pdk(), "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    py = os.environ.get("PYTHON_EXE", sys.executable)
+    with open(os.path.join(run_dir, "run.log"), "w") as log:
+        subprocess.run([py, deck, "--path=" + gds, "--topcell=" + top, "--no_density",
+                        "--run_dir=" + run_dir], stdout=log, stderr=subprocess.STDOUT)
+    dbs = glob.glob(os.path.join(run_dir, "*.lyrdb"))
+    if not dbs:
+        raise RuntimeError("DRC did not run on %s (see %s/run.log)" % (gds, run_dir))
+    rules = {}
+    for item in ET.parse(dbs[0]).getroot().iter("item"):
+        cat = (item.findtext("category") or "?").strip().strip("'")
+        rules[cat] = rules.get(cat, 0) + 1
+    return sum(rules.values()), rules, dbs[0]
+
+
+def run_many(jobs, workers=4):
+    """jobs: list of (gds, top, run_dir); runs them in parallel.
+    Result: list of run_drc results in the same order."""
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        return list(ex.map(lambda j: run_drc(*j), jobs))
+
+
+def copy_cell(dst, src_layout, name):
+    """Copy cell <name> (with its hierarchy) from src_layout into layout dst.
+    Result: the new cell in dst (reused if already there)."""
+    if dst.has_cell(name):
+        return dst.cell(name)
+    c = dst.create_cell(name)
+    c.copy_tree(src_layout.cell(name))
+    return c
+
+
+def read(path):
+    ly = db.Layout()
+    ly.read(path)
+    return ly
+
+
+def width_dbu(layout, cell):
+    """cell width from its 189/4 boundary, in dbu"""
+    T = celab_tech.load()
+    li = layout.find_layer(T["boundary_layer"], T["boundary_dtype"])
+    return db.Region(cell.begin_shapes_rec(li)).bbox().width()
+
+
+def summary(rules):
+    return ",".join("%s:%d" % (k, v) for k, v in sorted(rules.items()))

@@ -1,0 +1,365 @@
+# tcl/celab/block.tcl -- the lab cells used in logic (issue 7): synthesis of
+# flow/celab_cr8x8.v with flow/celab_techmap.v, RTL vs gate-level simulation,
+# the area table flow/area.md, and the OpenROAD-flow-scripts run of the block.
+#
+#   celab flow synth [lab|kit]   Yosys -> build/flow/celab_cr8x8_gl.v (lab cells)
+#                                and build/flow/celab_cr8x8_kit.v (kit cells only)
+#   celab flow sim ?netlist?     Icarus: RTL and GL on all 256 challenges, both modes
+#   celab flow area              flow/area.md (regenerated, never typed)
+#   celab flow all               synth lab, synth kit, sim, area
+#   celab block                  ORFS run with flow/config.mk, when views/ exist
+#
+# Lab cell models for the gate-level simulation: cells/<cell>/<cell>.v.  While a
+# model is missing, CELAB_TEMP_MODELS=1 lets build/flow/models/<cell>.v stand in
+# (temporary, written for testing the flow only); without it the run stops and
+# names the missing models.
+
+namespace eval ::celab::flow {
+    variable top celab_cr8x8
+    # lab cells instanced by the block (tap/decap are placed by the physical flow)
+    variable logic_cells {celab_alarm_1 celab_arbiter_1 celab_arbstage_1 celab_glitch_1
+        celab_mtrng_1 celab_rostage_1 celab_rostage_2 celab_shield_1 celab_srpuf_1}
+    variable flow_cells {celab_tap_1 celab_decap_1}
+}
+
+#-----------------------------------------------------------------------
+# root / path: project folder and files below it
+#   args   path elements below the project root
+# result: absolute path
+#-----------------------------------------------------------------------
+proc ::celab::flow::path {args} {
+    return [file join $::celab::main::root {*}$args]
+}
+
+#-----------------------------------------------------------------------
+# kitlib: the kit's typical Liberty and Verilog models
+#   what   lib | verilog | udp
+# result: absolute path in the kit
+#-----------------------------------------------------------------------
+proc ::celab::flow::kit {what} {
+    set sc [file join [::celab::main::pdk] libs.ref sg13g2_stdcell]
+    switch -- $what {
+        lib     { return [file join $sc lib sg13g2_stdcell_typ_1p20V_25C.lib] }
+        verilog { return [file join $sc verilog sg13g2_stdcell.v] }
+        udp     { return [file join $sc verilog sg13g2_udp.v] }
+        default { error "kit: unknown $what" }
+    }
+}
+
+#-----------------------------------------------------------------------
+# models: Verilog model of every lab cell the block uses
+#   allow_temp  1 to let build/flow/models/<cell>.v stand in for a missing one
+# result: dict with keys files (paths), temp (cells on a temporary model),
+#         missing (cells with no model)
+#-----------------------------------------------------------------------
+proc ::celab::flow::models {{allow_temp ""}} {
+    variable logic_cells
+    if {$allow_temp eq ""} {
+        set allow_temp [expr {[info exists ::env(CELAB_TEMP_MODELS)] && $::env(CELAB_TEMP_MODELS) eq "1"}]
+    }
+    set files {}; set temp {}; set missing {}
+    foreach c $logic_cells {
+        set real [path cells $c $c.v]
+        set tmp  [path build flow models $c.v]
+        if {[file exists $real]} { lappend files $real
+        } elseif {$allow_temp && [file exists $tmp]} { lappend files $tmp; lappend temp $c
+        } else { lappend missing $c }
+    }
+    return [dict create files $files temp $temp missing $missing]
+}
+
+#-----------------------------------------------------------------------
+# yosys_script: the Yosys script for one mapping
+#   kind   lab (primitives -> lab cells, flow/celab_techmap.v) or
+#          kit (primitives -> kit cells, flow/kit_techmap.v)
+#   out    netlist to write (module renamed <top>_gl / <top>_kit); for lab
+#          also build/flow/<top>_orfs.v (module <top>, model parameters
+#          removed: the netlist handed to OpenROAD)
+#   stat   file for `stat -liberty` output
+# result: script text
+#-----------------------------------------------------------------------
+proc ::celab::flow::yosys_script {kind out stat} {
+    variable top
+    set lib [kit lib]
+    set map [expr {$kind eq "lab" ? [path flow celab_techmap.v] : [path flow kit_techmap.v]}]
+    set gl [expr {$kind eq "lab" ? "${top}_gl" : "${top}_kit"}]
+    return [join [list \
+        "read_liberty -lib $lib" \
+        "read_verilog -lib [path flow celab_cells_bb.v]" \
+        "read_verilog -lib [path flow primitives.v]" \
+        "read_verilog [path flow $top.v]" \
+        "hierarchy -check -top $top" \
+        "synth -top $top -flatten" \
+        "techmap -map $map" \
+        "dfflibmap -liberty $lib" \
+        "abc -liberty $lib" \
+        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO" \
+        "opt_clean -purge" \
+        "check -assert" \
+        "tee -q -o $stat stat -liberty $lib" \
+        "rename $top $gl" \
+        "write_verilog -noattr -noexpr $out" \
+        {*}[expr {$kind eq "lab" ? [list \
+            "rename $gl $top" \
+            "setparam -unset TIE -unset POWERUP -unset SEED t:celab_*" \
+            "write_verilog -noattr -noexpr [path build flow ${top}_orfs.v]"] : {}}]] \n]
+}
+
+#-----------------------------------------------------------------------
+# synth: run Yosys for one mapping
+#   kind   lab | kit
+# result: path of the netlist (build/flow/celab_cr8x8_gl.v or _kit.v);
+#         an error with the log path if Yosys failed
+#-----------------------------------------------------------------------
+proc ::celab::flow::synth {kind} {
+    variable top
+    set d [path build flow]; file mkdir $d
+    set out [file join $d [expr {$kind eq "lab" ? "${top}_gl.v" : "${top}_kit.v"}]]
+    set stat [file join $d stat_$kind.txt]
+    set ys [file join $d synth_$kind.ys]
+    set f [open $ys w]; puts $f [yosys_script $kind $out $stat]; close $f
+    set log [file join $d synth_$kind.log]
+    if {[catch {exec yosys -q -l $log -s $ys >& /dev/null} e]} {
+        error "yosys ($kind) failed: see $log"
+    }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# sim: RTL and a gate-level netlist side by side in Icarus
+#   netlist   GL netlist (module celab_cr8x8_gl); default build/flow/celab_cr8x8_gl.v
+#   tag       name for the build files
+# result: dict pass (0/1), cycles, mismatches, funcerrors, log, temp (cells on
+#         temporary models); an error if a model is missing or the run broke
+#-----------------------------------------------------------------------
+proc ::celab::flow::sim {{netlist ""} {tag gl}} {
+    variable top
+    if {$netlist eq ""} { set netlist [path build flow ${top}_gl.v] }
+    if {![file exists $netlist]} { error "no netlist $netlist: run `celab flow synth` first" }
+    set m [models]
+    if {[llength [dict get $m missing]]} {
+        error "no Verilog model for [join [dict get $m missing] {, }] (cells/<cell>/<cell>.v); CELAB_TEMP_MODELS=1 uses build/flow/models/ for flow testing"
+    }
+    set d [path build flow sim_$tag]; file mkdir $d
+    set vvp [file join $d tb.vvp]
+    set src [list [path flow tb_celab_cr8x8.v] [path flow $top.v] [path flow primitives.v] \
+                 $netlist [kit udp] [kit verilog] {*}[dict get $m files]]
+    if {[catch {exec iverilog -g2012 -DFUNCTIONAL -o $vvp {*}$src 2>@1} e]} {
+        error "iverilog failed: $e"
+    }
+    set log [file join $d tb.log]
+    catch {exec timeout 120 vvp -n $vvp > $log 2>@1}
+    set f [open $log]; set x [read $f]; close $f
+    if {![regexp {RESULT (pass|fail) cycles=(\d+) mismatches=(\d+) funcerrors=(\d+)} $x -> r cy mi fe]} {
+        error "simulation did not finish: see $log"
+    }
+    return [dict create pass [expr {$r eq "pass"}] cycles $cy mismatches $mi funcerrors $fe \
+                log $log temp [dict get $m temp]]
+}
+
+#-----------------------------------------------------------------------
+# break_netlist: a deliberately broken copy of a GL netlist
+#   netlist  GL netlist
+#   out      file to write
+#   how      inv2buf: the first sg13g2_inv_1 that drives a celab_srpuf_1 RESET_B
+#            whose POWERUP is 1 becomes a sg13g2_buf_1 (the reset inverter lost)
+# result: out; an error if the pattern is not found
+#-----------------------------------------------------------------------
+proc ::celab::flow::break_netlist {netlist out {how inv2buf}} {
+    set f [open $netlist]; set x [read $f]; close $f
+    # net on RESET_B of a POWERUP=1 SR-PUF cell
+    set net ""
+    foreach {all body} [regexp -all -inline {celab_srpuf_1\s*#\(([^;]*?);} $x] {
+        if {[regexp {\.POWERUP\((?:\d+'s?[hdb])?0*1\)} $body] &&
+            [regexp {\.RESET_B\(([^)]+)\)} $body -> n]} { set net [string trim $n]; break }
+    }
+    if {$net eq ""} { error "break_netlist: no celab_srpuf_1 with POWERUP 1 in $netlist" }
+    set pat "sg13g2_inv_1\\s+(\\S+)\\s*\\(\\s*\\.A\\(\[^)\]+\\),\\s*\\.Y\\([string map {\\ \\\\ . \\. [ \\[ ] \\]} $net]\\)\\s*\\);"
+    if {![regexp -indices $pat $x span]} { error "break_netlist: no sg13g2_inv_1 drives $net" }
+    set inst [string range $x {*}$span]
+    set new [string map {sg13g2_inv_1 sg13g2_buf_1 .Y( .X(} $inst]
+    set x [string replace $x {*}$span $new]
+    set f [open $out w]; puts -nonewline $f $x; close $f
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# cell_sites: width in sites of a lab cell, from cells/<cell>/<cell>.tcl
+#   cell   lab cell name
+# result: the value of `variable sites` (after tech/celab.tcl), or "" when the
+#         generator does not exist yet
+#-----------------------------------------------------------------------
+proc ::celab::flow::cell_sites {cell} {
+    set gen [path cells $cell $cell.tcl]
+    if {![file exists $gen]} { return "" }
+    set i [interp create]
+    $i eval [list source [path tech celab.tcl]]
+    $i eval [list source $gen]
+    set s [$i eval [list set ::celab::${cell}::sites]]
+    interp delete $i
+    return $s
+}
+
+#-----------------------------------------------------------------------
+# stat_cells: cell counts from a Yosys `stat` report
+#   file   report written by synth
+# result: dict cell -> count (kit and lab cells)
+#-----------------------------------------------------------------------
+proc ::celab::flow::stat_cells {file} {
+    set f [open $file]; set x [read $f]; close $f
+    set r {}
+    foreach line [split $x \n] {
+        # "      <count>  <area or ->   <cell>"
+        if {[regexp {^\s+(\d+)\s+\S+\s+((?:sg13g2|celab)_\S+)\s*$} $line -> n name]} {
+            dict set r $name $n
+        }
+    }
+    return $r
+}
+
+#-----------------------------------------------------------------------
+# lib_areas: cell areas from the kit's typical Liberty
+# result: dict cell -> area (um2, as written in the Liberty)
+#-----------------------------------------------------------------------
+proc ::celab::flow::lib_areas {} {
+    set f [open [kit lib]]; set x [read $f]; close $f
+    set r {}
+    foreach {all name a} [regexp -all -inline {cell\s*\(\s*"?(\w+)"?\s*\)\s*\{\s*area\s*:\s*([0-9.]+)} $x] {
+        dict set r $name $a
+    }
+    return $r
+}
+
+#-----------------------------------------------------------------------
+# area_table: flow/area.md text from the two stat reports
+# result: Markdown text (no dates: it regenerates identically)
+#-----------------------------------------------------------------------
+proc ::celab::flow::area_table {} {
+    variable top
+    set site_um2 [expr {0.48 * 3.78}]
+    set out "# Area of $top: lab cells vs kit cells only\n\n"
+    append out "Generated by `tclsh bin/celab flow area` from Yosys `stat -liberty` on\n"
+    append out "build/flow/stat_lab.txt and build/flow/stat_kit.txt; do not edit.\n"
+    append out "Kit cells: area from sg13g2_stdcell_typ_1p20V_25C.lib. Lab cells: sites x 0.48 x 3.78 um2\n"
+    append out "from `variable sites` in cells/<cell>/<cell>.tcl (until the project's Liberty exists);\n"
+    append out "`?` where the cell has no generator yet (total then excludes it).\n"
+    append out "celab_tap_1 / celab_decap_1 are placed by the physical flow, not counted here.\n\n"
+    set totals {}
+    set la [lib_areas]
+    foreach kind {lab kit} {
+        set s [stat_cells [path build flow stat_$kind.txt]]
+        set total 0.0; set unknown 0
+        append out "## [expr {$kind eq "lab" ? "mapped with the lab cells (flow/celab_techmap.v)" : "mapped onto kit cells only (flow/kit_techmap.v)"}]\n\n"
+        append out "| cell | count | um2 each | um2 |\n|---|---:|---:|---:|\n"
+        foreach c [lsort [dict keys $s]] {
+            set n [dict get $s $c]
+            set a [expr {[dict exists $la $c] ? [dict get $la $c] : ""}]
+            if {[string match celab_* $c]} {
+                set st [cell_sites $c]
+                set a [expr {$st eq "" ? "" : $st * $site_um2}]
+            }
+            if {$a eq ""} {
+                incr unknown $n
+                append out "| $c | $n | ? | ? |\n"
+            } else {
+                set t [expr {$n * $a}]
+                set total [expr {$total + $t}]
+                append out [format "| %s | %d | %.2f | %.2f |\n" $c $n $a $t]
+            }
+        }
+        append out [format "| **total** | | | **%.2f**%s |\n\n" $total [expr {$unknown ? " + $unknown cells ?" : ""}]]
+        dict set totals $kind [list $total $unknown]
+    }
+    lassign [dict get $totals lab] tl ul
+    lassign [dict get $totals kit] tk uk
+    if {$ul == 0 && $uk == 0 && $tk > 0} {
+        append out [format "Lab-cell mapping / kit-only mapping: %.3f\n" [expr {$tl / $tk}]]
+    } else {
+        append out "Ratio not given: $ul lab cell instances have no area yet.\n"
+    }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# area: write flow/area.md
+# result: path of the file
+#-----------------------------------------------------------------------
+proc ::celab::flow::area {{out ""}} {
+    if {$out eq ""} { set out [path flow area.md] }
+    set f [open $out w]; puts -nonewline $f [area_table]; close $f
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# cmd::flow: bin/celab flow synth|sim|area|all
+# result: 0 on success, 1 on failure (exit status)
+#-----------------------------------------------------------------------
+proc ::celab::cmd::flow {{what all} args} {
+    switch -- $what {
+        synth {
+            foreach k [expr {[llength $args] ? $args : {lab kit}}] { puts "SYNTH $k [::celab::flow::synth $k]" }
+            return 0
+        }
+        sim {
+            set r [::celab::flow::sim {*}$args]
+            puts "SIMFLOW [expr {[dict get $r pass] ? "pass" : "fail"}] cycles=[dict get $r cycles] mismatches=[dict get $r mismatches] funcerrors=[dict get $r funcerrors] temporary_models=[join [dict get $r temp] ,]"
+            return [expr {![dict get $r pass]}]
+        }
+        area { puts "AREA [::celab::flow::area]"; return 0 }
+        all {
+            foreach k {lab kit} { puts "SYNTH $k [::celab::flow::synth $k]" }
+            puts "AREA [::celab::flow::area]"
+            return [::celab::cmd::flow sim]
+        }
+        default { error "usage: celab flow synth|sim|area|all" }
+    }
+}
+
+#-----------------------------------------------------------------------
+# block_missing: what the ORFS run of the block still lacks
+# result: list of human-readable lines (empty when everything is there)
+#-----------------------------------------------------------------------
+proc ::celab::flow::block_missing {} {
+    variable logic_cells
+    variable flow_cells
+    set miss {}
+    if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} {
+        lappend miss "OpenROAD-flow-scripts: FLOW_HOME is not set or has no Makefile"
+    }
+    foreach v {celab13.lef celab13_typ.lib celab13_slow.lib celab13_fast.lib} {
+        if {![file exists [path views $v]]} { lappend miss "views/$v (lab cell LEF/Liberty, written by the views part of the project)" }
+    }
+    foreach c [concat $logic_cells $flow_cells] {
+        if {![file exists [path cells $c $c.tcl]]} { lappend miss "cells/$c/$c.tcl (cell not drawn yet)"
+        } elseif {![file exists [path build gds $c.gds]]} { lappend miss "build/gds/$c.gds (run: tclsh bin/celab build $c)" }
+    }
+    return $miss
+}
+
+#-----------------------------------------------------------------------
+# cmd::block: bin/celab block -- place and route celab_cr8x8 with ORFS
+#   (flow/config.mk) once the lab cells have LEF, Liberty and GDS.
+# result: 0 when ORFS finished (build/orfs/results/.../6_final.gds), 1 when
+#         something is missing (listed) or ORFS failed (log path printed)
+#-----------------------------------------------------------------------
+proc ::celab::cmd::block {args} {
+    set miss [::celab::flow::block_missing]
+    if {[llength $miss]} {
+        puts "BLOCK celab_cr8x8 not run: missing"
+        foreach m $miss { puts "  - $m" }
+        return 1
+    }
+    ::celab::flow::synth lab
+    set work [::celab::flow::path build orfs]
+    file mkdir $work
+    set log [file join $work make.log]
+    set cfg [::celab::flow::path flow config.mk]
+    if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=$cfg WORK_HOME=$work \
+                    CELAB_ROOT=$::celab::main::root {*}$args >& $log} e]} {
+        puts "BLOCK celab_cr8x8 fail (ORFS: see $log)"
+        return 1
+    }
+    set gds [glob -nocomplain [file join $work results ihp-sg13g2 celab_cr8x8 * 6_final.gds]]
+    puts "BLOCK celab_cr8x8 [expr {[llength $gds] ? "done [lindex $gds 0]" : "fail (no 6_final.gds, see $log)"}]"
+    return [expr {[llength $gds] ? 0 : 1}]
+}

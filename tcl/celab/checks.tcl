@@ -1,0 +1,54 @@
+# tcl/celab/checks.tcl -- lab-0 checks as bin/celab subcommands
+#
+#   celab check <cell>...   template check (checks/template_check.py) on build/gds/<cell>.gds
+#   celab abut              abutment array with kit cells + kit DRC (checks/abut.py)
+#   celab tapreach          tap reach sweep with the kit DRC (checks/tap_reach.py)
+#   celab png <cell>...     build/png/<cell>.png (checks/png.py, klayout -zz)
+#   celab lab0doc           docs/lab0.md from tech/celab.tcl (checks/lab0_doc.py)
+
+namespace eval ::celab::cmd {}
+namespace eval ::celab::checks {}
+
+#-----------------------------------------------------------------------
+# template: run checks/template_check.py on a GDS
+#   gds   layout file
+#   top   top cell
+# result: dict ok 0|1 sites <n> out <full output> fails <list of FAIL lines>
+#-----------------------------------------------------------------------
+proc ::celab::checks::template {gds top} {
+    set py [file join $::celab::main::root checks template_check.py]
+    set st [catch {exec $::env(PYTHON_EXE) $py $gds $top 2>@1} out]
+    set sites 0
+    regexp -line {^TEMPLATE \S+ \S+ sites=(\d+)} $out -> sites
+    set ok [expr {!$st && [regexp -line {^TEMPLATE \S+ pass } "$out "]}]
+    set fails [regexp -all -inline -line {^FAIL .*$} $out]
+    return [dict create ok $ok sites $sites out $out fails $fails]
+}
+
+#-----------------------------------------------------------------------
+# cmd::check: template check of built cells
+#   args  cell names (default: every cell)
+# result: empty when every cell passes, an error (exit status 1) naming the
+#         failing cells otherwise; prints the check output and saves
+#         "CHECK <cell> <sites> pass|fail" (build/result/<cell>.check)
+# note: main.tcl's dispatcher runs the command inside catch, where "return 0"
+#       becomes a TCL_RETURN code and exits 1; so success returns "" here.
+#-----------------------------------------------------------------------
+proc ::celab::cmd::check {args} {
+    set root $::celab::main::root
+    if {![llength $args]} { set args [::celab::main::cells] }
+    set bad {}
+    foreach cell $args {
+        set gds [file join $root build gds $cell.gds]
+        if {![file exists $gds]} { error "no $gds: run celab build $cell" }
+        set r [::celab::checks::template $gds $cell]
+        set res [expr {[dict get $r ok] ? "pass" : "fail"}]
+        set line "CHECK $cell [dict get $r sites] $res"
+        ::celab::main::save_result $cell check $line
+        puts [dict get $r out]
+        puts $line
+        if {![dict get $r ok]} { lappend bad $cell }
+    }
+    if {[llength $bad]} { error "template check failed: [join $bad {, }]" }
+    return
+}

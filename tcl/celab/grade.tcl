@@ -1,0 +1,813 @@
+# tcl/celab/grade.tcl -- the grader (issue 5) as bin/celab subcommands
+#
+#   celab grade <cell> <file>          grade one submission (.tcl generator, .mag or .gds)
+#   celab grade-all <cell> <folder>    grade every file of a folder, a few at once
+#
+# Each submission is graded in its own scratch folder build/grade/<cell>/<name>/:
+# nothing outside it is written.  Steps (the first failing one decides):
+#   intake    file type by content (GDS HEADER record, "magic" header, text)
+#   build     .tcl: run in a safe child interpreter inside Magic (layout
+#             commands only, time and command limits, Magic under a watchdog);
+#             .mag: loaded by Magic; .gds: read as it is.  Top cell name and
+#             kit cells are checked on the resulting GDS (checks/grade_gds.py)
+#   template  shapes, size against a row, pins against the reference's pins,
+#             checks/template_check.py
+#   drc       kit run_drc.py --no_density
+#   lvs       kit run_lvs.py against cells/<cell>/<cell>.cdl, then Magic
+#             extraction + netgen, and the extracted ports
+#   sim       ::celab::sim::check on the parasitic netlist (tcl/celab/sim.tcl)
+#   area      sites against the staff reference, built and measured here
+# The last stdout line is "GRADE <cell> fail|pass|pass-smaller sites=<n> ref=<m>".
+
+namespace eval ::celab::cmd {}
+namespace eval ::celab::grade {
+    # limits of a generator run (a staff generator runs in well under 1 s
+    # and a few thousand commands)
+    variable gen_seconds 10        ;# wall time of the generator's Tcl in the safe interp
+    variable gen_commands 2000000  ;# Tcl commands the generator may run
+    variable magic_seconds 60      ;# watchdog on any Magic process of the grader
+    variable parallel 3            ;# grade-all: submissions graded at once (4 cores)
+    # commands a generator may not call (hidden in the safe interp or removed)
+    variable refused {exec open file socket source load unload cd pwd glob exit
+        fconfigure encoding interp after vwait update fcopy chan close read gets
+        seek tell eof flush fblocked package}
+    # Magic commands a generator may call (besides the celab::util helpers)
+    variable magic_cmds {box paint erase label port}
+    # celab::util helpers a generator may call
+    variable util_cmds {rect sites um pin gate dcont pcont wire tie_contacts begin}
+}
+
+#-----------------------------------------------------------------------
+# kitgds: the kit's standard-cell GDS (read only, to recognise kit cells)
+# result: path
+#-----------------------------------------------------------------------
+proc ::celab::grade::kitgds {} {
+    return [file join [::celab::main::pdk] libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+}
+
+#-----------------------------------------------------------------------
+# slurp / spit: read or write a whole file
+#   path    file;  text  content
+# result: the content / none
+#-----------------------------------------------------------------------
+proc ::celab::grade::slurp {path {binary 0}} {
+    set f [open $path]
+    if {$binary} { fconfigure $f -translation binary }
+    set x [read $f]; close $f
+    return $x
+}
+proc ::celab::grade::spit {path text} {
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+#-----------------------------------------------------------------------
+# intake: type of a submission by content, checked against its extension
+#   path   submitted file
+# result: dict ok 0|1 type tcl|mag|gds reason <one line>
+#-----------------------------------------------------------------------
+proc ::celab::grade::intake {path} {
+    set ext [string tolower [string trimleft [file extension $path] .]]
+    if {$ext ni {tcl mag gds}} {
+        return [dict create ok 0 type - reason "extension .$ext: submit a .tcl generator, a .mag or a .gds"]
+    }
+    if {![file isfile $path]} { return [dict create ok 0 type - reason "not a file"] }
+    set size [file size $path]
+    if {$size == 0} { return [dict create ok 0 type - reason "empty file"] }
+    set f [open $path rb]; set head [read $f 4096]; close $f
+    # GDSII: first record is HEADER: length 6, record type 0x00, data type 0x02
+    set kind text
+    if {[string length $head] >= 4} {
+        binary scan $head SuSu len rec
+        if {$len == 6 && $rec == 0x0002} { set kind gds }
+    }
+    if {$kind ne "gds"} {
+        if {[string first \x00 $head] >= 0 || ![regexp {^[\t\n\r\x20-\x7e\x80-\xff]*$} $head]} {
+            set kind binary
+        } elseif {[regexp {^magic\s} $head]} {
+            set kind mag
+        } else {
+            set kind tcl
+        }
+    }
+    set what [dict create gds "a GDS (starts with a GDS HEADER record)" \
+                  mag "a Magic layout (starts with \"magic\")" tcl "text (Tcl)" \
+                  binary "binary data that is not GDS"]
+    if {$kind ne $ext} {
+        return [dict create ok 0 type $kind \
+                    reason "file type: .$ext file but the content is [dict get $what $kind]"]
+    }
+    return [dict create ok 1 type $kind reason "[dict get $what $kind], $size bytes"]
+}
+
+#-----------------------------------------------------------------------
+# magic: run a Magic script in batch under a watchdog, in a folder
+#   script  script path (it should cd where it writes)
+#   log     log path
+#   secs    watchdog seconds
+# result: dict ok 0|1 reason <text> out <log text>; ok 0 when Magic failed,
+#         timed out or printed "CELAB-ERROR: <why>"
+#-----------------------------------------------------------------------
+proc ::celab::grade::magic {script log {secs ""}} {
+    variable magic_seconds
+    if {$secs eq ""} { set secs $magic_seconds }
+    set rc [file join [::celab::main::pdk] libs.tech magic ihp-sg13g2.magicrc]
+    set st [catch {exec timeout -k 5 $secs magic -dnull -noconsole -rcfile $rc $script </dev/null >& $log} msg opt]
+    set out [expr {[file exists $log] ? [slurp $log] : ""}]
+    if {[regexp -line {^CELAB-ERROR: (.*)$} $out -> why]} {
+        return [dict create ok 0 reason $why out $out]
+    }
+    if {$st} {
+        set code [lindex [dict get $opt -errorcode] 2]
+        if {[lindex [dict get $opt -errorcode] 0] eq "CHILDSTATUS" && $code in {124 137}} {
+            return [dict create ok 0 reason "time limit: Magic ran more than $secs s and was stopped" out $out]
+        }
+        return [dict create ok 0 reason "Magic failed: [lindex [split $msg \n] 0]" out $out]
+    }
+    if {![regexp -line {^CELAB-OK} $out]} {
+        return [dict create ok 0 reason "Magic stopped before the end of its script (see [file tail $log])" out $out]
+    }
+    return [dict create ok 1 reason "" out $out]
+}
+
+#-----------------------------------------------------------------------
+# safe_build_script: Magic script that runs a submitted generator in a
+#       safe child interpreter and writes <dir>/mag/<cell>.mag, <dir>/gds/<cell>.gds
+#   cell   expected cell name
+#   src    the submitted .tcl (read as text by Magic's own interpreter)
+#   dir    scratch folder (Magic works there)
+# result: script text
+#-----------------------------------------------------------------------
+proc ::celab::grade::safe_build_script {cell src dir} {
+    variable gen_seconds
+    variable gen_commands
+    variable refused
+    variable magic_cmds
+    variable util_cmds
+    set root $::celab::main::root
+    return [string map [list @ROOT@ $root @SRC@ $src @DIR@ $dir @CELL@ $cell \
+        @SECS@ $gen_seconds @CMDS@ $gen_commands @REFUSED@ $refused \
+        @MAGIC@ $magic_cmds @UTIL@ $util_cmds] {
+# grader build: a submitted generator in a safe interpreter (written by tcl/celab/grade.tcl)
+proc ::grade_fail {why} { puts "CELAB-ERROR: $why"; quit -noprompt }
+if {[catch {
+    cd @DIR@
+    source @ROOT@/tech/celab.tcl
+    source @ROOT@/tcl/celab/util.tcl
+    set f [open @SRC@]; set ::grade_text [read $f]; close $f
+} err]} { ::grade_fail "grader: $err" }
+set ::grade_began 0
+# begin: only the expected cell may be opened, once per run
+proc ::grade_begin {want name nsites {ties 1}} {
+    if {$name ne $want} { error "CELAB-TOP: top cell is named \"$name\", expected \"$want\"" }
+    if {![string is integer -strict $nsites] || $nsites < 1 || $nsites > 200} {
+        error "CELAB-TOP: begin $name with \"$nsites\" sites (a whole number 1..200)"
+    }
+    set ::grade_began 1
+    return [::celab::util::begin $name $nsites $ties]
+}
+proc ::grade_magic {cmd args} { return [$cmd {*}$args] }
+proc ::grade_puts {args} { puts "GEN: [lindex $args end]" }
+set c [interp create -safe]
+foreach cmd {@REFUSED@} {
+    if {$cmd in [$c eval {info commands}]} {
+        if {[catch {interp hide $c $cmd}]} { $c eval [list rename $cmd {}] }
+    }
+}
+$c eval {namespace eval ::celab { variable T }}
+$c eval [list array set ::celab::T [array get ::celab::T]]
+$c eval {namespace eval ::celab::util { namespace export * }}
+foreach p {@UTIL@} {
+    if {$p eq "begin"} {
+        interp alias $c ::celab::util::begin {} ::grade_begin @CELL@
+    } else {
+        interp alias $c ::celab::util::$p {} ::celab::util::$p
+    }
+}
+foreach m {@MAGIC@} { interp alias $c $m {} ::grade_magic $m }
+interp alias $c puts {} ::grade_puts
+interp limit $c commands -value @CMDS@
+interp limit $c time -seconds [expr {[::tcl::clock::seconds] + @SECS@}]
+proc ::grade_why {err} {
+    set line [lindex [split $err \n] 0]
+    if {[regexp {^CELAB-TOP: (.*)$} $line -> w]} { return $w }
+    if {[regexp {^invalid command name "([^"]+)"} $line -> cmd]} {
+        set base [namespace tail $cmd]
+        if {$base in {@REFUSED@} || [string match tcl:* $base]} {
+            return "refused command \"$base\": a generator may only draw (layout commands)"
+        }
+        return "unknown command \"$cmd\" in the generator"
+    }
+    if {[string match "*time limit exceeded*" $line] || [string match "*limit exceeded*" $line]} {
+        return "time limit: the generator ran more than @SECS@ s or @CMDS@ commands and was stopped"
+    }
+    return "Tcl error in the generator: $line"
+}
+if {[catch {$c eval $::grade_text} err]} { ::grade_fail [::grade_why $err] }
+if {[catch {$c eval {info commands ::celab::@CELL@::draw}} have] || $have eq ""} {
+    ::grade_fail "no proc ::celab::@CELL@::draw: wrong cell or namespace name"
+}
+if {[catch {$c eval {::celab::@CELL@::draw}} err]} { ::grade_fail [::grade_why $err] }
+if {!$::grade_began} { ::grade_fail "empty cell: draw never called ::celab::util::begin @CELL@" }
+set psd_p 1
+if {![catch {$c eval {set ::celab::@CELL@::psd_p}} v]} {
+    if {![string is boolean -strict $v]} { ::grade_fail "psd_p is \"$v\", not 0 or 1" }
+    set psd_p [expr {$v ? 1 : 0}]
+}
+interp delete $c
+if {[catch {::celab::util::finish @DIR@/mag @DIR@/gds $psd_p} err]} { ::grade_fail "finish: $err" }
+puts "CELAB-OK"
+quit -noprompt
+}]
+}
+
+#-----------------------------------------------------------------------
+# ref_build_script: Magic script that builds the staff reference of a cell
+#       (cells/<cell>/<cell>.tcl) into <dir>/mag and <dir>/gds
+#   cell dir
+# result: script text (main.tcl's build_script, working in dir)
+#-----------------------------------------------------------------------
+proc ::celab::grade::ref_build_script {cell dir} {
+    set gen [file join $::celab::main::root cells $cell $cell.tcl]
+    set s [::celab::main::build_script $cell $gen $dir]
+    # work in the scratch folder and say when the script got to its end
+    return "cd [list $dir]\n[string map [list "quit -noprompt" "puts CELAB-OK\nquit -noprompt"] $s]"
+}
+
+#-----------------------------------------------------------------------
+# mag_script / gds_script: Magic scripts for submitted .mag and .gds files
+#   cell   cell name;  dir  scratch folder
+# result: script text; .mag: <dir>/mag/<cell>.mag -> <dir>/gds/<cell>.gds;
+#         .gds: <dir>/gds/<cell>.gds -> <dir>/mag/*.mag (for extraction)
+#-----------------------------------------------------------------------
+proc ::celab::grade::mag_script {cell dir} {
+    return [string map [list @DIR@ $dir @CELL@ $cell] {
+if {[catch {
+    cd @DIR@/mag
+    load @CELL@ -silent
+    if {[lindex [cellname list filepath @CELL@] 0] eq ""} { error "cell @CELL@ not loaded" }
+    gds write @DIR@/gds/@CELL@.gds
+} err]} { puts "CELAB-ERROR: Magic could not read the .mag: [lindex [split $err \n] 0]" }
+puts CELAB-OK
+quit -noprompt
+}]
+}
+proc ::celab::grade::gds_script {cell dir} {
+    return [string map [list @DIR@ $dir @CELL@ $cell] {
+if {[catch {
+    cd @DIR@/mag
+    gds readonly false
+    gds read @DIR@/gds/@CELL@.gds
+    load @CELL@ -silent
+    writeall force
+} err]} { puts "CELAB-ERROR: Magic could not read the GDS: [lindex [split $err \n] 0]" }
+puts CELAB-OK
+quit -noprompt
+}]
+}
+
+#-----------------------------------------------------------------------
+# mag_outside: a submitted .mag that would make Magic read other files
+#   path   the .mag
+# result: reason text, or "" when the file is self-contained
+#-----------------------------------------------------------------------
+proc ::celab::grade::mag_outside {path} {
+    set x [slurp $path]
+    if {[regexp -line {^use\s+(\S+)} $x -> sub]} {
+        return "the .mag uses subcell \"$sub\": submit one flat .mag (or a .gds with its subcells)"
+    }
+    if {[regexp -line {^string\s+(GDS_FILE|GDS_START|GDS_END)\s} $x -> p]} {
+        return "the .mag carries a $p property (it would copy another GDS file)"
+    }
+    return ""
+}
+
+#-----------------------------------------------------------------------
+# gds_facts: checks/grade_gds.py on a GDS
+#   gds top
+# result: dict cells tops kit(list of "cell why") shapes bbox boundary pins,
+#         or dict error <text> when the file cannot be read
+#-----------------------------------------------------------------------
+proc ::celab::grade::gds_facts {gds top} {
+    set py [file join $::celab::main::root checks grade_gds.py]
+    set st [catch {exec $::env(PYTHON_EXE) $py $gds $top [kitgds] 2>@1} out]
+    set d [dict create cells {} tops {} kit {} shapes 0 bbox - boundary - pins {}]
+    foreach line [split $out \n] {
+        set w [lindex $line 0]
+        set rest [string trim [string range $line [string length $w] end]]
+        switch -- $w {
+            CELLS { dict set d cells $rest }
+            TOPS { dict set d tops $rest }
+            KIT { dict lappend d kit $rest }
+            SHAPES { dict set d shapes $rest }
+            BBOX { dict set d bbox $rest }
+            BOUNDARY { dict set d boundary $rest }
+            PINS { dict set d pins $rest }
+            ERROR { dict set d error $rest }
+        }
+    }
+    if {$st && ![dict exists $d error]} { dict set d error "grade_gds.py failed: [lindex [split $out \n] end]" }
+    return $d
+}
+
+#-----------------------------------------------------------------------
+# ref_pins: the reference's pins, from the .SUBCKT line of the cell's CDL
+#   cell     cell name
+#   refgds   the staff reference's GDS (used when there is no CDL)
+# result: list of pin names
+#-----------------------------------------------------------------------
+proc ::celab::grade::ref_pins {cell refgds} {
+    set cdl [file join $::celab::main::root cells $cell $cell.cdl]
+    if {[file exists $cdl]} {
+        set x [string map [list "\n+" " "] [slurp $cdl]]
+        if {[regexp -nocase -line "^\\s*\\.SUBCKT\\s+$cell\\s+(.*)\$" $x -> pins]} {
+            return [lsearch -all -inline -not -regexp $pins {=}]
+        }
+    }
+    return [dict get [gds_facts $refgds $cell] pins]
+}
+
+#-----------------------------------------------------------------------
+# ref_cdl: the reference netlist for LVS
+#   cell dir   cell name, scratch folder
+#   pins       the reference's pins (used when the cell has no CDL)
+# result: dict path <cdl> devices <count> note <text>
+#-----------------------------------------------------------------------
+proc ::celab::grade::ref_cdl {cell dir pins} {
+    set cdl [file join $::celab::main::root cells $cell $cell.cdl]
+    set note ""
+    if {![file exists $cdl]} {
+        # no CDL: a cell without devices (tap, fill): the reference is its pins only
+        set cdl [file join $dir lvs ${cell}_pins.cdl]
+        file mkdir [file dirname $cdl]
+        spit $cdl "* $cell: no cells/$cell/$cell.cdl; pins of the staff reference, no devices\n.SUBCKT $cell [join $pins]\n.ENDS\n"
+        set note "no cells/$cell/$cell.cdl: reference = pins only"
+    }
+    set n [llength [regexp -all -inline -nocase -line {^\s*[MXRCDQ]\S*\s} [slurp $cdl]]]
+    return [dict create path $cdl devices $n note $note]
+}
+
+#-----------------------------------------------------------------------
+# spice_ports: ports and device count of a Magic ext2spice netlist
+#   path  netlist;  cell  subcircuit
+# result: dict ports <list> devices <n>
+#-----------------------------------------------------------------------
+proc ::celab::grade::spice_ports {path cell} {
+    set x [string map [list "\n+" " "] [slurp $path]]
+    set ports {}
+    regexp -nocase -line "^\\.subckt\\s+$cell\\s*(.*)\$" $x -> ports
+    set n [llength [regexp -all -inline -nocase -line {^\s*[MXRCDQ]\S*\s} $x]]
+    return [dict create ports [lsearch -all -inline -not -regexp $ports {=}] devices $n]
+}
+
+#-----------------------------------------------------------------------
+# step bookkeeping: each step is a row {check result reason figures}
+#-----------------------------------------------------------------------
+proc ::celab::grade::row {check result reason {figures ""}} {
+    upvar 1 rows rows
+    lappend rows [list $check $result $reason $figures]
+    return [expr {$result in {pass pass-smaller}}]
+}
+proc ::celab::grade::ms {t0} { return [format "%.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]] }
+
+#-----------------------------------------------------------------------
+# grade: grade one submission
+#   cell   lab cell name (cells/<cell>/ holds the staff reference)
+#   path   submitted file
+# result: dict grade fail|pass|pass-smaller sites <n|-> ref <m|-> rows <table>
+#         dir <scratch folder> first <first failing check or "">; writes
+#         <dir>/report.md (and <dir>/<cell>.png when checks/png.py exists)
+#-----------------------------------------------------------------------
+proc ::celab::grade::grade {cell path} {
+    set root $::celab::main::root
+    if {![info exists ::celab::T(row_h)]} { source [file join $root tech celab.tcl] }
+    if {![file exists [file join $root cells $cell $cell.tcl]]} {
+        error "no staff reference cells/$cell/$cell.tcl"
+    }
+    set path [file normalize $path]
+    regsub -all {[^A-Za-z0-9_.-]} [file tail $path] _ name
+    set dir [file join $root build grade $cell $name]
+    file delete -force $dir
+    file mkdir $dir [file join $dir in] [file join $dir mag] [file join $dir gds] [file join $dir ref] [file join $dir log]
+    set rows {}
+    set sites -
+    set refsites -
+    set failed ""
+    set T0 [clock milliseconds]
+
+    # staff reference, built and measured in the scratch folder
+    set t0 [clock milliseconds]
+    set rs [file join $dir ref build.tcl]
+    spit $rs [ref_build_script $cell [file join $dir ref]]
+    set r [magic $rs [file join $dir ref build.log]]
+    if {![dict get $r ok]} { error "staff reference $cell does not build: [dict get $r reason]" }
+    set refgds [file join $dir ref gds $cell.gds]
+    set refsites [::celab::main::sites_of $refgds $cell]
+    set refpins [ref_pins $cell $refgds]
+    set reftime [ms $t0]
+
+    # 1. intake
+    set t0 [clock milliseconds]
+    set in [intake $path]
+    set type [dict get $in type]
+    set ok [row intake [expr {[dict get $in ok] ? "pass" : "fail"}] [dict get $in reason] "[file tail $path]; [ms $t0]"]
+    if {!$ok} { set failed intake }
+
+    # 2. build
+    set gds [file join $dir gds $cell.gds]
+    if {$failed eq ""} {
+        set t0 [clock milliseconds]
+        set copy [file join $dir in $name]
+        file copy -force $path $copy
+        set why ""
+        switch -- $type {
+            tcl {
+                set s [file join $dir log build.tcl]
+                spit $s [safe_build_script $cell $copy $dir]
+                set r [magic $s [file join $dir log build.log]]
+                if {![dict get $r ok]} { set why [dict get $r reason] }
+            }
+            mag {
+                set why [mag_outside $copy]
+                if {$why eq ""} {
+                    file copy -force $copy [file join $dir mag $cell.mag]
+                    set s [file join $dir log build.tcl]
+                    spit $s [mag_script $cell $dir]
+                    set r [magic $s [file join $dir log build.log]]
+                    if {![dict get $r ok]} { set why [dict get $r reason] }
+                }
+            }
+            gds {
+                file copy -force $copy $gds
+            }
+        }
+        if {$why eq "" && ![file exists $gds]} { set why "no GDS was written" }
+        set facts {}
+        if {$why eq ""} {
+            set facts [gds_facts $gds $cell]
+            if {[dict exists $facts error]} {
+                set why [dict get $facts error]
+            } elseif {$cell ni [dict get $facts cells]} {
+                set why "wrong top-cell name: top cell is \"[join [dict get $facts tops] {", "}]\", expected \"$cell\""
+            } elseif {[dict get $facts tops] ne [list $cell]} {
+                set why "top cells are \"[join [dict get $facts tops] {", "}]\": the file must hold one top cell \"$cell\""
+            } elseif {[llength [dict get $facts kit]]} {
+                set why "kit cell in the layout: [join [dict get $facts kit] {; }] (draw your own layout)"
+            }
+        }
+        if {$why eq "" && $type eq "gds"} {
+            # Magic's copy of the layout, for the extraction
+            set s [file join $dir log build.tcl]
+            spit $s [gds_script $cell $dir]
+            set r [magic $s [file join $dir log build.log]]
+            if {![dict get $r ok]} { set why [dict get $r reason] }
+        }
+        set cells [expr {$facts ne "" && [dict exists $facts cells] ? [llength [dict get $facts cells]] : "-"}]
+        if {$why ne ""} {
+            row build fail $why [ms $t0]
+            set failed build
+        } else {
+            row build pass "[string toupper $type] -> $cell.gds" "cells=$cells; [ms $t0]"
+        }
+    } else {
+        row build skipped "skipped (earlier failure)"
+    }
+
+    # 3. template
+    if {$failed eq ""} {
+        set t0 [clock milliseconds]
+        set why ""
+        set tfig ""
+        set hw [expr {$::celab::T(rail_w) / 2.0}]
+        set bb [dict get $facts bbox]
+        set bnd [dict get $facts boundary]
+        if {[dict get $facts shapes] == 0} {
+            set why "empty cell: no shapes under $cell"
+        } elseif {$bnd eq "-"} {
+            set why "no prBoundary ($::celab::T(boundary_layer)/$::celab::T(boundary_dtype)): the cell has no template outline"
+        } else {
+            lassign $bb x1 y1 x2 y2
+            set w [expr {[lindex $bnd 2] - [lindex $bnd 0]}]
+            set h [expr {$y2 - $y1}]
+            # the row: rails, NWell and pSD past the boundary by their template amounts
+            set ylo [expr {$::celab::T(vss_y) - $hw}]
+            set yhi [expr {max($::celab::T(nwell_y2), $::celab::T(vdd_y) + $hw)}]
+            set xm [expr {max($::celab::T(nwell_x_ext), $::celab::T(psd_x_ext))}]
+            set eps 1e-6
+            if {$h > 1.5 * $::celab::T(row_h) || $y1 < $ylo - $eps || $y2 > $yhi + $eps \
+                    || $x1 < [lindex $bnd 0] - $xm - $eps || $x2 > [lindex $bnd 2] + $xm + $eps} {
+                set why [format "layout x %.3f..%.3f y %.3f..%.3f does not fit the row (y %.3f..%.3f, boundary width %.3f um, row height %.2f um)" \
+                             $x1 $x2 $y1 $y2 $ylo $yhi $w $::celab::T(row_h)]
+                if {$h > 1.5 * $::celab::T(row_h)} { set why "cell far larger than a row: $why" }
+            }
+        }
+        if {$why eq ""} {
+            set have [dict get $facts pins]
+            set missing [lmap p $refpins { expr {$p in $have ? [continue] : $p} }]
+            set extra [lmap p $have { expr {$p in $refpins ? [continue] : $p} }]
+            if {[llength $missing] || [llength $extra]} {
+                set why "pins differ from the reference ([join $refpins { }]):"
+                if {[llength $missing]} { append why " missing [join $missing {, }]" }
+                if {[llength $extra]} { append why " [expr {[llength $missing] ? ";" : ""}] not in the reference [join $extra {, }]" }
+            }
+        }
+        if {$why eq ""} {
+            if {![file exists [file join $root checks template_check.py]]} {
+                set why "checks/template_check.py not available"
+                set tres "not available"
+            } else {
+                set t [::celab::checks::template $gds $cell]
+                set tfig "sites=[dict get $t sites]"
+                if {![dict get $t ok]} {
+                    set f [dict get $t fails]
+                    set why "template: [string range [lindex $f 0] 5 end]"
+                    if {[llength $f] > 1} { append why " (+[expr {[llength $f] - 1}] more)" }
+                    if {![llength $f]} { set why "template check failed: [lindex [split [string trim [dict get $t out]] \n] end]" }
+                } else {
+                    set sites [dict get $t sites]
+                    if {[regexp {tapless} [dict get $t out]]} { append tfig " tapless" }
+                }
+            }
+        }
+        if {$why ne ""} {
+            row template [expr {[info exists tres] ? $tres : "fail"}] $why "$tfig; [ms $t0]"
+            set failed template
+        } else {
+            row template pass "pins [join [dict get $facts pins] { }]" "$tfig; [ms $t0]"
+        }
+    } else {
+        row template skipped "skipped (earlier failure)"
+    }
+
+    # 4. DRC
+    if {$failed eq ""} {
+        set t0 [clock milliseconds]
+        set d [::celab::main::drc $gds $cell [file join $dir drc]]
+        set n [dict get $d count]
+        if {$n} {
+            row drc fail "$n DRC error(s): [join [dict get $d rules] {, }]" "report drc/[file tail [dict get $d report]]; [ms $t0]"
+            set failed drc
+        } else {
+            row drc pass "clean (run_drc.py --no_density)" "0 errors; [ms $t0]"
+        }
+    } else {
+        row drc skipped "skipped (earlier failure)"
+    }
+
+    # 5. LVS
+    set pex ""
+    if {$failed eq ""} {
+        set t0 [clock milliseconds]
+        set rc [ref_cdl $cell $dir $refpins]
+        set cdl [dict get $rc path]
+        set k [::celab::main::lvs_klayout $gds $cdl $cell [file join $dir lvs klayout]]
+        set kmatch [dict get $k match]
+        set why ""
+        set notes {}
+        if {[dict get $rc note] ne ""} { lappend notes [dict get $rc note] }
+        # KLayout's extracted netlist: device count
+        set cir [file join $dir lvs klayout ${cell}_extracted.cir]
+        set kdev [expr {[file exists $cir] ? [llength [regexp -all -inline -nocase -line {^\s*[MXRCDQ]\S*\s} [slurp $cir]]] : -1}]
+        # Magic extraction (scratch mag folder) and netgen
+        set e ""
+        if {[catch {::celab::main::extract $cell [file join $dir ext] [file join $dir mag]} e]} {
+            set why "Magic extraction failed: [lindex [split $e \n] 0]"
+        } else {
+            set pex [dict get $e pex]
+            set sp [spice_ports [dict get $e lvs] $cell]
+            set n [::celab::main::lvs_netgen [dict get $e lvs] $cdl $cell [file join $dir lvs netgen]]
+            set nmatch [dict get $n match]
+            set ports [dict get $sp ports]
+            set missing [lmap p $refpins { expr {$p in $ports ? [continue] : $p} }]
+            if {[dict get $rc devices] == 0} {
+                # nothing for the LVS tools to compare: check the layout has no
+                # devices either and every reference pin is its own net
+                lappend notes "no devices in the reference: KLayout and netgen compare nothing"
+                if {$kdev != 0 || [dict get $sp devices] != 0} {
+                    set why "the reference has no devices, the layout has [expr {max($kdev, [dict get $sp devices])}]"
+                }
+                set kmatch [expr {$why eq ""}]
+                set nmatch $kmatch
+            }
+            if {$why eq "" && [llength $missing]} {
+                set why "extracted ports [join $ports { }]: [join $missing {, }] missing (shorted to another pin or not connected)"
+            }
+            if {$why eq "" && !$kmatch} {
+                set why "KLayout LVS: [dict get $k reason] against [file tail $cdl]"
+                if {!$nmatch} { append why "; netgen: [dict get $n reason]" }
+            }
+            if {$why eq "" && !$nmatch} { set why "netgen LVS: [dict get $n reason] (KLayout matched)" }
+        }
+        set fig "klayout=[expr {[dict get $k match] ? "match" : "mismatch"}] netgen=[expr {[info exists n] ? ([dict get $n match] ? "match" : "mismatch") : "-"}] devices=$kdev; [ms $t0]"
+        if {$why ne ""} {
+            row lvs fail $why $fig
+            set failed lvs
+        } else {
+            row lvs pass [join [linsert $notes 0 "matches [file tail $cdl]"] "; "] $fig
+        }
+    } else {
+        row lvs skipped "skipped (earlier failure)"
+    }
+
+    # 6. simulation
+    if {$failed eq ""} {
+        set t0 [clock milliseconds]
+        if {[info commands ::celab::sim::check] eq ""} {
+            row sim "not available" "::celab::sim::check does not exist (tcl/celab/sim.tcl)" [ms $t0]
+            set failed sim
+        } elseif {[catch {::celab::sim::check $cell $pex [file join $dir sim]} s]} {
+            row sim fail "simulation did not run: [lindex [split $s \n] 0]" [ms $t0]
+            set failed sim
+        } else {
+            set pass [expr {[dict exists $s pass] && [string is true -strict [dict get $s pass]]}]
+            set why [expr {[dict exists $s reason] ? [dict get $s reason] : ""}]
+            if {$pass} {
+                row sim pass $why [ms $t0]
+            } else {
+                row sim fail [expr {$why eq "" ? "simulation failed" : $why}] [ms $t0]
+                set failed sim
+            }
+        }
+    } else {
+        row sim skipped "skipped (earlier failure)"
+    }
+
+    # 7. area
+    if {$failed eq ""} {
+        if {$sites > $refsites} {
+            row area fail "graded down: $sites sites, the reference has $refsites" "sites=$sites ref=$refsites"
+            set failed area
+            set grade fail
+        } elseif {$sites == $refsites} {
+            row area pass "$sites sites, as the reference" "sites=$sites ref=$refsites"
+            set grade pass
+        } else {
+            row area pass-smaller "$sites sites, smaller than the reference's $refsites" "sites=$sites ref=$refsites"
+            set grade pass-smaller
+        }
+    } else {
+        row area skipped "skipped (earlier failure)" "ref=$refsites"
+        set grade fail
+    }
+    if {$sites eq "-" && $failed ne "" && [info exists facts] && $facts ne "" && [dict exists $facts boundary] && [dict get $facts boundary] ne "-"} {
+        # the width is known even when an earlier step failed
+        set w [expr {[lindex [dict get $facts boundary] 2] - [lindex [dict get $facts boundary] 0]}]
+        set n [expr {$w / $::celab::T(site_w)}]
+        if {abs($n - round($n)) < 1e-6} { set sites [expr {int(round($n))}] }
+    }
+
+    # picture of the submitted layout
+    set png ""
+    set pngpy [file join $root checks png.py]
+    if {[file exists $gds] && [file exists $pngpy] && $failed ni {intake}} {
+        set out [file join $dir $cell.png]
+        if {![catch {exec $::env(PYTHON_EXE) $pngpy $gds $cell $out >& [file join $dir log png.log]}] && [file exists $out]} {
+            set png $out
+        }
+    }
+    set total [ms $T0]
+    set line "GRADE $cell $grade sites=$sites ref=$refsites"
+    set res [dict create grade $grade sites $sites ref $refsites rows $rows dir $dir \
+                 first $failed line $line png $png total $total reftime $reftime \
+                 file $path type $type]
+    spit [file join $dir report.md] [report_md $cell $res]
+    return $res
+}
+
+#-----------------------------------------------------------------------
+# table_text / report_md: the step table as text and as Markdown
+#   res   grade result dict
+# result: text
+#-----------------------------------------------------------------------
+proc ::celab::grade::table_text {res} {
+    set w {5 6 6 7}
+    set all [linsert [dict get $res rows] 0 {check result reason figures}]
+    foreach r $all {
+        set i 0
+        foreach c $r { lset w $i [expr {max([lindex $w $i], min(90, [string length $c]))}]; incr i }
+    }
+    set out ""
+    foreach r $all {
+        set cols {}
+        set i 0
+        foreach c $r { lappend cols [format %-[lindex $w $i]s $c]; incr i }
+        append out [string trimright [join $cols "  "]] \n
+    }
+    return $out
+}
+proc ::celab::grade::report_md {cell res} {
+    set out "# Grade of [file tail [dict get $res file]] for $cell\n\n"
+    append out "**[dict get $res grade]** -- sites [dict get $res sites], reference [dict get $res ref]"
+    if {[dict get $res first] ne ""} { append out ", first failing check: [dict get $res first]" }
+    append out "\n\n| check | result | reason | figures |\n|---|---|---|---|\n"
+    foreach r [dict get $res rows] {
+        append out "| [join [lmap c $r {string map {| \\|} $c}] { | }] |\n"
+    }
+    append out "\nStaff reference built and measured in [dict get $res reftime]; whole grade [dict get $res total].\n"
+    if {[dict get $res png] ne ""} { append out "\n![layout]([file tail [dict get $res png]])\n" }
+    append out "\n[dict get $res line]\n"
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# cmd::grade: bin/celab grade <cell> <file>
+# result: 0 when grading ran (whatever the grade); prints the table, the
+#         report path and, last, "GRADE <cell> <grade> sites=<n> ref=<m>"
+#-----------------------------------------------------------------------
+proc ::celab::cmd::grade {args} {
+    if {[llength $args] != 2} { error "usage: celab grade <cell> <file.tcl|.mag|.gds>" }
+    lassign $args cell path
+    set res [::celab::grade::grade $cell $path]
+    puts -nonewline [::celab::grade::table_text $res]
+    puts "report: [file join [dict get $res dir] report.md] (total [dict get $res total])"
+    # a staff reference's grade goes into the summary table
+    set ref [file normalize [file join $::celab::main::root cells $cell $cell.tcl]]
+    if {[file normalize $path] eq $ref} {
+        ::celab::main::save_result $cell grade [dict get $res line]
+    }
+    puts [dict get $res line]
+    return 0
+}
+
+#-----------------------------------------------------------------------
+# cmd::grade-all: bin/celab grade-all <cell> <folder>
+#   grades every file of the folder (one per student), a few at once, each
+#   in its own bin/celab grade process; writes build/grade/<cell>/summary.md
+#   and summary.csv (student, grade, sites, first failing check)
+# result: 0 when every grade ran
+#-----------------------------------------------------------------------
+proc ::celab::cmd::grade-all {args} {
+    if {[llength $args] != 2} { error "usage: celab grade-all <cell> <folder>" }
+    lassign $args cell folder
+    set root $::celab::main::root
+    set files [lsort [glob -nocomplain -type f [file join $folder *]]]
+    if {![llength $files]} { error "no files in $folder" }
+    set out [file join $root build grade $cell]
+    file mkdir $out
+    set queue $files
+    set running {}
+    set results {}
+    set broke 0
+    set ::celab::grade::done {}
+    set t0 [clock milliseconds]
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $::celab::grade::parallel} {
+            set f [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set ch [open |[list [info nameofexecutable] [file join $root bin celab] grade $cell $f 2>@1] r]
+            fconfigure $ch -blocking 0
+            dict set running $ch [list $f ""]
+            fileevent $ch readable [list ::celab::grade::collect $ch]
+        }
+        vwait ::celab::grade::done
+        foreach {ch text st} $::celab::grade::done {
+            set f [lindex [dict get $running $ch] 0]
+            dict unset running $ch
+            set line [lindex [split [string trim $text] \n] end]
+            if {$st || ![regexp {^GRADE \S+ (\S+) sites=(\S+) ref=(\S+)$} $line -> g s r]} {
+                set g "error"; set s -; set r -; set broke 1
+                set first "grader broke: [lindex [split [string trim $text] \n] end]"
+            } else {
+                set first ""
+                foreach l [split $text \n] {
+                    if {[regexp {^(\S+)\s+(fail|not available)\s} $l -> c]} { set first $c; break }
+                }
+                set first [expr {$first eq "" ? "-" : $first}]
+            }
+            lappend results [list [file rootname [file tail $f]] $g $s $first $r [file tail $f]]
+            puts "[file tail $f]: $line"
+        }
+        set ::celab::grade::done {}
+    }
+    set results [lsort -index 0 $results]
+    set csv "student,grade,sites,first failing check\n"
+    set md "# Grades for $cell ([llength $results] submissions, [expr {([clock milliseconds] - $t0) / 1000}] s)\n\n| student | grade | sites | first failing check |\n|---|---|---|---|\n"
+    foreach r $results {
+        lassign $r stu g s first
+        append csv [join [lmap v [list $stu $g $s $first] {
+            expr {[regexp {[",\n]} $v] ? "\"[string map {\" \"\"} $v]\"" : $v}
+        }] ,] \n
+        append md "| $stu | $g | $s | $first |\n"
+    }
+    spit [file join $out summary.csv] $csv
+    spit [file join $out summary.md] $md
+    puts -nonewline $md
+    puts "summary: [file join $out summary.md] [file join $out summary.csv]"
+    return $broke
+}
+
+#-----------------------------------------------------------------------
+# collect: fileevent handler of a grade-all child process
+#   ch   pipe channel
+# result: none; at end of file appends {ch text status} to ::celab::grade::done
+#-----------------------------------------------------------------------
+proc ::celab::grade::collect {ch} {
+    variable buf
+    append buf($ch) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        set st [catch {close $ch}]
+        set text $buf($ch)
+        unset buf($ch)
+        lappend ::celab::grade::done $ch $text $st
+    }
+}

@@ -1,0 +1,71 @@
+# celab13 — graded layout labs for the IHP SG13G2 open kit
+
+celab13 is a set of layout labs for a course on security standard cells. Each lab is
+one cell that abuts the kit's `sg13g2_stdcell` rows: the staff reference is a Tcl
+generator proc that draws it in Magic, the grader rebuilds a student's answer and
+says `fail`, `pass` or `pass-smaller`.
+
+| lab | cell | what it is |
+|---|---|---|
+| 0 | template | `tech/celab.tcl`: 3.78 um rows, 0.48 um sites, rails, wells, ties, pins |
+| 1 | `celab_tap_1` | well and substrate tap |
+| 2, 3 | `celab_rostage_1`, `celab_rostage_2` | NAND-enabled ring-oscillator stage, Y = !(EN & A) |
+| 4 | `celab_arbstage_1` | arbiter-PUF switch (crossed 2:1 pair, challenge C) |
+| 5 | `celab_arbiter_1` | SR arbiter, Q / Q_N |
+| 6 | `celab_srpuf_1` | cross-coupled power-up bit, RESET_B |
+| 7 | `celab_mtrng_1` | metastable latch TRNG, CLK-driven equaliser |
+| 8 | `celab_shield_1` | shield compare, Y = A XNOR B |
+| 9 | `celab_alarm_1` | sticky alarm latch, SET_B / RESET_B |
+| 9b | `celab_glitch_1` | canary capture flop that fails first under a supply dip |
+| 10 | `celab_decap_1` | decoupling capacitor |
+
+Cells whose folder is not in `cells/` yet are not built; `make` prints the ones that are.
+
+## The two commands
+
+```
+make          # build every cell, run DRC, LVS, template check, simulation, grade the references, print the table
+make test     # every check in tests/*.test; the last line is "N passed, N failed"
+```
+
+Both need only what this machine kind ships: Magic 8.3, netgen, KLayout 0.30 with
+`$PYTHON_EXE` (the kit's `run_drc.py` / `run_lvs.py`), ngspice 45, Icarus, Yosys, OpenSTA,
+OpenROAD, and the kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk` in CI).
+Nothing is installed by the project.
+
+Everything generated goes to `build/` (ignored by git): `build/gds/<cell>.gds` (top cell
+`<cell>`, boundary on prBoundary 189/4), `build/mag`, `build/ext` (Magic extraction),
+`build/drc/<cell>`, `build/lvs/<cell>/{klayout,netgen}`, `build/result/<cell>.*` (one line per
+check), `build/table.md` (the table `make` prints).
+
+## Single steps
+
+```
+tclsh bin/celab build <cell>        # or: make build/gds/<cell>.gds
+make drc-<cell>                      # kit run_drc.py --no_density: "DRC <cell> <errors> <rules>"
+make lvs-<cell>                      # kit run_lvs.py and Magic extraction + netgen
+make check-<cell>                    # template check (checks/template_check.py)
+make sim-<cell>                      # ngspice on the Magic-extracted netlist, typ and slow corners
+tclsh bin/celab grade <cell> <file>  # grade a student's .tcl, .mag or .gds
+tclsh bin/celab lef                  # views/celab13.lef from the built cells
+```
+
+## What each check means
+
+- **DRC**: the kit's KLayout deck, `run_drc.py --no_density`, with no rule switched off.
+  0 errors alone and in the abutment array with kit cells.
+- **LVS**: the kit's KLayout LVS (`run_lvs.py`) against the lab's hand-written `<cell>.cdl`,
+  and Magic extraction compared by netgen with the kit's setup. KLayout does not swap series
+  transistors: the CDL stack order must be the layout's.
+- **template**: `checks/template_check.py` reads `tech/celab.tcl` and fails a cell whose height,
+  width grid, rails, NWell/pSD edges, ties, pins or boundary leave the template.
+
+## Layout
+
+- `tech/celab.tcl` — the template: every dimension, one per line with its reason.
+- `tcl/celab/` — the Tcl package: `util.tcl` (layout helpers run in Magic), `main.tcl`
+  (`bin/celab` build, extract, DRC, LVS, table), `views.tcl` (LEF), and the grader,
+  simulator and checks.
+- `cells/<cell>/` — generator `<cell>.tcl`, reference schematic `<cell>.cdl`, Verilog model
+  `<cell>.v`, `bench/`, and the student handout `README.md`.
+- `checks/` — KLayout Python checks; `tests/` — tcltest files, `tests/cases/` broken answers.
