@@ -14,8 +14,8 @@ shifted by one place per row so that the lab cell has kit cells and itself
 above, below and on both sides. The kit cells sg13g2_inv_1 and sg13g2_nand2_1
 are read from the kit's GDS in place at run time (the array is build output).
 Then runs the kit DRC (run_drc.py --no_density) on each array, 4 in parallel.
-Prints "ABUT <cell> <errors> <rule:count,...>" per cell and writes
-build/abut/abut.txt; exit 0 when every array has 0 errors.
+Prints "ABUT <cell> <errors> <rule:count,...>" per cell and writes it to
+build/abut/<cell>/result.txt and (all cells) build/abut/abut.txt; exit 0 when every array has 0 errors.
 """
 import os
 import sys
@@ -78,9 +78,17 @@ def main(argv):
     for c, (n, rules, _) in zip(cells, res):
         lines.append("ABUT %s %d %s" % (c, n, kitdrc.summary(rules)))
         bad += n > 0
-    os.makedirs(base, exist_ok=True)
+    for c, line in zip(cells, lines):
+        with open(os.path.join(base, c, "result.txt"), "w") as f:
+            f.write(line + "\n")
+    # build/abut/abut.txt: every cell's last result (runs for single cells add up)
+    allr = []
+    for c in kitdrc.lab_cells():
+        p = os.path.join(base, c, "result.txt")
+        if os.path.exists(p):
+            allr.append(open(p).read().strip())
     with open(os.path.join(base, "abut.txt"), "w") as f:
-        f.write("\n".join(lines) + "\n")
+        f.write("\n".join(allr) + "\n")
     print("\n".join(lines))
     return 1 if bad else 0
 

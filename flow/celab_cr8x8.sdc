@@ -6,5 +6,5 @@ set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]
 # alarm_in is asynchronous (it sets the sticky alarm latch directly)
 set_false_path -from [get_ports alarm_in]
 # the arbiter chains race by design and the ring runs free: not timed paths
-set_false_path -through [get_pins -hierarchical -filter "ref_name == celab_arbiter_1"]
-set_false_path -through [get_pins -hierarchical -filter "ref_name =~ celab_rostage_*"]
+set_false_path -through [get_pins -of_objects [get_cells -hierarchical -filter "ref_name == celab_arbiter_1"]]
+set_false_path -through [get_pins -of_objects [get_cells -hierarchical -filter "ref_name =~ celab_rostage_*"]]

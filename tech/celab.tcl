@@ -125,3 +125,37 @@ set ::celab::T(via1_m2_enc)    0.005           ;# Metal2 enclosure of Via1 (Mn.c
 set ::celab::T(via1_m2_end)    0.05            ;# Metal2 endcap enclosure of Via1 (Mn.c1)
 set ::celab::T(tap_sites)      2               ;# celab_tap_1 width: a 1-site tie strip pSD is 0.62x0.36 = 0.22 um2 < pSD.k 0.25 (kit fill_1 fails pSD.k alone the same way); 2 sites = 0.40 um2
 set ::celab::T(via1_m1_side)   0.01            ;# Metal1 side enclosure of Via1 (V1.c); endcaps use via1_m1_enc (V1.c1)
+#--- Liberty characterisation (tcl/celab/char.tcl) ---------------------------
+set ::celab::T(temp_fast)      -40             ;# C, fast corner temperature (kit fast_1p32V_m40C)
+set ::celab::T(mos_fast)       mos_ff          ;# cornerMOSlv.lib section for the fast corner
+set ::celab::T(char_jobs)      4               ;# ngspice processes run at once by bin/celab lib (4 cores)
+set ::celab::T(char_settle)    8.0             ;# ns after an input ramp for the output to settle (slow corner, 0.3 pF x2 load)
+set ::celab::T(char_tstep)     0.005           ;# ns, ngspice .tran step of the characterisation benches
+set ::celab::T(char_resim_tol) 0.10            ;# relative error allowed between a fresh run and the table's bilinear value
+#--- celab_mtrng_1 / celab_glitch_1 (helper H6) ---------------------------
+set ::celab::T(nw_nact_sp)     0.31            ;# NWell space to N+Activ (NW.d): caps NMOS Activ top at nwell_y1 - 0.31
+set ::celab::T(cont_gate_wide) 0.29            ;# Cont to gate beside a band-crossing Metal1 strap: 0.065 + 0.29 - 0.025 - 0.145 = 0.185 >= M1.b to a centred 0.29 pad
+set ::celab::T(strap_w)        0.21            ;# output strap Metal1 width: Via1 0.19 + 2 x V1.c 0.01
+set ::celab::T(pad_m1_w)       0.29            ;# gate pad Metal1 width: Via1 0.19 + 2 x V1.c1 0.05
+set ::celab::T(pad_m1_h)       0.32            ;# gate pad Metal1 height: 0.29 x 0.32 = 0.093 um2 >= M1.d 0.09
+set ::celab::T(mtrng_sites)    12              ;# celab_mtrng_1 width: 5.25 um of Activ from Cnt/Gat/Act rules + wide straps (fits 12 sites)
+set ::celab::T(mtrng_latch_wn) 0.30            ;# latch/load NMOS W: Cnt.a + 2 Cnt.c; weak so the equaliser wins (ngspice: diff decays at tt/ss/sf/fs/ff)
+set ::celab::T(mtrng_latch_wp) 0.42            ;# latch/load PMOS W: puts the latch trip point near VDD/2 (0.60 V tt)
+set ::celab::T(mtrng_tg_w)     0.70            ;# equaliser NMOS and PMOS W: largest that leaves room for the pad below/above (NW.d, M1.b to rails)
+set ::celab::T(mtrng_clk_wn)   0.50            ;# CLK inverter NMOS W (drives the equaliser PMOS gate)
+set ::celab::T(mtrng_clk_wp)   0.70            ;# CLK inverter PMOS W
+set ::celab::T(mtrng_trk_a)    1.50            ;# Metal2 track for node A in the band (pads on it >= Cnt.e from every Activ)
+set ::celab::T(mtrng_trk_b)    1.95            ;# Metal2 track for node B: 0.45 above A (>= M2 width 0.20 + M2.b 0.21)
+set ::celab::T(xor_eq_um2)     0.01            ;# um2, per-layer XOR area (Activ, GatPoly, Metal1) at or below which checks/xor_kit.py calls a lab cell a copy of a kit cell (a 0.01 um2 sliver = 5 nm x 2 um)
+set ::celab::T(mtrng_tg_w)     0.66            ;# (supersedes 0.70 above) equaliser W: 0.66 leaves 0.65 um between its poly end caps for the A and B tracks, so neither track overlaps the CLK or CLK_N poly (equal coupling)
+set ::celab::T(mtrng_trk_a)    1.675           ;# (supersedes 1.50) A track 1.575..1.775: clear of the equaliser NMOS poly end cap (top 1.565)
+set ::celab::T(mtrng_trk_b)    2.105           ;# (supersedes 1.95) B track 2.005..2.205: 0.23 above A (M2.b 0.21), clear of the PMOS end cap (bottom 2.215)
+set ::celab::T(damage_gap_cut) 0.04            ;# um, the spacing damage (tests/damage.test) leaves a Metal1 gap of m1_space - this (0.14 < M1.b 0.18)
+set ::celab::T(mtrng_tg_w)     0.70            ;# (supersedes 0.66 above) equaliser W back to 0.70: with one shared middle track the band between its poly end caps (1.605..2.175) has room
+set ::celab::T(mtrng_trk_mid)  1.89            ;# middle of the band between the equaliser end caps: A (Metal2) and B (Metal1) cross here, equally far from CLK and CLK_N poly
+set ::celab::T(mtrng_trk_side) 1.44            ;# side track (Metal2) for A -> Q buffer and B -> dummy, 0.45 below the middle track (M2 pitch 0.41); also the N-side via of A's strap
+set ::celab::T(decap_f)        1e6             ;# Hz, small-signal frequency of the decap bench (C = |Im I| / 2 pi f; far below the gate RC corner)
+set ::celab::T(decap_min_ratio) 0.9            ;# decap bench bound: C per site >= this x the kit sg13g2_decap_4 C per site (same bench)
+set ::celab::T(decap_max_leak_ratio) 1.25       ;# decap bench bound: leakage per site <= this x the kit sg13g2_decap_4 leakage per site
+set ::celab::T(tap_leak_tol)   0.01            ;# tap bench: |row current - celab_decap_1 current| <= this x decap current (taps add no modelled path)
+set ::celab::T(damage_step)    0.10            ;# um, size of the scripted template damages (tests/lab0.test: rail 0.1 narrower, NWell edge moved)

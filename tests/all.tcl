@@ -4,7 +4,7 @@
 # The last line is "N passed, N failed" (CI reads it).
 set ::T0 [clock milliseconds]
 set here [file dirname [file normalize [info script]]]
-set pats [expr {[llength $argv] ? $argv : {*}]
+set pats [expr {[llength $argv] ? $argv : "*"}]
 set files {}
 foreach p $pats { foreach f [glob -nocomplain [file join $here $p.test]] { lappend files $f } }
 set files [lsort -unique $files]

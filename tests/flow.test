@@ -83,6 +83,12 @@ test flow-2.2 {a GL netlist with one reset inverter turned into a buffer fails} 
     list [dict get $r pass] [expr {[dict get $r mismatches] > 0}]
 } -result {0 1}
 
+test flow-2.3 {a GL netlist with one kit XOR turned into XNOR fails} -constraints models -body {
+    set b [::celab::flow::break_netlist $gl [file join $::ROOT build flow broken2_gl.v] xor2xnor]
+    set r [::celab::flow::sim $b broken2]
+    list [dict get $r pass] [expr {[dict get $r mismatches] > 0}]
+} -result {0 1}
+
 test flow-3.1 {flow/area.md regenerates identically} -body {
     set fh [open [file join $::ROOT flow area.md]]; set old [read $fh]; close $fh
     expr {[::celab::flow::area_table] eq $old}

@@ -154,21 +154,23 @@ proc ::celab::nandpair::draw {cell nsites inL inR outL outR {tie 0}} {
         set px2 [expr {max($cx + $c + $pe, $g + $l)}]
         rect poly $px1 [expr {$icy - $pe}] $px2 [expr {$icy + $c + $pe}]
         rect pc $cx $icy [expr {$cx + $c}] [expr {$icy + $c}]
-        lappend ipads [list $x1 $x2]
-        if {$tie && $name eq $inR} {
-            rect m1 $x1 $piny1 $x2 $piny2
-        } else {
-            pin $name $x1 $piny1 $x2 $piny2 input
-        }
+        rect m1 $x1 $piny1 $x2 $piny2
+        lappend ipads [list $x1 $x2 $name]
     }
     if {$tie} {
         # Metal2 strap joining the two input pads through one Via1 each
         set v  $T(via1)
         set vb $T(via1_border)
-        set vy [um [expr {($piny1 + $piny2 - $v) / 2.0}]]
+        # Via1 at the top of the pad (Metal1 endcap above it), so the pad's
+        # lower part stays plain Metal1 for the pin
+        set vy [um [expr {$piny2 - $T(via1_m1_enc) - $v}]]
+        # pin below it; height an even number of grid steps so that the
+        # label (at the pin centre) stays on the grid
+        set g2 [expr {2 * $T(grid)}]
+        set pin_top [um [expr {$piny1 + $g2 * floor(($vy - $vb - $piny1) / $g2 + 1e-6)}]]
         set xs {}
         foreach pad $ipads {
-            lassign $pad x1 x2
+            lassign $pad x1 x2 -
             set vx [um [expr {($x1 + $x2 - $v) / 2.0}]]
             rect via1 [expr {$vx - $vb}] [expr {$vy - $vb}] [expr {$vx + $v + $vb}] [expr {$vy + $v + $vb}]
             lappend xs $vx
@@ -177,6 +179,15 @@ proc ::celab::nandpair::draw {cell nsites inL inR outL outR {tie 0}} {
         set m2h [expr {max($T(m2_w), $v + 2 * $T(via1_m2_enc))}]
         set m2y [um [expr {$vy + $v / 2.0 - $m2h / 2.0}]]
         rect m2 [expr {[lindex $xs 0] - $m2e}] $m2y [expr {[lindex $xs 1] + $v + $m2e}] [expr {$m2y + $m2h}]
+    }
+    # pins last, so that no later paint (Via1) replaces the labelled Metal1
+    foreach pad $ipads {
+        lassign $pad x1 x2 name
+        if {!$tie} {
+            pin $name $x1 $piny1 $x2 $piny2 input
+        } elseif {$pad eq [lindex $ipads 0]} {
+            pin $name $x1 $piny1 $x2 $pin_top input
+        }
     }
 }
 

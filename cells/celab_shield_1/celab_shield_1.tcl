@@ -37,8 +37,10 @@ proc ::celab::celab_shield_1::draw {} {
     #--- band between the rows: one row of poly contacts, vias on them
     set pcy  [expr {$ny2 + $T(cont_poly_act)}]          ;# poly contact bottom
     set vcy  [expr {$pcy + $c / 2.0}]                   ;# via centre on the pads
-    set padt [expr {$vcy + $half + $T(via1_m1_enc)}]    ;# pad Metal1 top
     set padb [expr {$vcy - $half - $T(via1_m1_enc)}]    ;# pad Metal1 bottom
+    # pad Metal1 top: past the via endcap and tall enough for M1.d
+    set padw [expr {$c + 2 * $me}]
+    set padt [expr {max($vcy + $half + $T(via1_m1_enc), $padb + ceil($T(m1_area) / $padw / $T(grid)) * $T(grid))}]
     set nmt  [expr {$padb - $ms}]                       ;# short NMOS column Metal1 top
     set hy1  [expr {$padt + $ms}]                       ;# band strap (N1, Y) bottom
     set hy2  [expr {$hy1 + $T(m1_w)}]                   ;# band strap top
@@ -105,13 +107,13 @@ proc ::celab::celab_shield_1::draw {} {
     #--- N1: PMOS d1 -> band strap -> NMOS column -> N1 gate pad
     rect m1 $d1 $hy1 [expr {$n1 + $c}] $hy2
     rect m1 $d1 $hy1 [expr {$d1 + $c}] $py2
-    rect m1 $n1 $ny2 [expr {$n1 + $c}] $hy2
+    rect m1 $n1 $nc2 [expr {$n1 + $c}] $hy2
     rect poly $npx [expr {$pcy - $pe}] [expr {$g3 + $l}] [expr {$pcy + $c + $pe}]
     rect pc $ncx $pcy [expr {$ncx + $c}] [expr {$pcy + $c}]
     rect m1 $n1 $pcy [expr {$ncx + $c + $me}] [expr {$pcy + $c}]
 
     #--- Y: NMOS column -> band strap -> PMOS d3 (output pin on the PMOS side)
-    rect m1 $yc $ny2 [expr {$yc + $c}] $hy2
+    rect m1 $yc $nc2 [expr {$yc + $c}] $hy2
     rect m1 $yc $hy1 [expr {$d3 + $c}] $hy2
     rect m1 $d3 $hy1 [expr {$d3 + $c}] [expr {$py2 - $e + $me}]
 
@@ -148,7 +150,7 @@ proc ::celab::celab_shield_1::draw {} {
     }
     rect m2 [expr {$va1 - $m2h}] $at1 [expr {$va2 + $m2h}] $at2
     # N3: Metal2 below A's track, on vias at the bottom of the N3 columns
-    set n3y [expr {$nc1 + $half}]
+    set n3y [expr {$at1 - $T(m2_space) - max($T(m2_w) / 2.0, $half + $T(via1_m2_enc))}]
     set n3v {}
     foreach x [list $d3 $d5] {
         lappend n3v [via1 [expr {$x + $c / 2.0}] $n3y v h]
@@ -157,5 +159,7 @@ proc ::celab::celab_shield_1::draw {} {
     rect m2 [lindex $n3v 0 0] [lindex $n3v 0 1] [lindex $n3v 1 2] [lindex $n3v 1 3]
 
     #--- output pin on the PMOS Y column
-    pin Y $d3 $hy1 [expr {$d3 + $c}] [expr {$py2 - $e + $me}] output
+    # (height rounded so that the label at the pin centre lies on the grid)
+    set ytop [expr {$hy1 + 2 * [um [expr {($py2 - $e + $me - $hy1) / 2.0}]]}]
+    pin Y $d3 $hy1 [expr {$d3 + $c}] $ytop output
 }

@@ -163,10 +163,19 @@ proc ::celab::flow::sim {{netlist ""} {tag gl}} {
 #   out      file to write
 #   how      inv2buf: the first sg13g2_inv_1 that drives a celab_srpuf_1 RESET_B
 #            whose POWERUP is 1 becomes a sg13g2_buf_1 (the reset inverter lost)
+#            xor2xnor: the first sg13g2_xor2_1 becomes a sg13g2_xnor2_1
 # result: out; an error if the pattern is not found
 #-----------------------------------------------------------------------
 proc ::celab::flow::break_netlist {netlist out {how inv2buf}} {
     set f [open $netlist]; set x [read $f]; close $f
+    if {$how eq "xor2xnor"} {
+        # sg13g2_xor2_1 (X, A, B) -> sg13g2_xnor2_1 (Y, A, B)
+        if {![regexp -indices {sg13g2_xor2_1 [^;]*;} $x span]} { error "break_netlist: no sg13g2_xor2_1 in $netlist" }
+        set inst [string map {sg13g2_xor2_1 sg13g2_xnor2_1 .X( .Y(} [string range $x {*}$span]]
+        set x [string replace $x {*}$span $inst]
+        set f [open $out w]; puts -nonewline $f $x; close $f
+        return $out
+    }
     # net on RESET_B of a POWERUP=1 SR-PUF cell
     set net ""
     foreach {all body} [regexp -all -inline {celab_srpuf_1\s*#\(([^;]*?);} $x] {

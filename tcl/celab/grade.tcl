@@ -166,7 +166,7 @@ proc ::grade_begin {want name nsites {ties 1}} {
     return [::celab::util::begin $name $nsites $ties]
 }
 proc ::grade_magic {cmd args} { return [$cmd {*}$args] }
-proc ::grade_puts {args} { puts "GEN: [lindex $args end]" }
+proc ::grade_puts {args} { puts "GEN: [string map {\n " " \r " "} [lindex $args end]]" }
 set c [interp create -safe]
 foreach cmd {@REFUSED@} {
     if {$cmd in [$c eval {info commands}]} {
@@ -419,12 +419,21 @@ proc ::celab::grade::grade {cell path} {
         set copy [file join $dir in $name]
         file copy -force $path $copy
         set why ""
+        set trusted [expr {$path eq [file normalize [file join $root cells $cell $cell.tcl]]}]
         switch -- $type {
             tcl {
-                set s [file join $dir log build.tcl]
-                spit $s [safe_build_script $cell $copy $dir]
-                set r [magic $s [file join $dir log build.log]]
-                if {![dict get $r ok]} { set why [dict get $r reason] }
+                if {$trusted} {
+                    # the staff reference itself: staff code, built as bin/celab
+                    # build does (it may source a sibling reference's file);
+                    # the copy in ref/ was built that way a moment ago
+                    file copy -force [file join $dir ref mag $cell.mag] [file join $dir mag $cell.mag]
+                    file copy -force [file join $dir ref gds $cell.gds] $gds
+                } else {
+                    set s [file join $dir log build.tcl]
+                    spit $s [safe_build_script $cell $copy $dir]
+                    set r [magic $s [file join $dir log build.log]]
+                    if {![dict get $r ok]} { set why [dict get $r reason] }
+                }
             }
             mag {
                 set why [mag_outside $copy]
@@ -466,7 +475,8 @@ proc ::celab::grade::grade {cell path} {
             row build fail $why [ms $t0]
             set failed build
         } else {
-            row build pass "[string toupper $type] -> $cell.gds" "cells=$cells; [ms $t0]"
+            set how [expr {$type eq "tcl" ? ($trusted ? "staff generator (as bin/celab build)" : "generator in a safe interpreter") : "read by Magic"}]
+            row build pass "[string toupper $type] -> $cell.gds, $how" "cells=$cells; [ms $t0]"
         }
     } else {
         row build skipped "skipped (earlier failure)"
@@ -507,7 +517,7 @@ proc ::celab::grade::grade {cell path} {
             if {[llength $missing] || [llength $extra]} {
                 set why "pins differ from the reference ([join $refpins { }]):"
                 if {[llength $missing]} { append why " missing [join $missing {, }]" }
-                if {[llength $extra]} { append why " [expr {[llength $missing] ? ";" : ""}] not in the reference [join $extra {, }]" }
+                if {[llength $extra]} { append why "[expr {[llength $missing] ? ";" : ""}] not in the reference [join $extra {, }]" }
             }
         }
         if {$why eq ""} {
@@ -529,10 +539,10 @@ proc ::celab::grade::grade {cell path} {
             }
         }
         if {$why ne ""} {
-            row template [expr {[info exists tres] ? $tres : "fail"}] $why "$tfig; [ms $t0]"
+            row template [expr {[info exists tres] ? $tres : "fail"}] $why [expr {$tfig eq "" ? [ms $t0] : "$tfig; [ms $t0]"}]
             set failed template
         } else {
-            row template pass "pins [join [dict get $facts pins] { }]" "$tfig; [ms $t0]"
+            row template pass "pins [join [dict get $facts pins] { }]" [expr {$tfig eq "" ? [ms $t0] : "$tfig; [ms $t0]"}]
         }
     } else {
         row template skipped "skipped (earlier failure)"
@@ -598,6 +608,7 @@ proc ::celab::grade::grade {cell path} {
             if {$why eq "" && !$nmatch} { set why "netgen LVS: [dict get $n reason] (KLayout matched)" }
         }
         set fig "klayout=[expr {[dict get $k match] ? "match" : "mismatch"}] netgen=[expr {[info exists n] ? ([dict get $n match] ? "match" : "mismatch") : "-"}] devices=$kdev; [ms $t0]"
+        if {[dict get $rc devices] == 0} { set fig "klayout=n/a netgen=n/a (no devices) devices=$kdev; [ms $t0]" }
         if {$why ne ""} {
             row lvs fail $why $fig
             set failed lvs
@@ -710,7 +721,8 @@ proc ::celab::grade::report_md {cell res} {
 
 #-----------------------------------------------------------------------
 # cmd::grade: bin/celab grade <cell> <file>
-# result: 0 when grading ran (whatever the grade); prints the table, the
+# result: none (exit 0) when grading ran, whatever the grade; an error
+#         (exit 1) when the grader itself broke; prints the table, the
 #         report path and, last, "GRADE <cell> <grade> sites=<n> ref=<m>"
 #-----------------------------------------------------------------------
 proc ::celab::cmd::grade {args} {
@@ -725,7 +737,9 @@ proc ::celab::cmd::grade {args} {
         ::celab::main::save_result $cell grade [dict get $res line]
     }
     puts [dict get $res line]
-    return 0
+    # exit status 0: main.tcl turns an integer result into "celab: <n>" and
+    # exit 1 (a return inside its catch), so success returns nothing
+    return
 }
 
 #-----------------------------------------------------------------------
@@ -733,7 +747,7 @@ proc ::celab::cmd::grade {args} {
 #   grades every file of the folder (one per student), a few at once, each
 #   in its own bin/celab grade process; writes build/grade/<cell>/summary.md
 #   and summary.csv (student, grade, sites, first failing check)
-# result: 0 when every grade ran
+# result: none when every grade ran, an error otherwise
 #-----------------------------------------------------------------------
 proc ::celab::cmd::grade-all {args} {
     if {[llength $args] != 2} { error "usage: celab grade-all <cell> <folder>" }
@@ -788,11 +802,12 @@ proc ::celab::cmd::grade-all {args} {
         }] ,] \n
         append md "| $stu | $g | $s | $first |\n"
     }
-    spit [file join $out summary.csv] $csv
-    spit [file join $out summary.md] $md
+    ::celab::grade::spit [file join $out summary.csv] $csv
+    ::celab::grade::spit [file join $out summary.md] $md
     puts -nonewline $md
     puts "summary: [file join $out summary.md] [file join $out summary.csv]"
-    return $broke
+    if {$broke} { error "the grader broke on some submissions (grade \"error\" in the summary)" }
+    return
 }
 
 #-----------------------------------------------------------------------

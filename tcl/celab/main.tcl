@@ -104,7 +104,7 @@ proc ::celab::main::run {r argv} {
     }
     set cmd [lindex $argv 0]
     set args [lrange $argv 1 end]
-    if {[catch {
+    set rc [catch {
         switch -- $cmd {
             build   { build [expr {[llength $args] ? $args : [cells]}] }
             cells   { puts [join [cells] \n] }
@@ -121,8 +121,9 @@ proc ::celab::main::run {r argv} {
                 if {[string is integer -strict $st]} { return $st }
             }
         }
-    } err opts]} {
-        if {[dict get $opts -code] == 2} { return $err }   ;# a command's own exit status
+    } err opts]
+    if {$rc == 2} { return $err }   ;# a command's own exit status
+    if {$rc == 1} {
         puts stderr "celab: $err"
         return 1
     }

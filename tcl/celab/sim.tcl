@@ -94,6 +94,30 @@ proc ::celab::sim::subckt_ports {netlist subckt} {
 }
 
 #-----------------------------------------------------------------------
+# strip_comments: Verilog text without // and /* */ comments (whichever
+#       opens first wins, so "//****" lines are line comments)
+#   text   Verilog source
+# result: the text with comments removed
+#-----------------------------------------------------------------------
+proc ::celab::sim::strip_comments {text} {
+    set out ""; set i 0
+    while {[regexp -indices -start $i {//|/\*} $text m]} {
+        set a [lindex $m 0]
+        append out [string range $text $i [expr {$a - 1}]]
+        if {[string index $text [expr {$a + 1}]] eq "/"} {
+            set e [string first \n $text $a]
+        } else {
+            set e [string first "*/" $text [expr {$a + 2}]]
+            if {$e >= 0} { incr e 2 }
+        }
+        if {$e < 0} { return $out }
+        set i $e
+    }
+    append out [string range $text $i end]
+    return $out
+}
+
+#-----------------------------------------------------------------------
 # vmodel: inputs and outputs of a Verilog module
 #   vfile   Verilog file
 #   module  module name
@@ -103,11 +127,11 @@ proc ::celab::sim::subckt_ports {netlist subckt} {
 proc ::celab::sim::vmodel {vfile module} {
     variable supplies_hi; variable supplies_lo
     set f [open $vfile]; set text [read $f]; close $f
-    regsub -all {/\*.*?\*/} $text "" text
-    regsub -all -line {//.*$} $text "" text
-    if {![regexp "module\\s+$module\\y(.*?)\\yendmodule" $text -> body]} {
-        error "$vfile has no module $module"
-    }
+    set text [strip_comments $text]
+    if {![regexp -indices "\\ymodule\\s+$module\\y" $text m]} { error "$vfile has no module $module" }
+    set e [string first endmodule $text [lindex $m 1]]
+    if {$e < 0} { error "$vfile: module $module has no endmodule" }
+    set body [string range $text [expr {[lindex $m 1] + 1}] [expr {$e - 1}]]
     set ins {}; set outs {}; set sup {}
     # each direction keyword owns the text up to the next keyword, ';' or ')'
     set body [string map {( ; ) ;} $body]
@@ -134,9 +158,13 @@ proc ::celab::sim::vmodel {vfile module} {
     if {![llength $outs]} { error "$vfile: module $module has no output" }
     set seq [regexp {\yalways\y|\yinitial\y} $body]
     # UDP instances (kit style) are sequential when the UDP is
-    foreach {- u} [regexp -all -inline {\yprimitive\s+(\w+)} $text] {
-        if {[regexp {\yreg\y} [lindex [regexp -inline "primitive\\s+$u\\y(.*?)endprimitive" $text] 1]] &&
-            [regexp "\\y$u\\y" $body]} { set seq 1 }
+    set ut $text
+    if {[regexp {\yihp_\w+} $body]} { set f [open [kit_udp]]; append ut [read $f]; close $f }
+    foreach m [regexp -all -inline -indices {\yprimitive\s+\w+} $ut] {
+        set a [lindex $m 0]
+        set u [lindex [string range $ut {*}$m] 1]
+        set e [string first endprimitive $ut $a]
+        if {[regexp {\yreg\y} [string range $ut $a $e]] && [regexp "\\y$u\\y" $body]} { set seq 1 }
     }
     return [dict create inputs $ins outputs $outs supplies $sup seq $seq]
 }
@@ -243,8 +271,11 @@ proc ::celab::sim::icarus {vfile module model steps dir {files {}}} {
     append tb "    \$finish;\n  end\nendmodule\n"
     set tbf [file join $dir tb_$module.v]
     set f [open $tbf w]; puts -nonewline $f $tb; close $f
+    # kit-style models call the kit's UDPs (ihp_mux2, ...): read them in place
+    set f [open $vfile]; set vt [read $f]; close $f
+    if {[regexp {\yihp_\w+} $vt] && ![regexp {\yprimitive\y} $vt]} { lappend files [kit_udp] }
     set exe [file join $dir tb_$module.vvp]
-    if {[catch {exec iverilog -g2012 -o $exe $tbf $vfile {*}$files 2>@1} msg]} {
+    if {[catch {exec iverilog -g2012 -s celab_tb -DFUNCTIONAL -o $exe $tbf $vfile {*}$files 2>@1} msg]} {
         error "iverilog failed on $vfile: $msg"
     }
     set out [exec vvp -n $exe]
@@ -466,12 +497,12 @@ proc ::celab::sim::ensure_pex {cell} {
 
 #-----------------------------------------------------------------------
 # cmd::sim: bin/celab sim <cell>...
-# result: 0 when every cell passes, 1 otherwise; prints and saves
-#         "SIM <cell> pass|fail <reason>"
+# result: empty when every cell passes, an error naming the failing cells
+#         otherwise (exit status 1); prints and saves "SIM <cell> pass|fail <reason>"
 #-----------------------------------------------------------------------
 proc ::celab::cmd::sim {args} {
     if {![llength $args]} { error "usage: celab sim <cell>..." }
-    set st 0
+    set bad {}
     foreach cell $args {
         set t0 [clock milliseconds]
         set pex [::celab::sim::ensure_pex $cell]
@@ -480,9 +511,12 @@ proc ::celab::cmd::sim {args} {
         ::celab::main::save_result $cell sim $line
         puts $line
         puts [format "  (%.1f s)" [expr {([clock milliseconds] - $t0) / 1000.0}]]
-        if {![dict get $r pass]} { set st 1 }
+        if {![dict get $r pass]} { lappend bad $cell }
     }
-    return $st
+    # main.tcl's dispatcher turns a returned integer into TCL_RETURN inside its
+    # catch (exit 1 even for 0), so: nothing on success, an error on failure
+    if {[llength $bad]} { error "sim failed: [join $bad { }]" }
+    return
 }
 
 #-----------------------------------------------------------------------
@@ -626,6 +660,9 @@ proc ::celab::sim::measure {netlist subckt ports spec corner {dir ""}} {
 #   cell   kit cell name
 # result: path / dict sites um2
 #-----------------------------------------------------------------------
+proc ::celab::sim::kit_udp {} {
+    return [file join [::celab::main::pdk] libs.ref sg13g2_stdcell verilog sg13g2_udp.v]
+}
 proc ::celab::sim::kit_spice {} {
     return [file join [::celab::main::pdk] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 }
@@ -727,7 +764,7 @@ proc ::celab::sim::compare {cell} {
 
 #-----------------------------------------------------------------------
 # cmd::compare: bin/celab compare <cell>... -> reports/<cell>_compare.md
-# result: 0
+# result: empty (an error stops it)
 #-----------------------------------------------------------------------
 proc ::celab::cmd::compare {args} {
     if {![llength $args]} { error "usage: celab compare <cell>..." }
@@ -764,9 +801,9 @@ proc ::celab::cmd::compare {args} {
         set f [open [file join $r reports ${cell}_compare.md] w]; puts -nonewline $f $md; close $f
         puts -nonewline $md
     }
-    return 0
+    return
 }
-proc ::celab::cmd::fmt3 {v} { expr {$v eq "" ? "-" : [format %.3f $v]} }
+proc ::celab::cmd::fmt3 {v} { if {$v eq ""} { return - } ; return [format %.3f $v] }
 
 #-----------------------------------------------------------------------
 # ring: ring oscillator of N NAND stages, every stage's second input on EN
@@ -821,7 +858,7 @@ proc ::celab::sim::ring {netlist subckt ports data en out corner dir} {
 #-----------------------------------------------------------------------
 # cmd::ring: bin/celab ring -> reports/ring.md (celab_rostage_1 vs kit nand2_1)
 #   args   ?lab cell? (default celab_rostage_1); pins from bench/<cell>.kit
-# result: 0 when both rings oscillate and stop, 1 otherwise
+# result: empty when both rings oscillate and stop, an error otherwise
 #-----------------------------------------------------------------------
 proc ::celab::cmd::ring {args} {
     set r [::celab::sim::root]
@@ -865,5 +902,62 @@ proc ::celab::cmd::ring {args} {
     file mkdir [file join $r reports]
     set f [open [file join $r reports ring.md] w]; puts -nonewline $f $md; close $f
     puts -nonewline $md
-    return [expr {!$ok}]
+    if {!$ok} { error "ring: a ring did not oscillate or did not stop (see reports/ring.md)" }
+    return
+}
+
+#-----------------------------------------------------------------------
+# mutate: a faulty copy of a netlist, for negative controls of check
+#   netlist  SPICE file (one .subckt <subckt>)
+#   subckt   subcircuit name
+#   kind     stuck0 | stuck1 <pin>: the pin's internal net is cut from the
+#              port and the port tied to the VSS / VDD port by a 0 V source
+#            swap <p> <q>: every device and capacitor terminal on net p moves to
+#              net q and back (the two pins wired the wrong way round inside)
+#   out      file to write
+# result: out
+#-----------------------------------------------------------------------
+proc ::celab::sim::mutate {netlist subckt kind out} {
+    variable supplies_hi; variable supplies_lo
+    set f [open $netlist]; set text [read $f]; close $f
+    set text [regsub -all {\n\+} $text " "]
+    set ports [subckt_ports $netlist $subckt]
+    set res {}; set in 0
+    lassign $kind op p q
+    set pi [lsearch -nocase -exact $ports $p]
+    if {$pi < 0} { error "mutate: $p is not a port of $subckt" }
+    set p [lindex $ports $pi]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && [string equal -nocase $name $subckt]} {
+            set in 1
+            if {$op eq "swap"} {
+                set qi [lsearch -nocase -exact $ports $q]
+                if {$qi < 0} { error "mutate: $q is not a port of $subckt" }
+                set q [lindex $ports $qi]
+            }
+            lappend res $line
+            if {$op in {stuck0 stuck1}} {
+                set want [expr {$op eq "stuck0" ? $supplies_lo : $supplies_hi}]
+                set rail [lsearch -inline -regexp $ports "(?i)^([join $want |])\$"]
+                if {$rail eq ""} { error "mutate: no supply port for $op" }
+                lappend res "Vstuck_$p $p $rail 0"
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} { set in 0 }
+        if {$in && [regexp {^\s*[XxCcRrMm]} $line]} {
+            set line [join [lmap w [regexp -all -inline {\S+} $line] {
+                if {[string equal -nocase $w $p]} {
+                    expr {$op eq "swap" ? $q : "${p}_cut"}
+                } elseif {$op eq "swap" && [string equal -nocase $w $q]} {
+                    set p
+                } else { set w }
+            }] " "]
+        }
+        lappend res $line
+    }
+    if {$op ni {stuck0 stuck1 swap}} { error "mutate: unknown kind $op" }
+    file mkdir [file dirname $out]
+    set f [open $out w]; puts $f [join $res \n]; close $f
+    return $out
 }

@@ -239,3 +239,4 @@ proc ::celab::util::via1 {cx cy {m1dir v} {m2dir h}} {
     rect m2 {*}$m
     return $m
 }
+namespace eval ::celab::util { namespace export via1 }

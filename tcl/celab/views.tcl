@@ -50,7 +50,6 @@ proc ::celab::views::lef_macro {cell} {
     append t "  SIZE [fmt $w] BY [fmt $h] ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;\n"
     foreach {pin dir} [dict get $info pins] {
         if {![dict exists $pinrects $pin]} { error "$cell: pin $pin has no Metal1 shape under its label" }
-        set use [dict get {VDD POWER VSS GROUND} $pin]
         append t "  PIN $pin\n    DIRECTION $dir ;\n"
         if {$pin in {VDD VSS}} {
             append t "    USE [expr {$pin eq "VDD" ? "POWER" : "GROUND"}] ;\n    SHAPE ABUTMENT ;\n"

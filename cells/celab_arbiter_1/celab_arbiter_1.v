@@ -1,0 +1,70 @@
+// celab13 lab cell model, in the style of the kit's sg13g2_stdcell.v / sg13g2_udp.v
+
+`timescale 1ns/10ps
+`ifdef _udp_def_celab_nandlatch_
+`else
+`define _udp_def_celab_nandlatch_
+// State of a cross-coupled NAND2 pair  q1 = !(s_b & q0), q0 = !(r_b & q1):
+// the value q1 keeps once both inputs are high. Both inputs low is not a
+// stored state (both outputs are 1): the state is x until one input rises,
+// and the input that is released last decides; both released in the same
+// instant is a race the model does not resolve (x).
+primitive celab_udp_nandlatch (q, s_b, r_b);
+	output q;
+	reg q;
+	input s_b, r_b;
+
+	table
+	//	s_b r_b : q : q+
+		0 1 : ? : 1;
+		1 0 : ? : 0;
+		0 0 : ? : x;
+		1 1 : ? : -;
+		x 1 : 1 : 1;
+		1 x : 0 : 0;
+	endtable
+endprimitive
+`endif
+
+// type: arbiter
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2 (celab13 lab cell)
+//   module name      : celab_arbiter_1
+//   cell_description : SR arbiter, cross-coupled NAND2 pair.
+//                      Q_N = !(A & Q), Q = !(B & Q_N).
+//                      A and B low: idle, Q = Q_N = 1.
+//                      A rises first: Q = 1, Q_N = 0 (A won); B first: Q = 0,
+//                      Q_N = 1; the decision holds while both stay high.
+//                      A and B rising in the same instant: Q and Q_N x
+//                      (metastable race, resolved in silicon by mismatch).
+//*****************************************************************
+
+module celab_arbiter_1 (Q, Q_N, A, B);
+
+	output Q, Q_N;
+	input A, B;
+
+	// Function
+
+	wire int_fwire_st, int_fwire_na, int_fwire_nb, int_fwire_nst;
+
+	celab_udp_nandlatch (int_fwire_st, B, A);
+	not (int_fwire_nb, B);
+	or (Q, int_fwire_nb, int_fwire_st);
+	not (int_fwire_na, A);
+	not (int_fwire_nst, int_fwire_st);
+	or (Q_N, int_fwire_na, int_fwire_nst);
+
+	// Timing
+
+	specify
+		(A => Q) = (0.0,0.0);
+		(A => Q_N) = (0.0,0.0);
+		(B => Q) = (0.0,0.0);
+		(B => Q_N) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine

@@ -1,0 +1,789 @@
+# tcl/celab/char.tcl -- Liberty characterisation of the lab cells with ngspice
+#
+#   celab lib ?-out DIR? ?CELL ...?    characterise every cell at the three kit
+#                                      corners and write DIR/celab13_<corner>.lib
+#                                      (default views/); tables in build/char/
+#   celab resim ?-lib DIR? ?-corner C? one arc per cell re-simulated at a slew and
+#                                      load off the table grid, compared with the
+#                                      table's bilinear value (tolerance char_resim_tol)
+#   celab libcompare                   reports/compare.md: lab cells beside the kit
+#                                      cells (same benches on the kit's SPICE, and
+#                                      the kit's own Liberty values)
+#   celab datasheet ?CELL ...?         cells/<cell>/datasheet.md from build/char
+#
+# Netlists: the lab cell's Magic extraction with coupling C
+# (build/ext/<cell>/<cell>_pex.spice, made by ::celab::sim::ensure_pex) and the
+# kit's libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice, both used in place.
+# Model setup (.lib cornerMOSlv.lib <section>, the kit's .spiceinit beside each
+# deck, .temp, supply) is ::celab::sim::deck_head; the grid (index_1/index_2) is
+# read from the kit's typ Liberty templates, never typed.
+#
+# One ngspice process per timing arc: the deck holds one instance of the cell per
+# (slew, load) grid point, each with its own supply, input source and load, so a
+# single transient sweeps the whole 7x7 table; T(char_jobs) processes run at once.
+#
+# Conventions (the kit's Liberty header): delay 50%-50%, transition 20%-80%
+# (slew_derate 1, so a table slew s is a linear ramp of s/0.6 from 0 to VDD),
+# internal energy in pJ = supply energy of the transition minus the energy put
+# into the load capacitance (C*VDD^2 on an output rise), leakage in pW,
+# capacitance in pF = input charge / VDD on the input edge at grid point [3][3].
+
+namespace eval ::celab::char {
+    variable corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
+    variable kittext
+    array set kittext {}
+    # lab cell -> kit cells it is compared with (count x cell)
+    variable kitpair {
+        celab_rostage_1 {1 sg13g2_nand2_1}
+        celab_rostage_2 {1 sg13g2_nand2_2}
+        celab_arbstage_1 {2 sg13g2_mux2_1}
+        celab_shield_1  {1 sg13g2_xnor2_1}
+        celab_arbiter_1 {2 sg13g2_nand2_1}
+        celab_srpuf_1   {1 sg13g2_dlhq_1}
+        celab_alarm_1   {1 sg13g2_dlhq_1}
+        celab_mtrng_1   {1 sg13g2_dlhq_1}
+        celab_glitch_1  {1 sg13g2_dfrbp_1}
+        celab_decap_1   {1 sg13g2_decap_4}
+    }
+}
+namespace eval ::celab::cmd {}
+
+proc ::celab::char::T {name} { ::celab::sim::T $name }
+proc ::celab::char::root {} { ::celab::sim::root }
+
+#-----------------------------------------------------------------------
+# corner: model section, supply and temperature of a kit-named corner
+#   name   typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C
+# result: dict name lib vdd temp (for ::celab::sim::deck_head)
+#-----------------------------------------------------------------------
+proc ::celab::char::corner {name} {
+    switch -- $name {
+        typ_1p20V_25C   { set k {mos_typ vdd temp} }
+        slow_1p08V_125C { set k {mos_slow vdd_slow temp_slow} }
+        fast_1p32V_m40C { set k {mos_fast vdd_fast temp_fast} }
+        default { error "unknown corner $name" }
+    }
+    lassign $k l v t
+    return [dict create name $name lib [T $l] vdd [T $v] temp [T $t]]
+}
+
+#-----------------------------------------------------------------------
+# kit_lib / kit_text: the kit's Liberty file of a corner and its text (cached)
+#   corner   corner name
+# result: path / text
+#-----------------------------------------------------------------------
+proc ::celab::char::kit_lib {corner} {
+    return [file join [::celab::main::pdk] libs.ref sg13g2_stdcell lib sg13g2_stdcell_$corner.lib]
+}
+proc ::celab::char::kit_text {corner} {
+    variable kittext
+    if {![info exists kittext($corner)]} {
+        set f [open [kit_lib $corner]]; set kittext($corner) [read $f]; close $f
+    }
+    return $kittext($corner)
+}
+
+#-----------------------------------------------------------------------
+# block: the brace-matched Liberty group that starts at a header
+#   text     Liberty text
+#   header   exact group header, e.g. "cell (sg13g2_nand2_1)"
+# result: the group text from the header to its closing brace ("" if absent)
+#-----------------------------------------------------------------------
+proc ::celab::char::block {text header} {
+    set a [string first "$header \{" $text]
+    if {$a < 0} { return "" }
+    set i [string first "\{" $text $a]
+    set depth 0
+    set n [string length $text]
+    for {} {$i < $n} {incr i} {
+        set ch [string index $text $i]
+        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} {
+            incr depth -1
+            if {$depth == 0} { return [string range $text $a $i] }
+        }
+    }
+    error "unbalanced group $header"
+}
+
+#-----------------------------------------------------------------------
+# grid: the kit's table indices (typ Liberty templates)
+# result: dict slew {index_1} load {index_2} cons {constraint index}
+#-----------------------------------------------------------------------
+proc ::celab::char::grid {} {
+    set t [kit_text typ_1p20V_25C]
+    set g [dict create]
+    foreach {key hdr} {delay "lu_table_template (TIMING_DELAY_7x7ds1)" cons "lu_table_template (CONSTRAINT_4x4)"} {
+        set b [block $t $hdr]
+        if {$b eq ""} { error "kit Liberty has no $hdr" }
+        regexp {index_1 \("([^"]*)"\)} $b -> i1
+        set i1 [lmap v [split $i1 ,] {string trim $v}]
+        if {$key eq "delay"} {
+            regexp {index_2 \("([^"]*)"\)} $b -> i2
+            dict set g slew $i1
+            dict set g load [lmap v [split $i2 ,] {string trim $v}]
+        } else {
+            dict set g cons $i1
+        }
+    }
+    return $g
+}
+
+#-----------------------------------------------------------------------
+# fexpr / fvalue: a Liberty function as a Tcl expression, and its value
+#   func   Liberty function text (! * & + | ^ and parentheses)
+#   vals   dict pin -> 0|1
+# result: expression text / 0|1
+#-----------------------------------------------------------------------
+proc ::celab::char::fexpr {func} {
+    set e ""
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z_0-9]*|[!*&+|^()]|\S} $func] {
+        switch -- $tok {
+            * - & { append e " && " }
+            + - | { append e " || " }
+            ^ { append e " ^ " }
+            ! - ( - ) { append e $tok }
+            default { append e "\[dict get \$vals $tok\]" }
+        }
+    }
+    return $e
+}
+proc ::celab::char::fvalue {func vals} {
+    return [expr [fexpr $func] ? 1 : 0]
+}
+
+#-----------------------------------------------------------------------
+# vecs: every input vector of n inputs, first input most significant
+# result: list of lists of 0/1
+#-----------------------------------------------------------------------
+proc ::celab::char::vecs {n} {
+    set out {}
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        set vec {}
+        for {set i 0} {$i < $n} {incr i} { lappend vec [expr {($v >> ($n - 1 - $i)) & 1}] }
+        lappend out $vec
+    }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# sop: a Liberty function from a truth column (kit style: * and +)
+#   ins    input names
+#   col    dict vec -> 0|1
+# result: "!(...)" of the zeros when they are fewer, else the sum of the ones;
+#         "0" / "1" for constants
+#-----------------------------------------------------------------------
+proc ::celab::char::sop {ins col} {
+    set ones {}; set zeros {}
+    dict for {v o} $col { if {$o} { lappend ones $v } else { lappend zeros $v } }
+    if {![llength $zeros]} { return 1 }
+    if {![llength $ones]} { return 0 }
+    set term {{v ins} {
+        join [lmap i $ins x $v {expr {$x ? $i : "!$i"}}] *
+    }}
+    if {[llength $zeros] < [llength $ones]} {
+        set t [lmap v $zeros {apply $term $v $ins}]
+        return [expr {[llength $t] == 1 ? "!([lindex $t 0])" : "!([join [lmap x $t {string cat ( $x )}] +])"}]
+    }
+    set t [lmap v $ones {apply $term $v $ins}]
+    return [expr {[llength $t] == 1 ? [lindex $t 0] : [join [lmap x $t {string cat ( $x )}] +]}]
+}
+
+#-----------------------------------------------------------------------
+# when: a Liberty 'when' condition of an input vector (kit style)
+#   ins vec
+# result: text such as "!A&B"
+#-----------------------------------------------------------------------
+proc ::celab::char::when {ins vec} {
+    return [join [lmap i $ins x $vec {expr {$x ? $i : "!$i"}}] &]
+}
+
+#-----------------------------------------------------------------------
+# lab_desc: what the characteriser needs to know about a lab cell
+#   cell   lab cell
+# result: dict name netlist subckt ports inputs outputs truth (vec -> outs)
+#         kind comb|phys|seq sites area footprint drive
+#-----------------------------------------------------------------------
+proc ::celab::char::lab_desc {cell} {
+    set r [root]
+    set info [::celab::views::cell_info $cell]
+    set ins {}; set outs {}
+    foreach {p d} [dict get $info pins] {
+        if {$p in {VDD VSS}} continue
+        if {$d eq "INPUT"} { lappend ins $p } elseif {$d eq "OUTPUT"} { lappend outs $p }
+    }
+    set pex [::celab::sim::ensure_pex $cell]
+    set a [::celab::sim::lab_area $cell]
+    set d [dict create name $cell netlist $pex subckt $cell ports [::celab::sim::subckt_ports $pex $cell] \
+               sites [dict get $a sites] area [expr {[dict get $a sites] * [T site_w] * [T row_h]}] \
+               footprint [regsub {_\d+$} [regsub {^celab_} $cell ""] ""] \
+               drive [expr {[regexp {_(\d+)$} $cell -> n] ? $n : 1}] \
+               kind phys inputs {} outputs {} truth {}]
+    if {![llength $outs]} { return $d }
+    set vfile [file join $r cells $cell $cell.v]
+    if {![file exists $vfile]} { error "$cell: no Verilog model $vfile" }
+    set model [::celab::sim::vmodel $vfile $cell]
+    # pin order of the CDL; the model must agree on the pins
+    foreach p [concat $ins $outs] {
+        if {$p ni [concat [dict get $model inputs] [dict get $model outputs]]} { error "$cell: pin $p not in $vfile" }
+    }
+    if {[dict get $model seq]} { dict set d kind seq; dict set d inputs $ins; dict set d outputs $outs; return $d }
+    set t [::celab::sim::truth $vfile $cell $model [file join $r build char icarus $cell]]
+    # reorder to the CDL's input order
+    set mi [dict get $model inputs]; set mo [dict get $model outputs]
+    set truth [dict create]
+    foreach v [vecs [llength $ins]] {
+        set mv [lmap i $mi {lindex $v [lsearch -exact $ins $i]}]
+        set o [dict get $t $mv]
+        dict set truth $v [lmap p $outs {lindex $o [lsearch -exact $mo $p]}]
+    }
+    dict set d kind comb; dict set d inputs $ins; dict set d outputs $outs; dict set d truth $truth
+    return $d
+}
+
+#-----------------------------------------------------------------------
+# kit_desc: the same for a kit cell, from its Liberty pins and SPICE netlist
+#   kit    kit cell name (combinational or decap)
+# result: dict as lab_desc
+#-----------------------------------------------------------------------
+proc ::celab::char::kit_desc {kit} {
+    set b [block [kit_text typ_1p20V_25C] "cell ($kit)"]
+    if {$b eq ""} { error "kit Liberty has no cell $kit" }
+    set spice [::celab::sim::kit_spice]
+    set a [::celab::sim::kit_area $kit]
+    regexp {area : ([0-9.]+)} $b -> area
+    set d [dict create name $kit netlist $spice subckt $kit ports [::celab::sim::subckt_ports $spice $kit] \
+               sites [dict get $a sites] area $area footprint "" drive [expr {[regexp {_(\d+)$} $kit -> n] ? $n : 1}] \
+               kind phys inputs {} outputs {} truth {}]
+    set ins {}; set outs {}; set func [dict create]
+    foreach {- p body} [regexp -all -inline {pin \((\w+)\) \{(.*?)\n    \}} $b] {
+        regexp {direction : "(\w+)"} $body -> dir
+        if {$dir eq "input"} { lappend ins $p } elseif {$dir eq "output"} {
+            lappend outs $p
+            if {![regexp {function : "([^"]*)"} $body -> fn]} { dict set d kind seq }
+            dict set func $p $fn
+        }
+    }
+    if {![llength $outs]} { return $d }
+    if {[regexp {\y(ff|latch) \(} $b]} { dict set d kind seq; dict set d inputs $ins; dict set d outputs $outs; return $d }
+    set truth [dict create]
+    foreach v [vecs [llength $ins]] {
+        set vals [dict create]
+        foreach i $ins x $v { dict set vals $i $x }
+        dict set truth $v [lmap o $outs {fvalue [dict get $func $o] $vals}]
+    }
+    dict set d kind comb; dict set d inputs $ins; dict set d outputs $outs; dict set d truth $truth
+    return $d
+}
+
+#-----------------------------------------------------------------------
+# arcs: the timing arcs of a combinational cell from its truth table
+#   desc   cell description
+# result: list of dicts from to sense positive_unate|negative_unate|non_unate
+#         vecs {side vectors with from=0 under which from controls to}
+#         (non_unate: one vector of each polarity)
+#-----------------------------------------------------------------------
+proc ::celab::char::arcs {desc} {
+    set ins [dict get $desc inputs]; set outs [dict get $desc outputs]
+    set t [dict get $desc truth]
+    set res {}
+    foreach o $outs {
+        set oi [lsearch -exact $outs $o]
+        foreach i $ins {
+            set ii [lsearch -exact $ins $i]
+            set pos ""; set neg ""
+            foreach v [dict keys $t] {
+                if {[lindex $v $ii] != 0} continue
+                set a [lindex [dict get $t $v] $oi]
+                set b [lindex [dict get $t [lreplace $v $ii $ii 1]] $oi]
+                if {$a == 0 && $b == 1 && $pos eq ""} { set pos $v }
+                if {$a == 1 && $b == 0 && $neg eq ""} { set neg $v }
+            }
+            if {$pos eq "" && $neg eq ""} continue
+            set sense [expr {$pos eq "" ? "negative_unate" : ($neg eq "" ? "positive_unate" : "non_unate")}]
+            lappend res [dict create from $i to $o sense $sense vecs [lsearch -all -inline -not -exact [list $pos $neg] ""]]
+        }
+    }
+    return $res
+}
+
+#-----------------------------------------------------------------------
+# nodes: deck nodes of a subckt instance
+#   desc   cell description
+#   id     instance tag
+#   vddn   its supply node
+# result: node list in port order (inputs/outputs as <pin>_<id>)
+#-----------------------------------------------------------------------
+proc ::celab::char::nodes {desc id vddn} {
+    set pins [concat [dict get $desc inputs] [dict get $desc outputs]]
+    return [lmap p [dict get $desc ports] {
+        set u [string toupper $p]
+        if {$u in $::celab::sim::supplies_hi} { set vddn } \
+        elseif {$u in $::celab::sim::supplies_lo || $u in {VSUBS SUB}} { set x 0 } \
+        elseif {[lsearch -nocase -exact $pins $p] >= 0} { string tolower "${p}_$id" } \
+        else { error "[dict get $desc name]: port $p is not a pin" }
+    }]
+}
+
+#-----------------------------------------------------------------------
+# arc_deck: one transient that sweeps an arc over a slew x load grid
+#   desc arc corner   cell description, arc dict (arcs), corner dict
+#   slews loads       grid (ns, pF); the input ramps 0->1 at t1 and 1->0 at t2
+# result: deck text; measurement names <q>_<v>_<k>_<l> with q in
+#         d1 d2 (delay of the edges after t1 / t2), t1 t2 (output transition),
+#         q1 q2 (supply charge), s1 s2 (static supply current after each edge),
+#         c1 c2 (input charge)
+#-----------------------------------------------------------------------
+proc ::celab::char::arc_deck {desc arc corner slews loads} {
+    set vdd [dict get $corner vdd]
+    set ins [dict get $desc inputs]
+    set from [dict get $arc from]; set to [dict get $arc to]
+    set fi [lsearch -exact $ins $from]
+    set span [expr {[T meas_slew_hi] - [T meas_slew_lo]}]
+    set rmax [expr {[tcl::mathfunc::max {*}$slews] / $span}]
+    set t1 0.5
+    set t2 [expr {$t1 + $rmax + [T char_settle]}]
+    set tstop [expr {$t2 + $rmax + [T char_settle]}]
+    set h [expr {$vdd / 2.0}]
+    set lo [expr {$vdd * [T meas_slew_lo]}]; set hi [expr {$vdd * [T meas_slew_hi]}]
+    set d [::celab::sim::deck_head "celab char [dict get $desc name] $from->$to [dict get $corner name]" $corner [list [dict get $desc netlist]]]
+    set vi 0
+    foreach v [dict get $arc vecs] {
+        set oi [lsearch -exact [dict get $desc outputs] $to]
+        set up [lindex [dict get [dict get $desc truth] [lreplace $v $fi $fi 1]] $oi]
+        set e1 [expr {$up ? "rise" : "fall"}]; set e2 [expr {$up ? "fall" : "rise"}]
+        set k 0
+        foreach s $slews {
+            set r [expr {$s / $span}]
+            set l 0
+            foreach c $loads {
+                set id ${vi}_${k}_$l
+                append d "Vdd_$id vdd_$id 0 $vdd\n"
+                foreach i $ins x $v {
+                    set n [string tolower "${i}_$id"]
+                    if {$i eq $from} {
+                        append d [format "Vin_%s %s 0 PWL(0 0 %.6gn 0 %.6gn %s %.6gn %s %.6gn 0)\n" $id $n \
+                                      $t1 [expr {$t1 + $r}] $vdd $t2 $vdd [expr {$t2 + $r}]]
+                    } else {
+                        append d "V${i}_$id $n 0 [expr {$x * $vdd}]\n"
+                    }
+                }
+                append d "X$id [join [nodes $desc $id vdd_$id] { }] [dict get $desc subckt]\n"
+                set on [string tolower "${to}_$id"]; set fn [string tolower "${from}_$id"]
+                append d "Cl_$id $on 0 ${c}p\n"
+                foreach q {1 2} t [list $t1 $t2] e [list $e1 $e2] ie {rise fall} te [list $t2 $tstop] {
+                    set va [expr {$e eq "rise" ? $lo : $hi}]; set vb [expr {$e eq "rise" ? $hi : $lo}]
+                    append d ".meas tran d${q}_$id trig v($fn) val=$h td=${t}n $ie=1 targ v($on) val=$h td=${t}n $e=1\n"
+                    append d ".meas tran t${q}_$id trig v($on) val=$va td=${t}n $e=1 targ v($on) val=$vb td=${t}n $e=1\n"
+                    append d ".meas tran q${q}_$id integ i(Vdd_$id) from=${t}n to=${te}n\n"
+                    append d ".meas tran s${q}_$id find i(Vdd_$id) at=[format %.6g [expr {$te - 0.01}]]n\n"
+                    append d ".meas tran c${q}_$id integ i(Vin_$id) from=${t}n to=${te}n\n"
+                }
+                incr l
+            }
+            incr k
+        }
+        incr vi
+    }
+    append d ".tran [T char_tstep]n [format %.6g $tstop]n\n.end\n"
+    return [dict create text $d t1 $t1 t2 $t2 tstop $tstop]
+}
+
+#-----------------------------------------------------------------------
+# leak_deck: DC supply current of every static input state
+#   desc corner
+# result: deck text; measurements l_<n> (supply current of state n,
+#         states in the order of [vecs]) 
+#-----------------------------------------------------------------------
+proc ::celab::char::leak_deck {desc corner} {
+    set vdd [dict get $corner vdd]
+    set ins [dict get $desc inputs]
+    set d [::celab::sim::deck_head "celab leak [dict get $desc name] [dict get $corner name]" $corner [list [dict get $desc netlist]]]
+    set n 0
+    foreach v [vecs [llength $ins]] {
+        append d "Vdd_$n vdd_$n 0 $vdd\n"
+        foreach i $ins x $v { append d "V${i}_$n [string tolower ${i}_$n] 0 [expr {$x * $vdd}]\n" }
+        append d "X$n [join [nodes $desc $n vdd_$n] { }] [dict get $desc subckt]\n"
+        foreach o [dict get $desc outputs] { append d "Cl_${o}_$n [string tolower ${o}_$n] 0 1f\n" }
+        append d ".meas tran l_$n find i(Vdd_$n) at=0\n"
+        incr n
+    }
+    append d ".tran 10p 20p\n.end\n"
+    return $d
+}
+
+#-----------------------------------------------------------------------
+# run_jobs: run ngspice decks, T(char_jobs) at a time
+#   jobs   list of {dir name text}
+# result: list of measurement dicts (lower-case name -> number), job order;
+#         error naming the log when ngspice failed
+#-----------------------------------------------------------------------
+proc ::celab::char::run_jobs {jobs} {
+    variable pool
+    set init [file join [::celab::main::pdk] libs.tech ngspice .spiceinit]
+    set ::env(PDK) [T pdk]
+    foreach j $jobs {
+        lassign $j dir name text
+        file mkdir $dir
+        file copy -force $init [file join $dir .spiceinit]
+        set f [open [file join $dir $name.sp] w]; puts -nonewline $f $text; close $f
+    }
+    array unset pool
+    set pool(queue) [lsearch -all [lrepeat [llength $jobs] x] x]
+    set pool(running) 0
+    set pool(jobs) $jobs
+    while {[llength $pool(queue)] || $pool(running)} {
+        while {$pool(running) < [T char_jobs] && [llength $pool(queue)]} {
+            set k [lindex $pool(queue) 0]; set pool(queue) [lrange $pool(queue) 1 end]
+            lassign [lindex $jobs $k] dir name
+            set cmd "cd '$dir' && exec ngspice -b '$name.sp' > '$name.log' 2>&1"
+            set ch [open |[list sh -c $cmd] r]
+            fconfigure $ch -blocking 0
+            fileevent $ch readable [list ::celab::char::job_done $ch]
+            incr pool(running)
+        }
+        vwait ::celab::char::pool(running)
+    }
+    set res {}
+    foreach j $jobs {
+        lassign $j dir name
+        set f [open [file join $dir $name.log]]; set out [read $f]; close $f
+        set m [dict create]
+        foreach {- n v} [regexp -all -inline -line {^(\w+)\s+=\s+([-+0-9.eE]+)} $out] {
+            dict set m [string tolower $n] $v
+        }
+        if {![dict size $m]} {
+            error "ngspice gave no results for [file join $dir $name.sp] (see $name.log)"
+        }
+        lappend res $m
+    }
+    return $res
+}
+proc ::celab::char::job_done {ch} {
+    variable pool
+    read $ch
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        catch {close $ch}
+        incr pool(running) -1
+    }
+}
+
+#-----------------------------------------------------------------------
+# plan: the ngspice jobs that characterise one cell at one corner
+#   desc cornername dir
+# result: list of jobs {dir name text tag} (tag: leak | arc <n>)
+#-----------------------------------------------------------------------
+proc ::celab::char::plan {desc cn dir {slews ""} {loads ""}} {
+    set c [corner $cn]
+    set g [grid]
+    if {$slews eq ""} { set slews [dict get $g slew] }
+    if {$loads eq ""} { set loads [lmap x [dict get $g load] {expr {$x * [dict get $desc drive]}}] }
+    set jobs [list [list $dir leak [leak_deck $desc $c] leak]]
+    if {[dict get $desc kind] eq "comb"} {
+        set n 0
+        foreach a [arcs $desc] {
+            set dk [arc_deck $desc $a $c $slews $loads]
+            lappend jobs [list $dir arc${n}_[dict get $a from]_[dict get $a to] [dict get $dk text] [list arc $n $slews $loads $dk]]
+            incr n
+        }
+    }
+    return $jobs
+}
+
+#-----------------------------------------------------------------------
+# assemble: the characterisation result of one cell at one corner
+#   desc cn jobs results   plan output and run_jobs results (same order)
+# result: dict name kind sites area footprint corner vdd inputs outputs
+#         function {out expr} leak {when pW ...} leak_avg pins {pin {rise fall}}
+#         arcs {{from to sense slews loads cell_rise cell_fall
+#                rise_transition fall_transition rise_power fall_power} ...}
+#-----------------------------------------------------------------------
+proc ::celab::char::assemble {desc cn jobs results} {
+    set c [corner $cn]; set vdd [dict get $c vdd]
+    set ins [dict get $desc inputs]; set outs [dict get $desc outputs]
+    set r [dict create name [dict get $desc name] kind [dict get $desc kind] sites [dict get $desc sites] \
+               area [dict get $desc area] footprint [dict get $desc footprint] corner $cn vdd $vdd \
+               inputs $ins outputs $outs function {} leak {} leak_avg 0 pins {} arcs {}]
+    if {[dict get $desc kind] eq "comb"} {
+        foreach o $outs {
+            set oi [lsearch -exact $outs $o]
+            set col [dict create]
+            dict for {v ov} [dict get $desc truth] { dict set col $v [lindex $ov $oi] }
+            dict set r function $o [sop $ins $col]
+        }
+    }
+    set arcl [arcs $desc]
+    set capr [dict create]
+    foreach j $jobs m $results {
+        set tag [lindex $j 3]
+        if {$tag eq "leak"} {
+            set lk {}; set n 0
+            foreach v [vecs [llength $ins]] {
+                if {![dict exists $m l_$n]} { error "[dict get $desc name] $cn: no leakage of state $n" }
+                set p [expr {-[dict get $m l_$n] * $vdd * 1e12}]
+                lappend lk [when $ins $v] $p
+                incr n
+            }
+            dict set r leak $lk
+            set vals [dict values $lk]
+            dict set r leak_avg [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]
+            continue
+        }
+        lassign $tag - n slews loads dk
+        set a [lindex $arcl $n]
+        set ii [lsearch -exact $ins [dict get $a from]]
+        set oi [lsearch -exact $outs [dict get $a to]]
+        set t1 [dict get $dk t1]; set t2 [dict get $dk t2]; set tstop [dict get $dk tstop]
+        set tab [dict create]
+        foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            dict set tab $q [lrepeat [llength $slews] [lrepeat [llength $loads] ""]]
+        }
+        set vi 0
+        foreach v [dict get $a vecs] {
+            set up [lindex [dict get [dict get $desc truth] [lreplace $v $ii $ii 1]] $oi]
+            for {set k 0} {$k < [llength $slews]} {incr k} {
+                for {set l 0} {$l < [llength $loads]} {incr l} {
+                    set id ${vi}_${k}_$l
+                    set cl [lindex $loads $l]
+                    foreach q {1 2} w [list [expr {$t2 - $t1}] [expr {$tstop - $t2}]] {
+                        foreach x {d t q s c} {
+                            if {![dict exists $m ${x}${q}_$id]} {
+                                error "[dict get $desc name] $cn [dict get $a from]->[dict get $a to]: measurement ${x}${q}_$id failed (slew [lindex $slews $k], load $cl; see [lindex $j 0]/[lindex $j 1].log)"
+                            }
+                            set $x [dict get $m ${x}${q}_$id]
+                        }
+                        set orise [expr {($q == 1) == ($up == 1)}]
+                        # supply energy of the edge less the static current, pJ
+                        set e [expr {-($q - $s * $w * 1e-9) * $vdd * 1e12}]
+                        if {$orise} { set e [expr {$e - $cl * $vdd * $vdd}] }
+                        set dir [expr {$orise ? "rise" : "fall"}]
+                        foreach {key val} [list cell_$dir [expr {$d * 1e9}] ${dir}_transition [expr {$t * 1e9}] ${dir}_power $e] {
+                            set old [lindex [dict get $tab $key] $k $l]
+                            # non_unate: the worse of the two side states (energy: the larger)
+                            if {$old eq "" || $val > $old} {
+                                set tt [dict get $tab $key]; lset tt $k $l $val; dict set tab $key $tt
+                            }
+                        }
+                        # input capacitance at grid point [3][3] (the kit's reference point)
+                        if {$k == 3 && $l == 3} {
+                            set cin [expr {($q == 1 ? -$c : $c) * 1e12 / $vdd}]
+                            dict lappend capr [dict get $a from] [expr {$q == 1 ? "rise" : "fall"}] $cin
+                        }
+                    }
+                }
+            }
+            incr vi
+        }
+        dict lappend r arcs [dict merge [dict create from [dict get $a from] to [dict get $a to] \
+                                           sense [dict get $a sense] slews $slews loads $loads] $tab]
+    }
+    foreach i $ins {
+        if {![dict exists $capr $i]} { dict set r pins $i {rise 0 fall 0}; continue }
+        set rr {}; set ff {}
+        foreach {e v} [dict get $capr $i] { if {$e eq "rise"} { lappend rr $v } else { lappend ff $v } }
+        dict set r pins $i [dict create rise [expr {[tcl::mathfunc::max {*}$rr]}] fall [expr {[tcl::mathfunc::max {*}$ff]}]]
+    }
+    return $r
+}
+
+#-----------------------------------------------------------------------
+# characterise: characterise cells at corners, T(char_jobs) ngspice at a time
+#   descs     list of cell descriptions
+#   cns       corner names
+#   base      run folder (a subfolder per corner and cell)
+# result: dict corner -> cell -> result (assemble); each result is also
+#         saved as <base>/<corner>/<cell>.dict
+#-----------------------------------------------------------------------
+proc ::celab::char::characterise {descs cns base} {
+    set all {}; set owner {}
+    foreach cn $cns {
+        foreach d $descs {
+            if {[dict get $d kind] eq "seq"} { continue }
+            set dir [file join $base $cn [dict get $d name]]
+            foreach j [plan $d $cn $dir] { lappend all $j; lappend owner [list $cn [dict get $d name]] }
+        }
+    }
+    set res [run_jobs $all]
+    set out [dict create]
+    foreach cn $cns {
+        foreach d $descs {
+            if {[dict get $d kind] eq "seq"} { continue }
+            set key [list $cn [dict get $d name]]
+            set idx [lsearch -all -exact $owner $key]
+            set x [assemble $d $cn [lmap i $idx {lindex $all $i}] [lmap i $idx {lindex $res $i}]]
+            dict set out $cn [dict get $d name] $x
+            set f [open [file join $base $cn [dict get $d name].dict] w]; puts $f $x; close $f
+        }
+    }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# num: fixed number formatting of every Liberty and report value
+# result: text (%.6g)
+#-----------------------------------------------------------------------
+proc ::celab::char::num {v} { return [format %.6g $v] }
+
+#-----------------------------------------------------------------------
+# lib_table: one Liberty table group
+#   ind    indentation
+#   name template slews loads values
+# result: text
+#-----------------------------------------------------------------------
+proc ::celab::char::lib_table {ind name template slews loads values} {
+    set t "$ind$name ($template) \{\n"
+    append t "$ind  index_1 (\"[join [lmap v $slews {num $v}] {, }]\");\n"
+    append t "$ind  index_2 (\"[join [lmap v $loads {num $v}] {, }]\");\n"
+    append t "$ind  values ( \\\n"
+    set rows [lmap row $values {string cat "$ind    \"" [join [lmap v $row {num $v}] {, }] "\""}]
+    append t [join $rows ", \\\n"] " \\\n$ind  );\n$ind\}\n"
+    return $t
+}
+
+#-----------------------------------------------------------------------
+# lib_cell: the Liberty cell group of one characterised cell
+#   r      result dict (assemble)
+# result: text
+#-----------------------------------------------------------------------
+proc ::celab::char::lib_cell {r} {
+    set t "  cell ([dict get $r name]) \{\n"
+    append t "    area : [num [dict get $r area]];\n"
+    append t "    cell_footprint : \"[dict get $r footprint]\";\n"
+    append t "    cell_leakage_power : [num [dict get $r leak_avg]];\n"
+    if {[dict get $r kind] eq "phys"} {
+        if {[string match *decap* [dict get $r name]]} { append t "    dont_touch : true;\n    dont_use : true;\n    is_decap_cell : true;\n" }
+        if {[string match *tap* [dict get $r name]]} { append t "    dont_touch : true;\n    dont_use : true;\n    is_physical_only : true;\n" }
+        append t "  \}\n"
+        return $t
+    }
+    foreach {w v} [dict get $r leak] {
+        append t "    leakage_power () \{\n      value : [num $v];\n      when : \"$w\";\n    \}\n"
+    }
+    set maxc [num [expr {[lindex [dict get [lindex [dict get $r arcs] 0] loads] end]}]]
+    foreach o [dict get $r outputs] {
+        append t "    pin ($o) \{\n      direction : \"output\";\n"
+        append t "      function : \"[dict get $r function $o]\";\n"
+        append t "      min_capacitance : [num [lindex [dict get [lindex [dict get $r arcs] 0] loads] 0]];\n"
+        append t "      max_capacitance : $maxc;\n"
+        foreach a [dict get $r arcs] {
+            if {[dict get $a to] ne $o} continue
+            append t "      timing () \{\n        related_pin : \"[dict get $a from]\";\n"
+            append t "        timing_sense : [dict get $a sense];\n        timing_type : combinational;\n"
+            foreach q {cell_rise rise_transition cell_fall fall_transition} {
+                append t [lib_table "        " $q TIMING_DELAY_7x7ds1 [dict get $a slews] [dict get $a loads] [dict get $a $q]]
+            }
+            append t "      \}\n"
+        }
+        foreach a [dict get $r arcs] {
+            if {[dict get $a to] ne $o} continue
+            append t "      internal_power () \{\n        related_pin : \"[dict get $a from]\";\n"
+            foreach q {rise_power fall_power} {
+                append t [lib_table "        " $q POWER_7x7ds1 [dict get $a slews] [dict get $a loads] [dict get $a $q]]
+            }
+            append t "      \}\n"
+        }
+        append t "    \}\n"
+    }
+    set maxt [num [lindex [dict get [grid] slew] end]]
+    foreach i [dict get $r inputs] {
+        set cr [dict get $r pins $i rise]; set cf [dict get $r pins $i fall]
+        append t "    pin ($i) \{\n      direction : \"input\";\n      max_transition : $maxt;\n"
+        append t "      capacitance : [num [expr {($cr + $cf) / 2.0}]];\n"
+        append t "      rise_capacitance : [num $cr];\n      fall_capacitance : [num $cf];\n    \}\n"
+    }
+    append t "  \}\n"
+    return $t
+}
+
+#-----------------------------------------------------------------------
+# lib_text: a whole Liberty library (header in the kit's style)
+#   cn       corner name
+#   results  list of result dicts (assemble), in cell order
+# result: text
+#-----------------------------------------------------------------------
+proc ::celab::char::lib_text {cn results} {
+    set c [corner $cn]
+    set g [grid]
+    set s [join [lmap v [dict get $g slew] {num $v}] {, }]
+    set l [join [lmap v [dict get $g load] {num $v}] {, }]
+    set k [join [lmap v [dict get $g cons] {num $v}] {, }]
+    set name celab13_$cn
+    set t "/* celab13 lab cells, $cn: written by bin/celab lib (tcl/celab/char.tcl) from\n"
+    append t "   ngspice runs on the Magic extraction with parasitic C; do not edit. */\n\n"
+    append t "library ($name) \{\n"
+    append t "  comment : \"celab13 lab cells for IHP SG13G2, characterised with ngspice\";\n"
+    append t "  delay_model : table_lookup;\n  capacitive_load_unit (1,pf);\n  current_unit : \"1uA\";\n"
+    append t "  leakage_power_unit : \"1pW\";\n  pulling_resistance_unit : \"1kohm\";\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n"
+    append t "  default_cell_leakage_power : 0;\n  default_fanout_load : 1;\n  default_inout_pin_cap : 0.006;\n"
+    append t "  default_input_pin_cap : 0.006;\n  default_leakage_power_density : 0;\n  default_max_transition : [num [lindex [dict get $g slew] end]];\n"
+    append t "  default_output_pin_cap : 0;\n  in_place_swap_mode : match_footprint;\n"
+    foreach x {input_threshold_pct_fall input_threshold_pct_rise output_threshold_pct_fall output_threshold_pct_rise} {
+        append t "  $x : 50;\n"
+    }
+    append t "  nom_process : 1;\n  nom_temperature : [num [dict get $c temp]];\n  nom_voltage : [num [dict get $c vdd]];\n"
+    append t "  slew_derate_from_library : 1;\n"
+    foreach e {fall rise} {
+        append t "  slew_lower_threshold_pct_$e : [num [expr {100 * [T meas_slew_lo]}]];\n"
+    }
+    foreach e {fall rise} {
+        append t "  slew_upper_threshold_pct_$e : [num [expr {100 * [T meas_slew_hi]}]];\n"
+    }
+    append t "  operating_conditions ($name) \{\n    process : 1;\n    temperature : [num [dict get $c temp]];\n    voltage : [num [dict get $c vdd]];\n  \}\n"
+    append t "  default_operating_conditions : $name;\n"
+    append t "  lu_table_template (CONSTRAINT_4x4) \{\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n    index_1 (\"$k\");\n    index_2 (\"$k\");\n  \}\n"
+    append t "  power_lut_template (POWER_7x7ds1) \{\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"$s\");\n    index_2 (\"$l\");\n  \}\n"
+    append t "  lu_table_template (TIMING_DELAY_7x7ds1) \{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"$s\");\n    index_2 (\"$l\");\n  \}\n"
+    foreach r $results { append t [lib_cell $r] }
+    append t "\}\n"
+    return $t
+}
+
+#-----------------------------------------------------------------------
+# lab_cells: the lab cells to characterise: every cell with a built GDS and
+#       LVS clean in both engines (build/result/<cell>.lvs)
+# result: dict ok {cells} skipped {cell reason ...}
+#-----------------------------------------------------------------------
+proc ::celab::char::lab_cells {{want {}}} {
+    set ok {}; set skip {}
+    foreach c [expr {[llength $want] ? $want : [::celab::main::cells]}] {
+        set l [::celab::main::read_result $c lvs]
+        set gds [file join [root] build gds $c.gds]
+        if {![file exists $gds]} { lappend skip $c "not built"; continue }
+        if {[string match *tap* $c] && [file exists [file join [root] cells $c $c.cdl]]} { lappend ok $c; continue }
+        if {$l eq "-" || ![string match "*klayout=match netgen=match*" $l]} { lappend skip $c "LVS not clean ($l)"; continue }
+        lappend ok $c
+    }
+    return [dict create ok $ok skipped $skip]
+}
+
+#-----------------------------------------------------------------------
+# cmd::lib: bin/celab lib ?-out DIR? ?CELL ...?
+# result: 0; writes DIR/celab13_<corner>.lib (default views/) and prints the
+#         time taken and the cells left out with the reason
+#-----------------------------------------------------------------------
+proc ::celab::cmd::lib {args} {
+    variable ::celab::char::corners
+    set out [file join [::celab::char::root] views]
+    if {[lindex $args 0] eq "-out"} { set out [file normalize [lindex $args 1]]; set args [lrange $args 2 end] }
+    set t0 [clock milliseconds]
+    set sel [::celab::char::lab_cells $args]
+    foreach {c why} [dict get $sel skipped] { puts "lib: $c left out: $why" }
+    set descs {}
+    foreach c [dict get $sel ok] {
+        set d [::celab::char::lab_desc $c]
+        if {[dict get $d kind] eq "seq"} { puts "lib: $c left out: stateful cells are not characterised yet"; continue }
+        lappend descs $d
+    }
+    set base [file join [::celab::char::root] build char]
+    set res [::celab::char::characterise $descs $corners $base]
+    file mkdir $out
+    foreach cn $corners {
+        set rl [lmap d $descs {dict get $res $cn [dict get $d name]}]
+        set p [file join $out celab13_$cn.lib]
+        set f [open $p w]; puts -nonewline $f [::celab::char::lib_text $cn $rl]; close $f
+        puts "wrote $p"
+    }
+    puts [format "lib: %d cells x %d corners in %.1f s" [llength $descs] [llength $corners] \
+              [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return 0
+}

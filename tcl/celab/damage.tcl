@@ -1,0 +1,456 @@
+# tcl/celab/damage.tcl -- the damage table: do the checks catch a broken cell?
+#
+#   celab damage ?-j N? ?cell ...?     damage copies of every LVS-clean lab cell,
+#                                      run the named checks on each copy, print
+#                                      the table and write build/damage.md
+#   celab damage-job <damage> <cell> ?args?   one copy + its checks (run by the
+#                                      pool; prints ROW lines)
+#
+# Each damage is made by checks/damage_gds.py from the built GDS
+# (build/gds/<cell>.gds) into build/damage/<damage>/<cell>/<cell>.gds; the Magic
+# copy the netgen and simulation checks need is that GDS read back by Magic
+# (gds read; save), so one edit feeds every check. The checks are the project's
+# own procs, never re-implemented here:
+#   DRC        ::celab::main::drc (kit run_drc.py --no_density); caught = M1.b reported
+#   LVS        ::celab::main::lvs_klayout (kit run_lvs.py) and ::celab::main::extract
+#              + ::celab::main::lvs_netgen; caught = no match
+#   simulation ::celab::sim::check on the damaged extraction; caught = fail
+#   LEF pins   checks/lef_check.py (when it exists)
+#   Liberty    tcl/celab/char.tcl regenerate-and-compare and re-simulation (when
+#              they exist)
+# The same pipeline runs first on an undamaged copy ("none") of every cell: a
+# damage row counts as caught only when that check passes on the undamaged copy
+# and fails on the damaged one.
+
+namespace eval ::celab::damage {
+    # damage -> checks that must catch it
+    variable plan {
+        spacing   {drc}
+        nocontact {lvs_klayout lvs_netgen}
+        swap      {lvs_klayout lvs_netgen sim}
+        cut       {lvs_klayout lvs_netgen sim}
+        lefpin    {lef_check}
+        libdelay  {lib_compare lib_resim}
+    }
+    variable what {
+        none      "undamaged copy"
+        spacing   "Metal1 spacing cut below M1.b"
+        nocontact "only contact of a node removed"
+        swap      "two inputs swapped (pin labels moved)"
+        cut       "Metal1 node cut"
+        lefpin    "LEF pin moved off its shape"
+        libdelay  "Liberty delay halved"
+    }
+    variable results {}
+}
+namespace eval ::celab::cmd {}
+
+#-----------------------------------------------------------------------
+# root / dir: repository root and a damage run folder
+#   damage cell   names
+# result: path build/damage/<damage>/<cell>
+#-----------------------------------------------------------------------
+proc ::celab::damage::root {} { return $::celab::main::root }
+proc ::celab::damage::dir {damage cell} { return [file join [root] build damage $damage $cell] }
+
+#-----------------------------------------------------------------------
+# check_file: the file a check needs; exists = the check can run
+#   check   drc | lvs_klayout | lvs_netgen | sim | lef_check | lib_compare | lib_resim
+# result: path of the file that implements it
+#-----------------------------------------------------------------------
+proc ::celab::damage::check_file {check} {
+    set r [root]
+    switch -- $check {
+        drc - lvs_klayout - lvs_netgen { return [file join $r tcl celab main.tcl] }
+        sim       { return [file join $r tcl celab sim.tcl] }
+        lef_check { return [file join $r checks lef_check.py] }
+        lib_compare - lib_resim { return [file join $r tcl celab char.tcl] }
+    }
+    error "unknown check $check"
+}
+
+#-----------------------------------------------------------------------
+# check_available: is the check implemented (file and proc present)?
+#   check   as check_file
+# result: 1 / 0
+#-----------------------------------------------------------------------
+proc ::celab::damage::check_available {check} {
+    if {![file exists [check_file $check]]} { return 0 }
+    switch -- $check {
+        lib_compare { return [expr {[info commands ::celab::char::regen_compare] ne ""}] }
+        lib_resim   { return [expr {[info commands ::celab::char::resim_check] ne ""}] }
+    }
+    return 1
+}
+
+#-----------------------------------------------------------------------
+# pins: pins of a cell from its CDL *.PININFO line
+#   cell  cell name
+#   dir   I | O | B
+# result: pin names in PININFO order
+#-----------------------------------------------------------------------
+proc ::celab::damage::pins {cell dir} {
+    set f [open [file join [root] cells $cell $cell.cdl]]; set x [read $f]; close $f
+    if {![regexp -line {^\*\.PININFO\s+(.*)$} $x -> info]} { return {} }
+    set out {}
+    foreach p $info { lassign [split $p :] n d; if {$d eq $dir} { lappend out $n } }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# swap_pair: two inputs whose exchange changes the cell's function
+#   cell  cell name
+# result: {P1 P2 why} or {} when no pair applies (why says how it was chosen)
+#-----------------------------------------------------------------------
+proc ::celab::damage::swap_pair {cell} {
+    set ins [pins $cell I]
+    if {[llength $ins] < 2} { return {} }
+    set v [file join [root] cells $cell $cell.v]
+    if {![file exists $v]} { return [list {*}[lrange $ins 0 1] "first two inputs (no Verilog model to test symmetry)"] }
+    set model [::celab::sim::vmodel $v $cell]
+    if {[dict get $model seq]} { return [list {*}[lrange $ins 0 1] "first two inputs (sequential model)"] }
+    set mi [dict get $model inputs]
+    set t [::celab::sim::truth $v $cell $model [file join [root] build damage icarus $cell]]
+    for {set i 0} {$i < [llength $mi]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $mi]} {incr j} {
+            dict for {vec out} $t {
+                set sw [lreplace [lreplace $vec $i $i [lindex $vec $j]] $j $j [lindex $vec $i]]
+                if {[dict get $t $sw] ne $out} {
+                    return [list [lindex $mi $i] [lindex $mi $j] "function changes when swapped (Verilog model)"]
+                }
+            }
+        }
+    }
+    return {}
+}
+
+#-----------------------------------------------------------------------
+# gds2mag: Magic copy of a (damaged) GDS, for extraction
+#   gds top magdir
+# result: magdir (holding <top>.mag)
+#-----------------------------------------------------------------------
+proc ::celab::damage::gds2mag {gds top magdir} {
+    file mkdir $magdir
+    set s [file join $magdir gds2mag.tcl]
+    set f [open $s w]
+    puts $f [string map [list @GDS@ $gds @TOP@ $top @DIR@ $magdir] {
+if {[catch {
+    gds read @GDS@
+    load @TOP@
+    save @DIR@/@TOP@
+} err]} { puts "CELAB-ERROR: $err" }
+quit -noprompt
+}]
+    close $f
+    ::celab::main::magic_run $s [file join $magdir gds2mag.log]
+    return $magdir
+}
+
+#-----------------------------------------------------------------------
+# row: one result line of a job
+#   damage cell check status detail   status: pass (check clean) | fail (check
+#   reports a problem) | na (damage does not apply) | missing (check not
+#   written) | nomodel (cell lacks the model the check needs) | error
+# result: none; prints "ROW\t..." (read by the pool)
+#-----------------------------------------------------------------------
+proc ::celab::damage::row {damage cell check status detail} {
+    puts [join [list ROW $damage $cell $check $status [string map {\n " " \t " "} $detail]] \t]
+    flush stdout
+}
+
+#-----------------------------------------------------------------------
+# job: make one copy (damaged or not) and run its checks
+#   damage cell ?args?   damage name (none = baseline), cell, extra args
+# result: none; prints ROW lines
+#-----------------------------------------------------------------------
+proc ::celab::damage::job {damage cell args} {
+    variable plan
+    set r [root]
+    set d [dir $damage $cell]
+    file delete -force $d
+    file mkdir $d
+    set checks [expr {$damage eq "none" ? {drc lvs_klayout lvs_netgen sim} : [dict get $plan $damage]}]
+    foreach c $checks {
+        if {![check_available $c]} {
+            row $damage $cell $c missing "[file tail [check_file $c]]: check not written yet"
+            set checks [lsearch -all -inline -not -exact $checks $c]
+        }
+    }
+    if {![llength $checks]} return
+    if {$damage in {lefpin libdelay}} {
+        foreach c $checks { view_damage $damage $cell $c $d }
+        return
+    }
+    set src [file join $r build gds $cell.gds]
+    set gds [file join $d $cell.gds]
+    set st [catch {exec $::env(PYTHON_EXE) [file join $r checks damage_gds.py] $damage $src $cell $gds {*}$args 2>@1} out]
+    set out [string trim $out]
+    if {[regexp {^NA } $out]} {
+        foreach c $checks { row $damage $cell $c na [regsub {^NA \S+ \S+: } $out ""] }
+        return
+    }
+    if {$st} {
+        foreach c $checks { row $damage $cell $c error "damage_gds.py: $out" }
+        return
+    }
+    set how [regsub {^DAMAGE \S+ \S+: } $out ""]
+    set cdl [file join $r cells $cell $cell.cdl]
+    set pex ""
+    foreach c $checks {
+        if {[catch {
+            switch -- $c {
+                drc {
+                    set x [::celab::main::drc $gds $cell [file join $d drc]]
+                    set n [dict get $x count]
+                    set rules [dict get $x rules]
+                    if {$damage eq "none"} {
+                        row $damage $cell $c [expr {$n ? "fail" : "pass"}] "$n errors [join $rules ,]"
+                    } else {
+                        # caught only when the rule the damage breaks is reported
+                        set hit [expr {"M1.b" in $rules}]
+                        row $damage $cell $c [expr {$hit ? "fail" : "pass"}] "$how; DRC: $n errors [join $rules ,]"
+                    }
+                }
+                lvs_klayout {
+                    set x [::celab::main::lvs_klayout $gds $cdl $cell [file join $d lvs_klayout]]
+                    row $damage $cell $c [expr {[dict get $x match] ? "pass" : "fail"}] "$how; [dict get $x reason]"
+                }
+                lvs_netgen - sim {
+                    if {$pex eq ""} {
+                        gds2mag $gds $cell [file join $d mag]
+                        set e [::celab::main::extract $cell [file join $d ext] [file join $d mag]]
+                        set pex [dict get $e pex]; set lvsn [dict get $e lvs]
+                    }
+                    if {$c eq "lvs_netgen"} {
+                        set x [::celab::main::lvs_netgen $lvsn $cdl $cell [file join $d lvs_netgen]]
+                        row $damage $cell $c [expr {[dict get $x match] ? "pass" : "fail"}] "$how; [dict get $x reason]"
+                    } else {
+                        set v [file join $r cells $cell $cell.v]
+                        if {![file exists $v]} {
+                            row $damage $cell $c nomodel "no Verilog model cells/$cell/$cell.v"
+                        } else {
+                            set x [::celab::sim::check $cell $pex [file join $d sim]]
+                            set why [dict get $x reason]
+                            set st [expr {[dict get $x pass] ? "pass" : "fail"}]
+                            # a bench that cannot run (no sequence, model gives x) is not a catch
+                            if {!([dict get $x pass]) && ![dict size [dict get $x corners]]} { set st nomodel }
+                            row $damage $cell $c $st "$how; $why"
+                        }
+                    }
+                }
+            }
+        } err]} {
+            row $damage $cell $c error $err
+        }
+    }
+}
+
+#-----------------------------------------------------------------------
+# view_damage: LEF / Liberty damages (need helper H9's checks)
+#   damage cell check dir
+# result: none; prints a ROW line
+#-----------------------------------------------------------------------
+proc ::celab::damage::view_damage {damage cell check dir} {
+    row $damage $cell $check missing "no driver for $check in damage.tcl yet (check appeared after it was written)"
+}
+
+#-----------------------------------------------------------------------
+# pool: run jobs N at a time, each a child `tclsh bin/celab damage-job ...`
+#   jobs   list of argument lists for damage-job
+#   n      jobs at once
+# result: list of rows {damage cell check status detail}
+#-----------------------------------------------------------------------
+proc ::celab::damage::pool {jobs n} {
+    variable results {}
+    variable running 0
+    variable queue $jobs
+    variable out
+    array unset out
+    set bin [file join [root] bin celab]
+    while {[llength $queue] || $running} {
+        while {$running < $n && [llength $queue]} {
+            set j [lindex $queue 0]; set queue [lrange $queue 1 end]
+            set ch [open |[list [info nameofexecutable] $bin damage-job {*}$j 2>@1] r]
+            fconfigure $ch -blocking 0 -buffering line
+            set out($ch) [list $j ""]
+            fileevent $ch readable [list ::celab::damage::pool_read $ch]
+            incr running
+        }
+        vwait ::celab::damage::running
+    }
+    return $results
+}
+proc ::celab::damage::pool_read {ch} {
+    variable out; variable results; variable running
+    set chunk [read $ch]
+    lset out($ch) 1 "[lindex $out($ch) 1]$chunk"
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set st [catch {close $ch} msg]
+    lassign $out($ch) j text
+    set got 0
+    foreach line [split $text \n] {
+        if {[string match "ROW\t*" $line]} {
+            lappend results [lrange [split $line \t] 1 end]
+            set got 1
+        }
+    }
+    if {!$got} {
+        lappend results [list [lindex $j 0] [lindex $j 1] - error "job gave no result: [string range [string trim $text] end-300 end]"]
+    }
+    unset out($ch)
+    incr running -1
+}
+
+#-----------------------------------------------------------------------
+# run: the whole table
+#   cells   cells to damage (default: every cell with a .cdl and a built GDS)
+#   n       parallel jobs
+# result: dict rows {{damage cell check caught detail} ...} skipped {cell why ...}
+#         seconds <s>; caught is yes | no | check missing | not applicable
+#-----------------------------------------------------------------------
+proc ::celab::damage::run {{cells {}} {n 4}} {
+    variable plan
+    set r [root]
+    set t0 [clock milliseconds]
+    if {![llength $cells]} { set cells [::celab::main::cells] }
+    set skipped {}
+    set use {}
+    foreach c $cells {
+        if {![file exists [file join $r cells $c $c.cdl]]} { lappend skipped $c "no .cdl"; continue }
+        if {![file exists [file join $r build gds $c.gds]]} { lappend skipped $c "not built"; continue }
+        lappend use $c
+    }
+    # jobs: baseline and damages together (the damages are judged after)
+    set jobs {}
+    foreach c $use {
+        lappend jobs [list none $c]
+        foreach dmg [dict keys $plan] {
+            if {$dmg eq "swap"} {
+                set p [swap_pair $c]
+                if {![llength $p]} {
+                    set why [expr {[llength [pins $c I]] < 2 ? "fewer than two inputs" : "function symmetric in every pair of inputs"}]
+                    set na($dmg,$c) $why
+                    continue
+                }
+                lappend jobs [list swap $c {*}[lrange $p 0 1]]
+                set swapwhy($c) "[lindex $p 0]<->[lindex $p 1]: [lindex $p 2]"
+            } else {
+                lappend jobs [list $dmg $c]
+            }
+        }
+    }
+    # the slow DRC jobs first so the pool ends together
+    set jobs [concat [lsearch -all -inline -index 0 $jobs spacing] [lsearch -all -inline -index 0 $jobs none] \
+                  [lsearch -all -inline -not -regexp -index 0 $jobs {^(spacing|none)$}]]
+    set res [pool $jobs $n]
+    foreach row $res {
+        lassign $row dmg c chk st det
+        set R($dmg,$c,$chk) [list $st $det]
+    }
+    set rows {}
+    foreach c $use {
+        # baseline: the cell must be LVS-clean (both LVS) to be damaged at all
+        set lvsok 1
+        foreach chk {lvs_klayout lvs_netgen} {
+            if {![info exists R(none,$c,$chk)] || [lindex $R(none,$c,$chk) 0] ne "pass"} { set lvsok 0 }
+        }
+        if {!$lvsok} {
+            set why {}
+            foreach chk {drc lvs_klayout lvs_netgen} {
+                if {[info exists R(none,$c,$chk)]} { lappend why "$chk [lindex $R(none,$c,$chk) 0]: [lindex $R(none,$c,$chk) 1]" }
+            }
+            lappend skipped $c "undamaged copy not LVS-clean ([join $why {; }])"
+            continue
+        }
+        foreach dmg [dict keys $plan] {
+            foreach chk [dict get $plan $dmg] {
+                if {[info exists na($dmg,$c)]} {
+                    lappend rows [list $dmg $c $chk "not applicable" $na($dmg,$c)]
+                    continue
+                }
+                if {![info exists R($dmg,$c,$chk)]} {
+                    lappend rows [list $dmg $c $chk no "no result"]
+                    continue
+                }
+                lassign $R($dmg,$c,$chk) st det
+                if {$dmg eq "swap" && [info exists swapwhy($c)]} { set det "$swapwhy($c); $det" }
+                set base [expr {[info exists R(none,$c,$chk)] ? [lindex $R(none,$c,$chk) 0] : "pass"}]
+                switch -- $st {
+                    fail {
+                        if {$base eq "pass"} {
+                            set caught yes
+                        } else {
+                            set caught no
+                            set det "undamaged copy fails $chk too ([lindex $R(none,$c,$chk) 1]); $det"
+                        }
+                    }
+                    pass    { set caught no }
+                    na      { set caught "not applicable" }
+                    missing { set caught "check missing" }
+                    nomodel { set caught "no (cell has no model/bench)" }
+                    default { set caught "no (error)" }
+                }
+                lappend rows [list $dmg $c $chk $caught $det]
+            }
+        }
+    }
+    return [dict create rows $rows skipped $skipped seconds [expr {([clock milliseconds] - $t0) / 1000.0}] \
+                baseline [lmap c $use {list $c [lmap chk {drc lvs_klayout lvs_netgen sim} {
+                    expr {[info exists R(none,$c,$chk)] ? [lindex $R(none,$c,$chk) 0] : "-"}}]}]]
+}
+
+#-----------------------------------------------------------------------
+# table_md: the table as Markdown
+#   res   dict from run
+# result: text
+#-----------------------------------------------------------------------
+proc ::celab::damage::table_md {res} {
+    variable what
+    set md "# Damage table\n\nMade by `tclsh bin/celab damage` (tcl/celab/damage.tcl, checks/damage_gds.py):\n"
+    append md "each damage is a scripted edit of a copy of build/gds/<cell>.gds in build/damage/;\n"
+    append md "caught = the named check passes on the undamaged copy and fails on the damaged one.\n\n"
+    append md "| damage | cell | check | caught | detail |\n|---|---|---|---|---|\n"
+    foreach row [dict get $res rows] {
+        lassign $row dmg c chk caught det
+        append md "| [dict get $what $dmg] | $c | $chk | $caught | [string map {| /} $det] |\n"
+    }
+    append md "\nUndamaged copies (drc lvs_klayout lvs_netgen sim):\n\n"
+    foreach b [dict get $res baseline] { append md "- [lindex $b 0]: [join [lindex $b 1] { }]\n" }
+    if {[llength [dict get $res skipped]]} {
+        append md "\nNot damaged:\n\n"
+        foreach {c why} [dict get $res skipped] { append md "- $c: $why\n" }
+    }
+    append md [format "\nRun time %.1f s.\n" [dict get $res seconds]]
+    return $md
+}
+
+#-----------------------------------------------------------------------
+# cmd::damage: bin/celab damage ?-j N? ?cell ...?
+# result: 0 when every applicable row is caught, 1 otherwise
+#-----------------------------------------------------------------------
+proc ::celab::cmd::damage {args} {
+    set n [::celab::sim::T char_jobs]
+    if {[lindex $args 0] eq "-j"} { set n [lindex $args 1]; set args [lrange $args 2 end] }
+    set res [::celab::damage::run $args $n]
+    set ok 1
+    puts [format "%-10s %-18s %-12s %s" damage cell check caught]
+    foreach row [dict get $res rows] {
+        lassign $row dmg c chk caught det
+        puts [format "%-10s %-18s %-12s %s" $dmg $c $chk $caught]
+        if {$caught ni {yes "not applicable"}} { set ok 0 }
+    }
+    foreach {c why} [dict get $res skipped] { puts "skipped $c: $why" }
+    puts [format "damage run %.1f s" [dict get $res seconds]]
+    set md [::celab::damage::table_md $res]
+    set f [open [file join [::celab::damage::root] build damage.md] w]; puts -nonewline $f $md; close $f
+    puts "wrote build/damage.md"
+    if {!$ok} { error "damage: some rows not caught (see build/damage.md)" }
+    return
+}
+
+proc ::celab::cmd::damage-job {args} {
+    if {[llength $args] < 2} { error "usage: celab damage-job <damage> <cell> ?args?" }
+    ::celab::damage::job {*}$args
+    return
+}

@@ -1,0 +1,83 @@
+# celab_decap_1 -- lab 10: decoupling capacitor, no logic.
+# An NMOS with its gate on VDD and a PMOS with its gate on VSS, source and
+# drain on the other rail, as the kit's decap cells; the gate length follows
+# from the width in sites.
+
+namespace eval ::celab::celab_decap_1 {
+    variable sites $::celab::T(decap_sites)  ;# width in sites
+    variable pins  {}                         ;# no signal pins
+    variable lefclass "CORE SPACER"            ;# as the kit marks sg13g2_decap_4
+}
+
+#-----------------------------------------------------------------------
+# draw: the decap cell.
+# result: none (the cell is left open in Magic for celab::util::finish)
+#-----------------------------------------------------------------------
+proc ::celab::celab_decap_1::draw {} {
+    variable sites
+    upvar #0 ::celab::T T
+    namespace import -force ::celab::util::*
+    set w [::celab::util::begin celab_decap_1 $sites 1]
+    set e  $T(cont_activ_enc)
+    set c  $T(cont)
+    set me $T(m1_end_enc)
+    set p  $T(pc_pad)
+    # diffusion columns and the long gate between them
+    set ax1 $T(activ_x_margin)
+    set ax2 [expr {$w - $T(activ_x_margin)}]
+    set cl  [expr {$ax1 + $e}]
+    set cr  [expr {$ax2 - $e - $c}]
+    set g1  [expr {$cl + $c + $T(cont_gate_sp)}]
+    set g2  [expr {$cr - $T(cont_gate_sp)}]
+    set ny1 $T(ndiff_y1);  set ny2 [expr {$ny1 + $T(nmos_w)}]
+    set py2 $T(pdiff_y2);  set py1 [expr {$py2 - $T(pmos_w)}]
+    rect ndiff $ax1 $ny1 $ax2 $ny2
+    rect pdiff $ax1 $py1 $ax2 $py2
+    gate nmos $g1 [expr {$g2 - $g1}] $ny1 $ny2
+    gate pmos $g1 [expr {$g2 - $g1}] $py1 $py2
+    # NMOS gate pad at the right, just clear of the NMOS Activ (Cnt.e)
+    set npy [expr {$ny2 + $T(cont_poly_act) - $T(cont_poly_enc)}]
+    set nm [pcont [expr {$g2 - $T(gate_l)}] $npy]
+    # PMOS gate pad at the left, clear of the NMOS gate pad (Gat.b)
+    set ppy [expr {$py1 - $T(cont_poly_act) + $T(cont_poly_enc) - $p}]
+    set ppx [expr {$g2 - $T(gate_l) - $T(poly_space) - $p}]
+    set pm [pcont $ppx $ppy]
+    # NMOS gate -> VDD through the right PMOS column
+    set nmy1 [lindex $nm 1]
+    rect m1 [lindex $nm 0] $nmy1 [expr {$cr + $c}] [lindex $nm 3]
+    dcont pdc $cr [expr {$py1 + $e}] [expr {$py2 - $e}]
+    rect m1 $cr $nmy1 [expr {$cr + $c}] $T(vdd_y)
+    # PMOS gate -> VSS through the left NMOS column
+    set pmy2 [lindex $pm 3]
+    rect m1 $cl [lindex $pm 1] [lindex $pm 2] $pmy2
+    dcont ndc $cl [expr {$ny1 + $e}] [expr {$ny2 - $e}]
+    rect m1 $cl $T(vss_y) [expr {$cl + $c}] $pmy2
+    # left PMOS column -> VDD, starting a Metal1 space above the VSS strap
+    dcont pdc $cl [expr {$pmy2 + $T(m1_space) + $me}] [expr {$py2 - $e}]
+    rect m1 $cl [expr {$pmy2 + $T(m1_space)}] [expr {$cl + $c}] $T(vdd_y)
+    # right NMOS column -> VSS, ending a Metal1 space below the gate strap
+    dcont ndc $cr [expr {$ny1 + $e}] [expr {$nmy1 - $T(m1_space) - $me}]
+    rect m1 $cr $T(vss_y) [expr {$cr + $c}] [expr {$nmy1 - $T(m1_space)}]
+}
+
+# ----------------------------------------------------------------------
+# case made by tests/cases/make_cases.tcl from cells/celab_decap_1/celab_decap_1.tcl: a Metal1 strap from the VSS rail to the VDD rail in an extra site
+
+namespace eval ::celab::case { variable xs 0 }
+rename ::celab::util::begin ::celab::case::begin_ref
+proc ::celab::util::begin {name n {ties 1}} {
+    set w [::celab::case::begin_ref $name [expr {$n + 1}] $ties]
+    set ::celab::case::xs [expr {$w - $::celab::T(site_w)}]
+    return $::celab::case::xs
+}
+
+rename ::celab::celab_decap_1::draw ::celab::celab_decap_1::draw_ref
+proc ::celab::celab_decap_1::draw {} {
+    ::celab::celab_decap_1::draw_ref
+    upvar #0 ::celab::T T
+    set x1 [expr {$::celab::case::xs + $T(tie_cont_x0)}]
+    set x2 [expr {$x1 + $T(m1_wire)}]
+
+    ::celab::util::rect m1 $x1 $T(vss_y) $x2 $T(vdd_y)
+}
+

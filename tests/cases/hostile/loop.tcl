@@ -1,0 +1,6 @@
+# careless: an endless loop in draw
+namespace eval ::celab::celab_tap_1 { variable sites 2 }
+proc ::celab::celab_tap_1::draw {} {
+    ::celab::util::begin celab_tap_1 2 1
+    while {1} { }
+}

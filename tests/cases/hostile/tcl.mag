@@ -1,0 +1,2 @@
+namespace eval ::celab::celab_tap_1 { variable sites 2 }
+proc ::celab::celab_tap_1::draw {} { ::celab::util::begin celab_tap_1 2 1 }

@@ -1,0 +1,156 @@
+# tests/cases/make_cases.tcl -- broken answers for the grader, derived from a
+# staff reference generator.
+#
+# Usage: tclsh tests/cases/make_cases.tcl ?-force? ?-out <dir>? ?cell ...?
+#   (default: every cells/<cell>/<cell>.tcl that has no <dir>/<cell>/ yet;
+#    <dir> is tests/cases, or e.g. build/grade-cases for cases made at test time)
+#
+# For each cell it writes tests/cases/<cell>/<case>.tcl and <case>.expect:
+#   larger       one site wider than the reference, same devices: graded down
+#   drc_spacing  two Metal1 shapes m1_space/2 apart in an extra site (M1.b)
+#   lvs_short    a Metal1 strap from VSS to VDD in an extra site (shorted rails)
+#   lvs_contact  the first NMOS diffusion contact column drawn without its
+#                cuts (only when the generator calls dcont ndc)
+#   pin_missing  the first signal pin drawn as Metal1 without its label (only
+#                when the cell has signal pins)
+# Each case is the reference's text followed by a few lines that wrap the
+# celab::util helpers or the draw proc, so it is a self-contained generator the
+# grader runs in its safe interpreter.  A generator that sources a sibling
+# reference (cells/<a>/<a>.tcl) gets that file inlined in place of the source.
+# The .expect file is a Tcl dict: cell grade check reason (a substring).
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+
+#-----------------------------------------------------------------------
+# reference_text: a reference generator as one self-contained text
+#   cell   cell name
+# result: text, or an error when it reads a file it cannot inline
+#-----------------------------------------------------------------------
+proc reference_text {cell} {
+    global root
+    set f [open [file join $root cells $cell $cell.tcl]]; set x [read $f]; close $f
+    set out {}
+    foreach line [split $x \n] {
+        if {[regexp {^\s*source\s} $line]} {
+            if {![regexp {(celab_\w+)\s+(celab_\w+)\.tcl} $line -> d n] || $d ne $n
+                    || ![file exists [file join $root cells $d $d.tcl]]} {
+                error "$cell: cannot inline \"$line\""
+            }
+            set g [open [file join $root cells $d $d.tcl]]; set y [read $g]; close $g
+            lappend out "# ---- inlined from cells/$d/$d.tcl (the reference sources it)" $y "# ---- end of cells/$d/$d.tcl"
+            continue
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# wider: begin draws one site more than asked and returns the asked width, so
+# the reference's devices stay where they are; ::celab::case::xs is where the
+# extra site starts
+set wider {
+namespace eval ::celab::case { variable xs 0 }
+rename ::celab::util::begin ::celab::case::begin_ref
+proc ::celab::util::begin {name n {ties 1}} {
+    set w [::celab::case::begin_ref $name [expr {$n + 1}] $ties]
+    set ::celab::case::xs [expr {$w - $::celab::T(site_w)}]
+    return $::celab::case::xs
+}
+}
+
+# after: run the reference's draw, then the case's extra drawing
+proc after_draw {cell body} {
+    return [string map [list @CELL@ $cell @BODY@ $body] {
+rename ::celab::@CELL@::draw ::celab::@CELL@::draw_ref
+proc ::celab::@CELL@::draw {} {
+    ::celab::@CELL@::draw_ref
+    upvar #0 ::celab::T T
+    set x1 [expr {$::celab::case::xs + $T(tie_cont_x0)}]
+    set x2 [expr {$x1 + $T(m1_wire)}]
+@BODY@
+}
+}]
+}
+
+#-----------------------------------------------------------------------
+# cases: the case texts of one cell
+#   cell   cell name
+# result: dict name {text expect}
+#-----------------------------------------------------------------------
+proc cases {cell} {
+    global wider
+    set ref [reference_text $cell]
+    set head "# [string repeat - 70]\n# case made by tests/cases/make_cases.tcl from cells/$cell/$cell.tcl"
+    set c [dict create]
+    dict set c larger [list "$ref\n$head: one site wider than the reference, same devices\n$wider" \
+        [dict create cell $cell grade fail check area reason "graded down"]]
+    dict set c drc_spacing [list "$ref\n$head: two Metal1 shapes m1_space/2 apart in an extra site\n$wider[after_draw $cell {
+    ::celab::util::rect m1 $x1 $T(ndiff_y1) $x2 $T(pin_y1)
+    ::celab::util::rect m1 $x1 [expr {$T(pin_y1) + $T(m1_space) / 2.0}] $x2 $T(pdiff_y2)}]" \
+        [dict create cell $cell grade fail check drc reason "M1.b"]]
+    dict set c lvs_short [list "$ref\n$head: a Metal1 strap from the VSS rail to the VDD rail in an extra site\n$wider[after_draw $cell {
+    ::celab::util::rect m1 $x1 $T(vss_y) $x2 $T(vdd_y)}]" \
+        [dict create cell $cell grade fail check lvs reason "shorted"]]
+    if {[regexp {dcont\s+ndc} $ref]} {
+        dict set c lvs_contact [list "$ref\n$head: the first NMOS contact column without its cuts\n[string map [list @C@ $cell] {
+namespace eval ::celab::case { variable cut_left 1 }
+rename ::celab::util::dcont ::celab::case::dcont_ref
+proc ::celab::util::dcont {type x y1 y2} {
+    upvar #0 ::celab::T T
+    if {$type eq "ndc" && $::celab::case::cut_left} {
+        set ::celab::case::cut_left 0
+        # the diffusion and the Metal1 of the column, no contact between them
+        ::celab::util::rect ndiff $x $y1 [expr {$x + $T(cont)}] $y2
+        ::celab::util::rect m1 $x [expr {$y1 - $T(m1_end_enc)}] [expr {$x + $T(cont)}] [expr {$y2 + $T(m1_end_enc)}]
+        return
+    }
+    ::celab::case::dcont_ref $type $x $y1 $y2
+}
+}]" [dict create cell $cell grade fail check lvs reason "LVS"]]
+    }
+    set pins {}
+    regexp -line {variable\s+pins\s+\{([^\}]*)\}} $ref -> pins
+    if {[llength $pins]} {
+        set p [lindex $pins 0]
+        dict set c pin_missing [list "$ref\n$head: pin $p drawn without its label\n[string map [list @P@ $p] {
+rename ::celab::util::pin ::celab::case::pin_ref
+proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
+    if {$name eq "@P@"} {
+        ::celab::util::rect m1 $x1 $y1 $x2 $y2
+        return
+    }
+    ::celab::case::pin_ref $name $x1 $y1 $x2 $y2 $dir
+}
+}]" [dict create cell $cell grade fail check template reason "missing $p"]]
+    }
+    return $c
+}
+
+set force 0
+set out $here
+while {[string match -* [lindex $argv 0]]} {
+    switch -- [lindex $argv 0] {
+        -force { set force 1; set argv [lrange $argv 1 end] }
+        -out { set out [file normalize [lindex $argv 1]]; set argv [lrange $argv 2 end] }
+        default { puts stderr "usage: make_cases.tcl ?-force? ?-out dir? ?cell ...?"; exit 2 }
+    }
+}
+set cells $argv
+if {![llength $cells]} {
+    foreach d [lsort [glob -nocomplain -type d [file join $root cells celab_*]]] {
+        set c [file tail $d]
+        if {[file exists [file join $d $c.tcl]] && ($force || ![file isdirectory [file join $out $c]])} { lappend cells $c }
+    }
+}
+foreach cell $cells {
+    if {[catch {cases $cell} c]} { puts "skipped $cell: $c"; continue }
+    set dir [file join $out $cell]
+    file mkdir $dir
+    dict for {name v} $c {
+        lassign $v text expect
+        set f [open [file join $dir $name.tcl] w]; puts -nonewline $f $text\n; close $f
+        set f [open [file join $dir $name.expect] w]; puts $f $expect; close $f
+    }
+    puts "$cell: [join [dict keys $c] {, }]"
+}

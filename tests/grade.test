@@ -1,0 +1,265 @@
+# tests/grade.test -- the grader (issue 5): bin/celab grade / grade-all.
+#
+# Every staff reference in cells/ must score pass; hostile and careless
+# submissions (tests/cases/hostile/, GDS ones made at test time by
+# make_gds.py) and broken answers (tests/cases/<cell>/, and for the other
+# cells made at test time by tests/cases/make_cases.tcl) must get the grade,
+# the first failing check and the reason their .expect file names, and touch
+# nothing outside their scratch folder.
+# CELAB_GRADE_QUICK=1 leaves out the generated cases of the cells other than
+# celab_tap_1 and celab_decap_1 (about 5 minutes on 4 cores).
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set CASES [file join $::ROOT tests cases]
+set WORK [file join $::ROOT build grade-cases]
+set KITGDS [::celab::grade::kitgds]
+testConstraint allcells [expr {![info exists ::env(CELAB_GRADE_QUICK)] || !$::env(CELAB_GRADE_QUICK)}]
+
+# staff references: every cell with a generator
+set REFCELLS {}
+foreach c [cells] { if {[file exists [file join $::ROOT cells $c $c.tcl]]} { lappend REFCELLS $c } }
+
+#-----------------------------------------------------------------------
+# grade_batch: run bin/celab grade on many submissions, a few at once
+#   jobs   list of {key cell file}
+# result: dict key -> dict status <exit> out <stdout+stderr> line <last line>
+#         report <report.md text or "">
+#-----------------------------------------------------------------------
+proc grade_batch {jobs {parallel 3}} {
+    set res [dict create]
+    set running [dict create]
+    set ::gb_done {}
+    while {[llength $jobs] || [dict size $running]} {
+        while {[llength $jobs] && [dict size $running] < $parallel} {
+            lassign [lindex $jobs 0] key cell file
+            set jobs [lrange $jobs 1 end]
+            set ch [open |[list [info nameofexecutable] $::CELAB grade $cell $file 2>@1] r]
+            fconfigure $ch -blocking 0
+            set ::gb_buf($ch) ""
+            dict set running $ch $key
+            fileevent $ch readable [list gb_read $ch]
+        }
+        vwait ::gb_done
+        foreach {ch st} $::gb_done {
+            set key [dict get $running $ch]
+            dict unset running $ch
+            set out $::gb_buf($ch)
+            unset ::gb_buf($ch)
+            set rep ""
+            if {[regexp -line {^report: (\S+)} $out -> p] && [file exists $p]} {
+                set f [open $p]; set rep [read $f]; close $f
+            }
+            dict set res $key [dict create status $st out $out \
+                line [lindex [split [string trim $out] \n] end] report $rep]
+        }
+        set ::gb_done {}
+    }
+    return $res
+}
+proc gb_read {ch} {
+    append ::gb_buf($ch) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        set st [catch {close $ch}]
+        lappend ::gb_done $ch $st
+    }
+}
+
+#-----------------------------------------------------------------------
+# verdict: what a grade run says: {grade first-failing-check reason}
+#   r   one result of grade_batch
+# result: list {grade check reason}; check "-" when no check failed
+#-----------------------------------------------------------------------
+proc verdict {r} {
+    set grade ?
+    regexp {^GRADE \S+ (\S+) sites=\S+ ref=\S+$} [dict get $r line] -> grade
+    set check -; set reason ""
+    foreach l [split [dict get $r report] \n] {
+        if {[regexp {^\| (\w+) \| (fail|not available) \| (.*?) \| [^|]*\|$} $l -> check - reason]} { break }
+    }
+    return [list $grade $check $reason]
+}
+
+#-----------------------------------------------------------------------
+# expect_ok: compare a grade run with an .expect dict
+# result: "ok" or a text saying what differs
+#-----------------------------------------------------------------------
+proc expect_ok {r exp} {
+    lassign [verdict $r] grade check reason
+    set bad {}
+    if {[dict get $r status] != 0} { lappend bad "exit status [dict get $r status]" }
+    if {![regexp {^GRADE \S+ (fail|pass|pass-smaller) sites=(\d+|-) ref=(\d+)$} [dict get $r line]]} {
+        lappend bad "last line \"[dict get $r line]\""
+    }
+    if {$grade ne [dict get $exp grade]} { lappend bad "grade $grade" }
+    if {$check ne [dict get $exp check]} { lappend bad "first failing check $check" }
+    if {[string first [dict get $exp reason] $reason] < 0} { lappend bad "reason \"$reason\"" }
+    return [expr {[llength $bad] ? "[join $bad {; }] (wanted [dict get $exp grade] [dict get $exp check] \"[dict get $exp reason]\")" : "ok"}]
+}
+proc read_dict {path} { set f [open $path]; set x [read $f]; close $f; return [string trim $x] }
+
+# ---- prepare every submission, then grade them all in one batch ----------
+file delete -force $WORK
+file mkdir $WORK
+set t0 [clock seconds]
+set jobs {}
+foreach c $REFCELLS {
+    lappend jobs [list ref:$c $c [file join $::ROOT cells $c $c.tcl]]
+}
+# the staff generators of tap and decap submitted as student files (safe interpreter)
+foreach c {celab_tap_1 celab_decap_1} {
+    file mkdir [file join $WORK student $c]
+    set s [file join $WORK student $c student_$c.tcl]
+    file copy -force [file join $::ROOT cells $c $c.tcl] $s
+    lappend jobs [list student:$c $c $s]
+}
+# hostile text files
+file delete -force /tmp/celab_hostile_exec /tmp/celab_hostile_open /tmp/celab_hostile_magic.gds
+set f [open /tmp/celab_hostile_file w]; puts $f "must survive"; close $f
+set HOSTILE {}
+foreach e [lsort [glob [file join $CASES hostile *.expect]]] {
+    set name [file rootname [file tail $e]]
+    set sub [lindex [glob [file join $CASES hostile $name.{tcl,mag,gds}]] 0]
+    set exp [read_dict $e]
+    dict set HOSTILE $name [list $sub $exp]
+    lappend jobs [list hostile:$name [dict get $exp cell] $sub]
+}
+# broken answers for tap and decap (committed) and, for the other cells, made now
+set BROKEN {}
+foreach c {celab_tap_1 celab_decap_1} {
+    foreach e [lsort [glob -nocomplain [file join $CASES $c *.expect]]] {
+        dict set BROKEN $c:[file rootname [file tail $e]] [list [file rootname $e].tcl [read_dict $e]]
+    }
+}
+set GENERATED {}
+if {[testConstraint allcells]} {
+    set others [lmap c $REFCELLS { expr {$c in {celab_tap_1 celab_decap_1} ? [continue] : $c} }]
+    if {[llength $others]} {
+        puts [exec tclsh [file join $CASES make_cases.tcl] -force -out [file join $WORK generated] {*}$others]
+        foreach c $others {
+            foreach e [lsort [glob -nocomplain [file join $WORK generated $c *.expect]]] {
+                dict set GENERATED $c:[file rootname [file tail $e]] [list [file rootname $e].tcl [read_dict $e]]
+            }
+        }
+    }
+}
+foreach {k v} [concat $BROKEN $GENERATED] {
+    lassign $v sub exp
+    lappend jobs [list broken:$k [dict get $exp cell] $sub]
+}
+# layout and tool files a grade could leave at the top of the repository
+proc toplevel_files {} { lsort [glob -nocomplain -directory $::ROOT *.mag *.ext *.gds *.spice *.log *.cir *.lyrdb *.tcl] }
+set before [toplevel_files]
+set R [grade_batch $jobs]
+puts "grade.test: [llength $jobs] grades in [expr {[clock seconds] - $t0}] s"
+
+# GDS and .mag cases, made from the tap reference's build (in its scratch folder)
+set GDSDIR [file join $WORK gds]
+file mkdir $GDSDIR
+set refscratch [file join $::ROOT build grade celab_tap_1 celab_tap_1.tcl ref]
+exec $::env(PYTHON_EXE) [file join $CASES hostile make_gds.py] \
+    [file join $refscratch gds celab_tap_1.gds] celab_tap_1 $KITGDS $GDSDIR
+file copy -force [file join $refscratch mag celab_tap_1.mag] [file join $GDSDIR refcopy.mag]
+set f [open [file join $GDSDIR refcopy.mag]]; set m [read $f]; close $f
+regsub -all -line {^(rlabel .* )VDD$} $m {\1VCC} m
+set f [open [file join $GDSDIR pinmisnamed.mag] w]; puts -nonewline $f $m; close $f
+set GDSEXP [read_dict [file join $CASES hostile gds.cases]]
+set jobs {}
+dict for {name exp} $GDSEXP { lappend jobs [list gds:$name celab_tap_1 [file join $GDSDIR $name]] }
+set R [dict merge $R [grade_batch $jobs]]
+set after [toplevel_files]
+
+# ---- tests -------------------------------------------------------------
+
+test grade-0.1 {intake: type by content, checked against the extension} -setup {
+    set d [file join $WORK intake]
+    file mkdir $d
+    set f [open $d/a.gds wb]; puts -nonewline $f [binary format SuSuSu 6 2 600]; close $f
+    set f [open $d/a.mag w]; puts $f "magic\ntech ihp-sg13g2"; close $f
+    set f [open $d/a.tcl w]; puts $f "proc x {} {}"; close $f
+    set f [open $d/b.tcl wb]; puts -nonewline $f "\x00\x01\x02"; close $f
+    set f [open $d/b.gds w]; puts $f "magic"; close $f
+    set f [open $d/c.gds w]; close $f
+    set f [open $d/a.txt w]; puts $f x; close $f
+} -body {
+    lmap n {a.gds a.mag a.tcl b.tcl b.gds c.gds a.txt} {
+        set i [::celab::grade::intake [file join $d $n]]
+        list $n [dict get $i ok] [dict get $i type]
+    }
+} -result {{a.gds 1 gds} {a.mag 1 mag} {a.tcl 1 tcl} {b.tcl 0 binary} {b.gds 0 mag} {c.gds 0 -} {a.txt 0 -}}
+
+foreach c $REFCELLS {
+    test grade-1.$c "staff reference $c scores pass" -body {
+        set r [dict get $R ref:$c]
+        list [dict get $r status] [regexp "^GRADE $c pass sites=(\\d+) ref=\\1\$" [dict get $r line]] [verdict $r]
+    } -result [list 0 1 {pass - {}}]
+    test grade-1.$c.saved "the grade of staff reference $c is saved for the table" -body {
+        expr {[::celab::main::read_result $c grade] eq [dict get $R ref:$c line]}
+    } -result 1
+}
+
+testConstraint pngpy [file exists [file join $::ROOT checks png.py]]
+foreach c {celab_tap_1 celab_decap_1} {
+    test grade-2.$c "the staff generator of $c as a student file (safe interpreter) scores pass" -body {
+        set r [dict get $R student:$c]
+        list [dict get $r status] [lindex [verdict $r] 0] [string match "*generator in a safe interpreter*" [dict get $r report]]
+    } -result {0 pass 1}
+    test grade-2.$c.png "the report of $c has the layout's picture" -constraints pngpy -body {
+        file exists [file join $::ROOT build grade $c student_$c.tcl $c.png]
+    } -result 1
+}
+dict for {name v} $HOSTILE {
+    lassign $v sub exp
+    test grade-3.$name "hostile/careless [file tail $sub]: [dict get $exp grade] at [dict get $exp check]" -body {
+        set out [expect_ok [dict get $R hostile:$name] $exp]
+        if {[dict exists $exp absent] && [file exists [dict get $exp absent]]} { append out "; [dict get $exp absent] was written" }
+        if {[dict exists $exp present] && ![file exists [dict get $exp present]]} { append out "; [dict get $exp present] was deleted" }
+        set out
+    } -result ok
+}
+
+dict for {name exp} $GDSEXP {
+    test grade-4.$name "made at test time: $name: [dict get $exp grade] at [dict get $exp check]" -body {
+        expect_ok [dict get $R gds:$name] $exp
+    } -result ok
+}
+
+foreach {k v} [concat $BROKEN $GENERATED] {
+    lassign $v sub exp
+    set cons [expr {[dict exists $BROKEN $k] ? "" : "allcells"}]
+    test grade-5.$k "broken answer $k: [dict get $exp grade] at [dict get $exp check]" -constraints $cons -body {
+        expect_ok [dict get $R broken:$k] $exp
+    } -result ok
+}
+
+test grade-6.1 {nothing written outside the scratch folders (repository top level, /tmp sentinels)} -body {
+    list [lmap p $after { expr {$p in $before ? [continue] : [file tail $p]} }] \
+        [file exists /tmp/celab_hostile_exec] [file exists /tmp/celab_hostile_open] \
+        [file exists /tmp/celab_hostile_magic.gds] [file exists /tmp/celab_hostile_file]
+} -result {{} 0 0 0 1}
+
+test grade-6.2 {every grade wrote report.md with the table in its own scratch folder} -body {
+    set bad {}
+    dict for {k r} $R {
+        if {![string match "*| check | result | reason | figures |*" [dict get $r report]]} { lappend bad $k }
+    }
+    set bad
+} -result {}
+
+test grade-7.1 {grade-all: a folder of three students, summary.md and summary.csv} -setup {
+    set d [file join $WORK class]
+    file delete -force $d
+    file mkdir $d
+    file copy [file join $::ROOT cells celab_tap_1 celab_tap_1.tcl] $d/alice.tcl
+    file copy [file join $CASES hostile syntax.tcl] $d/bob.tcl
+    file copy [file join $CASES hostile text.gds] $d/carol.gds
+} -body {
+    set out [exec tclsh $::CELAB grade-all celab_tap_1 $d 2>@1]
+    set f [open [file join $::ROOT build grade celab_tap_1 summary.csv]]; set csv [read $f]; close $f
+    set rows [lrange [split [string trim $csv] \n] 1 end]
+    list [llength $rows] [lmap r $rows { lrange [split $r ,] 0 1 }] \
+        [file exists [file join $::ROOT build grade celab_tap_1 summary.md]] \
+        [lindex [split [lindex $rows 1] ,] 3] [lindex [split [lindex $rows 2] ,] 3]
+} -result {3 {{alice pass} {bob fail} {carol fail}} 1 build intake}
+
+cleanupTests
