@@ -325,67 +325,78 @@ proc ::celab::char::nodes {desc id vddn} {
 }
 
 #-----------------------------------------------------------------------
-# arc_deck: one transient that sweeps an arc over a slew x load grid
+# arc_deck: one ngspice process that sweeps an arc over a slew x load grid:
+#       one instance of the cell, its input ramp and load set by .param and
+#       changed point by point in a .control block (alterparam, reset, tran)
 #   desc arc corner   cell description, arc dict (arcs), corner dict
+#   vec               side-input vector (inputs order, 'from' at 0)
 #   slews loads       grid (ns, pF); the input ramps 0->1 at t1 and 1->0 at t2
-# result: deck text; measurement names <q>_<v>_<k>_<l> with q in
-#         d1 d2 (delay of the edges after t1 / t2), t1 t2 (output transition),
-#         q1 q2 (supply charge), s1 s2 (static supply current after each edge),
-#         c1 c2 (input charge)
+# result: deck text; measurement names <q><e>_<k>_<l> with e = 1 | 2 (edge
+#         after t1 / t2) and q in d (delay), t (output transition),
+#         q (supply charge), s (static supply current after the edge),
+#         c (input charge); a point's times: dict t1 t2 tstop per "k,l" in key pts
 #-----------------------------------------------------------------------
-proc ::celab::char::arc_deck {desc arc corner slews loads} {
+proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
     set vdd [dict get $corner vdd]
     set ins [dict get $desc inputs]
     set from [dict get $arc from]; set to [dict get $arc to]
     set fi [lsearch -exact $ins $from]
+    set oi [lsearch -exact [dict get $desc outputs] $to]
+    set up [lindex [dict get [dict get $desc truth] [lreplace $vec $fi $fi 1]] $oi]
+    set e1 [expr {$up ? "rise" : "fall"}]; set e2 [expr {$up ? "fall" : "rise"}]
     set span [expr {[T meas_slew_hi] - [T meas_slew_lo]}]
-    set rmax [expr {[tcl::mathfunc::max {*}$slews] / $span}]
-    set t1 0.5
-    set t2 [expr {$t1 + $rmax + [T char_settle]}]
-    set tstop [expr {$t2 + $rmax + [T char_settle]}]
     set h [expr {$vdd / 2.0}]
     set lo [expr {$vdd * [T meas_slew_lo]}]; set hi [expr {$vdd * [T meas_slew_hi]}]
     set d [::celab::sim::deck_head "celab char [dict get $desc name] $from->$to [dict get $corner name]" $corner [list [dict get $desc netlist]]]
-    set vi 0
-    foreach v [dict get $arc vecs] {
-        set oi [lsearch -exact [dict get $desc outputs] $to]
-        set up [lindex [dict get [dict get $desc truth] [lreplace $v $fi $fi 1]] $oi]
-        set e1 [expr {$up ? "rise" : "fall"}]; set e2 [expr {$up ? "fall" : "rise"}]
-        set k 0
-        foreach s $slews {
-            set r [expr {$s / $span}]
-            set l 0
-            foreach c $loads {
-                set id ${vi}_${k}_$l
-                append d "Vdd_$id vdd_$id 0 $vdd\n"
-                foreach i $ins x $v {
-                    set n [string tolower "${i}_$id"]
-                    if {$i eq $from} {
-                        append d [format "Vin_%s %s 0 PWL(0 0 %.6gn 0 %.6gn %s %.6gn %s %.6gn 0)\n" $id $n \
-                                      $t1 [expr {$t1 + $r}] $vdd $t2 $vdd [expr {$t2 + $r}]]
-                    } else {
-                        append d "V${i}_$id $n 0 [expr {$x * $vdd}]\n"
-                    }
-                }
-                append d "X$id [join [nodes $desc $id vdd_$id] { }] [dict get $desc subckt]\n"
-                set on [string tolower "${to}_$id"]; set fn [string tolower "${from}_$id"]
-                append d "Cl_$id $on 0 ${c}p\n"
-                foreach q {1 2} t [list $t1 $t2] e [list $e1 $e2] ie {rise fall} te [list $t2 $tstop] {
-                    set va [expr {$e eq "rise" ? $lo : $hi}]; set vb [expr {$e eq "rise" ? $hi : $lo}]
-                    append d ".meas tran d${q}_$id trig v($fn) val=$h td=${t}n $ie=1 targ v($on) val=$h td=${t}n $e=1\n"
-                    append d ".meas tran t${q}_$id trig v($on) val=$va td=${t}n $e=1 targ v($on) val=$vb td=${t}n $e=1\n"
-                    append d ".meas tran q${q}_$id integ i(Vdd_$id) from=${t}n to=${te}n\n"
-                    append d ".meas tran s${q}_$id find i(Vdd_$id) at=[format %.6g [expr {$te - 0.01}]]n\n"
-                    append d ".meas tran c${q}_$id integ i(Vin_$id) from=${t}n to=${te}n\n"
-                }
-                incr l
-            }
-            incr k
-        }
-        incr vi
+    set t1 0.5
+    append d ".param rr=0.1n cl=0.001p pw=1n\n"
+    append d "Vin in 0 PULSE(0 $vdd ${t1}n {rr} {rr} {pw} 1u)\n"
+    set pins [concat $ins [dict get $desc outputs]]
+    foreach i $ins x $vec {
+        if {$i ne $from} { append d "V$i side_[string tolower $i] 0 [expr {$x * $vdd}]\n" }
     }
-    append d ".tran [T char_tstep]n [format %.6g $tstop]n\n.end\n"
-    return [dict create text $d t1 $t1 t2 $t2 tstop $tstop]
+    set nl [lmap p [dict get $desc ports] {
+        set u [string toupper $p]
+        if {$u in $::celab::sim::supplies_hi} { set x vdd } \
+        elseif {$u in $::celab::sim::supplies_lo || $u in {VSUBS SUB}} { set x 0 } \
+        elseif {[string equal -nocase $p $from]} { set x in } \
+        elseif {[string equal -nocase $p $to]} { set x out } \
+        elseif {[lsearch -nocase -exact $ins $p] >= 0} { string tolower side_$p } \
+        elseif {[lsearch -nocase -exact $pins $p] >= 0} { string tolower other_$p } \
+        else { error "[dict get $desc name]: port $p is not a pin" }
+    }]
+    append d "Xdut [join $nl { }] [dict get $desc subckt]\n"
+    append d "Cl out 0 {cl}\n"
+    # charge integrators: v(qs) = charge through Vdd, v(qi) = through Vin (1 F, C = integral of I)
+    append d "Fqs 0 qs Vdd 1\nCqs qs 0 1\nRqs qs 0 1e15\nFqi 0 qi Vin 1\nCqi qi 0 1\nRqi qi 0 1e15\n"
+    append d ".control\n"
+    set pts [dict create]
+    set k 0
+    foreach s $slews {
+        set r [expr {$s / $span}]
+        set l 0
+        foreach c $loads {
+            set t2 [expr {$t1 + $r + [T char_settle]}]
+            set tstop [expr {$t2 + $r + [T char_settle]}]
+            dict set pts $k,$l [dict create t1 $t1 t2 $t2 tstop $tstop]
+            set id ${k}_$l
+            append d [format "alterparam rr=%.6gn\nalterparam cl=%.6gp\nalterparam pw=%.6gn\nreset\n" $r $c [expr {$t2 - $t1 - $r}]]
+            append d [format "tran %.6gn %.6gn\n" [T char_tstep] $tstop]
+            foreach q {1 2} t [list $t1 $t2] e [list $e1 $e2] ie {rise fall} te [list $t2 $tstop] {
+                set va [expr {$e eq "rise" ? $lo : $hi}]; set vb [expr {$e eq "rise" ? $hi : $lo}]
+                set tb [format %.6gn [expr {$te - 0.01}]]
+                append d "meas tran d${q}_$id trig v(in) val=$h td=${t}n $ie=1 targ v(out) val=$h td=${t}n $e=1\n"
+                append d "meas tran t${q}_$id trig v(out) val=$va td=${t}n $e=1 targ v(out) val=$vb td=${t}n $e=1\n"
+                append d "meas tran qa${q}_$id find v(qs) at=${t}n\nmeas tran qb${q}_$id find v(qs) at=$tb\n"
+                append d "meas tran ca${q}_$id find v(qi) at=${t}n\nmeas tran cb${q}_$id find v(qi) at=$tb\n"
+                append d "meas tran s${q}_$id find i(Vdd) at=$tb\n"
+            }
+            incr l
+        }
+        incr k
+    }
+    append d ".endc\n.end\n"
+    return [dict create text $d pts $pts up $up]
 }
 
 #-----------------------------------------------------------------------
@@ -482,8 +493,12 @@ proc ::celab::char::plan {desc cn dir {slews ""} {loads ""}} {
     if {[dict get $desc kind] eq "comb"} {
         set n 0
         foreach a [arcs $desc] {
-            set dk [arc_deck $desc $a $c $slews $loads]
-            lappend jobs [list $dir arc${n}_[dict get $a from]_[dict get $a to] [dict get $dk text] [list arc $n $slews $loads $dk]]
+            set vi 0
+            foreach v [dict get $a vecs] {
+                set dk [arc_deck $desc $a $c $v $slews $loads]
+                lappend jobs [list $dir arc${n}_[dict get $a from]_[dict get $a to]_$vi [dict get $dk text] [list arc $n $vi $slews $loads $dk]]
+                incr vi
+            }
             incr n
         }
     }
@@ -513,7 +528,7 @@ proc ::celab::char::assemble {desc cn jobs results} {
         }
     }
     set arcl [arcs $desc]
-    set capr [dict create]
+    set capr [dict create]; set tabs [dict create]; set meta [dict create]
     foreach j $jobs m $results {
         set tag [lindex $j 3]
         if {$tag eq "leak"} {
@@ -529,53 +544,56 @@ proc ::celab::char::assemble {desc cn jobs results} {
             dict set r leak_avg [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]
             continue
         }
-        lassign $tag - n slews loads dk
+        lassign $tag - n vi slews loads dk
         set a [lindex $arcl $n]
-        set ii [lsearch -exact $ins [dict get $a from]]
-        set oi [lsearch -exact $outs [dict get $a to]]
-        set t1 [dict get $dk t1]; set t2 [dict get $dk t2]; set tstop [dict get $dk tstop]
-        set tab [dict create]
-        foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            dict set tab $q [lrepeat [llength $slews] [lrepeat [llength $loads] ""]]
+        if {![dict exists $tabs $n]} {
+            set tab [dict create]
+            foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                dict set tab $q [lrepeat [llength $slews] [lrepeat [llength $loads] ""]]
+            }
+            dict set tabs $n $tab
         }
-        set vi 0
-        foreach v [dict get $a vecs] {
-            set up [lindex [dict get [dict get $desc truth] [lreplace $v $ii $ii 1]] $oi]
-            for {set k 0} {$k < [llength $slews]} {incr k} {
-                for {set l 0} {$l < [llength $loads]} {incr l} {
-                    set id ${vi}_${k}_$l
-                    set cl [lindex $loads $l]
-                    foreach q {1 2} w [list [expr {$t2 - $t1}] [expr {$tstop - $t2}]] {
-                        foreach x {d t q s c} {
-                            if {![dict exists $m ${x}${q}_$id]} {
-                                error "[dict get $desc name] $cn [dict get $a from]->[dict get $a to]: measurement ${x}${q}_$id failed (slew [lindex $slews $k], load $cl; see [lindex $j 0]/[lindex $j 1].log)"
-                            }
-                            set $x [dict get $m ${x}${q}_$id]
+        set tab [dict get $tabs $n]
+        set up [dict get $dk up]
+        for {set k 0} {$k < [llength $slews]} {incr k} {
+            for {set l 0} {$l < [llength $loads]} {incr l} {
+                set id ${k}_$l
+                set cl [lindex $loads $l]
+                set pt [dict get $dk pts $k,$l]
+                foreach q {1 2} w [list [expr {[dict get $pt t2] - [dict get $pt t1]}] [expr {[dict get $pt tstop] - [dict get $pt t2]}]] {
+                    foreach x {d t qa qb ca cb s} {
+                        if {![dict exists $m ${x}${q}_$id]} {
+                            error "[dict get $desc name] $cn [dict get $a from]->[dict get $a to]: measurement ${x}${q}_$id failed (slew [lindex $slews $k], load $cl; see [lindex $j 0]/[lindex $j 1].log)"
                         }
-                        set orise [expr {($q == 1) == ($up == 1)}]
-                        # supply energy of the edge less the static current, pJ
-                        set e [expr {-($q - $s * $w * 1e-9) * $vdd * 1e12}]
-                        if {$orise} { set e [expr {$e - $cl * $vdd * $vdd}] }
-                        set dir [expr {$orise ? "rise" : "fall"}]
-                        foreach {key val} [list cell_$dir [expr {$d * 1e9}] ${dir}_transition [expr {$t * 1e9}] ${dir}_power $e] {
-                            set old [lindex [dict get $tab $key] $k $l]
-                            # non_unate: the worse of the two side states (energy: the larger)
-                            if {$old eq "" || $val > $old} {
-                                set tt [dict get $tab $key]; lset tt $k $l $val; dict set tab $key $tt
-                            }
+                        set $x [dict get $m ${x}${q}_$id]
+                    }
+                    set orise [expr {($q == 1) == ($up == 1)}]
+                    # supply energy of the edge less the static current, pJ
+                    set e [expr {-(($qb - $qa) - $s * ($w - 0.01) * 1e-9) * $vdd * 1e12}]
+                    if {$orise} { set e [expr {$e - $cl * $vdd * $vdd}] }
+                    set dir [expr {$orise ? "rise" : "fall"}]
+                    foreach {key val} [list cell_$dir [expr {$d * 1e9}] ${dir}_transition [expr {$t * 1e9}] ${dir}_power $e] {
+                        set old [lindex [dict get $tab $key] $k $l]
+                        # non_unate: the worse of the two side states
+                        if {$old eq "" || $val > $old} {
+                            set tt [dict get $tab $key]; lset tt $k $l $val; dict set tab $key $tt
                         }
-                        # input capacitance at grid point [3][3] (the kit's reference point)
-                        if {$k == 3 && $l == 3} {
-                            set cin [expr {($q == 1 ? -$c : $c) * 1e12 / $vdd}]
-                            dict lappend capr [dict get $a from] [expr {$q == 1 ? "rise" : "fall"}] $cin
-                        }
+                    }
+                    # input capacitance at grid point [3][3] (the kit's reference point)
+                    if {$k == 3 && $l == 3} {
+                        set cin [expr {($q == 1 ? -1 : 1) * ($cb - $ca) * 1e12 / $vdd}]
+                        dict lappend capr [dict get $a from] [expr {$q == 1 ? "rise" : "fall"}] $cin
                     }
                 }
             }
-            incr vi
         }
+        dict set tabs $n $tab
+        dict set meta $n [list $a $slews $loads]
+    }
+    foreach n [lsort -integer [dict keys $tabs]] {
+        lassign [dict get $meta $n] a slews loads
         dict lappend r arcs [dict merge [dict create from [dict get $a from] to [dict get $a to] \
-                                           sense [dict get $a sense] slews $slews loads $loads] $tab]
+                                           sense [dict get $a sense] slews $slews loads $loads] [dict get $tabs $n]]
     }
     foreach i $ins {
         if {![dict exists $capr $i]} { dict set r pins $i {rise 0 fall 0}; continue }
@@ -764,7 +782,15 @@ proc ::celab::char::lab_cells {{want {}}} {
 proc ::celab::cmd::lib {args} {
     variable ::celab::char::corners
     set out [file join [::celab::char::root] views]
-    if {[lindex $args 0] eq "-out"} { set out [file normalize [lindex $args 1]]; set args [lrange $args 2 end] }
+    set cns $corners
+    while {[string match -* [lindex $args 0]]} {
+        switch -- [lindex $args 0] {
+            -out { set out [file normalize [lindex $args 1]] }
+            -corners { set cns [lindex $args 1] }
+            default { error "usage: celab lib ?-out DIR? ?-corners LIST? ?CELL ...?" }
+        }
+        set args [lrange $args 2 end]
+    }
     set t0 [clock milliseconds]
     set sel [::celab::char::lab_cells $args]
     foreach {c why} [dict get $sel skipped] { puts "lib: $c left out: $why" }
@@ -775,15 +801,15 @@ proc ::celab::cmd::lib {args} {
         lappend descs $d
     }
     set base [file join [::celab::char::root] build char]
-    set res [::celab::char::characterise $descs $corners $base]
+    set res [::celab::char::characterise $descs $cns $base]
     file mkdir $out
-    foreach cn $corners {
+    foreach cn $cns {
         set rl [lmap d $descs {dict get $res $cn [dict get $d name]}]
         set p [file join $out celab13_$cn.lib]
         set f [open $p w]; puts -nonewline $f [::celab::char::lib_text $cn $rl]; close $f
         puts "wrote $p"
     }
-    puts [format "lib: %d cells x %d corners in %.1f s" [llength $descs] [llength $corners] \
+    puts [format "lib: %d cells x %d corners in %.1f s" [llength $descs] [llength $cns] \
               [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return 0
 }

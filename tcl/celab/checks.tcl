@@ -52,3 +52,21 @@ proc ::celab::cmd::check {args} {
     if {[llength $bad]} { error "template check failed: [join $bad {, }]" }
     return
 }
+
+#-----------------------------------------------------------------------
+# cmd::spacing-drc: the spacing damage of a cell, then the kit DRC on it
+#   cell  lab cell (build/gds/<cell>.gds)
+#   out   damaged GDS to write (checks/damage_gds.py spacing: a Metal1 gap
+#         cut to T(m1_space) - T(damage_gap_cut), below M1.b)
+# result: empty; prints the DAMAGE line and "DRC <cell> <count> <rules>";
+#         an error when the damage cannot be made
+#-----------------------------------------------------------------------
+proc ::celab::cmd::spacing-drc {cell out} {
+    set root $::celab::main::root
+    file mkdir [file dirname $out]
+    puts [exec $::env(PYTHON_EXE) [file join $root checks damage_gds.py] spacing \
+              [file join $root build gds $cell.gds] $cell $out]
+    set r [::celab::main::drc $out $cell [file join [file dirname $out] drc_$cell]]
+    puts "DRC $cell [dict get $r count] [join [dict get $r rules] ,]"
+    return
+}

@@ -1,0 +1,222 @@
+# tests/lab0.test -- lab 0 for every cell in cells/: kit DRC, template check,
+# LVS in both engines, abutment with kit cells, tap reach, benches, and damaged
+# copies that each check must fail.
+#
+# The slow runs (kit DRC ~10 s each: DRC, abutment, spacing damage, tap rows;
+# LVS ~5 s) are started first, 4 at a time (T(char_jobs) if set), and the
+# tests then read their results.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set PY $::env(PYTHON_EXE)
+set B  [file join $::ROOT build]
+
+#-----------------------------------------------------------------------
+# pool: run commands in parallel, at most n at once
+#   jobs  dict key -> command list (run with exec semantics, stderr merged)
+#   n     parallel runs
+# result: dict key -> {status output}
+#-----------------------------------------------------------------------
+proc pool {jobs n} {
+    set ::pool_res [dict create]
+    set ::pool_run 0
+    set keys [dict keys $jobs]
+    while {[llength $keys] || $::pool_run} {
+        while {[llength $keys] && $::pool_run < $n} {
+            set k [lindex $keys 0]; set keys [lrange $keys 1 end]
+            set ch [open "|[dict get $jobs $k] 2>@1" r]
+            fconfigure $ch -blocking 0
+            set ::pool_out($ch) ""
+            incr ::pool_run
+            fileevent $ch readable [list pool_read $ch $k]
+        }
+        vwait ::pool_run
+    }
+    return $::pool_res
+}
+proc pool_read {ch k} {
+    append ::pool_out($ch) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        set st [catch {close $ch}]
+        dict set ::pool_res $k [list $st $::pool_out($ch)]
+        unset ::pool_out($ch)
+        incr ::pool_run -1
+    }
+}
+
+# line: the first line of text matching a regexp, or ""
+proc line {text re} {
+    foreach l [split $text \n] { if {[regexp $re $l]} { return $l } }
+    return ""
+}
+
+#--- build every cell --------------------------------------------------
+set CELLS [cells]
+set t0 [clock seconds]
+set build_err [catch {celab build {*}$CELLS} build_out]
+test lab0-build {every cell in cells/ builds} -body {
+    list $build_err [lmap c $CELLS { file exists [file join $B gds $c.gds] }]
+} -result [list 0 [lrepeat [llength $CELLS] 1]]
+
+#--- tap reach: sweep once when no measurement exists ------------------
+set reach [file join $B tap_reach.txt]
+if {![file exists $reach] || [file mtime $reach] < [file mtime [file join $B gds celab_tap_1.gds]]} {
+    catch {exec $PY [file join $::ROOT checks tap_reach.py] 2>@1} sweep_out
+}
+set PASS_N ""
+set REACH ""
+if {[file exists $reach]} {
+    set f [open $reach]; set rtext [read $f]; close $f
+    regexp {TAPREACH pass_n=(\d+) tap_to_tap_um=([0-9.]+)} $rtext -> PASS_N REACH
+}
+
+#--- the slow runs, in parallel ----------------------------------------
+set jobs [dict create]
+foreach c $CELLS {
+    dict set jobs drc,$c   [list tclsh $::CELAB drc $c]
+    dict set jobs lvs,$c   [list tclsh $::CELAB lvs $c]
+    dict set jobs abut,$c  [list $PY [file join $::ROOT checks abut.py] $c]
+    # spacing damage: a Metal1 gap cut below M1.b, then the kit DRC on it
+    set dg [file join $B lab0dmg spacing $c.gds]
+    dict set jobs sp,$c [list tclsh $::CELAB spacing-drc $c $dg]
+}
+if {$PASS_N ne ""} {
+    dict set jobs taprow [list $PY [file join $::ROOT checks tap_reach.py] --verify $PASS_N]
+}
+set jobs_n [expr {[info exists ::celab::T(char_jobs)] ? $::celab::T(char_jobs) : 4}]
+set R [pool $jobs $jobs_n]
+puts "lab0: [dict size $jobs] slow runs in [expr {[clock seconds] - $t0}] s"
+
+#--- per cell ----------------------------------------------------------
+foreach c $CELLS {
+    test lab0-drc-$c "$c: kit DRC 0 errors" -body {
+        lassign [dict get $R drc,$c] st out
+        line $out {^DRC }
+    } -result "DRC $c 0 "
+
+    test lab0-template-$c "$c: template check passes" -body {
+        set r [::celab::checks::template [file join $B gds $c.gds] $c]
+        list [dict get $r ok] [dict get $r fails]
+    } -result {1 {}}
+
+    test lab0-abut-$c "$c: abutment array with kit inv_1/nand2_1 (N, FS, FN, S rows) 0 errors" -body {
+        lassign [dict get $R abut,$c] st out
+        line $out {^ABUT }
+    } -result "ABUT $c 0 "
+
+    # LVS: a cell whose Magic extraction has devices must match in both
+    # engines; a cell without devices (the tap) is not checked by either:
+    # that is asserted as such (the tap is proven by DRC, template, bench)
+    set ext [file join $B ext $c $c.spice]
+    set ndev -1
+    if {[file exists $ext]} {
+        set f [open $ext]; set ndev [llength [regexp -all -inline -line {^X\S*\s.*sg13_\S+} [read $f]]]; close $f
+    }
+    if {$ndev != 0} {
+        test lab0-lvs-$c "$c: LVS matches in KLayout and netgen" -body {
+            lassign [dict get $R lvs,$c] st out
+            line $out {^LVS }
+        } -result "LVS $c klayout=match netgen=match"
+    } else {
+        test lab0-lvs-$c "$c: no devices: both LVS engines check nothing (said, not counted as a match)" -body {
+            set f [open [file join $B lvs $c netgen netgen.out]]; set ng [read $f]; close $f
+            set f [open [file join $B lvs $c klayout ${c}_extracted.cir]]; set kl [read $f]; close $f
+            list [regexp {no elements.*Not checked} $ng] \
+                 [llength [regexp -all -inline -line {^[MXmx]} $kl]] [llength [regexp -all -inline -line {^\.SUBCKT} $kl]]
+        } -result {1 0 0}
+    }
+
+    test lab0-dmg-spacing-$c "$c: a Metal1 gap cut below M1.b is caught by the kit DRC" -body {
+        lassign [dict get $R sp,$c] st out
+        list [regexp {DAMAGE spacing} $out] [regexp -line {^DRC \S+ [1-9]\d* .*M1\.b} $out]
+    } -result {1 1}
+
+    # template damages: each made from the built GDS, each must fail with its reason
+    set base [::celab::checks::template [file join $B gds $c.gds] $c]
+    set tapless [regexp { tapless} [dict get $base out]]
+    foreach {kind re} {
+        rail_narrow     {^FAIL VDD rail: Metal1 does not cover}
+        notie           {^FAIL ptap tie: no Cont}
+        width_offgrid   {^FAIL boundary: width [0-9.]+ um is not a multiple of site_w}
+        nwell_moved     {^FAIL NWell: }
+        psd_strip       {^FAIL pSD: tie strip .* not covered}
+        vertex_offgrid  {^FAIL grid: }
+        pin_outside     {^FAIL pins: 8/2 pin shape outside}
+        no_vdd_label    {^FAIL pins: no VDD label}
+    } {
+        # a tapless cell has no tie to remove
+        if {$kind eq "notie" && $tapless} { continue }
+        test lab0-dmg-$kind-$c "$c: template check fails a $kind copy with the right reason" -body {
+            set out [file join $B lab0dmg $kind $c.gds]
+            exec $PY [file join $::ROOT checks damage_template.py] $kind [file join $B gds $c.gds] $c $out
+            set r [::celab::checks::template $out $c]
+            list [dict get $r ok] [expr {[lsearch -regexp [dict get $r fails] $re] >= 0}]
+        } -result {0 1}
+    }
+}
+
+#--- tapless cells are flagged, not failed ---------------------------------
+test lab0-tapless-flag {a cell without ties passes the template check flagged "tapless"} -body {
+    set g [file join $B tapreach tapless.gds]
+    if {![file exists $g]} { exec $PY [file join $::ROOT checks tap_reach.py] --row 1 }
+    set r [::celab::checks::template $g celab_tapless]
+    list [dict get $r ok] [regexp {TEMPLATE celab_tapless pass sites=\d+ tapless} [dict get $r out]]
+} -result {1 1}
+
+#--- tap row ---------------------------------------------------------------
+test lab0-tapreach-measured {the tap reach was measured: a passing and a failing (LU only) row} -body {
+    list [expr {$PASS_N ne ""}] [regexp {fail_rules=LU\.[ab]} $rtext]
+} -result {1 1}
+
+test lab0-taprow {tap | n tapless | tap passes at the measured n and fails (LU.a/LU.b only) at n+1} -body {
+    lassign [dict get $R taprow] st out
+    list $st [regexp -line "^RUN n=$PASS_N .* errors=0 \$" $out] \
+         [regexp -line "^RUN n=[expr {$PASS_N + 1}] .* errors=\[1-9\]\\d* LU\\.\[ab\]:\\d+(,LU\\.\[ab\]:\\d+)?\$" $out]
+} -result {0 1 1}
+
+test lab0-tap-handout {cells/celab_tap_1/README.md states the measured tap reach} -body {
+    set f [open [file join $::ROOT cells celab_tap_1 README.md]]; set h [read $f]; close $f
+    regexp "\\*\\*$REACH um\\*\\*" $h
+} -result 1
+
+#--- benches -----------------------------------------------------------------
+test lab0-bench-decap {decap: C per site and leakage per site against the kit decap_4 within the bounds} -body {
+    set out [celab bench celab_decap_1]
+    set l [line $out {^BENCH }]
+    list [regexp {c_ff_per_site=[0-9.]+ .*kit=sg13g2_decap_4 .*kit_c_ff_per_site=[0-9.]+} $l] \
+         [llength [regexp -all -inline -line {^PASS decap} $out]] [regexp -line {^FAIL} $out]
+} -result {1 2 0}
+
+test lab0-decap-handout {cells/celab_decap_1/README.md states the measured C per site} -body {
+    set f [open [file join $B bench celab_decap_1 result.txt]]; set r [read $f]; close $f
+    regexp {c_ff_per_site=([0-9.]+)} $r -> cps
+    regexp {kit_c_ff_per_site=([0-9.]+)} $r -> kps
+    set f [open [file join $::ROOT cells celab_decap_1 README.md]]; set h [read $f]; close $f
+    list [regexp "\\*\\*$cps fF\\*\\*" $h] [regexp "$kps fF" $h]
+} -result {1 1}
+
+test lab0-bench-tap {tap: no element between the rails, wells tied in a row, row current = decap current} -body {
+    set out [celab bench celab_tap_1]
+    list [llength [regexp -all -inline -line {^PASS } $out]] [regexp -line {^FAIL} $out] \
+         [regexp {tied=yes} $out]
+} -result {4 0 1}
+
+#--- docs ------------------------------------------------------------------
+test lab0-doc {docs/lab0.md generator lists every template value of tech/celab.tcl} -body {
+    set out [file join $B lab0dmg lab0.md]
+    exec python3 [file join $::ROOT checks lab0_doc.py] --out $out
+    set f [open $out]; set d [read $f]; close $f
+    set missing {}
+    foreach n [array names ::celab::T] { if {![string match "*| `$n` |*" $d]} { lappend missing $n } }
+    set missing
+} -result {}
+
+test lab0-png {checks/png.py draws a cell with klayout -zz} -body {
+    set png [file join $B png celab_tap_1.png]
+    file delete -force $png
+    exec python3 [file join $::ROOT checks png.py] [file join $B gds celab_tap_1.gds] celab_tap_1 $png 200
+    expr {[file exists $png] && [file size $png] > 1000}
+} -result 1
+
+puts "lab0: [expr {[clock seconds] - $t0}] s"
+cleanupTests
