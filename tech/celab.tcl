@@ -160,3 +160,8 @@ set ::celab::T(decap_max_leak_ratio) 1.25       ;# decap bench bound: leakage pe
 set ::celab::T(tap_leak_tol)   0.01            ;# tap bench: |row current - celab_decap_1 current| <= this x decap current (taps add no modelled path)
 set ::celab::T(damage_step)    0.10            ;# um, size of the scripted template damages (tests/lab0.test: rail 0.1 narrower, NWell edge moved)
 set ::celab::T(char_tstep)     0.2             ;# ns, .tran step (also the max step): 5 ps made a 4-transistor point take 16 s CPU, 0.2 ns 0.9 s with delays within 1.3% (adaptive step refines the edges; charge by integrator, not sampled)
+set ::celab::T(bits_hold)      1.0             ;# ns, bits bench (tcl/celab/bits.tcl): inputs held at 0 before the release edge (outputs settle high)
+set ::celab::T(bits_settle)    5.0             ;# ns, bits bench: time after the release edge to read the bit (NAND pair with sim_load settles in < 1 ns at mos_ss 1.08 V)
+set ::celab::T(bits_tstep)     0.005           ;# ns, bits bench .tran step (metastable start: the step must resolve ps-scale divergence)
+set ::celab::T(bits_ioff)      {-2000 -1000 -500 -200 -100 0 100 200 500 1000 2000} ;# nA, mtrng bench: offset current into latch node A (imbalance sweep)
+set ::celab::T(bits_balance)   200             ;# nA, mtrng bench: |offset| range (symmetric around 0) over which the fraction of 1s is counted

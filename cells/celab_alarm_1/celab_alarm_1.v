@@ -7,8 +7,10 @@
 // State of a cross-coupled NAND2 pair  q1 = !(s_b & q0), q0 = !(r_b & q1):
 // the value q1 keeps once both inputs are high. Both inputs low is not a
 // stored state (both outputs are 1): the state is x until one input rises,
-// and the input that is released last decides; both released in the same
-// instant is a race the model does not resolve (x).
+// and the input that is released last decides. Two inputs changing in the
+// same simulation instant are applied one after the other in the order the
+// simulator picks (Icarus: the order of the assignments), so the model's
+// answer to a same-instant race is arbitrary, not a prediction.
 primitive celab_udp_nandlatch (q, s_b, r_b);
 	output q;
 	reg q;
@@ -39,7 +41,8 @@ endprimitive
 //                      RESET_B low: Q = 0, Q_N = 1.
 //                      Both low: Q = Q_N = 1 (not complementary); the input
 //                      released last decides the state kept; both released
-//                      in the same instant: x.
+//                      in the same instant: a race (model answer depends on
+//                      the simulator's event order).
 //*****************************************************************
 
 module celab_alarm_1 (Q, Q_N, RESET_B, SET_B);

@@ -7,8 +7,10 @@
 // State of a cross-coupled NAND2 pair  q1 = !(s_b & q0), q0 = !(r_b & q1):
 // the value q1 keeps once both inputs are high. Both inputs low is not a
 // stored state (both outputs are 1): the state is x until one input rises,
-// and the input that is released last decides; both released in the same
-// instant is a race the model does not resolve (x).
+// and the input that is released last decides. Two inputs changing in the
+// same simulation instant are applied one after the other in the order the
+// simulator picks (Icarus: the order of the assignments), so the model's
+// answer to a same-instant race is arbitrary, not a prediction.
 primitive celab_udp_nandlatch (q, s_b, r_b);
 	output q;
 	reg q;
@@ -37,8 +39,9 @@ endprimitive
 //                      A and B low: idle, Q = Q_N = 1.
 //                      A rises first: Q = 1, Q_N = 0 (A won); B first: Q = 0,
 //                      Q_N = 1; the decision holds while both stay high.
-//                      A and B rising in the same instant: Q and Q_N x
-//                      (metastable race, resolved in silicon by mismatch).
+//                      A and B rising in the same instant: a metastable
+//                      race, resolved in silicon by mismatch; the model's
+//                      answer then depends on the simulator's event order.
 //*****************************************************************
 
 module celab_arbiter_1 (Q, Q_N, A, B);

@@ -216,7 +216,13 @@ proc ::celab::celab_arbstage_1::draw {} {
     }
     #--- Metal2 tracks between the two sides
     set h2 [expr {$m2w / 2.0}]
-    ::celab::util::rect m2 [expr {[dict get $pins_xy A0] - $h2}] $at1 [expr {[dict get $pins_xy A1] + $h2}] $at2
-    ::celab::util::rect m2 [expr {[dict get $pins_xy B0] - $h2}] $bt1 [expr {[dict get $pins_xy B1] + $h2}] $bt2
+    # A and B tracks both span the outer pair of data pads (A0 .. B1 = W - A0),
+    # so each track passes over both Z columns: the two muxes see the same
+    # coupling to A and to B (a track only as long as its own pads would
+    # cover ZA but not ZB).
+    set dx1 [expr {min([dict get $pins_xy A0], [dict get $pins_xy B0]) - $h2}]
+    set dx2 [expr {max([dict get $pins_xy A1], [dict get $pins_xy B1]) + $h2}]
+    ::celab::util::rect m2 $dx1 $at1 $dx2 $at2
+    ::celab::util::rect m2 $dx1 $bt1 $dx2 $bt2
     ::celab::util::rect m2 [expr {[dict get $pins_xy CN0] - $h2}] $ct1 [expr {[dict get $pins_xy CN1] + $h2}] $ct2
 }

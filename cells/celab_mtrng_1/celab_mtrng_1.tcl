@@ -171,7 +171,9 @@ proc ::celab::celab_mtrng_1::draw {} {
     set mk [gpad $g0 $ya]
     set pm [expr {$T(pad_m1_w) / 2.0}]
     set cg0 [expr {$g0 + $L / 2.0}]
-    pin CLK [expr {$cg0 - $pm}] [expr {$ya - $T(pad_m1_h) / 2.0}] [expr {$cg0 + $pm}] [expr {$ya + $T(pad_m1_h) / 2.0}] input
+    # pin on plain Metal1 above the via (a label over Via1 is clipped off-grid)
+    set py [expr {$ya + $T(via1) / 2.0 + $T(via1_m1_side)}]
+    pin CLK [expr {$cg0 - $pm}] $py [expr {$cg0 + $pm}] [expr {$py + $T(pc_pad)}] input
     set cgT [expr {$gT + $L / 2.0}]
     rect poly $gT [expr {$ybot}] [expr {$gT + $L}] $tn1
     set mt [gpad $gT $ybot 1 [expr {$T(vss_y) + $hw + $T(m1_space)}] [expr {$T(vss_y) + $hw + $T(m1_space) + $T(pad_m1_h)}]]
@@ -185,11 +187,6 @@ proc ::celab::celab_mtrng_1::draw {} {
     rect m1 [expr {$xK - $hs}] [expr {$py2 - $e}] [expr {$xK + $c + $hs}] $ytop
     via1 $cK $ytop h h
     rect m2 [expr {$cK}] [lindex $mp 1] $xr [lindex $mp 3]
-    #--- internal node names (labels only, no ports)
-    foreach {n x} [list A $xA B $xB CLK_N $xK QD $xQD] {
-        box values [format %.3fum $x] [format %.3fum $ny1] [format %.3fum [expr {$x + $c}]] [format %.3fum [expr {$ny1 + $c}]]
-        label $n c m1
-    }
     #--- Q pin on its strap in the band
     pin Q [expr {$xQ - $hs}] $ya [expr {$xQ + $c + $hs}] $ymid output
 }

@@ -92,6 +92,9 @@ proc ::celab::char::kit_text {corner} {
 proc ::celab::char::block {text header} {
     set a [string first "$header \{" $text]
     if {$a < 0} { return "" }
+    return [block_at $text $a]
+}
+proc ::celab::char::block_at {text a} {
     set i [string first "\{" $text $a]
     set depth 0
     set n [string length $text]
@@ -102,7 +105,92 @@ proc ::celab::char::block {text header} {
             if {$depth == 0} { return [string range $text $a $i] }
         }
     }
-    error "unbalanced group $header"
+    error "unbalanced group at $a"
+}
+
+#-----------------------------------------------------------------------
+# groups: every group of a kind directly in a Liberty text
+#   text   Liberty text (a cell or pin group)
+#   re     regexp of the group header, e.g. {pin \((\w+)\)}
+# result: list of {name text} (name: the first parenthesised match or "")
+#-----------------------------------------------------------------------
+proc ::celab::char::groups {text re} {
+    set out {}
+    set pos 0
+    while {[regexp -start $pos -indices "$re \\\{" $text all]} {
+        set hdr [string range $text {*}$all]
+        set name ""
+        regexp $re $hdr -> name
+        set b [block_at $text [lindex $all 0]]
+        lappend out [list $name $b]
+        set pos [expr {[lindex $all 0] + [string length $b]}]
+    }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# lib_cell_parse: the numbers of one cell in a Liberty text
+#   text   Liberty text
+#   cell   cell name
+# result: dict area leak pins {pin {dir cap}} arcs {{from to tables
+#         {cell_rise {i1 i2 values} ...}} ...} power {{from to tables} ...};
+#         empty dict when the cell is absent
+#-----------------------------------------------------------------------
+proc ::celab::char::lib_cell_parse {text cell} {
+    set b [block $text "cell ($cell)"]
+    if {$b eq ""} { return {} }
+    set r [dict create area "" leak "" pins {} arcs {} power {}]
+    regexp {\n    area : ([-0-9.e+]+);} $b -> x; dict set r area $x
+    if {[regexp {cell_leakage_power : ([-0-9.e+]+);} $b -> x]} { dict set r leak $x }
+    foreach pg [groups $b {pin \((\w+)\)}] {
+        lassign $pg pin pt
+        regexp {direction : "?(\w+)"?;} $pt -> dir
+        set cap ""
+        regexp {\n      capacitance : ([-0-9.e+]+);} $pt -> cap
+        dict set r pins $pin [dict create dir $dir cap $cap]
+        foreach {kind re} {arcs {timing \(\)} power {internal_power \(\)}} {
+            foreach tg [groups $pt $re] {
+                set tt [lindex $tg 1]
+                set from ""
+                regexp {related_pin : "(\w+)"} $tt -> from
+                set tabs [dict create]
+                foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                    foreach qg [groups $tt "$q \\((\\w*)\\)"] {
+                        set qt [lindex $qg 1]
+                        regexp {index_1 \("([^"]*)"\)} $qt -> i1
+                        set i2 ""
+                        regexp {index_2 \("([^"]*)"\)} $qt -> i2
+                        set vals [lmap row [regexp -all -inline {"[^"]*"} [string range $qt [string first values $qt] end]] {
+                            lmap v [split [string trim $row {"}] ,] {string trim $v}
+                        }]
+                        dict set tabs $q [list [lmap v [split $i1 ,] {string trim $v}] [lmap v [split $i2 ,] {string trim $v}] $vals]
+                    }
+                }
+                dict lappend r $kind [dict create from $from to $pin tables $tabs]
+            }
+        }
+    }
+    return $r
+}
+
+#-----------------------------------------------------------------------
+# bilinear: table value at (slew, load) by bilinear interpolation
+#   tab    {index_1 index_2 values}
+# result: value (extrapolates linearly outside the grid)
+#-----------------------------------------------------------------------
+proc ::celab::char::bilinear {tab x y} {
+    lassign $tab i1 i2 v
+    set seg {{idx x} {
+        set n [llength $idx]
+        for {set k 0} {$k < $n - 2} {incr k} { if {$x <= [lindex $idx $k+1]} break }
+        set a [lindex $idx $k]; set b [lindex $idx $k+1]
+        list $k [expr {($x - $a) / double($b - $a)}]
+    }}
+    lassign [apply $seg $i1 $x] k u
+    lassign [apply $seg $i2 $y] l w
+    set v00 [lindex $v $k $l]; set v01 [lindex $v $k [expr {$l + 1}]]
+    set v10 [lindex $v [expr {$k + 1}] $l]; set v11 [lindex $v [expr {$k + 1}] [expr {$l + 1}]]
+    return [expr {(1 - $u) * (1 - $w) * $v00 + (1 - $u) * $w * $v01 + $u * (1 - $w) * $v10 + $u * $w * $v11}]
 }
 
 #-----------------------------------------------------------------------
@@ -326,8 +414,8 @@ proc ::celab::char::nodes {desc id vddn} {
 
 #-----------------------------------------------------------------------
 # arc_deck: one ngspice process that sweeps an arc over a slew x load grid:
-#       one instance of the cell, its input ramp and load set by .param and
-#       changed point by point in a .control block (alterparam, reset, tran)
+#       one instance of the cell, its input ramp and load changed point by
+#       point in a .control block (alter, tran)
 #   desc arc corner   cell description, arc dict (arcs), corner dict
 #   vec               side-input vector (inputs order, 'from' at 0)
 #   slews loads       grid (ns, pF); the input ramps 0->1 at t1 and 1->0 at t2
@@ -349,8 +437,7 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
     set lo [expr {$vdd * [T meas_slew_lo]}]; set hi [expr {$vdd * [T meas_slew_hi]}]
     set d [::celab::sim::deck_head "celab char [dict get $desc name] $from->$to [dict get $corner name]" $corner [list [dict get $desc netlist]]]
     set t1 0.5
-    append d ".param rr=0.1n cl=0.001p pw=1n\n"
-    append d "Vin in 0 PULSE(0 $vdd ${t1}n {rr} {rr} {pw} 1u)\n"
+    append d "Vin in 0 PULSE(0 $vdd ${t1}n 0.1n 0.1n 1n 1u)\n"
     set pins [concat $ins [dict get $desc outputs]]
     foreach i $ins x $vec {
         if {$i ne $from} { append d "V$i side_[string tolower $i] 0 [expr {$x * $vdd}]\n" }
@@ -366,9 +453,10 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
         else { error "[dict get $desc name]: port $p is not a pin" }
     }]
     append d "Xdut [join $nl { }] [dict get $desc subckt]\n"
-    append d "Cl out 0 {cl}\n"
-    # charge integrators: v(qs) = charge through Vdd, v(qi) = through Vin (1 F, C = integral of I)
-    append d "Fqs 0 qs Vdd 1\nCqs qs 0 1\nRqs qs 0 1e15\nFqi 0 qi Vin 1\nCqi qi 0 1\nRqi qi 0 1e15\n"
+    append d "Cl out 0 1f\n"
+    # charge integrators: v(qs) = charge through Vdd in pC, v(qi) = through Vin
+    # (gain 1e12 into 1 F, so the node voltage is far above ngspice's vntol)
+    append d "Fqs 0 qs Vdd 1e12\nCqs qs 0 1\nRqs qs 0 1e15\nFqi 0 qi Vin 1e12\nCqi qi 0 1\nRqi qi 0 1e15\n.ic v(qs)=0 v(qi)=0\n"
     append d ".control\n"
     set pts [dict create]
     set k 0
@@ -380,7 +468,8 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
             set tstop [expr {$t2 + $r + [T char_settle]}]
             dict set pts $k,$l [dict create t1 $t1 t2 $t2 tstop $tstop]
             set id ${k}_$l
-            append d [format "alterparam rr=%.6gn\nalterparam cl=%.6gp\nalterparam pw=%.6gn\nreset\n" $r $c [expr {$t2 - $t1 - $r}]]
+            # alter (no reset: a reset re-reads the models, 0.3 s a point)
+            append d [format "alter @Vin\[pulse\] = \[ 0 %s %.6gn %.6gn %.6gn %.6gn 1u \]\nalter Cl = %.6gp\n" $vdd $t1 $r $r [expr {$t2 - $t1 - $r}] $c]
             append d [format "tran %.6gn %.6gn\n" [T char_tstep] $tstop]
             foreach q {1 2} t [list $t1 $t2] e [list $e1 $e2] ie {rise fall} te [list $t2 $tstop] {
                 set va [expr {$e eq "rise" ? $lo : $hi}]; set vb [expr {$e eq "rise" ? $hi : $lo}]
@@ -569,7 +658,7 @@ proc ::celab::char::assemble {desc cn jobs results} {
                     }
                     set orise [expr {($q == 1) == ($up == 1)}]
                     # supply energy of the edge less the static current, pJ
-                    set e [expr {-(($qb - $qa) - $s * ($w - 0.01) * 1e-9) * $vdd * 1e12}]
+                    set e [expr {-(($qb - $qa) - $s * ($w - 0.01) * 1e3) * $vdd}]
                     if {$orise} { set e [expr {$e - $cl * $vdd * $vdd}] }
                     set dir [expr {$orise ? "rise" : "fall"}]
                     foreach {key val} [list cell_$dir [expr {$d * 1e9}] ${dir}_transition [expr {$t * 1e9}] ${dir}_power $e] {
@@ -581,7 +670,7 @@ proc ::celab::char::assemble {desc cn jobs results} {
                     }
                     # input capacitance at grid point [3][3] (the kit's reference point)
                     if {$k == 3 && $l == 3} {
-                        set cin [expr {($q == 1 ? -1 : 1) * ($cb - $ca) * 1e12 / $vdd}]
+                        set cin [expr {($q == 1 ? -1 : 1) * ($cb - $ca) / $vdd}]
                         dict lappend capr [dict get $a from] [expr {$q == 1 ? "rise" : "fall"}] $cin
                     }
                 }
@@ -811,5 +900,273 @@ proc ::celab::cmd::lib {args} {
     }
     puts [format "lib: %d cells x %d corners in %.1f s" [llength $descs] [llength $cns] \
               [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return 0
+}
+
+#-----------------------------------------------------------------------
+# resim_point: the off-grid point of the re-simulation check: halfway
+#       between slew index 3 and 4 and between load index 2 and 3 (x drive)
+#   drive   drive strength of the cell
+# result: {slew load}
+#-----------------------------------------------------------------------
+proc ::celab::char::resim_point {drive} {
+    set g [grid]
+    set s [expr {([lindex [dict get $g slew] 3] + [lindex [dict get $g slew] 4]) / 2.0}]
+    set c [expr {([lindex [dict get $g load] 2] + [lindex [dict get $g load] 3]) / 2.0 * $drive}]
+    return [list $s $c]
+}
+
+#-----------------------------------------------------------------------
+# cmd::resim: bin/celab resim ?-lib DIR? ?-corner C? ?CELL ...?
+#       for the first timing arc of every cell of DIR/celab13_<C>.lib (default
+#       views/, typ), a fresh ngspice run at an off-grid slew and load against
+#       the bilinear value of cell_rise and cell_fall from the Liberty tables
+# result: 0 when every error is within T(char_resim_tol), else 1; prints
+#         "RESIM <cell> <from>-><to> <q> sim <ns> table <ns> err <%>" lines and
+#         "RESIM worst <%> pass|fail"
+#-----------------------------------------------------------------------
+proc ::celab::cmd::resim {args} {
+    set dir [file join [::celab::char::root] views]; set cn typ_1p20V_25C
+    while {[string match -* [lindex $args 0]]} {
+        switch -- [lindex $args 0] {
+            -lib { set dir [lindex $args 1] }
+            -corner { set cn [lindex $args 1] }
+            default { error "usage: celab resim ?-lib DIR? ?-corner C? ?CELL ...?" }
+        }
+        set args [lrange $args 2 end]
+    }
+    set p [file join $dir celab13_$cn.lib]
+    set f [open $p]; set text [read $f]; close $f
+    set cells [expr {[llength $args] ? $args : [lmap {- c} [regexp -all -inline {cell \((\w+)\)} $text] {set c}]}]
+    set c [::celab::char::corner $cn]
+    set jobs {}; set todo {}
+    foreach cell $cells {
+        set lc [::celab::char::lib_cell_parse $text $cell]
+        if {![llength [dict get $lc arcs]]} continue
+        set d [::celab::char::lab_desc $cell]
+        set a [lindex [::celab::char::arcs $d] 0]
+        lassign [::celab::char::resim_point [dict get $d drive]] s cl
+        set rd [file join [::celab::char::root] build resim $cn $cell]
+        set vi 0; set mine {}
+        foreach v [dict get $a vecs] {
+            set dk [::celab::char::arc_deck $d $a $c $v [list $s] [list $cl]]
+            lappend mine [llength $jobs]
+            lappend jobs [list $rd arc0_$vi [dict get $dk text] [list arc 0 $vi [list $s] [list $cl] $dk]]
+            incr vi
+        }
+        lappend todo [list $cell $d $a $lc $s $cl $mine]
+    }
+    set res [::celab::char::run_jobs $jobs]
+    set worst 0; set st 0
+    foreach t $todo {
+        lassign $t cell d a lc s cl mine
+        set r [::celab::char::assemble $d $cn [lmap i $mine {lindex $jobs $i}] [lmap i $mine {lindex $res $i}]]
+        set sim [lindex [dict get $r arcs] 0]
+        set la ""
+        foreach x [dict get $lc arcs] {
+            if {[dict get $x from] eq [dict get $a from] && [dict get $x to] eq [dict get $a to]} { set la $x }
+        }
+        if {$la eq ""} { puts "RESIM $cell: no arc [dict get $a from]->[dict get $a to] in $p"; set st 1; continue }
+        foreach q {cell_rise cell_fall} {
+            set sv [lindex [dict get $sim $q] 0 0]
+            set tv [::celab::char::bilinear [dict get $la tables $q] $s $cl]
+            set err [expr {abs($tv - $sv) / $sv}]
+            if {$err > $worst} { set worst $err }
+            if {$err > [::celab::char::T char_resim_tol]} { set st 1 }
+            puts [format "RESIM %s %s->%s %s slew %.4g load %.4g sim %.5f table %.5f err %.1f%%" $cell \
+                      [dict get $a from] [dict get $a to] $q $s $cl $sv $tv [expr {100 * $err}]]
+        }
+    }
+    puts [format "RESIM worst %.1f%% %s" [expr {100 * $worst}] [expr {$st ? "fail" : "pass"}]]
+    return $st
+}
+
+#-----------------------------------------------------------------------
+# metrics: the comparison figures of one parsed Liberty cell (lib_cell_parse)
+#   lc     parsed cell
+# result: dict delay tran cap leak energy (worst arc at table point [3][3];
+#         energy = larger of (rise_power+fall_power)/2 at [3][3], pJ); "" when absent
+#-----------------------------------------------------------------------
+proc ::celab::char::metrics {lc} {
+    set m [dict create delay "" tran "" cap "" leak [dict get $lc leak] energy ""]
+    foreach a [dict get $lc arcs] {
+        foreach {key qs} {delay {cell_rise cell_fall} tran {rise_transition fall_transition}} {
+            foreach q $qs {
+                if {![dict exists $a tables $q]} continue
+                set v [lindex [dict get $a tables $q] 2 3 3]
+                if {$v ne "" && ([dict get $m $key] eq "" || $v > [dict get $m $key])} { dict set m $key $v }
+            }
+        }
+    }
+    foreach a [dict get $lc power] {
+        if {![dict exists $a tables rise_power] || ![dict exists $a tables fall_power]} continue
+        set r [lindex [dict get $a tables rise_power] 2 3 3]; set f [lindex [dict get $a tables fall_power] 2 3 3]
+        if {$r eq "" || $f eq ""} continue
+        set e [expr {($r + $f) / 2.0}]
+        if {[dict get $m energy] eq "" || $e > [dict get $m energy]} { dict set m energy $e }
+    }
+    dict for {p x} [dict get $lc pins] {
+        if {[dict get $x dir] eq "input" && [dict get $x cap] ne ""} {
+            if {[dict get $m cap] eq "" || [dict get $x cap] > [dict get $m cap]} { dict set m cap [dict get $x cap] }
+        }
+    }
+    return $m
+}
+
+#-----------------------------------------------------------------------
+# cmd::libcompare: bin/celab libcompare ?-corner C? -> reports/compare.md
+#       every lab cell of views/celab13_<C>.lib (and every stateful lab cell,
+#       area only) beside its kit cell: the same characterisation run on the
+#       kit's SPICE netlist, and the kit's own Liberty value
+# result: 0
+#-----------------------------------------------------------------------
+proc ::celab::cmd::libcompare {args} {
+    variable ::celab::char::kitpair
+    set cn typ_1p20V_25C
+    if {[lindex $args 0] eq "-corner"} { set cn [lindex $args 1] }
+    set r [::celab::char::root]
+    set f [open [file join $r views celab13_$cn.lib]]; set lab [read $f]; close $f
+    set kit [::celab::char::kit_text $cn]
+    # kit cells through the same characteriser
+    set kits {}
+    dict for {cell p} $kitpair {
+        if {[file isdirectory [file join $r cells $cell]] && [lindex $p 1] ni $kits} { lappend kits [lindex $p 1] }
+    }
+    set descs {}
+    foreach k [lsort $kits] {
+        set d [::celab::char::kit_desc $k]
+        if {[dict get $d kind] ne "seq"} { dict set d footprint kit; lappend descs $d }
+    }
+    set res [::celab::char::characterise $descs [list $cn] [file join $r build char kit]]
+    set kitsim [::celab::char::lib_text $cn [lmap d $descs {dict get $res $cn [dict get $d name]}]]
+    set fm {{v} { expr {$v eq "" ? "-" : [format %.4g $v]} }}
+    set md "# celab13 lab cells beside the kit's cells ($cn)\n\n"
+    append md "Generated by `tclsh bin/celab libcompare` (tcl/celab/char.tcl); do not edit.\n"
+    append md "*lab*: views/celab13_$cn.lib (ngspice on the Magic extraction with parasitic C).\n"
+    append md "*kit sim*: the same characteriser on the kit's sg13g2_stdcell.spice (no wiring parasitics).\n"
+    append md "*kit lib*: the kit's own sg13g2_stdcell_$cn.lib. Delay and transition: worst arc at table\n"
+    append md "point \[3\]\[3\] (slew 0.3294 ns, load index_2\[3\] x drive); Cin: largest input `capacitance`;\n"
+    append md "energy: internal energy per output transition, (rise_power+fall_power)/2 at \[3\]\[3\].\n"
+    append md "A kit row 'n x' gives sites, area, leakage and energy of n kit cells; delays are of one.\n\n"
+    append md "| cell | source | sites | um2 | delay ns | transition ns | Cin pF | leakage pW | energy pJ |\n"
+    append md "|---|---|---|---|---|---|---|---|---|\n"
+    foreach cell [::celab::main::cells] {
+        if {![dict exists $kitpair $cell]} continue
+        lassign [dict get $kitpair $cell] n kc
+        set lc [::celab::char::lib_cell_parse $lab $cell]
+        if {[dict size $lc]} {
+            set m [::celab::char::metrics $lc]
+            set sites [expr {round([dict get $lc area] / [::celab::char::T site_w] / [::celab::char::T row_h])}]
+            append md "| $cell | lab | $sites | [format %.2f [dict get $lc area]] | [apply $fm [dict get $m delay]] | [apply $fm [dict get $m tran]] | [apply $fm [dict get $m cap]] | [apply $fm [dict get $m leak]] | [apply $fm [dict get $m energy]] |\n"
+        } elseif {[file exists [file join $r build gds $cell.gds]]} {
+            set a [::celab::sim::lab_area $cell]
+            append md "| $cell | lab (not characterised: stateful) | [dict get $a sites] | [dict get $a um2] | - | - | - | - | - |\n"
+        } else { continue }
+        set ka [::celab::sim::kit_area $kc]
+        foreach {src txt} [list "kit sim" $kitsim "kit lib" $kit] {
+            set kl [::celab::char::lib_cell_parse $txt $kc]
+            if {![dict size $kl]} { append md "| $n x $kc | $src | - | - | - | - | - | - | - |\n"; continue }
+            set m [::celab::char::metrics $kl]
+            set mul {{n v} { expr {$v eq "" ? "" : $n * $v} }}
+            append md "| $n x $kc | $src | [expr {$n * [dict get $ka sites]}] | [format %.2f [expr {$n * [dict get $kl area]}]] | [apply $fm [dict get $m delay]] | [apply $fm [dict get $m tran]] | [apply $fm [dict get $m cap]] | [apply $fm [apply $mul $n [dict get $m leak]]] | [apply $fm [apply $mul $n [dict get $m energy]]] |\n"
+        }
+    }
+    file mkdir [file join $r reports]
+    set f [open [file join $r reports compare.md] w]; puts -nonewline $f $md; close $f
+    puts -nonewline $md
+    return 0
+}
+
+#-----------------------------------------------------------------------
+# cmd::datasheet: bin/celab datasheet ?CELL ...? -> cells/<cell>/datasheet.md
+#       from views/celab13_<corner>.lib (the characteriser's tables), the
+#       cell's CDL pins, its Verilog description and build/result lines; the
+#       layout picture build/png/<cell>.png is made with checks/png.py
+# result: 0
+#-----------------------------------------------------------------------
+proc ::celab::cmd::datasheet {args} {
+    variable ::celab::char::corners
+    set r [::celab::char::root]
+    set libs [dict create]
+    foreach cn $corners {
+        set p [file join $r views celab13_$cn.lib]
+        if {[file exists $p]} { set f [open $p]; dict set libs $cn [read $f]; close $f }
+    }
+    set fm {{v} { expr {$v eq "" ? "-" : [format %.4g $v]} }}
+    foreach cell [expr {[llength $args] ? $args : [::celab::main::cells]}] {
+        if {![file exists [file join $r build gds $cell.gds]]} { puts "datasheet: $cell not built, skipped"; continue }
+        set info [::celab::views::cell_info $cell]
+        set a [::celab::sim::lab_area $cell]
+        set desc ""
+        set vf [file join $r cells $cell $cell.v]
+        if {[file exists $vf]} { set f [open $vf]; regexp -line {cell_description\s*:\s*(.*)$} [read $f] -> desc; close $f }
+        set md "# $cell\n\n"
+        append md "Generated by `tclsh bin/celab datasheet $cell` (tcl/celab/char.tcl) from views/celab13_*.lib\n"
+        append md "and build/result; do not edit.\n\n"
+        if {$desc ne ""} { append md "[string trim $desc]\n\n" }
+        set png [file join $r build png $cell.png]
+        if {![catch {file mkdir [file dirname $png]; exec $::env(PYTHON_EXE) [file join $r checks png.py] \
+                         [file join $r build gds $cell.gds] $cell $png 2>@1}]} {
+            append md "Layout: `build/png/$cell.png` (made by checks/png.py from build/gds/$cell.gds).\n\n"
+        }
+        append md "## Results\n\n```\n"
+        foreach k {drc lvs check sim grade} {
+            set x [::celab::main::read_result $cell $k]
+            if {$x ne "-"} { append md "$x\n" }
+        }
+        append md "```\n\n## Size\n\n[dict get $a sites] sites x [::celab::char::T site_w] um, height [::celab::char::T row_h] um: [dict get $a um2] um2\n\n"
+        append md "## Pins\n\n| pin | direction |"
+        foreach cn [dict keys $libs] { append md " Cin pF $cn |" }
+        append md "\n|---|---|[string repeat ---| [dict size $libs]]\n"
+        foreach {p d} [dict get $info pins] {
+            append md "| $p | [string tolower $d] |"
+            dict for {cn txt} $libs {
+                set lc [::celab::char::lib_cell_parse $txt $cell]
+                set c ""
+                if {[dict size $lc] && [dict exists $lc pins $p]} { set c [dict get $lc pins $p cap] }
+                append md " [apply $fm $c] |"
+            }
+            append md "\n"
+        }
+        set typ [expr {[dict exists $libs typ_1p20V_25C] ? [dict get $libs typ_1p20V_25C] : ""}]
+        set lt [::celab::char::lib_cell_parse $typ $cell]
+        if {![dict size $lt]} {
+            append md "\nNot in the Liberty views (stateful cells are not characterised yet, or the cell\nwas not LVS clean when `bin/celab lib` ran).\n"
+        } else {
+            foreach {- o fn} [regexp -all -inline {pin \((\w+)\) \{\s*direction : "output";\s*function : "([^"]*)"} [::celab::char::block $typ "cell ($cell)"]] {
+                append md "\n## Function\n\n`$o = $fn`\n" 
+            }
+            append md "\n## Timing at table point \[3\]\[3\] (input slew 0.3294 ns)\n\n"
+            append md "| corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |\n|---|---|---|---|---|---|---|---|---|\n"
+            dict for {cn txt} $libs {
+                set lc [::celab::char::lib_cell_parse $txt $cell]
+                foreach x [dict get $lc arcs] pw [dict get $lc power] {
+                    set row "| $cn | [dict get $x from]->[dict get $x to] | [lindex [dict get $x tables cell_rise] 1 3] |"
+                    foreach q {cell_rise cell_fall rise_transition fall_transition} { append row " [apply $fm [lindex [dict get $x tables $q] 2 3 3]] |" }
+                    foreach q {rise_power fall_power} { append row " [apply $fm [lindex [dict get $pw tables $q] 2 3 3]] |" }
+                    append md "$row\n"
+                }
+            }
+            foreach x [dict get $lt arcs] {
+                foreach q {cell_rise cell_fall} {
+                    lassign [dict get $x tables $q] i1 i2 v
+                    append md "\n### $q [dict get $x from]->[dict get $x to], typ_1p20V_25C (ns; rows slew ns, columns load pF)\n\n"
+                    append md "| slew \\ load | [join $i2 { | }] |\n|---|[string repeat ---| [llength $i2]]\n"
+                    foreach s $i1 row $v { append md "| $s | [join [lmap y $row {apply $fm $y}] { | }] |\n" }
+                }
+            }
+        }
+        append md "\n## Leakage (pW)\n\n| corner | cell_leakage_power | per state |\n|---|---|---|\n"
+        dict for {cn txt} $libs {
+            set b [::celab::char::block $txt "cell ($cell)"]
+            if {$b eq ""} continue
+            regexp {cell_leakage_power : ([-0-9.e+]+);} $b -> lk
+            set st [lmap {- v w} [regexp -all -inline {value : ([-0-9.e+]+);\s*when : "([^"]*)"} $b] {string cat $w " " [apply $fm $v]}]
+            append md "| $cn | [apply $fm $lk] | [join $st {, }] |\n"
+        }
+        set out [file join $r cells $cell datasheet.md]
+        set f [open $out w]; puts -nonewline $f $md; close $f
+        puts "wrote $out"
+    }
     return 0
 }

@@ -246,12 +246,72 @@ proc ::celab::damage::job {damage cell args} {
 }
 
 #-----------------------------------------------------------------------
-# view_damage: LEF / Liberty damages (need helper H9's checks)
+# view_damage: LEF / Liberty damages; the undamaged view is checked in the
+#       same job, so "fail" is printed only when it passes and the damaged fails
 #   damage cell check dir
 # result: none; prints a ROW line
 #-----------------------------------------------------------------------
 proc ::celab::damage::view_damage {damage cell check dir} {
-    row $damage $cell $check missing "no driver for $check in damage.tcl yet (check appeared after it was written)"
+    set r [root]
+    if {[catch {
+        switch -- $check {
+            lef_check {
+                # the cell's LEF from the project's writer, then one RECT moved
+                set good [file join $dir good.lef]
+                set bad [file join $dir $cell.lef]
+                set head "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+                set mac [::celab::views::lef_macro $cell]
+                set f [open $good w]; puts -nonewline $f "$head$mac\nEND LIBRARY\n"; close $f
+                set mv [lef_move_pin $mac $cell]
+                if {![llength $mv]} { row $damage $cell $check na "no signal pin"; return }
+                lassign $mv dmac how
+                set f [open $bad w]; puts -nonewline $f "$head$dmac\nEND LIBRARY\n"; close $f
+                set gdsdir [file join $r build gds]
+                set py [file join $r checks lef_check.py]
+                set s0 [catch {exec $::env(PYTHON_EXE) $py $good $gdsdir 2>@1} o0]
+                set s1 [catch {exec $::env(PYTHON_EXE) $py $bad $gdsdir 2>@1} o1]
+                set l1 [lindex [split [string trim $o1] \n] 0]
+                if {$s0} {
+                    row $damage $cell $check error "undamaged LEF fails lef_check.py: [string trim $o0]"
+                } else {
+                    row $damage $cell $check [expr {$s1 ? "fail" : "pass"}] "$how; lef_check: $l1"
+                }
+            }
+            default {
+                row $damage $cell $check missing "no driver for $check in damage.tcl yet"
+            }
+        }
+    } err] == 1} {
+        row $damage $cell $check error $err
+    }
+}
+
+#-----------------------------------------------------------------------
+# lef_move_pin: move the first RECT of the first signal pin of a MACRO off its
+#       shape: by its own width plus T(m1_space) in x (left when that would
+#       leave the cell)
+#   mac cell   MACRO text, cell name
+# result: {text description}, {} when the cell has no signal pin
+#-----------------------------------------------------------------------
+proc ::celab::damage::lef_move_pin {mac cell} {
+    set lines [split $mac \n]
+    set pin ""; set sig 0; set w 0
+    regexp {SIZE\s+(\S+)\s+BY} $mac -> w
+    set i 0
+    foreach l $lines {
+        if {[regexp {^\s*PIN\s+(\S+)} $l -> p]} { set pin $p; set sig 0 }
+        if {$pin ne "" && [regexp {^\s*USE\s+SIGNAL} $l]} { set sig 1 }
+        if {$pin ne "" && [regexp {^(\s*RECT\s+)(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $l -> pre x1 y1 x2 y2 post]
+            && ($sig || $pin ni {VDD VSS})} {
+            set dx [expr {$x2 - $x1 + [::celab::sim::T m1_space]}]
+            if {$x2 + $dx > $w} { set dx [expr {-$dx}] }
+            set n [format "%s%.3f %.3f %.3f %.3f%s" $pre [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2 $post]
+            lset lines $i $n
+            return [list [join $lines \n] "pin $pin RECT $x1 $y1 $x2 $y2 moved by [format %.3f $dx] um in x"]
+        }
+        incr i
+    }
+    return {}
 }
 
 #-----------------------------------------------------------------------

@@ -1,0 +1,402 @@
+# tcl/celab/bits.tcl -- bit-behaviour tests of the security cells on the
+# Magic-extracted netlists with parasitics (build/ext/<cell>/<cell>_pex.spice)
+#
+#   celab bits <cell>|all    -> reports/bits_<cell>.md
+#
+# Cells and tests (corners typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C,
+# model setup and deck head from tcl/celab/sim.tcl):
+#   NAND-pair cells (celab_srpuf_1, celab_arbiter_1, celab_alarm_1): skew test.
+#     The feedback NMOS of each half (gate on the other half's output, source
+#     on VSS, in series with the input device to this half's output) is found
+#     in the extracted netlist by its nets and given one extra parallel finger
+#     (a copy of its line: W doubled, same L, same diffusion). Every input of
+#     the cell rises in the same instant from 0 (srpuf: RESET_B release;
+#     arbiter: A and B simultaneous; alarm: SET_B and RESET_B released together).
+#     The stronger feedback NMOS pulls its own output low first -> expected
+#     bit. The unskewed extracted deck is run beside it (its bit is set only
+#     by the parasitic asymmetry: reported, not forced).
+#   celab_mtrng_1: offset current into one latch node (the two nodes joined
+#     by the CLK equaliser, found in the netlist, made ports of a derived
+#     copy), swept; settling time of Q after CLK falls, final bit, and the
+#     fraction of 1s over the offsets within +-bits_balance nA.
+# Derived netlists are written under build/bits/<cell>/.
+
+namespace eval ::celab::bits {}
+namespace eval ::celab::cmd {}
+
+proc ::celab::bits::T {name} { ::celab::sim::T $name }
+
+#-----------------------------------------------------------------------
+# devices: transistor lines of one subcircuit of an extracted netlist
+#   netlist subckt   SPICE file and subcircuit
+# result: dict text <whole file, continuations joined> devs {dict ...}
+#         each dev: name d g s b model line
+#-----------------------------------------------------------------------
+proc ::celab::bits::devices {netlist subckt} {
+    set f [open $netlist]; set text [read $f]; close $f
+    set text [regsub -all {\n\+} $text " "]
+    set in 0; set devs {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> n]} { set in [string equal -nocase $n $subckt]; continue }
+        if {[regexp -nocase {^\s*\.ends} $line]} { set in 0; continue }
+        if {$in && [regexp -nocase {^\s*([XM]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)} $line -> nm d g s b m]} {
+            lappend devs [dict create name $nm d $d g $g s $s b $b model $m line [string trim $line]]
+        }
+    }
+    if {![llength $devs]} { error "$netlist: no transistors in .subckt $subckt" }
+    return [dict create text $text devs $devs]
+}
+
+#-----------------------------------------------------------------------
+# feedback_nmos: the feedback NMOS of each half of a cross-coupled NAND pair
+#   devs     device list from devices
+#   outs     the two outputs (port names)
+#   vss      VSS port name
+# result: dict <output> <dev>: NMOS with gate on the other output, one
+#         diffusion on VSS, the other on a net that an NMOS connects to
+#         <output> (series stack of this output's NAND); error unless
+#         exactly one per output
+#-----------------------------------------------------------------------
+proc ::celab::bits::feedback_nmos {devs outs vss} {
+    set res [dict create]
+    foreach o $outs {
+        set other [lsearch -inline -exact -not $outs $o]
+        set hits {}
+        foreach dv $devs {
+            if {![string match *nmos [dict get $dv model]] || [dict get $dv g] ne $other} continue
+            set sd [list [dict get $dv d] [dict get $dv s]]
+            if {$vss ni $sd} continue
+            set mid [lsearch -inline -exact -not $sd $vss]
+            foreach dv2 $devs {
+                if {$dv2 eq $dv || ![string match *nmos [dict get $dv2 model]]} continue
+                set sd2 [list [dict get $dv2 d] [dict get $dv2 s]]
+                if {$mid in $sd2 && $o in $sd2} { lappend hits $dv; break }
+            }
+        }
+        if {[llength $hits] != 1} { error "feedback NMOS of $o: [llength $hits] candidates" }
+        dict set res $o [lindex $hits 0]
+    }
+    return $res
+}
+
+#-----------------------------------------------------------------------
+# derive: a renamed copy of a subcircuit with extra lines and extra ports
+#   text     netlist text (continuations joined)
+#   subckt   subcircuit to copy
+#   newname  name of the copy
+#   add      lines appended inside the copy (before .ends)
+#   ports    extra port names appended to the .subckt line
+#   out      file to write
+# result: out
+#-----------------------------------------------------------------------
+proc ::celab::bits::derive {text subckt newname add ports out} {
+    set res {}; set in 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> n rest] && [string equal -nocase $n $subckt]} {
+            set in 1
+            lappend res ".subckt $newname[string trimright $rest] [join $ports { }]"
+            continue
+        }
+        if {$in && [regexp -nocase {^\s*\.ends} $line]} {
+            foreach a $add { lappend res $a }
+            lappend res $line
+            set in 0
+        }
+        if {$in} { lappend res $line }
+    }
+    file mkdir [file dirname $out]
+    set f [open $out w]; puts $f "* derived by tcl/celab/bits.tcl from the extracted $subckt\n[join $res \n]"; close $f
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# side: left or right half of a cell, from the x of a pin label in the .mag
+#   cell pin
+# result: left | right | ? (no .mag or label)
+#-----------------------------------------------------------------------
+proc ::celab::bits::side {cell pin} {
+    set mag [file join [::celab::sim::root] build mag $cell.mag]
+    if {![file exists $mag]} { return ? }
+    set f [open $mag]; set t [read $f]; close $f
+    set xs {}; set lab ""
+    foreach line [split $t \n] {
+        if {[regexp {^rlabel \S+ (-?\d+) \S+ (-?\d+) \S+ \d+ (\S+)$} $line -> x1 x2 n]} {
+            if {$n in {VDD VSS}} { lappend xs $x1 $x2 }
+            if {$n eq $pin} { set lab [expr {($x1 + $x2) / 2.0}] }
+        }
+    }
+    if {$lab eq "" || ![llength $xs]} { return ? }
+    set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    return [expr {$lab < $mid ? "left" : "right"}]
+}
+
+#-----------------------------------------------------------------------
+# read_bit: logic value of a voltage (sim_margin thresholds)
+# result: 1 | 0 | ?
+#-----------------------------------------------------------------------
+proc ::celab::bits::read_bit {v vdd} {
+    set m [T sim_margin]
+    expr {$v > $vdd * (0.5 + $m) ? 1 : ($v < $vdd * (0.5 - $m) ? 0 : "?")}
+}
+
+#-----------------------------------------------------------------------
+# skew: skew test of a NAND-pair cell at one corner
+#   cell     cell name (Verilog outputs Q and Q_N)
+#   corner   typ | slow
+# result: dict rows {{variant side widened bit qn expected tres} ...}
+#         variant sym | <output whose feedback NMOS is widened>;
+#         bit = Q read (0/1/?), qn = Q_N read, tres = ns from the release
+#         edge to the falling output crossing 0.1 VDD ("" if none)
+#-----------------------------------------------------------------------
+proc ::celab::bits::skew {cell corner} {
+    set r [::celab::sim::root]
+    set pex [::celab::sim::ensure_pex $cell]
+    set model [::celab::sim::vmodel [file join $r cells $cell $cell.v] $cell]
+    set ins [dict get $model inputs]; set outs [dict get $model outputs]
+    if {[lsort $outs] ne {Q Q_N}} { error "$cell: skew test needs outputs Q and Q_N" }
+    set ports [::celab::sim::subckt_ports $pex $cell]
+    set vss [lsearch -inline -nocase -regexp $ports {^(VSS|VGND|GND)$}]
+    set dv [devices $pex $cell]
+    set fb [feedback_nmos [dict get $dv devs] $outs $vss]
+    set dir [file join $r build bits $cell]
+    set incs [list $pex]
+    set variants [list [list sym $cell "" ""]]
+    foreach o $outs {
+        set d [dict get $fb $o]
+        set line [dict get $d line]
+        regsub {^\S+} $line "[dict get $d name]_finger" extra
+        set sub ${cell}_w[string tolower $o]
+        lappend incs [derive [dict get $dv text] $cell $sub [list "* extra finger of [dict get $d name] (feedback NMOS of $o)" $extra] {} \
+                          [file join $dir $sub.spice]]
+        lappend variants [list $o $sub [dict get $d name] "d=[dict get $d d] g=[dict get $d g] s=[dict get $d s]"]
+    }
+    set c [::celab::sim::corner $corner]; set vdd [dict get $c vdd]
+    set t1 [T bits_hold]; set t2 [expr {$t1 + [T sim_slew]}]; set tend [expr {$t1 + [T bits_settle]}]
+    set d [::celab::sim::deck_head "celab bits skew $cell $corner" $c $incs]
+    append d "Vin in 0 PWL(0 0 ${t1}n 0 ${t2}n $vdd)\n"
+    set k 0
+    foreach v $variants {
+        lassign $v name sub
+        set nodes [lmap p $ports {
+            set u [string toupper $p]
+            if {$u in $::celab::sim::supplies_hi} { set x vdd } elseif {$u in $::celab::sim::supplies_lo} { set x 0 } \
+            elseif {$p in $ins} { set x in } elseif {$p in $outs} { set x [string tolower $p]$k } else { error "port $p?" }
+        }]
+        append d "X$k [join $nodes { }] $sub\n"
+        foreach o $outs {
+            set n [string tolower $o]$k
+            append d "Cl_$n $n 0 [T sim_load]p\n"
+            append d ".meas tran v_$n find v($n) at=${tend}n\n"
+            append d ".meas tran t_$n when v($n)=[expr {0.1 * $vdd}] fall=1 td=${t1}n\n"
+        }
+        incr k
+    }
+    append d ".tran [T bits_tstep]n ${tend}n\n.end\n"
+    set res [::celab::sim::spice_run [file join $dir $corner] skew $d]
+    set rows {}; set k 0
+    foreach v $variants {
+        lassign $v name sub dev nets
+        set q [read_bit [dict get $res v_q$k] $vdd]; set qn [read_bit [dict get $res v_q_n$k] $vdd]
+        set tres ""
+        foreach o {q q_n} {
+            if {[dict exists $res t_$o$k] && [read_bit [dict get $res v_$o$k] $vdd] eq "0"} {
+                set tres [format %.3f [expr {[dict get $res t_$o$k] * 1e9 - $t1}]]
+            }
+        }
+        if {$name eq "sym"} {
+            set exp -; set sd -
+        } else {
+            # the widened NMOS pulls its own output low: that output is 0
+            set exp [expr {$name eq "Q" ? 0 : 1}]
+            set sd [side $cell $name]
+        }
+        lappend rows [list $name $sd "$dev $nets" $q $qn $exp $tres]
+        incr k
+    }
+    return [dict create rows $rows]
+}
+
+#-----------------------------------------------------------------------
+# mtrng: offset sweep of the metastable latch at one corner
+#   cell corner
+# result: dict nodes {A B} rows {{ioff_nA dv_mV bit t_settle_ns} ...}
+#         (t_settle: CLK 50% falling -> Q at 0.1 VDD falling or 0.9 VDD
+#         rising, "" when Q does not get there)
+#-----------------------------------------------------------------------
+proc ::celab::bits::mtrng {cell corner} {
+    set r [::celab::sim::root]
+    set pex [::celab::sim::ensure_pex $cell]
+    set ports [::celab::sim::subckt_ports $pex $cell]
+    set dv [devices $pex $cell]
+    set clk [lsearch -inline -nocase -exact $ports CLK]
+    set sup [concat $::celab::sim::supplies_hi $::celab::sim::supplies_lo]
+    # the equaliser: an NMOS gated by CLK between two nets that are not rails
+    set eq {}
+    foreach d [dict get $dv devs] {
+        if {[string match *nmos [dict get $d model]] && [dict get $d g] eq $clk &&
+            [string toupper [dict get $d d]] ni $sup && [string toupper [dict get $d s]] ni $sup} {
+            lappend eq [lsort [list [dict get $d d] [dict get $d s]]]
+        }
+    }
+    if {[llength $eq] != 1} { error "$cell: [llength $eq] CLK equalisers found" }
+    lassign [lindex $eq 0] na nb
+    set dir [file join $r build bits $cell]
+    set sub ${cell}_ab
+    set net [derive [dict get $dv text] $cell $sub {} [list $na $nb] [file join $dir $sub.spice]]
+    set c [::celab::sim::corner $corner]; set vdd [dict get $c vdd]
+    set t1 [T bits_hold]; set t2 [expr {$t1 + [T sim_slew]}]; set tend [expr {$t1 + [T bits_settle]}]
+    set tc [expr {$t1 + [T sim_slew] / 2.0}]
+    set d [::celab::sim::deck_head "celab bits mtrng $cell $corner" $c [list $net]]
+    append d "Vclk clk 0 PWL(0 $vdd ${t1}n $vdd ${t2}n 0)\n"
+    set nodes [lmap p $ports {
+        set u [string toupper $p]
+        if {$u in $::celab::sim::supplies_hi} { set x vdd } elseif {$u in $::celab::sim::supplies_lo} { set x 0 } \
+        else { string tolower $p }
+    }]
+    append d "X1 [join $nodes { }] na nb $sub\nCl_q q 0 [T sim_load]p\nIoff 0 na 0\n"
+    set vals [lmap i [T bits_ioff] {expr {$i * 1e-9}}]
+    append d ".control\nforeach i $vals\n  alter ioff dc = \$i\n  tran [T bits_tstep]n ${tend}n\n"
+    append d "  meas tran dab find v(na) at=${t1}n\n  meas tran dbb find v(nb) at=${t1}n\n"
+    append d "  meas tran vq find v(q) at=${tend}n\n"
+    append d "  meas tran t10 when v(q)=[expr {0.1 * $vdd}] fall=1 td=${tc}n\n"
+    append d "  meas tran t90 when v(q)=[expr {0.9 * $vdd}] rise=1 td=${tc}n\n"
+    foreach m {dab dbb vq t10 t90} { append d "  echo BITS \$i $m \$&$m\n" }
+    append d "  destroy all\nend\n.endc\n.end\n"
+    ::celab::sim::spice_run [file join $dir $corner] mtrng $d
+    set f [open [file join $dir $corner mtrng.log]]; set log [read $f]; close $f
+    set m [dict create]
+    foreach {- i k v} [regexp -all -inline -line {^BITS (\S+) (\w+) ([-+0-9.eE]+)\s*$} $log] {
+        dict set m [format %.6g $i] $k $v
+    }
+    set rows {}
+    foreach i [T bits_ioff] x $vals {
+        set key [format %.6g $x]
+        if {![dict exists $m $key vq]} { error "$cell $corner: no result for $i nA (see [file join $dir $corner mtrng.log])" }
+        set e [dict get $m $key]
+        set bit [read_bit [dict get $e vq] $vdd]
+        set ts ""
+        if {$bit eq "0" && [dict exists $e t10]} { set ts [expr {[dict get $e t10] * 1e9 - $tc}] }
+        if {$bit eq "1" && [dict exists $e t90]} { set ts [expr {[dict get $e t90] * 1e9 - $tc}] }
+        lappend rows [list $i [format %.2f [expr {([dict get $e dab] - [dict get $e dbb]) * 1e3}]] $bit \
+                          [expr {$ts eq "" ? "" : [format %.3f $ts]}]]
+    }
+    return [dict create nodes [list $na $nb] rows $rows]
+}
+
+#-----------------------------------------------------------------------
+# corner_label: "mos_tt 1.20 V 25 C"
+#-----------------------------------------------------------------------
+proc ::celab::bits::corner_label {cn} {
+    set c [::celab::sim::corner $cn]
+    format "%s %.2f V %d C" [dict get $c lib] [dict get $c vdd] [dict get $c temp]
+}
+
+#-----------------------------------------------------------------------
+# report_skew / report_mtrng: run the test at both corners, write the report
+#   cell
+# result: dict pass 0|1 md <text> data <per corner results>
+#-----------------------------------------------------------------------
+proc ::celab::bits::report_skew {cell} {
+    set md "# $cell: skew test of the extracted NAND pair\n\n"
+    append md "Generated by `tclsh bin/celab bits $cell` (tcl/celab/bits.tcl) on `build/ext/$cell/${cell}_pex.spice`\n"
+    append md "(Magic extraction with coupling C). Every input rises from 0 to VDD in the same instant at\n"
+    append md "[T bits_hold] ns ([T sim_slew] ns ramp); each output carries [T sim_load] pF; the bit is read [T bits_settle] ns later\n"
+    append md "(1 > [expr {0.5 + [T sim_margin]}] VDD, 0 < [expr {0.5 - [T sim_margin]}] VDD, else ?).\n\n"
+    append md "Widened device: the **feedback NMOS** of one half (gate on the other output, source on VSS,\n"
+    append md "in series with the input NMOS to its own output), found in the extracted netlist by those nets\n"
+    append md "and given one extra parallel finger (a copy of its line: W doubled). At the release both\n"
+    append md "outputs are high, so both feedback NMOS are fully on and both PMOS feedback devices are off: the\n"
+    append md "race is between the two pull-down stacks, and the half whose feedback NMOS is stronger pulls\n"
+    append md "its own output low first; that low output turns the other half's feedback NMOS off and its\n"
+    append md "PMOS on (regeneration). Expected: widened half's output = 0.\n"
+    append md "`sym` is the extracted deck as it is: its bit comes only from the extracted parasitic\n"
+    append md "asymmetry (not forced); the test decides only if the two widened decks give opposite bits.\n\n"
+    append md "| side | widened device (extracted nets) | corner | Q | Q_N | expected Q | t_resolve ns | pass |\n|---|---|---|---|---|---|---|---|\n"
+    set pass 1; set data [dict create]
+    foreach cn {typ slow} {
+        set s [skew $cell $cn]
+        dict set data $cn $s
+        set bits {}
+        foreach row [dict get $s rows] {
+            lassign $row name sd dev q qn exp tres
+            if {$name eq "sym"} {
+                set ok "- (not forced)"
+            } else {
+                set ok [expr {$q eq $exp && $qn eq (1 - $exp) ? "yes" : "NO"}]
+                if {$ok ne "yes"} { set pass 0 }
+                lappend bits $q
+            }
+            set lab [expr {$name eq "sym" ? "none (sym)" : "$sd half ($name pull-down)"}]
+            append md "| $lab | $dev | [corner_label $cn] | $q | $qn | $exp | [expr {$tres eq "" ? "-" : $tres}] | $ok |\n"
+        }
+        if {[llength [lsort -unique $bits]] != 2} { set pass 0 }
+    }
+    append md "\nResult: [expr {$pass ? "pass" : "FAIL"}] (both widened halves resolve to their expected, opposite bits at both corners).\n"
+    return [dict create pass $pass md $md data $data]
+}
+
+proc ::celab::bits::report_mtrng {cell} {
+    set md "# $cell: resolution of the extracted metastable latch\n\n"
+    append md "Generated by `tclsh bin/celab bits $cell` (tcl/celab/bits.tcl) on `build/ext/$cell/${cell}_pex.spice`.\n"
+    set pass 1; set data [dict create]; set tabs ""
+    set bal [T bits_balance]
+    set sum "| corner | offsets within +-$bal nA | resolutions to 1 | fraction of 1s | flips between (nA) |\n|---|---|---|---|---|\n"
+    foreach cn {typ slow} {
+        set m [mtrng $cell $cn]
+        dict set data $cn $m
+        lassign [dict get $m nodes] na nb
+        append tabs "\n[corner_label $cn]:\n\n| I into $na nA | v($na)-v($nb) at CLK fall mV | Q bit | settle ns (CLK 50% -> Q 10%/90%) |\n|---|---|---|---|\n"
+        set n 0; set ones 0; set prev ""; set flips {}
+        foreach row [dict get $m rows] {
+            lassign $row i dvm bit ts
+            if {$bit eq "?"} { set pass 0 }
+            append tabs "| $i | $dvm | $bit | [expr {$ts eq "" ? "not settled" : $ts}] |\n"
+            if {abs($i) <= $bal} { incr n; if {$bit eq "1"} { incr ones } }
+            if {$prev ne "" && [lindex $prev 1] ne $bit} { lappend flips "[lindex $prev 0]..$i" }
+            set prev [list $i $bit]
+        }
+        append sum [format "| %s | %d | %d | %.2f | %s |\n" [corner_label $cn] $n $ones [expr {double($ones) / $n}] \
+                        [expr {[llength $flips] ? [join $flips ", "] : "no flip in the sweep"}]]
+    }
+    append md "Latch nodes `[join [dict get $data typ nodes] {`, `}]` = the two nets joined by the CLK equaliser NMOS, found in the\n"
+    append md "extracted netlist and made ports of a derived copy (`build/bits/$cell/${cell}_ab.spice`, no other change).\n"
+    append md "CLK is high from t = 0 (DC operating point equalised), falls at [T bits_hold] ns ([T sim_slew] ns ramp); Q carries\n"
+    append md "[T sim_load] pF. Imbalance: a DC current source from ground into node `[lindex [dict get $data typ nodes] 0]` (positive pushes it up, i.e.\n"
+    append md "towards Q = 0), swept over [join [T bits_ioff] {, }] nA; the resulting static v(A)-v(B) while equalised is\n"
+    append md "listed. Deterministic transient (no noise source): the fraction of 1s is the share of the offsets\n"
+    append md "within +-$bal nA (symmetric around 0) that resolve to 1; a balanced cell flips near 0 nA, so the\n"
+    append md "fraction is near 0.5, and the flip interval is the cell's input-referred offset.\n\n"
+    append md $sum
+    append md $tabs
+    append md "\nResult: [expr {$pass ? "every run resolved" : "a run did not resolve (Q between the thresholds)"}].\n"
+    return [dict create pass $pass md $md data $data]
+}
+
+#-----------------------------------------------------------------------
+# cmd::bits: bin/celab bits <cell>|all -> reports/bits_<cell>.md
+# result: empty when every test passes, an error otherwise
+#-----------------------------------------------------------------------
+proc ::celab::cmd::bits {args} {
+    set known {celab_srpuf_1 celab_arbiter_1 celab_alarm_1 celab_mtrng_1}
+    if {![llength $args]} { error "usage: celab bits <cell>|all ([join $known { }])" }
+    if {$args eq "all"} { set args [lmap c $known { if {[file isdirectory [file join [::celab::sim::root] cells $c]]} { set c } else continue }] }
+    set bad {}
+    foreach cell $args {
+        set t0 [clock milliseconds]
+        switch -- $cell {
+            celab_mtrng_1 { set r [::celab::bits::report_mtrng $cell] }
+            celab_srpuf_1 - celab_arbiter_1 - celab_alarm_1 { set r [::celab::bits::report_skew $cell] }
+            default { error "bits: no bit test for $cell" }
+        }
+        set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+        set md [dict get $r md]
+        append md [format "\nRuntime: %.0f s (both corners).\n" $secs]
+        set rd [file join [::celab::sim::root] reports]
+        file mkdir $rd
+        set f [open [file join $rd bits_$cell.md] w]; puts -nonewline $f $md; close $f
+        puts -nonewline $md
+        if {![dict get $r pass]} { lappend bad $cell }
+    }
+    if {[llength $bad]} { error "bits failed: [join $bad { }]" }
+    return
+}

@@ -1,0 +1,164 @@
+# tests/views.test -- issue 6: the LEF and Liberty views regenerate identically,
+# read cleanly in OpenSTA and OpenROAD, LEF pins lie on their GDS shapes, and the
+# Liberty tables agree with fresh ngspice runs off the grid. Each check has a
+# damage test (made by script in build/views_check/damage) that it must catch.
+# Needs the kit, ngspice, sta, openroad, $PYTHON_EXE (KLayout module) and the
+# cells built (views come from build/gds and build/ext).
+# Time: the Liberty regeneration runs ngspice for every cell at three corners.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set B [file join $::ROOT build views_check]
+set D [file join $B damage]
+file delete -force $B
+file mkdir $D
+set CORNERS $::celab::char::corners
+
+# same: "" when two files are byte-identical, else the first diff lines
+proc same {a b} {
+    if {![file exists $b]} { return "missing $b" }
+    if {[catch {exec diff $a $b} out]} { return [join [lrange [split $out \n] 0 5] \n] }
+    return ""
+}
+# slurp / spit
+proc slurp {p} { set f [open $p]; set x [read $f]; close $f; return $x }
+proc spit {p x} { set f [open $p w]; puts -nonewline $f $x; close $f }
+
+# damage_lib: copy a Liberty and halve every value of the first cell_rise
+# table of a cell; result: the new file
+proc damage_lib {src cell out} {
+    set t [slurp $src]
+    set a [string first "cell ($cell)" $t]
+    set b [string first "cell_rise (" $t $a]
+    set v0 [string first "values (" $t $b]
+    set v1 [string first ");" $t $v0]
+    set vals [string range $t $v0 $v1]
+    set half [regsub -all {[0-9.]+(?:e-?[0-9]+)?} $vals {[format %.6g [expr {\0 / 2.0}]]}]
+    set half [subst -nobackslashes -novariables $half]
+    spit $out [string replace $t $v0 $v1 $half]
+    return $out
+}
+
+#--- regenerate and compare ---------------------------------------------
+test views-lef-regen {bin/celab lef into build/ equals views/celab13.lef} -body {
+    celab lef [file join $B celab13.lef]
+    same [file join $::ROOT views celab13.lef] [file join $B celab13.lef]
+} -result ""
+
+set libout [celab lib -out $B]
+puts $libout
+foreach cn $CORNERS {
+    test views-lib-regen-$cn "bin/celab lib into build/ equals views/celab13_$cn.lib" -body {
+        same [file join $::ROOT views celab13_$cn.lib] [file join $B celab13_$cn.lib]
+    } -result ""
+}
+
+test views-lib-damage-compare {a Liberty delay halved is caught by the compare} -body {
+    set bad [damage_lib [file join $::ROOT views celab13_typ_1p20V_25C.lib] celab_rostage_1 \
+                 [file join $D celab13_typ_1p20V_25C.lib]]
+    expr {[same [file join $::ROOT views celab13_typ_1p20V_25C.lib] $bad] ne ""}
+} -result 1
+
+#--- re-simulation off the grid ------------------------------------------
+foreach cn $CORNERS {
+    test views-resim-$cn "one arc per cell: fresh ngspice off the grid within tolerance ($cn)" -body {
+        set st [catch {celab resim -corner $cn} out]
+        puts $out
+        regexp -line {^RESIM worst .*$} $out line
+        list $st [lindex $line end]
+    } -result {0 pass}
+}
+test views-resim-damage {a Liberty delay halved is caught by the re-simulation} -body {
+    set st [catch {celab resim -lib $D celab_rostage_1} out]
+    puts $out
+    list $st [lindex [regexp -inline -line {^RESIM worst .*$} $out] 0 end]
+} -result {1 fail}
+
+#--- OpenSTA reads each Liberty with the kit's and times every logic cell --
+# sta_netlist: a netlist with one instance of every cell that has a function,
+# each input from its own port through a kit buffer, each output to a port
+proc sta_netlist {lib out} {
+    set t [slurp $lib]
+    set ports {}; set body ""; set n 0; set used {}
+    foreach {- cell} [regexp -all -inline {cell \((\w+)\)} $t] {
+        set lc [::celab::char::lib_cell_parse $t $cell]
+        if {![llength [dict get $lc arcs]]} continue
+        lappend used $cell
+        set conn {}; set wires {}; set bufs ""
+        dict for {p x} [dict get $lc pins] {
+            set net n${n}_$p
+            if {[dict get $x dir] eq "input"} {
+                lappend ports "input i${n}_$p"
+                lappend wires $net
+                append bufs "  sg13g2_buf_1 b${n}_$p (.A(i${n}_$p), .X($net));\n"
+            } else {
+                lappend ports "output $net"
+            }
+            lappend conn ".$p\($net\)"
+        }
+        append body "  wire [join $wires {, }];\n$bufs"
+        append body "  $cell u$n ([join $conn {, }]);\n"
+        incr n
+    }
+    set v "module views_top ([join [lmap p $ports {lindex $p 1}] {, }]);\n"
+    foreach p $ports { append v "  $p;\n" }
+    append v $body "endmodule\n"
+    spit $out $v
+    return $used
+}
+foreach cn $CORNERS {
+    test views-sta-$cn "OpenSTA times every logic cell with the kit's Liberty, no warnings ($cn)" -body {
+        set lib [file join $::ROOT views celab13_$cn.lib]
+        set used [sta_netlist $lib [file join $B sta_$cn.v]]
+        set s "read_liberty [::celab::char::kit_lib $cn]\nread_liberty $lib\n"
+        append s "read_verilog [file join $B sta_$cn.v]\nlink_design views_top\n"
+        append s "create_clock -name vclk -period 10\nset_input_delay 0 -clock vclk \[all_inputs\]\n"
+        append s "set_output_delay 0 -clock vclk \[all_outputs\]\nset_load 0.0648 \[all_outputs\]\n"
+        append s "report_checks -path_delay max -group_path_count 1000 -format end\n"
+        append s "foreach c {[join $used { }]} { puts \"CELL \$c \[llength \[get_cells -filter \"ref_name == \$c\"\]\]\" }\nexit\n"
+        spit [file join $B sta_$cn.tcl] $s
+        set out [exec sta -no_init -no_splash -exit [file join $B sta_$cn.tcl] 2>@1]
+        spit [file join $B sta_$cn.log] $out
+        set bad [regexp -all -inline -line {^.*(?:[Ww]arning|[Ee]rror).*$} $out]
+        set missing [lmap c $used {expr {[regexp -line "^CELL $c 1\$" $out] ? [continue] : $c}}]
+        set ends [regexp -all -line {^n\d+_\w+ } $out]
+        list [llength $used] $bad $missing [expr {$ends > 0}]
+    } -match glob -result {[1-9]* {} {} 1}
+}
+
+#--- OpenROAD reads the LEF with the kit's tech LEF -------------------------
+# (the kit's cell LEF is read too: it, not the tech LEF, defines SITE CoreSite;
+#  without it OpenROAD warns ODB-0186 "unknown site CoreSite" for every macro)
+test views-openroad-lef {openroad reads views/celab13.lef after the kit's tech and cell LEF, no errors or warnings} -body {
+    set kl [file join [::celab::main::pdk] libs.ref sg13g2_stdcell lef]
+    spit [file join $B or.tcl] "read_lef [file join $kl sg13g2_tech.lef]\nread_lef [file join $kl sg13g2_stdcell.lef]\nread_lef [file join $::ROOT views celab13.lef]\nputs \"MASTERS \[llength \[\[\[ord::get_db\] findLib celab13\] getMasters\]\]\"\nexit\n"
+    set st [catch {exec openroad -no_init -no_splash -exit [file join $B or.tcl] 2>@1} out]
+    spit [file join $B or.log] $out
+    list $st [regexp -all -inline -line {^.*(?:ERROR|WARNING).*$} $out] [regexp {MASTERS [1-9]} $out]
+} -result {0 {} 1}
+
+#--- LEF pins on their GDS shapes ----------------------------------------
+proc lefcheck {lef} {
+    set here [pwd]; cd [file join $::ROOT checks]
+    set st [catch {exec $::env(PYTHON_EXE) lef_check.py $lef [file join $::ROOT build gds] 2>@1} out]
+    cd $here
+    return [list $st [lindex [regexp -inline -line {^LEFCHECK.*$} $out] 0] $out]
+}
+test views-lefcheck {every LEF pin rectangle lies on its pin's Metal1 shape in the GDS} -body {
+    lassign [lefcheck [file join $::ROOT views celab13.lef]] st line out
+    if {$st} { puts $out }
+    list $st [lindex $line end]
+} -result {0 0}
+test views-lefcheck-damage {a LEF pin moved off its shape is caught} -body {
+    # move the first RECT of celab_rostage_1 pin A 1 um to the right
+    set t [slurp [file join $::ROOT views celab13.lef]]
+    set a [string first "PIN A" $t [string first "MACRO celab_rostage_1" $t]]
+    set r [string first "RECT" $t $a]
+    set e [string first ";" $t $r]
+    lassign [string range $t [expr {$r + 4}] [expr {$e - 1}]] x1 y1 x2 y2
+    set moved "RECT [expr {$x1 + 1.0}] $y1 [expr {$x2 + 1.0}] $y2 "
+    spit [file join $D celab13.lef] [string replace $t $r [expr {$e - 1}] $moved]
+    lassign [lefcheck [file join $D celab13.lef]] st line out
+    list $st [expr {[lindex $line end] > 0}] [regexp {ERROR celab_rostage_1 A: RECT} $out]
+} -result {1 1 1}
+
+cleanupTests

@@ -18,7 +18,8 @@ are 1. Read `Q` as the alarm (it is 1, i.e. "set dominant" for `Q`), but do
 not use `Q_N` as its complement in that state. When the inputs go high again,
 **the input released last decides**: `RESET_B` released first leaves the latch
 set, `SET_B` released first leaves it reset; both released in the same
-instant is a race (the model gives `x`; the bench never samples it). Model
+instant is a race (silicon: mismatch decides; the model's answer depends on
+the simulator's event order; the bench drives it and never samples it). Model
 (`celab_alarm_1.v`), schematic (`celab_alarm_1.cdl`) and bench
 (`bench/celab_alarm_1.seq`) all follow this table.
 

@@ -18,7 +18,7 @@ first**, `Q = 0` means **B came first**.
 | 0 | 1 | any | 0 | 1 | B won |
 | 1 | 1 | A won | 1 | 0 | holds |
 | 1 | 1 | B won | 0 | 1 | holds |
-| 1 | 1 | idle, both rose together | x | x | race: metastable, mismatch decides |
+| 1 | 1 | idle, both rose together | ? | ? | race: metastable, mismatch decides |
 
 **Idle = both low = Q = Q_N = 1.** This is the plain NAND latch; no output
 stage is added, so a reader of the arbiter must treat `Q = Q_N = 1` as "no
@@ -27,8 +27,10 @@ while the other stays high, the one still high owns the latch (row 3 or 2).
 
 When `A` and `B` rise within a few picoseconds of each other the latch may
 hang near VDD/2 for a while before it falls one way (metastability). The
-Verilog model gives `x` for a rise in the same instant; the bench never
-samples that step.
+Verilog model cannot predict that: for two inputs changing in the same
+simulation instant its answer depends on the order in which the simulator
+applies them (Icarus: the order of the assignments; in the bench it gave
+`Q=1`). The bench drives that step and never samples it.
 
 | pin | direction | meaning |
 |---|---|---|
