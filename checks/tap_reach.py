@@ -5,6 +5,8 @@ Usage (KLayout Python, $PYTHON_EXE):
     tap_reach.py [source_cell]          sweep (default source celab_decap_1)
     tap_reach.py --verify n [source]    rows of n and n+1 only: n passes, n+1 fails
     tap_reach.py --row n [source]       write the row of n only; prints "<gds> <top>"
+    tap_reach.py --digest [source]      geometry digest of the tap and source (the
+                                        sweep writes it first in build/tap_reach.txt)
 
 1. Makes a tapless cell at run time: a copy of the lab cell build/gds/<source>.gds
    with its tie Activ and tie Cont removed (every Activ and Cont inside the
@@ -116,7 +118,29 @@ def verify(n, src):
     return 0 if res[0][0] == 0 and res[1][0] > 0 and lu_only(res[1][1]) else 1
 
 
+def digest(src):
+    """sha1 of the geometry of celab_tap_1 and the source cell (every shape of
+    every layer, sorted): changes only when the layouts do, not with the GDS
+    time stamps"""
+    import hashlib
+    h = hashlib.sha1()
+    for c in (TAP, src):
+        ly = kitdrc.read(os.path.join(kitdrc.ROOT, "build", "gds", c + ".gds"))
+        cell = ly.cell(c)
+        for li in sorted(ly.layer_indexes(), key=lambda i: str(ly.get_info(i))):
+            shapes = []
+            it = cell.begin_shapes_rec(li)
+            while not it.at_end():
+                shapes.append("%s %s" % (it.trans(), it.shape()))
+                it.next()
+            h.update(("%s %s:%s\n" % (c, ly.get_info(li), "|".join(sorted(shapes)))).encode())
+    return h.hexdigest()
+
+
 def main(argv):
+    if len(argv) >= 2 and argv[1] == "--digest":
+        print(digest(argv[2] if len(argv) > 2 else "celab_decap_1"))
+        return 0
     if len(argv) >= 3 and argv[1] == "--row":
         r = make_row(int(argv[2]), make_tapless(argv[3] if len(argv) > 3 else "celab_decap_1"))
         print(r[0], r[1])
@@ -161,7 +185,8 @@ def main(argv):
                 if runs[n][0] == 0 and lo < n < hi:
                     lo = n
             hi = min(n for n in runs if runs[n][0] > 0 and n > lo)
-    lines = ["# tap reach of %s measured with the kit DRC (run_drc.py --no_density)" % TAP,
+    lines = ["DIGEST %s" % digest(src),
+             "# tap reach of %s measured with the kit DRC (run_drc.py --no_density)" % TAP,
              "# rows: %s | n x celab_tapless (%s with its ties removed) | %s" % (TAP, src, TAP),
              "# rule: LU.a / LU.b max. space from P+/N+ Activ to a well/substrate tie (rules PDF 7.2)"]
     lines += log

@@ -165,3 +165,6 @@ set ::celab::T(bits_settle)    5.0             ;# ns, bits bench: time after the
 set ::celab::T(bits_tstep)     0.005           ;# ns, bits bench .tran step (metastable start: the step must resolve ps-scale divergence)
 set ::celab::T(bits_ioff)      {-2000 -1000 -500 -200 -100 0 100 200 500 1000 2000} ;# nA, mtrng bench: offset current into latch node A (imbalance sweep)
 set ::celab::T(bits_balance)   200             ;# nA, mtrng bench: |offset| range (symmetric around 0) over which the fraction of 1s is counted
+set ::celab::T(glitch_lead)    0.40            ;# ns, glitch bench: D rises this long before the capturing CLK edge (canary D->M 194 ps at tt 1.20 V, H6 draft README)
+set ::celab::T(glitch_depths)  {0 0.1 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6} ;# V, glitch bench: supply dip depths swept
+set ::celab::T(glitch_widths)  {0.5 1.0}       ;# ns, glitch bench: supply dip widths swept (dip starts at the D edge, 0.05 ns ramps)

@@ -6,14 +6,14 @@
 # cells made at test time by tests/cases/make_cases.tcl) must get the grade,
 # the first failing check and the reason their .expect file names, and touch
 # nothing outside their scratch folder.
-# CELAB_GRADE_QUICK=1 leaves out the generated cases of the cells other than
-# celab_tap_1 and celab_decap_1 (about 5 minutes on 4 cores).
+# The generated cases of the cells other than celab_tap_1 and celab_decap_1
+# (about 40 grades more) run only with CELAB_GRADE_ALL=1.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set CASES [file join $::ROOT tests cases]
 set WORK [file join $::ROOT build grade-cases]
 set KITGDS [::celab::grade::kitgds]
-testConstraint allcells [expr {![info exists ::env(CELAB_GRADE_QUICK)] || !$::env(CELAB_GRADE_QUICK)}]
+testConstraint allcells [expr {[info exists ::env(CELAB_GRADE_ALL)] && $::env(CELAB_GRADE_ALL)}]
 
 # staff references: every cell with a generator
 set REFCELLS {}

@@ -4,7 +4,9 @@
 #
 # The slow runs (kit DRC ~10 s each: DRC, abutment, spacing damage, tap rows;
 # LVS ~5 s) are started first, 4 at a time (T(char_jobs) if set), and the
-# tests then read their results.
+# tests then read their results. A cell is rebuilt only when its GDS is older
+# than its sources, and a DRC/LVS result line saved by bin/celab after the GDS
+# was written is reused; LAB0_FRESH=1 rebuilds and re-runs all.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set PY $::env(PYTHON_EXE)
@@ -50,17 +52,45 @@ proc line {text re} {
     return ""
 }
 
-#--- build every cell --------------------------------------------------
+#--- build every cell whose GDS is older than its sources (as the Makefile);
+#    LAB0_FRESH=1 in the environment rebuilds and re-runs everything
 set CELLS [cells]
 set t0 [clock seconds]
-set build_err [catch {celab build {*}$CELLS} build_out]
+set FRESH [expr {[info exists ::env(LAB0_FRESH)] && $::env(LAB0_FRESH)}]
+proc stale {c} {
+    set g [file join $::ROOT build gds $c.gds]
+    if {$::FRESH || ![file exists $g]} { return 1 }
+    foreach s [list [file join $::ROOT cells $c $c.tcl] [file join $::ROOT tcl celab util.tcl] [file join $::ROOT tech celab.tcl]] {
+        if {[file exists $s] && [file mtime $s] > [file mtime $g]} { return 1 }
+    }
+    return 0
+}
+set tobuild [lmap c $CELLS { expr {[stale $c] ? $c : [continue]} }]
+set build_err 0
+if {[llength $tobuild]} { set build_err [catch {celab build {*}$tobuild} build_out] }
 test lab0-build {every cell in cells/ builds} -body {
     list $build_err [lmap c $CELLS { file exists [file join $B gds $c.gds] }]
 } -result [list 0 [lrepeat [llength $CELLS] 1]]
 
-#--- tap reach: sweep once when no measurement exists ------------------
+# fresh: a saved result line of bin/celab drc/lvs newer than the GDS (and the CDL)
+proc fresh {c kind} {
+    if {$::FRESH} { return "" }
+    set r [file join $::ROOT build result $c.$kind]
+    set g [file join $::ROOT build gds $c.gds]
+    set cdl [file join $::ROOT cells $c $c.cdl]
+    if {![file exists $r] || [file mtime $r] < [file mtime $g]} { return "" }
+    if {$kind eq "lvs" && [file exists $cdl] && [file mtime $cdl] > [file mtime $r]} { return "" }
+    set f [open $r]; set x [string trim [read $f]]; close $f
+    return $x
+}
+
+#--- tap reach: sweep (about 3 min) only when the tap or its tapless source
+#    changed since build/tap_reach.txt was measured (geometry digest)
 set reach [file join $B tap_reach.txt]
-if {![file exists $reach] || [file mtime $reach] < [file mtime [file join $B gds celab_tap_1.gds]]} {
+set dig [exec $PY [file join $::ROOT checks tap_reach.py] --digest]
+set old ""
+if {[file exists $reach]} { set f [open $reach]; regexp {DIGEST (\S+)} [read $f] -> old; close $f }
+if {$old ne $dig} {
     catch {exec $PY [file join $::ROOT checks tap_reach.py] 2>@1} sweep_out
 }
 set PASS_N ""
@@ -73,8 +103,12 @@ if {[file exists $reach]} {
 #--- the slow runs, in parallel ----------------------------------------
 set jobs [dict create]
 foreach c $CELLS {
-    dict set jobs drc,$c   [list tclsh $::CELAB drc $c]
-    dict set jobs lvs,$c   [list tclsh $::CELAB lvs $c]
+    if {[set x [fresh $c drc]] ne ""} { set CACHED(drc,$c) [list 0 $x] } else {
+        dict set jobs drc,$c [list tclsh $::CELAB drc $c]
+    }
+    if {[set x [fresh $c lvs]] ne ""} { set CACHED(lvs,$c) [list 0 $x] } else {
+        dict set jobs lvs,$c [list tclsh $::CELAB lvs $c]
+    }
     dict set jobs abut,$c  [list $PY [file join $::ROOT checks abut.py] $c]
     # spacing damage: a Metal1 gap cut below M1.b, then the kit DRC on it
     set dg [file join $B lab0dmg spacing $c.gds]
@@ -85,7 +119,8 @@ if {$PASS_N ne ""} {
 }
 set jobs_n [expr {[info exists ::celab::T(char_jobs)] ? $::celab::T(char_jobs) : 4}]
 set R [pool $jobs $jobs_n]
-puts "lab0: [dict size $jobs] slow runs in [expr {[clock seconds] - $t0}] s"
+foreach k [array names CACHED] { dict set R $k $CACHED($k) }
+puts "lab0: [dict size $jobs] slow runs ([array size CACHED] DRC/LVS results reused) in [expr {[clock seconds] - $t0}] s"
 
 #--- per cell ----------------------------------------------------------
 foreach c $CELLS {
@@ -176,7 +211,7 @@ test lab0-taprow {tap | n tapless | tap passes at the measured n and fails (LU.a
 
 test lab0-tap-handout {cells/celab_tap_1/README.md states the measured tap reach} -body {
     set f [open [file join $::ROOT cells celab_tap_1 README.md]]; set h [read $f]; close $f
-    regexp "\\*\\*$REACH um\\*\\*" $h
+    regexp "\\*\\*[format %.2f $REACH] um\\*\\*" $h
 } -result 1
 
 #--- benches -----------------------------------------------------------------

@@ -10,12 +10,14 @@
 #   NMOS  VSS clk CKN | QD b VSS a B  clk  A b VSS a Q
 #   PMOS  VDD clk CKN | QD b VDD a B clkn  A b VDD a Q
 # (lower case = gate, upper case = contact column). Output nodes (CKN, QD,
-# B, A, Q) join NMOS and PMOS with a Metal1 strap; gates with Metal1 pads
-# and Via1 onto Metal2 tracks: A on a band track, B on the band track above
-# it (the only break in the mirror: the two cross wires cannot share a
-# track), CLK on a track over the VSS side, CLK_N on a track over the VDD
-# side. The CLK and CLK_N tracks run over the whole core so that their
-# coupling to A and to B is the same.
+# B, A, Q) join NMOS and PMOS with a Metal1 strap (A's strap is on Metal2
+# through the band). Gates are reached through Metal1 pads and Via1 from
+# Metal2. The cross-coupling wires cross over the equaliser on the same
+# middle track (A on Metal2 over B on Metal1), equally far from the CLK and
+# CLK_N poly end caps; A -> Q buffer and B -> dummy run on one side track.
+# CLK runs on a Metal2 track below the NMOS row, CLK_N on one above the PMOS
+# row; both are extended over the whole core so that their coupling to the
+# two halves is alike (residue measured in README.md).
 
 namespace eval ::celab::celab_mtrng_1 {
     variable sites $::celab::T(mtrng_sites)  ;# width in sites

@@ -80,6 +80,26 @@ proc ::celab::bits::feedback_nmos {devs outs vss} {
 }
 
 #-----------------------------------------------------------------------
+# input_pmos: the input PMOS of each half (gate on a cell input, one
+#       diffusion on the half's output); comparison variant of skew
+#   devs outs ins
+# result: dict <output> <dev>; error unless exactly one per output
+#-----------------------------------------------------------------------
+proc ::celab::bits::input_pmos {devs outs ins} {
+    set res [dict create]
+    foreach o $outs {
+        set hits {}
+        foreach dv $devs {
+            if {[string match *pmos [dict get $dv model]] && [dict get $dv g] in $ins &&
+                $o in [list [dict get $dv d] [dict get $dv s]]} { lappend hits $dv }
+        }
+        if {[llength $hits] != 1} { error "input PMOS of $o: [llength $hits] candidates" }
+        dict set res $o [lindex $hits 0]
+    }
+    return $res
+}
+
+#-----------------------------------------------------------------------
 # derive: a renamed copy of a subcircuit with extra lines and extra ports
 #   text     netlist text (continuations joined)
 #   subckt   subcircuit to copy
@@ -143,12 +163,17 @@ proc ::celab::bits::read_bit {v vdd} {
 # skew: skew test of a NAND-pair cell at one corner
 #   cell     cell name (Verilog outputs Q and Q_N)
 #   corner   typ | slow
+#   ?pick?   fb (default): widen the feedback NMOS of each half;
+#            pin: widen instead the input PMOS of each half (gate on an input,
+#            drain on the half's output), for comparison: measured on
+#            celab_srpuf_1 typ it also decides (that output stays 1), but the
+#            bit resolves in 2.4 ns against 0.63 ns for the feedback NMOS
 # result: dict rows {{variant side widened bit qn expected tres} ...}
 #         variant sym | <output whose feedback NMOS is widened>;
 #         bit = Q read (0/1/?), qn = Q_N read, tres = ns from the release
 #         edge to the falling output crossing 0.1 VDD ("" if none)
 #-----------------------------------------------------------------------
-proc ::celab::bits::skew {cell corner} {
+proc ::celab::bits::skew {cell corner {pick fb}} {
     set r [::celab::sim::root]
     set pex [::celab::sim::ensure_pex $cell]
     set model [::celab::sim::vmodel [file join $r cells $cell $cell.v] $cell]
@@ -157,15 +182,19 @@ proc ::celab::bits::skew {cell corner} {
     set ports [::celab::sim::subckt_ports $pex $cell]
     set vss [lsearch -inline -nocase -regexp $ports {^(VSS|VGND|GND)$}]
     set dv [devices $pex $cell]
-    set fb [feedback_nmos [dict get $dv devs] $outs $vss]
-    set dir [file join $r build bits $cell]
+    if {$pick eq "fb"} {
+        set fb [feedback_nmos [dict get $dv devs] $outs $vss]
+    } else {
+        set fb [input_pmos [dict get $dv devs] $outs $ins]
+    }
+    set dir [file join $r build bits $cell $pick]
     set incs [list $pex]
     set variants [list [list sym $cell "" ""]]
     foreach o $outs {
         set d [dict get $fb $o]
         set line [dict get $d line]
         regsub {^\S+} $line "[dict get $d name]_finger" extra
-        set sub ${cell}_w[string tolower $o]
+        set sub ${cell}_${pick}_w[string tolower $o]
         lappend incs [derive [dict get $dv text] $cell $sub [list "* extra finger of [dict get $d name] (feedback NMOS of $o)" $extra] {} \
                           [file join $dir $sub.spice]]
         lappend variants [list $o $sub [dict get $d name] "d=[dict get $d d] g=[dict get $d g] s=[dict get $d s]"]
@@ -186,7 +215,7 @@ proc ::celab::bits::skew {cell corner} {
         foreach o $outs {
             set n [string tolower $o]$k
             append d "Cl_$n $n 0 [T sim_load]p\n"
-            append d ".meas tran v_$n find v($n) at=${tend}n\n"
+            append d ".meas tran v_$n find v($n) at=[expr {$tend - 0.01}]n\n"
             append d ".meas tran t_$n when v($n)=[expr {0.1 * $vdd}] fall=1 td=${t1}n\n"
         }
         incr k
@@ -257,7 +286,7 @@ proc ::celab::bits::mtrng {cell corner} {
     set vals [lmap i [T bits_ioff] {expr {$i * 1e-9}}]
     append d ".control\nforeach i $vals\n  alter ioff dc = \$i\n  tran [T bits_tstep]n ${tend}n\n"
     append d "  meas tran dab find v(na) at=${t1}n\n  meas tran dbb find v(nb) at=${t1}n\n"
-    append d "  meas tran vq find v(q) at=${tend}n\n"
+    append d "  meas tran vq find v(q) at=[expr {$tend - 0.01}]n\n"
     append d "  meas tran t10 when v(q)=[expr {0.1 * $vdd}] fall=1 td=${tc}n\n"
     append d "  meas tran t90 when v(q)=[expr {0.9 * $vdd}] rise=1 td=${tc}n\n"
     foreach m {dab dbb vq t10 t90} { append d "  echo BITS \$i $m \$&$m\n" }
@@ -377,7 +406,7 @@ proc ::celab::bits::report_mtrng {cell} {
 # result: empty when every test passes, an error otherwise
 #-----------------------------------------------------------------------
 proc ::celab::cmd::bits {args} {
-    set known {celab_srpuf_1 celab_arbiter_1 celab_alarm_1 celab_mtrng_1}
+    set known {celab_srpuf_1 celab_arbiter_1 celab_alarm_1 celab_mtrng_1 celab_glitch_1}
     if {![llength $args]} { error "usage: celab bits <cell>|all ([join $known { }])" }
     if {$args eq "all"} { set args [lmap c $known { if {[file isdirectory [file join [::celab::sim::root] cells $c]]} { set c } else continue }] }
     set bad {}
@@ -386,6 +415,10 @@ proc ::celab::cmd::bits {args} {
         switch -- $cell {
             celab_mtrng_1 { set r [::celab::bits::report_mtrng $cell] }
             celab_srpuf_1 - celab_arbiter_1 - celab_alarm_1 { set r [::celab::bits::report_skew $cell] }
+            celab_glitch_1 {
+                set pex [::celab::sim::ensure_pex $cell]
+                set r [::celab::bits::report_glitch $cell $pex "`build/ext/$cell/${cell}_pex.spice` (Magic extraction with coupling C)"]
+            }
             default { error "bits: no bit test for $cell" }
         }
         set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -399,4 +432,124 @@ proc ::celab::cmd::bits {args} {
     }
     if {[llength $bad]} { error "bits failed: [join $bad { }]" }
     return
+}
+
+#-----------------------------------------------------------------------
+# glitch: supply-dip sweep of a capture flop beside a kit reference path
+#   netlist  SPICE file with .subckt <subckt> (ports include D CLK Q VDD VSS)
+#   subckt   canary flop
+#   corner   typ | slow
+#   dir      run folder
+# result: dict rows {{width depth canary_q ref_q} ...} (read 0/1/?) and
+#         thr {width {canary <V or ""> ref <V or "">}} (shallowest depth
+#         at which the captured 1 is lost; "" = not lost in the sweep)
+# Bench: D = 0 captured at 1 ns; D rises at 3 ns (kit buf_1 x2 in the
+# reference path: D -> buf -> buf -> sg13g2_dfrbp_1 D, RESET_B high); the
+# capturing CLK edge glitch_lead ns after D; VDD of every device of a grid
+# point (canary, buffers, reference flop) dips by <depth> for <width> ns from
+# the D edge (0.05 ns ramps). All grid points in one transient.
+#-----------------------------------------------------------------------
+proc ::celab::bits::glitch {netlist subckt corner dir} {
+    set c [::celab::sim::corner $corner]; set vdd [dict get $c vdd]
+    set ks [::celab::sim::kit_spice]
+    set ports [::celab::sim::subckt_ports $netlist $subckt]
+    set kp [::celab::sim::subckt_ports $ks sg13g2_dfrbp_1]
+    set bp [::celab::sim::subckt_ports $ks sg13g2_buf_1]
+    set td 3.0; set tck [expr {$td + [T glitch_lead]}]; set r [T sim_slew]
+    set d [::celab::sim::deck_head "celab bits glitch $subckt $corner" $c [list $netlist $ks]]
+    append d "Vd d 0 PWL(0 0 ${td}n 0 [expr {$td + $r}]n $vdd)\n"
+    append d "Vclk clk 0 PWL(0 0 1n 0 [expr {1 + $r}]n $vdd 2n $vdd [expr {2 + $r}]n 0 ${tck}n 0 [expr {$tck + $r}]n $vdd)\n"
+    set k 0; set grid {}; set tend 0
+    foreach w [T glitch_widths] {
+        foreach dp [T glitch_depths] {
+            set lo [expr {$vdd - $dp}]
+            set t1 [expr {$td + 0.05}]; set t2 [expr {$td + $w}]; set t3 [expr {$t2 + 0.05}]
+            append d "Vs$k s$k 0 PWL(0 $vdd ${td}n $vdd ${t1}n $lo ${t2}n $lo ${t3}n $vdd)\n"
+            set map [dict create D d CLK clk Q qc$k]
+            append d "Xc$k [lmap p $ports { pnode $p $map s$k }] $subckt\n"
+            append d "Xb1_$k [lmap p $bp { pnode $p [dict create A d X b1_$k] s$k }] sg13g2_buf_1\n"
+            append d "Xb2_$k [lmap p $bp { pnode $p [dict create A b1_$k X b2_$k] s$k }] sg13g2_buf_1\n"
+            append d "Xr$k [lmap p $kp { pnode $p [dict create D b2_$k CLK clk Q qr$k Q_N qrn$k RESET_B s$k] s$k }] sg13g2_dfrbp_1\n"
+            lappend grid [list $k $w $dp]
+            set tend [expr {max($tend, $t3 + 2.0)}]
+            incr k
+        }
+    }
+    foreach g $grid {
+        set k [lindex $g 0]
+        append d ".meas tran c$k find v(qc$k) at=[expr {$tend - 0.01}]n\n.meas tran r$k find v(qr$k) at=[expr {$tend - 0.01}]n\n"
+    }
+    append d ".tran 0.01n ${tend}n\n.end\n"
+    set res [::celab::sim::spice_run $dir glitch $d]
+    set rows {}; set thr [dict create]
+    foreach g $grid {
+        lassign $g k w dp
+        set cq [read_bit [dict get $res c$k] $vdd]; set rq [read_bit [dict get $res r$k] $vdd]
+        lappend rows [list $w $dp $cq $rq]
+        foreach who {canary ref} q [list $cq $rq] {
+            if {![dict exists $thr $w $who]} { dict set thr $w $who "" }
+            if {$q ne "1" && [dict get $thr $w $who] eq ""} { dict set thr $w $who $dp }
+        }
+    }
+    return [dict create rows $rows thr $thr]
+}
+
+# pnode: deck node of a port: named in map, supplies to the grid point's
+# supply / ground
+proc ::celab::bits::pnode {p map sup} {
+    if {[dict exists $map $p]} { return [dict get $map $p] }
+    set u [string toupper $p]
+    if {$u in $::celab::sim::supplies_hi} { return $sup }
+    if {$u in $::celab::sim::supplies_lo} { return 0 }
+    error "glitch: port $p not connected"
+}
+
+#-----------------------------------------------------------------------
+# draft_netlist: an ngspice netlist from a kit-style CDL (M lines -> X lines)
+#   cdl out
+# result: out (for a preview on a schematic before the layout exists)
+#-----------------------------------------------------------------------
+proc ::celab::bits::draft_netlist {cdl out} {
+    set f [open $cdl]; set t [read $f]; close $f
+    set res {}
+    foreach line [split [regsub -all {\n\+} $t " "] \n] {
+        if {[regexp {^\s*M(\S+)\s+(.*)$} $line -> n rest]} { set line "XM$n $rest" }
+        lappend res $line
+    }
+    file mkdir [file dirname $out]
+    set f [open $out w]; puts $f [join $res \n]; close $f
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# report_glitch: glitch sweep at both corners
+#   cell     canary cell
+#   netlist  its netlist; label: what the netlist is
+# result: dict pass md
+#-----------------------------------------------------------------------
+proc ::celab::bits::report_glitch {cell netlist label} {
+    set r [::celab::sim::root]
+    set md "# $cell: supply-dip capture, canary vs kit reference path\n\n"
+    append md "Generated by `tclsh bin/celab bits $cell` (tcl/celab/bits.tcl) on $label.\n"
+    append md "Reference: D -> sg13g2_buf_1 -> sg13g2_buf_1 -> sg13g2_dfrbp_1 (RESET_B high), kit `sg13g2_stdcell.spice`\n"
+    append md "used in place. D = 0 captured at 1 ns; D rises at 3 ns; the capturing CLK edge [T glitch_lead] ns later.\n"
+    append md "The supply of the canary and of the whole reference path dips by <depth> V for <width> ns from\n"
+    append md "the D edge (0.05 ns ramps); D and CLK come from ideal sources at full VDD. Q read 2 ns after the\n"
+    append md "supply is back (1 > [expr {0.5 + [T sim_margin]}] VDD). Mis-capture = Q not 1. Threshold = shallowest depth that\n"
+    append md "mis-captures.\n\n"
+    set pass 1; set tab ""; set sum "| corner | width ns | canary threshold V | reference threshold V | canary shallower |\n|---|---|---|---|---|\n"
+    foreach cn {typ slow} {
+        set g [glitch $netlist $cell $cn [file join $r build bits $cell $cn]]
+        append tab "\n[corner_label $cn]:\n\n| width ns | depth V | canary Q | reference Q |\n|---|---|---|---|\n"
+        foreach row [dict get $g rows] { append tab "| [join $row { | }] |\n" }
+        dict for {w t} [dict get $g thr] {
+            set ct [dict get $t canary]; set rt [dict get $t ref]
+            set ok [expr {$ct ne "" && $ct > 0 && ($rt eq "" || $ct < $rt)}]
+            if {!$ok} { set pass 0 }
+            append sum "| [corner_label $cn] | $w | [expr {$ct eq "" ? "none up to [lindex [T glitch_depths] end]" : $ct}] | [expr {$rt eq "" ? "none up to [lindex [T glitch_depths] end]" : $rt}] | [expr {$ok ? "yes" : "NO"}] |\n"
+        }
+    }
+    append md $sum $tab
+    append md "\nResult: [expr {$pass ? "pass" : "FAIL"}] (canary threshold above 0 and shallower than the reference at every width and corner).\n"
+    return [dict create pass $pass md $md]
 }

@@ -14,7 +14,8 @@
 #   DRC        ::celab::main::drc (kit run_drc.py --no_density); caught = M1.b reported
 #   LVS        ::celab::main::lvs_klayout (kit run_lvs.py) and ::celab::main::extract
 #              + ::celab::main::lvs_netgen; caught = no match
-#   simulation ::celab::sim::check on the damaged extraction; caught = fail
+#   simulation ::celab::sim::check on the damaged extraction, typical corner only
+#              (a damage that breaks the logic breaks it at typ); caught = fail
 #   LEF pins   checks/lef_check.py (when it exists)
 #   Liberty    tcl/celab/char.tcl regenerate-and-compare and re-simulation (when
 #              they exist)
@@ -229,7 +230,7 @@ proc ::celab::damage::job {damage cell args} {
                         if {![file exists $v]} {
                             row $damage $cell $c nomodel "no Verilog model cells/$cell/$cell.v"
                         } else {
-                            set x [::celab::sim::check $cell $pex [file join $d sim]]
+                            set x [::celab::sim::check $cell $pex [file join $d sim] -corners {typ}]
                             set why [dict get $x reason]
                             set st [expr {[dict get $x pass] ? "pass" : "fail"}]
                             # a bench that cannot run (no sequence, model gives x) is not a catch

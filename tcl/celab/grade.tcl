@@ -714,7 +714,7 @@ proc ::celab::grade::report_md {cell res} {
         append out "| [join [lmap c $r {string map {| \\|} $c}] { | }] |\n"
     }
     append out "\nStaff reference built and measured in [dict get $res reftime]; whole grade [dict get $res total].\n"
-    if {[dict get $res png] ne ""} { append out "\n![layout]([file tail [dict get $res png]])\n" }
+    if {[dict get $res png] ne ""} { append out "\n!\[layout\]([file tail [dict get $res png]])\n" }
     append out "\n[dict get $res line]\n"
     return $out
 }

@@ -269,16 +269,18 @@ proc ::celab::sim::icarus {vfile module model steps dir {files {}}} {
         incr k
     }
     append tb "    \$finish;\n  end\nendmodule\n"
-    set tbf [file join $dir tb_$module.v]
+    set tbf [file join $dir tb_$module.[pid].v]
     set f [open $tbf w]; puts -nonewline $f $tb; close $f
     # kit-style models call the kit's UDPs (ihp_mux2, ...): read them in place
     set f [open $vfile]; set vt [read $f]; close $f
     if {[regexp {\yihp_\w+} $vt] && ![regexp {\yprimitive\y} $vt]} { lappend files [kit_udp] }
-    set exe [file join $dir tb_$module.vvp]
+    set exe [file join $dir tb_$module.[pid].vvp]
     if {[catch {exec iverilog -g2012 -s celab_tb -DFUNCTIONAL -o $exe $tbf $vfile {*}$files 2>@1} msg]} {
         error "iverilog failed on $vfile: $msg"
     }
     set out [exec vvp -n $exe]
+    file delete $exe
+    file rename -force $tbf [file join $dir tb_$module.v]
     set res [lrepeat [llength $steps] {}]
     foreach {- k vals} [regexp -all -inline -line {^S (\d+) (.*)$} $out] {
         lset res $k [split [string trim $vals] " "]
@@ -345,14 +347,22 @@ proc ::celab::sim::spice_run {dir name text} {
     file mkdir $dir
     set pdk [::celab::main::pdk]
     file copy -force [file join $pdk libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    set deck [file join $dir $name.sp]
-    set f [open $deck w]; puts -nonewline $f $text; close $f
+    # private file names while running (several sessions may run the same
+    # cell at once), renamed to <name>.sp / <name>.log afterwards
+    set tmp $name.[pid]
+    set f [open [file join $dir $tmp.sp] w]; puts -nonewline $f $text; close $f
     set ::env(PDK) [T pdk]
-    set log [file join $dir $name.log]
+    # ngspice's OpenMP threads spin against each other when several runs share
+    # the machine (measured: 2 min instead of 8 s for a nand2 deck at load 30)
+    set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $dir
-    set st [catch {exec ngspice -b $name.sp >& $log} msg]
+    set st [catch {exec ngspice -b $tmp.sp >& $tmp.log} msg]
     cd $here
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    file rename -force [file join $dir $tmp.sp] $deck
+    file rename -force [file join $dir $tmp.log] $log
     set f [open $log]; set out [read $f]; close $f
     set res [dict create]
     foreach {- n v} [regexp -all -inline -line {^(\w+)\s+=\s+([-+0-9.eE]+)} $out] {

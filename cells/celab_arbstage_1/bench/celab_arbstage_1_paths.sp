@@ -1,11 +1,12 @@
 * celab_arbstage_1 -- path matching bench (typ corner, extracted with coupling C)
 * Two copies of the cell: X0 with C = 0 (straight), X1 with C = VDD (crossed).
-* A and B rise together, then fall together, with the kit's index-3 input slew
-* (0.3294 ns linear ramp); each output drives 10 fF.  Measured: A -> XA and
+* A and B rise together, then fall together, each a 0.3294 ns linear ramp
+* (0 to 100 %); each output drives 10 fF.  Measured: A -> XA and
 * B -> XB delays (C = 0), B -> XA and A -> XB (C = 1), 50 % to 50 %.
 * Run (from a folder holding a copy of the kit's libs.tech/ngspice/.spiceinit,
 * with PDK=ihp-sg13g2), after `tclsh bin/celab extract celab_arbstage_1`:
-*   ngspice -b celab_arbstage_1_paths.sp
+*   ngspice -b <path>/celab_arbstage_1_paths.sp   (the .include is relative to this file)
+* X0/X1 ports in the order ext2spice writes them: XA A C XB B VDD VSS.
 .lib cornerMOSlv.lib mos_tt
 .include ../../../build/ext/celab_arbstage_1/celab_arbstage_1_pex.spice
 VDD VDD 0 1.2

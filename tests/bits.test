@@ -1,0 +1,63 @@
+# tests/bits.test -- tcl/celab/bits.tcl: bit behaviour of the security cells on
+# their extracted netlists (skew test of the NAND pairs, negative control,
+# metastable latch sweep). ngspice runs: a few minutes in all.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+#--- netlist handling (no simulation) ------------------------------------
+test bits-fb-srpuf "the feedback NMOS of each half is found by its nets in the extracted netlist" -body {
+    set pex [::celab::sim::ensure_pex celab_srpuf_1]
+    set dv [::celab::bits::devices $pex celab_srpuf_1]
+    set fb [::celab::bits::feedback_nmos [dict get $dv devs] {Q Q_N} VSS]
+    lmap o {Q Q_N} {
+        set d [dict get $fb $o]
+        list $o [dict get $d g] [expr {"VSS" in [list [dict get $d d] [dict get $d s]]}] [dict get $d model]
+    }
+} -result {{Q Q_N 1 sg13_lv_nmos} {Q_N Q 1 sg13_lv_nmos}}
+
+test bits-derive "a derived deck differs from the extraction by exactly one transistor line" -body {
+    set pex [::celab::sim::ensure_pex celab_arbiter_1]
+    set dv [::celab::bits::devices $pex celab_arbiter_1]
+    set fb [::celab::bits::feedback_nmos [dict get $dv devs] {Q Q_N} VSS]
+    set d [dict get $fb Q]
+    regsub {^\S+} [dict get $d line] "[dict get $d name]_finger" extra
+    set out [file join $::ROOT build bits test derived.spice]
+    ::celab::bits::derive [dict get $dv text] celab_arbiter_1 arb_t [list $extra] {} $out
+    set n0 [llength [dict get $dv devs]]
+    set n1 [llength [dict get [::celab::bits::devices $out arb_t] devs]]
+    list [expr {$n1 - $n0}] [llength [::celab::bits::devices $out arb_t]]
+} -result {1 4}
+
+test bits-side "left/right of a pin from the Magic label" -body {
+    list [::celab::bits::side celab_srpuf_1 Q] [::celab::bits::side celab_srpuf_1 Q_N] \
+         [::celab::bits::side celab_arbiter_1 Q_N] [::celab::bits::side celab_arbiter_1 Q]
+} -result {left right left right}
+
+#--- skew test (graded): both corners, both sides --------------------------
+# Each widened half must give its own output 0 (so the two widened decks give
+# opposite bits). The measurement decides: the unskewed extracted deck of the
+# same run is not forced -- it stays metastable for several times longer than
+# the skewed decks (or does not resolve at all in the window).
+array set ::SKEW {}
+foreach cell {celab_srpuf_1 celab_arbiter_1} {
+    foreach cn {typ slow} {
+        test bits-skew-$cell-$cn "$cell $cn: widened feedback NMOS decides the bit" -body {
+            set ::SKEW($cell,$cn) [dict get [::celab::bits::skew $cell $cn] rows]
+            lmap row [lrange $::SKEW($cell,$cn) 1 end] { lassign $row name - - q qn exp; list $name $q $qn $exp }
+        } -result {{Q 0 1 0} {Q_N 1 0 1}}
+        test bits-sym-$cell-$cn "$cell $cn: the unskewed deck is not forced (unresolved or > 3x slower)" -body {
+            if {![info exists ::SKEW($cell,$cn)]} { set ::SKEW($cell,$cn) [dict get [::celab::bits::skew $cell $cn] rows] }
+            lassign $::SKEW($cell,$cn) sym a b
+            set ts [lindex $sym 6]; set tf [expr {max([lindex $a 6], [lindex $b 6])}]
+            expr {[lindex $sym 3] eq "?" || $ts eq "" || $ts > 3 * $tf}
+        } -result 1
+    }
+}
+
+#--- metastable latch ------------------------------------------------------
+test bits-mtrng-typ "mtrng: every offset resolves; large offsets of either sign give opposite bits" -body {
+    set rows [dict get [::celab::bits::mtrng celab_mtrng_1 typ] rows]
+    set bits [lmap r $rows { lindex $r 2 }]
+    list [expr {"?" ni $bits}] [lindex $bits 0] [lindex $bits end]
+} -result {1 1 0}
+
+cleanupTests

@@ -175,3 +175,6 @@ pin of one kit cell, and no kit cell has two outputs of this kind.
 Files: `celab_arbstage_1.tcl` (generator), `celab_arbstage_1.cdl`
 (reference schematic), `celab_arbstage_1.v` (Verilog model, kit style),
 `bench/celab_arbstage_1_paths.sp` (path-matching bench).
+
+Picture: `build/png/celab_arbstage_1.png` (build output, not committed), made with
+`python3 checks/png.py build/gds/celab_arbstage_1.gds celab_arbstage_1 build/png/celab_arbstage_1.png 1200`.

@@ -114,9 +114,14 @@ sampled only with `CLK = 0`.
     tclsh bin/celab build celab_mtrng_1
     tclsh bin/celab drc celab_mtrng_1     # DRC celab_mtrng_1 0
     tclsh bin/celab lvs celab_mtrng_1     # klayout=match netgen=match
-    tclsh bin/celab sim celab_mtrng_1     # pass at typ and slow
+    tclsh bin/celab check celab_mtrng_1   # template: pass, 12 sites
+    tclsh bin/celab sim celab_mtrng_1     # pass at typ and slow (extracted, with C)
 
-- DRC 0 in the kit deck, and Magic `drc(full)` 0 as a second opinion.
+- DRC 0 in the kit deck, and Magic `drc(full)` 0 as a second opinion
+  (`drc style drc(full)`, `drc check`, `drc listall why`).
+- Internal nodes carry no labels (the template check allows labels on pins
+  only), so the extraction names A/B by position: A is the node on the Q
+  inverter's gate.
 - LVS in both tools. No series stacks in this cell, so the stack-order rule
   of KLayout LVS does not bite; the equaliser's source/drain are swappable.
 - Symmetry: reviewers compare the two halves of the core (see above) and the

@@ -118,3 +118,6 @@ Wiring:
 Files: `celab_shield_1.tcl` (generator), `celab_shield_1.cdl` (reference
 schematic), `celab_shield_1.v` (Verilog model, kit style),
 `bench/celab_shield_1.kit` (kit pairing for `bin/celab compare`).
+
+Picture: `build/png/celab_shield_1.png` (build output, not committed), made with
+`python3 checks/png.py build/gds/celab_shield_1.gds celab_shield_1 build/png/celab_shield_1.png 1200`.
