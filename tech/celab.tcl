@@ -168,3 +168,15 @@ set ::celab::T(bits_balance)   200             ;# nA, mtrng bench: |offset| rang
 set ::celab::T(glitch_lead)    0.40            ;# ns, glitch bench: D rises this long before the capturing CLK edge (canary D->M 194 ps at tt 1.20 V, H6 draft README)
 set ::celab::T(glitch_depths)  {0 0.1 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6} ;# V, glitch bench: supply dip depths swept
 set ::celab::T(glitch_widths)  {0.5 1.0}       ;# ns, glitch bench: supply dip widths swept (dip starts at the D edge, 0.05 ns ramps)
+#--- celab_glitch_1 (helper H12): canary capture flop, ratioed NMOS-pass master write ---
+set ::celab::T(glitch_sites)   15              ;# celab_glitch_1 width: 14 devices in two chains, 6.8 um of Activ + margins (kit sg13g2_dfrbp_1 is 29)
+set ::celab::T(glitch_wn)      0.42            ;# NMOS W of the clock inverter, master pass device, clocked keeper stack and slave pass (kit dfrbp_1 internal NMOS)
+set ::celab::T(glitch_wp)      0.64            ;# PMOS W of the clock inverter and slave pass (kit dfrbp_1 internal PMOS)
+set ::celab::T(glitch_wk)      0.30            ;# keeper / master-inverter PMOS W and slave keeper W: Cnt.a 0.16 + 2 x Cnt.c 0.07 (smallest contacted Activ)
+set ::celab::T(glitch_keep_l)  0.50            ;# slave keeper gate length: weak enough for the master inverter (PMOS 0.30) to write the slave through the pass gate at mos_ss 1.08 V
+set ::celab::T(glitch_y_lo)    1.25            ;# band track for CLK and Q (Metal2): contact 0.16 above N Activ 0.42 tops (>= Cnt.e 0.14)
+set ::celab::T(glitch_y_mid)   1.775           ;# band track for M (Metal2) and MW (Metal1): contact >= Cnt.e above N Activ 0.74 tops (1.33)
+set ::celab::T(glitch_y_hi)    2.30            ;# band track for CN (Metal2): contact 0.16 below P Activ 0.64 bottoms (2.54)
+set ::celab::T(glitch_y_s)     1.70            ;# output inverter gate pad (node S): between N 0.74 top 1.33 and P 1.12 bottom 2.06, each >= Cnt.e
+set ::celab::T(cont_gate_step) 0.14            ;# Cont to gate where the contact column also serves a wider device: Cnt.c 0.07 + Gat.d 0.07 (gate poly end cap to the wider Activ)
+set ::celab::T(glitch_wp)      0.64            ;# (restates the value above) also the master inverter PMOS of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss)

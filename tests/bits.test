@@ -1,5 +1,5 @@
 # tests/bits.test -- tcl/celab/bits.tcl: bit behaviour of the security cells on
-# their extracted netlists (skew test of the NAND pairs, negative control,
+# their extracted netlists (skew test of the NAND pairs, unskewed control,
 # metastable latch sweep). ngspice runs: a few minutes in all.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

@@ -103,16 +103,6 @@ file delete -force $WORK
 file mkdir $WORK
 set t0 [clock seconds]
 set jobs {}
-foreach c $REFCELLS {
-    lappend jobs [list ref:$c $c [file join $::ROOT cells $c $c.tcl]]
-}
-# the staff generators of tap and decap submitted as student files (safe interpreter)
-foreach c {celab_tap_1 celab_decap_1} {
-    file mkdir [file join $WORK student $c]
-    set s [file join $WORK student $c student_$c.tcl]
-    file copy -force [file join $::ROOT cells $c $c.tcl] $s
-    lappend jobs [list student:$c $c $s]
-}
 # hostile text files
 file delete -force /tmp/celab_hostile_exec /tmp/celab_hostile_open /tmp/celab_hostile_magic.gds
 set f [open /tmp/celab_hostile_file w]; puts $f "must survive"; close $f
@@ -150,13 +140,26 @@ foreach {k v} [concat $BROKEN $GENERATED] {
 # layout and tool files a grade could leave at the top of the repository
 proc toplevel_files {} { lsort [glob -nocomplain -directory $::ROOT *.mag *.ext *.gds *.spice *.log *.cir *.lyrdb *.tcl] }
 set before [toplevel_files]
+# the fast failures first, then the references (several minutes each when the
+# simulation runs on a loaded machine)
+foreach c $REFCELLS {
+    lappend jobs [list ref:$c $c [file join $::ROOT cells $c $c.tcl]]
+}
+# the staff generators of tap and decap submitted as student files (safe interpreter)
+foreach c {celab_tap_1 celab_decap_1} {
+    file mkdir [file join $WORK student $c]
+    set s [file join $WORK student $c student_$c.tcl]
+    file copy -force [file join $::ROOT cells $c $c.tcl] $s
+    lappend jobs [list student:$c $c $s]
+}
 set R [grade_batch $jobs]
 puts "grade.test: [llength $jobs] grades in [expr {[clock seconds] - $t0}] s"
 
 # GDS and .mag cases, made from the tap reference's build (in its scratch folder)
 set GDSDIR [file join $WORK gds]
 file mkdir $GDSDIR
-set refscratch [file join $::ROOT build grade celab_tap_1 celab_tap_1.tcl ref]
+# (any grade of celab_tap_1 builds the staff reference in its scratch ref/)
+set refscratch [file join $::ROOT build grade celab_tap_1 empty.tcl ref]
 exec $::env(PYTHON_EXE) [file join $CASES hostile make_gds.py] \
     [file join $refscratch gds celab_tap_1.gds] celab_tap_1 $KITGDS $GDSDIR
 file copy -force [file join $refscratch mag celab_tap_1.mag] [file join $GDSDIR refcopy.mag]

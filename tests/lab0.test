@@ -126,8 +126,8 @@ puts "lab0: [dict size $jobs] slow runs ([array size CACHED] DRC/LVS results reu
 foreach c $CELLS {
     test lab0-drc-$c "$c: kit DRC 0 errors" -body {
         lassign [dict get $R drc,$c] st out
-        line $out {^DRC }
-    } -result "DRC $c 0 "
+        string trim [line $out {^DRC }]
+    } -result "DRC $c 0"
 
     test lab0-template-$c "$c: template check passes" -body {
         set r [::celab::checks::template [file join $B gds $c.gds] $c]
@@ -136,8 +136,8 @@ foreach c $CELLS {
 
     test lab0-abut-$c "$c: abutment array with kit inv_1/nand2_1 (N, FS, FN, S rows) 0 errors" -body {
         lassign [dict get $R abut,$c] st out
-        line $out {^ABUT }
-    } -result "ABUT $c 0 "
+        string trim [line $out {^ABUT }]
+    } -result "ABUT $c 0"
 
     # LVS: a cell whose Magic extraction has devices must match in both
     # engines; a cell without devices (the tap) is not checked by either:

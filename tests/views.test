@@ -44,8 +44,18 @@ test views-lef-regen {bin/celab lef into build/ equals views/celab13.lef} -body 
     same [file join $::ROOT views celab13.lef] [file join $B celab13.lef]
 } -result ""
 
-set libout [celab lib -out $B]
+# the cells of the committed views, regenerated (every corner)
+set VIEWCELLS [lmap {- c} [regexp -all -inline {cell \((\w+)\)} [slurp [file join $::ROOT views celab13_typ_1p20V_25C.lib]]] {set c}]
+set libout [celab lib -out $B {*}$VIEWCELLS]
 puts $libout
+
+test views-lib-complete {views/ holds every combinational and physical lab cell that is built and LVS clean} -body {
+    set want {}
+    foreach c [dict get [::celab::char::lab_cells] ok] {
+        if {[dict get [::celab::char::lab_desc $c] kind] ne "seq"} { lappend want $c }
+    }
+    lmap c $want {expr {$c in $VIEWCELLS ? [continue] : $c}}
+} -result {}
 foreach cn $CORNERS {
     test views-lib-regen-$cn "bin/celab lib into build/ equals views/celab13_$cn.lib" -body {
         same [file join $::ROOT views celab13_$cn.lib] [file join $B celab13_$cn.lib]

@@ -269,6 +269,11 @@ proc ::celab::bits::mtrng {cell corner} {
     }
     if {[llength $eq] != 1} { error "$cell: [llength $eq] CLK equalisers found" }
     lassign [lindex $eq 0] na nb
+    # na: the latch node that drives the Q inverter (gate of a device on Q)
+    set qp [lsearch -inline -nocase -exact $ports Q]
+    foreach d [dict get $dv devs] {
+        if {$qp in [list [dict get $d d] [dict get $d s]] && [dict get $d g] eq $nb} { lassign [list $nb $na] na nb }
+    }
     set dir [file join $r build bits $cell]
     set sub ${cell}_ab
     set net [derive [dict get $dv text] $cell $sub {} [list $na $nb] [file join $dir $sub.spice]]
@@ -388,7 +393,8 @@ proc ::celab::bits::report_mtrng {cell} {
                         [expr {[llength $flips] ? [join $flips ", "] : "no flip in the sweep"}]]
     }
     append md "Latch nodes `[join [dict get $data typ nodes] {`, `}]` = the two nets joined by the CLK equaliser NMOS, found in the\n"
-    append md "extracted netlist and made ports of a derived copy (`build/bits/$cell/${cell}_ab.spice`, no other change).\n"
+    append md "extracted netlist (the first one drives the Q inverter, Q = its complement);\n"
+    append md "made ports of a derived copy (`build/bits/$cell/${cell}_ab.spice`, no other change).\n"
     append md "CLK is high from t = 0 (DC operating point equalised), falls at [T bits_hold] ns ([T sim_slew] ns ramp); Q carries\n"
     append md "[T sim_load] pF. Imbalance: a DC current source from ground into node `[lindex [dict get $data typ nodes] 0]` (positive pushes it up, i.e.\n"
     append md "towards Q = 0), swept over [join [T bits_ioff] {, }] nA; the resulting static v(A)-v(B) while equalised is\n"

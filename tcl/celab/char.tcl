@@ -1030,8 +1030,9 @@ proc ::celab::cmd::libcompare {args} {
     set kit [::celab::char::kit_text $cn]
     # kit cells through the same characteriser
     set kits {}
+    # kit cells paired with a lab cell that is in the lab Liberty
     dict for {cell p} $kitpair {
-        if {[file isdirectory [file join $r cells $cell]] && [lindex $p 1] ni $kits} { lappend kits [lindex $p 1] }
+        if {[string first "cell ($cell)" $lab] >= 0 && [lindex $p 1] ni $kits} { lappend kits [lindex $p 1] }
     }
     set descs {}
     foreach k [lsort $kits] {

@@ -78,8 +78,8 @@ proc ::celab::damage::check_file {check} {
 proc ::celab::damage::check_available {check} {
     if {![file exists [check_file $check]]} { return 0 }
     switch -- $check {
-        lib_compare { return [expr {[info commands ::celab::char::regen_compare] ne ""}] }
-        lib_resim   { return [expr {[info commands ::celab::char::resim_check] ne ""}] }
+        lib_compare { return [expr {[info commands ::celab::cmd::lib] ne "" && [file exists [lib_file]]}] }
+        lib_resim   { return [expr {[info commands ::celab::cmd::resim] ne "" && [file exists [lib_file]]}] }
     }
     return 1
 }
@@ -278,6 +278,44 @@ proc ::celab::damage::view_damage {damage cell check dir} {
                     row $damage $cell $check [expr {$s1 ? "fail" : "pass"}] "$how; lef_check: $l1"
                 }
             }
+            lib_compare - lib_resim {
+                set lib [lib_file]
+                set f [open $lib]; set text [read $f]; close $f
+                set blk [::celab::char::block $text "cell ($cell)"]
+                if {$blk eq "" || [string first "cell_rise (" $blk] < 0} {
+                    row $damage $cell $check na "no timing arc of $cell in [file tail $lib]"
+                    return
+                }
+                set dd [file join $dir $check]
+                file mkdir $dd
+                set bad [file join $dd [file tail $lib]]
+                set how [lib_halve $text $cell $bad]
+                set f [open $bad]; set btext [read $f]; close $f
+                set bin [file join $r bin celab]
+                if {$check eq "lib_compare"} {
+                    # regenerate the cell's typ table and compare it with the (damaged) view
+                    set regen [file join $dd regen]
+                    set cn [lindex [regexp -inline {celab13_(\w+)\.lib$} $lib] 1]
+                    exec [info nameofexecutable] $bin lib -out $regen -corners $cn $cell 2>@1
+                    set f [open [file join $regen [file tail $lib]]]; set rtext [read $f]; close $f
+                    set rb [::celab::char::block $rtext "cell ($cell)"]
+                    if {$rb ne $blk} {
+                        row $damage $cell $check error "undamaged $cell in [file tail $lib] differs from a regeneration (stale view)"
+                    } else {
+                        set db [::celab::char::block $btext "cell ($cell)"]
+                        row $damage $cell $check [expr {$db ne $rb ? "fail" : "pass"}] "$how; regenerated table [expr {$db ne $rb ? "differs" : "equals"}]"
+                    }
+                } else {
+                    set s0 [catch {exec [info nameofexecutable] $bin resim -lib [file dirname $lib] $cell 2>@1} o0]
+                    set s1 [catch {exec [info nameofexecutable] $bin resim -lib $dd $cell 2>@1} o1]
+                    set l1 [lindex [regexp -inline -line {^RESIM worst .*$} $o1] 0]
+                    if {$s0} {
+                        row $damage $cell $check error "undamaged view fails resim: [lindex [regexp -inline -line {^RESIM worst .*$} $o0] 0]"
+                    } else {
+                        row $damage $cell $check [expr {$s1 ? "fail" : "pass"}] "$how; $l1"
+                    }
+                }
+            }
             default {
                 row $damage $cell $check missing "no driver for $check in damage.tcl yet"
             }
@@ -285,6 +323,25 @@ proc ::celab::damage::view_damage {damage cell check dir} {
     } err] == 1} {
         row $damage $cell $check error $err
     }
+}
+
+#-----------------------------------------------------------------------
+# lib_file / lib_halve: the typical-corner Liberty view, and a copy of it with
+#       every value of the cell's first cell_rise table halved
+#   text cell out   Liberty text, cell, output file
+# result: path / description
+#-----------------------------------------------------------------------
+proc ::celab::damage::lib_file {} { return [file join [root] views celab13_typ_1p20V_25C.lib] }
+proc ::celab::damage::lib_halve {text cell out} {
+    set a [string first "cell ($cell)" $text]
+    set b [string first "cell_rise (" $text $a]
+    set v0 [string first "values (" $text $b]
+    set v1 [string first ");" $text $v0]
+    set vals [string range $text $v0 $v1]
+    set half [regsub -all {[0-9.]+(?:e-?[0-9]+)?} $vals {[format %.6g [expr {\0 / 2.0}]]}]
+    set half [subst -nobackslashes -novariables $half]
+    set f [open $out w]; puts -nonewline $f [string replace $text $v0 $v1 $half]; close $f
+    return "first cell_rise table of $cell halved"
 }
 
 #-----------------------------------------------------------------------

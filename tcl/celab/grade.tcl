@@ -622,7 +622,12 @@ proc ::celab::grade::grade {cell path} {
     # 6. simulation
     if {$failed eq ""} {
         set t0 [clock milliseconds]
-        if {[info commands ::celab::sim::check] eq ""} {
+        if {[lsort $refpins] eq {VDD VSS}} {
+            # tap and decap: no logic output to simulate; their LVS device
+            # count, DRC and template rows are the proof, their DC/AC bench
+            # (bin/celab bench) is run on the reference by make test
+            row sim n/a "no logic outputs (cell has only VDD/VSS)" [ms $t0]
+        } elseif {[info commands ::celab::sim::check] eq ""} {
             row sim "not available" "::celab::sim::check does not exist (tcl/celab/sim.tcl)" [ms $t0]
             set failed sim
         } elseif {[catch {::celab::sim::check $cell $pex [file join $dir sim]} s]} {
