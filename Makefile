@@ -41,5 +41,12 @@ table:
 test: cells
 	tclsh tests/all.tcl
 
+block: cells
+	tclsh bin/celab block
+
+views: cells
+	$(CELAB) lef
+	$(CELAB) lib
+
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ import re
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TECH = os.path.join(ROOT, "tech", "celab.tcl")
 
-_LINE = re.compile(r"^\s*set\s+(?:::)?celab::T\((\w+)\)\s+(\S+)\s*(?:;\s*#\s*(.*))?$")
+_LINE = re.compile(r"^\s*set\s+(?:::)?celab::T\((\w+)\)\s+(\{[^}]*\}|\"[^\"]*\"|\S+)\s*(?:;\s*#\s*(.*))?$")
 
 
 def entries(path=TECH):
@@ -32,6 +32,8 @@ def entries(path=TECH):
 
 
 def _value(raw):
+    if raw[:1] in "{\"":
+        return raw[1:-1]          # a Tcl list or quoted string, kept as text
     try:
         return float(raw) if any(c in raw for c in ".eE") else int(raw)
     except ValueError:

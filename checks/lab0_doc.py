@@ -102,6 +102,10 @@ def main(argv):
         for label, v, how in (("template", chk, "bin/celab check %s" % c), ("DRC", drc, "bin/celab drc %s" % c),
                               ("LVS", lvs, "bin/celab lvs %s" % c)):
             md.append("- %s: %s" % (label, "`%s`" % v if v else "not run (`%s`)" % how))
+        ext = read("build/ext/%s/%s.spice" % (c, c))
+        if lvs and ext is not None and not re.search(r"(?m)^X\S*\s.*sg13_", ext):
+            md.append("  (no devices: both LVS engines check nothing, so this line proves nothing; "
+                      "the cell is proven by DRC, the template check and its bench)")
         b = read("build/bench/%s/result.txt" % c)
         if b:
             md.append("- bench (`bin/celab bench %s`):\n\n```\n%s\n```" % (c, b))

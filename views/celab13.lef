@@ -300,6 +300,88 @@ MACRO celab_decap_1
   END VSS
 END celab_decap_1
 
+MACRO celab_glitch_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN celab_glitch_1 0 0 ;
+  SIZE 7.2 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.56 1.09 0.85 1.655 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.84 0.615 3.05 1.515 ;
+        RECT 2.865 0.61 3.025 0.615 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.72 0.61 6.93 3.16 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.06 2.9 1.22 3.56 ;
+        RECT 3.375 2.56 3.535 3.56 ;
+        RECT 0 3.56 7.2 4 ;
+        RECT 5.875 2.9 6.035 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.875 0.22 6.035 0.87 ;
+        RECT 0 -0.22 7.2 0.22 ;
+        RECT 1.06 0.22 1.22 0.99 ;
+        RECT 3.375 0.22 3.535 1.31 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.675 1.09 1.965 1.41 ;
+      RECT 4.435 1.09 4.725 1.41 ;
+      RECT 5.34 1.09 5.63 1.41 ;
+      RECT 1.28 1.615 1.57 1.935 ;
+      RECT 2.545 2.14 2.835 2.46 ;
+      RECT 4.435 2.14 4.725 2.46 ;
+      RECT 0.165 0.61 0.375 3.16 ;
+      RECT 2.15 0.61 2.36 1.695 ;
+      RECT 1.755 1.695 3.565 1.855 ;
+      RECT 3.565 1.615 3.855 1.935 ;
+      RECT 1.755 1.855 1.965 3.16 ;
+      RECT 4.04 0.61 4.25 3.16 ;
+      RECT 4.91 0.61 5.12 1.62 ;
+      RECT 4.91 1.62 6.245 1.78 ;
+      RECT 6.245 1.54 6.535 1.86 ;
+      RECT 4.91 1.78 5.12 3.16 ;
+    LAYER Metal2 ;
+      RECT 0.56 1.15 4.725 1.35 ;
+      RECT 5.34 1.15 6.97 1.35 ;
+      RECT 1.28 1.675 4.29 1.875 ;
+      RECT 0.125 2.2 4.725 2.4 ;
+  END
+END celab_glitch_1
+
 MACRO celab_mtrng_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -352,8 +434,16 @@ MACRO celab_mtrng_1
       RECT 3.14 0.4 3.43 0.72 ;
       RECT 1.76 1.28 2.05 1.6 ;
       RECT 4.52 1.28 4.81 1.6 ;
+      RECT 3.615 0.61 3.825 1.63 ;
       RECT 2.27 1.73 2.56 2.05 ;
+      RECT 1.365 0.61 1.575 3.16 ;
+      RECT 2.745 0.61 2.955 1.81 ;
+      RECT 2.745 1.81 4.01 1.97 ;
+      RECT 4.01 1.73 4.3 2.05 ;
+      RECT 2.745 1.97 2.955 3.16 ;
       RECT 3.615 2.15 3.825 3.16 ;
+      RECT 0.815 3.17 1.105 3.38 ;
+      RECT 0.855 0.61 1.065 3.17 ;
       RECT 3.14 3.06 3.43 3.38 ;
     LAYER Metal2 ;
       RECT 0.625 0.405 5.25 0.605 ;

@@ -1071,7 +1071,7 @@ proc ::celab::cmd::libcompare {args} {
             append md "| $cell | lab | $sites | [format %.2f [dict get $lc area]] | [apply $fm [dict get $m delay]] | [apply $fm [dict get $m tran]] | [apply $fm [dict get $m cap]] | [apply $fm [dict get $m leak]] | [apply $fm [dict get $m energy]] |\n"
         } elseif {[file exists [file join $r build gds $cell.gds]]} {
             set a [::celab::sim::lab_area $cell]
-            append md "| $cell | lab (not characterised: stateful) | [dict get $a sites] | [dict get $a um2] | - | - | - | - | - |\n"
+            append md "| $cell | lab (not in the Liberty: stateful, or not characterised yet) | [dict get $a sites] | [dict get $a um2] | - | - | - | - | - |\n"
         } else { continue }
         set ka [::celab::sim::kit_area $kc]
         foreach {src txt} [list "kit sim" $kitsim "kit lib" $kit] {

@@ -144,6 +144,20 @@ quit -noprompt
 }]
     close $f
     ::celab::main::magic_run $s [file join $magdir gds2mag.log]
+    # Magic makes every GDS text a port; the cell's ports are the CDL's pins only
+    # (a text on an inner net, e.g. a net name, stays a plain label as in the
+    # cell's own .mag)
+    set keep [concat [pins $top I] [pins $top O] [pins $top B]]
+    set mag [file join $magdir $top.mag]
+    set f [open $mag]; set lines [split [read $f] \n]; close $f
+    set out {}; set drop 0
+    foreach l $lines {
+        if {$drop && [regexp {^port } $l]} { set drop 0; continue }
+        set drop 0
+        if {[regexp {^rlabel \S+ .* (\S+)$} $l -> name] && $name ni $keep} { set drop 1 }
+        lappend out $l
+    }
+    set f [open $mag w]; puts -nonewline $f [join $out \n]; close $f
     return $magdir
 }
 

@@ -58,6 +58,7 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 - template: `CHECK celab_arbstage_1 19 pass`
 - DRC: `DRC celab_arbstage_1 0`
 - LVS: `LVS celab_arbstage_1 klayout=match netgen=match`
+- handout: `cells/celab_arbstage_1/README.md`
 
 ### celab_decap_1
 
@@ -75,6 +76,17 @@ BENCH celab_decap_1 vdd=1.20 f_hz=1e+06 c_ff=13.225 sites=3 c_ff_per_site=4.408 
 PASS decap C per site = 0.98 x kit sg13g2_decap_4 (bound >= 0.9, T(decap_min_ratio))
 PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_max_leak_ratio))
 ```
+- handout: `cells/celab_decap_1/README.md`
+
+### celab_glitch_1
+
+- layout: `build/png/celab_glitch_1.png` (make it with `python3 checks/lab0_doc.py --png`)
+
+  ![celab_glitch_1](../build/png/celab_glitch_1.png)
+
+- template: `CHECK celab_glitch_1 15 pass`
+- DRC: `DRC celab_glitch_1 0`
+- LVS: `LVS celab_glitch_1 klayout=match netgen=match`
 
 ### celab_mtrng_1
 
@@ -82,7 +94,7 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_mtrng_1](../build/png/celab_mtrng_1.png)
 
-- template: not run (`bin/celab check celab_mtrng_1`)
+- template: `CHECK celab_mtrng_1 12 pass`
 - DRC: `DRC celab_mtrng_1 0`
 - LVS: `LVS celab_mtrng_1 klayout=match netgen=match`
 - handout: `cells/celab_mtrng_1/README.md`
@@ -118,6 +130,7 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 - template: `CHECK celab_shield_1 8 pass`
 - DRC: `DRC celab_shield_1 0`
 - LVS: `LVS celab_shield_1 klayout=match netgen=match`
+- handout: `cells/celab_shield_1/README.md`
 
 ### celab_srpuf_1
 
@@ -139,6 +152,7 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 - template: `CHECK celab_tap_1 2 pass`
 - DRC: `DRC celab_tap_1 0`
 - LVS: `LVS celab_tap_1 klayout=MISMATCH netgen=MISMATCH`
+  (no devices: both LVS engines check nothing, so this line proves nothing; the cell is proven by DRC, the template check and its bench)
 - bench (`bin/celab bench celab_tap_1`):
 
 ```
@@ -149,20 +163,29 @@ PASS control: tapless cell alone: NMOS body on sub, PMOS body on w_n48_350# (not
 PASS row current 256.829 pA vs celab_decap_1 (own ties) 256.829 pA: |diff| 0.000 pA (bound 2.568 pA = T(tap_leak_tol) x decap)
 NOTE not shown: the NWell/p-substrate junction and well/tie resistances (not extracted; no kit ngspice model for a plain NWell diode)
 ```
+- handout: `cells/celab_tap_1/README.md`
 
 ## Measured: abutment and tap reach
 
 Abutment arrays (`build/abut/`):
 
 ```
-ABUT celab_arbiter_1 0 
-ABUT celab_srpuf_1 0 
 ABUT celab_alarm_1 0
+ABUT celab_arbiter_1 0
+ABUT celab_arbstage_1 0
+ABUT celab_decap_1 0
+ABUT celab_mtrng_1 0
+ABUT celab_rostage_1 0
+ABUT celab_rostage_2 0
+ABUT celab_shield_1 0
+ABUT celab_srpuf_1 0
+ABUT celab_tap_1 0
 ```
 
 Tap reach (`build/tap_reach.txt`):
 
 ```
+DIGEST 7876a74520a53b029f4ce404b15fa30e021c75c0
 # tap reach of celab_tap_1 measured with the kit DRC (run_drc.py --no_density)
 # rows: celab_tap_1 | n x celab_tapless (celab_decap_1 with its ties removed) | celab_tap_1
 # rule: LU.a / LU.b max. space from P+/N+ Activ to a well/substrate tie (rules PDF 7.2)
@@ -347,7 +370,7 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `mos_fast` | mos_ff | cornerMOSlv.lib section for the fast corner |
 | `char_jobs` | 4 | ngspice processes run at once by bin/celab lib (4 cores) |
 | `char_settle` | 8.0 | ns after an input ramp for the output to settle (slow corner, 0.3 pF x2 load) |
-| `char_tstep` | 0.005 | ns, ngspice .tran step of the characterisation benches |
+| `char_tstep` | 0.2 | ns, .tran step (also the max step): 5 ps made a 4-transistor point take 16 s CPU, 0.2 ns 0.9 s with delays within 1.3% (adaptive step refines the edges; charge by integrator, not sampled) |
 | `char_resim_tol` | 0.10 | relative error allowed between a fresh run and the table's bilinear value |
 
 ### celab_mtrng_1 / celab_glitch_1 (helper H6)
@@ -376,4 +399,27 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `decap_max_leak_ratio` | 1.25 | decap bench bound: leakage per site <= this x the kit sg13g2_decap_4 leakage per site |
 | `tap_leak_tol` | 0.01 | tap bench: /row current - celab_decap_1 current/ <= this x decap current (taps add no modelled path) |
 | `damage_step` | 0.10 | um, size of the scripted template damages (tests/lab0.test: rail 0.1 narrower, NWell edge moved) |
+| `bits_hold` | 1.0 | ns, bits bench (tcl/celab/bits.tcl): inputs held at 0 before the release edge (outputs settle high) |
+| `bits_settle` | 5.0 | ns, bits bench: time after the release edge to read the bit (NAND pair with sim_load settles in < 1 ns at mos_ss 1.08 V) |
+| `bits_tstep` | 0.005 | ns, bits bench .tran step (metastable start: the step must resolve ps-scale divergence) |
+| `bits_ioff` | {-2000 -1000 -500 -200 -100 0 100 200 500 1000 2000} | nA, mtrng bench: offset current into latch node A (imbalance sweep) |
+| `bits_balance` | 200 | nA, mtrng bench: /offset/ range (symmetric around 0) over which the fraction of 1s is counted |
+| `glitch_lead` | 0.40 | ns, glitch bench: D rises this long before the capturing CLK edge (canary D->M 194 ps at tt 1.20 V, H6 draft README) |
+| `glitch_depths` | {0 0.1 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6} | V, glitch bench: supply dip depths swept |
+| `glitch_widths` | {0.5 1.0} | ns, glitch bench: supply dip widths swept (dip starts at the D edge, 0.05 ns ramps) |
+
+### celab_glitch_1 (helper H12): canary capture flop, ratioed NMOS-pass master write
+
+| name | value | reason |
+|---|---|---|
+| `glitch_sites` | 15 | celab_glitch_1 width: 14 devices in two chains, 6.8 um of Activ + margins (kit sg13g2_dfrbp_1 is 29) |
+| `glitch_wn` | 0.42 | NMOS W of the clock inverter, master pass device, clocked keeper stack and slave pass (kit dfrbp_1 internal NMOS) |
+| `glitch_wp` | 0.64 | (restates the value above) also the master inverter PMOS of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss) |
+| `glitch_wk` | 0.30 | keeper / master-inverter PMOS W and slave keeper W: Cnt.a 0.16 + 2 x Cnt.c 0.07 (smallest contacted Activ) |
+| `glitch_keep_l` | 0.50 | slave keeper gate length: weak enough for the master inverter (PMOS 0.30) to write the slave through the pass gate at mos_ss 1.08 V |
+| `glitch_y_lo` | 1.25 | band track for CLK and Q (Metal2): contact 0.16 above N Activ 0.42 tops (>= Cnt.e 0.14) |
+| `glitch_y_mid` | 1.775 | band track for M (Metal2) and MW (Metal1): contact >= Cnt.e above N Activ 0.74 tops (1.33) |
+| `glitch_y_hi` | 2.30 | band track for CN (Metal2): contact 0.16 below P Activ 0.64 bottoms (2.54) |
+| `glitch_y_s` | 1.70 | output inverter gate pad (node S): between N 0.74 top 1.33 and P 1.12 bottom 2.06, each >= Cnt.e |
+| `cont_gate_step` | 0.14 | Cont to gate where the contact column also serves a wider device: Cnt.c 0.07 + Gat.d 0.07 (gate poly end cap to the wider Activ) |
 

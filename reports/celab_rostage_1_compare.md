@@ -9,8 +9,8 @@ leakage = VDD x average VDD current over every static input state.
 
 | | sites | um2 | corner | rise ns | fall ns | leakage pW |
 |---|---|---|---|---|---|---|
-| celab_rostage_1 | 4 | 7.26 | mos_tt 1.20 V 25 C | 0.34 | 0.417 | 58.6 |
-| celab_rostage_1 | 4 | 7.26 | mos_ss 1.08 V 125 C | 0.458 | 0.61 | 309.7 |
+| celab_rostage_1 | 4 | 7.26 | mos_tt 1.20 V 25 C | 0.340 | 0.417 | 58.6 |
+| celab_rostage_1 | 4 | 7.26 | mos_ss 1.08 V 125 C | 0.458 | 0.610 | 309.7 |
 | sg13g2_nand2_1 | 4 | 7.26 | mos_tt 1.20 V 25 C | 0.339 | 0.414 | 58.6 |
 | sg13g2_nand2_1 | 4 | 7.26 | mos_ss 1.08 V 125 C | 0.457 | 0.609 | 309.8 |
 

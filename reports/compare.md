@@ -10,33 +10,33 @@ A kit row 'n x' gives sites, area, leakage and energy of n kit cells; delays are
 
 | cell | source | sites | um2 | delay ns | transition ns | Cin pF | leakage pW | energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| celab_alarm_1 | lab (not characterised: stateful) | 6 | 10.89 | - | - | - | - | - |
+| celab_alarm_1 | lab (not in the Liberty: stateful, or not characterised yet) | 6 | 10.89 | - | - | - | - | - |
 | 1 x sg13g2_dlhq_1 | kit sim | - | - | - | - | - | - | - |
 | 1 x sg13g2_dlhq_1 | kit lib | 17 | 30.84 | 0.4443 | 0.2694 | 0.002283 | 368.5 | 0.01515 |
-| celab_arbiter_1 | lab (not characterised: stateful) | 6 | 10.89 | - | - | - | - | - |
+| celab_arbiter_1 | lab (not in the Liberty: stateful, or not characterised yet) | 6 | 10.89 | - | - | - | - | - |
 | 2 x sg13g2_nand2_1 | kit sim | 8 | 14.52 | 0.411 | 0.4002 | 0.003749 | 117.2 | 0.006651 |
 | 2 x sg13g2_nand2_1 | kit lib | 8 | 14.52 | 0.4555 | 0.3991 | 0.002978 | 162.5 | 0.005966 |
-| celab_arbstage_1 | lab (not characterised: stateful) | 19 | 34.47 | - | - | - | - | - |
+| celab_arbstage_1 | lab (not in the Liberty: stateful, or not characterised yet) | 19 | 34.47 | - | - | - | - | - |
 | 2 x sg13g2_mux2_1 | kit sim | - | - | - | - | - | - | - |
 | 2 x sg13g2_mux2_1 | kit lib | 20 | 36.29 | 0.3844 | 0.273 | 0.00505 | 492.7 | 0.01922 |
 | celab_decap_1 | lab | 3 | 5.44 | - | - | - | 308.2 | - |
 | 1 x sg13g2_decap_4 | kit sim | 4 | 7.26 | - | - | - | 395.6 | - |
 | 1 x sg13g2_decap_4 | kit lib | 4 | 7.26 | - | - | - | 395.6 | - |
-| celab_glitch_1 | lab (not characterised: stateful) | 15 | 27.22 | - | - | - | - | - |
+| celab_glitch_1 | lab (not in the Liberty: stateful, or not characterised yet) | 15 | 27.22 | - | - | - | - | - |
 | 1 x sg13g2_dfrbp_1 | kit sim | - | - | - | - | - | - | - |
 | 1 x sg13g2_dfrbp_1 | kit lib | 29 | 52.62 | 0.5396 | 0.2725 | 0.005133 | 567 | 0.07698 |
-| celab_mtrng_1 | lab (not characterised: stateful) | 12 | 21.77 | - | - | - | - | - |
+| celab_mtrng_1 | lab (not in the Liberty: stateful, or not characterised yet) | 12 | 21.77 | - | - | - | - | - |
 | 1 x sg13g2_dlhq_1 | kit sim | - | - | - | - | - | - | - |
 | 1 x sg13g2_dlhq_1 | kit lib | 17 | 30.84 | 0.4443 | 0.2694 | 0.002283 | 368.5 | 0.01515 |
 | celab_rostage_1 | lab | 4 | 7.26 | 0.4131 | 0.4004 | 0.004342 | 58.58 | 0.003514 |
 | 1 x sg13g2_nand2_1 | kit sim | 4 | 7.26 | 0.411 | 0.4002 | 0.003749 | 58.58 | 0.003326 |
 | 1 x sg13g2_nand2_1 | kit lib | 4 | 7.26 | 0.4555 | 0.3991 | 0.002978 | 81.25 | 0.002983 |
-| celab_rostage_2 | lab (not characterised: stateful) | 6 | 10.89 | - | - | - | - | - |
+| celab_rostage_2 | lab (not in the Liberty: stateful, or not characterised yet) | 6 | 10.89 | - | - | - | - | - |
 | 1 x sg13g2_nand2_2 | kit sim | - | - | - | - | - | - | - |
 | 1 x sg13g2_nand2_2 | kit lib | 6 | 10.89 | 0.4675 | 0.4135 | 0.005713 | 160.6 | 0.005842 |
-| celab_shield_1 | lab (not characterised: stateful) | 8 | 14.52 | - | - | - | - | - |
+| celab_shield_1 | lab (not in the Liberty: stateful, or not characterised yet) | 8 | 14.52 | - | - | - | - | - |
 | 1 x sg13g2_xnor2_1 | kit sim | - | - | - | - | - | - | - |
 | 1 x sg13g2_xnor2_1 | kit lib | 8 | 14.52 | 0.5632 | 0.5684 | 0.005622 | 194.8 | 0.007603 |
-| celab_srpuf_1 | lab (not characterised: stateful) | 6 | 10.89 | - | - | - | - | - |
+| celab_srpuf_1 | lab (not in the Liberty: stateful, or not characterised yet) | 6 | 10.89 | - | - | - | - | - |
 | 1 x sg13g2_dlhq_1 | kit sim | - | - | - | - | - | - | - |
 | 1 x sg13g2_dlhq_1 | kit lib | 17 | 30.84 | 0.4443 | 0.2694 | 0.002283 | 368.5 | 0.01515 |

@@ -1,0 +1,112 @@
+# celab_glitch_1 — canary capture flop
+
+## What the cell does
+
+A positive-edge D flip-flop without reset: `Q = D` sampled at the rising
+edge of `CLK` (kit port names; logically a kit `sg13g2_dfrbp_1` without
+`RESET_B` and `Q_N`). Static: both latches hold with the clock stopped
+either way.
+
+It is a **canary**: placed beside ordinary flops on the same data path and
+clock, it is the first to capture wrongly when VDD dips. A design compares
+its `Q` with an ordinary flop's `Q` (or with a known pattern on `D`);
+a mismatch flags a supply dip (glitch attack or brown-out) before ordinary logic
+misbehaves.
+
+| pin | direction | meaning |
+|---|---|---|
+| `D` | input | data (drives the source of the master pass device: give it an x1 or stronger driver) |
+| `CLK` | input | clock, rising edge captures |
+| `Q` | output | captured data (kit x1 output inverter) |
+| `VDD`, `VSS` | inout | rails (template) |
+
+## Schematic (`celab_glitch_1.cdl`, 14 devices)
+
+- `CN = !CLK`: MN0/MP0 (0.42/0.64).
+- **Master, ratioed write**: `D` reaches node `MW` through **one NMOS pass
+  device** MN3 (0.42, gate `CN`, open while `CLK = 0`). `M = !MW` through
+  MN4/MP4 (0.74/0.64, NMOS-heavy: low trip point). Keeper: MP1 (0.30,
+  `M -> MW` pull-up, unclocked) and the stack MN1/MN2 (0.42, pull-down,
+  clocked by `CLK`, so it is off while the master is open).
+- **Slave**: transmission gate MN5/MP5 (`M -> S`, open while `CLK = 1`),
+  weak keeper MN6/MP6 (0.30, L = 0.50, `S = !Q`), output inverter
+  MN7/MP7 (0.74/1.12, `Q = !S`).
+
+## Sizing argument (measured)
+
+Why this is supply-sensitive where a slower ordinary flop is not: a longer
+channel or a narrower device scales a gate's delay by a constant factor at
+every VDD (a previous draft with L = 0.26 um data devices was 1.6x slower
+than nominal at every supply, delay x1.90 from 1.20 to 0.90 V against x1.92
+nominal). Here the 1 reaches `MW` only through an NMOS used as a source
+follower: its gate is at VDD, its source rises with `MW`, and body effect
+raises its threshold as `MW` rises. It has to lift `MW` over the master
+inverter's trip point before `CLK` rises; its overdrive at that point,
+VDD − V(trip) − Vth(body), shrinks with VDD on two counts, so the capture time of a 1
+grows much faster than ordinary logic's as VDD falls, and near
+VDD ≈ Vth(body) + V(trip) the write stops: the 1 is not captured at all.
+(Writing a 0 is an ordinary strong NMOS pull-down against the small keeper
+PMOS, so D fall is not the canary edge.)
+
+Bench: `bench/sweep.sh` (schematic level, ngspice, kit PSP models, tt,
+25 C; `bench/canary.inc` = this cell's CDL as ngspice X lines,
+`bench/ff.inc` = the reference flop). Master transparent (`CLK = 0`), ideal
+`D` edges, delay `D -> M` at 50 %. Reference ("nominal"): a static C2MOS
+master-slave flop with the kit-sized data path (NMOS 0.42 / PMOS 0.64,
+L = 0.13, clocked feedback, no ratioed fight). Worst edge of each flop:
+
+| VDD (tt) | canary D rise (ps) | x vs 1.20 V | nominal worst (ps) | x vs 1.20 V | canary D fall (ps) |
+|---|---|---|---|---|---|
+| 1.20 | 273 | 1.00 | 129 | 1.00 | 97 |
+| 1.10 | 478 | 1.75 | 152 | 1.18 | 112 |
+| 1.00 | 969 | 3.55 | 187 | 1.45 | 136 |
+| 0.95 | 1485 | 5.45 | 211 | 1.63 | 154 |
+| 0.90 | 2409 | 8.84 | 242 | 1.87 | 179 |
+| 0.85 | 4131 | 15.2 | 283 | 2.19 | 215 |
+| 0.80 | no capture (MW stays at 0.40 V after 4.9 ns) | — | 340 | 2.63 | — |
+
+Signoff corner (ss, 125 C, 1.08 V): canary D rise 555 ps, nominal 194 ps.
+
+Reading it: with a capture window of 0.40 ns between `D` and `CLK` (the
+lab's glitch bench lead time), the canary misses a 1 after a dip of 0.1 V
+(478 ps at 1.10 V), while the nominal flop still makes it at 0.80 V
+(340 ps). The canary's setup time at nominal supply is about 2x an ordinary
+flop's; that is the price of the alarm.
+
+## Layout (15 sites, 7.20 um; kit `dfrbp_1` is 29)
+
+Two device chains side by side (lower case = gate, upper case = contact
+column, `x1` = shared diffusion without contact):
+
+    chain 1  NMOS  CN clk VSS m x1 clk MW cn D
+             PMOS  CN clk VDD m MW
+    chain 2  NMOS  VSS mw M clk S q VSS s Q
+             PMOS  VDD mw M cn  S q VDD s Q
+
+Band tracks: `CLK` (and, further right, `Q`) on Metal2 at `glitch_y_lo`;
+`M` on Metal2 and `MW` on Metal1 at `glitch_y_mid`; `CN` on Metal2 at
+`glitch_y_hi`; `S` on Metal1 to the output inverter gate. Pins on Metal1:
+`CLK` on its gate pad, `D` on the pass device's outer column, `Q` on its
+strap. Every number comes from `tech/celab.tcl` (`glitch_*`, `cont_gate_step`).
+The CDL lists the keeper stack in drawn order (VSS – MN1 – x1 – MN2 – MW):
+KLayout LVS does not swap series devices.
+
+## Grading
+
+    tclsh bin/celab build celab_glitch_1
+    tclsh bin/celab drc celab_glitch_1     # DRC celab_glitch_1 0
+    tclsh bin/celab lvs celab_glitch_1     # klayout=match netgen=match
+    tclsh bin/celab check celab_glitch_1   # template: pass, 15 sites
+    tclsh bin/celab sim celab_glitch_1     # bench/celab_glitch_1.seq, pass at typ and slow (extracted, with C)
+
+- DRC 0 in the kit deck and Magic `drc(full)` 0 as a second opinion
+  (`drc style drc(full)`, `drc check`, `drc listall why`).
+- A student's variant passes the canary part only if its own sweep
+  (`bench/sweep.sh` on its sizes) shows the D-rise delay growing clearly
+  faster than the nominal flop's from 1.20 to 0.90 V **and** the cell still
+  passes `bin/celab sim` at the slow corner (a canary that fires at signoff
+  is useless).
+- Things to get right: the slave keeper must lose to the master inverter
+  through the pass gate (with a 0.30 um master PMOS the extracted flop
+  failed at tt and ss; hence 0.64); the keeper pull-down must be clocked,
+  or it fights the write of a 1 directly.
