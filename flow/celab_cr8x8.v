@@ -7,14 +7,17 @@
 //   mode      0: skewed launch (self-test: the top path is launched one clock
 //             before the bottom path, so every arbiter sees a clear winner and
 //             the result is the parity of the stage controls, by construction);
-//             1: simultaneous launch (the arbiter-PUF race proper)
+//             1: simultaneous launch (the arbiter-PUF race proper; in a
+//             zero-delay simulation every arbiter sees a tie and its model
+//             gives x: the winner is decided by silicon mismatch only)
 //   ro_en     1: close the ring of ro_stage cells (free running, asynchronous);
 //             0: the ring is opened through a flop and stepped once a clock.
 //             A zero-delay simulator cannot run a free ring: benches keep 0.
 //   alarm_in  external tamper input; with the glitch canary it sets the
 //             sticky alarm, which is cleared only by rst
 //   resp      response (0 while alarm_out = 1), valid when valid = 1
-//   rnd       bit of the metastable-latch TRNG, one per clock
+//   rnd       bit of the metastable-latch TRNG, one per clock, resolved at
+//             the falling clk edge (x while clk = 1, as the cell)
 //   ro_out    the sampled ring output
 // Sequence after start: L1 launch top (and bottom if mode = 1), L2 launch
 // bottom, CAP capture resp = arbiter bits ^ SR-PUF key, DROP release launch.
@@ -48,9 +51,8 @@ module celab_cr8x8 (
     output           ro_out
 );
     // one chip's outcome of the analogue cells (see flow/primitives.v)
-    localparam [7:0]  KEY  = 8'b1011_0100;   // SR-PUF power-up states
-    localparam [7:0]  TIES = 8'b0110_1001;   // arbiter outcome of a tie
-    localparam [15:0] SEED = 16'hACE1;       // TRNG state
+    localparam [7:0]  KEY  = 8'b1011_0100;   // SR-PUF power-up states (INIT)
+    localparam integer SEED = 1313;          // TRNG model: $random seed
 
     localparam IDLE = 3'd0, L1 = 3'd1, L2 = 3'd2, CAP = 3'd3, DROP = 3'd4;
 
@@ -92,13 +94,13 @@ module celab_cr8x8 (
                 wire c = (i == 0) ? ch[j] : (ch[j] & ch[(j + i) % 8]);
                 arb_stage u (.a(top[j]), .b(bot[j]), .c(c), .ya(top[j+1]), .yb(bot[j+1]));
             end
-            arbiter #(.TIE(TIES[i])) arb (.a(top[8]), .b(bot[8]), .q(arb_q[i]), .qn(arb_qn[i]));
-            puf_bit #(.POWERUP(KEY[i])) puf (.rst(rst), .q(key[i]));
+            arbiter arb (.a(top[8]), .b(bot[8]), .q(arb_q[i]), .qn(arb_qn[i]));
+            puf_bit #(.INIT(KEY[i])) puf (.rst(rst), .q(key[i]));
         end
     endgenerate
 
     // ---- TRNG ------------------------------------------------------------
-    trng_bit #(.SEED(SEED)) trng (.clk(clk), .q(rnd));
+    trng_bit #(.RESOLVE(1'b1), .SEED(SEED)) trng (.clk(clk), .q(rnd));
 
     // ---- ring oscillator: 3 inverting stages, stepped unless ro_en ---------
     wire ro_run = ~rst;

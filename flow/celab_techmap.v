@@ -5,7 +5,7 @@
 // Active-high reset/set of a primitive becomes the lab cell's active-low pin
 // through one kit inverter sg13g2_inv_1 (named rst_inv / set_inv), as the kit's
 // primitive-mapping guide does for sg13g2_dfrbp_1 RESET_B.
-// The parameters that stand for one chip's outcome (TIE, POWERUP, SEED) are
+// The parameters that stand for one chip's outcome (INIT, RESOLVE, SEED: the names of the cell models) are
 // passed to the lab cell instance for its simulation model.
 
 module ro_stage (en, a, y);
@@ -19,27 +19,27 @@ endmodule
 
 module arb_stage (a, b, c, ya, yb);
     input a, b, c; output ya, yb;
-    celab_arbstage_1 _TECHMAP_REPLACE_ (.A(a), .B(b), .C(c), .YA(ya), .YB(yb));
+    celab_arbstage_1 _TECHMAP_REPLACE_ (.A(a), .B(b), .C(c), .XA(ya), .XB(yb));
 endmodule
 
 module arbiter (a, b, q, qn);
-    parameter TIE = 0;
     input a, b; output q, qn;
-    celab_arbiter_1 #(.TIE(TIE)) _TECHMAP_REPLACE_ (.A(a), .B(b), .Q(q), .Q_N(qn));
+    celab_arbiter_1 _TECHMAP_REPLACE_ (.A(a), .B(b), .Q(q), .Q_N(qn));
 endmodule
 
 module puf_bit (rst, q);
-    parameter POWERUP = 0;
+    parameter INIT = 1'b0;
     input rst; output q;
     wire rst_b;
     sg13g2_inv_1 rst_inv (.A(rst), .Y(rst_b));
-    celab_srpuf_1 #(.POWERUP(POWERUP)) _TECHMAP_REPLACE_ (.RESET_B(rst_b), .Q(q));
+    celab_srpuf_1 #(.INIT(INIT)) _TECHMAP_REPLACE_ (.RESET_B(rst_b), .Q(q), .Q_N());
 endmodule
 
 module trng_bit (clk, q);
-    parameter SEED = 16'hACE1;
+    parameter RESOLVE = 1'b1;
+    parameter SEED = 0;
     input clk; output q;
-    celab_mtrng_1 #(.SEED(SEED)) _TECHMAP_REPLACE_ (.CLK(clk), .Q(q));
+    celab_mtrng_1 #(.RESOLVE(RESOLVE), .SEED(SEED)) _TECHMAP_REPLACE_ (.CLK(clk), .Q(q));
 endmodule
 
 module canary_ff (d, clk, q);

@@ -6,7 +6,7 @@
 # The lab cells enter the platform as extra views (kit-facts.md: custom
 # Liberty goes in ADDITIONAL_TYP_LIBS/_SLOW_/_FAST_, not ADDITIONAL_LIBS):
 #   views/celab13.lef                 LEF of every lab cell (CLASS CORE, SITE CoreSite)
-#   views/celab13_typ.lib / _slow.lib / _fast.lib   Liberty, one per corner
+#   views/celab13_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib  Liberty per corner
 #   build/gds/<cell>.gds              GDS from `celab build`
 # Synthesis is done by flow/ (Yosys + flow/celab_techmap.v) and handed over as
 # SYNTH_NETLIST_FILES, so ORFS keeps every lab cell instance as written.
@@ -24,9 +24,9 @@ CELAB_CELLS = celab_alarm_1 celab_arbiter_1 celab_arbstage_1 celab_glitch_1 \
               celab_mtrng_1 celab_rostage_1 celab_rostage_2 celab_shield_1 \
               celab_srpuf_1 celab_tap_1 celab_decap_1
 export ADDITIONAL_LEFS     += $(CELAB_ROOT)/views/celab13.lef
-export ADDITIONAL_TYP_LIBS += $(CELAB_ROOT)/views/celab13_typ.lib
-export ADDITIONAL_SLOW_LIBS += $(CELAB_ROOT)/views/celab13_slow.lib
-export ADDITIONAL_FAST_LIBS += $(CELAB_ROOT)/views/celab13_fast.lib
+export ADDITIONAL_TYP_LIBS += $(CELAB_ROOT)/views/celab13_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(CELAB_ROOT)/views/celab13_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(CELAB_ROOT)/views/celab13_fast_1p32V_m40C.lib
 export ADDITIONAL_GDS      += $(foreach c,$(CELAB_CELLS),$(CELAB_ROOT)/build/gds/$(c).gds)
 
 # Tap and decap lab cells are placed by the flow, not instanced in the RTL:

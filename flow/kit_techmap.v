@@ -20,7 +20,6 @@ module arb_stage (a, b, c, ya, yb);
 endmodule
 
 module arbiter (a, b, q, qn);
-    parameter TIE = 0;
     input a, b; output q, qn;
     wire a_n, b_n, x, y;
     sg13g2_inv_1 ia (.A(a), .Y(a_n));
@@ -31,7 +30,7 @@ module arbiter (a, b, q, qn);
 endmodule
 
 module puf_bit (rst, q);
-    parameter POWERUP = 0;
+    parameter INIT = 1'b0;
     input rst; output q;
     wire rst_b, x, y;
     sg13g2_inv_1 rst_inv (.A(rst), .Y(rst_b));
@@ -41,7 +40,8 @@ module puf_bit (rst, q);
 endmodule
 
 module trng_bit (clk, q);
-    parameter SEED = 16'hACE1;
+    parameter RESOLVE = 1'b1;
+    parameter SEED = 0;
     input clk; output q;
     wire qn;
     sg13g2_inv_1 i0 (.A(q), .Y(qn));

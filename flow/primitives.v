@@ -6,29 +6,33 @@
 // inverter sg13g2_inv_1 wherever the lab cell's pin is active-low (RESET_B,
 // SET_B), as the kit's primitive-mapping guide does for sg13g2_dfrbp_1.
 //
-// Simulation contract (the lab cells' Verilog models cells/<cell>/<cell>.v must
-// behave the same for the RTL vs gate-level comparison to pass; the parameter
-// names are passed on to the lab cell instances by the techmap):
+// Simulation contract: each primitive behaves as the lab cell's Verilog model
+// cells/<cell>/<cell>.v does (active-high here, active-low on the cell), so
+// that RTL and gate level agree cycle by cycle.  Parameters are passed on to
+// the lab cell instance by the techmap under the model's own names.
 //   ro_stage  #(SIZE)   y = !(en & a)                 -> celab_rostage_<SIZE>
-//   arb_stage           c=0: ya=a, yb=b; c=1: ya=b, yb=a -> celab_arbstage_1
-//   arbiter   #(TIE)    evaluated once the time step has settled (#0):
-//                       a&!b -> q=1; b&!a -> q=0; a,b both rose in the same
-//                       time step -> q=TIE; otherwise q holds.  Power-up q=TIE.
-//                       qn = !q                       -> celab_arbiter_1
-//   puf_bit   #(POWERUP) power-up and after every reset release q=POWERUP;
-//                       q=0 while rst=1               -> celab_srpuf_1 (RESET_B)
-//   trng_bit  #(SEED)   16-bit Fibonacci LFSR s, power-up s=SEED; at each
-//                       posedge clk: s <= {s[14:0], s[15]^s[13]^s[12]^s[10]},
-//                       q <= that new bit.  Power-up q=0.  -> celab_mtrng_1
-//   canary_ff           q <= d at posedge clk (no reset) -> celab_glitch_1
+//   arb_stage           c=0: ya=a, yb=b; c=1: ya=b, yb=a -> celab_arbstage_1 (XA, XB)
+//   arbiter             SR (NAND) latch s, evaluated once the time step has
+//                       settled (#0): a,b both 0 -> s=x (idle, no decision);
+//                       a&!b -> s=1; b&!a -> s=0; both 1 -> s holds, but both
+//                       rising in the same time step from idle -> s=x (a tie:
+//                       the model cannot know the winner).  q = !b | s,
+//                       qn = !a | !s (idle: q = qn = 1)  -> celab_arbiter_1
+//   puf_bit   #(INIT)   q = 1 while rst=1; s = INIT at power-up and at every
+//                       reset release; q = s              -> celab_srpuf_1 (RESET_B)
+//   trng_bit  #(RESOLVE, SEED)  q = x while clk=1; at each falling clk edge
+//                       q = RESOLVE (SEED == 0) or $random(seed) & 1; power-up x
+//                                                     -> celab_mtrng_1
+//   canary_ff           q <= d at posedge clk (no reset, power-up x) -> celab_glitch_1
 //   shield_cmp          y = !(a ^ b)                  -> celab_shield_1
-//   alarm               rst=1 -> q=0; else set=1 -> q=1; else hold (sticky);
-//                       qn = !q; power-up q=0.  rst wins over set.
-//                                                     -> celab_alarm_1 (SET_B, RESET_B)
+//   alarm               SR (NAND) latch s: set&!rst -> s=1; rst&!set -> s=0;
+//                       both -> s=x; neither -> hold; power-up x.
+//                       q = set | s, qn = rst | !s   -> celab_alarm_1 (SET_B, RESET_B)
 // The real cells are analogue (a race, a metastable latch, a mismatch-driven
 // power-up state): the parameters stand for one chip's outcome so that the
-// simulation is deterministic.  Yosys reads this file with `read_verilog -lib`
-// (interfaces only); Icarus reads it for the RTL simulation.
+// simulation is deterministic; an arbiter tie stays x (see tb_celab_cr8x8.v).
+// Yosys reads this file with `read_verilog -lib` (interfaces only); Icarus
+// reads it for the RTL simulation.
 `timescale 1ns/10ps
 
 module ro_stage #(parameter SIZE = 1) (input en, input a, output y);
@@ -40,31 +44,39 @@ module arb_stage (input a, input b, input c, output ya, output yb);
     assign yb = c ? a : b;
 endmodule
 
-module arbiter #(parameter TIE = 0) (input a, input b, output reg q, output qn);
-    reg pa, pb;
-    initial begin q = TIE; pa = 1'b0; pb = 1'b0; end
-    assign qn = ~q;
+module arbiter (input a, input b, output q, output qn);
+    reg s, pa, pb;
+    initial begin s = 1'bx; pa = 1'b0; pb = 1'b0; end
+    assign q  = ~b | s;
+    assign qn = ~a | ~s;
     always @(a or b) begin
         #0;
-        if (a === 1'b1 && b !== 1'b1)      q = 1'b1;
-        else if (b === 1'b1 && a !== 1'b1) q = 1'b0;
-        else if (a === 1'b1 && b === 1'b1 && pa !== 1'b1 && pb !== 1'b1) q = TIE;
+        if (a === 1'b1 && b === 1'b1) begin
+            if (pa !== 1'b1 && pb !== 1'b1) s = 1'bx;
+        end
+        else if (a === 1'b1 && b === 1'b0) s = 1'b1;
+        else if (a === 1'b0 && b === 1'b1) s = 1'b0;
+        else if (a === 1'b0 && b === 1'b0) s = 1'bx;
+        else s = 1'bx;
         pa = a; pb = b;
     end
 endmodule
 
-module puf_bit #(parameter POWERUP = 0) (input rst, output reg q);
-    initial q = POWERUP;
-    always @(rst) q = (rst === 1'b0) ? POWERUP : 1'b0;
+module puf_bit #(parameter [0:0] INIT = 1'b0) (input rst, output q);
+    reg s;
+    initial s = INIT;
+    always @(negedge rst) s = INIT;
+    assign q = (rst === 1'b0) ? s : (rst === 1'b1) ? 1'b1 : 1'bx;
 endmodule
 
-module trng_bit #(parameter [15:0] SEED = 16'hACE1) (input clk, output reg q);
-    reg [15:0] s;
-    initial begin s = SEED; q = 1'b0; end
-    always @(posedge clk) begin
-        s <= {s[14:0], s[15] ^ s[13] ^ s[12] ^ s[10]};
-        q <= s[15] ^ s[13] ^ s[12] ^ s[10];
-    end
+module trng_bit #(parameter [0:0] RESOLVE = 1'b1, parameter integer SEED = 0) (input clk, output reg q);
+`ifndef SYNTHESIS  // Yosys reads the interface only and rejects $random
+    integer seed;
+    initial begin q = 1'bx; seed = SEED; end
+    always @(posedge clk) q = 1'bx;
+    always @(negedge clk)
+        if (clk === 1'b0) q = (SEED == 0) ? RESOLVE : ($random(seed) & 1);
+`endif
 endmodule
 
 module canary_ff (input d, input clk, output reg q);
@@ -75,10 +87,14 @@ module shield_cmp (input a, input b, output y);
     assign y = ~(a ^ b);
 endmodule
 
-module alarm (input set, input rst, output reg q, output qn);
-    initial q = 1'b0;
-    assign qn = ~q;
+module alarm (input set, input rst, output q, output qn);
+    reg s;
+    initial s = 1'bx;
+    assign q  = set | s;
+    assign qn = rst | ~s;
     always @(set or rst)
-        if (rst) q = 1'b0;
-        else if (set) q = 1'b1;
+        if (set === 1'b1 && rst === 1'b0)      s = 1'b1;
+        else if (rst === 1'b1 && set === 1'b0) s = 1'b0;
+        else if (set === 1'b0 && rst === 1'b0) s = s;
+        else s = 1'bx;
 endmodule

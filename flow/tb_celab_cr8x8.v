@@ -1,10 +1,15 @@
 // flow/tb_celab_cr8x8.v -- RTL (celab_cr8x8) against gate level
 // (celab_cr8x8_gl, Yosys netlist) on the same stimulus, cycle by cycle.
-// Compares every output at every falling clock edge from the first reset
-// cycle on; any difference (including X against 0/1) is a mismatch.
+// Compares every output once a clock, 2 ns after the falling edge (the TRNG
+// resolves at the falling edge), from the first reset cycle on; any
+// difference (including X against 0/1) is a mismatch, with one exception:
+// a resp bit the RTL gives as x (an arbiter tie, mode 1: zero-delay
+// simulation cannot order two edges of the same instant, and the GL result
+// then depends on the simulator's event order) is not compared; it is
+// counted (tiebits) and the other bits and outputs are still compared.
 // Also checks the RTL against the block's defined function:
 //   mode 0: resp[i] = ~parity(stage controls of chain i) ^ KEY[i]
-//   mode 1: resp[i] = TIES[i] ^ KEY[i]  (the models' tie outcome)
+//   mode 1: resp = x (every arbiter sees a tie)
 // Sequences: reset, 256 challenges in mode 0, 256 in mode 1, reset in the
 // middle of an evaluation, alarm_in during reset (ignored), alarm_in after
 // reset (sticky, locks resp/valid/start), reset clears it, an evaluation again.
@@ -13,13 +18,13 @@
 `timescale 1ns/10ps
 module tb;
     localparam [7:0] KEY  = 8'b1011_0100;
-    localparam [7:0] TIES = 8'b0110_1001;
     reg clk = 0, rst = 0, start = 0, mode = 0, ro_en = 0, alarm_in = 0;
     reg [7:0] chal = 0;
     wire [7:0] resp_r, resp_g;
     wire valid_r, busy_r, alarm_r, rnd_r, ro_r;
     wire valid_g, busy_g, alarm_g, rnd_g, ro_g;
-    integer cycles = 0, mism = 0, ferr = 0, comparing = 0, c, k;
+    integer cycles = 0, mism = 0, ferr = 0, comparing = 0, tiebits = 0, c, k, b;
+    reg [12:0] care; reg diff;
 
     celab_cr8x8 rtl (.clk(clk), .rst(rst), .start(start), .mode(mode), .ro_en(ro_en),
         .alarm_in(alarm_in), .chal(chal), .resp(resp_r), .valid(valid_r), .busy(busy_r),
@@ -33,9 +38,15 @@ module tb;
 
     always #5 clk = ~clk;
     always @(negedge clk) begin
+        #2;
         if (comparing) begin
             cycles = cycles + 1;
-            if (out_r !== out_g) begin
+            care = {13{1'b1}};
+            for (b = 0; b < 8; b = b + 1)
+                if (resp_r[b] === 1'bx) begin care[5 + b] = 1'b0; tiebits = tiebits + 1; end
+            diff = 0;
+            for (b = 0; b < 13; b = b + 1) if (care[b] && out_r[b] !== out_g[b]) diff = 1;
+            if (diff) begin
                 mism = mism + 1;
                 if (mism <= 10)
                     $display("MISMATCH cycle %0d t=%0t chal=%02h mode=%b rst=%b: rtl %b gl %b",
@@ -52,7 +63,7 @@ module tb;
                 p = 0;
                 for (j = 0; j < 8; j = j + 1)
                     p = p ^ ((i == 0) ? ch[j] : (ch[j] & ch[(j + i) % 8]));
-                expect_resp[i] = (m ? TIES[i] : ~p) ^ KEY[i];
+                expect_resp[i] = m ? 1'bx : (~p ^ KEY[i]);
             end
         end
     endfunction
@@ -95,8 +106,8 @@ module tb;
         if (alarm_r !== 1'b0) begin ferr = ferr + 1; $display("FUNC reset did not clear alarm"); end
         for (k = 0; k < 8; k = k + 1) eval(8'h01 << k, k[0], 1);
         tick(4);
-        $display("RESULT %s cycles=%0d mismatches=%0d funcerrors=%0d",
-                 (mism == 0 && ferr == 0) ? "pass" : "fail", cycles, mism, ferr);
+        $display("RESULT %s cycles=%0d mismatches=%0d funcerrors=%0d tiebits=%0d",
+                 (mism == 0 && ferr == 0) ? "pass" : "fail", cycles, mism, ferr, tiebits);
         $finish;
     end
 endmodule

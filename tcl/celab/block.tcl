@@ -101,7 +101,7 @@ proc ::celab::flow::yosys_script {kind out stat} {
         "write_verilog -noattr -noexpr $out" \
         {*}[expr {$kind eq "lab" ? [list \
             "rename $gl $top" \
-            "setparam -unset TIE -unset POWERUP -unset SEED t:celab_*" \
+            "setparam -unset INIT -unset RESOLVE -unset SEED t:celab_*" \
             "write_verilog -noattr -noexpr [path build flow ${top}_orfs.v]"] : {}}]] \n]
 }
 
@@ -162,7 +162,7 @@ proc ::celab::flow::sim {{netlist ""} {tag gl}} {
 #   netlist  GL netlist
 #   out      file to write
 #   how      inv2buf: the first sg13g2_inv_1 that drives a celab_srpuf_1 RESET_B
-#            whose POWERUP is 1 becomes a sg13g2_buf_1 (the reset inverter lost)
+#            whose INIT is 1 becomes a sg13g2_buf_1 (the reset inverter lost)
 #            xor2xnor: the first sg13g2_xor2_1 becomes a sg13g2_xnor2_1
 # result: out; an error if the pattern is not found
 #-----------------------------------------------------------------------
@@ -176,13 +176,13 @@ proc ::celab::flow::break_netlist {netlist out {how inv2buf}} {
         set f [open $out w]; puts -nonewline $f $x; close $f
         return $out
     }
-    # net on RESET_B of a POWERUP=1 SR-PUF cell
+    # net on RESET_B of an INIT=1 SR-PUF cell
     set net ""
     foreach {all body} [regexp -all -inline {celab_srpuf_1\s*#\(([^;]*?);} $x] {
-        if {[regexp {\.POWERUP\((?:\d+'s?[hdb])?0*1\)} $body] &&
+        if {[regexp {\.INIT\((?:\d+'s?[hdb])?0*1\)} $body] &&
             [regexp {\.RESET_B\(([^)]+)\)} $body -> n]} { set net [string trim $n]; break }
     }
-    if {$net eq ""} { error "break_netlist: no celab_srpuf_1 with POWERUP 1 in $netlist" }
+    if {$net eq ""} { error "break_netlist: no celab_srpuf_1 with INIT 1 in $netlist" }
     set pat "sg13g2_inv_1\\s+(\\S+)\\s*\\(\\s*\\.A\\(\[^)\]+\\),\\s*\\.Y\\([string map {\\ \\\\ . \\. [ \\[ ] \\]} $net]\\)\\s*\\);"
     if {![regexp -indices $pat $x span]} { error "break_netlist: no sg13g2_inv_1 drives $net" }
     set inst [string range $x {*}$span]
@@ -335,7 +335,7 @@ proc ::celab::flow::block_missing {} {
     if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} {
         lappend miss "OpenROAD-flow-scripts: FLOW_HOME is not set or has no Makefile"
     }
-    foreach v {celab13.lef celab13_typ.lib celab13_slow.lib celab13_fast.lib} {
+    foreach v {celab13.lef celab13_typ_1p20V_25C.lib celab13_slow_1p08V_125C.lib celab13_fast_1p32V_m40C.lib} {
         if {![file exists [path views $v]]} { lappend miss "views/$v (lab cell LEF/Liberty, written by the views part of the project)" }
     }
     foreach c [concat $logic_cells $flow_cells] {
@@ -346,29 +346,163 @@ proc ::celab::flow::block_missing {} {
 }
 
 #-----------------------------------------------------------------------
-# cmd::block: bin/celab block -- place and route celab_cr8x8 with ORFS
-#   (flow/config.mk) once the lab cells have LEF, Liberty and GDS.
-# result: 0 when ORFS finished (build/orfs/results/.../6_final.gds), 1 when
-#         something is missing (listed) or ORFS failed (log path printed)
+# lyrdb_count: violations in one KLayout report database
+#   db   .lyrdb file
+# result: dict count <items> rules <categories with items>
+#-----------------------------------------------------------------------
+proc ::celab::flow::lyrdb_count {db} {
+    set f [open $db]; set x [read $f]; close $f
+    set n 0; set rules {}
+    foreach {- r} [regexp -all -inline {<item>.*?<category>'?([^<']+)'?</category>} $x] {
+        incr n
+        if {$r ni $rules} { lappend rules $r }
+    }
+    return [dict create count $n rules $rules]
+}
+
+#-----------------------------------------------------------------------
+# block_cdl: one reference CDL for the block's LVS: the kit's cell CDL
+# (used in place) followed by every lab cell's hand-written cells/*/*.cdl
+#   out    file to write (build/block/celab13_block_cells.cdl)
+# result: out
+#-----------------------------------------------------------------------
+proc ::celab::flow::block_cdl {out} {
+    set kit [file join [::celab::main::pdk] libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
+    set o [open $out w]
+    foreach f [concat [list $kit] [lsort [glob [path cells * *.cdl]]]] {
+        set i [open $f]; puts $o "* ---- from $f"; puts $o [read $i]; close $i
+    }
+    close $o
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# block_sta: OpenSTA on the routed netlist with the kit's and the lab's
+# Liberty (one corner), flow/celab_cr8x8.sdc and the routed parasitics
+#   dir     build/block
+#   corner  typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C
+#   spef    parasitics file ("" for none)
+# result: dict wns (ns, setup, worst slack), whs (hold), unmapped (cells
+#         with no Liberty), report (path)
+#-----------------------------------------------------------------------
+proc ::celab::flow::block_sta {dir corner spef} {
+    variable top
+    set kitlib [file join [::celab::main::pdk] libs.ref sg13g2_stdcell lib sg13g2_stdcell_$corner.lib]
+    set lablib [path views celab13_$corner.lib]
+    set rep [file join $dir sta_$corner.rpt]
+    set tcl [file join $dir sta_$corner.tcl]
+    set f [open $tcl w]
+    puts $f "read_liberty $kitlib\nread_liberty $lablib"
+    puts $f "read_verilog [file join $dir $top.v]\nlink_design $top"
+    puts $f "read_sdc [path flow celab_cr8x8.sdc]"
+    if {$spef ne ""} { puts $f "read_spef $spef" }
+    puts $f "set_propagated_clock \[all_clocks\]"
+    puts $f "report_checks -path_delay max -digits 3"
+    puts $f "report_checks -path_delay min -digits 3"
+    puts $f "puts \"WNS \[format %.3f \[sta::worst_slack_cmd max\]\]\""
+    puts $f "puts \"WHS \[format %.3f \[sta::worst_slack_cmd min\]\]\""
+    puts $f "report_check_types -max_slew -max_capacitance -violators"
+    puts $f "exit"
+    close $f
+    catch {exec sta -no_init -no_splash -exit $tcl >& $rep}
+    set f [open $rep]; set x [read $f]; close $f
+    set wns ""; set whs ""
+    regexp {WNS (\S+)} $x -> wns
+    regexp {WHS (\S+)} $x -> whs
+    set unm [regexp -all {Warning: .*(?:not found|no liberty cell)} $x]
+    return [dict create wns $wns whs $whs unmapped $unm report $rep]
+}
+
+#-----------------------------------------------------------------------
+# cmd::block: bin/celab block -- the whole block flow:
+#   1. Yosys (flow/celab_techmap.v) -> build/flow/celab_cr8x8_orfs.v
+#   2. OpenROAD-flow-scripts (flow/config.mk, NUM_CORES = nproc) places
+#      and routes it, run dir build/orfs
+#   3. build/block/celab_cr8x8.gds (6_final.gds: merged with the kit's and
+#      the lab's GDS), celab_cr8x8.v (routed netlist, physical cells too)
+#      and celab_cr8x8.cdl (write_cdl with the combined cell CDL)
+#   4. kit run_drc.py --no_density on the merged GDS (build/block/drc)
+#   5. kit run_lvs.py against celab_cr8x8.cdl (build/block/lvs)
+#   6. OpenSTA with the lab Liberty, 3 corners (build/block/sta_*.rpt)
+#   options: -skip_orfs (reuse build/orfs), extra args go to make
+# Prints one "BLOCK ..." line per step and "BLOCK celab_cr8x8 pass|fail";
+# result: 0 when every step passed, 1 otherwise
 #-----------------------------------------------------------------------
 proc ::celab::cmd::block {args} {
+    namespace upvar ::celab::flow top top
     set miss [::celab::flow::block_missing]
     if {[llength $miss]} {
         puts "BLOCK celab_cr8x8 not run: missing"
         foreach m $miss { puts "  - $m" }
         return 1
     }
-    ::celab::flow::synth lab
+    set skip [expr {[lsearch $args -skip_orfs] >= 0}]
+    set args [lsearch -all -inline -not $args -skip_orfs]
+    set t0 [clock milliseconds]
+    set out [::celab::flow::path build block]; file mkdir $out
     set work [::celab::flow::path build orfs]
-    file mkdir $work
-    set log [file join $work make.log]
-    set cfg [::celab::flow::path flow config.mk]
-    if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=$cfg WORK_HOME=$work \
-                    CELAB_ROOT=$::celab::main::root {*}$args >& $log} e]} {
-        puts "BLOCK celab_cr8x8 fail (ORFS: see $log)"
-        return 1
+    set res [file join $work results ihp-sg13g2 $top base]
+    set ok 1
+    if {!$skip} {
+        ::celab::flow::synth lab
+        file delete -force $work
+        file mkdir $work
+        set log [file join $out orfs.log]
+        set ncores [string trim [exec nproc]]
+        set cfg [::celab::flow::path flow config.mk]
+        if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=$cfg WORK_HOME=$work \
+                        CELAB_ROOT=$::celab::main::root NUM_CORES=$ncores {*}$args >& $log} e]} {
+            puts "BLOCK orfs fail (see $log)"
+            return 1
+        }
+        puts "BLOCK orfs done [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s ($log)"
     }
-    set gds [glob -nocomplain [file join $work results ihp-sg13g2 celab_cr8x8 * 6_final.gds]]
-    puts "BLOCK celab_cr8x8 [expr {[llength $gds] ? "done [lindex $gds 0]" : "fail (no 6_final.gds, see $log)"}]"
-    return [expr {[llength $gds] ? 0 : 1}]
+    foreach {from to} [list 6_final.gds $top.gds 6_final.v $top.v 6_final.odb $top.odb] {
+        set src [file join $res $from]
+        if {![file exists $src]} { puts "BLOCK fail: no $src"; return 1 }
+        file copy -force $src [file join $out $to]
+    }
+    set spef [file join $res 6_final.spef]
+    if {![file exists $spef]} { set spef "" } else { file copy -force $spef [file join $out $top.spef]; set spef [file join $out $top.spef] }
+    # routed netlist -> CDL with the kit's and the lab's cell CDL as masters
+    set cells [::celab::flow::block_cdl [file join $out celab13_block_cells.cdl]]
+    set cdl [file join $out $top.cdl]
+    set f [open [file join $out write_cdl.tcl] w]
+    puts $f "read_db [file join $out $top.odb]\nwrite_cdl -masters $cells $cdl\nexit"
+    close $f
+    if {[catch {exec openroad -no_init -no_splash -exit [file join $out write_cdl.tcl] >& [file join $out write_cdl.log]}] || ![file exists $cdl]} {
+        puts "BLOCK cdl fail (see [file join $out write_cdl.log])"; return 1
+    }
+    # merged DRC: the kit's deck, no rule switched off
+    set ddir [file join $out drc]; file delete -force $ddir; file mkdir $ddir
+    set deck [file join [::celab::main::pdk] libs.tech klayout tech drc run_drc.py]
+    set t1 [clock milliseconds]
+    catch {exec $::env(PYTHON_EXE) $deck --path=[file join $out $top.gds] --topcell=$top --no_density \
+               --mp=[string trim [exec nproc]] --run_dir=$ddir >& [file join $ddir run.log]}
+    set n -1; set rules {}
+    set db [glob -nocomplain [file join $ddir *.lyrdb]]
+    if {[llength $db]} {
+        set n 0
+        foreach d $db {
+            set r [::celab::flow::lyrdb_count $d]
+            incr n [dict get $r count]; lappend rules {*}[dict get $r rules]
+        }
+    }
+    puts "BLOCK drc $n [lsort -unique $rules] ([format %.0f [expr {([clock milliseconds] - $t1) / 1000.0}]] s, $ddir)"
+    if {$n != 0} { set ok 0 }
+    # LVS: the kit's KLayout deck, merged GDS against the routed netlist
+    set t1 [clock milliseconds]
+    set l [::celab::main::lvs_klayout [file join $out $top.gds] $cdl $top [file join $out lvs]]
+    puts "BLOCK lvs [expr {[dict get $l match] ? "match" : "fail"}] [dict get $l reason] ([format %.0f [expr {([clock milliseconds] - $t1) / 1000.0}]] s, [dict get $l report])"
+    if {![dict get $l match]} { set ok 0 }
+    # timing: OpenSTA, kit + lab Liberty, three corners, routed parasitics
+    foreach corner {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C} {
+        set s [::celab::flow::block_sta $out $corner $spef]
+        set met [expr {[string is double -strict [dict get $s wns]] && [dict get $s wns] >= 0 &&
+                       [string is double -strict [dict get $s whs]] && [dict get $s whs] >= 0}]
+        puts "BLOCK sta $corner wns=[dict get $s wns] whs=[dict get $s whs] [expr {$met ? "met" : "VIOLATED"}] ([dict get $s report])"
+        if {!$met} { set ok 0 }
+    }
+    puts "BLOCK celab_cr8x8 [expr {$ok ? "pass" : "fail"}] [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+    return [expr {!$ok}]
 }

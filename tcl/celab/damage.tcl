@@ -199,7 +199,7 @@ proc ::celab::damage::job {damage cell args} {
     set src [file join $r build gds $cell.gds]
     set gds [file join $d $cell.gds]
     set st [catch {exec $::env(PYTHON_EXE) [file join $r checks damage_gds.py] $damage $src $cell $gds {*}$args 2>@1} out]
-    set out [string trim $out]
+    set out [string trim [regsub {\s*child process exited abnormally\s*$} $out ""]]
     if {[regexp {^NA } $out]} {
         foreach c $checks { row $damage $cell $c na [regsub {^NA \S+ \S+: } $out ""] }
         return
