@@ -5,10 +5,13 @@ Usage: $PYTHON_EXE checks/gds_shapes.py <gds> <topcell>
 
 Prints, in microns:
   SIZE <w> <h>                          from the prBoundary (tech T(boundary_*))
-  PIN <name> Metal1 <x1> <y1> <x2> <y2> the Metal1 region a pin label sits on, as rectangles
+  PIN <name> Metal1|Metal2 <x1> <y1> <x2> <y2> the routing shapes of a pin, as rectangles
   OBS Metal1|Metal2 <x1> <y1> <x2> <y2> every other routing shape, as rectangles
 A pin is the merged Metal1 polygon that touches the label's Metal1 pin shape (8/2),
-so straps tied to a rail belong to VDD/VSS as in the kit's LEF.
+so straps tied to a rail belong to VDD/VSS as in the kit's LEF.  For a signal pin,
+the Metal2 straps and further Metal1 polygons joined to it through Via1 belong to
+the pin too (a router given them as OBS finds no via onto a pin under its own
+strap: OpenROAD DRT-0073 "No access point", seen in the celab_cr8x8 block).
 """
 import sys
 import klayout.db as db
@@ -53,18 +56,33 @@ def main(gds, top):
                 t = s.text.transformed(it.trans())
                 labels.append((t.string, t.x, t.y))
             it.next()
+    m2 = region(10, 0).merged()   # Metal2 (kit layer map 10/0)
+    v1 = region(19, 0)            # Via1 (kit layer map 19/0)
+    used2 = db.Region()
     for name, x, y in labels:
         pt = db.Box(x - 1, y - 1, x + 1, y + 1)
         hit = metal.interacting(db.Region(pt))
         if hit.is_empty():
             continue
+        net2 = db.Region()
+        if name not in ("VDD", "VSS"):
+            # grow the net through Via1 to a fixed point
+            while True:
+                n1, n2 = hit.count(), net2.count()
+                net2 = m2.interacting(v1.interacting(hit))
+                hit = metal.interacting(v1.interacting(net2)) + hit
+                hit = metal.interacting(hit)
+                if hit.count() == n1 and net2.count() == n2:
+                    break
         used += hit
+        used2 += net2
         for r in rects(hit, dbu):
             print("PIN %s Metal1 %.3f %.3f %.3f %.3f" % ((name,) + r))
+        for r in rects(net2, dbu):
+            print("PIN %s Metal2 %.3f %.3f %.3f %.3f" % ((name,) + r))
     for r in rects(metal - used, dbu):
         print("OBS Metal1 %.3f %.3f %.3f %.3f" % r)
-    m2 = region(10, 0)   # Metal2 (kit layer map 10/0): obstruction only
-    for r in rects(m2.merged(), dbu):
+    for r in rects(m2 - used2, dbu):
         print("OBS Metal2 %.3f %.3f %.3f %.3f" % r)
 
 

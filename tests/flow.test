@@ -1,15 +1,13 @@
 # tests/flow.test -- issue 7 logic side: flow/celab_cr8x8.v with the lab cells.
-# Needs yosys, iverilog and the kit.  The simulation tests need a Verilog model
-# of every lab cell the block uses (cells/<cell>/<cell>.v); while some are
-# missing they are skipped, unless CELAB_TEMP_MODELS=1 lets the temporary
-# build/flow/models/ stand in (flow testing only: say so when reporting).
+# Needs yosys, iverilog and the kit; the block tests (flow-4.*) need ORFS,
+# OpenROAD, KLayout and OpenSTA and run `bin/celab block` once (about 5-10 min)
+# for all of them: route, merged DRC, LVS, timing.  The simulation uses the
+# real lab models cells/<cell>/<cell>.v.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set m [::celab::flow::models]
 testConstraint models [expr {[llength [dict get $m missing]] == 0}]
-testConstraint noviews [expr {![file exists [file join $::ROOT views celab13.lef]]}]
 if {[llength [dict get $m missing]]} { puts "flow.test: no model for [join [dict get $m missing] {, }]: simulation tests skipped" }
-if {[llength [dict get $m temp]]} { puts "flow.test: TEMPORARY models used for [join [dict get $m temp] {, }]" }
 
 # the lab and kit netlists, once for the whole file
 set gl  [::celab::flow::synth lab]
@@ -53,7 +51,7 @@ test flow-1.3 {techmap: celab_alarm_1 RESET_B = !rst and SET_B = !set through ki
 
 test flow-1.4 {the netlist for OpenROAD carries no model parameters} -body {
     set fh [open [file join $::ROOT build flow celab_cr8x8_orfs.v]]; set x [read $fh]; close $fh
-    list [regexp {POWERUP|\.TIE\(|\.SEED\(} $x] [regexp {module celab_cr8x8\(} $x]
+    list [regexp {\.INIT\(|\.RESOLVE\(|\.SEED\(} $x] [regexp {module celab_cr8x8\(} $x]
 } -result {0 1}
 
 test flow-1.5 {pin names of flow/celab_cells_bb.v match the lab cells' models that exist} -body {
@@ -73,9 +71,12 @@ test flow-1.5 {pin names of flow/celab_cells_bb.v match the lab cells' models th
 
 test flow-2.1 {RTL vs GL: 256 challenges x 2 modes, reset and alarm sequences, no mismatch} -constraints models -body {
     set r [::celab::flow::sim]
-    puts "flow-2.1: cycles=[dict get $r cycles] mismatches=[dict get $r mismatches] funcerrors=[dict get $r funcerrors]"
-    list [dict get $r pass] [dict get $r mismatches] [dict get $r funcerrors] [expr {[dict get $r cycles] > 3000}]
-} -result {1 0 0 1}
+    puts "flow-2.1: cycles=[dict get $r cycles] mismatches=[dict get $r mismatches] funcerrors=[dict get $r funcerrors] tiebits=[dict get $r tiebits]"
+    # tiebits: resp bits of the mode-1 race (RTL x) are not compared; every
+    # mode-0 evaluation is checked to give a known resp (funcerrors)
+    list [dict get $r pass] [dict get $r mismatches] [dict get $r funcerrors] [expr {[dict get $r cycles] > 3000}] \
+        [expr {[dict get $r tiebits] > 0}]
+} -result {1 0 0 1 1}
 
 test flow-2.2 {a GL netlist with one reset inverter turned into a buffer fails} -constraints models -body {
     set b [::celab::flow::break_netlist $gl [file join $::ROOT build flow broken_gl.v]]
@@ -100,9 +101,46 @@ test flow-3.2 {area table: kit-only mapping has no lab cell, lab mapping has all
     list [llength [lsearch -all -glob [dict keys $a] celab_*]] [llength [lsearch -all -glob [dict keys $b] celab_*]]
 } -result {0 9}
 
-test flow-4.1 {block: says what is missing instead of running without views} -constraints noviews -body {
-    set miss [::celab::flow::block_missing]
-    expr {[lsearch -glob $miss views/celab13.lef*] >= 0}
-} -result 1
+test flow-4.0 {lab LEF: a signal pin includes its Metal2 strap (router access)} -body {
+    set fh [open [file join $::ROOT views celab13.lef]]; set x [read $fh]; close $fh
+    regexp {MACRO celab_srpuf_1.*?PIN RESET_B(.*?)END RESET_B} $x -> p
+    list [regexp {LAYER Metal1} $p] [regexp {LAYER Metal2} $p]
+} -result {1 1}
+
+# the whole block flow, once: synth, ORFS route, merged GDS, DRC, LVS, STA
+set ::blockrc [catch {exec tclsh [file join $::ROOT bin celab] block 2>@1} ::blockout]
+puts $::blockout
+proc blockline {step} {
+    foreach l [split $::blockout \n] { if {[string match "BLOCK $step *" $l]} { return $l } }
+    return "no BLOCK $step line"
+}
+
+test flow-4.1 {block: ORFS places and routes celab_cr8x8; merged GDS and netlist written} -body {
+    set d [file join $::ROOT build block]
+    list [regexp {^BLOCK orfs done} [blockline orfs]] \
+        [file exists [file join $d celab_cr8x8.gds]] [file exists [file join $d celab_cr8x8.cdl]]
+} -result {1 1 1}
+
+test flow-4.2 {block: every lab logic cell, the lab tap and the kit's cells are in the routed netlist} -body {
+    set fh [open [file join $::ROOT build block celab_cr8x8.cdl]]; set x [read $fh]; close $fh
+    list {*}[lmap c [concat $::celab::flow::logic_cells celab_tap_1] {expr {[regexp "\\m$c\\M" $x] ? "" : $c}}] \
+        [regexp {sg13g2_dfrbpq_1} $x]
+} -result [concat [lrepeat 10 {}] 1]
+
+test flow-4.3 {block: merged GDS has 0 errors in the kit DRC (run_drc.py --no_density)} -body {
+    lrange [blockline drc] 0 2
+} -result {BLOCK drc 0}
+
+test flow-4.4 {block: kit KLayout LVS, merged GDS vs routed netlist (kit + lab CDL)} -body {
+    lrange [blockline lvs] 0 2
+} -result {BLOCK lvs match}
+
+test flow-4.5 {block: OpenSTA with the lab Liberty meets flow/celab_cr8x8.sdc at 3 corners} -body {
+    lmap c {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C} { lindex [blockline "sta $c"] 5 }
+} -result {met met met}
+
+test flow-4.6 {block: overall pass} -body {
+    list $::blockrc [regexp {BLOCK celab_cr8x8 pass} $::blockout]
+} -result {0 1}
 
 cleanupTests

@@ -161,6 +161,11 @@ MACRO celab_arbstage_1
     PORT
       LAYER Metal1 ;
         RECT 1.98 1.405 2.24 1.755 ;
+        RECT 6.1 1.405 6.36 1.755 ;
+      LAYER Metal2 ;
+        RECT 2.01 1.405 2.21 2.505 ;
+        RECT 2.01 2.505 7.11 2.705 ;
+        RECT 6.13 1.405 6.33 2.505 ;
     END
   END A
   PIN B
@@ -168,7 +173,12 @@ MACRO celab_arbstage_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 2.76 1.405 3.02 1.755 ;
         RECT 6.88 1.405 7.14 1.755 ;
+      LAYER Metal2 ;
+        RECT 2.79 1.195 2.99 1.695 ;
+        RECT 6.91 0.995 7.11 1.695 ;
+        RECT 2.01 0.995 6.91 1.195 ;
     END
   END B
   PIN C
@@ -226,9 +236,7 @@ MACRO celab_arbstage_1
   OBS
     LAYER Metal1 ;
       RECT 1.45 1.405 1.71 1.755 ;
-      RECT 2.76 1.405 3.02 1.755 ;
       RECT 5.195 1.405 5.455 1.755 ;
-      RECT 6.1 1.405 6.36 1.755 ;
       RECT 7.41 1.405 7.67 1.755 ;
       RECT 1.355 2.87 1.565 3.16 ;
       RECT 1.38 2.275 1.54 2.87 ;
@@ -253,15 +261,9 @@ MACRO celab_arbstage_1
       RECT 7.555 2.87 7.765 3.16 ;
       RECT 7.58 2.275 7.74 2.87 ;
     LAYER Metal2 ;
-      RECT 2.79 1.195 2.99 1.695 ;
-      RECT 6.91 0.995 7.11 1.695 ;
-      RECT 2.01 0.995 6.91 1.195 ;
       RECT 1.48 0.785 1.68 1.695 ;
       RECT 7.44 0.585 7.64 1.695 ;
       RECT 1.48 0.585 7.44 0.785 ;
-      RECT 2.01 1.405 2.21 2.505 ;
-      RECT 2.01 2.505 7.11 2.705 ;
-      RECT 6.13 1.405 6.33 2.505 ;
       RECT 1.315 2.915 3.685 3.115 ;
       RECT 5.435 2.915 7.805 3.115 ;
   END
@@ -312,7 +314,11 @@ MACRO celab_glitch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 1.675 1.09 1.965 1.41 ;
+        RECT 4.435 1.09 4.725 1.41 ;
         RECT 0.56 1.09 0.85 1.655 ;
+      LAYER Metal2 ;
+        RECT 0.56 1.15 4.725 1.35 ;
     END
   END CLK
   PIN D
@@ -329,7 +335,10 @@ MACRO celab_glitch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 5.34 1.09 5.63 1.41 ;
         RECT 6.72 0.61 6.93 3.16 ;
+      LAYER Metal2 ;
+        RECT 5.34 1.15 6.97 1.35 ;
     END
   END Q
   PIN VDD
@@ -358,9 +367,6 @@ MACRO celab_glitch_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.675 1.09 1.965 1.41 ;
-      RECT 4.435 1.09 4.725 1.41 ;
-      RECT 5.34 1.09 5.63 1.41 ;
       RECT 1.28 1.615 1.57 1.935 ;
       RECT 2.545 2.14 2.835 2.46 ;
       RECT 4.435 2.14 4.725 2.46 ;
@@ -375,8 +381,6 @@ MACRO celab_glitch_1
       RECT 6.245 1.54 6.535 1.86 ;
       RECT 4.91 1.78 5.12 3.16 ;
     LAYER Metal2 ;
-      RECT 0.56 1.15 4.725 1.35 ;
-      RECT 5.34 1.15 6.97 1.35 ;
       RECT 1.28 1.675 4.29 1.875 ;
       RECT 0.125 2.2 4.725 2.4 ;
   END
@@ -394,7 +398,12 @@ MACRO celab_mtrng_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 3.14 0.4 3.43 0.72 ;
         RECT 0.38 1.28 0.67 1.845 ;
+      LAYER Metal2 ;
+        RECT 0.625 0.405 5.25 0.605 ;
+        RECT 0.38 1.34 0.67 1.54 ;
+        RECT 0.425 0.405 0.625 1.34 ;
     END
   END CLK
   PIN Q
@@ -431,7 +440,6 @@ MACRO celab_mtrng_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 3.14 0.4 3.43 0.72 ;
       RECT 1.76 1.28 2.05 1.6 ;
       RECT 4.52 1.28 4.81 1.6 ;
       RECT 3.615 0.61 3.825 1.63 ;
@@ -446,9 +454,6 @@ MACRO celab_mtrng_1
       RECT 0.855 0.61 1.065 3.17 ;
       RECT 3.14 3.06 3.43 3.38 ;
     LAYER Metal2 ;
-      RECT 0.625 0.405 5.25 0.605 ;
-      RECT 0.38 1.34 0.67 1.54 ;
-      RECT 0.425 0.405 0.625 1.34 ;
       RECT 1.76 1.34 2.995 1.54 ;
       RECT 3.62 1.54 3.82 2.44 ;
       RECT 2.27 1.79 3.62 1.99 ;
@@ -594,6 +599,11 @@ MACRO celab_shield_1
     PORT
       LAYER Metal1 ;
         RECT 0.31 1.405 0.57 1.755 ;
+        RECT 3.07 1.405 3.33 1.755 ;
+      LAYER Metal2 ;
+        RECT 0.34 1.24 0.54 1.695 ;
+        RECT 3.1 1.04 3.3 1.695 ;
+        RECT 0.34 1.04 3.1 1.24 ;
     END
   END A
   PIN B
@@ -602,6 +612,9 @@ MACRO celab_shield_1
     PORT
       LAYER Metal1 ;
         RECT 0.79 1.405 1.05 1.755 ;
+        RECT 2.39 1.405 2.65 1.755 ;
+      LAYER Metal2 ;
+        RECT 0.775 1.45 2.665 1.65 ;
     END
   END B
   PIN Y
@@ -643,18 +656,12 @@ MACRO celab_shield_1
       RECT 2.245 0.585 2.455 0.875 ;
       RECT 3.29 0.875 3.45 1.225 ;
       RECT 3.265 0.585 3.475 0.875 ;
-      RECT 2.39 1.405 2.65 1.755 ;
-      RECT 3.07 1.405 3.33 1.755 ;
       RECT 0.7 1.935 1.23 2.095 ;
       RECT 0.7 2.095 0.86 3.18 ;
       RECT 1.39 1.47 1.58 1.63 ;
       RECT 1.23 0.61 1.39 2.095 ;
     LAYER Metal2 ;
       RECT 2.205 0.63 3.515 0.83 ;
-      RECT 0.775 1.45 2.665 1.65 ;
-      RECT 0.34 1.24 0.54 1.695 ;
-      RECT 3.1 1.04 3.3 1.695 ;
-      RECT 0.34 1.04 3.1 1.24 ;
   END
 END celab_shield_1
 
@@ -671,6 +678,9 @@ MACRO celab_srpuf_1
     PORT
       LAYER Metal1 ;
         RECT 0.29 1.49 0.55 1.9 ;
+        RECT 2.33 1.49 2.59 1.9 ;
+      LAYER Metal2 ;
+        RECT 0.275 1.655 2.605 1.855 ;
     END
   END RESET_B
   PIN Q
@@ -720,12 +730,6 @@ MACRO celab_srpuf_1
         RECT 0 -0.22 2.88 0.22 ;
     END
   END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 2.33 1.49 2.59 1.9 ;
-    LAYER Metal2 ;
-      RECT 0.275 1.655 2.605 1.855 ;
-  END
 END celab_srpuf_1
 
 MACRO celab_tap_1

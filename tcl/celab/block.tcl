@@ -9,10 +9,8 @@
 #   celab flow all               synth lab, synth kit, sim, area
 #   celab block                  ORFS run with flow/config.mk, when views/ exist
 #
-# Lab cell models for the gate-level simulation: cells/<cell>/<cell>.v.  While a
-# model is missing, CELAB_TEMP_MODELS=1 lets build/flow/models/<cell>.v stand in
-# (temporary, written for testing the flow only); without it the run stops and
-# names the missing models.
+# Lab cell models for the gate-level simulation: cells/<cell>/<cell>.v (the
+# real models; a missing one stops the run and is named).
 
 namespace eval ::celab::flow {
     variable top celab_cr8x8
@@ -47,25 +45,17 @@ proc ::celab::flow::kit {what} {
 }
 
 #-----------------------------------------------------------------------
-# models: Verilog model of every lab cell the block uses
-#   allow_temp  1 to let build/flow/models/<cell>.v stand in for a missing one
-# result: dict with keys files (paths), temp (cells on a temporary model),
-#         missing (cells with no model)
+# models: Verilog model of every lab cell the block uses (cells/<cell>/<cell>.v)
+# result: dict with keys files (paths), missing (cells with no model)
 #-----------------------------------------------------------------------
-proc ::celab::flow::models {{allow_temp ""}} {
+proc ::celab::flow::models {} {
     variable logic_cells
-    if {$allow_temp eq ""} {
-        set allow_temp [expr {[info exists ::env(CELAB_TEMP_MODELS)] && $::env(CELAB_TEMP_MODELS) eq "1"}]
-    }
-    set files {}; set temp {}; set missing {}
+    set files {}; set missing {}
     foreach c $logic_cells {
         set real [path cells $c $c.v]
-        set tmp  [path build flow models $c.v]
-        if {[file exists $real]} { lappend files $real
-        } elseif {$allow_temp && [file exists $tmp]} { lappend files $tmp; lappend temp $c
-        } else { lappend missing $c }
+        if {[file exists $real]} { lappend files $real } else { lappend missing $c }
     }
-    return [dict create files $files temp $temp missing $missing]
+    return [dict create files $files missing $missing]
 }
 
 #-----------------------------------------------------------------------
@@ -129,8 +119,9 @@ proc ::celab::flow::synth {kind} {
 # sim: RTL and a gate-level netlist side by side in Icarus
 #   netlist   GL netlist (module celab_cr8x8_gl); default build/flow/celab_cr8x8_gl.v
 #   tag       name for the build files
-# result: dict pass (0/1), cycles, mismatches, funcerrors, log, temp (cells on
-#         temporary models); an error if a model is missing or the run broke
+# result: dict pass (0/1), cycles, mismatches, funcerrors, tiebits (resp bits
+#         the RTL gives as x, an arbiter tie: not compared), log; an error if a
+#         model is missing or the run broke
 #-----------------------------------------------------------------------
 proc ::celab::flow::sim {{netlist ""} {tag gl}} {
     variable top
@@ -138,7 +129,7 @@ proc ::celab::flow::sim {{netlist ""} {tag gl}} {
     if {![file exists $netlist]} { error "no netlist $netlist: run `celab flow synth` first" }
     set m [models]
     if {[llength [dict get $m missing]]} {
-        error "no Verilog model for [join [dict get $m missing] {, }] (cells/<cell>/<cell>.v); CELAB_TEMP_MODELS=1 uses build/flow/models/ for flow testing"
+        error "no Verilog model for [join [dict get $m missing] {, }] (cells/<cell>/<cell>.v)"
     }
     set d [path build flow sim_$tag]; file mkdir $d
     set vvp [file join $d tb.vvp]
@@ -150,11 +141,11 @@ proc ::celab::flow::sim {{netlist ""} {tag gl}} {
     set log [file join $d tb.log]
     catch {exec timeout 120 vvp -n $vvp > $log 2>@1}
     set f [open $log]; set x [read $f]; close $f
-    if {![regexp {RESULT (pass|fail) cycles=(\d+) mismatches=(\d+) funcerrors=(\d+)} $x -> r cy mi fe]} {
+    if {![regexp {RESULT (pass|fail) cycles=(\d+) mismatches=(\d+) funcerrors=(\d+) tiebits=(\d+)} $x -> r cy mi fe tb]} {
         error "simulation did not finish: see $log"
     }
     return [dict create pass [expr {$r eq "pass"}] cycles $cy mismatches $mi funcerrors $fe \
-                log $log temp [dict get $m temp]]
+                tiebits $tb log $log]
 }
 
 #-----------------------------------------------------------------------
@@ -240,6 +231,25 @@ proc ::celab::flow::lib_areas {} {
 }
 
 #-----------------------------------------------------------------------
+# lef_areas: lab cell areas from the lab LEF (views/celab13.lef, SIZE w BY h)
+# result: dict cell -> area (um2); empty when the LEF does not exist
+#-----------------------------------------------------------------------
+proc ::celab::flow::lef_areas {} {
+    set lef [path views celab13.lef]
+    if {![file exists $lef]} { return {} }
+    set f [open $lef]; set x [read $f]; close $f
+    set r {}
+    set name ""
+    foreach line [split $x \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> name]} continue
+        if {$name ne "" && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} {
+            dict set r $name [expr {$w * $h}]; set name ""
+        }
+    }
+    return $r
+}
+
+#-----------------------------------------------------------------------
 # area_table: flow/area.md text from the two stat reports
 # result: Markdown text (no dates: it regenerates identically)
 #-----------------------------------------------------------------------
@@ -249,12 +259,13 @@ proc ::celab::flow::area_table {} {
     set out "# Area of $top: lab cells vs kit cells only\n\n"
     append out "Generated by `tclsh bin/celab flow area` from Yosys `stat -liberty` on\n"
     append out "build/flow/stat_lab.txt and build/flow/stat_kit.txt; do not edit.\n"
-    append out "Kit cells: area from sg13g2_stdcell_typ_1p20V_25C.lib. Lab cells: sites x 0.48 x 3.78 um2\n"
-    append out "from `variable sites` in cells/<cell>/<cell>.tcl (until the project's Liberty exists);\n"
-    append out "`?` where the cell has no generator yet (total then excludes it).\n"
+    append out "Kit cells: area from sg13g2_stdcell_typ_1p20V_25C.lib. Lab cells: SIZE w x h of the\n"
+    append out "lab LEF views/celab13.lef (written from the drawn cells by `tclsh bin/celab lef`);\n"
+    append out "`?` where a cell has no LEF macro (total then excludes it).\n"
     append out "celab_tap_1 / celab_decap_1 are placed by the physical flow, not counted here.\n\n"
     set totals {}
     set la [lib_areas]
+    set lefa [lef_areas]
     foreach kind {lab kit} {
         set s [stat_cells [path build flow stat_$kind.txt]]
         set total 0.0; set unknown 0
@@ -264,8 +275,7 @@ proc ::celab::flow::area_table {} {
             set n [dict get $s $c]
             set a [expr {[dict exists $la $c] ? [dict get $la $c] : ""}]
             if {[string match celab_* $c]} {
-                set st [cell_sites $c]
-                set a [expr {$st eq "" ? "" : $st * $site_um2}]
+                set a [expr {[dict exists $lefa $c] ? [dict get $lefa $c] : ""}]
             }
             if {$a eq ""} {
                 incr unknown $n
@@ -311,7 +321,7 @@ proc ::celab::cmd::flow {{what all} args} {
         }
         sim {
             set r [::celab::flow::sim {*}$args]
-            puts "SIMFLOW [expr {[dict get $r pass] ? "pass" : "fail"}] cycles=[dict get $r cycles] mismatches=[dict get $r mismatches] funcerrors=[dict get $r funcerrors] temporary_models=[join [dict get $r temp] ,]"
+            puts "SIMFLOW [expr {[dict get $r pass] ? "pass" : "fail"}] cycles=[dict get $r cycles] mismatches=[dict get $r mismatches] funcerrors=[dict get $r funcerrors] tiebits=[dict get $r tiebits]"
             return [expr {![dict get $r pass]}]
         }
         area { puts "AREA [::celab::flow::area]"; return 0 }

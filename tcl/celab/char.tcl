@@ -890,7 +890,9 @@ proc ::celab::cmd::lib {args} {
         if {[dict get $d kind] eq "seq"} { puts "lib: $c left out: stateful cells are not characterised yet"; continue }
         lappend descs $d
     }
+    # work folder: build/char for views/, else <out>/char (runs never share decks)
     set base [file join [::celab::char::root] build char]
+    if {$out ne [file join [::celab::char::root] views]} { set base [file join $out char] }
     set res [::celab::char::characterise $descs $cns $base]
     file mkdir $out
     foreach cn $cns {

@@ -56,8 +56,10 @@ proc ::celab::views::lef_macro {cell} {
         } else {
             append t "    USE SIGNAL ;\n"
         }
-        append t "    PORT\n      LAYER Metal1 ;\n"
-        foreach r [dict get $pinrects $pin] {
+        append t "    PORT\n"
+        set last ""
+        foreach r [lsort -index 0 [dict get $pinrects $pin]] {
+            if {[lindex $r 0] ne $last} { set last [lindex $r 0]; append t "      LAYER $last ;\n" }
             append t "        RECT [join [lmap v [lrange $r 1 4] {fmt $v}]] ;\n"
         }
         append t "    END\n  END $pin\n"

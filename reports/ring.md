@@ -11,5 +11,5 @@ above 0.8 VDD after EN falls.
 |---|---|---|---|---|---|---|
 | celab_rostage_1 | mos_tt 1.20 V 25 C | 992 | 1.35 | yes | yes | 1.6 |
 | celab_rostage_1 | mos_ss 1.08 V 125 C | 620 | 1.22 | yes | yes | 1.5 |
-| sg13g2_nand2_1 | mos_tt 1.20 V 25 C | 1138 | 1.35 | yes | yes | 1.7 |
-| sg13g2_nand2_1 | mos_ss 1.08 V 125 C | 710 | 1.22 | yes | yes | 1.5 |
+| sg13g2_nand2_1 | mos_tt 1.20 V 25 C | 1138 | 1.35 | yes | yes | 1.5 |
+| sg13g2_nand2_1 | mos_ss 1.08 V 125 C | 710 | 1.22 | yes | yes | 1.4 |

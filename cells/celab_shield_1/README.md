@@ -114,10 +114,15 @@ Wiring:
 | abutment | `checks/abut.py celab_shield_1` | `ABUT celab_shield_1 0` |
 | Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
 | function | `bin/celab sim` | pass: 4 vectors, 8 single-input transitions, typ and slow |
+| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.536 / 0.428 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.783 / 0.637 (kit 0.778 / 0.634); leakage typ 157.7 pW (kit 144.6) |
 
 Files: `celab_shield_1.tcl` (generator), `celab_shield_1.cdl` (reference
 schematic), `celab_shield_1.v` (Verilog model, kit style),
-`bench/celab_shield_1.kit` (kit pairing for `bin/celab compare`).
+`bench/celab_shield_1.kit` (kit pairing for `bin/celab compare`; full
+table in `reports/celab_shield_1_compare.md`). The lab cell is measured on
+its extraction with wiring capacitance, the kit cell on its schematic
+netlist. The higher leakage follows from the template's uniform x1 widths:
+the kit's NAND stage uses 0.84 um PMOS and 0.64 um NMOS.
 
 Picture: `build/png/celab_shield_1.png` (build output, not committed), made with
 `python3 checks/png.py build/gds/celab_shield_1.gds celab_shield_1 build/png/celab_shield_1.png 1200`.
