@@ -180,3 +180,12 @@ set ::celab::T(glitch_y_hi)    2.30            ;# band track for CN (Metal2): co
 set ::celab::T(glitch_y_s)     1.70            ;# output inverter gate pad (node S): between N 0.74 top 1.33 and P 1.12 bottom 2.06, each >= Cnt.e
 set ::celab::T(cont_gate_step) 0.14            ;# Cont to gate where the contact column also serves a wider device: Cnt.c 0.07 + Gat.d 0.07 (gate poly end cap to the wider Activ)
 set ::celab::T(glitch_wp)      0.64            ;# (restates the value above) also the master inverter PMOS of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss)
+#--- glitch bench, fair leads (helper H15, tcl/celab/bits.tcl glitch) ---
+set ::celab::T(glitch_setup_factor) 1.5     ;# glitch bench: each path's D leads the capturing CLK edge by this x its OWN no-dip setup time at that corner (same relative margin for canary and reference)
+set ::celab::T(glitch_tck)     5.0             ;# ns, glitch bench: capturing CLK edge (CLK 1 -> 1 ns, 0 -> 2 ns captures D = 0 first; leads up to glitch_lead_max fit after 2.2 ns)
+set ::celab::T(glitch_lead_max) 2.5            ;# ns, glitch bench: upper bound of the setup-time bisection (must capture; checked)
+set ::celab::T(glitch_lead_min) 0.0            ;# ns, glitch bench: lower bound of the setup-time bisection (must mis-capture; checked)
+set ::celab::T(glitch_bisect)  12              ;# glitch bench: bisection steps of the setup time (2.5 ns / 2^12 = 0.6 ps)
+set ::celab::T(glitch_tails)   {0.2 0.5 1.0}   ;# ns, glitch bench: the dip lasts from the earlier path's D edge to this long after the capturing CLK edge (covers the whole capture)
+set ::celab::T(glitch_dstep)   0.02            ;# V, glitch bench: dip depth grid step (threshold resolution)
+set ::celab::T(glitch_dmax)    0.70            ;# V, glitch bench: deepest dip of the grid (mos_ss 1.08 V -> 0.38 V)
