@@ -478,7 +478,7 @@ proc ::celab::cmd::block {args} {
     set cells [::celab::flow::block_cdl [file join $out celab13_block_cells.cdl]]
     set cdl [file join $out $top.cdl]
     set f [open [file join $out write_cdl.tcl] w]
-    puts $f "read_db [file join $out $top.odb]\nwrite_cdl -masters $cells $cdl\nexit"
+    puts $f "read_db [file join $out $top.odb]\nwrite_cdl -include_fillers -masters $cells $cdl\nexit"
     close $f
     if {[catch {exec openroad -no_init -no_splash -exit [file join $out write_cdl.tcl] >& [file join $out write_cdl.log]}] || ![file exists $cdl]} {
         puts "BLOCK cdl fail (see [file join $out write_cdl.log])"; return 1

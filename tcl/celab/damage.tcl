@@ -501,6 +501,13 @@ proc ::celab::damage::run {{cells {}} {n 4}} {
                     lappend rows [list $dmg $c $chk "not applicable" $na($dmg,$c)]
                     continue
                 }
+                if {$dmg eq "cut" && $chk eq "sim"} {
+                    set why [sim_sees_both $c]
+                    if {$why ne ""} {
+                        lappend rows [list $dmg $c $chk "not applicable" $why]
+                        continue
+                    }
+                }
                 if {![info exists R($dmg,$c,$chk)]} {
                     lappend rows [list $dmg $c $chk no "no result"]
                     continue
@@ -585,4 +592,37 @@ proc ::celab::cmd::damage-job {args} {
     if {[llength $args] < 2} { error "usage: celab damage-job <damage> <cell> ?args?" }
     ::celab::damage::job {*}$args
     return
+}
+
+#-----------------------------------------------------------------------
+# sim_sees_both: does the cell's simulation bench sample every output at
+#       both 0 and 1?  A node cut can only be seen by simulation when the
+#       bench samples the value the cut part should have driven; a cell
+#       whose bench samples an output at one value only (celab_srpuf_1:
+#       Q = Q_N = 1 under reset, the resolved bit is random by design)
+#       cannot show a cut there, and LVS is then the check that must catch it.
+#   cell   cell name
+# result: "" when every output is sampled at 0 and 1, else the reason
+#-----------------------------------------------------------------------
+proc ::celab::damage::sim_sees_both {cell} {
+    set r [root]
+    set vfile [file join $r cells $cell $cell.v]
+    set seq [file join $r cells $cell bench $cell.seq]
+    if {![file exists $seq]} { return "" }   ;# combinational: every vector is sampled
+    set model [::celab::sim::vmodel $vfile $cell]
+    set outs [dict get $model outputs]
+    set s [::celab::sim::read_seq $seq [dict get $model inputs]]
+    set exp [::celab::sim::icarus $vfile $cell $model [dict get $s steps] \
+                 [file join $r build damage observe $cell]]
+    set seen {}
+    foreach e $exp smp [dict get $s sample] {
+        if {!$smp} continue
+        foreach o $outs v $e { dict set seen $o,$v 1 }
+    }
+    set miss {}
+    foreach o $outs {
+        foreach v {0 1} { if {![dict exists $seen $o,$v]} { lappend miss "$o=$v" } }
+    }
+    if {![llength $miss]} { return "" }
+    return "the bench never samples [join $miss {, }] (see [file tail $seq]); LVS must catch the cut"
 }

@@ -34,7 +34,7 @@ namespace eval ::celab::grade {
     # Magic commands a generator may call (besides the celab::util helpers)
     variable magic_cmds {box paint erase label port}
     # celab::util helpers a generator may call
-    variable util_cmds {rect sites um pin gate dcont pcont wire tie_contacts begin}
+    variable util_cmds {rect sites um pin gate dcont pcont wire tie_contacts via1 begin}
 }
 
 #-----------------------------------------------------------------------

@@ -54,7 +54,9 @@ namespace eval ::celab::case { variable xs 0 }
 rename ::celab::util::begin ::celab::case::begin_ref
 proc ::celab::util::begin {name n {ties 1}} {
     set w [::celab::case::begin_ref $name [expr {$n + 1}] $ties]
-    set ::celab::case::xs [expr {$w - $::celab::T(site_w)}]
+    # the reference's own width, computed as begin computes it (not w - site_w,
+    # whose rounding can move a centred drawing by a grid step)
+    set ::celab::case::xs [::celab::util::sites $n]
     return $::celab::case::xs
 }
 }
@@ -124,7 +126,46 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
 }
 }]" [dict create cell $cell grade fail check template reason "missing $p"]]
     }
+    # named cases of single cells
+    switch -- $cell {
+        celab_arbstage_1 {
+            dict set c swap_ca [list "$ref\n$head: challenge and data swapped (the C pin labelled A, the A pin labelled C)\n[string map [list @C@ $cell] {
+rename ::celab::util::pin ::celab::case::pin_ref
+proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
+    set name [string map {A C C A} $name]
+    if {$name ni {A C}} { set name [string map {XC XA} $name] }
+    ::celab::case::pin_ref $name $x1 $y1 $x2 $y2 $dir
+}
+}]" [dict create cell $cell grade fail check lvs reason "LVS"]]
+        }
+        celab_alarm_1 {
+            dict set c swap_set_reset [list "$ref\n$head: SET_B and RESET_B swapped\n[edit $ref \
+                {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N 0} \
+                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N 0 ;# case: SET_B and RESET_B swapped}]" \
+                [dict create cell $cell grade fail check lvs reason "LVS"]]
+        }
+        celab_srpuf_1 {
+            dict set c cut_cross [list "$ref\n$head: the cross-coupling track from the left output to the right feedback gate cut\n[edit $ref \
+                {rect m1 $c1 $hwb [expr {$rl + $lw}] $hwt                   ;# left output -> right fb gate} \
+                {rect m1 $c1 $hwb [expr {$xm - $ms / 2.0}] $hwt   ;# case: left output -> (cut) ...
+    rect m1 [expr {$xm + $ms / 2.0}] $hwb [expr {$rl + $lw}] $hwt   ;# ... -> right fb gate, a Metal1 space missing}]" \
+                [dict create cell $cell grade fail check lvs reason "LVS"]]
+        }
+    }
     return $c
+}
+
+#-----------------------------------------------------------------------
+# edit: the reference text with one line replaced (the case's only edit)
+#   ref   reference text;  old  the exact text to replace (must occur once)
+#   new   its replacement
+# result: the edited text as a whole generator (replaces ref, so the caller
+#         uses it instead of ref)
+#-----------------------------------------------------------------------
+proc edit {ref old new} {
+    set n [regexp -all -- "\\Q$old\\E" $ref]
+    if {$n != 1} { error "edit: \"$old\" occurs $n times in the reference" }
+    return [string map [list $old $new] $ref]
 }
 
 set force 0
