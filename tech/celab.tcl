@@ -189,3 +189,5 @@ set ::celab::T(glitch_bisect)  12              ;# glitch bench: bisection steps 
 set ::celab::T(glitch_tails)   {0.2 0.5 1.0}   ;# ns, glitch bench: the dip lasts from the earlier path's D edge to this long after the capturing CLK edge (covers the whole capture)
 set ::celab::T(glitch_dstep)   0.02            ;# V, glitch bench: dip depth grid step (threshold resolution)
 set ::celab::T(glitch_dmax)    0.70            ;# V, glitch bench: deepest dip of the grid (mos_ss 1.08 V -> 0.38 V)
+set ::celab::T(glitch_bisect_v) 6              ;# glitch bench: bisection steps of the dip depth per path and tail (glitch_dmax 0.70 V / 2^6 = 11 mV); replaces the glitch_dstep grid (a grid point took ~4 s)
+set ::celab::T(glitch_tails)   {0.2 1.0}       ;# (restates the value above) ns, dip continues this long after CLK 50 %: two tails keep tests/bits.test within minutes

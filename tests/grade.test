@@ -2,18 +2,16 @@
 #
 # Every staff reference in cells/ must score pass; hostile and careless
 # submissions (tests/cases/hostile/, GDS ones made at test time by
-# make_gds.py) and broken answers (tests/cases/<cell>/, and for the other
-# cells made at test time by tests/cases/make_cases.tcl) must get the grade,
+# make_gds.py) and broken answers (tests/cases/<cell>/, made from the staff
+# generators by tests/cases/make_cases.tcl and committed) must get the grade,
 # the first failing check and the reason their .expect file names, and touch
-# nothing outside their scratch folder.
-# The generated cases of the cells other than celab_tap_1 and celab_decap_1
-# (about 40 grades more) run only with CELAB_GRADE_ALL=1.
+# nothing outside their scratch folder.  All grades run in one batch, four at
+# once (4 cores); cases that fail early (build, template, DRC) run first.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set CASES [file join $::ROOT tests cases]
 set WORK [file join $::ROOT build grade-cases]
 set KITGDS [::celab::grade::kitgds]
-testConstraint allcells [expr {[info exists ::env(CELAB_GRADE_ALL)] && $::env(CELAB_GRADE_ALL)}]
 
 # staff references: every cell with a generator
 set REFCELLS {}
@@ -25,7 +23,7 @@ foreach c [cells] { if {[file exists [file join $::ROOT cells $c $c.tcl]]} { lap
 # result: dict key -> dict status <exit> out <stdout+stderr> line <last line>
 #         report <report.md text or "">
 #-----------------------------------------------------------------------
-proc grade_batch {jobs {parallel 3}} {
+proc grade_batch {jobs {parallel 4}} {
     set res [dict create]
     set running [dict create]
     set ::gb_done {}
@@ -114,29 +112,23 @@ foreach e [lsort [glob [file join $CASES hostile *.expect]]] {
     dict set HOSTILE $name [list $sub $exp]
     lappend jobs [list hostile:$name [dict get $exp cell] $sub]
 }
-# broken answers for tap and decap (committed) and, for the other cells, made now
+# broken answers of every cell (committed in tests/cases/<cell>/); the ones
+# expected to fail late (LVS, sim, area) after those that stop early
 set BROKEN {}
-foreach c {celab_tap_1 celab_decap_1} {
+foreach c $REFCELLS {
     foreach e [lsort [glob -nocomplain [file join $CASES $c *.expect]]] {
         dict set BROKEN $c:[file rootname [file tail $e]] [list [file rootname $e].tcl [read_dict $e]]
     }
 }
-set GENERATED {}
-if {[testConstraint allcells]} {
-    set others [lmap c $REFCELLS { expr {$c in {celab_tap_1 celab_decap_1} ? [continue] : $c} }]
-    if {[llength $others]} {
-        puts [exec tclsh [file join $CASES make_cases.tcl] -force -out [file join $WORK generated] {*}$others]
-        foreach c $others {
-            foreach e [lsort [glob -nocomplain [file join $WORK generated $c *.expect]]] {
-                dict set GENERATED $c:[file rootname [file tail $e]] [list [file rootname $e].tcl [read_dict $e]]
-            }
-        }
-    }
-}
-foreach {k v} [concat $BROKEN $GENERATED] {
+set late {}
+foreach {k v} $BROKEN {
     lassign $v sub exp
-    lappend jobs [list broken:$k [dict get $exp cell] $sub]
+    set j [list broken:$k [dict get $exp cell] $sub]
+    if {[dict get $exp check] in {lvs sim area}} { lappend late $j } else { lappend jobs $j }
 }
+lappend jobs {*}$late
+# the committed cases as make_cases.tcl makes them now (to see they are current)
+exec tclsh [file join $CASES make_cases.tcl] -force -out [file join $WORK generated] {*}$REFCELLS
 # layout and tool files a grade could leave at the top of the repository
 proc toplevel_files {} { lsort [glob -nocomplain -directory $::ROOT *.mag *.ext *.gds *.spice *.log *.cir *.lyrdb *.tcl] }
 set before [toplevel_files]
@@ -227,10 +219,23 @@ dict for {name exp} $GDSEXP {
     } -result ok
 }
 
-foreach {k v} [concat $BROKEN $GENERATED] {
+foreach c $REFCELLS {
+    test grade-5.$c.cases "$c has committed broken answers: larger (area), drc_spacing (DRC), an LVS error" -body {
+        set have [lmap e [glob -nocomplain [file join $CASES $c *.expect]] { dict get [read_dict $e] check }]
+        list [expr {"area" in $have}] [expr {"drc" in $have}] [expr {"lvs" in $have}]
+    } -result {1 1 1}
+    test grade-5.$c.current "the committed cases of $c are what make_cases.tcl makes from the reference now" -body {
+        set bad {}
+        foreach f [lsort [glob -nocomplain -directory [file join $WORK generated $c] *]] {
+            set g [file join $CASES $c [file tail $f]]
+            if {![file exists $g] || [read_dict $f] ne [read_dict $g]} { lappend bad [file tail $f] }
+        }
+        set bad
+    } -result {}
+}
+foreach {k v} $BROKEN {
     lassign $v sub exp
-    set cons [expr {[dict exists $BROKEN $k] ? "" : "allcells"}]
-    test grade-5.$k "broken answer $k: [dict get $exp grade] at [dict get $exp check]" -constraints $cons -body {
+    test grade-5.$k "broken answer $k: [dict get $exp grade] at [dict get $exp check]" -body {
         expect_ok [dict get $R broken:$k] $exp
     } -result ok
 }

@@ -166,6 +166,9 @@ MACRO celab_arbstage_1
         RECT 2.01 1.405 2.21 2.505 ;
         RECT 2.01 2.505 7.11 2.705 ;
         RECT 6.13 1.405 6.33 2.505 ;
+      LAYER Via1 ;
+        RECT 2.015 1.455 2.205 1.645 ;
+        RECT 6.135 1.455 6.325 1.645 ;
     END
   END A
   PIN B
@@ -179,6 +182,9 @@ MACRO celab_arbstage_1
         RECT 2.79 1.195 2.99 1.695 ;
         RECT 6.91 0.995 7.11 1.695 ;
         RECT 2.01 0.995 6.91 1.195 ;
+      LAYER Via1 ;
+        RECT 2.795 1.455 2.985 1.645 ;
+        RECT 6.915 1.455 7.105 1.645 ;
     END
   END B
   PIN C
@@ -266,6 +272,16 @@ MACRO celab_arbstage_1
       RECT 1.48 0.585 7.44 0.785 ;
       RECT 1.315 2.915 3.685 3.115 ;
       RECT 5.435 2.915 7.805 3.115 ;
+    LAYER Via1 ;
+      RECT 4.465 0.59 4.655 0.78 ;
+      RECT 1.485 1.455 1.675 1.645 ;
+      RECT 7.445 1.455 7.635 1.645 ;
+      RECT 1.365 2.92 1.555 3.11 ;
+      RECT 2.405 2.92 2.595 3.11 ;
+      RECT 3.445 2.92 3.635 3.11 ;
+      RECT 5.485 2.92 5.675 3.11 ;
+      RECT 6.525 2.92 6.715 3.11 ;
+      RECT 7.565 2.92 7.755 3.11 ;
   END
 END celab_arbstage_1
 
@@ -319,6 +335,10 @@ MACRO celab_glitch_1
         RECT 0.56 1.09 0.85 1.655 ;
       LAYER Metal2 ;
         RECT 0.56 1.15 4.725 1.35 ;
+      LAYER Via1 ;
+        RECT 0.61 1.155 0.8 1.345 ;
+        RECT 1.725 1.155 1.915 1.345 ;
+        RECT 4.485 1.155 4.675 1.345 ;
     END
   END CLK
   PIN D
@@ -339,6 +359,9 @@ MACRO celab_glitch_1
         RECT 6.72 0.61 6.93 3.16 ;
       LAYER Metal2 ;
         RECT 5.34 1.15 6.97 1.35 ;
+      LAYER Via1 ;
+        RECT 5.39 1.155 5.58 1.345 ;
+        RECT 6.73 1.155 6.92 1.345 ;
     END
   END Q
   PIN VDD
@@ -383,6 +406,12 @@ MACRO celab_glitch_1
     LAYER Metal2 ;
       RECT 1.28 1.675 4.29 1.875 ;
       RECT 0.125 2.2 4.725 2.4 ;
+    LAYER Via1 ;
+      RECT 1.33 1.68 1.52 1.87 ;
+      RECT 4.05 1.68 4.24 1.87 ;
+      RECT 0.175 2.205 0.365 2.395 ;
+      RECT 2.595 2.205 2.785 2.395 ;
+      RECT 4.485 2.205 4.675 2.395 ;
   END
 END celab_glitch_1
 
@@ -404,6 +433,9 @@ MACRO celab_mtrng_1
         RECT 0.625 0.405 5.25 0.605 ;
         RECT 0.38 1.34 0.67 1.54 ;
         RECT 0.425 0.405 0.625 1.34 ;
+      LAYER Via1 ;
+        RECT 3.19 0.41 3.38 0.6 ;
+        RECT 0.43 1.345 0.62 1.535 ;
     END
   END CLK
   PIN Q
@@ -459,6 +491,15 @@ MACRO celab_mtrng_1
       RECT 2.27 1.79 3.62 1.99 ;
       RECT 3.575 1.34 4.81 1.54 ;
       RECT 0.815 3.175 5.25 3.375 ;
+    LAYER Via1 ;
+      RECT 1.81 1.345 2 1.535 ;
+      RECT 2.755 1.345 2.945 1.535 ;
+      RECT 3.625 1.345 3.815 1.535 ;
+      RECT 4.57 1.345 4.76 1.535 ;
+      RECT 2.32 1.795 2.51 1.985 ;
+      RECT 3.625 2.2 3.815 2.39 ;
+      RECT 0.865 3.18 1.055 3.37 ;
+      RECT 3.19 3.18 3.38 3.37 ;
   END
 END celab_mtrng_1
 
@@ -604,6 +645,9 @@ MACRO celab_shield_1
         RECT 0.34 1.24 0.54 1.695 ;
         RECT 3.1 1.04 3.3 1.695 ;
         RECT 0.34 1.04 3.1 1.24 ;
+      LAYER Via1 ;
+        RECT 0.345 1.455 0.535 1.645 ;
+        RECT 3.105 1.455 3.295 1.645 ;
     END
   END A
   PIN B
@@ -615,6 +659,9 @@ MACRO celab_shield_1
         RECT 2.39 1.405 2.65 1.755 ;
       LAYER Metal2 ;
         RECT 0.775 1.45 2.665 1.65 ;
+      LAYER Via1 ;
+        RECT 0.825 1.455 1.015 1.645 ;
+        RECT 2.425 1.455 2.615 1.645 ;
     END
   END B
   PIN Y
@@ -662,6 +709,9 @@ MACRO celab_shield_1
       RECT 1.23 0.61 1.39 2.095 ;
     LAYER Metal2 ;
       RECT 2.205 0.63 3.515 0.83 ;
+    LAYER Via1 ;
+      RECT 2.255 0.635 2.445 0.825 ;
+      RECT 3.275 0.635 3.465 0.825 ;
   END
 END celab_shield_1
 
@@ -681,6 +731,9 @@ MACRO celab_srpuf_1
         RECT 2.33 1.49 2.59 1.9 ;
       LAYER Metal2 ;
         RECT 0.275 1.655 2.605 1.855 ;
+      LAYER Via1 ;
+        RECT 0.325 1.66 0.515 1.85 ;
+        RECT 2.365 1.66 2.555 1.85 ;
     END
   END RESET_B
   PIN Q

@@ -281,6 +281,5 @@ library (celab13_fast_1p32V_m40C) {
     cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
-    is_physical_only : true;
   }
 }

@@ -281,6 +281,5 @@ library (celab13_slow_1p08V_125C) {
     cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
-    is_physical_only : true;
   }
 }

@@ -281,6 +281,5 @@ library (celab13_typ_1p20V_25C) {
     cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
-    is_physical_only : true;
   }
 }

@@ -441,63 +441,180 @@ proc ::celab::cmd::bits {args} {
 }
 
 #-----------------------------------------------------------------------
-# glitch: supply-dip sweep of a capture flop beside a kit reference path
+# glitch_deck: common part of the glitch decks: two capture paths, each on
+#       its own dipping supply (canary path and kit reference path)
 #   netlist  SPICE file with .subckt <subckt> (ports include D CLK Q VDD VSS)
-#   subckt   canary flop
-#   corner   typ | slow
-#   dir      run folder
-# result: dict rows {{width depth canary_q ref_q} ...} (read 0/1/?) and
-#         thr {width {canary <V or ""> ref <V or "">}} (shallowest depth
-#         at which the captured 1 is lost; "" = not lost in the sweep)
-# Bench: D = 0 captured at 1 ns; D rises at 3 ns (kit buf_1 x2 in the
-# reference path: D -> buf -> buf -> sg13g2_dfrbp_1 D, RESET_B high); the
-# capturing CLK edge glitch_lead ns after D; VDD of every device of a grid
-# point (canary, buffers, reference flop) dips by <depth> for <width> ns from
-# the D edge (0.05 ns ramps). All grid points in one transient.
+#   subckt   flop under test ("canary")
+#   c        corner dict
+# result: deck text (without analysis). Nodes: dc/dr = ideal D sources of
+#   the canary / reference path (PULSE, altered per run), clk = ideal CLK at
+#   full VDD, s = supply of both paths (Vs PULSE, altered per run), qc/qr the
+#   captured Q (sim_load each).
+# Both paths: D source -> sg13g2_buf_1 -> sg13g2_buf_1 -> flop D; canary flop
+# = <subckt>, reference flop = kit sg13g2_dfrbp_1 (RESET_B on s). The buffers
+# and flop of a path sit on its supply; CLK 1 at 1 ns captures D = 0, CLK falls at 2 ns
+# (both masters transparent), captures again at glitch_tck.
 #-----------------------------------------------------------------------
-proc ::celab::bits::glitch {netlist subckt corner dir} {
-    set c [::celab::sim::corner $corner]; set vdd [dict get $c vdd]
+proc ::celab::bits::glitch_deck {netlist subckt c} {
+    set vdd [dict get $c vdd]
     set ks [::celab::sim::kit_spice]
     set ports [::celab::sim::subckt_ports $netlist $subckt]
     set kp [::celab::sim::subckt_ports $ks sg13g2_dfrbp_1]
     set bp [::celab::sim::subckt_ports $ks sg13g2_buf_1]
-    set td 3.0; set tck [expr {$td + [T glitch_lead]}]; set r [T sim_slew]
-    set d [::celab::sim::deck_head "celab bits glitch $subckt $corner" $c [list $netlist $ks]]
-    append d "Vd d 0 PWL(0 0 ${td}n 0 [expr {$td + $r}]n $vdd)\n"
-    append d "Vclk clk 0 PWL(0 0 1n 0 [expr {1 + $r}]n $vdd 2n $vdd [expr {2 + $r}]n 0 ${tck}n 0 [expr {$tck + $r}]n $vdd)\n"
-    set k 0; set grid {}; set tend 0
-    foreach w [T glitch_widths] {
-        foreach dp [T glitch_depths] {
-            set lo [expr {$vdd - $dp}]
-            set t1 [expr {$td + 0.05}]; set t2 [expr {$td + $w}]; set t3 [expr {$t2 + 0.05}]
-            append d "Vs$k s$k 0 PWL(0 $vdd ${td}n $vdd ${t1}n $lo ${t2}n $lo ${t3}n $vdd)\n"
-            set map [dict create D d CLK clk Q qc$k]
-            append d "Xc$k [lmap p $ports { pnode $p $map s$k }] $subckt\n"
-            append d "Xb1_$k [lmap p $bp { pnode $p [dict create A d X b1_$k] s$k }] sg13g2_buf_1\n"
-            append d "Xb2_$k [lmap p $bp { pnode $p [dict create A b1_$k X b2_$k] s$k }] sg13g2_buf_1\n"
-            append d "Xr$k [lmap p $kp { pnode $p [dict create D b2_$k CLK clk Q qr$k Q_N qrn$k RESET_B s$k] s$k }] sg13g2_dfrbp_1\n"
-            lappend grid [list $k $w $dp]
-            set tend [expr {max($tend, $t3 + 2.0)}]
-            incr k
+    set sl [T sim_slew]; set tck [T glitch_tck]
+    set d [::celab::sim::deck_head "celab bits glitch $subckt [dict get $c name]" $c [list $netlist $ks]]
+    append d "Vclk clk 0 PWL(0 0 1n 0 [expr {1 + $sl}]n $vdd 2n $vdd [expr {2 + $sl}]n 0 ${tck}n 0 [expr {$tck + $sl}]n $vdd)\n"
+    foreach p {c r} {
+        append d "Vs$p s$p 0 PULSE($vdd $vdd 1n 50p 50p 1n 100n)\n"
+        append d "Vd$p d$p 0 PULSE(0 $vdd 3n ${sl}n ${sl}n 100n 200n)\n"
+        append d "Xb1$p [lmap x $bp { pnode $x [dict create A d$p X b1$p] s$p }] sg13g2_buf_1\n"
+        append d "Xb2$p [lmap x $bp { pnode $x [dict create A b1$p X b2$p] s$p }] sg13g2_buf_1\n"
+        append d "Cl_q$p q$p 0 [T sim_load]p\n"
+    }
+    append d "Xc [lmap x $ports { pnode $x [dict create D b2c CLK clk Q qc] sc }] $subckt\n"
+    append d "Xr [lmap x $kp { pnode $x [dict create D b2r CLK clk Q qr Q_N qrn RESET_B sr] sr }] sg13g2_dfrbp_1\n"
+    return $d
+}
+
+#-----------------------------------------------------------------------
+# glitch_log: "GL <key> <value>..." lines echoed by a glitch deck
+#   file   ngspice log
+# result: list of {key values} in log order
+#-----------------------------------------------------------------------
+proc ::celab::bits::glitch_log {file} {
+    set f [open $file]; set t [read $f]; close $f
+    set res {}
+    foreach {- k v} [regexp -all -inline -line {^GL (\S+) (.*)$} $t] { lappend res [list $k [string trim $v]] }
+    if {![llength $res]} { error "glitch: no GL lines in $file" }
+    return $res
+}
+
+#-----------------------------------------------------------------------
+# glitch_setup: no-dip setup time of both paths at one corner (one ngspice
+#       run: bisection in a .control loop, both paths at once)
+#   netlist subckt corner dir
+# result: dict canary <ns> ref <ns>: smallest lead (D source 50 % -> CLK
+#         50 %, so the two kit buffers are part of each path) at which Q
+#         reads 1 at the end; bounds glitch_lead_min (must fail) and
+#         glitch_lead_max (must capture) are checked, error otherwise
+#-----------------------------------------------------------------------
+proc ::celab::bits::glitch_setup {netlist subckt corner dir} {
+    set c [::celab::sim::corner $corner]; set vdd [dict get $c vdd]
+    set d [glitch_deck $netlist $subckt $c]
+    set tck [T glitch_tck]; set sl [T sim_slew]
+    set tread [expr {$tck + 2.0}]
+    set thr [expr {$vdd * (0.5 + [T sim_margin])}]
+    set run {}
+    foreach p {c r} {
+        append run "  let td$p = ($tck - l$p) * 1e-9\n"
+        append run "  alter @vd$p\[pulse\] = \[ 0 $vdd \$&td$p [expr {$sl * 1e-9}] [expr {$sl * 1e-9}] 1e-7 2e-7 \]\n"
+    }
+    append run "  tran 0.01n ${tread}n\n"
+    append run "  meas tran vqc find v(qc) at=[expr {$tread - 0.01}]n\n  meas tran vqr find v(qr) at=[expr {$tread - 0.01}]n\n"
+    set lo [T glitch_lead_min]; set hi [T glitch_lead_max]
+    append d ".control\nlet thr = $thr\n"
+    foreach {b v} [list hi $hi lo $lo] {
+        append d "let lc = $v\nlet lr = $v\n$run  echo GL bound $b \$&vqc \$&vqr\n  destroy tran1\n"
+    }
+    append d "let loc = $lo\nlet lor = $lo\nlet hic = $hi\nlet hir = $hi\n"
+    append d "repeat [T glitch_bisect]\n  let lc = (loc + hic) / 2\n  let lr = (lor + hir) / 2\n$run"
+    foreach p {c r} {
+        append d "  if vq$p > thr\n    let hi$p = l$p\n  else\n    let lo$p = l$p\n  end\n"
+    }
+    append d "  echo GL step \$&lc \$&vqc \$&lr \$&vqr\n  destroy all\nend\n"
+    append d "echo GL setup \$&hic \$&hir\n.endc\n.end\n"
+    ::celab::sim::spice_run $dir setup $d
+    set res [dict create]
+    foreach kv [glitch_log [file join $dir setup.log]] {
+        lassign $kv k v
+        if {$k eq "bound"} {
+            lassign $v b qc qr
+            foreach who {canary ref} q [list $qc $qr] {
+                set bit [read_bit $q $vdd]
+                if {($b eq "hi") != ($bit eq "1")} { error "glitch setup $corner: $who Q=$bit at lead bound $b (see $dir/setup.log)" }
+            }
+        }
+        if {$k eq "setup"} { lassign $v sc sr; dict set res canary $sc; dict set res ref $sr }
+    }
+    if {![dict size $res]} { error "glitch setup $corner: no result (see $dir/setup.log)" }
+    return $res
+}
+
+#-----------------------------------------------------------------------
+# glitch: supply-dip threshold of a capture flop beside a kit reference path
+#   netlist  SPICE file with .subckt <subckt> (ports include D CLK Q VDD VSS)
+#   subckt   flop under test (the canary)
+#   corner   typ | slow
+#   dir      run folder
+# result: dict setup {canary ns ref ns} lead {canary ns ref ns}
+#         thr {tail {width ns canary {lo hi} ref {lo hi}}}: the loss of the
+#         captured 1 lies between dip depths lo (Q = 1) and hi (Q not 1), V;
+#         hi = "" when Q is still 1 at glitch_dmax
+# Bench (glitch_deck): each path's D rises glitch_setup_factor x its own
+# no-dip setup time (glitch_setup, same corner) before the capturing CLK
+# edge. Each path's supply is fully low by <depth> V from the start of the
+# earlier D ramp until <tail> ns after CLK 50 % (0.05 ns ramps; same shape
+# for both paths), so the dip covers the whole capture window of both. One
+# ngspice run per corner (.control): for each tail, depth 0 and glitch_dmax
+# are run, then glitch_bisect_v bisection steps of both paths' depths at once.
+#-----------------------------------------------------------------------
+proc ::celab::bits::glitch {netlist subckt corner dir} {
+    set c [::celab::sim::corner $corner]; set vdd [dict get $c vdd]
+    set su [glitch_setup $netlist $subckt $corner $dir]
+    set f [T glitch_setup_factor]
+    set lead [dict create canary [expr {$f * [dict get $su canary]}] ref [expr {$f * [dict get $su ref]}]]
+    set tck [T glitch_tck]; set sl [T sim_slew]
+    if {max([dict get $lead canary], [dict get $lead ref]) > $tck - 2.0 - $sl - 0.1} { error "glitch $corner: lead [dict values $lead] ns does not fit after CLK falls (raise glitch_tck)" }
+    set d [glitch_deck $netlist $subckt $c]
+    set tdc [expr {$tck - [dict get $lead canary]}]; set tdr [expr {$tck - [dict get $lead ref]}]
+    set d [string map [list "Vdc dc 0 PULSE(0 $vdd 3n" "Vdc dc 0 PULSE(0 $vdd ${tdc}n" "Vdr dr 0 PULSE(0 $vdd 3n" "Vdr dr 0 PULSE(0 $vdd ${tdr}n"] $d]
+    set ts [expr {min($tdc, $tdr) - 0.05}]
+    set dmax [T glitch_dmax]
+    set tmax [expr {$tck + $sl / 2.0 + [tcl::mathfunc::max {*}[T glitch_tails]]}]
+    set tread [expr {$tmax + 0.05 + 2.0}]
+    set thr [expr {$vdd * (0.5 + [T sim_margin])}]
+    append d ".control\nlet thr = $thr\n"
+    set widths [dict create]
+    foreach tl [T glitch_tails] {
+        set pw [expr {$tck + $sl / 2.0 + $tl - ($ts + 0.05)}]
+        dict set widths $tl [format %.3f $pw]
+        set run ""
+        foreach p {c r} {
+            append run "  let low$p = $vdd - d$p\n"
+            append run "  alter @vs$p\[pulse\] = \[ $vdd \$&low$p [expr {$ts * 1e-9}] 5e-11 5e-11 [expr {$pw * 1e-9}] 1e-7 \]\n"
+        }
+        append run "  tran 0.01n ${tread}n\n  meas tran vqc find v(qc) at=[expr {$tread - 0.01}]n\n  meas tran vqr find v(qr) at=[expr {$tread - 0.01}]n\n"
+        foreach dp [list 0 $dmax] {
+            append d "let dc = $dp\nlet dr = $dp\n$run  echo GL bound $tl $dp \$&vqc \$&vqr\n  destroy all\n"
+        }
+        append d "let loc = 0\nlet lor = 0\nlet hic = $dmax\nlet hir = $dmax\n"
+        append d "repeat [T glitch_bisect_v]\n  let dc = (loc + hic) / 2\n  let dr = (lor + hir) / 2\n$run"
+        foreach p {c r} { append d "  if vq$p > thr\n    let lo$p = d$p\n  else\n    let hi$p = d$p\n  end\n" }
+        append d "  echo GL step $tl \$&dc \$&vqc \$&dr \$&vqr\n  destroy all\nend\necho GL thr $tl \$&loc \$&hic \$&lor \$&hir\n"
+    }
+    append d ".endc\n.end\n"
+    ::celab::sim::spice_run $dir dips $d
+    set res [dict create]
+    foreach kv [glitch_log [file join $dir dips.log]] {
+        lassign $kv k v
+        if {$k eq "bound"} {
+            lassign $v tl dp qc qr
+            dict set res $tl width [dict get $widths $tl]
+            foreach who {canary ref} q [list $qc $qr] {
+                set bit [read_bit $q $vdd]
+                if {$dp == 0 && $bit ne "1"} { error "glitch $corner: $who Q=$bit with no dip at its lead (see $dir/dips.log)" }
+                if {$dp != 0} { dict set res $tl ${who}_max $bit }
+            }
+        }
+        if {$k eq "thr"} {
+            lassign $v tl lc hc lr hr
+            foreach who {canary ref} lo [list $lc $lr] hi [list $hc $hr] {
+                if {[dict get $res $tl ${who}_max] eq "1"} { set lo $dmax; set hi "" }
+                dict set res $tl $who [list [format %.4f $lo] [expr {$hi eq "" ? "" : [format %.4f $hi]}]]
+            }
         }
     }
-    foreach g $grid {
-        set k [lindex $g 0]
-        append d ".meas tran c$k find v(qc$k) at=[expr {$tend - 0.01}]n\n.meas tran r$k find v(qr$k) at=[expr {$tend - 0.01}]n\n"
-    }
-    append d ".tran 0.01n ${tend}n\n.end\n"
-    set res [::celab::sim::spice_run $dir glitch $d]
-    set rows {}; set thr [dict create]
-    foreach g $grid {
-        lassign $g k w dp
-        set cq [read_bit [dict get $res c$k] $vdd]; set rq [read_bit [dict get $res r$k] $vdd]
-        lappend rows [list $w $dp $cq $rq]
-        foreach who {canary ref} q [list $cq $rq] {
-            if {![dict exists $thr $w $who]} { dict set thr $w $who "" }
-            if {$q ne "1" && [dict get $thr $w $who] eq ""} { dict set thr $w $who $dp }
-        }
-    }
-    return [dict create rows $rows thr $thr]
+    return [dict create setup $su lead $lead thr $res]
 }
 
 # pnode: deck node of a port: named in map, supplies to the grid point's
@@ -528,34 +645,53 @@ proc ::celab::bits::draft_netlist {cdl out} {
 }
 
 #-----------------------------------------------------------------------
-# report_glitch: glitch sweep at both corners
-#   cell     canary cell
+# report_glitch: glitch thresholds at both corners
+#   cell     canary cell (subckt of netlist)
 #   netlist  its netlist; label: what the netlist is
-# result: dict pass md
+#   ?corners? default typ slow
+# result: dict pass 0|1 md <text> data {corner <glitch result>}
+#         pass: at every corner and tail the canary loses the 1 at a dip
+#         above 0 and below the reference's, the two bisection intervals
+#         disjoint (canary hi <= reference lo)
 #-----------------------------------------------------------------------
-proc ::celab::bits::report_glitch {cell netlist label} {
+proc ::celab::bits::report_glitch {cell netlist label {corners {typ slow}}} {
     set r [::celab::sim::root]
+    set f [T glitch_setup_factor]
+    set dmax [T glitch_dmax]
     set md "# $cell: supply-dip capture, canary vs kit reference path\n\n"
-    append md "Generated by `tclsh bin/celab bits $cell` (tcl/celab/bits.tcl) on $label.\n"
-    append md "Reference: D -> sg13g2_buf_1 -> sg13g2_buf_1 -> sg13g2_dfrbp_1 (RESET_B high), kit `sg13g2_stdcell.spice`\n"
-    append md "used in place. D = 0 captured at 1 ns; D rises at 3 ns; the capturing CLK edge [T glitch_lead] ns later.\n"
-    append md "The supply of the canary and of the whole reference path dips by <depth> V for <width> ns from\n"
-    append md "the D edge (0.05 ns ramps); D and CLK come from ideal sources at full VDD. Q read 2 ns after the\n"
-    append md "supply is back (1 > [expr {0.5 + [T sim_margin]}] VDD). Mis-capture = Q not 1. Threshold = shallowest depth that\n"
-    append md "mis-captures.\n\n"
-    set pass 1; set tab ""; set sum "| corner | width ns | canary threshold V | reference threshold V | canary shallower |\n|---|---|---|---|---|\n"
-    foreach cn {typ slow} {
+    append md "Generated by `tclsh bin/celab bits $cell` (tcl/celab/bits.tcl) on $label.\n\n"
+    append md "Bench (ideal CLK at full VDD, each Q loaded with [T sim_load] pF, kit cells from `sg13g2_stdcell.spice` used in place):\n\n"
+    append md "- canary path: D source -> sg13g2_buf_1 -> sg13g2_buf_1 -> `$cell`\n"
+    append md "- reference path: D source -> sg13g2_buf_1 -> sg13g2_buf_1 -> sg13g2_dfrbp_1 (RESET_B high)\n"
+    append md "- CLK captures D = 0 at 1 ns, falls at 2 ns, captures D = 1 at [T glitch_tck] ns.\n"
+    append md "- **Fair leads**: at each corner, with no dip, each path's setup time is measured (bisection, [T glitch_bisect]\n"
+    append md "  steps, one ngspice run: smallest lead D-source-50 % -> CLK-50 % at which Q reads 1). Each path's D then\n"
+    append md "  leads CLK by glitch_setup_factor = $f x its own setup time (same relative margin).\n"
+    append md "- **Dip**: each path's supply (its buffers and flop) is fully low by <depth> V from the start of the earlier\n"
+    append md "  path's D ramp until <tail> ns after CLK 50 % (0.05 ns ramps; same shape for both paths), so it covers the\n"
+    append md "  capture of both. Q read 2 ns after the supply is back (1 > [expr {0.5 + [T sim_margin]}] VDD).\n"
+    append md "- **Threshold**: depth 0 and $dmax V are run, then [T glitch_bisect_v] bisection steps per path (one ngspice run per corner);\n"
+    append md "  the loss of the captured 1 lies in (lo, hi] V, listed as hi. Assumes one pass->fail transition in depth.\n"
+    append md "- **Canary first** = canary hi > 0 and canary hi <= reference lo (intervals disjoint); a reference that keeps\n"
+    append md "  its 1 up to $dmax V counts as deeper.\n\n"
+    set pass 1; set data [dict create]
+    set su "| corner | canary setup ns | reference setup ns | canary lead ns | reference lead ns |\n|---|---|---|---|---|\n"
+    set sum "| corner | dip width ns (tail after CLK) | canary threshold V (interval) | reference threshold V (interval) | canary first |\n|---|---|---|---|---|\n"
+    foreach cn $corners {
         set g [glitch $netlist $cell $cn [file join $r build bits $cell $cn]]
-        append tab "\n[corner_label $cn]:\n\n| width ns | depth V | canary Q | reference Q |\n|---|---|---|---|\n"
-        foreach row [dict get $g rows] { append tab "| [join $row { | }] |\n" }
-        dict for {w t} [dict get $g thr] {
-            set ct [dict get $t canary]; set rt [dict get $t ref]
-            set ok [expr {$ct ne "" && $ct > 0 && ($rt eq "" || $ct < $rt)}]
+        dict set data $cn $g
+        append su [format "| %s | %.3f | %.3f | %.3f | %.3f |\n" [corner_label $cn] \
+                       [dict get $g setup canary] [dict get $g setup ref] [dict get $g lead canary] [dict get $g lead ref]]
+        dict for {tl t} [dict get $g thr] {
+            lassign [dict get $t canary] cl ch; lassign [dict get $t ref] rl rh
+            set ok [expr {$ch ne "" && $ch > 0 && ($rh eq "" || $ch <= $rl)}]
             if {!$ok} { set pass 0 }
-            append sum "| [corner_label $cn] | $w | [expr {$ct eq "" ? "none up to [lindex [T glitch_depths] end]" : $ct}] | [expr {$rt eq "" ? "none up to [lindex [T glitch_depths] end]" : $rt}] | [expr {$ok ? "yes" : "NO"}] |\n"
+            set cs [expr {$ch eq "" ? "none up to $dmax" : [format "%.3f (%.3f..%.3f)" $ch $cl $ch]}]
+            set rs [expr {$rh eq "" ? "none up to $dmax" : [format "%.3f (%.3f..%.3f)" $rh $rl $rh]}]
+            append sum "| [corner_label $cn] | [dict get $t width] ($tl) | $cs | $rs | [expr {$ok ? "yes" : "no"}] |\n"
         }
     }
-    append md $sum $tab
-    append md "\nResult: [expr {$pass ? "pass" : "FAIL"}] (canary threshold above 0 and shallower than the reference at every width and corner).\n"
-    return [dict create pass $pass md $md]
+    append md "Setup times (no dip) and the leads used:\n\n$su\nThresholds:\n\n$sum"
+    append md "\nResult: [expr {$pass ? "pass" : "FAIL"}] (canary mis-captures at a shallower dip than the reference at every width and corner).\n"
+    return [dict create pass $pass md $md data $data]
 }

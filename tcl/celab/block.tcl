@@ -393,7 +393,7 @@ proc ::celab::flow::block_cdl {out} {
 #   corner  typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C
 #   spef    parasitics file ("" for none)
 # result: dict wns (ns, setup, worst slack), whs (hold), unmapped (cells
-#         with no Liberty), report (path)
+#         with no Liberty: "module <cell> not found" triples), report (path)
 #-----------------------------------------------------------------------
 proc ::celab::flow::block_sta {dir corner spef} {
     variable top
@@ -409,17 +409,18 @@ proc ::celab::flow::block_sta {dir corner spef} {
     puts $f "set_propagated_clock \[all_clocks\]"
     puts $f "report_checks -path_delay max -digits 3"
     puts $f "report_checks -path_delay min -digits 3"
-    puts $f "puts \"WNS \[format %.3f \[sta::worst_slack_cmd max\]\]\""
-    puts $f "puts \"WHS \[format %.3f \[sta::worst_slack_cmd min\]\]\""
+    puts $f "report_worst_slack -max -digits 3"
+    puts $f "report_worst_slack -min -digits 3"
     puts $f "report_check_types -max_slew -max_capacitance -violators"
     puts $f "exit"
     close $f
     catch {exec sta -no_init -no_splash -exit $tcl >& $rep}
     set f [open $rep]; set x [read $f]; close $f
     set wns ""; set whs ""
-    regexp {WNS (\S+)} $x -> wns
-    regexp {WHS (\S+)} $x -> whs
-    set unm [regexp -all {Warning: .*(?:not found|no liberty cell)} $x]
+    regexp {worst slack max (\S+)} $x -> wns
+    regexp {worst slack min (\S+)} $x -> whs
+    # a cell with no Liberty becomes a black box: its paths are not timed
+    set unm [lsort -unique [regexp -all -inline {module \S+ not found} $x]]
     return [dict create wns $wns whs $whs unmapped $unm report $rep]
 }
 
@@ -510,7 +511,10 @@ proc ::celab::cmd::block {args} {
         set s [::celab::flow::block_sta $out $corner $spef]
         set met [expr {[string is double -strict [dict get $s wns]] && [dict get $s wns] >= 0 &&
                        [string is double -strict [dict get $s whs]] && [dict get $s whs] >= 0}]
-        puts "BLOCK sta $corner wns=[dict get $s wns] whs=[dict get $s whs] [expr {$met ? "met" : "VIOLATED"}] ([dict get $s report])"
+        set unm [dict get $s unmapped]
+        set word [expr {[llength $unm] ? "INCOMPLETE" : $met ? "met" : "VIOLATED"}]
+        puts "BLOCK sta $corner wns=[dict get $s wns] whs=[dict get $s whs] $word ([dict get $s report])[expr {[llength $unm] ? " no Liberty for: [join [lmap m $unm {lindex $m 1}] {, }]" : ""}]"
+        if {[llength $unm]} { set met 0 }
         if {!$met} { set ok 0 }
     }
     puts "BLOCK celab_cr8x8 [expr {$ok ? "pass" : "fail"}] [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"

@@ -132,23 +132,22 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
             dict set c swap_ca [list "$ref\n$head: challenge and data swapped (the C pin labelled A, the A pin labelled C)\n[string map [list @C@ $cell] {
 rename ::celab::util::pin ::celab::case::pin_ref
 proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
-    set name [string map {A C C A} $name]
-    if {$name ni {A C}} { set name [string map {XC XA} $name] }
+    switch -- $name { A { set name C } C { set name A } }
     ::celab::case::pin_ref $name $x1 $y1 $x2 $y2 $dir
 }
 }]" [dict create cell $cell grade fail check lvs reason "LVS"]]
         }
         celab_alarm_1 {
-            dict set c swap_set_reset [list "$ref\n$head: SET_B and RESET_B swapped\n[edit $ref \
+            dict set c swap_set_reset [list "[edit $ref \
                 {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N 0} \
-                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N 0 ;# case: SET_B and RESET_B swapped}]" \
+                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N 0 ;# case: SET_B and RESET_B swapped}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
                 [dict create cell $cell grade fail check lvs reason "LVS"]]
         }
         celab_srpuf_1 {
-            dict set c cut_cross [list "$ref\n$head: the cross-coupling track from the left output to the right feedback gate cut\n[edit $ref \
+            dict set c cut_cross [list "[edit $ref \
                 {rect m1 $c1 $hwb [expr {$rl + $lw}] $hwt                   ;# left output -> right fb gate} \
                 {rect m1 $c1 $hwb [expr {$xm - $ms / 2.0}] $hwt   ;# case: left output -> (cut) ...
-    rect m1 [expr {$xm + $ms / 2.0}] $hwb [expr {$rl + $lw}] $hwt   ;# ... -> right fb gate, a Metal1 space missing}]" \
+    rect m1 [expr {$xm + $ms / 2.0}] $hwb [expr {$rl + $lw}] $hwt   ;# ... -> right fb gate, a Metal1 space missing}]\n$head: the cross-coupling track from the left output to the right feedback gate cut (marked \"case:\" above)" \
                 [dict create cell $cell grade fail check lvs reason "LVS"]]
         }
     }
@@ -163,8 +162,10 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
 #         uses it instead of ref)
 #-----------------------------------------------------------------------
 proc edit {ref old new} {
-    set n [regexp -all -- "\\Q$old\\E" $ref]
-    if {$n != 1} { error "edit: \"$old\" occurs $n times in the reference" }
+    set i [string first $old $ref]
+    if {$i < 0 || [string first $old $ref [expr {$i + 1}]] >= 0} {
+        error "edit: \"$old\" does not occur exactly once in the reference"
+    }
     return [string map [list $old $new] $ref]
 }
 

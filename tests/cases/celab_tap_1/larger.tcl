@@ -32,7 +32,9 @@ namespace eval ::celab::case { variable xs 0 }
 rename ::celab::util::begin ::celab::case::begin_ref
 proc ::celab::util::begin {name n {ties 1}} {
     set w [::celab::case::begin_ref $name [expr {$n + 1}] $ties]
-    set ::celab::case::xs [expr {$w - $::celab::T(site_w)}]
+    # the reference's own width, computed as begin computes it (not w - site_w,
+    # whose rounding can move a centred drawing by a grid step)
+    set ::celab::case::xs [::celab::util::sites $n]
     return $::celab::case::xs
 }
 

@@ -13,7 +13,7 @@ Layout: `build/png/celab_decap_1.png` (made by checks/png.py from build/gds/cela
 DRC celab_decap_1 0
 LVS celab_decap_1 klayout=match netgen=match
 CHECK celab_decap_1 3 pass
-GRADE celab_decap_1 fail sites=3 ref=3
+GRADE celab_decap_1 pass sites=3 ref=3
 ```
 
 ## Size
