@@ -6,10 +6,13 @@ Usage: $PYTHON_EXE checks/lef_check.py <lef> <gds_dir>
 For every MACRO <cell> of the LEF, <gds_dir>/<cell>.gds is read with KLayout.
 A pin's GDS shape is the merged Metal1 (tech T(L_metal1)/0) polygon that touches
 the pin's Metal1 text label (T(label_dtype)) -- the same rule checks/gds_shapes.py
-uses to write the LEF. Each "RECT" of a PIN's "LAYER Metal1" port must be covered
-by that region (nothing outside it); a pin with no label in the GDS, or on a
-layer other than Metal1, is an error. A GDS label that is not a LEF pin is
-printed as a NOTE (not counted).
+uses to write the LEF. For a signal pin (not VDD/VSS) the net is grown through
+Via1 (T(L_via1)/0) to Metal2 (T(L_metal2)/0) and on to further Metal1 polygons,
+to a fixed point; the pin then has a region on each of Metal1, Via1 and Metal2.
+Each "RECT" of a PIN's port must be covered by the pin's region on the RECT's
+LAYER (nothing outside it); a pin with no label in the GDS, a RECT on any other
+layer, or a RECT on a layer where the pin has no shape is an error. A GDS label
+that is not a LEF pin is printed as a NOTE (not counted).
 
 Prints one line per problem and "LEFCHECK <n macros> <n rects> <n errors>";
 exit status 1 when any error was found.
@@ -51,27 +54,46 @@ def parse_lef(path):
 
 
 def pin_regions(gds, top, T):
-    """dict label -> merged Metal1 region (dbu) touching that label, and dbu."""
+    """dict label -> dict layer name -> merged region (dbu) of that pin's net, and dbu."""
     ly = db.Layout()
     ly.read(gds)
     cell = ly.cell(top)
     if cell is None:
         raise ValueError(f"no cell {top} in {gds}")
-    m1 = int(T["L_metal1"])
-    li = ly.find_layer(m1, 0)
-    metal = db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+
+    def region(l, d=0):
+        li = ly.find_layer(int(l), int(d))
+        return db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+
+    metal = region(T["L_metal1"]).merged()
+    via1 = region(T["L_via1"])
+    metal2 = region(T["L_metal2"]).merged()
     out = {}
-    lt = ly.find_layer(m1, int(T["label_dtype"]))
+    lt = ly.find_layer(int(T["L_metal1"]), int(T["label_dtype"]))
     if lt is not None:
         it = cell.begin_shapes_rec(lt)
         while not it.at_end():
             s = it.shape()
             if s.is_text():
                 t = s.text.transformed(it.trans())
-                hit = metal.interacting(db.Region(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1)))
-                out.setdefault(t.string, db.Region())
-                out[t.string] += hit
+                m1 = metal.interacting(db.Region(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1)))
+                m2 = db.Region()
+                if t.string not in ("VDD", "VSS") and not m1.is_empty():
+                    while True:
+                        n1, n2 = m1.count(), m2.count()
+                        m2 = metal2.interacting(via1.interacting(m1))
+                        m1 = metal.interacting(via1.interacting(m2) + m1)
+                        if m1.count() == n1 and m2.count() == n2:
+                            break
+                v = via1.interacting(m2) if not m2.is_empty() else db.Region()
+                d = out.setdefault(t.string, {"Metal1": db.Region(), "Via1": db.Region(), "Metal2": db.Region()})
+                d["Metal1"] += m1
+                d["Via1"] += v
+                d["Metal2"] += m2
             it.next()
+    for d in out.values():
+        for k in d:
+            d[k] = d[k].merged()
     return out, ly.dbu
 
 
@@ -87,21 +109,25 @@ def main(lef, gdsdir):
             continue
         regions, dbu = pin_regions(gds, macro, T)
         for pin, rects in sorted(pins.items()):
-            if pin not in regions or regions[pin].is_empty():
+            if pin not in regions or regions[pin]["Metal1"].is_empty():
                 print(f"ERROR {macro} {pin}: no Metal1 shape under a '{pin}' label in the GDS")
                 errors += 1
                 continue
             for layer, x1, y1, x2, y2 in rects:
                 nrect += 1
-                if layer != "Metal1":
-                    print(f"ERROR {macro} {pin}: RECT on {layer}, the GDS pin is on Metal1")
+                if layer not in regions[pin]:
+                    print(f"ERROR {macro} {pin}: RECT on {layer}, a pin is only on Metal1, Via1 or Metal2")
+                    errors += 1
+                    continue
+                if regions[pin][layer].is_empty():
+                    print(f"ERROR {macro} {pin}: RECT {x1} {y1} {x2} {y2} on {layer}, the pin's GDS net has no {layer}")
                     errors += 1
                     continue
                 box = db.Region(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
-                off = box - regions[pin]
+                off = box - regions[pin][layer]
                 if not off.is_empty():
                     b = off.bbox()
-                    print(f"ERROR {macro} {pin}: RECT {x1} {y1} {x2} {y2} leaves the pin's GDS shape "
+                    print(f"ERROR {macro} {pin}: RECT {x1} {y1} {x2} {y2} on {layer} leaves the pin's GDS shape "
                           f"(outside part {b.left*dbu:.3f} {b.bottom*dbu:.3f} {b.right*dbu:.3f} {b.top*dbu:.3f})")
                     errors += 1
         for label in sorted(regions):

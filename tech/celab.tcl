@@ -191,3 +191,6 @@ set ::celab::T(glitch_dstep)   0.02            ;# V, glitch bench: dip depth gri
 set ::celab::T(glitch_dmax)    0.70            ;# V, glitch bench: deepest dip of the grid (mos_ss 1.08 V -> 0.38 V)
 set ::celab::T(glitch_bisect_v) 6              ;# glitch bench: bisection steps of the dip depth per path and tail (glitch_dmax 0.70 V / 2^6 = 11 mV); replaces the glitch_dstep grid (a grid point took ~4 s)
 set ::celab::T(glitch_tails)   {0.2 1.0}       ;# (restates the value above) ns, dip continues this long after CLK 50 %: two tails keep tests/bits.test within minutes
+set ::celab::T(L_via1)         19              ;# Via1 (kit layer map 19/0; checks/lef_check.py)
+set ::celab::T(L_metal2)       10              ;# Metal2 (kit layer map 10/0; checks/lef_check.py)
+set ::celab::T(glitch_bisect)  9               ;# (restates the value above) setup-time bisection steps: 2.5 ns / 2^9 = 5 ps, fewer ngspice runs (each ~1 s idle, ~15 s on a loaded machine)

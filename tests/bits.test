@@ -1,6 +1,6 @@
 # tests/bits.test -- tcl/celab/bits.tcl: bit behaviour of the security cells on
 # their extracted netlists (skew test of the NAND pairs, unskewed control,
-# metastable latch sweep). ngspice runs: a few minutes in all.
+# metastable latch sweep, glitch canary vs kit path). ngspice runs: a few minutes in all.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 #--- netlist handling (no simulation) ------------------------------------
@@ -59,5 +59,31 @@ test bits-mtrng-typ "mtrng: every offset resolves; large offsets of either sign 
     set bits [lmap r $rows { lindex $r 2 }]
     list [expr {"?" ni $bits}] [lindex $bits 0] [lindex $bits end]
 } -result {1 1 0}
+
+#--- glitch canary (graded) ------------------------------------------------
+# Each path's D leads CLK by glitch_setup_factor x its own no-dip setup time
+# (measured at that corner); the canary must lose the captured 1 at a
+# shallower supply dip than the kit reference path (buf_1 x2 -> dfrbp_1), the
+# two bisection intervals disjoint, at every dip width and both corners.
+test bits-glitch-canary "celab_glitch_1 (extracted): canary mis-captures at a shallower dip than the kit path, typ and slow" -body {
+    set pex [::celab::sim::ensure_pex celab_glitch_1]
+    set ::GLITCH [::celab::bits::report_glitch celab_glitch_1 $pex extracted]
+    set rows {}
+    dict for {cn g} [dict get $::GLITCH data] {
+        dict for {tl t} [dict get $g thr] {
+            lassign [dict get $t canary] cl ch; lassign [dict get $t ref] rl rh
+            lappend rows [list $cn $tl [expr {$ch ne "" && $ch > 0 && ($rh eq "" || $ch <= $rl)}]]
+        }
+    }
+    list [dict get $::GLITCH pass] [llength $rows] [lsort -unique [lmap r $rows { lindex $r 2 }]]
+} -result {1 4 1}
+
+# Negative control: the same bench with the kit dfrbp_1 in the canary seat
+# (tests/cases/celab_glitch_1/glitch_kitff.spice) -- both paths are the kit
+# path, so the "canary" cannot be first: the check must say no.
+test bits-glitch-control "the glitch check fails when the canary seat holds the kit flop (typ)" -body {
+    set net [file join $::ROOT tests cases celab_glitch_1 glitch_kitff.spice]
+    dict get [::celab::bits::report_glitch glitch_kitff $net control typ] pass
+} -result 0
 
 cleanupTests

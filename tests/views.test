@@ -153,7 +153,7 @@ proc lefcheck {lef} {
     cd $here
     return [list $st [lindex [regexp -inline -line {^LEFCHECK.*$} $out] 0] $out]
 }
-test views-lefcheck {every LEF pin rectangle lies on its pin's Metal1 shape in the GDS} -body {
+test views-lefcheck {every LEF pin rectangle lies on its pin's Metal1, Via1 or Metal2 shape in the GDS} -body {
     lassign [lefcheck [file join $::ROOT views celab13.lef]] st line out
     if {$st} { puts $out }
     list $st [lindex $line end]
@@ -162,7 +162,7 @@ test views-lefcheck-damage {a LEF pin moved off its shape is caught} -body {
     # move the first RECT of celab_rostage_1 pin A 1 um to the right
     set t [slurp [file join $::ROOT views celab13.lef]]
     set a [string first "PIN A" $t [string first "MACRO celab_rostage_1" $t]]
-    set r [string first "RECT" $t $a]
+    set r [string first "RECT " $t $a]
     set e [string first ";" $t $r]
     lassign [string range $t [expr {$r + 4}] [expr {$e - 1}]] x1 y1 x2 y2
     set moved "RECT [expr {$x1 + 1.0}] $y1 [expr {$x2 + 1.0}] $y2 "
@@ -170,5 +170,36 @@ test views-lefcheck-damage {a LEF pin moved off its shape is caught} -body {
     lassign [lefcheck [file join $D celab13.lef]] st line out
     list $st [expr {[lindex $line end] > 0}] [regexp {ERROR celab_rostage_1 A: RECT} $out]
 } -result {1 1 1}
+
+# move_rect: the LEF text with the first RECT after "LAYER <layer>" inside a
+# PIN (not OBS) moved by dx um; result {text macro pin} ("" when none)
+proc move_rect {t layer dx} {
+    set pos 0
+    while {[set a [string first "      LAYER $layer ;" $t $pos]] >= 0} {
+        set pos [expr {$a + 1}]
+        set pin [string last "  PIN " $t $a]
+        set obs [string last "  OBS" $t $a]
+        set mac [string last "MACRO " $t $a]
+        if {$pin < 0 || $obs > $pin || $mac > $pin} continue
+        set r [string first "RECT " $t $a]
+        set e [string first ";" $t $r]
+        lassign [string range $t [expr {$r + 4}] [expr {$e - 1}]] x1 y1 x2 y2
+        set moved "RECT [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2 "
+        return [list [string replace $t $r [expr {$e - 1}] $moved] \
+                    [lindex [string range $t $mac [string first \n $t $mac]] 1] \
+                    [lindex [string range $t $pin [string first \n $t $pin]] 1]]
+    }
+    return ""
+}
+foreach layer {Metal2 Via1} {
+    test views-lefcheck-damage-$layer "a $layer pin RECT moved off its shape is caught" -body {
+        set m [move_rect [slurp [file join $::ROOT views celab13.lef]] $layer 1.0]
+        if {$m eq ""} { error "views/celab13.lef has no $layer pin RECT" }
+        lassign $m t macro pin
+        spit [file join $D celab13_$layer.lef] $t
+        lassign [lefcheck [file join $D celab13_$layer.lef]] st line out
+        list $st [expr {[lindex $line end] > 0}] [regexp "ERROR $macro $pin: RECT \[^\n\]* on $layer leaves" $out]
+    } -result {1 1 1}
+}
 
 cleanupTests

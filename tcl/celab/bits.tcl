@@ -250,7 +250,8 @@ proc ::celab::bits::skew {cell corner {pick fb}} {
 #   cell corner
 # result: dict nodes {A B} rows {{ioff_nA dv_mV bit t_settle_ns} ...}
 #         (t_settle: CLK 50% falling -> Q at 0.1 VDD falling or 0.9 VDD
-#         rising, "" when Q does not get there)
+#         rising, "settled before CLK 50 %" when Q is already past that
+#         level at CLK 50 %, "" when Q does not get there)
 #-----------------------------------------------------------------------
 proc ::celab::bits::mtrng {cell corner} {
     set r [::celab::sim::root]
@@ -294,7 +295,8 @@ proc ::celab::bits::mtrng {cell corner} {
     append d "  meas tran vq find v(q) at=[expr {$tend - 0.01}]n\n"
     append d "  meas tran t10 when v(q)=[expr {0.1 * $vdd}] fall=1 td=${tc}n\n"
     append d "  meas tran t90 when v(q)=[expr {0.9 * $vdd}] rise=1 td=${tc}n\n"
-    foreach m {dab dbb vq t10 t90} { append d "  echo BITS \$i $m \$&$m\n" }
+    append d "  meas tran vqc find v(q) at=${tc}n\n"
+    foreach m {dab dbb vq t10 t90 vqc} { append d "  echo BITS \$i $m \$&$m\n" }
     append d "  destroy all\nend\n.endc\n.end\n"
     ::celab::sim::spice_run [file join $dir $corner] mtrng $d
     set f [open [file join $dir $corner mtrng.log]]; set log [read $f]; close $f
@@ -311,8 +313,14 @@ proc ::celab::bits::mtrng {cell corner} {
         set ts ""
         if {$bit eq "0" && [dict exists $e t10]} { set ts [expr {[dict get $e t10] * 1e9 - $tc}] }
         if {$bit eq "1" && [dict exists $e t90]} { set ts [expr {[dict get $e t90] * 1e9 - $tc}] }
+        # Q already past the 10 % / 90 % level of its final value at CLK 50 %
+        # (large offsets at mos_ss): no crossing after CLK to time
+        if {$ts eq "" && [dict exists $e vqc] &&
+            (($bit eq "0" && [dict get $e vqc] < 0.1 * $vdd) || ($bit eq "1" && [dict get $e vqc] > 0.9 * $vdd))} {
+            set ts "settled before CLK 50 %"
+        }
         lappend rows [list $i [format %.2f [expr {([dict get $e dab] - [dict get $e dbb]) * 1e3}]] $bit \
-                          [expr {$ts eq "" ? "" : [format %.3f $ts]}]]
+                          [expr {$ts eq "" || ![string is double $ts] ? $ts : [format %.3f $ts]}]]
     }
     return [dict create nodes [list $na $nb] rows $rows]
 }
@@ -580,17 +588,17 @@ proc ::celab::bits::glitch {netlist subckt corner dir} {
         dict set widths $tl [format %.3f $pw]
         set run ""
         foreach p {c r} {
-            append run "  let low$p = $vdd - d$p\n"
-            append run "  alter @vs$p\[pulse\] = \[ $vdd \$&low$p [expr {$ts * 1e-9}] 5e-11 5e-11 [expr {$pw * 1e-9}] 1e-7 \]\n"
+            append run "  let vlow$p = $vdd - dep$p\n"
+            append run "  alter @vs$p\[pulse\] = \[ $vdd \$&vlow$p [expr {$ts * 1e-9}] 5e-11 5e-11 [expr {$pw * 1e-9}] 1e-7 \]\n"
         }
         append run "  tran 0.01n ${tread}n\n  meas tran vqc find v(qc) at=[expr {$tread - 0.01}]n\n  meas tran vqr find v(qr) at=[expr {$tread - 0.01}]n\n"
         foreach dp [list 0 $dmax] {
-            append d "let dc = $dp\nlet dr = $dp\n$run  echo GL bound $tl $dp \$&vqc \$&vqr\n  destroy all\n"
+            append d "let depc = $dp\nlet depr = $dp\n$run  echo GL bound $tl $dp \$&vqc \$&vqr\n  destroy all\n"
         }
-        append d "let loc = 0\nlet lor = 0\nlet hic = $dmax\nlet hir = $dmax\n"
-        append d "repeat [T glitch_bisect_v]\n  let dc = (loc + hic) / 2\n  let dr = (lor + hir) / 2\n$run"
-        foreach p {c r} { append d "  if vq$p > thr\n    let lo$p = d$p\n  else\n    let hi$p = d$p\n  end\n" }
-        append d "  echo GL step $tl \$&dc \$&vqc \$&dr \$&vqr\n  destroy all\nend\necho GL thr $tl \$&loc \$&hic \$&lor \$&hir\n"
+        append d "let dloc = 0\nlet dlor = 0\nlet dhic = $dmax\nlet dhir = $dmax\n"
+        append d "repeat [T glitch_bisect_v]\n  let depc = (dloc + dhic) / 2\n  let depr = (dlor + dhir) / 2\n$run"
+        foreach p {c r} { append d "  if vq$p > thr\n    let dlo$p = dep$p\n  else\n    let dhi$p = dep$p\n  end\n" }
+        append d "  echo GL step $tl \$&depc \$&vqc \$&depr \$&vqr\n  destroy all\nend\necho GL thr $tl \$&dloc \$&dhic \$&dlor \$&dhir\n"
     }
     append d ".endc\n.end\n"
     ::celab::sim::spice_run $dir dips $d

@@ -2,8 +2,10 @@
 #
 #   celab grade-timing ?-out <file>? ?cell ...?
 #
-# Grades each staff reference (default celab_alarm_1, a typical latch cell that
-# goes through every step) with bin/celab grade, reads the seconds of each step
+# Grades each staff reference (default celab_shield_1, a typical logic cell that
+# goes through every step; a generator that sources another file cannot be
+# submitted as one file), submitted as build/grade-timing/timing_<cell>.tcl,
+# with bin/celab grade, reads the seconds of each step
 # from the grade's report.md and writes a short Markdown table (default
 # reports/grade_timing.md) with the machine it ran on.
 
@@ -43,7 +45,7 @@ proc ::celab::cmd::grade-timing {args} {
     set root $::celab::main::root
     set out [file join $root reports grade_timing.md]
     if {[lindex $args 0] eq "-out"} { set out [file normalize [lindex $args 1]]; set args [lrange $args 2 end] }
-    set cells [expr {[llength $args] ? $args : {celab_alarm_1}}]
+    set cells [expr {[llength $args] ? $args : {celab_shield_1}}]
     set cpus ?
     catch { set cpus [string trim [exec nproc]] }
     set load ?
@@ -52,7 +54,11 @@ proc ::celab::cmd::grade-timing {args} {
     set ok 1
     set steps {intake build template drc lvs sim area}
     foreach cell $cells {
-        set gen [file join $root cells $cell $cell.tcl]
+        # the staff generator submitted as a student file under its own name
+        # (so its scratch folder is not that of another grade of the reference)
+        set gen [file join $root build grade-timing timing_$cell.tcl]
+        file mkdir [file dirname $gen]
+        file copy -force [file join $root cells $cell $cell.tcl] $gen
         set t0 [clock milliseconds]
         if {[catch {exec [info nameofexecutable] [file join $root bin celab] grade $cell $gen 2>@1} res]} {
             puts "grade $cell failed to run: [lindex [split $res \n] end]"; set ok 0; continue
@@ -74,7 +80,7 @@ proc ::celab::cmd::grade-timing {args} {
     puts $f "Written by `tclsh bin/celab grade-timing [join $cells]` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC;"
     puts $f "$cpus CPUs, load average before the run $load (other jobs may share the machine)."
     puts $f "Seconds of each step as the grade's report.md gives them (sim covers every corner;"
-    puts $f "\"ref\" is building and measuring the staff reference for the area step).\n"
+    puts $f "\"ref\" is building and measuring the staff reference, the time of the area step,\nwhose own row gives no seconds: \"-\").\n"
     puts $f "| cell | grade | [join $steps { | }] | ref | whole grade | wall |"
     puts $f "|[string repeat ---| [expr {[llength $steps] + 5}]]"
     foreach r $rows { puts $f "| [join $r { | }] |" }

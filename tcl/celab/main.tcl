@@ -286,6 +286,19 @@ proc ::celab::main::cmd_lvs {cell} {
     set n [lvs_netgen [dict get $e lvs] $cdl $cell [file join $b lvs $cell netgen]]
     set kl [expr {[dict get $k match] ? "match" : "MISMATCH"}]
     set ng [expr {[dict get $n match] ? "match" : "MISMATCH"}]
+    if {[devices $cdl] == 0} {
+        # a cell without devices (tap): both engines compare nothing; what can
+        # be checked is that the layout has no devices either
+        set kx [glob -nocomplain [file join $b lvs $cell klayout *_extracted.cir]]
+        set kd [expr {[llength $kx] ? [devices [lindex $kx 0]] : -1}]
+        set md [devices [dict get $e lvs]]
+        set kl [expr {$kd == 0 ? "n/a(no-devices)" : "MISMATCH"}]
+        set ng [expr {$md == 0 ? "n/a(no-devices)" : "MISMATCH"}]
+        set line "LVS $cell klayout=$kl netgen=$ng"
+        save_result $cell lvs $line
+        puts $line
+        return [expr {$kd == 0 && $md == 0}]
+    }
     set line "LVS $cell klayout=$kl netgen=$ng"
     save_result $cell lvs $line
     puts $line
@@ -349,4 +362,14 @@ proc ::celab::main::table {cells} {
     file mkdir [file join $root build]
     set f [open [file join $root build table.md] w]; puts -nonewline $f $out; close $f
     puts -nonewline $out
+}
+
+#-----------------------------------------------------------------------
+# devices: number of transistor lines (M... or X... sg13_*) in a netlist
+#   file   CDL or SPICE file
+# result: count
+#-----------------------------------------------------------------------
+proc ::celab::main::devices {file} {
+    set f [open $file]; set x [read $f]; close $f
+    return [llength [regexp -all -inline -line -nocase {^\s*[MX]\S*\s.*\msg13_(lv|hv)_(n|p)mos\M} $x]]
 }

@@ -151,8 +151,7 @@ proc ::celab::nandpair::draw {cell nsites inL inR outL outR {tie 0}} {
     rect m1 $lnd $lwb [expr {$lnd + $lw}] $lcy2
     set rl [mx $lnd $lw]
     rect m1 $rl $hcy1 [expr {$rl + $lw}] $hwt
-    rect m1 $c1 $hwb [expr {$xm - $ms / 2.0}] $hwt   ;# case: left output -> (cut) ...
-    rect m1 [expr {$xm + $ms / 2.0}] $hwb [expr {$rl + $lw}] $hwt   ;# ... -> right fb gate, a Metal1 space missing
+    rect m1 [expr {$c1 + $c + $ms}] $hwb [expr {$rl + $lw}] $hwt   ;# case: cut, starts a Metal1 space right of the left output
     rect m1 $lnd $lwb [expr {[mx $c1 $c] + $c}] $lwt           ;# right output -> left fb gate
     # --- output pins on the straps in the band
     pin $outL $c1 $piny1 [expr {$c1 + $c}] $piny2 output
@@ -231,4 +230,4 @@ proc ::celab::celab_srpuf_1::draw {} {
 }
 
 # ----------------------------------------------------------------------
-# case made by tests/cases/make_cases.tcl from cells/celab_srpuf_1/celab_srpuf_1.tcl: the cross-coupling track from the left output to the right feedback gate cut (marked "case:" above)
+# case made by tests/cases/make_cases.tcl from cells/celab_srpuf_1/celab_srpuf_1.tcl: the cross-coupling track from the left output to the right feedback gate cut at the output (marked "case:" above)

@@ -14,14 +14,48 @@
 Commands (procs in `tcl/celab/block.tcl`):
 
     tclsh bin/celab flow synth        # build/flow/celab_cr8x8_gl.v (lab), _kit.v, _orfs.v
-    tclsh bin/celab flow sim          # Icarus RTL vs GL, all 256 challenges x 2 modes
-    tclsh bin/celab flow area         # flow/area.md
-    tclsh bin/celab block             # ORFS; lists what is missing (views/celab13.lef, views/celab13_{typ,slow,fast}.lib, GDS)
-    tclsh tests/flow.test
+    tclsh bin/celab flow sim          # Icarus RTL vs GL (real lab models), all 256 challenges x 2 modes
+    tclsh bin/celab flow area         # flow/area.md (lab areas = LEF SIZE of views/celab13.lef)
+    tclsh bin/celab block             # synth -> ORFS -> build/block/celab_cr8x8.{gds,v,cdl} -> DRC, LVS, STA
+    tclsh bin/celab block -skip_orfs  # the checks again on the last build/orfs run
+    tclsh tests/flow.test             # runs `bin/celab block` once and checks its outputs
 
-Lab cell models come from `cells/<cell>/<cell>.v`. While one is missing the
-simulation stops and names it; `CELAB_TEMP_MODELS=1` lets a temporary model
-in `build/flow/models/` stand in (for testing the flow only).
-Tap and decap cells are placed by the physical flow (`tapcell.tcl`,
-`FILL_CELLS`), not instanced in the RTL. `ro_en` must stay 0 in simulation:
-a free-running ring cannot be simulated with zero delays.
+Simulation: the gate-level netlist runs on the lab cells' own models
+`cells/<cell>/<cell>.v` (there is no stand-in model any more); the primitives
+in `primitives.v` mirror them (header: the contract).  Outputs are compared
+once a clock, 2 ns after the falling edge (the TRNG model resolves on the
+falling edge and is x while clk = 1).  In mode 1 (simultaneous launch) every
+arbiter sees a tie: its model cannot know the winner and the RTL says x; those
+resp bits are counted (`tiebits`) and not compared, everything else is.
+`ro_en` must stay 0: a free-running ring cannot be simulated with zero delays.
+
+`bin/celab block` (what `make block` runs):
+1. Yosys with `celab_techmap.v` -> `build/flow/celab_cr8x8_orfs.v` (given to ORFS
+   as SYNTH_NETLIST_FILES, so every lab cell instance stays as written).
+2. OpenROAD-flow-scripts, platform ihp-sg13g2, `flow/config.mk`, NUM_CORES = nproc,
+   work dir `build/orfs`, log `build/block/orfs.log`.  Lab views: ADDITIONAL_LEFS
+   views/celab13.lef, ADDITIONAL_{TYP,SLOW,FAST}_LIBS views/celab13_*.lib,
+   ADDITIONAL_GDS build/gds/celab_*.gds.  Antenna repair uses the platform's
+   diode sg13g2_antennanp.  Fill: celab_decap_1, sg13g2_decap_8/4, sg13g2_fill_2/1.
+3. `build/block/celab_cr8x8.gds` (ORFS 6_final.gds: merged with the kit's and the
+   lab's GDS), `celab_cr8x8.v` (routed netlist), `celab_cr8x8.cdl` (OpenROAD
+   `write_cdl -include_fillers` with `build/block/celab13_block_cells.cdl` = the
+   kit's sg13g2_stdcell.cdl + every cells/*/*.cdl).
+4. Kit `run_drc.py --no_density --mp=<nproc>` on the merged GDS (`build/block/drc`).
+5. Kit `run_lvs.py` (KLayout) merged GDS vs `celab_cr8x8.cdl` (`build/block/lvs`).
+6. OpenSTA, kit + lab Liberty, `celab_cr8x8.sdc` (20 ns clock), routed SPEF, three
+   corners (`build/block/sta_<corner>.rpt`); a lab cell with no Liberty is
+   reported as INCOMPLETE (its arcs are not timed), never as met.
+
+Taps: every lab cell, like every kit cell, carries its own ptap/ntap under the
+rails (util::begin ... 1), so no row needs a tap for LU.a/LU.b.  The flow still
+places celab_tap_1 every 40 um (`tapcell.tcl`, after the platform's cut_rows):
+there it only adds substrate/NWell ties (more tie contacts, lower well
+resistance) and shows the lab tap abutting kit and lab cells in a routed block;
+it is not needed for latch-up in this block.
+
+Lab LEF pins: a signal pin of views/celab13.lef is the pin's Metal1 plus the
+Metal2 straps and Via1 cuts joined to it inside the cell (checks/gds_shapes.py);
+with the strap as OBS the router found no access point (DRT-0073) on 44 pins.
+
+Measured `bin/celab block` (whole: synth to merged DRC/LVS/STA): see below.
