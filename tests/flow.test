@@ -135,6 +135,20 @@ test flow-4.4 {block: kit KLayout LVS, merged GDS vs routed netlist (kit + lab C
     lrange [blockline lvs] 0 2
 } -result {BLOCK lvs match}
 
+test flow-4.4b {block LVS fails on a reference with one kit inverter's input and output swapped} -body {
+    set d [file join $::ROOT build block]
+    set fh [open [file join $d celab_cr8x8_lvs.cdl]]; set x [read $fh]; close $fh
+    # first inverter instance of the block: "X<name> <n1> <n2> VDD VSS sg13g2_inv_1"
+    regexp -indices -line {^(X\S+) (\S+) (\S+) (VDD VSS sg13g2_inv_1)$} $x span
+    set line [string range $x {*}$span]
+    regexp {^(X\S+) (\S+) (\S+) (.*)$} $line -> n a b rest
+    set x [string replace $x {*}$span "$n $b $a $rest"]
+    set bad [file join $d broken_lvs.cdl]
+    set fh [open $bad w]; puts -nonewline $fh $x; close $fh
+    set l [::celab::flow::block_lvs [file join $d celab_cr8x8.gds] $bad celab_cr8x8 [file join $d lvs_broken]]
+    dict get $l match
+} -result 0
+
 test flow-4.5 {block: OpenSTA with the lab Liberty meets flow/celab_cr8x8.sdc at 3 corners} -body {
     lmap c {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C} { lindex [blockline "sta $c"] 5 }
 } -result {met met met}

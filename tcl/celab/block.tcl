@@ -153,7 +153,8 @@ proc ::celab::flow::sim {{netlist ""} {tag gl}} {
 #   netlist  GL netlist
 #   out      file to write
 #   how      inv2buf: the first sg13g2_inv_1 that drives a celab_srpuf_1 RESET_B
-#            whose INIT is 1 becomes a sg13g2_buf_1 (the reset inverter lost)
+#            whose INIT is 0 (with INIT 1 the
+#            reset value and the bit are both 1: the fault would not show) becomes a sg13g2_buf_1 (the reset inverter lost)
 #            xor2xnor: the first sg13g2_xor2_1 becomes a sg13g2_xnor2_1
 # result: out; an error if the pattern is not found
 #-----------------------------------------------------------------------
@@ -167,13 +168,13 @@ proc ::celab::flow::break_netlist {netlist out {how inv2buf}} {
         set f [open $out w]; puts -nonewline $f $x; close $f
         return $out
     }
-    # net on RESET_B of an INIT=1 SR-PUF cell
+    # net on RESET_B of an INIT=0 SR-PUF cell
     set net ""
     foreach {all body} [regexp -all -inline {celab_srpuf_1\s*#\(([^;]*?);} $x] {
-        if {[regexp {\.INIT\((?:\d+'s?[hdb])?0*1\)} $body] &&
+        if {[regexp {\.INIT\((?:\d+'s?[hdb])?0+\)} $body] &&
             [regexp {\.RESET_B\(([^)]+)\)} $body -> n]} { set net [string trim $n]; break }
     }
-    if {$net eq ""} { error "break_netlist: no celab_srpuf_1 with INIT 1 in $netlist" }
+    if {$net eq ""} { error "break_netlist: no celab_srpuf_1 with INIT 0 in $netlist" }
     set pat "sg13g2_inv_1\\s+(\\S+)\\s*\\(\\s*\\.A\\(\[^)\]+\\),\\s*\\.Y\\([string map {\\ \\\\ . \\. [ \\[ ] \\]} $net]\\)\\s*\\);"
     if {![regexp -indices $pat $x span]} { error "break_netlist: no sg13g2_inv_1 drives $net" }
     set inst [string range $x {*}$span]
@@ -387,6 +388,28 @@ proc ::celab::flow::block_cdl {out} {
 }
 
 #-----------------------------------------------------------------------
+# block_lvs: the kit's KLayout LVS (run_lvs.py) of a block, hierarchical
+# (--run_mode=deep): every kit and lab cell is compared with its own CDL
+# subcircuit and the top with the cells as subcircuits.  (The deck's flat
+# mode matched the circuit but failed its top-port check, flag_missing_ports,
+# because flattening drops the block's port names.)
+#   gds cdl top dir   layout, reference (cell CDL + block CDL), top, run folder
+# result: dict match 0|1 reason <text> report <log>
+#-----------------------------------------------------------------------
+proc ::celab::flow::block_lvs {gds cdl top dir} {
+    file delete -force $dir
+    file mkdir $dir
+    set deck [file join [::celab::main::pdk] libs.tech klayout tech lvs run_lvs.py]
+    catch {exec $::env(PYTHON_EXE) $deck --layout=$gds --netlist=$cdl --topcell=$top \
+               --run_mode=deep --run_dir=$dir >& [file join $dir run.log]}
+    set f [open [file join $dir run.log]]; set x [read $f]; close $f
+    set match [regexp {Congratulations! Netlists match} $x]
+    set reason [expr {$match ? "netlists match" : "netlists do not match"}]
+    if {!$match && [regexp -line {(ERROR.*)$} $x -> e]} { set reason [string trim $e] }
+    return [dict create match $match reason $reason report [file join $dir run.log]]
+}
+
+#-----------------------------------------------------------------------
 # block_sta: OpenSTA on the routed netlist with the kit's and the lab's
 # Liberty (one corner), flow/celab_cr8x8.sdc and the routed parasitics
 #   dir     build/block
@@ -431,7 +454,8 @@ proc ::celab::flow::block_sta {dir corner spef} {
 #      and routes it, run dir build/orfs
 #   3. build/block/celab_cr8x8.gds (6_final.gds: merged with the kit's and
 #      the lab's GDS), celab_cr8x8.v (routed netlist, physical cells too)
-#      and celab_cr8x8.cdl (write_cdl with the combined cell CDL)
+#      and celab_cr8x8.cdl (write_cdl with the combined cell CDL);
+#      celab_cr8x8_lvs.cdl = the cell CDL (kit + lab) + celab_cr8x8.cdl
 #   4. kit run_drc.py --no_density on the merged GDS (build/block/drc)
 #   5. kit run_lvs.py against celab_cr8x8.cdl (build/block/lvs)
 #   6. OpenSTA with the lab Liberty, 3 corners (build/block/sta_*.rpt)
@@ -484,6 +508,11 @@ proc ::celab::cmd::block {args} {
     if {[catch {exec openroad -no_init -no_splash -exit [file join $out write_cdl.tcl] >& [file join $out write_cdl.log]}] || ![file exists $cdl]} {
         puts "BLOCK cdl fail (see [file join $out write_cdl.log])"; return 1
     }
+    # LVS reference: the cell subcircuits (kit + lab) followed by the block
+    set lvscdl [file join $out ${top}_lvs.cdl]
+    set o [open $lvscdl w]
+    foreach f [list $cells $cdl] { set i [open $f]; puts $o [read $i]; close $i }
+    close $o
     # merged DRC: the kit's deck, no rule switched off
     set ddir [file join $out drc]; file delete -force $ddir; file mkdir $ddir
     set deck [file join [::celab::main::pdk] libs.tech klayout tech drc run_drc.py]
@@ -503,7 +532,7 @@ proc ::celab::cmd::block {args} {
     if {$n != 0} { set ok 0 }
     # LVS: the kit's KLayout deck, merged GDS against the routed netlist
     set t1 [clock milliseconds]
-    set l [::celab::main::lvs_klayout [file join $out $top.gds] $cdl $top [file join $out lvs]]
+    set l [::celab::flow::block_lvs [file join $out $top.gds] $lvscdl $top [file join $out lvs]]
     puts "BLOCK lvs [expr {[dict get $l match] ? "match" : "fail"}] [dict get $l reason] ([format %.0f [expr {([clock milliseconds] - $t1) / 1000.0}]] s, [dict get $l report])"
     if {![dict get $l match]} { set ok 0 }
     # timing: OpenSTA, kit + lab Liberty, three corners, routed parasitics
