@@ -107,21 +107,28 @@ test flow-4.0 {lab LEF: a signal pin includes its Metal2 strap (router access)} 
     list [regexp {LAYER Metal1} $p] [regexp {LAYER Metal2} $p]
 } -result {1 1}
 
-# the whole block flow, once: synth, ORFS route, merged GDS, DRC, LVS, STA
-set ::blockrc [catch {exec tclsh [file join $::ROOT bin celab] block 2>@1} ::blockout]
-puts $::blockout
+# the whole block flow, once for all flow-4.* tests (run by the first of them
+# that is selected): synth, ORFS route, merged GDS, DRC, LVS, STA
+proc blockrun {} {
+    if {[info exists ::blockrc]} return
+    set ::blockrc [catch {exec tclsh [file join $::ROOT bin celab] block 2>@1} ::blockout]
+    puts $::blockout
+}
 proc blockline {step} {
+    blockrun
     foreach l [split $::blockout \n] { if {[string match "BLOCK $step *" $l]} { return $l } }
     return "no BLOCK $step line"
 }
 
 test flow-4.1 {block: ORFS places and routes celab_cr8x8; merged GDS and netlist written} -body {
+    blockrun
     set d [file join $::ROOT build block]
     list [regexp {^BLOCK orfs done} [blockline orfs]] \
         [file exists [file join $d celab_cr8x8.gds]] [file exists [file join $d celab_cr8x8.cdl]]
 } -result {1 1 1}
 
 test flow-4.2 {block: every lab logic cell, the lab tap and the kit's cells are in the routed netlist} -body {
+    blockrun
     set fh [open [file join $::ROOT build block celab_cr8x8.cdl]]; set x [read $fh]; close $fh
     list {*}[lmap c [concat $::celab::flow::logic_cells celab_tap_1] {expr {[regexp "\\m$c\\M" $x] ? "" : $c}}] \
         [regexp {sg13g2_dfrbpq_1} $x]
@@ -136,6 +143,7 @@ test flow-4.4 {block: kit KLayout LVS, merged GDS vs routed netlist (kit + lab C
 } -result {BLOCK lvs match}
 
 test flow-4.4b {block LVS fails on a reference with one kit inverter's input and output swapped} -body {
+    blockrun
     set d [file join $::ROOT build block]
     set fh [open [file join $d celab_cr8x8_lvs.cdl]]; set x [read $fh]; close $fh
     # first inverter instance of the block: "X<name> <n1> <n2> VDD VSS sg13g2_inv_1"
@@ -154,6 +162,7 @@ test flow-4.5 {block: OpenSTA with the lab Liberty meets flow/celab_cr8x8.sdc at
 } -result {met met met}
 
 test flow-4.6 {block: overall pass} -body {
+    blockrun
     list $::blockrc [regexp {BLOCK celab_cr8x8 pass} $::blockout]
 } -result {0 1}
 

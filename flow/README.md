@@ -58,4 +58,19 @@ Lab LEF pins: a signal pin of views/celab13.lef is the pin's Metal1 plus the
 Metal2 straps and Via1 cuts joined to it inside the cell (checks/gds_shapes.py);
 with the strap as OBS the router found no access point (DRT-0073) on 44 pins.
 
-Measured `bin/celab block` (whole: synth to merged DRC/LVS/STA): see below.
+Measured `tclsh bin/celab block` (whole: synth, ORFS, merged DRC, LVS, STA), 4 cores
+(nproc = 4), on 2026-12-16 while other helpers loaded the machine:
+
+| run | load avg | ORFS | DRC (--mp=4) | LVS (deep) | total |
+|---|---:|---:|---:|---:|---:|
+| 01:27 (signal pins with M2, no Via1 in LEF: 16 DRC errors, V1.a/M2.c1) | ~11-25 | 140 s | 135 s | - | 289 s |
+| 01:36 (LEF as now) | ~25 | 440 s | 142 s | 10 s | 593 s |
+| 01:49, inside tests/flow.test | ~32-35 | 484 s | 183 s | 12 s | 680 s |
+
+Under that load the whole run did NOT fit in 10 minutes (680 s); the
+detailed router's pin access (single thread) and global route took most of
+the ORFS time.  An unloaded 4-core time is still to be measured.
+Timing: 20 ns clock (flow/celab_cr8x8.sdc); kit-cell paths have setup slack
+15.1 ns (typ), 14.6 ns (slow), 15.4 ns (fast), hold slack >= 0.156 ns; the
+lab cells without Liberty (all but celab_rostage_1, tap, decap in
+views/celab13_*.lib at 01:33) are reported INCOMPLETE, so timing is not yet closed.

@@ -14,6 +14,7 @@ DRC celab_alarm_1 0
 LVS celab_alarm_1 klayout=match netgen=match
 CHECK celab_alarm_1 6 pass
 SIM celab_alarm_1 pass sequence celab_alarm_1.seq match at typ and slow corners
+GRADE celab_alarm_1 pass sites=6 ref=6
 ```
 
 ## Size
