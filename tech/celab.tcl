@@ -96,7 +96,6 @@ set ::celab::T(L_nwell)        31              ;# NWell
 
 #--- band between the NMOS and PMOS rows ---------------------------------
 set ::celab::T(cont_poly_act)  0.14            ;# Cont on GatPoly to Activ (Cnt.e)
-set ::celab::T(tap_sites)      1               ;# celab_tap_1 width in sites (one contact column per tie)
 set ::celab::T(decap_sites)    3               ;# celab_decap_1 width in sites (gate length follows from it)
 #--- simulation corners and benches (tcl/celab/sim.tcl) ------------------
 set ::celab::T(temp)           25              ;# C, typical corner temperature (kit typ_1p20V_25C)
@@ -112,7 +111,6 @@ set ::celab::T(meas_load)      0.0648          ;# pF, output load of the delay b
 set ::celab::T(meas_slew_lo)   0.20            ;# kit Liberty slew_lower_threshold_pct (20%)
 set ::celab::T(meas_slew_hi)   0.80            ;# kit Liberty slew_upper_threshold_pct (80%)
 set ::celab::T(meas_step)      4.0             ;# ns, one step of the delay/leakage bench
-set ::celab::T(leak_hold)      20.0            ;# ns, hold time of each static state; leakage averaged over its last half
 set ::celab::T(ring_stages)    11              ;# odd number of NAND stages in the ring-oscillator bench
 set ::celab::T(ring_time)      20.0            ;# ns, enabled time of the ring bench (frequency from the last half)
 set ::celab::T(rostage1_sites) 4               ;# celab_rostage_1 width in sites (kit sg13g2_nand2_1 is 4)
@@ -130,7 +128,6 @@ set ::celab::T(temp_fast)      -40             ;# C, fast corner temperature (ki
 set ::celab::T(mos_fast)       mos_ff          ;# cornerMOSlv.lib section for the fast corner
 set ::celab::T(char_jobs)      4               ;# ngspice processes run at once by bin/celab lib (4 cores)
 set ::celab::T(char_settle)    8.0             ;# ns after an input ramp for the output to settle (slow corner, 0.3 pF x2 load)
-set ::celab::T(char_tstep)     0.005           ;# ns, ngspice .tran step of the characterisation benches
 set ::celab::T(char_resim_tol) 0.10            ;# relative error allowed between a fresh run and the table's bilinear value
 #--- celab_mtrng_1 / celab_glitch_1 (helper H6) ---------------------------
 set ::celab::T(nw_nact_sp)     0.31            ;# NWell space to N+Activ (NW.d): caps NMOS Activ top at nwell_y1 - 0.31
@@ -141,15 +138,9 @@ set ::celab::T(pad_m1_h)       0.32            ;# gate pad Metal1 height: 0.29 x
 set ::celab::T(mtrng_sites)    12              ;# celab_mtrng_1 width: 5.25 um of Activ from Cnt/Gat/Act rules + wide straps (fits 12 sites)
 set ::celab::T(mtrng_latch_wn) 0.30            ;# latch/load NMOS W: Cnt.a + 2 Cnt.c; weak so the equaliser wins (ngspice: diff decays at tt/ss/sf/fs/ff)
 set ::celab::T(mtrng_latch_wp) 0.42            ;# latch/load PMOS W: puts the latch trip point near VDD/2 (0.60 V tt)
-set ::celab::T(mtrng_tg_w)     0.70            ;# equaliser NMOS and PMOS W: largest that leaves room for the pad below/above (NW.d, M1.b to rails)
 set ::celab::T(mtrng_clk_wn)   0.50            ;# CLK inverter NMOS W (drives the equaliser PMOS gate)
 set ::celab::T(mtrng_clk_wp)   0.70            ;# CLK inverter PMOS W
-set ::celab::T(mtrng_trk_a)    1.50            ;# Metal2 track for node A in the band (pads on it >= Cnt.e from every Activ)
-set ::celab::T(mtrng_trk_b)    1.95            ;# Metal2 track for node B: 0.45 above A (>= M2 width 0.20 + M2.b 0.21)
 set ::celab::T(xor_eq_um2)     0.01            ;# um2, per-layer XOR area (Activ, GatPoly, Metal1) at or below which checks/xor_kit.py calls a lab cell a copy of a kit cell (a 0.01 um2 sliver = 5 nm x 2 um)
-set ::celab::T(mtrng_tg_w)     0.66            ;# (supersedes 0.70 above) equaliser W: 0.66 leaves 0.65 um between its poly end caps for the A and B tracks, so neither track overlaps the CLK or CLK_N poly (equal coupling)
-set ::celab::T(mtrng_trk_a)    1.675           ;# (supersedes 1.50) A track 1.575..1.775: clear of the equaliser NMOS poly end cap (top 1.565)
-set ::celab::T(mtrng_trk_b)    2.105           ;# (supersedes 1.95) B track 2.005..2.205: 0.23 above A (M2.b 0.21), clear of the PMOS end cap (bottom 2.215)
 set ::celab::T(damage_gap_cut) 0.04            ;# um, the spacing damage (tests/damage.test) leaves a Metal1 gap of m1_space - this (0.14 < M1.b 0.18)
 set ::celab::T(mtrng_tg_w)     0.70            ;# (supersedes 0.66 above) equaliser W back to 0.70: with one shared middle track the band between its poly end caps (1.605..2.175) has room
 set ::celab::T(mtrng_trk_mid)  1.89            ;# middle of the band between the equaliser end caps: A (Metal2) and B (Metal1) cross here, equally far from CLK and CLK_N poly
@@ -165,13 +156,9 @@ set ::celab::T(bits_settle)    5.0             ;# ns, bits bench: time after the
 set ::celab::T(bits_tstep)     0.005           ;# ns, bits bench .tran step (metastable start: the step must resolve ps-scale divergence)
 set ::celab::T(bits_ioff)      {-2000 -1000 -500 -200 -100 0 100 200 500 1000 2000} ;# nA, mtrng bench: offset current into latch node A (imbalance sweep)
 set ::celab::T(bits_balance)   200             ;# nA, mtrng bench: |offset| range (symmetric around 0) over which the fraction of 1s is counted
-set ::celab::T(glitch_lead)    0.40            ;# ns, glitch bench: D rises this long before the capturing CLK edge (canary D->M 194 ps at tt 1.20 V, H6 draft README)
-set ::celab::T(glitch_depths)  {0 0.1 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6} ;# V, glitch bench: supply dip depths swept
-set ::celab::T(glitch_widths)  {0.5 1.0}       ;# ns, glitch bench: supply dip widths swept (dip starts at the D edge, 0.05 ns ramps)
 #--- celab_glitch_1 (helper H12): canary capture flop, ratioed NMOS-pass master write ---
 set ::celab::T(glitch_sites)   15              ;# celab_glitch_1 width: 14 devices in two chains, 6.8 um of Activ + margins (kit sg13g2_dfrbp_1 is 29)
 set ::celab::T(glitch_wn)      0.42            ;# NMOS W of the clock inverter, master pass device, clocked keeper stack and slave pass (kit dfrbp_1 internal NMOS)
-set ::celab::T(glitch_wp)      0.64            ;# PMOS W of the clock inverter and slave pass (kit dfrbp_1 internal PMOS)
 set ::celab::T(glitch_wk)      0.30            ;# keeper / master-inverter PMOS W and slave keeper W: Cnt.a 0.16 + 2 x Cnt.c 0.07 (smallest contacted Activ)
 set ::celab::T(glitch_keep_l)  0.50            ;# slave keeper gate length: weak enough for the master inverter (PMOS 0.30) to write the slave through the pass gate at mos_ss 1.08 V
 set ::celab::T(glitch_y_lo)    1.25            ;# band track for CLK and Q (Metal2): contact 0.16 above N Activ 0.42 tops (>= Cnt.e 0.14)
@@ -185,9 +172,6 @@ set ::celab::T(glitch_setup_factor) 1.5     ;# glitch bench: each path's D leads
 set ::celab::T(glitch_tck)     5.0             ;# ns, glitch bench: capturing CLK edge (CLK 1 -> 1 ns, 0 -> 2 ns captures D = 0 first; leads up to glitch_lead_max fit after 2.2 ns)
 set ::celab::T(glitch_lead_max) 2.5            ;# ns, glitch bench: upper bound of the setup-time bisection (must capture; checked)
 set ::celab::T(glitch_lead_min) 0.0            ;# ns, glitch bench: lower bound of the setup-time bisection (must mis-capture; checked)
-set ::celab::T(glitch_bisect)  12              ;# glitch bench: bisection steps of the setup time (2.5 ns / 2^12 = 0.6 ps)
-set ::celab::T(glitch_tails)   {0.2 0.5 1.0}   ;# ns, glitch bench: the dip lasts from the earlier path's D edge to this long after the capturing CLK edge (covers the whole capture)
-set ::celab::T(glitch_dstep)   0.02            ;# V, glitch bench: dip depth grid step (threshold resolution)
 set ::celab::T(glitch_dmax)    0.70            ;# V, glitch bench: deepest dip of the grid (mos_ss 1.08 V -> 0.38 V)
 set ::celab::T(glitch_bisect_v) 6              ;# glitch bench: bisection steps of the dip depth per path and tail (glitch_dmax 0.70 V / 2^6 = 11 mV); replaces the glitch_dstep grid (a grid point took ~4 s)
 set ::celab::T(glitch_tails)   {0.2 1.0}       ;# (restates the value above) ns, dip continues this long after CLK 50 %: two tails keep tests/bits.test within minutes

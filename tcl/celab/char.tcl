@@ -536,7 +536,11 @@ proc ::celab::char::run_jobs {jobs} {
         while {$pool(running) < [T char_jobs] && [llength $pool(queue)]} {
             set k [lindex $pool(queue) 0]; set pool(queue) [lrange $pool(queue) 1 end]
             lassign [lindex $jobs $k] dir name
-            set cmd "cd '$dir' && exec ngspice -b '$name.sp' > '$name.log' 2>&1"
+            # sh stays the child and writes "done" to the pipe when ngspice ends, so
+            # the pipe's EOF (and the close that reaps it) comes at the job's end: with
+            # "exec ngspice > log" the EOF came at once and close waited for the jobs in
+            # start order, holding finished jobs' slots (seen: 2 of 4 slots on zombies)
+            set cmd "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo done"
             set ch [open |[list sh -c $cmd] r]
             fconfigure $ch -blocking 0
             fileevent $ch readable [list ::celab::char::job_done $ch]

@@ -13,7 +13,7 @@ Layout: `build/png/celab_glitch_1.png` (made by checks/png.py from build/gds/cel
 DRC celab_glitch_1 0
 LVS celab_glitch_1 klayout=match netgen=match
 CHECK celab_glitch_1 15 pass
-SIM celab_glitch_1 fail typ (1.20 V 25 C): 4 mismatches, first step 1 (CLK=1 D=0): Q expected 0, got 1.199 V; slow (1.08 V 125 C): 4 mismatches, first step 1 (CLK=1 D=0): Q expected 0, got 1.078 V
+SIM celab_glitch_1 pass sequence celab_glitch_1.seq match at typ and slow corners
 ```
 
 ## Size
