@@ -65,7 +65,13 @@ test bits-mtrng-typ "mtrng: every offset resolves; large offsets of either sign 
 # (measured at that corner); the canary must lose the captured 1 at a
 # shallower supply dip than the kit reference path (buf_1 x2 -> dfrbp_1), the
 # two bisection intervals disjoint, at every dip width and both corners.
-test bits-glitch-canary "celab_glitch_1 (extracted): canary mis-captures at a shallower dip than the kit path, typ and slow" -body {
+# Not run yet (issue 4 stays open): the bisection assumes the capture fails at
+# every depth beyond the first failing one, and the extracted canary at typ
+# with the 1.0 ns tail is not monotone (fails 0.17-0.30 V, captures again
+# 0.35-0.52 V; hand points in the closing note). The search must become a
+# full depth grid before this graded test means what it says.
+testConstraint glitchGridSearch 0
+test bits-glitch-canary "celab_glitch_1 (extracted): canary mis-captures at a shallower dip than the kit path, typ and slow" -constraints glitchGridSearch -body {
     set pex [::celab::sim::ensure_pex celab_glitch_1]
     set ::GLITCH [::celab::bits::report_glitch celab_glitch_1 $pex extracted]
     set rows {}
