@@ -91,7 +91,7 @@ proc expect_ok {r exp} {
     }
     if {$grade ne [dict get $exp grade]} { lappend bad "grade $grade" }
     if {$check ne [dict get $exp check]} { lappend bad "first failing check $check" }
-    if {[string first [dict get $exp reason] $reason] < 0} { lappend bad "reason \"$reason\"" }
+    if {[dict get $exp reason] ne "" && [string first [dict get $exp reason] $reason] < 0} { lappend bad "reason \"$reason\"" }
     return [expr {[llength $bad] ? "[join $bad {; }] (wanted [dict get $exp grade] [dict get $exp check] \"[dict get $exp reason]\")" : "ok"}]
 }
 proc read_dict {path} { set f [open $path]; set x [read $f]; close $f; return [string trim $x] }
