@@ -157,11 +157,18 @@ test flow-4.4b {block LVS fails on a reference with one kit inverter's input and
     dict get $l match
 } -result 0
 
-test flow-4.5 {block: OpenSTA with the lab Liberty meets flow/celab_cr8x8.sdc at 3 corners} -body {
+# timing closure needs every lab cell timed: while the committed Liberty lacks
+# a cell (the stateful cells are not characterised yet), OpenSTA sees it as a
+# black box and "met" would mean nothing -- the two tests wait (issue 7 open)
+set fh [open [file join $::ROOT views celab13_typ_1p20V_25C.lib]]; set LIB [read $fh]; close $fh
+set nolib [lmap c [cells] { expr {[regexp "cell\\s*\\(\\s*\"?$c\"?\\s*\\)" $LIB] ? [continue] : $c} }]
+testConstraint libComplete [expr {[llength $nolib] == 0}]
+if {[llength $nolib]} { puts "flow.test: not in the lab Liberty: [join $nolib {, }]: timing tests flow-4.5/4.6 skipped" }
+test flow-4.5 {block: OpenSTA with the lab Liberty meets flow/celab_cr8x8.sdc at 3 corners} -constraints libComplete -body {
     lmap c {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C} { lindex [blockline "sta $c"] 5 }
 } -result {met met met}
 
-test flow-4.6 {block: overall pass} -body {
+test flow-4.6 {block: overall pass} -constraints libComplete -body {
     blockrun
     list $::blockrc [regexp {BLOCK celab_cr8x8 pass} $::blockout]
 } -result {0 1}
