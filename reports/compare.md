@@ -16,8 +16,8 @@ A kit row 'n x' gives sites, area, leakage and energy of n kit cells; delays are
 | celab_arbiter_1 | lab (not in the Liberty: stateful, or not characterised yet) | 6 | 10.89 | - | - | - | - | - |
 | 2 x sg13g2_nand2_1 | kit sim | 8 | 14.52 | 0.411 | 0.4002 | 0.003749 | 117.2 | 0.006651 |
 | 2 x sg13g2_nand2_1 | kit lib | 8 | 14.52 | 0.4555 | 0.3991 | 0.002978 | 162.5 | 0.005966 |
-| celab_arbstage_1 | lab (not in the Liberty: stateful, or not characterised yet) | 19 | 34.47 | - | - | - | - | - |
-| 2 x sg13g2_mux2_1 | kit sim | - | - | - | - | - | - | - |
+| celab_arbstage_1 | lab | 19 | 34.47 | 0.4034 | 0.298 | 0.01386 | 437.9 | 0.04482 |
+| 2 x sg13g2_mux2_1 | kit sim | 20 | 36.29 | 0.3995 | 0.2897 | 0.006136 | 388.8 | 0.03528 |
 | 2 x sg13g2_mux2_1 | kit lib | 20 | 36.29 | 0.3844 | 0.273 | 0.00505 | 492.7 | 0.01922 |
 | celab_decap_1 | lab | 3 | 5.44 | - | - | - | 308.2 | - |
 | 1 x sg13g2_decap_4 | kit sim | 4 | 7.26 | - | - | - | 395.6 | - |
@@ -31,11 +31,11 @@ A kit row 'n x' gives sites, area, leakage and energy of n kit cells; delays are
 | celab_rostage_1 | lab | 4 | 7.26 | 0.4131 | 0.4004 | 0.004342 | 58.58 | 0.003514 |
 | 1 x sg13g2_nand2_1 | kit sim | 4 | 7.26 | 0.411 | 0.4002 | 0.003749 | 58.58 | 0.003326 |
 | 1 x sg13g2_nand2_1 | kit lib | 4 | 7.26 | 0.4555 | 0.3991 | 0.002978 | 81.25 | 0.002983 |
-| celab_rostage_2 | lab (not in the Liberty: stateful, or not characterised yet) | 6 | 10.89 | - | - | - | - | - |
-| 1 x sg13g2_nand2_2 | kit sim | - | - | - | - | - | - | - |
+| celab_rostage_2 | lab | 6 | 10.89 | 0.4094 | 0.3899 | 0.008222 | 117.2 | 0.006815 |
+| 1 x sg13g2_nand2_2 | kit sim | 6 | 10.89 | 0.414 | 0.3994 | 0.006642 | 115.9 | 0.00539 |
 | 1 x sg13g2_nand2_2 | kit lib | 6 | 10.89 | 0.4675 | 0.4135 | 0.005713 | 160.6 | 0.005842 |
-| celab_shield_1 | lab (not in the Liberty: stateful, or not characterised yet) | 8 | 14.52 | - | - | - | - | - |
-| 1 x sg13g2_xnor2_1 | kit sim | - | - | - | - | - | - | - |
+| celab_shield_1 | lab | 8 | 14.52 | 0.5341 | 0.574 | 0.008164 | 157.7 | 0.01352 |
+| 1 x sg13g2_xnor2_1 | kit sim | 8 | 14.52 | 0.5282 | 0.5704 | 0.005796 | 144.6 | 0.01084 |
 | 1 x sg13g2_xnor2_1 | kit lib | 8 | 14.52 | 0.5632 | 0.5684 | 0.005622 | 194.8 | 0.007603 |
 | celab_srpuf_1 | lab (not in the Liberty: stateful, or not characterised yet) | 6 | 10.89 | - | - | - | - | - |
 | 1 x sg13g2_dlhq_1 | kit sim | - | - | - | - | - | - | - |

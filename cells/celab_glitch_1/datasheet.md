@@ -14,6 +14,7 @@ DRC celab_glitch_1 0
 LVS celab_glitch_1 klayout=match netgen=match
 CHECK celab_glitch_1 15 pass
 SIM celab_glitch_1 pass sequence celab_glitch_1.seq match at typ and slow corners
+GRADE celab_glitch_1 pass sites=15 ref=15
 ```
 
 ## Size
