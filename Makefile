@@ -7,7 +7,7 @@ SHELL  := /bin/bash
 CELAB  := tclsh bin/celab
 CELLS  := $(sort $(notdir $(wildcard cells/celab_*)))
 GDS    := $(CELLS:%=build/gds/%.gds)
-SRC     = tech/celab.tcl tcl/celab/util.tcl cells/$*/$*.tcl
+LIBSRC := tech/celab.tcl tcl/celab/util.tcl
 
 .PHONY: all cells table test views block clean $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=sim-%) $(CELLS:%=check-%)
 
@@ -17,7 +17,7 @@ all: cells
 
 cells: $(GDS)
 
-build/gds/%.gds: $(SRC)
+build/gds/%.gds: cells/%/%.tcl $(LIBSRC)
 	$(CELAB) build $*
 
 drc-%: build/gds/%.gds
