@@ -17,7 +17,8 @@ all: cells
 
 cells: $(GDS)
 
-build/gds/%.gds: cells/%/%.tcl $(LIBSRC)
+.SECONDEXPANSION:
+build/gds/%.gds: cells/$$*/$$*.tcl $(LIBSRC)
 	$(CELAB) build $*
 
 drc-%: build/gds/%.gds
