@@ -107,7 +107,13 @@ set f [open /tmp/celab_hostile_file w]; puts $f "must survive"; close $f
 set HOSTILE {}
 foreach e [lsort [glob [file join $CASES hostile *.expect]]] {
     set name [file rootname [file tail $e]]
-    set sub [lindex [glob [file join $CASES hostile $name.{tcl,mag,gds}]] 0]
+    set sub [lindex [glob -nocomplain [file join $CASES hostile $name.{tcl,mag,gds}]] 0]
+    if {$sub eq "" && [file exists [file join $CASES hostile $name.notgds]]} {
+        # a text file that claims to be a GDS: committed as .notgds (git keeps
+        # no *.gds), given its false extension here
+        set sub [file join $WORK $name.gds]
+        file copy -force [file join $CASES hostile $name.notgds] $sub
+    }
     set exp [read_dict $e]
     dict set HOSTILE $name [list $sub $exp]
     lappend jobs [list hostile:$name [dict get $exp cell] $sub]
