@@ -158,6 +158,7 @@ quit -noprompt
 }]
     close $f
     magic_run $s [file join $dir extract.log]
+    canonical_caps [file join $dir ${cell}_pex.spice]
     return [dict create lvs [file join $dir $cell.spice] pex [file join $dir ${cell}_pex.spice]]
 }
 
@@ -372,4 +373,32 @@ proc ::celab::main::table {cells} {
 proc ::celab::main::devices {file} {
     set f [open $file]; set x [read $f]; close $f
     return [llength [regexp -all -inline -line -nocase {^\s*[MX]\S*\s.*\msg13_(lv|hv)_(n|p)mos\M} $x]]
+}
+
+#-----------------------------------------------------------------------
+# canonical_caps: put Magic's parasitic capacitors in one fixed order.
+#       Magic writes the same capacitors in an order (and node order) that
+#       depends on its hash tables, so two builds of one layout can give
+#       netlists that ngspice solves to different last digits; sorted, the
+#       same layout always gives the same netlist and the same Liberty.
+#   file   ext2spice output with "C<n> a b value" lines
+# result: none; the file is rewritten
+#-----------------------------------------------------------------------
+proc ::celab::main::canonical_caps {file} {
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set caps {}; set out {}; set at -1
+    foreach l $lines {
+        if {[regexp {^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $l -> a b v]} {
+            if {$at < 0} { set at [llength $out] }
+            lappend caps [list {*}[lsort [list $a $b]] $v]
+        } else {
+            lappend out $l
+        }
+    }
+    if {$at < 0} return
+    set cl {}
+    set k 0
+    foreach c [lsort -dictionary $caps] { lappend cl [format "C%d %s %s %s" $k {*}$c]; incr k }
+    set out [linsert $out $at {*}$cl]
+    set f [open $file w]; puts -nonewline $f [join $out \n]; close $f
 }

@@ -19,7 +19,10 @@ says `fail`, `pass` or `pass-smaller`.
 | 9b | `celab_glitch_1` | canary capture flop that fails first under a supply dip |
 | 10 | `celab_decap_1` | decoupling capacitor |
 
-Cells whose folder is not in `cells/` yet are not built; `make` prints the ones that are.
+Every lab cell has its handout in `cells/<cell>/README.md` and a generated datasheet in
+`cells/<cell>/datasheet.md`; the lab-0 handout is `docs/lab0.md` (generated from
+`tech/celab.tcl` by `checks/lab0_doc.py`). Layout pictures are made into `build/png/`
+by `checks/png.py` (KLayout), never committed.
 
 ## The two commands
 
@@ -38,6 +41,12 @@ Everything generated goes to `build/` (ignored by git): `build/gds/<cell>.gds` (
 `build/drc/<cell>`, `build/lvs/<cell>/{klayout,netgen}`, `build/result/<cell>.*` (one line per
 check), `build/table.md` (the table `make` prints).
 
+`make` prints one row per cell (sites, DRC, LVS in both engines, template check,
+post-extraction simulation, grade of the staff reference); `make test` prints each test
+file's tcltest summary, `== <file>: N passed, N failed, T s`, the total time, and last
+`N passed, N failed` (skipped tests are tests that wait for unfinished work: each names
+its reason). Measured run times are in "Run times" below.
+
 ## Single steps
 
 ```
@@ -47,7 +56,12 @@ make lvs-<cell>                      # kit run_lvs.py and Magic extraction + net
 make check-<cell>                    # template check (checks/template_check.py)
 make sim-<cell>                      # ngspice on the Magic-extracted netlist, typ and slow corners
 tclsh bin/celab grade <cell> <file>  # grade a student's .tcl, .mag or .gds
+tclsh bin/celab grade-all <cell> <dir> # a class folder, summary.md and summary.csv
 tclsh bin/celab lef                  # views/celab13.lef from the built cells
+tclsh bin/celab lib                  # views/celab13_<corner>.lib from ngspice on the extracted cells
+make block                           # the 8x8 challenge-response block through OpenROAD-flow-scripts
+tclsh bin/celab damage               # the damage table (build/damage.md)
+tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell>.md)
 ```
 
 ## What each check means
@@ -59,6 +73,35 @@ tclsh bin/celab lef                  # views/celab13.lef from the built cells
   transistors: the CDL stack order must be the layout's.
 - **template**: `checks/template_check.py` reads `tech/celab.tcl` and fails a cell whose height,
   width grid, rails, NWell/pSD edges, ties, pins or boundary leave the template.
+
+- **sim**: ngspice on the Magic-extracted netlist with parasitic capacitance, typical
+  (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C) corners; every input vector and
+  every single-input transition (combinational) or the cell's `bench/<cell>.seq`
+  (stateful); the expected outputs come from Icarus running the cell's Verilog model.
+- **grade**: `bin/celab grade` rebuilds a submission in `build/grade/`, runs the steps
+  above, scores area in sites against the staff reference, and writes `report.md` with a
+  picture; `tests/cases/` holds the broken answers it must reject.
+- **views**: LEF and Liberty regenerated from source must equal `views/`; OpenSTA and
+  OpenROAD read them; one arc per cell re-simulated off the table grid within 10 %.
+- **XOR** (`checks/xor_kit.py`): no lab cell equals a kit cell of the same width.
+- **damage** (`tests/damage.test`): scripted damages of the real artefacts, each caught.
+
+## Notes on tools and choices
+
+- Devices are painted with Magic's own layer types (`nmos`, `ndc`, `pc`, ...) by
+  `tcl/celab/util.tcl`, not placed with the kit's `sg13g2::sg13_lv_nmos` gencell: the
+  gencell draws each device as its own subcell with contacts on every diffusion, so a
+  series stack cannot share diffusion and the cells miss the kit's site counts
+  (kit-facts: its default via pads also fail M2 rules). Extraction still gives the kit's
+  `sg13_lv_nmos`/`sg13_lv_pmos`.
+- Magic writes parasitic capacitors in a hash order that differs between builds;
+  `bin/celab extract` sorts them so that one layout always gives one netlist (and one
+  Liberty, which CI compares byte for byte).
+- A cell without devices (the tap) extracts to an empty netlist: both LVS engines check
+  nothing, and `bin/celab lvs` says `n/a(no-devices)` after checking that both extractions
+  are empty. The tap is proven by DRC (LU.a/LU.b in a row, `checks/tap_reach.py`), the
+  template check and its bench.
+- Every tool the mission names is on this machine kind; none is replaced.
 
 ## Layout
 
