@@ -1089,7 +1089,8 @@ proc ::celab::cmd::libcompare {args} {
         }
     }
     file mkdir [file join $r reports]
-    set f [open [file join $r reports compare.md] w]; puts -nonewline $f $md; close $f
+    set out [expr {$cn eq "typ_1p20V_25C" ? "compare.md" : "compare_$cn.md"}]
+    set f [open [file join $r reports $out] w]; puts -nonewline $f $md; close $f
     puts -nonewline $md
     return 0
 }
