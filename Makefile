@@ -39,7 +39,9 @@ grade-%: build/gds/%.gds
 table:
 	$(CELAB) table
 
+# LVS results first: the characteriser only takes LVS-clean cells
 test: cells
+	-$(MAKE) -k -j4 $(CELLS:%=lvs-%)
 	tclsh tests/all.tcl
 
 block: cells
