@@ -112,3 +112,17 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 - `cells/<cell>/` — generator `<cell>.tcl`, reference schematic `<cell>.cdl`, Verilog model
   `<cell>.v`, `bench/`, and the student handout `README.md`.
 - `checks/` — KLayout Python checks; `tests/` — tcltest files, `tests/cases/` broken answers.
+
+## Run times (measured on this machine kind, 4 cores)
+
+| step | time | when measured |
+|---|---|---|
+| `make cells` (11 cells, Magic) | about 10 s | fresh clone |
+| `tests/bits.test` | 38 s idle, 114 s beside another test file | CI runs on fresh clones |
+| `tests/damage.test` | 249 to 274 s | CI runs on fresh clones |
+| `tests/flow.test` (synthesis, RTL/GL, ORFS route, merged DRC and LVS) | 388 s | CI run on a fresh clone |
+| `tclsh bin/celab lib` (6 cells x 3 corners) | 667 s | partly loaded machine |
+| one grade of `celab_decap_1` | 37 s | loaded machine (DRC 25 s, LVS 7 s) |
+
+`make test` runs two test files at a time (`CELAB_TEST_JOBS`); the whole run was not
+timed end to end in the first session: the figures above are the files seen.
