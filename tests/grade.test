@@ -266,7 +266,7 @@ test grade-7.1 {grade-all: a folder of three students, summary.md and summary.cs
     file mkdir $d
     file copy [file join $::ROOT cells celab_tap_1 celab_tap_1.tcl] $d/alice.tcl
     file copy [file join $CASES hostile syntax.tcl] $d/bob.tcl
-    file copy [file join $CASES hostile text.gds] $d/carol.gds
+    file copy [file join $CASES hostile text.notgds] $d/carol.gds
 } -body {
     set out [exec tclsh $::CELAB grade-all celab_tap_1 $d 2>@1]
     set f [open [file join $::ROOT build grade celab_tap_1 summary.csv]]; set csv [read $f]; close $f
