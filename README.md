@@ -124,5 +124,8 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 | `tclsh bin/celab lib` (6 cells x 3 corners) | 667 s | partly loaded machine |
 | one grade of `celab_decap_1` | 37 s | loaded machine (DRC 25 s, LVS 7 s) |
 
-`make test` runs two test files at a time (`CELAB_TEST_JOBS`); the whole run was not
-timed end to end in the first session: the figures above are the files seen.
+| `make test` from a fresh clone (`.ci/run`) | about 21 min | CI run on a fresh clone |
+| `tests/grade.test` (86 grades) / `lab0.test` / `sim.test` / `views.test` | 497 / 288 / 207 / 155 s | same run |
+
+`make test` runs two test files at a time (`CELAB_TEST_JOBS`). On 2 cores expect it
+to take roughly twice as long.
