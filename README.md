@@ -127,5 +127,5 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 | `make test` from a fresh clone (`.ci/run`) | about 21 min | CI run on a fresh clone |
 | `tests/grade.test` (86 grades) / `lab0.test` / `sim.test` / `views.test` | 497 / 288 / 207 / 155 s | same run |
 
-`make test` runs two test files at a time (`CELAB_TEST_JOBS`). On 2 cores expect it
-to take roughly twice as long.
+`make test` runs two test files at a time (`CELAB_TEST_JOBS`). The 2-core time has not
+been measured yet.
