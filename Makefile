@@ -9,7 +9,8 @@ CELLS  := $(sort $(notdir $(wildcard cells/celab_*)))
 GDS    := $(CELLS:%=build/gds/%.gds)
 LIBSRC := tech/celab.tcl tcl/celab/util.tcl
 
-.PHONY: all cells table test views block clean $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=sim-%) $(CELLS:%=check-%)
+.PHONY: all cells table test views block clean $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=sim-%) $(CELLS:%=check-%) $(CELLS:%=grade-%)
+# static pattern rules below: make never applies an implicit (%) rule to a .PHONY target
 
 all: cells
 	$(MAKE) -k $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=check-%) $(CELLS:%=sim-%) $(CELLS:%=grade-%) ; \
@@ -21,19 +22,19 @@ cells: $(GDS)
 build/gds/%.gds: cells/$$*/$$*.tcl $(LIBSRC)
 	$(CELAB) build $*
 
-drc-%: build/gds/%.gds
+$(CELLS:%=drc-%): drc-%: build/gds/%.gds
 	$(CELAB) drc $*
 
-lvs-%: build/gds/%.gds
+$(CELLS:%=lvs-%): lvs-%: build/gds/%.gds
 	$(CELAB) lvs $*
 
-check-%: build/gds/%.gds
+$(CELLS:%=check-%): check-%: build/gds/%.gds
 	$(CELAB) check $*
 
-sim-%: build/gds/%.gds
+$(CELLS:%=sim-%): sim-%: build/gds/%.gds
 	$(CELAB) sim $*
 
-grade-%: build/gds/%.gds
+$(CELLS:%=grade-%): grade-%: build/gds/%.gds
 	$(CELAB) grade $* cells/$*/$*.tcl
 
 table:
