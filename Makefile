@@ -8,13 +8,19 @@ CELAB  := tclsh bin/celab
 CELLS  := $(sort $(notdir $(wildcard cells/celab_*)))
 GDS    := $(CELLS:%=build/gds/%.gds)
 LIBSRC := tech/celab.tcl tcl/celab/util.tcl
+# cells checked at once by `make` and `make test` (4 cores; each cell's steps run in order)
+JOBS   ?= 4
 
-.PHONY: all cells table test views block clean $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=sim-%) $(CELLS:%=check-%) $(CELLS:%=grade-%)
+.PHONY: all cells table test views block clean $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=sim-%) $(CELLS:%=check-%) $(CELLS:%=grade-%) $(CELLS:%=row-%)
 # static pattern rules below: make never applies an implicit (%) rule to a .PHONY target
 
 all: cells
-	$(MAKE) -k $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=check-%) $(CELLS:%=sim-%) $(CELLS:%=grade-%) ; \
+	-$(MAKE) -k -j$(JOBS) $(CELLS:%=row-%)
 	$(CELAB) table
+
+# one table row: a cell's checks in order (they share build/ext/<cell>)
+$(CELLS:%=row-%): row-%: build/gds/%.gds
+	-$(MAKE) -k -j1 drc-$* lvs-$* check-$* sim-$* grade-$*
 
 cells: $(GDS)
 
@@ -42,7 +48,7 @@ table:
 
 # LVS results first: the characteriser only takes LVS-clean cells
 test: cells
-	-$(MAKE) -k -j4 $(CELLS:%=lvs-%)
+	-$(MAKE) -k -j$(JOBS) $(CELLS:%=lvs-%)
 	tclsh tests/all.tcl
 
 block: cells
