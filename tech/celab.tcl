@@ -157,10 +157,10 @@ set ::celab::T(bits_tstep)     0.005           ;# ns, bits bench .tran step (met
 set ::celab::T(bits_ioff)      {-2000 -1000 -500 -200 -100 0 100 200 500 1000 2000} ;# nA, mtrng bench: offset current into latch node A (imbalance sweep)
 set ::celab::T(bits_balance)   200             ;# nA, mtrng bench: |offset| range (symmetric around 0) over which the fraction of 1s is counted
 #--- celab_glitch_1 (helper H12): canary capture flop, ratioed NMOS-pass master write ---
-set ::celab::T(glitch_sites)   15              ;# celab_glitch_1 width: 14 devices in two chains, 6.8 um of Activ + margins (kit sg13g2_dfrbp_1 is 29)
+set ::celab::T(glitch_sites)   16              ;# celab_glitch_1 width: 14 devices in two chains, 7.6 um of Activ + margins with the 1.0 um slave keeper (kit sg13g2_dfrbp_1 is 29)
 set ::celab::T(glitch_wn)      0.42            ;# NMOS W of the clock inverter, master pass device, clocked keeper stack and slave pass (kit dfrbp_1 internal NMOS)
 set ::celab::T(glitch_wk)      0.30            ;# keeper / master-inverter PMOS W and slave keeper W: Cnt.a 0.16 + 2 x Cnt.c 0.07 (smallest contacted Activ)
-set ::celab::T(glitch_keep_l)  0.50            ;# slave keeper gate length: weak enough for the master inverter (PMOS 0.30) to write the slave through the pass gate at mos_ss 1.08 V
+set ::celab::T(glitch_keep_l)  1.00            ;# slave keeper gate length: at 0.50 the keeper held S at 0.56 V against the master inverter through the pass gate (tt op point), Q fell 1.3 ns after CLK and a 1 ns CLK pulse wrote nothing; 1.0 gives CLK->Q fall 0.48 ns tt, 0.68 ns ss (schematic)
 set ::celab::T(glitch_y_lo)    1.25            ;# band track for CLK and Q (Metal2): contact 0.16 above N Activ 0.42 tops (>= Cnt.e 0.14)
 set ::celab::T(glitch_y_mid)   1.775           ;# band track for M (Metal2) and MW (Metal1): contact >= Cnt.e above N Activ 0.74 tops (1.33)
 set ::celab::T(glitch_y_hi)    2.30            ;# band track for CN (Metal2): contact 0.16 below P Activ 0.64 bottoms (2.54)

@@ -322,7 +322,7 @@ MACRO celab_glitch_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN celab_glitch_1 0 0 ;
-  SIZE 7.2 BY 3.78 ;
+  SIZE 7.68 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -355,13 +355,13 @@ MACRO celab_glitch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.34 1.09 5.63 1.41 ;
-        RECT 6.72 0.61 6.93 3.16 ;
+        RECT 5.59 1.09 5.88 1.41 ;
+        RECT 7.22 0.61 7.43 3.16 ;
       LAYER Metal2 ;
-        RECT 5.34 1.15 6.97 1.35 ;
+        RECT 5.59 1.15 7.47 1.35 ;
       LAYER Via1 ;
-        RECT 5.39 1.155 5.58 1.345 ;
-        RECT 6.73 1.155 6.92 1.345 ;
+        RECT 5.64 1.155 5.83 1.345 ;
+        RECT 7.23 1.155 7.42 1.345 ;
     END
   END Q
   PIN VDD
@@ -372,8 +372,8 @@ MACRO celab_glitch_1
       LAYER Metal1 ;
         RECT 1.06 2.9 1.22 3.56 ;
         RECT 3.375 2.56 3.535 3.56 ;
-        RECT 0 3.56 7.2 4 ;
-        RECT 5.875 2.9 6.035 3.56 ;
+        RECT 0 3.56 7.68 4 ;
+        RECT 6.375 2.9 6.535 3.56 ;
     END
   END VDD
   PIN VSS
@@ -382,8 +382,8 @@ MACRO celab_glitch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 5.875 0.22 6.035 0.87 ;
-        RECT 0 -0.22 7.2 0.22 ;
+        RECT 6.375 0.22 6.535 0.87 ;
+        RECT 0 -0.22 7.68 0.22 ;
         RECT 1.06 0.22 1.22 0.99 ;
         RECT 3.375 0.22 3.535 1.31 ;
     END
@@ -400,8 +400,8 @@ MACRO celab_glitch_1
       RECT 1.755 1.855 1.965 3.16 ;
       RECT 4.04 0.61 4.25 3.16 ;
       RECT 4.91 0.61 5.12 1.62 ;
-      RECT 4.91 1.62 6.245 1.78 ;
-      RECT 6.245 1.54 6.535 1.86 ;
+      RECT 4.91 1.62 6.745 1.78 ;
+      RECT 6.745 1.54 7.035 1.86 ;
       RECT 4.91 1.78 5.12 3.16 ;
     LAYER Metal2 ;
       RECT 1.28 1.675 4.29 1.875 ;

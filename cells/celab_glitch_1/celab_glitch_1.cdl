@@ -22,8 +22,8 @@ MN4 M MW VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP4 M MW VDD VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
 MN5 S CLK M VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP5 S CN M VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
-MN6 S Q VSS VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
-MP6 S Q VDD VDD sg13_lv_pmos m=1 w=300.00n l=500.00n ng=1
+MN6 S Q VSS VSS sg13_lv_nmos m=1 w=300.00n l=1.00u ng=1
+MP6 S Q VDD VDD sg13_lv_pmos m=1 w=300.00n l=1.00u ng=1
 MN7 Q S VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP7 Q S VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 .ENDS

@@ -84,7 +84,7 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_glitch_1](../build/png/celab_glitch_1.png)
 
-- template: `CHECK celab_glitch_1 15 pass`
+- template: `CHECK celab_glitch_1 16 pass`
 - DRC: `DRC celab_glitch_1 0`
 - LVS: `LVS celab_glitch_1 klayout=match netgen=match`
 
@@ -412,11 +412,11 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 
 | name | value | reason |
 |---|---|---|
-| `glitch_sites` | 15 | celab_glitch_1 width: 14 devices in two chains, 6.8 um of Activ + margins (kit sg13g2_dfrbp_1 is 29) |
+| `glitch_sites` | 16 | celab_glitch_1 width: 14 devices in two chains, 7.6 um of Activ + margins with the 1.0 um slave keeper (kit sg13g2_dfrbp_1 is 29) |
 | `glitch_wn` | 0.42 | NMOS W of the clock inverter, master pass device, clocked keeper stack and slave pass (kit dfrbp_1 internal NMOS) |
 | `glitch_wp` | 0.64 | (restates the value above) also the master inverter PMOS of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss) |
 | `glitch_wk` | 0.30 | keeper / master-inverter PMOS W and slave keeper W: Cnt.a 0.16 + 2 x Cnt.c 0.07 (smallest contacted Activ) |
-| `glitch_keep_l` | 0.50 | slave keeper gate length: weak enough for the master inverter (PMOS 0.30) to write the slave through the pass gate at mos_ss 1.08 V |
+| `glitch_keep_l` | 1.00 | slave keeper gate length: at 0.50 the keeper held S at 0.56 V against the master inverter through the pass gate (tt op point), Q fell 1.3 ns after CLK and a 1 ns CLK pulse wrote nothing; 1.0 gives CLK->Q fall 0.48 ns tt, 0.68 ns ss (schematic) |
 | `glitch_y_lo` | 1.25 | band track for CLK and Q (Metal2): contact 0.16 above N Activ 0.42 tops (>= Cnt.e 0.14) |
 | `glitch_y_mid` | 1.775 | band track for M (Metal2) and MW (Metal1): contact >= Cnt.e above N Activ 0.74 tops (1.33) |
 | `glitch_y_hi` | 2.30 | band track for CN (Metal2): contact 0.16 below P Activ 0.64 bottoms (2.54) |

@@ -29,7 +29,7 @@ misbehaves.
   `M -> MW` pull-up, unclocked) and the stack MN1/MN2 (0.42, pull-down,
   clocked by `CLK`, so it is off while the master is open).
 - **Slave**: transmission gate MN5/MP5 (`M -> S`, open while `CLK = 1`),
-  weak keeper MN6/MP6 (0.30, L = 0.50, `S = !Q`), output inverter
+  weak keeper MN6/MP6 (0.30, L = 1.00, `S = !Q`), output inverter
   MN7/MP7 (0.74/1.12, `Q = !S`).
 
 ## Sizing argument (measured)
@@ -73,7 +73,7 @@ lab's glitch bench lead time), the canary misses a 1 after a dip of 0.1 V
 (340 ps). The canary's setup time at nominal supply is about 2x an ordinary
 flop's; that is the price of the alarm.
 
-## Layout (15 sites, 7.20 um; kit `dfrbp_1` is 29)
+## Layout (16 sites, 7.68 um; kit `dfrbp_1` is 29)
 
 Two device chains side by side (lower case = gate, upper case = contact
 column, `x1` = shared diffusion without contact):
@@ -96,7 +96,7 @@ KLayout LVS does not swap series devices.
     tclsh bin/celab build celab_glitch_1
     tclsh bin/celab drc celab_glitch_1     # DRC celab_glitch_1 0
     tclsh bin/celab lvs celab_glitch_1     # klayout=match netgen=match
-    tclsh bin/celab check celab_glitch_1   # template: pass, 15 sites
+    tclsh bin/celab check celab_glitch_1   # template: pass, 16 sites
     tclsh bin/celab sim celab_glitch_1     # bench/celab_glitch_1.seq, pass at typ and slow (extracted, with C)
 
 - DRC 0 in the kit deck and Magic `drc(full)` 0 as a second opinion
@@ -107,6 +107,9 @@ KLayout LVS does not swap series devices.
   passes `bin/celab sim` at the slow corner (a canary that fires at signoff
   is useless).
 - Things to get right: the slave keeper must lose to the master inverter
-  through the pass gate (with a 0.30 um master PMOS the extracted flop
-  failed at tt and ss; hence 0.64); the keeper pull-down must be clocked,
-  or it fights the write of a 1 directly.
+  through the pass gate, and quickly (with a 0.30 um master PMOS the
+  extracted flop failed at tt and ss; hence 0.64; with the keeper at
+  L = 0.50 it still held `S` at 0.56 V against the master (tt operating
+  point), `Q` fell 1.3 ns after `CLK` and a 1 ns clock pulse wrote nothing:
+  hence L = 1.00, CLK -> Q fall 0.53 ns tt / 0.76 ns ss extracted); the keeper
+  pull-down must be clocked, or it fights the write of a 1 directly.
