@@ -20,8 +20,12 @@ kinds (layer numbers and rule values from tech/celab.tcl):
                         (8/0 and 8/2) across a Metal1 net so that the pull-up contacts
                         (Cont on Activ in NWell) and the pull-down contacts (Cont on
                         Activ outside NWell) end up in different pieces (first choice),
-                        on a net without a pin text (inner node) where one allows it; the band never covers
-                        a text; else a cut separating any two contacts
+                        on a net without a pin text (inner node) where one allows it;
+                        among those, the cut that separates the widest driver (Activ
+                        height under a contact) from the node's loads (its gate and Via1
+                        contacts): a keeper cut off alone is a timing fault, not a logic
+                        one; the band never covers a text; else a cut separating any two
+                        contacts
 
 Prints one line "DAMAGE <kind> <top>: <what was changed, um>" and exits 0, or
 "NA <kind> <top>: <why the damage does not apply>" and exits 3.
@@ -224,6 +228,8 @@ def d_cut(cl):
                     nid = (grp, i)
                     break
             contacts.append((b, k, nid))
+    # device width of each diffusion piece (devices are drawn with W along y)
+    dwidth = {("d", i): pc.bbox().height() for i, pc in enumerate(pieces_of["d"])}
 
     cands = []
     for poly_ in m1.each():
@@ -263,7 +269,18 @@ def d_cut(cl):
                     if any(nodes[i] & nodes[j] for i in range(len(nodes)) for j in range(i + 1, len(nodes))):
                         continue
                     pn = any("p" in k and "n" not in k for k in kinds) and any("n" in k for k in kinds)
-                    score = (0 if pn else 1, 0 if not tx else 1, cut.area())
+                    # drive cut off from the loads: the widest diffusion under a
+                    # contact of a piece that holds no gate or Via1 contact (no
+                    # load). A narrow cut-off driver is a keeper (feedback, weak):
+                    # its loss leaves the logic working (a timing / hold-margin
+                    # fault no functional bench sees); cutting the node's main
+                    # driver from its gates is the open a simulation must catch
+                    off = 0
+                    for ks, ns in zip(kinds, nodes):
+                        if "g" in ks or "v" in ks:
+                            continue
+                        off = max([off] + [dwidth[n] for n in ns if n is not None and n[0] == "d"])
+                    score = (0 if pn else 1, 0 if not tx else 1, -off, cut.area())
                     cands.append((score, cutbox, cut, [t.text_string for t in tx], pn))
                     break
     if not cands:

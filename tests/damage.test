@@ -36,12 +36,13 @@ test damage-0.2 {every damage applies to at least one cell} -body {
     set bad
 } -result {}
 
-# Known gaps, each a skipped row (counted as skipped, issue 8 stays open):
-#   cut/celab_glitch_1/sim -- the Metal1 cut separates a node whose loss the
-#   flop's sequence does not show at typ (LVS catches it); the cut or the
-#   sequence must change before simulation can be named for it.
+# Known gaps, each a skipped row (counted as skipped, its issue stays open):
+# none. (cut/celab_glitch_1/sim was one: the cut separated only the master
+# keeper pull-up MP1 from node MW -- a hold-margin fault the flop's logic does
+# not show; checks/damage_gds.py now cuts the widest driver off a node's
+# loads, and the sequence catches it.)
 testConstraint gapClosed 0
-set ::GAPS {cut/celab_glitch_1/sim}
+set ::GAPS {}
 set ::MISSING {}
 foreach r [dict get $::DRES rows] {
     lassign $r dmg cell chk caught det
