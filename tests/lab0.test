@@ -253,5 +253,25 @@ test lab0-png {checks/png.py draws a cell with klayout -zz} -body {
     expr {[file exists $png] && [file size $png] > 1000}
 } -result 1
 
+#--- make's table ------------------------------------------------------------
+# The table make prints reads build/result/<cell>.grade; a reference that does
+# not grade pass is named and makes `celab table` (and so `make`) exit 1.
+test lab0-table {the table names a reference that fails and says how many pass} -setup {
+    set keep $::celab::main::root
+    set ::celab::main::root [file join $B lab0table]
+    file delete -force $::celab::main::root
+    file mkdir [file join $::celab::main::root build result]
+    foreach {c g} {celab_a pass celab_b fail} {
+        set f [open [file join $::celab::main::root build result $c.grade] w]
+        puts $f "GRADE $c $g sites=4 ref=4"; close $f
+    }
+} -body {
+    set out [::celab::main::table {celab_a celab_b celab_c}]
+    set f [open [file join $::celab::main::root build table.md]]; set md [read $f]; close $f
+    list $out [regexp -line {^1 of 3 staff references grade pass: not celab_b, celab_c$} $md]
+} -cleanup {
+    set ::celab::main::root $keep
+} -output {*} -match glob -result {2 1}
+
 puts "lab0: [expr {[clock seconds] - $t0}] s"
 cleanupTests

@@ -111,7 +111,7 @@ proc ::celab::main::run {r argv} {
             extract { foreach c $args { puts [extract $c] } }
             drc     { foreach c $args { set ok [cmd_drc $c]; if {!$ok} { return 1 } } }
             lvs     { foreach c $args { set ok [cmd_lvs $c]; if {!$ok} { return 1 } } }
-            table   { table [expr {[llength $args] ? $args : [cells]}] }
+            table   { if {[table [expr {[llength $args] ? $args : [cells]}]]} { return 1 } }
             default {
                 # commands added by other files of the package: ::celab::cmd::<name>
                 if {[info commands ::celab::cmd::$cmd] eq ""} {
@@ -340,9 +340,11 @@ proc ::celab::main::sites_of {gds top} {
 #-----------------------------------------------------------------------
 # table: the summary printed by make
 #   cells   cell names
-# result: none; prints a Markdown table and writes build/table.md
+# result: number of cells whose reference did not grade pass (0 = all
+#         pass); prints a Markdown table and a verdict, writes build/table.md
 #-----------------------------------------------------------------------
 proc ::celab::main::table {cells} {
+    set bad {}
     variable root
     set out "| cell | sites | DRC | LVS KLayout | LVS netgen | template | sim | grade |\n|---|---|---|---|---|---|---|---|\n"
     foreach c $cells {
@@ -359,10 +361,14 @@ proc ::celab::main::table {cells} {
         set g [read_result $c grade]
         set grade [expr {$g eq "-" ? "-" : [lindex $g 2]}]
         append out "| $c | $sites | $drc | $kl | $ng | $tc | $sim | $grade |\n"
+        if {$grade ne "pass"} { lappend bad $c }
     }
+    append out "\n[expr {[llength $cells] - [llength $bad]}] of [llength $cells] staff references grade pass"
+    append out [expr {[llength $bad] ? ": not [join $bad {, }]\n" : "\n"}]
     file mkdir [file join $root build]
     set f [open [file join $root build table.md] w]; puts -nonewline $f $out; close $f
     puts -nonewline $out
+    return [llength $bad]
 }
 
 #-----------------------------------------------------------------------
