@@ -20,7 +20,8 @@ all: cells
 
 # one table row: a cell's checks in order (they share build/ext/<cell>)
 $(CELLS:%=row-%): row-%: build/gds/%.gds
-	-$(MAKE) -k -j1 drc-$* lvs-$* check-$* sim-$* grade-$*
+	-$(CELAB) drc $*; $(CELAB) lvs $*; $(CELAB) check $*; $(CELAB) sim $*; \
+	 $(CELAB) grade $* cells/$*/$*.tcl
 
 cells: $(GDS)
 
