@@ -173,8 +173,9 @@ set ::celab::T(glitch_tck)     5.0             ;# ns, glitch bench: capturing CL
 set ::celab::T(glitch_lead_max) 2.5            ;# ns, glitch bench: upper bound of the setup-time bisection (must capture; checked)
 set ::celab::T(glitch_lead_min) 0.0            ;# ns, glitch bench: lower bound of the setup-time bisection (must mis-capture; checked)
 set ::celab::T(glitch_dmax)    0.70            ;# V, glitch bench: deepest dip of the grid (mos_ss 1.08 V -> 0.38 V)
-set ::celab::T(glitch_bisect_v) 6              ;# glitch bench: bisection steps of the dip depth per path and tail (glitch_dmax 0.70 V / 2^6 = 11 mV); replaces the glitch_dstep grid (a grid point took ~4 s)
-set ::celab::T(glitch_tails)   {0.2 1.0}       ;# (restates the value above) ns, dip continues this long after CLK 50 %: two tails keep tests/bits.test within minutes
+set ::celab::T(glitch_dstep)   0.02            ;# V, glitch bench: depth step of the dip grid (glitch_dmax / 0.02 = 35 depths per width, 108 runs per corner in one ngspice process; both corners side by side 135 s on a loaded machine)
+set ::celab::T(glitch_tails)   {0.2 0.5 1.0}   ;# ns, dip widths of the grid: the dip continues this long after CLK 50 % (short, middle, long)
+set ::celab::T(glitch_tstep)   0.02            ;# ns, glitch grid .tran step (also the max step; 1/5 of the 0.10 ns input ramp): both corners' grids gave the same bit at all 216 points as with 0.01 ns, in about half the CPU time
 set ::celab::T(L_via1)         19              ;# Via1 (kit layer map 19/0; checks/lef_check.py)
 set ::celab::T(L_metal2)       10              ;# Metal2 (kit layer map 10/0; checks/lef_check.py)
 set ::celab::T(glitch_bisect)  9               ;# (restates the value above) setup-time bisection steps: 2.5 ns / 2^9 = 5 ps, fewer ngspice runs (each ~1 s idle, ~15 s on a loaded machine)

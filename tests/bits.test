@@ -62,34 +62,38 @@ test bits-mtrng-typ "mtrng: every offset resolves; large offsets of either sign 
 
 #--- glitch canary (graded) ------------------------------------------------
 # Each path's D leads CLK by glitch_setup_factor x its own no-dip setup time
-# (measured at that corner); the canary must lose the captured 1 at a
-# shallower supply dip than the kit reference path (buf_1 x2 -> dfrbp_1), the
-# two bisection intervals disjoint, at every dip width and both corners.
-# Not run yet (issue 4 stays open): the bisection assumes the capture fails at
-# every depth beyond the first failing one, and the extracted canary at typ
-# with the 1.0 ns tail is not monotone (fails 0.17-0.30 V, captures again
-# 0.35-0.52 V; hand points in the closing note). The search must become a
-# full depth grid before this graded test means what it says.
-testConstraint glitchGridSearch 0
-test bits-glitch-canary "celab_glitch_1 (extracted): canary mis-captures at a shallower dip than the kit path, typ and slow" -constraints glitchGridSearch -body {
+# (measured at that corner); both Q must hold the 0 captured first (checked in
+# every run). Over the whole depth x width grid (glitch_dstep .. glitch_dmax,
+# every glitch_tails width, no search), the canary's threshold -- the
+# shallowest depth at which its Q does not read 1 -- must be shallower than
+# the kit reference path's (buf_1 x2 -> dfrbp_1), at every width and both
+# corners: at the canary's threshold the reference still captured.
+test bits-glitch-canary "celab_glitch_1 (extracted): canary mis-captures at a shallower dip than the kit path, typ and slow" -body {
     set pex [::celab::sim::ensure_pex celab_glitch_1]
     set ::GLITCH [::celab::bits::report_glitch celab_glitch_1 $pex extracted]
     set rows {}
     dict for {cn g} [dict get $::GLITCH data] {
         dict for {tl t} [dict get $g thr] {
-            lassign [dict get $t canary] cl ch; lassign [dict get $t ref] rl rh
-            lappend rows [list $cn $tl [expr {$ch ne "" && $ch > 0 && ($rh eq "" || $ch <= $rl)}]]
+            set ch [lindex [dict get $t canary] 1]; set rh [lindex [dict get $t ref] 1]
+            lappend rows [list $cn $tl [expr {$ch ne "" && ($rh eq "" || $ch < $rh)}]]
         }
     }
-    list [dict get $::GLITCH pass] [llength $rows] [lsort -unique [lmap r $rows { lindex $r 2 }]]
-} -result {1 4 1}
+    list [dict get $::GLITCH pass] [expr {[llength $rows] == 2 * [llength [::celab::sim::T glitch_tails]]}] [lsort -unique [lmap r $rows { lindex $r 2 }]]
+} -result {1 1 1}
 
 # Negative control: the same bench with the kit dfrbp_1 in the canary seat
 # (tests/cases/celab_glitch_1/glitch_kitff.spice) -- both paths are the kit
-# path, so the "canary" cannot be first: the check must say no.
+# path, so the "canary" cannot be first: the check must say no, and the grid
+# must have found a threshold for both seats (the same one: same flop, same lead).
 test bits-glitch-control "the glitch check fails when the canary seat holds the kit flop (typ)" -body {
     set net [file join $::ROOT tests cases celab_glitch_1 glitch_kitff.spice]
-    dict get [::celab::bits::report_glitch glitch_kitff $net control typ] pass
-} -result 0
+    set r [::celab::bits::report_glitch glitch_kitff $net control typ]
+    set same 1
+    dict for {tl t} [dict get $r data typ thr] {
+        set ch [lindex [dict get $t canary] 1]; set rh [lindex [dict get $t ref] 1]
+        if {$ch eq "" || $ch ne $rh} { set same 0 }
+    }
+    list [dict get $r pass] $same
+} -result {0 1}
 
 cleanupTests

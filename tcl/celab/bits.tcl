@@ -498,15 +498,49 @@ proc ::celab::bits::glitch_log {file} {
 }
 
 #-----------------------------------------------------------------------
-# glitch_setup: no-dip setup time of both paths at one corner (one ngspice
-#       run: bisection in a .control loop, both paths at once)
-#   netlist subckt corner dir
-# result: dict canary <ns> ref <ns>: smallest lead (D source 50 % -> CLK
-#         50 %, so the two kit buffers are part of each path) at which Q
-#         reads 1 at the end; bounds glitch_lead_min (must fail) and
-#         glitch_lead_max (must capture) are checked, error otherwise
+# spice_par: run several ngspice decks at once (one process each), like
+#       ::celab::sim::spice_run (kit .spiceinit in the run folder, private
+#       names while running, then <name>.sp / <name>.log)
+#   jobs   list of {dir name text}
+# result: list of log files, in job order (the caller reads them)
 #-----------------------------------------------------------------------
-proc ::celab::bits::glitch_setup {netlist subckt corner dir} {
+proc ::celab::bits::spice_par {jobs} {
+    set pdk [::celab::main::pdk]
+    set ::env(PDK) [T pdk]
+    # one OpenMP thread per ngspice (see ::celab::sim::spice_run)
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    set run {}
+    foreach j $jobs {
+        lassign $j dir name text
+        file mkdir $dir
+        file copy -force [file join $pdk libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+        set tmp $name.[pid]
+        set f [open [file join $dir $tmp.sp] w]; puts -nonewline $f $text; close $f
+        cd $dir
+        set st [catch {open |[list ngspice -b $tmp.sp >& $tmp.log] w} ch]
+        cd $here
+        if {$st} { error "ngspice did not start in $dir: $ch" }
+        lappend run [list $ch $dir $name $tmp]
+    }
+    set logs {}
+    foreach r $run {
+        lassign $r ch dir name tmp
+        catch {close $ch}
+        file rename -force [file join $dir $tmp.sp] [file join $dir $name.sp]
+        file rename -force [file join $dir $tmp.log] [file join $dir $name.log]
+        lappend logs [file join $dir $name.log]
+    }
+    return $logs
+}
+
+#-----------------------------------------------------------------------
+# glitch_setup_deck: no-dip setup-time bisection of both paths at one
+#       corner, as one ngspice deck (.control loop, both paths at once)
+#   netlist subckt corner
+# result: deck text; its log is read by glitch_setup_parse
+#-----------------------------------------------------------------------
+proc ::celab::bits::glitch_setup_deck {netlist subckt corner} {
     set c [::celab::sim::corner $corner]; set vdd [dict get $c vdd]
     set d [glitch_deck $netlist $subckt $c]
     set tck [T glitch_tck]; set sl [T sim_slew]
@@ -531,44 +565,51 @@ proc ::celab::bits::glitch_setup {netlist subckt corner dir} {
     }
     append d "  echo GL step \$&lc \$&vqc \$&lr \$&vqr\n  destroy all\nend\n"
     append d "echo GL setup \$&hic \$&hir\n.endc\n.end\n"
-    ::celab::sim::spice_run $dir setup $d
+    return $d
+}
+
+#-----------------------------------------------------------------------
+# glitch_setup_parse: the setup times from a glitch_setup_deck log
+#   corner log
+# result: dict canary <ns> ref <ns>: smallest lead (D source 50 % -> CLK
+#         50 %, so the two kit buffers are part of each path) at which Q
+#         reads 1 at the end; bounds glitch_lead_min (must fail) and
+#         glitch_lead_max (must capture) are checked, error otherwise
+#-----------------------------------------------------------------------
+proc ::celab::bits::glitch_setup_parse {corner log} {
+    set vdd [dict get [::celab::sim::corner $corner] vdd]
     set res [dict create]
-    foreach kv [glitch_log [file join $dir setup.log]] {
+    foreach kv [glitch_log $log] {
         lassign $kv k v
         if {$k eq "bound"} {
             lassign $v b qc qr
             foreach who {canary ref} q [list $qc $qr] {
                 set bit [read_bit $q $vdd]
-                if {($b eq "hi") != ($bit eq "1")} { error "glitch setup $corner: $who Q=$bit at lead bound $b (see $dir/setup.log)" }
+                if {($b eq "hi") != ($bit eq "1")} { error "glitch setup $corner: $who Q=$bit at lead bound $b (see $log)" }
             }
         }
         if {$k eq "setup"} { lassign $v sc sr; dict set res canary $sc; dict set res ref $sr }
     }
-    if {![dict size $res]} { error "glitch setup $corner: no result (see $dir/setup.log)" }
+    if {![dict size $res]} { error "glitch setup $corner: no result (see $log)" }
     return $res
 }
 
 #-----------------------------------------------------------------------
-# glitch: supply-dip threshold of a capture flop beside a kit reference path
-#   netlist  SPICE file with .subckt <subckt> (ports include D CLK Q VDD VSS)
-#   subckt   flop under test (the canary)
-#   corner   typ | slow
-#   dir      run folder
-# result: dict setup {canary ns ref ns} lead {canary ns ref ns}
-#         thr {tail {width ns canary {lo hi} ref {lo hi}}}: the loss of the
-#         captured 1 lies between dip depths lo (Q = 1) and hi (Q not 1), V;
-#         hi = "" when Q is still 1 at glitch_dmax
+# glitch_grid_deck: the supply-dip depth x width grid at one corner as one
+#       ngspice deck (.control loops over every tail and depth; no search)
+#   netlist subckt corner
+#   su       setup times {canary ns ref ns} (glitch_setup_parse)
+# result: dict deck <text> lead {canary ns ref ns} widths {tail ns}
+#         depths {V ...} (glitch_dstep .. glitch_dmax)
 # Bench (glitch_deck): each path's D rises glitch_setup_factor x its own
-# no-dip setup time (glitch_setup, same corner) before the capturing CLK
-# edge. Each path's supply is fully low by <depth> V from the start of the
-# earlier D ramp until <tail> ns after CLK 50 % (0.05 ns ramps; same shape
-# for both paths), so the dip covers the whole capture window of both. One
-# ngspice run per corner (.control): for each tail, depth 0 and glitch_dmax
-# are run, then glitch_bisect_v bisection steps of both paths' depths at once.
+# no-dip setup time before the capturing CLK edge. Each path's supply is
+# fully low by <depth> V from the start of the earlier D ramp until <tail>
+# ns after CLK 50 % (0.05 ns ramps; same shape for both paths), so the dip
+# covers the whole capture window of both. Every run also reads both Q just
+# before the dip (they must hold the 0 captured at 1 ns).
 #-----------------------------------------------------------------------
-proc ::celab::bits::glitch {netlist subckt corner dir} {
+proc ::celab::bits::glitch_grid_deck {netlist subckt corner su} {
     set c [::celab::sim::corner $corner]; set vdd [dict get $c vdd]
-    set su [glitch_setup $netlist $subckt $corner $dir]
     set f [T glitch_setup_factor]
     set lead [dict create canary [expr {$f * [dict get $su canary]}] ref [expr {$f * [dict get $su ref]}]]
     set tck [T glitch_tck]; set sl [T sim_slew]
@@ -577,52 +618,101 @@ proc ::celab::bits::glitch {netlist subckt corner dir} {
     set tdc [expr {$tck - [dict get $lead canary]}]; set tdr [expr {$tck - [dict get $lead ref]}]
     set d [string map [list "Vdc dc 0 PULSE(0 $vdd 3n" "Vdc dc 0 PULSE(0 $vdd ${tdc}n" "Vdr dr 0 PULSE(0 $vdd 3n" "Vdr dr 0 PULSE(0 $vdd ${tdr}n"] $d]
     set ts [expr {min($tdc, $tdr) - 0.05}]
-    set dmax [T glitch_dmax]
+    set dmax [T glitch_dmax]; set dstep [T glitch_dstep]
+    set nd [expr {int(round($dmax / $dstep))}]
+    set depths {}
+    for {set k 1} {$k <= $nd} {incr k} { lappend depths [format %.3f [expr {$k * $dstep}]] }
     set tmax [expr {$tck + $sl / 2.0 + [tcl::mathfunc::max {*}[T glitch_tails]]}]
     set tread [expr {$tmax + 0.05 + 2.0}]
-    set thr [expr {$vdd * (0.5 + [T sim_margin])}]
-    append d ".control\nlet thr = $thr\n"
+    set tpre [expr {$ts - [T glitch_tstep]}]
+    append d ".control\n"
     set widths [dict create]
     foreach tl [T glitch_tails] {
         set pw [expr {$tck + $sl / 2.0 + $tl - ($ts + 0.05)}]
         dict set widths $tl [format %.3f $pw]
-        set run ""
+        append d "let k = 0\nrepeat [expr {$nd + 1}]\n  let dep = k * $dstep\n  let vlow = $vdd - dep\n"
         foreach p {c r} {
-            append run "  let vlow$p = $vdd - dep$p\n"
-            append run "  alter @vs$p\[pulse\] = \[ $vdd \$&vlow$p [expr {$ts * 1e-9}] 5e-11 5e-11 [expr {$pw * 1e-9}] 1e-7 \]\n"
+            append d "  alter @vs$p\[pulse\] = \[ $vdd \$&vlow [expr {$ts * 1e-9}] 5e-11 5e-11 [expr {$pw * 1e-9}] 1e-7 \]\n"
         }
-        append run "  tran 0.01n ${tread}n\n  meas tran vqc find v(qc) at=[expr {$tread - 0.01}]n\n  meas tran vqr find v(qr) at=[expr {$tread - 0.01}]n\n"
-        foreach dp [list 0 $dmax] {
-            append d "let depc = $dp\nlet depr = $dp\n$run  echo GL bound $tl $dp \$&vqc \$&vqr\n  destroy all\n"
-        }
-        append d "let dloc = 0\nlet dlor = 0\nlet dhic = $dmax\nlet dhir = $dmax\n"
-        append d "repeat [T glitch_bisect_v]\n  let depc = (dloc + dhic) / 2\n  let depr = (dlor + dhir) / 2\n$run"
-        foreach p {c r} { append d "  if vq$p > thr\n    let dlo$p = dep$p\n  else\n    let dhi$p = dep$p\n  end\n" }
-        append d "  echo GL step $tl \$&depc \$&vqc \$&depr \$&vqr\n  destroy all\nend\necho GL thr $tl \$&dloc \$&dhic \$&dlor \$&dhir\n"
+        append d "  tran [T glitch_tstep]n ${tread}n\n"
+        append d "  meas tran pqc find v(qc) at=${tpre}n\n  meas tran pqr find v(qr) at=${tpre}n\n"
+        append d "  meas tran vqc find v(qc) at=[expr {$tread - 0.01}]n\n  meas tran vqr find v(qr) at=[expr {$tread - 0.01}]n\n"
+        append d "  echo GL pt $tl \$&dep \$&pqc \$&pqr \$&vqc \$&vqr\n  destroy all\n  let k = k + 1\nend\n"
     }
     append d ".endc\n.end\n"
-    ::celab::sim::spice_run $dir dips $d
+    return [dict create deck $d lead $lead widths $widths depths $depths]
+}
+
+#-----------------------------------------------------------------------
+# glitch_grid_parse: the grid from a glitch_grid_deck log
+#   corner log
+#   g        dict from glitch_grid_deck
+# result: dict {tail {width ns canary {bits thr} ref {bits thr}}}:
+#         bits = Q read at each grid depth (1 | 0 | ?), thr = the shallowest
+#         depth whose bit is not 1 (the first loss of the captured 1), V,
+#         "" when every depth keeps the 1. Errors: a Q not 0 before the dip,
+#         a Q not 1 with no dip, a missing grid point.
+#-----------------------------------------------------------------------
+proc ::celab::bits::glitch_grid_parse {corner log g} {
+    set vdd [dict get [::celab::sim::corner $corner] vdd]
+    set dstep [T glitch_dstep]; set depths [dict get $g depths]; set nd [llength $depths]
     set res [dict create]
-    foreach kv [glitch_log [file join $dir dips.log]] {
+    foreach tl [T glitch_tails] { dict set res $tl [dict create width [dict get $g widths $tl] canary {} ref {}] }
+    set seen [dict create]
+    foreach kv [glitch_log $log] {
         lassign $kv k v
-        if {$k eq "bound"} {
-            lassign $v tl dp qc qr
-            dict set res $tl width [dict get $widths $tl]
-            foreach who {canary ref} q [list $qc $qr] {
-                set bit [read_bit $q $vdd]
-                if {$dp == 0 && $bit ne "1"} { error "glitch $corner: $who Q=$bit with no dip at its lead (see $dir/dips.log)" }
-                if {$dp != 0} { dict set res $tl ${who}_max $bit }
+        if {$k ne "pt"} continue
+        lassign $v tl dp pc pr qc qr
+        set i [expr {int(round($dp / $dstep))}]
+        foreach who {canary ref} pq [list $pc $pr] q [list $qc $qr] {
+            if {[read_bit $pq $vdd] ne "0"} { error "glitch $corner: $who Q=$pq before the capturing edge (tail $tl, depth $dp): the 0 captured at 1 ns is not held (see $log)" }
+            set bit [read_bit $q $vdd]
+            if {$i == 0} {
+                if {$bit ne "1"} { error "glitch $corner: $who Q=$bit with no dip at its lead (see $log)" }
+            } else {
+                dict set res $tl $who [concat [dict get $res $tl $who] $bit]
             }
         }
-        if {$k eq "thr"} {
-            lassign $v tl lc hc lr hr
-            foreach who {canary ref} lo [list $lc $lr] hi [list $hc $hr] {
-                if {[dict get $res $tl ${who}_max] eq "1"} { set lo $dmax; set hi "" }
-                dict set res $tl $who [list [format %.4f $lo] [expr {$hi eq "" ? "" : [format %.4f $hi]}]]
-            }
+        dict incr seen $tl
+    }
+    foreach tl [T glitch_tails] {
+        set n [expr {[dict exists $seen $tl] ? [dict get $seen $tl] : 0}]
+        if {$n != $nd + 1} { error "glitch $corner: tail $tl has $n of [expr {$nd + 1}] grid points (see $log)" }
+        foreach who {canary ref} {
+            set bits [dict get $res $tl $who]
+            set i [lsearch -not -exact $bits 1]
+            dict set res $tl $who [list $bits [if {$i < 0} { list } else { lindex $depths $i }]]
         }
     }
-    return [dict create setup $su lead $lead thr $res]
+    return $res
+}
+
+#-----------------------------------------------------------------------
+# glitch: supply-dip depth x width grid of a capture flop beside a kit
+#       reference path, at one or more corners
+#   netlist  SPICE file with .subckt <subckt> (ports include D CLK Q VDD VSS)
+#   subckt   flop under test (the canary)
+#   corners  list of typ | slow
+#   dir      run folder (one sub-folder per corner)
+# result: dict corner -> {setup {canary ns ref ns} lead {canary ns ref ns}
+#         depths {V ...} thr <glitch_grid_parse>}
+# Two ngspice runs per corner (setup bisection, then the grid), the corners'
+# runs side by side (one process per corner).
+#-----------------------------------------------------------------------
+proc ::celab::bits::glitch {netlist subckt corners dir} {
+    set jobs [lmap cn $corners { list [file join $dir $cn] setup [glitch_setup_deck $netlist $subckt $cn] }]
+    set su [dict create]
+    foreach cn $corners log [spice_par $jobs] { dict set su $cn [glitch_setup_parse $cn $log] }
+    set gd [dict create]
+    foreach cn $corners { dict set gd $cn [glitch_grid_deck $netlist $subckt $cn [dict get $su $cn]] }
+    set jobs [lmap cn $corners { list [file join $dir $cn] dips [dict get $gd $cn deck] }]
+    set res [dict create]
+    foreach cn $corners log [spice_par $jobs] {
+        set g [dict get $gd $cn]
+        dict set res $cn [dict create setup [dict get $su $cn] lead [dict get $g lead] depths [dict get $g depths] \
+                              thr [glitch_grid_parse $cn $log $g]]
+    }
+    return $res
 }
 
 # pnode: deck node of a port: named in map, supplies to the grid point's
@@ -653,53 +743,84 @@ proc ::celab::bits::draft_netlist {cdl out} {
 }
 
 #-----------------------------------------------------------------------
-# report_glitch: glitch thresholds at both corners
+# glitch_regain: depths deeper than a path's threshold at which it reads
+#       1 again (a recapture after the first loss), as "a-b" ranges
+#   bits depths thr   from glitch
+# result: list of ranges in V ("" if none)
+#-----------------------------------------------------------------------
+proc ::celab::bits::glitch_regain {bits depths thr} {
+    if {$thr eq ""} { return {} }
+    set out {}; set run {}
+    foreach b $bits dp $depths {
+        if {$dp <= $thr} continue
+        if {$b eq "1"} { lappend run $dp } elseif {[llength $run]} { lappend out [lindex $run 0]-[lindex $run end]; set run {} }
+    }
+    if {[llength $run]} { lappend out [lindex $run 0]-[lindex $run end] }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# report_glitch: glitch depth x width grid at both corners
 #   cell     canary cell (subckt of netlist)
 #   netlist  its netlist; label: what the netlist is
 #   ?corners? default typ slow
 # result: dict pass 0|1 md <text> data {corner <glitch result>}
-#         pass: at every corner and tail the canary loses the 1 at a dip
-#         above 0 and below the reference's, the two bisection intervals
-#         disjoint (canary hi <= reference lo)
+#         pass: at every corner and tail the canary loses the 1 at some
+#         grid depth and its threshold (shallowest depth not reading 1)
+#         is shallower than the reference's (or the reference keeps the 1
+#         over the whole grid): at the canary's threshold the reference
+#         still captures
 #-----------------------------------------------------------------------
 proc ::celab::bits::report_glitch {cell netlist label {corners {typ slow}}} {
     set r [::celab::sim::root]
     set f [T glitch_setup_factor]
-    set dmax [T glitch_dmax]
+    set dmax [T glitch_dmax]; set dstep [T glitch_dstep]
     set md "# $cell: supply-dip capture, canary vs kit reference path\n\n"
     append md "Generated by `tclsh bin/celab bits $cell` (tcl/celab/bits.tcl) on $label.\n\n"
     append md "Bench (ideal CLK at full VDD, each Q loaded with [T sim_load] pF, kit cells from `sg13g2_stdcell.spice` used in place):\n\n"
     append md "- canary path: D source -> sg13g2_buf_1 -> sg13g2_buf_1 -> `$cell`\n"
     append md "- reference path: D source -> sg13g2_buf_1 -> sg13g2_buf_1 -> sg13g2_dfrbp_1 (RESET_B high)\n"
-    append md "- CLK captures D = 0 at 1 ns, falls at 2 ns, captures D = 1 at [T glitch_tck] ns.\n"
+    append md "- CLK captures D = 0 at 1 ns, falls at 2 ns, captures D = 1 at [T glitch_tck] ns. Every run checks that both\n"
+    append md "  Q still hold that 0 just before the dip (otherwise a Q of 1 at the end would not be a capture).\n"
     append md "- **Fair leads**: at each corner, with no dip, each path's setup time is measured (bisection, [T glitch_bisect]\n"
     append md "  steps, one ngspice run: smallest lead D-source-50 % -> CLK-50 % at which Q reads 1). Each path's D then\n"
     append md "  leads CLK by glitch_setup_factor = $f x its own setup time (same relative margin).\n"
     append md "- **Dip**: each path's supply (its buffers and flop) is fully low by <depth> V from the start of the earlier\n"
     append md "  path's D ramp until <tail> ns after CLK 50 % (0.05 ns ramps; same shape for both paths), so it covers the\n"
     append md "  capture of both. Q read 2 ns after the supply is back (1 > [expr {0.5 + [T sim_margin]}] VDD).\n"
-    append md "- **Threshold**: depth 0 and $dmax V are run, then [T glitch_bisect_v] bisection steps per path (one ngspice run per corner);\n"
-    append md "  the loss of the captured 1 lies in (lo, hi] V, listed as hi. Assumes one pass->fail transition in depth.\n"
-    append md "- **Canary first** = canary hi > 0 and canary hi <= reference lo (intervals disjoint); a reference that keeps\n"
-    append md "  its 1 up to $dmax V counts as deeper.\n\n"
+    append md "- **Grid**: depth 0 and every depth from $dstep to $dmax V in $dstep V steps, at every width, both paths in\n"
+    append md "  the same run (one ngspice process per corner, the corners side by side; .control loops; no search).\n"
+    append md "- **Threshold** of a path = the shallowest grid depth at which its Q does not read 1 (first loss of the captured 1).\n"
+    append md "  **Canary first** = the canary has a threshold and it is shallower than the reference's (or the reference keeps\n"
+    append md "  its 1 over the whole grid): at the canary's threshold depth the reference still captured.\n"
+    append md "  \"regains 1\" lists deeper depths at which a path reads 1 again after its first loss.\n\n"
     set pass 1; set data [dict create]
     set su "| corner | canary setup ns | reference setup ns | canary lead ns | reference lead ns |\n|---|---|---|---|---|\n"
-    set sum "| corner | dip width ns (tail after CLK) | canary threshold V (interval) | reference threshold V (interval) | canary first |\n|---|---|---|---|---|\n"
+    set sum "| corner | dip width ns (tail after CLK) | canary threshold V | reference threshold V | canary first | canary regains 1 at V | reference regains 1 at V |\n|---|---|---|---|---|---|---|\n"
+    set maps ""
+    set all [glitch $netlist $cell $corners [file join $r build bits $cell]]
     foreach cn $corners {
-        set g [glitch $netlist $cell $cn [file join $r build bits $cell $cn]]
+        set g [dict get $all $cn]
         dict set data $cn $g
+        set depths [dict get $g depths]
         append su [format "| %s | %.3f | %.3f | %.3f | %.3f |\n" [corner_label $cn] \
                        [dict get $g setup canary] [dict get $g setup ref] [dict get $g lead canary] [dict get $g lead ref]]
         dict for {tl t} [dict get $g thr] {
-            lassign [dict get $t canary] cl ch; lassign [dict get $t ref] rl rh
-            set ok [expr {$ch ne "" && $ch > 0 && ($rh eq "" || $ch <= $rl)}]
+            lassign [dict get $t canary] cb ch; lassign [dict get $t ref] rb rh
+            set ok [expr {$ch ne "" && ($rh eq "" || $ch < $rh)}]
             if {!$ok} { set pass 0 }
-            set cs [expr {$ch eq "" ? "none up to $dmax" : [format "%.3f (%.3f..%.3f)" $ch $cl $ch]}]
-            set rs [expr {$rh eq "" ? "none up to $dmax" : [format "%.3f (%.3f..%.3f)" $rh $rl $rh]}]
-            append sum "| [corner_label $cn] | [dict get $t width] ($tl) | $cs | $rs | [expr {$ok ? "yes" : "no"}] |\n"
+            set cs [if {$ch eq ""} { format "none up to %s" $dmax } else { set ch }]
+            set rs [if {$rh eq ""} { format "none up to %s" $dmax } else { set rh }]
+            set cg [join [glitch_regain $cb $depths $ch] ", "]; if {$cg eq ""} { set cg - }
+            set rg [join [glitch_regain $rb $depths $rh] ", "]; if {$rg eq ""} { set rg - }
+            append sum "| [corner_label $cn] | [dict get $t width] ($tl) | $cs | $rs | [expr {$ok ? "yes" : "no"}] | $cg | $rg |\n"
+            append maps "| [corner_label $cn] | $tl | canary | `[join $cb {}]` |\n"
+            append maps "| [corner_label $cn] | $tl | reference | `[join $rb {}]` |\n"
         }
     }
     append md "Setup times (no dip) and the leads used:\n\n$su\nThresholds:\n\n$sum"
+    append md "\nGrid (Q read at each depth $dstep, [expr {2 * $dstep}], ... $dmax V, left to right; 1 = captured, 0 / ? = lost):\n\n"
+    append md "| corner | tail ns | path | Q per depth |\n|---|---|---|---|\n$maps"
     append md "\nResult: [expr {$pass ? "pass" : "FAIL"}] (canary mis-captures at a shallower dip than the reference at every width and corner).\n"
     return [dict create pass $pass md $md data $data]
 }

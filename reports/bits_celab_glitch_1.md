@@ -6,34 +6,56 @@ Bench (ideal CLK at full VDD, each Q loaded with 0.0648 pF, kit cells from `sg13
 
 - canary path: D source -> sg13g2_buf_1 -> sg13g2_buf_1 -> `celab_glitch_1`
 - reference path: D source -> sg13g2_buf_1 -> sg13g2_buf_1 -> sg13g2_dfrbp_1 (RESET_B high)
-- CLK captures D = 0 at 1 ns, falls at 2 ns, captures D = 1 at 5.0 ns.
+- CLK captures D = 0 at 1 ns, falls at 2 ns, captures D = 1 at 5.0 ns. Every run checks that both
+  Q still hold that 0 just before the dip (otherwise a Q of 1 at the end would not be a capture).
 - **Fair leads**: at each corner, with no dip, each path's setup time is measured (bisection, 9
   steps, one ngspice run: smallest lead D-source-50 % -> CLK-50 % at which Q reads 1). Each path's D then
   leads CLK by glitch_setup_factor = 1.5 x its own setup time (same relative margin).
 - **Dip**: each path's supply (its buffers and flop) is fully low by <depth> V from the start of the earlier
   path's D ramp until <tail> ns after CLK 50 % (0.05 ns ramps; same shape for both paths), so it covers the
   capture of both. Q read 2 ns after the supply is back (1 > 0.8 VDD).
-- **Threshold**: depth 0 and 0.70 V are run, then 6 bisection steps per path (one ngspice run per corner);
-  the loss of the captured 1 lies in (lo, hi] V, listed as hi. Assumes one pass->fail transition in depth.
-- **Canary first** = canary hi > 0 and canary hi <= reference lo (intervals disjoint); a reference that keeps
-  its 1 up to 0.70 V counts as deeper.
+- **Grid**: depth 0 and every depth from 0.02 to 0.70 V in 0.02 V steps, at every width, both paths in
+  the same run (one ngspice process per corner, the corners side by side; .control loops; no search).
+- **Threshold** of a path = the shallowest grid depth at which its Q does not read 1 (first loss of the captured 1).
+  **Canary first** = the canary has a threshold and it is shallower than the reference's (or the reference keeps
+  its 1 over the whole grid): at the canary's threshold depth the reference still captured.
+  "regains 1" lists deeper depths at which a path reads 1 again after its first loss.
 
 Setup times (no dip) and the leads used:
 
 | corner | canary setup ns | reference setup ns | canary lead ns | reference lead ns |
 |---|---|---|---|---|
-| mos_tt 1.20 V 25 C | 0.322 | 0.200 | 0.483 | 0.300 |
-| mos_ss 1.08 V 125 C | 0.591 | 0.327 | 0.886 | 0.491 |
+| mos_tt 1.20 V 25 C | 0.527 | 0.200 | 0.791 | 0.300 |
+| mos_ss 1.08 V 125 C | 1.025 | 0.327 | 1.538 | 0.491 |
 
 Thresholds:
 
-| corner | dip width ns (tail after CLK) | canary threshold V (interval) | reference threshold V (interval) | canary first |
-|---|---|---|---|---|
-| mos_tt 1.20 V 25 C | 0.733 (0.2) | 0.153 (0.142..0.153) | 0.197 (0.186..0.197) | yes |
-| mos_tt 1.20 V 25 C | 1.533 (1.0) | 0.536 (0.525..0.536) | 0.197 (0.186..0.197) | no |
-| mos_ss 1.08 V 125 C | 1.136 (0.2) | 0.109 (0.098..0.109) | 0.164 (0.153..0.164) | yes |
-| mos_ss 1.08 V 125 C | 1.936 (1.0) | 0.120 (0.109..0.120) | 0.164 (0.153..0.164) | yes |
+| corner | dip width ns (tail after CLK) | canary threshold V | reference threshold V | canary first | canary regains 1 at V | reference regains 1 at V |
+|---|---|---|---|---|---|---|
+| mos_tt 1.20 V 25 C | 1.041 (0.2) | 0.100 | 0.200 | yes | - | - |
+| mos_tt 1.20 V 25 C | 1.341 (0.5) | 0.100 | 0.200 | yes | - | - |
+| mos_tt 1.20 V 25 C | 1.841 (1.0) | 0.100 | 0.200 | yes | - | - |
+| mos_ss 1.08 V 125 C | 1.788 (0.2) | 0.080 | 0.160 | yes | - | - |
+| mos_ss 1.08 V 125 C | 2.088 (0.5) | 0.080 | 0.160 | yes | - | - |
+| mos_ss 1.08 V 125 C | 2.588 (1.0) | 0.080 | 0.160 | yes | - | - |
 
-Result: FAIL (canary mis-captures at a shallower dip than the reference at every width and corner).
+Grid (Q read at each depth 0.02, 0.04, ... 0.70 V, left to right; 1 = captured, 0 / ? = lost):
 
-Runtime: 1500 s (both corners).
+| corner | tail ns | path | Q per depth |
+|---|---|---|---|
+| mos_tt 1.20 V 25 C | 0.2 | canary | `11110000000000000000000000000000000` |
+| mos_tt 1.20 V 25 C | 0.2 | reference | `11111111100000000000000000000000000` |
+| mos_tt 1.20 V 25 C | 0.5 | canary | `11110000000000000000000000000000000` |
+| mos_tt 1.20 V 25 C | 0.5 | reference | `11111111100000000000000000000000000` |
+| mos_tt 1.20 V 25 C | 1.0 | canary | `11110000000000000000000000000000000` |
+| mos_tt 1.20 V 25 C | 1.0 | reference | `11111111100000000000000000000000000` |
+| mos_ss 1.08 V 125 C | 0.2 | canary | `11100000000000000000000000000000000` |
+| mos_ss 1.08 V 125 C | 0.2 | reference | `11111110000000000000000000000000000` |
+| mos_ss 1.08 V 125 C | 0.5 | canary | `11100000000000000000000000000000000` |
+| mos_ss 1.08 V 125 C | 0.5 | reference | `11111110000000000000000000000000000` |
+| mos_ss 1.08 V 125 C | 1.0 | canary | `11100000000000000000000000000000000` |
+| mos_ss 1.08 V 125 C | 1.0 | reference | `11111110000000000000000000000000000` |
+
+Result: pass (canary mis-captures at a shallower dip than the reference at every width and corner).
+
+Runtime: 135 s (both corners).
