@@ -73,6 +73,43 @@ lab's glitch bench lead time), the canary misses a 1 after a dip of 0.1 V
 (340 ps). The canary's setup time at nominal supply is about 2x an ordinary
 flop's; that is the price of the alarm.
 
+## Supply dip against a kit capture path (graded, `tests/bits.test`)
+
+`tclsh bin/celab bits celab_glitch_1` writes `reports/bits_celab_glitch_1.md`
+(extracted netlist with C; bench in `tcl/celab/bits.tcl`, values `glitch_*` in
+`tech/celab.tcl`). Two paths from ideal `D` sources: `buf_1 -> buf_1 ->`
+this cell, and `buf_1 -> buf_1 -> sg13g2_dfrbp_1`; each `D` leads `CLK` by 1.5x
+that path's own no-dip setup time; each path's supply dips by the same depth
+with the same shape, from before the `D` ramps until the tail after `CLK`.
+The whole depth x width grid (0.02 .. 0.70 V in 0.02 V steps, three tails)
+runs in one ngspice process per corner, the corners side by side. The
+threshold of a path is the shallowest depth at which its `Q` loses the 1.
+Result of the last run (copied from the report; the report is the source):
+
+| corner | dip width ns (tail after CLK) | canary threshold V | reference threshold V | canary first |
+|---|---|---|---|---|
+| mos_tt 1.20 V 25 C | 1.041 (0.2) | 0.100 | 0.200 | yes |
+| mos_tt 1.20 V 25 C | 1.341 (0.5) | 0.100 | 0.200 | yes |
+| mos_tt 1.20 V 25 C | 1.841 (1.0) | 0.100 | 0.200 | yes |
+| mos_ss 1.08 V 125 C | 1.788 (0.2) | 0.080 | 0.160 | yes |
+| mos_ss 1.08 V 125 C | 2.088 (0.5) | 0.080 | 0.160 | yes |
+| mos_ss 1.08 V 125 C | 2.588 (1.0) | 0.080 | 0.160 | yes |
+
+No path reads 1 again at any depth past its threshold.
+
+Why the earlier draft (slave keeper L = 0.50) looked non-monotone (typ,
+1.0 ns tail: lost the 1 at 0.17-0.30 V, "kept" it at 0.35-0.52 V): its
+slave never took the 0 of the first capture within the 1 ns clock pulse, so
+`Q` sat at 1 before the capturing edge and a "kept 1" was no capture at all.
+Under these dips the master was left undecided at the
+edge (`MW` and `M` both near mid-rail of the low supply, seen in the
+waveforms of a hand run of the same deck). At middle depths it settled to `M = 1`, which then slowly
+wrote `S` and `Q` fell (a loss); at deeper dips both nodes sat low until
+the supply came back, and the returning supply resolved the master to
+`MW = 1` (keeper pull-up `MP1` gate at a low `M`), so `M = 0` and the stale
+`Q = 1` stayed. The bench now checks that both `Q` hold the first 0
+before every dip, and the keeper is L = 1.00.
+
 ## Layout (16 sites, 7.68 um; kit `dfrbp_1` is 29)
 
 Two device chains side by side (lower case = gate, upper case = contact
