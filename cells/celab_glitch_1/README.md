@@ -71,7 +71,10 @@ Reading it: with a capture window of 0.40 ns between `D` and `CLK` (the
 lab's glitch bench lead time), the canary misses a 1 after a dip of 0.1 V
 (478 ps at 1.10 V), while the nominal flop still makes it at 0.80 V
 (340 ps). The canary's setup time at nominal supply is about 2x an ordinary
-flop's; that is the price of the alarm.
+flop's (D -> M); measured through the glitch bench (two kit buffers, to a
+settled `Q`) it is 0.527 ns against the kit `dfrbp_1` path's 0.200 ns at tt
+and 1.025 against 0.327 ns at ss (`reports/bits_celab_glitch_1.md`); that is
+the price of the alarm.
 
 ## Supply dip against a kit capture path (graded, `tests/bits.test`)
 
