@@ -179,3 +179,11 @@ set ::celab::T(glitch_tstep)   0.02            ;# ns, glitch grid .tran step (al
 set ::celab::T(L_via1)         19              ;# Via1 (kit layer map 19/0; checks/lef_check.py)
 set ::celab::T(L_metal2)       10              ;# Metal2 (kit layer map 10/0; checks/lef_check.py)
 set ::celab::T(glitch_bisect)  9               ;# (restates the value above) setup-time bisection steps: 2.5 ns / 2^9 = 5 ps, fewer ngspice runs (each ~1 s idle, ~15 s on a loaded machine)
+#--- stateful-cell characterisation (helper H16, tcl/celab/charseq.tcl) ---
+set ::celab::T(char_pushout)   0.10            ;# setup/hold criterion: a capture passes when Q has crossed 50 % by (1 + this) x the clock->Q delay of an early data edge (the usual 10 % delay push-out)
+set ::celab::T(char_cons_lo)   -3.0            ;# ns, lower end of the setup/hold bisection (data edge 3 ns on the wrong side of CLK: must mis-capture; checked; canary hold with a 2.5 ns falling D at typ is -1.5)
+set ::celab::T(char_cons_hi)   4.0             ;# ns, upper end of the setup/hold bisection (must capture; checked; canary setup with a 2.5 ns falling D at typ is 1.5)
+set ::celab::T(char_cons_bisect) 10            ;# setup/hold bisection steps: 7 ns / 2^10 = 6.8 ps
+set ::celab::T(char_cons_settle) 3.0           ;# ns, setup/hold bench: time after the last edge before the final Q check (canary clock->Q at mos_ss 1.08 V with load index 3 is at most 1.21 ns, at a 2.5 ns clock slew)
+set ::celab::T(meas_delay_th)  0.50            ;# kit Liberty input/output_threshold_pct (50 %); celab_mtrng_1 resolves from mid-rail: its transition is measured from halfway between this and the far slew threshold
+set ::celab::T(char_t0)        0.5             ;# ns, quiet time at the start of a setup/hold deck before its first edge (the DC point holds; as t1 of the delay decks)

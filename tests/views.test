@@ -49,12 +49,29 @@ set VIEWCELLS [lmap {- c} [regexp -all -inline {cell \((\w+)\)} [slurp [file joi
 set libout [celab lib -out $B {*}$VIEWCELLS]
 puts $libout
 
-test views-lib-complete {views/ holds every combinational and physical lab cell that is built and LVS clean} -body {
-    set want {}
-    foreach c [dict get [::celab::char::lab_cells] ok] {
-        if {[dict get [::celab::char::lab_desc $c] kind] ne "seq"} { lappend want $c }
-    }
+test views-lib-complete {views/ holds every lab cell that is built and LVS clean, stateful ones included} -body {
+    set want [dict get [::celab::char::lab_cells] ok]
     lmap c $want {expr {$c in $VIEWCELLS ? [continue] : $c}}
+} -result {}
+test views-lib-seq {every stateful lab cell's Liberty has its state group, timed outputs and (flops) setup and hold} -body {
+    set t [slurp [file join $::ROOT views celab13_typ_1p20V_25C.lib]]
+    set bad {}
+    foreach c [dict get [::celab::char::lab_cells] ok] {
+        set d [::celab::char::lab_desc $c]
+        if {[dict get $d kind] ne "seq"} continue
+        set b [::celab::char::block $t "cell ($c)"]
+        set lc [::celab::char::lib_cell_parse $t $c]
+        if {![regexp {\n    (ff|latch) \(IQ,IQN\) \{} $b -> kind]} { lappend bad "$c: no ff/latch group"; continue }
+        foreach o [dict get $d outputs] {
+            if {![llength [lsearch -all -inline -index 3 [dict get $lc arcs] $o]]} { lappend bad "$c: $o not timed" }
+        }
+        if {$kind eq "ff" && [regexp {next_state : "(\w+)"} $b -> ns] && $ns in [dict get $d inputs]} {
+            foreach ty {setup_rising hold_rising} {
+                if {![llength [lsearch -all -inline -index 5 [dict get $lc cons] $ty]]} { lappend bad "$c: no $ty" }
+            }
+        }
+    }
+    set bad
 } -result {}
 foreach cn $CORNERS {
     test views-lib-regen-$cn "bin/celab lib into build/ equals views/celab13_$cn.lib" -body {

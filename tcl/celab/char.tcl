@@ -11,6 +11,9 @@
 #                                      the kit's own Liberty values)
 #   celab datasheet ?CELL ...?         cells/<cell>/datasheet.md from build/char
 #
+# Stateful cells (ff/latch groups, preset/clear and clock arcs, setup/hold):
+# tcl/celab/charseq.tcl, called from plan / assemble / lib_cell / resim here.
+#
 # Netlists: the lab cell's Magic extraction with coupling C
 # (build/ext/<cell>/<cell>_pex.spice, made by ::celab::sim::ensure_pex) and the
 # kit's libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice, both used in place.
@@ -132,14 +135,16 @@ proc ::celab::char::groups {text re} {
 # lib_cell_parse: the numbers of one cell in a Liberty text
 #   text   Liberty text
 #   cell   cell name
-# result: dict area leak pins {pin {dir cap}} arcs {{from to tables
-#         {cell_rise {i1 i2 values} ...}} ...} power {{from to tables} ...};
+# result: dict area leak pins {pin {dir cap}} arcs {{from to type tables
+#         {cell_rise {i1 i2 values} ...}} ...} power {{from to tables} ...}
+#         cons {{from to type tables {rise_constraint ...}}} (setup/hold/
+#         recovery/removal groups of input pins);
 #         empty dict when the cell is absent
 #-----------------------------------------------------------------------
 proc ::celab::char::lib_cell_parse {text cell} {
     set b [block $text "cell ($cell)"]
     if {$b eq ""} { return {} }
-    set r [dict create area "" leak "" pins {} arcs {} power {}]
+    set r [dict create area "" leak "" pins {} arcs {} power {} cons {}]
     regexp {\n    area : ([-0-9.e+]+);} $b -> x; dict set r area $x
     if {[regexp {cell_leakage_power : ([-0-9.e+]+);} $b -> x]} { dict set r leak $x }
     foreach pg [groups $b {pin \((\w+)\)}] {
@@ -153,8 +158,10 @@ proc ::celab::char::lib_cell_parse {text cell} {
                 set tt [lindex $tg 1]
                 set from ""
                 regexp {related_pin : "(\w+)"} $tt -> from
+                set ttype combinational
+                regexp {timing_type : (\w+);} $tt -> ttype
                 set tabs [dict create]
-                foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_constraint fall_constraint} {
                     foreach qg [groups $tt "$q \\((\\w*)\\)"] {
                         set qt [lindex $qg 1]
                         regexp {index_1 \("([^"]*)"\)} $qt -> i1
@@ -166,7 +173,12 @@ proc ::celab::char::lib_cell_parse {text cell} {
                         dict set tabs $q [list [lmap v [split $i1 ,] {string trim $v}] [lmap v [split $i2 ,] {string trim $v}] $vals]
                     }
                 }
-                dict lappend r $kind [dict create from $from to $pin tables $tabs]
+                # setup/hold/recovery/removal groups: key cons
+                if {$kind eq "arcs" && [regexp {^(setup|hold|recovery|removal)_} $ttype]} {
+                    dict lappend r cons [dict create from $from to $pin type $ttype tables $tabs]
+                } else {
+                    dict lappend r $kind [dict create from $from to $pin type $ttype tables $tabs]
+                }
             }
         }
     }
@@ -583,6 +595,7 @@ proc ::celab::char::plan {desc cn dir {slews ""} {loads ""}} {
     set g [grid]
     if {$slews eq ""} { set slews [dict get $g slew] }
     if {$loads eq ""} { set loads [lmap x [dict get $g load] {expr {$x * [dict get $desc drive]}}] }
+    if {[dict get $desc kind] eq "seq"} { return [seq_plan $desc $c $dir $slews $loads] }
     set jobs [list [list $dir leak [leak_deck $desc $c] leak]]
     if {[dict get $desc kind] eq "comb"} {
         set n 0
@@ -608,6 +621,7 @@ proc ::celab::char::plan {desc cn dir {slews ""} {loads ""}} {
 #                rise_transition fall_transition rise_power fall_power} ...}
 #-----------------------------------------------------------------------
 proc ::celab::char::assemble {desc cn jobs results} {
+    if {[dict get $desc kind] eq "seq"} { return [seq_assemble $desc $cn $jobs $results] }
     set c [corner $cn]; set vdd [dict get $c vdd]
     set ins [dict get $desc inputs]; set outs [dict get $desc outputs]
     set r [dict create name [dict get $desc name] kind [dict get $desc kind] sites [dict get $desc sites] \
@@ -708,18 +722,26 @@ proc ::celab::char::assemble {desc cn jobs results} {
 #-----------------------------------------------------------------------
 proc ::celab::char::characterise {descs cns base} {
     set all {}; set owner {}
-    foreach cn $cns {
-        foreach d $descs {
-            if {[dict get $d kind] eq "seq"} { continue }
-            set dir [file join $base $cn [dict get $d name]]
-            foreach j [plan $d $cn $dir] { lappend all $j; lappend owner [list $cn [dict get $d name]] }
+    # the long decks first (setup/hold bisections, then the stateful cells'
+    # arcs): the pool's last jobs are then the short ones
+    foreach rank {cons seq other} {
+        foreach cn $cns {
+            foreach d $descs {
+                if {[dict get $d kind] eq "seq" && [seq_spec [dict get $d name]] eq ""} { continue }
+                set dir [file join $base $cn [dict get $d name]]
+                foreach j [plan $d $cn $dir] {
+                    set tg [lindex $j 3 0]
+                    if {($rank eq "other" && $tg in {cons seq}) || ($rank ne "other" && $tg ne $rank)} continue
+                    lappend all $j; lappend owner [list $cn [dict get $d name]]
+                }
+            }
         }
     }
     set res [run_jobs $all]
     set out [dict create]
     foreach cn $cns {
         foreach d $descs {
-            if {[dict get $d kind] eq "seq"} { continue }
+            if {[dict get $d kind] eq "seq" && [seq_spec [dict get $d name]] eq ""} { continue }
             set key [list $cn [dict get $d name]]
             set idx [lsearch -all -exact $owner $key]
             set x [assemble $d $cn [lmap i $idx {lindex $all $i}] [lmap i $idx {lindex $res $i}]]
@@ -758,6 +780,7 @@ proc ::celab::char::lib_table {ind name template slews loads values} {
 # result: text
 #-----------------------------------------------------------------------
 proc ::celab::char::lib_cell {r} {
+    if {[dict get $r kind] eq "seq"} { return [lib_cell_seq $r] }
     set t "  cell ([dict get $r name]) \{\n"
     append t "    area : [num [dict get $r area]];\n"
     append t "    cell_footprint : \"[dict get $r footprint]\";\n"
@@ -891,7 +914,7 @@ proc ::celab::cmd::lib {args} {
     set descs {}
     foreach c [dict get $sel ok] {
         set d [::celab::char::lab_desc $c]
-        if {[dict get $d kind] eq "seq"} { puts "lib: $c left out: stateful cells are not characterised yet"; continue }
+        if {[dict get $d kind] eq "seq" && [::celab::char::seq_spec $c] eq ""} { puts "lib: $c left out: stateful cell without a seqspec (tcl/celab/charseq.tcl)"; continue }
         lappend descs $d
     }
     # work folder: build/char for views/, else <out>/char (runs never share decks)
@@ -951,15 +974,25 @@ proc ::celab::cmd::resim {args} {
         set lc [::celab::char::lib_cell_parse $text $cell]
         if {![llength [dict get $lc arcs]]} continue
         set d [::celab::char::lab_desc $cell]
-        set a [lindex [::celab::char::arcs $d] 0]
         lassign [::celab::char::resim_point [dict get $d drive]] s cl
         set rd [file join [::celab::char::root] build resim $cn $cell]
-        set vi 0; set mine {}
-        foreach v [dict get $a vecs] {
-            set dk [::celab::char::arc_deck $d $a $c $v [list $s] [list $cl]]
-            lappend mine [llength $jobs]
-            lappend jobs [list $rd arc0_$vi [dict get $dk text] [list arc 0 $vi [list $s] [list $cl] $dk]]
-            incr vi
+        set mine {}
+        if {[dict get $d kind] eq "seq"} {
+            # stateful cell: the first arc of its seqspec, every deck of it
+            set a [lindex [dict get [::celab::char::seq_spec $cell] arcs] 0]
+            foreach j [::celab::char::seq_plan $d $c $rd [list $s] [list $cl] 0 0 0] {
+                lappend mine [llength $jobs]
+                lappend jobs $j
+            }
+        } else {
+            set a [lindex [::celab::char::arcs $d] 0]
+            set vi 0
+            foreach v [dict get $a vecs] {
+                set dk [::celab::char::arc_deck $d $a $c $v [list $s] [list $cl]]
+                lappend mine [llength $jobs]
+                lappend jobs [list $rd arc0_$vi [dict get $dk text] [list arc 0 $vi [list $s] [list $cl] $dk]]
+                incr vi
+            }
         }
         lappend todo [list $cell $d $a $lc $s $cl $mine]
     }
@@ -967,14 +1000,20 @@ proc ::celab::cmd::resim {args} {
     set worst 0; set st 0
     foreach t $todo {
         lassign $t cell d a lc s cl mine
-        set r [::celab::char::assemble $d $cn [lmap i $mine {lindex $jobs $i}] [lmap i $mine {lindex $res $i}]]
+        if {[dict get $d kind] eq "seq"} {
+            set r [::celab::char::seq_assemble $d $cn [lmap i $mine {lindex $jobs $i}] [lmap i $mine {lindex $res $i}] 1]
+        } else {
+            set r [::celab::char::assemble $d $cn [lmap i $mine {lindex $jobs $i}] [lmap i $mine {lindex $res $i}]]
+        }
         set sim [lindex [dict get $r arcs] 0]
         set la ""
         foreach x [dict get $lc arcs] {
             if {[dict get $x from] eq [dict get $a from] && [dict get $x to] eq [dict get $a to]} { set la $x }
         }
         if {$la eq ""} { puts "RESIM $cell: no arc [dict get $a from]->[dict get $a to] in $p"; set st 1; continue }
-        foreach q {cell_rise cell_fall} {
+        set qs [lmap q {cell_rise cell_fall} { expr {[dict exists $sim $q] && [dict exists $la tables $q] ? $q : [continue]} }]
+        if {![llength $qs]} { puts "RESIM $cell: no delay table of [dict get $a from]->[dict get $a to]"; set st 1; continue }
+        foreach q $qs {
             set sv [lindex [dict get $sim $q] 0 0]
             set tv [::celab::char::bilinear [dict get $la tables $q] $s $cl]
             set err [expr {abs($tv - $sv) / $sv}]
@@ -991,11 +1030,20 @@ proc ::celab::cmd::resim {args} {
 #-----------------------------------------------------------------------
 # metrics: the comparison figures of one parsed Liberty cell (lib_cell_parse)
 #   lc     parsed cell
-# result: dict delay tran cap leak energy (worst arc at table point [3][3];
+# result: dict delay tran cap leak energy setup hold (worst arc at table point [3][3];
 #         energy = larger of (rise_power+fall_power)/2 at [3][3], pJ); "" when absent
 #-----------------------------------------------------------------------
 proc ::celab::char::metrics {lc} {
-    set m [dict create delay "" tran "" cap "" leak [dict get $lc leak] energy ""]
+    set m [dict create delay "" tran "" cap "" leak [dict get $lc leak] energy "" setup "" hold ""]
+    # setup / hold: worst of rise_constraint and fall_constraint at constraint point [1][1]
+    foreach a [dict get $lc cons] {
+        if {![regexp {^(setup|hold)_} [dict get $a type] -> key]} continue
+        foreach q {rise_constraint fall_constraint} {
+            if {![dict exists $a tables $q]} continue
+            set v [lindex [dict get $a tables $q] 2 1 1]
+            if {$v ne "" && ([dict get $m $key] eq "" || $v > [dict get $m $key])} { dict set m $key $v }
+        }
+    }
     foreach a [dict get $lc arcs] {
         foreach {key qs} {delay {cell_rise cell_fall} tran {rise_transition fall_transition}} {
             foreach q $qs {
@@ -1022,9 +1070,10 @@ proc ::celab::char::metrics {lc} {
 
 #-----------------------------------------------------------------------
 # cmd::libcompare: bin/celab libcompare ?-corner C? ?-fresh? -> reports/compare.md
-#       every lab cell of views/celab13_<C>.lib (and every stateful lab cell,
-#       area only) beside its kit cell: the same characterisation run on the
-#       kit's SPICE netlist, and the kit's own Liberty value
+#       every lab cell of views/celab13_<C>.lib (a built cell missing from
+#       it: area only) beside its kit cell: the same characterisation run on
+#       the kit's SPICE netlist (kit flops/latches: the seqspec benches of
+#       charseq.tcl), and the kit's own Liberty value
 # result: 0
 #-----------------------------------------------------------------------
 proc ::celab::cmd::libcompare {args} {
@@ -1043,7 +1092,9 @@ proc ::celab::cmd::libcompare {args} {
     set descs {}
     foreach k [lsort $kits] {
         set d [::celab::char::kit_desc $k]
-        if {[dict get $d kind] ne "seq"} { dict set d footprint kit; lappend descs $d }
+        # kit flops and latches: through the same stateful benches when
+        # charseq.tcl describes them
+        if {[dict get $d kind] ne "seq" || [::celab::char::seq_spec $k] ne ""} { dict set d footprint kit; lappend descs $d }
     }
     # the kit cells' results are kept in build/char/kit/<corner>/<kit>.dict;
     # -fresh (or a missing result) runs them again
@@ -1064,9 +1115,12 @@ proc ::celab::cmd::libcompare {args} {
     append md "*kit lib*: the kit's own sg13g2_stdcell_$cn.lib. Delay and transition: worst arc at table\n"
     append md "point \[3\]\[3\] (slew 0.3294 ns, load index_2\[3\] x drive); Cin: largest input `capacitance`;\n"
     append md "energy: internal energy per output transition, (rise_power+fall_power)/2 at \[3\]\[3\].\n"
+    append md "Setup and hold: worst of rise and fall constraint at constraint point \[1\]\[1\] (data and\n"
+    append md "clock slew [lindex [dict get [::celab::char::grid] cons] 1] ns). Stateful cells: delay is the worst of their arcs (clock->Q,\n"
+    append md "preset/clear, race); views/README.md says which arcs each has.\n"
     append md "A kit row 'n x' gives sites, area, leakage and energy of n kit cells; delays are of one.\n\n"
-    append md "| cell | source | sites | um2 | delay ns | transition ns | Cin pF | leakage pW | energy pJ |\n"
-    append md "|---|---|---|---|---|---|---|---|---|\n"
+    append md "| cell | source | sites | um2 | delay ns | transition ns | setup ns | hold ns | Cin pF | leakage pW | energy pJ |\n"
+    append md "|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach cell [::celab::main::cells] {
         if {![dict exists $kitpair $cell]} continue
         lassign [dict get $kitpair $cell] n kc
@@ -1074,18 +1128,18 @@ proc ::celab::cmd::libcompare {args} {
         if {[dict size $lc]} {
             set m [::celab::char::metrics $lc]
             set sites [expr {round([dict get $lc area] / [::celab::char::T site_w] / [::celab::char::T row_h])}]
-            append md "| $cell | lab | $sites | [format %.2f [dict get $lc area]] | [apply $fm [dict get $m delay]] | [apply $fm [dict get $m tran]] | [apply $fm [dict get $m cap]] | [apply $fm [dict get $m leak]] | [apply $fm [dict get $m energy]] |\n"
+            append md "| $cell | lab | $sites | [format %.2f [dict get $lc area]] | [apply $fm [dict get $m delay]] | [apply $fm [dict get $m tran]] | [apply $fm [dict get $m setup]] | [apply $fm [dict get $m hold]] | [apply $fm [dict get $m cap]] | [apply $fm [dict get $m leak]] | [apply $fm [dict get $m energy]] |\n"
         } elseif {[file exists [file join $r build gds $cell.gds]]} {
             set a [::celab::sim::lab_area $cell]
-            append md "| $cell | lab (not in the Liberty: stateful, or not characterised yet) | [dict get $a sites] | [dict get $a um2] | - | - | - | - | - |\n"
+            append md "| $cell | lab (not in the Liberty: not LVS clean when it was made) | [dict get $a sites] | [dict get $a um2] | - | - | - | - | - | - | - |\n"
         } else { continue }
         set ka [::celab::sim::kit_area $kc]
         foreach {src txt} [list "kit sim" $kitsim "kit lib" $kit] {
             set kl [::celab::char::lib_cell_parse $txt $kc]
-            if {![dict size $kl]} { append md "| $n x $kc | $src | - | - | - | - | - | - | - |\n"; continue }
+            if {![dict size $kl]} { append md "| $n x $kc | $src | - | - | - | - | - | - | - | - | - |\n"; continue }
             set m [::celab::char::metrics $kl]
             set mul {{n v} { expr {$v eq "" ? "" : $n * $v} }}
-            append md "| $n x $kc | $src | [expr {$n * [dict get $ka sites]}] | [format %.2f [expr {$n * [dict get $kl area]}]] | [apply $fm [dict get $m delay]] | [apply $fm [dict get $m tran]] | [apply $fm [dict get $m cap]] | [apply $fm [apply $mul $n [dict get $m leak]]] | [apply $fm [apply $mul $n [dict get $m energy]]] |\n"
+            append md "| $n x $kc | $src | [expr {$n * [dict get $ka sites]}] | [format %.2f [expr {$n * [dict get $kl area]}]] | [apply $fm [dict get $m delay]] | [apply $fm [dict get $m tran]] | [apply $fm [dict get $m setup]] | [apply $fm [dict get $m hold]] | [apply $fm [dict get $m cap]] | [apply $fm [apply $mul $n [dict get $m leak]]] | [apply $fm [apply $mul $n [dict get $m energy]]] |\n"
         }
     }
     file mkdir [file join $r reports]
@@ -1149,24 +1203,51 @@ proc ::celab::cmd::datasheet {args} {
         set typ [expr {[dict exists $libs typ_1p20V_25C] ? [dict get $libs typ_1p20V_25C] : ""}]
         set lt [::celab::char::lib_cell_parse $typ $cell]
         if {![dict size $lt]} {
-            append md "\nNot in the Liberty views (stateful cells are not characterised yet, or the cell\nwas not LVS clean when `bin/celab lib` ran).\n"
+            append md "\nNot in the Liberty views (the cell was not LVS clean when `bin/celab lib` ran).\n"
         } else {
             foreach {- o fn} [regexp -all -inline {pin \((\w+)\) \{\s*direction : "output";\s*function : "([^"]*)"} [::celab::char::block $typ "cell ($cell)"]] {
                 append md "\n## Function\n\n`$o = $fn`\n" 
+            }
+            # stateful cells: the Liberty state group (ff / latch)
+            set cb [::celab::char::block $typ "cell ($cell)"]
+            if {[regexp -indices {\n    (ff|latch) \(} $cb ix]} {
+                set g [::celab::char::block_at $cb [expr {[lindex $ix 0] + 5}]]
+                append md "\nState group (Liberty):\n\n```\n$g\n```\n"
             }
             append md "\n## Timing at table point \[3\]\[3\] (input slew 0.3294 ns)\n\n"
             append md "| corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |\n|---|---|---|---|---|---|---|---|---|\n"
             dict for {cn txt} $libs {
                 set lc [::celab::char::lib_cell_parse $txt $cell]
                 foreach x [dict get $lc arcs] pw [dict get $lc power] {
-                    set row "| $cn | [dict get $x from]->[dict get $x to] | [lindex [dict get $x tables cell_rise] 1 3] |"
-                    foreach q {cell_rise cell_fall rise_transition fall_transition} { append row " [apply $fm [lindex [dict get $x tables $q] 2 3 3]] |" }
-                    foreach q {rise_power fall_power} { append row " [apply $fm [lindex [dict get $pw tables $q] 2 3 3]] |" }
+                    set tq [lindex [dict keys [dict get $x tables]] 0]
+                    set row "| $cn | [dict get $x from]->[dict get $x to] ([dict get $x type]) | [lindex [dict get $x tables $tq] 1 3] |"
+                    foreach q {cell_rise cell_fall rise_transition fall_transition} {
+                        append row " [apply $fm [expr {[dict exists $x tables $q] ? [lindex [dict get $x tables $q] 2 3 3] : ""}]] |"
+                    }
+                    foreach q {rise_power fall_power} {
+                        append row " [apply $fm [expr {[dict exists $pw tables $q] ? [lindex [dict get $pw tables $q] 2 3 3] : ""}]] |"
+                    }
+                    append md "$row\n"
+                }
+            }
+            set cons {}
+            dict for {cn txt} $libs {
+                foreach x [dict get [::celab::char::lib_cell_parse $txt $cell] cons] { lappend cons $cn $x }
+            }
+            if {[llength $cons]} {
+                append md "\n## Setup and hold at constraint point \[1\]\[1\] (data and clock slew [lindex [dict get [::celab::char::grid] cons] 1] ns)\n\n"
+                append md "| corner | pin | related | type | rise_constraint ns | fall_constraint ns |\n|---|---|---|---|---|---|\n"
+                foreach {cn x} $cons {
+                    set row "| $cn | [dict get $x to] | [dict get $x from] | [dict get $x type] |"
+                    foreach q {rise_constraint fall_constraint} {
+                        append row " [apply $fm [expr {[dict exists $x tables $q] ? [lindex [dict get $x tables $q] 2 1 1] : ""}]] |"
+                    }
                     append md "$row\n"
                 }
             }
             foreach x [dict get $lt arcs] {
                 foreach q {cell_rise cell_fall} {
+                    if {![dict exists $x tables $q]} continue
                     lassign [dict get $x tables $q] i1 i2 v
                     append md "\n### $q [dict get $x from]->[dict get $x to], typ_1p20V_25C (ns; rows slew ns, columns load pF)\n\n"
                     append md "| slew \\ load | [join $i2 { | }] |\n|---|[string repeat ---| [llength $i2]]\n"

@@ -11,13 +11,50 @@ Checks: `tclsh tests/views.test` (regenerate-and-compare, OpenSTA with the kit L
 OpenROAD with the kit tech and cell LEF, `checks/lef_check.py` pins-on-GDS-shapes for
 Metal1/Via1/Metal2, re-simulation off the grid, damage tests).
 
-## State (2026-12-16 02:20)
+## State
 
-Liberty: every combinational and physical cell that is built and LVS clean
-(celab_arbstage_1, celab_decap_1, celab_rostage_1, celab_rostage_2, celab_shield_1,
-celab_tap_1). Not yet in the Liberty: the stateful cells celab_arbiter_1, celab_srpuf_1,
-celab_alarm_1, celab_mtrng_1, celab_glitch_1 (`bin/celab lib` has no ff/latch
-characterisation yet).
+Liberty: every lab cell that is built and LVS clean, the five stateful cells included
+(celab_alarm_1, celab_arbiter_1, celab_glitch_1, celab_mtrng_1, celab_srpuf_1, beside
+celab_arbstage_1, celab_decap_1, celab_rostage_1, celab_rostage_2, celab_shield_1,
+celab_tap_1).
+
+## Stateful cells: how the Liberty describes them
+
+The benches and logic descriptions are `seqspec` in `tcl/celab/charseq.tcl`; the numbers
+come from ngspice on the Magic extraction like the combinational cells' (one ngspice
+process per arc deck, the whole 7x7 grid swept inside it with `alter`; every grid point
+starts from the deck's `.ic` state). The Verilog model of each cell is the truth followed.
+
+| cell | state group | timing arcs (timing_type) | constraints |
+|---|---|---|---|
+| celab_alarm_1 | `latch (IQ,IQN)`, `preset : "!SET_B"`, `clear : "!RESET_B"`, both active: Q = Q_N = 1 (`clear_preset_var1/2 : H`) | SET_B->Q preset, RESET_B->Q clear, RESET_B->Q_N preset, SET_B->Q_N clear (the kit's sg13g2_sdfbbp_1 set/reset arcs) | none: no clock (no recovery/removal either) |
+| celab_arbiter_1 | as the alarm with `preset : "!B"`, `clear : "!A"` (same NAND pair) | A->Q_N and B->Q combinational negative_unate (fall: the input rising while the other is low, i.e. winning the race; rise: the input falling), A->Q clear, B->Q_N clear | none: the race is a metastable decision, not a setup check |
+| celab_srpuf_1 | `latch (IQ,IQN)` with `preset` and `clear` both `"!RESET_B"`, both active: Q = Q_N = 1 | RESET_B->Q preset, RESET_B->Q_N preset | none. The state after RESET_B rises is set by mismatch (model parameter INIT): not a timing arc, not a function of the inputs |
+| celab_mtrng_1 | `ff (IQ,IQN)`, `clocked_on : "!CLK"`, `next_state : "1"` (the model's RESOLVE default; in the characterisation decks the extracted cell resolves to 1 at more grid points than to 0 at every corner, e.g. 28 of 49 at typ on 2026-12-16, the rest to 0: the bit is random in silicon and near-balanced in the extraction) | CLK->Q falling_edge: Q starts at mid-rail (CLK high equalises) and resolves either way, so cell_rise and cell_fall are both the time from CLK 50 % to Q at the far slew threshold (80 % or 20 %, whichever it reaches) and the transition is measured from halfway between 50 % and that threshold, scaled to 20-80 % | none (CLK high is equalisation, Q is mid-rail then: not described) |
+| celab_glitch_1 | `ff (IQ,IQN)`, `clocked_on : "CLK"`, `next_state : "D"` (kit sg13g2_dfrbp_1 without reset) | CLK->Q rising_edge non_unate | D vs CLK: setup_rising and hold_rising, rise and fall constraint on the kit's CONSTRAINT_4x4 grid; no asynchronous input, so no recovery/removal |
+
+Setup/hold (`cons_deck`): one ngspice process per {setup, hold} x {D rise, D fall}; per grid
+point a reference run with the data edge `char_cons_hi` away from the clock gives the
+clock->Q delay, then `char_cons_bisect` bisection runs between `char_cons_lo` and
+`char_cons_hi` find the data-to-clock time at which Q still crosses 50 % by
+(1 + `char_pushout`) x that delay and stays (a 10 % push-out criterion). A boundary at either
+end of the bracket is an error, not a value. Load: index_2[3] of the delay grid.
+
+Leakage of the stateful cells: every stable state of the state group (`when` over inputs
+and outputs, kit style), outputs set by `.ic` and read `char_settle` after release.
+celab_mtrng_1 with CLK high draws its equalising crowbar current (tens of uA), which is its
+static current in that state and is in its average.
+
+Input capacitance: input charge over an edge at grid point [3][3] as for the combinational
+cells (D of celab_glitch_1: a data edge at `meas_slew`, far from the clock).
+Internal power: per measured output edge (supply energy less the load's C.VDD^2 on a rise;
+celab_mtrng_1: less C.VDD^2/2 when it resolved up). Input edges that switch no output
+(e.g. CLK falling on celab_glitch_1) have no internal_power table: the kit gives
+those, this library does not yet. No min_pulse_width yet.
+
+`bin/celab libcompare` runs the same stateful benches on the kit's sg13g2_dfrbp_1
+(CLK->Q, RESET_B->Q, setup/hold) and sg13g2_dlhq_1 (GATE->Q, D->Q; its setup/hold is not
+run: the push-out criterion above is a flop's) for the "kit sim" rows.
 
 ## Regeneration time (measured 2026-12-16 02:10-02:19, 4 cores, shared machine)
 
