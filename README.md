@@ -118,7 +118,8 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 | step | time | when measured |
 |---|---|---|
 | `make cells` (11 cells, Magic) | about 10 s | fresh clone |
-| `tests/bits.test` | 38 s idle, 114 s beside another test file | CI runs on fresh clones |
+| `tests/bits.test` | 239 s with the glitch grid on (was 38 s idle without it) | machine at load ~20 (another session's characterisation beside it) |
+| `tclsh bin/celab bits celab_glitch_1` (216 grid points x 2 paths, corners side by side) | 135 s | same machine, load ~10 |
 | `tests/damage.test` | 249 to 274 s | CI runs on fresh clones |
 | `tests/flow.test` (synthesis, RTL/GL, ORFS route, merged DRC and LVS) | 388 s | CI run on a fresh clone |
 | `tclsh bin/celab lib` (6 cells x 3 corners) | 667 s | partly loaded machine |
