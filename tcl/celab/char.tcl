@@ -1072,7 +1072,7 @@ proc ::celab::char::metrics {lc} {
 # cmd::libcompare: bin/celab libcompare ?-corner C? ?-fresh? -> reports/compare.md
 #       every lab cell of views/celab13_<C>.lib (a built cell missing from
 #       it: area only) beside its kit cell: the same characterisation run on
-#       the kit's SPICE netlist (kit flops/latches: the seqspec benches of
+#       the kit's SPICE netlist (kit flops/latches only with a seqspec:
 #       charseq.tcl), and the kit's own Liberty value
 # result: 0
 #-----------------------------------------------------------------------

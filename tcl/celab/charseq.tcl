@@ -11,7 +11,14 @@
 #   func    output pin -> Liberty function (IQ / IQN)
 #   clocks  input pins marked "clock : true"
 #   states  leakage states: {pin level ...} over inputs and outputs (the
-#           outputs' levels are set with .ic, the state is then held by the cell)
+#           outputs' levels are set with .ic, the state is then held by the cell;
+#           only where the output is in the storage loop). With pre {pin level}:
+#           the inputs start at pre, the clock pins take their level at
+#           char_settle (a capture), the others at 2 x char_settle, and Q is
+#           the captured value (no .ic). celab_mtrng_1's Q is an inverter
+#           outside its latch: its CLK-low state is ngspice's DC point (a
+#           resolved latch; a CLK fall before the reading was tried and its
+#           supply current had not settled 16 ns later)
 #   arcs    {from to type sense decks}: every deck is one ngspice process;
 #           init = level of 'from' at t=0 (edge 1 leaves it, edge 2 returns),
 #           side = levels of the other inputs, ic = output levels at t=0,
@@ -29,9 +36,12 @@ namespace eval ::celab::char {
     set seqspec [dict create]
     # NAND-latch pair Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q): the kit's
     # set/reset flop style (sg13g2_sdfbbp_1): preset/clear arcs, both active
-    # gives Q = Q_N = 1 (clear_preset_var1/2 H)
+    # gives Q = Q_N = 1 (clear_preset_var1/2 H). An SR latch loads no data:
+    # enable "0" (data_in "0" is never loaded). Without enable/data_in the
+    # group is legal Liberty and OpenSTA reads it, but OpenROAD's power
+    # (sta::Power::evalActivity, ORFS floorplan report) crashed with signal 11
     dict set seqspec celab_alarm_1 {
-        group {{latch (IQ,IQN)} {clear "!RESET_B" preset "!SET_B" clear_preset_var1 H clear_preset_var2 H}}
+        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!RESET_B" preset "!SET_B" clear_preset_var1 H clear_preset_var2 H}}
         func {Q IQ Q_N IQN}
         clocks {}
         states {
@@ -51,7 +61,7 @@ namespace eval ::celab::char {
     # NAND arc of each side: A->Q_N and B->Q are combinational negative_unate
     # (rise: the input falling, fall: the input rising and winning)
     dict set seqspec celab_arbiter_1 {
-        group {{latch (IQ,IQN)} {clear "!A" preset "!B" clear_preset_var1 H clear_preset_var2 H}}
+        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!A" preset "!B" clear_preset_var1 H clear_preset_var2 H}}
         func {Q IQ Q_N IQN}
         clocks {}
         states {
@@ -69,7 +79,7 @@ namespace eval ::celab::char {
     # RESET_B low presets both sides; the state after release is set by
     # mismatch (model: parameter INIT), so only the preset arcs are timed
     dict set seqspec celab_srpuf_1 {
-        group {{latch (IQ,IQN)} {clear "!RESET_B" preset "!RESET_B" clear_preset_var1 H clear_preset_var2 H}}
+        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!RESET_B" preset "!RESET_B" clear_preset_var1 H clear_preset_var2 H}}
         func {Q IQ Q_N IQN}
         clocks {}
         states {{RESET_B 0 Q 1 Q_N 1} {RESET_B 1 Q 0 Q_N 1} {RESET_B 1 Q 1 Q_N 0}}
@@ -89,7 +99,7 @@ namespace eval ::celab::char {
         group {{ff (IQ,IQN)} {clocked_on "!CLK" next_state "1"}}
         func {Q IQ}
         clocks {CLK}
-        states {{CLK 0 Q 1} {CLK 0 Q 0} {CLK 1}}
+        states {{CLK 0} {CLK 1}}
         arcs {
             {from CLK to Q type falling_edge sense non_unate decks {{init 1 side {} ic {} edges {1 rise} mid 1}}}
         }
@@ -102,7 +112,8 @@ namespace eval ::celab::char {
         clocks {CLK}
         states {
             {CLK 0 D 0 Q 0} {CLK 0 D 0 Q 1} {CLK 0 D 1 Q 0} {CLK 0 D 1 Q 1}
-            {CLK 1 D 0 Q 0} {CLK 1 D 0 Q 1} {CLK 1 D 1 Q 0} {CLK 1 D 1 Q 1}
+            {CLK 1 D 0 Q 0 pre {CLK 0 D 0}} {CLK 1 D 0 Q 1 pre {CLK 0 D 1}}
+            {CLK 1 D 1 Q 0 pre {CLK 0 D 0}} {CLK 1 D 1 Q 1 pre {CLK 0 D 1}}
         }
         arcs {
             {from CLK to Q type rising_edge sense non_unate decks {
@@ -116,45 +127,11 @@ namespace eval ::celab::char {
             {pin D related CLK type hold_rising dir fall}
         }
     }
-    # kit cells the stateful lab cells are compared with (bin/celab libcompare:
-    # the same benches on the kit's SPICE netlist); the Liberty state group
-    # is the kit's own
-    dict set seqspec sg13g2_dfrbp_1 {
-        group {{ff (IQ,IQN)} {clear "!RESET_B" clocked_on "CLK" next_state "D"}}
-        func {Q IQ Q_N IQN}
-        clocks {CLK}
-        states {
-            {CLK 0 D 0 RESET_B 1 Q 0 Q_N 1} {CLK 0 D 1 RESET_B 1 Q 1 Q_N 0}
-            {CLK 0 D 0 RESET_B 0 Q 0 Q_N 1} {CLK 1 D 1 RESET_B 1 Q 1 Q_N 0}
-        }
-        arcs {
-            {from CLK to Q type rising_edge sense non_unate decks {
-                {init 0 side {D 1 RESET_B 1} ic {Q 0 Q_N 1} edges {1 rise}}
-                {init 0 side {D 0 RESET_B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
-            {from RESET_B to Q type clear sense positive_unate decks {{init 1 side {CLK 0 D 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
-        }
-        cons {
-            {pin D related CLK type setup_rising dir rise side {RESET_B 1}}
-            {pin D related CLK type setup_rising dir fall side {RESET_B 1}}
-            {pin D related CLK type hold_rising dir rise side {RESET_B 1}}
-            {pin D related CLK type hold_rising dir fall side {RESET_B 1}}
-        }
-    }
-    # the latch's setup/hold is not run (the clock-to-Q bisection criterion
-    # of cons_deck is a flop's); the kit's own values are in the report
-    dict set seqspec sg13g2_dlhq_1 {
-        group {{latch (IQ,IQN)} {data_in "D" enable "GATE"}}
-        func {Q IQ}
-        clocks {GATE}
-        states {{D 0 GATE 0 Q 0} {D 0 GATE 0 Q 1} {D 1 GATE 0 Q 0} {D 1 GATE 0 Q 1} {D 0 GATE 1 Q 0} {D 1 GATE 1 Q 1}}
-        arcs {
-            {from GATE to Q type rising_edge sense non_unate decks {
-                {init 0 side {D 1} ic {Q 0} edges {1 rise}}
-                {init 0 side {D 0} ic {Q 1} edges {1 fall}}}}
-            {from D to Q type combinational sense positive_unate decks {{init 0 side {GATE 1} ic {} edges {1 rise 2 fall}}}}
-        }
-        cons {}
-    }
+    # kit flops and latches are not described here: their Q is an output
+    # buffer outside the storage loop, so the decks' .ic on Q does not set
+    # their state (tried on sg13g2_dfrbp_1: Q returned to the stored value
+    # at t = 0 and no clock->Q edge was seen); reports/compare*.md gives the
+    # kit's own Liberty values for them
 }
 
 #-----------------------------------------------------------------------
@@ -420,20 +397,39 @@ proc ::celab::char::seq_leak_deck {desc corner} {
     set vdd [dict get $corner vdd]
     set spec [seq_spec [dict get $desc name]]
     set d [::celab::sim::deck_head "celab leak [dict get $desc name] [dict get $corner name]" $corner [list [dict get $desc netlist]]]
-    set n 0; set ic {}
+    set n 0; set ic {}; set tend [T char_settle]
+    set ts [T char_settle]
+    set r [expr {[T meas_slew] / ([T meas_slew_hi] - [T meas_slew_lo])}]
     foreach st [dict get $spec states] {
         append d "Vdd_$n vdd_$n 0 $vdd\n"
-        foreach i [dict get $desc inputs] { append d "V${i}_$n [string tolower ${i}_$n] 0 [expr {[dict get $st $i] * $vdd}]\n" }
+        set pre [expr {[dict exists $st pre] ? [dict get $st pre] : ""}]
+        foreach i [dict get $desc inputs] {
+            set v1 [expr {[dict get $st $i] * $vdd}]
+            if {[dict exists $pre $i]} {
+                # step at char_settle (clock pins) or 2 x char_settle (others)
+                set v0 [expr {[dict get $pre $i] * $vdd}]
+                set t0 [expr {($i in [dict get $spec clocks] ? 1 : 2) * $ts}]
+                append d [format "V${i}_$n [string tolower ${i}_$n] 0 PWL(0 %s %.6gn %s %.6gn %s)\n" $v0 $t0 $v0 [expr {$t0 + $r}] $v1]
+            } else {
+                append d "V${i}_$n [string tolower ${i}_$n] 0 $v1\n"
+            }
+        }
         append d "X$n [join [nodes $desc $n vdd_$n] { }] [dict get $desc subckt]\n"
         foreach o [dict get $desc outputs] {
             append d "Cl_${o}_$n [string tolower ${o}_$n] 0 1f\n"
-            if {[dict exists $st $o]} { lappend ic "v([string tolower ${o}_$n])=[expr {[dict get $st $o] * $vdd}]" }
+            if {[dict exists $st $o] && $pre eq ""} { lappend ic "v([string tolower ${o}_$n])=[expr {[dict get $st $o] * $vdd}]" }
         }
-        append d [format ".meas tran l_$n find i(Vdd_$n) at=%.6gn\n" [T char_settle]]
+        set tm [expr {$pre eq "" ? $ts : 3 * $ts}]
+        if {$tm > $tend} { set tend $tm }
+        append d [format ".meas tran l_$n find i(Vdd_$n) at=%.6gn\n" $tm]
+        # the state really reached: each output's level at the reading
+        foreach o [dict get $desc outputs] {
+            if {[dict exists $st $o]} { append d [format ".meas tran o_${n}_$o find v([string tolower ${o}_$n]) at=%.6gn\n" $tm] }
+        }
         incr n
     }
     if {[llength $ic]} { append d ".ic [join $ic { }]\n" }
-    append d [format ".tran %.6gn %.6gn\n.end\n" [T char_tstep] [T char_settle]]
+    append d [format ".tran %.6gn %.6gn\n.end\n" [T char_tstep] $tend]
     return $d
 }
 
@@ -501,6 +497,13 @@ proc ::celab::char::seq_assemble {desc cn jobs results {partial 0}} {
                 set lk {}; set n 0
                 foreach st [dict get $spec states] {
                     if {![dict exists $m l_$n]} { error "$name $cn: no leakage of state $n ($where)" }
+                    foreach o $outs {
+                        if {![dict exists $st $o]} continue
+                        set ov [dict get $m [string tolower o_${n}_$o]]
+                        if {abs($ov - [dict get $st $o] * $vdd) > $vdd / 2.0} {
+                            error "$name $cn: leakage state [seq_when $desc $st] not held ($o = $ov V; $where)"
+                        }
+                    }
                     lappend lk [seq_when $desc $st] [expr {-[dict get $m l_$n] * $vdd * 1e12}]
                     incr n
                 }

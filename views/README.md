@@ -27,9 +27,9 @@ starts from the deck's `.ic` state). The Verilog model of each cell is the truth
 
 | cell | state group | timing arcs (timing_type) | constraints |
 |---|---|---|---|
-| celab_alarm_1 | `latch (IQ,IQN)`, `preset : "!SET_B"`, `clear : "!RESET_B"`, both active: Q = Q_N = 1 (`clear_preset_var1/2 : H`) | SET_B->Q preset, RESET_B->Q clear, RESET_B->Q_N preset, SET_B->Q_N clear (the kit's sg13g2_sdfbbp_1 set/reset arcs) | none: no clock (no recovery/removal either) |
-| celab_arbiter_1 | as the alarm with `preset : "!B"`, `clear : "!A"` (same NAND pair) | A->Q_N and B->Q combinational negative_unate (fall: the input rising while the other is low, i.e. winning the race; rise: the input falling), A->Q clear, B->Q_N clear | none: the race is a metastable decision, not a setup check |
-| celab_srpuf_1 | `latch (IQ,IQN)` with `preset` and `clear` both `"!RESET_B"`, both active: Q = Q_N = 1 | RESET_B->Q preset, RESET_B->Q_N preset | none. The state after RESET_B rises is set by mismatch (model parameter INIT): not a timing arc, not a function of the inputs |
+| celab_alarm_1 | `latch (IQ,IQN)`, `preset : "!SET_B"`, `clear : "!RESET_B"`, both active: Q = Q_N = 1 (`clear_preset_var1/2 : H`); `enable : "0"`, `data_in : "0"`: an SR latch loads no data (without enable/data_in OpenSTA reads the group, but OpenROAD's power report in the ORFS floorplan step crashed, signal 11 in `sta::Power::evalActivity`) | SET_B->Q preset, RESET_B->Q clear, RESET_B->Q_N preset, SET_B->Q_N clear (the kit's sg13g2_sdfbbp_1 set/reset arcs) | none: no clock (no recovery/removal either) |
+| celab_arbiter_1 | as the alarm with `preset : "!B"`, `clear : "!A"` (same NAND pair), `enable : "0"` | A->Q_N and B->Q combinational negative_unate (fall: the input rising while the other is low, i.e. winning the race; rise: the input falling), A->Q clear, B->Q_N clear | none: the race is a metastable decision, not a setup check |
+| celab_srpuf_1 | `latch (IQ,IQN)` with `preset` and `clear` both `"!RESET_B"`, both active: Q = Q_N = 1, `enable : "0"` | RESET_B->Q preset, RESET_B->Q_N preset | none. The state after RESET_B rises is set by mismatch (model parameter INIT): not a timing arc, not a function of the inputs |
 | celab_mtrng_1 | `ff (IQ,IQN)`, `clocked_on : "!CLK"`, `next_state : "1"` (the model's RESOLVE default; in the characterisation decks the extracted cell resolves to 1 at more grid points than to 0 at every corner, e.g. 28 of 49 at typ on 2026-12-16, the rest to 0: the bit is random in silicon and near-balanced in the extraction) | CLK->Q falling_edge: Q starts at mid-rail (CLK high equalises) and resolves either way, so cell_rise and cell_fall are both the time from CLK 50 % to Q at the far slew threshold (80 % or 20 %, whichever it reaches) and the transition is measured from halfway between 50 % and that threshold, scaled to 20-80 % | none (CLK high is equalisation, Q is mid-rail then: not described) |
 | celab_glitch_1 | `ff (IQ,IQN)`, `clocked_on : "CLK"`, `next_state : "D"` (kit sg13g2_dfrbp_1 without reset) | CLK->Q rising_edge non_unate | D vs CLK: setup_rising and hold_rising, rise and fall constraint on the kit's CONSTRAINT_4x4 grid; no asynchronous input, so no recovery/removal |
 
@@ -41,9 +41,24 @@ clock->Q delay, then `char_cons_bisect` bisection runs between `char_cons_lo` an
 end of the bracket is an error, not a value. Load: index_2[3] of the delay grid.
 
 Leakage of the stateful cells: every stable state of the state group (`when` over inputs
-and outputs, kit style), outputs set by `.ic` and read `char_settle` after release.
-celab_mtrng_1 with CLK high draws its equalising crowbar current (tens of uA), which is its
-static current in that state and is in its average.
+and outputs, kit style). Where Q is in the storage loop (the NAND pairs; celab_glitch_1
+with CLK low) the outputs are set by `.ic` and the current is read `char_settle` after
+release; celab_glitch_1 with CLK high is brought to its state by a capture (CLK rises with D
+at the captured value, then D takes its state value) because `.ic` on Q does not set its
+master (tried: the state flipped); celab_mtrng_1's Q is an inverter outside its latch, so
+its CLK-low state is ngspice's DC point with CLK low (a resolved latch, bit not chosen; a
+CLK fall before the reading was tried, its supply current had not settled 16 ns later). Every reading checks that
+the outputs hold the state's levels. celab_mtrng_1 with CLK high draws its equalising
+crowbar current (tens of uA), which is its static current in that state and is in its
+average.
+
+Clock slews a cell cannot follow: when a clock->Q measurement finds no output edge at a
+grid slew above the [3][3] reference point, the arc's tables stop at the slew below and the
+clock pin's `max_transition` is that slew (`bin/celab lib` prints it). Seen on 2026-12-16:
+celab_glitch_1 at fast_1p32V_m40C does not capture a 0 with a 1.263 ns CLK slew at
+0.001 pF (the slave's old value is written back into the master through the open
+transmission gate while CN falls slowly; at 2.5074 ns it captures), so its CLK
+max_transition at that corner is 0.6408 ns.
 
 Input capacitance: input charge over an edge at grid point [3][3] as for the combinational
 cells (D of celab_glitch_1: a data edge at `meas_slew`, far from the clock).
@@ -52,9 +67,10 @@ celab_mtrng_1: less C.VDD^2/2 when it resolved up). Input edges that switch no o
 (e.g. CLK falling on celab_glitch_1) have no internal_power table: the kit gives
 those, this library does not yet. No min_pulse_width yet.
 
-`bin/celab libcompare` runs the same stateful benches on the kit's sg13g2_dfrbp_1
-(CLK->Q, RESET_B->Q, setup/hold) and sg13g2_dlhq_1 (GATE->Q, D->Q; its setup/hold is not
-run: the push-out criterion above is a flop's) for the "kit sim" rows.
+`bin/celab libcompare` does not run the stateful benches on the kit's flops and latches
+(sg13g2_dfrbp_1, sg13g2_dlhq_1): their Q is an output buffer outside the storage loop, so
+the decks' `.ic` on Q does not set their state (tried: Q went back to the stored value at
+t = 0). Their "kit sim" rows are empty; the "kit lib" rows give the kit's own values.
 
 ## Regeneration time (measured 2026-12-16 02:10-02:19, 4 cores, shared machine)
 
