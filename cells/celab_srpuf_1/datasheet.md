@@ -25,16 +25,72 @@ GRADE celab_srpuf_1 pass sites=6 ref=6
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
 |---|---|---|---|---|
-| RESET_B | input | - | - | - |
+| RESET_B | input | 0.007244 | 0.006948 | 0.007561 |
 | Q | output | - | - | - |
 | Q_N | output | - | - | - |
 | VDD | inout | - | - | - |
 | VSS | inout | - | - | - |
 
-Not in the Liberty views (stateful cells are not characterised yet, or the cell
-was not LVS clean when `bin/celab lib` ran).
+## Function
+
+`Q = IQ`
+
+## Function
+
+`Q_N = IQN`
+
+State group (Liberty):
+
+```
+latch (IQ,IQN) {
+      data_in : "0";
+      enable : "0";
+      clear : "!RESET_B";
+      preset : "!RESET_B";
+      clear_preset_var1 : H;
+      clear_preset_var2 : H;
+    }
+```
+
+## Timing at table point [3][3] (input slew 0.3294 ns)
+
+| corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | RESET_B->Q (preset) | 0.0648 | 0.3442 | - | 0.305 | - | 0.01101 | - |
+| typ_1p20V_25C | RESET_B->Q_N (preset) | 0.0648 | 0.3442 | - | 0.3048 | - | 0.01112 | - |
+| slow_1p08V_125C | RESET_B->Q (preset) | 0.0648 | 0.4652 | - | 0.4503 | - | 0.008195 | - |
+| slow_1p08V_125C | RESET_B->Q_N (preset) | 0.0648 | 0.4654 | - | 0.4485 | - | 0.008251 | - |
+| fast_1p32V_m40C | RESET_B->Q (preset) | 0.0648 | 0.2642 | - | 0.2236 | - | 0.0123 | - |
+| fast_1p32V_m40C | RESET_B->Q_N (preset) | 0.0648 | 0.2643 | - | 0.2229 | - | 0.01239 | - |
+
+### cell_rise RESET_B->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
+
+| slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.03284 | 0.09737 | 0.143 | 0.2174 | 0.3327 | 0.5307 | 0.8617 |
+| 0.0966 | 0.06296 | 0.1289 | 0.1733 | 0.2446 | 0.3654 | 0.5635 | 0.8941 |
+| 0.174 | 0.08578 | 0.1626 | 0.2051 | 0.2772 | 0.3965 | 0.5967 | 0.9268 |
+| 0.3294 | 0.1172 | 0.222 | 0.2728 | 0.3442 | 0.4642 | 0.6632 | 0.9937 |
+| 0.6408 | 0.1401 | 0.3091 | 0.3768 | 0.4762 | 0.5975 | 0.7966 | 1.127 |
+| 1.263 | 0.1819 | 0.4147 | 0.5247 | 0.6692 | 0.8471 | 1.072 | 1.403 |
+| 2.5074 | 0.2115 | 0.5517 | 0.7097 | 0.9175 | 1.187 | 1.521 | 1.939 |
+
+### cell_rise RESET_B->Q_N, typ_1p20V_25C (ns; rows slew ns, columns load pF)
+
+| slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.03329 | 0.0974 | 0.1429 | 0.2174 | 0.3327 | 0.5307 | 0.8617 |
+| 0.0966 | 0.06295 | 0.129 | 0.1733 | 0.2446 | 0.3655 | 0.5636 | 0.8941 |
+| 0.174 | 0.08583 | 0.1626 | 0.205 | 0.2769 | 0.3964 | 0.5953 | 0.927 |
+| 0.3294 | 0.1169 | 0.222 | 0.2727 | 0.3442 | 0.4642 | 0.6632 | 0.9937 |
+| 0.6408 | 0.14 | 0.3091 | 0.3769 | 0.4762 | 0.5975 | 0.7966 | 1.127 |
+| 1.263 | 0.1818 | 0.4145 | 0.5248 | 0.6693 | 0.847 | 1.072 | 1.403 |
+| 2.5074 | 0.2115 | 0.5516 | 0.7097 | 0.9175 | 1.186 | 1.521 | 1.939 |
 
 ## Leakage (pW)
 
 | corner | cell_leakage_power | per state |
 |---|---|---|
+| typ_1p20V_25C | 157.9 | !RESET_B&Q&Q_N 129.9, RESET_B&!Q&Q_N 171.9, RESET_B&Q&!Q_N 171.9 |
+| slow_1p08V_125C | 802.1 | !RESET_B&Q&Q_N 274.4, RESET_B&!Q&Q_N 1066, RESET_B&Q&!Q_N 1066 |
+| fast_1p32V_m40C | 303.3 | !RESET_B&Q&Q_N 395.7, RESET_B&!Q&Q_N 257.1, RESET_B&Q&!Q_N 257.1 |
