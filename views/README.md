@@ -72,12 +72,14 @@ those, this library does not yet. No min_pulse_width yet.
 the decks' `.ic` on Q does not set their state (tried: Q went back to the stored value at
 t = 0). Their "kit sim" rows are empty; the "kit lib" rows give the kit's own values.
 
-## Regeneration time (measured 2026-12-16 02:10-02:19, 4 cores, shared machine)
+## Regeneration time
 
-`time tclsh bin/celab lib -out build/h16/new` (all six cells, three corners, 66 ngspice
-decks of which 48 arc decks sweep 7x7 points each, T(char_jobs) = 4 at once):
-531 s wall (8.9 min), 1631 s user CPU, load average 10 to 20 from other jobs.
-Under load average 33-37 earlier the same decks took over 20 min each.
+All eleven cells, three corners (2026-12-16, 4 ngspice at once, machine shared with other
+sessions): `time tclsh bin/celab lib -out build/full2` 107.7 s wall, 8.7 min user CPU, load
+average 15.1 at the start; the same decks again (`build/full3`) 503 s wall, 25.3 min CPU at
+load 18.1. The setup/hold decks of celab_glitch_1 (4 per corner, 16 points x 11 runs each)
+are queued first, then the other stateful arcs, then the rest.
+Earlier, six cells: 531 s wall, 1631 s user CPU, load average 10 to 20 from other jobs.
 
 `::celab::char::run_jobs` fix (same run): with `exec ngspice > log` the job pipe ended at
 once and the blocking close waited for jobs in start order, so a finished job kept its slot
