@@ -978,9 +978,12 @@ proc ::celab::cmd::resim {args} {
         set rd [file join [::celab::char::root] build resim $cn $cell]
         set mine {}
         if {[dict get $d kind] eq "seq"} {
-            # stateful cell: the first arc of its seqspec, every deck of it
-            set a [lindex [dict get [::celab::char::seq_spec $cell] arcs] 0]
-            foreach j [::celab::char::seq_plan $d $c $rd [list $s] [list $cl] 0 0 0] {
+            # stateful cell: the seqspec's first arc to the first output (the
+            # first timing group the Liberty writes), every deck of it
+            set sa [dict get [::celab::char::seq_spec $cell] arcs]
+            set ai [lsearch -exact -index 3 $sa [lindex [dict get $d outputs] 0]]
+            set a [lindex $sa $ai]
+            foreach j [::celab::char::seq_plan $d $c $rd [list $s] [list $cl] $ai 0 0] {
                 lappend mine [llength $jobs]
                 lappend jobs $j
             }
