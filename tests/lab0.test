@@ -253,6 +253,24 @@ test lab0-png {checks/png.py draws a cell with klayout -zz} -body {
     expr {[file exists $png] && [file size $png] > 1000}
 } -result 1
 
+#--- LVS sees device sizes -----------------------------------------------------
+# A reference schematic whose only change is one gate length (0.13 -> 0.50 um)
+# must fail in both engines: netgen prints "Circuits match uniquely" beside its
+# property errors, and that is a mismatch here.
+test lab0-lvs-length {a changed gate length fails KLayout and netgen LVS} -body {
+    set c celab_rostage_1
+    set d [file join $B lab0lvsl]; file delete -force $d; file mkdir $d
+    set f [open [file join $::ROOT cells $c $c.cdl]]; set t [read $f]; close $f
+    set t [regsub {(MN0 [^\n]* l=)130\.00n} $t {\1500.00n}]
+    set cdl [file join $d $c.cdl]
+    set f [open $cdl w]; puts -nonewline $f $t; close $f
+    set k [::celab::main::lvs_klayout [file join $B gds $c.gds] $cdl $c [file join $d klayout]]
+    set sp [file join $B ext $c $c.spice]   ;# made by make test's LVS step
+    if {![file exists $sp]} { set sp [dict get [::celab::main::extract $c] lvs] }
+    set g [::celab::main::lvs_netgen $sp $cdl $c [file join $d netgen]]
+    list [string match "*l=500.00n*" $t] [dict get $k match] [dict get $g match] [dict get $g reason]
+} -result {1 0 0 {device sizes differ (netgen property errors)}}
+
 #--- make's table ------------------------------------------------------------
 # The table make prints reads build/result/<cell>.grade; a reference that does
 # not grade pass is named and makes `celab table` (and so `make`) exit 1.

@@ -256,8 +256,11 @@ proc ::celab::main::lvs_netgen {spice cdl top dir} {
     catch {exec netgen -batch lvs "$spice $top" "$ref $top" $setup $out >& [file join $dir netgen.log]}
     set x ""
     if {[file exists $out]} { set f [open $out]; set x [read $f]; close $f }
-    set match [regexp {Circuits match (uniquely|correctly)} $x]
-    set reason [expr {$match ? "circuits match" : "circuits do not match"}]
+    # a topology match with property errors (W or L off the kit setup's
+    # tolerance) is a mismatch: netgen still prints "Circuits match uniquely"
+    set props [regexp {Property errors were found} $x]
+    set match [expr {[regexp {Circuits match (uniquely|correctly)} $x] && !$props}]
+    set reason [expr {$match ? "circuits match" : ($props ? "device sizes differ (netgen property errors)" : "circuits do not match")}]
     if {!$match && [regexp {Netlists do not match} $x]} { set reason "netlists do not match (devices or nets differ)" }
     if {!$match && [regexp {pin lists are not equivalent|Cell pin lists.*altered} $x]} { append reason "; pins differ" }
     return [dict create match $match reason $reason report $out]
