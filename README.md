@@ -123,7 +123,7 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 | `tests/damage.test` | 249 to 274 s | CI runs on fresh clones |
 | `tests/flow.test` (synthesis, RTL/GL, ORFS route, merged DRC and LVS) | 388 s | CI run on a fresh clone |
 | `tclsh bin/celab lib` (6 cells x 3 corners) | 667 s | partly loaded machine |
-| `time tclsh bin/celab lib -out build/full*` (11 cells x 3 corners, stateful cells and setup/hold included, T(char_jobs) 4) | 108 s (8.7 min CPU), 503 s (25.3 min CPU) and 590 s (with this session's ORFS flow test, resim and libcompare beside it) | 2026-12-16, `cat /proc/loadavg` at the start 15.1 / 18.1 / 16.0 (other sessions' jobs on the 8-thread machine); the spread is the machine's load, the decks were the same |
+| `time tclsh bin/celab lib -out build/full*` (11 cells x 3 corners, stateful cells and setup/hold included, T(char_jobs) 4) | 45 s (inside `tests/views.test`, 57 s for the whole file), 108 s (8.7 min CPU), 503 s (25.3 min CPU) and 590 s (with this session's ORFS flow test, resim and libcompare beside it) | 2026-12-16, `cat /proc/loadavg` at the start 6.6 / 15.1 / 18.1 / 16.0 (other sessions' jobs on the 8-thread machine); the spread is the machine's load, the decks were the same |
 | one grade of `celab_decap_1` | 37 s | loaded machine (DRC 25 s, LVS 7 s) |
 
 | `make test` from a fresh clone (`.ci/run`) | about 21 min | CI run on a fresh clone |

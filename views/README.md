@@ -77,7 +77,8 @@ t = 0). Their "kit sim" rows are empty; the "kit lib" rows give the kit's own va
 All eleven cells, three corners (2026-12-16, 4 ngspice at once, machine shared with other
 sessions): `time tclsh bin/celab lib -out build/full2` 107.7 s wall, 8.7 min user CPU, load
 average 15.1 at the start; the same decks again (`build/full3`) 503 s wall, 25.3 min CPU at
-load 18.1. The setup/hold decks of celab_glitch_1 (4 per corner, 16 points x 11 runs each)
+load 18.1; inside `tests/views.test` (`tclsh tests/all.tcl views`, 19 passed, 0 failed)
+45.0 s at load 6.6. The setup/hold decks of celab_glitch_1 (4 per corner, 16 points x 11 runs each)
 are queued first, then the other stateful arcs, then the rest.
 Earlier, six cells: 531 s wall, 1631 s user CPU, load average 10 to 20 from other jobs.
 
