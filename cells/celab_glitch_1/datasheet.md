@@ -12,29 +12,85 @@ Layout: `build/png/celab_glitch_1.png` (made by checks/png.py from build/gds/cel
 ```
 DRC celab_glitch_1 0
 LVS celab_glitch_1 klayout=match netgen=match
-CHECK celab_glitch_1 15 pass
+CHECK celab_glitch_1 16 pass
 SIM celab_glitch_1 pass sequence celab_glitch_1.seq match at typ and slow corners
-GRADE celab_glitch_1 pass sites=15 ref=15
+GRADE celab_glitch_1 pass sites=16 ref=16
 ```
 
 ## Size
 
-15 sites x 0.48 um, height 3.78 um: 27.22 um2
+16 sites x 0.48 um, height 3.78 um: 29.03 um2
 
 ## Pins
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
 |---|---|---|---|---|
-| CLK | input | - | - | - |
-| D | input | - | - | - |
+| CLK | input | 0.005341 | 0.005176 | 0.005516 |
+| D | input | 0.007597 | 0.006861 | 0.008107 |
 | Q | output | - | - | - |
 | VDD | inout | - | - | - |
 | VSS | inout | - | - | - |
 
-Not in the Liberty views (stateful cells are not characterised yet, or the cell
-was not LVS clean when `bin/celab lib` ran).
+## Function
+
+`Q = IQ`
+
+State group (Liberty):
+
+```
+ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+```
+
+## Timing at table point [3][3] (input slew 0.3294 ns)
+
+| corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | CLK->Q (rising_edge) | 0.0648 | 0.4243 | 0.6457 | 0.335 | 0.3509 | 0.008745 | 0.04457 |
+| slow_1p08V_125C | CLK->Q (rising_edge) | 0.0648 | 0.6101 | 0.8873 | 0.4985 | 0.5021 | 0.01346 | 0.02056 |
+| fast_1p32V_m40C | CLK->Q (rising_edge) | 0.0648 | 0.2999 | 0.4203 | 0.2112 | 0.2322 | 0.02333 | 0.04132 |
+
+## Setup and hold at constraint point [1][1] (data and clock slew 0.51636 ns)
+
+| corner | pin | related | type | rise_constraint ns | fall_constraint ns |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | D | CLK | setup_rising | 0.4043 | 0.3428 |
+| typ_1p20V_25C | D | CLK | hold_rising | -0.3682 | -0.3271 |
+| slow_1p08V_125C | D | CLK | setup_rising | 0.7393 | 0.3564 |
+| slow_1p08V_125C | D | CLK | hold_rising | -0.5527 | -0.3203 |
+| fast_1p32V_m40C | D | CLK | setup_rising | 0.2676 | 0.3564 |
+| fast_1p32V_m40C | D | CLK | hold_rising | -0.2041 | -0.3066 |
+
+### cell_rise CLK->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
+
+| slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.1108 | 0.1793 | 0.2244 | 0.3017 | 0.4267 | 0.6293 | 0.9666 |
+| 0.0966 | 0.1443 | 0.2137 | 0.2608 | 0.3363 | 0.4585 | 0.6617 | 1.002 |
+| 0.174 | 0.1743 | 0.2458 | 0.2924 | 0.3697 | 0.4908 | 0.6951 | 1.035 |
+| 0.3294 | 0.2254 | 0.3018 | 0.3484 | 0.4243 | 0.5468 | 0.7519 | 1.092 |
+| 0.6408 | 0.312 | 0.3941 | 0.4504 | 0.521 | 0.6419 | 0.8456 | 1.186 |
+| 1.263 | 0.3837 | 0.5167 | 0.5655 | 0.6471 | 0.7703 | 0.9745 | 1.314 |
+| 2.5074 | 0.5498 | 0.7014 | 0.7589 | 0.8507 | 0.9757 | 1.184 | 1.53 |
+
+### cell_fall CLK->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
+
+| slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.2495 | 0.3556 | 0.4122 | 0.5093 | 0.6539 | 0.8931 | 1.286 |
+| 0.0966 | 0.2817 | 0.3896 | 0.4482 | 0.5451 | 0.6912 | 0.9297 | 1.322 |
+| 0.174 | 0.3174 | 0.4237 | 0.4875 | 0.5835 | 0.728 | 0.9684 | 1.361 |
+| 0.3294 | 0.3652 | 0.4902 | 0.5515 | 0.6457 | 0.7945 | 1.032 | 1.413 |
+| 0.6408 | 0.3927 | 0.5188 | 0.6065 | 0.7051 | 0.8583 | 1.1 | 1.495 |
+| 1.263 | 0.4654 | 0.6669 | 0.7166 | 0.8116 | 0.9616 | 1.202 | 1.597 |
+| 2.5074 | 0.5898 | 0.7612 | 0.8465 | 0.9356 | 1.088 | 1.329 | 1.723 |
 
 ## Leakage (pW)
 
 | corner | cell_leakage_power | per state |
 |---|---|---|
+| typ_1p20V_25C | 758.9 | !CLK&!D&!Q 284.5, !CLK&!D&Q 411.8, !CLK&D&!Q 325.3, !CLK&D&Q 366.1, CLK&!D&!Q 283.7, CLK&!D&Q 2290, CLK&D&!Q 298.9, CLK&D&Q 1810 |
+| slow_1p08V_125C | 1743 | !CLK&!D&!Q 1634, !CLK&!D&Q 867.7, !CLK&D&!Q 2007, !CLK&D&Q 727.5, CLK&!D&!Q 1829, CLK&!D&Q 2575, CLK&D&!Q 1852, CLK&D&Q 2456 |
+| fast_1p32V_m40C | 1269 | !CLK&!D&!Q 455.7, !CLK&!D&Q 1233, !CLK&D&!Q 476.2, !CLK&D&Q 1205, CLK&!D&!Q 399.8, CLK&!D&Q 3458, CLK&D&!Q 397.8, CLK&D&Q 2524 |
