@@ -117,8 +117,8 @@ before every dip, and the keeper is L = 1.00.
 
 The Liberty characterisation (`tclsh bin/celab lib`, see `views/README.md`) found that
 at fast_1p32V_m40C the cell does not capture a 0 when `CLK` rises with a 1.263 ns slew
-into the smallest load: while `CN` falls slowly, both the master keeper path and the
-slave pass gate are open, and the slave's old value is written back into the master.
+into the smallest load: while `CN` falls slowly, the master pass device and the
+slave transmission gate are open together, and the slave's old value is written back into the master.
 The Liberty therefore limits `CLK` `max_transition` at that corner to the slew below
 (0.6408 ns), and a placed design must respect it (OpenROAD does). A student who wants
 to improve on the reference can remove this overlap (a faster local `CN`, or a clocked
