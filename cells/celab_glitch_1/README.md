@@ -120,7 +120,7 @@ at fast_1p32V_m40C the cell does not capture a 0 when `CLK` rises with a 1.263 n
 into the smallest load: while `CN` falls slowly, the master pass device and the
 slave transmission gate are open together, and the slave's old value is written back into the master.
 The Liberty therefore limits `CLK` `max_transition` at that corner to the slew below
-(0.6408 ns), and a placed design must respect it (OpenROAD does). A student who wants
+(0.6408 ns), and a placed design must respect it. A student who wants
 to improve on the reference can remove this overlap (a faster local `CN`, or a clocked
 slave keeper); the grader does not test it.
 
