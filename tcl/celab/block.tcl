@@ -444,7 +444,10 @@ proc ::celab::flow::block_sta {dir corner spef} {
     regexp {worst slack min (\S+)} $x -> whs
     # a cell with no Liberty becomes a black box: its paths are not timed
     set unm [lsort -unique [regexp -all -inline {module \S+ not found} $x]]
-    return [dict create wns $wns whs $whs unmapped $unm report $rep]
+    # report_check_types -violators: a max_slew (e.g. celab_glitch_1 CLK at fast)
+    # or max_capacitance violator is printed VIOLATED, as a negative slack is
+    set viol [regexp -all {VIOLATED} $x]
+    return [dict create wns $wns whs $whs unmapped $unm violators $viol report $rep]
 }
 
 #-----------------------------------------------------------------------
@@ -539,7 +542,8 @@ proc ::celab::cmd::block {args} {
     foreach corner {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C} {
         set s [::celab::flow::block_sta $out $corner $spef]
         set met [expr {[string is double -strict [dict get $s wns]] && [dict get $s wns] >= 0 &&
-                       [string is double -strict [dict get $s whs]] && [dict get $s whs] >= 0}]
+                       [string is double -strict [dict get $s whs]] && [dict get $s whs] >= 0 &&
+                       [dict get $s violators] == 0}]
         set unm [dict get $s unmapped]
         set word [expr {[llength $unm] ? "INCOMPLETE" : $met ? "met" : "VIOLATED"}]
         puts "BLOCK sta $corner wns=[dict get $s wns] whs=[dict get $s whs] $word ([dict get $s report])[expr {[llength $unm] ? " no Liberty for: [join [lmap m $unm {lindex $m 1}] {, }]" : ""}]"
