@@ -42,7 +42,10 @@ Everything generated goes to `build/` (ignored by git): `build/gds/<cell>.gds` (
 check), `build/table.md` (the table `make` prints).
 
 `make` prints one row per cell (sites, DRC, LVS in both engines, template check,
-post-extraction simulation, grade of the staff reference); `make test` prints each test
+post-extraction simulation, grade of the staff reference) and a last line
+`11 of 11 staff references grade pass`; it exits non-zero when a reference does not grade
+`pass` and names it. It checks `JOBS` cells at once (default 4; `make JOBS=2` on a
+2-core machine), each cell's steps in order. `make test` prints each test
 file's tcltest summary, `== <file>: N passed, N failed, T s`, the total time, and last
 `N passed, N failed` (skipped tests are tests that wait for unfinished work: each names
 its reason). Measured run times are in "Run times" below.
@@ -69,7 +72,8 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 - **DRC**: the kit's KLayout deck, `run_drc.py --no_density`, with no rule switched off.
   0 errors alone and in the abutment array with kit cells.
 - **LVS**: the kit's KLayout LVS (`run_lvs.py`) against the lab's hand-written `<cell>.cdl`,
-  and Magic extraction compared by netgen with the kit's setup. KLayout does not swap series
+  and Magic extraction compared by netgen with the kit's setup. A netgen topology match with
+  property errors (a W or L outside the setup's tolerance) counts as a mismatch. KLayout does not swap series
   transistors: the CDL stack order must be the layout's.
 - **template**: `checks/template_check.py` reads `tech/celab.tcl` and fails a cell whose height,
   width grid, rails, NWell/pSD edges, ties, pins or boundary leave the template.
@@ -113,21 +117,21 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   `<cell>.v`, `bench/`, and the student handout `README.md`.
 - `checks/` — KLayout Python checks; `tests/` — tcltest files, `tests/cases/` broken answers.
 
-## Run times (measured on this machine kind, 4 cores)
+## Run times (measured on this machine kind)
+
+The machine is shared with other jobs; each figure gives its load. The two CI figures
+are `bash .ci/run` on a fresh clone of main (CI=true), as CI runs it.
 
 | step | time | when measured |
 |---|---|---|
-| `make cells` (11 cells, Magic) | about 10 s | fresh clone |
-| `tests/bits.test` | 239 s with the glitch grid on (was 38 s idle without it) | machine at load ~20 (another session's characterisation beside it) |
-| `tclsh bin/celab bits celab_glitch_1` (216 grid points x 2 paths, corners side by side) | 135 s | same machine, load ~10 |
-| `tests/damage.test` | 249 to 274 s | CI runs on fresh clones |
-| `tests/flow.test` (synthesis, RTL/GL, ORFS route, merged DRC and LVS) | 388 s | CI run on a fresh clone |
-| `tclsh bin/celab lib` (6 cells x 3 corners) | 667 s | partly loaded machine |
-| `time tclsh bin/celab lib -out build/full*` (11 cells x 3 corners, stateful cells and setup/hold included, T(char_jobs) 4) | 45 s (inside `tests/views.test`, 57 s for the whole file), 108 s (8.7 min CPU), 503 s (25.3 min CPU) and 590 s (with this session's ORFS flow test, resim and libcompare beside it) | 2026-12-16, `cat /proc/loadavg` at the start 6.6 / 15.1 / 18.1 / 16.0 (other sessions' jobs on the 8-thread machine); the spread is the machine's load, the decks were the same |
-| one grade of `celab_decap_1` | 37 s | loaded machine (DRC 25 s, LVS 7 s) |
+| `.ci/run` (`make test` from a fresh clone, 4 cores) | 17 min 3 s wall (92 min CPU); 518 passed, 0 failed | 2026-12-16, commit 0adae7e, load ~10 at the start |
+| same run, per test file (two files at a time): bits / damage / flow / grade / lab0 / sim / views / xor | 133 / 275 / 436 / 593 / 331 / 138 / 79 / 1 s | same run |
+| `.ci/run` on 2 cores (`taskset -c 0,1`) | see the line below the table | |
+| `make` (build, DRC, LVS, template, sim, grade of every cell, `JOBS=4`) | 3 min 11 s with the cells built; 13 min 34 s from a fresh clone | load ~2; load ~20 (other jobs) |
+| `make cells` (11 cells, Magic) | 5 s | |
+| one grade (`bin/celab grade`) of a staff reference | 18 to 25 s (DRC 10 to 13 s, LVS 4 to 5 s): `reports/grade_timing.md` | 4 cores pinned, a 2-core CI run beside it |
+| `tclsh bin/celab lib` (11 cells x 3 corners, T(char_jobs) 4) | 45 s at load 6.6; 108 s at load 15; 503 to 590 s at load 16 to 18 | 2026-12-16 |
+| `tclsh bin/celab bits celab_glitch_1` (216 grid points x 2 paths, both corners) | 135 s | load ~10 |
+| `make block` (Yosys, ORFS place and route, merged DRC and LVS, OpenSTA at 3 corners) | 418 s (ORFS 295 s, merged DRC 108 s, LVS 14 s); 436 s for all of `tests/flow.test` | the 4-core CI run above, beside another test file |
 
-| `make test` from a fresh clone (`.ci/run`) | about 21 min | CI run on a fresh clone |
-| `tests/grade.test` (86 grades) / `lab0.test` / `sim.test` / `views.test` | 497 / 288 / 207 / 155 s | same run |
-
-`make test` runs two test files at a time (`CELAB_TEST_JOBS`). The 2-core time has not
-been measured yet.
+`make test` runs two test files at a time (`CELAB_TEST_JOBS`, default 2).
