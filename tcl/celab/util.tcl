@@ -140,12 +140,12 @@ proc ::celab::util::finish {magdir gdsdir {psd_p 1}} {
     units internal
     property FIXED_BBOX [box values]
     units microns
-    # pSD as the kit's strips (pSD.b across abutment); kept only in this session
+    # pSD as the kit's strips (pSD.b across abutment), saved in the .mag too
     set x1 -$T(psd_x_ext)
     set x2 [expr {$width + $T(psd_x_ext)}]
     set hints "$x1 $T(psd_tie_y1) $x2 $T(psd_tie_y2)"
     if {$psd_p} { append hints " $x1 $T(psd_p_y1) $x2 $T(psd_p_y2)" }
-    property MASKHINTS_PSD $hints
+    property MASKHINTS_PSD {*}$hints   ;# separate values, in microns: one string is stored empty
     file mkdir $magdir $gdsdir
     gds write [file join $gdsdir $cell.gds]
     # save after gds write: saving under a path renames the cell to that path

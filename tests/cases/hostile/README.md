@@ -11,7 +11,7 @@ empty top, misnamed or missing pin, a GDS named .tcl, a .mag with a renamed
 pin) are made at test time in build/grade-cases/ by make_gds.py from the staff
 reference's own build and the kit's GDS (nothing of the kit is committed).
 
-refcopy.mag (the staff reference's own saved .mag) fails the template on pSD:
-Magic does not keep the MASKHINTS_PSD property that celab::util::finish sets
-(it is saved empty), so the kit-width pSD strips exist only in a GDS written in
-the same session. A .mag submission must draw its pSD strips as layers.
+refcopy.mag (the staff reference's own saved .mag) must pass: the kit-width pSD
+strips are the MASKHINTS_PSD property that celab::util::finish sets, saved in the
+.mag. (Magic 8.3.629 stores that property empty when its values are passed as one
+string; finish passes them as separate values.)
