@@ -87,6 +87,7 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 - template: `CHECK celab_glitch_1 16 pass`
 - DRC: `DRC celab_glitch_1 0`
 - LVS: `LVS celab_glitch_1 klayout=match netgen=match`
+- handout: `cells/celab_glitch_1/README.md`
 
 ### celab_mtrng_1
 
@@ -151,7 +152,7 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
 - template: `CHECK celab_tap_1 2 pass`
 - DRC: `DRC celab_tap_1 0`
-- LVS: `LVS celab_tap_1 klayout=MISMATCH netgen=MISMATCH`
+- LVS: `LVS celab_tap_1 klayout=n/a(no-devices) netgen=n/a(no-devices)`
   (no devices: both LVS engines check nothing, so this line proves nothing; the cell is proven by DRC, the template check and its bench)
 - bench (`bin/celab bench celab_tap_1`):
 
@@ -174,6 +175,7 @@ ABUT celab_alarm_1 0
 ABUT celab_arbiter_1 0
 ABUT celab_arbstage_1 0
 ABUT celab_decap_1 0
+ABUT celab_glitch_1 0
 ABUT celab_mtrng_1 0
 ABUT celab_rostage_1 0
 ABUT celab_rostage_2 0
@@ -325,7 +327,6 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | name | value | reason |
 |---|---|---|
 | `cont_poly_act` | 0.14 | Cont on GatPoly to Activ (Cnt.e) |
-| `tap_sites` | 2 | celab_tap_1 width: a 1-site tie strip pSD is 0.62x0.36 = 0.22 um2 < pSD.k 0.25 (kit fill_1 fails pSD.k alone the same way); 2 sites = 0.40 um2 |
 | `decap_sites` | 3 | celab_decap_1 width in sites (gate length follows from it) |
 
 ### simulation corners and benches (tcl/celab/sim.tcl)
@@ -345,7 +346,6 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `meas_slew_lo` | 0.20 | kit Liberty slew_lower_threshold_pct (20%) |
 | `meas_slew_hi` | 0.80 | kit Liberty slew_upper_threshold_pct (80%) |
 | `meas_step` | 4.0 | ns, one step of the delay/leakage bench |
-| `leak_hold` | 20.0 | ns, hold time of each static state; leakage averaged over its last half |
 | `ring_stages` | 11 | odd number of NAND stages in the ring-oscillator bench |
 | `ring_time` | 20.0 | ns, enabled time of the ring bench (frequency from the last half) |
 | `rostage1_sites` | 4 | celab_rostage_1 width in sites (kit sg13g2_nand2_1 is 4) |
@@ -360,6 +360,7 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `via1_border` | 0.005 | Magic via1 paint past the 0.19 cut (cifout squares-grid border 5 nm = Mn.c) |
 | `via1_m2_enc` | 0.005 | Metal2 enclosure of Via1 (Mn.c) |
 | `via1_m2_end` | 0.05 | Metal2 endcap enclosure of Via1 (Mn.c1) |
+| `tap_sites` | 2 | celab_tap_1 width: a 1-site tie strip pSD is 0.62x0.36 = 0.22 um2 < pSD.k 0.25 (kit fill_1 fails pSD.k alone the same way); 2 sites = 0.40 um2 |
 | `via1_m1_side` | 0.01 | Metal1 side enclosure of Via1 (V1.c); endcaps use via1_m1_enc (V1.c1) |
 
 ### Liberty characterisation (tcl/celab/char.tcl)
@@ -370,7 +371,6 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `mos_fast` | mos_ff | cornerMOSlv.lib section for the fast corner |
 | `char_jobs` | 4 | ngspice processes run at once by bin/celab lib (4 cores) |
 | `char_settle` | 8.0 | ns after an input ramp for the output to settle (slow corner, 0.3 pF x2 load) |
-| `char_tstep` | 0.2 | ns, .tran step (also the max step): 5 ps made a 4-transistor point take 16 s CPU, 0.2 ns 0.9 s with delays within 1.3% (adaptive step refines the edges; charge by integrator, not sampled) |
 | `char_resim_tol` | 0.10 | relative error allowed between a fresh run and the table's bilinear value |
 
 ### celab_mtrng_1 / celab_glitch_1 (helper H6)
@@ -385,13 +385,11 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `mtrng_sites` | 12 | celab_mtrng_1 width: 5.25 um of Activ from Cnt/Gat/Act rules + wide straps (fits 12 sites) |
 | `mtrng_latch_wn` | 0.30 | latch/load NMOS W: Cnt.a + 2 Cnt.c; weak so the equaliser wins (ngspice: diff decays at tt/ss/sf/fs/ff) |
 | `mtrng_latch_wp` | 0.42 | latch/load PMOS W: puts the latch trip point near VDD/2 (0.60 V tt) |
-| `mtrng_tg_w` | 0.70 | (supersedes 0.66 above) equaliser W back to 0.70: with one shared middle track the band between its poly end caps (1.605..2.175) has room |
 | `mtrng_clk_wn` | 0.50 | CLK inverter NMOS W (drives the equaliser PMOS gate) |
 | `mtrng_clk_wp` | 0.70 | CLK inverter PMOS W |
-| `mtrng_trk_a` | 1.675 | (supersedes 1.50) A track 1.575..1.775: clear of the equaliser NMOS poly end cap (top 1.565) |
-| `mtrng_trk_b` | 2.105 | (supersedes 1.95) B track 2.005..2.205: 0.23 above A (M2.b 0.21), clear of the PMOS end cap (bottom 2.215) |
 | `xor_eq_um2` | 0.01 | um2, per-layer XOR area (Activ, GatPoly, Metal1) at or below which checks/xor_kit.py calls a lab cell a copy of a kit cell (a 0.01 um2 sliver = 5 nm x 2 um) |
 | `damage_gap_cut` | 0.04 | um, the spacing damage (tests/damage.test) leaves a Metal1 gap of m1_space - this (0.14 < M1.b 0.18) |
+| `mtrng_tg_w` | 0.70 | (supersedes 0.66 above) equaliser W back to 0.70: with one shared middle track the band between its poly end caps (1.605..2.175) has room |
 | `mtrng_trk_mid` | 1.89 | middle of the band between the equaliser end caps: A (Metal2) and B (Metal1) cross here, equally far from CLK and CLK_N poly |
 | `mtrng_trk_side` | 1.44 | side track (Metal2) for A -> Q buffer and B -> dummy, 0.45 below the middle track (M2 pitch 0.41); also the N-side via of A's strap |
 | `decap_f` | 1e6 | Hz, small-signal frequency of the decap bench (C = /Im I/ / 2 pi f; far below the gate RC corner) |
@@ -399,14 +397,12 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `decap_max_leak_ratio` | 1.25 | decap bench bound: leakage per site <= this x the kit sg13g2_decap_4 leakage per site |
 | `tap_leak_tol` | 0.01 | tap bench: /row current - celab_decap_1 current/ <= this x decap current (taps add no modelled path) |
 | `damage_step` | 0.10 | um, size of the scripted template damages (tests/lab0.test: rail 0.1 narrower, NWell edge moved) |
+| `char_tstep` | 0.2 | ns, .tran step (also the max step): 5 ps made a 4-transistor point take 16 s CPU, 0.2 ns 0.9 s with delays within 1.3% (adaptive step refines the edges; charge by integrator, not sampled) |
 | `bits_hold` | 1.0 | ns, bits bench (tcl/celab/bits.tcl): inputs held at 0 before the release edge (outputs settle high) |
 | `bits_settle` | 5.0 | ns, bits bench: time after the release edge to read the bit (NAND pair with sim_load settles in < 1 ns at mos_ss 1.08 V) |
 | `bits_tstep` | 0.005 | ns, bits bench .tran step (metastable start: the step must resolve ps-scale divergence) |
 | `bits_ioff` | {-2000 -1000 -500 -200 -100 0 100 200 500 1000 2000} | nA, mtrng bench: offset current into latch node A (imbalance sweep) |
 | `bits_balance` | 200 | nA, mtrng bench: /offset/ range (symmetric around 0) over which the fraction of 1s is counted |
-| `glitch_lead` | 0.40 | ns, glitch bench: D rises this long before the capturing CLK edge (canary D->M 194 ps at tt 1.20 V, H6 draft README) |
-| `glitch_depths` | {0 0.1 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6} | V, glitch bench: supply dip depths swept |
-| `glitch_widths` | {0.5 1.0} | ns, glitch bench: supply dip widths swept (dip starts at the D edge, 0.05 ns ramps) |
 
 ### celab_glitch_1 (helper H12): canary capture flop, ratioed NMOS-pass master write
 
@@ -414,7 +410,6 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 |---|---|---|
 | `glitch_sites` | 16 | celab_glitch_1 width: 14 devices in two chains, 7.6 um of Activ + margins with the 1.0 um slave keeper (kit sg13g2_dfrbp_1 is 29) |
 | `glitch_wn` | 0.42 | NMOS W of the clock inverter, master pass device, clocked keeper stack and slave pass (kit dfrbp_1 internal NMOS) |
-| `glitch_wp` | 0.64 | (restates the value above) also the master inverter PMOS of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss) |
 | `glitch_wk` | 0.30 | keeper / master-inverter PMOS W and slave keeper W: Cnt.a 0.16 + 2 x Cnt.c 0.07 (smallest contacted Activ) |
 | `glitch_keep_l` | 1.00 | slave keeper gate length: at 0.50 the keeper held S at 0.56 V against the master inverter through the pass gate (tt op point), Q fell 1.3 ns after CLK and a 1 ns CLK pulse wrote nothing; 1.0 gives CLK->Q fall 0.48 ns tt, 0.68 ns ss (schematic) |
 | `glitch_y_lo` | 1.25 | band track for CLK and Q (Metal2): contact 0.16 above N Activ 0.42 tops (>= Cnt.e 0.14) |
@@ -422,4 +417,33 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `glitch_y_hi` | 2.30 | band track for CN (Metal2): contact 0.16 below P Activ 0.64 bottoms (2.54) |
 | `glitch_y_s` | 1.70 | output inverter gate pad (node S): between N 0.74 top 1.33 and P 1.12 bottom 2.06, each >= Cnt.e |
 | `cont_gate_step` | 0.14 | Cont to gate where the contact column also serves a wider device: Cnt.c 0.07 + Gat.d 0.07 (gate poly end cap to the wider Activ) |
+| `glitch_wp` | 0.64 | (restates the value above) also the master inverter PMOS of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss) |
+
+### glitch bench, fair leads (helper H15, tcl/celab/bits.tcl glitch)
+
+| name | value | reason |
+|---|---|---|
+| `glitch_setup_factor` | 1.5 | glitch bench: each path's D leads the capturing CLK edge by this x its OWN no-dip setup time at that corner (same relative margin for canary and reference) |
+| `glitch_tck` | 5.0 | ns, glitch bench: capturing CLK edge (CLK 1 -> 1 ns, 0 -> 2 ns captures D = 0 first; leads up to glitch_lead_max fit after 2.2 ns) |
+| `glitch_lead_max` | 2.5 | ns, glitch bench: upper bound of the setup-time bisection (must capture; checked) |
+| `glitch_lead_min` | 0.0 | ns, glitch bench: lower bound of the setup-time bisection (must mis-capture; checked) |
+| `glitch_dmax` | 0.70 | V, glitch bench: deepest dip of the grid (mos_ss 1.08 V -> 0.38 V) |
+| `glitch_dstep` | 0.02 | V, glitch bench: depth step of the dip grid (glitch_dmax / 0.02 = 35 depths per width, 108 runs per corner in one ngspice process; both corners side by side 135 s on a loaded machine) |
+| `glitch_tails` | {0.2 0.5 1.0} | ns, dip widths of the grid: the dip continues this long after CLK 50 % (short, middle, long) |
+| `glitch_tstep` | 0.02 | ns, glitch grid .tran step (also the max step; 1/5 of the 0.10 ns input ramp): both corners' grids gave the same bit at all 216 points as with 0.01 ns, in about half the CPU time |
+| `L_via1` | 19 | Via1 (kit layer map 19/0; checks/lef_check.py) |
+| `L_metal2` | 10 | Metal2 (kit layer map 10/0; checks/lef_check.py) |
+| `glitch_bisect` | 9 | (restates the value above) setup-time bisection steps: 2.5 ns / 2^9 = 5 ps, fewer ngspice runs (each ~1 s idle, ~15 s on a loaded machine) |
+
+### stateful-cell characterisation (helper H16, tcl/celab/charseq.tcl)
+
+| name | value | reason |
+|---|---|---|
+| `char_pushout` | 0.10 | setup/hold criterion: a capture passes when Q has crossed 50 % by (1 + this) x the clock->Q delay of an early data edge (the usual 10 % delay push-out) |
+| `char_cons_lo` | -3.0 | ns, lower end of the setup/hold bisection (data edge 3 ns on the wrong side of CLK: must mis-capture; checked; canary hold with a 2.5 ns falling D at typ is -1.5) |
+| `char_cons_hi` | 4.0 | ns, upper end of the setup/hold bisection (must capture; checked; canary setup with a 2.5 ns falling D at typ is 1.5) |
+| `char_cons_bisect` | 10 | setup/hold bisection steps: 7 ns / 2^10 = 6.8 ps |
+| `char_cons_settle` | 3.0 | ns, setup/hold bench: time after the last edge before the final Q check (canary clock->Q at mos_ss 1.08 V with load index 3 is at most 1.21 ns, at a 2.5 ns clock slew) |
+| `meas_delay_th` | 0.50 | kit Liberty input/output_threshold_pct (50 %); celab_mtrng_1 resolves from mid-rail: its transition is measured from halfway between this and the far slew threshold |
+| `char_t0` | 0.5 | ns, quiet time at the start of a setup/hold deck before its first edge (the DC point holds; as t1 of the delay decks) |
 
