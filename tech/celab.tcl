@@ -129,7 +129,7 @@ set ::celab::T(mos_fast)       mos_ff          ;# cornerMOSlv.lib section for th
 set ::celab::T(char_jobs)      4               ;# ngspice processes run at once by bin/celab lib (4 cores)
 set ::celab::T(char_settle)    8.0             ;# ns after an input ramp for the output to settle (slow corner, 0.3 pF x2 load)
 set ::celab::T(char_resim_tol) 0.10            ;# relative error allowed between a fresh run and the table's bilinear value
-#--- celab_mtrng_1 / celab_glitch_1 (helper H6) ---------------------------
+#--- celab_mtrng_1 / celab_glitch_1 ---------------------------------------
 set ::celab::T(nw_nact_sp)     0.31            ;# NWell space to N+Activ (NW.d): caps NMOS Activ top at nwell_y1 - 0.31
 set ::celab::T(cont_gate_wide) 0.29            ;# Cont to gate beside a band-crossing Metal1 strap: 0.065 + 0.29 - 0.025 - 0.145 = 0.185 >= M1.b to a centred 0.29 pad
 set ::celab::T(strap_w)        0.21            ;# output strap Metal1 width: Via1 0.19 + 2 x V1.c 0.01
@@ -142,7 +142,7 @@ set ::celab::T(mtrng_clk_wn)   0.50            ;# CLK inverter NMOS W (drives th
 set ::celab::T(mtrng_clk_wp)   0.70            ;# CLK inverter PMOS W
 set ::celab::T(xor_eq_um2)     0.01            ;# um2, per-layer XOR area (Activ, GatPoly, Metal1) at or below which checks/xor_kit.py calls a lab cell a copy of a kit cell (a 0.01 um2 sliver = 5 nm x 2 um)
 set ::celab::T(damage_gap_cut) 0.04            ;# um, the spacing damage (tests/damage.test) leaves a Metal1 gap of m1_space - this (0.14 < M1.b 0.18)
-set ::celab::T(mtrng_tg_w)     0.70            ;# (supersedes 0.66 above) equaliser W back to 0.70: with one shared middle track the band between its poly end caps (1.605..2.175) has room
+set ::celab::T(mtrng_tg_w)     0.70            ;# equaliser W 0.70: with one shared middle track the band between its poly end caps (1.605..2.175) has room
 set ::celab::T(mtrng_trk_mid)  1.89            ;# middle of the band between the equaliser end caps: A (Metal2) and B (Metal1) cross here, equally far from CLK and CLK_N poly
 set ::celab::T(mtrng_trk_side) 1.44            ;# side track (Metal2) for A -> Q buffer and B -> dummy, 0.45 below the middle track (M2 pitch 0.41); also the N-side via of A's strap
 set ::celab::T(decap_f)        1e6             ;# Hz, small-signal frequency of the decap bench (C = |Im I| / 2 pi f; far below the gate RC corner)
@@ -156,7 +156,7 @@ set ::celab::T(bits_settle)    5.0             ;# ns, bits bench: time after the
 set ::celab::T(bits_tstep)     0.005           ;# ns, bits bench .tran step (metastable start: the step must resolve ps-scale divergence)
 set ::celab::T(bits_ioff)      {-2000 -1000 -500 -200 -100 0 100 200 500 1000 2000} ;# nA, mtrng bench: offset current into latch node A (imbalance sweep)
 set ::celab::T(bits_balance)   200             ;# nA, mtrng bench: |offset| range (symmetric around 0) over which the fraction of 1s is counted
-#--- celab_glitch_1 (helper H12): canary capture flop, ratioed NMOS-pass master write ---
+#--- celab_glitch_1: canary capture flop, ratioed NMOS-pass master write ---
 set ::celab::T(glitch_sites)   16              ;# celab_glitch_1 width: 14 devices in two chains, 7.6 um of Activ + margins with the 1.0 um slave keeper (kit sg13g2_dfrbp_1 is 29)
 set ::celab::T(glitch_wn)      0.42            ;# NMOS W of the clock inverter, master pass device, clocked keeper stack and slave pass (kit dfrbp_1 internal NMOS)
 set ::celab::T(glitch_wk)      0.30            ;# keeper / master-inverter PMOS W and slave keeper W: Cnt.a 0.16 + 2 x Cnt.c 0.07 (smallest contacted Activ)
@@ -166,8 +166,8 @@ set ::celab::T(glitch_y_mid)   1.775           ;# band track for M (Metal2) and 
 set ::celab::T(glitch_y_hi)    2.30            ;# band track for CN (Metal2): contact 0.16 below P Activ 0.64 bottoms (2.54)
 set ::celab::T(glitch_y_s)     1.70            ;# output inverter gate pad (node S): between N 0.74 top 1.33 and P 1.12 bottom 2.06, each >= Cnt.e
 set ::celab::T(cont_gate_step) 0.14            ;# Cont to gate where the contact column also serves a wider device: Cnt.c 0.07 + Gat.d 0.07 (gate poly end cap to the wider Activ)
-set ::celab::T(glitch_wp)      0.64            ;# (restates the value above) also the master inverter PMOS of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss)
-#--- glitch bench, fair leads (helper H15, tcl/celab/bits.tcl glitch) ---
+set ::celab::T(glitch_wp)      0.64            ;# master inverter PMOS W of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss)
+#--- glitch bench, fair leads (tcl/celab/bits.tcl glitch) ---
 set ::celab::T(glitch_setup_factor) 1.5     ;# glitch bench: each path's D leads the capturing CLK edge by this x its OWN no-dip setup time at that corner (same relative margin for canary and reference)
 set ::celab::T(glitch_tck)     5.0             ;# ns, glitch bench: capturing CLK edge (CLK 1 -> 1 ns, 0 -> 2 ns captures D = 0 first; leads up to glitch_lead_max fit after 2.2 ns)
 set ::celab::T(glitch_lead_max) 2.5            ;# ns, glitch bench: upper bound of the setup-time bisection (must capture; checked)
@@ -178,8 +178,8 @@ set ::celab::T(glitch_tails)   {0.2 0.5 1.0}   ;# ns, dip widths of the grid: th
 set ::celab::T(glitch_tstep)   0.02            ;# ns, glitch grid .tran step (also the max step; 1/5 of the 0.10 ns input ramp): both corners' grids gave the same bit at all 216 points as with 0.01 ns, in about half the CPU time
 set ::celab::T(L_via1)         19              ;# Via1 (kit layer map 19/0; checks/lef_check.py)
 set ::celab::T(L_metal2)       10              ;# Metal2 (kit layer map 10/0; checks/lef_check.py)
-set ::celab::T(glitch_bisect)  9               ;# (restates the value above) setup-time bisection steps: 2.5 ns / 2^9 = 5 ps, fewer ngspice runs (each ~1 s idle, ~15 s on a loaded machine)
-#--- stateful-cell characterisation (helper H16, tcl/celab/charseq.tcl) ---
+set ::celab::T(glitch_bisect)  9               ;# setup-time bisection steps: 2.5 ns / 2^9 = 5 ps, fewer ngspice runs (each ~1 s idle, ~15 s on a loaded machine)
+#--- stateful-cell characterisation (tcl/celab/charseq.tcl) ---
 set ::celab::T(char_pushout)   0.10            ;# setup/hold criterion: a capture passes when Q has crossed 50 % by (1 + this) x the clock->Q delay of an early data edge (the usual 10 % delay push-out)
 set ::celab::T(char_cons_lo)   -3.0            ;# ns, lower end of the setup/hold bisection (data edge 3 ns on the wrong side of CLK: must mis-capture; checked; canary hold with a 2.5 ns falling D at typ is -1.5)
 set ::celab::T(char_cons_hi)   4.0             ;# ns, upper end of the setup/hold bisection (must capture; checked; canary setup with a 2.5 ns falling D at typ is 1.5)

@@ -373,7 +373,7 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `char_settle` | 8.0 | ns after an input ramp for the output to settle (slow corner, 0.3 pF x2 load) |
 | `char_resim_tol` | 0.10 | relative error allowed between a fresh run and the table's bilinear value |
 
-### celab_mtrng_1 / celab_glitch_1 (helper H6)
+### celab_mtrng_1 / celab_glitch_1
 
 | name | value | reason |
 |---|---|---|
@@ -389,7 +389,7 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `mtrng_clk_wp` | 0.70 | CLK inverter PMOS W |
 | `xor_eq_um2` | 0.01 | um2, per-layer XOR area (Activ, GatPoly, Metal1) at or below which checks/xor_kit.py calls a lab cell a copy of a kit cell (a 0.01 um2 sliver = 5 nm x 2 um) |
 | `damage_gap_cut` | 0.04 | um, the spacing damage (tests/damage.test) leaves a Metal1 gap of m1_space - this (0.14 < M1.b 0.18) |
-| `mtrng_tg_w` | 0.70 | (supersedes 0.66 above) equaliser W back to 0.70: with one shared middle track the band between its poly end caps (1.605..2.175) has room |
+| `mtrng_tg_w` | 0.70 | equaliser W 0.70: with one shared middle track the band between its poly end caps (1.605..2.175) has room |
 | `mtrng_trk_mid` | 1.89 | middle of the band between the equaliser end caps: A (Metal2) and B (Metal1) cross here, equally far from CLK and CLK_N poly |
 | `mtrng_trk_side` | 1.44 | side track (Metal2) for A -> Q buffer and B -> dummy, 0.45 below the middle track (M2 pitch 0.41); also the N-side via of A's strap |
 | `decap_f` | 1e6 | Hz, small-signal frequency of the decap bench (C = /Im I/ / 2 pi f; far below the gate RC corner) |
@@ -404,7 +404,7 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `bits_ioff` | {-2000 -1000 -500 -200 -100 0 100 200 500 1000 2000} | nA, mtrng bench: offset current into latch node A (imbalance sweep) |
 | `bits_balance` | 200 | nA, mtrng bench: /offset/ range (symmetric around 0) over which the fraction of 1s is counted |
 
-### celab_glitch_1 (helper H12): canary capture flop, ratioed NMOS-pass master write
+### celab_glitch_1: canary capture flop, ratioed NMOS-pass master write
 
 | name | value | reason |
 |---|---|---|
@@ -417,9 +417,9 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `glitch_y_hi` | 2.30 | band track for CN (Metal2): contact 0.16 below P Activ 0.64 bottoms (2.54) |
 | `glitch_y_s` | 1.70 | output inverter gate pad (node S): between N 0.74 top 1.33 and P 1.12 bottom 2.06, each >= Cnt.e |
 | `cont_gate_step` | 0.14 | Cont to gate where the contact column also serves a wider device: Cnt.c 0.07 + Gat.d 0.07 (gate poly end cap to the wider Activ) |
-| `glitch_wp` | 0.64 | (restates the value above) also the master inverter PMOS of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss) |
+| `glitch_wp` | 0.64 | master inverter PMOS W of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss) |
 
-### glitch bench, fair leads (helper H15, tcl/celab/bits.tcl glitch)
+### glitch bench, fair leads (tcl/celab/bits.tcl glitch)
 
 | name | value | reason |
 |---|---|---|
@@ -433,9 +433,9 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `glitch_tstep` | 0.02 | ns, glitch grid .tran step (also the max step; 1/5 of the 0.10 ns input ramp): both corners' grids gave the same bit at all 216 points as with 0.01 ns, in about half the CPU time |
 | `L_via1` | 19 | Via1 (kit layer map 19/0; checks/lef_check.py) |
 | `L_metal2` | 10 | Metal2 (kit layer map 10/0; checks/lef_check.py) |
-| `glitch_bisect` | 9 | (restates the value above) setup-time bisection steps: 2.5 ns / 2^9 = 5 ps, fewer ngspice runs (each ~1 s idle, ~15 s on a loaded machine) |
+| `glitch_bisect` | 9 | setup-time bisection steps: 2.5 ns / 2^9 = 5 ps, fewer ngspice runs (each ~1 s idle, ~15 s on a loaded machine) |
 
-### stateful-cell characterisation (helper H16, tcl/celab/charseq.tcl)
+### stateful-cell characterisation (tcl/celab/charseq.tcl)
 
 | name | value | reason |
 |---|---|---|
