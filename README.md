@@ -105,6 +105,10 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   nothing, and `bin/celab lvs` says `n/a(no-devices)` after checking that both extractions
   are empty. The tap is proven by DRC (LU.a/LU.b in a row, `checks/tap_reach.py`), the
   template check and its bench.
+- The pSD strips of a cell are Magic's `MASKHINTS_PSD` property, set by `celab::util::finish`
+  and saved in the `.mag`, so a reference's own `.mag` grades `pass` like its GDS. Magic
+  8.3.629 saves that property empty when its values are given as one string; they are given
+  as separate values.
 - Every tool the mission names is on this machine kind; none is replaced.
 
 ## Layout
@@ -126,7 +130,7 @@ are `bash .ci/run` on a fresh clone of main (CI=true), as CI runs it.
 |---|---|---|
 | `.ci/run` (`make test` from a fresh clone, 4 cores) | 17 min 3 s wall (92 min CPU); 518 passed, 0 failed | 2026-12-16, commit 0adae7e, load ~10 at the start |
 | same run, per test file (two files at a time): bits / damage / flow / grade / lab0 / sim / views / xor | 133 / 275 / 436 / 593 / 331 / 138 / 79 / 1 s | same run |
-| `.ci/run` on 2 cores (`taskset -c 0,1`) | see the line below the table | |
+| `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone) | does not fit in 60 min: after 44 min the first two test files (bits, damage) were still running (stopped there) | 2026-12-16, other cores busy with other jobs |
 | `make` (build, DRC, LVS, template, sim, grade of every cell, `JOBS=4`) | 3 min 11 s with the cells built; 13 min 34 s from a fresh clone | load ~2; load ~20 (other jobs) |
 | `make cells` (11 cells, Magic) | 5 s | |
 | one grade (`bin/celab grade`) of a staff reference | 18 to 25 s (DRC 10 to 13 s, LVS 4 to 5 s): `reports/grade_timing.md` | 4 cores pinned, a 2-core CI run beside it |
