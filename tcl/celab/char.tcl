@@ -489,9 +489,7 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
                 set tb [format %.6gn [expr {$te - 0.01}]]
                 append d "meas tran d${q}_$id trig v(in) val=$h td=${t}n $ie=1 targ v(out) val=$h td=${t}n $e=1\n"
                 append d "meas tran t${q}_$id trig v(out) val=$va td=${t}n $e=1 targ v(out) val=$vb td=${t}n $e=1\n"
-                append d "meas tran qa${q}_$id find v(qs) at=${t}n\nmeas tran qb${q}_$id find v(qs) at=$tb\n"
-                append d "meas tran ca${q}_$id find v(qi) at=${t}n\nmeas tran cb${q}_$id find v(qi) at=$tb\n"
-                append d "meas tran s${q}_$id find i(Vdd) at=$tb\n"
+                append d [state_meas $q $id $t $tb]
             }
             incr l
         }
@@ -499,6 +497,18 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
     }
     append d ".endc\n.end\n"
     return [dict create text $d pts $pts up $up]
+}
+
+#-----------------------------------------------------------------------
+# state_meas: the readings after one input edge of a delay deck: the
+#       sense nodes qs/qi at the edge and just before the next, and the
+#       supply current there (shared by char.tcl and charseq.tcl decks)
+#   q    edge number (1, 2); id   grid point k_l
+#   t    edge time in ns; tb  reading time with its unit (e.g. 9.99n)
+# result: ngspice .control meas lines
+#-----------------------------------------------------------------------
+proc ::celab::char::state_meas {q id t tb} {
+    return "meas tran qa${q}_$id find v(qs) at=${t}n\nmeas tran qb${q}_$id find v(qs) at=$tb\nmeas tran ca${q}_$id find v(qi) at=${t}n\nmeas tran cb${q}_$id find v(qi) at=$tb\nmeas tran s${q}_$id find i(Vdd) at=$tb\n"
 }
 
 #-----------------------------------------------------------------------

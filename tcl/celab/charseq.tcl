@@ -243,9 +243,7 @@ proc ::celab::char::seq_arc_deck {desc arc deck corner slews loads} {
                         append d "meas tran t${q}_$id trig v(out) val=$va td=${t}n $e=1 targ v(out) val=$vb td=${t}n $e=1\n"
                     }
                 }
-                append d "meas tran qa${q}_$id find v(qs) at=${t}n\nmeas tran qb${q}_$id find v(qs) at=$tb\n"
-                append d "meas tran ca${q}_$id find v(qi) at=${t}n\nmeas tran cb${q}_$id find v(qi) at=$tb\n"
-                append d "meas tran s${q}_$id find i(Vdd) at=$tb\n"
+                append d [state_meas $q $id $t $tb]
             }
             incr l
         }
