@@ -34,7 +34,23 @@ namespace eval ::celab::grade {
     # Magic commands a generator may call (besides the celab::util helpers)
     variable magic_cmds {box paint erase label port}
     # celab::util helpers a generator may call
-    variable util_cmds {rect sites um pin gate dcont pcont wire tie_contacts via1 begin}
+    variable util_cmds {rect sites um pin gate dcont pcont wire tie_contacts via1 place begin}
+    # the kit's device generators a generator may place with magic::gencell,
+    # each with the parameters it may set and their ranges {min max}
+    # (the kit's own <device>_check clips values to its rules after this)
+    variable gencells {
+        sg13g2::sg13_lv_nmos {w {0.15 20} l {0.13 10} nf {1 32} m {1 8}
+            topc {0 1} botc {0 1} viasrc {0 100} viadrn {0 100} viagate {0 100}
+            conn_gates {0 1} doports {0 1} diffcov {0 100} polycov {0 100}
+            poverlap {0 1} doverlap {0 1} full_metal {0 1} ccols {1 4}}
+        sg13g2::sg13_lv_pmos {w {0.15 20} l {0.13 10} nf {1 32} m {1 8}
+            topc {0 1} botc {0 1} viasrc {0 100} viadrn {0 100} viagate {0 100}
+            conn_gates {0 1} doports {0 1} diffcov {0 100} polycov {0 100}
+            poverlap {0 1} doverlap {0 1} full_metal {0 1} ccols {1 4}}
+        sg13g2::dantenna {w {0.45 10} l {0.45 10} nx {1 8} ny {1 8}
+            doports {0 1} vias {0 1}}
+    }
+    variable gencell_max 400       ;# devices one generator may place
 }
 
 #-----------------------------------------------------------------------
@@ -143,10 +159,14 @@ proc ::celab::grade::safe_build_script {cell src dir} {
     variable refused
     variable magic_cmds
     variable util_cmds
+    variable gencells
+    variable gencell_max
     set root $::celab::main::root
+    set allowed "[join $magic_cmds {, }], magic::gencell ([join [dict keys $gencells] {, }]), celab::util::{[join $util_cmds {, }]} and Tcl's safe core"
     return [string map [list @ROOT@ $root @SRC@ $src @DIR@ $dir @CELL@ $cell \
         @SECS@ $gen_seconds @CMDS@ $gen_commands @REFUSED@ $refused \
-        @MAGIC@ $magic_cmds @UTIL@ $util_cmds] {
+        @MAGIC@ $magic_cmds @UTIL@ $util_cmds @GENCELLS@ [list $gencells] \
+        @GENMAX@ $gencell_max @ALLOWED@ [list $allowed]] {
 # grader build: a submitted generator in a safe interpreter (written by tcl/celab/grade.tcl)
 proc ::grade_fail {why} { puts "CELAB-ERROR: $why"; quit -noprompt }
 if {[catch {
@@ -156,6 +176,7 @@ if {[catch {
     set f [open @SRC@]; set ::grade_text [read $f]; close $f
 } err]} { ::grade_fail "grader: $err" }
 set ::grade_began 0
+set ::grade_allowed @ALLOWED@
 # begin: only the expected cell may be opened, once per run
 proc ::grade_begin {want name nsites {ties 1}} {
     if {$name ne $want} { error "CELAB-TOP: top cell is named \"$name\", expected \"$want\"" }
@@ -166,6 +187,34 @@ proc ::grade_begin {want name nsites {ties 1}} {
     return [::celab::util::begin $name $nsites $ties]
 }
 proc ::grade_magic {cmd args} { return [$cmd {*}$args] }
+# magic::gencell: only the kit's device generators, known parameters in range
+set ::grade_devices 0
+proc ::grade_gencell {gen {inst ""} args} {
+    set rules @GENCELLS@
+    set gen [string trimleft $gen :]
+    if {![dict exists $rules $gen]} {
+        error "CELAB-TOP: refused: magic::gencell $gen is not allowed in a submission (allowed: [join [dict keys $rules] {, }])"
+    }
+    if {!$::grade_began} { error "CELAB-TOP: magic::gencell before ::celab::util::begin" }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]{0,31}$} $inst]} {
+        error "CELAB-TOP: magic::gencell $gen: instance name \"$inst\" (letters, digits, _; up to 32)"
+    }
+    if {[instance list exists $inst] ne ""} { error "CELAB-TOP: magic::gencell: instance $inst exists already" }
+    if {[llength $args] % 2} { error "CELAB-TOP: magic::gencell $gen $inst: parameters must be name value pairs" }
+    foreach {k v} $args {
+        if {![dict exists $rules $gen $k]} {
+            error "CELAB-TOP: magic::gencell $gen: parameter \"$k\" is not allowed (allowed: [join [dict keys [dict get $rules $gen]] {, }])"
+        }
+        lassign [dict get $rules $gen $k] lo hi
+        if {![string is double -strict $v] || $v < $lo || $v > $hi} {
+            error "CELAB-TOP: magic::gencell $gen: $k \"$v\" is not a number in $lo..$hi"
+        }
+    }
+    if {[incr ::grade_devices] > @GENMAX@} { error "CELAB-TOP: more than @GENMAX@ devices placed" }
+    magic::gencell sg13g2::[namespace tail $gen] $inst {*}$args
+    if {[instance list exists $inst] eq ""} { error "CELAB-TOP: magic::gencell $gen $inst placed nothing" }
+    return 0
+}
 proc ::grade_puts {args} { puts "GEN: [string map {\n " " \r " "} [lindex $args end]]" }
 set c [interp create -safe]
 foreach cmd {@REFUSED@} {
@@ -184,6 +233,8 @@ foreach p {@UTIL@} {
     }
 }
 foreach m {@MAGIC@} { interp alias $c $m {} ::grade_magic $m }
+$c eval {namespace eval ::magic {}}
+interp alias $c ::magic::gencell {} ::grade_gencell
 interp alias $c puts {} ::grade_puts
 interp limit $c commands -value @CMDS@
 interp limit $c time -seconds [expr {[::tcl::clock::seconds] + @SECS@}]
@@ -191,11 +242,7 @@ proc ::grade_why {err} {
     set line [lindex [split $err \n] 0]
     if {[regexp {^CELAB-TOP: (.*)$} $line -> w]} { return $w }
     if {[regexp {^invalid command name "([^"]+)"} $line -> cmd]} {
-        set base [namespace tail $cmd]
-        if {$base in {@REFUSED@} || [string match tcl:* $base]} {
-            return "refused command \"$base\": a generator may only draw (layout commands)"
-        }
-        return "unknown command \"$cmd\" in the generator"
+        return "refused: [string trimleft $cmd :] is not allowed in a submission (allowed: $::grade_allowed)"
     }
     if {[string match "*time limit exceeded*" $line] || [string match "*limit exceeded*" $line]} {
         return "time limit: the generator ran more than @SECS@ s or @CMDS@ commands and was stopped"
@@ -222,30 +269,67 @@ quit -noprompt
 
 #-----------------------------------------------------------------------
 # ref_build_script: Magic script that builds the staff reference of a cell
-#       (cells/<cell>/<cell>.tcl) into <dir>/mag and <dir>/gds
+#       into <dir>/mag and <dir>/gds as a student's file is built: a copy of
+#       cells/<cell>/<cell>.tcl in <dir>/src, run in the safe interpreter
 #   cell dir
-# result: script text (main.tcl's build_script, working in dir)
+# result: script text (safe_build_script on the copy)
 #-----------------------------------------------------------------------
 proc ::celab::grade::ref_build_script {cell dir} {
     set gen [file join $::celab::main::root cells $cell $cell.tcl]
-    set s [::celab::main::build_script $cell $gen $dir]
-    # work in the scratch folder and say when the script got to its end
-    return "cd [list $dir]\n[string map [list "quit -noprompt" "puts CELAB-OK\nquit -noprompt"] $s]"
+    file mkdir [file join $dir src]
+    set copy [file join $dir src $cell.tcl]
+    file copy -force $gen $copy
+    return [safe_build_script $cell $copy $dir]
 }
 
 #-----------------------------------------------------------------------
 # mag_script / gds_script: Magic scripts for submitted .mag and .gds files
 #   cell   cell name;  dir  scratch folder
-# result: script text; .mag: <dir>/mag/<cell>.mag -> <dir>/gds/<cell>.gds;
+# result: script text; .mag: <dir>/mag/<cell>.mag -> <dir>/gds/<cell>.gds,
+#         its kit device subcells (<dir>/in/gencells.txt, written by
+#         mag_outside) made again by the kit's generator from their
+#         parameters, checked as in a generator, then flattened;
 #         .gds: <dir>/gds/<cell>.gds -> <dir>/mag/*.mag (for extraction)
 #-----------------------------------------------------------------------
 proc ::celab::grade::mag_script {cell dir} {
-    return [string map [list @DIR@ $dir @CELL@ $cell] {
+    variable gencells
+    return [string map [list @DIR@ $dir @CELL@ $cell @GENCELLS@ [list $gencells]] {
+proc ::grade_subcells {list} {
+    set rules @GENCELLS@
+    load grade_devices -silent
+    foreach {sub type params} $list {
+        set defaults [sg13g2::${type}_defaults]
+        foreach {k v} $params {
+            if {[dict exists $rules sg13g2::$type $k]} {
+                lassign [dict get $rules sg13g2::$type $k] lo hi
+                if {![string is double -strict $v] || $v < $lo || $v > $hi} {
+                    error "subcell $sub: $k \"$v\" is not a number in $lo..$hi"
+                }
+            } elseif {![dict exists $defaults $k] || [dict get $defaults $k] ne $v} {
+                error "subcell $sub: parameter $k \"$v\" may not be changed (allowed: [join [dict keys [dict get $rules sg13g2::$type]] {, }])"
+            }
+        }
+        box values 0 0 0 0
+        magic::gencell_create $type sg13g2 $params
+        if {[cellname list exists $sub] ne $sub} {
+            error "subcell $sub: the kit generator makes another cell from its parameters (the subcell was edited or renamed)"
+        }
+    }
+}
 if {[catch {
     cd @DIR@/mag
+    set f @DIR@/in/gencells.txt
+    if {[file exists $f]} {
+        set h [open $f]; set list [read $h]; close $h
+        ::grade_subcells $list
+    }
     load @CELL@ -silent
     if {[lindex [cellname list filepath @CELL@] 0] eq ""} { error "cell @CELL@ not loaded" }
+    set subs [cellname list childinst @CELL@]
+    foreach inst $subs { flatten -doinplace $inst }
     gds write @DIR@/gds/@CELL@.gds
+    # the flat cell for the extraction
+    if {[llength $subs]} { writeall force @CELL@ }
 } err]} { puts "CELAB-ERROR: Magic could not read the .mag: [lindex [split $err \n] 0]" }
 puts CELAB-OK
 quit -noprompt
@@ -266,18 +350,47 @@ quit -noprompt
 }
 
 #-----------------------------------------------------------------------
-# mag_outside: a submitted .mag that would make Magic read other files
-#   path   the .mag
-# result: reason text, or "" when the file is self-contained
+# mag_outside: a submitted .mag that would make Magic read other files.
+#       Subcells may only be the kit's device generator cells (magic::gencell
+#       sg13g2::...): each must be handed in beside the .mag as Magic saved
+#       it (<sub>.mag with its gencell, library and parameters properties);
+#       only those properties are read, the grader makes the subcell again
+#   path   the scratch copy of the .mag (its use lines are rewritten
+#          without paths; <dir of path>/gencells.txt lists the subcells)
+#   orig   the submitted .mag (its folder holds the subcells)
+# result: reason text, or "" when the file may be read
 #-----------------------------------------------------------------------
-proc ::celab::grade::mag_outside {path} {
+proc ::celab::grade::mag_outside {path {orig ""}} {
+    variable gencells
     set x [slurp $path]
-    if {[regexp -line {^use\s+(\S+)} $x -> sub]} {
-        return "the .mag uses subcell \"$sub\": submit one flat .mag (or a .gds with its subcells)"
-    }
     if {[regexp -line {^string\s+(GDS_FILE|GDS_START|GDS_END)\s} $x -> p]} {
         return "the .mag carries a $p property (it would copy another GDS file)"
     }
+    set list {}
+    set out {}
+    foreach line [split $x \n] {
+        if {[regexp {^use\s+(\S+)\s+(\S+)} $line -> sub inst]} {
+            set kinds [lmap g [dict keys $gencells] { namespace tail $g }]
+            if {![regexp {^([a-z0-9_]+)_[A-Z0-9]+$} $sub -> type] || $type ni $kinds} {
+                return "the .mag uses subcell \"$sub\": only the kit's device generators ([join $kinds {, }], placed by magic::gencell) may be subcells; draw the rest in the cell"
+            }
+            set sf [file join [file dirname $orig] $sub.mag]
+            if {$orig eq "" || ![file isfile $sf]} {
+                return "the .mag uses device subcell \"$sub\": hand in $sub.mag beside it (Magic's writeall saves it)"
+            }
+            set y [slurp $sf]
+            if {![regexp -line "^string gencell $type\$" $y] || ![regexp -line {^string library sg13g2$} $y]
+                    || ![regexp -line {^string parameters (.*)$} $y -> params]} {
+                return "subcell $sub.mag is not a kit device generator cell (no gencell $type / library sg13g2 / parameters properties)"
+            }
+            if {[catch {dict size $params}]} { return "subcell $sub.mag: its parameters are not name value pairs" }
+            if {$sub ni $list} { lappend list $sub $type $params }
+            set line "use $sub $inst"
+        }
+        lappend out $line
+    }
+    spit $path [join $out \n]
+    if {[llength $list]} { spit [file join [file dirname $path] gencells.txt] $list }
     return ""
 }
 
@@ -419,24 +532,17 @@ proc ::celab::grade::grade {cell path} {
         set copy [file join $dir in $name]
         file copy -force $path $copy
         set why ""
-        set trusted [expr {$path eq [file normalize [file join $root cells $cell $cell.tcl]]}]
         switch -- $type {
             tcl {
-                if {$trusted} {
-                    # the staff reference itself: staff code, built as bin/celab
-                    # build does (it may source a sibling reference's file);
-                    # the copy in ref/ was built that way a moment ago
-                    file copy -force [file join $dir ref mag $cell.mag] [file join $dir mag $cell.mag]
-                    file copy -force [file join $dir ref gds $cell.gds] $gds
-                } else {
-                    set s [file join $dir log build.tcl]
-                    spit $s [safe_build_script $cell $copy $dir]
-                    set r [magic $s [file join $dir log build.log]]
-                    if {![dict get $r ok]} { set why [dict get $r reason] }
-                }
+                # every generator, the staff reference's too, from its copy in
+                # the safe interpreter
+                set s [file join $dir log build.tcl]
+                spit $s [safe_build_script $cell $copy $dir]
+                set r [magic $s [file join $dir log build.log]]
+                if {![dict get $r ok]} { set why [dict get $r reason] }
             }
             mag {
-                set why [mag_outside $copy]
+                set why [mag_outside $copy $path]
                 if {$why eq ""} {
                     file copy -force $copy [file join $dir mag $cell.mag]
                     set s [file join $dir log build.tcl]
@@ -475,7 +581,7 @@ proc ::celab::grade::grade {cell path} {
             row build fail $why [ms $t0]
             set failed build
         } else {
-            set how [expr {$type eq "tcl" ? ($trusted ? "staff generator (as bin/celab build)" : "generator in a safe interpreter") : "read by Magic"}]
+            set how [expr {$type eq "tcl" ? "generator in a safe interpreter" : "read by Magic"}]
             row build pass "[string toupper $type] -> $cell.gds, $how" "cells=$cells; [ms $t0]"
         }
     } else {

@@ -9,7 +9,7 @@ namespace eval ::celab::util {
     variable cell ""        ;# cell being drawn
     variable width 0        ;# its width in um
     variable pins {}        ;# pin names in port order
-    namespace export rect sites um pin gate dcont pcont wire
+    namespace export rect sites um pin gate dcont pcont wire place
 }
 
 #-----------------------------------------------------------------------
@@ -134,6 +134,7 @@ proc ::celab::util::finish {magdir gdsdir {psd_p 1}} {
     variable width
     upvar #0 ::celab::T T
     power_pins
+    flat_devices
     # FIXED_BBOX is stored in internal units (a value in microns would be
     # read back as internal units when the .mag is loaded again)
     box values 0um 0um [format %.3fum $width] [format %.3fum $T(row_h)]
@@ -240,3 +241,55 @@ proc ::celab::util::via1 {cx cy {m1dir v} {m2dir h}} {
     return $m
 }
 namespace eval ::celab::util { namespace export via1 }
+
+#-----------------------------------------------------------------------
+# place: move a device placed by magic::gencell so that its Activ (its
+#        diffusion) has its lower-left corner at x y, optionally mirrored
+#   inst    instance name given to magic::gencell
+#   x y     wanted Activ lower-left corner in um
+#   orient  N (as generated), FN (mirrored left-right), FS (upside down)
+# result: list {x1 y1 x2 y2} of the device's Activ in um
+#-----------------------------------------------------------------------
+proc ::celab::util::place {inst x y {orient N}} {
+    select cell $inst
+    switch -- $orient {
+        N  {}
+        FN { sideways }
+        FS { upsidedown }
+        default { error "place $inst: orient \"$orient\" is not N, FN or FS" }
+    }
+    select cell $inst
+    lassign [box values] bx1 by1 bx2 by2
+    # the device's Activ and outline in its own coordinates
+    magic::pushstack [instance list celldef $inst]
+    select top cell
+    lassign [box values] cx1 cy1 cx2 cy2
+    select area ndiff,ndc,nmos,pdiff,pdc,pmos,psd,psc,nsd,nsc
+    lassign [select bbox] ax1 ay1 ax2 ay2
+    select clear
+    magic::popstack
+    set dx [expr {$orient eq "FN" ? $cx2 - $ax2 : $ax1 - $cx1}]
+    set dy [expr {$orient eq "FS" ? $cy2 - $ay2 : $ay1 - $cy1}]
+    select cell $inst
+    set x [um $x]; set y [um $y]
+    move to [format %.3fum [expr {$x - $dx}]] [format %.3fum [expr {$y - $dy}]]
+    select clear
+    return [list $x $y [expr {$x + $ax2 - $ax1}] [expr {$y + $ay2 - $ay1}]]
+}
+
+#-----------------------------------------------------------------------
+# flat_devices: flatten every subcell of the open cell (the kit's device
+#       generator cells placed by magic::gencell) into it, so that the GDS,
+#       the .mag and every check see one flat cell as before
+# result: number of subcells flattened
+#-----------------------------------------------------------------------
+proc ::celab::util::flat_devices {} {
+    variable cell
+    set n 0
+    foreach inst [cellname list childinst $cell] {
+        flatten -doinplace $inst
+        incr n
+    }
+    select clear
+    return $n
+}
