@@ -140,8 +140,30 @@ proc toplevel_files {} { lsort [glob -nocomplain -directory $::ROOT *.mag *.ext 
 set before [toplevel_files]
 # the fast failures first, then the references (several minutes each when the
 # simulation runs on a loaded machine)
+# every staff reference handed in as a student's file: a copy in another
+# folder, built in the safe interpreter like any generator (one path for all)
 foreach c $REFCELLS {
-    lappend jobs [list ref:$c $c [file join $::ROOT cells $c $c.tcl]]
+    file mkdir [file join $WORK refcopy $c]
+    set s [file join $WORK refcopy $c copy_$c.tcl]
+    file copy -force [file join $::ROOT cells $c $c.tcl] $s
+    lappend jobs [list ref:$c $c $s]
+}
+# the reference graded in place (as make grades it): its grade is saved for the table
+lappend jobs [list refsaved:celab_tap_1 celab_tap_1 [file join $::ROOT cells celab_tap_1 celab_tap_1.tcl]]
+# one answer in the three hand-in forms: a generator placing the kit's device
+# generators, the hierarchical .mag with those device subcells beside it
+# (committed, made by tests/cases/forms/make_forms.tcl) and a .gds with the
+# same subcells (made here); a .mag whose subcell was edited, one without
+# its subcells
+set FORMS [file join $CASES forms]
+exec tclsh [file join $FORMS make_forms.tcl] celab_rostage_1 \
+    [file join $FORMS celab_rostage_1 answer.tcl] [file join $WORK forms]
+foreach {k f} [list tcl [file join $FORMS celab_rostage_1 answer.tcl] \
+                   mag [file join $FORMS celab_rostage_1 answer.mag] \
+                   gds [file join $WORK forms celab_rostage_1.gds] \
+                   edited [file join $FORMS edited edited.mag] \
+                   missing [file join $FORMS missing missing.mag]] {
+    lappend jobs [list form:$k celab_rostage_1 $f]
 }
 # the staff generators of tap and decap submitted as student files (safe interpreter)
 foreach c {celab_tap_1 celab_decap_1} {
@@ -190,14 +212,38 @@ test grade-0.1 {intake: type by content, checked against the extension} -setup {
 } -result {{a.gds 1 gds} {a.mag 1 mag} {a.tcl 1 tcl} {b.tcl 0 binary} {b.gds 0 mag} {c.gds 0 -} {a.txt 0 -}}
 
 foreach c $REFCELLS {
-    test grade-1.$c "staff reference $c scores pass" -body {
+    test grade-1.$c "staff reference $c, copied to another folder and graded as a student's file, scores pass" -body {
         set r [dict get $R ref:$c]
-        list [dict get $r status] [regexp "^GRADE $c pass sites=(\\d+) ref=\\1\$" [dict get $r line]] [verdict $r]
-    } -result [list 0 1 {pass - {}}]
-    test grade-1.$c.saved "the grade of staff reference $c is saved for the table" -body {
-        expr {[::celab::main::read_result $c grade] eq [dict get $R ref:$c line]}
-    } -result 1
+        list [dict get $r status] [regexp "^GRADE $c pass sites=(\\d+) ref=\\1\$" [dict get $r line]] [verdict $r] \
+            [string match "*generator in a safe interpreter*" [dict get $r report]]
+    } -result [list 0 1 {pass - {}} 1]
 }
+test grade-1.saved "the grade of a staff reference graded in place is saved for the table" -body {
+    set r [dict get $R refsaved:celab_tap_1]
+    list [lindex [verdict $r] 0] [expr {[::celab::main::read_result celab_tap_1 grade] eq [dict get $r line]}]
+} -result {pass 1}
+test grade-1.nosource "no staff reference reads another file (source, open, load)" -body {
+    set bad {}
+    foreach c $REFCELLS {
+        set f [open [file join $::ROOT cells $c $c.tcl]]; set x [read $f]; close $f
+        if {[regexp -line {^\s*[^#\s].*\m(source|open|load)\s} $x]} { lappend bad $c }
+    }
+    set bad
+} -result {}
+test grade-1.forms "one answer as a gencell .tcl, a hierarchical gencell .mag and a .gds grades alike" -body {
+    lmap k {tcl mag gds} {
+        set r [dict get $R form:$k]
+        regexp {klayout=(\w+) netgen=(\w+)} [dict get $r report] -> kl ng
+        list $k [lindex [verdict $r] 0] [regexp -inline {sites=\S+} [dict get $r line]] $kl $ng
+    }
+} -result {{tcl pass sites=4 klayout=match netgen=match} {mag pass sites=4 klayout=match netgen=match} {gds pass sites=4 klayout=match netgen=match}}
+test grade-1.forms-bad "a .mag whose device subcell was edited, or handed in without it, fails at build" -body {
+    lmap k {edited missing} { lrange [verdict [dict get $R form:$k]] 0 1 }
+} -result {{fail build} {fail build}}
+test grade-1.forms-reason "the reasons of the two bad .mag forms" -body {
+    list [string match "*the kit generator makes another cell*" [lindex [verdict [dict get $R form:edited]] 2]] \
+         [string match "*hand in sg13_lv_nmos_*.mag beside it*" [lindex [verdict [dict get $R form:missing]] 2]]
+} -result {1 1}
 
 testConstraint pngpy [file exists [file join $::ROOT checks png.py]]
 foreach c {celab_tap_1 celab_decap_1} {

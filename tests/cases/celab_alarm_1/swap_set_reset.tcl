@@ -3,27 +3,16 @@
 # SET_B low sets (Q=1, Q_N=0) and the alarm stays set after SET_B returns
 # high, until RESET_B low clears it (Q=0, Q_N=1). Both low: Q = Q_N = 1
 # (set wins on Q, Q_N is not the complement); the input released last decides.
-# The pair is drawn by ::celab::nandpair::draw (cells/celab_arbiter_1).
+# The pair is drawn by ::celab::nandpair::draw (below, the same as in
+# cells/celab_arbiter_1/celab_arbiter_1.tcl).
 
 namespace eval ::celab::celab_alarm_1 {
     variable sites $::celab::T(latch_sites)  ;# width in sites
     variable pins  {SET_B RESET_B Q Q_N}      ;# signal pins
 }
-# ---- inlined from cells/celab_arbiter_1/celab_arbiter_1.tcl (the reference sources it)
-# celab_arbiter_1 -- lab: SR arbiter (which of two racing inputs rose first).
-# Two cross-coupled 2-input NANDs:  Q_N = !(A & Q),  Q = !(B & Q_N).
-# A and B low = idle (Q = Q_N = 1). The first input to rise pulls its own
-# NAND's output low and locks the other side out: A first -> Q=1 Q_N=0,
-# B first -> Q=0 Q_N=1; the decision holds while both stay high.
-#
-# This file also holds ::celab::nandpair::draw, the symmetric cross-coupled
-# NAND pair drawn by all three stateful labs (celab_arbiter_1, celab_srpuf_1,
-# celab_alarm_1); those cells source this file for it.
 
-namespace eval ::celab::celab_arbiter_1 {
-    variable sites $::celab::T(latch_sites)  ;# width in sites
-    variable pins  {A B Q Q_N}                ;# signal pins
-}
+# ---- the cross-coupled NAND pair, as in cells/celab_arbiter_1/celab_arbiter_1.tcl
+# (copied: a generator is graded as one file and sources nothing)
 namespace eval ::celab::nandpair {
     variable xm 0   ;# mirror axis of the pair being drawn, um
 }
@@ -203,17 +192,7 @@ proc ::celab::nandpair::draw {cell nsites inL inR outL outR {tie 0}} {
     }
 }
 
-#-----------------------------------------------------------------------
-# draw: the arbiter. Left NAND: input A, output Q_N; right NAND: input B,
-#       output Q.
-# result: none (the cell is left open in Magic for celab::util::finish)
-#-----------------------------------------------------------------------
-proc ::celab::celab_arbiter_1::draw {} {
-    variable sites
-    ::celab::nandpair::draw celab_arbiter_1 $sites A B Q_N Q 0
-}
-
-# ---- end of cells/celab_arbiter_1/celab_arbiter_1.tcl
+# ---- end of the NAND pair
 
 #-----------------------------------------------------------------------
 # draw: the alarm latch. Left NAND: input SET_B, output Q; right NAND:

@@ -5,29 +5,17 @@
 # once and the pair falls to Q=1/Q_N=0 or Q=0/Q_N=1 as device mismatch
 # decides. The two halves are mirror images of one another (same devices,
 # same columns, same gate contacts), so no drawn asymmetry of the devices
-# biases the bit. The pair is drawn by ::celab::nandpair::draw (in
-# cells/celab_arbiter_1/celab_arbiter_1.tcl); the two input pads are joined
+# biases the bit. The pair is drawn by ::celab::nandpair::draw (below, the
+# same as in cells/celab_arbiter_1/celab_arbiter_1.tcl); the two input pads are joined
 # by a Metal2 strap, symmetric about the cell centre.
 
 namespace eval ::celab::celab_srpuf_1 {
     variable sites $::celab::T(latch_sites)  ;# width in sites
     variable pins  {RESET_B Q Q_N}            ;# signal pins
 }
-# ---- inlined from cells/celab_arbiter_1/celab_arbiter_1.tcl (the reference sources it)
-# celab_arbiter_1 -- lab: SR arbiter (which of two racing inputs rose first).
-# Two cross-coupled 2-input NANDs:  Q_N = !(A & Q),  Q = !(B & Q_N).
-# A and B low = idle (Q = Q_N = 1). The first input to rise pulls its own
-# NAND's output low and locks the other side out: A first -> Q=1 Q_N=0,
-# B first -> Q=0 Q_N=1; the decision holds while both stay high.
-#
-# This file also holds ::celab::nandpair::draw, the symmetric cross-coupled
-# NAND pair drawn by all three stateful labs (celab_arbiter_1, celab_srpuf_1,
-# celab_alarm_1); those cells source this file for it.
 
-namespace eval ::celab::celab_arbiter_1 {
-    variable sites $::celab::T(latch_sites)  ;# width in sites
-    variable pins  {A B Q Q_N}                ;# signal pins
-}
+# ---- the cross-coupled NAND pair, as in cells/celab_arbiter_1/celab_arbiter_1.tcl
+# (copied: a generator is graded as one file and sources nothing)
 namespace eval ::celab::nandpair {
     variable xm 0   ;# mirror axis of the pair being drawn, um
 }
@@ -207,17 +195,7 @@ proc ::celab::nandpair::draw {cell nsites inL inR outL outR {tie 0}} {
     }
 }
 
-#-----------------------------------------------------------------------
-# draw: the arbiter. Left NAND: input A, output Q_N; right NAND: input B,
-#       output Q.
-# result: none (the cell is left open in Magic for celab::util::finish)
-#-----------------------------------------------------------------------
-proc ::celab::celab_arbiter_1::draw {} {
-    variable sites
-    ::celab::nandpair::draw celab_arbiter_1 $sites A B Q_N Q 0
-}
-
-# ---- end of cells/celab_arbiter_1/celab_arbiter_1.tcl
+# ---- end of the NAND pair
 
 #-----------------------------------------------------------------------
 # draw: the PUF bit. Left NAND: output Q; right NAND: output Q_N; both

@@ -15,3 +15,8 @@ refcopy.mag (the staff reference's own saved .mag) must pass: the kit-width pSD
 strips are the MASKHINTS_PSD property that celab::util::finish sets, saved in the
 .mag. (Magic 8.3.629 stores that property empty when its values are passed as one
 string; finish passes them as separate values.)
+
+gencell_hv.tcl, gencell_other.tcl and gencell_param.tcl call `magic::gencell` as a
+generator may, but for a device outside the labs (`sg13g2::sg13_hv_nmos`), a
+generator outside the kit (`toolkit::via`) or with a parameter the labs do not
+allow (`guard 1`): the grader refuses each with its reason.
