@@ -172,6 +172,21 @@ foreach c {celab_tap_1 celab_decap_1} {
     file copy -force [file join $::ROOT cells $c $c.tcl] $s
     lappend jobs [list student:$c $c $s]
 }
+# the skeleton of a handout (cells/<cell>/README.md, the ```tcl block) as a
+# student saves it: it must build and be graded (template and DRC pass; it
+# fails at LVS, its devices not wired; the tap's frame is the whole answer)
+proc readme_skeleton {c} {
+    set f [open [file join $::ROOT cells $c README.md]]; set x [read $f]; close $f
+    if {![regexp {## Skeleton.*?```tcl\n(.*?)```} $x -> sk]} { return "" }
+    return $sk
+}
+set SKELCELLS {celab_tap_1 celab_decap_1 celab_rostage_1 celab_arbstage_1}
+foreach c $SKELCELLS {
+    file mkdir [file join $WORK skeleton]
+    set s [file join $WORK skeleton skeleton_$c.tcl]
+    set f [open $s w]; puts -nonewline $f [readme_skeleton $c]; close $f
+    lappend jobs [list skeleton:$c $c $s]
+}
 set R [grade_batch $jobs]
 puts "grade.test: [llength $jobs] grades in [expr {[clock seconds] - $t0}] s"
 
@@ -230,6 +245,28 @@ test grade-1.nosource "no staff reference reads another file (source, open, load
     }
     set bad
 } -result {}
+foreach c $SKELCELLS {
+    test grade-1.skeleton.$c "the skeleton in the handout of $c builds and is graded" -body {
+        set r [dict get $R skeleton:$c]
+        set rows [lmap l [split [dict get $r report] \n] { expr {[regexp {^\| (intake|build|template|drc) \| (\S+) \|} $l -> k v] ? "$k=$v" : [continue]} }]
+        list $rows [lrange [verdict $r] 0 1]
+    } -result [list {intake=pass build=pass template=pass drc=pass} [expr {$c eq "celab_tap_1" ? {pass -} : {fail lvs}}]]
+}
+foreach c $REFCELLS {
+    test grade-1.handout.$c "the handout of $c is an assignment: size target, skeleton with the reference's sites and pins" -body {
+        set f [open [file join $::ROOT cells $c README.md]]; set x [read $f]; close $f
+        set sk [readme_skeleton $c]
+        regexp {variable sites (\d+)} $sk -> n
+        set pins [regexp -all -inline {\mpin (\w+)} $sk]
+        set pins [lsort [lmap {- p} $pins { set p }]]
+        set ref [lsort [lmap p [::celab::grade::ref_pins $c [file join $::ROOT build gds $c.gds]] { expr {$p in {VDD VSS} ? [continue] : $p} }]]
+        set want [::celab::main::sites_of [file join $::ROOT build gds $c.gds] $c]
+        list [expr {$n == $want}] [expr {$pins eq $ref}] \
+            [regexp {## Size target.*\*\*(\d+) sites\*\*} $x -> t] [expr {$t == $want}] \
+            [regexp {## What to hand in} $x] [regexp {## Commands a generator may use} $x] \
+            [regexp {tclsh bin/celab grade} $x] [regexp {pass-smaller} $x]
+    } -result {1 1 1 1 1 1 1 1}
+}
 test grade-1.forms "one answer as a gencell .tcl, a hierarchical gencell .mag and a .gds grades alike" -body {
     lmap k {tcl mag gds} {
         set r [dict get $R form:$k]

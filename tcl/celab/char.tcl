@@ -1165,7 +1165,8 @@ proc ::celab::cmd::libcompare {args} {
 #-----------------------------------------------------------------------
 # cmd::datasheet: bin/celab datasheet ?CELL ...? -> cells/<cell>/datasheet.md
 #       from views/celab13_<corner>.lib (the characteriser's tables), the
-#       cell's CDL pins, its Verilog description and build/result lines; the
+#       cell's CDL pins, its Verilog description, build/result lines and the
+#       staff notes cells/<cell>/reference.md; the
 #       layout picture build/png/<cell>.png is made with checks/png.py
 # result: 0
 #-----------------------------------------------------------------------
@@ -1199,7 +1200,16 @@ proc ::celab::cmd::datasheet {args} {
             set x [::celab::main::read_result $cell $k]
             if {$x ne "-"} { append md "$x\n" }
         }
-        append md "```\n\n## Size\n\n[dict get $a sites] sites x [::celab::char::T site_w] um, height [::celab::char::T row_h] um: [dict get $a um2] um2\n\n"
+        append md "```\n\n"
+        # the staff notes on how the reference is drawn (cells/<cell>/reference.md;
+        # the handout README.md is the assignment)
+        set rf [file join $r cells $cell reference.md]
+        if {[file exists $rf]} {
+            set f [open $rf]; set notes [split [string trim [read $f]] \n]; close $f
+            append md "## How the staff reference is drawn\n\nFrom `cells/$cell/reference.md` (staff notes).\n\n"
+            append md "[regsub -all -line {^(#+) } [join [lrange $notes 1 end] \n] {#\1 }]\n\n"
+        }
+        append md "## Size\n\n[dict get $a sites] sites x [::celab::char::T site_w] um, height [::celab::char::T row_h] um: [dict get $a um2] um2\n\n"
         append md "## Pins\n\n| pin | direction |"
         foreach cn [dict keys $libs] { append md " Cin pF $cn |" }
         append md "\n|---|---|[string repeat ---| [dict size $libs]]\n"

@@ -19,8 +19,9 @@ says `fail`, `pass` or `pass-smaller`.
 | 9b | `celab_glitch_1` | canary capture flop that fails first under a supply dip |
 | 10 | `celab_decap_1` | decoupling capacitor |
 
-Every lab cell has its handout in `cells/<cell>/README.md` and a generated datasheet in
-`cells/<cell>/datasheet.md`; the lab-0 handout is `docs/lab0.md` (generated from
+Every lab cell has its handout, an assignment, in `cells/<cell>/README.md`, the staff notes
+on how its reference is drawn in `cells/<cell>/reference.md`, and a generated datasheet in
+`cells/<cell>/datasheet.md` (which includes those notes); the lab-0 handout is `docs/lab0.md` (generated from
 `tech/celab.tcl` by `checks/lab0_doc.py`). Layout pictures are made into `build/png/`
 by `checks/png.py` (KLayout), never committed.
 
@@ -92,12 +93,17 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 
 ## Notes on tools and choices
 
-- Devices are painted with Magic's own layer types (`nmos`, `ndc`, `pc`, ...) by
-  `tcl/celab/util.tcl`, not placed with the kit's `sg13g2::sg13_lv_nmos` gencell: the
-  gencell draws each device as its own subcell with contacts on every diffusion, so a
-  series stack cannot share diffusion and the cells miss the kit's site counts
-  (kit-facts: its default via pads also fail M2 rules). Extraction still gives the kit's
-  `sg13_lv_nmos`/`sg13_lv_pmos`.
+- Transistors are the kit's device generators: a reference places them with
+  `magic::gencell sg13g2::sg13_lv_nmos` / `sg13_lv_pmos` (`viasrc/viadrn/viagate 0`:
+  the default Via1/Metal2 pads fail the Metal2 rules; multi-finger devices with
+  `conn_gates 0` for series stacks, which do share diffusion) and
+  `celab::util::place` puts them on the template; `celab::util::finish` flattens
+  them into the cell, so the GDS and every check see one flat cell. The generator
+  contacts every shared diffusion, so a stack's middle node carries a contact and
+  Metal1 the wiring must keep clear of. Done so far for `celab_rostage_1` and
+  `celab_decap_1` (`celab_tap_1` has no devices); the other references still paint
+  their devices and say why in `cells/<cell>/reference.md`. Extraction gives the
+  kit's `sg13_lv_nmos`/`sg13_lv_pmos` either way.
 - Magic writes parasitic capacitors in a hash order that differs between builds;
   `bin/celab extract` sorts them so that one layout always gives one netlist (and one
   Liberty, which CI compares byte for byte).
@@ -118,7 +124,8 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   (`bin/celab` build, extract, DRC, LVS, table), `views.tcl` (LEF), and the grader,
   simulator and checks.
 - `cells/<cell>/` — generator `<cell>.tcl`, reference schematic `<cell>.cdl`, Verilog model
-  `<cell>.v`, `bench/`, and the student handout `README.md`.
+  `<cell>.v`, `bench/`, the student handout `README.md` (the assignment) and the staff
+  notes `reference.md`.
 - `checks/` — KLayout Python checks; `tests/` — tcltest files, `tests/cases/` broken answers.
 
 ## Run times (measured on this machine kind)

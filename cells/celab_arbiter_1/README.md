@@ -1,6 +1,8 @@
-# celab_arbiter_1 — SR arbiter (which input came first)
+# celab_arbiter_1 — SR arbiter (which input came first) — assignment
 
-## What the cell does
+## Task
+
+Draw the cell `celab_arbiter_1` on the celab13 template (docs/lab0.md): one row, 3.78 um high, a whole number of 0.48 um sites, abutting the kit's `sg13g2_stdcell` rows. Place the transistors with the kit's device generators and wire them yourself.
 
 Two cross-coupled 2-input NANDs:
 
@@ -43,70 +45,122 @@ applies them (Icarus: the order of the assignments; in the bench it gave
 Devices (`celab_arbiter_1.cdl`): 4 PMOS W = 1.12 um, 4 NMOS W = 0.74 um, all
 L = 0.13 um (template x1 widths).
 
-## Layout (6 sites, 2.88 x 3.78 um; reference two `sg13g2_nand2_1` = 8 sites)
+## Pins
 
-One NMOS and one PMOS Activ strip, mirror-symmetric about the cell centre:
-
-    NMOS  Q_N | A | n1 | Q(fb) | VSS | Q_N(fb) | n2 | B | Q
-    PMOS  VDD | A | Q_N | Q(fb) | VDD | Q_N(fb) | Q | B | VDD
-
-- The two NANDs share the middle VSS and VDD columns (one column saved).
-- Each series stack has its **input next to the output** and the feedback
-  gate next to VSS. KLayout LVS does not swap series transistors: the CDL
-  lists `MN0 Q_N A net1`, `MN1 net1 Q VSS`, `MN2 Q B net2`, `MN3 net2 Q_N VSS`
-  in that order, and both LVS tools (KLayout and netgen) match it.
-- Cross-coupling in the band between the devices on Metal1 only: the left
-  output runs on a high track to the right feedback gate's contact (placed
-  high, Cnt.e from the PMOS Activ); the right output runs on a low track to the
-  left feedback gate's contact (placed low, Cnt.e from the NMOS Activ). The
-  shared VSS/VDD columns stop one Metal1 space short of these tracks.
-- Every x position derives from Cnt.c/Cnt.f/gate length/M1.b/Gat.b; the
-  mirror axis sits half a Gat.b space past the left feedback pad, which is
-  what fixes the width (2.58 um of Activ, fits 6 sites).
-- Generator: `::celab::nandpair::draw` in `celab_arbiter_1.tcl` (shared
-  with `celab_srpuf_1` and `celab_alarm_1`, which source this file).
-
-### Symmetry
-
-The devices of the two halves are mirror images (same W/L, same contact
-columns, same pads), so neither side is favoured by drawing. The routing is
-not perfectly mirrored (one cross track high, one low). Magic's extraction
-(`ext2spice cthresh 0`, `build/ext/celab_arbiter_1/celab_arbiter_1_pex.spice`,
-sum of every capacitor on the net) gives `Q` 1.119 fF and `Q_N` 1.116 fF,
-`A` and `B` 0.413 fF each; drain/source areas of mirrored devices are equal.
-A fair arbiter needs this: a systematic bias
-shifts the time difference at which the arbiter is 50/50 away from zero.
-
-## Template reminder
-
-Width a whole number of 0.48 um sites, height 3.78 um, boundary 189/4, rails,
-NWell, ties and pSD from `celab::util::begin`/`finish`; every number from
-`tech/celab.tcl`; pins on Metal1 in the band between the devices.
-
-## What the grader checks
-
-1. `tclsh bin/celab build celab_arbiter_1`
-2. `tclsh bin/celab drc celab_arbiter_1` — kit KLayout DRC, 0 errors
-3. `tclsh bin/celab lvs celab_arbiter_1` — KLayout LVS and netgen both match
-4. `tclsh bin/celab check celab_arbiter_1` — template
-5. abutment with kit cells (`checks/abut.py`)
-6. `tclsh bin/celab sim celab_arbiter_1` — extracted netlist vs the Verilog
-   model on `bench/celab_arbiter_1.seq` (idle, A first, B first, hold,
-   hand-over, a same-instant race that is driven but not sampled)
-7. area: **target <= 6 sites** (staff reference; two kit NAND2s are 8)
-
-## Measured status (this layout)
-
-| check | result |
+| pin | direction |
 |---|---|
-| sites | 6 |
-| `bin/celab drc` | `DRC celab_arbiter_1 0` |
-| `bin/celab lvs` | `klayout=match netgen=match` |
-| `bin/celab check` | `CHECK celab_arbiter_1 6 pass` |
-| `checks/abut.py` | `ABUT celab_arbiter_1 0` |
-| Magic `drc(full)` (`drc check`, `drc listall why`) | no errors |
-| `bin/celab sim` | pass, typ and slow corners |
+| `A` | input |
+| `B` | input |
+| `Q` | output |
+| `Q_N` | output |
+| `VDD`, `VSS` | inout (the template's rails) |
 
-Files: `celab_arbiter_1.tcl`, `celab_arbiter_1.cdl`, `celab_arbiter_1.v`
-(kit-style model with the UDP `celab_udp_nandlatch`),
-`bench/celab_arbiter_1.seq`.
+Pin names and directions must be exactly these; the function is `celab_arbiter_1.v` (Verilog model) and the reference netlist is `celab_arbiter_1.cdl`.
+
+## Size target
+
+The staff reference is **6 sites** (2.88 x 3.78 um). The same width grades `pass`, fewer sites `pass-smaller`, more sites `fail`.
+
+## What to hand in
+
+One file, in one of three forms:
+
+- **`celab_arbiter_1.tcl`, a generator (the usual form).** It defines the namespace
+  `::celab::celab_arbiter_1` with `variable sites` and a proc `::celab::celab_arbiter_1::draw`
+  whose first drawing command is `::celab::util::begin celab_arbiter_1 $sites 1`. The
+  grader runs it in a safe interpreter inside Magic, then calls
+  `celab::util::finish` itself (pSD strips, boundary, VDD/VSS pins, and the
+  device subcells flattened into the cell). Numbers come from the template
+  array `T(...)` (`tech/celab.tcl`), which the generator may read.
+- **`celab_arbiter_1.mag`, a Magic layout** of the cell `celab_arbiter_1`. Its only subcells may
+  be the kit's device generator cells (`sg13_lv_nmos_*`, `sg13_lv_pmos_*`,
+  `dantenna_*`, as `magic::gencell` makes them); hand each in beside the
+  `.mag` as Magic's `writeall` saves it. The grader makes every such subcell
+  again from its saved parameters with the kit's generator (an edited
+  subcell fails the build) and flattens it.
+- **`celab_arbiter_1.gds`**, one top cell named `celab_arbiter_1` with its prBoundary on 189/4,
+  no kit standard cell inside (a copied or renamed kit cell fails the build).
+
+## Commands a generator may use
+
+- Tcl's safe core: `proc set expr if for foreach while list lindex lappend
+  lassign string format dict array namespace return error catch ...`
+  (no `exec open file source socket interp load package after vwait ...`).
+- Magic: `box paint erase label port`.
+- The kit's device generators:
+  `magic::gencell sg13g2::sg13_lv_nmos <name> <parameter value> ...`, the same
+  for `sg13g2::sg13_lv_pmos` and `sg13g2::dantenna`. Parameters allowed: `w l
+  nf m topc botc viasrc viadrn viagate conn_gates doports diffcov polycov
+  poverlap doverlap full_metal ccols` (MOS; `w` 0.15..20 um, `l` 0.13..10 um,
+  `nf` 1..32, `m` 1..8) and `w l nx ny doports vias` (diode). Use
+  `viasrc 0 viadrn 0 viagate 0`: the kit's default (100) adds Metal2 pads
+  that fail the Metal2 rules in a cell this small; `guard` is not allowed (a
+  guard ring does not fit a row). A series stack is one device with `nf 2`
+  (or more) and `conn_gates 0`: its gates are separate and the fingers share
+  diffusion; the generator also puts a contact on the shared diffusion, so
+  keep your wiring off it.
+- The template helpers `celab::util::` `begin rect sites um pin gate dcont
+  pcont wire tie_contacts via1 place` (`tcl/celab/util.tcl`; `place <name> x
+  y ?N|FN|FS?` moves a generated device so that its Activ's lower-left corner
+  is at x, y in um and returns that Activ box).
+
+Any other command is refused: the build row says `refused: <cmd> is not
+allowed in a submission (allowed: ...)`.
+
+Limits: 10 s of generator Tcl and 2,000,000 Tcl commands, 400 devices,
+1..200 sites, 60 s for any Magic run of the grader.
+
+## Check your own work
+
+```
+tclsh bin/celab grade celab_arbiter_1 path/to/your/celab_arbiter_1.tcl     # or .mag / .gds
+```
+
+It rebuilds your file in `build/grade/celab_arbiter_1/<file>/`, runs, in order,
+intake, build, template (`checks/template_check.py`), DRC (the kit's
+`run_drc.py`, no rule switched off), LVS (the kit's KLayout LVS and Magic
+extraction + netgen against the lab's reference netlist: series devices
+must be stacked in an order the lab accepts), simulation of the extracted
+netlist against the Verilog model at the typical and slow corners, and
+area. It prints one row per check with its reason, writes `report.md` and a
+picture `celab_arbiter_1.png` there, and ends with
+`GRADE celab_arbiter_1 fail|pass|pass-smaller sites=<yours> ref=<reference>`.
+
+## What the grade means
+
+- `fail`: a check failed (the first failing check and its reason are in the
+  table), or the cell is wider than the staff reference.
+- `pass`: every check passed and the cell is as wide as the reference.
+- `pass-smaller`: every check passed with fewer sites than the reference.
+
+
+## Skeleton
+
+A minimal generator that builds and is graded (it fails at LVS: its devices are not wired yet). Save it as `celab_arbiter_1.tcl`, then add your devices and wiring:
+
+```tcl
+namespace eval ::celab::celab_arbiter_1 {
+    variable sites 6   ;# your width in sites
+}
+
+proc ::celab::celab_arbiter_1::draw {} {
+    variable sites
+    upvar #0 ::celab::T T
+    namespace import -force ::celab::util::*
+    # the template frame: rails, NWell, ties (finish adds pSD, boundary, VDD/VSS pins)
+    set w [begin celab_arbiter_1 $sites 1]
+    # devices: the kit's generators; place puts a device's Activ corner at x y
+    set dev [list l $T(gate_l) nf 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    magic::gencell sg13g2::sg13_lv_nmos MN0 w $T(nmos_w) {*}$dev
+    place MN0 0.30 $T(ndiff_y1)
+    magic::gencell sg13g2::sg13_lv_pmos MP0 w $T(pmos_w) {*}$dev
+    place MP0 0.30 [expr {$T(pdiff_y2) - $T(pmos_w)}]
+    # ... your devices and wiring: rect poly|m1 x1 y1 x2 y2, pcont x y, wire ...
+    pin A 0.12 $T(pin_y1) 0.38 $T(pin_y2) input
+    pin B 0.60 $T(pin_y1) 0.86 $T(pin_y2) input
+    pin Q 1.08 $T(pin_y1) 1.34 $T(pin_y2) output
+    pin Q_N 1.56 $T(pin_y1) 1.82 $T(pin_y2) output
+}
+```
+
+How the staff reference is drawn: `datasheet.md` (section "How the staff reference is drawn").

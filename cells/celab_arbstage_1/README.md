@@ -1,6 +1,8 @@
-# celab_arbstage_1 — arbiter-PUF switch stage, x1 drive
+# celab_arbstage_1 — arbiter-PUF switch stage, x1 drive — assignment
 
-## What the cell does
+## Task
+
+Draw the cell `celab_arbstage_1` on the celab13 template (docs/lab0.md): one row, 3.78 um high, a whole number of 0.48 um sites, abutting the kit's `sg13g2_stdcell` rows. Place the transistors with the kit's device generators and wire them yourself.
 
 One stage of an arbiter PUF: two signals race through a chain of these
 stages, and each stage's challenge bit `C` either passes them straight or
@@ -33,148 +35,124 @@ kit's `X` and add the name of the input that each output passes straight
 (C = 0), so `A -> XA` and `B -> XB` read as the two straight lanes. Do not
 use `X`/`X_N`: neither output is inverted.
 
-## Circuit (reference `celab_arbstage_1.cdl`)
+## Pins
 
-24 transistors, all the template's x1 sizes (PMOS W = 1.12 um, NMOS
-W = 0.74 um, L = 0.13 um):
+| pin | direction |
+|---|---|
+| `A` | input |
+| `B` | input |
+| `C` | input |
+| `XA` | output |
+| `XB` | output |
+| `VDD`, `VSS` | inout (the template's rails) |
 
-- `CN = !C`: one inverter drawn as two fingers, one on each side of the
-  centre line (MPC0/MPC1, MNC0/MNC1).
-- mux A: AOI22 `ZA = !(A & CN | B & C)`, then inverter `XA = !ZA`.
-- mux B: AOI22 `ZB = !(B & CN | A & C)`, then inverter `XB = !ZB`.
+Pin names and directions must be exactly these; the function is `celab_arbstage_1.v` (Verilog model) and the reference netlist is `celab_arbstage_1.cdl`.
 
-An AOI22 keeps every gate column one signal (the NMOS and PMOS of a column
-share the gate), so no column has to be split into a `C` half and a `CN`
-half; the output inverter makes each mux non-inverting. (With inverting
-muxes and no output inverter, a chain with an even number of stages would
-also work: an arbiter PUF only needs the two lanes to match.)
+## Size target
 
-Series stack order, as drawn and as written in the CDL (KLayout LVS does not
-swap series transistors, so the CDL must say the same):
+The staff reference is **19 sites** (9.12 x 3.78 um). The same width grades `pass`, fewer sites `pass-smaller`, more sites `fail`.
 
-- NMOS, per mux: `VSS -CN- n1 -D0- Z` and `VSS -C- n2 -D1- Z` (select next
-  to VSS, data input next to Z), with D0/D1 = A/B in mux A and B/A in mux B.
-- PMOS, per mux: `(D0 || CN)` from VDD to `m`, `(D1 || C)` from `m` to Z.
+## What to hand in
 
-## Layout (19 sites, 9.12 × 3.78 um)
+One file, in one of three forms:
 
-The cell is **mirror-symmetric about its vertical centre line**:
+- **`celab_arbstage_1.tcl`, a generator (the usual form).** It defines the namespace
+  `::celab::celab_arbstage_1` with `variable sites` and a proc `::celab::celab_arbstage_1::draw`
+  whose first drawing command is `::celab::util::begin celab_arbstage_1 $sites 1`. The
+  grader runs it in a safe interpreter inside Magic, then calls
+  `celab::util::finish` itself (pSD strips, boundary, VDD/VSS pins, and the
+  device subcells flattened into the cell). Numbers come from the template
+  array `T(...)` (`tech/celab.tcl`), which the generator may read.
+- **`celab_arbstage_1.mag`, a Magic layout** of the cell `celab_arbstage_1`. Its only subcells may
+  be the kit's device generator cells (`sg13_lv_nmos_*`, `sg13_lv_pmos_*`,
+  `dantenna_*`, as `magic::gencell` makes them); hand each in beside the
+  `.mag` as Magic's `writeall` saves it. The grader makes every such subcell
+  again from its saved parameters with the kit's generator (an edited
+  subcell fails the build) and flattens it.
+- **`celab_arbstage_1.gds`**, one top cell named `celab_arbstage_1` with its prBoundary on 189/4,
+  no kit standard cell inside (a copied or renamed kit cell fails the build).
 
-    | invA | muxA: CN A B C | C-inverter | muxB: C A B CN | invB |
-      XA                          CN                          XB
+## Commands a generator may use
 
-mux B is the mirror image of mux A with the data inputs exchanged. Hence, for
-either challenge, the two racing paths are mirror images of each other:
+- Tcl's safe core: `proc set expr if for foreach while list lindex lappend
+  lassign string format dict array namespace return error catch ...`
+  (no `exec open file source socket interp load package after vwait ...`).
+- Magic: `box paint erase label port`.
+- The kit's device generators:
+  `magic::gencell sg13g2::sg13_lv_nmos <name> <parameter value> ...`, the same
+  for `sg13g2::sg13_lv_pmos` and `sg13g2::dantenna`. Parameters allowed: `w l
+  nf m topc botc viasrc viadrn viagate conn_gates doports diffcov polycov
+  poverlap doverlap full_metal ccols` (MOS; `w` 0.15..20 um, `l` 0.13..10 um,
+  `nf` 1..32, `m` 1..8) and `w l nx ny doports vias` (diode). Use
+  `viasrc 0 viadrn 0 viagate 0`: the kit's default (100) adds Metal2 pads
+  that fail the Metal2 rules in a cell this small; `guard` is not allowed (a
+  guard ring does not fit a row). A series stack is one device with `nf 2`
+  (or more) and `conn_gates 0`: its gates are separate and the fingers share
+  diffusion; the generator also puts a contact on the shared diffusion, so
+  keep your wiring off it.
+- The template helpers `celab::util::` `begin rect sites um pin gate dcont
+  pcont wire tie_contacts via1 place` (`tcl/celab/util.tcl`; `place <name> x
+  y ?N|FN|FS?` moves a generated device so that its Activ's lower-left corner
+  is at x, y in um and returns that Activ box).
 
-- C = 0: `A -> XA` (mux A, its D0 column, select CN) and `B -> XB` (mux B,
-  its D0 column, select CN) — same devices, same wires, mirrored.
-- C = 1: `B -> XA` (mux A, D1 column, select C) and `A -> XB` (mux B, D1
-  column, select C) — likewise.
+Any other command is refused: the build row says `refused: <cmd> is not
+allowed in a submission (allowed: ...)`.
 
-Each input drives the same gates in both muxes (one D0 gate pair and one D1
-gate pair), so `A` and `B` present the same load to the previous stage.
+Limits: 10 s of generator Tcl and 2,000,000 Tcl commands, 400 devices,
+1..200 sites, 60 s for any Magic run of the grader.
 
-Rows (per mux):
+## Check your own work
 
-    NMOS  VSS -CN- n1 -D0- Z -D1- n2 -C- VSS      no Activ break
-    PMOS  m -CN- VDD -D0- m -D1- Z -C- m          m: three columns joined in Metal2
+```
+tclsh bin/celab grade celab_arbstage_1 path/to/your/celab_arbstage_1.tcl     # or .mag / .gds
+```
 
-The PMOS Activ is broken (Act.b) between each mux's end `m` column and the
-neighbouring VDD columns (output inverter, C inverter); the NMOS row shares
-its VSS columns with both neighbours.
+It rebuilds your file in `build/grade/celab_arbstage_1/<file>/`, runs, in order,
+intake, build, template (`checks/template_check.py`), DRC (the kit's
+`run_drc.py`, no rule switched off), LVS (the kit's KLayout LVS and Magic
+extraction + netgen against the lab's reference netlist: series devices
+must be stacked in an order the lab accepts), simulation of the extracted
+netlist against the Verilog model at the typical and slow corners, and
+area. It prints one row per check with its reason, writes `report.md` and a
+picture `celab_arbstage_1.png` there, and ends with
+`GRADE celab_arbstage_1 fail|pass|pass-smaller sites=<yours> ref=<reference>`.
 
-Wiring:
+## What the grade means
 
-- One row of poly contacts between the device rows, one Metal1 strap row
-  above it (carries `Z` from the mux to its output inverter gate).
-- `C`: the four `C` gate columns in the middle (mux A, both inverter fingers,
-  mux B) are joined by one GatPoly strap along the contact row; the `C` pin
-  is a Metal1 pad on that strap (left of the centre; a second pad on the
-  right keeps the drawing symmetric). `CN` is the centre column, Metal1
-  straight across the band.
-- `A` rises from its pads to a Metal2 track over the PMOS row; `B` and `CN`
-  drop to Metal2 tracks over the NMOS row. With the data inputs exchanged in
-  the mirror half, the A and B tracks would cross if they were on the same
-  side; one above and one below the contact row they do not.
-- **Both the A and the B track span the same x range** (from the outer data
-  pad on one side to its mirror): a track drawn only between its own pads
-  would pass over ZA's column but not ZB's, and the two muxes would see
-  different coupling to their inputs (measured below).
-- Pins on Metal1: `A` on mux A's D0 pad, `B` on mux B's D0 pad (mirror
-  positions), `XA`, `XB` the outer output columns (mirror positions).
+- `fail`: a check failed (the first failing check and its reason are in the
+  table), or the cell is wider than the staff reference.
+- `pass`: every check passed and the cell is as wide as the reference.
+- `pass-smaller`: every check passed with fewer sites than the reference.
 
-What is not symmetric: the `C` pin pad is on the left (C is static during a
-race, so this only shifts when a new challenge settles), and the A track
-lies over the PMOS row while the B track lies over the NMOS row; both cross
-both muxes the same way, so each mux sees the same A and B coupling.
 
-## Path matching, measured
+## Skeleton
 
-`bench/celab_arbstage_1_paths.sp` (ngspice, typ corner, the Magic extraction
-with coupling capacitance `build/ext/celab_arbstage_1/celab_arbstage_1_pex.spice`,
-A and B switched together, 0.3294 ns input ramp, 10 fF on each output; run
-from a folder holding a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2`):
+A minimal generator that builds and is graded (it fails at LVS: its devices are not wired yet). Save it as `celab_arbstage_1.tcl`, then add your devices and wiring:
 
-| C | path | rise ps | fall ps | path | rise ps | fall ps |
-|---|---|---|---|---|---|---|
-| 0 | A -> XA | 209.13 | 206.38 | B -> XB | 209.08 | 206.32 |
-| 1 | B -> XA | 178.96 | 180.20 | A -> XB | 178.91 | 180.15 |
+```tcl
+namespace eval ::celab::celab_arbstage_1 {
+    variable sites 19   ;# your width in sites
+}
 
-The two lanes differ by 0.05-0.06 ps (0.03 %) for either challenge. With the
-A track drawn only between the A pads (and B likewise) the same bench gave
-A -> XA 209.05 / 206.27 ps against B -> XB 207.67 / 204.54 ps: a 1.4-1.7 ps
-built-in bias, removed by making both tracks the same length. (The straight
-and crossed cases differ from each other by ~30 ps; that does not bias the
-race, since both lanes take the same kind of path for a given C.)
+proc ::celab::celab_arbstage_1::draw {} {
+    variable sites
+    upvar #0 ::celab::T T
+    namespace import -force ::celab::util::*
+    # the template frame: rails, NWell, ties (finish adds pSD, boundary, VDD/VSS pins)
+    set w [begin celab_arbstage_1 $sites 1]
+    # devices: the kit's generators; place puts a device's Activ corner at x y
+    set dev [list l $T(gate_l) nf 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    magic::gencell sg13g2::sg13_lv_nmos MN0 w $T(nmos_w) {*}$dev
+    place MN0 0.30 $T(ndiff_y1)
+    magic::gencell sg13g2::sg13_lv_pmos MP0 w $T(pmos_w) {*}$dev
+    place MP0 0.30 [expr {$T(pdiff_y2) - $T(pmos_w)}]
+    # ... your devices and wiring: rect poly|m1 x1 y1 x2 y2, pcont x y, wire ...
+    pin A 0.12 $T(pin_y1) 0.38 $T(pin_y2) input
+    pin B 0.60 $T(pin_y1) 0.86 $T(pin_y2) input
+    pin C 1.08 $T(pin_y1) 1.34 $T(pin_y2) input
+    pin XA 1.56 $T(pin_y1) 1.82 $T(pin_y2) output
+    pin XB 2.04 $T(pin_y1) 2.30 $T(pin_y2) output
+}
+```
 
-The bench names the cell's ports in the order Magic's `ext2spice` writes
-them (`XA A C XB B VDD VSS`); check the `.subckt` line if you change the
-pins.
-
-## Template reminder
-
-- Width a whole number of 0.48 um sites; height 3.78 um; boundary on 189/4.
-- `celab::util::begin` draws rails, NWell and ties; `finish` adds the pSD
-  strips. Do not draw these yourself.
-- Every number in the draw proc comes from `tech/celab.tcl`. The left half is
-  computed from contact, spacing and enclosure rules; the draw proc stops
-  with an error if it needs more than the declared sites, then centres the
-  drawing and draws each half through a mirror helper (`R`, `X`), so the
-  symmetry is by construction.
-
-## What the grader checks
-
-1. `tclsh bin/celab build celab_arbstage_1` draws the cell.
-2. `tclsh bin/celab drc celab_arbstage_1`: kit KLayout DRC, 0 violations.
-3. `tclsh bin/celab lvs celab_arbstage_1`: KLayout LVS against your CDL and
-   Magic extraction + netgen; both must match. (Checked: a CDL with the
-   data inputs of mux B's NMOS stacks swapped fails KLayout LVS.)
-4. `tclsh bin/celab check celab_arbstage_1`: template.
-5. Abutment with kit cells in four orientations (`checks/abut.py`).
-6. `tclsh bin/celab sim celab_arbstage_1`: extracted netlist against the
-   Verilog model `celab_arbstage_1.v`.
-7. Path matching: the bench above, lanes within 1 % of each other.
-8. Area: **target ≤ 20 sites** (two `sg13g2_mux2_1` = 20 sites, 36.29 um²).
-
-## Measured status (this layout, 19 sites)
-
-| check | command | result |
-|---|---|---|
-| sites | `bin/celab check` | 19 (34.47 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_arbstage_1 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_arbstage_1 19 pass` |
-| abutment | `checks/abut.py celab_arbstage_1` | `ABUT celab_arbstage_1 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 8 vectors, 24 single-input transitions, typ and slow |
-| path matching | bench above | lanes within 0.06 ps |
-
-`bin/celab compare` is not set up for this cell: it maps every lab pin to a
-pin of one kit cell, and no kit cell has two outputs of this kind.
-
-Files: `celab_arbstage_1.tcl` (generator), `celab_arbstage_1.cdl`
-(reference schematic), `celab_arbstage_1.v` (Verilog model, kit style),
-`bench/celab_arbstage_1_paths.sp` (path-matching bench).
-
-Picture: `build/png/celab_arbstage_1.png` (build output, not committed), made with
-`python3 checks/png.py build/gds/celab_arbstage_1.gds celab_arbstage_1 build/png/celab_arbstage_1.png 1200`.
+How the staff reference is drawn: `datasheet.md` (section "How the staff reference is drawn").

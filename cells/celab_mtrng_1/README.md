@@ -1,6 +1,8 @@
-# celab_mtrng_1 — metastable-latch TRNG bit
+# celab_mtrng_1 — metastable-latch TRNG bit — assignment
 
-## What the cell does
+## Task
+
+Draw the cell `celab_mtrng_1` on the celab13 template (docs/lab0.md): one row, 3.78 um high, a whole number of 0.48 um sites, abutting the kit's `sg13g2_stdcell` rows. Place the transistors with the kit's device generators and wire them yourself.
 
 Two cross-coupled inverters hold nodes `A` and `B`. A transmission gate
 between `A` and `B` (NMOS gated by `CLK`, PMOS gated by `CLK_N` from a local
@@ -31,99 +33,118 @@ Devices (`celab_mtrng_1.cdl`, all L = 0.13 um):
 
 Width: 12 sites (5.76 um). No kit cell does this; for scale, `dlhq_1` is 17.
 
-## Sizing argument (measured)
+## Pins
 
-The equaliser must hold `A = B` against the latch's positive feedback: in the
-differential mode the latch gain `gm` must lose against the equaliser
-conductance. An NMOS-only equaliser (1.0 um) fails at the sf corner (the trip point
-rises to about 0.69 V and the NMOS passes it badly; A and B stayed 0.24 V apart at 1.08 V), so
-the equaliser is a full transmission gate. `bench/celab_mtrng_1_eq.sp`
-(schematic level) starts A and B 0.4 V apart with `CLK` high and reads
-`v(A) - v(B)` at 1.0 ns and 1.9 ns; with the sizes above:
+| pin | direction |
+|---|---|
+| `CLK` | input |
+| `Q` | output |
+| `VDD`, `VSS` | inout (the template's rails) |
 
-| corner, VDD | at 1.0 ns | at 1.9 ns |
-|---|---|---|
-| tt 1.20 | 0.25 mV | 0.005 mV |
-| tt 1.08 | 4.8 mV | 0.8 mV |
-| ss 1.20 | 9.7 mV | 2.6 mV |
-| ss 1.08 | 60 mV | 56 mV (barely decaying: the weakest corner) |
-| sf 1.08 | 1.3 mV | 0.16 mV |
-| fs 1.08 | 0.66 mV | 0.03 mV |
+Pin names and directions must be exactly these; the function is `celab_mtrng_1.v` (Verilog model) and the reference netlist is `celab_mtrng_1.cdl`.
 
-For comparison, x1 latch inverters (0.74/1.12) against a 0.74 um NMOS-only
-equaliser lose even at tt 1.20 V: A and B stayed 0.48 V apart. The NMOS-only
-figure for sf quoted above is with the final latch sizes and a 1.0 um NMOS.
+## Size target
 
-## Floor plan and symmetry
+The staff reference is **12 sites** (5.76 x 3.78 um). The same width grades `pass`, fewer sites `pass-smaller`, more sites `fail`.
 
-One NMOS row and one PMOS row, left to right (lower case = gate, upper case =
-contact column):
+## What to hand in
 
-    NMOS  VSS clk CLK_N | QD b VSS a B  clk   A b VSS a Q
-    PMOS  VDD clk CLK_N | QD b VDD a B clk_n  A b VDD a Q
+One file, in one of three forms:
 
-The core (`QD` ... `Q`) is mirror-symmetric about the equaliser gate, with
-`A` and `B` swapped: dummy ↔ buffer, left latch inverter ↔ right latch
-inverter, and the same device sizes, contact positions and side track (A's
-Metal2 to the buffer gate and B's Metal2 to the dummy gate run at the same
-height). The CLK inverter sits outside the core at the left end. The `CLK`
-Metal2 track (below the NMOS row) and the `CLK_N` Metal2 track (above the
-PMOS row) are extended to the core's right edge so that both halves lie
-under the same clock wiring.
+- **`celab_mtrng_1.tcl`, a generator (the usual form).** It defines the namespace
+  `::celab::celab_mtrng_1` with `variable sites` and a proc `::celab::celab_mtrng_1::draw`
+  whose first drawing command is `::celab::util::begin celab_mtrng_1 $sites 1`. The
+  grader runs it in a safe interpreter inside Magic, then calls
+  `celab::util::finish` itself (pSD strips, boundary, VDD/VSS pins, and the
+  device subcells flattened into the cell). Numbers come from the template
+  array `T(...)` (`tech/celab.tcl`), which the generator may read.
+- **`celab_mtrng_1.mag`, a Magic layout** of the cell `celab_mtrng_1`. Its only subcells may
+  be the kit's device generator cells (`sg13_lv_nmos_*`, `sg13_lv_pmos_*`,
+  `dantenna_*`, as `magic::gencell` makes them); hand each in beside the
+  `.mag` as Magic's `writeall` saves it. The grader makes every such subcell
+  again from its saved parameters with the kit's generator (an edited
+  subcell fails the build) and flattens it.
+- **`celab_mtrng_1.gds`**, one top cell named `celab_mtrng_1` with its prBoundary on 189/4,
+  no kit standard cell inside (a copied or renamed kit cell fails the build).
 
-The one place the mirror cannot hold is the cross-coupling: `A` must reach
-the left latch gate and `B` the right one, so the two wires cross over the
-equaliser. They cross **on the same middle track**, `A` on Metal2 and `B` on
-Metal1 under it (A's strap is on Metal2 through the band for that), equally
-far from the equaliser's `CLK` poly end cap below and `CLK_N` end cap above.
-A first version put `A` and `B` on two different band tracks; the extraction
-then showed `A` coupled 0.176 fF to `CLK` and `B` 0.171 fF to `CLK_N`
-(opposite edges: a built-in bias). With the shared track, Magic's extraction
-(`bin/celab extract`, `_pex.spice`) gives:
+## Commands a generator may use
 
-| coupling | to A | to B |
-|---|---|---|
-| CLK | 0.151 fF | 0.166 fF |
-| CLK_N | 0.140 fF | 0.086 fF |
+- Tcl's safe core: `proc set expr if for foreach while list lindex lappend
+  lassign string format dict array namespace return error catch ...`
+  (no `exec open file source socket interp load package after vwait ...`).
+- Magic: `box paint erase label port`.
+- The kit's device generators:
+  `magic::gencell sg13g2::sg13_lv_nmos <name> <parameter value> ...`, the same
+  for `sg13g2::sg13_lv_pmos` and `sg13g2::dantenna`. Parameters allowed: `w l
+  nf m topc botc viasrc viadrn viagate conn_gates doports diffcov polycov
+  poverlap doverlap full_metal ccols` (MOS; `w` 0.15..20 um, `l` 0.13..10 um,
+  `nf` 1..32, `m` 1..8) and `w l nx ny doports vias` (diode). Use
+  `viasrc 0 viadrn 0 viagate 0`: the kit's default (100) adds Metal2 pads
+  that fail the Metal2 rules in a cell this small; `guard` is not allowed (a
+  guard ring does not fit a row). A series stack is one device with `nf 2`
+  (or more) and `conn_gates 0`: its gates are separate and the fingers share
+  diffusion; the generator also puts a contact on the shared diffusion, so
+  keep your wiring off it.
+- The template helpers `celab::util::` `begin rect sites um pin gate dcont
+  pcont wire tie_contacts via1 place` (`tcl/celab/util.tcl`; `place <name> x
+  y ?N|FN|FS?` moves a generated device so that its Activ's lower-left corner
+  is at x, y in um and returns that Activ box).
 
-so `A` is kicked by about -0.01 fF x VDD and `B` by about -0.08 fF x VDD when
-`CLK` falls: a residual bias towards `B = 0`, `A = 1`. In the noise-free
-ngspice run of the extracted cell this residue decides every resolution the
-same way. In silicon, mismatch of the 0.30 um devices (tens of mV) is far
-larger than this kick; finding and removing the last 0.08 fF is a good
-extension exercise (open point).
+Any other command is refused: the build row says `refused: <cmd> is not
+allowed in a submission (allowed: ...)`.
 
-## Verilog model (`celab_mtrng_1.v`)
+Limits: 10 s of generator Tcl and 2,000,000 Tcl commands, 400 devices,
+1..200 sites, 60 s for any Magic run of the grader.
 
-Kit style (specify block with `$width` checks and a notifier). A real TRNG
-bit is random; the model is **deterministic** so that gate-level simulation
-is reproducible:
+## Check your own work
 
-- `SEED == 0` (default): every resolution gives `RESOLVE`, default `1'b1`,
-  which is what the extracted layout resolves to in ngspice at typ and slow.
-- `SEED != 0`: bit 0 of `$random(seed)` per falling edge (IEEE 1364 defines
-  `$random`, so every simulator gives the same sequence).
-- `CLK = 1` gives `Q = x` (mid-rail); a timing violation gives `x`.
+```
+tclsh bin/celab grade celab_mtrng_1 path/to/your/celab_mtrng_1.tcl     # or .mag / .gds
+```
 
-`bench/celab_mtrng_1.seq` (format of `tcl/celab/sim.tcl`): power-up, reset
-(equalise), release, hold, a second cycle and a long equalise; `Q` is
-sampled only with `CLK = 0`.
+It rebuilds your file in `build/grade/celab_mtrng_1/<file>/`, runs, in order,
+intake, build, template (`checks/template_check.py`), DRC (the kit's
+`run_drc.py`, no rule switched off), LVS (the kit's KLayout LVS and Magic
+extraction + netgen against the lab's reference netlist: series devices
+must be stacked in an order the lab accepts), simulation of the extracted
+netlist against the Verilog model at the typical and slow corners, and
+area. It prints one row per check with its reason, writes `report.md` and a
+picture `celab_mtrng_1.png` there, and ends with
+`GRADE celab_mtrng_1 fail|pass|pass-smaller sites=<yours> ref=<reference>`.
 
-## Grading
+## What the grade means
 
-    tclsh bin/celab build celab_mtrng_1
-    tclsh bin/celab drc celab_mtrng_1     # DRC celab_mtrng_1 0
-    tclsh bin/celab lvs celab_mtrng_1     # klayout=match netgen=match
-    tclsh bin/celab check celab_mtrng_1   # template: pass, 12 sites
-    tclsh bin/celab sim celab_mtrng_1     # pass at typ and slow (extracted, with C)
+- `fail`: a check failed (the first failing check and its reason are in the
+  table), or the cell is wider than the staff reference.
+- `pass`: every check passed and the cell is as wide as the reference.
+- `pass-smaller`: every check passed with fewer sites than the reference.
 
-- DRC 0 in the kit deck, and Magic `drc(full)` 0 as a second opinion
-  (`drc style drc(full)`, `drc check`, `drc listall why`).
-- Internal nodes carry no labels (the template check allows labels on pins
-  only), so the extraction names A/B by position: A is the node on the Q
-  inverter's gate.
-- LVS in both tools. No series stacks in this cell, so the stack-order rule
-  of KLayout LVS does not bite; the equaliser's source/drain are swappable.
-- Symmetry: reviewers compare the two halves of the core (see above) and the
-  A/B coupling table from your own extraction; a bias well under 0.1 fF
-  scores full marks.
+
+## Skeleton
+
+A minimal generator that builds and is graded (it fails at LVS: its devices are not wired yet). Save it as `celab_mtrng_1.tcl`, then add your devices and wiring:
+
+```tcl
+namespace eval ::celab::celab_mtrng_1 {
+    variable sites 12   ;# your width in sites
+}
+
+proc ::celab::celab_mtrng_1::draw {} {
+    variable sites
+    upvar #0 ::celab::T T
+    namespace import -force ::celab::util::*
+    # the template frame: rails, NWell, ties (finish adds pSD, boundary, VDD/VSS pins)
+    set w [begin celab_mtrng_1 $sites 1]
+    # devices: the kit's generators; place puts a device's Activ corner at x y
+    set dev [list l $T(gate_l) nf 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    magic::gencell sg13g2::sg13_lv_nmos MN0 w $T(nmos_w) {*}$dev
+    place MN0 0.30 $T(ndiff_y1)
+    magic::gencell sg13g2::sg13_lv_pmos MP0 w $T(pmos_w) {*}$dev
+    place MP0 0.30 [expr {$T(pdiff_y2) - $T(pmos_w)}]
+    # ... your devices and wiring: rect poly|m1 x1 y1 x2 y2, pcont x y, wire ...
+    pin CLK 0.12 $T(pin_y1) 0.38 $T(pin_y2) input
+    pin Q 0.60 $T(pin_y1) 0.86 $T(pin_y2) output
+}
+```
+
+How the staff reference is drawn: `datasheet.md` (section "How the staff reference is drawn").

@@ -1,6 +1,8 @@
-# celab_rostage_2 — ring-oscillator stage, double drive
+# celab_rostage_2 — ring-oscillator stage, double drive — assignment
 
-## What the cell does
+## Task
+
+Draw the cell `celab_rostage_2` on the celab13 template (docs/lab0.md): one row, 3.78 um high, a whole number of 0.48 um sites, abutting the kit's `sg13g2_stdcell` rows. Place the transistors with the kit's device generators and wire them yourself.
 
 The same enabled ring stage as `celab_rostage_1`, with twice the drive:
 
@@ -22,63 +24,120 @@ fingers**, each of the template's x1 width: four parallel PMOS fingers of
 (1.48 um per input), L = 0.13 um. (The kit's `nand2_2` uses 2 × 0.72 um
 NMOS; this lab keeps the template's 0.74 um.)
 
-## Stack order and finger plan
+## Pins
 
-Gate order left to right: `EN EN A A`.
+| pin | direction |
+|---|---|
+| `A` | input |
+| `EN` | input |
+| `Y` | output |
+| `VDD`, `VSS` | inout (the template's rails) |
 
-- NMOS contact columns: `n1 | EN | VSS | EN | n1 | A | Y | A | n1`. Each
-  `EN` finger runs from `VSS` to the stack node `n1`; each `A` finger from
-  `n1` to `Y`. **`A` is next to the output, `EN` next to `VSS`**, as in
-  `celab_rostage_1` and for the same reason: `EN` is static while the ring
-  runs, so `n1` sits at VSS and each edge of `A` only moves the output node.
-  The three `n1` columns are joined in Metal1: a strap above the single
-  bottom VSS cut on the left, a strap below the single top `Y` cut on the
-  right.
-- PMOS contact columns: `VDD | EN | Y | EN | VDD | A | Y | A | VDD`. The
-  middle VDD column keeps one cut at the top so that a Metal1 strap joining
-  the two `Y` columns runs under it; the `Y` wire then goes straight down
-  through the band to the NMOS `Y` cut.
-- Inputs: a GatPoly bar in the band joins each input's two fingers; the `EN`
-  contact sits between the `EN` fingers, the `A` contact outside the right
-  `A` finger (the `Y` wire passes over the `A` poly bar).
+Pin names and directions must be exactly these; the function is `celab_rostage_2.v` (Verilog model) and the reference netlist is `celab_rostage_2.cdl`.
 
-KLayout LVS does not swap series transistors: the CDL names the `A` fingers
-(MN0a/b) between `Y` and `net1`, the `EN` fingers (MN1a/b) between `net1`
-and `VSS`, one line per finger (`ng=1`; KLayout merges parallel fingers,
-netgen needs `ng=1` lines).
+## Size target
 
-## Template reminder
+The staff reference is **6 sites** (2.88 x 3.78 um). The same width grades `pass`, fewer sites `pass-smaller`, more sites `fail`.
 
-- Width a whole number of 0.48 um sites; height 3.78 um; boundary on 189/4.
-- Rails, NWell, tie rows come from `celab::util::begin`, pSD strips from
-  `finish`: do not draw them.
-- Every number in the draw proc comes from `tech/celab.tcl`; x positions are
-  derived from contact size, contact-to-gate spacing, Activ enclosure and
-  gate length, device row centred in the cell. Finger count
-  `T(rostage2_fingers)` = 2 (the draw proc is written for 2 and says so).
-- Input pins: Metal1 pads in the band `T(pin_y1)`..`T(pin_y2)`.
+## What to hand in
 
-## What the grader checks
+One file, in one of three forms:
 
-1. `tclsh bin/celab build celab_rostage_2`
-2. `tclsh bin/celab drc celab_rostage_2`: kit KLayout DRC, 0 violations.
-3. `tclsh bin/celab lvs celab_rostage_2`: KLayout LVS and netgen both match.
-4. `tclsh bin/celab check celab_rostage_2`: template.
-5. Abutment with kit cells (`checks/abut.py`).
-6. `tclsh bin/celab sim celab_rostage_2`: extracted netlist vs `celab_rostage_2.v`.
-7. Area: **target ≤ 6 sites** (2.88 × 3.78 um, as `sg13g2_nand2_2`).
+- **`celab_rostage_2.tcl`, a generator (the usual form).** It defines the namespace
+  `::celab::celab_rostage_2` with `variable sites` and a proc `::celab::celab_rostage_2::draw`
+  whose first drawing command is `::celab::util::begin celab_rostage_2 $sites 1`. The
+  grader runs it in a safe interpreter inside Magic, then calls
+  `celab::util::finish` itself (pSD strips, boundary, VDD/VSS pins, and the
+  device subcells flattened into the cell). Numbers come from the template
+  array `T(...)` (`tech/celab.tcl`), which the generator may read.
+- **`celab_rostage_2.mag`, a Magic layout** of the cell `celab_rostage_2`. Its only subcells may
+  be the kit's device generator cells (`sg13_lv_nmos_*`, `sg13_lv_pmos_*`,
+  `dantenna_*`, as `magic::gencell` makes them); hand each in beside the
+  `.mag` as Magic's `writeall` saves it. The grader makes every such subcell
+  again from its saved parameters with the kit's generator (an edited
+  subcell fails the build) and flattens it.
+- **`celab_rostage_2.gds`**, one top cell named `celab_rostage_2` with its prBoundary on 189/4,
+  no kit standard cell inside (a copied or renamed kit cell fails the build).
 
-## Measured status (this layout, 6 sites)
+## Commands a generator may use
 
-| check | command | result |
-|---|---|---|
-| sites | `bin/celab check` | 6 (10.89 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_rostage_2 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_rostage_2 6 pass` |
-| abutment | `checks/abut.py celab_rostage_2` | `ABUT celab_rostage_2 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 4 vectors, 8 transitions, typ and slow |
+- Tcl's safe core: `proc set expr if for foreach while list lindex lappend
+  lassign string format dict array namespace return error catch ...`
+  (no `exec open file source socket interp load package after vwait ...`).
+- Magic: `box paint erase label port`.
+- The kit's device generators:
+  `magic::gencell sg13g2::sg13_lv_nmos <name> <parameter value> ...`, the same
+  for `sg13g2::sg13_lv_pmos` and `sg13g2::dantenna`. Parameters allowed: `w l
+  nf m topc botc viasrc viadrn viagate conn_gates doports diffcov polycov
+  poverlap doverlap full_metal ccols` (MOS; `w` 0.15..20 um, `l` 0.13..10 um,
+  `nf` 1..32, `m` 1..8) and `w l nx ny doports vias` (diode). Use
+  `viasrc 0 viadrn 0 viagate 0`: the kit's default (100) adds Metal2 pads
+  that fail the Metal2 rules in a cell this small; `guard` is not allowed (a
+  guard ring does not fit a row). A series stack is one device with `nf 2`
+  (or more) and `conn_gates 0`: its gates are separate and the fingers share
+  diffusion; the generator also puts a contact on the shared diffusion, so
+  keep your wiring off it.
+- The template helpers `celab::util::` `begin rect sites um pin gate dcont
+  pcont wire tie_contacts via1 place` (`tcl/celab/util.tcl`; `place <name> x
+  y ?N|FN|FS?` moves a generated device so that its Activ's lower-left corner
+  is at x, y in um and returns that Activ box).
 
-Files: `celab_rostage_2.tcl` (generator), `celab_rostage_2.cdl` (reference
-schematic), `celab_rostage_2.v` (Verilog model, kit style).
+Any other command is refused: the build row says `refused: <cmd> is not
+allowed in a submission (allowed: ...)`.
+
+Limits: 10 s of generator Tcl and 2,000,000 Tcl commands, 400 devices,
+1..200 sites, 60 s for any Magic run of the grader.
+
+## Check your own work
+
+```
+tclsh bin/celab grade celab_rostage_2 path/to/your/celab_rostage_2.tcl     # or .mag / .gds
+```
+
+It rebuilds your file in `build/grade/celab_rostage_2/<file>/`, runs, in order,
+intake, build, template (`checks/template_check.py`), DRC (the kit's
+`run_drc.py`, no rule switched off), LVS (the kit's KLayout LVS and Magic
+extraction + netgen against the lab's reference netlist: series devices
+must be stacked in an order the lab accepts), simulation of the extracted
+netlist against the Verilog model at the typical and slow corners, and
+area. It prints one row per check with its reason, writes `report.md` and a
+picture `celab_rostage_2.png` there, and ends with
+`GRADE celab_rostage_2 fail|pass|pass-smaller sites=<yours> ref=<reference>`.
+
+## What the grade means
+
+- `fail`: a check failed (the first failing check and its reason are in the
+  table), or the cell is wider than the staff reference.
+- `pass`: every check passed and the cell is as wide as the reference.
+- `pass-smaller`: every check passed with fewer sites than the reference.
+
+
+## Skeleton
+
+A minimal generator that builds and is graded (it fails at LVS: its devices are not wired yet). Save it as `celab_rostage_2.tcl`, then add your devices and wiring:
+
+```tcl
+namespace eval ::celab::celab_rostage_2 {
+    variable sites 6   ;# your width in sites
+}
+
+proc ::celab::celab_rostage_2::draw {} {
+    variable sites
+    upvar #0 ::celab::T T
+    namespace import -force ::celab::util::*
+    # the template frame: rails, NWell, ties (finish adds pSD, boundary, VDD/VSS pins)
+    set w [begin celab_rostage_2 $sites 1]
+    # devices: the kit's generators; place puts a device's Activ corner at x y
+    set dev [list l $T(gate_l) nf 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    magic::gencell sg13g2::sg13_lv_nmos MN0 w $T(nmos_w) {*}$dev
+    place MN0 0.30 $T(ndiff_y1)
+    magic::gencell sg13g2::sg13_lv_pmos MP0 w $T(pmos_w) {*}$dev
+    place MP0 0.30 [expr {$T(pdiff_y2) - $T(pmos_w)}]
+    # ... your devices and wiring: rect poly|m1 x1 y1 x2 y2, pcont x y, wire ...
+    pin A 0.12 $T(pin_y1) 0.38 $T(pin_y2) input
+    pin EN 0.60 $T(pin_y1) 0.86 $T(pin_y2) input
+    pin Y 1.08 $T(pin_y1) 1.34 $T(pin_y2) output
+}
+```
+
+How the staff reference is drawn: `datasheet.md` (section "How the staff reference is drawn").

@@ -1,6 +1,8 @@
-# celab_shield_1 — shield-wire compare, x1 drive
+# celab_shield_1 — shield-wire compare, x1 drive — assignment
 
-## What the cell does
+## Task
+
+Draw the cell `celab_shield_1` on the celab13 template (docs/lab0.md): one row, 3.78 um high, a whole number of 0.48 um sites, abutting the kit's `sg13g2_stdcell` rows. Place the transistors with the kit's device generators and wire them yourself.
 
 An active shield is a wire driven with a known signal over the area it
 protects and brought back to the cell at its far end. This cell compares the
@@ -26,103 +28,120 @@ Logically the cell is the kit's `sg13g2_xnor2_1`.
 | `Y` | output | 1 while A and B agree |
 | `VDD`, `VSS` | inout | rails (template) |
 
-## Circuit (reference `celab_shield_1.cdl`)
+## Pins
 
-Ten transistors, all the template's x1 sizes (PMOS W = 1.12 um, NMOS
-W = 0.74 um, L = 0.13 um: `T(pmos_w)`, `T(nmos_w)`, `T(gate_l)`):
+| pin | direction |
+|---|---|
+| `A` | input |
+| `B` | input |
+| `Y` | output |
+| `VDD`, `VSS` | inout (the template's rails) |
 
-- NAND2: `N1 = !(A & B)` (MP0, MP1 parallel; MN0, MN1 series).
-- OAI21: `Y = !((A | B) & N1)` (MP2 on N1 in parallel with the series MP3/MP4
-  on B and A; MN2 on N1 in series with the parallel MN3/MN4 on B and A).
+Pin names and directions must be exactly these; the function is `celab_shield_1.v` (Verilog model) and the reference netlist is `celab_shield_1.cdl`.
 
-Since `(A | B) & !(A & B)` is `A ^ B`, `Y` is the XNOR. The kit's
-`sg13g2_xnor2_1` uses the same two stages (with other widths).
+## Size target
 
-## Layout (8 sites, 3.84 × 3.78 um)
+The staff reference is **8 sites** (3.84 x 3.78 um). The same width grades `pass`, fewer sites `pass-smaller`, more sites `fail`.
 
-Gate columns, left to right: **A B N1 B A**. With that order the PMOS row is
-one Euler path and needs no Activ break:
+## What to hand in
 
-    PMOS  VDD -A- N1 -B- VDD -N1- Y -B- P4 -A- VDD
-    NMOS  VSS -A- N2 -B- N1 | Y -N1- N3 -B- VSS -A- N3
+One file, in one of three forms:
 
-The NMOS pull-down graph has four odd nodes (N1, VSS, N3, Y), so it cannot be
-one unbroken Activ strip: it is broken once, between the N1 and Y columns.
-`N1` and `Y` are both local (each is a short Metal1 path from a PMOS column
-across the band to an NMOS column), which is why the N1 gate sits in the
-middle.
+- **`celab_shield_1.tcl`, a generator (the usual form).** It defines the namespace
+  `::celab::celab_shield_1` with `variable sites` and a proc `::celab::celab_shield_1::draw`
+  whose first drawing command is `::celab::util::begin celab_shield_1 $sites 1`. The
+  grader runs it in a safe interpreter inside Magic, then calls
+  `celab::util::finish` itself (pSD strips, boundary, VDD/VSS pins, and the
+  device subcells flattened into the cell). Numbers come from the template
+  array `T(...)` (`tech/celab.tcl`), which the generator may read.
+- **`celab_shield_1.mag`, a Magic layout** of the cell `celab_shield_1`. Its only subcells may
+  be the kit's device generator cells (`sg13_lv_nmos_*`, `sg13_lv_pmos_*`,
+  `dantenna_*`, as `magic::gencell` makes them); hand each in beside the
+  `.mag` as Magic's `writeall` saves it. The grader makes every such subcell
+  again from its saved parameters with the kit's generator (an edited
+  subcell fails the build) and flattens it.
+- **`celab_shield_1.gds`**, one top cell named `celab_shield_1` with its prBoundary on 189/4,
+  no kit standard cell inside (a copied or renamed kit cell fails the build).
 
-Series stack order, as drawn and as written in the CDL:
+## Commands a generator may use
 
-- NAND NMOS: `VSS -A- N2 -B- N1` (A next to VSS, B next to N1).
-- OAI NMOS: `Y -N1- N3 -(A || B)- VSS`.
-- OAI PMOS: `VDD -A- P4 -B- Y` (B next to Y).
+- Tcl's safe core: `proc set expr if for foreach while list lindex lappend
+  lassign string format dict array namespace return error catch ...`
+  (no `exec open file source socket interp load package after vwait ...`).
+- Magic: `box paint erase label port`.
+- The kit's device generators:
+  `magic::gencell sg13g2::sg13_lv_nmos <name> <parameter value> ...`, the same
+  for `sg13g2::sg13_lv_pmos` and `sg13g2::dantenna`. Parameters allowed: `w l
+  nf m topc botc viasrc viadrn viagate conn_gates doports diffcov polycov
+  poverlap doverlap full_metal ccols` (MOS; `w` 0.15..20 um, `l` 0.13..10 um,
+  `nf` 1..32, `m` 1..8) and `w l nx ny doports vias` (diode). Use
+  `viasrc 0 viadrn 0 viagate 0`: the kit's default (100) adds Metal2 pads
+  that fail the Metal2 rules in a cell this small; `guard` is not allowed (a
+  guard ring does not fit a row). A series stack is one device with `nf 2`
+  (or more) and `conn_gates 0`: its gates are separate and the fingers share
+  diffusion; the generator also puts a contact on the shared diffusion, so
+  keep your wiring off it.
+- The template helpers `celab::util::` `begin rect sites um pin gate dcont
+  pcont wire tie_contacts via1 place` (`tcl/celab/util.tcl`; `place <name> x
+  y ?N|FN|FS?` moves a generated device so that its Activ's lower-left corner
+  is at x, y in um and returns that Activ box).
 
-**KLayout LVS (the kit's `run_lvs.py`) does not swap series transistors**: a
-CDL that puts A and B the other way round in either series pair fails it
-even though the logic is the same. Netgen, the second LVS, is given the same
-CDL.
+Any other command is refused: the build row says `refused: <cmd> is not
+allowed in a submission (allowed: ...)`.
 
-Wiring:
+Limits: 10 s of generator Tcl and 2,000,000 Tcl commands, 400 devices,
+1..200 sites, 60 s for any Magic run of the grader.
 
-- One row of poly contacts between the NMOS and PMOS rows (contact 0.14 um
-  from both Activs, `T(cont_poly_act)`), and one Metal1 strap row above it
-  (a Metal1 space higher) that carries `N1` and `Y` across.
-- Input pins `A` and `B` are the Metal1 pads on the NAND gates (left). The
-  OAI gates (right) get the same signals through Metal2: `B` runs along the
-  contact row from pad to pad; `A` drops from its pads to a track over the
-  NMOS row, under the `B` strap. The two `N3` columns are joined by a Metal2
-  strap below the `A` track. Pins stay on Metal1; Metal2 is internal only.
-- The `N1` gate (middle column) is contacted by a GatPoly stub reaching left
-  to a pad that merges with the `N1` NMOS column.
-- Every x position follows from contact size, contact-to-gate space, Activ
-  enclosure, Metal1 space and GatPoly space (`T(...)`); the draw proc stops
-  with an error if the NMOS break falls below `Act.b` or the row does not fit.
-- Pad Metal1 is made tall enough for `M1.d` (0.09 um²) rather than wide, so
-  the pads keep their 0.18 um space to the neighbouring columns.
+## Check your own work
 
-## Template reminder
+```
+tclsh bin/celab grade celab_shield_1 path/to/your/celab_shield_1.tcl     # or .mag / .gds
+```
 
-- Width a whole number of 0.48 um sites; height 3.78 um; boundary on 189/4.
-- `celab::util::begin` draws rails, NWell and ties; `finish` adds the pSD
-  strips. Do not draw these yourself.
-- Every number in the draw proc comes from `tech/celab.tcl`.
-- `celab::util::via1` (util.tcl) places a Via1 with its Metal1 and Metal2
-  landings (V1.c/V1.c1, Mn.c/Mn.c1).
+It rebuilds your file in `build/grade/celab_shield_1/<file>/`, runs, in order,
+intake, build, template (`checks/template_check.py`), DRC (the kit's
+`run_drc.py`, no rule switched off), LVS (the kit's KLayout LVS and Magic
+extraction + netgen against the lab's reference netlist: series devices
+must be stacked in an order the lab accepts), simulation of the extracted
+netlist against the Verilog model at the typical and slow corners, and
+area. It prints one row per check with its reason, writes `report.md` and a
+picture `celab_shield_1.png` there, and ends with
+`GRADE celab_shield_1 fail|pass|pass-smaller sites=<yours> ref=<reference>`.
 
-## What the grader checks
+## What the grade means
 
-1. `tclsh bin/celab build celab_shield_1` draws the cell.
-2. `tclsh bin/celab drc celab_shield_1`: kit KLayout DRC, 0 violations.
-3. `tclsh bin/celab lvs celab_shield_1`: KLayout LVS against your CDL and
-   Magic extraction + netgen; both must match.
-4. `tclsh bin/celab check celab_shield_1`: template (boundary, rails, NWell,
-   pSD, ties, pins, grid).
-5. Abutment with kit cells in four orientations (`checks/abut.py`).
-6. `tclsh bin/celab sim celab_shield_1`: extracted netlist against the
-   Verilog model `celab_shield_1.v`.
-7. Area: **target ≤ 8 sites** (3.84 × 3.78 um, as `sg13g2_xnor2_1`).
+- `fail`: a check failed (the first failing check and its reason are in the
+  table), or the cell is wider than the staff reference.
+- `pass`: every check passed and the cell is as wide as the reference.
+- `pass-smaller`: every check passed with fewer sites than the reference.
 
-## Measured status (this layout, 8 sites)
 
-| check | command | result |
-|---|---|---|
-| sites | `bin/celab check` | 8 (14.52 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_shield_1 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_shield_1 8 pass` |
-| abutment | `checks/abut.py celab_shield_1` | `ABUT celab_shield_1 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 4 vectors, 8 single-input transitions, typ and slow |
-| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.536 / 0.428 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.783 / 0.637 (kit 0.778 / 0.634); leakage typ 157.7 pW (kit 144.6) |
+## Skeleton
 
-Files: `celab_shield_1.tcl` (generator), `celab_shield_1.cdl` (reference
-schematic), `celab_shield_1.v` (Verilog model, kit style),
-`bench/celab_shield_1.kit` (kit pairing for `bin/celab compare`; full
-table in `reports/celab_shield_1_compare.md`). The lab cell is measured on
-its extraction with wiring capacitance, the kit cell on its schematic
-netlist. The higher leakage follows from the template's uniform x1 widths:
-the kit's NAND stage uses 0.84 um PMOS and 0.64 um NMOS.
+A minimal generator that builds and is graded (it fails at LVS: its devices are not wired yet). Save it as `celab_shield_1.tcl`, then add your devices and wiring:
 
-Picture: `build/png/celab_shield_1.png` (build output, not committed), made with
-`python3 checks/png.py build/gds/celab_shield_1.gds celab_shield_1 build/png/celab_shield_1.png 1200`.
+```tcl
+namespace eval ::celab::celab_shield_1 {
+    variable sites 8   ;# your width in sites
+}
+
+proc ::celab::celab_shield_1::draw {} {
+    variable sites
+    upvar #0 ::celab::T T
+    namespace import -force ::celab::util::*
+    # the template frame: rails, NWell, ties (finish adds pSD, boundary, VDD/VSS pins)
+    set w [begin celab_shield_1 $sites 1]
+    # devices: the kit's generators; place puts a device's Activ corner at x y
+    set dev [list l $T(gate_l) nf 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    magic::gencell sg13g2::sg13_lv_nmos MN0 w $T(nmos_w) {*}$dev
+    place MN0 0.30 $T(ndiff_y1)
+    magic::gencell sg13g2::sg13_lv_pmos MP0 w $T(pmos_w) {*}$dev
+    place MP0 0.30 [expr {$T(pdiff_y2) - $T(pmos_w)}]
+    # ... your devices and wiring: rect poly|m1 x1 y1 x2 y2, pcont x y, wire ...
+    pin A 0.12 $T(pin_y1) 0.38 $T(pin_y2) input
+    pin B 0.60 $T(pin_y1) 0.86 $T(pin_y2) input
+    pin Y 1.08 $T(pin_y1) 1.34 $T(pin_y2) output
+}
+```
+
+How the staff reference is drawn: `datasheet.md` (section "How the staff reference is drawn").

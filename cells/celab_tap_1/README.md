@@ -1,6 +1,8 @@
-# celab_tap_1 — well and substrate tap (lab 1)
+# celab_tap_1 — well and substrate tap (lab 1) — assignment
 
-## What the cell is
+## Task
+
+Draw the cell `celab_tap_1` on the celab13 template (docs/lab0.md): one row, 3.78 um high, a whole number of 0.48 um sites, abutting the kit's `sg13g2_stdcell` rows. Place the transistors with the kit's device generators and wire them yourself.
 
 A tap has no transistors. It ties the p-substrate to **VSS** (a ptap: P+ Activ
 in pSD, contacted to the VSS rail) and the NWell to **VDD** (an ntap: N+ Activ
@@ -19,75 +21,108 @@ Activ in the substrate is within reach of a tie: the latch-up rules
 |---|---|---|
 | `VDD`, `VSS` | inout | rails (template); no signal pins |
 
-## The cell on the template
+## Pins
 
-- Width `T(tap_sites)` = 2 sites (0.96 um), height 3.78 um, boundary 189/4.
-- `celab::util::begin celab_tap_1 2 1` draws it all: rails, NWell, tie
-  strips (ptap Activ y -0.15..0.15 under VSS, ntap Activ y 3.63..3.93 under
-  VDD), one tie contact per site centred on each rail at the kit's contact x.
-- Why 2 sites and not 1: a 1-site tie strip makes a pSD shape of 0.62 x 0.36 um
-  = 0.22 um2, below **pSD.k** (min. pSD area 0.25 um2). The kit's `sg13g2_fill_1`
-  has the same strip and fails pSD.k when checked alone (measured); at 2 sites
-  the strip is 0.40 um2.
-- Why only the rail ties (an earlier version had tall tie columns): with tall
-  columns two taps side by side failed **Act.b** and **pSD.b**, and taps in
-  flipped rows failed **Cnt.b** and the **CntB** rules because the contacts sat
-  off the rail centre line and merged with the mirrored row's. Centred, full
-  width ties abut in every orientation.
+| pin | direction |
+|---|---|
+| (none) | |
+| `VDD`, `VSS` | inout (the template's rails) |
 
-## How it is graded
+Pin names and directions must be exactly these; the function is `celab_tap_1.v` (Verilog model) and the reference netlist is `celab_tap_1.cdl`.
 
-| check | command | result expected |
-|---|---|---|
-| kit DRC | `tclsh bin/celab drc celab_tap_1` | 0 errors |
-| template | `tclsh bin/celab check celab_tap_1` | `CHECK celab_tap_1 2 pass` |
-| abutment | `$PYTHON_EXE checks/abut.py celab_tap_1` | 0 errors with kit inv_1/nand2_1, rows N, FS, FN, S |
-| tap reach | `$PYTHON_EXE checks/tap_reach.py` | the measured reach below |
-| bench | `tclsh bin/celab bench celab_tap_1` | every line PASS |
-| LVS | `tclsh bin/celab lvs celab_tap_1` | **checks nothing**, see below |
+## Size target
 
-**LVS cannot prove a tap.** Magic extracts an empty subcircuit (`VDD VSS`, no
-element); netgen reports "has no elements and/or nodes. Not checked"; KLayout's
-run_lvs.py drops the empty circuit from its extracted netlist and reports
-"Netlists don't match" against the two-pin reference `celab_tap_1.cdl`. Neither
-result says anything about the layout. The tap is proven instead by the kit DRC
-(alone, in the abutment array, and in the tap-reach rows where LU.a/LU.b run),
-the template check, and the bench.
+The staff reference is **2 sites** (0.96 x 3.78 um). The same width grades `pass`, fewer sites `pass-smaller`, more sites `fail`.
 
-## Measured tap reach
+## What to hand in
 
-Rows `celab_tap_1 | n x celab_tapless | celab_tap_1`, where `celab_tapless` is
-`celab_decap_1` with its tie Activ and Cont removed (made in `build/tapreach/`
-at run time; alone it fails LU.a and LU.b, so the rules do run on it), swept
-with the kit DRC (`build/tap_reach.txt`):
+One file, in one of three forms:
 
-| n tapless cells (1.44 um each) | tap-to-tap (nearest tie contact centres) | kit DRC |
-|---|---|---|
-| 27 | **39.36 um** | 0 errors |
-| 28 | 40.80 um | 2 errors, LU.a |
-| 29 | 42.24 um | 5 errors (LU.a 4, LU.b 1) |
+- **`celab_tap_1.tcl`, a generator (the usual form).** It defines the namespace
+  `::celab::celab_tap_1` with `variable sites` and a proc `::celab::celab_tap_1::draw`
+  whose first drawing command is `::celab::util::begin celab_tap_1 $sites 1`. The
+  grader runs it in a safe interpreter inside Magic, then calls
+  `celab::util::finish` itself (pSD strips, boundary, VDD/VSS pins, and the
+  device subcells flattened into the cell). Numbers come from the template
+  array `T(...)` (`tech/celab.tcl`), which the generator may read.
+- **`celab_tap_1.mag`, a Magic layout** of the cell `celab_tap_1`. Its only subcells may
+  be the kit's device generator cells (`sg13_lv_nmos_*`, `sg13_lv_pmos_*`,
+  `dantenna_*`, as `magic::gencell` makes them); hand each in beside the
+  `.mag` as Magic's `writeall` saves it. The grader makes every such subcell
+  again from its saved parameters with the kit's generator (an edited
+  subcell fails the build) and flattens it.
+- **`celab_tap_1.gds`**, one top cell named `celab_tap_1` with its prBoundary on 189/4,
+  no kit standard cell inside (a copied or renamed kit cell fails the build).
 
-**Place celab_tap_1 cells at most 39.36 um apart (tie contact to tie contact)**
-in a row of tapless cells; measured with a 1.44 um step, so the true limit lies
-between 39.36 and 40.80 um — consistent with 2 x 20 um (LU.a/LU.b) measured
-from each tap. A tapless cell at the end of a row needs a tap within about half
-that distance.
+## Commands a generator may use
 
-## Bench (what it shows, and what it cannot)
+- Tcl's safe core: `proc set expr if for foreach while list lindex lappend
+  lassign string format dict array namespace return error catch ...`
+  (no `exec open file source socket interp load package after vwait ...`).
+- Magic: `box paint erase label port`.
+- The kit's device generators:
+  `magic::gencell sg13g2::sg13_lv_nmos <name> <parameter value> ...`, the same
+  for `sg13g2::sg13_lv_pmos` and `sg13g2::dantenna`. Parameters allowed: `w l
+  nf m topc botc viasrc viadrn viagate conn_gates doports diffcov polycov
+  poverlap doverlap full_metal ccols` (MOS; `w` 0.15..20 um, `l` 0.13..10 um,
+  `nf` 1..32, `m` 1..8) and `w l nx ny doports vias` (diode). Use
+  `viasrc 0 viadrn 0 viagate 0`: the kit's default (100) adds Metal2 pads
+  that fail the Metal2 rules in a cell this small; `guard` is not allowed (a
+  guard ring does not fit a row). A series stack is one device with `nf 2`
+  (or more) and `conn_gates 0`: its gates are separate and the fingers share
+  diffusion; the generator also puts a contact on the shared diffusion, so
+  keep your wiring off it.
+- The template helpers `celab::util::` `begin rect sites um pin gate dcont
+  pcont wire tie_contacts via1 place` (`tcl/celab/util.tcl`; `place <name> x
+  y ?N|FN|FS?` moves a generated device so that its Activ's lower-left corner
+  is at x, y in um and returns that Activ box).
 
-`tclsh bin/celab bench celab_tap_1` (ngspice on Magic extractions, typical corner):
+Any other command is refused: the build row says `refused: <cmd> is not
+allowed in a submission (allowed: ...)`.
 
-- the tap alone extracts to **no element** between VDD and VSS (two separate nets;
-  a short would merge them); a DC sweep of VDD 0..1.32 V draws **0 A** (measured,
-  `tap_leak_pa=0`);
-- in the row `tap | tapless | tap`, the tapless cell's NMOS body lands on VSS and
-  its PMOS body (NWell) on VDD, tied only through the taps; the same tapless
-  cell extracted alone has both bodies on nets of their own (the control);
-- the row draws **256.829 pA** at 1.2 V, equal to `celab_decap_1` with its own
-  ties (256.829 pA): the taps add no modelled path (bound: within 1%,
-  `T(tap_leak_tol)`).
+Limits: 10 s of generator Tcl and 2,000,000 Tcl commands, 400 devices,
+1..200 sites, 60 s for any Magic run of the grader.
 
-It **cannot** show the one real leakage path of a tap, the reverse-biased
-NWell/p-substrate junction, nor the well and tie resistances: Magic does not
-extract them and the kit's ngspice models have no diode for a plain NWell on the
-substrate. Those stay unmeasured here.
+## Check your own work
+
+```
+tclsh bin/celab grade celab_tap_1 path/to/your/celab_tap_1.tcl     # or .mag / .gds
+```
+
+It rebuilds your file in `build/grade/celab_tap_1/<file>/`, runs, in order,
+intake, build, template (`checks/template_check.py`), DRC (the kit's
+`run_drc.py`, no rule switched off), LVS (the kit's KLayout LVS and Magic
+extraction + netgen against the lab's reference netlist: series devices
+must be stacked in an order the lab accepts), simulation of the extracted
+netlist against the Verilog model at the typical and slow corners, and
+area. It prints one row per check with its reason, writes `report.md` and a
+picture `celab_tap_1.png` there, and ends with
+`GRADE celab_tap_1 fail|pass|pass-smaller sites=<yours> ref=<reference>`.
+
+## What the grade means
+
+- `fail`: a check failed (the first failing check and its reason are in the
+  table), or the cell is wider than the staff reference.
+- `pass`: every check passed and the cell is as wide as the reference.
+- `pass-smaller`: every check passed with fewer sites than the reference.
+
+
+## Skeleton
+
+A minimal generator that builds and is graded. For this cell the template frame is the whole of the staff answer (it grades `pass` at 2 sites); try to make it smaller, or explain why it cannot be. Save it as `celab_tap_1.tcl`:
+
+```tcl
+namespace eval ::celab::celab_tap_1 {
+    variable sites 2   ;# your width in sites
+}
+
+proc ::celab::celab_tap_1::draw {} {
+    variable sites
+    upvar #0 ::celab::T T
+    namespace import -force ::celab::util::*
+    # the template frame: rails, NWell, ties (finish adds pSD, boundary, VDD/VSS pins)
+    set w [begin celab_tap_1 $sites 1]
+}
+```
+
+How the staff reference is drawn: `datasheet.md` (section "How the staff reference is drawn").
