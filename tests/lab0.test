@@ -209,8 +209,8 @@ test lab0-taprow {tap | n tapless | tap passes at the measured n and fails (LU.a
          [regexp -line "^RUN n=[expr {$PASS_N + 1}] .* errors=\[1-9\]\\d* LU\\.\[ab\]:\\d+(,LU\\.\[ab\]:\\d+)?\$" $out]
 } -result {0 1 1}
 
-test lab0-tap-handout {cells/celab_tap_1/README.md states the measured tap reach} -body {
-    set f [open [file join $::ROOT cells celab_tap_1 README.md]]; set h [read $f]; close $f
+test lab0-tap-handout {cells/celab_tap_1/reference.md states the measured tap reach} -body {
+    set f [open [file join $::ROOT cells celab_tap_1 reference.md]]; set h [read $f]; close $f
     regexp "\\*\\*[format %.2f $REACH] um\\*\\*" $h
 } -result 1
 
@@ -222,11 +222,11 @@ test lab0-bench-decap {decap: C per site and leakage per site against the kit de
          [llength [regexp -all -inline -line {^PASS decap} $out]] [regexp -line {^FAIL} $out]
 } -result {1 2 0}
 
-test lab0-decap-handout {cells/celab_decap_1/README.md states the measured C per site} -body {
+test lab0-decap-handout {cells/celab_decap_1/reference.md states the measured C per site} -body {
     set f [open [file join $B bench celab_decap_1 result.txt]]; set r [read $f]; close $f
     regexp {c_ff_per_site=([0-9.]+)} $r -> cps
     regexp {kit_c_ff_per_site=([0-9.]+)} $r -> kps
-    set f [open [file join $::ROOT cells celab_decap_1 README.md]]; set h [read $f]; close $f
+    set f [open [file join $::ROOT cells celab_decap_1 reference.md]]; set h [read $f]; close $f
     list [regexp "\\*\\*$cps fF\\*\\*" $h] [regexp "$kps fF" $h]
 } -result {1 1}
 

@@ -11,6 +11,8 @@
 #   lvs_short    a Metal1 strap from VSS to VDD in an extra site (shorted rails)
 #   lvs_contact  the first NMOS diffusion contact column drawn without its
 #                cuts (only when the generator calls dcont ndc)
+#   lvs_width    the first NMOS device generator cell made 0.10 um narrower
+#                than the generator asks (only when it calls magic::gencell)
 #   pin_missing  the first signal pin drawn as Metal1 without its label (only
 #                when the cell has signal pins)
 # Each case is the reference's text followed by a few lines that wrap the
@@ -108,6 +110,19 @@ proc ::celab::util::dcont {type x y1 y2} {
         return
     }
     ::celab::case::dcont_ref $type $x $y1 $y2
+}
+}]" [dict create cell $cell grade fail check lvs reason "LVS"]]
+    }
+    if {[regexp {magic::gencell\s+sg13g2::sg13_lv_nmos} $ref]} {
+        dict set c lvs_width [list "$ref\n$head: the first NMOS generated 0.10 um narrower than asked\n[string map [list @C@ $cell] {
+namespace eval ::celab::case { variable narrow 1 }
+rename ::magic::gencell ::celab::case::gencell_ref
+proc ::magic::gencell {gen inst args} {
+    if {[string match *sg13_lv_nmos $gen] && $::celab::case::narrow && [dict exists $args w]} {
+        set ::celab::case::narrow 0
+        dict set args w [expr {[dict get $args w] - 0.10}]
+    }
+    ::celab::case::gencell_ref $gen $inst {*}$args
 }
 }]" [dict create cell $cell grade fail check lvs reason "LVS"]]
     }

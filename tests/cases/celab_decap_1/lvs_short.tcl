@@ -10,7 +10,9 @@ namespace eval ::celab::celab_decap_1 {
 }
 
 #-----------------------------------------------------------------------
-# draw: the decap cell.
+# draw: the decap cell. Both devices are the kit's device generators
+#       (nf=1, no gate contacts of their own); the gate pads, the straps
+#       and the column wires to the rails are painted.
 # result: none (the cell is left open in Magic for celab::util::finish)
 #-----------------------------------------------------------------------
 proc ::celab::celab_decap_1::draw {} {
@@ -29,13 +31,19 @@ proc ::celab::celab_decap_1::draw {} {
     set cr  [expr {$ax2 - $e - $c}]
     set g1  [expr {$cl + $c + $T(cont_gate_sp)}]
     set g2  [expr {$cr - $T(cont_gate_sp)}]
+    set gl  [um [expr {$g2 - $g1}]]
     set ny1 $T(ndiff_y1);  set ny2 [expr {$ny1 + $T(nmos_w)}]
     set py2 $T(pdiff_y2);  set py1 [expr {$py2 - $T(pmos_w)}]
-    rect ndiff $ax1 $ny1 $ax2 $ny2
-    rect pdiff $ax1 $py1 $ax2 $py2
-    gate nmos $g1 [expr {$g2 - $g1}] $ny1 $ny2
-    gate pmos $g1 [expr {$g2 - $g1}] $py1 $py2
-    # NMOS gate pad at the right, just clear of the NMOS Activ (Cnt.e)
+    set dev [list l $gl nf 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    magic::gencell sg13g2::sg13_lv_nmos MN0 w $T(nmos_w) {*}$dev
+    place MN0 $ax1 $ny1
+    magic::gencell sg13g2::sg13_lv_pmos MP0 w $T(pmos_w) {*}$dev
+    place MP0 $ax1 $py1
+    # the generator's contact Metal1 spans: Activ inset e
+    set nmt [expr {$ny2 - $e}];  set nmb [expr {$ny1 + $e}]
+    set pmt [expr {$py2 - $e}];  set pmb [expr {$py1 + $e}]
+    # NMOS gate pad at the right, just clear of the NMOS Activ (Cnt.e), on
+    # the generator's GatPoly end cap
     set npy [expr {$ny2 + $T(cont_poly_act) - $T(cont_poly_enc)}]
     set nm [pcont [expr {$g2 - $T(gate_l)}] $npy]
     # PMOS gate pad at the left, clear of the NMOS gate pad (Gat.b)
@@ -44,20 +52,16 @@ proc ::celab::celab_decap_1::draw {} {
     set pm [pcont $ppx $ppy]
     # NMOS gate -> VDD through the right PMOS column
     set nmy1 [lindex $nm 1]
-    rect m1 [lindex $nm 0] $nmy1 [expr {$cr + $c}] [lindex $nm 3]
-    dcont pdc $cr [expr {$py1 + $e}] [expr {$py2 - $e}]
-    rect m1 $cr $nmy1 [expr {$cr + $c}] $T(vdd_y)
+    rect m1 [lindex $nm 0] $nmy1 [expr {$cr + $c + $me}] [lindex $nm 3]
+    rect m1 [expr {$cr - $me}] $nmy1 [expr {$cr + $c + $me}] $T(vdd_y)
     # PMOS gate -> VSS through the left NMOS column
     set pmy2 [lindex $pm 3]
-    rect m1 $cl [lindex $pm 1] [lindex $pm 2] $pmy2
-    dcont ndc $cl [expr {$ny1 + $e}] [expr {$ny2 - $e}]
-    rect m1 $cl $T(vss_y) [expr {$cl + $c}] $pmy2
-    # left PMOS column -> VDD, starting a Metal1 space above the VSS strap
-    dcont pdc $cl [expr {$pmy2 + $T(m1_space) + $me}] [expr {$py2 - $e}]
-    rect m1 $cl [expr {$pmy2 + $T(m1_space)}] [expr {$cl + $c}] $T(vdd_y)
-    # right NMOS column -> VSS, ending a Metal1 space below the gate strap
-    dcont ndc $cr [expr {$ny1 + $e}] [expr {$nmy1 - $T(m1_space) - $me}]
-    rect m1 $cr $T(vss_y) [expr {$cr + $c}] [expr {$nmy1 - $T(m1_space)}]
+    rect m1 [expr {$cl - $me}] [lindex $pm 1] [lindex $pm 2] $pmy2
+    rect m1 [expr {$cl - $me}] $T(vss_y) [expr {$cl + $c + $me}] $pmy2
+    # left PMOS column -> VDD (its Metal1 starts above the VSS strap)
+    rect m1 [expr {$cl - $me}] $pmb [expr {$cl + $c + $me}] $T(vdd_y)
+    # right NMOS column -> VSS (its Metal1 ends below the gate strap)
+    rect m1 [expr {$cr - $me}] $T(vss_y) [expr {$cr + $c + $me}] $nmt
 }
 
 # ----------------------------------------------------------------------

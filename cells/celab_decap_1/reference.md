@@ -42,10 +42,10 @@ C = |Im I(VDD)| / (2 pi f); leakage is the DC current from VDD at 1.20 V.
 
 | cell | sites | C VDD-VSS | C per site | leakage at 1.20 V | leakage per site |
 |---|---|---|---|---|---|
-| celab_decap_1 (extracted) | 3 | 13.225 fF | **4.408 fF** | 256.83 pA | 85.6 pA |
+| celab_decap_1 (extracted) | 3 | 13.265 fF | **4.422 fF** | 256.83 pA | 85.6 pA |
 | sg13g2_decap_4 (kit) | 4 | 17.921 fF | 4.480 fF | 329.67 pA | 82.4 pA |
 
-- C per site is 0.98 x the kit's (bound: >= 0.9, `T(decap_min_ratio)`).
+- C per site is 0.99 x the kit's (bound: >= 0.9, `T(decap_min_ratio)`).
 - Leakage per site is 1.04 x the kit's (bound: <= 1.25, `T(decap_max_leak_ratio)`).
 - Cross-check: the kit decap_4's 329.67 pA x 1.20 V = 395.6 pW, the leakage
   power of sg13g2_decap_4 in the kit's typical Liberty.
@@ -62,5 +62,5 @@ generator draws full contact columns on both sides; the gate pads sit on its
 GatPoly end caps (NMOS pad right, just clear of the NMOS Activ; PMOS pad left,
 under the PMOS), so the VSS strap to the left NMOS column runs under the left
 PMOS column and the VDD strap above the right NMOS column. Sites: 3 before, 3
-after (`bin/celab check`); bench C per site 0.99 x kit `sg13g2_decap_4`,
-leakage per site 1.04 x.
+after (`bin/celab check`); bench C per site 4.422 fF with the generators
+(4.408 fF painted), 0.99 x kit `sg13g2_decap_4`; leakage per site 1.04 x.
