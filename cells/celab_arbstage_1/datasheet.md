@@ -17,6 +17,198 @@ SIM celab_arbstage_1 pass all 8 vectors, 24 single-input transitions match at ty
 GRADE celab_arbstage_1 pass sites=19 ref=19
 ```
 
+## How the staff reference is drawn
+
+From `cells/celab_arbstage_1/reference.md` (staff notes).
+
+
+### What the cell does
+
+One stage of an arbiter PUF: two signals race through a chain of these
+stages, and each stage's challenge bit `C` either passes them straight or
+swaps them.
+
+| C | XA | XB | |
+|---|---|---|---|
+| 0 | A | B | straight |
+| 1 | B | A | crossed |
+
+Both outputs are non-inverting. Chain stages `XA -> A`, `XB -> B`; an arbiter
+(e.g. `celab_arbiter_1`) at the end decides which edge came first. The PUF
+response comes from the *difference* between the two path delays, so what
+matters in this cell is that the two paths are matched, not how fast they
+are.
+
+| pin | direction | meaning |
+|---|---|---|
+| `A` | input | first race input (previous stage's `XA`) |
+| `B` | input | second race input (previous stage's `XB`) |
+| `C` | input | challenge bit, static during a race |
+| `XA` | output | first output: A when C = 0, B when C = 1 |
+| `XB` | output | second output: B when C = 0, A when C = 1 |
+| `VDD`, `VSS` | inout | rails (template) |
+
+**Pin names.** The kit names a non-inverting output `X` (`sg13g2_mux2_1`,
+`and2`, ...) and marks an inverted one with `_N` (`Q`/`Q_N` in the flops);
+it has no cell with two non-inverting outputs to copy. `XA`/`XB` keep the
+kit's `X` and add the name of the input that each output passes straight
+(C = 0), so `A -> XA` and `B -> XB` read as the two straight lanes. Do not
+use `X`/`X_N`: neither output is inverted.
+
+### Circuit (reference `celab_arbstage_1.cdl`)
+
+24 transistors, all the template's x1 sizes (PMOS W = 1.12 um, NMOS
+W = 0.74 um, L = 0.13 um):
+
+- `CN = !C`: one inverter drawn as two fingers, one on each side of the
+  centre line (MPC0/MPC1, MNC0/MNC1).
+- mux A: AOI22 `ZA = !(A & CN | B & C)`, then inverter `XA = !ZA`.
+- mux B: AOI22 `ZB = !(B & CN | A & C)`, then inverter `XB = !ZB`.
+
+An AOI22 keeps every gate column one signal (the NMOS and PMOS of a column
+share the gate), so no column has to be split into a `C` half and a `CN`
+half; the output inverter makes each mux non-inverting. (With inverting
+muxes and no output inverter, a chain with an even number of stages would
+also work: an arbiter PUF only needs the two lanes to match.)
+
+Series stack order, as drawn and as written in the CDL (KLayout LVS does not
+swap series transistors, so the CDL must say the same):
+
+- NMOS, per mux: `VSS -CN- n1 -D0- Z` and `VSS -C- n2 -D1- Z` (select next
+  to VSS, data input next to Z), with D0/D1 = A/B in mux A and B/A in mux B.
+- PMOS, per mux: `(D0 || CN)` from VDD to `m`, `(D1 || C)` from `m` to Z.
+
+### Layout (19 sites, 9.12 × 3.78 um)
+
+The cell is **mirror-symmetric about its vertical centre line**:
+
+    | invA | muxA: CN A B C | C-inverter | muxB: C A B CN | invB |
+      XA                          CN                          XB
+
+mux B is the mirror image of mux A with the data inputs exchanged. Hence, for
+either challenge, the two racing paths are mirror images of each other:
+
+- C = 0: `A -> XA` (mux A, its D0 column, select CN) and `B -> XB` (mux B,
+  its D0 column, select CN) — same devices, same wires, mirrored.
+- C = 1: `B -> XA` (mux A, D1 column, select C) and `A -> XB` (mux B, D1
+  column, select C) — likewise.
+
+Each input drives the same gates in both muxes (one D0 gate pair and one D1
+gate pair), so `A` and `B` present the same load to the previous stage.
+
+Rows (per mux):
+
+    NMOS  VSS -CN- n1 -D0- Z -D1- n2 -C- VSS      no Activ break
+    PMOS  m -CN- VDD -D0- m -D1- Z -C- m          m: three columns joined in Metal2
+
+The PMOS Activ is broken (Act.b) between each mux's end `m` column and the
+neighbouring VDD columns (output inverter, C inverter); the NMOS row shares
+its VSS columns with both neighbours.
+
+Wiring:
+
+- One row of poly contacts between the device rows, one Metal1 strap row
+  above it (carries `Z` from the mux to its output inverter gate).
+- `C`: the four `C` gate columns in the middle (mux A, both inverter fingers,
+  mux B) are joined by one GatPoly strap along the contact row; the `C` pin
+  is a Metal1 pad on that strap (left of the centre; a second pad on the
+  right keeps the drawing symmetric). `CN` is the centre column, Metal1
+  straight across the band.
+- `A` rises from its pads to a Metal2 track over the PMOS row; `B` and `CN`
+  drop to Metal2 tracks over the NMOS row. With the data inputs exchanged in
+  the mirror half, the A and B tracks would cross if they were on the same
+  side; one above and one below the contact row they do not.
+- **Both the A and the B track span the same x range** (from the outer data
+  pad on one side to its mirror): a track drawn only between its own pads
+  would pass over ZA's column but not ZB's, and the two muxes would see
+  different coupling to their inputs (measured below).
+- Pins on Metal1: `A` on mux A's D0 pad, `B` on mux B's D0 pad (mirror
+  positions), `XA`, `XB` the outer output columns (mirror positions).
+
+What is not symmetric: the `C` pin pad is on the left (C is static during a
+race, so this only shifts when a new challenge settles), and the A track
+lies over the PMOS row while the B track lies over the NMOS row; both cross
+both muxes the same way, so each mux sees the same A and B coupling.
+
+### Path matching, measured
+
+`bench/celab_arbstage_1_paths.sp` (ngspice, typ corner, the Magic extraction
+with coupling capacitance `build/ext/celab_arbstage_1/celab_arbstage_1_pex.spice`,
+A and B switched together, 0.3294 ns input ramp, 10 fF on each output; run
+from a folder holding a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2`):
+
+| C | path | rise ps | fall ps | path | rise ps | fall ps |
+|---|---|---|---|---|---|---|
+| 0 | A -> XA | 209.13 | 206.38 | B -> XB | 209.08 | 206.32 |
+| 1 | B -> XA | 178.96 | 180.20 | A -> XB | 178.91 | 180.15 |
+
+The two lanes differ by 0.05-0.06 ps (0.03 %) for either challenge. With the
+A track drawn only between the A pads (and B likewise) the same bench gave
+A -> XA 209.05 / 206.27 ps against B -> XB 207.67 / 204.54 ps: a 1.4-1.7 ps
+built-in bias, removed by making both tracks the same length. (The straight
+and crossed cases differ from each other by ~30 ps; that does not bias the
+race, since both lanes take the same kind of path for a given C.)
+
+The bench names the cell's ports in the order Magic's `ext2spice` writes
+them (`XA A C XB B VDD VSS`); check the `.subckt` line if you change the
+pins.
+
+### Template reminder
+
+- Width a whole number of 0.48 um sites; height 3.78 um; boundary on 189/4.
+- `celab::util::begin` draws rails, NWell and ties; `finish` adds the pSD
+  strips. Do not draw these yourself.
+- Every number in the draw proc comes from `tech/celab.tcl`. The left half is
+  computed from contact, spacing and enclosure rules; the draw proc stops
+  with an error if it needs more than the declared sites, then centres the
+  drawing and draws each half through a mirror helper (`R`, `X`), so the
+  symmetry is by construction.
+
+### What the grader checks
+
+1. `tclsh bin/celab build celab_arbstage_1` draws the cell.
+2. `tclsh bin/celab drc celab_arbstage_1`: kit KLayout DRC, 0 violations.
+3. `tclsh bin/celab lvs celab_arbstage_1`: KLayout LVS against your CDL and
+   Magic extraction + netgen; both must match. (Checked: a CDL with the
+   data inputs of mux B's NMOS stacks swapped fails KLayout LVS.)
+4. `tclsh bin/celab check celab_arbstage_1`: template.
+5. Abutment with kit cells in four orientations (`checks/abut.py`).
+6. `tclsh bin/celab sim celab_arbstage_1`: extracted netlist against the
+   Verilog model `celab_arbstage_1.v`.
+7. Path matching: the bench above, lanes within 1 % of each other.
+8. Area: **target ≤ 20 sites** (two `sg13g2_mux2_1` = 20 sites, 36.29 um²).
+
+### Measured status (this layout, 19 sites)
+
+| check | command | result |
+|---|---|---|
+| sites | `bin/celab check` | 19 (34.47 um²) |
+| kit DRC | `bin/celab drc` | `DRC celab_arbstage_1 0` |
+| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
+| template | `bin/celab check` | `CHECK celab_arbstage_1 19 pass` |
+| abutment | `checks/abut.py celab_arbstage_1` | `ABUT celab_arbstage_1 0` |
+| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
+| function | `bin/celab sim` | pass: 8 vectors, 24 single-input transitions, typ and slow |
+| path matching | bench above | lanes within 0.06 ps |
+
+`bin/celab compare` is not set up for this cell: it maps every lab pin to a
+pin of one kit cell, and no kit cell has two outputs of this kind.
+
+Files: `celab_arbstage_1.tcl` (generator), `celab_arbstage_1.cdl`
+(reference schematic), `celab_arbstage_1.v` (Verilog model, kit style),
+`bench/celab_arbstage_1_paths.sp` (path-matching bench).
+
+Picture: `build/png/celab_arbstage_1.png` (build output, not committed), made with
+`python3 checks/png.py build/gds/celab_arbstage_1.gds celab_arbstage_1 build/png/celab_arbstage_1.png 1200`.
+
+### Devices painted, not placed with the kit's generators (yet)
+
+The transistors of this reference are still painted by `celab::util`
+(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
+`sg13_lv_pmos` as issue 11 asks. Why: not analysed in this change. The site count of a
+generator-built version was not measured (UNMET.md); the painted one is
+measured by `bin/celab check`.
+
 ## Size
 
 19 sites x 0.48 um, height 3.78 um: 34.47 um2

@@ -17,6 +17,146 @@ SIM celab_shield_1 pass all 4 vectors, 8 single-input transitions match at typ a
 GRADE celab_shield_1 pass sites=8 ref=8
 ```
 
+## How the staff reference is drawn
+
+From `cells/celab_shield_1/reference.md` (staff notes).
+
+
+### What the cell does
+
+An active shield is a wire driven with a known signal over the area it
+protects and brought back to the cell at its far end. This cell compares the
+driven end (`A`) with the returned end (`B`):
+
+    Y = !(A ^ B)        (A XNOR B)
+
+| A | B | Y | meaning |
+|---|---|---|---|
+| 0 | 0 | 1 | shield intact |
+| 0 | 1 | 0 | returned wire forced or shorted high |
+| 1 | 0 | 0 | returned wire cut, forced or shorted low |
+| 1 | 1 | 1 | shield intact |
+
+Toggle `A` and watch `Y`: a healthy shield keeps `Y = 1` except for a short
+dip while `B` lags `A` by the wire delay (filter or sample `Y` after that).
+Logically the cell is the kit's `sg13g2_xnor2_1`.
+
+| pin | direction | meaning |
+|---|---|---|
+| `A` | input | driven shield wire (near end) |
+| `B` | input | returned shield wire (far end) |
+| `Y` | output | 1 while A and B agree |
+| `VDD`, `VSS` | inout | rails (template) |
+
+### Circuit (reference `celab_shield_1.cdl`)
+
+Ten transistors, all the template's x1 sizes (PMOS W = 1.12 um, NMOS
+W = 0.74 um, L = 0.13 um: `T(pmos_w)`, `T(nmos_w)`, `T(gate_l)`):
+
+- NAND2: `N1 = !(A & B)` (MP0, MP1 parallel; MN0, MN1 series).
+- OAI21: `Y = !((A | B) & N1)` (MP2 on N1 in parallel with the series MP3/MP4
+  on B and A; MN2 on N1 in series with the parallel MN3/MN4 on B and A).
+
+Since `(A | B) & !(A & B)` is `A ^ B`, `Y` is the XNOR. The kit's
+`sg13g2_xnor2_1` uses the same two stages (with other widths).
+
+### Layout (8 sites, 3.84 × 3.78 um)
+
+Gate columns, left to right: **A B N1 B A**. With that order the PMOS row is
+one Euler path and needs no Activ break:
+
+    PMOS  VDD -A- N1 -B- VDD -N1- Y -B- P4 -A- VDD
+    NMOS  VSS -A- N2 -B- N1 | Y -N1- N3 -B- VSS -A- N3
+
+The NMOS pull-down graph has four odd nodes (N1, VSS, N3, Y), so it cannot be
+one unbroken Activ strip: it is broken once, between the N1 and Y columns.
+`N1` and `Y` are both local (each is a short Metal1 path from a PMOS column
+across the band to an NMOS column), which is why the N1 gate sits in the
+middle.
+
+Series stack order, as drawn and as written in the CDL:
+
+- NAND NMOS: `VSS -A- N2 -B- N1` (A next to VSS, B next to N1).
+- OAI NMOS: `Y -N1- N3 -(A || B)- VSS`.
+- OAI PMOS: `VDD -A- P4 -B- Y` (B next to Y).
+
+**KLayout LVS (the kit's `run_lvs.py`) does not swap series transistors**: a
+CDL that puts A and B the other way round in either series pair fails it
+even though the logic is the same. Netgen, the second LVS, is given the same
+CDL.
+
+Wiring:
+
+- One row of poly contacts between the NMOS and PMOS rows (contact 0.14 um
+  from both Activs, `T(cont_poly_act)`), and one Metal1 strap row above it
+  (a Metal1 space higher) that carries `N1` and `Y` across.
+- Input pins `A` and `B` are the Metal1 pads on the NAND gates (left). The
+  OAI gates (right) get the same signals through Metal2: `B` runs along the
+  contact row from pad to pad; `A` drops from its pads to a track over the
+  NMOS row, under the `B` strap. The two `N3` columns are joined by a Metal2
+  strap below the `A` track. Pins stay on Metal1; Metal2 is internal only.
+- The `N1` gate (middle column) is contacted by a GatPoly stub reaching left
+  to a pad that merges with the `N1` NMOS column.
+- Every x position follows from contact size, contact-to-gate space, Activ
+  enclosure, Metal1 space and GatPoly space (`T(...)`); the draw proc stops
+  with an error if the NMOS break falls below `Act.b` or the row does not fit.
+- Pad Metal1 is made tall enough for `M1.d` (0.09 um²) rather than wide, so
+  the pads keep their 0.18 um space to the neighbouring columns.
+
+### Template reminder
+
+- Width a whole number of 0.48 um sites; height 3.78 um; boundary on 189/4.
+- `celab::util::begin` draws rails, NWell and ties; `finish` adds the pSD
+  strips. Do not draw these yourself.
+- Every number in the draw proc comes from `tech/celab.tcl`.
+- `celab::util::via1` (util.tcl) places a Via1 with its Metal1 and Metal2
+  landings (V1.c/V1.c1, Mn.c/Mn.c1).
+
+### What the grader checks
+
+1. `tclsh bin/celab build celab_shield_1` draws the cell.
+2. `tclsh bin/celab drc celab_shield_1`: kit KLayout DRC, 0 violations.
+3. `tclsh bin/celab lvs celab_shield_1`: KLayout LVS against your CDL and
+   Magic extraction + netgen; both must match.
+4. `tclsh bin/celab check celab_shield_1`: template (boundary, rails, NWell,
+   pSD, ties, pins, grid).
+5. Abutment with kit cells in four orientations (`checks/abut.py`).
+6. `tclsh bin/celab sim celab_shield_1`: extracted netlist against the
+   Verilog model `celab_shield_1.v`.
+7. Area: **target ≤ 8 sites** (3.84 × 3.78 um, as `sg13g2_xnor2_1`).
+
+### Measured status (this layout, 8 sites)
+
+| check | command | result |
+|---|---|---|
+| sites | `bin/celab check` | 8 (14.52 um²) |
+| kit DRC | `bin/celab drc` | `DRC celab_shield_1 0` |
+| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
+| template | `bin/celab check` | `CHECK celab_shield_1 8 pass` |
+| abutment | `checks/abut.py celab_shield_1` | `ABUT celab_shield_1 0` |
+| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
+| function | `bin/celab sim` | pass: 4 vectors, 8 single-input transitions, typ and slow |
+| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.536 / 0.428 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.783 / 0.637 (kit 0.778 / 0.634); leakage typ 157.7 pW (kit 144.6) |
+
+Files: `celab_shield_1.tcl` (generator), `celab_shield_1.cdl` (reference
+schematic), `celab_shield_1.v` (Verilog model, kit style),
+`bench/celab_shield_1.kit` (kit pairing for `bin/celab compare`; full
+table in `reports/celab_shield_1_compare.md`). The lab cell is measured on
+its extraction with wiring capacitance, the kit cell on its schematic
+netlist. The higher leakage follows from the template's uniform x1 widths:
+the kit's NAND stage uses 0.84 um PMOS and 0.64 um NMOS.
+
+Picture: `build/png/celab_shield_1.png` (build output, not committed), made with
+`python3 checks/png.py build/gds/celab_shield_1.gds celab_shield_1 build/png/celab_shield_1.png 1200`.
+
+### Devices painted, not placed with the kit's generators (yet)
+
+The transistors of this reference are still painted by `celab::util`
+(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
+`sg13_lv_pmos` as issue 11 asks. Why: internal series nodes (P4 on the PMOS, N2 and N3 on the NMOS) are uncontacted shared diffusion in the painted layout; the generator contacts every finger boundary, and its Activ is unbroken where the painted NMOS breaks once. The site count of a
+generator-built version was not measured (UNMET.md); the painted one is
+measured by `bin/celab check`.
+
 ## Size
 
 8 sites x 0.48 um, height 3.78 um: 14.52 um2
