@@ -273,7 +273,7 @@ test grade-1.forms "one answer as a gencell .tcl, a hierarchical gencell .mag an
         regexp {klayout=(\w+) netgen=(\w+)} [dict get $r report] -> kl ng
         list $k [lindex [verdict $r] 0] [regexp -inline {sites=\S+} [dict get $r line]] $kl $ng
     }
-} -result {{tcl pass sites=4 klayout=match netgen=match} {mag pass sites=4 klayout=match netgen=match} {gds pass sites=4 klayout=match netgen=match}}
+} -result {{tcl pass sites=4 match match} {mag pass sites=4 match match} {gds pass sites=4 match match}}
 test grade-1.forms-bad "a .mag whose device subcell was edited, or handed in without it, fails at build" -body {
     lmap k {edited missing} { lrange [verdict [dict get $R form:$k]] 0 1 }
 } -result {{fail build} {fail build}}

@@ -4,9 +4,9 @@
 # NAND's output low and locks the other side out: A first -> Q=1 Q_N=0,
 # B first -> Q=0 Q_N=1; the decision holds while both stay high.
 #
-# This file also holds ::celab::nandpair::draw, the symmetric cross-coupled
-# NAND pair drawn by all three stateful labs (celab_arbiter_1, celab_srpuf_1,
-# celab_alarm_1); those cells source this file for it.
+# ::celab::nandpair::draw below is the symmetric cross-coupled NAND pair;
+# celab_srpuf_1 and celab_alarm_1 carry their own copy of it (a generator is
+# handed in and graded as one file, so no reference sources another).
 
 namespace eval ::celab::celab_arbiter_1 {
     variable sites $::celab::T(latch_sites)  ;# width in sites
