@@ -3,6 +3,7 @@
 #   make test       every check (tests/*.test), ends with "N passed, N failed"
 #   make cells      build/gds/<cell>.gds for every cell
 #   make drc-<cell> lvs-<cell> sim-<cell> check-<cell> grade-<cell>
+#   make release VERSION=x.y.z   tag, refused while UNMET.md has a row
 SHELL  := /bin/bash
 CELAB  := tclsh bin/celab
 CELLS  := $(sort $(notdir $(wildcard cells/celab_*)))
@@ -11,7 +12,7 @@ LIBSRC := tech/celab.tcl tcl/celab/util.tcl
 # cells checked at once by `make` and `make test` (4 cores; each cell's steps run in order)
 JOBS   ?= 4
 
-.PHONY: all cells table test views block clean $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=sim-%) $(CELLS:%=check-%) $(CELLS:%=grade-%) $(CELLS:%=row-%)
+.PHONY: all cells table test views block clean release $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=sim-%) $(CELLS:%=check-%) $(CELLS:%=grade-%) $(CELLS:%=row-%)
 # static pattern rules below: make never applies an implicit (%) rule to a .PHONY target
 
 all: cells
@@ -58,6 +59,10 @@ block: cells
 views: cells
 	$(CELAB) lef
 	$(CELAB) lib
+
+# tag v$(VERSION); refused while UNMET.md lists a figure not yet met
+release:
+	$(CELAB) release $(VERSION)
 
 clean:
 	rm -rf build

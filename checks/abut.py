@@ -38,26 +38,34 @@ def place(top, cell, orient, x, y0, w, h):
     top.insert(db.CellInstArray(cell.cell_index(), t))
 
 
-def build(cell, outdir):
-    """write the abutment array of one lab cell; result: (gds path, top name)"""
+def fill(ly, top, lab, kit):
+    """place the four rows of the array into cell top of layout ly
+    lab: the lab cell; kit: {kit cell name: cell} (both in ly)"""
     T = celab_tech.load()
-    kit = kitdrc.read(kitdrc.kit_gds())
-    lab = kitdrc.read(os.path.join(kitdrc.ROOT, "build", "gds", cell + ".gds"))
-    ly = db.Layout()
-    ly.dbu = kit.dbu
-    cells = {n: kitdrc.copy_cell(ly, kit, n) for n in KIT}
-    cells[cell] = kitdrc.copy_cell(ly, lab, cell)
+    cells = dict(kit)
+    cells[lab.name] = lab
     widths = {n: kitdrc.width_dbu(ly, c) for n, c in cells.items()}
-    seq = [KIT[0], cell, KIT[1], cell, cell, KIT[0], cell, KIT[1]]
+    seq = [KIT[0], lab.name, KIT[1], lab.name, lab.name, KIT[0], lab.name, KIT[1]]
     h = int(round(T["row_h"] / ly.dbu))
-    top_name = "abut_" + cell
-    top = ly.create_cell(top_name)
     for r, o in enumerate(ORIENT):
         row = seq[r:] + seq[:r]
         x = 0
         for n in row:
             place(top, cells[n], o, x, r * h, widths[n], h)
             x += widths[n]
+
+
+def build(cell, outdir):
+    """write the abutment array of one lab cell; result: (gds path, top name)"""
+    kit = kitdrc.read(kitdrc.kit_gds())
+    lab = kitdrc.read(os.path.join(kitdrc.ROOT, "build", "gds", cell + ".gds"))
+    ly = db.Layout()
+    ly.dbu = kit.dbu
+    kc = {n: kitdrc.copy_cell(ly, kit, n) for n in KIT}
+    lc = kitdrc.copy_cell(ly, lab, cell)
+    top_name = "abut_" + cell
+    top = ly.create_cell(top_name)
+    fill(ly, top, lc, kc)
     os.makedirs(outdir, exist_ok=True)
     path = os.path.join(outdir, top_name + ".gds")
     ly.write(path)

@@ -14,10 +14,11 @@ Usage (KLayout Python, $PYTHON_EXE):
    celab_tapless (build/tapreach/tapless.gds). It keeps its NMOS (N+ Activ in
    the substrate) and PMOS (P+ Activ in NWell), so the latch-up rules LU.a and
    LU.b apply to it; alone, with no tie, it must fail them (checked).
-2. Rows  celab_tap_1 | n x celab_tapless | celab_tap_1  for several n, each
-   run through the kit DRC (run_drc.py --no_density), 4 at a time, searching
-   for the largest n with 0 errors; the next n must fail with LU.a/LU.b only
-   (proves the rule runs).
+2. Rows  celab_tap_1 | n x celab_tapless | celab_tap_1  for every n of
+   0..64 and the tapless cell alone, all in one batched run of the kit DRC
+   (checks/batchdrc.py: run_drc.py --no_density once, markers given to their
+   row): the largest n with 0 errors; the next n must fail with LU.a/LU.b
+   only (proves the rule runs).
 3. Writes build/tap_reach.txt: the source cell, every run (n, distances,
    errors by rule) and the result lines
      TAPREACH pass_n=<n> tap_to_tap_um=<d> gap_um=<g> fail_n=<n+1> ...
@@ -31,8 +32,22 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import celab_tech  # noqa: E402
+import batchdrc  # noqa: E402
 import kitdrc  # noqa: E402
 import klayout.db as db  # noqa: E402
+
+
+def drc_batch(jobs, run_dir):
+    """jobs [(name, gds, top)] in one batched kit DRC run;
+    result: {name: (count, {rule: count})}"""
+    res, _ = batchdrc.run([(n, "alone", g, t) for n, g, t in jobs], run_dir)
+    out = {}
+    for name, marks in res:
+        rules = {}
+        for m in marks:
+            rules[m[0]] = rules.get(m[0], 0) + 1
+        out[name] = (len(marks), rules)
+    return out
 
 TAP = "celab_tap_1"
 BASE = os.path.join(kitdrc.ROOT, "build", "tapreach")
@@ -111,11 +126,12 @@ def verify(n, src):
     """rows of n and n+1 tapless cells: n must pass, n+1 fail with LU only.
     Prints one line per row and returns 0 when both behave."""
     tapless = make_tapless(src)
-    rows = [make_row(k, tapless) for k in (n, n + 1)]
-    res = kitdrc.run_many([(r[0], r[1], os.path.join(BASE, "n%d" % k, "drc")) for r, k in zip(rows, (n, n + 1))])
-    for r, k, (cnt, rules, _) in zip(rows, (n, n + 1), res):
+    rows = {k: make_row(k, tapless) for k in (n, n + 1)}
+    res = drc_batch([("n%d" % k, r[0], r[1]) for k, r in rows.items()], os.path.join(BASE, "verify"))
+    for k, r in rows.items():
+        cnt, rules = res["n%d" % k]
         print("RUN n=%d tap_to_tap_um=%.3f gap_um=%.3f errors=%d %s" % (k, r[2] * r[4], r[3] * r[4], cnt, kitdrc.summary(rules)))
-    return 0 if res[0][0] == 0 and res[1][0] > 0 and lu_only(res[1][1]) else 1
+    return 0 if res["n%d" % n][0] == 0 and res["n%d" % (n + 1)][0] > 0 and lu_only(res["n%d" % (n + 1)][1]) else 1
 
 
 def digest(src):
@@ -150,41 +166,27 @@ def main(argv):
     src = argv[1] if len(argv) > 1 else "celab_decap_1"
     tapless = make_tapless(src)
     log = []
-    runs = {}
-
-    def evaluate(ns):
-        ns = [n for n in ns if n not in runs]
-        rows = {n: make_row(n, tapless) for n in ns}
-        res = kitdrc.run_many([(rows[n][0], rows[n][1], os.path.join(BASE, "n%d" % n, "drc")) for n in ns])
-        for n, (cnt, rules, _) in zip(ns, res):
-            _, _, t2t, gap, dbu = rows[n]
-            runs[n] = (cnt, rules, t2t * dbu, gap * dbu)
-            log.append("RUN n=%d tap_to_tap_um=%.3f gap_um=%.3f errors=%d %s"
-                       % (n, t2t * dbu, gap * dbu, cnt, kitdrc.summary(rules)))
-            print(log[-1], flush=True)
-
+    hi = 64                   # the longest row: it must fail
+    rows = {n: make_row(n, tapless) for n in range(hi + 1)}
+    jobs = [("n%d" % n, r[0], r[1]) for n, r in rows.items()] + [("tapless", tapless, "celab_tapless")]
+    res = drc_batch(jobs, os.path.join(BASE, "sweep"))
     # the tapless cell alone must fail LU: the rule really runs on it
-    cnt, rules, _ = kitdrc.run_drc(tapless, "celab_tapless", os.path.join(BASE, "tapless_drc"))
+    cnt, rules = res["tapless"]
     log.append("TAPLESS %s alone errors=%d %s" % (src, cnt, kitdrc.summary(rules)))
-    print(log[-1], flush=True)
-    lo, hi = 0, 64            # lo: known pass (0 = taps side by side, checked below), hi: known fail
-    evaluate([0, 16, 32, hi])
-    if runs[0][0] != 0 or runs[hi][0] == 0:
-        ok = False
-    else:
-        ok = True
-        for n in sorted(runs):
-            if runs[n][0] == 0:
-                lo = max(lo, n)
+    runs = {}
+    for n, (_, _, t2t, gap, dbu) in rows.items():
+        cnt, rules = res["n%d" % n]
+        runs[n] = (cnt, rules, t2t * dbu, gap * dbu)
+        log.append("RUN n=%d tap_to_tap_um=%.3f gap_um=%.3f errors=%d %s"
+                   % (n, t2t * dbu, gap * dbu, cnt, kitdrc.summary(rules)))
+    print("\n".join(log), flush=True)
+    # n = 0 (taps side by side) must pass and the longest row fail; the
+    # result is the last passing n before the first failing one
+    ok = runs[0][0] == 0 and runs[hi][0] > 0
+    if ok:
         hi = min(n for n in runs if runs[n][0] > 0)
-        while hi - lo > 1:
-            step = (hi - lo) / 5.0
-            cand = sorted({min(hi - 1, max(lo + 1, int(round(lo + step * k)))) for k in range(1, 5)})
-            evaluate(cand)
-            for n in cand:
-                if runs[n][0] == 0 and lo < n < hi:
-                    lo = n
-            hi = min(n for n in runs if runs[n][0] > 0 and n > lo)
+        lo = hi - 1
+        ok = all(runs[n][0] > 0 for n in runs if n > hi)
     lines = ["DIGEST %s" % digest(src),
              "# tap reach of %s measured with the kit DRC (run_drc.py --no_density)" % TAP,
              "# rows: %s | n x celab_tapless (%s with its ties removed) | %s" % (TAP, src, TAP),
@@ -197,7 +199,7 @@ def main(argv):
                      % (lo, p[2], p[3], hi, f[2], f[3], kitdrc.summary(f[1]), f[3] - p[3]))
         st = 0
     else:
-        lines.append("TAPREACH undetermined (n=0 must pass and n=64 fail with LU rules only; see runs)")
+        lines.append("TAPREACH undetermined (n=0 must pass, n=64 fail, every row past the first failing one fail, with LU rules only; see runs)")
         st = 1
     with open(os.path.join(kitdrc.ROOT, "build", "tap_reach.txt"), "w") as fh:
         fh.write("\n".join(lines) + "\n")

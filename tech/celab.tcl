@@ -187,3 +187,6 @@ set ::celab::T(char_cons_bisect) 10            ;# setup/hold bisection steps: 7 
 set ::celab::T(char_cons_settle) 3.0           ;# ns, setup/hold bench: time after the last edge before the final Q check (canary clock->Q at mos_ss 1.08 V with load index 3 is at most 1.21 ns, at a 2.5 ns clock slew)
 set ::celab::T(meas_delay_th)  0.50            ;# kit Liberty input/output_threshold_pct (50 %); celab_mtrng_1 resolves from mid-rail: its transition is measured from halfway between this and the far slew threshold
 set ::celab::T(char_t0)        0.5             ;# ns, quiet time at the start of a setup/hold deck before its first edge (the DC point holds; as t1 of the delay decks)
+#--- batched kit DRC (checks/batchdrc.py) -----------------------------------
+set ::celab::T(batch_gap)      100.0           ;# um between two cells in one batched DRC layout: > Padb.b 70 (SBumpPad space), the largest distance any rule of the kit's DRC docs measures between shapes (LU.a/LU.b tie reach is 20)
+set ::celab::T(drc_batch_min)  12              ;# jobs at least in one batched run: a run costs ~20 s CPU fixed and ~2 s a cell (measured), so a split pays only past ~10 cells a run

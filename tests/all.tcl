@@ -2,7 +2,9 @@
 # Usage: tclsh tests/all.tcl ?pattern...?   (pattern matches test file names)
 # Each .test file runs in a child tclsh so that one file cannot break another;
 # CELAB_TEST_JOBS files (default 2) run at once, their output printed whole
-# when each ends. The last line is "N passed, N failed" (CI reads it).
+# when each ends. A skipped test counts as failed unless its name stands in
+# the "where tested" column of UNMET.md (the one list of figures not yet met),
+# which is printed before the last line, "N passed, N failed" (CI reads it).
 set ::T0 [clock milliseconds]
 set here [file dirname [file normalize [info script]]]
 set pats [expr {[llength $argv] ? $argv : "*"}]
@@ -11,6 +13,17 @@ foreach p $pats { foreach f [glob -nocomplain [file join $here $p.test]] { lappe
 set files [lsort -unique $files]
 set jobs [expr {[info exists ::env(CELAB_TEST_JOBS)] ? $::env(CELAB_TEST_JOBS) : 2}]
 set passed 0; set failed 0; set bad {}; set running 0
+
+# unmet_names: is a test named in the "where tested" column of UNMET.md?
+proc unmet_names {name} {
+    set p [file join $::here .. UNMET.md]
+    if {![file exists $p]} { return 0 }
+    set f [open $p]; set x [read $f]; close $f
+    foreach l [split $x \n] {
+        if {[regexp {^\|.*\|([^|]*)\|\s*$} $l -> where] && $name in [regexp -all -inline {[A-Za-z0-9_.:-]+} $where]} { return 1 }
+    }
+    return 0
+}
 
 proc finish {f chan t0} {
     global passed failed bad running
@@ -22,6 +35,13 @@ proc finish {f chan t0} {
     set p 0; set q 0
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> tot p s q]} {
         set q 1; puts "[file tail $f]: no tcltest summary (crashed?)"
+    }
+    # skipped tests (tcltest -verbose s: "++++ <name> SKIPPED: <constraint>")
+    foreach {- name why} [regexp -all -inline -line {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $out] {
+        if {![unmet_names $name]} {
+            puts "[file tail $f]: $name SKIPPED ($why) but UNMET.md has no row naming it: counted as failed"
+            incr q
+        }
     }
     incr passed $p; incr failed $q
     if {$q} { lappend bad [file tail $f] }
@@ -43,6 +63,15 @@ foreach f $files {
 }
 while {$running > 0} { vwait running }
 if {[llength $bad]} { puts "failing files: [join $bad {, }]" }
+# the one list of figures not yet met, printed in every run
+set p [file join $here .. UNMET.md]
+if {[file exists $p]} {
+    set f [open $p]; set x [read $f]; close $f
+    set rows [llength [regexp -all -inline -line {^\| (?!what \||---)} $x]]
+    puts "---- UNMET.md: $rows figure(s) not yet met ----"
+    puts [string trim [join [lmap l [split $x \n] { expr {[string match "|*" $l] ? $l : [continue]} }] \n]]
+    puts "----"
+}
 puts [format "test time: %.0f s" [expr {([clock milliseconds] - $::T0) / 1000.0}]]
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -13,3 +13,6 @@ foreach f [lsort [glob -nocomplain [file join $::ROOT tcl celab *.tcl]]] {
 proc celab {args} { exec tclsh $::CELAB {*}$args 2>@1 }
 # cells: the lab cells that exist
 proc cells {} { ::celab::main::cells }
+# skipped tests are printed ("++++ <name> SKIPPED: <constraint>"): tests/all.tcl
+# fails any whose name has no row in UNMET.md
+::tcltest::configure -verbose [concat [::tcltest::configure -verbose] skip]

@@ -12,55 +12,28 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set CASES [file join $::ROOT tests cases]
 set WORK [file join $::ROOT build grade-cases]
 set KITGDS [::celab::grade::kitgds]
+proc read_dict {path} { set f [open $path]; set x [read $f]; close $f; return [string trim $x] }
 
 # staff references: every cell with a generator
 set REFCELLS {}
 foreach c [cells] { if {[file exists [file join $::ROOT cells $c $c.tcl]]} { lappend REFCELLS $c } }
 
 #-----------------------------------------------------------------------
-# grade_batch: run bin/celab grade on many submissions, a few at once
-#   jobs   list of {key cell file}
+# grade_batch: ::celab::grade::batch (built up to DRC one a core, one
+#       batched kit DRC of all, then the rest) on many submissions
+#   jobs   list of {key cell file}; key's scratch folder is $WORK/runs/<key>
 # result: dict key -> dict status <exit> out <stdout+stderr> line <last line>
-#         report <report.md text or "">
+#         report <report.md text or ""> dir <scratch folder>
 #-----------------------------------------------------------------------
-proc grade_batch {jobs {parallel 4}} {
-    set res [dict create]
-    set running [dict create]
-    set ::gb_done {}
-    while {[llength $jobs] || [dict size $running]} {
-        while {[llength $jobs] && [dict size $running] < $parallel} {
-            lassign [lindex $jobs 0] key cell file
-            set jobs [lrange $jobs 1 end]
-            set ch [open |[list [info nameofexecutable] $::CELAB grade $cell $file 2>@1] r]
-            fconfigure $ch -blocking 0
-            set ::gb_buf($ch) ""
-            dict set running $ch $key
-            fileevent $ch readable [list gb_read $ch]
-        }
-        vwait ::gb_done
-        foreach {ch st} $::gb_done {
-            set key [dict get $running $ch]
-            dict unset running $ch
-            set out $::gb_buf($ch)
-            unset ::gb_buf($ch)
-            set rep ""
-            if {[regexp -line {^report: (\S+)} $out -> p] && [file exists $p]} {
-                set f [open $p]; set rep [read $f]; close $f
-            }
-            dict set res $key [dict create status $st out $out \
-                line [lindex [split [string trim $out] \n] end] report $rep]
-        }
-        set ::gb_done {}
+proc scratch {key} { file join $::WORK runs [string map {: _ / _} $key] }
+proc grade_batch {jobs} {
+    set res [::celab::grade::batch [lmap j $jobs { list {*}$j [scratch [lindex $j 0]] }]]
+    dict for {key r} $res {
+        set p [file join [scratch $key] report.md]
+        dict set res $key report [expr {[file exists $p] ? [read_dict $p] : ""}]
+        dict set res $key dir [scratch $key]
     }
     return $res
-}
-proc gb_read {ch} {
-    append ::gb_buf($ch) [read $ch]
-    if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        set st [catch {close $ch}]
-        lappend ::gb_done $ch $st
-    }
 }
 
 #-----------------------------------------------------------------------
@@ -94,7 +67,6 @@ proc expect_ok {r exp} {
     if {[dict get $exp reason] ne "" && [string first [dict get $exp reason] $reason] < 0} { lappend bad "reason \"$reason\"" }
     return [expr {[llength $bad] ? "[join $bad {; }] (wanted [dict get $exp grade] [dict get $exp check] \"[dict get $exp reason]\")" : "ok"}]
 }
-proc read_dict {path} { set f [open $path]; set x [read $f]; close $f; return [string trim $x] }
 
 # ---- prepare every submission, then grade them all in one batch ----------
 file delete -force $WORK
@@ -157,7 +129,7 @@ puts "grade.test: [llength $jobs] grades in [expr {[clock seconds] - $t0}] s"
 set GDSDIR [file join $WORK gds]
 file mkdir $GDSDIR
 # (any grade of celab_tap_1 builds the staff reference in its scratch ref/)
-set refscratch [file join $::ROOT build grade celab_tap_1 empty.tcl ref]
+set refscratch [file join [scratch ref:celab_tap_1] ref]
 exec $::env(PYTHON_EXE) [file join $CASES hostile make_gds.py] \
     [file join $refscratch gds celab_tap_1.gds] celab_tap_1 $KITGDS $GDSDIR
 file copy -force [file join $refscratch mag celab_tap_1.mag] [file join $GDSDIR refcopy.mag]
@@ -206,7 +178,7 @@ foreach c {celab_tap_1 celab_decap_1} {
         list [dict get $r status] [lindex [verdict $r] 0] [string match "*generator in a safe interpreter*" [dict get $r report]]
     } -result {0 pass 1}
     test grade-2.$c.png "the report of $c has the layout's picture" -constraints pngpy -body {
-        file exists [file join $::ROOT build grade $c student_$c.tcl $c.png]
+        file exists [file join [scratch student:$c] $c.png]
     } -result 1
 }
 dict for {name v} $HOSTILE {
@@ -260,20 +232,44 @@ test grade-6.2 {every grade wrote report.md with the table in its own scratch fo
     set bad
 } -result {}
 
-test grade-7.1 {grade-all: a folder of three students, summary.md and summary.csv} -setup {
+# csv_rows: the rows of a summary.csv (after its header), first four fields
+proc csv_rows {path} {
+    lmap r [lrange [split [read_dict $path] \n] 1 end] { lrange [split $r ,] 0 3 }
+}
+test grade-7.1 {grade-all: files and per-student subfolders, -out, summary.md and .csv with the failing check and its reason} -setup {
     set d [file join $WORK class]
+    file delete -force $d [file join $WORK classout]
+    file mkdir $d $d/bob $d/dave $d/erin
+    file copy [file join $::ROOT cells celab_tap_1 celab_tap_1.tcl] $d/alice.tcl
+    file copy [file join $CASES hostile syntax.tcl] $d/bob/nand.tcl
+    file copy [file join $CASES hostile text.notgds] $d/carol.gds
+    file copy [file join $CASES hostile syntax.tcl] $d/dave/a.tcl
+    file copy [file join $CASES hostile empty.tcl] $d/dave/b.tcl
+} -body {
+    set out [exec tclsh $::CELAB grade-all celab_tap_1 $d -out [file join $WORK classout] 2>@1]
+    set csv [file join $WORK classout summary.csv]
+    set md [read_dict [file join $WORK classout summary.md]]
+    list [csv_rows $csv] [regexp {\| bob \| fail \| - \| build \| Tcl error} $md] \
+        [regexp {\| dave \| fail \| - \| intake \| more than one submission file: a.tcl, b.tcl} $md] \
+        [regexp {\| erin \| fail \| - \| intake \| no .tcl, .mag or .gds file} $md] \
+        [file exists [file join $WORK classout alice report.md]]
+} -result {{{alice pass 2 -} {bob fail - build} {carol fail - intake} {dave fail - intake} {erin fail - intake}} 1 1 1 1}
+
+test grade-7.2 {grade-all without -out: each class run gets its own folder; make's build/grade is not touched} -setup {
+    set d [file join $WORK class2]
     file delete -force $d
     file mkdir $d
-    file copy [file join $::ROOT cells celab_tap_1 celab_tap_1.tcl] $d/alice.tcl
-    file copy [file join $CASES hostile syntax.tcl] $d/bob.tcl
-    file copy [file join $CASES hostile text.notgds] $d/carol.gds
+    file copy [file join $CASES hostile syntax.tcl] $d/zoe.tcl
+    set mk [file join $::ROOT build grade celab_tap_1]
+    set before [lsort [glob -nocomplain -directory $mk *]]
 } -body {
-    set out [exec tclsh $::CELAB grade-all celab_tap_1 $d 2>@1]
-    set f [open [file join $::ROOT build grade celab_tap_1 summary.csv]]; set csv [read $f]; close $f
-    set rows [lrange [split [string trim $csv] \n] 1 end]
-    list [llength $rows] [lmap r $rows { lrange [split $r ,] 0 1 }] \
-        [file exists [file join $::ROOT build grade celab_tap_1 summary.md]] \
-        [lindex [split [lindex $rows 1] ,] 3] [lindex [split [lindex $rows 2] ,] 3]
-} -result {3 {{alice pass} {bob fail} {carol fail}} 1 build intake}
+    set o1 [exec tclsh $::CELAB grade-all celab_tap_1 $d 2>@1]
+    set o2 [exec tclsh $::CELAB grade-all celab_tap_1 $d 2>@1]
+    regexp -line {^summary: (\S+)} $o1 -> s1
+    regexp -line {^summary: (\S+)} $o2 -> s2
+    list [expr {$s1 ne $s2}] [file exists $s1] [file exists $s2] \
+        [string match [file join $::ROOT build class celab_tap_1]/* $s1] \
+        [expr {[lsort [glob -nocomplain -directory $mk *]] eq $before}]
+} -result {1 1 1 1 1}
 
 cleanupTests

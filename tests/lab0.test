@@ -2,49 +2,15 @@
 # LVS in both engines, abutment with kit cells, tap reach, benches, and damaged
 # copies that each check must fail.
 #
-# The slow runs (kit DRC ~10 s each: DRC, abutment, spacing damage, tap rows;
-# LVS ~5 s) are started first, 4 at a time (T(char_jobs) if set), and the
-# tests then read their results. A cell is rebuilt only when its GDS is older
+# The slow runs come first: LVS (~5 s a cell) one a core, and one batched kit
+# DRC (checks/batchdrc.py) of every cell alone, in its abutment array and with
+# its spacing damage; the tests then read their results. A cell is rebuilt only when its GDS is older
 # than its sources, and a DRC/LVS result line saved by bin/celab after the GDS
 # was written is reused; LAB0_FRESH=1 rebuilds and re-runs all.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set PY $::env(PYTHON_EXE)
 set B  [file join $::ROOT build]
-
-#-----------------------------------------------------------------------
-# pool: run commands in parallel, at most n at once
-#   jobs  dict key -> command list (run with exec semantics, stderr merged)
-#   n     parallel runs
-# result: dict key -> {status output}
-#-----------------------------------------------------------------------
-proc pool {jobs n} {
-    set ::pool_res [dict create]
-    set ::pool_run 0
-    set keys [dict keys $jobs]
-    while {[llength $keys] || $::pool_run} {
-        while {[llength $keys] && $::pool_run < $n} {
-            set k [lindex $keys 0]; set keys [lrange $keys 1 end]
-            set ch [open "|[dict get $jobs $k] 2>@1" r]
-            fconfigure $ch -blocking 0
-            set ::pool_out($ch) ""
-            incr ::pool_run
-            fileevent $ch readable [list pool_read $ch $k]
-        }
-        vwait ::pool_run
-    }
-    return $::pool_res
-}
-proc pool_read {ch k} {
-    append ::pool_out($ch) [read $ch]
-    if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        set st [catch {close $ch}]
-        dict set ::pool_res $k [list $st $::pool_out($ch)]
-        unset ::pool_out($ch)
-        incr ::pool_run -1
-    }
-}
 
 # line: the first line of text matching a regexp, or ""
 proc line {text re} {
@@ -100,33 +66,38 @@ if {[file exists $reach]} {
     regexp {TAPREACH pass_n=(\d+) tap_to_tap_um=([0-9.]+)} $rtext -> PASS_N REACH
 }
 
-#--- the slow runs, in parallel ----------------------------------------
+#--- the slow runs: LVS in parallel, every kit DRC in one batch -----------
+# (each cell alone, in its abutment array, and its spacing damage: a Metal1
+#  gap cut below M1.b by checks/damage_gds.py)
 set jobs [dict create]
+set djobs {}
 foreach c $CELLS {
-    if {[set x [fresh $c drc]] ne ""} { set CACHED(drc,$c) [list 0 $x] } else {
-        dict set jobs drc,$c [list tclsh $::CELAB drc $c]
-    }
     if {[set x [fresh $c lvs]] ne ""} { set CACHED(lvs,$c) [list 0 $x] } else {
         dict set jobs lvs,$c [list tclsh $::CELAB lvs $c]
     }
-    dict set jobs abut,$c  [list $PY [file join $::ROOT checks abut.py] $c]
-    # spacing damage: a Metal1 gap cut below M1.b, then the kit DRC on it
     set dg [file join $B lab0dmg spacing $c.gds]
-    dict set jobs sp,$c [list tclsh $::CELAB spacing-drc $c $dg]
+    file mkdir [file dirname $dg]
+    dict set jobs sp,$c [list $PY [file join $::ROOT checks damage_gds.py] spacing [file join $B gds $c.gds] $c $dg]
+    lappend djobs [list drc,$c alone [file join $B gds $c.gds] $c] [list abut,$c abut [file join $B gds $c.gds] $c] \
+                  [list sp,$c alone $dg $c]
 }
 if {$PASS_N ne ""} {
     dict set jobs taprow [list $PY [file join $::ROOT checks tap_reach.py] --verify $PASS_N]
 }
-set jobs_n [expr {[info exists ::celab::T(char_jobs)] ? $::celab::T(char_jobs) : 4}]
-set R [pool $jobs $jobs_n]
+set R [::celab::main::pool $jobs]
 foreach k [array names CACHED] { dict set R $k $CACHED($k) }
-puts "lab0: [dict size $jobs] slow runs ([array size CACHED] DRC/LVS results reused) in [expr {[clock seconds] - $t0}] s"
+set D [::celab::main::drc_batch $djobs [file join $B lab0drc]]
+puts "lab0: [dict size $jobs] runs ([array size CACHED] LVS results reused) and one batched DRC of [llength $djobs] layouts in [expr {[clock seconds] - $t0}] s"
+# drcline: a batched DRC result as "<what> <cell> <count> <rules>"
+proc drcline {what key c} {
+    set r [dict get $::D $key]
+    return [string trim "$what $c [dict get $r count] [join [dict get $r rules] ,]"]
+}
 
 #--- per cell ----------------------------------------------------------
 foreach c $CELLS {
     test lab0-drc-$c "$c: kit DRC 0 errors" -body {
-        lassign [dict get $R drc,$c] st out
-        string trim [line $out {^DRC }]
+        drcline DRC drc,$c $c
     } -result "DRC $c 0"
 
     test lab0-template-$c "$c: template check passes" -body {
@@ -135,8 +106,7 @@ foreach c $CELLS {
     } -result {1 {}}
 
     test lab0-abut-$c "$c: abutment array with kit inv_1/nand2_1 (N, FS, FN, S rows) 0 errors" -body {
-        lassign [dict get $R abut,$c] st out
-        string trim [line $out {^ABUT }]
+        drcline ABUT abut,$c $c
     } -result "ABUT $c 0"
 
     # LVS: a cell whose Magic extraction has devices must match in both
@@ -163,7 +133,7 @@ foreach c $CELLS {
 
     test lab0-dmg-spacing-$c "$c: a Metal1 gap cut below M1.b is caught by the kit DRC" -body {
         lassign [dict get $R sp,$c] st out
-        list [regexp {DAMAGE spacing} $out] [regexp -line {^DRC \S+ [1-9]\d* .*M1\.b} $out]
+        list [regexp {DAMAGE spacing} $out] [regexp {^DRC \S+ [1-9]\d* .*M1\.b} [drcline DRC sp,$c $c]]
     } -result {1 1}
 
     # template damages: each made from the built GDS, each must fail with its reason

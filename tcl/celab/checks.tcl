@@ -70,3 +70,25 @@ proc ::celab::cmd::spacing-drc {cell out} {
     puts "DRC $cell [dict get $r count] [join [dict get $r rules] ,]"
     return
 }
+
+#-----------------------------------------------------------------------
+# cmd::release: bin/celab release <version>: tag v<version> on HEAD, refused
+#       while UNMET.md (the one list of figures not yet met) has a row or the
+#       work tree has uncommitted changes
+# result: none; an error naming what stops the release
+#-----------------------------------------------------------------------
+proc ::celab::cmd::release {args} {
+    if {[llength $args] != 1 || ![regexp {^[0-9][0-9A-Za-z.-]*$} [lindex $args 0]]} {
+        error "usage: celab release <version> (make release VERSION=x.y.z)"
+    }
+    set root $::celab::main::root
+    set f [open [file join $root UNMET.md]]; set x [read $f]; close $f
+    set rows [regexp -all -inline -line {^\| (?!what \||---).*$} $x]
+    if {[llength $rows]} {
+        error "release refused: UNMET.md lists [llength $rows] figure(s) not yet met:\n[join $rows \n]"
+    }
+    if {[exec git -C $root status --porcelain] ne ""} { error "release refused: uncommitted changes" }
+    exec git -C $root tag -a v[lindex $args 0] -m "celab13 [lindex $args 0]"
+    puts "tagged v[lindex $args 0]"
+    return
+}

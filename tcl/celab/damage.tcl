@@ -11,7 +11,8 @@
 # copy the netgen and simulation checks need is that GDS read back by Magic
 # (gds read; save), so one edit feeds every check. The checks are the project's
 # own procs, never re-implemented here:
-#   DRC        ::celab::main::drc (kit run_drc.py --no_density); caught = M1.b reported
+#   DRC        ::celab::main::drc_batch (kit run_drc.py --no_density, every copy
+#              in one batched run); caught = M1.b reported
 #   LVS        ::celab::main::lvs_klayout (kit run_lvs.py) and ::celab::main::extract
 #              + ::celab::main::lvs_netgen; caught = no match
 #   simulation ::celab::sim::check on the damaged extraction, typical corner only
@@ -215,16 +216,8 @@ proc ::celab::damage::job {damage cell args} {
         if {[catch {
             switch -- $c {
                 drc {
-                    set x [::celab::main::drc $gds $cell [file join $d drc]]
-                    set n [dict get $x count]
-                    set rules [dict get $x rules]
-                    if {$damage eq "none"} {
-                        row $damage $cell $c [expr {$n ? "fail" : "pass"}] "$n errors [join $rules ,]"
-                    } else {
-                        # caught only when the rule the damage breaks is reported
-                        set hit [expr {"M1.b" in $rules}]
-                        row $damage $cell $c [expr {$hit ? "fail" : "pass"}] "$how; DRC: $n errors [join $rules ,]"
-                    }
+                    # judged after the pool, in one batched kit DRC (drc_rows)
+                    row $damage $cell $c batch [list $gds $how]
                 }
                 lvs_klayout {
                     set x [::celab::main::lvs_klayout $gds $cdl $cell [file join $d lvs_klayout]]
@@ -258,6 +251,38 @@ proc ::celab::damage::job {damage cell args} {
             row $damage $cell $c error $err
         }
     }
+}
+
+#-----------------------------------------------------------------------
+# drc_rows: the DRC rows the jobs left for the batch ("batch" status with
+#       {gds how}), judged in one ::celab::main::drc_batch of all copies
+#   rows   pool result rows {damage cell check status detail}
+# result: the rows, DRC ones judged: undamaged copy: fail on any error;
+#         spacing damage: caught ("fail") only when M1.b is reported
+#-----------------------------------------------------------------------
+proc ::celab::damage::drc_rows {rows} {
+    set jobs {}
+    foreach r $rows {
+        lassign $r dmg cell chk st det
+        if {$st eq "batch"} { lappend jobs [list $dmg.$cell alone [lindex $det 0] $cell] }
+    }
+    if {![llength $jobs]} { return $rows }
+    set b [::celab::main::drc_batch $jobs [file join [root] build damage drc-batch]]
+    set out {}
+    foreach r $rows {
+        lassign $r dmg cell chk st det
+        if {$st eq "batch"} {
+            set x [dict get $b $dmg.$cell]
+            set n [dict get $x count]; set rules [dict get $x rules]
+            if {$dmg eq "none"} {
+                set r [list $dmg $cell $chk [expr {$n ? "fail" : "pass"}] "$n errors [join $rules ,]"]
+            } else {
+                set r [list $dmg $cell $chk [expr {"M1.b" in $rules ? "fail" : "pass"}] "[lindex $det 1]; DRC: $n errors [join $rules ,]"]
+            }
+        }
+        lappend out $r
+    }
+    return $out
 }
 
 #-----------------------------------------------------------------------
@@ -475,7 +500,7 @@ proc ::celab::damage::run {{cells {}} {n 4}} {
     # the slow DRC jobs first so the pool ends together
     set jobs [concat [lsearch -all -inline -index 0 $jobs spacing] [lsearch -all -inline -index 0 $jobs none] \
                   [lsearch -all -inline -not -regexp -index 0 $jobs {^(spacing|none)$}]]
-    set res [pool $jobs $n]
+    set res [drc_rows [pool $jobs $n]]
     foreach row $res {
         lassign $row dmg c chk st det
         set R($dmg,$c,$chk) [list $st $det]

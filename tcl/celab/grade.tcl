@@ -3,7 +3,8 @@
 #   celab grade <cell> <file>          grade one submission (.tcl generator, .mag or .gds)
 #   celab grade-all <cell> <folder>    grade every file of a folder, a few at once
 #
-# Each submission is graded in its own scratch folder build/grade/<cell>/<name>/:
+# Each submission is graded in its own scratch folder build/grade/<cell>/<name>/
+# (or -out DIR):
 # nothing outside it is written.  Steps (the first failing one decides):
 #   intake    file type by content (GDS HEADER record, "magic" header, text)
 #   build     .tcl: run in a safe child interpreter inside Magic (layout
@@ -12,7 +13,9 @@
 #             kit cells are checked on the resulting GDS (checks/grade_gds.py)
 #   template  shapes, size against a row, pins against the reference's pins,
 #             checks/template_check.py
-#   drc       kit run_drc.py --no_density
+#   drc       kit run_drc.py --no_density on the cell alone
+#   abut      the same on the cell abutted with kit cells in N, FS, FN, S rows
+#             (both runs one batch, checks/batchdrc.py; grade-all batches a class)
 #   lvs       kit run_lvs.py against cells/<cell>/<cell>.cdl, then Magic
 #             extraction + netgen, and the extracted ports
 #   sim       ::celab::sim::check on the parasitic netlist (tcl/celab/sim.tcl)
@@ -26,7 +29,6 @@ namespace eval ::celab::grade {
     variable gen_seconds 10        ;# wall time of the generator's Tcl in the safe interp
     variable gen_commands 2000000  ;# Tcl commands the generator may run
     variable magic_seconds 60      ;# watchdog on any Magic process of the grader
-    variable parallel 3            ;# grade-all: submissions graded at once (4 cores)
     # commands a generator may not call (hidden in the safe interp or removed)
     variable refused {exec open file socket source load unload cd pwd glob exit
         fconfigure encoding interp after vwait update fcopy chan close read gets
@@ -370,14 +372,54 @@ proc ::celab::grade::row {check result reason {figures ""}} {
 proc ::celab::grade::ms {t0} { return [format "%.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]] }
 
 #-----------------------------------------------------------------------
-# grade: grade one submission
+# grade: grade one submission, as a list of named steps
 #   cell   lab cell name (cells/<cell>/ holds the staff reference)
 #   path   submitted file
+#   opts   -out DIR     scratch folder (default build/grade/<cell>/<file name>)
+#          -upto STEP   stop before STEP, state saved in DIR/state.tcl
+#                       (grade-all: every submission up to drc, one batched
+#                       DRC for all, then -resume)
+#          -resume      continue from DIR/state.tcl
 # result: dict grade fail|pass|pass-smaller sites <n|-> ref <m|-> rows <table>
-#         dir <scratch folder> first <first failing check or "">; writes
-#         <dir>/report.md (and <dir>/<cell>.png when checks/png.py exists)
+#         dir <scratch folder> first <first failing check or ""> ...; writes
+#         <dir>/report.md (and <dir>/<cell>.png); with -upto: the state dict
 #-----------------------------------------------------------------------
-proc ::celab::grade::grade {cell path} {
+proc ::celab::grade::grade {cell path args} {
+    variable steps
+    set o [dict merge {-out "" -upto "" -resume 0} $args]
+    if {[dict get $o -resume]} {
+        set st [slurp [file join [dict get $o -out] state.tcl]]
+    } else {
+        set st [start $cell $path [dict get $o -out]]
+    }
+    foreach s $steps {
+        if {$s in [dict get $st done]} { continue }
+        if {$s eq [dict get $o -upto]} {
+            spit [file join [dict get $st dir] state.tcl] $st
+            return $st
+        }
+        if {[dict get $st failed] ne ""} {
+            set r [list $s skipped "skipped (earlier failure)" [expr {$s eq "area" ? "ref=[dict get $st refsites]" : ""}]]
+        } else {
+            set t0 [clock milliseconds]
+            set r [step_$s st]
+            lset r 3 [string trimleft "[lindex $r 3]; [ms $t0]" "; "]
+            if {[lindex $r 1] in {fail "not available"}} { dict set st failed $s }
+        }
+        dict lappend st rows $r
+        dict lappend st done $s
+    }
+    return [finish st]
+}
+# the steps in order; step_<name> {stVar} returns the step's row
+namespace eval ::celab::grade { variable steps {intake build template drc abut lvs sim area} }
+
+#-----------------------------------------------------------------------
+# start: the scratch folder and the staff reference, built and measured
+#   cell path   as grade;  out  scratch folder or ""
+# result: the state dict every step reads and adds to
+#-----------------------------------------------------------------------
+proc ::celab::grade::start {cell path out} {
     set root $::celab::main::root
     if {![info exists ::celab::T(row_h)]} { source [file join $root tech celab.tcl] }
     if {![file exists [file join $root cells $cell $cell.tcl]]} {
@@ -385,308 +427,378 @@ proc ::celab::grade::grade {cell path} {
     }
     set path [file normalize $path]
     regsub -all {[^A-Za-z0-9_.-]} [file tail $path] _ name
-    set dir [file join $root build grade $cell $name]
+    set dir [expr {$out eq "" ? [file join $root build grade $cell $name] : [file normalize $out]}]
     file delete -force $dir
-    file mkdir $dir [file join $dir in] [file join $dir mag] [file join $dir gds] [file join $dir ref] [file join $dir log]
-    set rows {}
-    set sites -
-    set refsites -
-    set failed ""
-    set T0 [clock milliseconds]
-
-    # staff reference, built and measured in the scratch folder
+    foreach d {in mag gds ref log} { file mkdir [file join $dir $d] }
     set t0 [clock milliseconds]
     set rs [file join $dir ref build.tcl]
     spit $rs [ref_build_script $cell [file join $dir ref]]
     set r [magic $rs [file join $dir ref build.log]]
     if {![dict get $r ok]} { error "staff reference $cell does not build: [dict get $r reason]" }
     set refgds [file join $dir ref gds $cell.gds]
-    set refsites [::celab::main::sites_of $refgds $cell]
-    set refpins [ref_pins $cell $refgds]
-    set reftime [ms $t0]
+    return [dict create cell $cell path $path name $name dir $dir rows {} done {} failed "" \
+        sites - refsites [::celab::main::sites_of $refgds $cell] refpins [ref_pins $cell $refgds] \
+        reftime [ms $t0] T0 [clock milliseconds] type - facts {} gds [file join $dir gds $cell.gds] pex ""]
+}
 
-    # 1. intake
-    set t0 [clock milliseconds]
-    set in [intake $path]
-    set type [dict get $in type]
-    set ok [row intake [expr {[dict get $in ok] ? "pass" : "fail"}] [dict get $in reason] "[file tail $path]; [ms $t0]"]
-    if {!$ok} { set failed intake }
+#-----------------------------------------------------------------------
+# step_intake: the file's type by content, checked against its extension
+# result: row {intake pass|fail reason figures}
+#-----------------------------------------------------------------------
+proc ::celab::grade::step_intake {stv} {
+    upvar 1 $stv st
+    set in [intake [dict get $st path]]
+    dict set st type [dict get $in type]
+    return [list intake [expr {[dict get $in ok] ? "pass" : "fail"}] [dict get $in reason] [file tail [dict get $st path]]]
+}
 
-    # 2. build
-    set gds [file join $dir gds $cell.gds]
-    if {$failed eq ""} {
-        set t0 [clock milliseconds]
-        set copy [file join $dir in $name]
-        file copy -force $path $copy
-        set why ""
-        set trusted [expr {$path eq [file normalize [file join $root cells $cell $cell.tcl]]}]
-        switch -- $type {
-            tcl {
-                if {$trusted} {
-                    # the staff reference itself: staff code, built as bin/celab
-                    # build does (it may source a sibling reference's file);
-                    # the copy in ref/ was built that way a moment ago
-                    file copy -force [file join $dir ref mag $cell.mag] [file join $dir mag $cell.mag]
-                    file copy -force [file join $dir ref gds $cell.gds] $gds
-                } else {
-                    set s [file join $dir log build.tcl]
-                    spit $s [safe_build_script $cell $copy $dir]
-                    set r [magic $s [file join $dir log build.log]]
-                    if {![dict get $r ok]} { set why [dict get $r reason] }
-                }
-            }
-            mag {
-                set why [mag_outside $copy]
-                if {$why eq ""} {
-                    file copy -force $copy [file join $dir mag $cell.mag]
-                    set s [file join $dir log build.tcl]
-                    spit $s [mag_script $cell $dir]
-                    set r [magic $s [file join $dir log build.log]]
-                    if {![dict get $r ok]} { set why [dict get $r reason] }
-                }
-            }
-            gds {
-                file copy -force $copy $gds
-            }
-        }
-        if {$why eq "" && ![file exists $gds]} { set why "no GDS was written" }
-        set facts {}
-        if {$why eq ""} {
-            set facts [gds_facts $gds $cell]
-            if {[dict exists $facts error]} {
-                set why [dict get $facts error]
-            } elseif {$cell ni [dict get $facts cells]} {
-                set why "wrong top-cell name: top cell is \"[join [dict get $facts tops] {", "}]\", expected \"$cell\""
-            } elseif {[dict get $facts tops] ne [list $cell]} {
-                set why "top cells are \"[join [dict get $facts tops] {", "}]\": the file must hold one top cell \"$cell\""
-            } elseif {[llength [dict get $facts kit]]} {
-                set why "kit cell in the layout: [join [dict get $facts kit] {; }] (draw your own layout)"
-            }
-        }
-        if {$why eq "" && $type eq "gds"} {
-            # Magic's copy of the layout, for the extraction
+#-----------------------------------------------------------------------
+# step_build: the submission to <dir>/gds/<cell>.gds (and a Magic copy for
+#       the extraction); the GDS facts (top cell, kit cells) are checked
+# result: row {build pass|fail reason figures}
+#-----------------------------------------------------------------------
+proc ::celab::grade::step_build {stv} {
+    upvar 1 $stv st
+    dict with st {}
+    set copy [file join $dir in $name]
+    file copy -force $path $copy
+    set why ""
+    set trusted [expr {$path eq [file normalize [file join $::celab::main::root cells $cell $cell.tcl]]}]
+    switch -- $type {
+        tcl {
+            if {$trusted} {
+                # the staff reference itself, as bin/celab build makes it (ref/)
+                file copy -force [file join $dir ref mag $cell.mag] [file join $dir mag $cell.mag]
+                file copy -force [file join $dir ref gds $cell.gds] $gds
+            } else {
             set s [file join $dir log build.tcl]
-            spit $s [gds_script $cell $dir]
+            spit $s [safe_build_script $cell $copy $dir]
             set r [magic $s [file join $dir log build.log]]
             if {![dict get $r ok]} { set why [dict get $r reason] }
+            }
         }
-        set cells [expr {$facts ne "" && [dict exists $facts cells] ? [llength [dict get $facts cells]] : "-"}]
-        if {$why ne ""} {
-            row build fail $why [ms $t0]
-            set failed build
-        } else {
-            set how [expr {$type eq "tcl" ? ($trusted ? "staff generator (as bin/celab build)" : "generator in a safe interpreter") : "read by Magic"}]
-            row build pass "[string toupper $type] -> $cell.gds, $how" "cells=$cells; [ms $t0]"
+        mag {
+            set why [mag_outside $copy]
+            if {$why eq ""} {
+                file copy -force $copy [file join $dir mag $cell.mag]
+                set s [file join $dir log build.tcl]
+                spit $s [mag_script $cell $dir]
+                set r [magic $s [file join $dir log build.log]]
+                if {![dict get $r ok]} { set why [dict get $r reason] }
+            }
         }
-    } else {
-        row build skipped "skipped (earlier failure)"
+        gds { file copy -force $copy $gds }
     }
+    if {$why eq "" && ![file exists $gds]} { set why "no GDS was written" }
+    if {$why eq ""} {
+        dict set st facts [set facts [gds_facts $gds $cell]]
+        set why [facts_why $facts $cell]
+    }
+    if {$why eq "" && $type eq "gds"} {
+        # Magic's copy of the layout, for the extraction
+        set s [file join $dir log build.tcl]
+        spit $s [gds_script $cell $dir]
+        set r [magic $s [file join $dir log build.log]]
+        if {![dict get $r ok]} { set why [dict get $r reason] }
+    }
+    set f [dict get $st facts]
+    set ncells [expr {$f ne "" && [dict exists $f cells] ? [llength [dict get $f cells]] : "-"}]
+    if {$why ne ""} { return [list build fail $why ""] }
+    set how [expr {$type eq "tcl" ? ($trusted ? "staff generator (as bin/celab build)" : "generator in a safe interpreter") : "read by Magic"}]
+    return [list build pass "[string toupper $type] -> $cell.gds, $how" "cells=$ncells"]
+}
 
-    # 3. template
-    if {$failed eq ""} {
-        set t0 [clock milliseconds]
-        set why ""
-        set tfig ""
-        set hw [expr {$::celab::T(rail_w) / 2.0}]
-        set bb [dict get $facts bbox]
-        set bnd [dict get $facts boundary]
-        if {[dict get $facts shapes] == 0} {
-            set why "empty cell: no shapes under $cell"
-        } elseif {$bnd eq "-"} {
-            set why "no prBoundary ($::celab::T(boundary_layer)/$::celab::T(boundary_dtype)): the cell has no template outline"
-        } else {
-            lassign $bb x1 y1 x2 y2
-            set w [expr {[lindex $bnd 2] - [lindex $bnd 0]}]
-            set h [expr {$y2 - $y1}]
-            # the row: rails, NWell and pSD past the boundary by their template amounts
-            set ylo [expr {$::celab::T(vss_y) - $hw}]
-            set yhi [expr {max($::celab::T(nwell_y2), $::celab::T(vdd_y) + $hw)}]
-            set xm [expr {max($::celab::T(nwell_x_ext), $::celab::T(psd_x_ext))}]
-            set eps 1e-6
-            if {$h > 1.5 * $::celab::T(row_h) || $y1 < $ylo - $eps || $y2 > $yhi + $eps \
-                    || $x1 < [lindex $bnd 0] - $xm - $eps || $x2 > [lindex $bnd 2] + $xm + $eps} {
-                set why [format "layout x %.3f..%.3f y %.3f..%.3f does not fit the row (y %.3f..%.3f, boundary width %.3f um, row height %.2f um)" \
-                             $x1 $x2 $y1 $y2 $ylo $yhi $w $::celab::T(row_h)]
-                if {$h > 1.5 * $::celab::T(row_h)} { set why "cell far larger than a row: $why" }
-            }
-        }
-        if {$why eq ""} {
-            set have [dict get $facts pins]
-            set missing [lmap p $refpins { expr {$p in $have ? [continue] : $p} }]
-            set extra [lmap p $have { expr {$p in $refpins ? [continue] : $p} }]
-            if {[llength $missing] || [llength $extra]} {
-                set why "pins differ from the reference ([join $refpins { }]):"
-                if {[llength $missing]} { append why " missing [join $missing {, }]" }
-                if {[llength $extra]} { append why "[expr {[llength $missing] ? ";" : ""}] not in the reference [join $extra {, }]" }
-            }
-        }
-        if {$why eq ""} {
-            if {![file exists [file join $root checks template_check.py]]} {
-                set why "checks/template_check.py not available"
-                set tres "not available"
-            } else {
-                set t [::celab::checks::template $gds $cell]
-                set tfig "sites=[dict get $t sites]"
-                if {![dict get $t ok]} {
-                    set f [dict get $t fails]
-                    set why "template: [string range [lindex $f 0] 5 end]"
-                    if {[llength $f] > 1} { append why " (+[expr {[llength $f] - 1}] more)" }
-                    if {![llength $f]} { set why "template check failed: [lindex [split [string trim [dict get $t out]] \n] end]" }
-                } else {
-                    set sites [dict get $t sites]
-                    if {[regexp {tapless} [dict get $t out]]} { append tfig " tapless" }
-                }
-            }
-        }
-        if {$why ne ""} {
-            row template [expr {[info exists tres] ? $tres : "fail"}] $why [expr {$tfig eq "" ? [ms $t0] : "$tfig; [ms $t0]"}]
-            set failed template
-        } else {
-            row template pass "pins [join [dict get $facts pins] { }]" [expr {$tfig eq "" ? [ms $t0] : "$tfig; [ms $t0]"}]
-        }
-    } else {
-        row template skipped "skipped (earlier failure)"
+#-----------------------------------------------------------------------
+# facts_why: what is wrong with a built GDS's cells (top name, kit cells)
+#   facts  gds_facts dict;  cell  expected top cell
+# result: reason text, or "" when the file holds one top cell <cell> of its own
+#-----------------------------------------------------------------------
+proc ::celab::grade::facts_why {facts cell} {
+    if {[dict exists $facts error]} { return [dict get $facts error] }
+    if {$cell ni [dict get $facts cells]} {
+        return "wrong top-cell name: top cell is \"[join [dict get $facts tops] {", "}]\", expected \"$cell\""
     }
+    if {[dict get $facts tops] ne [list $cell]} {
+        return "top cells are \"[join [dict get $facts tops] {", "}]\": the file must hold one top cell \"$cell\""
+    }
+    if {[llength [dict get $facts kit]]} {
+        return "kit cell in the layout: [join [dict get $facts kit] {; }] (draw your own layout)"
+    }
+    return ""
+}
 
-    # 4. DRC
-    if {$failed eq ""} {
-        set t0 [clock milliseconds]
-        set d [::celab::main::drc $gds $cell [file join $dir drc]]
-        set n [dict get $d count]
-        if {$n} {
-            row drc fail "$n DRC error(s): [join [dict get $d rules] {, }]" "report drc/[file tail [dict get $d report]]; [ms $t0]"
-            set failed drc
-        } else {
-            row drc pass "clean (run_drc.py --no_density)" "0 errors; [ms $t0]"
+#-----------------------------------------------------------------------
+# step_template: the cell against its row (size, rails, wells, ties, pins)
+# result: row {template pass|fail|"not available" reason figures}
+#-----------------------------------------------------------------------
+proc ::celab::grade::step_template {stv} {
+    upvar 1 $stv st
+    set cell [dict get $st cell]
+    set why [row_fit [dict get $st facts]]
+    if {$why eq ""} {
+        set have [dict get $st facts pins]
+        set refpins [dict get $st refpins]
+        set missing [lmap p $refpins { expr {$p in $have ? [continue] : $p} }]
+        set extra [lmap p $have { expr {$p in $refpins ? [continue] : $p} }]
+        if {[llength $missing] || [llength $extra]} {
+            set why "pins differ from the reference ([join $refpins { }]):"
+            if {[llength $missing]} { append why " missing [join $missing {, }]" }
+            if {[llength $extra]} { append why "[expr {[llength $missing] ? ";" : ""}] not in the reference [join $extra {, }]" }
         }
-    } else {
-        row drc skipped "skipped (earlier failure)"
     }
+    if {$why ne ""} { return [list template fail $why ""] }
+    if {![file exists [file join $::celab::main::root checks template_check.py]]} {
+        return [list template "not available" "checks/template_check.py not available" ""]
+    }
+    set t [::celab::checks::template [dict get $st gds] $cell]
+    set fig "sites=[dict get $t sites]"
+    if {![dict get $t ok]} {
+        set f [dict get $t fails]
+        set why "template: [string range [lindex $f 0] 5 end]"
+        if {[llength $f] > 1} { append why " (+[expr {[llength $f] - 1}] more)" }
+        if {![llength $f]} { set why "template check failed: [lindex [split [string trim [dict get $t out]] \n] end]" }
+        return [list template fail $why $fig]
+    }
+    dict set st sites [dict get $t sites]
+    if {[regexp {tapless} [dict get $t out]]} { append fig " tapless" }
+    return [list template pass "pins [join [dict get $st facts pins] { }]" $fig]
+}
 
-    # 5. LVS
-    set pex ""
-    if {$failed eq ""} {
-        set t0 [clock milliseconds]
-        set rc [ref_cdl $cell $dir $refpins]
-        set cdl [dict get $rc path]
-        set k [::celab::main::lvs_klayout $gds $cdl $cell [file join $dir lvs klayout]]
-        set kmatch [dict get $k match]
-        set why ""
-        set notes {}
-        if {[dict get $rc note] ne ""} { lappend notes [dict get $rc note] }
-        # KLayout's extracted netlist: device count
-        set cir [file join $dir lvs klayout ${cell}_extracted.cir]
-        set kdev [expr {[file exists $cir] ? [llength [regexp -all -inline -nocase -line {^\s*[MXRCDQ]\S*\s} [slurp $cir]]] : -1}]
-        # Magic extraction (scratch mag folder) and netgen
-        set e ""
-        if {[catch {::celab::main::extract $cell [file join $dir ext] [file join $dir mag]} e]} {
-            set why "Magic extraction failed: [lindex [split $e \n] 0]"
-        } else {
-            set pex [dict get $e pex]
-            set sp [spice_ports [dict get $e lvs] $cell]
-            set n [::celab::main::lvs_netgen [dict get $e lvs] $cdl $cell [file join $dir lvs netgen]]
-            set nmatch [dict get $n match]
-            set ports [dict get $sp ports]
-            set missing [lmap p $refpins { expr {$p in $ports ? [continue] : $p} }]
-            if {[dict get $rc devices] == 0} {
-                # nothing for the LVS tools to compare: check the layout has no
-                # devices either and every reference pin is its own net
-                lappend notes "no devices in the reference: KLayout and netgen compare nothing"
-                if {$kdev != 0 || [dict get $sp devices] != 0} {
-                    set why "the reference has no devices, the layout has [expr {max($kdev, [dict get $sp devices])}]"
-                }
-                set kmatch [expr {$why eq ""}]
-                set nmatch $kmatch
-            }
-            if {$why eq "" && [llength $missing]} {
-                set why "extracted ports [join $ports { }]: [join $missing {, }] missing (shorted to another pin or not connected)"
-            }
-            if {$why eq "" && !$kmatch} {
-                set why "KLayout LVS: [dict get $k reason] against [file tail $cdl]"
-                if {!$nmatch} { append why "; netgen: [dict get $n reason]" }
-            }
-            if {$why eq "" && !$nmatch} { set why "netgen LVS: [dict get $n reason] (KLayout matched)" }
-        }
-        set fig "klayout=[expr {[dict get $k match] ? "match" : "mismatch"}] netgen=[expr {[info exists n] ? ([dict get $n match] ? "match" : "mismatch") : "-"}] devices=$kdev; [ms $t0]"
-        if {[dict get $rc devices] == 0} { set fig "klayout=n/a netgen=n/a (no devices) devices=$kdev; [ms $t0]" }
-        if {$why ne ""} {
-            row lvs fail $why $fig
-            set failed lvs
-        } else {
-            row lvs pass [join [linsert $notes 0 "matches [file tail $cdl]"] "; "] $fig
-        }
-    } else {
-        row lvs skipped "skipped (earlier failure)"
+#-----------------------------------------------------------------------
+# row_fit: a built layout's extent against the template's row
+#   facts  gds_facts dict
+# result: reason text, or "" when the layout fits one row
+#-----------------------------------------------------------------------
+proc ::celab::grade::row_fit {facts} {
+    set T ::celab::T
+    if {[dict get $facts shapes] == 0} { return "empty cell: no shapes under the top cell" }
+    set bnd [dict get $facts boundary]
+    if {$bnd eq "-"} {
+        return "no prBoundary ([set ${T}(boundary_layer)]/[set ${T}(boundary_dtype)]): the cell has no template outline"
     }
+    lassign [dict get $facts bbox] x1 y1 x2 y2
+    set w [expr {[lindex $bnd 2] - [lindex $bnd 0]}]
+    set h [expr {$y2 - $y1}]
+    set hw [expr {[set ${T}(rail_w)] / 2.0}]
+    # the row: rails, NWell and pSD past the boundary by their template amounts
+    set ylo [expr {[set ${T}(vss_y)] - $hw}]
+    set yhi [expr {max([set ${T}(nwell_y2)], [set ${T}(vdd_y)] + $hw)}]
+    set xm [expr {max([set ${T}(nwell_x_ext)], [set ${T}(psd_x_ext)])}]
+    set eps 1e-6
+    set rh [set ${T}(row_h)]
+    if {$h > 1.5 * $rh || $y1 < $ylo - $eps || $y2 > $yhi + $eps \
+            || $x1 < [lindex $bnd 0] - $xm - $eps || $x2 > [lindex $bnd 2] + $xm + $eps} {
+        set why [format "layout x %.3f..%.3f y %.3f..%.3f does not fit the row (y %.3f..%.3f, boundary width %.3f um, row height %.2f um)" \
+                     $x1 $x2 $y1 $y2 $ylo $yhi $w $rh]
+        if {$h > 1.5 * $rh} { set why "cell far larger than a row: $why" }
+        return $why
+    }
+    return ""
+}
 
-    # 6. simulation
-    if {$failed eq ""} {
-        set t0 [clock milliseconds]
-        if {[lsort $refpins] eq {VDD VSS}} {
-            # tap and decap: no logic output to simulate; their LVS device
-            # count, DRC and template rows are the proof, their DC/AC bench
-            # (bin/celab bench) is run on the reference by make test
-            row sim n/a "no logic outputs (cell has only VDD/VSS)" [ms $t0]
-        } elseif {[info commands ::celab::sim::check] eq ""} {
-            row sim "not available" "::celab::sim::check does not exist (tcl/celab/sim.tcl)" [ms $t0]
-            set failed sim
-        } elseif {[catch {::celab::sim::check $cell $pex [file join $dir sim]} s]} {
-            row sim fail "simulation did not run: [lindex [split $s \n] 0]" [ms $t0]
-            set failed sim
+#-----------------------------------------------------------------------
+# drc_result: the kit DRC of the submission alone and in its abutment
+#       array: read from <dir>/drc/result.txt when a batched run wrote it
+#       (grade-all), else run as one batch of these two jobs
+# result: dict alone|abut -> dict count rules marks (::celab::main::drc_batch)
+#-----------------------------------------------------------------------
+proc ::celab::grade::drc_result {stv} {
+    upvar 1 $stv st
+    set d [file join [dict get $st dir] drc]
+    if {![dict exists $st drc]} {
+        if {[file exists [file join $d result.txt]]} {
+            set r [::celab::main::drc_read [file join $d result.txt]]
         } else {
-            set pass [expr {[dict exists $s pass] && [string is true -strict [dict get $s pass]]}]
-            set why [expr {[dict exists $s reason] ? [dict get $s reason] : ""}]
-            if {$pass} {
-                row sim pass $why [ms $t0]
-            } else {
-                row sim fail [expr {$why eq "" ? "simulation failed" : $why}] [ms $t0]
-                set failed sim
-            }
+            set g [dict get $st gds]; set c [dict get $st cell]
+            set r [::celab::main::drc_batch [list [list alone alone $g $c] [list abut abut $g $c]] $d]
         }
-    } else {
-        row sim skipped "skipped (earlier failure)"
+        dict set st drc $r
     }
+    return [dict get $st drc]
+}
 
-    # 7. area
-    if {$failed eq ""} {
-        if {$sites > $refsites} {
-            row area fail "graded down: $sites sites, the reference has $refsites" "sites=$sites ref=$refsites"
-            set failed area
-            set grade fail
-        } elseif {$sites == $refsites} {
-            row area pass "$sites sites, as the reference" "sites=$sites ref=$refsites"
-            set grade pass
-        } else {
-            row area pass-smaller "$sites sites, smaller than the reference's $refsites" "sites=$sites ref=$refsites"
-            set grade pass-smaller
-        }
-    } else {
-        row area skipped "skipped (earlier failure)" "ref=$refsites"
-        set grade fail
+#-----------------------------------------------------------------------
+# marks_text: DRC markers as a student reads them
+#   marks  list of {rule cell x y text};  most  how many to list
+# result: "rule (deck text) at x,y in cell; ..." (+N more)
+#-----------------------------------------------------------------------
+proc ::celab::grade::marks_text {marks {most 6}} {
+    set out {}
+    foreach m [lrange $marks 0 [expr {$most - 1}]] {
+        lassign $m rule cell x y text
+        regsub {^[0-9.]+\s+} $text {} text
+        lappend out "$rule at $x,$y um in $cell[expr {$text eq "" ? "" : " ($text)"}]"
     }
-    if {$sites eq "-" && $failed ne "" && [info exists facts] && $facts ne "" && [dict exists $facts boundary] && [dict get $facts boundary] ne "-"} {
+    set n [llength $marks]
+    return "[join $out {; }][expr {$n > $most ? " (+[expr {$n - $most}] more in report.md)" : ""}]"
+}
+
+#-----------------------------------------------------------------------
+# step_drc: the kit DRC (run_drc.py --no_density) on the cell alone
+# result: row {drc pass|fail reason figures}
+#-----------------------------------------------------------------------
+proc ::celab::grade::step_drc {stv} {
+    upvar 1 $stv st
+    set r [dict get [drc_result st] alone]
+    set n [dict get $r count]
+    if {$n} {
+        return [list drc fail "$n DRC error(s): [marks_text [dict get $r marks]]" "rules [join [dict get $r rules] ,]"]
+    }
+    return [list drc pass "clean (run_drc.py --no_density)" "0 errors"]
+}
+
+#-----------------------------------------------------------------------
+# step_abut: the kit DRC on the cell abutted with kit inv_1/nand2_1 in four
+#       rows (N, FS, FN, S: normal, mirrored and flipped), checks/abut.py
+# result: row {abut pass|fail reason figures}
+#-----------------------------------------------------------------------
+proc ::celab::grade::step_abut {stv} {
+    upvar 1 $stv st
+    set r [dict get [drc_result st] abut]
+    set n [dict get $r count]
+    if {$n} {
+        return [list abut fail "$n DRC error(s) in the abutment array (kit inv_1/nand2_1 and the cell itself side by side, N, FS, FN, S rows): [marks_text [dict get $r marks]]" \
+                    "rules [join [dict get $r rules] ,]"]
+    }
+    return [list abut pass "clean beside kit inv_1/nand2_1 and itself in N, FS, FN, S rows" "0 errors"]
+}
+
+#-----------------------------------------------------------------------
+# step_lvs: kit run_lvs.py against the reference CDL, then Magic extraction
+#       and netgen, and the extracted ports
+# result: row {lvs pass|fail reason figures}; st pex = the parasitic netlist
+#-----------------------------------------------------------------------
+proc ::celab::grade::step_lvs {stv} {
+    upvar 1 $stv st
+    dict with st {}
+    set rc [ref_cdl $cell $dir $refpins]
+    set cdl [dict get $rc path]
+    set k [::celab::main::lvs_klayout $gds $cdl $cell [file join $dir lvs klayout]]
+    set kmatch [dict get $k match]
+    set why ""
+    set notes {}
+    if {[dict get $rc note] ne ""} { lappend notes [dict get $rc note] }
+    # KLayout's extracted netlist: device count
+    set cir [file join $dir lvs klayout ${cell}_extracted.cir]
+    set kdev [expr {[file exists $cir] ? [llength [regexp -all -inline -nocase -line {^\s*[MXRCDQ]\S*\s} [slurp $cir]]] : -1}]
+    set nfig -
+    if {[catch {::celab::main::extract $cell [file join $dir ext] [file join $dir mag]} e]} {
+        set why "Magic extraction failed: [lindex [split $e \n] 0]"
+    } else {
+        dict set st pex [dict get $e pex]
+        set sp [spice_ports [dict get $e lvs] $cell]
+        set n [::celab::main::lvs_netgen [dict get $e lvs] $cdl $cell [file join $dir lvs netgen]]
+        set nmatch [dict get $n match]
+        set nfig [expr {$nmatch ? "match" : "mismatch"}]
+        set ports [dict get $sp ports]
+        set missing [lmap p $refpins { expr {$p in $ports ? [continue] : $p} }]
+        if {[dict get $rc devices] == 0} {
+            # nothing for the LVS tools to compare: check the layout has no
+            # devices either and every reference pin is its own net
+            lappend notes "no devices in the reference: KLayout and netgen compare nothing"
+            if {$kdev != 0 || [dict get $sp devices] != 0} {
+                set why "the reference has no devices, the layout has [expr {max($kdev, [dict get $sp devices])}]"
+            }
+            set kmatch [expr {$why eq ""}]
+            set nmatch $kmatch
+        }
+        if {$why eq "" && [llength $missing]} {
+            set why "extracted ports [join $ports { }]: [join $missing {, }] missing (shorted to another pin or not connected)"
+        }
+        if {$why eq "" && !$kmatch} {
+            set why "KLayout LVS: [dict get $k reason] against [file tail $cdl]"
+            if {!$nmatch} { append why "; netgen: [dict get $n reason]" }
+        }
+        if {$why eq "" && !$nmatch} { set why "netgen LVS: [dict get $n reason] (KLayout matched)" }
+    }
+    set fig "klayout=[expr {[dict get $k match] ? "match" : "mismatch"}] netgen=$nfig devices=$kdev"
+    if {[dict get $rc devices] == 0} { set fig "klayout=n/a netgen=n/a (no devices) devices=$kdev" }
+    if {$why ne ""} { return [list lvs fail $why $fig] }
+    return [list lvs pass [join [linsert $notes 0 "matches [file tail $cdl]"] "; "] $fig]
+}
+
+#-----------------------------------------------------------------------
+# step_sim: ngspice on the parasitic netlist against the Verilog model
+# result: row {sim pass|fail|n/a|"not available" reason figures}
+#-----------------------------------------------------------------------
+proc ::celab::grade::step_sim {stv} {
+    upvar 1 $stv st
+    if {[lsort [dict get $st refpins]] eq {VDD VSS}} {
+        # tap and decap: no logic output to simulate; their LVS device
+        # count, DRC and template rows are the proof, their DC/AC bench
+        # (bin/celab bench) is run on the reference by make test
+        return [list sim n/a "no logic outputs (cell has only VDD/VSS)" ""]
+    }
+    if {[info commands ::celab::sim::check] eq ""} {
+        return [list sim "not available" "::celab::sim::check does not exist (tcl/celab/sim.tcl)" ""]
+    }
+    if {[catch {::celab::sim::check [dict get $st cell] [dict get $st pex] [file join [dict get $st dir] sim]} s]} {
+        return [list sim fail "simulation did not run: [lindex [split $s \n] 0]" ""]
+    }
+    set why [expr {[dict exists $s reason] ? [dict get $s reason] : ""}]
+    if {[dict exists $s pass] && [string is true -strict [dict get $s pass]]} { return [list sim pass $why ""] }
+    return [list sim fail [expr {$why eq "" ? "simulation failed" : $why}] ""]
+}
+
+#-----------------------------------------------------------------------
+# step_area: sites against the staff reference's; decides the grade
+# result: row {area pass|pass-smaller|fail reason figures}
+#-----------------------------------------------------------------------
+proc ::celab::grade::step_area {stv} {
+    upvar 1 $stv st
+    set s [dict get $st sites]; set r [dict get $st refsites]
+    set fig "sites=$s ref=$r"
+    if {$s > $r} { return [list area fail "graded down: $s sites, the reference has $r" $fig] }
+    if {$s == $r} { return [list area pass "$s sites, as the reference" $fig] }
+    return [list area pass-smaller "$s sites, smaller than the reference's $r" $fig]
+}
+
+#-----------------------------------------------------------------------
+# finish: the grade, the picture and report.md after the last step
+# result: the grade result dict (see grade)
+#-----------------------------------------------------------------------
+proc ::celab::grade::finish {stv} {
+    upvar 1 $stv st
+    dict with st {}
+    set grade fail
+    if {$failed eq ""} { set grade [lindex [lsearch -inline -index 0 $rows area] 1] }
+    if {$sites eq "-" && $facts ne "" && [dict exists $facts boundary] && [dict get $facts boundary] ne "-"} {
         # the width is known even when an earlier step failed
         set w [expr {[lindex [dict get $facts boundary] 2] - [lindex [dict get $facts boundary] 0]}]
         set n [expr {$w / $::celab::T(site_w)}]
         if {abs($n - round($n)) < 1e-6} { set sites [expr {int(round($n))}] }
     }
-
-    # picture of the submitted layout
-    set png ""
-    set pngpy [file join $root checks png.py]
-    if {[file exists $gds] && [file exists $pngpy] && $failed ni {intake}} {
-        set out [file join $dir $cell.png]
-        if {![catch {exec $::env(PYTHON_EXE) $pngpy $gds $cell $out >& [file join $dir log png.log]}] && [file exists $out]} {
-            set png $out
-        }
-    }
-    set total [ms $T0]
+    set png [picture st]
     set line "GRADE $cell $grade sites=$sites ref=$refsites"
     set res [dict create grade $grade sites $sites ref $refsites rows $rows dir $dir \
-                 first $failed line $line png $png total $total reftime $reftime \
+                 first $failed line $line png $png total [ms $T0] reftime $reftime \
                  file $path type $type]
+    if {[dict exists $st drc]} { dict set res drc [dict get $st drc] }
     spit [file join $dir report.md] [report_md $cell $res]
+    set why [expr {$failed eq "" ? "" : [lindex [lsearch -inline -index 0 $rows $failed] 2]}]
+    spit [file join $dir verdict.tcl] [dict create grade $grade sites $sites ref $refsites first $failed reason $why]
     return $res
+}
+
+#-----------------------------------------------------------------------
+# picture: <dir>/<cell>.png of the built layout (checks/png.py): layer
+#       legend, pin labels and the DRC markers of the alone run
+# result: the PNG path, or "" when there is no layout to draw
+#-----------------------------------------------------------------------
+proc ::celab::grade::picture {stv} {
+    upvar 1 $stv st
+    dict with st {}
+    set pngpy [file join $::celab::main::root checks png.py]
+    if {![file exists $gds] || ![file exists $pngpy] || $failed eq "intake"} { return "" }
+    set out [file join $dir $cell.png]
+    set cmd [list $::env(PYTHON_EXE) $pngpy $gds $cell $out]
+    if {[dict exists $st drc]} {
+        set mk [file join $dir drc markers.txt]
+        spit $mk [join [lmap m [dict get $st drc alone marks] { lrange $m 0 3 }] \n]
+        lappend cmd -markers $mk
+    }
+    if {[catch {exec {*}$cmd >& [file join $dir log png.log]}] || ![file exists $out]} { return "" }
+    return $out
 }
 
 #-----------------------------------------------------------------------
@@ -718,6 +830,17 @@ proc ::celab::grade::report_md {cell res} {
     foreach r [dict get $res rows] {
         append out "| [join [lmap c $r {string map {| \\|} $c}] { | }] |\n"
     }
+    if {[dict exists $res drc]} {
+        foreach {job what} {alone "the cell alone" abut "the cell beside kit cells (abutment array)"} {
+            set marks [dict get $res drc $job marks]
+            if {![llength $marks]} { continue }
+            append out "\n## DRC errors: $what\n\n| rule | x um | y um | in cell | rule text (kit deck) |\n|---|---|---|---|---|\n"
+            foreach m $marks {
+                lassign $m rule cell x y text
+                append out "| $rule | $x | $y | $cell | [string map {| \\|} $text] |\n"
+            }
+        }
+    }
     append out "\nStaff reference built and measured in [dict get $res reftime]; whole grade [dict get $res total].\n"
     if {[dict get $res png] ne ""} { append out "\n!\[layout\]([file tail [dict get $res png]])\n" }
     append out "\n[dict get $res line]\n"
@@ -725,18 +848,25 @@ proc ::celab::grade::report_md {cell res} {
 }
 
 #-----------------------------------------------------------------------
-# cmd::grade: bin/celab grade <cell> <file>
+# cmd::grade: bin/celab grade <cell> <file> [-out DIR] [-upto STEP | -resume]
 # result: none (exit 0) when grading ran, whatever the grade; an error
 #         (exit 1) when the grader itself broke; prints the table, the
 #         report path and, last, "GRADE <cell> <grade> sites=<n> ref=<m>"
 #-----------------------------------------------------------------------
 proc ::celab::cmd::grade {args} {
-    if {[llength $args] != 2} { error "usage: celab grade <cell> <file.tcl|.mag|.gds>" }
+    set usage "usage: celab grade <cell> <file.tcl|.mag|.gds> \[-out DIR\] \[-upto STEP | -resume\]"
+    if {[llength $args] < 2 || [llength $args] % 2} { error $usage }
+    set opts [lrange $args 2 end]
+    dict for {k v} $opts { if {$k ni {-out -upto -resume}} { error $usage } }
     lassign $args cell path
-    set res [::celab::grade::grade $cell $path]
+    set res [::celab::grade::grade $cell $path {*}$opts]
+    if {[dict exists $opts -upto]} {
+        puts "STATE [file join [dict get $res dir] state.tcl] failed=[expr {[dict get $res failed] eq "" ? "-" : [dict get $res failed]}]"
+        return
+    }
     puts -nonewline [::celab::grade::table_text $res]
     puts "report: [file join [dict get $res dir] report.md] (total [dict get $res total])"
-    # a staff reference's grade goes into the summary table
+    # a staff reference's grade goes into make's table
     set ref [file normalize [file join $::celab::main::root cells $cell $cell.tcl]]
     if {[file normalize $path] eq $ref} {
         ::celab::main::save_result $cell grade [dict get $res line]
@@ -748,64 +878,123 @@ proc ::celab::cmd::grade {args} {
 }
 
 #-----------------------------------------------------------------------
-# cmd::grade-all: bin/celab grade-all <cell> <folder>
-#   grades every file of the folder (one per student), a few at once, each
-#   in its own bin/celab grade process; writes build/grade/<cell>/summary.md
-#   and summary.csv (student, grade, sites, first failing check)
+# batch: grade many submissions with one batched kit DRC: every one built
+#       and checked up to drc (a few at once), one drc_batch of all that got
+#       there (alone and abutted), then every one resumed
+#   jobs   list of {key cell file dir}; dir: the submission's scratch folder
+#   n      grades at once (default: cores)
+# result: dict key -> dict status <exit> out <text> line <last line>
+#         verdict <dict grade sites ref first reason, or {}>
+#-----------------------------------------------------------------------
+proc ::celab::grade::batch {jobs {n ""}} {
+    set celab [list [info nameofexecutable] [file join $::celab::main::root bin celab] grade]
+    set cmds [dict create]
+    foreach j $jobs {
+        lassign $j key cell file dir
+        dict set cmds $key [concat $celab [list $cell $file -out $dir -upto drc]]
+    }
+    set pre [::celab::main::pool $cmds $n]
+    set djobs {}
+    foreach j $jobs {
+        lassign $j key cell file dir
+        set sf [file join $dir state.tcl]
+        if {[lindex [dict get $pre $key] 0] || ![file exists $sf]} { continue }
+        if {[dict get [slurp $sf] failed] ne ""} { continue }
+        set k [llength $djobs]
+        lappend djobs [list s${k}_alone alone [file join $dir gds $cell.gds] $cell] \
+                      [list s${k}_abut abut [file join $dir gds $cell.gds] $cell]
+        set who(s$k) $dir
+    }
+    if {[llength $djobs]} {
+        set d [file join [file dirname [lindex $jobs 0 3]] drc-batch]
+        ::celab::main::drc_batch $djobs $d
+        # each submission's two jobs, under the names its drc step reads
+        set f [open [file join $d result.txt]]; fconfigure $f -encoding utf-8
+        foreach l [split [read $f] \n] {
+            if {[regexp {^(JOB|MARKER) (s\d+)_(alone|abut)( .*)$} $l -> w s job rest]} {
+                append out($s) "$w $job$rest\n"
+            }
+        }
+        close $f
+        foreach s [array names who] {
+            file mkdir [file join $who($s) drc]
+            set f [open [file join $who($s) drc result.txt] w]; fconfigure $f -encoding utf-8
+            puts -nonewline $f $out($s); close $f
+        }
+    }
+    set cmds [dict create]
+    foreach j $jobs {
+        lassign $j key cell file dir
+        if {[lindex [dict get $pre $key] 0]} { continue }
+        dict set cmds $key [concat $celab [list $cell $file -out $dir -resume 1]]
+    }
+    set post [::celab::main::pool $cmds $n]
+    set res [dict create]
+    foreach j $jobs {
+        lassign $j key cell file dir
+        lassign [expr {[dict exists $post $key] ? [dict get $post $key] : [dict get $pre $key]}] st out
+        set vf [file join $dir verdict.tcl]
+        dict set res $key [dict create status $st out $out \
+            line [lindex [split [string trim $out] \n] end] \
+            verdict [expr {[file exists $vf] ? [slurp $vf] : {}}]]
+    }
+    return $res
+}
+#-----------------------------------------------------------------------
+# cmd::grade-all: bin/celab grade-all <cell> <folder> [-out DIR]
+#   a class: one file per student, or one subfolder per student holding one
+#   .tcl, .mag or .gds; graded by ::celab::grade::batch (one batched DRC).
+#   Writes DIR/summary.md and DIR/summary.csv (student, grade, sites,
+#   failing check, reason) and DIR/<student>/report.md; DIR defaults to a
+#   new folder build/class/<cell>/<folder>-<date-time> (never make's
+#   build/grade/, never an earlier class's summary)
 # result: none when every grade ran, an error otherwise
 #-----------------------------------------------------------------------
 proc ::celab::cmd::grade-all {args} {
-    if {[llength $args] != 2} { error "usage: celab grade-all <cell> <folder>" }
-    lassign $args cell folder
-    set root $::celab::main::root
-    set files [lsort [glob -nocomplain -type f [file join $folder *]]]
-    if {![llength $files]} { error "no files in $folder" }
-    set out [file join $root build grade $cell]
+    set usage "usage: celab grade-all <cell> <folder> \[-out DIR\]"
+    if {[llength $args] ni {2 4} || ([llength $args] == 4 && [lindex $args 2] ne "-out")} { error $usage }
+    lassign $args cell folder - out
+    if {![file isdirectory $folder]} { error "not a folder: $folder" }
+    if {$out eq ""} {
+        set stamp [clock format [clock seconds] -format %Y%m%d-%H%M%S]
+        set base [file join $::celab::main::root build class $cell [file tail [file normalize $folder]]-$stamp]
+        set out $base
+        for {set i 2} {[file exists $out]} {incr i} { set out $base-$i }
+    }
+    set out [file normalize $out]
     file mkdir $out
-    set queue $files
-    set running {}
-    set results {}
-    set broke 0
-    set ::celab::grade::done {}
     set t0 [clock milliseconds]
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $::celab::grade::parallel} {
-            set f [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set ch [open |[list [info nameofexecutable] [file join $root bin celab] grade $cell $f 2>@1] r]
-            fconfigure $ch -blocking 0
-            dict set running $ch [list $f ""]
-            fileevent $ch readable [list ::celab::grade::collect $ch]
+    set subs [::celab::grade::class_files $folder]
+    if {![llength $subs]} { error "no submissions in $folder (a file or a subfolder per student)" }
+    set jobs {}
+    set results {}
+    foreach s $subs {
+        lassign $s stu file why
+        if {$why ne ""} {
+            lappend results [list $stu fail - intake $why]
+        } else {
+            lappend jobs [list $stu $cell $file [file join $out $stu]]
         }
-        vwait ::celab::grade::done
-        foreach {ch text st} $::celab::grade::done {
-            set f [lindex [dict get $running $ch] 0]
-            dict unset running $ch
-            set line [lindex [split [string trim $text] \n] end]
-            if {$st || ![regexp {^GRADE \S+ (\S+) sites=(\S+) ref=(\S+)$} $line -> g s r]} {
-                set g "error"; set s -; set r -; set broke 1
-                set first "grader broke: [lindex [split [string trim $text] \n] end]"
-            } else {
-                set first ""
-                foreach l [split $text \n] {
-                    if {[regexp {^(\S+)\s+(fail|not available)\s} $l -> c]} { set first $c; break }
-                }
-                set first [expr {$first eq "" ? "-" : $first}]
-            }
-            lappend results [list [file rootname [file tail $f]] $g $s $first $r [file tail $f]]
-            puts "[file tail $f]: $line"
+    }
+    set broke 0
+    dict for {stu r} [::celab::grade::batch $jobs] {
+        set v [dict get $r verdict]
+        if {[dict get $r status] || $v eq ""} {
+            lappend results [list $stu error - "grader broke" [dict get $r line]]
+            set broke 1
+        } else {
+            lappend results [list $stu [dict get $v grade] [dict get $v sites] \
+                [expr {[dict get $v first] eq "" ? "-" : [dict get $v first]}] [dict get $v reason]]
         }
-        set ::celab::grade::done {}
+        puts "$stu: [dict get $r line]"
     }
     set results [lsort -index 0 $results]
-    set csv "student,grade,sites,first failing check\n"
-    set md "# Grades for $cell ([llength $results] submissions, [expr {([clock milliseconds] - $t0) / 1000}] s)\n\n| student | grade | sites | first failing check |\n|---|---|---|---|\n"
+    set secs [expr {([clock milliseconds] - $t0) / 1000}]
+    set csv "student,grade,sites,failing check,reason\n"
+    set md "# Grades for $cell: [llength $results] submissions from $folder ($secs s)\n\n| student | grade | sites | failing check | reason |\n|---|---|---|---|---|\n"
     foreach r $results {
-        lassign $r stu g s first
-        append csv [join [lmap v [list $stu $g $s $first] {
-            expr {[regexp {[",\n]} $v] ? "\"[string map {\" \"\"} $v]\"" : $v}
-        }] ,] \n
-        append md "| $stu | $g | $s | $first |\n"
+        append csv [join [lmap v $r { expr {[regexp {[",\n]} $v] ? "\"[string map {\" \"\"} $v]\"" : $v} }] ,] \n
+        append md "| [join [lmap v $r {string map {| \\| \n " "} $v}] { | }] |\n"
     }
     ::celab::grade::spit [file join $out summary.csv] $csv
     ::celab::grade::spit [file join $out summary.md] $md
@@ -816,18 +1005,29 @@ proc ::celab::cmd::grade-all {args} {
 }
 
 #-----------------------------------------------------------------------
-# collect: fileevent handler of a grade-all child process
-#   ch   pipe channel
-# result: none; at end of file appends {ch text status} to ::celab::grade::done
+# class_files: the submissions of a class folder
+#   folder   one file per student (student = file name without extension)
+#            or one subfolder per student (student = folder name) holding
+#            exactly one .tcl, .mag or .gds
+# result: list of {student file reason}; reason "" when the file is graded,
+#         else why the student has nothing to grade
 #-----------------------------------------------------------------------
-proc ::celab::grade::collect {ch} {
-    variable buf
-    append buf($ch) [read $ch]
-    if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        set st [catch {close $ch}]
-        set text $buf($ch)
-        unset buf($ch)
-        lappend ::celab::grade::done $ch $text $st
+proc ::celab::grade::class_files {folder} {
+    set out {}
+    set seen {}
+    foreach p [lsort [glob -nocomplain -directory $folder *]] {
+        regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $p]] _ stu
+        if {[file isdirectory $p]} {
+            regsub -all {[^A-Za-z0-9_.-]} [file tail $p] _ stu
+            set fs [lsort [glob -nocomplain -type f -directory $p *.tcl *.mag *.gds]]
+            set why [expr {[llength $fs] == 1 ? "" : [llength $fs] ? "more than one submission file: [join [lmap f $fs {file tail $f}] {, }] (hand in one)" : "no .tcl, .mag or .gds file in [file tail $p]/"}]
+            set file [lindex $fs 0]
+        } else {
+            set file $p; set why ""
+        }
+        if {$stu in $seen} { set stu "$stu.[string trimleft [file extension $p] .]" }
+        lappend seen $stu
+        lappend out [list $stu $file $why]
     }
+    return $out
 }

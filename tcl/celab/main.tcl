@@ -223,6 +223,114 @@ proc ::celab::main::drc {gds top dir} {
 }
 
 #-----------------------------------------------------------------------
+# drc_batch: one kit DRC run for many layouts (checks/batchdrc.py), split
+#       into at most one run a core (nproc), run at once, each of at
+#       least T(drc_batch_min) jobs
+#   jobs   list of {name alone|abut gds top} (abut: the cell's abutment
+#          array with kit cells)
+#   dir    run folder (batch<k>/ under it, result.txt with every job)
+# result: dict name -> dict count <n> rules <names> marks <{rule cell x y text}...>
+#-----------------------------------------------------------------------
+proc ::celab::main::drc_batch {jobs dir} {
+    variable root
+    if {![info exists ::celab::T(drc_batch_min)]} { source [file join $root tech celab.tcl] }
+    file delete -force $dir
+    file mkdir $dir
+    set n [expr {max(1, min([::celab::main::cores], [llength $jobs] / $::celab::T(drc_batch_min)))}]
+    set chans {}
+    for {set k 0} {$k < $n} {incr k} {
+        set jf [file join $dir jobs$k.txt]
+        set f [open $jf w]
+        for {set i $k} {$i < [llength $jobs]} {incr i $n} { puts $f [join [lindex $jobs $i]] }
+        close $f
+        lappend chans [open |[list $::env(PYTHON_EXE) [file join $::celab::main::root checks batchdrc.py] \
+                                   $jf [file join $dir batch$k] 2>@1] r]
+    }
+    set bad {}
+    set k 0
+    foreach ch $chans {
+        set out [read $ch]
+        if {[catch {close $ch}] || ![file exists [file join $dir batch$k result.txt]]} {
+            lappend bad "batch$k: [lindex [split [string trim $out] \n] end]"
+        }
+        incr k
+    }
+    if {[llength $bad]} { error "batched DRC failed: [join $bad {; }]" }
+    set all ""
+    for {set k 0} {$k < $n} {incr k} {
+        set f [open [file join $dir batch$k result.txt]]; append all [read $f]; close $f
+    }
+    set f [open [file join $dir result.txt] w]; puts -nonewline $f $all; close $f
+    return [drc_read [file join $dir result.txt]]
+}
+
+#-----------------------------------------------------------------------
+# drc_read: a batchdrc.py result file
+#   path   result.txt (JOB and MARKER lines)
+# result: dict as drc_batch
+#-----------------------------------------------------------------------
+proc ::celab::main::drc_read {path} {
+    set f [open $path]; fconfigure $f -encoding utf-8; set x [read $f]; close $f
+    set r [dict create]
+    foreach l [split $x \n] {
+        if {[regexp {^JOB (\S+) (\d+)} $l -> name n]} {
+            dict set r $name [dict create count $n rules {} marks {}]
+        } elseif {[regexp {^MARKER (\S+) (\S+) (\S+) (\S+) (\S+) ?(.*)$} $l -> name rule cell mx my text]} {
+            dict with r $name {
+                if {$rule ni $rules} { lappend rules $rule }
+                lappend marks [list $rule $cell $mx $my $text]
+            }
+        }
+    }
+    return $r
+}
+
+#-----------------------------------------------------------------------
+# pool: run commands as child processes, at most n at once
+#   cmds   dict key -> command list (stdout and stderr kept together)
+#   n      processes at once (default: cores)
+# result: dict key -> {status output}; status 0 when the command exited 0
+#-----------------------------------------------------------------------
+proc ::celab::main::pool {cmds {n ""}} {
+    variable pool_res [dict create]
+    variable pool_run 0
+    if {$n eq ""} { set n [cores] }
+    set keys [dict keys $cmds]
+    while {[llength $keys] || $pool_run} {
+        while {[llength $keys] && $pool_run < $n} {
+            set k [lindex $keys 0]; set keys [lrange $keys 1 end]
+            set ch [open |[concat [dict get $cmds $k] [list 2>@1]] r]
+            fconfigure $ch -blocking 0
+            variable pool_out; set pool_out($ch) ""
+            incr pool_run
+            fileevent $ch readable [list ::celab::main::pool_read $ch $k]
+        }
+        vwait ::celab::main::pool_run
+    }
+    return $pool_res
+}
+proc ::celab::main::pool_read {ch k} {
+    variable pool_out; variable pool_res; variable pool_run
+    append pool_out($ch) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        set st [catch {close $ch}]
+        dict set pool_res $k [list $st $pool_out($ch)]
+        unset pool_out($ch)
+        incr pool_run -1
+    }
+}
+
+#-----------------------------------------------------------------------
+# cores: processors this process may use (taskset/affinity aware)
+# result: integer >= 1
+#-----------------------------------------------------------------------
+proc ::celab::main::cores {} {
+    if {[catch {exec nproc} n] || ![string is integer -strict $n] || $n < 1} { return 1 }
+    return $n
+}
+
+#-----------------------------------------------------------------------
 # lvs_klayout: the kit's KLayout LVS (run_lvs.py) against a CDL
 #   gds cdl top dir   layout, reference schematic, top cell, run folder
 # result: dict match 0|1 reason <text> report <log>

@@ -13,6 +13,7 @@
 #                cuts (only when the generator calls dcont ndc)
 #   pin_missing  the first signal pin drawn as Metal1 without its label (only
 #                when the cell has signal pins)
+#   and named cases of single cells (edge_pin, swap_ca, swap_set_reset, cut_cross)
 # Each case is the reference's text followed by a few lines that wrap the
 # celab::util helpers or the draw proc, so it is a self-contained generator the
 # grader runs in its safe interpreter.  A generator that sources a sibling
@@ -128,6 +129,21 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
     }
     # named cases of single cells
     switch -- $cell {
+        celab_rostage_1 {
+            dict set c edge_pin [list "$ref\n$head: the EN and A pin pads drawn out to 0.05 um from the cell edges (clean alone; two such cells side by side leave 0.10 um of Metal1 space, M1.b)\n[string map [list @C@ $cell] {
+namespace eval ::celab::case { variable w 0 }
+rename ::celab::util::begin ::celab::case::begin_ref
+proc ::celab::util::begin {args} { set ::celab::case::w [::celab::case::begin_ref {*}$args] }
+rename ::celab::util::pin ::celab::case::pin_ref
+proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
+    switch -- $name {
+        EN { set x1 0.05 }
+        A  { set x2 [expr {$::celab::case::w - 0.05}] }
+    }
+    ::celab::case::pin_ref $name $x1 $y1 $x2 $y2 $dir
+}
+}]" [dict create cell $cell grade fail check abut reason "M1.b"]]
+        }
         celab_arbstage_1 {
             dict set c swap_ca [list "$ref\n$head: challenge and data swapped (the C pin labelled A, the A pin labelled C)\n[string map [list @C@ $cell] {
 rename ::celab::util::pin ::celab::case::pin_ref
