@@ -1020,14 +1020,14 @@ proc ::celab::grade::batch {jobs {n ""}} {
         set f [open [file join $d result.txt]]; fconfigure $f -encoding utf-8
         foreach l [split [read $f] \n] {
             if {[regexp {^(JOB|MARKER) (s\d+)_(alone|abut)( .*)$} $l -> w s job rest]} {
-                append out($s) "$w $job$rest\n"
+                append mk($s) "$w $job$rest\n"
             }
         }
         close $f
         foreach s [array names who] {
             file mkdir [file join $who($s) drc]
             set f [open [file join $who($s) drc result.txt] w]; fconfigure $f -encoding utf-8
-            puts -nonewline $f $out($s); close $f
+            puts -nonewline $f $mk($s); close $f
         }
     }
     set cmds [dict create]
