@@ -9,19 +9,21 @@ CELAB  := tclsh bin/celab
 CELLS  := $(sort $(notdir $(wildcard cells/celab_*)))
 GDS    := $(CELLS:%=build/gds/%.gds)
 LIBSRC := tech/celab.tcl tcl/celab/util.tcl
-# cells checked at once by `make` and `make test` (4 cores; each cell's steps run in order)
-JOBS   ?= 4
+# cells checked at once by `make` and `make test` (each cell's steps run in order)
+JOBS   ?= $(shell nproc)
 
 .PHONY: all cells table test views block clean release $(CELLS:%=drc-%) $(CELLS:%=lvs-%) $(CELLS:%=sim-%) $(CELLS:%=check-%) $(CELLS:%=grade-%) $(CELLS:%=row-%)
 # static pattern rules below: make never applies an implicit (%) rule to a .PHONY target
 
 all: cells
+	-$(CELAB) drc-all
 	-$(MAKE) -k -j$(JOBS) $(CELLS:%=row-%)
 	$(CELAB) table
 
-# one table row: a cell's checks in order (they share build/ext/<cell>)
+# one table row: a cell's checks in order (they share build/ext/<cell>); the
+# DRC column comes from the one batched run above (drc-all)
 $(CELLS:%=row-%): row-%: build/gds/%.gds
-	-$(CELAB) drc $*; $(CELAB) lvs $*; $(CELAB) check $*; $(CELAB) sim $*; \
+	-$(CELAB) lvs $*; $(CELAB) check $*; $(CELAB) sim $*; \
 	 $(CELAB) grade $* cells/$*/$*.tcl
 
 cells: $(GDS)

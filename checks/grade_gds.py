@@ -8,8 +8,11 @@ Prints one fact a line (microns), read by tcl/celab/grade.tcl:
   CELLS <name>...          every cell in the file
   TOPS <name>...           the top cells
   KIT <cell> <why>         a cell that is a kit cell: kit name (sg13g2_* or a
-                           name of the kit library) or the same shapes as a
-                           kit cell under another name
+                           name of the kit library), the same shapes as a
+                           kit cell under another name, or (the expected top,
+                           flattened) a copy of a kit cell by geometry
+                           (checks/kitcopy.py: per-layer XOR within
+                           T(kitcopy_frac) in one of eight orientations)
   SHAPES <n>               drawn shapes under the expected top (texts and the
                            prBoundary not counted), 0 when it is missing
   BBOX <x1> <y1> <x2> <y2> bounding box of the expected top (all layers)
@@ -24,6 +27,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import celab_tech  # noqa: E402
+import kitcopy  # noqa: E402
 import klayout.db as db  # noqa: E402
 
 
@@ -74,6 +78,13 @@ def main(gds, top, kitgds):
         if f in kit_fp:
             print("KIT %s has the shapes of kit cell %s" % (c.name, kit_fp[f]))
     cell = ly.cell(top)
+    if cell is not None:
+        best = kitcopy.closest(ly, cell, kit, T)
+        if kitcopy.verdict(best, T) == "COPY":
+            score, kname, oname, x, fr = best
+            print("KIT %s is a copy of kit cell %s (%s at x %.2f um): XOR %s, all within %g"
+                  % (top, kname, oname, x, ", ".join("%s %.3f" % (n, fr[n]) for n in kitcopy.LAYERS),
+                     float(T["kitcopy_frac"])))
     if cell is None:
         print("SHAPES 0")
         print("BBOX -")

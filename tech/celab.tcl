@@ -103,6 +103,7 @@ set ::celab::T(temp_slow)      125             ;# C, slow corner temperature (ki
 set ::celab::T(mos_typ)        mos_tt          ;# cornerMOSlv.lib section for the typical corner
 set ::celab::T(mos_slow)       mos_ss          ;# cornerMOSlv.lib section for the slow corner
 set ::celab::T(sim_step)       3.0             ;# ns, one step of the functional bench (settles at mos_ss 1.08 V with sim_load)
+set ::celab::T(sim_resolve_na) 300             ;# nA into the first output of a bench with "resolved" steps, the mismatch that decides a race: 100 nA left srpuf_1 and arbiter_1 metastable at mos_ss after sim_step, 300 nA resolves both (measured); it moves a driven output by a few mV
 set ::celab::T(sim_slew)       0.10            ;# ns, 0-100% input ramp of the functional bench
 set ::celab::T(sim_load)       0.0648          ;# pF, load on every output in the functional bench (kit Liberty index 3)
 set ::celab::T(sim_margin)     0.30            ;# fraction of VDD past VDD/2: a 1 is > 0.8 VDD, a 0 is < 0.2 VDD, else fail
@@ -140,7 +141,6 @@ set ::celab::T(mtrng_latch_wn) 0.30            ;# latch/load NMOS W: Cnt.a + 2 C
 set ::celab::T(mtrng_latch_wp) 0.42            ;# latch/load PMOS W: puts the latch trip point near VDD/2 (0.60 V tt)
 set ::celab::T(mtrng_clk_wn)   0.50            ;# CLK inverter NMOS W (drives the equaliser PMOS gate)
 set ::celab::T(mtrng_clk_wp)   0.70            ;# CLK inverter PMOS W
-set ::celab::T(xor_eq_um2)     0.01            ;# um2, per-layer XOR area (Activ, GatPoly, Metal1) at or below which checks/xor_kit.py calls a lab cell a copy of a kit cell (a 0.01 um2 sliver = 5 nm x 2 um)
 set ::celab::T(damage_gap_cut) 0.04            ;# um, the spacing damage (tests/damage.test) leaves a Metal1 gap of m1_space - this (0.14 < M1.b 0.18)
 set ::celab::T(mtrng_tg_w)     0.70            ;# equaliser W 0.70: with one shared middle track the band between its poly end caps (1.605..2.175) has room
 set ::celab::T(mtrng_trk_mid)  1.89            ;# middle of the band between the equaliser end caps: A (Metal2) and B (Metal1) cross here, equally far from CLK and CLK_N poly
@@ -190,3 +190,5 @@ set ::celab::T(char_t0)        0.5             ;# ns, quiet time at the start of
 #--- batched kit DRC (checks/batchdrc.py) -----------------------------------
 set ::celab::T(batch_gap)      100.0           ;# um between two cells in one batched DRC layout: > Padb.b 70 (SBumpPad space), the largest distance any rule of the kit's DRC docs measures between shapes (LU.a/LU.b tie reach is 20)
 set ::celab::T(drc_batch_min)  12              ;# jobs at least in one batched run: a run costs ~20 s CPU fixed and ~2 s a cell (measured), so a split pays only past ~10 cells a run
+#--- kit-copy check (checks/kitcopy.py) -----------------------------------
+set ::celab::T(kitcopy_frac)   0.05            ;# XOR area / larger area, per layer (Activ, GatPoly, Metal1), at or below which on all three a layout is a copy of a kit cell (measured, tests/xor.test: every reference has a layer at 0.167 or more; a kit cell with a box, a 5 nm move or a via added at most 0.012)

@@ -48,13 +48,18 @@ set f [open $jf w]; foreach j $jobs { puts $f [join $j] }; close $f
 set sf [file join $W single.txt]
 set SJOBS [lmap j $jobs { expr {[regexp {^abut\.celab_\w+$} [lindex $j 0]] ? [continue] : $j} }]
 set f [open $sf w]; foreach j $SJOBS { puts $f [join $j] }; close $f
-set ts [clock milliseconds]
-set single_st [catch {exec $PY [file join $::ROOT checks batchdrc.py] --single $sf [file join $W single] 2>@1} single_out]
-set ts [expr {[clock milliseconds] - $ts}]
-set tb [clock milliseconds]
-set batch_st [catch {exec $PY [file join $::ROOT checks batchdrc.py] $jf [file join $W batch] 2>@1} batch_out]
-set tb [expr {[clock milliseconds] - $tb}]
-puts "batch.test: [llength $SJOBS] layouts in separate runs [expr {$ts / 1000.0}] s wall (one a core); [llength $jobs] in one batch [expr {$tb / 1000.0}] s"
+# timed: run a command under /usr/bin/time; result {status output cpu-seconds wall-seconds}
+proc timed {args} {
+    set tf [file join $::W time.[clock microseconds]]
+    set st [catch {exec /usr/bin/time -o $tf -f "%U %S %e" {*}$args 2>@1} out]
+    set f [open $tf]; lassign [read $f] u s e; close $f
+    return [list $st $out [expr {$u + $s}] $e]
+}
+lassign [timed $PY [file join $::ROOT checks batchdrc.py] --single $sf [file join $W single]] single_st single_out CS WS
+lassign [timed $PY [file join $::ROOT checks batchdrc.py] $jf [file join $W batch]] batch_st batch_out CB WB
+set RATIO [expr {($CB / [llength $jobs]) / ($CS / [llength $SJOBS])}]
+puts [format "batch.test: separate runs: %d layouts, %.0f s CPU (%.1f s a layout), %.0f s wall; one batch: %d layouts, %.0f s CPU (%.1f s a layout), %.0f s wall; batched/single per layout %.3f" \
+    [llength $SJOBS] $CS [expr {$CS / [llength $SJOBS]}] $WS [llength $jobs] $CB [expr {$CB / [llength $jobs]}] $WB $RATIO]
 
 # result: dict job -> {count rules-list sorted-markers}
 proc result {dir} {
@@ -94,6 +99,10 @@ dict for {name v} $CASES {
         list [expr {$k > 0}] [expr {[string first [dict get $exp reason] $rules] >= 0}]
     } -result {1 1}
 }
+test batch-3.2 {batched DRC costs under a quarter of a separate run per layout (CPU seconds)} -body {
+    expr {$RATIO < 0.25 ? "under" : "ratio $RATIO"}
+} -result under
+
 test batch-3.1 {the references are clean in the batch, alone and abutted} -body {
     lmap c [cells] { expr {[lindex [dict get $B ref.$c] 0] + [lindex [dict get $B abut.$c] 0]} }
 } -result [lrepeat [llength [cells]] 0]

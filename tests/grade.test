@@ -138,7 +138,10 @@ regsub -all -line {^(rlabel .* )VDD$} $m {\1VCC} m
 set f [open [file join $GDSDIR pinmisnamed.mag] w]; puts -nonewline $f $m; close $f
 set GDSEXP [read_dict [file join $CASES hostile gds.cases]]
 set jobs {}
-dict for {name exp} $GDSEXP { lappend jobs [list gds:$name celab_tap_1 [file join $GDSDIR $name]] }
+dict for {name exp} $GDSEXP {
+    set c [expr {[dict exists $exp cell] ? [dict get $exp cell] : "celab_tap_1"}]
+    lappend jobs [list gds:$name $c [file join $GDSDIR $name]]
+}
 set R [dict merge $R [grade_batch $jobs]]
 set after [toplevel_files]
 
@@ -271,5 +274,41 @@ test grade-7.2 {grade-all without -out: each class run gets its own folder; make
         [string match [file join $::ROOT build class celab_tap_1]/* $s1] \
         [expr {[lsort [glob -nocomplain -directory $mk *]] eq $before}]
 } -result {1 1 1 1 1}
+
+# ---- fair and strict (issue 11): accepted netlists, series-order hint,
+#      simulation after a failed LVS, abutment, kit copies -----------------
+foreach c {celab_rostage_1 celab_rostage_2} {
+    test grade-8.1.$c "a valid $c with its series stack in the other order passes, naming the accepted netlist" -body {
+        set r [dict get $R broken:$c:stack_swapped]
+        list [lindex [verdict $r] 0] [regexp {matches alt/stack_swapped.cdl \(a netlist the lab accepts} [dict get $r report]]
+    } -result {pass 1}
+}
+test grade-8.2 {an LVS failure from series order alone says so; another LVS failure does not} -body {
+    set ss [dict get $R broken:celab_rostage_1:stack_swapped dir]
+    set st [dict create dir $ss gds [file join $ss gds celab_rostage_1.gds] cell celab_rostage_1]
+    set h1 [::celab::grade::series_hint $st [file join $::ROOT cells celab_rostage_1 celab_rostage_1.cdl]]
+    set sw [dict get $R broken:celab_alarm_1:swap_set_reset dir]
+    set st [dict create dir $sw gds [file join $sw gds celab_alarm_1.gds] cell celab_alarm_1]
+    set h2 [::celab::grade::series_hint $st [file join $::ROOT cells celab_alarm_1 celab_alarm_1.cdl]]
+    list [regexp {matches the reference with gates EN and A swapped in the series stack of MN1/MN0: your stack order differs} $h1] $h2
+} -result {1 {}}
+test grade-8.3 {a failed LVS still runs the extracted layout through the bench and names the first wrong vector} -body {
+    set rep [dict get $R broken:celab_alarm_1:swap_set_reset report]
+    regexp {simulation of the extracted layout, typ \([^)]*\): \d+ mismatches, first step \d+ \([A-Z_]+=[01]} $rep
+} -result 1
+test grade-8.4 {a TRNG latch whose imbalance resolves to 0 passes (the reference resolves to 1)} -body {
+    set r [dict get $R broken:celab_mtrng_1:falls_zero]
+    list [lindex [verdict $r] 0] [regexp {Q expected 1} [dict get $r report]]
+} -result {pass 0}
+test grade-8.5 {a cell clean alone but with M1.b errors beside kit cells and itself fails at abut, with places} -body {
+    set r [dict get $R broken:celab_rostage_1:edge_pin]
+    list [lrange [verdict $r] 0 1] [regexp {abut \| fail \| 4 DRC error\(s\) in the abutment array .*M1\.b at [0-9.]+,[0-9.]+ um} [dict get $r report]] \
+        [regexp {## DRC errors: the cell beside kit cells} [dict get $r report]]
+} -result {{fail abut} 1 1}
+test grade-8.6 {a DRC failure lists each error with its rule, the deck's text and x,y; the picture is drawn} -body {
+    set r [dict get $R broken:celab_rostage_1:drc_spacing]
+    list [regexp {drc \| fail \| 1 DRC error\(s\): M1.b at [0-9.]+,[0-9.]+ um in celab_rostage_1 \(M1.b: Min. Metal1 space} [dict get $r report]] \
+        [file exists [file join [dict get $r dir] celab_rostage_1.png]] [file exists [file join [dict get $r dir] drc markers.txt]]
+} -result {1 1 1}
 
 cleanupTests

@@ -641,7 +641,7 @@ proc ::celab::damage::sim_sees_both {cell} {
                  [file join $r build damage observe $cell]]
     set seen {}
     foreach e $exp smp [dict get $s sample] {
-        if {!$smp} continue
+        if {$smp ne "1"} continue   ;# resolved/held steps are not the model's value
         foreach o $outs v $e { dict set seen $o,$v 1 }
     }
     set miss {}

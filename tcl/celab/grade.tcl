@@ -387,6 +387,7 @@ proc ::celab::grade::ms {t0} { return [format "%.1f s" [expr {([clock millisecon
 proc ::celab::grade::grade {cell path args} {
     variable steps
     set o [dict merge {-out "" -upto "" -resume 0} $args]
+    if {![info exists ::celab::T(row_h)]} { source [file join $::celab::main::root tech celab.tcl] }
     if {[dict get $o -resume]} {
         set st [slurp [file join [dict get $o -out] state.tcl]]
     } else {
@@ -421,7 +422,6 @@ namespace eval ::celab::grade { variable steps {intake build template drc abut l
 #-----------------------------------------------------------------------
 proc ::celab::grade::start {cell path out} {
     set root $::celab::main::root
-    if {![info exists ::celab::T(row_h)]} { source [file join $root tech celab.tcl] }
     if {![file exists [file join $root cells $cell $cell.tcl]]} {
         error "no staff reference cells/$cell/$cell.tcl"
     }
@@ -664,57 +664,162 @@ proc ::celab::grade::step_abut {stv} {
 }
 
 #-----------------------------------------------------------------------
-# step_lvs: kit run_lvs.py against the reference CDL, then Magic extraction
-#       and netgen, and the extracted ports
+# step_lvs: kit run_lvs.py and Magic extraction + netgen against each netlist
+#       the lab accepts (cells/<cell>/<cell>.cdl, then cells/<cell>/alt/*.cdl):
+#       pass when one matches in both engines. On a failure the report says
+#       when the layout matches with series devices in another order, and
+#       what the extracted layout does in the simulation bench
 # result: row {lvs pass|fail reason figures}; st pex = the parasitic netlist
 #-----------------------------------------------------------------------
 proc ::celab::grade::step_lvs {stv} {
     upvar 1 $stv st
     dict with st {}
     set rc [ref_cdl $cell $dir $refpins]
-    set cdl [dict get $rc path]
-    set k [::celab::main::lvs_klayout $gds $cdl $cell [file join $dir lvs klayout]]
-    set kmatch [dict get $k match]
-    set why ""
-    set notes {}
-    if {[dict get $rc note] ne ""} { lappend notes [dict get $rc note] }
-    # KLayout's extracted netlist: device count
-    set cir [file join $dir lvs klayout ${cell}_extracted.cir]
-    set kdev [expr {[file exists $cir] ? [llength [regexp -all -inline -nocase -line {^\s*[MXRCDQ]\S*\s} [slurp $cir]]] : -1}]
-    set nfig -
     if {[catch {::celab::main::extract $cell [file join $dir ext] [file join $dir mag]} e]} {
-        set why "Magic extraction failed: [lindex [split $e \n] 0]"
-    } else {
-        dict set st pex [dict get $e pex]
-        set sp [spice_ports [dict get $e lvs] $cell]
-        set n [::celab::main::lvs_netgen [dict get $e lvs] $cdl $cell [file join $dir lvs netgen]]
-        set nmatch [dict get $n match]
-        set nfig [expr {$nmatch ? "match" : "mismatch"}]
-        set ports [dict get $sp ports]
-        set missing [lmap p $refpins { expr {$p in $ports ? [continue] : $p} }]
-        if {[dict get $rc devices] == 0} {
-            # nothing for the LVS tools to compare: check the layout has no
-            # devices either and every reference pin is its own net
-            lappend notes "no devices in the reference: KLayout and netgen compare nothing"
-            if {$kdev != 0 || [dict get $sp devices] != 0} {
-                set why "the reference has no devices, the layout has [expr {max($kdev, [dict get $sp devices])}]"
-            }
-            set kmatch [expr {$why eq ""}]
-            set nmatch $kmatch
-        }
-        if {$why eq "" && [llength $missing]} {
-            set why "extracted ports [join $ports { }]: [join $missing {, }] missing (shorted to another pin or not connected)"
-        }
-        if {$why eq "" && !$kmatch} {
-            set why "KLayout LVS: [dict get $k reason] against [file tail $cdl]"
-            if {!$nmatch} { append why "; netgen: [dict get $n reason]" }
-        }
-        if {$why eq "" && !$nmatch} { set why "netgen LVS: [dict get $n reason] (KLayout matched)" }
+        return [list lvs fail "Magic extraction failed: [lindex [split $e \n] 0]" ""]
     }
-    set fig "klayout=[expr {[dict get $k match] ? "match" : "mismatch"}] netgen=$nfig devices=$kdev"
-    if {[dict get $rc devices] == 0} { set fig "klayout=n/a netgen=n/a (no devices) devices=$kdev" }
-    if {$why ne ""} { return [list lvs fail $why $fig] }
-    return [list lvs pass [join [linsert $notes 0 "matches [file tail $cdl]"] "; "] $fig]
+    dict set st pex [dict get $e pex]
+    set sp [spice_ports [dict get $e lvs] $cell]
+    set missing [lmap p $refpins { expr {$p in [dict get $sp ports] ? [continue] : $p} }]
+    if {[dict get $rc devices] == 0} { return [lvs_nodevices $st $e $rc $sp $missing] }
+    set k 0
+    foreach cdl [accepted $cell [dict get $rc path]] {
+        set r [lvs_pair $st $e $cdl [file join $dir lvs [incr k]]]
+        if {$k == 1} { set first $r }
+        if {[dict get $r kmatch] && [dict get $r nmatch]} { break }
+    }
+    set fig "klayout=[expr {[dict get $r kmatch] ? "match" : "mismatch"}] netgen=[expr {[dict get $r nmatch] ? "match" : "mismatch"}] devices=[dict get $r kdev]"
+    if {[dict get $r kmatch] && [dict get $r nmatch] && ![llength $missing]} {
+        set acc [expr {$k > 1 ? " (a netlist the lab accepts beside [file tail [dict get $rc path]])" : ""}]
+        return [list lvs pass "matches [file join {*}[lrange [file split $cdl] end-1 end]]$acc" $fig]
+    }
+    set r $first
+    if {[llength $missing]} {
+        set why "extracted ports [join [dict get $sp ports] { }]: [join $missing {, }] missing (shorted to another pin or not connected)"
+    } elseif {![dict get $r kmatch]} {
+        set why "KLayout LVS: [dict get $r kreason] against [file tail [dict get $rc path]]"
+        if {![dict get $r nmatch]} { append why "; netgen: [dict get $r nreason]" }
+    } else {
+        set why "netgen LVS: [dict get $r nreason] (KLayout matched)"
+    }
+    append why [series_hint $st [dict get $rc path]]
+    # the bench needs every pin on its own net (shorted rails or pins: no run)
+    if {![llength $missing]} { append why [sim_hint $st] }
+    return [list lvs fail $why "klayout=[expr {[dict get $r kmatch] ? "match" : "mismatch"}] netgen=[expr {[dict get $r nmatch] ? "match" : "mismatch"}] devices=[dict get $r kdev]"]
+}
+
+#-----------------------------------------------------------------------
+# accepted: the netlists a lab accepts, the reference first
+#   cell  cell name;  ref  the reference CDL
+# result: list of CDL paths
+#-----------------------------------------------------------------------
+proc ::celab::grade::accepted {cell ref} {
+    return [concat [list $ref] [lsort [glob -nocomplain [file join $::celab::main::root cells $cell alt *.cdl]]]]
+}
+
+#-----------------------------------------------------------------------
+# lvs_pair: both LVS engines against one netlist
+#   st  grade state;  e  extraction dict;  cdl  netlist;  d  run folder
+# result: dict kmatch nmatch kreason nreason kdev (KLayout device count)
+#-----------------------------------------------------------------------
+proc ::celab::grade::lvs_pair {st e cdl d} {
+    set cell [dict get $st cell]
+    set k [::celab::main::lvs_klayout [dict get $st gds] $cdl $cell [file join $d klayout]]
+    set cir [file join $d klayout ${cell}_extracted.cir]
+    set kdev [expr {[file exists $cir] ? [llength [regexp -all -inline -nocase -line {^\s*[MXRCDQ]\S*\s} [slurp $cir]]] : -1}]
+    set n [::celab::main::lvs_netgen [dict get $e lvs] $cdl $cell [file join $d netgen]]
+    return [dict create kmatch [dict get $k match] nmatch [dict get $n match] \
+                kreason [dict get $k reason] nreason [dict get $n reason] kdev $kdev]
+}
+
+#-----------------------------------------------------------------------
+# lvs_nodevices: the LVS row of a cell whose reference has no devices (tap,
+#       fill): the layout must have none either and every pin its own net
+# result: row {lvs pass|fail reason figures}
+#-----------------------------------------------------------------------
+proc ::celab::grade::lvs_nodevices {st e rc sp missing} {
+    set r [lvs_pair $st $e [dict get $rc path] [file join [dict get $st dir] lvs 1]]
+    set fig "klayout=n/a netgen=n/a (no devices) devices=[dict get $r kdev]"
+    set n [expr {max([dict get $r kdev], [dict get $sp devices])}]
+    if {$n != 0} { return [list lvs fail "the reference has no devices, the layout has $n" $fig] }
+    if {[llength $missing]} {
+        return [list lvs fail "extracted ports [join [dict get $sp ports] { }]: [join $missing {, }] missing (shorted to another pin or not connected)" $fig]
+    }
+    set note [expr {[dict get $rc note] ne "" ? "[dict get $rc note]; " : ""}]
+    return [list lvs pass "matches [file tail [dict get $rc path]]; ${note}no devices in the reference: KLayout and netgen compare nothing" $fig]
+}
+
+#-----------------------------------------------------------------------
+# series_pairs: the series MOS pairs of a CDL (two devices of one model that
+#       alone share an internal net on source/drain, neither gate on it)
+#   text   CDL text
+# result: list of {line1 line2} (indexes of the two M lines in the text's lines)
+#-----------------------------------------------------------------------
+proc ::celab::grade::series_pairs {text} {
+    set lines [split [string map [list "\n+" " "] $text] \n]
+    set ports {}
+    regexp -nocase -line {^\s*\.SUBCKT\s+\S+\s+(.*)$} [join $lines \n] -> ports
+    set sd [dict create]; set gates {}
+    set i 0
+    foreach l $lines {
+        if {[regexp -nocase {^\s*M\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)} $l -> d g s model]} {
+            dict lappend sd $d [list $i $model]; dict lappend sd $s [list $i $model]
+            lappend gates $g
+        }
+        incr i
+    }
+    set pairs {}
+    dict for {net uses} $sd {
+        if {$net in $ports || $net in $gates || [llength $uses] != 2} { continue }
+        lassign $uses a b
+        if {[lindex $a 1] eq [lindex $b 1] && [lindex $a 0] != [lindex $b 0]} {
+            lappend pairs [list [lindex $a 0] [lindex $b 0]]
+        }
+    }
+    return $pairs
+}
+
+#-----------------------------------------------------------------------
+# series_hint: after a failed LVS, does KLayout match the reference with the
+#       gates of one series pair swapped (the stack in the other order)?
+#   st   grade state;  cdl  the reference CDL
+# result: "; ..." text for the report, or ""
+#-----------------------------------------------------------------------
+proc ::celab::grade::series_hint {st cdl} {
+    set text [slurp $cdl]
+    set lines [split [string map [list "\n+" " "] $text] \n]
+    set k 0
+    foreach p [lrange [series_pairs $text] 0 3] {
+        lassign $p i j
+        set a [lindex $lines $i]; set b [lindex $lines $j]
+        set ga [lindex $a 2]; set gb [lindex $b 2]
+        if {$ga eq $gb} { continue }
+        set v $lines
+        lset v $i [lreplace $a 2 2 $gb]; lset v $j [lreplace $b 2 2 $ga]
+        set f [file join [dict get $st dir] lvs series[incr k].cdl]
+        spit $f [join $v \n]
+        set r [::celab::main::lvs_klayout [dict get $st gds] $f [dict get $st cell] [file join [dict get $st dir] lvs series$k]]
+        if {[dict get $r match]} {
+            set acc [lmap c [accepted [dict get $st cell] $cdl] {file tail $c}]
+            return "; the layout matches the reference with gates $ga and $gb swapped in the series stack of [lindex $a 0]/[lindex $b 0]: your stack order differs (KLayout compares series devices in order; this lab accepts [join $acc {, }])"
+        }
+    }
+    return ""
+}
+
+#-----------------------------------------------------------------------
+# sim_hint: after a failed LVS, the extracted layout in the cell's bench at
+#       typ, so the student sees whether the logic works and the first
+#       wrong vector
+# result: "; ..." text for the report, or "" (no logic outputs, no netlist)
+#-----------------------------------------------------------------------
+proc ::celab::grade::sim_hint {st} {
+    if {[lsort [dict get $st refpins]] eq {VDD VSS} || [dict get $st pex] eq ""} { return "" }
+    if {[catch {::celab::sim::check [dict get $st cell] [dict get $st pex] [file join [dict get $st dir] sim-lvs] -corners typ} s]} {
+        return "; the extracted layout could not be simulated: [lindex [split $s \n] 0]"
+    }
+    if {[dict get $s pass]} { return "; the extracted layout passes the simulation bench at typ (the logic works, the netlist differs)" }
+    return "; simulation of the extracted layout, [dict get $s reason]"
 }
 
 #-----------------------------------------------------------------------
@@ -912,14 +1017,14 @@ proc ::celab::grade::batch {jobs {n ""}} {
         set f [open [file join $d result.txt]]; fconfigure $f -encoding utf-8
         foreach l [split [read $f] \n] {
             if {[regexp {^(JOB|MARKER) (s\d+)_(alone|abut)( .*)$} $l -> w s job rest]} {
-                append out($s) "$w $job$rest\n"
+                append drcout($s) "$w $job$rest\n"
             }
         }
         close $f
         foreach s [array names who] {
             file mkdir [file join $who($s) drc]
             set f [open [file join $who($s) drc result.txt] w]; fconfigure $f -encoding utf-8
-            puts -nonewline $f $out($s); close $f
+            puts -nonewline $f $drcout($s); close $f
         }
     }
     set cmds [dict create]

@@ -3,6 +3,8 @@
 #   celab build <cell>...          generator -> build/mag, build/gds (Magic)
 #   celab extract <cell>           build/ext: netgen-style and parasitic SPICE
 #   celab drc <cell>               kit run_drc.py --no_density, build/drc/<cell>
+#   celab drc-all [cell...]        the same for every cell in one batched run
+#                                  (checks/batchdrc.py), build/drc/batch
 #   celab lvs <cell>               kit run_lvs.py and netgen, build/lvs/<cell>
 #   celab check <cell>             template check (checks/template_check.py)
 #   celab table                    one line per cell: sites, DRC, LVS
@@ -110,6 +112,7 @@ proc ::celab::main::run {r argv} {
             cells   { puts [join [cells] \n] }
             extract { foreach c $args { puts [extract $c] } }
             drc     { foreach c $args { set ok [cmd_drc $c]; if {!$ok} { return 1 } } }
+            drc-all { if {![cmd_drc_all [expr {[llength $args] ? $args : [cells]}]]} { return 1 } }
             lvs     { foreach c $args { set ok [cmd_lvs $c]; if {!$ok} { return 1 } } }
             table   { if {[table [expr {[llength $args] ? $args : [cells]}]]} { return 1 } }
             default {
@@ -376,10 +379,25 @@ proc ::celab::main::lvs_netgen {spice cdl top dir} {
 
 #-----------------------------------------------------------------------
 # cmd_drc / cmd_lvs: the make drc-% / lvs-% targets on a built cell
+#   (cmd_drc_all: every cell of a list in one batched DRC, for make)
 #   cell   cell name
 # result: 1 when clean / matched, 0 otherwise; prints one line and writes
 #         build/result/<cell>.{drc,lvs}
 #-----------------------------------------------------------------------
+proc ::celab::main::cmd_drc_all {cells} {
+    variable root
+    set b [file join $root build]
+    set jobs [lmap c $cells { list $c alone [file join $b gds $c.gds] $c }]
+    set r [drc_batch $jobs [file join $b drc batch]]
+    set ok 1
+    foreach c $cells {
+        set line "DRC $c [dict get $r $c count] [join [dict get $r $c rules] ,]"
+        save_result $c drc $line
+        puts $line
+        if {[dict get $r $c count]} { set ok 0 }
+    }
+    return $ok
+}
 proc ::celab::main::cmd_drc {cell} {
     variable root
     set b [file join $root build]

@@ -20,9 +20,18 @@
 #     0 0 0                         one step: a 0/1 per input, held sim_step ns
 #     1 0 1 sample                  'sample': compare every output at the end of
 #                                   this step (Icarus value vs ngspice voltage)
+#     1 1 resolved                  'resolved': a step whose outcome device mismatch
+#                                   decides (power-up bit, arbiter race, TRNG): every
+#                                   output must be full swing either way, and a Q,
+#                                   Q_N pair complementary; the model is not asked.
+#                                   A bench with such steps injects T(sim_resolve_na)
+#                                   into the first output as the mismatch (a
+#                                   noiseless symmetric netlist never resolves)
+#     1 1 held                      'held': full swing and the same outputs as at
+#                                   the last 'resolved' step (the bit is kept)
 #   Inputs that change in a step all ramp together at the start of the step, so
 #   change a data input and its clock in different steps (setup/hold is the
-#   author's job). Every sampled output must be 0 or 1 in the model (no x).
+#   author's job). Every 'sample' output must be 0 or 1 in the model (no x).
 #
 # Kit pairing for compare: cells/<cell>/bench/<cell>.kit
 #     kit sg13g2_nand2_1            kit cell of the same function
@@ -205,7 +214,7 @@ proc ::celab::sim::euler_steps {n} {
 # read_seq: a sequence file (format in the file header)
 #   file    path
 #   inputs  inputs of the model (each must be named once)
-# result: dict steps {vec ...} sample {0|1 ...}; vec in the model's input order
+# result: dict steps {vec ...} sample {0|1|R|H ...}; vec in the model's input order
 #-----------------------------------------------------------------------
 proc ::celab::sim::read_seq {file inputs} {
     set f [open $file]; set lines [split [read $f] \n]; close $f
@@ -223,7 +232,11 @@ proc ::celab::sim::read_seq {file inputs} {
         }
         if {![llength $order]} { error "$file:$ln: 'inputs' line must come first" }
         set s 0
-        if {[lindex $w end] eq "sample"} { set s 1; set w [lrange $w 0 end-1] }
+        switch -- [lindex $w end] {
+            sample   { set s 1; set w [lrange $w 0 end-1] }
+            resolved { set s R; set w [lrange $w 0 end-1] }
+            held     { set s H; set w [lrange $w 0 end-1] }
+        }
         if {[llength $w] != [llength $order]} { error "$file:$ln: [llength $w] values for [llength $order] inputs" }
         foreach v $w { if {$v ni {0 1}} { error "$file:$ln: value '$v' is not 0 or 1" } }
         set vec {}
@@ -231,7 +244,8 @@ proc ::celab::sim::read_seq {file inputs} {
         lappend steps $vec; lappend sample $s
     }
     if {![llength $steps]} { error "$file: no steps" }
-    if {[lsearch $sample 1] < 0} { error "$file: no 'sample' step" }
+    if {[lsearch -not $sample 0] < 0} { error "$file: no sampled step (sample, resolved or held)" }
+    if {[lsearch $sample H] >= 0 && [lsearch $sample H] < [lsearch $sample R]} { error "$file: 'held' before any 'resolved' step" }
     return [dict create steps $steps sample $sample]
 }
 
@@ -422,7 +436,7 @@ proc ::celab::sim::check {cell netlist dir args} {
     set expect [icarus $vfile $cell $model $steps [file join $dir icarus]]
     set k 0
     foreach e $expect s $sample {
-        if {$s && ([llength $e] != [llength $outs] || [regexp {[xzXZ]} $e])} {
+        if {$s eq "1" && ([llength $e] != [llength $outs] || [regexp {[xzXZ]} $e])} {
             return [dict create pass 0 reason "Verilog model gives '$e' for [join $outs ,] at step $k: fix the model or the sequence" corners {}]
         }
         incr k
@@ -442,9 +456,14 @@ proc ::celab::sim::check {cell netlist dir args} {
         }
         append d "Xdut [join $nodes { }] $cell\n"
         foreach out $outs { append d "Cl_$out [string tolower $out] 0 [T sim_load]p\n" }
+        if {[lsearch $sample R] >= 0} {
+            # the mismatch a real cell has: without it a symmetric extracted
+            # netlist stays metastable in a noiseless simulation
+            append d "I_mismatch 0 [string tolower [lindex $outs 0]] DC [T sim_resolve_na]n\n"
+        }
         set k 0
         foreach s $sample {
-            if {$s} {
+            if {$s ne "0"} {
                 foreach out $outs {
                     append d ".meas tran s${k}_[string tolower $out] find v([string tolower $out]) at=[format %.4gn [expr {($k + 1) * $step - 0.01}]]\n"
                 }
@@ -459,30 +478,56 @@ proc ::celab::sim::check {cell netlist dir args} {
             set all 0; lappend reasons "$cn: $res"; continue
         }
         set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-        set bad {}
-        set k 0
-        foreach s $sample vec $steps e $expect {
-            if {$s} {
-                foreach out $outs ev $e {
-                    set key s${k}_[string tolower $out]
-                    if {![dict exists $res $key]} { lappend bad "step $k: no sample of $out"; continue }
-                    set v [dict get $res $key]
-                    set got [expr {$v > $vdd * (0.5 + $m) ? 1 : ($v < $vdd * (0.5 - $m) ? 0 : "?")}]
-                    if {$got ne $ev} {
-                        set vs [join [lmap i $ins x $vec {string cat $i = $x}] " "]
-                        lappend bad [format "step %d (%s): %s expected %s, got %.3f V" $k $vs $out $ev $v]
-                    }
-                }
-            }
-            incr k
-        }
+        set bad [judge $res $sample $steps $expect $ins $outs $vdd $m]
         set pass [expr {[llength $bad] == 0}]
-        set why [expr {$pass ? "[llength [lsearch -all $sample 1]] samples match" : "[llength $bad] mismatches, first [lindex $bad 0]"}]
+        set why [expr {$pass ? "[llength [lsearch -all -not $sample 0]] samples match" : "[llength $bad] mismatches, first [lindex $bad 0]"}]
         dict set cres $cn [dict create pass $pass reason $why steps [llength $steps] seconds $secs]
         if {!$pass} { set all 0; lappend reasons "$cn ([dict get $c vdd] V [dict get $c temp] C): $why" }
     }
     set reason [expr {$all ? "$kind match at [join [dict get $o -corners] { and }] corners" : [join $reasons "; "]}]
     return [dict create pass $all reason $reason corners $cres]
+}
+
+#-----------------------------------------------------------------------
+# judge: the sampled outputs of one ngspice run against what each step asks
+#   res      .meas results (s<k>_<out> -> V);  sample  0|1|R|H per step
+#   steps expect ins outs   input vectors, model outputs, names
+#   vdd m    supply and T(sim_margin)
+# result: list of "step k (inputs): what is wrong" (empty: all good)
+#-----------------------------------------------------------------------
+proc ::celab::sim::judge {res sample steps expect ins outs vdd m} {
+    set bad {}
+    set k 0
+    set kept {}
+    foreach s $sample vec $steps e $expect {
+        if {$s ne "0"} {
+            set vs [join [lmap i $ins x $vec {string cat $i = $x}] " "]
+            set got {}
+            foreach out $outs {
+                set key s${k}_[string tolower $out]
+                if {![dict exists $res $key]} { lappend bad "step $k: no sample of $out"; lappend got ?; continue }
+                set v [dict get $res $key]
+                set g [expr {$v > $vdd * (0.5 + $m) ? 1 : ($v < $vdd * (0.5 - $m) ? 0 : "?")}]
+                lappend got $g
+                if {$s eq "1" && $g ne [lindex $e [lsearch -exact $outs $out]]} {
+                    lappend bad [format "step %d (%s): %s expected %s, got %.3f V" $k $vs $out [lindex $e [lsearch -exact $outs $out]] $v]
+                } elseif {$s ne "1" && $g eq "?"} {
+                    lappend bad [format "step %d (%s): %s not resolved, %.3f V (between %.2f and %.2f V)" $k $vs $out $v \
+                                     [expr {$vdd * (0.5 - $m)}] [expr {$vdd * (0.5 + $m)}]]
+                }
+            }
+            set q [lsearch -exact $outs Q]; set qn [lsearch -exact $outs Q_N]
+            if {$s eq "R" && $q >= 0 && $qn >= 0 && "?" ni $got && [lindex $got $q] eq [lindex $got $qn]} {
+                lappend bad "step $k ($vs): Q and Q_N both [lindex $got $q], not a complementary pair"
+            }
+            if {$s eq "R"} { set kept $got }
+            if {$s eq "H" && "?" ni $got && $got ne $kept} {
+                lappend bad "step $k ($vs): [join $outs ,] [join $got ,] changed from [join $kept ,] (the bit must be held)"
+            }
+        }
+        incr k
+    }
+    return $bad
 }
 
 #-----------------------------------------------------------------------

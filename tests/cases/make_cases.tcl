@@ -129,7 +129,15 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
     }
     # named cases of single cells
     switch -- $cell {
-        celab_rostage_1 {
+        celab_rostage_1 - celab_rostage_2 {
+            dict set c stack_swapped [list "$ref\n$head: the EN and A pin labels swapped: the same NAND with its series stack in the other order (a valid answer, cells/$cell/alt/stack_swapped.cdl)\n[string map [list @C@ $cell] {
+rename ::celab::util::pin ::celab::case::pin_ref
+proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
+    switch -- $name { A { set name EN } EN { set name A } }
+    ::celab::case::pin_ref $name $x1 $y1 $x2 $y2 $dir
+}
+}]" [dict create cell $cell grade pass check - reason ""]]
+            if {$cell eq "celab_rostage_2"} { return $c }
             dict set c edge_pin [list "$ref\n$head: the EN and A pin pads drawn out to 0.05 um from the cell edges (clean alone; two such cells side by side leave 0.10 um of Metal1 space, M1.b)\n[string map [list @C@ $cell] {
 namespace eval ::celab::case { variable w 0 }
 rename ::celab::util::begin ::celab::case::begin_ref
@@ -158,6 +166,13 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
                 {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N 0} \
                 {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N 0 ;# case: SET_B and RESET_B swapped}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
+        }
+        celab_mtrng_1 {
+            dict set c falls_zero [list "[edit $ref \
+                {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2} \
+                {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2
+    rect m2 [expr {$T(activ_x_margin) + $T(m2_space)}] 2.30 [expr {$cA + $hm}] 2.70   ;# case: a Metal2 plate on node A}]\n$head: a Metal2 plate on latch node A (marked \"case:\" above): a valid layout whose imbalance resolves the bit to 0, where the reference resolves to 1" \
+                [dict create cell $cell grade pass check - reason ""]]
         }
         celab_srpuf_1 {
             dict set c cut_cross [list "[edit $ref \

@@ -9,6 +9,9 @@ kit's GDS (read in place; nothing of the kit is committed) it writes, in
   refcopy.gds       the reference as a GDS submission (must pass)
   kitcell.gds       the reference with a kit cell (sg13g2_inv_1) instanced
   renamedkit.gds    the same kit cell renamed my_inv
+  kitcopy.gds       the kit's sg13g2_inv_1, flattened, named celab_decap_1
+                    (its width), one 0.3 x 0.3 um Metal1 box added: a copy
+                    by geometry (checks/kitcopy.py), graded as celab_decap_1
   wrongtop.gds      the reference with its top cell renamed
   twotops.gds       the reference plus a second top cell
   emptytop.gds      a top cell of the right name with no shapes
@@ -59,6 +62,15 @@ def main(ref, cell, kitgds, out):
         ly = load(ref)
         add_kit(ly, ly.cell(cell), kitgds, "sg13g2_inv_1", rename)
         ly.write(os.path.join(out, name + ".gds"))
+    kit = load(kitgds)
+    k = kit.cell("sg13g2_inv_1")
+    k.flatten(True)
+    k.name = "celab_decap_1"
+    k.shapes(kit.layer(8, 0)).insert(db.Box(1100, 2300, 1400, 2600))
+    opt = db.SaveLayoutOptions()
+    opt.clear_cells()
+    opt.add_cell(k.cell_index())
+    kit.write(os.path.join(out, "kitcopy.gds"), opt)
     ly = load(ref)
     ly.rename_cell(ly.cell(cell).cell_index(), cell + "_mine")
     ly.write(os.path.join(out, "wrongtop.gds"))

@@ -44,11 +44,15 @@ check), `build/table.md` (the table `make` prints).
 `make` prints one row per cell (sites, DRC, LVS in both engines, template check,
 post-extraction simulation, grade of the staff reference) and a last line
 `11 of 11 staff references grade pass`; it exits non-zero when a reference does not grade
-`pass` and names it. It checks `JOBS` cells at once (default 4; `make JOBS=2` on a
-2-core machine), each cell's steps in order. `make test` prints each test
-file's tcltest summary, `== <file>: N passed, N failed, T s`, the total time, and last
-`N passed, N failed` (skipped tests are tests that wait for unfinished work: each names
-its reason). Measured run times are in "Run times" below.
+`pass` and names it. The DRC of every cell is one batched kit run; then it checks `JOBS`
+cells at once (default: `nproc`), each cell's steps in order. `make test` prints each test
+file's tcltest summary, `== <file>: N passed, N failed, T s`, the total time, the list of
+figures not yet met (`UNMET.md`), and last `N passed, N failed`. A skipped test counts as
+failed unless a row of `UNMET.md` names it. Measured run times are in "Run times" below.
+
+`UNMET.md` is the one list of figures the project has not met yet (what, target,
+measured, where tested). `make release VERSION=x.y.z` tags the tree and refuses while
+that list has a row.
 
 ## Single steps
 
@@ -58,8 +62,13 @@ make drc-<cell>                      # kit run_drc.py --no_density: "DRC <cell> 
 make lvs-<cell>                      # kit run_lvs.py and Magic extraction + netgen
 make check-<cell>                    # template check (checks/template_check.py)
 make sim-<cell>                      # ngspice on the Magic-extracted netlist, typ and slow corners
-tclsh bin/celab grade <cell> <file>  # grade a student's .tcl, .mag or .gds
-tclsh bin/celab grade-all <cell> <dir> # a class folder, summary.md and summary.csv
+tclsh bin/celab grade <cell> <file> [-out DIR]   # grade a student's .tcl, .mag or .gds
+tclsh bin/celab grade-all <cell> <dir> [-out DIR] # a class: one file or one subfolder per
+                                     # student; one batched DRC for all; DIR/summary.md and
+                                     # summary.csv (student, grade, sites, failing check, reason);
+                                     # default DIR: a new build/class/<cell>/<dir>-<date-time>
+tclsh bin/celab drc-all              # every cell's kit DRC in one batched run
+make release VERSION=x.y.z           # git tag, refused while UNMET.md has a row
 tclsh bin/celab lef                  # views/celab13.lef from the built cells
 tclsh bin/celab lib                  # views/celab13_<corner>.lib from ngspice on the extracted cells
 make block                           # the 8x8 challenge-response block through OpenROAD-flow-scripts
@@ -70,7 +79,12 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 ## What each check means
 
 - **DRC**: the kit's KLayout deck, `run_drc.py --no_density`, with no rule switched off.
-  0 errors alone and in the abutment array with kit cells.
+  0 errors alone and in the abutment array with kit cells. Many layouts are checked in
+  one run (`checks/batchdrc.py`): each in its own slot, `T(batch_gap)` = 100 um apart
+  (more than Padb.b 70 um, the largest distance a rule of the deck measures between
+  shapes; the latch-up reach LU.a/LU.b is 20 um), every marker given back to its layout
+  by the cell it is reported in. `tests/batch.test` shows per-layout counts, rules and
+  marker places equal to separate runs for every reference and every DRC case.
 - **LVS**: the kit's KLayout LVS (`run_lvs.py`) against the lab's hand-written `<cell>.cdl`,
   and Magic extraction compared by netgen with the kit's setup. A netgen topology match with
   property errors (a W or L outside the setup's tolerance) counts as a mismatch. KLayout does not swap series
@@ -82,12 +96,25 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C) corners; every input vector and
   every single-input transition (combinational) or the cell's `bench/<cell>.seq`
   (stateful); the expected outputs come from Icarus running the cell's Verilog model.
-- **grade**: `bin/celab grade` rebuilds a submission in `build/grade/`, runs the steps
-  above, scores area in sites against the staff reference, and writes `report.md` with a
-  picture; `tests/cases/` holds the broken answers it must reject.
+- **grade**: `bin/celab grade` rebuilds a submission in `build/grade/` (or `-out DIR`)
+  and runs named steps, each a proc in `tcl/celab/grade.tcl` that returns its row:
+  intake, build (safe interpreter; kit cells refused by name and, by geometry, a copy of a
+  kit cell: `checks/kitcopy.py`, eight orientations, per-layer XOR of Activ, GatPoly and
+  Metal1 within `T(kitcopy_frac)`), template, drc (each error's rule, the deck's text and
+  x,y), abut (the same beside kit cells and itself in N, FS, FN, S rows), lvs (against the
+  reference CDL or a netlist the lab accepts in `cells/<cell>/alt/`; a failure says when
+  series devices are only in another order, and runs the extracted layout through the
+  bench to name the first wrong vector), sim, area; then `report.md` and a picture with a
+  layer legend, pin labels and the DRC markers. Cells whose bit is decided by mismatch are
+  simulated for what every correct answer does (`resolved`/`held` steps in their `.seq`:
+  full swing, complementary, kept), not for the way one layout falls.
+  `tests/cases/` holds the broken and valid answers it must grade.
 - **views**: LEF and Liberty regenerated from source must equal `views/`; OpenSTA and
   OpenROAD read them; one arc per cell re-simulated off the table grid within 10 %.
-- **XOR** (`checks/xor_kit.py`): no lab cell equals a kit cell of the same width.
+- **XOR** (`checks/xor_kit.py`, `checks/kitcopy.py`): no lab cell is a copy of a kit cell
+  (every reference has a layer at 0.167 or more of XOR; the threshold is 0.05); a kit cell
+  renamed, mirrored, rotated, with a box added, a shape moved by 5 nm or a via added is
+  caught (`tests/xor.test`).
 - **damage** (`tests/damage.test`): scripted damages of the real artefacts, each caught.
 
 ## Notes on tools and choices
