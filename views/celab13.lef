@@ -298,10 +298,10 @@ MACRO celab_decap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.19 2.1 0.35 3.56 ;
+        RECT 0.14 2.13 0.4 3.56 ;
         RECT 0 3.56 1.44 4 ;
-        RECT 1.09 1.63 1.25 3.56 ;
-        RECT 0.87 1.47 1.25 1.63 ;
+        RECT 1.04 1.63 1.3 3.56 ;
+        RECT 0.87 1.47 1.3 1.63 ;
     END
   END VDD
   PIN VSS
@@ -310,10 +310,10 @@ MACRO celab_decap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.09 0.22 1.25 1.29 ;
+        RECT 1.04 0.22 1.3 1.26 ;
         RECT 0 -0.22 1.44 0.22 ;
-        RECT 0.19 0.22 0.35 1.76 ;
-        RECT 0.19 1.76 0.65 1.92 ;
+        RECT 0.14 0.22 0.4 1.76 ;
+        RECT 0.14 1.76 0.65 1.92 ;
     END
   END VSS
 END celab_decap_1
