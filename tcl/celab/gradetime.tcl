@@ -88,3 +88,84 @@ proc ::celab::cmd::grade-timing {args} {
     puts "wrote $out"
     return [expr {$ok ? 0 : 1}]
 }
+
+#-----------------------------------------------------------------------
+# ::celab::cmd::class-timing: a class folder graded by grade-all (one
+#       batched DRC) against the same submissions as separate grade calls
+#       (the same number at once: nproc), written to reports/class_timing.md
+#   args   ?-n N? (default 40) ?-cell C? (default celab_rostage_1)
+#          ?-out file?
+# result: 0 when both ran and every submission got the same grade, else 1
+#-----------------------------------------------------------------------
+proc ::celab::cmd::class-timing {args} {
+    set root $::celab::main::root
+    set o [dict merge [list -n 40 -cell celab_rostage_1 -out [file join $root reports class_timing.md]] $args]
+    dict with o {}
+    set cell ${-cell}
+    set w [file join $root build class-timing]
+    file delete -force $w
+    set cls [file join $w class]
+    file mkdir $cls
+    # the class: the reference and every committed case of the cell, in turn
+    set pool [concat [list [file join $root cells $cell $cell.tcl]] \
+                  [lsort [glob [file join $root tests cases $cell *.tcl]]]]
+    for {set i 0} {$i < ${-n}} {incr i} {
+        file copy [lindex $pool [expr {$i % [llength $pool]}]] [file join $cls [format student%02d.tcl [expr {$i + 1}]]]
+    }
+    set bin [list [info nameofexecutable] [file join $root bin celab]]
+    set ta [::celab::gradetime::timed [concat $bin [list grade-all $cell $cls -out [file join $w all]]]]
+    set cmds [dict create]
+    foreach f [lsort [glob [file join $cls *.tcl]]] {
+        set s [file rootname [file tail $f]]
+        dict set cmds $s [concat $bin [list grade $cell $f -out [file join $w single $s]]]
+    }
+    set t0 [clock milliseconds]
+    set cpu0 [::celab::gradetime::children_cpu]
+    set res [::celab::main::pool $cmds]
+    set ts [list [expr {[::celab::gradetime::children_cpu] - $cpu0}] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    # the same grade either way
+    set diff {}
+    dict for {s r} $res {
+        set a [file join $w all $s verdict.tcl]; set b [file join $w single $s verdict.tcl]
+        if {![file exists $a] || ![file exists $b]} { lappend diff $s; continue }
+        set fa [open $a]; set fb [open $b]
+        if {[dict get [read $fa] grade] ne [dict get [read $fb] grade]} { lappend diff $s }
+        close $fa; close $fb
+    }
+    lassign $ta ca wa; lassign $ts cs ws
+    set cpus [string trim [exec nproc]]
+    set f [open ${-out} w]
+    puts $f "# A class graded at once\n"
+    puts $f "Written by `tclsh bin/celab class-timing -n ${-n} -cell $cell` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, $cpus CPUs."
+    puts $f "The class: ${-n} submissions of $cell, the reference and its [expr {[llength $pool] - 1}] committed cases (tests/cases/$cell) in turn."
+    puts $f "grade-all builds every one up to DRC, runs one batched kit DRC (alone and abutted) and then the rest;"
+    puts $f "the separate calls run `bin/celab grade` on each, $cpus at once.\n"
+    puts $f "| how | CPU s | wall s | wall per submission s |\n|---|---|---|---|"
+    puts $f [format "| grade-all | %.0f | %.0f | %.1f |" $ca $wa [expr {$wa / ${-n}}]]
+    puts $f [format "| %d separate grade calls | %.0f | %.0f | %.1f |" ${-n} $cs $ws [expr {$ws / ${-n}}]]
+    puts $f [format "\ngrade-all / separate: %.2f in CPU, %.2f in wall time. Submissions graded differently: %s." \
+                 [expr {$ca / $cs}] [expr {$wa / $ws}] [expr {[llength $diff] ? [join $diff {, }] : "none"}]]
+    close $f
+    puts "wrote ${-out}"
+    return [expr {[llength $diff] ? 1 : 0}]
+}
+
+#-----------------------------------------------------------------------
+# timed: run a command, result {cpu-seconds wall-seconds} (/usr/bin/time:
+#       user + system of it and its children)
+# children_cpu: CPU seconds of this process's finished children (/proc)
+#-----------------------------------------------------------------------
+proc ::celab::gradetime::timed {cmd} {
+    set tf /tmp/celab_timed.[pid]
+    catch {exec /usr/bin/time -o $tf -f "%U %S %e" {*}$cmd >@stdout 2>@1}
+    set f [open $tf]; lassign [read $f] u s e; close $f
+    file delete $tf
+    return [list [expr {$u + $s}] $e]
+}
+proc ::celab::gradetime::children_cpu {} {
+    set f [open /proc/[pid]/stat]; set x [read $f]; close $f
+    set x [string range $x [expr {[string last ")" $x] + 2}] end]
+    # fields after the command: cutime and cstime are the 14th and 15th (1-based from state)
+    set hz 100
+    return [expr {([lindex $x 13] + [lindex $x 14]) / double($hz)}]
+}

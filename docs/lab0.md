@@ -33,8 +33,8 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 
   ![celab_alarm_1](../build/png/celab_alarm_1.png)
 
-- template: `CHECK celab_alarm_1 6 pass`
-- DRC: `DRC celab_alarm_1 0`
+- template: not run (`bin/celab check celab_alarm_1`)
+- DRC: not run (`bin/celab drc celab_alarm_1`)
 - LVS: `LVS celab_alarm_1 klayout=match netgen=match`
 - handout: `cells/celab_alarm_1/README.md`
 
@@ -44,8 +44,8 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 
   ![celab_arbiter_1](../build/png/celab_arbiter_1.png)
 
-- template: `CHECK celab_arbiter_1 6 pass`
-- DRC: `DRC celab_arbiter_1 0`
+- template: not run (`bin/celab check celab_arbiter_1`)
+- DRC: not run (`bin/celab drc celab_arbiter_1`)
 - LVS: `LVS celab_arbiter_1 klayout=match netgen=match`
 - handout: `cells/celab_arbiter_1/README.md`
 
@@ -55,8 +55,8 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 
   ![celab_arbstage_1](../build/png/celab_arbstage_1.png)
 
-- template: `CHECK celab_arbstage_1 19 pass`
-- DRC: `DRC celab_arbstage_1 0`
+- template: not run (`bin/celab check celab_arbstage_1`)
+- DRC: not run (`bin/celab drc celab_arbstage_1`)
 - LVS: `LVS celab_arbstage_1 klayout=match netgen=match`
 - handout: `cells/celab_arbstage_1/README.md`
 
@@ -66,8 +66,8 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 
   ![celab_decap_1](../build/png/celab_decap_1.png)
 
-- template: `CHECK celab_decap_1 3 pass`
-- DRC: `DRC celab_decap_1 0`
+- template: not run (`bin/celab check celab_decap_1`)
+- DRC: not run (`bin/celab drc celab_decap_1`)
 - LVS: `LVS celab_decap_1 klayout=match netgen=match`
 - bench (`bin/celab bench celab_decap_1`):
 
@@ -84,8 +84,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_glitch_1](../build/png/celab_glitch_1.png)
 
-- template: `CHECK celab_glitch_1 16 pass`
-- DRC: `DRC celab_glitch_1 0`
+- template: not run (`bin/celab check celab_glitch_1`)
+- DRC: not run (`bin/celab drc celab_glitch_1`)
 - LVS: `LVS celab_glitch_1 klayout=match netgen=match`
 - handout: `cells/celab_glitch_1/README.md`
 
@@ -95,8 +95,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_mtrng_1](../build/png/celab_mtrng_1.png)
 
-- template: `CHECK celab_mtrng_1 12 pass`
-- DRC: `DRC celab_mtrng_1 0`
+- template: not run (`bin/celab check celab_mtrng_1`)
+- DRC: not run (`bin/celab drc celab_mtrng_1`)
 - LVS: `LVS celab_mtrng_1 klayout=match netgen=match`
 - handout: `cells/celab_mtrng_1/README.md`
 
@@ -106,8 +106,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_rostage_1](../build/png/celab_rostage_1.png)
 
-- template: `CHECK celab_rostage_1 4 pass`
-- DRC: `DRC celab_rostage_1 0`
+- template: not run (`bin/celab check celab_rostage_1`)
+- DRC: not run (`bin/celab drc celab_rostage_1`)
 - LVS: `LVS celab_rostage_1 klayout=match netgen=match`
 - handout: `cells/celab_rostage_1/README.md`
 
@@ -117,8 +117,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_rostage_2](../build/png/celab_rostage_2.png)
 
-- template: `CHECK celab_rostage_2 6 pass`
-- DRC: `DRC celab_rostage_2 0`
+- template: not run (`bin/celab check celab_rostage_2`)
+- DRC: not run (`bin/celab drc celab_rostage_2`)
 - LVS: `LVS celab_rostage_2 klayout=match netgen=match`
 - handout: `cells/celab_rostage_2/README.md`
 
@@ -128,8 +128,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_shield_1](../build/png/celab_shield_1.png)
 
-- template: `CHECK celab_shield_1 8 pass`
-- DRC: `DRC celab_shield_1 0`
+- template: not run (`bin/celab check celab_shield_1`)
+- DRC: not run (`bin/celab drc celab_shield_1`)
 - LVS: `LVS celab_shield_1 klayout=match netgen=match`
 - handout: `cells/celab_shield_1/README.md`
 
@@ -139,8 +139,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_srpuf_1](../build/png/celab_srpuf_1.png)
 
-- template: `CHECK celab_srpuf_1 6 pass`
-- DRC: `DRC celab_srpuf_1 0`
+- template: not run (`bin/celab check celab_srpuf_1`)
+- DRC: not run (`bin/celab drc celab_srpuf_1`)
 - LVS: `LVS celab_srpuf_1 klayout=match netgen=match`
 - handout: `cells/celab_srpuf_1/README.md`
 
@@ -150,8 +150,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_tap_1](../build/png/celab_tap_1.png)
 
-- template: `CHECK celab_tap_1 2 pass`
-- DRC: `DRC celab_tap_1 0`
+- template: not run (`bin/celab check celab_tap_1`)
+- DRC: not run (`bin/celab drc celab_tap_1`)
 - LVS: `LVS celab_tap_1 klayout=n/a(no-devices) netgen=n/a(no-devices)`
   (no devices: both LVS engines check nothing, so this line proves nothing; the cell is proven by DRC, the template check and its bench)
 - bench (`bin/celab bench celab_tap_1`):
@@ -171,17 +171,7 @@ NOTE not shown: the NWell/p-substrate junction and well/tie resistances (not ext
 Abutment arrays (`build/abut/`):
 
 ```
-ABUT celab_alarm_1 0
-ABUT celab_arbiter_1 0
-ABUT celab_arbstage_1 0
-ABUT celab_decap_1 0
-ABUT celab_glitch_1 0
-ABUT celab_mtrng_1 0
-ABUT celab_rostage_1 0
-ABUT celab_rostage_2 0
-ABUT celab_shield_1 0
-ABUT celab_srpuf_1 0
-ABUT celab_tap_1 0
+not run ($PYTHON_EXE checks/abut.py)
 ```
 
 Tap reach (`build/tap_reach.txt`):
@@ -193,15 +183,70 @@ DIGEST 7876a74520a53b029f4ce404b15fa30e021c75c0
 # rule: LU.a / LU.b max. space from P+/N+ Activ to a well/substrate tie (rules PDF 7.2)
 TAPLESS celab_decap_1 alone errors=2 LU.a:1,LU.b:1
 RUN n=0 tap_to_tap_um=0.480 gap_um=0.000 errors=0 
+RUN n=1 tap_to_tap_um=1.920 gap_um=1.440 errors=0 
+RUN n=2 tap_to_tap_um=3.360 gap_um=2.880 errors=0 
+RUN n=3 tap_to_tap_um=4.800 gap_um=4.320 errors=0 
+RUN n=4 tap_to_tap_um=6.240 gap_um=5.760 errors=0 
+RUN n=5 tap_to_tap_um=7.680 gap_um=7.200 errors=0 
+RUN n=6 tap_to_tap_um=9.120 gap_um=8.640 errors=0 
+RUN n=7 tap_to_tap_um=10.560 gap_um=10.080 errors=0 
+RUN n=8 tap_to_tap_um=12.000 gap_um=11.520 errors=0 
+RUN n=9 tap_to_tap_um=13.440 gap_um=12.960 errors=0 
+RUN n=10 tap_to_tap_um=14.880 gap_um=14.400 errors=0 
+RUN n=11 tap_to_tap_um=16.320 gap_um=15.840 errors=0 
+RUN n=12 tap_to_tap_um=17.760 gap_um=17.280 errors=0 
+RUN n=13 tap_to_tap_um=19.200 gap_um=18.720 errors=0 
+RUN n=14 tap_to_tap_um=20.640 gap_um=20.160 errors=0 
+RUN n=15 tap_to_tap_um=22.080 gap_um=21.600 errors=0 
 RUN n=16 tap_to_tap_um=23.520 gap_um=23.040 errors=0 
-RUN n=32 tap_to_tap_um=46.560 gap_um=46.080 errors=14 LU.a:10,LU.b:4
-RUN n=64 tap_to_tap_um=92.640 gap_um=92.160 errors=110 LU.a:74,LU.b:36
+RUN n=17 tap_to_tap_um=24.960 gap_um=24.480 errors=0 
+RUN n=18 tap_to_tap_um=26.400 gap_um=25.920 errors=0 
 RUN n=19 tap_to_tap_um=27.840 gap_um=27.360 errors=0 
+RUN n=20 tap_to_tap_um=29.280 gap_um=28.800 errors=0 
+RUN n=21 tap_to_tap_um=30.720 gap_um=30.240 errors=0 
 RUN n=22 tap_to_tap_um=32.160 gap_um=31.680 errors=0 
+RUN n=23 tap_to_tap_um=33.600 gap_um=33.120 errors=0 
+RUN n=24 tap_to_tap_um=35.040 gap_um=34.560 errors=0 
+RUN n=25 tap_to_tap_um=36.480 gap_um=36.000 errors=0 
 RUN n=26 tap_to_tap_um=37.920 gap_um=37.440 errors=0 
-RUN n=29 tap_to_tap_um=42.240 gap_um=41.760 errors=5 LU.a:4,LU.b:1
 RUN n=27 tap_to_tap_um=39.360 gap_um=38.880 errors=0 
 RUN n=28 tap_to_tap_um=40.800 gap_um=40.320 errors=2 LU.a:2
+RUN n=29 tap_to_tap_um=42.240 gap_um=41.760 errors=5 LU.a:4,LU.b:1
+RUN n=30 tap_to_tap_um=43.680 gap_um=43.200 errors=8 LU.a:6,LU.b:2
+RUN n=31 tap_to_tap_um=45.120 gap_um=44.640 errors=11 LU.a:8,LU.b:3
+RUN n=32 tap_to_tap_um=46.560 gap_um=46.080 errors=14 LU.a:10,LU.b:4
+RUN n=33 tap_to_tap_um=48.000 gap_um=47.520 errors=17 LU.a:12,LU.b:5
+RUN n=34 tap_to_tap_um=49.440 gap_um=48.960 errors=20 LU.a:14,LU.b:6
+RUN n=35 tap_to_tap_um=50.880 gap_um=50.400 errors=23 LU.a:16,LU.b:7
+RUN n=36 tap_to_tap_um=52.320 gap_um=51.840 errors=26 LU.a:18,LU.b:8
+RUN n=37 tap_to_tap_um=53.760 gap_um=53.280 errors=29 LU.a:20,LU.b:9
+RUN n=38 tap_to_tap_um=55.200 gap_um=54.720 errors=32 LU.a:22,LU.b:10
+RUN n=39 tap_to_tap_um=56.640 gap_um=56.160 errors=35 LU.a:24,LU.b:11
+RUN n=40 tap_to_tap_um=58.080 gap_um=57.600 errors=38 LU.a:26,LU.b:12
+RUN n=41 tap_to_tap_um=59.520 gap_um=59.040 errors=41 LU.a:28,LU.b:13
+RUN n=42 tap_to_tap_um=60.960 gap_um=60.480 errors=44 LU.a:30,LU.b:14
+RUN n=43 tap_to_tap_um=62.400 gap_um=61.920 errors=47 LU.a:32,LU.b:15
+RUN n=44 tap_to_tap_um=63.840 gap_um=63.360 errors=50 LU.a:34,LU.b:16
+RUN n=45 tap_to_tap_um=65.280 gap_um=64.800 errors=53 LU.a:36,LU.b:17
+RUN n=46 tap_to_tap_um=66.720 gap_um=66.240 errors=56 LU.a:38,LU.b:18
+RUN n=47 tap_to_tap_um=68.160 gap_um=67.680 errors=59 LU.a:40,LU.b:19
+RUN n=48 tap_to_tap_um=69.600 gap_um=69.120 errors=62 LU.a:42,LU.b:20
+RUN n=49 tap_to_tap_um=71.040 gap_um=70.560 errors=65 LU.a:44,LU.b:21
+RUN n=50 tap_to_tap_um=72.480 gap_um=72.000 errors=68 LU.a:46,LU.b:22
+RUN n=51 tap_to_tap_um=73.920 gap_um=73.440 errors=71 LU.a:48,LU.b:23
+RUN n=52 tap_to_tap_um=75.360 gap_um=74.880 errors=74 LU.a:50,LU.b:24
+RUN n=53 tap_to_tap_um=76.800 gap_um=76.320 errors=77 LU.a:52,LU.b:25
+RUN n=54 tap_to_tap_um=78.240 gap_um=77.760 errors=80 LU.a:54,LU.b:26
+RUN n=55 tap_to_tap_um=79.680 gap_um=79.200 errors=83 LU.a:56,LU.b:27
+RUN n=56 tap_to_tap_um=81.120 gap_um=80.640 errors=86 LU.a:58,LU.b:28
+RUN n=57 tap_to_tap_um=82.560 gap_um=82.080 errors=89 LU.a:60,LU.b:29
+RUN n=58 tap_to_tap_um=84.000 gap_um=83.520 errors=92 LU.a:62,LU.b:30
+RUN n=59 tap_to_tap_um=85.440 gap_um=84.960 errors=95 LU.a:64,LU.b:31
+RUN n=60 tap_to_tap_um=86.880 gap_um=86.400 errors=98 LU.a:66,LU.b:32
+RUN n=61 tap_to_tap_um=88.320 gap_um=87.840 errors=101 LU.a:68,LU.b:33
+RUN n=62 tap_to_tap_um=89.760 gap_um=89.280 errors=104 LU.a:70,LU.b:34
+RUN n=63 tap_to_tap_um=91.200 gap_um=90.720 errors=107 LU.a:72,LU.b:35
+RUN n=64 tap_to_tap_um=92.640 gap_um=92.160 errors=110 LU.a:74,LU.b:36
 TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_um=40.800 fail_gap_um=40.320 fail_rules=LU.a:2 step_um=1.440
 ```
 
@@ -338,6 +383,7 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `mos_typ` | mos_tt | cornerMOSlv.lib section for the typical corner |
 | `mos_slow` | mos_ss | cornerMOSlv.lib section for the slow corner |
 | `sim_step` | 3.0 | ns, one step of the functional bench (settles at mos_ss 1.08 V with sim_load) |
+| `sim_resolve_na` | 300 | nA into the first output of a bench with "resolved" steps, the mismatch that decides a race: 100 nA left srpuf_1 and arbiter_1 metastable at mos_ss after sim_step, 300 nA resolves both (measured); it moves a driven output by a few mV |
 | `sim_slew` | 0.10 | ns, 0-100% input ramp of the functional bench |
 | `sim_load` | 0.0648 | pF, load on every output in the functional bench (kit Liberty index 3) |
 | `sim_margin` | 0.30 | fraction of VDD past VDD/2: a 1 is > 0.8 VDD, a 0 is < 0.2 VDD, else fail |
@@ -349,6 +395,7 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `ring_stages` | 11 | odd number of NAND stages in the ring-oscillator bench |
 | `ring_time` | 20.0 | ns, enabled time of the ring bench (frequency from the last half) |
 | `rostage1_sites` | 4 | celab_rostage_1 width in sites (kit sg13g2_nand2_1 is 4) |
+| `rostage1_ndiff_y1` | 0.57 | celab_rostage_1 NMOS Activ bottom: the gencell's middle (n1) contact Metal1 ends 0.07 below the Activ top, and the Y jog above it needs M1.b 0.18 + 0.16 + M1.b 0.18 below the A pad (Cnt.e 0.14 under the PMOS): 0.02 lower than T(ndiff_y1) |
 | `rostage2_sites` | 6 | celab_rostage_2 width in sites (kit sg13g2_nand2_2 is 6) |
 | `rostage2_fingers` | 2 | gate fingers per input in celab_rostage_2 (double drive) |
 
@@ -387,7 +434,6 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `mtrng_latch_wp` | 0.42 | latch/load PMOS W: puts the latch trip point near VDD/2 (0.60 V tt) |
 | `mtrng_clk_wn` | 0.50 | CLK inverter NMOS W (drives the equaliser PMOS gate) |
 | `mtrng_clk_wp` | 0.70 | CLK inverter PMOS W |
-| `xor_eq_um2` | 0.01 | um2, per-layer XOR area (Activ, GatPoly, Metal1) at or below which checks/xor_kit.py calls a lab cell a copy of a kit cell (a 0.01 um2 sliver = 5 nm x 2 um) |
 | `damage_gap_cut` | 0.04 | um, the spacing damage (tests/damage.test) leaves a Metal1 gap of m1_space - this (0.14 < M1.b 0.18) |
 | `mtrng_tg_w` | 0.70 | equaliser W 0.70: with one shared middle track the band between its poly end caps (1.605..2.175) has room |
 | `mtrng_trk_mid` | 1.89 | middle of the band between the equaliser end caps: A (Metal2) and B (Metal1) cross here, equally far from CLK and CLK_N poly |
@@ -446,4 +492,17 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `char_cons_settle` | 3.0 | ns, setup/hold bench: time after the last edge before the final Q check (canary clock->Q at mos_ss 1.08 V with load index 3 is at most 1.21 ns, at a 2.5 ns clock slew) |
 | `meas_delay_th` | 0.50 | kit Liberty input/output_threshold_pct (50 %); celab_mtrng_1 resolves from mid-rail: its transition is measured from halfway between this and the far slew threshold |
 | `char_t0` | 0.5 | ns, quiet time at the start of a setup/hold deck before its first edge (the DC point holds; as t1 of the delay decks) |
+
+### batched kit DRC (checks/batchdrc.py)
+
+| name | value | reason |
+|---|---|---|
+| `batch_gap` | 100.0 | um between two cells in one batched DRC layout: > Padb.b 70 (SBumpPad space), the largest distance any rule of the kit's DRC docs measures between shapes (LU.a/LU.b tie reach is 20) |
+| `drc_batch_min` | 12 | jobs at least in one batched run: a run costs ~20 s CPU fixed and ~2 s a cell (measured), so a split pays only past ~10 cells a run |
+
+### kit-copy check (checks/kitcopy.py)
+
+| name | value | reason |
+|---|---|---|
+| `kitcopy_frac` | 0.05 | XOR area / larger area, per layer (Activ, GatPoly, Metal1), at or below which on all three a layout is a copy of a kit cell (measured, tests/xor.test: every reference has a layer at 0.167 or more; a kit cell with a box, a 5 nm move or a via added at most 0.012) |
 
