@@ -1,22 +1,69 @@
 # views/ -- library views of the celab13 lab cells
 
-Written by the tools, never by hand (CI regenerates and compares them byte for byte):
+Written by the tools, never by hand (CI regenerates and compares them byte for byte).
+`make views` does it all in order: builds the cells, runs LVS, writes the LEF, the Liberty at
+the six corners, `reports/compare*.md` and the datasheets; `bin/celab lib` stops with an
+error naming the cell (and writes nothing) when a cell is not built, not LVS clean or has
+no stateful description, so a library never loses a cell silently.
 
 | file | made by | from |
 |---|---|---|
-| `celab13.lef` | `tclsh bin/celab lef` (tcl/celab/views.tcl, checks/gds_shapes.py) | build/gds: pins on Metal1, Via1, Metal2 |
-| `celab13_<corner>.lib` | `tclsh bin/celab lib` (tcl/celab/char.tcl) | ngspice on build/ext/<cell>/<cell>_pex.spice |
+| `celab13.lef` | `tclsh bin/celab lef` (tcl/celab/views.tcl, checks/gds_shapes.py, checks/antenna.py) | build/gds: pins on Metal1, Via1, Metal2; antenna areas |
+| `celab13_<corner>.lib` | `tclsh bin/celab lib` (tcl/celab/char.tcl, charseq.tcl) | ngspice on build/ext/<cell>/<cell>_pex.spice |
 
-Checks: `tclsh tests/views.test` (regenerate-and-compare, OpenSTA with the kit Liberty,
-OpenROAD with the kit tech and cell LEF, `checks/lef_check.py` pins-on-GDS-shapes for
-Metal1/Via1/Metal2, re-simulation off the grid, damage tests).
+Corners: the kit's six, with the kit's names and conditions: `typ_1p20V_25C`,
+`slow_1p08V_125C`, `fast_1p32V_m40C`, `typ_1p50V_25C`, `slow_1p35V_125C`,
+`fast_1p65V_m40C` (mos_tt / mos_ss / mos_ff, supplies and temperatures in tech/celab.tcl).
 
-## State
+Checks: `tests/views.test` (regenerate-and-compare, OpenSTA with the kit Liberty of the same
+corner, OpenROAD with the kit tech and cell LEF, `checks/lef_check.py` pins-on-GDS-shapes and
+antenna areas against the GDS, re-simulation off the grid with the fine settings, damage
+tests) and `tests/lib.test` (convergence against a fine run, input capacitance calibrated on
+kit cells, tables monotone in load, OpenSTA arcs, dont_use in synthesis, `bin/celab lib`
+refusing to drop a cell).
 
-Liberty: every lab cell that is built and LVS clean, the five stateful cells included
-(celab_alarm_1, celab_arbiter_1, celab_glitch_1, celab_mtrng_1, celab_srpuf_1, beside
-celab_arbstage_1, celab_decap_1, celab_rostage_1, celab_rostage_2, celab_shield_1,
-celab_tap_1).
+## What changed in issue 12, and why
+
+- **Converged tables.** The delay decks used a 0.2 ns step with ngspice's default tolerances:
+  light-load transitions read 5 to 30 % high (up to 5x at 1 fF) and some delays were off by up
+  to -48 % (celab_alarm_1 SET_B->Q_N) against a fine run. The step is now set by ngspice's
+  truncation-error control across the edge being measured (`char_reltol` 1e-4, `char_trtol` 1,
+  `char_chgtol` 1e-16 in tech/celab.tcl, each with its reason; the last because the extracted
+  nodes hold 0.1 to 1 fF, below the default 1e-14 C, which left the control blind to them) and
+  bounded by `char_tstep` 0.2 ns between edges. `bin/celab conv` (tests/lib.test) re-runs every
+  arc of every cell at every corner with 1/4 of the maximum step and trtol and reltol 1e-4, and
+  compares every table point: delay within 1 %, transition within 2 % (or 2 ps). The off-grid
+  re-simulation (`bin/celab resim`) uses the same fine settings, not the table's.
+- **Input capacitance** is the input charge over the input ramp only (the kit's convention);
+  the charge that flows after it (Miller feedback while the output moves) is no longer counted.
+  The same measurement on the kit's nand2_1 and xnor2_1 lands within 6 % of the kit's Liberty
+  (tests/lib.test `lib-kitcap`; the old full-settle reading was 19 to 32 % high on nand2_1).
+  A pin's value is the mean over the side-input states, as the kit's lies inside its
+  capacitance_range.
+- **`when` tables.** A non-unate arc (celab_shield_1's XNOR, celab_arbstage_1's select C) has one
+  timing and one internal_power group per side-input state with its `when` and `sdf_cond`
+  (positive or negative unate), then the worst of them without a condition, as the kit writes
+  sg13g2_xnor2_1.
+- **Stateful cells and OpenSTA.** celab_alarm_1, celab_arbiter_1 and celab_srpuf_1 (NAND pairs)
+  have no state group any more: a latch group must name their inputs as preset / clear, and
+  OpenSTA then turns every arc from those pins into a set/clear arc, keeps one edge and
+  disables it unless `sta_preset_clear_arcs_enabled` is set (`report_checks -from B -to Q` of
+  the arbiter found no path). Their arcs are plain combinational arcs (unate as measured) and
+  OpenSTA times every specify arc of their Verilog models at its default settings
+  (tests/lib.test `lib-sta-arcs-*`). The state lives in the Verilog model; the outputs have no
+  `function`, so no synthesis tool can infer them.
+- **dont_use.** Every cell that must never be picked for ordinary logic carries
+  `dont_use : true`: celab_glitch_1 (canary flop), celab_srpuf_1, celab_arbstage_1 (PUF),
+  celab_mtrng_1 (TRNG), celab_rostage_1/2 (ring-oscillator stages), celab_arbiter_1,
+  celab_alarm_1, celab_tap_1, celab_decap_1 (list and reasons: `dont_use` in tcl/celab/char.tcl).
+  Yosys/ABC synthesis of tests/cases/synth/plain.v against the kit and lab Liberty uses none
+  of them (without the attribute it took the canary flop and the ring stage). celab_shield_1
+  (an XNOR) may be used. The lab block instantiates them by name, as before.
+- **Antenna data.** Every input pin carries `ANTENNAMODEL OXIDE1` / `ANTENNAGATEAREA` (gate
+  poly over Activ on its net), every output `ANTENNADIFFAREA` (source/drain Activ on its net),
+  measured from build/gds by checks/antenna.py (KLayout LayoutToNetlist) and checked by
+  checks/lef_check.py with its own net tracing. The block's merged DRC runs the kit deck with
+  `--antenna`.
 
 ## Stateful cells: how the Liberty describes them
 
