@@ -7,7 +7,8 @@
 #                       the input edge) on kit nand2_1 / xnor2_1 lands within 10 %
 #                       of the kit's Liberty; the old full-settle reading does not
 #   lib-tables          every delay/transition table of every corner rises with
-#                       load, no delay is negative, internal energy is positive
+#                       load, no delay is negative
+#   lib-energy          every internal energy table value is positive
 #   lib-sta-arcs        OpenSTA (default settings) finds a path for every
 #                       specify arc of every cell's Verilog model, every corner
 #   lib-synth-dont-use  Yosys/ABC synthesis of an ordinary design against the kit
@@ -94,10 +95,20 @@ proc table_faults {t} {
                 }
             }
         }
+    }
+    return $bad
+}
+# energy_faults: the power tables of a Liberty text with a value <= 0
+proc energy_faults {t} {
+    set bad {}
+    foreach {- cell} [regexp -all -inline {cell \((\w+)\)} $t] {
+        set lc [::celab::char::lib_cell_parse $t $cell]
         foreach a [dict get $lc power] {
             dict for {q tab} [dict get $a tables] {
+                set k 0
                 foreach row [lindex $tab 2] {
-                    foreach v $row { if {$v <= 0} { lappend bad "$cell [dict get $a from]->[dict get $a to] $q: energy $v"; break } }
+                    foreach v $row { if {$v <= 0} { lappend bad "$cell [dict get $a from]->[dict get $a to] [dict get $a when] $q row $k: energy $v"; break } }
+                    incr k
                 }
             }
         }
@@ -105,9 +116,14 @@ proc table_faults {t} {
     return $bad
 }
 foreach cn $CORNERS {
-    test lib-tables-$cn "every table rises with load, no negative delay, positive internal energy ($cn)" -body {
+    test lib-tables-$cn "every delay and transition table rises with load, no negative delay ($cn)" -body {
         set bad [table_faults [slurp [file join $::ROOT views celab13_$cn.lib]]]
         foreach b $bad { puts "TABLE $cn $b" }
+        llength $bad
+    } -result 0
+    test lib-energy-$cn "every internal energy table is positive ($cn)" -body {
+        set bad [energy_faults [slurp [file join $::ROOT views celab13_$cn.lib]]]
+        foreach b $bad { puts "ENERGY $cn $b" }
         llength $bad
     } -result 0
 }
@@ -115,7 +131,7 @@ test lib-tables-damage {a table value below its left neighbour, a negative delay
     set t [slurp [file join $::ROOT views celab13_typ_1p20V_25C.lib]]
     set a [string first "cell (celab_rostage_1)" $t]
     set out {}
-    set base [llength [table_faults $t]]
+    set base [expr {[llength [table_faults $t]] + [llength [energy_faults $t]]}]
     foreach {q mk} {cell_rise neg rise_transition swap rise_power neg} {
         set v [string first "values (" $t [string first "$q (" $t $a]]
         regexp -start $v -indices {"([0-9.e+-]+), ([0-9.e+-]+),} $t -> i1 i2
@@ -125,7 +141,7 @@ test lib-tables-damage {a table value below its left neighbour, a negative delay
         } else {
             set t2 [string replace $t [lindex $i1 0] [lindex $i2 1] "$x2, $x1"]
         }
-        lappend out [expr {[llength [table_faults $t2]] - $base}]
+        lappend out [expr {[llength [table_faults $t2]] + [llength [energy_faults $t2]] - $base}]
     }
     set out
 } -result {1 1 1}
@@ -196,12 +212,14 @@ foreach cn $CORNERS {
         list [expr {$n > 20}] $miss
     } -result {1 {}}
 }
-test lib-sta-arcs-damage {a latch group with preset/clear (the old arbiter) loses its race arcs} -body {
+test lib-sta-arcs-damage {the old arbiter description (latch group with preset/clear, clear arcs) loses arcs in OpenSTA} -body {
     set t [slurp [file join $::ROOT views celab13_typ_1p20V_25C.lib]]
     set a [string first "cell (celab_arbiter_1)" $t]
     set b [::celab::char::block $t "cell (celab_arbiter_1)"]
     set grp "    latch (IQ,IQN) \{\n      data_in : \"0\";\n      enable : \"0\";\n      clear : \"!A\";\n      preset : \"!B\";\n      clear_preset_var1 : H;\n      clear_preset_var2 : H;\n    \}\n  \}"
     set b2 [string replace $b end-2 end $grp]
+    # and the old timing types: the release arcs as clear / preset
+    set b2 [string map {"timing_sense : positive_unate;\n        timing_type : combinational;" "timing_sense : positive_unate;\n        timing_type : clear;"} $b2]
     spit [file join $B arbiter_latch.lib] [string replace $t $a [expr {$a + [string length $b] - 1}] $b2]
     lassign [sta_arcs [file join $B arbiter_latch.lib] typ_1p20V_25C damage] n miss
     expr {[llength $miss] > 0}

@@ -603,7 +603,8 @@ proc ::celab::char::leak_deck {desc corner} {
 }
 
 #-----------------------------------------------------------------------
-# run_jobs: run ngspice decks, T(char_jobs) at a time
+# run_jobs: run ngspice decks, njobs at a time (decks already run unchanged
+#       are read again, not rerun)
 #   jobs   list of {dir name text}
 # result: list of measurement dicts (lower-case name -> number), job order;
 #         error naming the log when ngspice failed
@@ -612,16 +613,32 @@ proc ::celab::char::run_jobs {jobs} {
     variable pool
     set init [file join [::celab::main::pdk] libs.tech ngspice .spiceinit]
     set ::env(PDK) [T pdk]
+    # a deck whose text is unchanged and whose ngspice run ended (marker
+    # <name>.done, written only when ngspice exits 0) is not run again: an
+    # interrupted regeneration goes on where it stopped (the results are the
+    # same file either way)
+    set todo {}
+    set k 0
     foreach j $jobs {
         lassign $j dir name text
         file mkdir $dir
-        file copy -force $init [file join $dir .spiceinit]
-        set f [open [file join $dir $name.sp] w]; puts -nonewline $f $text; close $f
+        set sp [file join $dir $name.sp]; set done [file join $dir $name.done]
+        set same 0
+        if {[file exists $sp] && [file exists $done] && [file exists [file join $dir $name.log]]} {
+            set f [open $sp]; set same [expr {[read $f] eq $text}]; close $f
+        }
+        if {!$same} {
+            file delete -force $done
+            file copy -force $init [file join $dir .spiceinit]
+            set f [open $sp w]; puts -nonewline $f $text; close $f
+            lappend todo $k
+        }
+        incr k
     }
     # one thread per ngspice: the pool is the parallelism
     set ::env(OMP_NUM_THREADS) 1
     array unset pool
-    set pool(queue) [lsearch -all [lrepeat [llength $jobs] x] x]
+    set pool(queue) $todo
     set pool(running) 0
     set pool(jobs) $jobs
     while {[llength $pool(queue)] || $pool(running)} {
@@ -632,7 +649,7 @@ proc ::celab::char::run_jobs {jobs} {
             # the pipe's EOF (and the close that reaps it) comes at the job's end: with
             # "exec ngspice > log" the EOF came at once and close waited for the jobs in
             # start order, holding finished jobs' slots (seen: 2 of 4 slots on zombies)
-            set cmd "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo done"
+            set cmd "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1 && touch '$name.done'; echo done"
             set ch [open |[list sh -c $cmd] r]
             fconfigure $ch -blocking 0
             fileevent $ch readable [list ::celab::char::job_done $ch]
