@@ -1385,7 +1385,7 @@ proc ::celab::cmd::datasheet {args} {
                 set lc [::celab::char::lib_cell_parse $txt $cell]
                 foreach x [dict get $lc arcs] pw [dict get $lc power] {
                     set tq [lindex [dict keys [dict get $x tables]] 0]
-                    set row "| $cn | [dict get $x from]->[dict get $x to] ([dict get $x type]) | [lindex [dict get $x tables $tq] 1 3] |"
+                    set row "| $cn | [dict get $x from]->[dict get $x to] ([dict get $x type][expr {[dict get $x when] ne "" ? ", when [dict get $x when]" : ""}]) | [lindex [dict get $x tables $tq] 1 3] |"
                     foreach q {cell_rise cell_fall rise_transition fall_transition} {
                         append row " [apply $fm [expr {[dict exists $x tables $q] ? [lindex [dict get $x tables $q] 2 3 3] : ""}]] |"
                     }

@@ -86,7 +86,12 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   above, scores area in sites against the staff reference, and writes `report.md` with a
   picture; `tests/cases/` holds the broken answers it must reject.
 - **views**: LEF and Liberty regenerated from source must equal `views/`; OpenSTA and
-  OpenROAD read them; one arc per cell re-simulated off the table grid within 10 %.
+  OpenROAD read them; one arc per cell re-simulated off the table grid within 10 % (fine
+  settings); LEF pins and antenna areas checked against the GDS.
+- **lib** (`tests/lib.test`): every Liberty table point against a fine run (1 % delay, 2 %
+  transition or 2 ps), input capacitance calibrated on kit cells, tables monotone in load and
+  positive energy, OpenSTA times every Verilog specify arc, synthesis never takes a dont_use
+  lab cell, `bin/celab lib` refuses to drop a cell.
 - **XOR** (`checks/xor_kit.py`): no lab cell equals a kit cell of the same width.
 - **damage** (`tests/damage.test`): scripted damages of the real artefacts, each caught.
 
@@ -135,6 +140,7 @@ are `bash .ci/run` on a fresh clone of main (CI=true), as CI runs it.
 | `make cells` (11 cells, Magic) | 5 s | |
 | one grade (`bin/celab grade`) of a staff reference | 18 to 25 s (DRC 10 to 13 s, LVS 4 to 5 s): `reports/grade_timing.md` | 4 cores pinned, a 2-core CI run beside it |
 | `tclsh bin/celab lib` (11 cells x 3 corners, T(char_jobs) 4) | 45 s at load 6.6; 108 s at load 15; 503 to 590 s at load 16 to 18 | 2026-12-16 |
+| `tclsh bin/celab lib` with the issue-12 settings (11 cells x 6 corners, 4 ngspice) | stopped after 3623 s wall, 7628 s CPU with 161 of ~290 decks done (typ and slow complete) | 2026-12-16, load 20 to 47 |
 | `tclsh bin/celab bits celab_glitch_1` (216 grid points x 2 paths, both corners) | 135 s | load ~10 |
 | `make block` (Yosys, ORFS place and route, merged DRC and LVS, OpenSTA at 3 corners) | 418 s (ORFS 295 s, merged DRC 108 s, LVS 14 s); 436 s for all of `tests/flow.test` | the 4-core CI run above, beside another test file |
 

@@ -22,6 +22,14 @@ tests) and `tests/lib.test` (convergence against a fine run, input capacitance c
 kit cells, tables monotone in load, OpenSTA arcs, dont_use in synthesis, `bin/celab lib`
 refusing to drop a cell).
 
+## State (2026-12-16)
+
+Liberty at typ_1p20V_25C and slow_1p08V_125C: regenerated with the issue-12 settings, every
+lab cell. fast_1p32V_m40C: still the table written before issue 12. typ_1p50V_25C,
+slow_1p35V_125C, fast_1p65V_m40C: not yet written (the six-corner run was stopped, see
+"Regeneration time" and UNMET.md); `make views` (or `tclsh bin/celab lib`) writes them and
+reuses every deck already run unchanged. The LEF is current (antenna data included).
+
 ## What changed in issue 12, and why
 
 - **Converged tables.** The delay decks used a 0.2 ns step with ngspice's default tolerances:
@@ -74,9 +82,9 @@ starts from the deck's `.ic` state). The Verilog model of each cell is the truth
 
 | cell | state group | timing arcs (timing_type) | constraints |
 |---|---|---|---|
-| celab_alarm_1 | `latch (IQ,IQN)`, `preset : "!SET_B"`, `clear : "!RESET_B"`, both active: Q = Q_N = 1 (`clear_preset_var1/2 : H`); `enable : "0"`, `data_in : "0"`: an SR latch loads no data (without enable/data_in OpenSTA reads the group, but OpenROAD's power report in the ORFS floorplan step crashed, signal 11 in `sta::Power::evalActivity`) | SET_B->Q preset, RESET_B->Q clear, RESET_B->Q_N preset, SET_B->Q_N clear (the kit's sg13g2_sdfbbp_1 set/reset arcs) | none: no clock (no recovery/removal either) |
-| celab_arbiter_1 | as the alarm with `preset : "!B"`, `clear : "!A"` (same NAND pair), `enable : "0"` | A->Q_N and B->Q combinational negative_unate (fall: the input rising while the other is low, i.e. winning the race; rise: the input falling), A->Q clear, B->Q_N clear | none: the race is a metastable decision, not a setup check |
-| celab_srpuf_1 | `latch (IQ,IQN)` with `preset` and `clear` both `"!RESET_B"`, both active: Q = Q_N = 1, `enable : "0"` | RESET_B->Q preset, RESET_B->Q_N preset | none. The state after RESET_B rises is set by mismatch (model parameter INIT): not a timing arc, not a function of the inputs |
+| celab_alarm_1 | none (issue 12: a latch group with preset/clear made OpenSTA disable the arcs; the state is in the Verilog model, the outputs have no `function`) | SET_B->Q, RESET_B->Q, RESET_B->Q_N, SET_B->Q_N combinational (unate as measured: the set/reset edges of the NAND pair) | none: no clock (no recovery/removal either) |
+| celab_arbiter_1 | none, as the alarm | A->Q_N and B->Q combinational negative_unate (fall: the input rising while the other is low, i.e. winning the race; rise: the input falling), A->Q and B->Q_N combinational positive_unate (the release) | none: the race is a metastable decision, not a setup check |
+| celab_srpuf_1 | none, as the alarm | RESET_B->Q, RESET_B->Q_N combinational negative_unate (RESET_B falling presets both) | none. The state after RESET_B rises is set by mismatch (model parameter INIT): not a timing arc, not a function of the inputs |
 | celab_mtrng_1 | `ff (IQ,IQN)`, `clocked_on : "!CLK"`, `next_state : "1"` (the model's RESOLVE default; in the characterisation decks the extracted cell resolves to 1 at more grid points than to 0 at every corner, e.g. 28 of 49 at typ on 2026-12-16, the rest to 0: the bit is random in silicon and near-balanced in the extraction) | CLK->Q falling_edge: Q starts at mid-rail (CLK high equalises) and resolves either way, so cell_rise and cell_fall are both the time from CLK 50 % to Q at the far slew threshold (80 % or 20 %, whichever it reaches) and the transition is measured from halfway between 50 % and that threshold, scaled to 20-80 % | none (CLK high is equalisation, Q is mid-rail then: not described) |
 | celab_glitch_1 | `ff (IQ,IQN)`, `clocked_on : "CLK"`, `next_state : "D"` (kit sg13g2_dfrbp_1 without reset) | CLK->Q rising_edge non_unate | D vs CLK: setup_rising and hold_rising, rise and fall constraint on the kit's CONSTRAINT_4x4 grid; no asynchronous input, so no recovery/removal |
 
@@ -120,6 +128,14 @@ the decks' `.ic` on Q does not set their state (tried: Q went back to the stored
 t = 0). Their "kit sim" rows are empty; the "kit lib" rows give the kit's own values.
 
 ## Regeneration time
+
+Issue-12 settings, all eleven cells, six corners, 4 ngspice at once (2026-12-16, machine shared,
+load average 20 to 47): `tclsh bin/celab lib` stopped after 3623 s wall, 7628 s user CPU with
+161 of about 290 decks done (the 24 setup/hold decks and the stateful arcs of every corner,
+all decks of typ_1p20V_25C and slow_1p08V_125C); celab_arbstage_1's fast_1p32V_m40C decks
+took 15 min wall each at that load. Writing typ and slow from those decks afterwards
+(`-corners`, every deck reused): 10.9 s. The figures below are of the old settings.
+
 
 All eleven cells, three corners (2026-12-16, 4 ngspice at once, machine shared with other
 sessions): `time tclsh bin/celab lib -out build/full2` 107.7 s wall, 8.7 min user CPU, load
