@@ -14,5 +14,5 @@ meets its figure, with the measurement.
 | `celab_mtrng_1` CLK->Q tables monotone in load | no delay or transition value below its left neighbour | cell_rise/cell_fall fall with load in slew rows 3 and 4 (typ: 0.639 -> 0.547 ns), transitions in row 5; 24 places at slow (2026-12-16) | lib.test lib-tables-* |
 | Internal energy positive (issue 12) | every rise_power / fall_power value > 0 | negative at light loads: celab_rostage_1/2 fall_power, celab_shield_1 rise/fall, celab_arbstage_1 rise_power (output charged through the pass gate from the input, not from the supply, but C.VDD^2 is still subtracted), celab_mtrng_1; 49 tables at typ (2026-12-16) | lib.test lib-energy-* |
 | `celab_mtrng_1` leakage | a static leakage figure (no crowbar, never negative) | typ 11.5 uW average (CLK-high state 22.9 uW: the equaliser's crowbar current), !CLK state negative at fast_1p32V_m40C in the old table (2026-12-16) | none yet |
-| Convergence test CPU (issue 12) | `lib-conv` (fine run of every arc, six corners) small beside the 60 min 2-core CI | fine decks took 10 to 20 min wall each for the latch cells at load ~45 (typ corner not finished in 30 min with 4 ngspice, 2026-12-16) | lib.test lib-conv |
+| Convergence test CPU (issue 12) | `lib-conv` (fine run of every arc, six corners) small beside the 60 min 2-core CI | typ_1p20V_25C not finished in 50 min wall with 4 ngspice at load ~45-50 (fine decks 15 to 20+ min wall each): 10 of 29 decks done; their 1568 points against the table: 3 over tolerance, all celab_mtrng_1 at the slowest CLK slew (delay 3.4 %, metastable resolution), worst elsewhere 0.33 % delay, 0.63 % transition; other corners not run (2026-12-16) | lib.test lib-conv |
 | reports/compare*.md and datasheets from the issue-12 tables | regenerated from the six new Liberty files | not regenerated (needs the six corners and `make` results in build/result) | none (make views) |
