@@ -115,7 +115,7 @@ set ::celab::T(meas_step)      4.0             ;# ns, one step of the delay/leak
 set ::celab::T(ring_stages)    11              ;# odd number of NAND stages in the ring-oscillator bench
 set ::celab::T(ring_time)      20.0            ;# ns, enabled time of the ring bench (frequency from the last half)
 set ::celab::T(rostage1_sites) 4               ;# celab_rostage_1 width in sites (kit sg13g2_nand2_1 is 4)
-set ::celab::T(rostage1_ndiff_y1) 0.57          ;# celab_rostage_1 NMOS Activ bottom: the gencell's middle (n1) contact Metal1 ends 0.07 below the Activ top, and the Y jog above it needs M1.b 0.18 + 0.16 + M1.b 0.18 below the A pad (Cnt.e 0.14 under the PMOS): 0.02 lower than T(ndiff_y1)
+set ::celab::T(rostage1_ndiff_y1) 0.57          ;# NMOS Activ bottom of the gencell NAND2 answer (tests/cases/forms): the gencell's middle (n1) contact Metal1 ends 0.07 below the Activ top, and the Y jog above it needs M1.b 0.18 + 0.16 + M1.b 0.18 below the A pad (Cnt.e 0.14 under the PMOS): 0.02 lower than T(ndiff_y1)
 set ::celab::T(rostage2_sites) 6               ;# celab_rostage_2 width in sites (kit sg13g2_nand2_2 is 6)
 set ::celab::T(rostage2_fingers) 2             ;# gate fingers per input in celab_rostage_2 (double drive)
 #--- stateful labs: cross-coupled NAND pair (celab_arbiter_1, celab_srpuf_1, celab_alarm_1) ---

@@ -515,7 +515,7 @@ MACRO celab_rostage_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.27 1.76 1.8 1.95 ;
+        RECT 1.3 1.47 1.56 1.9 ;
     END
   END A
   PIN EN
@@ -531,9 +531,10 @@ MACRO celab_rostage_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.83 1.42 1.34 1.58 ;
-        RECT 0.83 1.58 1.09 3.11 ;
-        RECT 1.34 0.64 1.6 1.58 ;
+        RECT 0.83 1.03 1.39 1.29 ;
+        RECT 1.39 0.61 1.55 1.29 ;
+        RECT 0.88 2.26 1.04 3.16 ;
+        RECT 0.83 1.29 1.09 2.26 ;
     END
   END Y
   PIN VDD
@@ -542,9 +543,9 @@ MACRO celab_rostage_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.32 2.13 0.58 3.56 ;
+        RECT 0.37 2.08 0.53 3.56 ;
         RECT 0 3.56 1.92 4 ;
-        RECT 1.34 2.13 1.6 3.56 ;
+        RECT 1.39 2.08 1.55 3.56 ;
     END
   END VDD
   PIN VSS
@@ -553,14 +554,10 @@ MACRO celab_rostage_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.32 0.22 0.58 1.24 ;
+        RECT 0.37 0.22 0.53 1.29 ;
         RECT 0 -0.22 1.92 0.22 ;
     END
   END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.83 0.64 1.09 1.24 ;
-  END
 END celab_rostage_1
 
 MACRO celab_rostage_2

@@ -127,9 +127,10 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   `celab::util::place` puts them on the template; `celab::util::finish` flattens
   them into the cell, so the GDS and every check see one flat cell. The generator
   contacts every shared diffusion, so a stack's middle node carries a contact and
-  Metal1 the wiring must keep clear of. Done so far for `celab_rostage_1` and
-  `celab_decap_1` (`celab_tap_1` has no devices); the other references still paint
-  their devices and say why in `cells/<cell>/reference.md`. Extraction gives the
+  Metal1 the wiring must keep clear of. Done so far for `celab_decap_1` (`celab_tap_1`
+  has no devices); the other references still paint their devices and say why in
+  `cells/<cell>/reference.md` (a generator-built `celab_rostage_1` left pin A too thin
+  for a via and the block router stopped on it). Extraction gives the
   kit's `sg13_lv_nmos`/`sg13_lv_pmos` either way.
 - Magic writes parasitic capacitors in a hash order that differs between builds;
   `bin/celab extract` sorts them so that one layout always gives one netlist (and one

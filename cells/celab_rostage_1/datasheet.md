@@ -10,10 +10,7 @@ Layout: `build/png/celab_rostage_1.png` (made by checks/png.py from build/gds/ce
 ## Results
 
 ```
-DRC celab_rostage_1 0
 LVS celab_rostage_1 klayout=match netgen=match
-CHECK celab_rostage_1 4 pass
-SIM celab_rostage_1 pass all 4 vectors, 8 single-input transitions match at typ and slow corners
 GRADE celab_rostage_1 pass sites=4 ref=4
 ```
 
@@ -66,26 +63,20 @@ does not swap series transistors**, so your CDL must name the same input next
 to the output as your layout. (Checked: the layout with a CDL whose stack is
 swapped fails KLayout LVS, and it failed netgen in the same test too.)
 
-### Layout: the kit's device generators
+### Template reminder
 
-- NMOS: `magic::gencell sg13g2::sg13_lv_nmos MN w 0.74 l 0.13 nf 2 conn_gates 0
-  viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0`, columns VSS | n1 | Y,
-  gates EN (left) and A (right). PMOS: the same with `sg13_lv_pmos w 1.12`,
-  columns VDD | Y | VDD. `celab::util::place` puts each device's Activ corner
-  where the painted layout had it (x centred in the 4 sites).
-- The generator puts a contact and Metal1 on the shared diffusion n1 too (every
-  finger boundary gets one). The Y wire from the middle PMOS column therefore
-  cannot drop straight onto the NMOS and strap right above it as the painted
-  layout did: it comes down the middle to a jog one Metal1 space above the n1
-  Metal1 and runs right to the NMOS output column. For that jog the NMOS sits
-  0.02 um lower than `T(ndiff_y1)` (`T(rostage1_ndiff_y1)` 0.57): n1 Metal1 top
-  1.24, jog 1.42..1.58, A pad Metal1 1.76..1.92 under the PMOS (contact
-  Cnt.e 0.14 below its Activ).
-- EN pad left of its gate in the pin band, A pad right of its gate above the
-  jog, Y pin on the descent; GatPoly columns painted between the two devices'
-  end caps. Everything is Metal1; no Metal2.
-- Sites: 4 painted (before), 4 with the generators (after), measured with
-  `bin/celab check`.
+- Width a whole number of 0.48 um sites; height 3.78 um; boundary on 189/4.
+- `celab::util::begin` draws the rails (Metal1 0.44 wide on the cell edges),
+  the NWell (y 1.75..4.17, 0.24 past each side) and the tie rows under both
+  rails; `finish` adds the kit-style pSD strips. Do not draw these yourself.
+- Every number in the draw proc comes from `tech/celab.tcl` (`T(...)`): this
+  cell derives all x positions from contact size, contact-to-gate spacing,
+  Activ enclosure and gate length, and centres the device row in the cell.
+- Input pins are Metal1 pads in the band between the NMOS and PMOS rows,
+  `T(pin_y1)`..`T(pin_y2)` (y 1.47..1.90), as the kit's. Metal1 of the NMOS
+  contact columns ends one Metal1 space (`T(m1_space)`) below that band.
+- Gate poly pads sit on the *outside* of the gates so that the `Y` wire can
+  run straight down between the two input pins.
 
 ### What the grader checks
 
@@ -101,7 +92,7 @@ swapped fails KLayout LVS, and it failed netgen in the same test too.)
    Verilog model `celab_rostage_1.v`.
 7. Area: **target ≤ 4 sites** (1.92 × 3.78 um, as `sg13g2_nand2_1`).
 
-### Measured status (gencell layout, 4 sites)
+### Measured status (this layout, 4 sites)
 
 | check | command | result |
 |---|---|---|
@@ -116,6 +107,20 @@ swapped fails KLayout LVS, and it failed netgen in the same test too.)
 Files: `celab_rostage_1.tcl` (generator), `celab_rostage_1.cdl` (reference
 schematic), `celab_rostage_1.v` (Verilog model, kit style).
 
+### Why the devices are painted, not placed with the kit's generator
+
+A version placing two nf=2 `sg13g2::sg13_lv_nmos`/`sg13_lv_pmos` gencells was drawn
+(4 sites, DRC 0, both LVS engines match, template, sim and abutment pass; delay A->Y
+0.4132 ns against 0.4131 ns painted, typ). It cannot be routed: the generator puts a
+contact and Metal1 on the stack's middle node, the output wire has to jog above it,
+and the A pin pad left between that jog and the VDD strap is 0.19 um tall, less than
+the 0.21 um a Via1 needs (V1.a 0.19 + 2 x V1.c 0.01). OpenROAD's detailed router stops
+on it in the block (`[ERROR DRT-0073] No access point for ro0/A (celab_rostage_1)`,
+tests/flow.test). The painted stack has no middle-node contact and keeps the pad
+1.47..1.90 um. The gencell version is kept as a student answer in
+`tests/cases/forms/celab_rostage_1/answer.tcl` (it grades pass: the grade does not
+route a block).
+
 ## Size
 
 4 sites x 0.48 um, height 3.78 um: 7.26 um2
@@ -124,8 +129,8 @@ schematic), `celab_rostage_1.v` (Verilog model, kit style).
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
 |---|---|---|---|---|
-| A | input | 0.00435 | 0.004158 | 0.004555 |
-| EN | input | 0.004168 | 0.003974 | 0.004378 |
+| A | input | 0.004342 | 0.00415 | 0.004548 |
+| EN | input | 0.004169 | 0.003976 | 0.00438 |
 | Y | output | - | - | - |
 | VDD | inout | - | - | - |
 | VSS | inout | - | - | - |
@@ -138,60 +143,60 @@ schematic), `celab_rostage_1.v` (Verilog model, kit style).
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y (combinational) | 0.0648 | 0.3353 | 0.4132 | 0.3089 | 0.4005 | 0.006641 | -0.0006887 |
-| typ_1p20V_25C | EN->Y (combinational) | 0.0648 | 0.3383 | 0.4063 | 0.3084 | 0.3928 | 0.007782 | -0.0006621 |
-| slow_1p08V_125C | A->Y (combinational) | 0.0648 | 0.4507 | 0.6036 | 0.4304 | 0.616 | 0.005188 | -0.0004053 |
-| slow_1p08V_125C | EN->Y (combinational) | 0.0648 | 0.4551 | 0.6025 | 0.4405 | 0.6162 | 0.006149 | -0.0003579 |
-| fast_1p32V_m40C | A->Y (combinational) | 0.0648 | 0.2546 | 0.3172 | 0.2209 | 0.2933 | 0.008664 | -0.0004219 |
-| fast_1p32V_m40C | EN->Y (combinational) | 0.0648 | 0.2587 | 0.3043 | 0.2175 | 0.2968 | 0.01063 | -0.0008596 |
+| typ_1p20V_25C | A->Y (combinational) | 0.0648 | 0.3346 | 0.4131 | 0.3075 | 0.4004 | 0.006381 | -0.0007222 |
+| typ_1p20V_25C | EN->Y (combinational) | 0.0648 | 0.338 | 0.4055 | 0.3081 | 0.392 | 0.007766 | -0.0007382 |
+| slow_1p08V_125C | A->Y (combinational) | 0.0648 | 0.4505 | 0.6034 | 0.4284 | 0.6156 | 0.00507 | -0.000431 |
+| slow_1p08V_125C | EN->Y (combinational) | 0.0648 | 0.4554 | 0.6014 | 0.4365 | 0.6158 | 0.006126 | -0.0004232 |
+| fast_1p32V_m40C | A->Y (combinational) | 0.0648 | 0.2556 | 0.3171 | 0.2149 | 0.2907 | 0.008532 | -0.0005467 |
+| fast_1p32V_m40C | EN->Y (combinational) | 0.0648 | 0.2585 | 0.3054 | 0.2173 | 0.2995 | 0.0106 | -0.0009448 |
 
 ### cell_rise A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.02383 | 0.08761 | 0.133 | 0.2067 | 0.322 | 0.5201 | 0.8512 |
-| 0.0966 | 0.04933 | 0.1201 | 0.1643 | 0.2359 | 0.3542 | 0.5553 | 0.8843 |
-| 0.174 | 0.05979 | 0.1538 | 0.1959 | 0.2685 | 0.3879 | 0.5862 | 0.9165 |
-| 0.3294 | 0.06938 | 0.2109 | 0.2631 | 0.3353 | 0.4535 | 0.652 | 0.9833 |
-| 0.6408 | 0.08231 | 0.2826 | 0.3684 | 0.4613 | 0.5886 | 0.788 | 1.117 |
-| 1.263 | 0.1099 | 0.3827 | 0.5029 | 0.6511 | 0.8308 | 1.061 | 1.392 |
-| 2.5074 | 0.1174 | 0.5082 | 0.6764 | 0.8911 | 1.165 | 1.506 | 1.927 |
+| 0.0186 | 0.02357 | 0.08771 | 0.1332 | 0.2054 | 0.3231 | 0.5208 | 0.851 |
+| 0.0966 | 0.04869 | 0.1199 | 0.1645 | 0.2353 | 0.3591 | 0.5538 | 0.8835 |
+| 0.174 | 0.05967 | 0.1531 | 0.1956 | 0.2679 | 0.3879 | 0.5863 | 0.9162 |
+| 0.3294 | 0.06778 | 0.2105 | 0.2621 | 0.3346 | 0.4551 | 0.6527 | 0.9829 |
+| 0.6408 | 0.0796 | 0.2846 | 0.3604 | 0.461 | 0.5883 | 0.7874 | 1.117 |
+| 1.263 | 0.108 | 0.3817 | 0.5022 | 0.6505 | 0.8324 | 1.061 | 1.392 |
+| 2.5074 | 0.1141 | 0.5068 | 0.6754 | 0.8902 | 1.165 | 1.505 | 1.927 |
 
 ### cell_fall A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03174 | 0.1262 | 0.1915 | 0.296 | 0.4692 | 0.7625 | 1.249 |
-| 0.0966 | 0.05417 | 0.1543 | 0.2187 | 0.3223 | 0.4982 | 0.7886 | 1.276 |
-| 0.174 | 0.07211 | 0.1839 | 0.247 | 0.3531 | 0.5278 | 0.818 | 1.304 |
-| 0.3294 | 0.08793 | 0.2368 | 0.3101 | 0.4132 | 0.5887 | 0.8799 | 1.363 |
-| 0.6408 | 0.1223 | 0.3303 | 0.418 | 0.5396 | 0.7146 | 1.006 | 1.492 |
-| 1.263 | 0.1524 | 0.4587 | 0.583 | 0.7507 | 0.9644 | 1.261 | 1.746 |
-| 2.5074 | 0.2217 | 0.6274 | 0.8097 | 1.044 | 1.348 | 1.741 | 2.255 |
+| 0.0186 | 0.03113 | 0.1264 | 0.1911 | 0.2958 | 0.469 | 0.7623 | 1.248 |
+| 0.0966 | 0.05341 | 0.1541 | 0.2187 | 0.3221 | 0.4979 | 0.7883 | 1.276 |
+| 0.174 | 0.07072 | 0.1836 | 0.2468 | 0.3528 | 0.5279 | 0.8182 | 1.304 |
+| 0.3294 | 0.08455 | 0.2363 | 0.3099 | 0.4131 | 0.5886 | 0.8799 | 1.363 |
+| 0.6408 | 0.1186 | 0.3304 | 0.4184 | 0.5393 | 0.7143 | 1.005 | 1.492 |
+| 1.263 | 0.1504 | 0.4576 | 0.5822 | 0.7502 | 0.9641 | 1.261 | 1.746 |
+| 2.5074 | 0.2182 | 0.626 | 0.8088 | 1.044 | 1.348 | 1.741 | 2.255 |
 
 ### cell_rise EN->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.02707 | 0.09049 | 0.1354 | 0.21 | 0.3247 | 0.5225 | 0.8542 |
-| 0.0966 | 0.05541 | 0.1234 | 0.168 | 0.2403 | 0.3582 | 0.5564 | 0.8872 |
-| 0.174 | 0.06491 | 0.1569 | 0.1995 | 0.2727 | 0.3912 | 0.5901 | 0.9197 |
-| 0.3294 | 0.08748 | 0.2149 | 0.2684 | 0.3383 | 0.4591 | 0.658 | 0.9859 |
-| 0.6408 | 0.1238 | 0.2966 | 0.3718 | 0.4663 | 0.5922 | 0.7922 | 1.12 |
-| 1.263 | 0.1298 | 0.3964 | 0.512 | 0.6562 | 0.8388 | 1.065 | 1.396 |
-| 2.5074 | 0.1615 | 0.529 | 0.6923 | 0.9032 | 1.175 | 1.512 | 1.932 |
+| 0.0186 | 0.02687 | 0.09005 | 0.1352 | 0.2097 | 0.3241 | 0.5222 | 0.8539 |
+| 0.0966 | 0.05221 | 0.1233 | 0.1676 | 0.2396 | 0.3577 | 0.556 | 0.8871 |
+| 0.174 | 0.06491 | 0.1566 | 0.1992 | 0.272 | 0.3906 | 0.5889 | 0.9194 |
+| 0.3294 | 0.08043 | 0.2146 | 0.2673 | 0.338 | 0.4588 | 0.6576 | 0.986 |
+| 0.6408 | 0.1198 | 0.296 | 0.3714 | 0.4659 | 0.5919 | 0.7919 | 1.12 |
+| 1.263 | 0.1288 | 0.3956 | 0.5114 | 0.6548 | 0.8384 | 1.065 | 1.396 |
+| 2.5074 | 0.1589 | 0.5279 | 0.6914 | 0.9024 | 1.174 | 1.512 | 1.931 |
 
 ### cell_fall EN->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0362 | 0.1306 | 0.1933 | 0.2992 | 0.4747 | 0.7655 | 1.253 |
-| 0.0966 | 0.06343 | 0.1561 | 0.2205 | 0.3249 | 0.5001 | 0.7925 | 1.279 |
-| 0.174 | 0.08813 | 0.1827 | 0.2473 | 0.3518 | 0.528 | 0.8214 | 1.307 |
-| 0.3294 | 0.1041 | 0.2298 | 0.3015 | 0.4063 | 0.5815 | 0.875 | 1.361 |
-| 0.6408 | 0.1092 | 0.3193 | 0.4036 | 0.5245 | 0.7009 | 0.9933 | 1.48 |
-| 1.263 | 0.1541 | 0.4407 | 0.5615 | 0.7152 | 0.9247 | 1.224 | 1.712 |
-| 2.5074 | 0.2336 | 0.6162 | 0.7783 | 0.9948 | 1.277 | 1.653 | 2.171 |
+| 0.0186 | 0.03579 | 0.1304 | 0.1918 | 0.2994 | 0.4745 | 0.7649 | 1.252 |
+| 0.0966 | 0.06289 | 0.1552 | 0.2199 | 0.3241 | 0.4999 | 0.7921 | 1.279 |
+| 0.174 | 0.0864 | 0.182 | 0.2468 | 0.3513 | 0.5286 | 0.8205 | 1.307 |
+| 0.3294 | 0.1032 | 0.2306 | 0.3002 | 0.4055 | 0.5813 | 0.8748 | 1.361 |
+| 0.6408 | 0.1071 | 0.3184 | 0.403 | 0.5239 | 0.7003 | 0.9928 | 1.48 |
+| 1.263 | 0.1525 | 0.44 | 0.5609 | 0.7145 | 0.9241 | 1.224 | 1.712 |
+| 2.5074 | 0.2328 | 0.6157 | 0.7776 | 0.9942 | 1.277 | 1.652 | 2.171 |
 
 ## Leakage (pW)
 

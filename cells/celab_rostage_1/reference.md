@@ -44,26 +44,20 @@ does not swap series transistors**, so your CDL must name the same input next
 to the output as your layout. (Checked: the layout with a CDL whose stack is
 swapped fails KLayout LVS, and it failed netgen in the same test too.)
 
-## Layout: the kit's device generators
+## Template reminder
 
-- NMOS: `magic::gencell sg13g2::sg13_lv_nmos MN w 0.74 l 0.13 nf 2 conn_gates 0
-  viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0`, columns VSS | n1 | Y,
-  gates EN (left) and A (right). PMOS: the same with `sg13_lv_pmos w 1.12`,
-  columns VDD | Y | VDD. `celab::util::place` puts each device's Activ corner
-  where the painted layout had it (x centred in the 4 sites).
-- The generator puts a contact and Metal1 on the shared diffusion n1 too (every
-  finger boundary gets one). The Y wire from the middle PMOS column therefore
-  cannot drop straight onto the NMOS and strap right above it as the painted
-  layout did: it comes down the middle to a jog one Metal1 space above the n1
-  Metal1 and runs right to the NMOS output column. For that jog the NMOS sits
-  0.02 um lower than `T(ndiff_y1)` (`T(rostage1_ndiff_y1)` 0.57): n1 Metal1 top
-  1.24, jog 1.42..1.58, A pad Metal1 1.76..1.92 under the PMOS (contact
-  Cnt.e 0.14 below its Activ).
-- EN pad left of its gate in the pin band, A pad right of its gate above the
-  jog, Y pin on the descent; GatPoly columns painted between the two devices'
-  end caps. Everything is Metal1; no Metal2.
-- Sites: 4 painted (before), 4 with the generators (after), measured with
-  `bin/celab check`.
+- Width a whole number of 0.48 um sites; height 3.78 um; boundary on 189/4.
+- `celab::util::begin` draws the rails (Metal1 0.44 wide on the cell edges),
+  the NWell (y 1.75..4.17, 0.24 past each side) and the tie rows under both
+  rails; `finish` adds the kit-style pSD strips. Do not draw these yourself.
+- Every number in the draw proc comes from `tech/celab.tcl` (`T(...)`): this
+  cell derives all x positions from contact size, contact-to-gate spacing,
+  Activ enclosure and gate length, and centres the device row in the cell.
+- Input pins are Metal1 pads in the band between the NMOS and PMOS rows,
+  `T(pin_y1)`..`T(pin_y2)` (y 1.47..1.90), as the kit's. Metal1 of the NMOS
+  contact columns ends one Metal1 space (`T(m1_space)`) below that band.
+- Gate poly pads sit on the *outside* of the gates so that the `Y` wire can
+  run straight down between the two input pins.
 
 ## What the grader checks
 
@@ -79,7 +73,7 @@ swapped fails KLayout LVS, and it failed netgen in the same test too.)
    Verilog model `celab_rostage_1.v`.
 7. Area: **target ≤ 4 sites** (1.92 × 3.78 um, as `sg13g2_nand2_1`).
 
-## Measured status (gencell layout, 4 sites)
+## Measured status (this layout, 4 sites)
 
 | check | command | result |
 |---|---|---|
@@ -93,3 +87,17 @@ swapped fails KLayout LVS, and it failed netgen in the same test too.)
 
 Files: `celab_rostage_1.tcl` (generator), `celab_rostage_1.cdl` (reference
 schematic), `celab_rostage_1.v` (Verilog model, kit style).
+
+## Why the devices are painted, not placed with the kit's generator
+
+A version placing two nf=2 `sg13g2::sg13_lv_nmos`/`sg13_lv_pmos` gencells was drawn
+(4 sites, DRC 0, both LVS engines match, template, sim and abutment pass; delay A->Y
+0.4132 ns against 0.4131 ns painted, typ). It cannot be routed: the generator puts a
+contact and Metal1 on the stack's middle node, the output wire has to jog above it,
+and the A pin pad left between that jog and the VDD strap is 0.19 um tall, less than
+the 0.21 um a Via1 needs (V1.a 0.19 + 2 x V1.c 0.01). OpenROAD's detailed router stops
+on it in the block (`[ERROR DRT-0073] No access point for ro0/A (celab_rostage_1)`,
+tests/flow.test). The painted stack has no middle-node contact and keeps the pad
+1.47..1.90 um. The gencell version is kept as a student answer in
+`tests/cases/forms/celab_rostage_1/answer.tcl` (it grades pass: the grade does not
+route a block).

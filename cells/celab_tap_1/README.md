@@ -91,7 +91,7 @@ tclsh bin/celab grade celab_tap_1 path/to/your/celab_tap_1.tcl     # or .mag / .
 
 It rebuilds your file in `build/grade/celab_tap_1/<file>/`, runs, in order,
 intake, build, template (`checks/template_check.py`), DRC (the kit's
-`run_drc.py`, no rule switched off), LVS (the kit's KLayout LVS and Magic
+`run_drc.py`, no rule switched off), abutment (the same DRC with your cell beside kit cells and itself in normal, mirrored and flipped rows), LVS (the kit's KLayout LVS and Magic
 extraction + netgen against the lab's reference netlist: series devices
 must be stacked in an order the lab accepts), simulation of the extracted
 netlist against the Verilog model at the typical and slow corners, and
