@@ -69,7 +69,7 @@ foreach {k text msg} {
     missing "inputs D\n1 sample\n"          "*input GATE missing*"
     value   "inputs D GATE\n1 2 sample\n"   "*not 0 or 1*"
     count   "inputs D GATE\n1 sample\n"     "*1 values for 2 inputs*"
-    nosample "inputs D GATE\n1 1\n"         "*no 'sample'*"
+    nosample "inputs D GATE\n1 1\n"         "*no sampled step*"
 } {
     test sim-seq-bad-$k "sequence file errors: $k" -body {
         list [catch {::celab::sim::read_seq [wfile bad_$k.seq $text] {D GATE}} e] $e
@@ -146,8 +146,9 @@ foreach cell [logic_cells] {
     set ex [::celab::sim::icarus [file join $::ROOT cells $cell $cell.v] $cell $model $steps [file join $W $cell icarus]]
     set seen {}
     foreach e $ex s $smp {
-        if {!$s} continue
-        foreach o [dict get $model outputs] v $e { dict lappend seen $o $v }
+        if {$s eq "0"} continue
+        # a resolved/held step reads every output, at no value the model fixes
+        foreach o [dict get $model outputs] v $e { dict lappend seen $o [expr {$s eq "1" ? $v : "either"}] }
     }
     test sim-cell-$cell-sampled "$cell: the bench samples every output at least once" -body {
         lsort [lmap o [dict get $model outputs] {expr {[dict exists $seen $o] ? $o : "never:$o"}}]

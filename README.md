@@ -158,19 +158,23 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 
 ## Run times (measured on this machine kind)
 
-The machine is shared with other jobs; each figure gives its load. The two CI figures
-are `bash .ci/run` on a fresh clone of main (CI=true), as CI runs it.
+The machine is shared with other jobs; each figure says what ran beside it. The CI
+figures are `bash .ci/run` on a fresh clone of main (CI=true), as CI runs it.
 
 | step | time | when measured |
 |---|---|---|
-| `.ci/run` (`make test` from a fresh clone, 4 cores) | 17 min 3 s wall (92 min CPU); 518 passed, 0 failed | 2026-12-16, commit 0adae7e, load ~10 at the start |
-| same run, per test file (two files at a time): bits / damage / flow / grade / lab0 / sim / views / xor | 133 / 275 / 436 / 593 / 331 / 138 / 79 / 1 s | same run |
-| `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone) | does not fit in 60 min: after 44 min the first two test files (bits, damage) were still running (stopped there) | 2026-12-16, other cores busy with other jobs |
-| `make` (build, DRC, LVS, template, sim, grade of every cell, `JOBS=4`) | 3 min 11 s with the cells built; 13 min 34 s from a fresh clone | load ~2; load ~20 (other jobs) |
+| `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, commit 7b9aed5) | does not fit 60 min: after 64 min 1 of 11 test files had finished (batch.test 1189 s); bits.test (the glitch dip grid) and damage.test (its Liberty regenerations) were still running. A row of `UNMET.md` | 2026-12-16; for its first 27 min a 4-core CI run and `make` ran on the other cores |
+| `.ci/run` on 4 cores (`taskset -c 2-5`, fresh clone, commit 7b9aed5), per test file (two at a time) | bits 383 s, batch 383 s, damage 800 s, flow 868 s (all passed); stopped after these four (32 min). The other files on the same commit, 6 cores, three at a time (`taskset -c 2-7`, cells built): lab0 880 s, views 994 s, grade 1204 s (161 passed), sim 480 s, xor 50 s, unmet 1 s | 2026-12-16, beside the 2-core run and `make` |
+| `.ci/run` on 4 cores, session 2 (commit 0adae7e, before the batched DRC) | 17 min 3 s wall (92 min CPU); 518 passed | 2026-12-16, load ~10 |
+| kit DRC per layout, batched against separate runs (`tests/batch.test`) | 2.2 s against 22.6 s CPU a layout: 0.097 (24 layouts run separately: 543 s CPU; 35 in one batch: 77 s) | the 4-core CI run above |
+| `grade-all` of a 40-submission class against 40 separate `grade` calls (`tclsh bin/celab class-timing`, `reports/class_timing.md`) | 589 s against 799 s wall (0.74), 1072 against 1440 s CPU (0.75); every submission graded alike | 2 cores (`taskset -c 6,7`) beside the two CI runs |
+| tap reach sweep (`checks/tap_reach.py`: rows n = 0..64 in one batch) | 143 s CPU (was ~16 separate runs) | 2 cores, load ~40 |
+| `make` (build, one batched DRC, LVS, template, sim, grade of every cell, `JOBS=nproc`) | 3 min 42 s from a fresh clone; prints the table and `11 of 11 staff references grade pass` | 2026-12-16, commit 7b9aed5, 4 cores (`taskset -c 4-7`) beside the 2-core CI run |
 | `make cells` (11 cells, Magic) | 5 s | |
-| one grade (`bin/celab grade`) of a staff reference | 18 to 25 s (DRC 10 to 13 s, LVS 4 to 5 s): `reports/grade_timing.md` | 4 cores pinned, a 2-core CI run beside it |
+| one grade (`bin/celab grade`) of a staff reference | 18 to 25 s (DRC 10 to 13 s, LVS 4 to 5 s): `reports/grade_timing.md` (session 2; the DRC of a grade is now one run of the cell alone and abutted) | 4 cores pinned |
 | `tclsh bin/celab lib` (11 cells x 3 corners, T(char_jobs) 4) | 45 s at load 6.6; 108 s at load 15; 503 to 590 s at load 16 to 18 | 2026-12-16 |
 | `tclsh bin/celab bits celab_glitch_1` (216 grid points x 2 paths, both corners) | 135 s | load ~10 |
-| `make block` (Yosys, ORFS place and route, merged DRC and LVS, OpenSTA at 3 corners) | 418 s (ORFS 295 s, merged DRC 108 s, LVS 14 s); 436 s for all of `tests/flow.test` | the 4-core CI run above, beside another test file |
+| `make block` (Yosys, ORFS place and route, merged DRC and LVS, OpenSTA at 3 corners) | 418 s in session 2's 4-core CI run; `tests/flow.test` 868 s in this session's 4-core run | |
 
-`make test` runs two test files at a time (`CELAB_TEST_JOBS`, default 2).
+`make test` runs two test files at a time (`CELAB_TEST_JOBS`, default 2); inside a file the
+runs are spread over `nproc` processes.
