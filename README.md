@@ -69,6 +69,7 @@ tclsh bin/celab grade-all <cell> <dir> [-out DIR] # a class: one file or one sub
                                      # summary.csv (student, grade, sites, failing check, reason);
                                      # default DIR: a new build/class/<cell>/<dir>-<date-time>
 tclsh bin/celab drc-all              # every cell's kit DRC in one batched run
+tclsh bin/celab class-timing [-n 40] # grade-all of a class against separate grades (reports/class_timing.md)
 make release VERSION=x.y.z           # git tag, refused while UNMET.md has a row
 tclsh bin/celab lef                  # views/celab13.lef from the built cells
 tclsh bin/celab lib                  # views/celab13_<corner>.lib from ngspice on the extracted cells
