@@ -193,3 +193,42 @@ set ::celab::T(batch_gap)      100.0           ;# um between two cells in one ba
 set ::celab::T(drc_batch_min)  12              ;# jobs at least in one batched run: a run costs ~20 s CPU fixed and ~2 s a cell (measured), so a split pays only past ~10 cells a run
 #--- kit-copy check (checks/kitcopy.py) -----------------------------------
 set ::celab::T(kitcopy_frac)   0.05            ;# XOR area / larger area, per layer (Activ, GatPoly, Metal1), at or below which on all three a layout is a copy of a kit cell (measured, tests/xor.test: every reference has a layer at 0.167 or more; a kit cell with a box, a 5 nm move or a via added at most 0.012)
+#--- celab_alarm_hv_1: the 3.3 V thick-oxide row template (issue 13 item 4) ---
+# Cells named in hv_cells are drawn, checked and simulated on this template:
+# celab::util::begin/finish, checks/template_check.py, checks/abut.py, the grader
+# and the benches read T(hv_<name>) where the 1.2 V template reads T(<name>).
+# Rules from SG13G2_os_layout_rules.pdf (Rev 0.4) sections 5.1, 5.7, 5.8, 5.10.
+set ::celab::T(hv_cells)       {celab_alarm_hv_1} ;# cells on the 3.3 V template (they abut only each other)
+set ::celab::T(hv_vdd)         3.30            ;# V, typical HV supply (sg13_hv devices are 3.3 V devices; kit IO typ 3.3 V)
+set ::celab::T(hv_vdd_slow)    3.00            ;# V, slow corner HV supply (3.3 V - 10 %, as 1.08 V is 1.2 V - 10 %)
+set ::celab::T(hv_vdd_fast)    3.60            ;# V, fast corner HV supply (3.3 V + 10 %; no Liberty is made at it)
+set ::celab::T(hv_nmos)        sg13_hv_nmos    ;# kit thick-oxide NMOS model/device name (ThickGateOx)
+set ::celab::T(hv_pmos)        sg13_hv_pmos    ;# kit thick-oxide PMOS model/device name (ThickGateOx)
+set ::celab::T(hv_mos_typ)     mos_tt          ;# cornerMOShv.lib section for the typical corner
+set ::celab::T(hv_mos_slow)    mos_ss          ;# cornerMOShv.lib section for the slow corner
+set ::celab::T(hv_mos_fast)    mos_ff          ;# cornerMOShv.lib section for the fast corner
+set ::celab::T(hv_site_w)      0.48            ;# HV site width: the Metal2 routing pitch (a site edge is on a vertical track, as CoreSite); no HV rule sets a finer or coarser horizontal pitch: Act.b and Gat.b1 at the cell edge are met by hv_activ_x_margin
+set ::celab::T(hv_row_h)       4.62            ;# HV row height: NMOS Activ bottom 0.58 + W 0.74 + NW.d1 0.62 + NW.c1 0.62 + PMOS W 1.48 + pSD.i1 0.40 + pSD.d1 0.03 + half the 0.30 ntap = 4.62 = 11 Metal1 tracks of 0.42
+set ::celab::T(hv_vdd_y)       4.62            ;# HV VDD rail centre = hv_row_h
+set ::celab::T(hv_gate_l)      0.45            ;# HV gate length: Gat.a3 3.3 V NFET 0.45 (>= Gat.a4 3.3 V PFET 0.40): one length lets each gate run straight from NMOS to PMOS
+set ::celab::T(hv_nmos_w)      0.74            ;# HV NMOS width (as the 1.2 V x1 NMOS, inv_1 MN0)
+set ::celab::T(hv_pmos_w)      1.48            ;# HV PMOS width: 2 x the NMOS (thick-oxide PMOS is weaker) and fills the 11th Metal1 track
+set ::celab::T(hv_ndiff_y1)    0.58            ;# HV NMOS Activ bottom: ptap pSD strip top 0.18 + pSD.j1 0.40 (pSD space to NFET gate inside ThickGateOx)
+set ::celab::T(hv_nwell_y1)    1.94            ;# HV NWell bottom: NMOS Activ top 1.32 + NW.d1 0.62 (NWell space to N+Activ inside ThickGateOx)
+set ::celab::T(hv_pdiff_y1)    2.56            ;# HV PMOS Activ bottom: NWell bottom + NW.c1 0.62 (NWell enclosure of P+Activ inside ThickGateOx)
+set ::celab::T(hv_pdiff_y2)    4.04            ;# HV PMOS Activ top = hv_pdiff_y1 + hv_pmos_w
+set ::celab::T(hv_psd_p_y1)    2.16            ;# HV pSD over the PMOS area, bottom: PMOS gate bottom - pSD.i1 0.40 (pSD enclosure of PFET gate inside ThickGateOx; 0.84 above the NMOS gates >= pSD.j1)
+set ::celab::T(hv_psd_p_y2)    4.44            ;# HV pSD over the PMOS area, top: PMOS gate top + pSD.i1 0.40
+set ::celab::T(hv_ntap_y1)     4.47            ;# HV ntap Activ bottom: pSD strip top + pSD.d1 0.03 (pSD space to N+Activ in NWell); 0.15 below VDD as the 1.2 V tie
+set ::celab::T(hv_ntap_y2)     4.77            ;# HV ntap Activ top: 0.15 above VDD (0.30 tie, as the 1.2 V template)
+set ::celab::T(hv_nwell_y2)    5.39            ;# HV NWell top: ntap top + NW.e1 0.62 (NWell enclosure of an N+ tie inside ThickGateOx); merges with the flipped row's NWell
+set ::celab::T(hv_nwell_x_ext) 0.62            ;# HV NWell past the cell edge: NW.e1 0.62 around the ntap Activ that runs to the edge (and NW.c1 for the PMOS)
+set ::celab::T(hv_activ_x_margin) 0.105        ;# HV device Activ to cell edge: half of Act.b 0.21 (two cells abutted); the gate is then 0.445 from the edge (> Gat.b1 0.25 / 2)
+set ::celab::T(hv_tgo_x_ext)   0.27            ;# ThickGateOx past the cell edge: TGO.a 0.27 over the tie Activ that runs to the edge
+set ::celab::T(hv_tgo_y1)     -0.42            ;# ThickGateOx bottom: ptap Activ bottom -0.15 - TGO.a 0.27
+set ::celab::T(hv_tgo_y2)      5.04            ;# ThickGateOx top: ntap Activ top 4.77 + TGO.a 0.27 (rows sharing a rail overlap: TGO.e merge)
+set ::celab::T(L_thkox)        44              ;# ThickGateOx (kit layer map 44/0)
+set ::celab::T(hv_sites)       8               ;# celab_alarm_hv_1 width: the kit generator's nf=4 strip is 3.62 um (5 contacts + 4 x 0.45 gates at 0.83 pitch) + 2 x hv_activ_x_margin = 3.84 = 8 sites
+set ::celab::T(hv_pin_h)       0.30            ;# HV input pin pad height: Via1 0.19 + 2 x V1.c1 0.05 = 0.29, on the grid pair
+set ::celab::T(hv_sim_step)    4.0             ;# ns, one step of the HV functional bench (thick-oxide latch at mos_ss 3.0 V with sim_load)
+set ::celab::T(hv_pin_w)       0.30            ;# HV input pin pad width: 0.30 x hv_pin_h 0.30 = 0.09 um2 = M1.d (0.26 wide failed M1.d in kit DRC)

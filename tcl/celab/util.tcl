@@ -9,7 +9,31 @@ namespace eval ::celab::util {
     variable cell ""        ;# cell being drawn
     variable width 0        ;# its width in um
     variable pins {}        ;# pin names in port order
+    variable tpl lv         ;# row template of the cell: lv (1.2 V) or hv (3.3 V)
     namespace export rect sites um pin gate dcont pcont wire place
+}
+
+#-----------------------------------------------------------------------
+# template_of: the row template a cell is drawn on
+#   name   cell name
+# result: hv when T(hv_cells) lists it (3.3 V thick-oxide rows), else lv
+#-----------------------------------------------------------------------
+proc ::celab::util::template_of {name} {
+    upvar #0 ::celab::T T
+    if {[info exists T(hv_cells)] && $name in $T(hv_cells)} { return hv }
+    return lv
+}
+
+#-----------------------------------------------------------------------
+# tv: a value of the current cell's row template
+#   key   template name as in tech/celab.tcl (row_h, nwell_y1, ...)
+# result: T(hv_<key>) on the hv template when it exists, else T(<key>)
+#-----------------------------------------------------------------------
+proc ::celab::util::tv {key} {
+    variable tpl
+    upvar #0 ::celab::T T
+    if {$tpl eq "hv" && [info exists T(hv_$key)]} { return $T(hv_$key) }
+    return $T($key)
 }
 
 #-----------------------------------------------------------------------
@@ -40,21 +64,24 @@ proc ::celab::util::rect {layer x1 y1 x2 y2} {
 # result: width in um
 #-----------------------------------------------------------------------
 proc ::celab::util::sites {n} {
-    return [um [expr {$n * $::celab::T(site_w)}]]
+    return [um [expr {$n * [tv site_w]}]]
 }
 
 #-----------------------------------------------------------------------
 # begin: open a new cell and draw the template: rails, NWell, ties
-#   name    cell name
+#   name    cell name (a cell of T(hv_cells) gets the 3.3 V template: its
+#           row height, site, wells and thick-oxide ties, see template_of)
 #   nsites  width in sites
 #   ties    1 = tie strips under both rails as the kit's cells do, 0 = none
 # result: cell width in um
 #-----------------------------------------------------------------------
 proc ::celab::util::begin {name nsites {ties 1}} {
     variable cell $name
+    variable tpl [template_of $name]
     variable width [sites $nsites]
     variable pins {}
     upvar #0 ::celab::T T
+    if {$tpl eq "hv"} { return [begin_hv $name $ties] }
     units microns
     snap internal
     load $name -silent
@@ -70,6 +97,34 @@ proc ::celab::util::begin {name nsites {ties 1}} {
         rect nsd 0 $T(ntap_y1) $w $T(ntap_y2)
         tie_contacts psc [expr {($T(ptap_y1) + $T(ptap_y2) - $T(cont)) / 2.0}]
         tie_contacts nsc [expr {($T(ntap_y1) + $T(ntap_y2) - $T(cont)) / 2.0}]
+    }
+    return $w
+}
+
+#-----------------------------------------------------------------------
+# begin_hv: the 3.3 V frame of begin (called by begin on the hv template):
+#       rails, NWell and the thick-oxide ties (hvpsd/hvnsd, which the kit's
+#       cifout covers with ThickGateOx), all from the T(hv_*) values
+#   name   cell name;  ties  as begin
+# result: cell width in um
+#-----------------------------------------------------------------------
+proc ::celab::util::begin_hv {name ties} {
+    variable width
+    units microns
+    snap internal
+    load $name -silent
+    select top cell
+    erase *
+    set w $width
+    set hw [expr {[tv rail_w] / 2.0}]
+    rect m1 0 [expr {[tv vss_y] - $hw}] $w [expr {[tv vss_y] + $hw}]
+    rect m1 0 [expr {[tv vdd_y] - $hw}] $w [expr {[tv vdd_y] + $hw}]
+    rect nwell -[tv nwell_x_ext] [tv nwell_y1] [expr {$w + [tv nwell_x_ext]}] [tv nwell_y2]
+    if {$ties} {
+        rect hvpsd 0 [tv ptap_y1] $w [tv ptap_y2]
+        rect hvnsd 0 [tv ntap_y1] $w [tv ntap_y2]
+        tie_contacts hvpsc [expr {([tv ptap_y1] + [tv ptap_y2] - [tv cont]) / 2.0}]
+        tie_contacts hvnsc [expr {([tv ntap_y1] + [tv ntap_y2] - [tv cont]) / 2.0}]
     }
     return $w
 }
@@ -112,8 +167,8 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
 proc ::celab::util::power_pins {} {
     variable width
     upvar #0 ::celab::T T
-    set hw [expr {$T(rail_w) / 2.0}]
-    foreach {n y use} [list VDD $T(vdd_y) power VSS $T(vss_y) ground] {
+    set hw [expr {[tv rail_w] / 2.0}]
+    foreach {n y use} [list VDD [tv vdd_y] power VSS [tv vss_y] ground] {
         box values 0um [format %.3fum [expr {$y - $hw}]] [format %.3fum $width] [format %.3fum [expr {$y + $hw}]]
         label $n c m1
         port make
@@ -131,22 +186,28 @@ proc ::celab::util::power_pins {} {
 #-----------------------------------------------------------------------
 proc ::celab::util::finish {magdir gdsdir {psd_p 1}} {
     variable cell
+    variable tpl
     variable width
     upvar #0 ::celab::T T
     power_pins
     flat_devices
     # FIXED_BBOX is stored in internal units (a value in microns would be
     # read back as internal units when the .mag is loaded again)
-    box values 0um 0um [format %.3fum $width] [format %.3fum $T(row_h)]
+    box values 0um 0um [format %.3fum $width] [format %.3fum [tv row_h]]
     units internal
     property FIXED_BBOX [box values]
     units microns
     # pSD as the kit's strips (pSD.b across abutment), saved in the .mag too
-    set x1 -$T(psd_x_ext)
-    set x2 [expr {$width + $T(psd_x_ext)}]
-    set hints "$x1 $T(psd_tie_y1) $x2 $T(psd_tie_y2)"
-    if {$psd_p} { append hints " $x1 $T(psd_p_y1) $x2 $T(psd_p_y2)" }
+    set x1 -[tv psd_x_ext]
+    set x2 [expr {$width + [tv psd_x_ext]}]
+    set hints "$x1 [tv psd_tie_y1] $x2 [tv psd_tie_y2]"
+    if {$psd_p} { append hints " $x1 [tv psd_p_y1] $x2 [tv psd_p_y2]" }
     property MASKHINTS_PSD {*}$hints   ;# separate values, in microns: one string is stored empty
+    if {$tpl eq "hv"} {
+        # 3.3 V template: one ThickGateOx strip over the whole row, past the
+        # cell edges so that abutted cells share it (TGO.a, TGO.e)
+        property MASKHINTS_THKOX -[tv tgo_x_ext] [tv tgo_y1] [expr {$width + [tv tgo_x_ext]}] [tv tgo_y2]
+    }
     file mkdir $magdir $gdsdir
     gds write [file join $gdsdir $cell.gds]
     # save after gds write: saving under a path renames the cell to that path
@@ -243,7 +304,7 @@ proc ::celab::util::via1 {cx cy {m1dir v} {m2dir h}} {
 namespace eval ::celab::util { namespace export via1 }
 
 #-----------------------------------------------------------------------
-# place: move a device placed by magic::gencell so that its Activ (its
+# place: move a device placed by magic::gencell (1.2 V or thick-oxide) so that its Activ (its
 #        diffusion) has its lower-left corner at x y, optionally mirrored
 #   inst    instance name given to magic::gencell
 #   x y     wanted Activ lower-left corner in um
@@ -264,7 +325,7 @@ proc ::celab::util::place {inst x y {orient N}} {
     magic::pushstack [instance list celldef $inst]
     select top cell
     lassign [box values] cx1 cy1 cx2 cy2
-    select area ndiff,ndc,nmos,pdiff,pdc,pmos,psd,psc,nsd,nsc
+    select area ndiff,ndc,nmos,pdiff,pdc,pmos,psd,psc,nsd,nsc,hvndiff,hvndc,hvnfet,hvpdiff,hvpdc,hvpfet,hvpsd,hvpsc,hvnsd,hvnsc
     lassign [select bbox] ax1 ay1 ax2 ay2
     select clear
     magic::popstack
