@@ -13,6 +13,8 @@ Each row is  inv_1 | L | nand2_1 | L L | inv_1 | L | nand2_1  (L = the lab cell)
 shifted by one place per row so that the lab cell has kit cells and itself
 above, below and on both sides. The kit cells sg13g2_inv_1 and sg13g2_nand2_1
 are read from the kit's GDS in place at run time (the array is build output).
+A cell of the 3.3 V template (T(hv_cells)) does not abut the kit's 1.2 V rows:
+its array is four cells of itself a row, rows of hv_row_h, same orientations.
 Then runs the kit DRC (run_drc.py --no_density) on each array, 4 in parallel.
 Prints "ABUT <cell> <errors> <rule:count,...>" per cell and writes it to
 build/abut/<cell>/result.txt and (all cells) build/abut/abut.txt; exit 0 when every array has 0 errors.
@@ -38,14 +40,23 @@ def place(top, cell, orient, x, y0, w, h):
     top.insert(db.CellInstArray(cell.cell_index(), t))
 
 
-def fill(ly, top, lab, kit):
+def kit_for(cell):
+    """kit cells the array of a lab cell uses: none on the 3.3 V template"""
+    return [] if celab_tech.template(cell) == "hv" else list(KIT)
+
+
+def fill(ly, top, lab, kit, cell=None):
     """place the four rows of the array into cell top of layout ly
-    lab: the lab cell; kit: {kit cell name: cell} (both in ly)"""
-    T = celab_tech.load()
+    lab: the lab cell; kit: {kit cell name: cell} (both in ly);
+    cell: the lab cell's own name (lab may carry a prefixed copy's name)"""
+    T = celab_tech.for_cell(cell or lab.name)
     cells = dict(kit)
     cells[lab.name] = lab
     widths = {n: kitdrc.width_dbu(ly, c) for n, c in cells.items()}
-    seq = [KIT[0], lab.name, KIT[1], lab.name, lab.name, KIT[0], lab.name, KIT[1]]
+    if T["template"] == "hv":
+        seq = [lab.name] * 4
+    else:
+        seq = [KIT[0], lab.name, KIT[1], lab.name, lab.name, KIT[0], lab.name, KIT[1]]
     h = int(round(T["row_h"] / ly.dbu))
     for r, o in enumerate(ORIENT):
         row = seq[r:] + seq[:r]
@@ -61,11 +72,11 @@ def build(cell, outdir):
     lab = kitdrc.read(os.path.join(kitdrc.ROOT, "build", "gds", cell + ".gds"))
     ly = db.Layout()
     ly.dbu = kit.dbu
-    kc = {n: kitdrc.copy_cell(ly, kit, n) for n in KIT}
+    kc = {n: kitdrc.copy_cell(ly, kit, n) for n in kit_for(cell)}
     lc = kitdrc.copy_cell(ly, lab, cell)
     top_name = "abut_" + cell
     top = ly.create_cell(top_name)
-    fill(ly, top, lc, kc)
+    fill(ly, top, lc, kc, cell)
     os.makedirs(outdir, exist_ok=True)
     path = os.path.join(outdir, top_name + ".gds")
     ly.write(path)

@@ -95,14 +95,15 @@ def assemble(jobs, path):
             raise SystemExit("job %s: no cell %s in %s" % (name, cell, gds))
         jc = copy_prefixed(ly, src, src.cell(cell), "b%d_" % k, owner, k)
         if kind == "abut":
-            if kit is None:
+            kits = abut.kit_for(cell)     # none for a 3.3 V cell: its array is itself only
+            if kit is None and kits:
                 kit = kitdrc.read(kitdrc.kit_gds())
             arr = ly.create_cell("b%d_abut_%s" % (k, cell))
             owner[arr.name] = (k, "abut_" + cell)
-            kc = {n: kitdrc.copy_cell(ly, kit, n) for n in abut.KIT}
-            for n in abut.KIT:
+            kc = {n: kitdrc.copy_cell(ly, kit, n) for n in kits}
+            for n in kits:
                 kit_users.setdefault(n, []).append(k)
-            abut.fill(ly, arr, jc, kc)
+            abut.fill(ly, arr, jc, kc, cell)
             jc = arr
         placed.append(jc)
     # grid: square-ish, pitch = largest job extent + the gap

@@ -9,6 +9,8 @@ are parsed here, so KLayout checks and the docs never retype a dimension.
     T = celab_tech.load()          # {name: float or str}
     C = celab_tech.comments()      # {name: comment text}
     celab_tech.entries()           # [(name, raw value, comment)] in file order
+    celab_tech.template(cell)      # "hv" for a cell of T(hv_cells), else "lv"
+    celab_tech.for_cell(cell)      # T with T(hv_<name>) over T(<name>) for an hv cell
 """
 import os
 import re
@@ -48,6 +50,25 @@ def load(path=TECH):
 def comments(path=TECH):
     """Template comments (the reason of each value): {name: text}."""
     return {n: c for n, _, c in entries(path)}
+
+
+def template(cell, path=TECH):
+    """The row template of a cell: "hv" when T(hv_cells) names it (3.3 V
+    thick-oxide rows), else "lv" (the 1.2 V template)."""
+    T = load(path)
+    return "hv" if cell in str(T.get("hv_cells", "")).split() else "lv"
+
+
+def for_cell(cell, path=TECH):
+    """Template values of a cell's row: on the hv template every T(hv_<name>)
+    replaces T(<name>), as celab::util::tv does in Magic."""
+    T = load(path)
+    if template(cell, path) == "hv":
+        T.update({k[3:]: v for k, v in list(T.items()) if k.startswith("hv_")})
+        T["template"] = "hv"
+    else:
+        T["template"] = "lv"
+    return T
 
 
 if __name__ == "__main__":

@@ -25,6 +25,10 @@ Checked (all on the flattened top cell):
              8/2 shape carries a text, no 8/2 shape outside that area,
              VDD text on the VDD rail and VSS text on the VSS rail
   grid       every shape vertex and text on the T(grid) grid
+  thkox      a cell of T(hv_cells) is checked against the 3.3 V template
+             (every T(hv_<name>) in place of T(<name>)) and must have one
+             ThickGateOx rectangle x -tgo_x_ext..w+tgo_x_ext, y tgo_y1..tgo_y2
+             with every Activ inside it; a 1.2 V cell must have no ThickGateOx
 Prints "FAIL <what>: <reason>" per problem, "NOTE ..." for remarks, and a last
 line "TEMPLATE <top> pass|fail sites=<n>[ tapless]"; exit 0 on pass, 1 on fail.
 """
@@ -38,7 +42,7 @@ import klayout.db as db  # noqa: E402
 
 class Check:
     def __init__(self, gds, top):
-        self.T = celab_tech.load()
+        self.T = celab_tech.for_cell(top)
         self.ly = db.Layout()
         self.ly.read(gds)
         self.cell = self.ly.cell(top)
@@ -274,6 +278,29 @@ class Check:
             self.fail("grid", "%d vertex(es) off the %s um grid, first on %s at (%s, %s)"
                       % (bad, self.T["grid"], info, self.um(p.x), self.um(p.y)))
 
+    # -- ThickGateOx ---------------------------------------------------
+    def thkox(self, w):
+        T = self.T
+        tgo = self.region(T["L_thkox"], 0)
+        if T["template"] != "hv":
+            if not tgo.is_empty():
+                b = tgo.bbox()
+                self.fail("ThickGateOx", "ThickGateOx in a 1.2 V template cell at x %s..%s y %s..%s "
+                          "(thick-oxide cells are on the 3.3 V template: T(hv_cells))"
+                          % (self.um(b.left), self.um(b.right), self.um(b.bottom), self.um(b.top)))
+            return
+        want = self.box(-T["tgo_x_ext"], T["tgo_y1"], w * self.dbu + T["tgo_x_ext"], T["tgo_y2"])
+        if tgo.is_empty() or not (tgo ^ want).is_empty():
+            b = tgo.bbox()
+            self.fail("ThickGateOx", "ThickGateOx is x %s..%s y %s..%s (%d shape(s)), 3.3 V template x %.3f..%.3f y %.3f..%.3f"
+                      % (self.um(b.left), self.um(b.right), self.um(b.bottom), self.um(b.top), tgo.count(),
+                         -T["tgo_x_ext"], w * self.dbu + T["tgo_x_ext"], T["tgo_y1"], T["tgo_y2"]))
+        out = self.region(T["L_activ"], 0) - tgo
+        if not out.is_empty():
+            b = out.bbox()
+            self.fail("ThickGateOx", "Activ outside ThickGateOx at x %s..%s y %s..%s (a 1.2 V device in a 3.3 V cell)"
+                      % (self.um(b.left), self.um(b.right), self.um(b.bottom), self.um(b.top)))
+
     def has_pmos(self, nw):
         T = self.T
         gates = self.region(T["L_gatpoly"], 0) & self.region(T["L_activ"], 0)
@@ -289,6 +316,7 @@ class Check:
         nw = self.nwell(w)
         p = self.psd(w, nw, self.has_pmos(nw))
         tapless = self.ties(w, nw, p, m1)
+        self.thkox(w)
         self.pins(b)
         self.grid()
         return self.report(sites, tapless)
@@ -304,7 +332,7 @@ class Check:
 
 
 def width(gds, top):
-    T = celab_tech.load()
+    T = celab_tech.for_cell(top)
     ly = db.Layout()
     ly.read(gds)
     c = ly.cell(top)

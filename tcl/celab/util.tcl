@@ -81,35 +81,6 @@ proc ::celab::util::begin {name nsites {ties 1}} {
     variable width [sites $nsites]
     variable pins {}
     upvar #0 ::celab::T T
-    if {$tpl eq "hv"} { return [begin_hv $name $ties] }
-    units microns
-    snap internal
-    load $name -silent
-    select top cell
-    erase *
-    set w $width
-    set hw [expr {$T(rail_w) / 2.0}]
-    rect m1 0 [expr {$T(vss_y) - $hw}] $w [expr {$T(vss_y) + $hw}]
-    rect m1 0 [expr {$T(vdd_y) - $hw}] $w [expr {$T(vdd_y) + $hw}]
-    rect nwell -$T(nwell_x_ext) $T(nwell_y1) [expr {$w + $T(nwell_x_ext)}] $T(nwell_y2)
-    if {$ties} {
-        rect psd 0 $T(ptap_y1) $w $T(ptap_y2)
-        rect nsd 0 $T(ntap_y1) $w $T(ntap_y2)
-        tie_contacts psc [expr {($T(ptap_y1) + $T(ptap_y2) - $T(cont)) / 2.0}]
-        tie_contacts nsc [expr {($T(ntap_y1) + $T(ntap_y2) - $T(cont)) / 2.0}]
-    }
-    return $w
-}
-
-#-----------------------------------------------------------------------
-# begin_hv: the 3.3 V frame of begin (called by begin on the hv template):
-#       rails, NWell and the thick-oxide ties (hvpsd/hvnsd, which the kit's
-#       cifout covers with ThickGateOx), all from the T(hv_*) values
-#   name   cell name;  ties  as begin
-# result: cell width in um
-#-----------------------------------------------------------------------
-proc ::celab::util::begin_hv {name ties} {
-    variable width
     units microns
     snap internal
     load $name -silent
@@ -121,10 +92,13 @@ proc ::celab::util::begin_hv {name ties} {
     rect m1 0 [expr {[tv vdd_y] - $hw}] $w [expr {[tv vdd_y] + $hw}]
     rect nwell -[tv nwell_x_ext] [tv nwell_y1] [expr {$w + [tv nwell_x_ext]}] [tv nwell_y2]
     if {$ties} {
-        rect hvpsd 0 [tv ptap_y1] $w [tv ptap_y2]
-        rect hvnsd 0 [tv ntap_y1] $w [tv ntap_y2]
-        tie_contacts hvpsc [expr {([tv ptap_y1] + [tv ptap_y2] - [tv cont]) / 2.0}]
-        tie_contacts hvnsc [expr {([tv ntap_y1] + [tv ntap_y2] - [tv cont]) / 2.0}]
+        # on the hv template these ties lie inside the ThickGateOx strip
+        # that finish adds, so the kit's rules for ties inside ThickGateOx
+        # apply (NW.e1, NW.f1): the T(hv_*) values keep them
+        rect psd 0 [tv ptap_y1] $w [tv ptap_y2]
+        rect nsd 0 [tv ntap_y1] $w [tv ntap_y2]
+        tie_contacts psc [expr {([tv ptap_y1] + [tv ptap_y2] - [tv cont]) / 2.0}]
+        tie_contacts nsc [expr {([tv ntap_y1] + [tv ntap_y2] - [tv cont]) / 2.0}]
     }
     return $w
 }
@@ -138,8 +112,8 @@ proc ::celab::util::begin_hv {name ties} {
 proc ::celab::util::tie_contacts {type y} {
     variable width
     upvar #0 ::celab::T T
-    for {set x $T(tie_cont_x0)} {$x + $T(cont) <= $width} {set x [expr {$x + $T(tie_cont_pitch)}]} {
-        rect $type $x $y [expr {$x + $T(cont)}] [expr {$y + $T(cont)}]
+    for {set x [tv tie_cont_x0]} {$x + [tv cont] <= $width} {set x [expr {$x + [tv tie_cont_pitch]}]} {
+        rect $type $x $y [expr {$x + [tv cont]}] [expr {$y + [tv cont]}]
     }
 }
 
