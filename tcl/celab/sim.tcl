@@ -69,14 +69,32 @@ proc ::celab::sim::T {name} {
 #-----------------------------------------------------------------------
 # corner: model section, supply and temperature of a named corner
 #   name   typ | slow
-# result: dict name lib vdd temp
+#   cell   the cell simulated: a cell of T(hv_cells) gets the 3.3 V corner
+#          (cornerMOShv.lib, T(hv_vdd) / T(hv_vdd_slow)); default 1.2 V
+# result: dict name lib vdd temp (and libfile cornerMOShv.lib for 3.3 V)
 #-----------------------------------------------------------------------
-proc ::celab::sim::corner {name} {
+proc ::celab::sim::corner {name {cell ""}} {
+    if {$cell ne "" && [hv $cell]} {
+        switch -- $name {
+            typ  { return [dict create name typ  lib [T hv_mos_typ]  vdd [T hv_vdd]      temp [T temp]      libfile cornerMOShv.lib] }
+            slow { return [dict create name slow lib [T hv_mos_slow] vdd [T hv_vdd_slow] temp [T temp_slow] libfile cornerMOShv.lib] }
+            default { error "unknown corner $name (typ|slow)" }
+        }
+    }
     switch -- $name {
         typ  { return [dict create name typ  lib [T mos_typ]  vdd [T vdd]      temp [T temp]] }
         slow { return [dict create name slow lib [T mos_slow] vdd [T vdd_slow] temp [T temp_slow]] }
         default { error "unknown corner $name (typ|slow)" }
     }
+}
+
+#-----------------------------------------------------------------------
+# hv: is a cell on the 3.3 V thick-oxide template (T(hv_cells))?
+#   cell   cell name
+# result: 1 or 0
+#-----------------------------------------------------------------------
+proc ::celab::sim::hv {cell} {
+    return [expr {$cell in [T hv_cells]}]
 }
 
 #-----------------------------------------------------------------------
@@ -396,7 +414,8 @@ proc ::celab::sim::spice_run {dir name text} {
 # result: deck text
 #-----------------------------------------------------------------------
 proc ::celab::sim::deck_head {title corner incs} {
-    set d "* $title\n.lib cornerMOSlv.lib [dict get $corner lib]\n"
+    set lf [expr {[dict exists $corner libfile] ? [dict get $corner libfile] : "cornerMOSlv.lib"}]
+    set d "* $title\n.lib $lf [dict get $corner lib]\n"
     foreach i $incs { append d ".include [file normalize $i]\n" }
     append d ".temp [dict get $corner temp]\n.options nomod noacct\n"
     append d "Vdd vdd 0 [dict get $corner vdd]\n"
@@ -446,7 +465,7 @@ proc ::celab::sim::check {cell netlist dir args} {
     set step [T sim_step]; set ramp [T sim_slew]; set m [T sim_margin]
     set all 1; set reasons {}; set cres [dict create]
     foreach cn [dict get $o -corners] {
-        set c [corner $cn]; set vdd [dict get $c vdd]
+        set c [corner $cn $cell]; set vdd [dict get $c vdd]
         set d [deck_head "celab sim $cell $cn" $c [list $netlist]]
         set j 0
         foreach i $ins {
@@ -642,7 +661,7 @@ proc ::celab::sim::comb_arcs {vfile module dir {only {}}} {
 #-----------------------------------------------------------------------
 proc ::celab::sim::measure {netlist subckt ports spec corner {dir ""}} {
     if {$dir eq ""} { set dir [file join [root] build meas $subckt $corner] }
-    set c [corner $corner]; set vdd [dict get $c vdd]
+    set c [corner $corner $subckt]; set vdd [dict get $c vdd]
     set ins [dict get $spec inputs]; set outs [dict get $spec outputs]
     set nodes [port_nodes $ports $ins $outs]
     # the input ramp: the Liberty slew is 20-80%, the PWL ramp 0-100%
