@@ -52,7 +52,35 @@ namespace eval ::celab::grade {
         sg13g2::dantenna {w {0.45 10} l {0.45 10} nx {1 8} ny {1 8}
             doports {0 1} vias {0 1}}
     }
+    # the kit's thick-oxide generators, allowed only in a cell of the 3.3 V
+    # template (T(hv_cells)), which may not place the 1.2 V devices:
+    # l from Gat.a3 (NFET 0.45) / Gat.a4 (PFET 0.40)
+    variable gencells_hv {
+        sg13g2::sg13_hv_nmos {w {0.15 20} l {0.45 10} nf {1 32} m {1 8}
+            topc {0 1} botc {0 1} viasrc {0 100} viadrn {0 100} viagate {0 100}
+            conn_gates {0 1} doports {0 1} diffcov {0 100} polycov {0 100}
+            poverlap {0 1} doverlap {0 1} full_metal {0 1} ccols {1 4}}
+        sg13g2::sg13_hv_pmos {w {0.15 20} l {0.40 10} nf {1 32} m {1 8}
+            topc {0 1} botc {0 1} viasrc {0 100} viadrn {0 100} viagate {0 100}
+            conn_gates {0 1} doports {0 1} diffcov {0 100} polycov {0 100}
+            poverlap {0 1} doverlap {0 1} full_metal {0 1} ccols {1 4}}
+    }
     variable gencell_max 400       ;# devices one generator may place
+}
+
+#-----------------------------------------------------------------------
+# gencell_rules: the device generators a cell's submission may place
+#   cell   cell name
+# result: dict generator -> {parameter {min max} ...}: the 1.2 V devices and
+#         dantenna, or for a cell of T(hv_cells) the thick-oxide devices and
+#         dantenna
+#-----------------------------------------------------------------------
+proc ::celab::grade::gencell_rules {cell} {
+    variable gencells
+    variable gencells_hv
+    if {![info exists ::celab::T(hv_cells)]} { source [file join $::celab::main::root tech celab.tcl] }
+    if {$cell ni $::celab::T(hv_cells)} { return $gencells }
+    return [dict merge $gencells_hv [dict filter $gencells key sg13g2::dantenna]]
 }
 
 #-----------------------------------------------------------------------
@@ -161,8 +189,8 @@ proc ::celab::grade::safe_build_script {cell src dir} {
     variable refused
     variable magic_cmds
     variable util_cmds
-    variable gencells
     variable gencell_max
+    set gencells [gencell_rules $cell]
     set root $::celab::main::root
     set allowed "[join $magic_cmds {, }], magic::gencell ([join [dict keys $gencells] {, }]), celab::util::{[join $util_cmds {, }]} and Tcl's safe core"
     return [string map [list @ROOT@ $root @SRC@ $src @DIR@ $dir @CELL@ $cell \
@@ -294,7 +322,7 @@ proc ::celab::grade::ref_build_script {cell dir} {
 #         .gds: <dir>/gds/<cell>.gds -> <dir>/mag/*.mag (for extraction)
 #-----------------------------------------------------------------------
 proc ::celab::grade::mag_script {cell dir} {
-    variable gencells
+    set gencells [gencell_rules $cell]
     return [string map [list @DIR@ $dir @CELL@ $cell @GENCELLS@ [list $gencells]] {
 proc ::grade_subcells {list} {
     set rules @GENCELLS@
@@ -362,8 +390,8 @@ quit -noprompt
 #   orig   the submitted .mag (its folder holds the subcells)
 # result: reason text, or "" when the file may be read
 #-----------------------------------------------------------------------
-proc ::celab::grade::mag_outside {path {orig ""}} {
-    variable gencells
+proc ::celab::grade::mag_outside {path {orig ""} {cell ""}} {
+    set gencells [gencell_rules $cell]
     set x [slurp $path]
     if {[regexp -line {^string\s+(GDS_FILE|GDS_START|GDS_END)\s} $x -> p]} {
         return "the .mag carries a $p property (it would copy another GDS file)"
@@ -586,7 +614,7 @@ proc ::celab::grade::step_build {stv} {
             if {![dict get $r ok]} { set why [dict get $r reason] }
         }
         mag {
-            set why [mag_outside $copy $path]
+            set why [mag_outside $copy $path $cell]
             if {$why eq ""} {
                 file copy -force $copy [file join $dir mag $cell.mag]
                 set s [file join $dir log build.tcl]
@@ -642,7 +670,7 @@ proc ::celab::grade::facts_why {facts cell} {
 proc ::celab::grade::step_template {stv} {
     upvar 1 $stv st
     set cell [dict get $st cell]
-    set why [row_fit [dict get $st facts]]
+    set why [row_fit [dict get $st facts] [dict get $st cell]]
     if {$why eq ""} {
         set have [dict get $st facts pins]
         set refpins [dict get $st refpins]
@@ -675,10 +703,19 @@ proc ::celab::grade::step_template {stv} {
 #-----------------------------------------------------------------------
 # row_fit: a built layout's extent against the template's row
 #   facts  gds_facts dict
+#   cell   cell name: a cell of T(hv_cells) is fitted to the 3.3 V row
+#          (T(hv_<name>) values, and its ThickGateOx strip)
 # result: reason text, or "" when the layout fits one row
 #-----------------------------------------------------------------------
-proc ::celab::grade::row_fit {facts} {
+proc ::celab::grade::row_fit {facts {cell ""}} {
     set T ::celab::T
+    set hv [expr {[info exists ::celab::T(hv_cells)] && $cell in $::celab::T(hv_cells)}]
+    if {$hv} {
+        # the 3.3 V values under the 1.2 V names, in a local copy
+        array set TH [array get ::celab::T]
+        foreach k [array names TH hv_*] { set TH([string range $k 3 end]) $TH($k) }
+        set T TH
+    }
     if {[dict get $facts shapes] == 0} { return "empty cell: no shapes under the top cell" }
     set bnd [dict get $facts boundary]
     if {$bnd eq "-"} {
@@ -692,6 +729,11 @@ proc ::celab::grade::row_fit {facts} {
     set ylo [expr {[set ${T}(vss_y)] - $hw}]
     set yhi [expr {max([set ${T}(nwell_y2)], [set ${T}(vdd_y)] + $hw)}]
     set xm [expr {max([set ${T}(nwell_x_ext)], [set ${T}(psd_x_ext)])}]
+    if {$hv} {
+        set ylo [expr {min($ylo, $TH(tgo_y1))}]
+        set yhi [expr {max($yhi, $TH(tgo_y2))}]
+        set xm [expr {max($xm, $TH(tgo_x_ext))}]
+    }
     set eps 1e-6
     set rh [set ${T}(row_h)]
     if {$h > 1.5 * $rh || $y1 < $ylo - $eps || $y2 > $yhi + $eps \
@@ -764,9 +806,14 @@ proc ::celab::grade::step_abut {stv} {
     upvar 1 $stv st
     set r [dict get [drc_result st] abut]
     set n [dict get $r count]
+    # a 3.3 V cell's array is itself only (checks/abut.py): it does not abut the kit's 1.2 V rows
+    set who [expr {[dict get $st cell] in $::celab::T(hv_cells) ? "itself only (3.3 V rows)" : "kit inv_1/nand2_1 and the cell itself"}]
     if {$n} {
-        return [list abut fail "$n DRC error(s) in the abutment array (kit inv_1/nand2_1 and the cell itself side by side, N, FS, FN, S rows): [marks_text [dict get $r marks]]" \
+        return [list abut fail "$n DRC error(s) in the abutment array ($who side by side, N, FS, FN, S rows): [marks_text [dict get $r marks]]" \
                     "rules [join [dict get $r rules] ,]"]
+    }
+    if {[dict get $st cell] in $::celab::T(hv_cells)} {
+        return [list abut pass "clean beside itself in N, FS, FN, S 3.3 V rows" "0 errors"]
     }
     return [list abut pass "clean beside kit inv_1/nand2_1 and itself in N, FS, FN, S rows" "0 errors"]
 }
