@@ -33,6 +33,9 @@
 
 namespace eval ::celab::char {
     variable corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
+    # the 3.3 V cells (T(hv_cells)) have their own Liberty at these corners,
+    # named as the kit names its corners; they are in no 1.2 V Liberty
+    variable hv_corners {typ_3p30V_25C slow_3p00V_125C}
     variable kittext
     array set kittext {}
     # lab cell -> kit cells it is compared with (count x cell)
@@ -56,18 +59,34 @@ proc ::celab::char::root {} { ::celab::sim::root }
 
 #-----------------------------------------------------------------------
 # corner: model section, supply and temperature of a kit-named corner
-#   name   typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C
-# result: dict name lib vdd temp (for ::celab::sim::deck_head)
+#   name   typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C, or for the
+#          3.3 V cells typ_3p30V_25C | slow_3p00V_125C (cornerMOShv.lib)
+# result: dict name lib vdd temp (for ::celab::sim::deck_head; libfile
+#         cornerMOShv.lib at a 3.3 V corner)
 #-----------------------------------------------------------------------
 proc ::celab::char::corner {name} {
     switch -- $name {
         typ_1p20V_25C   { set k {mos_typ vdd temp} }
         slow_1p08V_125C { set k {mos_slow vdd_slow temp_slow} }
         fast_1p32V_m40C { set k {mos_fast vdd_fast temp_fast} }
+        typ_3p30V_25C   { set k {hv_mos_typ hv_vdd temp} }
+        slow_3p00V_125C { set k {hv_mos_slow hv_vdd_slow temp_slow} }
         default { error "unknown corner $name" }
     }
     lassign $k l v t
+    if {[string match hv_* $l]} {
+        return [dict create name $name lib [T $l] vdd [T $v] temp [T $t] libfile cornerMOShv.lib]
+    }
     return [dict create name $name lib [T $l] vdd [T $v] temp [T $t]]
+}
+
+#-----------------------------------------------------------------------
+# corner_hv: is a corner one of the 3.3 V cells' corners?
+#   name   corner name
+# result: 1 or 0
+#-----------------------------------------------------------------------
+proc ::celab::char::corner_hv {name} {
+    return [dict exists [corner $name] libfile]
 }
 
 #-----------------------------------------------------------------------
@@ -314,7 +333,7 @@ proc ::celab::char::lab_desc {cell} {
     set pex [::celab::sim::ensure_pex $cell]
     set a [::celab::sim::lab_area $cell]
     set d [dict create name $cell netlist $pex subckt $cell ports [::celab::sim::subckt_ports $pex $cell] \
-               sites [dict get $a sites] area [expr {[dict get $a sites] * [T site_w] * [T row_h]}] \
+               sites [dict get $a sites] area [expr {[dict get $a sites] * [::celab::sim::tv $cell site_w] * [::celab::sim::tv $cell row_h]}] \
                footprint [regsub {_\d+$} [regsub {^celab_} $cell ""] ""] \
                drive [expr {[regexp {_(\d+)$} $cell -> n] ? $n : 1}] \
                kind phys inputs {} outputs {} truth {}]
@@ -908,8 +927,9 @@ proc ::celab::char::lab_cells {{want {}}} {
 #-----------------------------------------------------------------------
 proc ::celab::cmd::lib {args} {
     variable ::celab::char::corners
+    variable ::celab::char::hv_corners
     set out [file join [::celab::char::root] views]
-    set cns $corners
+    set cns [concat $corners $hv_corners]
     while {[string match -* [lindex $args 0]]} {
         switch -- [lindex $args 0] {
             -out { set out [file normalize [lindex $args 1]] }
@@ -930,15 +950,27 @@ proc ::celab::cmd::lib {args} {
     # work folder: build/char for views/, else <out>/char (runs never share decks)
     set base [file join [::celab::char::root] build char]
     if {$out ne [file join [::celab::char::root] views]} { set base [file join $out char] }
-    set res [::celab::char::characterise $descs $cns $base]
+    # a 3.3 V cell only at the 3.3 V corners, a 1.2 V cell only at the 1.2 V
+    # ones; a corner left without cells writes no Liberty
+    set hvd [lmap d $descs {expr {[::celab::sim::hv [dict get $d name]] ? $d : [continue]}}]
+    set lvd [lmap d $descs {expr {[::celab::sim::hv [dict get $d name]] ? [continue] : $d}}]
+    set hcn [lmap cn $cns {expr {[::celab::char::corner_hv $cn] ? $cn : [continue]}}]
+    set lcn [lmap cn $cns {expr {[::celab::char::corner_hv $cn] ? [continue] : $cn}}]
+    set res [dict create]
+    foreach {ds cs} [list $lvd $lcn $hvd $hcn] {
+        if {[llength $ds] && [llength $cs]} { set res [dict merge $res [::celab::char::characterise $ds $cs $base]] }
+    }
     file mkdir $out
+    set ncorners 0
     foreach cn $cns {
-        set rl [lmap d $descs {dict get $res $cn [dict get $d name]}]
+        if {![dict exists $res $cn]} continue
+        incr ncorners
+        set rl [lmap d $descs {expr {[dict exists $res $cn [dict get $d name]] ? [dict get $res $cn [dict get $d name]] : [continue]}}]
         set p [file join $out celab13_$cn.lib]
         set f [open $p w]; puts -nonewline $f [::celab::char::lib_text $cn $rl]; close $f
         puts "wrote $p"
     }
-    puts [format "lib: %d cells x %d corners in %.1f s" [llength $descs] [llength $cns] \
+    puts [format "lib: %d cells x %d corners in %.1f s" [llength $descs] $ncorners \
               [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return 0
 }

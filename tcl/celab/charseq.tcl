@@ -56,6 +56,8 @@ namespace eval ::celab::char {
         }
         cons {}
     }
+    # the 3.3 V alarm latch (thick-oxide, its own row): the same latch, arcs and decks
+    dict set seqspec celab_alarm_hv_1 [dict get $seqspec celab_alarm_1]
     # the same pair with B in the SET_B place and A in the RESET_B place; the
     # race decision (A rising while B is low, B rising while A is low) is the
     # NAND arc of each side: A->Q_N and B->Q are combinational negative_unate

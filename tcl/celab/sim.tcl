@@ -98,6 +98,16 @@ proc ::celab::sim::hv {cell} {
 }
 
 #-----------------------------------------------------------------------
+# tv: a template value of a cell's row (T(hv_<name>) for a 3.3 V cell)
+#   cell name   cell and template key (site_w, row_h, ...)
+# result: the value
+#-----------------------------------------------------------------------
+proc ::celab::sim::tv {cell name} {
+    if {[hv $cell] && [info exists ::celab::T(hv_$name)]} { return $::celab::T(hv_$name) }
+    return [T $name]
+}
+
+#-----------------------------------------------------------------------
 # subckt_ports: port list of a subcircuit, in the order of its .subckt line
 #   netlist  SPICE file
 #   subckt   subcircuit name
@@ -759,7 +769,7 @@ l=db.Layout(); l.read(%s); c=l.cell(%s)
 b=c.dbbox_per_layer(l.layer(%d,%d)); print(b.width(), b.height())} \
         '$gds' '$cell' [T boundary_layer] [T boundary_dtype]]
     lassign [exec $::env(PYTHON_EXE) -c $py] w h
-    set s [expr {$w / [T site_w]}]
+    set s [expr {$w / [tv $cell site_w]}]
     if {abs($s - round($s)) > 1e-6} { error "$cell width $w um is off the site grid" }
     return [dict create sites [expr {round($s)}] um2 [format %.2f [expr {$w * $h}]]]
 }
