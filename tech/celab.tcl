@@ -231,3 +231,4 @@ set ::celab::T(L_thkox)        44              ;# ThickGateOx (kit layer map 44/
 set ::celab::T(hv_sites)       8               ;# celab_alarm_hv_1 width: the kit generator's nf=4 strip is 3.62 um (5 contacts + 4 x 0.45 gates at 0.83 pitch) + 2 x hv_activ_x_margin = 3.84 = 8 sites
 set ::celab::T(hv_pin_h)       0.30            ;# HV input pin pad height: Via1 0.19 + 2 x V1.c1 0.05 = 0.29, on the grid pair
 set ::celab::T(hv_pin_w)       0.30            ;# HV input pin pad width: 0.30 x hv_pin_h 0.30 = 0.09 um2 = M1.d (0.26 wide failed M1.d in kit DRC)
+set ::celab::T(hv_site_name)   celab_hv_site   ;# LEF SITE of the 3.3 V rows (views/celab13.lef defines it: CLASS CORE, SYMMETRY Y as the kit's CoreSite, SIZE hv_site_w BY hv_row_h)

@@ -47,7 +47,8 @@ proc ::celab::views::lef_macro {cell} {
         }
     }
     set t "MACRO $cell\n  CLASS [dict get $info class] ;\n  ORIGIN 0 0 ;\n  FOREIGN $cell 0 0 ;\n"
-    append t "  SIZE [fmt $w] BY [fmt $h] ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;\n"
+    set site [expr {[::celab::sim::hv $cell] ? $::celab::T(hv_site_name) : "CoreSite"}]
+    append t "  SIZE [fmt $w] BY [fmt $h] ;\n  SYMMETRY X Y ;\n  SITE $site ;\n"
     foreach {pin dir} [dict get $info pins] {
         if {![dict exists $pinrects $pin]} { error "$cell: pin $pin has no Metal1 shape under its label" }
         append t "  PIN $pin\n    DIRECTION $dir ;\n"
@@ -90,6 +91,17 @@ proc ::celab::views::fmt {v} {
 }
 
 #-----------------------------------------------------------------------
+# hv_site: the LEF SITE of the 3.3 V rows (tech/celab.tcl hv_site_name,
+#       hv_site_w, hv_row_h; CLASS and SYMMETRY as the kit's CoreSite)
+# result: text from "SITE" to "END <site>" and a blank line
+#-----------------------------------------------------------------------
+proc ::celab::views::hv_site {} {
+    upvar #0 ::celab::T T
+    set n $T(hv_site_name)
+    return "SITE $n\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE [fmt $T(hv_site_w)] BY [fmt $T(hv_row_h)] ;\nEND $n\n\n"
+}
+
+#-----------------------------------------------------------------------
 # lef: the library LEF of every built cell
 #   out    output file
 # result: out
@@ -97,6 +109,11 @@ proc ::celab::views::fmt {v} {
 proc ::celab::views::lef {out} {
     set t "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
     append t "# celab13 lab cells, written by bin/celab lef from build/gds (do not edit)\n\n"
+    set hv [lmap c [::celab::main::cells] {expr {[::celab::sim::hv $c] ? $c : [continue]}}]
+    if {[llength $hv]} {
+        # the 3.3 V cells' own row (CoreSite, the 1.2 V row, is the kit's)
+        append t [hv_site]
+    }
     foreach cell [::celab::main::cells] {
         set need [list [file join $::celab::main::root build gds $cell.gds] \
                       [file join $::celab::main::root cells $cell $cell.cdl]]
