@@ -301,6 +301,8 @@ def main():
     if len(sys.argv) < 5:
         raise SystemExit(__doc__)
     kind, src, top, out = sys.argv[1:5]
+    global T
+    T = celab_tech.for_cell(top)     # the 3.3 V template for a cell of T(hv_cells)
     extra = sys.argv[5:]
     try:
         cl = Cell(src, top)

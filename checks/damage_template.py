@@ -14,6 +14,8 @@ kinds (every size from tech/celab.tcl; "d" = T(damage_step), 0.1 um):
   vertex_offgrid one Metal1 rail corner moved by one database unit (off T(grid))
   pin_outside   an 8/2 pin shape with an 8/25 label placed left of the boundary
   no_vdd_label  the VDD 8/25 text removed
+  thkox         3.3 V cell: ThickGateOx cut back by d at its right edge;
+                1.2 V cell: a ThickGateOx box added over the cell (44/0)
 Prints "DAMAGE <kind> <top>: <what>" and exits 0.
 """
 import os
@@ -24,14 +26,14 @@ import celab_tech  # noqa: E402
 import klayout.db as db  # noqa: E402
 
 KINDS = ["rail_narrow", "notie", "width_offgrid", "nwell_moved", "psd_strip",
-         "vertex_offgrid", "pin_outside", "no_vdd_label"]
+         "vertex_offgrid", "pin_outside", "no_vdd_label", "thkox"]
 
 
 def main(argv):
     if len(argv) != 5 or argv[1] not in KINDS:
         sys.exit(__doc__)
     kind, src, top, out = argv[1:]
-    T = celab_tech.load()
+    T = celab_tech.for_cell(top)     # the 3.3 V template for a cell of T(hv_cells)
     ly = db.Layout()
     ly.read(src)
     c = ly.cell(top)
@@ -90,6 +92,15 @@ def main(argv):
         for s in gone:
             c.shapes(li).erase(s)
         what = "%d VDD text(s) removed" % len(gone)
+    elif kind == "thkox":
+        li = L(T["L_thkox"])
+        if T["template"] == "hv":
+            x2 = w + u(T["tgo_x_ext"])
+            cut(li, db.Box(x2 - u(d), u(T["tgo_y1"]) - u(1), x2 + u(1), u(T["tgo_y2"]) + u(1)))
+            what = "ThickGateOx right edge at %.3f" % ((x2 - u(d)) * ly.dbu)
+        else:
+            c.shapes(li).insert(db.Box(0, 0, w, bnd.height()))
+            what = "ThickGateOx added over the 1.2 V cell"
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     ly.write(out)
     print("DAMAGE %s %s: %s" % (kind, top, what))

@@ -105,7 +105,9 @@ foreach c $CELLS {
         list [dict get $r ok] [dict get $r fails]
     } -result {1 {}}
 
-    test lab0-abut-$c "$c: abutment array with kit inv_1/nand2_1 (N, FS, FN, S rows) 0 errors" -body {
+    # a 3.3 V cell (T(hv_cells)) is arrayed with itself only (checks/abut.py)
+    set with [expr {$c in $::celab::T(hv_cells) ? "itself only, 3.3 V rows" : "kit inv_1/nand2_1"}]
+    test lab0-abut-$c "$c: abutment array with $with (N, FS, FN, S rows) 0 errors" -body {
         drcline ABUT abut,$c $c
     } -result "ABUT $c 0"
 
@@ -148,6 +150,7 @@ foreach c $CELLS {
         vertex_offgrid  {^FAIL grid: }
         pin_outside     {^FAIL pins: 8/2 pin shape outside}
         no_vdd_label    {^FAIL pins: no VDD label}
+        thkox           {^FAIL ThickGateOx: }
     } {
         # a tapless cell has no tie to remove
         if {$kind eq "notie" && $tapless} { continue }
