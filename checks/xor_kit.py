@@ -51,6 +51,12 @@ def main():
         ly.read(gds)
         c = ly.cell(name)
         best = kitcopy.closest(ly, c, kit, T) if c is not None else None
+        if best is None and c is not None and kitcopy.regions(ly, c, T)[0] is not None:
+            # a boundary no kit cell fits (a 3.3 V cell's row is taller than
+            # every kit cell): no kit cell can be a copy of it
+            h = kitcopy.regions(ly, c, T)[0].height() * ly.dbu
+            print("XOR %s closest=- (no kit cell fits its %.3f um high boundary) differs" % (name, h))
+            continue
         if best is None:
             print("XOR %s no cell or no 189/4 boundary in %s" % (name, gds))
             status = max(status, 2)
