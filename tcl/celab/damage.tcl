@@ -318,7 +318,7 @@ proc ::celab::damage::view_damage {damage cell check dir} {
                 }
             }
             lib_compare - lib_resim {
-                set lib [lib_file]
+                set lib [lib_file $cell]
                 set f [open $lib]; set text [read $f]; close $f
                 set blk [::celab::char::block $text "cell ($cell)"]
                 if {$blk eq "" || [string first "cell_rise (" $blk] < 0} {
@@ -345,8 +345,9 @@ proc ::celab::damage::view_damage {damage cell check dir} {
                         row $damage $cell $check [expr {$db ne $rb ? "fail" : "pass"}] "$how; regenerated table [expr {$db ne $rb ? "differs" : "equals"}]"
                     }
                 } else {
-                    set s0 [catch {exec [info nameofexecutable] $bin resim -lib [file dirname $lib] $cell 2>@1} o0]
-                    set s1 [catch {exec [info nameofexecutable] $bin resim -lib $dd $cell 2>@1} o1]
+                    set cn [lindex [regexp -inline {celab13_(\w+)\.lib$} $lib] 1]
+                    set s0 [catch {exec [info nameofexecutable] $bin resim -lib [file dirname $lib] -corner $cn $cell 2>@1} o0]
+                    set s1 [catch {exec [info nameofexecutable] $bin resim -lib $dd -corner $cn $cell 2>@1} o1]
                     set l1 [lindex [regexp -inline -line {^RESIM worst .*$} $o1] 0]
                     if {$s0} {
                         row $damage $cell $check error "undamaged view fails resim: [lindex [regexp -inline -line {^RESIM worst .*$} $o0] 0]"
@@ -365,12 +366,17 @@ proc ::celab::damage::view_damage {damage cell check dir} {
 }
 
 #-----------------------------------------------------------------------
-# lib_file / lib_halve: the typical-corner Liberty view, and a copy of it with
+# lib_file / lib_halve: the typical-corner Liberty view (of a cell: its own
+#       row's, see lib_file's note), and a copy of it with
 #       every value of the cell's first cell_rise table halved
 #   text cell out   Liberty text, cell, output file
 # result: path / description
 #-----------------------------------------------------------------------
-proc ::celab::damage::lib_file {} { return [file join [root] views celab13_typ_1p20V_25C.lib] }
+proc ::celab::damage::lib_file {{cell ""}} {
+    # a 3.3 V cell (T(hv_cells)) is only in the Liberty of its own typical corner
+    if {$cell ne "" && [::celab::sim::hv $cell]} { return [file join [root] views celab13_[lindex $::celab::char::hv_corners 0].lib] }
+    return [file join [root] views celab13_typ_1p20V_25C.lib]
+}
 proc ::celab::damage::lib_halve {text cell out} {
     set a [string first "cell ($cell)" $text]
     set b [string first "cell_rise (" $text $a]
