@@ -161,7 +161,8 @@ test flow-4.4b {block LVS fails on a reference with one kit inverter's input and
 # a cell (the stateful cells are not characterised yet), OpenSTA sees it as a
 # black box and "met" would mean nothing -- the two tests wait (issue 7 open)
 set fh [open [file join $::ROOT views celab13_typ_1p20V_25C.lib]]; set LIB [read $fh]; close $fh
-set nolib [lmap c [cells] { expr {[regexp "cell\\s*\\(\\s*\"?$c\"?\\s*\\)" $LIB] ? [continue] : $c} }]
+# (a 3.3 V cell, T(hv_cells), is in its own corners' Liberty, never in this one)
+set nolib [lmap c [cells] { expr {$c in $::celab::T(hv_cells) || [regexp "cell\\s*\\(\\s*\"?$c\"?\\s*\\)" $LIB] ? [continue] : $c} }]
 testConstraint libComplete [expr {[llength $nolib] == 0}]
 if {[llength $nolib]} { puts "flow.test: not in the lab Liberty: [join $nolib {, }]: timing tests flow-4.5/4.6 skipped" }
 test flow-4.5 {block: OpenSTA with the lab Liberty meets flow/celab_cr8x8.sdc at 3 corners} -constraints libComplete -body {
