@@ -84,17 +84,18 @@ proc ::celab::celab_alarm_hv_1::draw {} {
     if {$hwt > $py1 - $T(cont_poly_act) + 1e-9} { error "celab_alarm_hv_1: band too low for the Q_N track (Cnt.e)" }
     # gates: GatPoly straight from the NMOS end cap to the PMOS one
     for {set k 0} {$k < 4} {incr k} { rect poly $gx($k) $ny2 [expr {$gx($k) + $l}] $py1 }
-    # supplies: NMOS middle column to VSS, PMOS columns 0, 2, 4 to VDD
+    # supplies: NMOS middle column to VSS, PMOS columns 0, 2, 4 to VDD (each
+    # strap over its whole contact column, on the generator's Metal1)
     rect m1 $cx(2) $T(vss_y) [expr {$cx(2) + $c}] [expr {$ny1 + $e}]
-    foreach k {0 2 4} { rect m1 $cx($k) [expr {$py2 - $e}] [expr {$cx($k) + $c}] $T(hv_vdd_y) }
+    foreach k {0 2 4} { rect m1 $cx($k) $pmb [expr {$cx($k) + $c}] $T(hv_vdd_y) }
     # Q: NMOS column 0 up to the Q track, PMOS column 1 down to it, gate 2
     set x2 [gcont $gx(2) $lwb]
-    rect m1 $cx(0) $nmt [expr {$cx(0) + $c}] $lwt
+    rect m1 $cx(0) [expr {$ny1 + $e}] [expr {$cx(0) + $c}] $lwt
     rect m1 $cx(1) $lwb [expr {$cx(1) + $c}] $pmb
     rect m1 $cx(0) $lwb [expr {$x2 + $c + $me}] $lwt
     # Q_N: NMOS column 4 up to the Q_N track, PMOS column 3 down to it, gate 1
     set x1 [gcont $gx(1) $hwb]
-    rect m1 $cx(4) $nmt [expr {$cx(4) + $c}] $hwt
+    rect m1 $cx(4) [expr {$ny1 + $e}] [expr {$cx(4) + $c}] $hwt
     rect m1 $cx(3) $hwb [expr {$cx(3) + $c}] $pmb
     rect m1 [expr {$x1 - $me}] $hwb [expr {$cx(4) + $c}] $hwt
     # inputs: a pad on gate 0 (SET_B) and gate 3 (RESET_B), below the tracks

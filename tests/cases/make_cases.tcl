@@ -24,6 +24,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
+source [file join $root tech celab.tcl]
 
 #-----------------------------------------------------------------------
 # reference_text: a reference generator as one self-contained text
@@ -86,16 +87,19 @@ proc ::celab::@CELL@::draw {} {
 proc cases {cell} {
     global wider
     set ref [reference_text $cell]
+    # a 3.3 V cell (T(hv_cells)): the extra-site drawings on its row's values
+    set hv [expr {$cell in $::celab::T(hv_cells)}]
+    set rowmap [expr {$hv ? {$T(vdd_y) $T(hv_vdd_y) $T(ndiff_y1) $T(hv_ndiff_y1) $T(pdiff_y2) $T(hv_pdiff_y2)} : {}}]
     set head "# [string repeat - 70]\n# case made by tests/cases/make_cases.tcl from cells/$cell/$cell.tcl"
     set c [dict create]
     dict set c larger [list "$ref\n$head: one site wider than the reference, same devices\n$wider" \
         [dict create cell $cell grade fail check area reason "graded down"]]
-    dict set c drc_spacing [list "$ref\n$head: two Metal1 shapes m1_space/2 apart in an extra site\n$wider[after_draw $cell {
+    dict set c drc_spacing [list "$ref\n$head: two Metal1 shapes m1_space/2 apart in an extra site\n$wider[after_draw $cell [string map $rowmap {
     ::celab::util::rect m1 $x1 $T(ndiff_y1) $x2 $T(pin_y1)
-    ::celab::util::rect m1 $x1 [expr {$T(pin_y1) + $T(m1_space) / 2.0}] $x2 $T(pdiff_y2)}]" \
+    ::celab::util::rect m1 $x1 [expr {$T(pin_y1) + $T(m1_space) / 2.0}] $x2 $T(pdiff_y2)}]]" \
         [dict create cell $cell grade fail check drc reason "M1.b"]]
-    dict set c lvs_short [list "$ref\n$head: a Metal1 strap from the VSS rail to the VDD rail in an extra site\n$wider[after_draw $cell {
-    ::celab::util::rect m1 $x1 $T(vss_y) $x2 $T(vdd_y)}]" \
+    dict set c lvs_short [list "$ref\n$head: a Metal1 strap from the VSS rail to the VDD rail in an extra site\n$wider[after_draw $cell [string map $rowmap {
+    ::celab::util::rect m1 $x1 $T(vss_y) $x2 $T(vdd_y)}]]" \
         [dict create cell $cell grade fail check lvs reason "shorted"]]
     if {[regexp {dcont\s+ndc} $ref]} {
         dict set c lvs_contact [list "$ref\n$head: the first NMOS contact column without its cuts\n[string map [list @C@ $cell] {
@@ -114,12 +118,12 @@ proc ::celab::util::dcont {type x y1 y2} {
 }
 }]" [dict create cell $cell grade fail check lvs reason "LVS"]]
     }
-    if {[regexp {magic::gencell\s+sg13g2::sg13_lv_nmos} $ref]} {
-        dict set c lvs_width [list "$ref\n$head: the first NMOS generated 0.10 um narrower than asked\n[string map [list @C@ $cell] {
+    if {[regexp {magic::gencell\s+sg13g2::sg13_(lv|hv)_nmos} $ref -> kind]} {
+        dict set c lvs_width [list "$ref\n$head: the first NMOS generated 0.10 um narrower than asked\n[string map [list @C@ $cell @K@ $kind] {
 namespace eval ::celab::case { variable narrow 1 }
 rename ::magic::gencell ::celab::case::gencell_ref
 proc ::magic::gencell {gen inst args} {
-    if {[string match *sg13_lv_nmos $gen] && $::celab::case::narrow && [dict exists $args w]} {
+    if {[string match *sg13_@K@_nmos $gen] && $::celab::case::narrow && [dict exists $args w]} {
         set ::celab::case::narrow 0
         dict set args w [expr {[dict get $args w] - 0.10}]
     }
@@ -181,6 +185,24 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
                 {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N 0} \
                 {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N 0 ;# case: SET_B and RESET_B swapped}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
+        }
+        celab_alarm_hv_1 {
+            dict set c swap_set_reset [list "[edit $ref \
+                {foreach {k name} {0 SET_B 3 RESET_B}} \
+                {foreach {k name} {0 RESET_B 3 SET_B}}]\n$head: SET_B and RESET_B pads swapped (the foreach over the input gates)" \
+                [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
+            dict set c lv_device [list "[edit $ref \
+                {magic::gencell sg13g2::sg13_hv_nmos MN} \
+                {magic::gencell sg13g2::sg13_lv_nmos MN   ;# case: a 1.2 V NMOS in the 3.3 V cell}]\n$head: the NMOS strip placed with the 1.2 V generator (marked \"case:\" above)" \
+                [dict create cell $cell grade fail check build reason "refused: magic::gencell sg13g2::sg13_lv_nmos is not allowed"]]
+            dict set c gate_short [list "[edit $ref \
+                {magic::gencell sg13g2::sg13_hv_nmos MN w $T(hv_nmos_w) {*}$dev} \
+                {magic::gencell sg13g2::sg13_hv_nmos MN w $T(hv_nmos_w) {*}$dev l 0.40   ;# case: shorter than Gat.a3}]\n$head: the 3.3 V NMOS asked with a 0.40 um gate (Gat.a3: 0.45; marked \"case:\" above)" \
+                [dict create cell $cell grade fail check build reason "l \"0.40\" is not a number in 0.45..10"]]
+            dict set c nwell_space [list "$ref\n$head: an N+ Activ 0.40 um below the NWell in an extra site (1.2 V NW.d 0.31 met, 3.3 V NW.d1 0.62 not)\n$wider[after_draw $cell {
+    set y2 [expr {$T(hv_nwell_y1) - 0.40}]
+    ::celab::util::rect ndiff $x1 [expr {$y2 - 2 * $T(m1_wire)}] $x2 $y2}]" \
+                [dict create cell $cell grade fail check drc reason "NW.d1"]]
         }
         celab_mtrng_1 {
             dict set c falls_zero [list "[edit $ref \
