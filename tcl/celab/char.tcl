@@ -1204,15 +1204,19 @@ proc ::celab::cmd::libcompare {args} {
 #-----------------------------------------------------------------------
 proc ::celab::cmd::datasheet {args} {
     variable ::celab::char::corners
+    variable ::celab::char::hv_corners
     set r [::celab::char::root]
-    set libs [dict create]
-    foreach cn $corners {
+    set alllibs [dict create]
+    foreach cn [concat $corners $hv_corners] {
         set p [file join $r views celab13_$cn.lib]
-        if {[file exists $p]} { set f [open $p]; dict set libs $cn [read $f]; close $f }
+        if {[file exists $p]} { set f [open $p]; dict set alllibs $cn [read $f]; close $f }
     }
     set fm {{v} { expr {$v eq "" ? "-" : [format %.4g $v]} }}
     foreach cell [expr {[llength $args] ? $args : [::celab::main::cells]}] {
         if {![file exists [file join $r build gds $cell.gds]]} { puts "datasheet: $cell not built, skipped"; continue }
+        # a 3.3 V cell (T(hv_cells)) is in its own corners' Liberty views
+        set cns [expr {[::celab::sim::hv $cell] ? $hv_corners : $corners}]
+        set libs [dict filter $alllibs script {cn -} { expr {$cn in $cns} }]
         set info [::celab::views::cell_info $cell]
         set a [::celab::sim::lab_area $cell]
         set desc ""
@@ -1241,7 +1245,7 @@ proc ::celab::cmd::datasheet {args} {
             append md "## How the staff reference is drawn\n\nFrom `cells/$cell/reference.md` (staff notes).\n\n"
             append md "[regsub -all -line {^(#+) } [join [lrange $notes 1 end] \n] {#\1 }]\n\n"
         }
-        append md "## Size\n\n[dict get $a sites] sites x [::celab::char::T site_w] um, height [::celab::char::T row_h] um: [dict get $a um2] um2\n\n"
+        append md "## Size\n\n[dict get $a sites] sites x [::celab::sim::tv $cell site_w] um, height [::celab::sim::tv $cell row_h] um: [dict get $a um2] um2\n\n"
         append md "## Pins\n\n| pin | direction |"
         foreach cn [dict keys $libs] { append md " Cin pF $cn |" }
         append md "\n|---|---|[string repeat ---| [dict size $libs]]\n"
@@ -1255,7 +1259,7 @@ proc ::celab::cmd::datasheet {args} {
             }
             append md "\n"
         }
-        set typ [expr {[dict exists $libs typ_1p20V_25C] ? [dict get $libs typ_1p20V_25C] : ""}]
+        set typ [expr {[dict exists $libs [lindex $cns 0]] ? [dict get $libs [lindex $cns 0]] : ""}]
         set lt [::celab::char::lib_cell_parse $typ $cell]
         if {![dict size $lt]} {
             append md "\nNot in the Liberty views (the cell was not LVS clean when `bin/celab lib` ran).\n"
@@ -1304,7 +1308,7 @@ proc ::celab::cmd::datasheet {args} {
                 foreach q {cell_rise cell_fall} {
                     if {![dict exists $x tables $q]} continue
                     lassign [dict get $x tables $q] i1 i2 v
-                    append md "\n### $q [dict get $x from]->[dict get $x to], typ_1p20V_25C (ns; rows slew ns, columns load pF)\n\n"
+                    append md "\n### $q [dict get $x from]->[dict get $x to], [lindex $cns 0] (ns; rows slew ns, columns load pF)\n\n"
                     append md "| slew \\ load | [join $i2 { | }] |\n|---|[string repeat ---| [llength $i2]]\n"
                     foreach s $i1 row $v { append md "| $s | [join [lmap y $row {apply $fm $y}] { | }] |\n" }
                 }

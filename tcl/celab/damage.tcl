@@ -74,13 +74,14 @@ proc ::celab::damage::check_file {check} {
 #-----------------------------------------------------------------------
 # check_available: is the check implemented (file and proc present)?
 #   check   as check_file
+#   cell    the damaged cell (a Liberty check needs that cell's view)
 # result: 1 / 0
 #-----------------------------------------------------------------------
-proc ::celab::damage::check_available {check} {
+proc ::celab::damage::check_available {check {cell ""}} {
     if {![file exists [check_file $check]]} { return 0 }
     switch -- $check {
-        lib_compare { return [expr {[info commands ::celab::cmd::lib] ne "" && [file exists [lib_file]]}] }
-        lib_resim   { return [expr {[info commands ::celab::cmd::resim] ne "" && [file exists [lib_file]]}] }
+        lib_compare { return [expr {[info commands ::celab::cmd::lib] ne "" && [file exists [lib_file $cell]]}] }
+        lib_resim   { return [expr {[info commands ::celab::cmd::resim] ne "" && [file exists [lib_file $cell]]}] }
     }
     return 1
 }
@@ -187,8 +188,9 @@ proc ::celab::damage::job {damage cell args} {
     file mkdir $d
     set checks [expr {$damage eq "none" ? {drc lvs_klayout lvs_netgen sim} : [dict get $plan $damage]}]
     foreach c $checks {
-        if {![check_available $c]} {
-            row $damage $cell $c missing "[file tail [check_file $c]]: check not written yet"
+        if {![check_available $c $cell]} {
+            set why [expr {[file exists [check_file $c]] && [string match lib_* $c] ? "no [file tail [lib_file $cell]] in views/" : "check not written yet"}]
+            row $damage $cell $c missing "[file tail [check_file $c]]: $why"
             set checks [lsearch -all -inline -not -exact $checks $c]
         }
     }
