@@ -11,7 +11,14 @@ set B [file join $::ROOT build views_check]
 set D [file join $B damage]
 file delete -force $B
 file mkdir $D
-set CORNERS $::celab::char::corners
+# the 1.2 V corners and the 3.3 V cells' own ones (T(hv_cells): their Liberty
+# is views/celab13_typ_3p30V_25C.lib etc., never the 1.2 V one)
+set CORNERS [concat $::celab::char::corners $::celab::char::hv_corners]
+# viewlib: the typical Liberty view that holds a cell
+proc viewlib {c} {
+    set cn [expr {[::celab::sim::hv $c] ? [lindex $::celab::char::hv_corners 0] : [lindex $::celab::char::corners 0]}]
+    return [file join $::ROOT views celab13_$cn.lib]
+}
 
 # same: "" when two files are byte-identical, else the first diff lines
 proc same {a b} {
@@ -46,6 +53,10 @@ test views-lef-regen {bin/celab lef into build/ equals views/celab13.lef} -body 
 
 # the cells of the committed views, regenerated (every corner)
 set VIEWCELLS [lmap {- c} [regexp -all -inline {cell \((\w+)\)} [slurp [file join $::ROOT views celab13_typ_1p20V_25C.lib]]] {set c}]
+set hvview [file join $::ROOT views celab13_[lindex $::celab::char::hv_corners 0].lib]
+if {[file exists $hvview]} {
+    lappend VIEWCELLS {*}[lmap {- c} [regexp -all -inline {cell \((\w+)\)} [slurp $hvview]] {set c}]
+}
 set libout [celab lib -out $B {*}$VIEWCELLS]
 puts $libout
 
@@ -54,11 +65,12 @@ test views-lib-complete {views/ holds every lab cell that is built and LVS clean
     lmap c $want {expr {$c in $VIEWCELLS ? [continue] : $c}}
 } -result {}
 test views-lib-seq {every stateful lab cell's Liberty has its state group, timed outputs and (flops) setup and hold} -body {
-    set t [slurp [file join $::ROOT views celab13_typ_1p20V_25C.lib]]
     set bad {}
     foreach c [dict get [::celab::char::lab_cells] ok] {
         set d [::celab::char::lab_desc $c]
         if {[dict get $d kind] ne "seq"} continue
+        if {![file exists [viewlib $c]]} { lappend bad "$c: no [file tail [viewlib $c]] in views/"; continue }
+        set t [slurp [viewlib $c]]
         set b [::celab::char::block $t "cell ($c)"]
         set lc [::celab::char::lib_cell_parse $t $c]
         if {![regexp {\n    (ff|latch) \(IQ,IQN\) \{} $b -> kind]} { lappend bad "$c: no ff/latch group"; continue }
@@ -136,8 +148,14 @@ foreach cn $CORNERS {
     test views-sta-$cn "OpenSTA times every logic cell with the kit's Liberty, no warnings ($cn)" -body {
         set lib [file join $::ROOT views celab13_$cn.lib]
         set used [sta_netlist $lib [file join $B sta_$cn.v]]
-        set s "read_liberty [::celab::char::kit_lib $cn]\nread_liberty $lib\n"
+        # the kit buffers that drive the inputs: the kit's Liberty of the same
+        # process corner (the kit has no 3.3 V core Liberty)
+        set kcn [expr {$cn in $::celab::char::hv_corners ? [lindex $::celab::char::corners [lsearch $::celab::char::hv_corners $cn]] : $cn}]
+        set s "read_liberty [::celab::char::kit_lib $kcn]\nread_liberty $lib\n"
         append s "read_verilog [file join $B sta_$cn.v]\nlink_design views_top\n"
+        # the latch cells' set/clear arcs (preset/clear) are timed paths too:
+        # a library of only such cells (the 3.3 V one) has no other
+        append s "set sta_preset_clear_arcs_enabled 1\n"
         append s "create_clock -name vclk -period 10\nset_input_delay 0 -clock vclk \[all_inputs\]\n"
         append s "set_output_delay 0 -clock vclk \[all_outputs\]\nset_load 0.0648 \[all_outputs\]\n"
         append s "report_checks -path_delay max -group_path_count 1000 -format end\n"
