@@ -199,6 +199,11 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
                 {magic::gencell sg13g2::sg13_hv_nmos MN w $T(hv_nmos_w) {*}$dev} \
                 {magic::gencell sg13g2::sg13_hv_nmos MN w $T(hv_nmos_w) {*}$dev l 0.40   ;# case: shorter than Gat.a3}]\n$head: the 3.3 V NMOS asked with a 0.40 um gate (Gat.a3: 0.45; marked \"case:\" above)" \
                 [dict create cell $cell grade fail check build reason "l \"0.40\" is not a number in 0.45..10"]]
+            dict set c edge_metal [list "[edit $ref \
+                {    # Q: NMOS column 0 up to the Q track, PMOS column 1 down to it, gate 2} \
+                {    rect m1 0.02 $pmb $cx(0) [expr {$pmb + 2 * $T(m1_wire)}]   ;# case: VDD Metal1 out to 0.02 um from the left edge
+    # Q: NMOS column 0 up to the Q track, PMOS column 1 down to it, gate 2}]\n$head: the left VDD strap widened to 0.02 um from the cell edge (marked \"case:\" above): clean alone, M1.b beside the next cell in the array of itself" \
+                [dict create cell $cell grade fail check abut reason "M1.b"]]
             dict set c nwell_space [list "$ref\n$head: an N+ Activ 0.40 um below the NWell in an extra site (1.2 V NW.d 0.31 met, 3.3 V NW.d1 0.62 not)\n$wider[after_draw $cell {
     set y2 [expr {$T(hv_nwell_y1) - 0.40}]
     ::celab::util::rect ndiff $x1 [expr {$y2 - 2 * $T(m1_wire)}] $x2 $y2}]" \
