@@ -142,6 +142,24 @@ Re-simulation off the grid (`tclsh bin/celab resim -lib DIR -corner
 typ_3p30V_25C celab_alarm_hv_1`): SET_B->Q 0.508 ns against the table's
 0.508, 0.0 %.
 
+Broken answers (`tclsh tests/cases/make_cases.tcl celab_alarm_hv_1`, graded
+with `tclsh bin/celab grade-all celab_alarm_hv_1 <folder>` and
+`tclsh bin/celab grade ...`): each fails at the check and for the reason its
+`.expect` names:
+
+| case | what | fails at | reason seen |
+|---|---|---|---|
+| larger | one site wider | area | graded down: 9 sites, the reference has 8 |
+| drc_spacing | two Metal1 shapes 0.09 um apart | drc | M1.b |
+| nwell_space | N+ Activ 0.40 um below the NWell (meets 1.2 V NW.d 0.31) | drc | NW.d1 (0.62 inside ThickGateOx) |
+| edge_metal | VDD Metal1 0.02 um from the edge | abut | M1.b beside the next cell (alone: clean) |
+| lvs_short | VSS-VDD strap | lvs | VDD missing (shorted) |
+| lvs_width | NMOS strip 0.10 um narrower | lvs | KLayout mismatch, netgen property errors |
+| swap_set_reset | SET_B / RESET_B pads swapped | lvs | netlists don't match; bench: Q expected 0, got 3.300 V |
+| pin_missing | SET_B without its label | template | missing SET_B |
+| lv_device | NMOS strip from `sg13_lv_nmos` | build | refused: not allowed in this cell |
+| gate_short | NMOS asked with l 0.40 | build | l "0.40" is not a number in 0.45..10 |
+
 Files: `celab_alarm_hv_1.tcl` (generator), `celab_alarm_hv_1.cdl`,
 `celab_alarm_hv_1.v`, `bench/celab_alarm_hv_1.seq`; broken answers in
 `tests/cases/celab_alarm_hv_1/`.
