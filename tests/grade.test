@@ -152,7 +152,7 @@ proc readme_skeleton {c} {
     if {![regexp {## Skeleton.*?```tcl\n(.*?)```} $x -> sk]} { return "" }
     return $sk
 }
-set SKELCELLS {celab_tap_1 celab_decap_1 celab_rostage_1 celab_arbstage_1}
+set SKELCELLS {celab_tap_1 celab_decap_1 celab_rostage_1 celab_arbstage_1 celab_alarm_hv_1}
 foreach c $SKELCELLS {
     file mkdir [file join $WORK skeleton]
     set s [file join $WORK skeleton skeleton_$c.tcl]
