@@ -201,12 +201,10 @@ set ::celab::T(kitcopy_frac)   0.05            ;# XOR area / larger area, per la
 set ::celab::T(hv_cells)       {celab_alarm_hv_1} ;# cells on the 3.3 V template (they abut only each other)
 set ::celab::T(hv_vdd)         3.30            ;# V, typical HV supply (sg13_hv devices are 3.3 V devices; kit IO typ 3.3 V)
 set ::celab::T(hv_vdd_slow)    3.00            ;# V, slow corner HV supply (3.3 V - 10 %, as 1.08 V is 1.2 V - 10 %)
-set ::celab::T(hv_vdd_fast)    3.60            ;# V, fast corner HV supply (3.3 V + 10 %; no Liberty is made at it)
 set ::celab::T(hv_nmos)        sg13_hv_nmos    ;# kit thick-oxide NMOS model/device name (ThickGateOx)
 set ::celab::T(hv_pmos)        sg13_hv_pmos    ;# kit thick-oxide PMOS model/device name (ThickGateOx)
 set ::celab::T(hv_mos_typ)     mos_tt          ;# cornerMOShv.lib section for the typical corner
 set ::celab::T(hv_mos_slow)    mos_ss          ;# cornerMOShv.lib section for the slow corner
-set ::celab::T(hv_mos_fast)    mos_ff          ;# cornerMOShv.lib section for the fast corner
 set ::celab::T(hv_site_w)      0.48            ;# HV site width: the Metal2 routing pitch (a site edge is on a vertical track, as CoreSite); no HV rule sets a finer or coarser horizontal pitch: Act.b and Gat.b1 at the cell edge are met by hv_activ_x_margin
 set ::celab::T(hv_row_h)       4.62            ;# HV row height: NMOS Activ bottom 0.58 + W 0.74 + NW.d1 0.62 + NW.c1 0.62 + PMOS W 1.48 + pSD.i1 0.40 + pSD.d1 0.03 + half the 0.30 ntap = 4.62 = 11 Metal1 tracks of 0.42
 set ::celab::T(hv_vdd_y)       4.62            ;# HV VDD rail centre = hv_row_h
