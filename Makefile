@@ -50,9 +50,11 @@ $(CELLS:%=grade-%): grade-%: build/gds/%.gds
 table:
 	$(CELAB) table
 
-# LVS results first: the characteriser only takes LVS-clean cells
+# LVS results first: the characteriser only takes LVS-clean cells; then the
+# Liberty regenerated once (build/views_regen) for views.test and damage.test
 test: cells
 	-$(MAKE) -k -j$(JOBS) $(CELLS:%=lvs-%)
+	-$(CELAB) views-regen
 	tclsh tests/all.tcl
 
 block: cells

@@ -7,6 +7,7 @@ no rule switched off, no option changed.
 """
 import glob
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -38,15 +39,49 @@ def lab_cells():
                   if os.path.isdir(d))
 
 
+def incomplete(run_dir):
+    """Why a finished run_drc.py run cannot be trusted, or "" when it can.
+    run_drc.py runs each rule table in its own process and merges their
+    reports; a table whose process failed is only logged ("... generated an
+    exception") and its markers are missing from the merged report. So every
+    table the run started must have logged its end, and no process failed."""
+    with open(os.path.join(run_dir, "run.log"), errors="replace") as f:
+        log = f.read()
+    for bad in ("generated an exception", "Traceback", "Skipping"):
+        if bad in log:
+            return "run.log says %r" % bad
+    tables = re.findall(r"Running IHP-SG13G2 (\S+) checks", log)
+    if not tables:
+        return "run.log names no rule table"
+    for t in tables:
+        logs = glob.glob(os.path.join(run_dir, "*_%s.log" % t))
+        done = False
+        for p in logs:
+            with open(p, errors="replace") as f:
+                done = done or "completed in" in f.read()
+        if not done:
+            return "rule table %s did not log its end" % t
+    return ""
+
+
 def run_drc(gds, top, run_dir):
-    """Kit DRC on one layout. Result: (count, {rule: count}, lyrdb path)."""
-    shutil.rmtree(run_dir, ignore_errors=True)
-    os.makedirs(run_dir)
+    """Kit DRC on one layout. Result: (count, {rule: count}, lyrdb path).
+    A run that did not complete (incomplete()) is run once more; a second
+    incomplete run is an error (its report would miss markers)."""
     deck = os.path.join(pdk(), "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     py = os.environ.get("PYTHON_EXE", sys.executable)
-    with open(os.path.join(run_dir, "run.log"), "w") as log:
-        subprocess.run([py, deck, "--path=" + gds, "--topcell=" + top, "--no_density",
-                        "--run_dir=" + run_dir], stdout=log, stderr=subprocess.STDOUT)
+    for attempt in (1, 2):
+        shutil.rmtree(run_dir, ignore_errors=True)
+        os.makedirs(run_dir)
+        with open(os.path.join(run_dir, "run.log"), "w") as log:
+            subprocess.run([py, deck, "--path=" + gds, "--topcell=" + top, "--no_density",
+                            "--run_dir=" + run_dir], stdout=log, stderr=subprocess.STDOUT)
+        why = incomplete(run_dir)
+        if not why:
+            break
+        if attempt == 2:
+            raise RuntimeError("DRC run on %s incomplete twice: %s (see %s)" % (gds, why, run_dir))
+        sys.stderr.write("DRC run on %s incomplete (%s): running it again\n" % (gds, why))
     dbs = glob.glob(os.path.join(run_dir, "*.lyrdb"))
     if not dbs:
         raise RuntimeError("DRC did not run on %s (see %s/run.log)" % (gds, run_dir))
@@ -89,3 +124,14 @@ def width_dbu(layout, cell):
 
 def summary(rules):
     return ",".join("%s:%d" % (k, v) for k, v in sorted(rules.items()))
+
+
+if __name__ == "__main__":
+    # kitdrc.py incomplete RUN_DIR: prints why a run_drc.py run cannot be
+    # trusted and exits 1, or exits 0 quietly (for the Tcl callers)
+    if len(sys.argv) != 3 or sys.argv[1] != "incomplete":
+        sys.exit("usage: kitdrc.py incomplete RUN_DIR")
+    why = incomplete(sys.argv[2])
+    if why:
+        print(why)
+    sys.exit(1 if why else 0)

@@ -107,5 +107,31 @@ test batch-3.1 {the references are clean in the batch, alone and abutted} -body 
     lmap c [cells] { expr {[lindex [dict get $B ref.$c] 0] + [lindex [dict get $B abut.$c] 0]} }
 } -result [lrepeat [llength [cells]] 0]
 
+# a run_drc.py run in which a rule table's process failed misses that
+# table's markers in its merged report: checks/kitdrc.py must refuse it
+proc incomplete {dir} {
+    set st [catch {exec $::PYTHON_EXE [file join $::ROOT checks kitdrc.py] incomplete $dir} out]
+    list $st [string trim [regsub {child process exited abnormally} $out ""]]
+}
+set ::PYTHON_EXE $PY
+test batch-4.1 {a kit DRC run whose rule table failed or did not end is refused} -body {
+    set src [file join $W batch drc]
+    set res [list [incomplete $src]]
+    foreach how {exception unfinished} {
+        set d [file join $W incomplete $how]
+        file delete -force $d; file mkdir [file dirname $d]
+        file copy $src $d
+        if {$how eq "exception"} {
+            set f [open [file join $d run.log] a]; puts $f "ERROR | main generated an exception: killed"; close $f
+        } else {
+            set lg [lindex [glob [file join $d *_main.log]] 0]
+            set f [open $lg]; set x [read $f]; close $f
+            set f [open $lg w]; puts -nonewline $f [regsub -all {completed in} $x {}]; close $f
+        }
+        lappend res [incomplete $d]
+    }
+    set res
+} -result {{0 {}} {1 {run.log says 'generated an exception'}} {1 {rule table main did not log its end}}}
+
 puts "batch.test: [expr {[clock seconds] - $t0}] s"
 cleanupTests

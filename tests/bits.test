@@ -60,17 +60,59 @@ test bits-mtrng-typ "mtrng: every offset resolves; large offsets of either sign 
     list [expr {"?" ni $bits}] [lindex $bits 0] [lindex $bits end]
 } -result {1 1 0}
 
+#--- glitch grid parse (no simulation) -------------------------------------
+# gl_log: a glitch grid log written by hand: per tail, depth 0 (both read 1)
+# then one line a depth; canary loses the 1 from depth index ic, reference
+# from ir; rows stop after index n (all depths when n is "")
+proc gl_log {path ic ir n} {
+    set vdd [dict get [::celab::sim::corner typ] vdd]
+    set nd [expr {int(round([::celab::sim::T glitch_dmax] / [::celab::sim::T glitch_dstep]))}]
+    set f [open $path w]
+    foreach tl [::celab::sim::T glitch_tails] {
+        for {set k 0} {$k <= ($n eq "" ? $nd : $n)} {incr k} {
+            set qc [expr {$k && $k >= $ic ? 0.0 : $vdd}]; set qr [expr {$k && $k >= $ir ? 0.0 : $vdd}]
+            puts $f "GL pt $tl [expr {$k * [::celab::sim::T glitch_dstep]}] 0.0 0.0 $qc $qr"
+        }
+    }
+    close $f
+    return $path
+}
+proc gl_grid {stop} {
+    set nd [expr {int(round([::celab::sim::T glitch_dmax] / [::celab::sim::T glitch_dstep]))}]
+    set depths {}
+    for {set k 1} {$k <= $nd} {incr k} { lappend depths [format %.3f [expr {$k * [::celab::sim::T glitch_dstep]}]] }
+    set w [dict create]
+    foreach tl [::celab::sim::T glitch_tails] { dict set w $tl 1.0 }
+    dict create depths $depths widths $w stop $stop
+}
+test bits-glitch-stop "a grid stopped where both paths have lost the 1 gives the whole grid's thresholds; a row cut short before that is an error" -body {
+    set d [file join $::ROOT build bits test]; file mkdir $d
+    set full [::celab::bits::glitch_grid_parse typ [gl_log $d/full.log 5 10 ""] [gl_grid 0]]
+    set stopped [::celab::bits::glitch_grid_parse typ [gl_log $d/stop.log 5 10 10] [gl_grid 1]]
+    set thr {}
+    foreach r [list $full $stopped] {
+        set tl [lindex [::celab::sim::T glitch_tails] 0]
+        lappend thr [list [lindex [dict get $r $tl canary] 1] [lindex [dict get $r $tl ref] 1]]
+    }
+    set short [catch {::celab::bits::glitch_grid_parse typ [gl_log $d/short.log 5 10 9] [gl_grid 1]} e1]
+    set late [catch {::celab::bits::glitch_grid_parse typ [gl_log $d/late.log 5 10 11] [gl_grid 1]} e2]
+    set nostop [catch {::celab::bits::glitch_grid_parse typ [gl_log $d/nostop.log 5 10 10] [gl_grid 0]} e3]
+    list $thr $short $late $nostop
+} -result {{{0.100 0.200} {0.100 0.200}} 1 1 1}
+
 #--- glitch canary (graded) ------------------------------------------------
 # Each path's D leads CLK by glitch_setup_factor x its own no-dip setup time
 # (measured at that corner); both Q must hold the 0 captured first (checked in
-# every run). Over the whole depth x width grid (glitch_dstep .. glitch_dmax,
-# every glitch_tails width, no search), the canary's threshold -- the
-# shallowest depth at which its Q does not read 1 -- must be shallower than
-# the kit reference path's (buf_1 x2 -> dfrbp_1), at every width and both
-# corners: at the canary's threshold the reference still captured.
+# every run). Over the depth x width grid (every glitch_tails width, every
+# depth from glitch_dstep up, no search, each width stopped at the first depth
+# where both paths have lost the 1: the thresholds are those of the whole
+# grid to glitch_dmax), the canary's threshold -- the shallowest depth at
+# which its Q does not read 1 -- must be shallower than the kit reference
+# path's (buf_1 x2 -> dfrbp_1), at every width and both corners: at the
+# canary's threshold the reference still captured.
 test bits-glitch-canary "celab_glitch_1 (extracted): canary mis-captures at a shallower dip than the kit path, typ and slow" -body {
     set pex [::celab::sim::ensure_pex celab_glitch_1]
-    set ::GLITCH [::celab::bits::report_glitch celab_glitch_1 $pex extracted]
+    set ::GLITCH [::celab::bits::report_glitch celab_glitch_1 $pex extracted {typ slow} 1]
     set rows {}
     dict for {cn g} [dict get $::GLITCH data] {
         dict for {tl t} [dict get $g thr] {
@@ -87,7 +129,7 @@ test bits-glitch-canary "celab_glitch_1 (extracted): canary mis-captures at a sh
 # must have found a threshold for both seats (the same one: same flop, same lead).
 test bits-glitch-control "the glitch check fails when the canary seat holds the kit flop (typ)" -body {
     set net [file join $::ROOT tests cases celab_glitch_1 glitch_kitff.spice]
-    set r [::celab::bits::report_glitch glitch_kitff $net control typ]
+    set r [::celab::bits::report_glitch glitch_kitff $net control typ 1]
     set same 1
     dict for {tl t} [dict get $r data typ thr] {
         set ch [lindex [dict get $t canary] 1]; set rh [lindex [dict get $t ref] 1]

@@ -44,10 +44,11 @@ test views-lef-regen {bin/celab lef into build/ equals views/celab13.lef} -body 
     same [file join $::ROOT views celab13.lef] [file join $B celab13.lef]
 } -result ""
 
-# the cells of the committed views, regenerated (every corner)
-set VIEWCELLS [lmap {- c} [regexp -all -inline {cell \((\w+)\)} [slurp [file join $::ROOT views celab13_typ_1p20V_25C.lib]]] {set c}]
-set libout [celab lib -out $B {*}$VIEWCELLS]
-puts $libout
+# the cells of the committed views, regenerated (every corner) once for
+# this test and damage.test (build/views_regen, ::celab::char::regen)
+set VIEWCELLS [::celab::char::view_cells]
+set RG [::celab::char::regen $VIEWCELLS]
+puts [slurp [file join $RG lib.log]]
 
 test views-lib-complete {views/ holds every lab cell that is built and LVS clean, stateful ones included} -body {
     set want [dict get [::celab::char::lab_cells] ok]
@@ -75,7 +76,7 @@ test views-lib-seq {every stateful lab cell's Liberty has its state group, timed
 } -result {}
 foreach cn $CORNERS {
     test views-lib-regen-$cn "bin/celab lib into build/ equals views/celab13_$cn.lib" -body {
-        same [file join $::ROOT views celab13_$cn.lib] [file join $B celab13_$cn.lib]
+        same [file join $::ROOT views celab13_$cn.lib] [file join $RG celab13_$cn.lib]
     } -result ""
 }
 

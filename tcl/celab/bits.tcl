@@ -507,8 +507,7 @@ proc ::celab::bits::glitch_log {file} {
 proc ::celab::bits::spice_par {jobs} {
     set pdk [::celab::main::pdk]
     set ::env(PDK) [T pdk]
-    # one OpenMP thread per ngspice (see ::celab::sim::spice_run)
-    set ::env(OMP_NUM_THREADS) 1
+    # one OpenMP thread per ngspice: OMP_THREAD_LIMIT, set in main.tcl
     set here [pwd]
     set run {}
     foreach j $jobs {
@@ -599,8 +598,11 @@ proc ::celab::bits::glitch_setup_parse {corner log} {
 #       ngspice deck (.control loops over every tail and depth; no search)
 #   netlist subckt corner
 #   su       setup times {canary ns ref ns} (glitch_setup_parse)
+#   stop     0: every depth of the grid; 1: at each width, stop after the
+#            first depth at which both paths have lost the 1 (the thresholds
+#            are the same; deeper dips, the slowest runs, are not simulated)
 # result: dict deck <text> lead {canary ns ref ns} widths {tail ns}
-#         depths {V ...} (glitch_dstep .. glitch_dmax)
+#         depths {V ...} (glitch_dstep .. glitch_dmax) stop 0|1
 # Bench (glitch_deck): each path's D rises glitch_setup_factor x its own
 # no-dip setup time before the capturing CLK edge. Each path's supply is
 # fully low by <depth> V from the start of the earlier D ramp until <tail>
@@ -608,7 +610,7 @@ proc ::celab::bits::glitch_setup_parse {corner log} {
 # covers the whole capture window of both. Every run also reads both Q just
 # before the dip (they must hold the 0 captured at 1 ns).
 #-----------------------------------------------------------------------
-proc ::celab::bits::glitch_grid_deck {netlist subckt corner su} {
+proc ::celab::bits::glitch_grid_deck {netlist subckt corner su {stop 0}} {
     set c [::celab::sim::corner $corner]; set vdd [dict get $c vdd]
     set f [T glitch_setup_factor]
     set lead [dict create canary [expr {$f * [dict get $su canary]}] ref [expr {$f * [dict get $su ref]}]]
@@ -630,17 +632,27 @@ proc ::celab::bits::glitch_grid_deck {netlist subckt corner su} {
     foreach tl [T glitch_tails] {
         set pw [expr {$tck + $sl / 2.0 + $tl - ($ts + 0.05)}]
         dict set widths $tl [format %.3f $pw]
-        append d "let k = 0\nrepeat [expr {$nd + 1}]\n  let dep = k * $dstep\n  let vlow = $vdd - dep\n"
+        append d "let k = 0\nset lostc = 0\nset lostr = 0\nrepeat [expr {$nd + 1}]\n  let dep = k * $dstep\n  let vlow = $vdd - dep\n"
         foreach p {c r} {
             append d "  alter @vs$p\[pulse\] = \[ $vdd \$&vlow [expr {$ts * 1e-9}] 5e-11 5e-11 [expr {$pw * 1e-9}] 1e-7 \]\n"
         }
         append d "  tran [T glitch_tstep]n ${tread}n\n"
         append d "  meas tran pqc find v(qc) at=${tpre}n\n  meas tran pqr find v(qr) at=${tpre}n\n"
         append d "  meas tran vqc find v(qc) at=[expr {$tread - 0.01}]n\n  meas tran vqr find v(qr) at=[expr {$tread - 0.01}]n\n"
-        append d "  echo GL pt $tl \$&dep \$&pqc \$&pqr \$&vqc \$&vqr\n  destroy all\n  let k = k + 1\nend\n"
+        append d "  echo GL pt $tl \$&dep \$&pqc \$&pqr \$&vqc \$&vqr\n"
+        if {$stop} {
+            # a Q not above read_bit's "1" level at a dip (k > 0) is a loss
+            set hi [expr {$vdd * (0.5 + [T sim_margin])}]
+            foreach p {c r} {
+                append d "  if const.k > 0\n    if vq$p > $hi\n    else\n      set lost$p = 1\n    end\n  end\n"
+            }
+        }
+        append d "  destroy all\n  let k = k + 1\n"
+        if {$stop} { append d "  if \$lostc = 1\n    if \$lostr = 1\n      break\n    end\n  end\n" }
+        append d "end\n"
     }
     append d ".endc\n.end\n"
-    return [dict create deck $d lead $lead widths $widths depths $depths]
+    return [dict create deck $d lead $lead widths $widths depths $depths stop $stop]
 }
 
 #-----------------------------------------------------------------------
@@ -677,7 +689,14 @@ proc ::celab::bits::glitch_grid_parse {corner log g} {
     }
     foreach tl [T glitch_tails] {
         set n [expr {[dict exists $seen $tl] ? [dict get $seen $tl] : 0}]
-        if {$n != $nd + 1} { error "glitch $corner: tail $tl has $n of [expr {$nd + 1}] grid points (see $log)" }
+        set lost 1
+        foreach who {canary ref} { if {[lsearch -not -exact [dict get $res $tl $who] 1] < 0} { set lost 0 } }
+        # a stopped grid ends at the first depth where both paths have lost the 1
+        set full [expr {$n == $nd + 1}]
+        set ic [lsearch -not -exact [lrange [dict get $res $tl canary] 0 end-1] 1]
+        set ir [lsearch -not -exact [lrange [dict get $res $tl ref] 0 end-1] 1]
+        set stopped [expr {[dict get $g stop] && $lost && ($ic < 0 || $ir < 0)}]
+        if {!$full && !$stopped} { error "glitch $corner: tail $tl has $n of [expr {$nd + 1}] grid points (see $log)" }
         foreach who {canary ref} {
             set bits [dict get $res $tl $who]
             set i [lsearch -not -exact $bits 1]
@@ -694,17 +713,19 @@ proc ::celab::bits::glitch_grid_parse {corner log g} {
 #   subckt   flop under test (the canary)
 #   corners  list of typ | slow
 #   dir      run folder (one sub-folder per corner)
+#   ?stop?   1: each width's grid stops where both paths have lost the 1
+#            (glitch_grid_deck); default 0, the whole grid
 # result: dict corner -> {setup {canary ns ref ns} lead {canary ns ref ns}
 #         depths {V ...} thr <glitch_grid_parse>}
 # Two ngspice runs per corner (setup bisection, then the grid), the corners'
 # runs side by side (one process per corner).
 #-----------------------------------------------------------------------
-proc ::celab::bits::glitch {netlist subckt corners dir} {
+proc ::celab::bits::glitch {netlist subckt corners dir {stop 0}} {
     set jobs [lmap cn $corners { list [file join $dir $cn] setup [glitch_setup_deck $netlist $subckt $cn] }]
     set su [dict create]
     foreach cn $corners log [spice_par $jobs] { dict set su $cn [glitch_setup_parse $cn $log] }
     set gd [dict create]
-    foreach cn $corners { dict set gd $cn [glitch_grid_deck $netlist $subckt $cn [dict get $su $cn]] }
+    foreach cn $corners { dict set gd $cn [glitch_grid_deck $netlist $subckt $cn [dict get $su $cn] $stop] }
     set jobs [lmap cn $corners { list [file join $dir $cn] dips [dict get $gd $cn deck] }]
     set res [dict create]
     foreach cn $corners log [spice_par $jobs] {
@@ -764,6 +785,8 @@ proc ::celab::bits::glitch_regain {bits depths thr} {
 #   cell     canary cell (subckt of netlist)
 #   netlist  its netlist; label: what the netlist is
 #   ?corners? default typ slow
+#   ?stop?   1: stop each width's grid where both paths have lost the 1
+#            (same thresholds, no "regains" beyond it); default 0
 # result: dict pass 0|1 md <text> data {corner <glitch result>}
 #         pass: at every corner and tail the canary loses the 1 at some
 #         grid depth and its threshold (shallowest depth not reading 1)
@@ -771,7 +794,7 @@ proc ::celab::bits::glitch_regain {bits depths thr} {
 #         over the whole grid): at the canary's threshold the reference
 #         still captures
 #-----------------------------------------------------------------------
-proc ::celab::bits::report_glitch {cell netlist label {corners {typ slow}}} {
+proc ::celab::bits::report_glitch {cell netlist label {corners {typ slow}} {stop 0}} {
     set r [::celab::sim::root]
     set f [T glitch_setup_factor]
     set dmax [T glitch_dmax]; set dstep [T glitch_dstep]
@@ -798,7 +821,7 @@ proc ::celab::bits::report_glitch {cell netlist label {corners {typ slow}}} {
     set su "| corner | canary setup ns | reference setup ns | canary lead ns | reference lead ns |\n|---|---|---|---|---|\n"
     set sum "| corner | dip width ns (tail after CLK) | canary threshold V | reference threshold V | canary first | canary regains 1 at V | reference regains 1 at V |\n|---|---|---|---|---|---|---|\n"
     set maps ""
-    set all [glitch $netlist $cell $corners [file join $r build bits $cell]]
+    set all [glitch $netlist $cell $corners [file join $r build bits $cell] $stop]
     foreach cn $corners {
         set g [dict get $all $cn]
         dict set data $cn $g
@@ -819,7 +842,7 @@ proc ::celab::bits::report_glitch {cell netlist label {corners {typ slow}}} {
         }
     }
     append md "Setup times (no dip) and the leads used:\n\n$su\nThresholds:\n\n$sum"
-    append md "\nGrid (Q read at each depth $dstep, [expr {2 * $dstep}], ... $dmax V, left to right; 1 = captured, 0 / ? = lost):\n\n"
+    append md "\nGrid (Q read at each depth $dstep, [expr {2 * $dstep}], ... $dmax V, left to right; 1 = captured, 0 / ? = lost[expr {$stop ? "; each row stops at the first depth where both paths have lost the 1" : ""}]):\n\n"
     append md "| corner | tail ns | path | Q per depth |\n|---|---|---|---|\n$maps"
     append md "\nResult: [expr {$pass ? "pass" : "FAIL"}] (canary mis-captures at a shallower dip than the reference at every width and corner).\n"
     return [dict create pass $pass md $md data $data]

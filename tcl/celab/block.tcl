@@ -488,7 +488,8 @@ proc ::celab::cmd::block {args} {
         set log [file join $out orfs.log]
         set ncores [string trim [exec nproc]]
         set cfg [::celab::flow::path flow config.mk]
-        if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=$cfg WORK_HOME=$work \
+        # OpenROAD's own threads (NUM_CORES), not main.tcl's one-thread cap for ngspice
+        if {[catch {exec env -u OMP_THREAD_LIMIT -u OMP_NUM_THREADS make -C $::env(FLOW_HOME) DESIGN_CONFIG=$cfg WORK_HOME=$work \
                         CELAB_ROOT=$::celab::main::root NUM_CORES=$ncores {*}$args >& $log} e]} {
             puts "BLOCK orfs fail (see $log)"
             return 1
@@ -524,6 +525,8 @@ proc ::celab::cmd::block {args} {
                --mp=[string trim [exec nproc]] --run_dir=$ddir >& [file join $ddir run.log]}
     set n -1; set rules {}
     set db [glob -nocomplain [file join $ddir *.lyrdb]]
+    set why [::celab::main::drc_incomplete $ddir]
+    if {$why ne ""} { puts "BLOCK drc incomplete: $why"; set db {} }
     if {[llength $db]} {
         set n 0
         foreach d $db {

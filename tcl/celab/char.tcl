@@ -902,6 +902,66 @@ proc ::celab::char::lab_cells {{want {}}} {
 }
 
 #-----------------------------------------------------------------------
+# view_cells: the cells of the committed Liberty view (views/, typ corner)
+# result: list of cell names, in the file's order
+#-----------------------------------------------------------------------
+proc ::celab::char::view_cells {} {
+    set f [open [file join [root] views celab13_[lindex $::celab::char::corners 0].lib]]
+    set t [read $f]; close $f
+    return [lmap {- c} [regexp -all -inline {\ncell \((\w+)\)} "\n$t"] {set c}]
+}
+
+#-----------------------------------------------------------------------
+# regen: the Liberty of every corner regenerated from this tree once for
+#       every check that compares with it (tests/views.test, the libdelay
+#       rows of tests/damage.test): build/views_regen/celab13_<corner>.lib
+#       and lib.log. Made again when the cells differ or any input (sources,
+#       cells/, build/gds, build/ext) is newer than its stamp; a lock file
+#       keeps two callers from making it at once
+#   cells   the cells to characterise (view_cells)
+# result: the folder; an error when `celab lib` fails
+#-----------------------------------------------------------------------
+proc ::celab::char::regen {cells} {
+    set r [root]
+    set dir [file join $r build views_regen]
+    set lock $dir.lock
+    file mkdir [file dirname $dir]
+    for {set t 0} {[catch {close [open $lock {WRONLY CREAT EXCL}]}]} {incr t} {
+        if {$t > 3600} { error "regen: $lock held for an hour (remove it if no run is making the views)" }
+        after 1000
+    }
+    set st [catch {
+        if {![regen_fresh $dir $cells]} {
+            file delete -force $dir
+            file mkdir $dir
+            exec [info nameofexecutable] [file join $r bin celab] lib -out $dir {*}$cells > [file join $dir lib.log] 2>@1
+            set f [open [file join $dir stamp] w]; puts $f [lsort $cells]; close $f
+        }
+    } err opt]
+    file delete -force $lock
+    if {$st} { return -options $opt $err }
+    return $dir
+}
+proc ::celab::char::regen_fresh {dir cells} {
+    set r [root]
+    set stamp [file join $dir stamp]
+    if {![file exists $stamp]} { return 0 }
+    set f [open $stamp]; set had [string trim [read $f]]; close $f
+    if {$had ne [lsort $cells]} { return 0 }
+    set t [file mtime $stamp]
+    set ins [concat [glob -nocomplain [file join $r tcl celab *.tcl]] [list [file join $r tech celab.tcl]] \
+                 [glob -nocomplain [file join $r cells * *]] [glob -nocomplain [file join $r cells * bench *]] \
+                 [glob -nocomplain [file join $r build gds *.gds]] [glob -nocomplain [file join $r build ext * *]]]
+    foreach p $ins { if {[file mtime $p] > $t} { return 0 } }
+    return 1
+}
+proc ::celab::cmd::views-regen {args} {
+    set d [::celab::char::regen [::celab::char::view_cells]]
+    puts "views regenerated in $d"
+    return 0
+}
+
+#-----------------------------------------------------------------------
 # cmd::lib: bin/celab lib ?-out DIR? ?CELL ...?
 # result: 0; writes DIR/celab13_<corner>.lib (default views/) and prints the
 #         time taken and the cells left out with the reason

@@ -332,10 +332,9 @@ proc ::celab::damage::view_damage {damage cell check dir} {
                 set f [open $bad]; set btext [read $f]; close $f
                 set bin [file join $r bin celab]
                 if {$check eq "lib_compare"} {
-                    # regenerate the cell's typ table and compare it with the (damaged) view
-                    set regen [file join $dd regen]
-                    set cn [lindex [regexp -inline {celab13_(\w+)\.lib$} $lib] 1]
-                    exec [info nameofexecutable] $bin lib -out $regen -corners $cn $cell 2>@1
+                    # the cell's table regenerated from this tree (the one regeneration
+                    # views.test compares too, ::celab::char::regen) against the (damaged) view
+                    set regen [::celab::char::regen [::celab::char::view_cells]]
                     set f [open [file join $regen [file tail $lib]]]; set rtext [read $f]; close $f
                     set rb [::celab::char::block $rtext "cell ($cell)"]
                     if {$rb ne $blk} {
@@ -497,6 +496,9 @@ proc ::celab::damage::run {{cells {}} {n 4}} {
             }
         }
     }
+    # the Liberty regeneration the libdelay rows compare with, made once
+    # before the jobs (they run in parallel and only read it)
+    if {[dict exists $plan libdelay] && [check_available lib_compare]} { ::celab::char::regen [::celab::char::view_cells] }
     # the slow DRC jobs first so the pool ends together
     set jobs [concat [lsearch -all -inline -index 0 $jobs spacing] [lsearch -all -inline -index 0 $jobs none] \
                   [lsearch -all -inline -not -regexp -index 0 $jobs {^(spacing|none)$}]]

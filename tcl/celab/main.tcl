@@ -12,6 +12,15 @@
 namespace eval ::celab::main {
     variable root ""
 }
+# ngspice is built with OpenMP and sets 2 threads itself (its num_threads
+# default, so OMP_NUM_THREADS does not hold it); libgomp's threads spin at
+# their barriers. With more runs than cores (the project runs many at once)
+# a spinning thread waits out whole time slices: measured, 4 glitch
+# setup-time decks on 2 cores ran 6 min of CPU each and had not finished,
+# against 4.5 s alone. OMP_THREAD_LIMIT=1 caps every ngspice at one thread
+# (results identical to the last digit, measured on the same deck).
+set ::env(OMP_THREAD_LIMIT) 1
+set ::env(OMP_NUM_THREADS) 1
 namespace eval ::celab::cmd {}   ;# bin/celab subcommands added by the other files
 
 #-----------------------------------------------------------------------
@@ -201,11 +210,18 @@ proc ::celab::main::cdl_to_netgen {cdl out} {
 # result: dict count <violations> rules <list of rule names> report <lyrdb>
 #-----------------------------------------------------------------------
 proc ::celab::main::drc {gds top dir} {
-    file delete -force $dir
-    file mkdir $dir
     set deck [file join [pdk] libs.tech klayout tech drc run_drc.py]
-    catch {exec $::env(PYTHON_EXE) $deck --path=$gds --topcell=$top --no_density \
-               --run_dir=$dir >& [file join $dir run.log]}
+    foreach attempt {1 2} {
+        file delete -force $dir
+        file mkdir $dir
+        catch {exec $::env(PYTHON_EXE) $deck --path=$gds --topcell=$top --no_density \
+                   --run_dir=$dir >& [file join $dir run.log]}
+        # a rule table whose process failed is missing from the merged report
+        set why [drc_incomplete $dir]
+        if {$why eq ""} break
+        if {$attempt == 2} { error "DRC run on $gds incomplete twice: $why (see $dir)" }
+        puts stderr "DRC run on $gds incomplete ($why): running it again"
+    }
     set db [lindex [glob -nocomplain [file join $dir *.lyrdb]] 0]
     if {$db eq ""} { error "DRC did not run on $gds (see $dir/run.log)" }
     set f [open $db]; set x [read $f]; close $f
@@ -223,6 +239,20 @@ proc ::celab::main::drc {gds top dir} {
         }
     }
     return [dict create count $n rules $rules report $db]
+}
+
+#-----------------------------------------------------------------------
+# drc_incomplete: why a finished run_drc.py run cannot be trusted
+#       (checks/kitdrc.py incomplete: a rule table that failed or did not end)
+#   dir    run folder
+# result: the reason, "" when the run is complete
+#-----------------------------------------------------------------------
+proc ::celab::main::drc_incomplete {dir} {
+    variable root
+    if {[catch {exec $::env(PYTHON_EXE) [file join $root checks kitdrc.py] incomplete $dir} out]} {
+        return [string trim [regsub {child process exited abnormally} $out ""]]
+    }
+    return ""
 }
 
 #-----------------------------------------------------------------------

@@ -366,9 +366,7 @@ proc ::celab::sim::spice_run {dir name text} {
     set tmp $name.[pid]
     set f [open [file join $dir $tmp.sp] w]; puts -nonewline $f $text; close $f
     set ::env(PDK) [T pdk]
-    # ngspice's OpenMP threads spin against each other when several runs share
-    # the machine (measured: 2 min instead of 8 s for a nand2 deck at load 30)
-    set ::env(OMP_NUM_THREADS) 1
+    # one OpenMP thread a run: OMP_THREAD_LIMIT, set in main.tcl
     set here [pwd]
     cd $dir
     set st [catch {exec ngspice -b $tmp.sp >& $tmp.log} msg]
