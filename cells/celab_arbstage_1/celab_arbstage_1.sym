@@ -1,0 +1,38 @@
+v {xschem version=3.4.7 file_version=1.2
+* celab13: generated from the cell's CDL by bin/celab schematic; regenerate it, do not edit
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 0 0 120 0 {}
+L 4 120 0 120 160 {}
+L 4 120 160 0 160 {}
+L 4 0 160 0 0 {}
+L 4 140 60 120 60 {}
+B 5 137.5 57.5 142.5 62.5 {name=XA dir=out}
+T {XA} 116 54 0 1 0.2 0.2 {}
+L 4 140 100 120 100 {}
+B 5 137.5 97.5 142.5 102.5 {name=XB dir=out}
+T {XB} 116 94 0 1 0.2 0.2 {}
+L 4 -20 40 0 40 {}
+B 5 -22.5 37.5 -17.5 42.5 {name=A dir=in}
+T {A} 4 34 0 0 0.2 0.2 {}
+L 4 -20 80 0 80 {}
+B 5 -22.5 77.5 -17.5 82.5 {name=B dir=in}
+T {B} 4 74 0 0 0.2 0.2 {}
+L 4 -20 120 0 120 {}
+B 5 -22.5 117.5 -17.5 122.5 {name=C dir=in}
+T {C} 4 114 0 0 0.2 0.2 {}
+L 4 60 -20 60 0 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=VDD dir=inout}
+T {VDD} 50 4 0 0 0.2 0.2 {}
+L 4 60 180 60 160 {}
+B 5 57.5 177.5 62.5 182.5 {name=VSS dir=inout}
+T {VSS} 50 144 0 0 0.2 0.2 {}
+T {@symname} 0 186 0 0 0.25 0.25 {}
+T {@name} 0 -36 0 0 0.25 0.25 {}
