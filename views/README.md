@@ -6,10 +6,15 @@ Written by the tools, never by hand (CI regenerates and compares them byte for b
 |---|---|---|
 | `celab13.lef` | `tclsh bin/celab lef` (tcl/celab/views.tcl, checks/gds_shapes.py) | build/gds: pins on Metal1, Via1, Metal2 |
 | `celab13_<corner>.lib` | `tclsh bin/celab lib` (tcl/celab/char.tcl) | ngspice on build/ext/<cell>/<cell>_pex.spice |
+| `celab13.cdl` | `tclsh bin/celab libviews` (tcl/celab/libviews.tcl) | every cells/<cell>/<cell>.cdl, unchanged, in cell-name order |
+| `celab13.v` | `tclsh bin/celab libviews` | every cells/<cell>/<cell>.v, unchanged, in cell-name order |
 
 Checks: `tclsh tests/views.test` (regenerate-and-compare, OpenSTA with the kit Liberty,
 OpenROAD with the kit tech and cell LEF, `checks/lef_check.py` pins-on-GDS-shapes for
 Metal1/Via1/Metal2, re-simulation off the grid, damage tests).
+`tclsh tests/libviews.test`: celab13.cdl and celab13.v regenerated into build/ equal
+these; Icarus compiles celab13.v with the kit's Verilog; netgen reads celab13.cdl with no
+complaint; every cell in both; damage tests (`bin/celab libviews-check` runs the two tool checks).
 
 ## State
 
