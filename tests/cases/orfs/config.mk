@@ -17,7 +17,9 @@ include $(CELAB_ROOT)/flow/orfs.mk
 
 # a fixed floorplan: the platform's power grid (pdn.tcl: TopMetal1/2 straps,
 # 75.6 um pitch, and its ring inside the 17.5 um margin) needs a core wider
-# than the ~53 um a 30 % utilisation gives this design (PDN-0185)
-export DIE_AREA  = 0 0 120 120
-export CORE_AREA = 17.5 17.5 102.5 102.5
+# than the ~53 um a 30 % utilisation gives this design (PDN-0185); 22.5 um
+# margins keep the ring clear of the I/O pins (with 17.5 um the router needed
+# 27 iterations to clear a Metal3 VDD-clk spacing at the die edge, 2 with 22.5)
+export DIE_AREA  = 0 0 130 130
+export CORE_AREA = 22.5 22.5 107.5 107.5
 export PLACE_DENSITY ?= 0.60
