@@ -85,8 +85,21 @@ test xschem-damage-net {two nets swapped at a gate is a mismatch} -body {
         lset lines [expr {$g - 1}] [relabel [lindex $lines [expr {$g - 1}]] $from $to]
     }
     spit $p [join $lines \n]
+    # the swapped stack is the same graph but for which pin drives which
+    # device: netgen matches the netlists and fails the cell's pin matching
     xs $DC [file join $B damage net run] $d
-} -match glob -result "MISMATCH *"
+} -result "MISMATCH circuits do not match; pins differ"
+
+test xschem-damage-node {a source moved to another net (series stack made parallel) is a mismatch} -body {
+    set d [copy_views $DC [file join $B damage node src]]
+    set p [file join $d $DC.sch]
+    set lines [split [slurp $p] \n]
+    # MN0's source (its 3rd pin: wire and label 5 and 6 lines below it): net1 -> VSS
+    set i0 [lsearch -regexp $lines {name=MN0 }]
+    foreach k {5 6} { lset lines [expr {$i0 + $k}] [relabel [lindex $lines [expr {$i0 + $k}]] net1 VSS] }
+    spit $p [join $lines \n]
+    xs $DC [file join $B damage node run] $d
+} -match glob -result "MISMATCH netlists do not match*"
 
 test xschem-damage-dir {an output drawn as an input pin is a mismatch} -body {
     set d [copy_views $DC [file join $B damage dir src]]

@@ -397,6 +397,7 @@ proc ::celab::xschem::compare {cell {dir ""} {src ""}} {
     set ok [expr {[regexp {Circuits match (uniquely|correctly)} $t] && !$props}]
     set why [expr {$ok ? "circuits match" : ($props ? "device sizes differ (netgen property errors)" : "circuits do not match")}]
     if {!$ok && [regexp {Netlists do not match} $t]} { set why "netlists do not match (devices or nets differ)" }
+    if {!$ok && [regexp {failed pin matching|pin lists are not equivalent} $t]} { append why "; pins differ" }
     return [dict merge $r [dict create match $ok reason $why report $rep]]
 }
 
