@@ -61,6 +61,8 @@ block: cells
 views: cells
 	$(CELAB) lef
 	$(CELAB) lib
+	$(CELAB) libviews
+	$(CELAB) schematic
 
 # tag v$(VERSION); refused while UNMET.md lists a figure not yet met
 release:

@@ -1,8 +1,10 @@
 # tcl/celab/xschem.tcl -- xschem views of every lab cell (issue 13 item 5)
 #
-#   celab schematic ?cell...?   write cells/<cell>/<cell>.sch and .sym from the
+#   celab schematic ?-force? ?cell...?
+#                               write cells/<cell>/<cell>.sch and .sym from the
 #                               cell's CDL (the kit's sg13g2_pr device symbols
-#                               on a grid, joined by net labels)
+#                               on a grid, joined by net labels); a hand-drawn
+#                               file (no marker) is kept unless -force
 #   celab xschem-lvs ?cell...?  netlist each cell's symbol + schematic with
 #                               xschem (kit xschemrc) and compare the netlist
 #                               with the hand CDL in netgen (kit setup)
@@ -222,20 +224,27 @@ proc ::celab::xschem::sym_text {cell} {
 }
 
 #-----------------------------------------------------------------------
-# write: the generated .sch and .sym of a cell
+# write: the generated .sch and .sym of a cell; an existing file without
+#   the generated marker (drawn by hand) is kept unless force is 1
 #   cell   cell name
 #   dir    output folder (default cells/<cell>)
-# result: list of the two files written
+#   force  1: overwrite hand-drawn files too
+# result: list of {file wrote|kept}
 #-----------------------------------------------------------------------
-proc ::celab::xschem::write {cell {dir ""}} {
+proc ::celab::xschem::write {cell {dir ""} {force 0}} {
+    variable marker
     if {$dir eq ""} { set dir [file join $::celab::main::root cells $cell] }
     file mkdir $dir
     set files {}
     foreach {ext proc} {sch sch_text sym sym_text} {
         set p [file join $dir $cell.$ext]
+        if {!$force && [file exists $p]} {
+            set f [open $p]; set old [read $f]; close $f
+            if {[string first $marker $old] < 0} { lappend files [list $p kept]; continue }
+        }
         set t [$proc $cell]
         set f [open $p w]; puts -nonewline $f $t; close $f
-        lappend files $p
+        lappend files [list $p wrote]
     }
     return $files
 }
@@ -402,8 +411,13 @@ proc ::celab::xschem::compare {cell {dir ""} {src ""}} {
 }
 
 proc ::celab::cmd::schematic {args} {
+    set force [expr {[lsearch $args -force] >= 0}]
+    set args [lsearch -all -inline -not $args -force]
     foreach c [expr {[llength $args] ? $args : [::celab::main::cells]}] {
-        puts "wrote [join [::celab::xschem::write $c] { }]"
+        foreach r [::celab::xschem::write $c "" $force] {
+            lassign $r p what
+            puts "$what $p[expr {$what eq "kept" ? " (drawn by hand: -force overwrites it)" : ""}]"
+        }
     }
     return 0
 }
