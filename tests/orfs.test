@@ -85,9 +85,10 @@ test orfs-2.kitdrc {the kit's DRC (run_drc.py --no_density) of the routed, merge
     list $n [lsort -unique $rules]
 } -result {0 {}}
 
-test orfs-3.cells {lab cells in the routed design: the instanced shield, taps and decaps placed by the flow, nothing else} -body {
+test orfs-3.cells {lab cells in the routed design: the instanced shield, taps and decaps placed by the flow (antenna diodes if any), nothing else} -body {
     set m [masters [file join $RES 6_final.def]]
-    set other [lmap c [dict keys $m] {expr {$c in {celab_shield_1 celab_tap_1} || [string match celab_decap_* $c] ? [continue] : $c}}]
+    # allowed: the instance, and what the flow places (taps, decap fill, antenna diodes)
+    set other [lmap c [dict keys $m] {expr {$c in {celab_shield_1 celab_tap_1} || [string match celab_decap_* $c] || [string match celab_antenna_* $c] ? [continue] : $c}}]
     list [dict get $m celab_shield_1] [expr {[dict exists $m celab_tap_1] && [dict get $m celab_tap_1] > 0}] \
          [expr {[llength [lsearch -all -glob [dict keys $m] celab_decap_*]] > 0}] $other
 } -result {1 1 1 {}}
