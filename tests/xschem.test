@@ -99,7 +99,17 @@ test xschem-damage-node {a source moved to another net (series stack made parall
     foreach k {5 6} { lset lines [expr {$i0 + $k}] [relabel [lindex $lines [expr {$i0 + $k}]] net1 VSS] }
     spit $p [join $lines \n]
     xs $DC [file join $B damage node run] $d
-} -match glob -result "MISMATCH netlists do not match*"
+} -result "MISMATCH xschem: Warning: open net: net1; netlists do not match (devices or nets differ)"
+
+test xschem-damage-open {a gate label renamed to a net nothing drives (a dangling net) is named by xschem} -body {
+    set d [copy_views $DC [file join $B damage open src]]
+    set p [file join $d $DC.sch]
+    set lines [split [slurp $p] \n]
+    set i0 [lsearch -regexp $lines {name=MN0 }]
+    foreach k {3 4} { lset lines [expr {$i0 + $k}] [relabel [lindex $lines [expr {$i0 + $k}]] A A_typo] }
+    spit $p [join $lines \n]
+    xs $DC [file join $B damage open run] $d
+} -match glob -result "MISMATCH xschem: *A_typo*"
 
 test xschem-damage-dir {an output drawn as an input pin is a mismatch} -body {
     set d [copy_views $DC [file join $B damage dir src]]
@@ -108,7 +118,7 @@ test xschem-damage-dir {an output drawn as an input pin is a mismatch} -body {
     if {![regsub {C \{opin\.sym\}} $t {C {ipin.sym}} t]} { error "damage not applied" }
     spit $p $t
     xs $DC [file join $B damage dir run] $d
-} -result "MISMATCH pin Y direction I, the CDL says O"
+} -match glob -result "MISMATCH xschem: *Unmatched subcircuit schematic pin direction: Y*; pin Y direction I, the CDL says O"
 
 test xschem-damage-missing {a cell with a CDL and no schematic fails (it is not skipped)} -body {
     set d [copy_views $DC [file join $B damage missing src]]

@@ -271,10 +271,37 @@ proc ::celab::xschem::netlist {cell dir {src ""}} {
     puts $f "C {$sym} 0 0 0 0 {name=x1}"
     close $f
     set rc [file join [kitdir] xschemrc]
-    catch {exec xschem -n -s -q -x -r --rcfile $rc --tcl {set top_is_subckt 0; set lvs_netlist 0} \
-               -o $dir -N $cell.spice $tb </dev/null >& [file join $dir xschem.log]}
+    # the kit's xschemrc reads the kit name from env PDK (else it looks for
+    # another kit's files and stops half way)
+    if {![info exists ::celab::T(pdk)]} { source [file join $::celab::main::root tech celab.tcl] }
+    set log [file join $dir xschem.log]
+    catch {exec env PDK=$::celab::T(pdk) xschem -n -s -q -x -r --rcfile $rc \
+               --tcl {set top_is_subckt 0; set lvs_netlist 0} \
+               -o $dir -N $cell.spice $tb </dev/null >& $log}
+    set f [open $log]; set l [read $f]; close $f
+    if {[regexp -line {^.*(Tcl_AppInit\(\) error|error: can not execute).*$} $l m]} {
+        error "$cell: xschem did not load the kit's xschemrc: $m (see $log)"
+    }
     set out [file join $dir $cell.spice]
-    if {![file exists $out]} { error "$cell: xschem wrote no netlist (see $dir/xschem.log)" }
+    if {![file exists $out]} { error "$cell: xschem wrote no netlist (see $log)" }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# notes: what xschem printed while netlisting the cell's own schematic
+#   (its section of the log, after "-----------<path>/<cell>.sch"; the
+#   wrapper's open nets are in the wrapper's section and not counted)
+#   log    xschem.log of netlist
+#   cell   cell name
+# result: list of lines (empty when xschem had nothing to say)
+#-----------------------------------------------------------------------
+proc ::celab::xschem::notes {log cell} {
+    set f [open $log]; set t [read $f]; close $f
+    set in 0; set out {}
+    foreach l [split $t \n] {
+        if {[string match -----------* $l]} { set in [string match */$cell.sch $l]; continue }
+        if {$in && [string trim $l] ne ""} { lappend out [string trim $l] }
+    }
     return $out
 }
 
@@ -365,6 +392,19 @@ proc ::celab::xschem::si {x} {
 }
 
 #-----------------------------------------------------------------------
+# finish: a comparison's result with xschem's complaints put in front
+#   r      dict with reason_prefix (xschem's complaints or "")
+#   d      dict match reason (the checks' own result)
+# result: dict match reason netlist report (match 0 when xschem complained)
+#-----------------------------------------------------------------------
+proc ::celab::xschem::finish {r d} {
+    set pre [dict get $r reason_prefix]
+    set r [dict remove [dict merge $r $d] reason_prefix]
+    if {$pre ne ""} { dict set r match 0; dict set r reason "$pre[dict get $r reason]" }
+    return $r
+}
+
+#-----------------------------------------------------------------------
 # compare: a cell's xschem netlist against its hand CDL
 #   cell   cell name
 #   dir    run folder (default build/xschem/<cell>)
@@ -377,23 +417,28 @@ proc ::celab::xschem::compare {cell {dir ""} {src ""}} {
     set cdlp [file join $root cells $cell $cell.cdl]
     set net [netlist $cell $dir $src]
     set x [subckt $net $cell]
+    set notes [notes [file join $dir xschem.log] $cell]
     set c [read_cdl $cdlp]
     set r [dict create netlist $net report ""]
+    # xschem's own complaints about the cell's schematic (open or undriven
+    # nets) make a mismatch; they lead the reason of the checks below
+    set pre [expr {[llength $notes] ? "xschem: [join $notes {; }]; " : ""}]
+    set r [dict merge $r [dict create reason_prefix $pre]]
     # pins: names and order from the symbol, directions from the schematic
     if {[dict get $x ports] ne [dict get $c ports]} {
-        return [dict merge $r [dict create match 0 reason "pins [dict get $x ports] differ from the CDL's [dict get $c ports]"]]
+        return [finish $r [dict create match 0 reason "pins [dict get $x ports] differ from the CDL's [dict get $c ports]"]]
     }
     set want [dict get $c pininfo]; set got [dict get $x pininfo]
     foreach p [dict get $c ports] {
         if {[dict exists $want $p] && (![dict exists $got $p] || [dict get $got $p] ne [dict get $want $p])} {
             set g [expr {[dict exists $got $p] ? [dict get $got $p] : "none"}]
-            return [dict merge $r [dict create match 0 reason "pin $p direction $g, the CDL says [dict get $want $p]"]]
+            return [finish $r [dict create match 0 reason "pin $p direction $g, the CDL says [dict get $want $p]"]]
         }
     }
     # a cell without devices (the tap): nothing for netgen to compare
     if {[llength [dict get $c devices]] == 0} {
         set ok [expr {[dict get $x devices] == 0}]
-        return [dict merge $r [dict create match $ok reason [expr {$ok ? "no devices in either (pins compared)" : "the schematic has devices, the CDL none"}]]]
+        return [finish $r [dict create match $ok reason [expr {$ok ? "no devices in either (pins compared)" : "the schematic has devices, the CDL none"}]]]
     }
     # netgen with the kit's setup; property errors (W, L) count as a mismatch
     set ref [cdl_x $cdlp [file join $dir ${cell}_cdl.spice]]
@@ -407,7 +452,7 @@ proc ::celab::xschem::compare {cell {dir ""} {src ""}} {
     set why [expr {$ok ? "circuits match" : ($props ? "device sizes differ (netgen property errors)" : "circuits do not match")}]
     if {!$ok && [regexp {Netlists do not match} $t]} { set why "netlists do not match (devices or nets differ)" }
     if {!$ok && [regexp {failed pin matching|pin lists are not equivalent} $t]} { append why "; pins differ" }
-    return [dict merge $r [dict create match $ok reason $why report $rep]]
+    return [finish $r [dict create match $ok reason $why report $rep]]
 }
 
 proc ::celab::cmd::schematic {args} {
