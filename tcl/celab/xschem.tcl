@@ -417,8 +417,15 @@ proc ::celab::xschem::compare {cell {dir ""} {src ""}} {
     set cdlp [file join $root cells $cell $cell.cdl]
     set net [netlist $cell $dir $src]
     set x [subckt $net $cell]
-    set notes [notes [file join $dir xschem.log] $cell]
     set c [read_cdl $cdlp]
+    # a pin the CDL itself leaves unconnected (the antenna cell's VDD) is an
+    # open net in the schematic too: that note is not a fault
+    set used [concat {*}[lmap dv [dict get $c devices] {lindex $dv 2}]]
+    set notes {}
+    foreach n [notes [file join $dir xschem.log] $cell] {
+        if {[regexp {open net: (\S+)$} $n -> p] && $p in [dict get $c ports] && $p ni $used} continue
+        lappend notes $n
+    }
     set r [dict create netlist $net report ""]
     # xschem's own complaints about the cell's schematic (open or undriven
     # nets) make a mismatch; they lead the reason of the checks below
