@@ -137,13 +137,6 @@ foreach {k f} [list tcl [file join $FORMS celab_rostage_1 answer.tcl] \
                    missing [file join $FORMS missing missing.mag]] {
     lappend jobs [list form:$k celab_rostage_1 $f]
 }
-# the staff generators of tap and decap submitted as student files (safe interpreter)
-foreach c {celab_tap_1 celab_decap_1} {
-    file mkdir [file join $WORK student $c]
-    set s [file join $WORK student $c student_$c.tcl]
-    file copy -force [file join $::ROOT cells $c $c.tcl] $s
-    lappend jobs [list student:$c $c $s]
-}
 # the skeleton of a handout (cells/<cell>/README.md, the ```tcl block) as a
 # student saves it: it must build and be graded (template and DRC pass; it
 # fails at LVS, its devices not wired; the tap's frame is the whole answer)
@@ -257,14 +250,11 @@ test grade-1.forms-reason "the reasons of the two bad .mag forms" -body {
          [string match "*hand in sg13_lv_nmos_*.mag beside it*" [lindex [verdict [dict get $R form:missing]] 2]]
 } -result {1 1}
 
+# (the staff generators graded as student files: grade-1.<cell> above)
 testConstraint pngpy [file exists [file join $::ROOT checks png.py]]
 foreach c {celab_tap_1 celab_decap_1} {
-    test grade-2.$c "the staff generator of $c as a student file (safe interpreter) scores pass" -body {
-        set r [dict get $R student:$c]
-        list [dict get $r status] [lindex [verdict $r] 0] [string match "*generator in a safe interpreter*" [dict get $r report]]
-    } -result {0 pass 1}
     test grade-2.$c.png "the report of $c has the layout's picture" -constraints pngpy -body {
-        file exists [file join [scratch student:$c] $c.png]
+        file exists [file join [scratch ref:$c] $c.png]
     } -result 1
 }
 dict for {name v} $HOSTILE {
