@@ -908,7 +908,7 @@ proc ::celab::char::lab_cells {{want {}}} {
 proc ::celab::char::view_cells {} {
     set f [open [file join [root] views celab13_[lindex $::celab::char::corners 0].lib]]
     set t [read $f]; close $f
-    return [lmap {- c} [regexp -all -inline {\ncell \((\w+)\)} "\n$t"] {set c}]
+    return [lmap {- c} [regexp -all -inline {cell \((\w+)\)} $t] {set c}]
 }
 
 #-----------------------------------------------------------------------
@@ -922,6 +922,7 @@ proc ::celab::char::view_cells {} {
 # result: the folder; an error when `celab lib` fails
 #-----------------------------------------------------------------------
 proc ::celab::char::regen {cells} {
+    if {![llength $cells]} { error "regen: no cells to characterise" }
     set r [root]
     set dir [file join $r build views_regen]
     set lock $dir.lock
