@@ -14,7 +14,7 @@ namespace eval ::celab::celab_rostage_1 {
 #-----------------------------------------------------------------------
 # draw: the x1 ring stage. NMOS nf=2 (columns VSS|n1|Y, gates EN A) and
 #       PMOS nf=2 (columns VDD|Y|VDD) in one column pair; gates joined by
-#       GatPoly through the band. The PMOS contacts are T(pcont_short_h)
+#       GatPoly through the band. The PMOS contacts are T(cont_2cut_h)
 #       tall (diffcov), centred, so the band reaches up to y 2.37: the Y
 #       wire comes down the middle and jogs right one Metal1 space above
 #       the n1 contact to the NMOS output column; the A pin pad lies above
@@ -34,8 +34,8 @@ proc ::celab::celab_rostage_1::draw {} {
     set p  $T(pc_pad)
     set sp $T(m1_space)
     set dev [list l $l nf 2 conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
-    # PMOS contact coverage: T(pcont_short_h) of the full contact span
-    set pcov [expr {100.0 * $T(pcont_short_h) / ($T(pmos_w) - 2 * $e)}]
+    # PMOS contact coverage: T(cont_2cut_h) of the full contact span
+    set pcov [expr {100.0 * $T(cont_2cut_h) / ($T(pmos_w) - 2 * $e)}]
     # Activ of both devices: contact, gate, contact, gate, contact, centred
     set len [expr {2 * $e + 3 * $c + 4 * $s + 2 * $l}]
     set ax1 [um [expr {($w - $len) / 2.0}]]
@@ -55,7 +55,7 @@ proc ::celab::celab_rostage_1::draw {} {
     # the generator's contact Metal1: NMOS Activ inset e; PMOS the short
     # span centred on the Activ; Metal1 past the cuts' sides by me
     set nmt [expr {$ny2 - $e}]
-    set pmb [um [expr {($py1 + $py2 - $T(pcont_short_h)) / 2.0}]]
+    set pmb [um [expr {($py1 + $py2 - $T(cont_2cut_h)) / 2.0}]]
     set m1x $me
     rect m1 [expr {$c0 - $m1x}] $T(vss_y) [expr {$c0 + $c + $m1x}] $nmt
     foreach x [list $c0 $c2] { rect m1 [expr {$x - $m1x}] $pmb [expr {$x + $c + $m1x}] $T(vdd_y) }

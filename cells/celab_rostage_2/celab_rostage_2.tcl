@@ -15,7 +15,7 @@ namespace eval ::celab::celab_rostage_2 {
 # draw: the double-drive ring stage.
 #   NMOS nf=4 with one centred cut per column (T(ncont_short_h)): n1 joined
 #   by a strap above the VSS contact (left) and one below the Y contact
-#   (right). PMOS nf=4 with short centred contacts (T(pcont_short_h)): the
+#   (right). PMOS nf=4 with short centred contacts (T(cont_2cut_h)): the
 #   Y columns joined by a strap under the middle VDD contact, the Y wire
 #   straight down to the NMOS Y contact. EN pad between the EN fingers, A
 #   pad outside the right A finger, Y pin on the Y wire between them.
@@ -53,7 +53,7 @@ proc ::celab::celab_rostage_2::draw {} {
     set py2 $T(pdiff_y2);  set py1 [expr {$py2 - $T(pmos_w)}]
     # the devices: short centred contacts (diffcov) on both rows
     set ncov [expr {100.0 * $T(ncont_short_h) / ($T(nmos_w) - 2 * $e)}]
-    set pcov [expr {100.0 * $T(pcont_short_h) / ($T(pmos_w) - 2 * $e)}]
+    set pcov [expr {100.0 * $T(cont_2cut_h) / ($T(pmos_w) - 2 * $e)}]
     set dev [list l $l nf $ng conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
     magic::gencell sg13g2::sg13_lv_nmos MN w $T(nmos_w) {*}$dev diffcov $ncov
     place MN $ax1 $ny1
@@ -63,7 +63,7 @@ proc ::celab::celab_rostage_2::draw {} {
     # the generator's contact Metal1 spans (centred on each Activ)
     set ncb [um [expr {($ny1 + $ny2 - $T(ncont_short_h)) / 2.0}]]
     set nct [expr {$ncb + $T(ncont_short_h)}]
-    set pcb [um [expr {($py1 + $py2 - $T(pcont_short_h)) / 2.0}]]
+    set pcb [um [expr {($py1 + $py2 - $T(cont_2cut_h)) / 2.0}]]
     # --- NMOS ---------------------------------------------------------
     # VSS (c1) down to the rail
     rect m1 [expr {$c1 - $me}] $T(vss_y) [expr {$c1 + $c + $me}] $nct
@@ -85,7 +85,7 @@ proc ::celab::celab_rostage_2::draw {} {
     set ys2 [expr {$pcb - $ms}]
     set ys1 [expr {$ys2 - $T(m1_w)}]
     rect m1 [expr {$c1 - $me}] $ys1 [expr {$c3 + $c + $me}] $ys2
-    foreach x [list $c1 $c3] { rect m1 [expr {$x - $me}] $ys1 [expr {$x + $c + $me}] [expr {$pcb + $T(pcont_short_h)}] }
+    foreach x [list $c1 $c3] { rect m1 [expr {$x - $me}] $ys1 [expr {$x + $c + $me}] [expr {$pcb + $T(cont_2cut_h)}] }
     # Y wire down the c3 column through the band to the NMOS contact
     rect m1 [expr {$c3 - $me}] $ncb [expr {$c3 + $c + $me}] $ys2
     pin Y [expr {$c3 - $me}] $T(pin_y1) [expr {$c3 + $c + $me}] $T(pin_y2) output

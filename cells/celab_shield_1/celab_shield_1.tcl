@@ -5,8 +5,10 @@
 # Y = !((A | B) & N1), gate columns in the order A B N1 B A:
 #   PMOS  VDD -A- N1 -B- VDD -N1- Y -B- P4 -A- VDD    (one unbroken Activ)
 #   NMOS  VSS -A- N2 -B- N1 | Y -N1- N3 -B- VSS -A- N3 (Activ broken once)
-# Metal1 carries N1, Y and the pins; Metal2 joins the two A gates, the two B
-# gates and the two N3 columns.
+# The ten transistors are the kit's device generators: NAND and OAI each one
+# sg13_lv_nmos and one sg13_lv_pmos gencell (nf=2 / nf=3, separate gates), so
+# N2 and P4 carry contacts too. Metal1 carries N1, Y and the pins; Metal2
+# joins the two A gates, the two B gates and the two N3 columns.
 
 namespace eval ::celab::celab_shield_1 {
     variable sites 8            ;# width in sites (kit sg13g2_xnor2_1: 8)
@@ -41,81 +43,77 @@ proc ::celab::celab_shield_1::draw {} {
     # pad Metal1 top: past the via endcap and tall enough for M1.d
     set padw [expr {$c + 2 * $me}]
     set padt [expr {max($vcy + $half + $T(via1_m1_enc), $padb + ceil($T(m1_area) / $padw / $T(grid)) * $T(grid))}]
-    set nmt  [expr {$padb - $ms}]                       ;# short NMOS column Metal1 top
     set hy1  [expr {$padt + $ms}]                       ;# band strap (N1, Y) bottom
     set hy2  [expr {$hy1 + $T(m1_w)}]                   ;# band strap top
-    set pvy1 [expr {$hy2 + $ms + $me}]                  ;# VDD PMOS contacts start
 
-    #--- columns, left to right (x of the left edge)
+    #--- columns, left to right (x of the left edge); each group of gates
+    #    is one generator device, whose fingers are contact-gate-contact
+    #    at a fixed pitch
+    set pitch [expr {$c + 2 * $gs + $l}]
     set ax1 $T(activ_x_margin)
-    set d0  [expr {$ax1 + $e}]
+    set d0  [expr {$ax1 + $e}]                          ;# P: VDD, N: VSS
     set g1  [expr {$d0 + $c + $gs}]                     ;# A (NAND)
-    set d1  [expr {$g1 + $l + $gs}]                     ;# P: N1
-    # B pad left of its gate, a poly space right of gate A
+    set d1  [expr {$d0 + $pitch}]                       ;# P: N1, N: N2
+    set g2  [expr {$g1 + $pitch}]                       ;# B (NAND)
+    set n1  [expr {$d1 + $pitch}]                       ;# P: VDD, N: N1
+    set n1a [expr {$n1 + $c + $e}]                      ;# NAND Activ right edge
+    # B pad left of its gate, a poly space right of gate A; its Metal1 runs
+    # from a space past the A pad to a space before the N1 column
     set bpx [expr {$g1 + $l + $T(poly_space)}]
     set bcx [expr {$bpx + $pe}]
-    set n1  [expr {$bcx + $c + $me + $ms}]              ;# N: N1 column, a Metal1 space past the B pad
-    set g2  [expr {$n1 - $gs - $l}]                     ;# B (NAND)
-    set n1a [expr {$n1 + $c + $e}]                      ;# NMOS NAND Activ right edge
     # N1 gate pad right of the N1 column, a poly space from gate B
     set npx [expr {$g2 + $l + $T(poly_space)}]
     set ncx [expr {$npx + $pe}]
-    set yc  [expr {$ncx + $c + $me + $ms}]              ;# N: Y column, a Metal1 space past the N1 pad
-    set ya  [expr {$yc - $e}]                           ;# NMOS OAI Activ left edge
+    set yc  [expr {$ncx + $c + $me + $ms}]              ;# P: VDD, N: Y (OAI left column)
+    set ya  [expr {$yc - $e}]                           ;# OAI Activ left edge
     if {$ya - $n1a < $T(activ_space)} { error "celab_shield_1: Activ break below Act.b" }
     set g3  [expr {$yc + $c + $gs}]                     ;# N1 gate
-    set d3  [expr {$g3 + $l + $gs}]                     ;# P: Y, N: N3
-    set g4  [expr {$d3 + $c + $gs}]                     ;# B (OAI)
-    set d4  [expr {$g4 + $l + $gs}]                     ;# P: P4 (no contact), N: VSS
-    set g5  [expr {$d4 + $c + $gs}]                     ;# A (OAI)
-    set d5  [expr {$g5 + $l + $gs}]                     ;# P: VDD, N: N3
+    set d3  [expr {$yc + $pitch}]                       ;# P: Y, N: N3
+    set g4  [expr {$g3 + $pitch}]                       ;# B (OAI)
+    set d4  [expr {$d3 + $pitch}]                       ;# P: P4, N: VSS
+    set g5  [expr {$g4 + $pitch}]                       ;# A (OAI)
+    set d5  [expr {$d4 + $pitch}]                       ;# P: VDD, N: N3
     set ax2 [expr {$d5 + $c + $e}]
     if {$ax2 > $w - $T(activ_x_margin)} { error "celab_shield_1: does not fit in $sites sites" }
-    # PMOS VDD contact in the wide Activ between gate B and the N1 gate
-    set d2  [expr {($g2 + $l + $g3 - $c) / 2.0}]
 
-    #--- Activ and gates
-    rect ndiff $ax1 $ny1 $n1a $ny2
-    rect ndiff $ya  $ny1 $ax2 $ny2
-    rect pdiff $ax1 $py1 $ax2 $py2
-    foreach g [list $g1 $g2] { gate nmos $g $l $ny1 $ny2 }
-    foreach g [list $g3 $g4 $g5] { gate nmos $g $l $ny1 $ny2 }
-    foreach g [list $g1 $g2 $g3 $g4 $g5] { gate pmos $g $l $py1 $py2 }
+    #--- the devices: NAND (A, B) and OAI (N1, B, A), each an NMOS and a
+    #    PMOS gencell; contacts two cuts tall, centred (diffcov), so that
+    #    the pads and straps of the band clear them
+    set dev [list l $l conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    set ncov [expr {100.0 * $T(cont_2cut_h) / ($T(nmos_w) - 2 * $e)}]
+    set pcov [expr {100.0 * $T(cont_2cut_h) / ($T(pmos_w) - 2 * $e)}]
+    foreach {name nf x} [list A 2 $ax1 O 3 $ya] {
+        magic::gencell sg13g2::sg13_lv_nmos MN$name w $T(nmos_w) nf $nf {*}$dev diffcov $ncov
+        place MN$name $x $ny1
+        magic::gencell sg13g2::sg13_lv_pmos MP$name w $T(pmos_w) nf $nf {*}$dev diffcov $pcov
+        place MP$name $x $py1
+    }
     foreach g [list $g1 $g2 $g3 $g4 $g5] { rect poly $g $ny2 [expr {$g + $l}] $py1 }
+    # the generator's contact spans
+    set ncb [um [expr {($ny1 + $ny2 - $T(cont_2cut_h)) / 2.0}]]
+    set nct [expr {$ncb + $T(cont_2cut_h)}]
+    set pcb [um [expr {($py1 + $py2 - $T(cont_2cut_h)) / 2.0}]]
+    set pct [expr {$pcb + $T(cont_2cut_h)}]
+    if {$nct + $ms > $padb + $T(grid) / 2.0} { error "celab_shield_1: NMOS contacts reach the pad row" }
+    if {$hy2 + $ms > $pcb + $T(grid) / 2.0} { error "celab_shield_1: PMOS contacts reach the band strap" }
 
-    #--- NMOS contacts
-    set nc1 [expr {$ny1 + $e}]
-    set nc2 [expr {$ny2 - $e}]
-    set nsh [expr {$nmt - $me}]                         ;# top of a short column's contacts
-    foreach x [list $d0 $d4] {                          ;# VSS
-        dcont ndc $x $nc1 $nsh
-        rect m1 $x $T(vss_y) [expr {$x + $c}] $nsh
-    }
-    foreach x [list $d3 $d5] { dcont ndc $x $nc1 $nsh } ;# N3
-    dcont ndc $n1 $nc1 $nc2                             ;# N1
-    dcont ndc $yc $nc1 $nc2                             ;# Y
-
-    #--- PMOS contacts
-    set pc2 [expr {$py2 - $e}]
-    foreach x [list $d0 $d2 $d5] {                      ;# VDD
-        dcont pdc $x $pvy1 $pc2
-        rect m1 $x $pvy1 [expr {$x + $c}] $T(vdd_y)
-    }
-    dcont pdc $d1 [expr {$py1 + $e}] $pc2               ;# N1
-    dcont pdc $d3 [expr {$py1 + $e}] $pc2               ;# Y
+    #--- NMOS: VSS columns to the rail
+    foreach x [list $d0 $d4] { rect m1 $x $T(vss_y) [expr {$x + $c}] $nct }
+    #--- PMOS: VDD columns to the rail
+    foreach x [list $d0 $n1 $yc $d5] { rect m1 $x $pcb [expr {$x + $c}] $T(vdd_y) }
 
     #--- N1: PMOS d1 -> band strap -> NMOS column -> N1 gate pad
     rect m1 $d1 $hy1 [expr {$n1 + $c}] $hy2
-    rect m1 $d1 $hy1 [expr {$d1 + $c}] $py2
-    rect m1 $n1 $nc2 [expr {$n1 + $c}] $hy2
+    rect m1 $d1 $hy1 [expr {$d1 + $c}] $pct
+    rect m1 $n1 $ncb [expr {$n1 + $c}] $hy2
     rect poly $npx [expr {$pcy - $pe}] [expr {$g3 + $l}] [expr {$pcy + $c + $pe}]
     rect pc $ncx $pcy [expr {$ncx + $c}] [expr {$pcy + $c}]
     rect m1 $n1 $pcy [expr {$ncx + $c + $me}] [expr {$pcy + $c}]
 
     #--- Y: NMOS column -> band strap -> PMOS d3 (output pin on the PMOS side)
-    rect m1 $yc $nc2 [expr {$yc + $c}] $hy2
+    rect m1 $yc $ncb [expr {$yc + $c}] $hy2
     rect m1 $yc $hy1 [expr {$d3 + $c}] $hy2
-    rect m1 $d3 $hy1 [expr {$d3 + $c}] [expr {$py2 - $e + $me}]
+    rect m1 $d3 $hy1 [expr {$d3 + $c}] $pct
 
     #--- input pads: A and B on the NAND gates (pins), B and A on the OAI
     #    gates; each pad carries a Via1 for the Metal2 joins
@@ -128,6 +126,11 @@ proc ::celab::celab_shield_1::draw {} {
         rect pc $cx $pcy [expr {$cx + $c}] [expr {$pcy + $c}]
         set x1 [expr {$cx - $me}]
         set x2 [expr {$cx + $c + $me}]
+        if {$name eq "B"} {                             ;# between the A pad and the N1 column
+            set x1 [expr {$apx + $pe + $c + $me + $ms}]
+            set x2 [expr {$n1 - $ms}]
+            if {$x1 > $cx || $x2 < $cx + $c || ($x2 - $x1) * ($padt - $padb) < $T(m1_area)} { error "celab_shield_1: no room for the B pad" }
+        }
         if {$name ne "-"} {
             pin $name $x1 $padb $x2 $padt input
         } else {
@@ -160,6 +163,6 @@ proc ::celab::celab_shield_1::draw {} {
 
     #--- output pin on the PMOS Y column
     # (height rounded so that the label at the pin centre lies on the grid)
-    set ytop [expr {$hy1 + 2 * [um [expr {($py2 - $e + $me - $hy1) / 2.0}]]}]
-    pin Y $d3 $hy1 [expr {$d3 + $c}] $ytop output
+    set ytop [expr {$hy1 + 2 * [um [expr {($pct - $hy1) / 2.0}]]}]
+    pin Y [expr {$d3 - $me}] $hy1 [expr {$d3 + $c + $me}] $ytop output
 }

@@ -12,7 +12,8 @@
 #   lvs_contact  the first NMOS diffusion contact column drawn without its
 #                cuts (only when the generator calls dcont ndc)
 #   lvs_width    the first NMOS device generator cell made 0.10 um narrower
-#                than the generator asks (only when it calls magic::gencell)
+#                than the generator asks, centred where the asked one would be
+#                (only when it calls magic::gencell)
 #   pin_missing  the first signal pin drawn as Metal1 without its label (only
 #                when the cell has signal pins)
 #   and named cases of single cells (edge_pin, swap_ca, swap_set_reset, cut_cross)
@@ -115,15 +116,21 @@ proc ::celab::util::dcont {type x y1 y2} {
 }]" [dict create cell $cell grade fail check lvs reason "LVS"]]
     }
     if {[regexp {magic::gencell\s+sg13g2::sg13_lv_nmos} $ref]} {
-        dict set c lvs_width [list "$ref\n$head: the first NMOS generated 0.10 um narrower than asked\n[string map [list @C@ $cell] {
-namespace eval ::celab::case { variable narrow 1 }
+        dict set c lvs_width [list "$ref\n$head: the first NMOS generated 0.10 um narrower than asked, its Activ centred where the asked one would be (so that contacts the generator centres stay where the wiring expects them)\n[string map [list @C@ $cell] {
+namespace eval ::celab::case { variable narrow 1; variable inst "" }
 rename ::magic::gencell ::celab::case::gencell_ref
 proc ::magic::gencell {gen inst args} {
     if {[string match *sg13_lv_nmos $gen] && $::celab::case::narrow && [dict exists $args w]} {
         set ::celab::case::narrow 0
+        set ::celab::case::inst $inst
         dict set args w [expr {[dict get $args w] - 0.10}]
     }
     ::celab::case::gencell_ref $gen $inst {*}$args
+}
+rename ::celab::util::place ::celab::case::place_ref
+proc ::celab::util::place {inst x y {orient N}} {
+    if {$inst eq $::celab::case::inst} { set y [expr {$y + 0.05}] }
+    ::celab::case::place_ref $inst $x $y $orient
 }
 }]" [dict create cell $cell grade fail check lvs reason "LVS"]]
     }

@@ -2,7 +2,9 @@
 # Y = !(EN & A): a 2-input NAND whose EN input holds a ring stopped (EN=0 forces
 # Y=1) and whose A input carries the ring signal. Series NMOS stack: EN next to
 # VSS, A next to the output Y (the fast, output-side transistor). Two parallel
-# PMOS share the output contact between their gates.
+# PMOS share the output contact between their gates. Both pairs are the kit's
+# device generators (magic::gencell sg13g2::sg13_lv_nmos / sg13_lv_pmos, nf=2
+# with separate gates); celab::util draws the template frame.
 
 namespace eval ::celab::celab_rostage_1 {
     variable sites $::celab::T(rostage1_sites)  ;# width in sites
@@ -10,9 +12,13 @@ namespace eval ::celab::celab_rostage_1 {
 }
 
 #-----------------------------------------------------------------------
-# draw: the x1 ring stage. One row of two gates (EN left, A right) over
-#       both devices; contact columns VSS|-|Y on the NMOS, VDD|Y|VDD on the
-#       PMOS; input pins in the band between the devices, Y between them.
+# draw: the x1 ring stage. NMOS nf=2 (columns VSS|n1|Y, gates EN A) and
+#       PMOS nf=2 (columns VDD|Y|VDD) in one column pair; gates joined by
+#       GatPoly through the band. The PMOS contacts are T(cont_2cut_h)
+#       tall (diffcov), centred, so the band reaches up to y 2.37: the Y
+#       wire comes down the middle and jogs right one Metal1 space above
+#       the n1 contact to the NMOS output column; the A pin pad lies above
+#       the jog, right of the Y wire; EN pad left of its gate in the pin band.
 # result: none (the cell is left open in Magic for celab::util::finish)
 #-----------------------------------------------------------------------
 proc ::celab::celab_rostage_1::draw {} {
@@ -26,52 +32,54 @@ proc ::celab::celab_rostage_1::draw {} {
     set l  $T(gate_l)
     set me $T(m1_end_enc)
     set p  $T(pc_pad)
-    # diffusion: contact, gate, contact, gate, contact; centred in the cell
+    set sp $T(m1_space)
+    set dev [list l $l nf 2 conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    # PMOS contact coverage: T(cont_2cut_h) of the full contact span
+    set pcov [expr {100.0 * $T(cont_2cut_h) / ($T(pmos_w) - 2 * $e)}]
+    # Activ of both devices: contact, gate, contact, gate, contact, centred
     set len [expr {2 * $e + 3 * $c + 4 * $s + 2 * $l}]
     set ax1 [um [expr {($w - $len) / 2.0}]]
-    set ax2 [expr {$ax1 + $len}]
+    set ny1 $T(rostage1_ndiff_y1);  set ny2 [expr {$ny1 + $T(nmos_w)}]
+    set py2 $T(pdiff_y2);  set py1 [expr {$py2 - $T(pmos_w)}]
+    magic::gencell sg13g2::sg13_lv_nmos MN w $T(nmos_w) {*}$dev
+    place MN $ax1 $ny1
+    magic::gencell sg13g2::sg13_lv_pmos MP w $T(pmos_w) {*}$dev diffcov $pcov
+    place MP $ax1 $py1
+    # column and gate positions (left edges) as the generator draws them
     set c0 [expr {$ax1 + $e}]
     set g0 [expr {$c0 + $c + $s}]
     set c1 [expr {$g0 + $l + $s}]
     set g1 [expr {$c1 + $c + $s}]
     set c2 [expr {$g1 + $l + $s}]
-    set ny1 $T(ndiff_y1);  set ny2 [expr {$ny1 + $T(nmos_w)}]
-    set py2 $T(pdiff_y2);  set py1 [expr {$py2 - $T(pmos_w)}]
-    rect ndiff $ax1 $ny1 $ax2 $ny2
-    rect pdiff $ax1 $py1 $ax2 $py2
-    foreach g [list $g0 $g1] {
-        gate nmos $g $l $ny1 $ny2
-        gate pmos $g $l $py1 $py2
-        rect poly $g $ny2 [expr {$g + $l}] $py1   ;# gate column through the band
-    }
-    # NMOS Metal1 ends a Metal1 space below the input pins
-    set nmt [expr {$T(pin_y1) - $T(m1_space)}]
-    set nct [expr {$nmt - $me}]
-    # VSS: left NMOS column down to the rail
-    dcont ndc $c0 [expr {$ny1 + $e}] $nct
-    rect m1 $c0 $T(vss_y) [expr {$c0 + $c}] $nmt
-    # VDD: outer PMOS columns up to the rail
-    foreach x [list $c0 $c2] {
-        dcont pdc $x [expr {$py1 + $e}] [expr {$py2 - $e}]
-        rect m1 $x [expr {$py1 + $e - $me}] [expr {$x + $c}] $T(vdd_y)
-    }
-    # Y: middle PMOS column and right NMOS column, joined by a vertical
-    # wire between the input pins and a strap just below them
-    dcont pdc $c1 [expr {$py1 + $e}] [expr {$py2 - $e}]
-    dcont ndc $c2 [expr {$ny1 + $e}] $nct
-    set yx [expr {$c1 + $c / 2.0}]
-    set hw [expr {$T(m1_wire) / 2.0}]
-    set sy [expr {$nmt - $hw}]
-    wire $yx $sy $yx [expr {$py1 + $e}] $T(m1_wire)
-    rect m1 [expr {$yx - $hw}] [expr {$nmt - $T(m1_wire)}] [expr {$c2 + $c}] $nmt
-    pin Y [expr {$yx - $hw}] $T(pin_y1) [expr {$yx + $hw}] $T(pin_y2) output
-    # inputs: GatPoly pads beside the gates, on the outside, contact centred
-    # in the pin band
+    foreach g [list $g0 $g1] { rect poly $g $ny2 [expr {$g + $l}] $py1 }
+    # the generator's contact Metal1: NMOS Activ inset e; PMOS the short
+    # span centred on the Activ; Metal1 past the cuts' sides by me
+    set nmt [expr {$ny2 - $e}]
+    set pmb [um [expr {($py1 + $py2 - $T(cont_2cut_h)) / 2.0}]]
+    set m1x $me
+    rect m1 [expr {$c0 - $m1x}] $T(vss_y) [expr {$c0 + $c + $m1x}] $nmt
+    foreach x [list $c0 $c2] { rect m1 [expr {$x - $m1x}] $pmb [expr {$x + $c + $m1x}] $T(vdd_y) }
+    # A pad: right of gate A, contact Cnt.e below the PMOS Activ; the pin
+    # runs from the contact up to a Metal1 space below the PMOS contacts
+    set pcy [expr {$py1 - $T(cont_poly_act) - $c - $T(cont_poly_enc)}]
+    set m [pcont [expr {$g1 + $l}] $pcy]
+    set ay1 [lindex $m 1]
+    set ay2 [expr {$pmb - $sp}]
+    set ax2 [expr {$w - $T(activ_x_margin)}]
+    set ym [expr {$c1 + $c + $m1x}]          ;# right edge of the Y descent
+    pin A [expr {$ym + $sp}] $ay1 $ax2 $ay2 input
+    # Y: middle PMOS column down to a jog one space above the n1 contact,
+    # right to the NMOS output column
+    set jy1 [expr {$nmt + $sp}]
+    set jy2 [expr {$ay1 - $sp}]
+    rect m1 [expr {$c1 - $m1x}] $jy1 $ym $pmb
+    rect m1 [expr {$c1 - $m1x}] $jy1 [expr {$c2 + $c + $m1x}] $jy2
+    rect m1 [expr {$c2 - $m1x}] [expr {$ny1 + $e}] [expr {$c2 + $c + $m1x}] $jy2
+    pin Y [expr {$c1 - $m1x}] $T(pin_y1) $ym $T(pin_y2) output
+    # EN pad: left of gate EN, in the pin band
     set pcy [expr {($T(pin_y1) + $T(pin_y2) - $c) / 2.0 - $T(cont_poly_enc)}]
     set m [pcont [expr {$g0 - $p}] $pcy]
     pin EN [lindex $m 0] $T(pin_y1) [lindex $m 2] $T(pin_y2) input
-    set m [pcont [expr {$g1 + $l}] $pcy]
-    pin A [lindex $m 0] $T(pin_y1) [lindex $m 2] $T(pin_y2) input
 }
 
 # ----------------------------------------------------------------------

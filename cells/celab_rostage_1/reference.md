@@ -52,12 +52,28 @@ swapped fails KLayout LVS, and it failed netgen in the same test too.)
   rails; `finish` adds the kit-style pSD strips. Do not draw these yourself.
 - Every number in the draw proc comes from `tech/celab.tcl` (`T(...)`): this
   cell derives all x positions from contact size, contact-to-gate spacing,
-  Activ enclosure and gate length, and centres the device row in the cell.
-- Input pins are Metal1 pads in the band between the NMOS and PMOS rows,
-  `T(pin_y1)`..`T(pin_y2)` (y 1.47..1.90), as the kit's. Metal1 of the NMOS
-  contact columns ends one Metal1 space (`T(m1_space)`) below that band.
-- Gate poly pads sit on the *outside* of the gates so that the `Y` wire can
-  run straight down between the two input pins.
+  Activ enclosure and gate length (as the generator spaces its fingers), and
+  centres the device row in the cell.
+- The four transistors are the kit's device generators: one
+  `sg13g2::sg13_lv_nmos` and one `sg13g2::sg13_lv_pmos`, each `nf 2
+  conn_gates 0` (two fingers with separate gates sharing the middle
+  diffusion: the series stack on the NMOS side, two parallel devices on the
+  PMOS side), `viasrc/viadrn/viagate 0`, `topc 0 botc 0`, `doports 0`;
+  `celab::util::place` puts their Activ at the x of the centred row, NMOS
+  Activ bottom `T(rostage1_ndiff_y1)` (y 0.57), PMOS Activ top
+  `T(pdiff_y2)`. The gates are joined through the band in GatPoly.
+- The generator contacts every diffusion column, the stack node `n1` too:
+  NMOS columns `VSS | n1 | Y` all carry cuts and Metal1 up to y 1.24.
+  The PMOS is drawn with `diffcov` so that its contacts span only
+  `T(cont_2cut_h)` = 0.50 um (two cuts) centred on the Activ, y 2.37..2.87
+  instead of 2.13..3.11: that frees the band up to y 2.19 for Metal1.
+- `Y` comes down the middle PMOS column, jogs right one Metal1 space above
+  the `n1` contact (y 1.42..1.58) and goes down the right NMOS column.
+- Pins, every one 0.43 um tall (a Via1 with its enclosure fits on each):
+  `EN` x 0.36..0.62, y 1.47..1.90 (`T(pin_y1)`..`T(pin_y2)`), left of its
+  gate; `Y` x 0.83..1.09, y 1.47..1.90 on the middle wire; `A` x 1.27..1.80,
+  y 1.76..2.19, right of its gate, between the `Y` jog and the short PMOS
+  contacts (measured on build/gds/celab_rostage_1.gds, pin layer 8/2).
 
 ## What the grader checks
 
@@ -73,31 +89,3 @@ swapped fails KLayout LVS, and it failed netgen in the same test too.)
    Verilog model `celab_rostage_1.v`.
 7. Area: **target ≤ 4 sites** (1.92 × 3.78 um, as `sg13g2_nand2_1`).
 
-## Measured status (this layout, 4 sites)
-
-| check | command | result |
-|---|---|---|
-| sites | `bin/celab check` | 4 (7.26 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_rostage_1 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_rostage_1 4 pass` |
-| abutment | `checks/abut.py celab_rostage_1` | `ABUT celab_rostage_1 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 4 vectors, 8 transitions, typ and slow |
-
-Files: `celab_rostage_1.tcl` (generator), `celab_rostage_1.cdl` (reference
-schematic), `celab_rostage_1.v` (Verilog model, kit style).
-
-## Why the devices are painted, not placed with the kit's generator
-
-A version placing two nf=2 `sg13g2::sg13_lv_nmos`/`sg13_lv_pmos` gencells was drawn
-(4 sites, DRC 0, both LVS engines match, template, sim and abutment pass; delay A->Y
-0.4132 ns against 0.4131 ns painted, typ). It cannot be routed: the generator puts a
-contact and Metal1 on the stack's middle node, the output wire has to jog above it,
-and the A pin pad left between that jog and the VDD strap is 0.19 um tall, less than
-the 0.21 um a Via1 needs (V1.a 0.19 + 2 x V1.c 0.01). OpenROAD's detailed router stops
-on it in the block (`[ERROR DRT-0073] No access point for ro0/A (celab_rostage_1)`,
-tests/flow.test). The painted stack has no middle-node contact and keeps the pad
-1.47..1.90 um. The gencell version is kept as a student answer in
-`tests/cases/forms/celab_rostage_1/answer.tcl` (it grades pass: the grade does not
-route a block).
