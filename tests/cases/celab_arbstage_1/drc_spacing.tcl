@@ -6,9 +6,15 @@
 # both outputs are non-inverting.  muxB is the mirror image of muxA with the
 # data inputs exchanged, hence the path A->XA is the mirror of B->XB and
 # B->XA the mirror of A->XB for either challenge.
-#   NMOS (each mux)  VSS -CN- n1 -D0- Z -D1- n2 -C- VSS      (no Activ break)
+#   NMOS (each mux)  VSS -CN- n1 -D0- Z -D1- n2 -C- VSS
 #   PMOS (each mux)  m -CN- VDD -D0- m -D1- Z -C- m          (m: Metal2 strap)
-# The PMOS Activ is broken between a mux's m node and its neighbours' VDD.
+# The PMOS Activ is broken between a mux's m node and its neighbours' VDD,
+# and the NMOS Activ there too (each side of a break has its own VSS
+# contact). Every transistor is a kit device generator (magic::gencell
+# sg13_lv_nmos / sg13_lv_pmos, one gate each, placed at its gate column):
+# where two gates are a contact apart their end contacts coincide or overlap
+# and merge, so each run of gates is one diffusion as before, with the
+# series nodes n1 and n2 contacted too.
 # Gate contacts sit in one row between the devices; A rises to a Metal2
 # track over the PMOS row, B and CN drop to Metal2 tracks over the NMOS row,
 # C runs in GatPoly across the four C gates in the middle.
@@ -50,7 +56,7 @@ proc ::celab::celab_arbstage_1::draw {} {
     variable sites
     variable W
     upvar #0 ::celab::T T
-    namespace import -force ::celab::util::gate ::celab::util::via1 ::celab::util::pin
+    namespace import -force ::celab::util::via1 ::celab::util::pin ::celab::util::place
     set W [::celab::util::begin celab_arbstage_1 $sites 1]
     set e  $T(cont_activ_enc)
     set c  $T(cont)
@@ -71,7 +77,6 @@ proc ::celab::celab_arbstage_1::draw {} {
     set padb [expr {$vcy - $half - $T(via1_m1_enc)}]
     set padw [expr {$c + 2 * $me}]
     set padt [expr {max($vcy + $half + $T(via1_m1_enc), $padb + ceil($T(m1_area) / $padw / $T(grid)) * $T(grid))}]
-    set nmt  [expr {$padb - $ms}]                   ;# short NMOS columns: Metal1 top
     set hy1  [expr {$padt + $ms}]                   ;# Z strap
     set hy2  [expr {$hy1 + $T(m1_w)}]
     set pvy1 [expr {$hy2 + $ms + $me}]              ;# short PMOS columns: first contact
@@ -98,7 +103,6 @@ proc ::celab::celab_arbstage_1::draw {} {
     set pa2  [expr {$pa1 + $T(activ_space)}]
     set xm0  [expr {$pa2 + $e}]                      ;# PMOS m
     set g1   [expr {$xm0 + $c + $gs}]                ;# CN
-    set xs0  [expr {($g0 + $l + $g1 - $c) / 2.0}]    ;# NMOS VSS (shared with the inverter)
     set x1   [expr {$g1 + $l + $gs}]                 ;# PMOS VDD, NMOS n1
     # D0 pad left of its gate, a poly space right of gate CN
     set g2   [expr {max($x1 + $c + $gs, $g1 + $ps + $pad_off + $p)}]  ;# D0 (A on side 0)
@@ -113,13 +117,12 @@ proc ::celab::celab_arbstage_1::draw {} {
     set pb2  [expr {$pb1 + $T(activ_space)}]
     set xv1  [expr {$pb2 + $e}]                      ;# PMOS VDD of the C inverter
     set g5   [expr {$xv1 + $c + $gs}]                ;# C (inverter)
-    set xs1  [expr {($g4 + $l + $g5 - $c) / 2.0}]    ;# NMOS VSS
     set xcn  [expr {$g5 + $l + $gs}]                 ;# CN column (centre)
     set need [expr {2 * ($xcn + $c / 2.0)}]
     if {$need > $W} { error "celab_arbstage_1: needs [format %.3f $need] um, $sites sites give $W" }
     # centre the drawing: shift every left-half x by the slack / 2 (on grid)
     set sh [::celab::util::um [expr {floor(($W - $need) / 2.0 / $T(grid)) * $T(grid)}]]
-    foreach v {ax1 xo g0 xv0 pa1 pa2 xm0 g1 xs0 x1 g2 xz g3 xzp d1px g4 xm2 pb1 pb2 xv1 g5 xs1 xcn} {
+    foreach v {ax1 xo g0 xv0 pa1 pa2 xm0 g1 x1 g2 xz g3 xzp d1px g4 xm2 pb1 pb2 xv1 g5 xcn} {
         set $v [expr {[set $v] + $sh}]
     }
     # xcn must now sit on the centre line
@@ -128,11 +131,28 @@ proc ::celab::celab_arbstage_1::draw {} {
     set cnpx [expr {$g1 + $l - $pad_off - $p}]      ;# CN pad left of its gate
     set zpx  [expr {$xo + $c + $ms - $pe + $me}]    ;# Z pad: its Metal1 a space right of the X column
 
+    #--- the devices: one NMOS and one PMOS generator device per gate
+    #    column, contacts two cuts tall and centred (diffcov) so that the
+    #    short VSS/VDD columns and the band straps clear them
+    set dev [list l $l nf 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    set ncov [expr {100.0 * $T(cont_2cut_h) / ($T(nmos_w) - 2 * $e)}]
+    set pcov [expr {100.0 * $T(cont_2cut_h) / ($T(pmos_w) - 2 * $e)}]
+    set k 0
+    foreach side {0 1} {
+        foreach g [list $g0 $g1 $g2 $g3 $g4 $g5] {
+            # Activ left edge: a contact and its spaces left of the gate
+            set ax [expr {$g - $gs - $c - $e}]
+            if {$side} { set ax [expr {$W - $g - $l - $gs - $c - $e}] }
+            magic::gencell sg13g2::sg13_lv_nmos MN$k w $T(nmos_w) {*}$dev diffcov $ncov
+            place MN$k $ax $ny1
+            magic::gencell sg13g2::sg13_lv_pmos MP$k w $T(pmos_w) {*}$dev diffcov $pcov
+            place MP$k $ax $py1
+            incr k
+        }
+    }
+    set nct [::celab::util::um [expr {($ny1 + $ny2 + $T(cont_2cut_h)) / 2.0}]]
+
     #--- centre: CN column with its Metal1 through the band, C strap in GatPoly
-    R 0 ndiff [expr {$xcn - $e}] $ny1 [expr {$W - $xcn + $e}] $ny2
-    R 0 pdiff [expr {$xcn - $e}] $py1 [expr {$W - $xcn + $e}] $py2
-    R 0 ndc $xcn [expr {$ny1 + $e}] [expr {$xcn + $c}] [expr {$ny2 - $e}]
-    R 0 pdc $xcn [expr {$py1 + $e}] [expr {$xcn + $c}] $pc2
     R 0 m1  $xcn [expr {$ny1 + $e - $me}] [expr {$xcn + $c}] [expr {$pc2 + $me}]
     set cnv [expr {$xcn + $c / 2.0}]
     set cy  [expr {($ct1 + $ct2) / 2.0}]
@@ -142,46 +162,32 @@ proc ::celab::celab_arbstage_1::draw {} {
     foreach side {0 1} {
         # nets of this side's mux
         if {$side == 0} { set D0 A; set D1 B; set Xn XA } else { set D0 B; set D1 A; set Xn XB }
-        #--- Activ
-        R $side ndiff $ax1 $ny1 [expr {$xcn - $e}] $ny2
-        R $side pdiff $ax1 $py1 $pa1 $py2
-        R $side pdiff $pa2 $py1 $pb1 $py2
-        R $side pdiff $pb2 $py1 [expr {$xcn - $e}] $py2
-        #--- gates (full columns; the band part joins P and N)
+        #--- gates: the band part joins P and N
         foreach g [list $g0 $g1 $g2 $g3 $g4 $g5] {
             set gx [X $side $g]
             if {$side} { set gx [expr {$gx - $l}] }
-            gate nmos $gx $l $ny1 $ny2
-            gate pmos $gx $l $py1 $py2
             ::celab::util::rect poly $gx $ny2 [expr {$gx + $l}] $py1
         }
         #--- output column X (full height, output pin)
-        R $side ndc $xo [expr {$ny1 + $e}] [expr {$xo + $c}] [expr {$ny2 - $e}]
-        R $side pdc $xo [expr {$py1 + $e}] [expr {$xo + $c}] $pc2
         set xr [R $side m1 $xo [expr {$ny1 + $e - $me}] [expr {$xo + $c}] [expr {$pc2 + $me}]]
         pin $Xn {*}$xr output
-        #--- VSS columns (short) to the rail
-        foreach x [list $xs0 $xs1] {
-            R $side ndc $x [expr {$ny1 + $e}] [expr {$x + $c}] [expr {$nmt - $me}]
-            R $side m1 $x $T(vss_y) [expr {$x + $c}] $nmt
+        #--- VSS columns to the rail: both sides of each Activ break
+        foreach x [list $xv0 $xm0 $xm2 $xv1] {
+            R $side m1 $x $T(vss_y) [expr {$x + $c}] $nct
         }
         #--- VDD columns (short) to the rail
         foreach x [list $xv0 $x1 $xv1] {
-            R $side pdc $x $pvy1 [expr {$x + $c}] $pc2
             R $side m1 $x [expr {$pvy1 - $me}] [expr {$x + $c}] $T(vdd_y)
         }
         #--- m columns (short) with vias, joined by the m track
         foreach x [list $xm0 $xz $xm2] {
-            R $side pdc $x $pvy1 [expr {$x + $c}] $pc2
             R $side m1 $x [expr {$pvy1 - $me}] [expr {$x + $c}] [expr {$pc2 + $me}]
             via1 [X $side [expr {$x + $c / 2.0}]] $mty v h
         }
         R $side m2 [expr {$xm0 + $c / 2.0 - $half - $T(via1_m2_end)}] $mt1 \
                    [expr {$xm2 + $c / 2.0 + $half + $T(via1_m2_end)}] [expr {$mt1 + $m2w}]
         #--- Z: NMOS column and PMOS column joined by the strap, to the inverter gate pad
-        R $side ndc $xz [expr {$ny1 + $e}] [expr {$xz + $c}] [expr {$ny2 - $e}]
         R $side m1 $xz [expr {$ny1 + $e - $me}] [expr {$xz + $c}] $hy2
-        R $side pdc $xzp [expr {$py1 + $e}] [expr {$xzp + $c}] $pc2
         R $side m1 $xzp $hy1 [expr {$xzp + $c}] [expr {$pc2 + $me}]
         set zcx [expr {$zpx + $pe}]
         R $side m1 [expr {$zcx - $me}] $hy1 [expr {$xzp + $c}] $hy2

@@ -76,12 +76,27 @@ gate pair), so `A` and `B` present the same load to the previous stage.
 
 Rows (per mux):
 
-    NMOS  VSS -CN- n1 -D0- Z -D1- n2 -C- VSS      no Activ break
+    NMOS  VSS -CN- n1 -D0- Z -D1- n2 -C- VSS
     PMOS  m -CN- VDD -D0- m -D1- Z -C- m          m: three columns joined in Metal2
 
 The PMOS Activ is broken (Act.b) between each mux's end `m` column and the
-neighbouring VDD columns (output inverter, C inverter); the NMOS row shares
-its VSS columns with both neighbours.
+neighbouring VDD columns (output inverter, C inverter), and the NMOS Activ
+is broken at the same places (0.21 um), each side with its own `VSS`
+contact column to the rail.
+
+Devices: all 24 transistors are the kit's device generators, one
+`sg13g2::sg13_lv_nmos` and one `sg13g2::sg13_lv_pmos` per gate column
+(`nf 1`, `viasrc/viadrn/viagate 0`, `topc 0 botc 0`, `doports 0`), placed by
+`celab::util::place` with their Activ a contact and its spaces left of the
+gate (mirrored on the right half). Neighbouring gates one contact apart
+share that contact column: their two devices' end contacts coincide (gate
+pitch 0.51 um: the `Z` column, the centre `CN` column) or overlap by
+0.02 um (pitch 0.53 um, where a gate pad needs the room: the `n1`/VDD and
+`n2`/`Z` columns) and merge into one diffusion and one contact column. The
+series nodes `n1` and `n2`, uncontacted in the painted layout, carry a
+contact (not wired). Both rows are drawn with `diffcov` for contacts two
+cuts tall, centred (`T(cont_2cut_h)` = 0.50 um: NMOS y 0.71..1.21, PMOS
+y 2.37..2.87), clear of the pad row and the `Z` strap row of the band.
 
 Wiring:
 
@@ -179,11 +194,27 @@ Files: `celab_arbstage_1.tcl` (generator), `celab_arbstage_1.cdl`
 Picture: `build/png/celab_arbstage_1.png` (build output, not committed), made with
 `python3 checks/png.py build/gds/celab_arbstage_1.gds celab_arbstage_1 build/png/celab_arbstage_1.png 1200`.
 
-## Devices painted, not placed with the kit's generators (yet)
+## Metal2 kept: no Metal1-only wiring found within 19 sites
 
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: not analysed in this change. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
+Issue 11 asks for the wiring on Metal1 (the horizontal Metal2 tracks block
+the router's vertical Metal2). That was not found within 19 sites, and no
+Metal1-only version was built, so its site count is **not measured**. What
+stands in the way:
 
+- Four nets cross other wiring in each mux: `A` and `B` each reach one gate
+  in both muxes (mirror positions, the full width of the cell), `CN` reaches
+  the `CN` gate of both muxes from the centre column, and the PMOS node `m`
+  joins three columns (left end, middle, right end of the mux) across the
+  PMOS `VDD` column and the PMOS `Z` column.
+- In the band the `Z` path (NMOS `Z` column, PMOS `Z` column, inverter gate
+  pad) runs from one device row to the other inside every mux, so a Metal1
+  track along the band that spans a mux crosses it; above the PMOS contacts
+  every `VDD` column (inverter, `D0`/`CN` pair, `C` inverter) runs up to the
+  rail, below the NMOS contacts every `VSS` column runs down, so the strips
+  beside the rails are cut inside each mux too.
+- `A` and `B` both span both muxes, in opposite order (`D0` of one mux is
+  `D1` of the other), so on one layer they also cross each other; the
+  painted layout already had them on two Metal2 tracks for that reason.
+
+The same crossing argument as in `celab_shield_1/reference.md`, with four
+such nets per mux instead of two; a paper analysis, not an exhaustive search.

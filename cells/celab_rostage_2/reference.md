@@ -31,16 +31,28 @@ Gate order left to right: `EN EN A A`.
   `n1` to `Y`. **`A` is next to the output, `EN` next to `VSS`**, as in
   `celab_rostage_1` and for the same reason: `EN` is static while the ring
   runs, so `n1` sits at VSS and each edge of `A` only moves the output node.
-  The three `n1` columns are joined in Metal1: a strap above the single
-  bottom VSS cut on the left, a strap below the single top `Y` cut on the
-  right.
-- PMOS contact columns: `VDD | EN | Y | EN | VDD | A | Y | A | VDD`. The
-  middle VDD column keeps one cut at the top so that a Metal1 strap joining
-  the two `Y` columns runs under it; the `Y` wire then goes straight down
-  through the band to the NMOS `Y` cut.
+  The two rows are the kit's device generators: one `sg13g2::sg13_lv_nmos`
+  and one `sg13g2::sg13_lv_pmos`, each `nf 4 conn_gates 0` (four fingers,
+  separate gates, shared diffusion), `viasrc/viadrn/viagate 0`, `topc 0
+  botc 0`, `doports 0`, placed by `celab::util::place`. The generator
+  contacts every column, so the NMOS is drawn with `diffcov` giving one
+  centred cut per column (`T(ncont_short_h)` = 0.16 um, y 0.78..0.94) on an
+  Activ lowered to `T(rostage2_ndiff_y1)` (y 0.49..1.23): the three `n1`
+  columns are joined by a Metal1 strap one space above the `VSS` contact on
+  the left (y 1.12..1.28) and one a space below the `Y` contact on the right
+  (y 0.44..0.60, a space above the VSS rail).
+- PMOS contact columns: `VDD | EN | Y | EN | VDD | A | Y | A | VDD`, drawn
+  with `diffcov` for two centred cuts (`T(cont_2cut_h)` = 0.50 um, y
+  2.37..2.87), so a Metal1 strap joining the two `Y` columns runs a space
+  below the middle VDD contact (y 2.03..2.19); the `Y` wire then goes
+  straight down through the band to the NMOS `Y` contact.
 - Inputs: a GatPoly bar in the band joins each input's two fingers; the `EN`
   contact sits between the `EN` fingers, the `A` contact outside the right
-  `A` finger (the `Y` wire passes over the `A` poly bar).
+  `A` finger (the `Y` wire passes over the `A` poly bar). Pins (pin layer
+  8/2 on build/gds/celab_rostage_2.gds): `EN` x 0.80..1.06, `A` x
+  2.29..2.55, both y 1.46..1.85 (between the `n1` strap and the `Y` strap);
+  `Y` x 1.82..2.08, y 1.47..1.90. Every pin has room for a Via1 with its
+  enclosure.
 
 KLayout LVS does not swap series transistors: the CDL names the `A` fingers
 (MN0a/b) between `Y` and `net1`, the `EN` fingers (MN1a/b) between `net1`
@@ -56,7 +68,7 @@ netgen needs `ng=1` lines).
   derived from contact size, contact-to-gate spacing, Activ enclosure and
   gate length, device row centred in the cell. Finger count
   `T(rostage2_fingers)` = 2 (the draw proc is written for 2 and says so).
-- Input pins: Metal1 pads in the band `T(pin_y1)`..`T(pin_y2)`.
+- Input pins: Metal1 pads in the band between the `n1` and `Y` straps.
 
 ## What the grader checks
 
@@ -67,27 +79,4 @@ netgen needs `ng=1` lines).
 5. Abutment with kit cells (`checks/abut.py`).
 6. `tclsh bin/celab sim celab_rostage_2`: extracted netlist vs `celab_rostage_2.v`.
 7. Area: **target ≤ 6 sites** (2.88 × 3.78 um, as `sg13g2_nand2_2`).
-
-## Measured status (this layout, 6 sites)
-
-| check | command | result |
-|---|---|---|
-| sites | `bin/celab check` | 6 (10.89 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_rostage_2 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_rostage_2 6 pass` |
-| abutment | `checks/abut.py celab_rostage_2` | `ABUT celab_rostage_2 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 4 vectors, 8 transitions, typ and slow |
-
-Files: `celab_rostage_2.tcl` (generator), `celab_rostage_2.cdl` (reference
-schematic), `celab_rostage_2.v` (Verilog model, kit style).
-
-## Devices painted, not placed with the kit's generators (yet)
-
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: the painted layout keeps single cuts in the VSS (NMOS) and middle VDD (PMOS) columns so that the n1 and Y straps pass beside them; the generator draws every column fully contacted, which closes those passages. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
 

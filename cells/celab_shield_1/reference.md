@@ -40,14 +40,28 @@ Since `(A | B) & !(A & B)` is `A ^ B`, `Y` is the XNOR. The kit's
 
 ## Layout (8 sites, 3.84 × 3.78 um)
 
-Gate columns, left to right: **A B N1 B A**. With that order the PMOS row is
-one Euler path and needs no Activ break:
+Gate columns, left to right: **A B N1 B A**:
 
-    PMOS  VDD -A- N1 -B- VDD -N1- Y -B- P4 -A- VDD
-    NMOS  VSS -A- N2 -B- N1 | Y -N1- N3 -B- VSS -A- N3
+    PMOS  VDD -A- N1 -B- VDD | VDD -N1- Y -B- P4 -A- VDD
+    NMOS  VSS -A- N2 -B- N1  | Y   -N1- N3 -B- VSS -A- N3
+
+The ten transistors are the kit's device generators, four devices placed by
+`celab::util::place`: the NAND is one `sg13g2::sg13_lv_nmos` and one
+`sg13g2::sg13_lv_pmos` with `nf 2`, the OAI one of each with `nf 3`, all
+`conn_gates 0` (separate gates, shared diffusion), `viasrc/viadrn/viagate 0`,
+`topc 0 botc 0`, `doports 0`. The generator spaces the fingers of a device
+at one pitch (contact, gate, contact: 0.51 um) and contacts every column, so
+`N2` and `P4` carry contacts (not wired) and the PMOS row is two Activs, the
+NAND's and the OAI's, each ending in a `VDD` column (the painted layout had
+one PMOS Activ with one `VDD` contact in a wide gap there). Both rows are
+drawn with `diffcov` so that every contact spans two cuts,
+`T(cont_2cut_h)` = 0.50 um, centred on its Activ (NMOS y 0.71..1.21, PMOS
+y 2.37..2.87): the pad row and the `N1`/`Y` strap row of the band pass
+between them.
 
 The NMOS pull-down graph has four odd nodes (N1, VSS, N3, Y), so it cannot be
-one unbroken Activ strip: it is broken once, between the N1 and Y columns.
+one unbroken Activ strip: it is broken once, between the N1 and Y columns
+(0.23 um, `Act.b` 0.21).
 `N1` and `Y` are both local (each is a short Metal1 path from a PMOS column
 across the band to an NMOS column), which is why the N1 gate sits in the
 middle.
@@ -79,7 +93,14 @@ Wiring:
   enclosure, Metal1 space and GatPoly space (`T(...)`); the draw proc stops
   with an error if the NMOS break falls below `Act.b` or the row does not fit.
 - Pad Metal1 is made tall enough for `M1.d` (0.09 um²) rather than wide, so
-  the pads keep their 0.18 um space to the neighbouring columns.
+  the pads keep their 0.18 um space to the neighbouring columns. The `B` pad
+  sits between gate `A` and the `N1` column, which the generator's pitch
+  puts 0.02 um closer than the painted layout did: its Metal1 runs from a
+  space past the `A` pad to a space before the `N1` column (x 0.75..1.03),
+  which still holds the Via1 and `M1.d`.
+- Pins (merged Metal1 under the label, build/gds/celab_shield_1.gds): `A`
+  x 0.31..0.57 and `B` x 0.75..1.03, both y 1.405..1.755, each carrying its
+  Via1; `Y` x 2.20..2.46, y 1.935..2.865 on the PMOS `Y` column.
 
 ## Template reminder
 
@@ -127,11 +148,38 @@ the kit's NAND stage uses 0.84 um PMOS and 0.64 um NMOS.
 Picture: `build/png/celab_shield_1.png` (build output, not committed), made with
 `python3 checks/png.py build/gds/celab_shield_1.gds celab_shield_1 build/png/celab_shield_1.png 1200`.
 
-## Devices painted, not placed with the kit's generators (yet)
+## Metal2 kept: no Metal1-only wiring found within 8 sites
 
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: internal series nodes (P4 on the PMOS, N2 and N3 on the NMOS) are uncontacted shared diffusion in the painted layout; the generator contacts every finger boundary, and its Activ is unbroken where the painted NMOS breaks once. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
+Issue 11 asks for the cell's wiring on Metal1 (the horizontal Metal2 straps
+block the router's vertical Metal2). With the generator's devices that was
+not found within 8 sites, and no Metal1-only version was built, so its site
+count is **not measured**. What stands in the way, on this template:
 
+- Each input drives one NAND gate and one OAI gate. In the gate orders
+  worked through (`A B N1 B A`, `B A A B N1`, `A B B A N1`, `N1 B A A B`,
+  `A B N1 A B`) at least one pair's two gates enclose the `N1` or `Y`
+  connection (a Metal1 path from a PMOS column across the band to an NMOS
+  column), or `N1` has to run from the NAND to a far N1 gate across a pair:
+  a Metal1 join across the band then crosses it. (Paper analysis, not an
+  exhaustive search.)
+- Above the PMOS contacts every `VDD` column runs up to the rail, below the
+  NMOS contacts every `VSS` column runs down: the five PMOS of the cell have
+  four `VDD` terminals, so a `VDD` column always lies inside a pair's span;
+  the `VSS` column between the OAI's `B` and `A` gates lies inside the outer
+  pair's span.
+- The one free passage: the inner pair (`B`, gates 2 and 4 of `A B N1 B A`)
+  has no `VSS` column in its span, so it could be joined under the NMOS row
+  (GatPoly contacts below an NMOS Activ raised to y 0.70, Metal1 at
+  0.40..0.56 a space above the VSS rail). The outer pair (`A`) would then
+  need a GatPoly bar under the NMOS passing the other gates' end caps:
+  ptap top 0.15 + Gat.d 0.07 + Gat.a 0.13 + Gat.b 0.18 + Gat.c 0.18 puts the
+  NMOS Activ bottom at 0.71, and NW.d (0.31 from the NWell edge at 1.75)
+  caps the top of a 0.74 um NMOS at 1.44, its bottom at 0.70. Above the
+  PMOS the NWell enclosure (0.31, PMOS bottom at 2.06) leaves a 1.12 um
+  PMOS no room for a bar under the N-tap.
+- The kit's `sg13g2_xnor2_1` (8 sites, Metal1 only) uses a 0.64 um NMOS and
+  0.84 um PMOS in its NAND stage and routes GatPoly under the raised NMOS;
+  this lab's template widths (0.74 / 1.12) do not leave that room.
+
+So `A`, `B` and `N3` still cross over in Metal2 as in the painted layout
+(three horizontal Metal2 shapes, six Via1).
