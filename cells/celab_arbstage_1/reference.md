@@ -132,11 +132,14 @@ from a folder holding a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2`):
 
 | C | path | rise ps | fall ps | path | rise ps | fall ps |
 |---|---|---|---|---|---|---|
-| 0 | A -> XA | 209.13 | 206.38 | B -> XB | 209.08 | 206.32 |
-| 1 | B -> XA | 178.96 | 180.20 | A -> XB | 178.91 | 180.15 |
+| 0 | A -> XA | 210.19 | 208.14 | B -> XB | 210.14 | 208.09 |
+| 1 | B -> XA | 180.25 | 182.11 | A -> XB | 180.21 | 182.06 |
 
-The two lanes differ by 0.05-0.06 ps (0.03 %) for either challenge. With the
-A track drawn only between the A pads (and B likewise) the same bench gave
+(generator-built layout; the painted one gave 209.13 / 206.38, 209.08 /
+206.32, 178.96 / 180.20, 178.91 / 180.15.) The two lanes differ by
+0.04-0.05 ps (0.03 %) for either challenge. With the
+A track drawn only between the A pads (and B likewise) the same bench gave,
+on the painted layout,
 A -> XA 209.05 / 206.27 ps against B -> XB 207.67 / 204.54 ps: a 1.4-1.7 ps
 built-in bias, removed by making both tracks the same length. (The straight
 and crossed cases differ from each other by ~30 ps; that does not bias the
@@ -171,18 +174,19 @@ pins.
 7. Path matching: the bench above, lanes within 1 % of each other.
 8. Area: **target ≤ 20 sites** (two `sg13g2_mux2_1` = 20 sites, 36.29 um²).
 
-## Measured status (this layout, 19 sites)
+## Measured status (this layout, 19 sites; generator-built)
 
 | check | command | result |
 |---|---|---|
-| sites | `bin/celab check` | 19 (34.47 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_arbstage_1 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_arbstage_1 19 pass` |
-| abutment | `checks/abut.py celab_arbstage_1` | `ABUT celab_arbstage_1 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 8 vectors, 24 single-input transitions, typ and slow |
-| path matching | bench above | lanes within 0.06 ps |
+| sites | `bin/celab check celab_arbstage_1` | 19 (34.47 um²) |
+| kit DRC | `bin/celab drc celab_arbstage_1` | `DRC celab_arbstage_1 0` |
+| LVS | `bin/celab lvs celab_arbstage_1` | `klayout=match netgen=match` |
+| template | `bin/celab check celab_arbstage_1` | `CHECK celab_arbstage_1 19 pass` |
+| function | `bin/celab sim celab_arbstage_1` | pass: 8 vectors, 24 single-input transitions, typ and slow |
+| Magic DRC, `drc(full)` | `drc check`; `drc listall why` on build/gds/celab_arbstage_1.gds | no errors |
+| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_arbstage_1 cells/celab_arbstage_1/celab_arbstage_1.tcl`, and a copy graded from /tmp/x/celab_arbstage_1/copy.tcl | `pass sites=19 ref=19` both |
+| broken cases | `bin/celab grade-all celab_arbstage_1 tests/cases/celab_arbstage_1` | every case fails (or passes) as its `.expect` says |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | C->XB fall 0.4055 ns (painted layout: C->XB fall 0.4034 ns) |
 
 `bin/celab compare` is not set up for this cell: it maps every lab pin to a
 pin of one kit cell, and no kit cell has two outputs of this kind.

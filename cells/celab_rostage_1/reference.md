@@ -89,3 +89,20 @@ swapped fails KLayout LVS, and it failed netgen in the same test too.)
    Verilog model `celab_rostage_1.v`.
 7. Area: **target ≤ 4 sites** (1.92 × 3.78 um, as `sg13g2_nand2_1`).
 
+## Measured status (this layout, 4 sites; generator-built)
+
+| check | command | result |
+|---|---|---|
+| sites | `bin/celab check celab_rostage_1` | 4 (7.26 um²) |
+| kit DRC | `bin/celab drc celab_rostage_1` | `DRC celab_rostage_1 0` |
+| LVS | `bin/celab lvs celab_rostage_1` | `klayout=match netgen=match` |
+| template | `bin/celab check celab_rostage_1` | `CHECK celab_rostage_1 4 pass` |
+| function | `bin/celab sim celab_rostage_1` | pass: 4 vectors, 8 single-input transitions, typ and slow |
+| Magic DRC, `drc(full)` | `drc check`; `drc listall why` on build/gds/celab_rostage_1.gds | no errors |
+| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_rostage_1 cells/celab_rostage_1/celab_rostage_1.tcl`, and a copy graded from /tmp/x/celab_rostage_1/copy.tcl | `pass sites=4 ref=4` both |
+| broken cases | `bin/celab grade-all celab_rostage_1 tests/cases/celab_rostage_1` | every case fails (or passes) as its `.expect` says |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | A->Y fall 0.4132 ns (painted layout: A->Y fall 0.4131 ns) |
+
+Files: `celab_rostage_1.tcl` (generator), `celab_rostage_1.cdl` (reference
+schematic), `alt/stack_swapped.cdl` (the other stack order, accepted),
+`celab_rostage_1.v` (Verilog model, kit style).

@@ -80,3 +80,20 @@ netgen needs `ng=1` lines).
 6. `tclsh bin/celab sim celab_rostage_2`: extracted netlist vs `celab_rostage_2.v`.
 7. Area: **target ≤ 6 sites** (2.88 × 3.78 um, as `sg13g2_nand2_2`).
 
+## Measured status (this layout, 6 sites; generator-built)
+
+| check | command | result |
+|---|---|---|
+| sites | `bin/celab check celab_rostage_2` | 6 (10.89 um²) |
+| kit DRC | `bin/celab drc celab_rostage_2` | `DRC celab_rostage_2 0` |
+| LVS | `bin/celab lvs celab_rostage_2` | `klayout=match netgen=match` |
+| template | `bin/celab check celab_rostage_2` | `CHECK celab_rostage_2 6 pass` |
+| function | `bin/celab sim celab_rostage_2` | pass: 4 vectors, 8 single-input transitions, typ and slow |
+| Magic DRC, `drc(full)` | `drc check`; `drc listall why` on build/gds/celab_rostage_2.gds | no errors |
+| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_rostage_2 cells/celab_rostage_2/celab_rostage_2.tcl`, and a copy graded from /tmp/x/celab_rostage_2/copy.tcl | `pass sites=6 ref=6` both |
+| broken cases | `bin/celab grade-all celab_rostage_2 tests/cases/celab_rostage_2` | every case fails (or passes) as its `.expect` says |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | A->Y fall 0.4095 ns (painted layout: A->Y fall 0.4094 ns) |
+
+Files: `celab_rostage_2.tcl` (generator), `celab_rostage_2.cdl` (reference
+schematic), `alt/stack_swapped.cdl` (the other stack order, accepted),
+`celab_rostage_2.v` (Verilog model, kit style).

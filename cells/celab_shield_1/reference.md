@@ -124,18 +124,19 @@ Wiring:
    Verilog model `celab_shield_1.v`.
 7. Area: **target ≤ 8 sites** (3.84 × 3.78 um, as `sg13g2_xnor2_1`).
 
-## Measured status (this layout, 8 sites)
+## Measured status (this layout, 8 sites; generator-built)
 
 | check | command | result |
 |---|---|---|
-| sites | `bin/celab check` | 8 (14.52 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_shield_1 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_shield_1 8 pass` |
-| abutment | `checks/abut.py celab_shield_1` | `ABUT celab_shield_1 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 4 vectors, 8 single-input transitions, typ and slow |
-| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.536 / 0.428 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.783 / 0.637 (kit 0.778 / 0.634); leakage typ 157.7 pW (kit 144.6) |
+| sites | `bin/celab check celab_shield_1` | 8 (14.52 um²) |
+| kit DRC | `bin/celab drc celab_shield_1` | `DRC celab_shield_1 0` |
+| LVS | `bin/celab lvs celab_shield_1` | `klayout=match netgen=match` |
+| template | `bin/celab check celab_shield_1` | `CHECK celab_shield_1 8 pass` |
+| function | `bin/celab sim celab_shield_1` | pass: 4 vectors, 8 single-input transitions, typ and slow |
+| Magic DRC, `drc(full)` | `drc check`; `drc listall why` on build/gds/celab_shield_1.gds | no errors |
+| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_shield_1 cells/celab_shield_1/celab_shield_1.tcl`, and a copy graded from /tmp/x/celab_shield_1/copy.tcl | `pass sites=8 ref=8` both |
+| broken cases | `bin/celab grade-all celab_shield_1 tests/cases/celab_shield_1` | every case fails (or passes) as its `.expect` says |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | B->Y rise 0.5351 ns (painted layout: B->Y rise 0.5341 ns) |
 
 Files: `celab_shield_1.tcl` (generator), `celab_shield_1.cdl` (reference
 schematic), `celab_shield_1.v` (Verilog model, kit style),
