@@ -102,6 +102,7 @@ swapped fails KLayout LVS, and it failed netgen in the same test too.)
 | grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_rostage_1 cells/celab_rostage_1/celab_rostage_1.tcl`, and a copy graded from /tmp/x/celab_rostage_1/copy.tcl | `pass sites=4 ref=4` both |
 | broken cases | `bin/celab grade-all celab_rostage_1 tests/cases/celab_rostage_1` | every case fails (or passes) as its `.expect` says |
 | worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | A->Y fall 0.4132 ns (painted layout: A->Y fall 0.4131 ns) |
+| router access (the block, views regenerated from this layout) | `bin/celab lef`, `bin/celab lib`, `bin/celab block` | OpenROAD places and routes `celab_cr8x8` with no DRT-0073 (detailed route ends with 0 violations), block LVS match, STA met at the three corners; the merged kit DRC found 1 M1.b, between a `celab_decap_1` filler (inserted by ORFS after routing, 5_3_fillcell) and a router Metal1 patch on the neighbouring `sg13g2_and2_1` pin, not in this cell |
 
 Files: `celab_rostage_1.tcl` (generator), `celab_rostage_1.cdl` (reference
 schematic), `alt/stack_swapped.cdl` (the other stack order, accepted),
