@@ -137,6 +137,7 @@ Wiring:
 | grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_shield_1 cells/celab_shield_1/celab_shield_1.tcl`, and a copy graded from /tmp/x/celab_shield_1/copy.tcl | `pass sites=8 ref=8` both |
 | broken cases | `bin/celab grade-all celab_shield_1 tests/cases/celab_shield_1` | every case fails (or passes) as its `.expect` says |
 | worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | B->Y rise 0.5351 ns (painted layout: B->Y rise 0.5341 ns) |
+| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.537 / 0.429 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.785 / 0.639 (kit 0.778 / 0.634); leakage typ 157.7 pW (kit 144.6) |
 
 Files: `celab_shield_1.tcl` (generator), `celab_shield_1.cdl` (reference
 schematic), `celab_shield_1.v` (Verilog model, kit style),
