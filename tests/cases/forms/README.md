@@ -2,8 +2,11 @@
 
 `celab_rostage_1/answer.tcl` is a generator that places the kit's device
 generators (`magic::gencell sg13g2::sg13_lv_nmos` / `sg13_lv_pmos`, nf=2 with
-separate gates) on the template, as the handout asks (it is the staff
-reference's text). `celab_rostage_1/answer.mag` is the same layout saved by Magic
+separate gates) on the template, as the handout asks (an earlier
+generator-built version of the staff reference: its pin A is 0.19 um tall,
+which grades `pass` but left the block router no access point, DRT-0073;
+the reference now draws the PMOS contacts short with `diffcov` and keeps
+every pin 0.43 um tall). `celab_rostage_1/answer.mag` is the same layout saved by Magic
 as a hierarchical cell whose two subcells are those device cells, saved beside
 it (`sg13_lv_nmos_*.mag`, `sg13_lv_pmos_*.mag`), as `make_forms.tcl` makes them;
 tests/grade.test makes the third form, a `.gds` with the same subcells, at test
