@@ -76,12 +76,27 @@ gate pair), so `A` and `B` present the same load to the previous stage.
 
 Rows (per mux):
 
-    NMOS  VSS -CN- n1 -D0- Z -D1- n2 -C- VSS      no Activ break
+    NMOS  VSS -CN- n1 -D0- Z -D1- n2 -C- VSS
     PMOS  m -CN- VDD -D0- m -D1- Z -C- m          m: three columns joined in Metal2
 
 The PMOS Activ is broken (Act.b) between each mux's end `m` column and the
-neighbouring VDD columns (output inverter, C inverter); the NMOS row shares
-its VSS columns with both neighbours.
+neighbouring VDD columns (output inverter, C inverter), and the NMOS Activ
+is broken at the same places (0.21 um), each side with its own `VSS`
+contact column to the rail.
+
+Devices: all 24 transistors are the kit's device generators, one
+`sg13g2::sg13_lv_nmos` and one `sg13g2::sg13_lv_pmos` per gate column
+(`nf 1`, `viasrc/viadrn/viagate 0`, `topc 0 botc 0`, `doports 0`), placed by
+`celab::util::place` with their Activ a contact and its spaces left of the
+gate (mirrored on the right half). Neighbouring gates one contact apart
+share that contact column: their two devices' end contacts coincide (gate
+pitch 0.51 um: the `Z` column, the centre `CN` column) or overlap by
+0.02 um (pitch 0.53 um, where a gate pad needs the room: the `n1`/VDD and
+`n2`/`Z` columns) and merge into one diffusion and one contact column. The
+series nodes `n1` and `n2`, uncontacted in the painted layout, carry a
+contact (not wired). Both rows are drawn with `diffcov` for contacts two
+cuts tall, centred (`T(cont_2cut_h)` = 0.50 um: NMOS y 0.71..1.21, PMOS
+y 2.37..2.87), clear of the pad row and the `Z` strap row of the band.
 
 Wiring:
 
@@ -117,11 +132,14 @@ from a folder holding a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2`):
 
 | C | path | rise ps | fall ps | path | rise ps | fall ps |
 |---|---|---|---|---|---|---|
-| 0 | A -> XA | 209.13 | 206.38 | B -> XB | 209.08 | 206.32 |
-| 1 | B -> XA | 178.96 | 180.20 | A -> XB | 178.91 | 180.15 |
+| 0 | A -> XA | 210.19 | 208.14 | B -> XB | 210.14 | 208.09 |
+| 1 | B -> XA | 180.25 | 182.11 | A -> XB | 180.21 | 182.06 |
 
-The two lanes differ by 0.05-0.06 ps (0.03 %) for either challenge. With the
-A track drawn only between the A pads (and B likewise) the same bench gave
+(generator-built layout; the painted one gave 209.13 / 206.38, 209.08 /
+206.32, 178.96 / 180.20, 178.91 / 180.15.) The two lanes differ by
+0.04-0.05 ps (0.03 %) for either challenge. With the
+A track drawn only between the A pads (and B likewise) the same bench gave,
+on the painted layout,
 A -> XA 209.05 / 206.27 ps against B -> XB 207.67 / 204.54 ps: a 1.4-1.7 ps
 built-in bias, removed by making both tracks the same length. (The straight
 and crossed cases differ from each other by ~30 ps; that does not bias the
@@ -156,18 +174,19 @@ pins.
 7. Path matching: the bench above, lanes within 1 % of each other.
 8. Area: **target ≤ 20 sites** (two `sg13g2_mux2_1` = 20 sites, 36.29 um²).
 
-## Measured status (this layout, 19 sites)
+## Measured status (this layout, 19 sites; generator-built)
 
 | check | command | result |
 |---|---|---|
-| sites | `bin/celab check` | 19 (34.47 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_arbstage_1 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_arbstage_1 19 pass` |
-| abutment | `checks/abut.py celab_arbstage_1` | `ABUT celab_arbstage_1 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 8 vectors, 24 single-input transitions, typ and slow |
-| path matching | bench above | lanes within 0.06 ps |
+| sites | `bin/celab check celab_arbstage_1` | 19 (34.47 um²) |
+| kit DRC | `bin/celab drc celab_arbstage_1` | `DRC celab_arbstage_1 0` |
+| LVS | `bin/celab lvs celab_arbstage_1` | `klayout=match netgen=match` |
+| template | `bin/celab check celab_arbstage_1` | `CHECK celab_arbstage_1 19 pass` |
+| function | `bin/celab sim celab_arbstage_1` | pass: 8 vectors, 24 single-input transitions, typ and slow |
+| Magic DRC, `drc(full)` | `drc check`; `drc listall why` on build/gds/celab_arbstage_1.gds | no errors |
+| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_arbstage_1 cells/celab_arbstage_1/celab_arbstage_1.tcl`, and a copy graded from /tmp/x/celab_arbstage_1/copy.tcl | `pass sites=19 ref=19` both |
+| broken cases | `bin/celab grade-all celab_arbstage_1 tests/cases/celab_arbstage_1` | every case fails (or passes) as its `.expect` says |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | C->XB fall 0.4055 ns (painted layout: C->XB fall 0.4034 ns) |
 
 `bin/celab compare` is not set up for this cell: it maps every lab pin to a
 pin of one kit cell, and no kit cell has two outputs of this kind.
@@ -179,11 +198,27 @@ Files: `celab_arbstage_1.tcl` (generator), `celab_arbstage_1.cdl`
 Picture: `build/png/celab_arbstage_1.png` (build output, not committed), made with
 `python3 checks/png.py build/gds/celab_arbstage_1.gds celab_arbstage_1 build/png/celab_arbstage_1.png 1200`.
 
-## Devices painted, not placed with the kit's generators (yet)
+## Metal2 kept: no Metal1-only wiring found within 19 sites
 
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: not analysed in this change. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
+Issue 11 asks for the wiring on Metal1 (the horizontal Metal2 tracks block
+the router's vertical Metal2). That was not found within 19 sites, and no
+Metal1-only version was built, so its site count is **not measured**. What
+stands in the way:
 
+- Four nets cross other wiring in each mux: `A` and `B` each reach one gate
+  in both muxes (mirror positions, the full width of the cell), `CN` reaches
+  the `CN` gate of both muxes from the centre column, and the PMOS node `m`
+  joins three columns (left end, middle, right end of the mux) across the
+  PMOS `VDD` column and the PMOS `Z` column.
+- In the band the `Z` path (NMOS `Z` column, PMOS `Z` column, inverter gate
+  pad) runs from one device row to the other inside every mux, so a Metal1
+  track along the band that spans a mux crosses it; above the PMOS contacts
+  every `VDD` column (inverter, `D0`/`CN` pair, `C` inverter) runs up to the
+  rail, below the NMOS contacts every `VSS` column runs down, so the strips
+  beside the rails are cut inside each mux too.
+- `A` and `B` both span both muxes, in opposite order (`D0` of one mux is
+  `D1` of the other), so on one layer they also cross each other; the
+  painted layout already had them on two Metal2 tracks for that reason.
+
+The same crossing argument as in `celab_shield_1/reference.md`, with four
+such nets per mux instead of two; a paper analysis, not an exhaustive search.
