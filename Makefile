@@ -50,9 +50,11 @@ $(CELLS:%=grade-%): grade-%: build/gds/%.gds
 table:
 	$(CELAB) table
 
-# LVS results first: the characteriser only takes LVS-clean cells
+# LVS results first: the characteriser only takes LVS-clean cells; then the
+# Liberty regenerated once (build/views_regen) for views.test and damage.test
 test: cells
 	-$(MAKE) -k -j$(JOBS) $(CELLS:%=lvs-%)
+	-$(CELAB) views-regen
 	tclsh tests/all.tcl
 
 block: cells
@@ -61,6 +63,8 @@ block: cells
 views: cells
 	$(CELAB) lef
 	$(CELAB) lib
+	$(CELAB) libviews
+	$(CELAB) schematic
 
 # tag v$(VERSION); refused while UNMET.md lists a figure not yet met
 release:

@@ -193,6 +193,10 @@ set ::celab::T(batch_gap)      100.0           ;# um between two cells in one ba
 set ::celab::T(drc_batch_min)  12              ;# jobs at least in one batched run: a run costs ~20 s CPU fixed and ~2 s a cell (measured), so a split pays only past ~10 cells a run
 #--- kit-copy check (checks/kitcopy.py) -----------------------------------
 set ::celab::T(kitcopy_frac)   0.05            ;# XOR area / larger area, per layer (Activ, GatPoly, Metal1), at or below which on all three a layout is a copy of a kit cell (measured, tests/xor.test: every reference has a layer at 0.167 or more; a kit cell with a box, a 5 nm move or a via added at most 0.012)
+#--- i11a: gencell references (celab_rostage_1/2, celab_shield_1, celab_arbstage_1) ---
+set ::celab::T(cont_2cut_h)    0.50            ;# um, contact span of a gencell drawn with diffcov < 100 (diffcov = this / (w - 2 cont_activ_enc)): two cuts (2 Cnt.a 0.16 + Cnt.b 0.18), centred on the Activ; on a x1 PMOS its Metal1 then starts at y 2.37 (0.24 above the full span) and leaves a Via1-tall pin pad below it in the band
+set ::celab::T(ncont_short_h)  0.16            ;# um, NMOS contact span of a gencell stack whose middle node is strapped past its other columns (diffcov = this / (nmos_w - 2 cont_activ_enc)): one cut (Cnt.a), centred, so straps pass one Metal1 space above and below it
+set ::celab::T(rostage2_ndiff_y1) 0.49         ;# NMOS Activ bottom of celab_rostage_2: the n1 strap under the centred one-cut contacts needs VSS rail + M1.b 0.18 + M1.a 0.16 + M1.b 0.18 below the cut (0.44..0.60 under 0.78); gate-to-ptap 0.34 >= 0.33 (Magic drc(full))
 #--- celab_alarm_hv_1: the 3.3 V thick-oxide row template (issue 13 item 4) ---
 # Cells named in hv_cells are drawn, checked and simulated on this template:
 # celab::util::begin/finish, checks/template_check.py, checks/abut.py, the grader
