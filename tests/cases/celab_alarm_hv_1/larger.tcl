@@ -86,7 +86,7 @@ proc ::celab::celab_alarm_hv_1::draw {} {
     for {set k 0} {$k < 4} {incr k} { rect poly $gx($k) $ny2 [expr {$gx($k) + $l}] $py1 }
     # supplies: NMOS middle column to VSS, PMOS columns 0, 2, 4 to VDD (each
     # strap over its whole contact column, on the generator's Metal1)
-    rect m1 $cx(2) $T(vss_y) [expr {$cx(2) + $c}] [expr {$ny1 + $e}]
+    rect m1 $cx(2) $T(vss_y) [expr {$cx(2) + $c}] $nmt
     foreach k {0 2 4} { rect m1 $cx($k) $pmb [expr {$cx($k) + $c}] $T(hv_vdd_y) }
     # Q: NMOS column 0 up to the Q track, PMOS column 1 down to it, gate 2
     set x2 [gcont $gx(2) $lwb]

@@ -86,7 +86,7 @@ proc ::celab::celab_alarm_hv_1::draw {} {
     for {set k 0} {$k < 4} {incr k} { rect poly $gx($k) $ny2 [expr {$gx($k) + $l}] $py1 }
     # supplies: NMOS middle column to VSS, PMOS columns 0, 2, 4 to VDD (each
     # strap over its whole contact column, on the generator's Metal1)
-    rect m1 $cx(2) $T(vss_y) [expr {$cx(2) + $c}] [expr {$ny1 + $e}]
+    rect m1 $cx(2) $T(vss_y) [expr {$cx(2) + $c}] $nmt
     foreach k {0 2 4} { rect m1 $cx($k) $pmb [expr {$cx($k) + $c}] $T(hv_vdd_y) }
     # Q: NMOS column 0 up to the Q track, PMOS column 1 down to it, gate 2
     set x2 [gcont $gx(2) $lwb]
@@ -113,15 +113,21 @@ proc ::celab::celab_alarm_hv_1::draw {} {
 }
 
 # ----------------------------------------------------------------------
-# case made by tests/cases/make_cases.tcl from cells/celab_alarm_hv_1/celab_alarm_hv_1.tcl: the first NMOS generated 0.10 um narrower than asked
+# case made by tests/cases/make_cases.tcl from cells/celab_alarm_hv_1/celab_alarm_hv_1.tcl: the first NMOS generated 0.10 um narrower than asked, its Activ centred where the asked one would be (so that contacts the generator centres stay where the wiring expects them)
 
-namespace eval ::celab::case { variable narrow 1 }
+namespace eval ::celab::case { variable narrow 1; variable inst "" }
 rename ::magic::gencell ::celab::case::gencell_ref
 proc ::magic::gencell {gen inst args} {
     if {[string match *sg13_hv_nmos $gen] && $::celab::case::narrow && [dict exists $args w]} {
         set ::celab::case::narrow 0
+        set ::celab::case::inst $inst
         dict set args w [expr {[dict get $args w] - 0.10}]
     }
     ::celab::case::gencell_ref $gen $inst {*}$args
+}
+rename ::celab::util::place ::celab::case::place_ref
+proc ::celab::util::place {inst x y {orient N}} {
+    if {$inst eq $::celab::case::inst} { set y [expr {$y + 0.05}] }
+    ::celab::case::place_ref $inst $x $y $orient
 }
 
