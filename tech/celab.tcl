@@ -103,7 +103,7 @@ set ::celab::T(temp_slow)      125             ;# C, slow corner temperature (ki
 set ::celab::T(mos_typ)        mos_tt          ;# cornerMOSlv.lib section for the typical corner
 set ::celab::T(mos_slow)       mos_ss          ;# cornerMOSlv.lib section for the slow corner
 set ::celab::T(sim_step)       3.0             ;# ns, one step of the functional bench (settles at mos_ss 1.08 V with sim_load)
-set ::celab::T(sim_resolve_na) 300             ;# nA into the first output of a bench with "resolved" steps, the mismatch that decides a race: 100 nA left srpuf_1 and arbiter_1 metastable at mos_ss after sim_step, 300 nA resolves both (measured); it moves a driven output by a few mV
+set ::celab::T(sim_resolve_na) 500             ;# nA into the first output of a bench with "resolved" steps, the mismatch that decides a race: 100 nA left srpuf_1 and arbiter_1 metastable at mos_ss after sim_step; 300 nA left the gencell arbiter_1 (issue 11) at Q_N 0.223 V after sim_step at mos_ss (the painted one at 0.212 V, 4 mV inside the 20 % limit), 500 nA resolves both (measured); it moves a driven output by a few mV
 set ::celab::T(sim_slew)       0.10            ;# ns, 0-100% input ramp of the functional bench
 set ::celab::T(sim_load)       0.0648          ;# pF, load on every output in the functional bench (kit Liberty index 3)
 set ::celab::T(sim_margin)     0.30            ;# fraction of VDD past VDD/2: a 1 is > 0.8 VDD, a 0 is < 0.2 VDD, else fail
@@ -193,3 +193,7 @@ set ::celab::T(batch_gap)      100.0           ;# um between two cells in one ba
 set ::celab::T(drc_batch_min)  12              ;# jobs at least in one batched run: a run costs ~20 s CPU fixed and ~2 s a cell (measured), so a split pays only past ~10 cells a run
 #--- kit-copy check (checks/kitcopy.py) -----------------------------------
 set ::celab::T(kitcopy_frac)   0.05            ;# XOR area / larger area, per layer (Activ, GatPoly, Metal1), at or below which on all three a layout is a copy of a kit cell (measured, tests/xor.test: every reference has a layer at 0.167 or more; a kit cell with a box, a 5 nm move or a via added at most 0.012)
+#--- issue 11: NAND pair from the kit's device generators (celab_arbiter_1, celab_srpuf_1, celab_alarm_1) ---
+set ::celab::T(pair_ndiffcov)  0               ;# % NMOS diffusion contact coverage of the gencell pair: 0 gives the generator's minimum, one 0.16 cut centred on the Activ (y 0.88..1.04), so the output link passes above the contacted stack node n1 (Metal1 from 1.22)
+set ::celab::T(pair_ptrim)     0.02            ;# um the PMOS contacts of the gencell pair stop short of the full-coverage span at each end (diffcov from it): the cross track one M1.b above the low gate contact (Cnt.e from the NMOS) ends 1.97, PMOS Metal1 must start 2.15
+set ::celab::T(pin_via_w)      0.21            ;# Metal1 width that a Via1 with its side enclosure fits: Via1 0.19 + 2 x V1.c 0.01 (output straps that carry a pin)
