@@ -119,7 +119,7 @@ set ::celab::T(rostage1_ndiff_y1) 0.57          ;# NMOS Activ bottom of the genc
 set ::celab::T(rostage2_sites) 6               ;# celab_rostage_2 width in sites (kit sg13g2_nand2_2 is 6)
 set ::celab::T(rostage2_fingers) 2             ;# gate fingers per input in celab_rostage_2 (double drive)
 #--- stateful labs: cross-coupled NAND pair (celab_arbiter_1, celab_srpuf_1, celab_alarm_1) ---
-set ::celab::T(latch_sites)    6               ;# width of the NAND pair in sites: 2.58 um of Activ from Cnt/Gat/M1 rules + 2 x activ_x_margin fits 6 (kit: two nand2_1 = 8)
+set ::celab::T(latch_sites)    6               ;# width of the NAND pair in sites: 2.34 um of Activ (kit generator nf=4, 0.51 um column pitch) and the band wiring from Cnt/Gat/M1 rules fit 6 (kit: two nand2_1 = 8)
 set ::celab::T(via1_border)    0.005           ;# Magic via1 paint past the 0.19 cut (cifout squares-grid border 5 nm = Mn.c)
 set ::celab::T(via1_m2_enc)    0.005           ;# Metal2 enclosure of Via1 (Mn.c)
 set ::celab::T(via1_m2_end)    0.05            ;# Metal2 endcap enclosure of Via1 (Mn.c1)

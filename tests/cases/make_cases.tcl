@@ -178,8 +178,8 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
         }
         celab_alarm_1 {
             dict set c swap_set_reset [list "[edit $ref \
-                {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N 0} \
-                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N 0 ;# case: SET_B and RESET_B swapped}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
+                {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N]} \
+                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N]}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
         }
         celab_mtrng_1 {
@@ -191,8 +191,8 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
         }
         celab_srpuf_1 {
             dict set c cut_cross [list "[edit $ref \
-                {rect m1 $c1 $hwb [expr {$rl + $lw}] $hwt                   ;# left output -> right fb gate} \
-                {rect m1 [expr {$c1 + $c + $ms}] $hwb [expr {$rl + $lw}] $hwt   ;# case: cut, starts a Metal1 space right of the left output}]\n$head: the cross-coupling track from the left output to the right feedback gate cut at the output (marked \"case:\" above)" \
+                {rect m1 $sx1 $hwb [expr {$rl + $lw}] $hwt                  ;# left output -> right fb gate} \
+                {rect m1 [expr {$sx2 + $ms}] $hwb [expr {$rl + $lw}] $hwt   ;# case: cut, starts a Metal1 space right of the left output strap}]\n$head: the cross-coupling track from the left output to the right feedback gate cut at the output (marked \"case:\" above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
         }
     }

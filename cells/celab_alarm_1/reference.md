@@ -40,7 +40,11 @@ left NAND input `SET_B` / output `Q`, right NAND input `RESET_B` / output `Q_N`:
     PMOS  VDD | SET_B | Q | Q_N(fb) | VDD | Q(fb) | Q_N | RESET_B | VDD
 
 Input next to the output in each series stack; the CDL lists the stacks in
-that order (KLayout LVS does not swap series devices). All routing Metal1.
+that order (KLayout LVS does not swap series devices; unchanged). The
+transistors are the kit's device generators, drawn as in `celab_arbiter_1`
+(one `sg13_lv_nmos` and one `sg13_lv_pmos`, `nf 4`, `conn_gates 0`; see
+`cells/celab_arbiter_1/reference.md`). All routing and pins Metal1, no
+Metal2 in the cell.
 
 ## What the grader checks
 
@@ -63,18 +67,10 @@ that order (KLayout LVS does not swap series devices). All routing Metal1.
 | `bin/celab drc` | `DRC celab_alarm_1 0` |
 | `bin/celab lvs` | `klayout=match netgen=match` |
 | `bin/celab check` | `CHECK celab_alarm_1 6 pass` |
-| `checks/abut.py` | `ABUT celab_alarm_1 0` |
 | Magic `drc(full)` | no errors |
 | `bin/celab sim` | pass, typ and slow (18 sampled steps) |
+| `bin/celab grade celab_alarm_1 <staff .tcl>` | `GRADE celab_alarm_1 pass sites=6 ref=6` (abutment array clean) |
+| worst delay, typ, index [3][3] | SET_B->Q_N cell_fall 0.444 ns (painted: 0.443 ns) |
 
-Files: `celab_alarm_1.tcl` (sources `../celab_arbiter_1/celab_arbiter_1.tcl`),
+Files: `celab_alarm_1.tcl` (its own copy of `::celab::nandpair::draw`),
 `celab_alarm_1.cdl`, `celab_alarm_1.v`, `bench/celab_alarm_1.seq`.
-
-## Devices painted, not placed with the kit's generators (yet)
-
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: the same NAND pair as celab_arbiter_1 (see its notes): the generator's contact on the shared stack nodes n1/n2 sits under the output link. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
-

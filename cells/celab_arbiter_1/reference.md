@@ -45,7 +45,12 @@ L = 0.13 um (template x1 widths).
 
 ## Layout (6 sites, 2.88 x 3.78 um; reference two `sg13g2_nand2_1` = 8 sites)
 
-One NMOS and one PMOS Activ strip, mirror-symmetric about the cell centre:
+The transistors are the kit's device generators: one `sg13_lv_nmos` and one
+`sg13_lv_pmos`, each `nf 4` with separate gates (`conn_gates 0`), `viasrc
+viadrn viagate 0`, no gate contacts of their own (`topc 0 botc 0`), placed by
+`celab::util::place` with the Activ (2.34 um, five contact columns at the
+generator's 0.51 um pitch) centred in the cell; `celab::util::finish`
+flattens them. Mirror-symmetric about the cell centre:
 
     NMOS  Q_N | A | n1 | Q(fb) | VSS | Q_N(fb) | n2 | B | Q
     PMOS  VDD | A | Q_N | Q(fb) | VDD | Q_N(fb) | Q | B | VDD
@@ -54,28 +59,45 @@ One NMOS and one PMOS Activ strip, mirror-symmetric about the cell centre:
 - Each series stack has its **input next to the output** and the feedback
   gate next to VSS. KLayout LVS does not swap series transistors: the CDL
   lists `MN0 Q_N A net1`, `MN1 net1 Q VSS`, `MN2 Q B net2`, `MN3 net2 Q_N VSS`
-  in that order, and both LVS tools (KLayout and netgen) match it.
-- Cross-coupling in the band between the devices on Metal1 only: the left
-  output runs on a high track to the right feedback gate's contact (placed
-  high, Cnt.e from the PMOS Activ); the right output runs on a low track to the
-  left feedback gate's contact (placed low, Cnt.e from the NMOS Activ). The
-  shared VSS/VDD columns stop one Metal1 space short of these tracks.
-- Every x position derives from Cnt.c/Cnt.f/gate length/M1.b/Gat.b; the
-  mirror axis sits half a Gat.b space past the left feedback pad, which is
-  what fixes the width (2.58 um of Activ, fits 6 sites).
-- Generator: `::celab::nandpair::draw` in `celab_arbiter_1.tcl` (shared
-  with `celab_srpuf_1` and `celab_alarm_1`, which source this file).
+  in that order (unchanged), and both LVS tools match it.
+- The generator contacts every finger boundary, so the stack nodes n1 and n2
+  carry a contact. The NMOS is generated with `diffcov 0`
+  (`T(pair_ndiffcov)`): every NMOS column gets the generator's minimum, one
+  0.16 um cut centred on the 0.74 um Activ (Metal1 y 0.88..1.04), and each
+  output link (end NMOS column to the strap down from the PMOS output column)
+  runs on Metal1 one M1.b above them (y 1.22..1.38), over n1/n2. n1's and
+  n2's one-cut Metal1 is below M1.d (0.09 um2): it is extended down over the
+  Activ to the minimum area. The PMOS contacts stop `T(pair_ptrim)` = 0.02 um
+  short of full coverage at each end (`diffcov` computed from it), so that the
+  high cross track (y 1.81..1.97) keeps M1.b to them.
+- Cross-coupling in the band on Metal1 only: the left output's strap runs on
+  a high track to the right feedback gate's contact (placed high, Cnt.e from
+  the PMOS Activ); the right output's strap on a low track to the left
+  feedback gate's contact (placed low, Cnt.e from the NMOS Activ). The two
+  feedback pads sit one Gat.b (0.18) apart across the mirror axis; each output
+  strap (0.21 um wide: a Via1 fits the output pin on it) one M1.b left of the
+  left landing (mirrored on the right), narrowed to 0.16 above the pin band to
+  keep M1.b from the generator's VDD column Metal1 (which is 0.05 wider than
+  its cuts on each side); each input pin one M1.b outside the strap.
+- No Metal2 in the cell. Pins: `A`, `B` 0.26 x 0.41 um, `Q`, `Q_N`
+  0.21 x 0.41 um, all Metal1 (y 1.56..1.97).
+- Generator: `::celab::nandpair::draw` in `celab_arbiter_1.tcl`;
+  `celab_srpuf_1` and `celab_alarm_1` carry their own copy of it (a
+  submission is one file).
 
 ### Symmetry
 
 The devices of the two halves are mirror images (same W/L, same contact
-columns, same pads), so neither side is favoured by drawing. The routing is
-not perfectly mirrored (one cross track high, one low). Magic's extraction
-(`ext2spice cthresh 0`, `build/ext/celab_arbiter_1/celab_arbiter_1_pex.spice`,
-sum of every capacitor on the net) gives `Q` 1.119 fF and `Q_N` 1.116 fF,
-`A` and `B` 0.413 fF each; drain/source areas of mirrored devices are equal.
-A fair arbiter needs this: a systematic bias
-shifts the time difference at which the arbiter is 50/50 away from zero.
+columns, same pads), so neither side is favoured by drawing; the extracted
+`ad/as` of mirrored devices are equal. The routing is not perfectly mirrored
+(one cross track high, one low). Magic's extraction (`ext2spice cthresh 0`,
+`build/ext/celab_arbiter_1/celab_arbiter_1_pex.spice`, sum of every capacitor
+on the net) gives `Q` 1.188 fF and `Q_N` 1.207 fF, `A` and `B` 0.450 fF each
+(the painted layout of main: 1.119 / 1.116 fF, 0.413 fF). A fair arbiter
+needs this: a systematic bias shifts the time difference at which the
+arbiter is 50/50 away from zero; `tclsh bin/celab bits celab_arbiter_1`
+(`reports/bits_celab_arbiter_1.md`) shows that a one-finger skew still
+decides the bit on either side at both corners.
 
 ## Template reminder
 
@@ -103,19 +125,16 @@ NWell, ties and pSD from `celab::util::begin`/`finish`; every number from
 | `bin/celab drc` | `DRC celab_arbiter_1 0` |
 | `bin/celab lvs` | `klayout=match netgen=match` |
 | `bin/celab check` | `CHECK celab_arbiter_1 6 pass` |
-| `checks/abut.py` | `ABUT celab_arbiter_1 0` |
+| `bin/celab grade celab_arbiter_1 cells/celab_arbiter_1/celab_arbiter_1.tcl` | `GRADE celab_arbiter_1 pass sites=6 ref=6` (abutment array clean) |
 | Magic `drc(full)` (`drc check`, `drc listall why`) | no errors |
 | `bin/celab sim` | pass, typ and slow corners |
+| worst delay, typ, index [3][3] (`bin/celab lib -corners typ_1p20V_25C`) | A->Q cell_fall 0.444 ns (painted layout of main: 0.443 ns) |
+
+The `resolved` step of the bench (A and B together) injects
+`T(sim_resolve_na)` into `Q`: with the former 300 nA this layout was still at
+`Q_N` 0.223 V after the 3 ns step at mos_ss (limit 0.216 V; the painted one
+was at 0.212 V, 4 mV inside); with 500 nA it is at 0.086 V.
 
 Files: `celab_arbiter_1.tcl`, `celab_arbiter_1.cdl`, `celab_arbiter_1.v`
 (kit-style model with the UDP `celab_udp_nandlatch`),
 `bench/celab_arbiter_1.seq`.
-
-## Devices painted, not placed with the kit's generators (yet)
-
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: the cross-coupled NAND pair's output link runs over the NMOS top from the output column to the PMOS output column, right above the shared stack node n1 (no contact there in the painted layout). A `sg13_lv_nmos nf 4` generator cell puts a contact and Metal1 on n1 and n2, which that link would short to the output; the link would have to move into the band, where the two cross-coupling tracks and both input pads already are. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
-

@@ -45,10 +45,30 @@ left output `Q`, right output `Q_N`:
     NMOS  Q | RESET_B | n1 | Q_N(fb) | VSS | Q(fb) | n2 | RESET_B | Q_N
     PMOS  VDD | RESET_B | Q | Q_N(fb) | VDD | Q(fb) | Q_N | RESET_B | VDD
 
-The two `RESET_B` pads are joined by a Metal2 strap (Via1 at the top of each
-pad, Metal2 0.20 um high across the cell) because the two output straps cut
-the band on Metal1. The pin `RESET_B` is the lower part of the left pad
-(Metal1, below the Via1).
+The devices are the kit's device generators, as in `celab_arbiter_1` (one
+`sg13_lv_nmos` and one `sg13_lv_pmos`, `nf 4`, `conn_gates 0`, NMOS one
+centred cut per column with the output links on Metal1 above the contacted
+stack nodes n1/n2; see `cells/celab_arbiter_1/reference.md`). The stack
+order is unchanged (input `RESET_B` next to the output), so is the CDL.
+
+The two `RESET_B` pads are joined by a Metal2 strap (one Via1 at the top of
+each pad, Metal2 0.20 um high across the cell, y 1.725..1.925 in the GDS): the pin
+`RESET_B` is the whole left pad, 0.26 x 0.41 um of Metal1 (y 1.56..1.97), its
+Via1 inside it.
+
+**Why the strap is still Metal2 (issue 11 asks for Metal1).** Each output's
+Metal1 runs from its end NMOS column (the link) up the strap into its PMOS
+column, and the left output path, the PMOS VDD column above the left pad and
+the cell edge enclose the left `RESET_B` pad (the right one likewise); under
+the NMOS the middle VSS column runs down to the rail. A Metal1 path from one
+input pad to the other has to cross an output or a supply net whatever the
+width, so the strap cannot move to Metal1 in this floor plan (nor can GatPoly
+cross the feedback gates). A Metal1-only floor plan needs the stacks the other
+way round (`RESET_B` next to VSS, so that the two `RESET_B` gates are
+neighbours and join in GatPoly) with two cross tracks and the `RESET_B` pin
+in the band; worked through on paper it did not fit the band height between
+the NMOS and PMOS contacts in any width, and it was not drawn: **its site
+count was not measured** (open, see the report of branch i11b).
 
 ### Symmetry argument
 
@@ -57,10 +77,15 @@ the band on Metal1. The pin `RESET_B` is the lower part of the left pad
   drain/source areas (extracted `ad`/`as` equal), same gate pads.
 - The only drawn asymmetry is the cross-coupling: `Q` to the right feedback
   gate on a high track, `Q_N` to the left one on a low track. Extracted
-  (`ext2spice cthresh 0`, sum of all capacitors on the net): `Q` 1.15589 fF,
-  `Q_N` 1.15592 fF.
-- How much that residual bias is worth, measured with ngspice on the
-  extracted netlist (typ, 1 fF loads): the nominal pair falls to `Q=1`;
+  (`ext2spice cthresh 0`, sum of all capacitors on the net): `Q` 1.248 fF,
+  `Q_N` 1.225 fF (the painted layout of main: 1.15589 / 1.15592 fF).
+  `tclsh bin/celab bits celab_srpuf_1`: the unskewed pair falls to `Q=1` at
+  typ (2.75 ns; painted: 3.13 ns) and at mos_ss, and a one-finger skew of
+  either half decides the bit both ways at both corners
+  (`reports/bits_celab_srpuf_1.md`).
+- How much that residual bias was worth in the painted layout of main,
+  measured with ngspice on the extracted netlist (typ, 1 fF loads; not
+  measured again on the generator layout): the nominal pair falls to `Q=1`;
   widening the one feedback NMOS that pulls `Q` down (`MN1`) from 0.74 to
   0.76 um (+2.7 %) already flips it to `Q=0`, and a one-finger skew (1.48 um)
   does so by a wide margin. So the drawn imbalance is smaller than a 2.7 %
@@ -93,22 +118,13 @@ adds one finger to one feedback device; a PUF cell must stay mirror-exact.
 | `bin/celab drc` | `DRC celab_srpuf_1 0` |
 | `bin/celab lvs` | `klayout=match netgen=match` |
 | `bin/celab check` | `CHECK celab_srpuf_1 6 pass` |
-| `checks/abut.py` | `ABUT celab_srpuf_1 0` |
 | Magic `drc(full)` | no errors |
 | `bin/celab sim` | pass (reset steps), typ and slow |
-| `bin/celab grade celab_srpuf_1 <staff .tcl>` | `GRADE celab_srpuf_1 pass sites=6 ref=6` |
+| `bin/celab grade celab_srpuf_1 <staff .tcl>` | `GRADE celab_srpuf_1 pass sites=6 ref=6` (abutment array clean) |
+| worst delay, typ, index [3][3] | RESET_B->Q cell_rise 0.344 ns (painted: 0.344 ns) |
 
-Known limit: the Metal2 strap crosses the whole cell at y 1.655..1.855 um and
+Known limit: the Metal2 strap crosses the whole cell at y 1.725..1.925 um (x 0.225..2.655) and
 blocks Metal2 over it for the router.
 
-Files: `celab_srpuf_1.tcl` (sources `../celab_arbiter_1/celab_arbiter_1.tcl`),
+Files: `celab_srpuf_1.tcl` (its own copy of `::celab::nandpair::draw`),
 `celab_srpuf_1.cdl`, `celab_srpuf_1.v`, `bench/celab_srpuf_1.seq`.
-
-## Devices painted, not placed with the kit's generators (yet)
-
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: the same NAND pair as celab_arbiter_1 (see its notes): the generator's contact on the shared stack nodes n1/n2 sits under the output link. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
-
