@@ -184,9 +184,9 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
         }
         celab_mtrng_1 {
             dict set c falls_zero [list "[edit $ref \
-                {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2} \
-                {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2
-    rect m2 [expr {$T(activ_x_margin) + $T(m2_space)}] 2.30 [expr {$cA + $hm}] 2.70   ;# case: a Metal2 plate on node A}]\n$head: a Metal2 plate on latch node A (marked \"case:\" above): a valid layout whose imbalance resolves the bit to 0, where the reference resolves to 1" \
+                {    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]} \
+                {    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]
+    rect m1 $xA [lindex $ln 0] [expr {$xA2 + $c}] [lindex $lp 1]   ;# case: a Metal1 plate on node A}]\n$head: a Metal1 plate on latch node A between its two straps (marked \"case:\" above): a valid layout whose imbalance resolves the bit to 0, where the reference resolves to 1" \
                 [dict create cell $cell grade pass check - reason ""]]
         }
         celab_srpuf_1 {

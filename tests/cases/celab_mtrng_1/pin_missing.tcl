@@ -25,29 +25,25 @@ namespace eval ::celab::celab_mtrng_1 {
 }
 
 #-----------------------------------------------------------------------
-# gpad: a gate contact pad with its Via1, for gates routed on Metal2
-#   gx     gate left edge in um (the pad is centred on the gate)
-#   cy     pad (and contact, and via) centre y in um
-#   via    1 = Via1 and Metal2 landing on the pad, 0 = Metal1 pad only
-#   m1y1 m1y2  optional Metal1 pad span in y (default centred, T(pad_m1_h))
-# result: list {x1 y1 x2 y2} of the Metal2 landing (of the Metal1 pad if via 0)
+# pair: one gencell NMOS/PMOS pair with separate gates, placed
+#   name   instance name stem (MN<name>, MP<name>)
+#   nf     fingers;  wn wp  widths in um
+#   x      Activ left edge in um;  ny1  NMOS Activ bottom;  py2  PMOS Activ top
+# result: list of the contact column left edges (nf + 1 of them), in um
 #-----------------------------------------------------------------------
-proc ::celab::celab_mtrng_1::gpad {gx cy {via 1} {m1y1 ""} {m1y2 ""}} {
+proc ::celab::celab_mtrng_1::pair {name nf wn wp x ny1 py2} {
     upvar #0 ::celab::T T
-    namespace import -force ::celab::util::*
-    set cx [expr {$gx + $T(gate_l) / 2.0}]
-    set p  [expr {$T(pc_pad) / 2.0}]
-    set c  [expr {$T(cont) / 2.0}]
-    set mw [expr {$T(pad_m1_w) / 2.0}]
-    if {$m1y1 eq ""} {
-        set m1y1 [expr {$cy - $T(pad_m1_h) / 2.0}]
-        set m1y2 [expr {$cy + $T(pad_m1_h) / 2.0}]
+    set dev [list l $T(gate_l) nf $nf conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    magic::gencell sg13g2::sg13_lv_nmos MN$name w $wn {*}$dev
+    ::celab::util::place MN$name $x $ny1
+    magic::gencell sg13g2::sg13_lv_pmos MP$name w $wp {*}$dev
+    ::celab::util::place MP$name $x [expr {$py2 - $wp}]
+    set pitch [expr {$T(cont) + 2 * $T(cont_gate_sp) + $T(gate_l)}]
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend cols [::celab::util::um [expr {$x + $T(cont_activ_enc) + $i * $pitch}]]
     }
-    rect poly [expr {$cx - $p}] [expr {$cy - $p}] [expr {$cx + $p}] [expr {$cy + $p}]
-    rect pc   [expr {$cx - $c}] [expr {$cy - $c}] [expr {$cx + $c}] [expr {$cy + $c}]
-    rect m1   [expr {$cx - $mw}] $m1y1 [expr {$cx + $mw}] $m1y2
-    if {!$via} { return [list [expr {$cx - $mw}] $m1y1 [expr {$cx + $mw}] $m1y2] }
-    return [via1 $cx $cy h h]
+    return $cols
 }
 
 #-----------------------------------------------------------------------
@@ -62,135 +58,123 @@ proc ::celab::celab_mtrng_1::draw {} {
     set e  $T(cont_activ_enc)
     set c  $T(cont)
     set s  $T(cont_gate_sp)
-    set sw $T(cont_gate_wide)
     set L  $T(gate_l)
     set me $T(m1_end_enc)
-    set hs [expr {($T(strap_w) - $c) / 2.0}]
-    #--- x: contact columns and gates, left to right
-    set xV0 [expr {$T(activ_x_margin) + $e}]
-    set g0  [expr {$xV0 + $c + $s}]
-    set xK  [expr {$g0 + $L + $sw}]
-    set xQD [expr {$xK + $c + $e + $T(activ_space) + $e}]
-    set g1  [expr {$xQD + $c + $sw}]
-    set xV1 [expr {$g1 + $L + $s}]
-    set g2  [expr {$xV1 + $c + $s}]
-    set xB  [expr {$g2 + $L + $sw}]
-    set gT  [expr {$xB + $c + $sw}]
-    set xA  [expr {$gT + $L + $sw}]
-    set g4  [expr {$xA + $c + $sw}]
-    set xV2 [expr {$g4 + $L + $s}]
-    set g5  [expr {$xV2 + $c + $s}]
-    set xQ  [expr {$g5 + $L + $sw}]
-    set xend [expr {$xQ + $c + $e + $T(activ_x_margin)}]
-    if {$xend > $w + 1e-6} { error "celab_mtrng_1: needs [format %.3f $xend] um > $w um" }
-    #--- y: device rows
-    set hw   [expr {$T(rail_w) / 2.0}]
-    set ny1  $T(ndiff_y1)
-    set nl2  [expr {$ny1 + $T(mtrng_latch_wn)}]
-    set nk2  [expr {$ny1 + $T(mtrng_clk_wn)}]
-    set py2  $T(pdiff_y2)
-    set pl1  [expr {$py2 - $T(mtrng_latch_wp)}]
-    set pk1  [expr {$py2 - $T(mtrng_clk_wp)}]
-    # equaliser: its gate pads sit between the rail and the device
-    set ybot [expr {$T(vss_y) + $hw + $T(m1_space) + $T(via1) / 2.0 + $T(via1_m1_side)}]
-    set ytop [expr {$T(vdd_y) - $hw - $T(m1_space) - $T(via1) / 2.0 - $T(via1_m1_side)}]
-    set tn1  [expr {$ybot + $c / 2.0 + $T(cont_poly_act)}]
-    set tn2  [expr {$tn1 + $T(mtrng_tg_w)}]
-    set tp2  [expr {$ytop - $c / 2.0 - $T(cont_poly_act)}]
-    set tp1  [expr {$tp2 - $T(mtrng_tg_w)}]
-    if {$tn2 > $T(nwell_y1) - $T(nw_nact_sp) + 1e-6} { error "celab_mtrng_1: equaliser NMOS too close to NWell (NW.d)" }
-    set ya $T(mtrng_trk_side)
-    #--- Activ
-    rect ndiff [expr {$xV0 - $e}] $ny1 [expr {$xK + $c + $e}] $nk2
-    rect pdiff [expr {$xV0 - $e}] $pk1 [expr {$xK + $c + $e}] $py2
-    foreach {xa xb} [list $xQD $xB $xA $xQ] {
-        rect ndiff [expr {$xa - $e}] $ny1 [expr {$xb + $c + $e}] $nl2
-        rect pdiff [expr {$xa - $e}] $pl1 [expr {$xb + $c + $e}] $py2
+    set ms $T(m1_space)
+    set pe $T(cont_poly_enc)
+    set gd $T(poly_activ_sp)
+    set gs $T(poly_space)
+    set ec $T(poly_endcap)
+    set pitch [expr {$c + 2 * $s + $L}]
+    #--- y: the two GatPoly runners, the rows between them
+    set r1 $T(mtrng_clk_y1);  set r2 [expr {$r1 + $L}]
+    set t2 $T(mtrng_ckn_y2);  set t1 [expr {$t2 - $L}]
+    set ny1 [expr {$r2 + $gs + $ec}]          ;# latch/CLK-inverter NMOS: end caps Gat.b above the runner
+    set py2 [expr {$t1 - $gs - $ec}]          ;# latch/CLK-inverter PMOS
+    set ty1 [expr {max($r2 + $gd, $T(psd_tie_y2) + $T(psd_gate_sp))}]   ;# equaliser NMOS: its gate joins the runner
+    set ty2 [expr {min($t1 - $gd, $T(psd_p_y2) - $T(psd_gate_sp))}]     ;# equaliser PMOS
+    set tw  $T(mtrng_tg_w)
+    #--- x: four Activ strips, Act.b apart, centred
+    set lk [expr {2 * $e + 2 * $c + 2 * $s + $L}]      ;# nf=1
+    set l2 [expr {2 * $e + 3 * $c + 4 * $s + 2 * $L}]  ;# nf=2
+    set sp $T(activ_space)
+    set tot [expr {2 * $lk + 2 * $l2 + 3 * $sp}]
+    if {$tot + 2 * $T(activ_x_margin) > $w + 1e-6} { error "celab_mtrng_1: needs [format %.3f [expr {$tot + 2 * $T(activ_x_margin)}]] um > $w um" }
+    set x [um [expr {($w - $tot) / 2.0}]]
+    # the equaliser; its NMOS is given polycov T(mtrng_tg_polycov) (no gate
+    # contact is drawn, so it changes nothing drawn): with the default, Magic's
+    # 30-bit name hash of the parameter values gave it the same cell name as
+    # the latch NMOS (w 0.30 nf 2) and one cell replaced the other
+    set xt [expr {$x + $lk + $l2 + 2 * $sp}]
+    set dev [list l $L nf 1 conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
+    magic::gencell sg13g2::sg13_lv_nmos MNT w $tw polycov $T(mtrng_tg_polycov) {*}$dev
+    place MNT $xt $ty1
+    magic::gencell sg13g2::sg13_lv_pmos MPT w $tw {*}$dev
+    place MPT $xt [expr {$ty2 - $tw}]
+    lassign [pair K 1 $T(mtrng_clk_wn) $T(mtrng_clk_wp) $x $ny1 $py2] xV0 xK
+    set x [expr {$x + $lk + $sp}]
+    lassign [pair L 2 $T(mtrng_latch_wn) $T(mtrng_latch_wp) $x $ny1 $py2] xQD xV1 xA
+    set x [expr {$x + $l2 + $sp}]
+    set xA2 [um [expr {$x + $e}]]
+    set xB2 [um [expr {$xA2 + $pitch}]]
+    set x [expr {$x + $lk + $sp}]
+    lassign [pair R 2 $T(mtrng_latch_wn) $T(mtrng_latch_wp) $x $ny1 $py2] xB xV2 xQ
+    set gK  [expr {$xV0 + $c + $s}]
+    set gb2 [expr {$xQD + $c + $s}];  set gb [expr {$xV1 + $c + $s}]
+    set gT  [expr {$xA2 + $c + $s}]
+    set ga  [expr {$xB + $c + $s}];   set ga2 [expr {$xV2 + $c + $s}]
+    #--- contact spans (the generator's: Activ inset e; one cut when narrow)
+    set kn [list [expr {$ny1 + $e}] [expr {$ny1 + $T(mtrng_clk_wn) - $e}]]
+    set kp [list [expr {$py2 - $T(mtrng_clk_wp) + $e}] [expr {$py2 - $e}]]
+    set ln [list [expr {$ny1 + $e}] [expr {$ny1 + $T(mtrng_latch_wn) - $e}]]
+    set lp [list [expr {$py2 - $T(mtrng_latch_wp) + $e}] [expr {$py2 - $e}]]
+    set tn [list [expr {$ty1 + $e}] [expr {$ty1 + $tw - $e}]]
+    set tp [list [expr {$ty2 - $tw + $e}] [expr {$ty2 - $e}]]
+    #--- gates: latch and CLK inverter gates through the band; equaliser
+    #    gates out to the runners; the runners under/over the whole core
+    foreach g [list $gK $gb2 $gb $ga $ga2] n2 [list [lindex $kn 1] [lindex $ln 1] [lindex $ln 1] [lindex $ln 1] [lindex $ln 1]] \
+            p1 [list [lindex $kp 0] [lindex $lp 0] [lindex $lp 0] [lindex $lp 0] [lindex $lp 0]] {
+        rect poly $g [expr {$n2 + $e}] [expr {$g + $L}] [expr {$p1 - $e}]
     }
-    rect ndiff [expr {$xB - $e}] $tn1 [expr {$xA + $c + $e}] $tn2
-    rect pdiff [expr {$xB - $e}] $tp1 [expr {$xA + $c + $e}] $tp2
-    #--- gates: complementary pairs (one poly from NMOS to PMOS), equaliser split
-    gate nmos $g0 $L $ny1 $nk2
-    gate pmos $g0 $L $pk1 $py2
-    rect poly $g0 $nk2 [expr {$g0 + $L}] $pk1
-    foreach g [list $g1 $g2 $g4 $g5] {
-        gate nmos $g $L $ny1 $nl2
-        gate pmos $g $L $pl1 $py2
-        rect poly $g $nl2 [expr {$g + $L}] $pl1
+    rect poly $gK $r1 [expr {$gK + $L}] $ny1
+    rect poly $gT $r1 [expr {$gT + $L}] $ty1
+    rect poly $gT $ty2 [expr {$gT + $L}] $t2
+    set xend [expr {$xQ + $c + $e}]
+    rect poly $gK $r1 $xend $r2
+    #--- rail columns
+    foreach xv [list $xV0 $xV1 $xV2] n1 [list [lindex $kn 0] [lindex $ln 0] [lindex $ln 0]] \
+            p2 [list [lindex $kp 1] [lindex $lp 1] [lindex $lp 1]] {
+        rect m1 $xv $T(vss_y) [expr {$xv + $c}] $n1
+        rect m1 $xv $p2 [expr {$xv + $c}] $T(vdd_y)
     }
-    gate nmos $gT $L $tn1 $tn2
-    gate pmos $gT $L $tp1 $tp2
-    #--- rail columns: contacts strapped to VSS / VDD
-    foreach x [list $xV0 $xV1 $xV2] n2 [list $nk2 $nl2 $nl2] p1 [list $pk1 $pl1 $pl1] {
-        dcont ndc $x [expr {$ny1 + $e}] [expr {$n2 - $e}]
-        rect m1 $x $T(vss_y) [expr {$x + $c}] [expr {$ny1 + $e}]
-        dcont pdc $x [expr {$p1 + $e}] [expr {$py2 - $e}]
-        rect m1 $x [expr {$py2 - $e}] [expr {$x + $c}] $T(vdd_y)
-    }
-    #--- output columns: NMOS and PMOS contacts joined by a Metal1 strap;
-    #    node A's strap is cut in the band (Metal2 there) so that B's Metal1
-    #    wire can pass under it on the middle track
-    set ymid $T(mtrng_trk_mid)
-    set hw1  [expr {$T(m1_w) / 2.0}]
-    set ycut1 [expr {$ymid - $hw1 - $T(m1_space)}]
-    set ycut2 [expr {$ymid + $hw1 + $T(m1_space)}]
-    foreach x [list $xK $xQD $xB $xA $xQ] n2 [list $nk2 $nl2 $tn2 $tn2 $nl2] p1 [list $pk1 $pl1 $tp1 $tp1 $pl1] {
-        dcont ndc $x [expr {$ny1 + $e}] [expr {$n2 - $e}]
-        dcont pdc $x [expr {$p1 + $e}] [expr {$py2 - $e}]
-        set sy1 [expr {$ny1 + $e - $me}]
-        set sy2 [expr {$py2 - $e + $me}]
-        if {$x == $xA} {
-            rect m1 [expr {$x - $hs}] $sy1 [expr {$x + $c + $hs}] $ycut1
-            rect m1 [expr {$x - $hs}] $ycut2 [expr {$x + $c + $hs}] $sy2
-        } else {
-            rect m1 [expr {$x - $hs}] $sy1 [expr {$x + $c + $hs}] $sy2
-        }
-    }
-    set cA [expr {$xA + $c / 2.0}]
-    set cB [expr {$xB + $c / 2.0}]
-    set hm [expr {$T(m2_w) / 2.0}]
-    set v1h [expr {$T(via1) / 2.0 + $T(via1_m1_enc)}]
-    #--- node A: Metal2 through the band (vias on the strap ends); on the
-    #    middle track to the left latch inverter gate, on the side track to
-    #    the Q buffer gate
-    set yv2 [expr {$ycut2 + $v1h}]
-    via1 $cA $ya v h
-    via1 $cA $yv2 v v
-    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2
-    set m1 [gpad $g2 $ymid]
-    rect m2 [lindex $m1 0] [lindex $m1 1] [expr {$cA + $hm}] [lindex $m1 3]
-    set m2 [gpad $g5 $ya]
-    rect m2 [expr {$cA - $hm}] [lindex $m2 1] [lindex $m2 2] [lindex $m2 3]
-    #--- node B (mirror of A): Metal1 on the middle track, under A's Metal2,
-    #    to the right latch inverter gate; Metal2 on the side track to the dummy gate
-    gpad $g4 $ymid 0
-    rect m1 $cB [expr {$ymid - $hw1}] [expr {$g4 + $L / 2.0}] [expr {$ymid + $hw1}]
-    via1 $cB $ya v h
-    set m1 [gpad $g1 $ya]
-    rect m2 [lindex $m1 0] [lindex $m1 1] [expr {$cB + $T(via1) / 2.0 + $T(via1_m2_end)}] [lindex $m1 3]
-    #--- CLK: pin on the CLK inverter gate pad; Metal2 down to a track over
-    #    the VSS side, along to the equaliser NMOS gate pad below its device
-    set mk [gpad $g0 $ya]
-    set pm [expr {$T(pad_m1_w) / 2.0}]
-    set cg0 [expr {$g0 + $L / 2.0}]
-    # pin on plain Metal1 above the via (a label over Via1 is clipped off-grid)
-    set py [expr {$ya + $T(via1) / 2.0 + $T(via1_m1_side)}]
-    pin CLK [expr {$cg0 - $pm}] $py [expr {$cg0 + $pm}] [expr {$py + $T(pc_pad)}] input
-    set cgT [expr {$gT + $L / 2.0}]
-    rect poly $gT [expr {$ybot}] [expr {$gT + $L}] $tn1
-    set mt [gpad $gT $ybot 1 [expr {$T(vss_y) + $hw + $T(m1_space)}] [expr {$T(vss_y) + $hw + $T(m1_space) + $T(pad_m1_h)}]]
-    set xr [expr {2 * $cgT - ($xQD - $e)}]   ;# mirror of the core's left edge
-    rect m2 [expr {$cg0 - $hm}] [lindex $mt 1] [expr {$cg0 + $hm}] [lindex $mk 3]
-    rect m2 [expr {$cg0 - $hm}] [lindex $mt 1] $xr [lindex $mt 3]
-    #--- CLK_N: inverter strap -> Metal2 track over the VDD side -> equaliser PMOS gate pad above it
-    rect poly $gT $tp2 [expr {$gT + $L}] $ytop
-    set mp [gpad $gT $ytop 1 [expr {$T(vdd_y) - $hw - $T(m1_space) - $T(pad_m1_h)}] [expr {$T(vdd_y) - $hw - $T(m1_space)}]]
-    set cK [expr {$xK + $c / 2.0}]
-    rect m1 [expr {$xK - $hs}] [expr {$py2 - $e}] [expr {$xK + $c + $hs}] $ytop
-    via1 $cK $ytop h h
-    rect m2 [expr {$cK}] [lindex $mp 1] $xr [lindex $mp 3]
-    #--- Q pin on its strap in the band
-    pin Q [expr {$xQ - $hs}] $ya [expr {$xQ + $c + $hs}] $ymid output
+    #--- output straps (N contact to P contact), A/A' and B/B' joined at both rows
+    rect m1 $xQD [lindex $ln 0] [expr {$xQD + $c}] [lindex $lp 1]
+    foreach xo [list $xA $xB] { rect m1 $xo [lindex $ln 0] [expr {$xo + $c}] [lindex $lp 1] }
+    foreach xo [list $xA2 $xB2] { rect m1 $xo [lindex $tn 0] [expr {$xo + $c}] [lindex $tp 1] }
+    rect m1 $xA [lindex $ln 0] [expr {$xA2 + $c}] [lindex $ln 1]
+    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]
+    rect m1 $xB2 [lindex $ln 0] [expr {$xB + $c}] [lindex $ln 1]
+    rect m1 $xB2 [lindex $lp 0] [expr {$xB + $c}] [lindex $lp 1]
+    #--- cross-coupling: GatPoly lines from the gates to pads under the B'
+    #    strap (B) and the A' strap (A), in the band between the equaliser's
+    #    gate end caps; each line runs along one edge of its pad and clears
+    #    the other pad by Gat.b
+    set pp $T(pc_pad)
+    set yb1 [expr {$ty1 + $tw + $ec + $gs}]           ;# pad under B', bottom
+    set ya1 [expr {$yb1 + $L + $gs}]                   ;# pad under A', bottom
+    set la1 [expr {$yb1 + $pp + $gs}]                  ;# line from A', bottom
+    if {$ya1 + $pp > $ty2 - $tw - $ec - $gs + 1e-6} { error "celab_mtrng_1: band too low for the two cross pads" }
+    rect poly [expr {$xB2 - $pe}] $yb1 [expr {$xB2 + $c + $pe}] [expr {$yb1 + $pp}]
+    rect poly $gb2 $yb1 $xB2 [expr {$yb1 + $L}]
+    rect pc $xB2 [expr {$yb1 + $pe}] [expr {$xB2 + $c}] [expr {$yb1 + $pe + $c}]
+    rect poly [expr {$xA2 - $pe}] $ya1 [expr {$xA2 + $c + $pe}] [expr {$ya1 + $pp}]
+    rect poly $xA2 $la1 [expr {$ga2 + $L}] [expr {$la1 + $L}]
+    rect pc $xA2 [expr {$ya1 + $pe}] [expr {$xA2 + $c}] [expr {$ya1 + $pe + $c}]
+    #--- CLK_N: CLK inverter output strap up to a pad over its PMOS, on the top runner
+    set cy1 [expr {$py2 + $T(cont_poly_act)}]
+    set cy1 [expr {max($cy1, $T(vdd_y) - $T(rail_w) / 2.0 - $ms - $c)}]
+    set kx [expr {$xK + $c - $s + $gs - $pe + $pe}]
+    set kx [um [expr {$gK + $L + $gs + $pe}]]
+    rect poly [expr {$kx - $pe}] [expr {$cy1 - $pe}] [expr {$kx + $c + $pe}] $t2
+    rect pc $kx $cy1 [expr {$kx + $c}] [expr {$cy1 + $c}]
+    rect m1 $xK [lindex $kn 0] [expr {$xK + $c}] [expr {$cy1 + $c}]
+    rect m1 $xK $cy1 [expr {$kx + $c + $me}] [expr {$cy1 + $c}]
+    rect poly [expr {$kx - $pe}] $t1 $xend $t2
+    #--- CLK pin: pad on the CLK inverter gate in the band, on its VSS side
+    set pw $T(strap_w)
+    set px2 [expr {$xK - $ms}]
+    set px1 [expr {$px2 - $pw}]
+    set ccx [um [expr {$px2 - $c - ($pw - $c) / 2.0}]]
+    set bym [um [expr {([lindex $kn 1] + [lindex $kp 0]) / 2.0}]]
+    set ccy [um [expr {$bym - $c / 2.0}]]
+    rect poly [expr {min($ccx - $pe, $gK)}] [expr {$ccy - $pe}] [expr {max($ccx + $c + $pe, $gK + $L)}] [expr {$ccy + $c + $pe}]
+    rect pc $ccx $ccy [expr {$ccx + $c}] [expr {$ccy + $c}]
+    set ph [um [expr {$T(m1_area) / $pw + $T(grid)}]]
+    pin CLK $px1 [expr {$bym - $ph / 2.0}] $px2 [expr {$bym + $ph / 2.0}] input
+    #--- Q: strap (Via1 wide) with its pin in the band
+    set hq [expr {($pw - $c) / 2.0}]
+    rect m1 [expr {$xQ - $hq}] [lindex $ln 0] [expr {$xQ + $c + $hq}] [lindex $lp 1]
+    pin Q [expr {$xQ - $hq}] [expr {$bym - $ph / 2.0}] [expr {$xQ + $c + $hq}] [expr {$bym + $ph / 2.0}] output
 }
 
 # ----------------------------------------------------------------------

@@ -28,7 +28,7 @@ Devices (`celab_mtrng_1.cdl`, all L = 0.13 um):
 |---|---|---|---|
 | latch inverters MN2/MP2, MN4/MP4 | 0.30 | 0.42 | weak, so the equaliser wins; 0.30 is the least Activ that takes a contact (Cnt.a + 2 Cnt.c); 0.42/0.30 puts the trip point near VDD/2 |
 | Q buffer MN5/MP5 and dummy MN1/MP1 | 0.30 | 0.42 | same as the latch: equal load on A and B, and they share the latch's rail contacts |
-| equaliser MN3/MP3 | 0.70 | 0.70 | as wide as the room for its gate pad below/above it allows (NW.d, M1.b to the rails) |
+| equaliser MN3/MP3 | 0.70 | 0.70 | wide, so that it holds A = B against the latch at every corner (measured in the staff notes) |
 | CLK inverter MN0/MP0 | 0.50 | 0.70 | drives the equaliser PMOS gate |
 
 Width: 12 sites (5.76 um). No kit cell does this; for scale, `dlhq_1` is 17.
