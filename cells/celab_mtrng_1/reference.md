@@ -155,10 +155,15 @@ sampled only with `CLK = 0`.
 
 | check | result |
 |---|---|
-| sites | 12 (the same devices and wiring also build in 11 sites, see the report of branch i11b) |
+| sites | 12; the same generator with `variable sites 11` grades `GRADE celab_mtrng_1 pass-smaller sites=11 ref=12` (DRC alone and abutted, both LVS, sim; the reference keeps the lab target of 12) |
 | `bin/celab drc` | `DRC celab_mtrng_1 0` |
 | `bin/celab lvs` | `klayout=match netgen=match` |
 | `bin/celab check` | `CHECK celab_mtrng_1 12 pass` |
 | Magic `drc(full)` | no errors |
 | `bin/celab sim` | pass at typ and slow |
-| worst delay, typ, index [3][3] | see the report of branch i11b |
+| `bin/celab grade celab_mtrng_1 <staff .tcl>` | `GRADE celab_mtrng_1 pass sites=12 ref=12` |
+| worst delay, typ, index [3][3] (`bin/celab lib -corners typ_1p20V_25C`) | CLK->Q cell_rise 0.701 ns (painted layout of main: 0.607 ns) |
+
+The clock-to-Q delay of this cell is its resolution time from the
+equalised point, which grows as the drawn imbalance between A and B shrinks
+(0.047 fF x VDD here, 0.07 in the painted layout).
