@@ -186,7 +186,7 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
             dict set c falls_zero [list "[edit $ref \
                 {    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]} \
                 {    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]
-    rect m1 $xA [lindex $ln 0] [expr {$xA2 + $c}] [lindex $lp 1]   ;# case: a Metal1 plate on node A}]\n$head: a Metal1 plate on latch node A between its two straps (marked \"case:\" above): a valid layout whose imbalance resolves the bit to 0, where the reference resolves to 1" \
+    rect m1 $xA [lindex $ln 0] [expr {$xA2 + $c}] [lindex $lp 1]   ;# case: a Metal1 plate on node A}]\n$head: a Metal1 plate on latch node A between its two straps (marked \"case:\" above): a valid layout with an extra load on A, which must grade pass. Measured on its extraction with the skew bench: it still resolves to 1 at 0 nA like the reference (the generator-built reference of issue 11; a plate on B did the same), so it no longer shows a layout that falls the other way" \
                 [dict create cell $cell grade pass check - reason ""]]
         }
         celab_srpuf_1 {

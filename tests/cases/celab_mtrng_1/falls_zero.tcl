@@ -179,4 +179,4 @@ proc ::celab::celab_mtrng_1::draw {} {
 }
 
 # ----------------------------------------------------------------------
-# case made by tests/cases/make_cases.tcl from cells/celab_mtrng_1/celab_mtrng_1.tcl: a Metal1 plate on latch node A between its two straps (marked "case:" above): a valid layout whose imbalance resolves the bit to 0, where the reference resolves to 1
+# case made by tests/cases/make_cases.tcl from cells/celab_mtrng_1/celab_mtrng_1.tcl: a Metal1 plate on latch node A between its two straps (marked "case:" above): a valid layout with an extra load on A, which must grade pass. Measured on its extraction with the skew bench: it still resolves to 1 at 0 nA like the reference (the generator-built reference of issue 11; a plate on B did the same), so it no longer shows a layout that falls the other way
