@@ -15,3 +15,11 @@ without the drawing being made again: the grader makes every device subcell
 again from its parameters with the kit's generator and fails the build when
 that gives another cell. `missing/missing.mag` is the top cell without its
 subcells: the build fails and says which file to hand in beside it.
+
+`celab_glitch_1/gencell_variant.tcl` is not an answer: it places the fourteen
+transistors of `celab_glitch_1` with the kit's device generators, with no
+wiring, to measure how many sites the devices alone need (issue 11; its
+header gives the rows). `tclsh bin/celab grade celab_glitch_1
+tests/cases/forms/celab_glitch_1/gencell_variant.tcl` builds it in 15 sites
+(template fails: no pins) and stops at build with 14 ("devices need 7.020 um
+> 6.72 um").
