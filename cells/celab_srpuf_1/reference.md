@@ -62,13 +62,20 @@ column, and the left output path, the PMOS VDD column above the left pad and
 the cell edge enclose the left `RESET_B` pad (the right one likewise); under
 the NMOS the middle VSS column runs down to the rail. A Metal1 path from one
 input pad to the other has to cross an output or a supply net whatever the
-width, so the strap cannot move to Metal1 in this floor plan (nor can GatPoly
-cross the feedback gates). A Metal1-only floor plan needs the stacks the other
-way round (`RESET_B` next to VSS, so that the two `RESET_B` gates are
-neighbours and join in GatPoly) with two cross tracks and the `RESET_B` pin
-in the band; worked through on paper it did not fit the band height between
-the NMOS and PMOS contacts in any width, and it was not drawn: **its site
-count was not measured** (open, see the report of branch i11b).
+width, and GatPoly cannot cross the feedback gates in the band. What remains
+is GatPoly under a device row, as `celab_mtrng_1` does for its clocks:
+`tests/cases/forms/celab_srpuf_1/metal1_variant.tcl` is this drawing with the
+Metal2 strap replaced by a GatPoly runner under the NMOS row (y 0.22..0.35,
+Gat.d above the ptap) joining the two input gates, the NMOS raised to 0.71 um
+so that the feedback gates' end caps keep Gat.b from the runner. Measured
+(`tclsh bin/celab grade celab_srpuf_1
+tests/cases/forms/celab_srpuf_1/metal1_variant.tcl`, and built in place of
+the reference: `bin/celab lvs` klayout=match netgen=match, `bin/celab sim`
+pass at typ and slow): 6 sites, and the kit DRC fails only **NW.d**, 3
+errors: the raised NMOS Activ top (1.45 um) is 0.30 um from the NWell
+(1.75 um), 0.01 um short of 0.31. More sites do not help (the shortfall is in
+height), so with the template's NWell edge no width of this floor plan wires
+`RESET_B` without Metal2; the reference keeps the strap.
 
 ### Symmetry argument
 

@@ -23,3 +23,9 @@ header gives the rows). `tclsh bin/celab grade celab_glitch_1
 tests/cases/forms/celab_glitch_1/gencell_variant.tcl` builds it in 15 sites
 (template fails: no pins) and stops at build with 14 ("devices need 7.020 um
 > 6.72 um").
+
+`celab_srpuf_1/metal1_variant.tcl` is not an answer either: the staff
+`celab_srpuf_1` with its Metal2 `RESET_B` strap replaced by a GatPoly runner
+under a raised NMOS row (issue 11). It builds in 6 sites, matches in both LVS
+engines and passes the bench, and fails the kit DRC on NW.d only (the raised
+NMOS is 0.30 um from the NWell, 0.31 needed): `cells/celab_srpuf_1/reference.md`.
