@@ -17,7 +17,7 @@ asymmetry (not forced); the test decides only if the two widened decks give oppo
 
 | side | widened device (extracted nets) | corner | Q | Q_N | expected Q | t_resolve ns | pass |
 |---|---|---|---|---|---|---|---|
-| none (sym) |   | mos_tt 1.20 V 25 C | 0 | 1 | - | 2.945 | - (not forced) |
+| none (sym) |   | mos_tt 1.20 V 25 C | 1 | 0 | - | 3.692 | - (not forced) |
 | right half (Q pull-down) | X4 d=a_352_118# g=Q_N s=VSS | mos_tt 1.20 V 25 C | 0 | 1 | 0 | 0.63 | yes |
 | left half (Q_N pull-down) | X2 d=VSS g=Q s=a_148_118# | mos_tt 1.20 V 25 C | 1 | 0 | 1 | 0.63 | yes |
 | none (sym) |   | mos_ss 1.08 V 125 C | ? | ? | - | - | - (not forced) |
@@ -26,4 +26,4 @@ asymmetry (not forced); the test decides only if the two widened decks give oppo
 
 Result: pass (both widened halves resolve to their expected, opposite bits at both corners).
 
-Runtime: 1 s (both corners).
+Runtime: 3 s (both corners).

@@ -17,10 +17,10 @@ asymmetry (not forced); the test decides only if the two widened decks give oppo
 
 | side | widened device (extracted nets) | corner | Q | Q_N | expected Q | t_resolve ns | pass |
 |---|---|---|---|---|---|---|---|
-| none (sym) |   | mos_tt 1.20 V 25 C | 1 | 0 | - | 2.754 | - (not forced) |
+| none (sym) |   | mos_tt 1.20 V 25 C | 1 | 0 | - | 3.018 | - (not forced) |
 | left half (Q pull-down) | X2 d=VSS g=Q_N s=a_148_118# | mos_tt 1.20 V 25 C | 0 | 1 | 0 | 0.63 | yes |
 | right half (Q_N pull-down) | X4 d=a_352_118# g=Q s=VSS | mos_tt 1.20 V 25 C | 1 | 0 | 1 | 0.63 | yes |
-| none (sym) |   | mos_ss 1.08 V 125 C | 1 | 0 | - | - | - (not forced) |
+| none (sym) |   | mos_ss 1.08 V 125 C | ? | ? | - | - | - (not forced) |
 | left half (Q pull-down) | X2 d=VSS g=Q_N s=a_148_118# | mos_ss 1.08 V 125 C | 0 | 1 | 0 | 1.001 | yes |
 | right half (Q_N pull-down) | X4 d=a_352_118# g=Q s=VSS | mos_ss 1.08 V 125 C | 1 | 0 | 1 | 1.0 | yes |
 

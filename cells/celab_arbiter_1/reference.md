@@ -79,6 +79,9 @@ flattens them. Mirror-symmetric about the cell centre:
   left landing (mirrored on the right), narrowed to 0.16 above the pin band to
   keep M1.b from the generator's VDD column Metal1 (which is 0.05 wider than
   its cuts on each side); each input pin one M1.b outside the strap.
+- The middle VSS column's Metal1 rises to one M1.b under the low cross track,
+  as the VDD column's ends one M1.b over the high track, so that both cross
+  tracks see the same rail metal (balances `Q` and `Q_N`, see Symmetry).
 - No Metal2 in the cell. Pins: `A`, `B` 0.26 x 0.41 um, `Q`, `Q_N`
   0.21 x 0.41 um, all Metal1 (y 1.56..1.97).
 - Generator: `::celab::nandpair::draw` in `celab_arbiter_1.tcl`;
@@ -92,8 +95,10 @@ columns, same pads), so neither side is favoured by drawing; the extracted
 `ad/as` of mirrored devices are equal. The routing is not perfectly mirrored
 (one cross track high, one low). Magic's extraction (`ext2spice cthresh 0`,
 `build/ext/celab_arbiter_1/celab_arbiter_1_pex.spice`, sum of every capacitor
-on the net) gives `Q` 1.188 fF and `Q_N` 1.207 fF, `A` and `B` 0.450 fF each
-(the painted layout of main: 1.119 / 1.116 fF, 0.413 fF). A fair arbiter
+on the net) gives `Q` 1.212 fF and `Q_N` 1.211 fF, `A` and `B` 0.451 fF each
+(the painted layout of main: 1.119 / 1.116 fF, 0.413 fF). Without the VSS
+column's rise (below) it was 1.188 / 1.207 fF: the high track ran one M1.b
+under the VDD column's Metal1, the low track 0.38 um over the VSS column's. A fair arbiter
 needs this: a systematic bias shifts the time difference at which the
 arbiter is 50/50 away from zero; `tclsh bin/celab bits celab_arbiter_1`
 (`reports/bits_celab_arbiter_1.md`) shows that a one-finger skew still

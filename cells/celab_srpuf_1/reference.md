@@ -84,12 +84,14 @@ height), so with the template's NWell edge no width of this floor plan wires
   drain/source areas (extracted `ad`/`as` equal), same gate pads.
 - The only drawn asymmetry is the cross-coupling: `Q` to the right feedback
   gate on a high track, `Q_N` to the left one on a low track. Extracted
-  (`ext2spice cthresh 0`, sum of all capacitors on the net): `Q` 1.248 fF,
-  `Q_N` 1.225 fF (the painted layout of main: 1.15589 / 1.15592 fF).
+  (`ext2spice cthresh 0`, sum of all capacitors on the net): `Q` 1.252 fF,
+  `Q_N` 1.250 fF (the painted layout of main: 1.15589 / 1.15592 fF; before
+  the VSS column's Metal1 was raised to mirror the VDD column's over the
+  other cross track, as in `celab_arbiter_1`: 1.248 / 1.225 fF).
   `tclsh bin/celab bits celab_srpuf_1`: the unskewed pair falls to `Q=1` at
-  typ (2.75 ns; painted: 3.13 ns) and at mos_ss, and a one-finger skew of
-  either half decides the bit both ways at both corners
-  (`reports/bits_celab_srpuf_1.md`).
+  typ after 3.02 ns (painted: 3.13 ns) and is still unresolved at mos_ss (so
+  was the painted one), and a one-finger skew of either half decides the bit
+  both ways at both corners (`reports/bits_celab_srpuf_1.md`).
 - How much that residual bias was worth in the painted layout of main,
   measured with ngspice on the extracted netlist (typ, 1 fF loads; not
   measured again on the generator layout): the nominal pair falls to `Q=1`;
