@@ -119,6 +119,10 @@ proc ::celab::nandpair::draw {cell nsites inL inR outL outR} {
     foreach g [list $gS $gF [mx $gF $l] [mx $gS $l]] { rect poly $g $ny2 [expr {$g + $l}] $py1 }
     # --- supply columns: NMOS middle to VSS, PMOS ends and middle to VDD
     rect m1 $c2 $T(vss_y) [expr {$c2 + $c}] $nmt
+    # the VSS column's Metal1 rises to one M1.b under the low track, as the
+    # VDD column's (the generator's contact Metal1) ends one M1.b over the
+    # high track: the two cross tracks see the same rail metal
+    rect m1 $c2 $nmb [expr {$c2 + $c}] [expr {$lwb - $ms}]
     foreach x [list $c0 $c2 [mx $c0 $c]] { rect m1 $x $pmb [expr {$x + $c}] $T(vdd_y) }
     # --- outputs: end NMOS column up to the link, link to the strap, strap
     #     up into the PMOS output column (left as drawn, right mirrored)
