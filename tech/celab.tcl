@@ -103,7 +103,7 @@ set ::celab::T(temp_slow)      125             ;# C, slow corner temperature (ki
 set ::celab::T(mos_typ)        mos_tt          ;# cornerMOSlv.lib section for the typical corner
 set ::celab::T(mos_slow)       mos_ss          ;# cornerMOSlv.lib section for the slow corner
 set ::celab::T(sim_step)       3.0             ;# ns, one step of the functional bench (settles at mos_ss 1.08 V with sim_load)
-set ::celab::T(sim_resolve_na) 300             ;# nA into the first output of a bench with "resolved" steps, the mismatch that decides a race: 100 nA left srpuf_1 and arbiter_1 metastable at mos_ss after sim_step, 300 nA resolves both (measured); it moves a driven output by a few mV
+set ::celab::T(sim_resolve_na) 500             ;# nA into the first output of a bench with "resolved" steps, the mismatch that decides a race: 100 nA left srpuf_1 and arbiter_1 metastable at mos_ss after sim_step; 300 nA left the gencell arbiter_1 (issue 11) at Q_N 0.223 V after sim_step at mos_ss (the painted one at 0.212 V, 4 mV inside the 20 % limit), 500 nA resolves both (measured); it moves a driven output by a few mV
 set ::celab::T(sim_slew)       0.10            ;# ns, 0-100% input ramp of the functional bench
 set ::celab::T(sim_load)       0.0648          ;# pF, load on every output in the functional bench (kit Liberty index 3)
 set ::celab::T(sim_margin)     0.30            ;# fraction of VDD past VDD/2: a 1 is > 0.8 VDD, a 0 is < 0.2 VDD, else fail
@@ -119,7 +119,7 @@ set ::celab::T(rostage1_ndiff_y1) 0.57          ;# NMOS Activ bottom of the genc
 set ::celab::T(rostage2_sites) 6               ;# celab_rostage_2 width in sites (kit sg13g2_nand2_2 is 6)
 set ::celab::T(rostage2_fingers) 2             ;# gate fingers per input in celab_rostage_2 (double drive)
 #--- stateful labs: cross-coupled NAND pair (celab_arbiter_1, celab_srpuf_1, celab_alarm_1) ---
-set ::celab::T(latch_sites)    6               ;# width of the NAND pair in sites: 2.58 um of Activ from Cnt/Gat/M1 rules + 2 x activ_x_margin fits 6 (kit: two nand2_1 = 8)
+set ::celab::T(latch_sites)    6               ;# width of the NAND pair in sites: 2.34 um of Activ (kit generator nf=4, 0.51 um column pitch) and the band wiring from Cnt/Gat/M1 rules fit 6 (kit: two nand2_1 = 8)
 set ::celab::T(via1_border)    0.005           ;# Magic via1 paint past the 0.19 cut (cifout squares-grid border 5 nm = Mn.c)
 set ::celab::T(via1_m2_enc)    0.005           ;# Metal2 enclosure of Via1 (Mn.c)
 set ::celab::T(via1_m2_end)    0.05            ;# Metal2 endcap enclosure of Via1 (Mn.c1)
@@ -197,3 +197,12 @@ set ::celab::T(kitcopy_frac)   0.05            ;# XOR area / larger area, per la
 set ::celab::T(cont_2cut_h)    0.50            ;# um, contact span of a gencell drawn with diffcov < 100 (diffcov = this / (w - 2 cont_activ_enc)): two cuts (2 Cnt.a 0.16 + Cnt.b 0.18), centred on the Activ; on a x1 PMOS its Metal1 then starts at y 2.37 (0.24 above the full span) and leaves a Via1-tall pin pad below it in the band
 set ::celab::T(ncont_short_h)  0.16            ;# um, NMOS contact span of a gencell stack whose middle node is strapped past its other columns (diffcov = this / (nmos_w - 2 cont_activ_enc)): one cut (Cnt.a), centred, so straps pass one Metal1 space above and below it
 set ::celab::T(rostage2_ndiff_y1) 0.49         ;# NMOS Activ bottom of celab_rostage_2: the n1 strap under the centred one-cut contacts needs VSS rail + M1.b 0.18 + M1.a 0.16 + M1.b 0.18 below the cut (0.44..0.60 under 0.78); gate-to-ptap 0.34 >= 0.33 (Magic drc(full))
+#--- issue 11: NAND pair from the kit's device generators (celab_arbiter_1, celab_srpuf_1, celab_alarm_1) ---
+set ::celab::T(pair_ndiffcov)  0               ;# % NMOS diffusion contact coverage of the gencell pair: 0 gives the generator's minimum, one 0.16 cut centred on the Activ (y 0.88..1.04), so the output link passes above the contacted stack node n1 (Metal1 from 1.22)
+set ::celab::T(pair_ptrim)     0.02            ;# um the PMOS contacts of the gencell pair stop short of the full-coverage span at each end (diffcov from it): the cross track one M1.b above the low gate contact (Cnt.e from the NMOS) ends 1.97, PMOS Metal1 must start 2.15
+set ::celab::T(pin_via_w)      0.21            ;# Metal1 width that a Via1 with its side enclosure fits: Via1 0.19 + 2 x V1.c 0.01 (output straps that carry a pin)
+#--- issue 11: celab_mtrng_1 from the kit's device generators, Metal1 only ---
+set ::celab::T(mtrng_clk_y1)   0.22            ;# bottom GatPoly runner (CLK: CLK inverter gate -> equaliser NMOS gate) under the NMOS row: Gat.d 0.07 above the ptap Activ (0.15); T(gate_l) high
+set ::celab::T(mtrng_ckn_y2)   3.56            ;# top GatPoly runner (CLK_N -> equaliser PMOS gate) over the PMOS row: Gat.d 0.07 below the ntap Activ (3.63); T(gate_l) high
+set ::celab::T(mtrng_tg_polycov) 99            ;# % poly contact coverage given to the equaliser NMOS generator cell: no gate contact is drawn (topc 0 botc 0), it only changes the cell's name hash, which with the default 100 equals the latch NMOS's (w 0.30 nf 2; Magic's magic::get_gencell_hash keeps 30 bits of the parameter values) so one cell replaced the other
+set ::celab::T(psd_gate_sp)    0.30            ;# pSD space to an NFET gate (pSD.j) and pSD enclosure of a PFET gate (pSD.i): bounds the equaliser devices of celab_mtrng_1 by the tie and PMOS pSD strips

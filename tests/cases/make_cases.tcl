@@ -185,21 +185,21 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
         }
         celab_alarm_1 {
             dict set c swap_set_reset [list "[edit $ref \
-                {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N 0} \
-                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N 0 ;# case: SET_B and RESET_B swapped}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
+                {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N]} \
+                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N]}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
         }
         celab_mtrng_1 {
             dict set c falls_zero [list "[edit $ref \
-                {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2} \
-                {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2
-    rect m2 [expr {$T(activ_x_margin) + $T(m2_space)}] 2.30 [expr {$cA + $hm}] 2.70   ;# case: a Metal2 plate on node A}]\n$head: a Metal2 plate on latch node A (marked \"case:\" above): a valid layout whose imbalance resolves the bit to 0, where the reference resolves to 1" \
+                {    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]} \
+                {    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]
+    rect m1 $xA [lindex $ln 0] [expr {$xA2 + $c}] [lindex $lp 1]   ;# case: a Metal1 plate on node A}]\n$head: a Metal1 plate on latch node A between its two straps (marked \"case:\" above): a valid layout with an extra load on A, which must grade pass. Measured on its extraction with the skew bench: it still resolves to 1 at 0 nA like the reference (the generator-built reference of issue 11; a plate on B did the same), so it no longer shows a layout that falls the other way" \
                 [dict create cell $cell grade pass check - reason ""]]
         }
         celab_srpuf_1 {
             dict set c cut_cross [list "[edit $ref \
-                {rect m1 $c1 $hwb [expr {$rl + $lw}] $hwt                   ;# left output -> right fb gate} \
-                {rect m1 [expr {$c1 + $c + $ms}] $hwb [expr {$rl + $lw}] $hwt   ;# case: cut, starts a Metal1 space right of the left output}]\n$head: the cross-coupling track from the left output to the right feedback gate cut at the output (marked \"case:\" above)" \
+                {rect m1 $sx1 $hwb [expr {$rl + $lw}] $hwt                  ;# left output -> right fb gate} \
+                {rect m1 [expr {$sx2 + $ms}] $hwb [expr {$rl + $lw}] $hwt   ;# case: cut, starts a Metal1 space right of the left output strap}]\n$head: the cross-coupling track from the left output to the right feedback gate cut at the output (marked \"case:\" above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
         }
     }
