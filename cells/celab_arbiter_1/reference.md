@@ -136,9 +136,13 @@ NWell, ties and pSD from `celab::util::begin`/`finish`; every number from
 | worst delay, typ, index [3][3] (`bin/celab lib -corners typ_1p20V_25C`) | A->Q cell_fall 0.444 ns (painted layout of main: 0.443 ns) |
 
 The `resolved` step of the bench (A and B together) injects
-`T(sim_resolve_na)` into `Q`: with the former 300 nA this layout was still at
-`Q_N` 0.223 V after the 3 ns step at mos_ss (limit 0.216 V; the painted one
-was at 0.212 V, 4 mV inside); with 500 nA it is at 0.086 V.
+`T(sim_resolve_na)` 300 nA into `Q`. On this drawing (VSS column balanced
+against the VDD column) `Q_N` reads 0.2151 V after the 3 ns step at mos_ss,
+0.9 mV inside the 0.216 V limit (`bin/celab sim`, build/sim/celab_arbiter_1/slow,
+step s12); the painted drawing of main read 0.212 V. An earlier version of this
+drawing (before the balance) read 0.223 V and failed. The margin is thin: the
+bench's mismatch and limit stay as they are, and a change to this layout must
+be simulated at mos_ss again.
 
 Files: `celab_arbiter_1.tcl`, `celab_arbiter_1.cdl`, `celab_arbiter_1.v`
 (kit-style model with the UDP `celab_udp_nandlatch`),
