@@ -370,9 +370,15 @@ test grade-8.3 {a failed LVS still runs the extracted layout through the bench a
     regexp {simulation of the extracted layout, typ \([^)]*\): \d+ mismatches, first step \d+ \([A-Z_]+=[01]} $rep
 } -result 1
 test grade-8.4 {a TRNG latch whose imbalance resolves to 0 passes (the reference resolves to 1)} -body {
-    set r [dict get $R broken:celab_mtrng_1:falls_zero]
-    list [lindex [verdict $r] 0] [regexp {Q expected 1} [dict get $r report]]
-} -result {pass 0}
+    # falls_zero_painted: the painted reference of before issue 11 with a
+    # plate on node A (the generator-built reference with the same plate
+    # still resolves to 1: falls_zero); its Q at the first resolved step
+    set r [dict get $R broken:celab_mtrng_1:falls_zero_painted]
+    set q ""
+    set lg [file join [dict get $r dir] sim typ celab_mtrng_1.log]
+    if {[file exists $lg]} { regexp -line {^s2_q\s+=\s+(\S+)} [read_dict $lg] -> q }
+    list [lindex [verdict $r] 0] [regexp {Q expected 1} [dict get $r report]] [expr {$q ne "" && $q < 0.1}]
+} -result {pass 0 1}
 test grade-8.5 {a cell clean alone but with M1.b errors beside kit cells and itself fails at abut, with places} -body {
     set r [dict get $R broken:celab_rostage_1:edge_pin]
     list [lrange [verdict $r] 0 1] [regexp {abut \| fail \| 4 DRC error\(s\) in the abutment array .*M1\.b at [0-9.]+,[0-9.]+ um} [dict get $r report]] \
