@@ -37,6 +37,9 @@ export CELAB_TAP_DISTANCE ?= 40
 export TAPCELL_TCL         = $(CELAB_ROOT)/flow/tapcell.tcl
 export FILL_CELLS          = celab_decap_1 sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
 export USE_FILL            = 1
+# fill before detailed routing, so the router sees the decaps' Metal1
+# (flow/fill_before_route.tcl says why)
+export PRE_DETAIL_ROUTE_TCL = $(CELAB_ROOT)/flow/fill_before_route.tcl
 
 # Antenna repair: the platform's diode is sg13g2_antennanp (CLASS CORE
 # ANTENNACELL in the kit LEF); OpenROAD repair_antennas picks it from the LEF.

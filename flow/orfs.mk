@@ -78,4 +78,7 @@ CELAB_FILL ?= 1
 ifeq ($(CELAB_FILL),1)
   CELAB_DECAPS := $(shell printf '%s\n' $(filter celab_decap_%,$(CELAB_CELLS)) | sort -t_ -k3 -n -r)
   export FILL_CELLS = $(CELAB_DECAPS) sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
+  # placed before detailed routing so the router sees the decaps' Metal1
+  # (flow/fill_before_route.tcl says why)
+  export PRE_DETAIL_ROUTE_TCL = $(CELAB_ROOT)/flow/fill_before_route.tcl
 endif
