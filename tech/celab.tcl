@@ -147,8 +147,8 @@ set ::celab::T(mtrng_tg_w)     0.70            ;# equaliser W 0.70: with one sha
 set ::celab::T(mtrng_trk_mid)  1.89            ;# middle of the band between the equaliser end caps: A (Metal2) and B (Metal1) cross here, equally far from CLK and CLK_N poly
 set ::celab::T(mtrng_trk_side) 1.44            ;# side track (Metal2) for A -> Q buffer and B -> dummy, 0.45 below the middle track (M2 pitch 0.41); also the N-side via of A's strap
 set ::celab::T(decap_f)        1e6             ;# Hz, small-signal frequency of the decap bench (C = |Im I| / 2 pi f; far below the gate RC corner)
-set ::celab::T(decap_min_ratio) 0.9            ;# decap bench bound: C per site >= this x the kit sg13g2_decap_4 C per site (same bench)
-set ::celab::T(decap_max_leak_ratio) 1.25       ;# decap bench bound: leakage per site <= this x the kit sg13g2_decap_4 leakage per site
+set ::celab::T(decap_min_ratio) 0.9            ;# decap bench bound: C per site >= this x the kit decap's C per site (sg13g2_decap_4, or _8 for celab_decap_8; same bench)
+set ::celab::T(decap_max_leak_ratio) 1.25       ;# decap bench bound: leakage per site <= this x the kit decap's leakage per site (sg13g2_decap_4, or _8)
 set ::celab::T(tap_leak_tol)   0.01            ;# tap bench: |row current - celab_decap_1 current| <= this x decap current (taps add no modelled path)
 set ::celab::T(damage_step)    0.10            ;# um, size of the scripted template damages (tests/lab0.test: rail 0.1 narrower, NWell edge moved)
 set ::celab::T(char_tstep)     0.2             ;# ns, .tran step (also the max step): 5 ps made a 4-transistor point take 16 s CPU, 0.2 ns 0.9 s with delays within 1.3% (adaptive step refines the edges; charge by integrator, not sampled)
@@ -193,3 +193,10 @@ set ::celab::T(batch_gap)      100.0           ;# um between two cells in one ba
 set ::celab::T(drc_batch_min)  12              ;# jobs at least in one batched run: a run costs ~20 s CPU fixed and ~2 s a cell (measured), so a split pays only past ~10 cells a run
 #--- kit-copy check (checks/kitcopy.py) -----------------------------------
 set ::celab::T(kitcopy_frac)   0.05            ;# XOR area / larger area, per layer (Activ, GatPoly, Metal1), at or below which on all three a layout is a copy of a kit cell (measured, tests/xor.test: every reference has a layer at 0.167 or more; a kit cell with a box, a 5 nm move or a via added at most 0.012)
+#--- issue 13: decaps in the kit's sizes, drives, antenna diode (i13c) ------
+set ::celab::T(decap4_sites)   4               ;# celab_decap_4 width in sites (kit sg13g2_decap_4 is 4; gate length follows from it as in celab_decap_1)
+set ::celab::T(decap8_sites)   7               ;# celab_decap_8 width in sites (kit sg13g2_decap_8 is 7)
+set ::celab::T(decap4_wn)      0.42            ;# celab_decap_4 NMOS W, the kit decap's: the NMOS leaks about 5x the PMOS per um2 of gate (bench sweep at L 1.0: NMOS W +0.32 um added 143 pA, PMOS W +0.32 um 26 pA); W 0.74 gave leakage per site 1.46 x kit decap_4, over T(decap_max_leak_ratio); 0.42 gives C per site 1.14 x, leakage 1.03 x
+set ::celab::T(decap4_wp)      1.12            ;# celab_decap_4 PMOS W: the widest the PMOS row holds (T(pmos_w), NWell enclosure below it); the cheap capacitance in leakage
+set ::celab::T(decap8_wn)      0.42            ;# celab_decap_8 NMOS W (as decap4_wn; bench sweep at 7 sites: 0.50 gave leakage per site 1.32 x kit decap_8, 0.42 gives C 1.36 x, leakage 1.20 x)
+set ::celab::T(decap8_wp)      1.12            ;# celab_decap_8 PMOS W (as decap4_wp)

@@ -185,20 +185,25 @@ test lab0-tap-handout {cells/celab_tap_1/reference.md states the measured tap re
 } -result 1
 
 #--- benches -----------------------------------------------------------------
-test lab0-bench-decap {decap: C per site and leakage per site against the kit decap_4 within the bounds} -body {
-    set out [celab bench celab_decap_1]
-    set l [line $out {^BENCH }]
-    list [regexp {c_ff_per_site=[0-9.]+ .*kit=sg13g2_decap_4 .*kit_c_ff_per_site=[0-9.]+} $l] \
-         [llength [regexp -all -inline -line {^PASS decap} $out]] [regexp -line {^FAIL} $out]
-} -result {1 2 0}
+# each lab decap against the kit decap of its width
+foreach {dc kdc} {celab_decap_1 sg13g2_decap_4 celab_decap_4 sg13g2_decap_4 celab_decap_8 sg13g2_decap_8} {
+    if {$dc ni $CELLS} continue
+    set suf [expr {$dc eq "celab_decap_1" ? "" : "-[lindex [split $dc _] end]"}]
+    test lab0-bench-decap$suf "$dc: C per site and leakage per site against the kit $kdc within the bounds" -body {
+        set out [celab bench $dc]
+        set l [line $out {^BENCH }]
+        list [regexp "c_ff_per_site=\[0-9.\]+ .*kit=$kdc .*kit_c_ff_per_site=\[0-9.\]+" $l] \
+             [llength [regexp -all -inline -line {^PASS decap} $out]] [regexp -line {^FAIL} $out]
+    } -result {1 2 0}
 
-test lab0-decap-handout {cells/celab_decap_1/reference.md states the measured C per site} -body {
-    set f [open [file join $B bench celab_decap_1 result.txt]]; set r [read $f]; close $f
-    regexp {c_ff_per_site=([0-9.]+)} $r -> cps
-    regexp {kit_c_ff_per_site=([0-9.]+)} $r -> kps
-    set f [open [file join $::ROOT cells celab_decap_1 reference.md]]; set h [read $f]; close $f
-    list [regexp "\\*\\*$cps fF\\*\\*" $h] [regexp "$kps fF" $h]
-} -result {1 1}
+    test lab0-decap-handout$suf "cells/$dc/reference.md states the measured C per site" -body {
+        set f [open [file join $B bench $dc result.txt]]; set r [read $f]; close $f
+        regexp {c_ff_per_site=([0-9.]+)} $r -> cps
+        regexp {kit_c_ff_per_site=([0-9.]+)} $r -> kps
+        set f [open [file join $::ROOT cells $dc reference.md]]; set h [read $f]; close $f
+        list [regexp "\\*\\*$cps fF\\*\\*" $h] [regexp "$kps fF" $h]
+    } -result {1 1}
+}
 
 test lab0-bench-tap {tap: no element between the rails, wells tied in a row, row current = decap current} -body {
     set out [celab bench celab_tap_1]

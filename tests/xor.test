@@ -60,6 +60,8 @@ set K {
     celab_alarm_1    sg13g2_nor2_1  m0   move
     celab_arbiter_1  sg13g2_a21oi_1 r0   via
     celab_srpuf_1    sg13g2_or2_1   m180 box
+    celab_decap_4    sg13g2_decap_4 m180 none
+    celab_decap_8    sg13g2_decap_8 r0   move
 }
 test xor-1.1 {a kit cell renamed as a lab cell is caught: mirrored, rotated, with a box added, a shape moved one grid step, a via added} -setup {
     file delete -force $::XDIR

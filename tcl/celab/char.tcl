@@ -47,6 +47,12 @@ namespace eval ::celab::char {
         celab_mtrng_1   {1 sg13g2_dlhq_1}
         celab_glitch_1  {1 sg13g2_dfrbp_1}
         celab_decap_1   {1 sg13g2_decap_4}
+        celab_decap_4   {1 sg13g2_decap_4}
+        celab_decap_8   {1 sg13g2_decap_8}
+        celab_rostage_4 {1 sg13g2_nand2_2}
+        celab_shield_2  {1 sg13g2_xnor2_1}
+        celab_alarm_2   {1 sg13g2_dlhq_1}
+        celab_antenna_1 {1 sg13g2_antennanp}
     }
 }
 namespace eval ::celab::cmd {}

@@ -1,0 +1,20 @@
+// type: decap
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : celab13 (IHP SG13G2 lab cells)
+//   module name      : celab_decap_8
+//   cell_description : Decoupling capacitance, 7 sites (no logic)
+//*****************************************************************
+
+module celab_decap_8 ();
+
+	// Timing
+
+`ifndef FUNCTIONAL
+	specify
+	endspecify
+`endif
+
+endmodule
+`endcelldefine
