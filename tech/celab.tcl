@@ -200,3 +200,14 @@ set ::celab::T(decap4_wn)      0.42            ;# celab_decap_4 NMOS W, the kit 
 set ::celab::T(decap4_wp)      1.12            ;# celab_decap_4 PMOS W: the widest the PMOS row holds (T(pmos_w), NWell enclosure below it); the cheap capacitance in leakage
 set ::celab::T(decap8_wn)      0.42            ;# celab_decap_8 NMOS W (as decap4_wn; bench sweep at 7 sites: 0.50 gave leakage per site 1.32 x kit decap_8, 0.42 gives C 1.36 x, leakage 1.20 x)
 set ::celab::T(decap8_wp)      1.12            ;# celab_decap_8 PMOS W (as decap4_wp)
+set ::celab::T(rostage4_sites) 10              ;# celab_rostage_4 width: 8 gate fingers in one row of contact columns, 2e + 9 Cnt + 16 Cnt.f + 8 L = 4.38 um of Activ + 2 x 0.21 (the kit has no nand2_4; its nand2_2 is 6 sites for 4 fingers)
+set ::celab::T(rostage4_fingers) 4             ;# gate fingers per input in celab_rostage_4 (x4 drive)
+set ::celab::T(rostage4_ncov)  40              ;# NMOS generator diffcov (%): the contact columns cover 40% of the Activ height (one cut), centred, so that an n1 strap runs above the VSS cuts and another below the Y cuts (M1.b 0.18 to each)
+set ::celab::T(rostage4_pcov)  55              ;# PMOS generator diffcov (%): 55% keeps two cuts a column (0.54 um of contact) and leaves the Y strap under the VDD cuts and 0.23 um of pin band above the n1 strap
+set ::celab::T(shield2_sites)  11              ;# celab_shield_2 width: NAND2 (2 fingers) and OAI21 x2 (6 fingers) in two Activs, 1.32 + Act.b 0.21 + 3.36 = 4.89 um + margins (the kit has no xnor2_2; xnor2_1 is 8 sites)
+set ::celab::T(shield2_nmos_w) 0.72            ;# celab_shield_2 NMOS finger W (the kit nand2_2's): with T(shield2_ndiff_y1) the NMOS top stays NW.d 0.31 below the NWell (1.43 <= 1.44)
+set ::celab::T(shield2_ndiff_y1) 0.71          ;# celab_shield_2 NMOS Activ bottom: the A GatPoly bar runs below the NMOS (ptap + Gat.d 0.07 = 0.22, bar Gat.a 0.13, Gat.b 0.18 to the other gates' end caps, end cap 0.18)
+set ::celab::T(shield2_pmos_w) 1.00            ;# celab_shield_2 PMOS finger W: the B GatPoly bar runs above the PMOS (ntap - Gat.d = 3.56, bar 0.13, Gat.b 0.18, end cap 0.18 puts the PMOS top at 3.06); NW enclosure keeps the bottom at 2.06
+set ::celab::T(shield2_pdiff_y2) 3.06          ;# celab_shield_2 PMOS Activ top (see shield2_pmos_w)
+set ::celab::T(shield2_ncov)   30              ;# celab_shield_2 OAI NMOS generator diffcov (%): one cut a column, centred, so that the N3 straps pass above and below
+set ::celab::T(shield2_pcov)   21              ;# celab_shield_2 OAI PMOS generator diffcov (%): one cut a column, centred, so that the Y strap passes below the VDD cuts and the pins keep 0.26 um of band

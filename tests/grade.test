@@ -360,7 +360,7 @@ test grade-7.2 {grade-all without -out: each class run gets its own folder; make
 
 # ---- fair and strict (issue 11): accepted netlists, series-order hint,
 #      simulation after a failed LVS, abutment, kit copies -----------------
-foreach c {celab_rostage_1 celab_rostage_2} {
+foreach c {celab_rostage_1 celab_rostage_2 celab_rostage_4} {
     test grade-8.1.$c "a valid $c with its series stack in the other order passes, naming the accepted netlist" -body {
         set r [dict get $R broken:$c:stack_swapped]
         list [lindex [verdict $r] 0] [regexp {matches alt/stack_swapped.cdl \(a netlist the lab accepts} [dict get $r report]]

@@ -62,6 +62,7 @@ set K {
     celab_srpuf_1    sg13g2_or2_1   m180 box
     celab_decap_4    sg13g2_decap_4 m180 none
     celab_decap_8    sg13g2_decap_8 r0   move
+    celab_rostage_4  sg13g2_nand2_2 m180 box
 }
 test xor-1.1 {a kit cell renamed as a lab cell is caught: mirrored, rotated, with a box added, a shape moved one grid step, a via added} -setup {
     file delete -force $::XDIR

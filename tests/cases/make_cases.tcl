@@ -144,7 +144,7 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
     }
     # named cases of single cells
     switch -- $cell {
-        celab_rostage_1 - celab_rostage_2 {
+        celab_rostage_1 - celab_rostage_2 - celab_rostage_4 {
             dict set c stack_swapped [list "$ref\n$head: the EN and A pin labels swapped: the same NAND with its series stack in the other order (a valid answer, cells/$cell/alt/stack_swapped.cdl)\n[string map [list @C@ $cell] {
 rename ::celab::util::pin ::celab::case::pin_ref
 proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
@@ -152,7 +152,7 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
     ::celab::case::pin_ref $name $x1 $y1 $x2 $y2 $dir
 }
 }]" [dict create cell $cell grade pass check - reason ""]]
-            if {$cell eq "celab_rostage_2"} { return $c }
+            if {$cell ne "celab_rostage_1"} { return $c }
             dict set c edge_pin [list "$ref\n$head: the EN and A pin pads drawn out to 0.05 um from the cell edges (clean alone; two such cells side by side leave 0.10 um of Metal1 space, M1.b)\n[string map [list @C@ $cell] {
 namespace eval ::celab::case { variable w 0 }
 rename ::celab::util::begin ::celab::case::begin_ref
