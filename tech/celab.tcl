@@ -211,3 +211,12 @@ set ::celab::T(shield2_pmos_w) 1.00            ;# celab_shield_2 PMOS finger W: 
 set ::celab::T(shield2_pdiff_y2) 3.06          ;# celab_shield_2 PMOS Activ top (see shield2_pmos_w)
 set ::celab::T(shield2_ncov)   30              ;# celab_shield_2 OAI NMOS generator diffcov (%): one cut a column, centred, so that the N3 straps pass above and below
 set ::celab::T(shield2_pcov)   21              ;# celab_shield_2 OAI PMOS generator diffcov (%): one cut a column, centred, so that the Y strap passes below the VDD cuts and the pins keep 0.26 um of band
+set ::celab::T(antenna_sites)  4               ;# celab_antenna_1 width: the kit's dantenna generator draws its own substrate ring (Act.b 0.21 + Cnt 0.16 + 2 Cnt.c 0.07 = 0.51 um a side) around the N+ diode; 4 sites leave 1.92 - 2 x 0.12 - 2 x 0.51 = 0.66 um of diode width (3 sites 0.18, below the generator's 0.45 minimum); kit sg13g2_antennanp is 3
+set ::celab::T(nw_ptap_sp)     0.24            ;# NWell space to a substrate tie in P+Activ (NW.f): a bound on the top of the dantenna's substrate ring
+set ::celab::T(psd_space)      0.31            ;# pSD space (pSD.b): the dantenna ring's pSD below the template's PMOS pSD strip (T(psd_p_y1)); the tighter bound on the ring top
+set ::celab::T(dantenna_psd_enc) 0.03          ;# pSD of the dantenna generator's ring past its Activ (measured on build/gds/celab_antenna_1.gds: Activ top 1.51, pSD top 1.54)
+set ::celab::T(antenna_edge)   0.185           ;# dantenna ring Activ to the cell edge: its pSD (0.03 past) half of pSD.b 0.31 from the edge, so two such cells side by side keep pSD.b (0.12 gave pSD.b in the abutment array)
+set ::celab::T(L_recog)        99              ;# Recog (kit layer map 99): with T(recog_diode_dtype) the diode recognition layer the kit's LVS reads (recog_diode = 99/31, drawn by the dantenna generator)
+set ::celab::T(recog_diode_dtype) 31           ;# Recog.diode purpose (kit layer map 99/31; checks/antenna_diff.py)
+set ::celab::T(antenna_fwd_v)  0.6             ;# V below VSS on A in the antenna bench: the diode's forward (discharge) direction
+set ::celab::T(antenna_min_fwd_ratio) 0.9      ;# antenna bench bound: forward current >= this x the kit antennanp's N diode current scaled by diode area (layout over kit CDL); fails on a missing, reversed or smaller diode
