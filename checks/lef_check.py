@@ -13,6 +13,10 @@ Each "RECT" of a PIN's port must be covered by the pin's region on the RECT's
 LAYER (nothing outside it); a pin with no label in the GDS, a RECT on any other
 layer, or a RECT on a layer where the pin has no shape is an error. A GDS label
 that is not a LEF pin is printed as a NOTE (not counted).
+A pin's ANTENNADIFFAREA must equal the Activ of the diodes (Activ inside the
+kit's Recog.diode layer T(L_recog)/T(recog_diode_dtype)) that a Cont joins to
+the pin's Metal1, within 0.0001 um2; a pin joined to a diode with no
+ANTENNADIFFAREA is an error too (a router would not know the diode is there).
 
 Prints one line per problem and "LEFCHECK <n macros> <n rects> <n errors>";
 exit status 1 when any error was found.
@@ -24,8 +28,12 @@ import klayout.db as db
 import celab_tech
 
 
+ANTDIFF = {}   # (macro, pin) -> ANTENNADIFFAREA read from the LEF
+
+
 def parse_lef(path):
-    """dict macro -> dict pin -> list of (layer, x1, y1, x2, y2) in um."""
+    """dict macro -> dict pin -> list of (layer, x1, y1, x2, y2) in um;
+    ANTENNADIFFAREA values go to ANTDIFF."""
     macros = {}
     macro = pin = layer = None
     with open(path) as f:
@@ -45,6 +53,8 @@ def parse_lef(path):
                 pin = None
             elif w[0] == "END" and len(w) > 1 and w[1] == macro:
                 macro = pin = None
+            elif w[0] == "ANTENNADIFFAREA" and macro and pin:
+                ANTDIFF[(macro, pin)] = float(w[1])
             elif w[0] == "LAYER":
                 layer = w[1]
             elif w[0] == "RECT" and macro and pin:
@@ -66,6 +76,8 @@ def pin_regions(gds, top, T):
         return db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
 
     metal = region(T["L_metal1"]).merged()
+    diodes = (region(T["L_activ"]) & region(T["L_recog"], T["recog_diode_dtype"])).merged()
+    cont = region(T["L_cont"])
     via1 = region(T["L_via1"])
     metal2 = region(T["L_metal2"]).merged()
     out = {}
@@ -90,10 +102,14 @@ def pin_regions(gds, top, T):
                 d["Metal1"] += m1
                 d["Via1"] += v
                 d["Metal2"] += m2
+                m1l = metal.interacting(db.Region(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1)))
+                cuts = cont.interacting(m1l) & m1l
+                d["diode"] = d.get("diode", 0.0) + sum(q.area() for q in diodes.interacting(cuts).each())
             it.next()
     for d in out.values():
-        for k in d:
+        for k in ("Metal1", "Via1", "Metal2"):
             d[k] = d[k].merged()
+        d["diode"] = d.get("diode", 0.0) * ly.dbu * ly.dbu
     return out, ly.dbu
 
 
@@ -130,6 +146,16 @@ def main(lef, gdsdir):
                     print(f"ERROR {macro} {pin}: RECT {x1} {y1} {x2} {y2} on {layer} leaves the pin's GDS shape "
                           f"(outside part {b.left*dbu:.3f} {b.bottom*dbu:.3f} {b.right*dbu:.3f} {b.top*dbu:.3f})")
                     errors += 1
+        for pin in sorted(pins):
+            if pin not in regions:
+                continue
+            have = regions[pin]["diode"]
+            if (macro, pin) in ANTDIFF and abs(ANTDIFF[(macro, pin)] - have) > 1e-4:
+                print(f"ERROR {macro} {pin}: ANTENNADIFFAREA {ANTDIFF[(macro, pin)]}, the GDS has {have:.4f} um2 of diode on the pin")
+                errors += 1
+            elif (macro, pin) not in ANTDIFF and have > 0:
+                print(f"ERROR {macro} {pin}: {have:.4f} um2 of diode on the pin in the GDS, no ANTENNADIFFAREA in the LEF")
+                errors += 1
         for label in sorted(regions):
             if label not in pins:
                 print(f"NOTE {macro}: GDS Metal1 label {label} is not a LEF pin (internal net label on the pin text layer?)")

@@ -188,6 +188,48 @@ test views-lefcheck-damage {a LEF pin moved off its shape is caught} -body {
     list $st [expr {[lindex $line end] > 0}] [regexp {ERROR celab_rostage_1 A: RECT} $out]
 } -result {1 1 1}
 
+#--- antenna diode area on a pin (issue 13) ---------------------------------
+# the antenna-diode pins (a generator's `variable antennadiff`) and their
+# ANTENNADIFFAREA in the regenerated LEF ($B/celab13.lef, views-lef-regen)
+proc antenna_pins {} {
+    set out {}
+    foreach c [cells] {
+        foreach p [dict get [::celab::views::cell_info $c] antennadiff] { lappend out $c $p }
+    }
+    return $out
+}
+test views-lef-antenna {every antenna-diode pin's ANTENNADIFFAREA equals the diode area KLayout's LVS extracts on the layout (D ... dantenna A=)} -body {
+    set t [slurp [file join $B celab13.lef]]
+    set bad {}; set n 0
+    foreach {c p} [antenna_pins] {
+        incr n
+        if {![regexp "MACRO $c\n.*?  PIN $p\n(.*?)  END $p" $t -> body] || ![regexp {ANTENNADIFFAREA (\S+) LAYER Metal1} $body -> lef]} {
+            lappend bad "$c $p: no ANTENNADIFFAREA"; continue
+        }
+        celab lvs $c
+        set cir [lindex [glob -nocomplain [file join $::ROOT build lvs $c klayout *_extracted.cir]] 0]
+        set lvs 0.0
+        foreach {- node a} [regexp -all -inline -line {^D\S*\s+\S+\s+(\S+)\s+dantenna\s+A=([0-9.]+)p} [slurp $cir]] {
+            if {$node eq $p} { set lvs [expr {$lvs + $a}] }
+        }
+        if {abs($lef - $lvs) > 1e-4} { lappend bad "$c $p: LEF $lef, LVS $lvs" }
+    }
+    list [expr {$n > 0}] $bad
+} -result {1 {}}
+test views-lef-antenna-damage {lef_check catches an ANTENNADIFFAREA changed by 0.1 um2 or left out} -body {
+    set t [slurp [file join $B celab13.lef]]
+    lassign [antenna_pins] c p
+    regexp {ANTENNADIFFAREA (\S+) LAYER} $t -> v
+    set out {}
+    foreach {name txt} [list changed [string map [list "ANTENNADIFFAREA $v " "ANTENNADIFFAREA [expr {$v + 0.1}] "] $t] \
+                             missing [regsub -all -line {^\s*ANTENNADIFFAREA .*\n} $t ""]] {
+        spit [file join $D antenna_$name.lef] $txt
+        lassign [lefcheck [file join $D antenna_$name.lef]] st line o
+        lappend out $st [regexp "ERROR $c $p: .*ANTENNADIFFAREA" $o]
+    }
+    set out
+} -result {1 1 1 1}
+
 # move_rect: the LEF text with the first RECT after "LAYER <layer>" inside a
 # PIN (not OBS) moved by dx um; result {text macro pin} ("" when none)
 proc move_rect {t layer dx} {

@@ -324,7 +324,9 @@ proc ::celab::char::lab_desc {cell} {
                footprint [regsub {_\d+$} [regsub {^celab_} $cell ""] ""] \
                drive [expr {[regexp {_(\d+)$} $cell -> n] ? $n : 1}] \
                kind phys inputs {} outputs {} truth {}]
-    if {![llength $outs]} { return $d }
+    # no output (decap, tap; the antenna diode has an input): physical cell,
+    # its inputs held at each state for leakage and ramped for capacitance
+    if {![llength $outs]} { dict set d inputs $ins; return $d }
     set vfile [file join $r cells $cell $cell.v]
     if {![file exists $vfile]} { error "$cell: no Verilog model $vfile" }
     set model [::celab::sim::vmodel $vfile $cell]
@@ -526,7 +528,12 @@ proc ::celab::char::state_meas {q id t tb} {
 proc ::celab::char::leak_deck {desc corner} {
     set vdd [dict get $corner vdd]
     set ins [dict get $desc inputs]
-    set d [::celab::sim::deck_head "celab leak [dict get $desc name] [dict get $corner name]" $corner [list [dict get $desc netlist]]]
+    set incs [list [dict get $desc netlist]]
+    if {[dict get $desc kind] eq "phys" && [llength $ins]} {
+        # an antenna diode's model: the kit's diodes.lib, read in place
+        set incs [linsert $incs 0 [file join [::celab::main::pdk] libs.tech ngspice models diodes.lib]]
+    }
+    set d [::celab::sim::deck_head "celab leak [dict get $desc name] [dict get $corner name]" $corner $incs]
     set n 0
     foreach v [vecs [llength $ins]] {
         append d "Vdd_$n vdd_$n 0 $vdd\n"
@@ -535,6 +542,29 @@ proc ::celab::char::leak_deck {desc corner} {
         foreach o [dict get $desc outputs] { append d "Cl_${o}_$n [string tolower ${o}_$n] 0 1f\n" }
         append d ".meas tran l_$n find i(Vdd_$n) at=0\n"
         incr n
+    }
+    if {[dict get $desc kind] eq "phys" && [llength $ins]} {
+        # a physical cell with inputs (antenna diode): DC operating points
+        # instead of a transient (the diode model's 0.7 us transit time made
+        # the transient take over a million steps), and each input's
+        # capacitance by small-signal AC at T(decap_f) on a VDD/2 bias, the
+        # other inputs at 0; printed as name = value like .meas
+        set f [T decap_f]
+        foreach i $ins {
+            append d "Vdd_c$i vdd_c$i 0 $vdd\n"
+            foreach j $ins { if {$j ne $i} { append d "V${j}_c$i [string tolower ${j}_c$i] 0 0\n" } }
+            append d "V${i}_c$i [string tolower ${i}_c$i] 0 DC [expr {$vdd / 2.0}] AC 1\n"
+            append d "Xc$i [join [nodes $desc c$i vdd_c$i] { }] [dict get $desc subckt]\n"
+        }
+        append d ".control\nop\n"
+        for {set k 0} {$k < $n} {incr k} { append d "let l_$k = i(Vdd_$k)\nprint l_$k\n" }
+        append d "ac lin 1 $f $f\n"
+        foreach i $ins {
+            set li [string tolower $i]
+            append d "let c_$li = abs(imag(i(V${i}_c$i)))/(2*pi*$f)\nprint c_$li\n"
+        }
+        append d ".endc\n.end\n"
+        return $d
     }
     append d ".tran 10p 20p\n.end\n"
     return $d
@@ -659,13 +689,21 @@ proc ::celab::char::assemble {desc cn jobs results} {
             set lk {}; set n 0
             foreach v [vecs [llength $ins]] {
                 if {![dict exists $m l_$n]} { error "[dict get $desc name] $cn: no leakage of state $n" }
-                set p [expr {-[dict get $m l_$n] * $vdd * 1e12}]
+                set p [expr {-[dict get $m l_$n] * $vdd * 1e12 + 0.0}]   ;# + 0.0: no "-0" for a cell that draws nothing from VDD
                 lappend lk [when $ins $v] $p
                 incr n
             }
             dict set r leak $lk
             set vals [dict values $lk]
             dict set r leak_avg [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]
+            if {[dict get $desc kind] eq "phys"} {
+                foreach i $ins {
+                    set li [string tolower $i]
+                    if {![dict exists $m c_$li]} { error "[dict get $desc name] $cn: no input capacitance of $i" }
+                    set cc [expr {[dict get $m c_$li] * 1e12}]
+                    dict lappend capr $i rise $cc fall $cc
+                }
+            }
             continue
         }
         lassign $tag - n vi slews loads dk
@@ -804,6 +842,19 @@ proc ::celab::char::lib_cell {r} {
     if {[dict get $r kind] eq "phys"} {
         if {[string match *decap* [dict get $r name]]} { append t "    dont_touch : true;\n    dont_use : true;\n    is_decap_cell : true;\n" }
         if {[string match *tap* [dict get $r name]]} { append t "    dont_touch : true;\n    dont_use : true;\n" }
+        if {[string match *antenna* [dict get $r name]]} { append t "    dont_touch : true;\n    dont_use : true;\n" }
+        if {[llength [dict get $r inputs]]} {
+            # an antenna diode: leakage per input state and the input pins
+            foreach {w v} [dict get $r leak] {
+                append t "    leakage_power () \{\n      value : [num $v];\n      when : \"$w\";\n    \}\n"
+            }
+            foreach i [dict get $r inputs] {
+                set cr [dict get $r pins $i rise]; set cf [dict get $r pins $i fall]
+                append t "    pin ($i) \{\n      direction : \"input\";\n"
+                append t "      capacitance : [num [expr {($cr + $cf) / 2.0}]];\n"
+                append t "      rise_capacitance : [num $cr];\n      fall_capacitance : [num $cf];\n    \}\n"
+            }
+        }
         append t "  \}\n"
         return $t
     }

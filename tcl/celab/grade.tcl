@@ -39,7 +39,10 @@ namespace eval ::celab::grade {
     variable util_cmds {rect sites um pin gate dcont pcont wire tie_contacts via1 place begin}
     # the kit's device generators a generator may place with magic::gencell,
     # each with the parameters it may set and their ranges {min max}
-    # (the kit's own <device>_check clips values to its rules after this)
+    # (the kit's own <device>_check clips values to its rules after this;
+    # dantenna's elc/erc/etc/ebc 0 leave the contacts off one side of the
+    # substrate ring the generator draws around the diode, e.g. the side laid
+    # on the template's tie row, whose contacts stay on the kit's grid)
     variable gencells {
         sg13g2::sg13_lv_nmos {w {0.15 20} l {0.13 10} nf {1 32} m {1 8}
             topc {0 1} botc {0 1} viasrc {0 100} viadrn {0 100} viagate {0 100}
@@ -50,7 +53,7 @@ namespace eval ::celab::grade {
             conn_gates {0 1} doports {0 1} diffcov {0 100} polycov {0 100}
             poverlap {0 1} doverlap {0 1} full_metal {0 1} ccols {1 4}}
         sg13g2::dantenna {w {0.45 10} l {0.45 10} nx {1 8} ny {1 8}
-            doports {0 1} vias {0 1}}
+            doports {0 1} vias {0 1} elc {0 1} erc {0 1} etc {0 1} ebc {0 1}}
     }
     variable gencell_max 400       ;# devices one generator may place
 }
@@ -922,12 +925,24 @@ proc ::celab::grade::series_hint {st cdl} {
 # result: "; ..." text for the report, or "" (no logic outputs, no netlist)
 #-----------------------------------------------------------------------
 proc ::celab::grade::sim_hint {st} {
-    if {[lsort [dict get $st refpins]] eq {VDD VSS} || [dict get $st pex] eq ""} { return "" }
+    if {[lsort [dict get $st refpins]] eq {VDD VSS} || [dict get $st pex] eq "" || ![has_outputs [dict get $st cell]]} { return "" }
     if {[catch {::celab::sim::check [dict get $st cell] [dict get $st pex] [file join [dict get $st dir] sim-lvs] -corners typ} s]} {
         return "; the extracted layout could not be simulated: [lindex [split $s \n] 0]"
     }
     if {[dict get $s pass]} { return "; the extracted layout passes the simulation bench at typ (the logic works, the netlist differs)" }
     return "; simulation of the extracted layout, [dict get $s reason]"
+}
+
+#-----------------------------------------------------------------------
+# has_outputs: whether the lab's reference netlist declares an output pin
+#   cell   cell name (cells/<cell>/<cell>.cdl, its *.PININFO line)
+# result: 1 when a pin is :O, 0 when none is (or there is no CDL)
+#-----------------------------------------------------------------------
+proc ::celab::grade::has_outputs {cell} {
+    set cdl [file join $::celab::main::root cells $cell $cell.cdl]
+    if {![file exists $cdl]} { return 0 }
+    set f [open $cdl]; set x [read $f]; close $f
+    return [regexp -line -nocase {^\*\.PININFO\s.*:O(\s|$)} $x]
 }
 
 #-----------------------------------------------------------------------
@@ -941,6 +956,11 @@ proc ::celab::grade::step_sim {stv} {
         # count, DRC and template rows are the proof, their DC/AC bench
         # (bin/celab bench) is run on the reference by make test
         return [list sim n/a "no logic outputs (cell has only VDD/VSS)" ""]
+    }
+    if {![::celab::grade::has_outputs [dict get $st cell]]} {
+        # antenna diode: an input pin and no output; proven by LVS (the
+        # diode and its size) and its bench (bin/celab bench)
+        return [list sim n/a "no logic outputs (the reference netlist declares no output pin)" ""]
     }
     if {[info commands ::celab::sim::check] eq ""} {
         return [list sim "not available" "::celab::sim::check does not exist (tcl/celab/sim.tcl)" ""]

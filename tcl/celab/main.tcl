@@ -186,6 +186,15 @@ proc ::celab::main::cdl_to_netgen {cdl out} {
                 lappend words $w
             }
             set line "XM$name [join $words]"
+        } elseif {[regexp -nocase {^\s*D(\S+)\s+(\S+)\s+(\S+)\s+(d|dp)antenna\s+(.*)$} $line -> name n1 n2 kind rest]} {
+            # antenna diode: as Magic extracts it, an X line with w and l
+            # only (the area a = w x l and perimeter p follow from them)
+            set words {}
+            foreach w $rest {
+                if {[regexp -nocase {^m=} $w] && ![regexp -nocase {=1$} $w]} { error "$cdl: $w not supported for netgen" }
+                if {[regexp -nocase {^(w|l)=} $w]} { lappend words $w }
+            }
+            set line "XD$name $n1 $n2 ${kind}antenna [join $words]"
         }
         lappend lines $line
     }
@@ -501,13 +510,14 @@ proc ::celab::main::table {cells} {
 }
 
 #-----------------------------------------------------------------------
-# devices: number of transistor lines (M... or X... sg13_*) in a netlist
+# devices: number of device lines in a netlist: transistors (M... or X...
+#          sg13_*) and antenna diodes (D... or X... dantenna/dpantenna)
 #   file   CDL or SPICE file
 # result: count
 #-----------------------------------------------------------------------
 proc ::celab::main::devices {file} {
     set f [open $file]; set x [read $f]; close $f
-    return [llength [regexp -all -inline -line -nocase {^\s*[MX]\S*\s.*\msg13_(lv|hv)_(n|p)mos\M} $x]]
+    return [llength [regexp -all -inline -line -nocase {^\s*[MXD]\S*\s.*\m(sg13_(lv|hv)_(n|p)mos|d(p)?antenna)\M} $x]]
 }
 
 #-----------------------------------------------------------------------

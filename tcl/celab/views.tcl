@@ -8,6 +8,8 @@ namespace eval ::celab::views {}
 # cell_info: what a cell's generator and reference schematic declare
 #   cell   cell name
 # result: dict sites <n> class <LEF class> pins {name dir ...} (PININFO order)
+#         antennadiff {pin ...} (the generator's `variable antennadiff`: pins
+#         whose LEF carries ANTENNADIFFAREA, measured by antenna_areas)
 #-----------------------------------------------------------------------
 proc ::celab::views::cell_info {cell} {
     set root $::celab::main::root
@@ -24,7 +26,9 @@ proc ::celab::views::cell_info {cell} {
             lappend pins $n [dict get {I INPUT O OUTPUT B INOUT} $d]
         }
     }
-    return [dict create sites [set ::celab::${cell}::sites] class $class pins $pins]
+    set adiff {}
+    if {[info exists ::celab::${cell}::antennadiff]} { set adiff [set ::celab::${cell}::antennadiff] }
+    return [dict create sites [set ::celab::${cell}::sites] class $class pins $pins antennadiff $adiff]
 }
 
 #-----------------------------------------------------------------------
@@ -55,6 +59,12 @@ proc ::celab::views::lef_macro {cell} {
             append t "    USE [expr {$pin eq "VDD" ? "POWER" : "GROUND"}] ;\n    SHAPE ABUTMENT ;\n"
         } else {
             append t "    USE SIGNAL ;\n"
+            if {$pin in [dict get $info antennadiff]} {
+                if {![info exists adiff]} { set adiff [antenna_areas $gds $cell] }
+                set a [expr {[dict exists $adiff $pin] ? [dict get $adiff $pin] : 0}]
+                if {$a <= 0} { error "$cell: pin $pin is declared antennadiff but no diode Activ is joined to it" }
+                append t "    ANTENNADIFFAREA [fmt $a 4] LAYER Metal1 ;\n"
+            }
         }
         append t "    PORT\n"
         set last ""
@@ -78,12 +88,28 @@ proc ::celab::views::lef_macro {cell} {
 }
 
 #-----------------------------------------------------------------------
-# fmt: a LEF coordinate: microns, trailing zeros dropped
-#   v   value in um
+# antenna_areas: the diode Activ area joined to each signal pin, measured on
+#       the layout (checks/antenna_diff.py: Activ in the kit's Recog.diode
+#       layer, joined to the pin's Metal1 by a Cont)
+#   gds cell   the built cell
+# result: dict pin <area um2>
+#-----------------------------------------------------------------------
+proc ::celab::views::antenna_areas {gds cell} {
+    set out [exec $::env(PYTHON_EXE) [file join $::celab::main::root checks antenna_diff.py] $gds $cell]
+    set d [dict create]
+    foreach line [split $out \n] {
+        if {[lindex $line 0] eq "ANTDIFF"} { dict set d [lindex $line 1] [lindex $line 2] }
+    }
+    return $d
+}
+
+#-----------------------------------------------------------------------
+# fmt: a LEF number: microns (or um2), trailing zeros dropped
+#   v   value;  d  decimals (3 for coordinates, 4 for areas as the kit)
 # result: text
 #-----------------------------------------------------------------------
-proc ::celab::views::fmt {v} {
-    set s [format %.3f $v]
+proc ::celab::views::fmt {v {d 3}} {
+    set s [format %.${d}f $v]
     regsub {\.?0+$} $s "" s
     if {$s eq "-0" || $s eq ""} { set s 0 }
     return $s

@@ -13,6 +13,9 @@
 #                cuts (only when the generator calls dcont ndc)
 #   lvs_width    the first NMOS device generator cell made 0.10 um narrower
 #                than the generator asks (only when it calls magic::gencell)
+#   lvs_diode    the first antenna diode (sg13g2::dantenna) 0.05 um shorter
+#                (l; a narrower one turns the generator's contact rows and
+#                fails DRC first, 0.10 would pass below its 0.45 minimum)
 #   pin_missing  the first signal pin drawn as Metal1 without its label (only
 #                when the cell has signal pins)
 #   and named cases of single cells (edge_pin, swap_ca, swap_set_reset, cut_cross)
@@ -122,6 +125,19 @@ proc ::magic::gencell {gen inst args} {
     if {[string match *sg13_lv_nmos $gen] && $::celab::case::narrow && [dict exists $args w]} {
         set ::celab::case::narrow 0
         dict set args w [expr {[dict get $args w] - 0.10}]
+    }
+    ::celab::case::gencell_ref $gen $inst {*}$args
+}
+}]" [dict create cell $cell grade fail check lvs reason "LVS"]]
+    }
+    if {[regexp {magic::gencell\s+sg13g2::dantenna} $ref]} {
+        dict set c lvs_diode [list "$ref\n$head: the first antenna diode generated 0.05 um shorter (l) than asked\n[string map [list @C@ $cell] {
+namespace eval ::celab::case { variable narrow 1 }
+rename ::magic::gencell ::celab::case::gencell_ref
+proc ::magic::gencell {gen inst args} {
+    if {[string match *dantenna $gen] && $::celab::case::narrow && [dict exists $args l]} {
+        set ::celab::case::narrow 0
+        dict set args l [format %.3f [expr {[dict get $args l] - 0.05}]]
     }
     ::celab::case::gencell_ref $gen $inst {*}$args
 }
