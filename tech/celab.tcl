@@ -220,3 +220,9 @@ set ::celab::T(L_recog)        99              ;# Recog (kit layer map 99): with
 set ::celab::T(recog_diode_dtype) 31           ;# Recog.diode purpose (kit layer map 99/31; checks/antenna_diff.py)
 set ::celab::T(antenna_fwd_v)  0.6             ;# V below VSS on A in the antenna bench: the diode's forward (discharge) direction
 set ::celab::T(antenna_min_fwd_ratio) 0.9      ;# antenna bench bound: forward current >= this x the kit antennanp's N diode current scaled by diode area (layout over kit CDL); fails on a missing, reversed or smaller diode
+set ::celab::T(alarm2_sites)   11              ;# celab_alarm_2 width: two NAND2 x2 (4 fingers each) as two generator devices one Act.b apart, 2 x 2.34 + 0.21 = 4.89 um of Activ + margins; the gap between them holds the two feedback-gate contacts side by side
+set ::celab::T(alarm2_ndiff_y1) 0.48           ;# celab_alarm_2 NMOS Activ bottom, lower than the template's (0.59): the band holds two GatPoly-contact rows (Cnt.e 0.14 from both Activs) and a strap; pSD.j keeps the NMOS gates 0.30 from the tie pSD (0.18), so 0.48 (0.44 gave pSD.j)
+set ::celab::T(alarm2_pmos_w)  1.00            ;# celab_alarm_2 PMOS finger W: the feedback GatPoly bars run above the PMOS (as T(shield2_pmos_w))
+set ::celab::T(alarm2_pdiff_y2) 3.06           ;# celab_alarm_2 PMOS Activ top (as T(shield2_pdiff_y2))
+set ::celab::T(alarm2_ncov)    27              ;# celab_alarm_2 NMOS generator diffcov (%): one cut a column (0.16 um of 0.60)
+set ::celab::T(alarm2_pcov)    20              ;# celab_alarm_2 PMOS generator diffcov (%): one cut a column, the generator's minimum

@@ -65,6 +65,7 @@ set K {
     celab_rostage_4  sg13g2_nand2_2 m180 box
     celab_shield_2   sg13g2_xnor2_1 m0   via
     celab_antenna_1  sg13g2_antennanp r0 none
+    celab_alarm_2    sg13g2_dlhq_1  r180 box
 }
 test xor-1.1 {a kit cell renamed as a lab cell is caught: mirrored, rotated, with a box added, a shape moved one grid step, a via added} -setup {
     file delete -force $::XDIR

@@ -56,6 +56,23 @@ namespace eval ::celab::char {
         }
         cons {}
     }
+    # celab_alarm_2: the same pair at x2 drive, the same arcs
+    dict set seqspec celab_alarm_2 {
+        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!RESET_B" preset "!SET_B" clear_preset_var1 H clear_preset_var2 H}}
+        func {Q IQ Q_N IQN}
+        clocks {}
+        states {
+            {RESET_B 0 SET_B 0 Q 1 Q_N 1} {RESET_B 0 SET_B 1 Q 0 Q_N 1} {RESET_B 1 SET_B 0 Q 1 Q_N 0}
+            {RESET_B 1 SET_B 1 Q 0 Q_N 1} {RESET_B 1 SET_B 1 Q 1 Q_N 0}
+        }
+        arcs {
+            {from SET_B to Q type preset sense negative_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 rise}}}}
+            {from RESET_B to Q type clear sense positive_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
+            {from RESET_B to Q_N type preset sense negative_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 rise}}}}
+            {from SET_B to Q_N type clear sense positive_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 fall}}}}
+        }
+        cons {}
+    }
     # the same pair with B in the SET_B place and A in the RESET_B place; the
     # race decision (A rising while B is low, B rising while A is low) is the
     # NAND arc of each side: A->Q_N and B->Q are combinational negative_unate

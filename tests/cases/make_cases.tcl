@@ -198,6 +198,15 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
                 {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N 0 ;# case: SET_B and RESET_B swapped}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
         }
+        celab_alarm_2 {
+            dict set c swap_set_reset [list "$ref\n$head: the SET_B and RESET_B pin labels swapped\n[string map [list @C@ $cell] {
+rename ::celab::util::pin ::celab::case::pin_ref
+proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
+    switch -- $name { SET_B { set name RESET_B } RESET_B { set name SET_B } }
+    ::celab::case::pin_ref $name $x1 $y1 $x2 $y2 $dir
+}
+}]" [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
+        }
         celab_mtrng_1 {
             dict set c falls_zero [list "[edit $ref \
                 {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2} \
