@@ -103,7 +103,7 @@ def main(argv):
                               ("LVS", lvs, "bin/celab lvs %s" % c)):
             md.append("- %s: %s" % (label, "`%s`" % v if v else "not run (`%s`)" % how))
         ext = read("build/ext/%s/%s.spice" % (c, c))
-        if lvs and ext is not None and not re.search(r"(?m)^X\S*\s.*sg13_", ext):
+        if lvs and ext is not None and not re.search(r"(?m)^X\S*\s.*(sg13_|dantenna|dpantenna)", ext):
             md.append("  (no devices: both LVS engines check nothing, so this line proves nothing; "
                       "the cell is proven by DRC, the template check and its bench)")
         b = read("build/bench/%s/result.txt" % c)
