@@ -115,7 +115,7 @@ foreach c $CELLS {
     set ext [file join $B ext $c $c.spice]
     set ndev -1
     if {[file exists $ext]} {
-        set f [open $ext]; set ndev [llength [regexp -all -inline -line {^X\S*\s.*sg13_\S+} [read $f]]]; close $f
+        set f [open $ext]; set ndev [llength [regexp -all -inline -line {^X\S*\s.*(?:sg13_\S+|\mdp?antenna\M)} [read $f]]]; close $f
     }
     if {$ndev != 0} {
         test lab0-lvs-$c "$c: LVS matches in KLayout and netgen" -body {

@@ -517,7 +517,7 @@ proc ::celab::main::table {cells} {
 #-----------------------------------------------------------------------
 proc ::celab::main::devices {file} {
     set f [open $file]; set x [read $f]; close $f
-    return [llength [regexp -all -inline -line -nocase {^\s*[MXD]\S*\s.*\m(sg13_(lv|hv)_(n|p)mos|d(p)?antenna)\M} $x]]
+    return [llength [regexp -all -inline -line -nocase {^\s*[MXD]\S*\s.*\m(?:sg13_(?:lv|hv)_[np]mos|dp?antenna)\M} $x]]
 }
 
 #-----------------------------------------------------------------------
