@@ -52,15 +52,17 @@ proc ::celab::celab_rostage_4::draw {} {
     set py2 $T(pdiff_y2);  set py1 [expr {$py2 - $T(pmos_w)}]
     set dev [list l $l nf $ng conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
     magic::gencell sg13g2::sg13_lv_nmos MN w $T(nmos_w) diffcov $T(rostage4_ncov) {*}$dev
-    place MN $ax1 $ny1
+    set na [place MN $ax1 $ny1]
     magic::gencell sg13g2::sg13_lv_pmos MP w $T(pmos_w) diffcov $T(rostage4_pcov) {*}$dev
-    place MP $ax1 $py1
+    set pa [place MP $ax1 $py1]
+    # the devices' Activ as placed (the contact spans follow from it)
+    set ny2 [lindex $na 3];  set py1 [lindex $pa 1]
     # gates through the band
     foreach g $gx { rect poly $g $ny2 [expr {$g + $l}] $py1 }
     # the generators' contact Metal1: the contact span (Activ height less
     # 2e, times diffcov) centred on the Activ; me past the cut at the sides
-    set nh [expr {($T(nmos_w) - 2 * $e) * $T(rostage4_ncov) / 200.0}]
-    set ph [expr {($T(pmos_w) - 2 * $e) * $T(rostage4_pcov) / 200.0}]
+    set nh [expr {($ny2 - $ny1 - 2 * $e) * $T(rostage4_ncov) / 200.0}]
+    set ph [expr {($py2 - $py1 - 2 * $e) * $T(rostage4_pcov) / 200.0}]
     set nmb [um [expr {($ny1 + $ny2) / 2.0 - $nh}]];  set nmt [um [expr {($ny1 + $ny2) / 2.0 + $nh}]]
     set pmb [um [expr {($py1 + $py2) / 2.0 - $ph}]];  set pmt [um [expr {($py1 + $py2) / 2.0 + $ph}]]
     set col {{i y1 y2} {
