@@ -12,7 +12,8 @@
 #   lvs_contact  the first NMOS diffusion contact column drawn without its
 #                cuts (only when the generator calls dcont ndc)
 #   lvs_width    the first NMOS device generator cell made 0.10 um narrower
-#                than the generator asks (only when it calls magic::gencell)
+#                than the generator asks, centred where the asked one would be
+#                (only when it calls magic::gencell)
 #   lvs_diode    the first antenna diode (sg13g2::dantenna) 0.05 um shorter
 #                (l; a narrower one turns the generator's contact rows and
 #                fails DRC first, 0.10 would pass below its 0.45 minimum)
@@ -118,15 +119,21 @@ proc ::celab::util::dcont {type x y1 y2} {
 }]" [dict create cell $cell grade fail check lvs reason "LVS"]]
     }
     if {[regexp {magic::gencell\s+sg13g2::sg13_lv_nmos} $ref]} {
-        dict set c lvs_width [list "$ref\n$head: the first NMOS generated 0.10 um narrower than asked\n[string map [list @C@ $cell] {
-namespace eval ::celab::case { variable narrow 1 }
+        dict set c lvs_width [list "$ref\n$head: the first NMOS generated 0.10 um narrower than asked, its Activ centred where the asked one would be (so that contacts the generator centres stay where the wiring expects them)\n[string map [list @C@ $cell] {
+namespace eval ::celab::case { variable narrow 1; variable inst "" }
 rename ::magic::gencell ::celab::case::gencell_ref
 proc ::magic::gencell {gen inst args} {
     if {[string match *sg13_lv_nmos $gen] && $::celab::case::narrow && [dict exists $args w]} {
         set ::celab::case::narrow 0
+        set ::celab::case::inst $inst
         dict set args w [expr {[dict get $args w] - 0.10}]
     }
     ::celab::case::gencell_ref $gen $inst {*}$args
+}
+rename ::celab::util::place ::celab::case::place_ref
+proc ::celab::util::place {inst x y {orient N}} {
+    if {$inst eq $::celab::case::inst} { set y [expr {$y + 0.05}] }
+    ::celab::case::place_ref $inst $x $y $orient
 }
 }]" [dict create cell $cell grade fail check lvs reason "LVS"]]
     }
@@ -194,8 +201,8 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
         }
         celab_alarm_1 {
             dict set c swap_set_reset [list "[edit $ref \
-                {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N 0} \
-                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N 0 ;# case: SET_B and RESET_B swapped}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
+                {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N]} \
+                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N]}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
         }
         celab_alarm_2 {
@@ -209,15 +216,15 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
         }
         celab_mtrng_1 {
             dict set c falls_zero [list "[edit $ref \
-                {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2} \
-                {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2
-    rect m2 [expr {$T(activ_x_margin) + $T(m2_space)}] 2.30 [expr {$cA + $hm}] 2.70   ;# case: a Metal2 plate on node A}]\n$head: a Metal2 plate on latch node A (marked \"case:\" above): a valid layout whose imbalance resolves the bit to 0, where the reference resolves to 1" \
+                {    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]} \
+                {    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]
+    rect m1 $xA [lindex $ln 0] [expr {$xA2 + $c}] [lindex $lp 1]   ;# case: a Metal1 plate on node A}]\n$head: a Metal1 plate on latch node A between its two straps (marked \"case:\" above): a valid layout with an extra load on A, which must grade pass. Measured on its extraction with the skew bench: it still resolves to 1 at 0 nA like the reference (the generator-built reference of issue 11; a plate on B did the same), so it no longer shows a layout that falls the other way" \
                 [dict create cell $cell grade pass check - reason ""]]
         }
         celab_srpuf_1 {
             dict set c cut_cross [list "[edit $ref \
-                {rect m1 $c1 $hwb [expr {$rl + $lw}] $hwt                   ;# left output -> right fb gate} \
-                {rect m1 [expr {$c1 + $c + $ms}] $hwb [expr {$rl + $lw}] $hwt   ;# case: cut, starts a Metal1 space right of the left output}]\n$head: the cross-coupling track from the left output to the right feedback gate cut at the output (marked \"case:\" above)" \
+                {rect m1 $sx1 $hwb [expr {$rl + $lw}] $hwt                  ;# left output -> right fb gate} \
+                {rect m1 [expr {$sx2 + $ms}] $hwb [expr {$rl + $lw}] $hwt   ;# case: cut, starts a Metal1 space right of the left output strap}]\n$head: the cross-coupling track from the left output to the right feedback gate cut at the output (marked \"case:\" above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
         }
     }

@@ -56,7 +56,7 @@ proc ::celab::celab_rostage_4::draw {} {
     magic::gencell sg13g2::sg13_lv_pmos MP w $T(pmos_w) diffcov $T(rostage4_pcov) {*}$dev
     set pa [place MP $ax1 $py1]
     # the devices' Activ as placed (the contact spans follow from it)
-    set ny2 [lindex $na 3];  set py1 [lindex $pa 1]
+    lassign $na - ny1 - ny2;  lassign $pa - py1 - py2
     # gates through the band
     foreach g $gx { rect poly $g $ny2 [expr {$g + $l}] $py1 }
     # the generators' contact Metal1: the contact span (Activ height less

@@ -56,7 +56,7 @@ proc ::celab::celab_rostage_4::draw {} {
     magic::gencell sg13g2::sg13_lv_pmos MP w $T(pmos_w) diffcov $T(rostage4_pcov) {*}$dev
     set pa [place MP $ax1 $py1]
     # the devices' Activ as placed (the contact spans follow from it)
-    set ny2 [lindex $na 3];  set py1 [lindex $pa 1]
+    lassign $na - ny1 - ny2;  lassign $pa - py1 - py2
     # gates through the band
     foreach g $gx { rect poly $g $ny2 [expr {$g + $l}] $py1 }
     # the generators' contact Metal1: the contact span (Activ height less
@@ -104,15 +104,21 @@ proc ::celab::celab_rostage_4::draw {} {
 }
 
 # ----------------------------------------------------------------------
-# case made by tests/cases/make_cases.tcl from cells/celab_rostage_4/celab_rostage_4.tcl: the first NMOS generated 0.10 um narrower than asked
+# case made by tests/cases/make_cases.tcl from cells/celab_rostage_4/celab_rostage_4.tcl: the first NMOS generated 0.10 um narrower than asked, its Activ centred where the asked one would be (so that contacts the generator centres stay where the wiring expects them)
 
-namespace eval ::celab::case { variable narrow 1 }
+namespace eval ::celab::case { variable narrow 1; variable inst "" }
 rename ::magic::gencell ::celab::case::gencell_ref
 proc ::magic::gencell {gen inst args} {
     if {[string match *sg13_lv_nmos $gen] && $::celab::case::narrow && [dict exists $args w]} {
         set ::celab::case::narrow 0
+        set ::celab::case::inst $inst
         dict set args w [expr {[dict get $args w] - 0.10}]
     }
     ::celab::case::gencell_ref $gen $inst {*}$args
+}
+rename ::celab::util::place ::celab::case::place_ref
+proc ::celab::util::place {inst x y {orient N}} {
+    if {$inst eq $::celab::case::inst} { set y [expr {$y + 0.05}] }
+    ::celab::case::place_ref $inst $x $y $orient
 }
 
