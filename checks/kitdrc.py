@@ -41,26 +41,37 @@ def lab_cells():
 
 def incomplete(run_dir):
     """Why a finished run_drc.py run cannot be trusted, or "" when it can.
-    run_drc.py runs each rule table in its own process and merges their
+    run_drc.py runs its rule tables in separate processes and merges their
     reports; a table whose process failed is only logged ("... generated an
-    exception") and its markers are missing from the merged report. So every
-    table the run started must have logged its end, and no process failed."""
+    exception") and its markers are missing from the merged report. So no
+    process may have failed, and every rule table the run started (named in
+    run.log, or by its own KLayout log <layout>_<top>_<table>.log: with --mp
+    the tables log only there) must have logged its end ("completed in", or
+    run.log's "Completed running <table> checks.")."""
+    if not os.path.exists(os.path.join(run_dir, "run.log")):
+        return "no run.log"
     with open(os.path.join(run_dir, "run.log"), errors="replace") as f:
         log = f.read()
     for bad in ("generated an exception", "Traceback", "Skipping"):
         if bad in log:
             return "run.log says %r" % bad
+    done_in_log = set(t.lower() for t in re.findall(r"Completed running (\S+) checks", log))
+    logs = {}
+    for p in glob.glob(os.path.join(run_dir, "*.log")):
+        b = os.path.basename(p)
+        if b != "run.log" and not b.startswith("drc_run_"):
+            logs[b] = p
     tables = re.findall(r"Running IHP-SG13G2 (\S+) checks", log)
-    if not tables:
-        return "run.log names no rule table"
+    if not tables and not logs:
+        return "run.log names no rule table and no table log was written"
     for t in tables:
-        logs = glob.glob(os.path.join(run_dir, "*_%s.log" % t))
-        done = False
-        for p in logs:
-            with open(p, errors="replace") as f:
-                done = done or "completed in" in f.read()
-        if not done:
-            return "rule table %s did not log its end" % t
+        if not any(b.endswith("_%s.log" % t) for b in logs) and t.lower() not in done_in_log:
+            return "rule table %s wrote no log" % t
+    for b, p in sorted(logs.items()):
+        with open(p, errors="replace") as f:
+            ok = "completed in" in f.read()
+        if not ok and not any(b.endswith("_%s.log" % t) and t.lower() in done_in_log for t in tables):
+            return "rule table log %s has no end" % b
     return ""
 
 

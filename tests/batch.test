@@ -131,7 +131,7 @@ test batch-4.1 {a kit DRC run whose rule table failed or did not end is refused}
         lappend res [incomplete $d]
     }
     set res
-} -result {{0 {}} {1 {run.log says 'generated an exception'}} {1 {rule table main did not log its end}}}
+} -match glob -result {{0 {}} {1 {run.log says 'generated an exception'}} {1 {rule table log *_main.log has no end}}}
 
 puts "batch.test: [expr {[clock seconds] - $t0}] s"
 cleanupTests

@@ -368,7 +368,9 @@ proc ::celab::main::pool_read {ch k} {
 # result: integer >= 1
 #-----------------------------------------------------------------------
 proc ::celab::main::cores {} {
-    if {[catch {exec nproc} n] || ![string is integer -strict $n] || $n < 1} { return 1 }
+    # GNU nproc obeys OMP_NUM_THREADS / OMP_THREAD_LIMIT, which this file sets
+    # to 1 for ngspice: ask it without them (the cores this process may use)
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] || ![string is integer -strict $n] || $n < 1} { return 1 }
     return $n
 }
 
