@@ -119,7 +119,7 @@ set ::celab::T(rostage1_ndiff_y1) 0.57          ;# NMOS Activ bottom of the genc
 set ::celab::T(rostage2_sites) 6               ;# celab_rostage_2 width in sites (kit sg13g2_nand2_2 is 6)
 set ::celab::T(rostage2_fingers) 2             ;# gate fingers per input in celab_rostage_2 (double drive)
 #--- stateful labs: cross-coupled NAND pair (celab_arbiter_1, celab_srpuf_1, celab_alarm_1) ---
-set ::celab::T(latch_sites)    6               ;# width of the NAND pair in sites: 2.58 um of Activ from Cnt/Gat/M1 rules + 2 x activ_x_margin fits 6 (kit: two nand2_1 = 8)
+set ::celab::T(latch_sites)    6               ;# width of the NAND pair in sites: 2.34 um of Activ (kit generator nf=4, 0.51 um column pitch) and the band wiring from Cnt/Gat/M1 rules fit 6 (kit: two nand2_1 = 8)
 set ::celab::T(via1_border)    0.005           ;# Magic via1 paint past the 0.19 cut (cifout squares-grid border 5 nm = Mn.c)
 set ::celab::T(via1_m2_enc)    0.005           ;# Metal2 enclosure of Via1 (Mn.c)
 set ::celab::T(via1_m2_end)    0.05            ;# Metal2 endcap enclosure of Via1 (Mn.c1)
@@ -147,8 +147,8 @@ set ::celab::T(mtrng_tg_w)     0.70            ;# equaliser W 0.70: with one sha
 set ::celab::T(mtrng_trk_mid)  1.89            ;# middle of the band between the equaliser end caps: A (Metal2) and B (Metal1) cross here, equally far from CLK and CLK_N poly
 set ::celab::T(mtrng_trk_side) 1.44            ;# side track (Metal2) for A -> Q buffer and B -> dummy, 0.45 below the middle track (M2 pitch 0.41); also the N-side via of A's strap
 set ::celab::T(decap_f)        1e6             ;# Hz, small-signal frequency of the decap bench (C = |Im I| / 2 pi f; far below the gate RC corner)
-set ::celab::T(decap_min_ratio) 0.9            ;# decap bench bound: C per site >= this x the kit sg13g2_decap_4 C per site (same bench)
-set ::celab::T(decap_max_leak_ratio) 1.25       ;# decap bench bound: leakage per site <= this x the kit sg13g2_decap_4 leakage per site
+set ::celab::T(decap_min_ratio) 0.9            ;# decap bench bound: C per site >= this x the kit decap's C per site (sg13g2_decap_4, or _8 for celab_decap_8; same bench)
+set ::celab::T(decap_max_leak_ratio) 1.25       ;# decap bench bound: leakage per site <= this x the kit decap's leakage per site (sg13g2_decap_4, or _8)
 set ::celab::T(tap_leak_tol)   0.01            ;# tap bench: |row current - celab_decap_1 current| <= this x decap current (taps add no modelled path)
 set ::celab::T(damage_step)    0.10            ;# um, size of the scripted template damages (tests/lab0.test: rail 0.1 narrower, NWell edge moved)
 set ::celab::T(char_tstep)     0.2             ;# ns, .tran step (also the max step): 5 ps made a 4-transistor point take 16 s CPU, 0.2 ns 0.9 s with delays within 1.3% (adaptive step refines the edges; charge by integrator, not sampled)
@@ -197,6 +197,48 @@ set ::celab::T(kitcopy_frac)   0.05            ;# XOR area / larger area, per la
 set ::celab::T(cont_2cut_h)    0.50            ;# um, contact span of a gencell drawn with diffcov < 100 (diffcov = this / (w - 2 cont_activ_enc)): two cuts (2 Cnt.a 0.16 + Cnt.b 0.18), centred on the Activ; on a x1 PMOS its Metal1 then starts at y 2.37 (0.24 above the full span) and leaves a Via1-tall pin pad below it in the band
 set ::celab::T(ncont_short_h)  0.16            ;# um, NMOS contact span of a gencell stack whose middle node is strapped past its other columns (diffcov = this / (nmos_w - 2 cont_activ_enc)): one cut (Cnt.a), centred, so straps pass one Metal1 space above and below it
 set ::celab::T(rostage2_ndiff_y1) 0.49         ;# NMOS Activ bottom of celab_rostage_2: the n1 strap under the centred one-cut contacts needs VSS rail + M1.b 0.18 + M1.a 0.16 + M1.b 0.18 below the cut (0.44..0.60 under 0.78); gate-to-ptap 0.34 >= 0.33 (Magic drc(full))
+#--- issue 11: NAND pair from the kit's device generators (celab_arbiter_1, celab_srpuf_1, celab_alarm_1) ---
+set ::celab::T(pair_ndiffcov)  0               ;# % NMOS diffusion contact coverage of the gencell pair: 0 gives the generator's minimum, one 0.16 cut centred on the Activ (y 0.88..1.04), so the output link passes above the contacted stack node n1 (Metal1 from 1.22)
+set ::celab::T(pair_ptrim)     0.02            ;# um the PMOS contacts of the gencell pair stop short of the full-coverage span at each end (diffcov from it): the cross track one M1.b above the low gate contact (Cnt.e from the NMOS) ends 1.97, PMOS Metal1 must start 2.15
+set ::celab::T(pin_via_w)      0.21            ;# Metal1 width that a Via1 with its side enclosure fits: Via1 0.19 + 2 x V1.c 0.01 (output straps that carry a pin)
+#--- issue 11: celab_mtrng_1 from the kit's device generators, Metal1 only ---
+set ::celab::T(mtrng_clk_y1)   0.22            ;# bottom GatPoly runner (CLK: CLK inverter gate -> equaliser NMOS gate) under the NMOS row: Gat.d 0.07 above the ptap Activ (0.15); T(gate_l) high
+set ::celab::T(mtrng_ckn_y2)   3.56            ;# top GatPoly runner (CLK_N -> equaliser PMOS gate) over the PMOS row: Gat.d 0.07 below the ntap Activ (3.63); T(gate_l) high
+set ::celab::T(mtrng_tg_polycov) 99            ;# % poly contact coverage given to the equaliser NMOS generator cell: no gate contact is drawn (topc 0 botc 0), it only changes the cell's name hash, which with the default 100 equals the latch NMOS's (w 0.30 nf 2; Magic's magic::get_gencell_hash keeps 30 bits of the parameter values) so one cell replaced the other
+set ::celab::T(psd_gate_sp)    0.30            ;# pSD space to an NFET gate (pSD.j) and pSD enclosure of a PFET gate (pSD.i): bounds the equaliser devices of celab_mtrng_1 by the tie and PMOS pSD strips
+#--- issue 13: decaps in the kit's sizes, drives, antenna diode (i13c) ------
+set ::celab::T(decap4_sites)   4               ;# celab_decap_4 width in sites (kit sg13g2_decap_4 is 4; gate length follows from it as in celab_decap_1)
+set ::celab::T(decap8_sites)   7               ;# celab_decap_8 width in sites (kit sg13g2_decap_8 is 7)
+set ::celab::T(decap4_wn)      0.42            ;# celab_decap_4 NMOS W, the kit decap's: the NMOS leaks about 5x the PMOS per um2 of gate (bench sweep at L 1.0: NMOS W +0.32 um added 143 pA, PMOS W +0.32 um 26 pA); W 0.74 gave leakage per site 1.46 x kit decap_4, over T(decap_max_leak_ratio); 0.42 gives C per site 1.14 x, leakage 1.03 x
+set ::celab::T(decap4_wp)      1.12            ;# celab_decap_4 PMOS W: the widest the PMOS row holds (T(pmos_w), NWell enclosure below it); the cheap capacitance in leakage
+set ::celab::T(decap8_wn)      0.42            ;# celab_decap_8 NMOS W (as decap4_wn; bench sweep at 7 sites: 0.50 gave leakage per site 1.32 x kit decap_8, 0.42 gives C 1.36 x, leakage 1.20 x)
+set ::celab::T(decap8_wp)      1.12            ;# celab_decap_8 PMOS W (as decap4_wp)
+set ::celab::T(rostage4_sites) 10              ;# celab_rostage_4 width: 8 gate fingers in one row of contact columns, 2e + 9 Cnt + 16 Cnt.f + 8 L = 4.38 um of Activ + 2 x 0.21 (the kit has no nand2_4; its nand2_2 is 6 sites for 4 fingers)
+set ::celab::T(rostage4_fingers) 4             ;# gate fingers per input in celab_rostage_4 (x4 drive)
+set ::celab::T(rostage4_ncov)  40              ;# NMOS generator diffcov (%): the contact columns cover 40% of the Activ height (one cut), centred, so that an n1 strap runs above the VSS cuts and another below the Y cuts (M1.b 0.18 to each)
+set ::celab::T(rostage4_pcov)  55              ;# PMOS generator diffcov (%): 55% keeps two cuts a column (0.54 um of contact) and leaves the Y strap under the VDD cuts and 0.23 um of pin band above the n1 strap
+set ::celab::T(shield2_sites)  11              ;# celab_shield_2 width: NAND2 (2 fingers) and OAI21 x2 (6 fingers) in two Activs, 1.32 + Act.b 0.21 + 3.36 = 4.89 um + margins (the kit has no xnor2_2; xnor2_1 is 8 sites)
+set ::celab::T(shield2_nmos_w) 0.72            ;# celab_shield_2 NMOS finger W (the kit nand2_2's): with T(shield2_ndiff_y1) the NMOS top stays NW.d 0.31 below the NWell (1.43 <= 1.44)
+set ::celab::T(shield2_ndiff_y1) 0.71          ;# celab_shield_2 NMOS Activ bottom: the A GatPoly bar runs below the NMOS (ptap + Gat.d 0.07 = 0.22, bar Gat.a 0.13, Gat.b 0.18 to the other gates' end caps, end cap 0.18)
+set ::celab::T(shield2_pmos_w) 1.00            ;# celab_shield_2 PMOS finger W: the B GatPoly bar runs above the PMOS (ntap - Gat.d = 3.56, bar 0.13, Gat.b 0.18, end cap 0.18 puts the PMOS top at 3.06); NW enclosure keeps the bottom at 2.06
+set ::celab::T(shield2_pdiff_y2) 3.06          ;# celab_shield_2 PMOS Activ top (see shield2_pmos_w)
+set ::celab::T(shield2_ncov)   30              ;# celab_shield_2 OAI NMOS generator diffcov (%): one cut a column, centred, so that the N3 straps pass above and below
+set ::celab::T(shield2_pcov)   21              ;# celab_shield_2 OAI PMOS generator diffcov (%): one cut a column, centred, so that the Y strap passes below the VDD cuts and the pins keep 0.26 um of band
+set ::celab::T(antenna_sites)  4               ;# celab_antenna_1 width: the kit's dantenna generator draws its own substrate ring (Act.b 0.21 + Cnt 0.16 + 2 Cnt.c 0.07 = 0.51 um a side) around the N+ diode; 4 sites leave 1.92 - 2 x 0.12 - 2 x 0.51 = 0.66 um of diode width (3 sites 0.18, below the generator's 0.45 minimum); kit sg13g2_antennanp is 3
+set ::celab::T(nw_ptap_sp)     0.24            ;# NWell space to a substrate tie in P+Activ (NW.f): a bound on the top of the dantenna's substrate ring
+set ::celab::T(psd_space)      0.31            ;# pSD space (pSD.b): the dantenna ring's pSD below the template's PMOS pSD strip (T(psd_p_y1)); the tighter bound on the ring top
+set ::celab::T(dantenna_psd_enc) 0.03          ;# pSD of the dantenna generator's ring past its Activ (measured on build/gds/celab_antenna_1.gds: Activ top 1.51, pSD top 1.54)
+set ::celab::T(antenna_edge)   0.185           ;# dantenna ring Activ to the cell edge: its pSD (0.03 past) half of pSD.b 0.31 from the edge, so two such cells side by side keep pSD.b (0.12 gave pSD.b in the abutment array)
+set ::celab::T(L_recog)        99              ;# Recog (kit layer map 99): with T(recog_diode_dtype) the diode recognition layer the kit's LVS reads (recog_diode = 99/31, drawn by the dantenna generator)
+set ::celab::T(recog_diode_dtype) 31           ;# Recog.diode purpose (kit layer map 99/31; checks/antenna_diff.py)
+set ::celab::T(antenna_fwd_v)  0.6             ;# V below VSS on A in the antenna bench: the diode's forward (discharge) direction
+set ::celab::T(antenna_min_fwd_ratio) 0.9      ;# antenna bench bound: forward current >= this x the kit antennanp's N diode current scaled by diode area (layout over kit CDL); fails on a missing, reversed or smaller diode
+set ::celab::T(alarm2_sites)   11              ;# celab_alarm_2 width: two NAND2 x2 (4 fingers each) as two generator devices one Act.b apart, 2 x 2.34 + 0.21 = 4.89 um of Activ + margins; the gap between them holds the two feedback-gate contacts side by side
+set ::celab::T(alarm2_ndiff_y1) 0.48           ;# celab_alarm_2 NMOS Activ bottom, lower than the template's (0.59): the band holds two GatPoly-contact rows (Cnt.e 0.14 from both Activs) and a strap; pSD.j keeps the NMOS gates 0.30 from the tie pSD (0.18), so 0.48 (0.44 gave pSD.j)
+set ::celab::T(alarm2_pmos_w)  1.00            ;# celab_alarm_2 PMOS finger W: the feedback GatPoly bars run above the PMOS (as T(shield2_pmos_w))
+set ::celab::T(alarm2_pdiff_y2) 3.06           ;# celab_alarm_2 PMOS Activ top (as T(shield2_pdiff_y2))
+set ::celab::T(alarm2_ncov)    27              ;# celab_alarm_2 NMOS generator diffcov (%): one cut a column (0.16 um of 0.60)
+set ::celab::T(alarm2_pcov)    20              ;# celab_alarm_2 PMOS generator diffcov (%): one cut a column, the generator's minimum
 #--- celab_alarm_hv_1: the 3.3 V thick-oxide row template (issue 13 item 4) ---
 # Cells named in hv_cells are drawn, checked and simulated on this template:
 # celab::util::begin/finish, checks/template_check.py, checks/abut.py, the grader

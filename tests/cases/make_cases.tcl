@@ -14,6 +14,9 @@
 #   lvs_width    the first NMOS device generator cell made 0.10 um narrower
 #                than the generator asks, centred where the asked one would be
 #                (only when it calls magic::gencell)
+#   lvs_diode    the first antenna diode (sg13g2::dantenna) 0.05 um shorter
+#                (l; a narrower one turns the generator's contact rows and
+#                fails DRC first, 0.10 would pass below its 0.45 minimum)
 #   pin_missing  the first signal pin drawn as Metal1 without its label (only
 #                when the cell has signal pins)
 #   and named cases of single cells (edge_pin, swap_ca, swap_set_reset, cut_cross)
@@ -138,6 +141,19 @@ proc ::celab::util::place {inst x y {orient N}} {
 }
 }]" [dict create cell $cell grade fail check lvs reason "LVS"]]
     }
+    if {[regexp {magic::gencell\s+sg13g2::dantenna} $ref]} {
+        dict set c lvs_diode [list "$ref\n$head: the first antenna diode generated 0.05 um shorter (l) than asked\n[string map [list @C@ $cell] {
+namespace eval ::celab::case { variable narrow 1 }
+rename ::magic::gencell ::celab::case::gencell_ref
+proc ::magic::gencell {gen inst args} {
+    if {[string match *dantenna $gen] && $::celab::case::narrow && [dict exists $args l]} {
+        set ::celab::case::narrow 0
+        dict set args l [format %.3f [expr {[dict get $args l] - 0.05}]]
+    }
+    ::celab::case::gencell_ref $gen $inst {*}$args
+}
+}]" [dict create cell $cell grade fail check lvs reason "LVS"]]
+    }
     set pins {}
     regexp -line {variable\s+pins\s+\{([^\}]*)\}} $ref -> pins
     if {[llength $pins]} {
@@ -155,7 +171,7 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
     }
     # named cases of single cells
     switch -- $cell {
-        celab_rostage_1 - celab_rostage_2 {
+        celab_rostage_1 - celab_rostage_2 - celab_rostage_4 {
             dict set c stack_swapped [list "$ref\n$head: the EN and A pin labels swapped: the same NAND with its series stack in the other order (a valid answer, cells/$cell/alt/stack_swapped.cdl)\n[string map [list @C@ $cell] {
 rename ::celab::util::pin ::celab::case::pin_ref
 proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
@@ -163,7 +179,7 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
     ::celab::case::pin_ref $name $x1 $y1 $x2 $y2 $dir
 }
 }]" [dict create cell $cell grade pass check - reason ""]]
-            if {$cell eq "celab_rostage_2"} { return $c }
+            if {$cell ne "celab_rostage_1"} { return $c }
             dict set c edge_pin [list "$ref\n$head: the EN and A pin pads drawn out to 0.05 um from the cell edges (clean alone; two such cells side by side leave 0.10 um of Metal1 space, M1.b)\n[string map [list @C@ $cell] {
 namespace eval ::celab::case { variable w 0 }
 rename ::celab::util::begin ::celab::case::begin_ref
@@ -189,9 +205,18 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
         }
         celab_alarm_1 {
             dict set c swap_set_reset [list "[edit $ref \
-                {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N 0} \
-                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N 0 ;# case: SET_B and RESET_B swapped}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
+                {::celab::nandpair::draw celab_alarm_1 $sites SET_B RESET_B Q Q_N]} \
+                {::celab::nandpair::draw celab_alarm_1 $sites RESET_B SET_B Q Q_N]}]\n$head: SET_B and RESET_B swapped (the draw call above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
+        }
+        celab_alarm_2 {
+            dict set c swap_set_reset [list "$ref\n$head: the SET_B and RESET_B pin labels swapped\n[string map [list @C@ $cell] {
+rename ::celab::util::pin ::celab::case::pin_ref
+proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
+    switch -- $name { SET_B { set name RESET_B } RESET_B { set name SET_B } }
+    ::celab::case::pin_ref $name $x1 $y1 $x2 $y2 $dir
+}
+}]" [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
         }
         celab_alarm_hv_1 {
             dict set c swap_set_reset [list "[edit $ref \
@@ -218,15 +243,15 @@ proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
         }
         celab_mtrng_1 {
             dict set c falls_zero [list "[edit $ref \
-                {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2} \
-                {    rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2
-    rect m2 [expr {$T(activ_x_margin) + $T(m2_space)}] 2.30 [expr {$cA + $hm}] 2.70   ;# case: a Metal2 plate on node A}]\n$head: a Metal2 plate on latch node A (marked \"case:\" above): a valid layout whose imbalance resolves the bit to 0, where the reference resolves to 1" \
+                {    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]} \
+                {    rect m1 $xA [lindex $lp 0] [expr {$xA2 + $c}] [lindex $lp 1]
+    rect m1 $xA [lindex $ln 0] [expr {$xA2 + $c}] [lindex $lp 1]   ;# case: a Metal1 plate on node A}]\n$head: a Metal1 plate on latch node A between its two straps (marked \"case:\" above): a valid layout with an extra load on A, which must grade pass. Measured on its extraction with the skew bench: it still resolves to 1 at 0 nA like the reference (the generator-built reference of issue 11; a plate on B did the same), so it no longer shows a layout that falls the other way" \
                 [dict create cell $cell grade pass check - reason ""]]
         }
         celab_srpuf_1 {
             dict set c cut_cross [list "[edit $ref \
-                {rect m1 $c1 $hwb [expr {$rl + $lw}] $hwt                   ;# left output -> right fb gate} \
-                {rect m1 [expr {$c1 + $c + $ms}] $hwb [expr {$rl + $lw}] $hwt   ;# case: cut, starts a Metal1 space right of the left output}]\n$head: the cross-coupling track from the left output to the right feedback gate cut at the output (marked \"case:\" above)" \
+                {rect m1 $sx1 $hwb [expr {$rl + $lw}] $hwt                  ;# left output -> right fb gate} \
+                {rect m1 [expr {$sx2 + $ms}] $hwb [expr {$rl + $lw}] $hwt   ;# case: cut, starts a Metal1 space right of the left output strap}]\n$head: the cross-coupling track from the left output to the right feedback gate cut at the output (marked \"case:\" above)" \
                 [dict create cell $cell grade fail check lvs reason "Netlists don't match"]]
         }
     }

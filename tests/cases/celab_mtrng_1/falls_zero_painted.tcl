@@ -1,3 +1,8 @@
+# case falls_zero_painted (committed by hand, not made by make_cases.tcl): the
+# painted celab_mtrng_1 reference of before issue 11 with a Metal1 plate on
+# latch node A: a valid TRNG bit whose imbalance tips it to 0 (the reference
+# resolves to 1). It must grade pass: the grader checks what every correct
+# answer does (resolves, complementary, held), not which way it falls.
 # celab_mtrng_1 -- lab: metastable-latch entropy source (one TRNG bit cell).
 # Two cross-coupled inverters (nodes A and B) and an equalising transmission
 # gate between A and B. While CLK is high the gate (NMOS on CLK, PMOS on
@@ -157,6 +162,7 @@ proc ::celab::celab_mtrng_1::draw {} {
     via1 $cA $ya v h
     via1 $cA $yv2 v v
     rect m2 [expr {$cA - $hm}] $ya [expr {$cA + $hm}] $yv2
+    rect m2 [expr {$T(activ_x_margin) + $T(m2_space)}] 2.30 [expr {$cA + $hm}] 2.70   ;# case: a Metal2 plate on node A
     set m1 [gpad $g2 $ymid]
     rect m2 [lindex $m1 0] [lindex $m1 1] [expr {$cA + $hm}] [lindex $m1 3]
     set m2 [gpad $g5 $ya]
@@ -194,19 +200,4 @@ proc ::celab::celab_mtrng_1::draw {} {
 }
 
 # ----------------------------------------------------------------------
-# case made by tests/cases/make_cases.tcl from cells/celab_mtrng_1/celab_mtrng_1.tcl: the first NMOS contact column without its cuts
-
-namespace eval ::celab::case { variable cut_left 1 }
-rename ::celab::util::dcont ::celab::case::dcont_ref
-proc ::celab::util::dcont {type x y1 y2} {
-    upvar #0 ::celab::T T
-    if {$type eq "ndc" && $::celab::case::cut_left} {
-        set ::celab::case::cut_left 0
-        # the diffusion and the Metal1 of the column, no contact between them
-        ::celab::util::rect ndiff $x $y1 [expr {$x + $T(cont)}] $y2
-        ::celab::util::rect m1 $x [expr {$y1 - $T(m1_end_enc)}] [expr {$x + $T(cont)}] [expr {$y2 + $T(m1_end_enc)}]
-        return
-    }
-    ::celab::case::dcont_ref $type $x $y1 $y2
-}
-
+# case made by tests/cases/make_cases.tcl from cells/celab_mtrng_1/celab_mtrng_1.tcl: a Metal2 plate on latch node A (marked "case:" above): a valid layout whose imbalance resolves the bit to 0, where the reference resolves to 1
