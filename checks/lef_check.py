@@ -14,6 +14,15 @@ LAYER (nothing outside it); a pin with no label in the GDS, a RECT on any other
 layer, or a RECT on a layer where the pin has no shape is an error. A GDS label
 that is not a LEF pin is printed as a NOTE (not counted).
 
+Antenna data: every signal pin's net is grown further, to a fixed point,
+through Cont (T(L_cont)) to GatPoly and to Activ not under GatPoly (source/
+drain) and back up through Cont to Metal1: its gate area is GatPoly over Activ
+on the net, its diffusion area the source/drain on the net. An INPUT with gate
+area must carry ANTENNAGATEAREA, an OUTPUT with diffusion area
+ANTENNADIFFAREA, and every ANTENNAGATEAREA / ANTENNADIFFAREA written must equal
+the GDS value to 0.001 um2 (checks/antenna.py, which the LEF writer uses,
+traces the nets with KLayout's LayoutToNetlist instead).
+
 Prints one line per problem and "LEFCHECK <n macros> <n rects> <n errors>";
 exit status 1 when any error was found.
 """
@@ -24,8 +33,11 @@ import klayout.db as db
 import celab_tech
 
 
-def parse_lef(path):
-    """dict macro -> dict pin -> list of (layer, x1, y1, x2, y2) in um."""
+def parse_lef(path, ant=None):
+    """dict macro -> dict pin -> list of (layer, x1, y1, x2, y2) in um; fills
+    ant (if given) with macro -> pin -> {DIRECTION, ANTENNAGATEAREA, ANTENNADIFFAREA}."""
+    if ant is None:
+        ant = {}
     macros = {}
     macro = pin = layer = None
     with open(path) as f:
@@ -47,6 +59,8 @@ def parse_lef(path):
                 macro = pin = None
             elif w[0] == "LAYER":
                 layer = w[1]
+            elif w[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA", "DIRECTION") and macro and pin:
+                ant.setdefault(macro, {}).setdefault(pin, {})[w[0]] = w[1] if w[0] == "DIRECTION" else float(w[1])
             elif w[0] == "RECT" and macro and pin:
                 x1, y1, x2, y2 = (float(v) for v in w[1:5])
                 macros[macro][pin].append((layer, x1, y1, x2, y2))
@@ -94,12 +108,36 @@ def pin_regions(gds, top, T):
     for d in out.values():
         for k in d:
             d[k] = d[k].merged()
+    # antenna: grow each signal net down through Cont to GatPoly and S/D Activ
+    activ = region(T["L_activ"])
+    poly = region(T["L_gatpoly"]).merged()
+    cont = region(T["L_cont"])
+    sd = (activ - poly).merged()
+    dbu2 = ly.dbu * ly.dbu
+    for name, d in out.items():
+        if name in ("VDD", "VSS"):
+            continue
+        m1, m2 = d["Metal1"], d["Metal2"]
+        g = s = db.Region()
+        while True:
+            n = (m1.count(), m2.count(), g.count(), s.count())
+            c = cont.interacting(m1)
+            g = poly.interacting(c)
+            s = sd.interacting(c)
+            m1 = metal.interacting(cont.interacting(g + s) + via1.interacting(m2)) + m1
+            m1 = metal.interacting(m1)
+            m2 = metal2.interacting(via1.interacting(m1))
+            if (m1.count(), m2.count(), g.count(), s.count()) == n:
+                break
+        d["gate"] = (g & activ).area() * dbu2
+        d["diff"] = s.area() * dbu2
     return out, ly.dbu
 
 
 def main(lef, gdsdir):
     T = celab_tech.load()
-    macros = parse_lef(lef)
+    ant = {}
+    macros = parse_lef(lef, ant)
     errors = nrect = 0
     for macro, pins in sorted(macros.items()):
         gds = os.path.join(gdsdir, macro + ".gds")
@@ -129,6 +167,19 @@ def main(lef, gdsdir):
                     b = off.bbox()
                     print(f"ERROR {macro} {pin}: RECT {x1} {y1} {x2} {y2} on {layer} leaves the pin's GDS shape "
                           f"(outside part {b.left*dbu:.3f} {b.bottom*dbu:.3f} {b.right*dbu:.3f} {b.top*dbu:.3f})")
+                    errors += 1
+        for pin in sorted(pins):
+            if pin in ("VDD", "VSS") or pin not in regions or "gate" not in regions[pin]:
+                continue
+            a = ant.get(macro, {}).get(pin, {})
+            want = {"ANTENNAGATEAREA": regions[pin]["gate"], "ANTENNADIFFAREA": regions[pin]["diff"]}
+            need = {"INPUT": "ANTENNAGATEAREA", "OUTPUT": "ANTENNADIFFAREA"}.get(a.get("DIRECTION"))
+            if need and want[need] > 0 and need not in a:
+                print(f"ERROR {macro} {pin}: no {need} (GDS {want[need]:.4f} um2)")
+                errors += 1
+            for k in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+                if k in a and abs(a[k] - want[k]) > 0.001:
+                    print(f"ERROR {macro} {pin}: {k} {a[k]} but the GDS gives {want[k]:.4f} um2")
                     errors += 1
         for label in sorted(regions):
             if label not in pins:

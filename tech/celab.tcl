@@ -14,6 +14,9 @@ set ::celab::T(pdk)            ihp-sg13g2      ;# kit directory under $PDK_ROOT
 set ::celab::T(vdd)            1.20            ;# V, typical supply (kit typ_1p20V_25C)
 set ::celab::T(vdd_slow)       1.08            ;# V, slow corner supply (kit slow_1p08V_125C)
 set ::celab::T(vdd_fast)       1.32            ;# V, fast corner supply (kit fast_1p32V_m40C)
+set ::celab::T(vdd_typ_hi)     1.50            ;# V, typical corner at the raised supply (kit typ_1p50V_25C, mos_tt 25 C)
+set ::celab::T(vdd_slow_hi)    1.35            ;# V, slow corner at the raised supply (kit slow_1p35V_125C, mos_ss 125 C)
+set ::celab::T(vdd_fast_hi)    1.65            ;# V, fast corner at the raised supply (kit fast_1p65V_m40C, mos_ff -40 C)
 set ::celab::T(nmos)           sg13_lv_nmos    ;# kit low-voltage NMOS model/device name
 set ::celab::T(pmos)           sg13_lv_pmos    ;# kit low-voltage PMOS model/device name
 
@@ -151,7 +154,15 @@ set ::celab::T(decap_min_ratio) 0.9            ;# decap bench bound: C per site 
 set ::celab::T(decap_max_leak_ratio) 1.25       ;# decap bench bound: leakage per site <= this x the kit sg13g2_decap_4 leakage per site
 set ::celab::T(tap_leak_tol)   0.01            ;# tap bench: |row current - celab_decap_1 current| <= this x decap current (taps add no modelled path)
 set ::celab::T(damage_step)    0.10            ;# um, size of the scripted template damages (tests/lab0.test: rail 0.1 narrower, NWell edge moved)
-set ::celab::T(char_tstep)     0.2             ;# ns, .tran step (also the max step): 5 ps made a 4-transistor point take 16 s CPU, 0.2 ns 0.9 s with delays within 1.3% (adaptive step refines the edges; charge by integrator, not sampled)
+set ::celab::T(char_tstep)     0.2             ;# ns, .tran step and maximum step of a delay deck: bounds the step in the settle time between edges; across an edge the truncation-error control (char_reltol, char_trtol) sets it
+set ::celab::T(char_reltol)    1e-4            ;# ngspice reltol of the delay decks: with the default 1e-3 and 0.2 ns steps, light-load transitions read up to 5x and delays up to -48 % off a fine run (alarm SET_B->Q_N)
+set ::celab::T(char_trtol)     1               ;# ngspice trtol of the delay decks (default 7): the truncation error allowed per step, so the step follows the output edge being measured (small across it, up to char_tstep between edges)
+set ::celab::T(char_chgtol)    1e-16           ;# C, ngspice chgtol of the delay decks (default 1e-14): the extracted nodes hold 0.1 to 1 fF (1e-16..1e-15 C at 1.2 V), below the default, which left the truncation control blind to them (celab_shield_1 A->Y at 2.5 ns slew, 1 fF: transition 7 % off the fine run; with 1e-16: 0.4 %, 1.5x the CPU)
+set ::celab::T(char_fine_div)  4               ;# fine run (convergence test, off-grid re-simulation): maximum step and trtol divided by this
+set ::celab::T(char_fine_reltol) 1e-4          ;# ngspice reltol of the fine run
+set ::celab::T(char_conv_delay) 0.01           ;# convergence test: table delay within this fraction of the fine run
+set ::celab::T(char_conv_tran) 0.02            ;# convergence test: table transition within this fraction of the fine run ...
+set ::celab::T(char_conv_abs)  0.002           ;# ns, ... or within this (2 ps), whichever is larger (also for delay)
 set ::celab::T(bits_hold)      1.0             ;# ns, bits bench (tcl/celab/bits.tcl): inputs held at 0 before the release edge (outputs settle high)
 set ::celab::T(bits_settle)    5.0             ;# ns, bits bench: time after the release edge to read the bit (NAND pair with sim_load settles in < 1 ns at mos_ss 1.08 V)
 set ::celab::T(bits_tstep)     0.005           ;# ns, bits bench .tran step (metastable start: the step must resolve ps-scale divergence)

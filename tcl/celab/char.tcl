@@ -1,6 +1,6 @@
 # tcl/celab/char.tcl -- Liberty characterisation of the lab cells with ngspice
 #
-#   celab lib ?-out DIR? ?CELL ...?    characterise every cell at the three kit
+#   celab lib ?-out DIR? ?CELL ...?    characterise every cell at the six kit
 #                                      corners and write DIR/celab13_<corner>.lib
 #                                      (default views/); tables in build/char/
 #   celab resim ?-lib DIR? ?-corner C? one arc per cell re-simulated at a slew and
@@ -32,7 +32,7 @@
 # capacitance in pF = input charge / VDD on the input edge at grid point [3][3].
 
 namespace eval ::celab::char {
-    variable corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
+    variable corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C}
     variable kittext
     array set kittext {}
     # lab cell -> kit cells it is compared with (count x cell)
@@ -49,6 +49,23 @@ namespace eval ::celab::char {
         celab_decap_1   {1 sg13g2_decap_4}
     }
 }
+namespace eval ::celab::char {
+    # cells a synthesis tool must never pick for ordinary logic: they carry
+    # dont_use : true (OpenROAD and ORFS still place them where a netlist
+    # instantiates them, as the lab block does)
+    variable dont_use {
+        celab_glitch_1   {canary flop: fails first under a supply dip by design}
+        celab_srpuf_1    {PUF bit: its state after reset is mismatch, not logic}
+        celab_arbstage_1 {arbiter-PUF switch: its delay is the secret}
+        celab_arbiter_1  {arbiter: a metastable race decision}
+        celab_mtrng_1    {TRNG latch: resolves at random}
+        celab_rostage_1  {ring-oscillator stage: its delay is the measurement}
+        celab_rostage_2  {ring-oscillator stage: its delay is the measurement}
+        celab_alarm_1    {sticky alarm latch}
+        celab_tap_1      {well tap}
+        celab_decap_1    {decoupling capacitor}
+    }
+}
 namespace eval ::celab::cmd {}
 
 proc ::celab::char::T {name} { ::celab::sim::T $name }
@@ -56,7 +73,8 @@ proc ::celab::char::root {} { ::celab::sim::root }
 
 #-----------------------------------------------------------------------
 # corner: model section, supply and temperature of a kit-named corner
-#   name   typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C
+#   name   typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | typ_1p50V_25C |
+#          slow_1p35V_125C | fast_1p65V_m40C (the kit's six Liberty corners)
 # result: dict name lib vdd temp (for ::celab::sim::deck_head)
 #-----------------------------------------------------------------------
 proc ::celab::char::corner {name} {
@@ -64,6 +82,9 @@ proc ::celab::char::corner {name} {
         typ_1p20V_25C   { set k {mos_typ vdd temp} }
         slow_1p08V_125C { set k {mos_slow vdd_slow temp_slow} }
         fast_1p32V_m40C { set k {mos_fast vdd_fast temp_fast} }
+        typ_1p50V_25C   { set k {mos_typ vdd_typ_hi temp} }
+        slow_1p35V_125C { set k {mos_slow vdd_slow_hi temp_slow} }
+        fast_1p65V_m40C { set k {mos_fast vdd_fast_hi temp_fast} }
         default { error "unknown corner $name" }
     }
     lassign $k l v t
@@ -160,6 +181,8 @@ proc ::celab::char::lib_cell_parse {text cell} {
                 regexp {related_pin : "(\w+)"} $tt -> from
                 set ttype combinational
                 regexp {timing_type : (\w+);} $tt -> ttype
+                set wh ""
+                regexp {\n        when : "([^"]*)";} $tt -> wh
                 set tabs [dict create]
                 foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_constraint fall_constraint} {
                     foreach qg [groups $tt "$q \\((\\w*)\\)"] {
@@ -177,7 +200,7 @@ proc ::celab::char::lib_cell_parse {text cell} {
                 if {$kind eq "arcs" && [regexp {^(setup|hold|recovery|removal)_} $ttype]} {
                     dict lappend r cons [dict create from $from to $pin type $ttype tables $tabs]
                 } else {
-                    dict lappend r $kind [dict create from $from to $pin type $ttype tables $tabs]
+                    dict lappend r $kind [dict create from $from to $pin type $ttype when $wh tables $tabs]
                 }
             }
         }
@@ -466,7 +489,7 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
         else { error "[dict get $desc name]: port $p is not a pin" }
     }]
     append d "Xdut [join $nl { }] [dict get $desc subckt]\n"
-    append d "Cl out 0 1f\n"
+    append d "Cl out 0 1f\n" [step_src]
     # charge integrators: v(qs) = charge through Vdd in pC, v(qi) = through Vin
     # (gain 1e12 into 1 F, so the node voltage is far above ngspice's vntol)
     append d "Fqs 0 qs Vdd 1e12\nCqs qs 0 1\nRqs qs 0 1e15\nFqi 0 qi Vin 1e12\nCqi qi 0 1\nRqi qi 0 1e15\n.ic v(qs)=0 v(qi)=0\n"
@@ -483,13 +506,13 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
             set id ${k}_$l
             # alter (no reset: a reset re-reads the models, 0.3 s a point)
             append d [format "alter @Vin\[pulse\] = \[ 0 %s %.6gn %.6gn %.6gn %.6gn 1u \]\nalter Cl = %.6gp\n" $vdd $t1 $r $r [expr {$t2 - $t1 - $r}] $c]
-            append d [format "tran %.6gn %.6gn\n" [T char_tstep] $tstop]
+            append d [tran_line $tstop]
             foreach q {1 2} t [list $t1 $t2] e [list $e1 $e2] ie {rise fall} te [list $t2 $tstop] {
                 set va [expr {$e eq "rise" ? $lo : $hi}]; set vb [expr {$e eq "rise" ? $hi : $lo}]
                 set tb [format %.6gn [expr {$te - 0.01}]]
                 append d "meas tran d${q}_$id trig v(in) val=$h td=${t}n $ie=1 targ v(out) val=$h td=${t}n $e=1\n"
                 append d "meas tran t${q}_$id trig v(out) val=$va td=${t}n $e=1 targ v(out) val=$vb td=${t}n $e=1\n"
-                append d [state_meas $q $id $t $tb]
+                append d [state_meas $q $id $t $tb $r]
             }
             incr l
         }
@@ -501,14 +524,59 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
 
 #-----------------------------------------------------------------------
 # state_meas: the readings after one input edge of a delay deck: the
-#       sense nodes qs/qi at the edge and just before the next, and the
-#       supply current there (shared by char.tcl and charseq.tcl decks)
+#       supply sense node qs at the edge and just before the next, the input
+#       sense node qi at the edge and at the end of its ramp (the input charge
+#       over the edge, the kit's capacitance convention: the Miller charge
+#       that flows after the ramp is not input capacitance), and the supply
+#       current before the next edge (shared by char.tcl and charseq.tcl decks)
 #   q    edge number (1, 2); id   grid point k_l
 #   t    edge time in ns; tb  reading time with its unit (e.g. 9.99n)
+#   r    0-100 % ramp time of the edge in ns
 # result: ngspice .control meas lines
 #-----------------------------------------------------------------------
-proc ::celab::char::state_meas {q id t tb} {
-    return "meas tran qa${q}_$id find v(qs) at=${t}n\nmeas tran qb${q}_$id find v(qs) at=$tb\nmeas tran ca${q}_$id find v(qi) at=${t}n\nmeas tran cb${q}_$id find v(qi) at=$tb\nmeas tran s${q}_$id find i(Vdd) at=$tb\n"
+namespace eval ::celab::char { variable cap_settle 0 }
+proc ::celab::char::state_meas {q id t tb r} {
+    variable cap_settle
+    set te [format %.6gn [expr {$t + $r}]]
+    # cap_settle 1: the old reading, to full settle (tests/lib.test shows the
+    # kit calibration rejects it)
+    if {$cap_settle} { set te $tb }
+    return "meas tran qa${q}_$id find v(qs) at=${t}n\nmeas tran qb${q}_$id find v(qs) at=$tb\nmeas tran ca${q}_$id find v(qi) at=${t}n\nmeas tran cb${q}_$id find v(qi) at=$te\nmeas tran s${q}_$id find i(Vdd) at=$tb\n"
+}
+
+#-----------------------------------------------------------------------
+# fine: 1 while the fine settings are in force (bin/celab lib -fine, resim,
+#       the convergence test): maximum step and trtol divided by
+#       T(char_fine_div), reltol T(char_fine_reltol); 0: the table settings
+#-----------------------------------------------------------------------
+namespace eval ::celab::char { variable fine 0 }
+proc ::celab::char::div {} {
+    variable fine
+    return [expr {$fine ? double([T char_fine_div]) : 1.0}]
+}
+
+#-----------------------------------------------------------------------
+# step_src: the step control of a delay deck: ngspice's truncation-error
+#       control (reltol, trtol) sets the step from each node's own curvature,
+#       so it is small across the output edge being measured and large in
+#       the settle time between edges, whatever the slew and load
+# result: deck text (.options line)
+#-----------------------------------------------------------------------
+proc ::celab::char::step_src {} {
+    variable fine
+    set rt [expr {$fine ? [T char_fine_reltol] : [T char_reltol]}]
+    return [format ".options reltol=%s trtol=%.6g chgtol=%s\n" $rt [expr {[T char_trtol] / [div]}] [T char_chgtol]]
+}
+
+#-----------------------------------------------------------------------
+# tran_line: the transient of one grid point: step and maximum step
+#       T(char_tstep) / div
+#   tstop  end of the run (ns)
+# result: ngspice .control line
+#-----------------------------------------------------------------------
+proc ::celab::char::tran_line {tstop} {
+    set s [expr {[T char_tstep] / [div]}]
+    return [format "tran %.6gn %.6gn 0 %.6gn\n" $s $tstop $s]
 }
 
 #-----------------------------------------------------------------------
@@ -535,7 +603,8 @@ proc ::celab::char::leak_deck {desc corner} {
 }
 
 #-----------------------------------------------------------------------
-# run_jobs: run ngspice decks, T(char_jobs) at a time
+# run_jobs: run ngspice decks, njobs at a time (decks already run unchanged
+#       are read again, not rerun)
 #   jobs   list of {dir name text}
 # result: list of measurement dicts (lower-case name -> number), job order;
 #         error naming the log when ngspice failed
@@ -544,25 +613,43 @@ proc ::celab::char::run_jobs {jobs} {
     variable pool
     set init [file join [::celab::main::pdk] libs.tech ngspice .spiceinit]
     set ::env(PDK) [T pdk]
+    # a deck whose text is unchanged and whose ngspice run ended (marker
+    # <name>.done, written only when ngspice exits 0) is not run again: an
+    # interrupted regeneration goes on where it stopped (the results are the
+    # same file either way)
+    set todo {}
+    set k 0
     foreach j $jobs {
         lassign $j dir name text
         file mkdir $dir
-        file copy -force $init [file join $dir .spiceinit]
-        set f [open [file join $dir $name.sp] w]; puts -nonewline $f $text; close $f
+        set sp [file join $dir $name.sp]; set done [file join $dir $name.done]
+        set same 0
+        if {[file exists $sp] && [file exists $done] && [file exists [file join $dir $name.log]]} {
+            set f [open $sp]; set same [expr {[read $f] eq $text}]; close $f
+        }
+        if {!$same} {
+            file delete -force $done
+            file copy -force $init [file join $dir .spiceinit]
+            set f [open $sp w]; puts -nonewline $f $text; close $f
+            lappend todo $k
+        }
+        incr k
     }
+    # one thread per ngspice: the pool is the parallelism
+    set ::env(OMP_NUM_THREADS) 1
     array unset pool
-    set pool(queue) [lsearch -all [lrepeat [llength $jobs] x] x]
+    set pool(queue) $todo
     set pool(running) 0
     set pool(jobs) $jobs
     while {[llength $pool(queue)] || $pool(running)} {
-        while {$pool(running) < [T char_jobs] && [llength $pool(queue)]} {
+        while {$pool(running) < [njobs] && [llength $pool(queue)]} {
             set k [lindex $pool(queue) 0]; set pool(queue) [lrange $pool(queue) 1 end]
             lassign [lindex $jobs $k] dir name
             # sh stays the child and writes "done" to the pipe when ngspice ends, so
             # the pipe's EOF (and the close that reaps it) comes at the job's end: with
             # "exec ngspice > log" the EOF came at once and close waited for the jobs in
             # start order, holding finished jobs' slots (seen: 2 of 4 slots on zombies)
-            set cmd "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo done"
+            set cmd "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1 && touch '$name.done'; echo done"
             set ch [open |[list sh -c $cmd] r]
             fconfigure $ch -blocking 0
             fileevent $ch readable [list ::celab::char::job_done $ch]
@@ -584,6 +671,15 @@ proc ::celab::char::run_jobs {jobs} {
         lappend res $m
     }
     return $res
+}
+#-----------------------------------------------------------------------
+# njobs: ngspice processes at once: CELAB_CHAR_JOBS if set (the convergence
+#       test sets the core count), else T(char_jobs)
+# result: integer
+#-----------------------------------------------------------------------
+proc ::celab::char::njobs {} {
+    if {[info exists ::env(CELAB_CHAR_JOBS)] && [string is integer -strict $::env(CELAB_CHAR_JOBS)]} { return $::env(CELAB_CHAR_JOBS) }
+    return [T char_jobs]
 }
 proc ::celab::char::job_done {ch} {
     variable pool
@@ -646,7 +742,7 @@ proc ::celab::char::assemble {desc cn jobs results} {
         }
     }
     set arcl [arcs $desc]
-    set capr [dict create]; set tabs [dict create]; set meta [dict create]
+    set capr [dict create]; set tabs [dict create]; set meta [dict create]; set conds [dict create]
     foreach j $jobs m $results {
         set tag [lindex $j 3]
         if {$tag eq "leak"} {
@@ -672,6 +768,7 @@ proc ::celab::char::assemble {desc cn jobs results} {
             dict set tabs $n $tab
         }
         set tab [dict get $tabs $n]
+        set vtab [dict create]
         set up [dict get $dk up]
         for {set k 0} {$k < [llength $slews]} {incr k} {
             for {set l 0} {$l < [llength $loads]} {incr l} {
@@ -696,9 +793,13 @@ proc ::celab::char::assemble {desc cn jobs results} {
                         if {$old eq "" || $val > $old} {
                             set tt [dict get $tab $key]; lset tt $k $l $val; dict set tab $key $tt
                         }
+                        # this side state's own table (the 'when' group)
+                        if {![dict exists $vtab $key]} { dict set vtab $key [lrepeat [llength $slews] [lrepeat [llength $loads] ""]] }
+                        set tt [dict get $vtab $key]; lset tt $k $l $val; dict set vtab $key $tt
                     }
-                    # input capacitance at grid point [3][3] (the kit's reference point)
-                    if {$k == 3 && $l == 3} {
+                    # input capacitance at the kit's reference point (slew
+                    # meas_slew, load meas_load x drive: grid point [3][3])
+                    if {abs([lindex $slews $k] - [T meas_slew]) < 1e-9 && abs($cl - [T meas_load] * [dict get $desc drive]) < 1e-9} {
                         set cin [expr {($q == 1 ? -1 : 1) * ($cb - $ca) / $vdd}]
                         dict lappend capr [dict get $a from] [expr {$q == 1 ? "rise" : "fall"}] $cin
                     }
@@ -707,17 +808,27 @@ proc ::celab::char::assemble {desc cn jobs results} {
         }
         dict set tabs $n $tab
         dict set meta $n [list $a $slews $loads]
+        set v [lindex [dict get $a vecs] $vi]
+        set side [lmap i $ins x $v { expr {$i eq [dict get $a from] ? [continue] : [list $i $x]} }]
+        dict lappend conds $n [dict merge [dict create when [join [lmap p $side {expr {[lindex $p 1] ? [lindex $p 0] : "![lindex $p 0]"}}] &] \
+                                              sdf [join [lmap p $side {string cat [lindex $p 0] " == 1'b" [lindex $p 1]}] { && }] \
+                                              sense [expr {$up ? "positive_unate" : "negative_unate"}]] $vtab]
     }
     foreach n [lsort -integer [dict keys $tabs]] {
         lassign [dict get $meta $n] a slews loads
+        # non_unate arcs (xnor, mux select): one group per side state with
+        # its 'when' (kit style), then the worst of them without condition
+        set cl [expr {[dict get $a sense] eq "non_unate" ? [dict get $conds $n] : {}}]
         dict lappend r arcs [dict merge [dict create from [dict get $a from] to [dict get $a to] \
-                                           sense [dict get $a sense] slews $slews loads $loads] [dict get $tabs $n]]
+                                           sense [dict get $a sense] slews $slews loads $loads conds $cl] [dict get $tabs $n]]
     }
     foreach i $ins {
         if {![dict exists $capr $i]} { dict set r pins $i {rise 0 fall 0}; continue }
         set rr {}; set ff {}
         foreach {e v} [dict get $capr $i] { if {$e eq "rise"} { lappend rr $v } else { lappend ff $v } }
-        dict set r pins $i [dict create rise [expr {[tcl::mathfunc::max {*}$rr]}] fall [expr {[tcl::mathfunc::max {*}$ff]}]]
+        # the mean over the side states (the kit's capacitance lies inside its
+        # capacitance_range over the states, near the middle)
+        dict set r pins $i [dict create rise [expr {[tcl::mathop::+ {*}$rr] / double([llength $rr])}] fall [expr {[tcl::mathop::+ {*}$ff] / double([llength $ff])}]]
     }
     return $r
 }
@@ -801,6 +912,7 @@ proc ::celab::char::lib_cell {r} {
         append t "  \}\n"
         return $t
     }
+    append t [dont_use_attr [dict get $r name]]
     foreach {w v} [dict get $r leak] {
         append t "    leakage_power () \{\n      value : [num $v];\n      when : \"$w\";\n    \}\n"
     }
@@ -812,20 +924,29 @@ proc ::celab::char::lib_cell {r} {
         append t "      max_capacitance : $maxc;\n"
         foreach a [dict get $r arcs] {
             if {[dict get $a to] ne $o} continue
-            append t "      timing () \{\n        related_pin : \"[dict get $a from]\";\n"
-            append t "        timing_sense : [dict get $a sense];\n        timing_type : combinational;\n"
-            foreach q {cell_rise rise_transition cell_fall fall_transition} {
-                append t [lib_table "        " $q TIMING_DELAY_7x7ds1 [dict get $a slews] [dict get $a loads] [dict get $a $q]]
+            foreach g [concat [cond_groups $a] [list [dict merge $a {when "" sdf ""}]]] {
+                append t "      timing () \{\n        related_pin : \"[dict get $a from]\";\n"
+                if {[dict get $g sdf] ne ""} { append t "        sdf_cond : \"[dict get $g sdf]\";\n" }
+                append t "        timing_sense : [dict get $g sense];\n        timing_type : combinational;\n"
+                if {[dict get $g when] ne ""} { append t "        when : \"[dict get $g when]\";\n" }
+                foreach q {cell_rise rise_transition cell_fall fall_transition} {
+                    if {![dict exists $g $q]} continue
+                    append t [lib_table "        " $q TIMING_DELAY_7x7ds1 [dict get $a slews] [dict get $a loads] [dict get $g $q]]
+                }
+                append t "      \}\n"
             }
-            append t "      \}\n"
         }
         foreach a [dict get $r arcs] {
             if {[dict get $a to] ne $o} continue
-            append t "      internal_power () \{\n        related_pin : \"[dict get $a from]\";\n"
-            foreach q {rise_power fall_power} {
-                append t [lib_table "        " $q POWER_7x7ds1 [dict get $a slews] [dict get $a loads] [dict get $a $q]]
+            foreach g [concat [cond_groups $a] [list [dict merge $a {when "" sdf ""}]]] {
+                append t "      internal_power () \{\n        related_pin : \"[dict get $a from]\";\n"
+                if {[dict get $g when] ne ""} { append t "        when : \"[dict get $g when]\";\n" }
+                foreach q {rise_power fall_power} {
+                    if {![dict exists $g $q]} continue
+                    append t [lib_table "        " $q POWER_7x7ds1 [dict get $a slews] [dict get $a loads] [dict get $g $q]]
+                }
+                append t "      \}\n"
             }
-            append t "      \}\n"
         }
         append t "    \}\n"
     }
@@ -838,6 +959,28 @@ proc ::celab::char::lib_cell {r} {
     }
     append t "  \}\n"
     return $t
+}
+
+#-----------------------------------------------------------------------
+# cond_groups: the 'when' groups of an arc (assemble: conds), each with only
+#       the tables its side state gives (an xnor side state is unate: one
+#       output direction per input direction, both measured)
+#   a    arc dict
+# result: list of dicts when sdf sense <tables>
+#-----------------------------------------------------------------------
+proc ::celab::char::cond_groups {a} {
+    if {![dict exists $a conds]} { return {} }
+    return [dict get $a conds]
+}
+
+#-----------------------------------------------------------------------
+# dont_use_attr: the dont_use line of a logic cell in the dont_use list
+#   cell   cell name
+# result: Liberty text ("" for a cell synthesis may use)
+#-----------------------------------------------------------------------
+proc ::celab::char::dont_use_attr {cell} {
+    variable dont_use
+    return [expr {[dict exists $dont_use $cell] ? "    dont_use : true;\n" : ""}]
 }
 
 #-----------------------------------------------------------------------
@@ -974,18 +1117,25 @@ proc ::celab::cmd::lib {args} {
         switch -- [lindex $args 0] {
             -out { set out [file normalize [lindex $args 1]] }
             -corners { set cns [lindex $args 1] }
-            default { error "usage: celab lib ?-out DIR? ?-corners LIST? ?CELL ...?" }
+            -fine { set ::celab::char::fine 1; set args [lrange $args 1 end]; continue }
+            default { error "usage: celab lib ?-out DIR? ?-corners LIST? ?-fine? ?CELL ...?" }
         }
         set args [lrange $args 2 end]
     }
     set t0 [clock milliseconds]
+    # a cell that cannot be characterised stops the run before anything is
+    # written: a library never loses a cell silently
     set sel [::celab::char::lab_cells $args]
-    foreach {c why} [dict get $sel skipped] { puts "lib: $c left out: $why" }
+    set why [dict get $sel skipped]
     set descs {}
     foreach c [dict get $sel ok] {
         set d [::celab::char::lab_desc $c]
-        if {[dict get $d kind] eq "seq" && [::celab::char::seq_spec $c] eq ""} { puts "lib: $c left out: stateful cell without a seqspec (tcl/celab/charseq.tcl)"; continue }
+        if {[dict get $d kind] eq "seq" && [::celab::char::seq_spec $c] eq ""} { lappend why $c "stateful cell without a seqspec (tcl/celab/charseq.tcl)"; continue }
         lappend descs $d
+    }
+    if {[llength $why]} {
+        foreach {c w} $why { puts "lib: $c cannot be characterised: $w" }
+        error "lib: [join [dict keys $why] {, }] cannot be characterised; nothing written (make views builds and runs LVS first)"
     }
     # work folder: build/char for views/, else <out>/char (runs never share decks)
     set base [file join [::celab::char::root] build char]
@@ -1037,6 +1187,8 @@ proc ::celab::cmd::resim {args} {
     }
     set p [file join $dir celab13_$cn.lib]
     set f [open $p]; set text [read $f]; close $f
+    # the fresh runs use the fine settings, not the table's
+    set ::celab::char::fine 1
     set cells [expr {[llength $args] ? $args : [lmap {- c} [regexp -all -inline {cell \((\w+)\)} $text] {set c}]}]
     set c [::celab::char::corner $cn]
     set jobs {}; set todo {}
@@ -1303,7 +1455,7 @@ proc ::celab::cmd::datasheet {args} {
                 set lc [::celab::char::lib_cell_parse $txt $cell]
                 foreach x [dict get $lc arcs] pw [dict get $lc power] {
                     set tq [lindex [dict keys [dict get $x tables]] 0]
-                    set row "| $cn | [dict get $x from]->[dict get $x to] ([dict get $x type]) | [lindex [dict get $x tables $tq] 1 3] |"
+                    set row "| $cn | [dict get $x from]->[dict get $x to] ([dict get $x type][expr {[dict get $x when] ne "" ? ", when [dict get $x when]" : ""}]) | [lindex [dict get $x tables $tq] 1 3] |"
                     foreach q {cell_rise cell_fall rise_transition fall_transition} {
                         append row " [apply $fm [expr {[dict exists $x tables $q] ? [lindex [dict get $x tables $q] 2 3 3] : ""}]] |"
                     }
@@ -1351,4 +1503,175 @@ proc ::celab::cmd::datasheet {args} {
         puts "wrote $out"
     }
     return 0
+}
+
+#-----------------------------------------------------------------------
+# conv_compare: every delay and transition table point of a Liberty text
+#       against the fine run
+#   tab    the table Liberty text; ref   dict cell -> arcs (res_arcs) of the fine run
+# result: dict n <points compared> bad {<lines over tolerance>} worst_d worst_t
+#         (largest relative errors, %) worst_at {<where>} missing {<arcs>}
+#         tolerance: T(char_conv_delay) on delay, T(char_conv_tran) on
+#         transition, or T(char_conv_abs) ns, whichever is larger
+#-----------------------------------------------------------------------
+proc ::celab::char::conv_compare {tab ref} {
+    set r [dict create n 0 bad {} worst_d 0 worst_t 0 worst_d_at {} worst_t_at {} missing {}]
+    dict for {cell arcl} $ref {
+        set lt [lib_cell_parse $tab $cell]
+        foreach a $arcl {
+            set key "$cell [dict get $a from]->[dict get $a to] [dict get $a type][expr {[dict get $a when] ne "" ? " when [dict get $a when]" : ""}]"
+            set b ""
+            if {[dict size $lt]} {
+                foreach x [dict get $lt arcs] {
+                    if {[dict get $x from] eq [dict get $a from] && [dict get $x to] eq [dict get $a to] && [dict get $x type] eq [dict get $a type] && [dict get $x when] eq [dict get $a when]} { set b $x }
+                }
+            }
+            if {$b eq ""} { dict lappend r missing $key; continue }
+            dict for {q tr} [dict get $a tables] {
+                if {$q ni {cell_rise cell_fall rise_transition fall_transition}} continue
+                if {![dict exists $b tables $q]} { dict lappend r missing "$key $q"; continue }
+                set rel [T [expr {[string match cell_* $q] ? "char_conv_delay" : "char_conv_tran"}]]
+                set wk [expr {[string match cell_* $q] ? "worst_d" : "worst_t"}]
+                set vt [lindex [dict get $b tables $q] 2]
+                set k 0
+                foreach row [lindex $tr 2] {
+                    set l 0
+                    foreach v $row {
+                        set w [lindex $vt $k $l]
+                        dict incr r n
+                        if {$w eq ""} { dict lappend r bad "$key $q \[$k\]\[$l\]: no table value"; incr l; continue }
+                        set e [expr {abs($w - $v)}]
+                        set pct [expr {100.0 * $e / max(abs($v), 1e-9)}]
+                        if {$pct > [dict get $r $wk]} { dict set r $wk $pct; dict set r ${wk}_at "$key $q \[$k\]\[$l\] table $w fine $v" }
+                        if {$e > max($rel * abs($v), [T char_conv_abs])} {
+                            dict lappend r bad [format "%s %s \[%d\]\[%d\]: table %s fine %s (%.2f %%)" $key $q $k $l $w $v $pct]
+                        }
+                        incr l
+                    }
+                    incr k
+                }
+            }
+        }
+    }
+    return $r
+}
+
+#-----------------------------------------------------------------------
+# res_arcs: the timing arcs of a result dict (assemble / seq_assemble) in
+#       the form lib_cell_parse gives them (the 'when' groups included)
+#   r      result dict
+# result: list of dicts from to type when tables {q {slews loads values}}
+#-----------------------------------------------------------------------
+proc ::celab::char::res_arcs {r} {
+    set out {}
+    foreach a [dict get $r arcs] {
+        set type [expr {[dict exists $a type] ? [dict get $a type] : "combinational"}]
+        foreach g [concat [cond_groups $a] [list [dict merge $a {when ""}]]] {
+            set tabs [dict create]
+            foreach q {cell_rise cell_fall rise_transition fall_transition} {
+                if {[dict exists $g $q]} { dict set tabs $q [list [dict get $a slews] [dict get $a loads] [dict get $g $q]] }
+            }
+            lappend out [dict create from [dict get $a from] to [dict get $a to] type $type when [dict get $g when] tables $tabs]
+        }
+    }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# cmd::conv: bin/celab conv ?-lib DIR? ?-corners LIST? ?CELL ...?
+#       the convergence test: every timing arc of every cell of
+#       DIR/celab13_<corner>.lib (default views/, every corner) run again
+#       with the fine settings (no leakage, no setup/hold decks) and
+#       compared point by point (conv_compare)
+# result: 0 when every point is within tolerance, else 1; prints per corner
+#         "CONV <corner> points <n> worst delay <%> (<where>) worst transition
+#         <%> (<where>) over <n>", the points over tolerance, "CONV pass|fail"
+#-----------------------------------------------------------------------
+proc ::celab::cmd::conv {args} {
+    variable ::celab::char::corners
+    set dir [file join [::celab::char::root] views]; set cns $corners
+    while {[string match -* [lindex $args 0]]} {
+        switch -- [lindex $args 0] {
+            -lib { set dir [lindex $args 1] }
+            -corners { set cns [lindex $args 1] }
+            default { error "usage: celab conv ?-lib DIR? ?-corners LIST? ?CELL ...?" }
+        }
+        set args [lrange $args 2 end]
+    }
+    set ::celab::char::fine 1
+    set t0 [clock milliseconds]
+    set texts [dict create]; set jobs {}; set own {}
+    foreach cn $cns {
+        set f [open [file join $dir celab13_$cn.lib]]; dict set texts $cn [read $f]; close $f
+        set cells [expr {[llength $args] ? $args : [lmap {- c} [regexp -all -inline {cell \((\w+)\)} [dict get $texts $cn]] {set c}]}]
+        foreach cell $cells {
+            set d [::celab::char::lab_desc $cell]
+            if {[dict get $d kind] eq "phys"} continue
+            foreach j [::celab::char::plan $d $cn [file join [::celab::char::root] build conv $cn $cell]] {
+                if {[lindex $j 3 0] in {arc seq}} { lappend jobs $j; lappend own [list $cn $cell $d] }
+            }
+        }
+    }
+    set res [::celab::char::run_jobs $jobs]
+    set st 0
+    foreach cn $cns {
+        set ref [dict create]
+        foreach o [lsort -unique [lmap x $own {expr {[lindex $x 0] eq $cn ? [lrange $x 1 2] : [continue]}}]] {
+            lassign $o cell d
+            set idx [lsearch -all -exact -index 1 [lmap x $own {lrange $x 0 1}] $cell]
+            set idx [lmap i $idx {expr {[lindex $own $i 0] eq $cn ? $i : [continue]}}]
+            set js [lmap i $idx {lindex $jobs $i}]; set ms [lmap i $idx {lindex $res $i}]
+            if {[dict get $d kind] eq "seq"} {
+                set r [::celab::char::seq_assemble $d $cn $js $ms 1]
+            } else {
+                set r [::celab::char::assemble $d $cn $js $ms]
+            }
+            dict set ref $cell [::celab::char::res_arcs $r]
+        }
+        set c [::celab::char::conv_compare [dict get $texts $cn] $ref]
+        set nb [llength [dict get $c bad]]
+        puts [format "CONV %s points %d worst delay %.2f%% (%s) worst transition %.2f%% (%s) over %d" $cn [dict get $c n] \
+                  [dict get $c worst_d] [dict get $c worst_d_at] [dict get $c worst_t] [dict get $c worst_t_at] $nb]
+        foreach b [dict get $c bad] { puts "CONV $cn $b" }
+        foreach m [dict get $c missing] { puts "CONV $cn missing in the Liberty: $m" }
+        if {$nb || [llength [dict get $c missing]]} { set st 1 }
+    }
+    puts [format "CONV %s (%d decks, %.1f s wall, %d at once)" [expr {$st ? "fail" : "pass"}] [llength $jobs] \
+              [expr {([clock milliseconds] - $t0) / 1000.0}] [::celab::char::njobs]]
+    return $st
+}
+
+#-----------------------------------------------------------------------
+# kit_cap: input capacitance of a kit cell measured as the lab cells' is
+#       (input charge over the input edge at slew meas_slew, load meas_load,
+#       table settings), beside the kit Liberty's rise/fall_capacitance
+#   kits   kit cell names (combinational)
+#   cn     corner
+# result: list of {cell pin edge sim_pF kit_pF}
+#-----------------------------------------------------------------------
+proc ::celab::char::kit_cap {kits cn} {
+    set jobs {}; set own {}
+    foreach k $kits {
+        set d [kit_desc $k]
+        foreach j [plan $d $cn [file join [root] build kitcap $cn $k] [list [T meas_slew]] [list [T meas_load]]] {
+            if {[lindex $j 3 0] ne "arc"} continue
+            lappend jobs $j; lappend own $k
+        }
+    }
+    set res [run_jobs $jobs]
+    set kt [kit_text $cn]
+    set out {}
+    foreach k $kits {
+        set idx [lsearch -all -exact $own $k]
+        set r [assemble [kit_desc $k] $cn [lmap i $idx {lindex $jobs $i}] [lmap i $idx {lindex $res $i}]]
+        set b [block $kt "cell ($k)"]
+        dict for {p c} [dict get $r pins] {
+            set pb [lindex [lsearch -inline -index 0 [groups $b {pin \((\w+)\)}] $p] 1]
+            foreach e {rise fall} {
+                regexp "\n      ${e}_capacitance : (\[0-9.e+-\]+);" $pb -> kv
+                lappend out [list $k $p $e [dict get $c $e] $kv]
+            }
+        }
+    }
+    return $out
 }

@@ -34,35 +34,38 @@
 namespace eval ::celab::char {
     variable seqspec
     set seqspec [dict create]
-    # NAND-latch pair Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q): the kit's
-    # set/reset flop style (sg13g2_sdfbbp_1): preset/clear arcs, both active
-    # gives Q = Q_N = 1 (clear_preset_var1/2 H). An SR latch loads no data:
-    # enable "0" (data_in "0" is never loaded). Without enable/data_in the
-    # group is legal Liberty and OpenSTA reads it, but OpenROAD's power
-    # (sta::Power::evalActivity, ORFS floorplan report) crashed with signal 11
+    # NAND-latch pair Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q). No state
+    # group and no function: a latch group must name SET_B / RESET_B as its
+    # preset / clear, and OpenSTA then makes every arc from them a set/clear
+    # arc, keeps one edge of it and disables it unless
+    # sta_preset_clear_arcs_enabled is set (seen: report_checks -from B -to Q
+    # of celab_arbiter_1 found no path). Without a group the arcs are plain
+    # combinational arcs timed at OpenSTA's default settings; the state lives
+    # in the Verilog model. An output without a function is never inferred by
+    # synthesis (and the cells are dont_use as well)
     dict set seqspec celab_alarm_1 {
-        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!RESET_B" preset "!SET_B" clear_preset_var1 H clear_preset_var2 H}}
-        func {Q IQ Q_N IQN}
+        group {}
+        func {}
         clocks {}
         states {
             {RESET_B 0 SET_B 0 Q 1 Q_N 1} {RESET_B 0 SET_B 1 Q 0 Q_N 1} {RESET_B 1 SET_B 0 Q 1 Q_N 0}
             {RESET_B 1 SET_B 1 Q 0 Q_N 1} {RESET_B 1 SET_B 1 Q 1 Q_N 0}
         }
         arcs {
-            {from SET_B to Q type preset sense negative_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 rise}}}}
-            {from RESET_B to Q type clear sense positive_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
-            {from RESET_B to Q_N type preset sense negative_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 rise}}}}
-            {from SET_B to Q_N type clear sense positive_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 fall}}}}
+            {from SET_B to Q type combinational sense negative_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 rise}}}}
+            {from RESET_B to Q type combinational sense positive_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
+            {from RESET_B to Q_N type combinational sense negative_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 rise}}}}
+            {from SET_B to Q_N type combinational sense positive_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 fall}}}}
         }
         cons {}
     }
     # the same pair with B in the SET_B place and A in the RESET_B place; the
     # race decision (A rising while B is low, B rising while A is low) is the
-    # NAND arc of each side: A->Q_N and B->Q are combinational negative_unate
-    # (rise: the input falling, fall: the input rising and winning)
+    # NAND arc of each side: A->Q_N and B->Q negative_unate (rise: the input
+    # falling, fall: the input rising and winning); A->Q, B->Q_N the release
     dict set seqspec celab_arbiter_1 {
-        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!A" preset "!B" clear_preset_var1 H clear_preset_var2 H}}
-        func {Q IQ Q_N IQN}
+        group {}
+        func {}
         clocks {}
         states {
             {A 0 B 0 Q 1 Q_N 1} {A 0 B 1 Q 0 Q_N 1} {A 1 B 0 Q 1 Q_N 0}
@@ -71,21 +74,21 @@ namespace eval ::celab::char {
         arcs {
             {from A to Q_N type combinational sense negative_unate decks {{init 0 side {B 0} ic {} edges {1 fall 2 rise}}}}
             {from B to Q type combinational sense negative_unate decks {{init 0 side {A 0} ic {} edges {1 fall 2 rise}}}}
-            {from A to Q type clear sense positive_unate decks {{init 1 side {B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
-            {from B to Q_N type clear sense positive_unate decks {{init 1 side {A 1} ic {Q 0 Q_N 1} edges {1 fall}}}}
+            {from A to Q type combinational sense positive_unate decks {{init 1 side {B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
+            {from B to Q_N type combinational sense positive_unate decks {{init 1 side {A 1} ic {Q 0 Q_N 1} edges {1 fall}}}}
         }
         cons {}
     }
     # RESET_B low presets both sides; the state after release is set by
-    # mismatch (model: parameter INIT), so only the preset arcs are timed
+    # mismatch (model: parameter INIT), so only the RESET_B fall arcs are timed
     dict set seqspec celab_srpuf_1 {
-        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!RESET_B" preset "!RESET_B" clear_preset_var1 H clear_preset_var2 H}}
-        func {Q IQ Q_N IQN}
+        group {}
+        func {}
         clocks {}
         states {{RESET_B 0 Q 1 Q_N 1} {RESET_B 1 Q 0 Q_N 1} {RESET_B 1 Q 1 Q_N 0}}
         arcs {
-            {from RESET_B to Q type preset sense negative_unate decks {{init 1 side {} ic {Q 0 Q_N 1} edges {1 rise}}}}
-            {from RESET_B to Q_N type preset sense negative_unate decks {{init 1 side {} ic {Q 1 Q_N 0} edges {1 rise}}}}
+            {from RESET_B to Q type combinational sense negative_unate decks {{init 1 side {} ic {Q 0 Q_N 1} edges {1 rise}}}}
+            {from RESET_B to Q_N type combinational sense negative_unate decks {{init 1 side {} ic {Q 1 Q_N 0} edges {1 rise}}}}
         }
         cons {}
     }
@@ -204,7 +207,7 @@ proc ::celab::char::seq_arc_deck {desc arc deck corner slews loads} {
     }
     set nl [lmap p [dict get $desc ports] { seq_node $desc $p $from $to }]
     append d "Xdut [join $nl { }] [dict get $desc subckt]\n"
-    append d "Cl out 0 1f\n"
+    append d "Cl out 0 1f\n" [step_src]
     append d "Fqs 0 qs Vdd 1e12\nCqs qs 0 1\nRqs qs 0 1e15\nFqi 0 qi Vin 1e12\nCqi qi 0 1\nRqi qi 0 1e15\n.ic v(qs)=0 v(qi)=0\n"
     append d [seq_ic $desc $vdd $from $to [dict get $deck ic]]
     append d ".control\n"
@@ -220,7 +223,7 @@ proc ::celab::char::seq_arc_deck {desc arc deck corner slews loads} {
             dict set pts $k,$l [dict create t1 $t1 t2 $t2 tstop $tstop]
             set id ${k}_$l
             append d [format "alter @Vin\[pulse\] = \[ %s %s %.6gn %.6gn %.6gn %.6gn 1u \]\nalter Cl = %.6gp\n" $v0 $v1 $t1 $r $r [expr {$t2 - $t1 - $r}] $c]
-            append d [format "tran %.6gn %.6gn\n" [T char_tstep] $tstop]
+            append d [tran_line $tstop]
             foreach q {1 2} t [list $t1 $t2] ie [list $ie1 $ie2] te [list $t2 $tstop] {
                 set tb [format %.6gn [expr {$te - 0.01}]]
                 if {[dict exists $edges $q]} {
@@ -243,7 +246,7 @@ proc ::celab::char::seq_arc_deck {desc arc deck corner slews loads} {
                         append d "meas tran t${q}_$id trig v(out) val=$va td=${t}n $e=1 targ v(out) val=$vb td=${t}n $e=1\n"
                     }
                 }
-                append d [state_meas $q $id $t $tb]
+                append d [state_meas $q $id $t $tb $r]
             }
             incr l
         }
@@ -311,7 +314,7 @@ proc ::celab::char::cons_deck {desc cs corner dslews cslews} {
     append d [format "alter @Vd\[pulse\] = \[ %s %s %.6gn %.6gn %.6gn 1u 2u \]\n" $dv0 $dv1 $td $r $r]
     append d [format "alter @Vin\[pulse\] = \[ %s %s 1u 0.1n 0.1n 1u 2u \]\n" $cv0 $cv1]
     append d [format "tran %.6gn %.6gn\n" [T char_tstep] [expr {$td + $r + [T char_cons_settle]}]]
-    append d [format "meas tran cqa find v(qi) at=%.6gn\nmeas tran cqb find v(qi) at=%.6gn\n" $td [expr {$td + $r + [T char_cons_settle] - 0.01}]]
+    append d [format "meas tran cqa find v(qi) at=%.6gn\nmeas tran cqb find v(qi) at=%.6gn\n" $td [expr {$td + $r}]]
     set k 0
     foreach sd $dslews {
         set rd [expr {$sd / $span}]
@@ -574,7 +577,7 @@ proc ::celab::char::seq_assemble {desc cn jobs results {partial 0}} {
                                 set why "measurement ${miss}${q}_$id failed (slew [lindex $slews $k], load $cl; $where)"
                                 # a clock edge the cell cannot follow (no output edge):
                                 # the clock pin's max_transition ends below that slew
-                                if {!$partial && [dict get $a from] in [dict get $spec clocks] && $k > 3} {
+                                if {[dict get $a from] in [dict get $spec clocks] && $k > 3} {
                                     set fk [expr {[dict exists $r failk [dict get $a from]] ? min($k, [dict get $r failk [dict get $a from]]) : $k}]
                                     dict set r failk [dict get $a from] $fk
                                     dict set r failwhy [dict get $a from] $why
@@ -584,7 +587,7 @@ proc ::celab::char::seq_assemble {desc cn jobs results {partial 0}} {
                             }
                             # input edge q rises when the input starts low (q=1) or high (q=2)
                             set irise [expr {($q == 1) == ($init == 0)}]
-                            if {$k == 3 && $l == 3} {
+                            if {abs([lindex $slews $k] - [T meas_slew]) < 1e-9 && abs($cl - [T meas_load] * [dict get $desc drive]) < 1e-9} {
                                 dict lappend capr [dict get $a from] [expr {$irise ? "rise" : "fall"}] \
                                     [expr {($irise ? -1 : 1) * ($cb - $ca) / $vdd}]
                             }
@@ -662,6 +665,7 @@ proc ::celab::char::lib_cell_seq {r} {
     append t "    area : [num [dict get $r area]];\n"
     append t "    cell_footprint : \"[dict get $r footprint]\";\n"
     append t "    cell_leakage_power : [num [dict get $r leak_avg]];\n"
+    append t [dont_use_attr [dict get $r name]]
     foreach {w v} [dict get $r leak] {
         append t "    leakage_power () \{\n      value : [num $v];\n      when : \"$w\";\n    \}\n"
     }
@@ -669,7 +673,7 @@ proc ::celab::char::lib_cell_seq {r} {
     set maxc [num [lindex [dict get $a0 loads] end]]
     foreach o [dict get $r outputs] {
         append t "    pin ($o) \{\n      direction : \"output\";\n"
-        append t "      function : \"[dict get $r func $o]\";\n"
+        if {[dict exists $r func $o]} { append t "      function : \"[dict get $r func $o]\";\n" }
         append t "      min_capacitance : [num [lindex [dict get $a0 loads] 0]];\n"
         append t "      max_capacitance : $maxc;\n"
         foreach a [dict get $r arcs] {

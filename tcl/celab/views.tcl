@@ -37,6 +37,11 @@ proc ::celab::views::lef_macro {cell} {
     set gds [file join $root build gds $cell.gds]
     set shapes [exec $::env(PYTHON_EXE) [file join $root checks gds_shapes.py] $gds $cell]
     set info [cell_info $cell]
+    # antenna areas of each pin's net (checks/antenna.py)
+    set ant [dict create]
+    foreach line [split [exec $::env(PYTHON_EXE) [file join $root checks antenna.py] $gds $cell] \n] {
+        if {[lindex $line 0] eq "ANT"} { dict set ant [lindex $line 1] [dict create gate [lindex $line 3] diff [lindex $line 5]] }
+    }
     set pinrects [dict create]
     set obs {}
     foreach line [split $shapes \n] {
@@ -55,6 +60,13 @@ proc ::celab::views::lef_macro {cell} {
             append t "    USE [expr {$pin eq "VDD" ? "POWER" : "GROUND"}] ;\n    SHAPE ABUTMENT ;\n"
         } else {
             append t "    USE SIGNAL ;\n"
+            # kit style: the gate area an input drives, the diffusion an output touches
+            if {[dict exists $ant $pin]} {
+                set g [dict get $ant $pin gate]; set df [dict get $ant $pin diff]
+                if {$dir eq "INPUT" && $g > 0} { append t "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA [fmt4 $g] LAYER Metal1 ;\n" }
+                if {$dir eq "INPUT" && $df > 0} { append t "    ANTENNADIFFAREA [fmt4 $df] LAYER Metal1 ;\n" }
+                if {$dir eq "OUTPUT" && $df > 0} { append t "    ANTENNADIFFAREA [fmt4 $df] LAYER Metal1 ;\n" }
+            }
         }
         append t "    PORT\n"
         set last ""
@@ -86,6 +98,18 @@ proc ::celab::views::fmt {v} {
     set s [format %.3f $v]
     regsub {\.?0+$} $s "" s
     if {$s eq "-0" || $s eq ""} { set s 0 }
+    return $s
+}
+
+#-----------------------------------------------------------------------
+# fmt4: a LEF antenna area: um2, 4 decimals (the kit's precision), trailing
+#       zeros dropped
+#   v   value in um2
+# result: text
+#-----------------------------------------------------------------------
+proc ::celab::views::fmt4 {v} {
+    set s [format %.4f $v]
+    regsub {\.?0+$} $s "" s
     return $s
 }
 

@@ -1,22 +1,77 @@
 # views/ -- library views of the celab13 lab cells
 
-Written by the tools, never by hand (CI regenerates and compares them byte for byte):
+Written by the tools, never by hand (CI regenerates and compares them byte for byte).
+`make views` does it all in order: builds the cells, runs LVS, writes the LEF, the Liberty at
+the six corners, `reports/compare*.md` and the datasheets; `bin/celab lib` stops with an
+error naming the cell (and writes nothing) when a cell is not built, not LVS clean or has
+no stateful description, so a library never loses a cell silently.
 
 | file | made by | from |
 |---|---|---|
-| `celab13.lef` | `tclsh bin/celab lef` (tcl/celab/views.tcl, checks/gds_shapes.py) | build/gds: pins on Metal1, Via1, Metal2 |
-| `celab13_<corner>.lib` | `tclsh bin/celab lib` (tcl/celab/char.tcl) | ngspice on build/ext/<cell>/<cell>_pex.spice |
+| `celab13.lef` | `tclsh bin/celab lef` (tcl/celab/views.tcl, checks/gds_shapes.py, checks/antenna.py) | build/gds: pins on Metal1, Via1, Metal2; antenna areas |
+| `celab13_<corner>.lib` | `tclsh bin/celab lib` (tcl/celab/char.tcl, charseq.tcl) | ngspice on build/ext/<cell>/<cell>_pex.spice |
 
-Checks: `tclsh tests/views.test` (regenerate-and-compare, OpenSTA with the kit Liberty,
-OpenROAD with the kit tech and cell LEF, `checks/lef_check.py` pins-on-GDS-shapes for
-Metal1/Via1/Metal2, re-simulation off the grid, damage tests).
+Corners: the kit's six, with the kit's names and conditions: `typ_1p20V_25C`,
+`slow_1p08V_125C`, `fast_1p32V_m40C`, `typ_1p50V_25C`, `slow_1p35V_125C`,
+`fast_1p65V_m40C` (mos_tt / mos_ss / mos_ff, supplies and temperatures in tech/celab.tcl).
 
-## State
+Checks: `tests/views.test` (regenerate-and-compare, OpenSTA with the kit Liberty of the same
+corner, OpenROAD with the kit tech and cell LEF, `checks/lef_check.py` pins-on-GDS-shapes and
+antenna areas against the GDS, re-simulation off the grid with the fine settings, damage
+tests) and `tests/lib.test` (convergence against a fine run, input capacitance calibrated on
+kit cells, tables monotone in load, OpenSTA arcs, dont_use in synthesis, `bin/celab lib`
+refusing to drop a cell).
 
-Liberty: every lab cell that is built and LVS clean, the five stateful cells included
-(celab_alarm_1, celab_arbiter_1, celab_glitch_1, celab_mtrng_1, celab_srpuf_1, beside
-celab_arbstage_1, celab_decap_1, celab_rostage_1, celab_rostage_2, celab_shield_1,
-celab_tap_1).
+## State (2026-12-16)
+
+Liberty at typ_1p20V_25C and slow_1p08V_125C: regenerated with the issue-12 settings, every
+lab cell. fast_1p32V_m40C: still the table written before issue 12. typ_1p50V_25C,
+slow_1p35V_125C, fast_1p65V_m40C: not yet written (the six-corner run was stopped, see
+"Regeneration time" and UNMET.md); `make views` (or `tclsh bin/celab lib`) writes them and
+reuses every deck already run unchanged. The LEF is current (antenna data included).
+
+## What changed in issue 12, and why
+
+- **Converged tables.** The delay decks used a 0.2 ns step with ngspice's default tolerances:
+  light-load transitions read 5 to 30 % high (up to 5x at 1 fF) and some delays were off by up
+  to -48 % (celab_alarm_1 SET_B->Q_N) against a fine run. The step is now set by ngspice's
+  truncation-error control across the edge being measured (`char_reltol` 1e-4, `char_trtol` 1,
+  `char_chgtol` 1e-16 in tech/celab.tcl, each with its reason; the last because the extracted
+  nodes hold 0.1 to 1 fF, below the default 1e-14 C, which left the control blind to them) and
+  bounded by `char_tstep` 0.2 ns between edges. `bin/celab conv` (tests/lib.test) re-runs every
+  arc of every cell at every corner with 1/4 of the maximum step and trtol and reltol 1e-4, and
+  compares every table point: delay within 1 %, transition within 2 % (or 2 ps). The off-grid
+  re-simulation (`bin/celab resim`) uses the same fine settings, not the table's.
+- **Input capacitance** is the input charge over the input ramp only (the kit's convention);
+  the charge that flows after it (Miller feedback while the output moves) is no longer counted.
+  The same measurement on the kit's nand2_1 and xnor2_1 lands within 6 % of the kit's Liberty
+  (tests/lib.test `lib-kitcap`; the old full-settle reading was 19 to 32 % high on nand2_1).
+  A pin's value is the mean over the side-input states, as the kit's lies inside its
+  capacitance_range.
+- **`when` tables.** A non-unate arc (celab_shield_1's XNOR, celab_arbstage_1's select C) has one
+  timing and one internal_power group per side-input state with its `when` and `sdf_cond`
+  (positive or negative unate), then the worst of them without a condition, as the kit writes
+  sg13g2_xnor2_1.
+- **Stateful cells and OpenSTA.** celab_alarm_1, celab_arbiter_1 and celab_srpuf_1 (NAND pairs)
+  have no state group any more: a latch group must name their inputs as preset / clear, and
+  OpenSTA then turns every arc from those pins into a set/clear arc, keeps one edge and
+  disables it unless `sta_preset_clear_arcs_enabled` is set (`report_checks -from B -to Q` of
+  the arbiter found no path). Their arcs are plain combinational arcs (unate as measured) and
+  OpenSTA times every specify arc of their Verilog models at its default settings
+  (tests/lib.test `lib-sta-arcs-*`). The state lives in the Verilog model; the outputs have no
+  `function`, so no synthesis tool can infer them.
+- **dont_use.** Every cell that must never be picked for ordinary logic carries
+  `dont_use : true`: celab_glitch_1 (canary flop), celab_srpuf_1, celab_arbstage_1 (PUF),
+  celab_mtrng_1 (TRNG), celab_rostage_1/2 (ring-oscillator stages), celab_arbiter_1,
+  celab_alarm_1, celab_tap_1, celab_decap_1 (list and reasons: `dont_use` in tcl/celab/char.tcl).
+  Yosys/ABC synthesis of tests/cases/synth/plain.v against the kit and lab Liberty uses none
+  of them (without the attribute it took the canary flop and the ring stage). celab_shield_1
+  (an XNOR) may be used. The lab block instantiates them by name, as before.
+- **Antenna data.** Every input pin carries `ANTENNAMODEL OXIDE1` / `ANTENNAGATEAREA` (gate
+  poly over Activ on its net), every output `ANTENNADIFFAREA` (source/drain Activ on its net),
+  measured from build/gds by checks/antenna.py (KLayout LayoutToNetlist) and checked by
+  checks/lef_check.py with its own net tracing. The block's merged DRC runs the kit deck with
+  `--antenna`.
 
 ## Stateful cells: how the Liberty describes them
 
@@ -27,9 +82,9 @@ starts from the deck's `.ic` state). The Verilog model of each cell is the truth
 
 | cell | state group | timing arcs (timing_type) | constraints |
 |---|---|---|---|
-| celab_alarm_1 | `latch (IQ,IQN)`, `preset : "!SET_B"`, `clear : "!RESET_B"`, both active: Q = Q_N = 1 (`clear_preset_var1/2 : H`); `enable : "0"`, `data_in : "0"`: an SR latch loads no data (without enable/data_in OpenSTA reads the group, but OpenROAD's power report in the ORFS floorplan step crashed, signal 11 in `sta::Power::evalActivity`) | SET_B->Q preset, RESET_B->Q clear, RESET_B->Q_N preset, SET_B->Q_N clear (the kit's sg13g2_sdfbbp_1 set/reset arcs) | none: no clock (no recovery/removal either) |
-| celab_arbiter_1 | as the alarm with `preset : "!B"`, `clear : "!A"` (same NAND pair), `enable : "0"` | A->Q_N and B->Q combinational negative_unate (fall: the input rising while the other is low, i.e. winning the race; rise: the input falling), A->Q clear, B->Q_N clear | none: the race is a metastable decision, not a setup check |
-| celab_srpuf_1 | `latch (IQ,IQN)` with `preset` and `clear` both `"!RESET_B"`, both active: Q = Q_N = 1, `enable : "0"` | RESET_B->Q preset, RESET_B->Q_N preset | none. The state after RESET_B rises is set by mismatch (model parameter INIT): not a timing arc, not a function of the inputs |
+| celab_alarm_1 | none (issue 12: a latch group with preset/clear made OpenSTA disable the arcs; the state is in the Verilog model, the outputs have no `function`) | SET_B->Q, RESET_B->Q, RESET_B->Q_N, SET_B->Q_N combinational (unate as measured: the set/reset edges of the NAND pair) | none: no clock (no recovery/removal either) |
+| celab_arbiter_1 | none, as the alarm | A->Q_N and B->Q combinational negative_unate (fall: the input rising while the other is low, i.e. winning the race; rise: the input falling), A->Q and B->Q_N combinational positive_unate (the release) | none: the race is a metastable decision, not a setup check |
+| celab_srpuf_1 | none, as the alarm | RESET_B->Q, RESET_B->Q_N combinational negative_unate (RESET_B falling presets both) | none. The state after RESET_B rises is set by mismatch (model parameter INIT): not a timing arc, not a function of the inputs |
 | celab_mtrng_1 | `ff (IQ,IQN)`, `clocked_on : "!CLK"`, `next_state : "1"` (the model's RESOLVE default; in the characterisation decks the extracted cell resolves to 1 at more grid points than to 0 at every corner, e.g. 28 of 49 at typ on 2026-12-16, the rest to 0: the bit is random in silicon and near-balanced in the extraction) | CLK->Q falling_edge: Q starts at mid-rail (CLK high equalises) and resolves either way, so cell_rise and cell_fall are both the time from CLK 50 % to Q at the far slew threshold (80 % or 20 %, whichever it reaches) and the transition is measured from halfway between 50 % and that threshold, scaled to 20-80 % | none (CLK high is equalisation, Q is mid-rail then: not described) |
 | celab_glitch_1 | `ff (IQ,IQN)`, `clocked_on : "CLK"`, `next_state : "D"` (kit sg13g2_dfrbp_1 without reset) | CLK->Q rising_edge non_unate | D vs CLK: setup_rising and hold_rising, rise and fall constraint on the kit's CONSTRAINT_4x4 grid; no asynchronous input, so no recovery/removal |
 
@@ -73,6 +128,14 @@ the decks' `.ic` on Q does not set their state (tried: Q went back to the stored
 t = 0). Their "kit sim" rows are empty; the "kit lib" rows give the kit's own values.
 
 ## Regeneration time
+
+Issue-12 settings, all eleven cells, six corners, 4 ngspice at once (2026-12-16, machine shared,
+load average 20 to 47): `tclsh bin/celab lib` stopped after 3623 s wall, 7628 s user CPU with
+161 of about 290 decks done (the 24 setup/hold decks and the stateful arcs of every corner,
+all decks of typ_1p20V_25C and slow_1p08V_125C); celab_arbstage_1's fast_1p32V_m40C decks
+took 15 min wall each at that load. Writing typ and slow from those decks afterwards
+(`-corners`, every deck reused): 10.9 s. The figures below are of the old settings.
+
 
 All eleven cells, three corners (2026-12-16, 4 ngspice at once, machine shared with other
 sessions): `time tclsh bin/celab lib -out build/full2` 107.7 s wall, 8.7 min user CPU, load
