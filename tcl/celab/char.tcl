@@ -27,8 +27,9 @@
 #
 # Conventions (the kit's Liberty header): delay 50%-50%, transition 20%-80%
 # (slew_derate 1, so a table slew s is a linear ramp of s/0.6 from 0 to VDD),
-# internal energy in pJ = supply energy of the transition minus the energy put
-# into the load capacitance (C*VDD^2 on an output rise), leakage in pW,
+# internal energy in pJ = the mean of the energy through VDD and through VSS
+# over the transition, less half the load's C*VDD^2 (edge_energy: the kit's
+# convention, reproduced on kit nand2_1), leakage in pW,
 # capacitance in pF = input charge / VDD on the input edge at grid point [3][3].
 
 namespace eval ::celab::char {
@@ -481,7 +482,7 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
     set nl [lmap p [dict get $desc ports] {
         set u [string toupper $p]
         if {$u in $::celab::sim::supplies_hi} { set x vdd } \
-        elseif {$u in $::celab::sim::supplies_lo || $u in {VSUBS SUB}} { set x 0 } \
+        elseif {$u in $::celab::sim::supplies_lo || $u in {VSUBS SUB}} { set x vss } \
         elseif {[string equal -nocase $p $from]} { set x in } \
         elseif {[string equal -nocase $p $to]} { set x out } \
         elseif {[lsearch -nocase -exact $ins $p] >= 0} { string tolower side_$p } \
@@ -489,10 +490,7 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
         else { error "[dict get $desc name]: port $p is not a pin" }
     }]
     append d "Xdut [join $nl { }] [dict get $desc subckt]\n"
-    append d "Cl out 0 1f\n" [step_src]
-    # charge integrators: v(qs) = charge through Vdd in pC, v(qi) = through Vin
-    # (gain 1e12 into 1 F, so the node voltage is far above ngspice's vntol)
-    append d "Fqs 0 qs Vdd 1e12\nCqs qs 0 1\nRqs qs 0 1e15\nFqi 0 qi Vin 1e12\nCqi qi 0 1\nRqi qi 0 1e15\n.ic v(qs)=0 v(qi)=0\n"
+    append d "Cl out 0 1f\n" [step_src] [sense_src]
     append d ".control\n"
     set pts [dict create]
     set k 0
@@ -541,7 +539,42 @@ proc ::celab::char::state_meas {q id t tb r} {
     # cap_settle 1: the old reading, to full settle (tests/lib.test shows the
     # kit calibration rejects it)
     if {$cap_settle} { set te $tb }
-    return "meas tran qa${q}_$id find v(qs) at=${t}n\nmeas tran qb${q}_$id find v(qs) at=$tb\nmeas tran ca${q}_$id find v(qi) at=${t}n\nmeas tran cb${q}_$id find v(qi) at=$te\nmeas tran s${q}_$id find i(Vdd) at=$tb\n"
+    return "meas tran qa${q}_$id find v(qs) at=${t}n\nmeas tran qb${q}_$id find v(qs) at=$tb\nmeas tran ga${q}_$id find v(qg) at=${t}n\nmeas tran gb${q}_$id find v(qg) at=$tb\nmeas tran ca${q}_$id find v(qi) at=${t}n\nmeas tran cb${q}_$id find v(qi) at=$te\nmeas tran s${q}_$id find i(Vdd) at=$tb\n"
+}
+
+#-----------------------------------------------------------------------
+# sense_src: the supply sense of a delay deck: the cell's VSS (and substrate)
+#       on node vss through a 0 V source Vss, and three charge integrators:
+#       v(qs) = charge through Vdd, v(qg) = through Vss, v(qi) = through Vin,
+#       in pC (gain 1e12 into 1 F, so the node voltage is far above
+#       ngspice's vntol)
+# result: deck text
+#-----------------------------------------------------------------------
+proc ::celab::char::sense_src {} {
+    set d "Vss vss 0 0\n"
+    foreach {n v} {qs Vdd qg Vss qi Vin} { append d "Fq$n 0 $n $v 1e12\nCq$n $n 0 1\nRq$n $n 0 1e15\n" }
+    return "$d.ic v(qs)=0 v(qg)=0 v(qi)=0\n"
+}
+
+#-----------------------------------------------------------------------
+# edge_energy: internal energy of one output edge, the kit's convention: the
+#       mean of the charge delivered by VDD and the charge taken by VSS over
+#       the edge, each less the static current over the window, times VDD,
+#       less half the energy the load swing puts through the supplies
+#       (C.VDD^2/2 per full swing). Measured on kit sg13g2_nand2_1 at typ,
+#       [0][0]: fall 0.0024 pJ (kit Liberty 0.00235), rise 0.0021 (0.00167);
+#       the VDD charge alone gave fall -0.00065 pJ (the input edge pushes
+#       charge back into VDD through the PMOS gate)
+#   qa qb ga gb   v(qs), v(qg) at the edge and at the window's end (pC)
+#   s      i(Vdd) at the window's end (A); w  window (ns)
+#   vdd    V; cl  load (pF); swing  the load's swing as a fraction of VDD
+# result: pJ
+#-----------------------------------------------------------------------
+proc ::celab::char::edge_energy {qa qb ga gb s w vdd cl swing} {
+    set st [expr {$s * $w * 1e3}]
+    set qd [expr {-($qb - $qa) + $st}]
+    set qg [expr {($gb - $ga) + $st}]
+    return [expr {($qd + $qg) / 2.0 * $vdd - $cl * $vdd * $vdd * $swing / 2.0}]
 }
 
 #-----------------------------------------------------------------------
@@ -559,13 +592,14 @@ proc ::celab::char::div {} {
 # step_src: the step control of a delay deck: ngspice's truncation-error
 #       control (reltol, trtol) sets the step from each node's own curvature,
 #       so it is small across the output edge being measured and large in
-#       the settle time between edges, whatever the slew and load
+#       the settle time between edges, whatever the slew and load; the
+#       integration method T(char_method)
 # result: deck text (.options line)
 #-----------------------------------------------------------------------
 proc ::celab::char::step_src {} {
     variable fine
     set rt [expr {$fine ? [T char_fine_reltol] : [T char_reltol]}]
-    return [format ".options reltol=%s trtol=%.6g chgtol=%s\n" $rt [expr {[T char_trtol] / [div]}] [T char_chgtol]]
+    return [format ".options method=%s reltol=%s trtol=%.6g chgtol=%s\n" [T char_method] $rt [expr {[T char_trtol] / [div]}] [T char_chgtol]]
 }
 
 #-----------------------------------------------------------------------
@@ -776,16 +810,15 @@ proc ::celab::char::assemble {desc cn jobs results} {
                 set cl [lindex $loads $l]
                 set pt [dict get $dk pts $k,$l]
                 foreach q {1 2} w [list [expr {[dict get $pt t2] - [dict get $pt t1]}] [expr {[dict get $pt tstop] - [dict get $pt t2]}]] {
-                    foreach x {d t qa qb ca cb s} {
+                    foreach x {d t qa qb ga gb ca cb s} {
                         if {![dict exists $m ${x}${q}_$id]} {
                             error "[dict get $desc name] $cn [dict get $a from]->[dict get $a to]: measurement ${x}${q}_$id failed (slew [lindex $slews $k], load $cl; see [lindex $j 0]/[lindex $j 1].log)"
                         }
                         set $x [dict get $m ${x}${q}_$id]
                     }
                     set orise [expr {($q == 1) == ($up == 1)}]
-                    # supply energy of the edge less the static current, pJ
-                    set e [expr {-(($qb - $qa) - $s * ($w - 0.01) * 1e3) * $vdd}]
-                    if {$orise} { set e [expr {$e - $cl * $vdd * $vdd}] }
+                    # internal energy of the edge, pJ
+                    set e [edge_energy $qa $qb $ga $gb $s [expr {$w - 0.01}] $vdd $cl 1]
                     set dir [expr {$orise ? "rise" : "fall"}]
                     foreach {key val} [list cell_$dir [expr {$d * 1e9}] ${dir}_transition [expr {$t * 1e9}] ${dir}_power $e] {
                         set old [lindex [dict get $tab $key] $k $l]

@@ -16,9 +16,11 @@
 #           the inputs start at pre, the clock pins take their level at
 #           char_settle (a capture), the others at 2 x char_settle, and Q is
 #           the captured value (no .ic). celab_mtrng_1's Q is an inverter
-#           outside its latch: its CLK-low state is ngspice's DC point (a
-#           resolved latch; a CLK fall before the reading was tried and its
-#           supply current had not settled 16 ns later)
+#           outside its latch: its CLK-low state is reached by a CLK fall
+#           (pre CLK 1: the latch resolves as in use). ngspice's DC point with
+#           CLK low left the latch metastable (+78 nA at typ, -150 nA at fast
+#           read as its current); with the trapezoidal rule the current after
+#           a CLK fall rang by +-8 nA, with Gear it is steady (T(char_method))
 #   arcs    {from to type sense decks}: every deck is one ngspice process;
 #           init = level of 'from' at t=0 (edge 1 leaves it, edge 2 returns),
 #           side = levels of the other inputs, ic = output levels at t=0,
@@ -102,7 +104,7 @@ namespace eval ::celab::char {
         group {{ff (IQ,IQN)} {clocked_on "!CLK" next_state "1"}}
         func {Q IQ}
         clocks {CLK}
-        states {{CLK 0} {CLK 1}}
+        states {{CLK 0 pre {CLK 1}} {CLK 1}}
         arcs {
             {from CLK to Q type falling_edge sense non_unate decks {{init 1 side {} ic {} edges {1 rise} mid 1}}}
         }
@@ -159,7 +161,7 @@ proc ::celab::char::seq_node {desc p from to {extra {}}} {
     set ins [dict get $desc inputs]; set pins [concat $ins [dict get $desc outputs]]
     dict for {k v} $extra { if {[string equal -nocase $k $p]} { return $v } }
     if {$u in $::celab::sim::supplies_hi} { return vdd }
-    if {$u in $::celab::sim::supplies_lo || $u in {VSUBS SUB}} { return 0 }
+    if {$u in $::celab::sim::supplies_lo || $u in {VSUBS SUB}} { return vss }
     if {[string equal -nocase $p $from]} { return in }
     if {[string equal -nocase $p $to]} { return out }
     if {[lsearch -nocase -exact $ins $p] >= 0} { return [string tolower side_$p] }
@@ -207,8 +209,7 @@ proc ::celab::char::seq_arc_deck {desc arc deck corner slews loads} {
     }
     set nl [lmap p [dict get $desc ports] { seq_node $desc $p $from $to }]
     append d "Xdut [join $nl { }] [dict get $desc subckt]\n"
-    append d "Cl out 0 1f\n" [step_src]
-    append d "Fqs 0 qs Vdd 1e12\nCqs qs 0 1\nRqs qs 0 1e15\nFqi 0 qi Vin 1e12\nCqi qi 0 1\nRqi qi 0 1e15\n.ic v(qs)=0 v(qi)=0\n"
+    append d "Cl out 0 1f\n" [step_src] [sense_src]
     append d [seq_ic $desc $vdd $from $to [dict get $deck ic]]
     append d ".control\n"
     set pts [dict create]
@@ -299,7 +300,12 @@ proc ::celab::char::cons_deck {desc cs corner dslews cslews} {
         if {![dict exists $cs side $i]} { error "[dict get $desc name]: cons_deck has no level for $i" }
         append d "V$i side_[string tolower $i] 0 [expr {[dict get $cs side $i] * $vdd}]\n"
     }
-    set nl [lmap p [dict get $desc ports] { seq_node $desc $p $rel $out [dict create $pin dn] }]
+    # VSS on ground (no supply sense in a constraint deck)
+    set ex [dict create $pin dn]
+    foreach p [dict get $desc ports] {
+        if {[string toupper $p] in [concat $::celab::sim::supplies_lo VSUBS SUB]} { dict set ex $p 0 }
+    }
+    set nl [lmap p [dict get $desc ports] { seq_node $desc $p $rel $out $ex }]
     append d "Xdut [join $nl { }] [dict get $desc subckt]\n"
     append d [format "Cl out 0 %.6gp\n" $load]
     append d "Fqi 0 qi Vd 1e12\nCqi qi 0 1\nRqi qi 0 1e15\n.ic v(qi)=0\n"
@@ -430,6 +436,10 @@ proc ::celab::char::seq_leak_deck {desc corner} {
         incr n
     }
     if {[llength $ic]} { append d ".ic [join $ic { }]\n" }
+    # Gear integration: the trapezoidal rule rings in the capacitor currents
+    # of the held state (tens of nA either sign, read as negative leakage);
+    # Gear damps it and the reading is steady to 4 digits (T(char_method))
+    append d [format ".options method=%s reltol=%s chgtol=%s\n" [T char_method] [T char_reltol] [T char_chgtol]]
     append d [format ".tran %.6gn %.6gn\n.end\n" [T char_tstep] $tend]
     return $d
 }
@@ -553,7 +563,7 @@ proc ::celab::char::seq_assemble {desc cn jobs results {partial 0}} {
                         set pt [dict get $dk pts $k,$l]
                         foreach q {1 2} w [list [expr {[dict get $pt t2] - [dict get $pt t1]}] [expr {[dict get $pt tstop] - [dict get $pt t2]}]] {
                             set mid [expr {[dict exists $dd mid] && [dict get $dd mid]}]
-                            set need {qa qb ca cb s}
+                            set need {qa qb ga gb ca cb s}
                             if {[dict exists $edges $q]} {
                                 if {$mid} {
                                     # resolved either way: the direction it took
@@ -600,11 +610,9 @@ proc ::celab::char::seq_assemble {desc cn jobs results {partial 0}} {
                                 set dirs {rise fall}
                             }
                             foreach dir $dirs {
-                            set e [expr {-(($qb - $qa) - $s * ($w - 0.01) * 1e3) * $vdd}]
-                            if {$mid} {
-                                # load charged from mid-rail when it resolved up
-                                if {$upd} { set e [expr {$e - $cl * $vdd * $vdd * (1 - [T meas_delay_th])}] }
-                            } elseif {$dir eq "rise"} { set e [expr {$e - $cl * $vdd * $vdd}] }
+                            # internal energy (edge_energy); a resolution from
+                            # mid-rail swings the load by half
+                            set e [edge_energy $qa $qb $ga $gb $s [expr {$w - 0.01}] $vdd $cl [expr {$mid ? 1 - [T meas_delay_th] : 1}]]
                             foreach {key val} [list cell_$dir [expr {$d * 1e9}] ${dir}_transition [expr {$t * 1e9}] ${dir}_power $e] {
                                 if {![dict exists $tab $key]} { dict set tab $key [lrepeat [llength $slews] [lrepeat [llength $loads] ""]] }
                                 set old [lindex [dict get $tab $key] $k $l]
