@@ -498,8 +498,8 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
         set r [expr {$s / $span}]
         set l 0
         foreach c $loads {
-            set t2 [expr {$t1 + $r + [T char_settle]}]
-            set tstop [expr {$t2 + $r + [T char_settle]}]
+            set t2 [expr {$t1 + $r + [settle $c $loads]}]
+            set tstop [expr {$t2 + $r + [settle $c $loads]}]
             dict set pts $k,$l [dict create t1 $t1 t2 $t2 tstop $tstop]
             set id ${k}_$l
             # alter (no reset: a reset re-reads the models, 0.3 s a point)
@@ -600,6 +600,18 @@ proc ::celab::char::step_src {} {
     variable fine
     set rt [expr {$fine ? [T char_fine_reltol] : [T char_reltol]}]
     return [format ".options method=%s reltol=%s trtol=%.6g chgtol=%s\n" [T char_method] $rt [expr {[T char_trtol] / [div]}] [T char_chgtol]]
+}
+
+#-----------------------------------------------------------------------
+# settle: time after an input ramp before the next edge (and the reading of
+#       the supply charge and static current): T(char_settle) plus
+#       T(char_settle_load) at the largest load of the grid, in proportion
+#       to the load (the slowest output settles in proportion to its load)
+#   c      load (pF); loads  the grid's loads
+# result: ns
+#-----------------------------------------------------------------------
+proc ::celab::char::settle {c loads} {
+    return [expr {[T char_settle] + [T char_settle_load] * $c / double([lindex $loads end])}]
 }
 
 #-----------------------------------------------------------------------

@@ -219,8 +219,8 @@ proc ::celab::char::seq_arc_deck {desc arc deck corner slews loads} {
         set r [expr {$s / $span}]
         set l 0
         foreach c $loads {
-            set t2 [expr {$t1 + $r + [T char_settle]}]
-            set tstop [expr {$t2 + $r + [T char_settle]}]
+            set t2 [expr {$t1 + $r + [settle $c $loads]}]
+            set tstop [expr {$t2 + $r + [settle $c $loads]}]
             dict set pts $k,$l [dict create t1 $t1 t2 $t2 tstop $tstop]
             set id ${k}_$l
             append d [format "alter @Vin\[pulse\] = \[ %s %s %.6gn %.6gn %.6gn %.6gn 1u \]\nalter Cl = %.6gp\n" $v0 $v1 $t1 $r $r [expr {$t2 - $t1 - $r}] $c]
