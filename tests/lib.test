@@ -240,14 +240,14 @@ test lib-synth-dont-use {Yosys/ABC synthesis of plain flops, latches and logic u
     set cells [synth_cells [file join $::ROOT views celab13_typ_1p20V_25C.lib] ok]
     puts "synthesised: $cells"
     set flops [lmap c $cells {expr {[string match sg13g2_d* [lindex $c 0]] ? [lindex $c 0] : [continue]}}]
-    list [expr {[llength $flops] > 0}] [lmap c $cells {expr {[dict exists $::celab::char::dont_use [lindex $c 0]] ? $c : [continue]}}]
+    list [expr {[llength $flops] > 0}] [lmap c $cells {expr {[string match celab_* [lindex $c 0]] && [::celab::char::is_dont_use [lindex $c 0]] ? $c : [continue]}}]
 } -result {1 {}}
 test lib-synth-dont-use-damage {without dont_use the synthesis takes lab cells (canary flop, ring stage)} -body {
     set t [slurp [file join $::ROOT views celab13_typ_1p20V_25C.lib]]
     spit [file join $B nodontuse.lib] [string map {"    dont_use : true;\n" ""} $t]
     set cells [synth_cells [file join $B nodontuse.lib] damage]
     puts "synthesised: $cells"
-    expr {[llength [lmap c $cells {expr {[dict exists $::celab::char::dont_use [lindex $c 0]] ? $c : [continue]}}]] > 0}
+    expr {[llength [lmap c $cells {expr {[string match celab_* [lindex $c 0]] && [::celab::char::is_dont_use [lindex $c 0]] ? $c : [continue]}}]] > 0}
 } -result 1
 test lib-block-keeps-cells {the lab block still instantiates the dont_use cells} -body {
     set v [slurp [file join $::ROOT tcl celab block.tcl]]

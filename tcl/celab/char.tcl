@@ -51,20 +51,24 @@ namespace eval ::celab::char {
     }
 }
 namespace eval ::celab::char {
-    # cells a synthesis tool must never pick for ordinary logic: they carry
-    # dont_use : true (OpenROAD and ORFS still place them where a netlist
-    # instantiates them, as the lab block does)
+    # cell families (name without the _<drive> suffix) and whether a synthesis
+    # tool may pick them for ordinary logic: a reason = dont_use : true
+    # (OpenROAD and ORFS still place them where a netlist instantiates them,
+    # as the lab block does); "" = may be used. A family not listed is
+    # dont_use (never inferred until it is described here)
     variable dont_use {
-        celab_glitch_1   {canary flop: fails first under a supply dip by design}
-        celab_srpuf_1    {PUF bit: its state after reset is mismatch, not logic}
-        celab_arbstage_1 {arbiter-PUF switch: its delay is the secret}
-        celab_arbiter_1  {arbiter: a metastable race decision}
-        celab_mtrng_1    {TRNG latch: resolves at random}
-        celab_rostage_1  {ring-oscillator stage: its delay is the measurement}
-        celab_rostage_2  {ring-oscillator stage: its delay is the measurement}
-        celab_alarm_1    {sticky alarm latch}
-        celab_tap_1      {well tap}
-        celab_decap_1    {decoupling capacitor}
+        celab_glitch     {canary flop: fails first under a supply dip by design}
+        celab_srpuf      {PUF bit: its state after reset is mismatch, not logic}
+        celab_arbstage   {arbiter-PUF switch: its delay is the secret}
+        celab_arbiter    {arbiter: a metastable race decision}
+        celab_mtrng      {TRNG latch: resolves at random}
+        celab_rostage    {ring-oscillator stage: its delay is the measurement}
+        celab_alarm      {sticky alarm latch}
+        celab_alarm_hv   {sticky alarm latch}
+        celab_tap        {well tap}
+        celab_decap      {decoupling capacitor}
+        celab_antenna    {antenna diode}
+        celab_shield     {}
     }
 }
 namespace eval ::celab::cmd {}
@@ -1019,13 +1023,26 @@ proc ::celab::char::cond_groups {a} {
 }
 
 #-----------------------------------------------------------------------
-# dont_use_attr: the dont_use line of a logic cell in the dont_use list
+# is_dont_use: must synthesis never pick this cell (the dont_use table, by
+#       family: the name without its _<drive> suffix; a family not in the
+#       table is dont_use)
+#   cell   cell name
+# result: 1 | 0
+#-----------------------------------------------------------------------
+proc ::celab::char::is_dont_use {cell} {
+    variable dont_use
+    regsub {_[0-9]+$} $cell "" fam
+    if {![dict exists $dont_use $fam]} { return 1 }
+    return [expr {[dict get $dont_use $fam] ne ""}]
+}
+
+#-----------------------------------------------------------------------
+# dont_use_attr: the dont_use line of a logic cell (is_dont_use)
 #   cell   cell name
 # result: Liberty text ("" for a cell synthesis may use)
 #-----------------------------------------------------------------------
 proc ::celab::char::dont_use_attr {cell} {
-    variable dont_use
-    return [expr {[dict exists $dont_use $cell] ? "    dont_use : true;\n" : ""}]
+    return [expr {[is_dont_use $cell] ? "    dont_use : true;\n" : ""}]
 }
 
 #-----------------------------------------------------------------------

@@ -22,13 +22,10 @@ tests) and `tests/lib.test` (convergence against a fine run, input capacitance c
 kit cells, tables monotone in load, OpenSTA arcs, dont_use in synthesis, `bin/celab lib`
 refusing to drop a cell).
 
-## State (2026-12-16)
+## State (2026-12-16, branch i12m)
 
-Liberty at typ_1p20V_25C and slow_1p08V_125C: regenerated with the issue-12 settings, every
-lab cell. fast_1p32V_m40C: still the table written before issue 12. typ_1p50V_25C,
-slow_1p35V_125C, fast_1p65V_m40C: not yet written (the six-corner run was stopped, see
-"Regeneration time" and UNMET.md); `make views` (or `tclsh bin/celab lib`) writes them and
-reuses every deck already run unchanged. The LEF is current (antenna data included).
+All six corners regenerated with the issue-12 settings (every lab cell), and the LEF (antenna
+data included). Figures of the run and of the convergence test: "Regeneration time" below.
 
 ## What changed in issue 12, and why
 
@@ -42,6 +39,34 @@ reuses every deck already run unchanged. The LEF is current (antenna data includ
   arc of every cell at every corner with 1/4 of the maximum step and trtol and reltol 1e-4, and
   compares every table point: delay within 1 %, transition within 2 % (or 2 ps). The off-grid
   re-simulation (`bin/celab resim`) uses the same fine settings, not the table's.
+- **Integration method and settle window** (i12m). The decks now integrate with Gear
+  (`char_method`): with the trapezoidal rule the capacitor currents rang, so the supply-charge
+  integrator and the static-current reading were noisy (celab_rostage_1 A->Y fall energy jumped
+  between -0.0031 and +0.0015 pJ from one table point to the next; celab_mtrng_1's held state
+  read +78 nA at typ and -150 nA at fast, and +-8 nA anywhere from 24 to 400 ns); with Gear the
+  same deck's tables are smooth, delays move by less than 0.2 %, and the held state reads
+  -0.1389 nA from 24 to 400 ns. The time after each edge grows with the load
+  (`char_settle` 8 ns + `char_settle_load` 30 ns at the largest load): with 8 ns the slowest
+  outputs (celab_shield_1 3.8 ns, celab_mtrng_1 6.1 ns 20-80 % at slow, 0.3 pF) were still
+  moving at the reading, and the static current read there held the load's charging tail
+  (energy -0.003 pJ at 0.3 pF).
+- **Internal energy** is the kit's convention: the mean of the charge delivered by VDD and
+  the charge taken by VSS over the edge (each less the static current), times VDD, less half
+  the load's C.VDD^2 (`edge_energy` in tcl/celab/char.tcl; the cell's VSS and substrate are on
+  a 0 V sense source in every delay deck). The same bench on kit cells beside the kit's
+  Liberty, typ, 49 points per table (ratio ours/kit, min / median / max): inv_1 rise
+  1.02/1.07/1.44, fall 0.94/1.03/1.52; xnor2_1 A rise 0.93/0.96/1.05, fall 1.08/1.12/1.24,
+  B rise 0.96/1.00/1.12, fall 1.02/1.11/1.18; nand2_1 A rise 1.08/1.26/1.97, fall
+  0.92/1.06/1.41, B rise 1.18/1.74/2.90, fall 0.79/0.85/1.00. The old reading (VDD charge
+  only, less C.VDD^2 on a rise) gave nand2_1 A fall -0.00065 pJ at [0][0] (kit +0.00235):
+  the input edge pushes charge back into VDD through the PMOS gate, so every falling output
+  of a NAND-type cell read negative.
+- **Leakage of celab_mtrng_1.** Its CLK-low state is now reached by a CLK fall (the latch
+  resolves as in use) and read with Gear: 166.7 pW at typ (was 104911 pW, a metastable DC
+  point, and negative at fast). The CLK-high state is the equalised latch, whose four
+  inverters sit at mid-rail: 22.9 uW at typ is its real static current (crowbar), so the
+  cell's average (`cell_leakage_power`) stays about 11.5 uW at typ; it is the cell's design,
+  not a reading error.
 - **Input capacitance** is the input charge over the input ramp only (the kit's convention);
   the charge that flows after it (Miller feedback while the output moves) is no longer counted.
   The same measurement on the kit's nand2_1 and xnor2_1 lands within 6 % of the kit's Liberty
@@ -61,12 +86,14 @@ reuses every deck already run unchanged. The LEF is current (antenna data includ
   (tests/lib.test `lib-sta-arcs-*`). The state lives in the Verilog model; the outputs have no
   `function`, so no synthesis tool can infer them.
 - **dont_use.** Every cell that must never be picked for ordinary logic carries
-  `dont_use : true`: celab_glitch_1 (canary flop), celab_srpuf_1, celab_arbstage_1 (PUF),
-  celab_mtrng_1 (TRNG), celab_rostage_1/2 (ring-oscillator stages), celab_arbiter_1,
-  celab_alarm_1, celab_tap_1, celab_decap_1 (list and reasons: `dont_use` in tcl/celab/char.tcl).
+  `dont_use : true`. The table (`dont_use` in tcl/celab/char.tcl) is by family, the name
+  without its `_<drive>` suffix, so a new drive strength needs no entry: celab_glitch (canary
+  flop), celab_srpuf, celab_arbstage (PUF), celab_mtrng (TRNG), celab_rostage (ring stages),
+  celab_arbiter, celab_alarm, celab_alarm_hv, celab_tap, celab_decap, celab_antenna; a family
+  not in the table is dont_use too. celab_shield (an XNOR) may be used.
   Yosys/ABC synthesis of tests/cases/synth/plain.v against the kit and lab Liberty uses none
-  of them (without the attribute it took the canary flop and the ring stage). celab_shield_1
-  (an XNOR) may be used. The lab block instantiates them by name, as before.
+  of them (without the attribute it took the canary flop and the ring stage). The lab block
+  instantiates them by name, as before.
 - **Antenna data.** Every input pin carries `ANTENNAMODEL OXIDE1` / `ANTENNAGATEAREA` (gate
   poly over Activ on its net), every output `ANTENNADIFFAREA` (source/drain Activ on its net),
   measured from build/gds by checks/antenna.py (KLayout LayoutToNetlist) and checked by
@@ -101,8 +128,9 @@ with CLK low) the outputs are set by `.ic` and the current is read `char_settle`
 release; celab_glitch_1 with CLK high is brought to its state by a capture (CLK rises with D
 at the captured value, then D takes its state value) because `.ic` on Q does not set its
 master (tried: the state flipped); celab_mtrng_1's Q is an inverter outside its latch, so
-its CLK-low state is ngspice's DC point with CLK low (a resolved latch, bit not chosen; a
-CLK fall before the reading was tried, its supply current had not settled 16 ns later). Every reading checks that
+its CLK-low state is reached by a CLK fall (the latch resolves; with the trapezoidal rule the
+current after it rang, with Gear it is steady; ngspice's DC point with CLK low was a
+metastable latch, read +78 nA). Every reading checks that
 the outputs hold the state's levels. celab_mtrng_1 with CLK high draws its equalising
 crowbar current (tens of uA), which is its static current in that state and is in its
 average.
@@ -117,8 +145,9 @@ max_transition at that corner is 0.6408 ns.
 
 Input capacitance: input charge over an edge at grid point [3][3] as for the combinational
 cells (D of celab_glitch_1: a data edge at `meas_slew`, far from the clock).
-Internal power: per measured output edge (supply energy less the load's C.VDD^2 on a rise;
-celab_mtrng_1: less C.VDD^2/2 when it resolved up). Input edges that switch no output
+Internal power: per measured output edge, the mean of the VDD and VSS energy less half the
+load's swing energy, as the combinational cells (celab_mtrng_1 resolves from mid-rail: less
+C.VDD^2/4). Input edges that switch no output
 (e.g. CLK falling on celab_glitch_1) have no internal_power table: the kit gives
 those, this library does not yet. No min_pulse_width yet.
 
