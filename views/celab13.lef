@@ -14,6 +14,8 @@ MACRO celab_alarm_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.33 1.49 2.59 1.9 ;
@@ -22,6 +24,8 @@ MACRO celab_alarm_1
   PIN SET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.29 1.49 0.55 1.9 ;
@@ -30,6 +34,7 @@ MACRO celab_alarm_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.22 0.61 0.38 1.31 ;
@@ -43,6 +48,7 @@ MACRO celab_alarm_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.07 1.58 1.33 1.63 ;
@@ -86,6 +92,8 @@ MACRO celab_arbiter_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.29 1.49 0.55 1.9 ;
@@ -94,6 +102,8 @@ MACRO celab_arbiter_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.33 1.49 2.59 1.9 ;
@@ -102,6 +112,7 @@ MACRO celab_arbiter_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.07 1.58 1.33 1.63 ;
@@ -114,6 +125,7 @@ MACRO celab_arbiter_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.22 0.61 0.38 1.31 ;
@@ -158,6 +170,8 @@ MACRO celab_arbstage_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.98 1.405 2.24 1.755 ;
@@ -174,6 +188,8 @@ MACRO celab_arbstage_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.76 1.405 3.02 1.755 ;
@@ -190,6 +206,8 @@ MACRO celab_arbstage_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.665 1.405 3.925 1.755 ;
@@ -198,6 +216,7 @@ MACRO celab_arbstage_1
   PIN XA
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.36 0.61 0.52 3.16 ;
@@ -206,6 +225,7 @@ MACRO celab_arbstage_1
   PIN XB
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.6 0.61 8.76 3.16 ;
@@ -328,6 +348,8 @@ MACRO celab_glitch_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.247 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.675 1.09 1.965 1.41 ;
@@ -344,6 +366,7 @@ MACRO celab_glitch_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.1428 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.84 0.615 3.05 1.515 ;
@@ -353,6 +376,7 @@ MACRO celab_glitch_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.59 1.09 5.88 1.41 ;
@@ -425,6 +449,8 @@ MACRO celab_mtrng_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.247 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.14 0.4 3.43 0.72 ;
@@ -441,6 +467,7 @@ MACRO celab_mtrng_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3744 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.995 0.61 5.205 3.16 ;
@@ -513,6 +540,8 @@ MACRO celab_rostage_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.3 1.47 1.56 1.9 ;
@@ -521,6 +550,8 @@ MACRO celab_rostage_1
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.36 1.47 0.62 1.9 ;
@@ -529,6 +560,7 @@ MACRO celab_rostage_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.83 1.03 1.39 1.29 ;
@@ -570,6 +602,8 @@ MACRO celab_rostage_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.29 1.47 2.55 1.9 ;
@@ -578,6 +612,8 @@ MACRO celab_rostage_2
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.8 1.47 1.06 1.9 ;
@@ -586,6 +622,7 @@ MACRO celab_rostage_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.1324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.85 2.08 1.01 2.46 ;
@@ -637,6 +674,8 @@ MACRO celab_shield_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.31 1.405 0.57 1.755 ;
@@ -653,6 +692,8 @@ MACRO celab_shield_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.79 1.405 1.05 1.755 ;
@@ -667,6 +708,7 @@ MACRO celab_shield_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.76 0.61 1.92 2.095 ;
@@ -725,6 +767,8 @@ MACRO celab_srpuf_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.29 1.49 0.55 1.9 ;
@@ -739,6 +783,7 @@ MACRO celab_srpuf_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.22 0.61 0.38 1.31 ;
@@ -752,6 +797,7 @@ MACRO celab_srpuf_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.07 1.58 1.33 1.63 ;
