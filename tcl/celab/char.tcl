@@ -1113,7 +1113,7 @@ proc ::celab::char::lab_cells {{want {}}} {
 proc ::celab::char::view_cells {} {
     set f [open [file join [root] views celab13_[lindex $::celab::char::corners 0].lib]]
     set t [read $f]; close $f
-    return [lmap {- c} [regexp -all -inline {\ncell \((\w+)\)} "\n$t"] {set c}]
+    return [lmap {- c} [regexp -all -inline {\n  cell \((\w+)\)} "\n$t"] {set c}]
 }
 
 #-----------------------------------------------------------------------
