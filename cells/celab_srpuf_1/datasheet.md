@@ -10,11 +10,7 @@ Layout: `build/png/celab_srpuf_1.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
-DRC celab_srpuf_1 0
 LVS celab_srpuf_1 klayout=match netgen=match
-CHECK celab_srpuf_1 6 pass
-SIM celab_srpuf_1 pass sequence celab_srpuf_1.seq match at typ and slow corners
-GRADE celab_srpuf_1 pass sites=6 ref=6
 ```
 
 ## How the staff reference is drawn
@@ -140,74 +136,62 @@ measured by `bin/celab check`.
 
 ## Pins
 
-| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
-|---|---|---|---|---|
-| RESET_B | input | 0.007244 | 0.006948 | 0.007561 |
-| Q | output | - | - | - |
-| Q_N | output | - | - | - |
-| VDD | inout | - | - | - |
-| VSS | inout | - | - | - |
-
-## Function
-
-`Q = IQ`
-
-## Function
-
-`Q_N = IQN`
-
-State group (Liberty):
-
-```
-latch (IQ,IQN) {
-      data_in : "0";
-      enable : "0";
-      clear : "!RESET_B";
-      preset : "!RESET_B";
-      clear_preset_var1 : H;
-      clear_preset_var2 : H;
-    }
-```
+| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C | Cin pF typ_1p50V_25C | Cin pF slow_1p35V_125C | Cin pF fast_1p65V_m40C |
+|---|---|---|---|---|---|---|---|
+| RESET_B | input | 0.006954 | 0.00658 | 0.007277 | 0.007045 | 0.006786 | 0.007472 |
+| Q | output | - | - | - | - | - | - |
+| Q_N | output | - | - | - | - | - | - |
+| VDD | inout | - | - | - | - | - | - |
+| VSS | inout | - | - | - | - | - | - |
 
 ## Timing at table point [3][3] (input slew 0.3294 ns)
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | RESET_B->Q (preset) | 0.0648 | 0.3442 | - | 0.305 | - | 0.01101 | - |
-| typ_1p20V_25C | RESET_B->Q_N (preset) | 0.0648 | 0.3442 | - | 0.3048 | - | 0.01112 | - |
-| slow_1p08V_125C | RESET_B->Q (preset) | 0.0648 | 0.4652 | - | 0.4503 | - | 0.008195 | - |
-| slow_1p08V_125C | RESET_B->Q_N (preset) | 0.0648 | 0.4654 | - | 0.4485 | - | 0.008251 | - |
-| fast_1p32V_m40C | RESET_B->Q (preset) | 0.0648 | 0.2642 | - | 0.2236 | - | 0.0123 | - |
-| fast_1p32V_m40C | RESET_B->Q_N (preset) | 0.0648 | 0.2643 | - | 0.2229 | - | 0.01239 | - |
+| typ_1p20V_25C | RESET_B->Q (combinational) | 0.0648 | 0.3463 | - | 0.2945 | - | 0.006364 | - |
+| typ_1p20V_25C | RESET_B->Q_N (combinational) | 0.0648 | 0.3463 | - | 0.2946 | - | 0.006467 | - |
+| slow_1p08V_125C | RESET_B->Q (combinational) | 0.0648 | 0.4676 | - | 0.4403 | - | 0.005016 | - |
+| slow_1p08V_125C | RESET_B->Q_N (combinational) | 0.0648 | 0.4676 | - | 0.4406 | - | 0.005099 | - |
+| fast_1p32V_m40C | RESET_B->Q (combinational) | 0.0648 | 0.2634 | - | 0.2126 | - | 0.008441 | - |
+| fast_1p32V_m40C | RESET_B->Q_N (combinational) | 0.0648 | 0.2634 | - | 0.2126 | - | 0.008566 | - |
+| typ_1p50V_25C | RESET_B->Q (combinational) | 0.0648 | 0.2702 | - | 0.2357 | - | 0.01117 | - |
+| typ_1p50V_25C | RESET_B->Q_N (combinational) | 0.0648 | 0.2702 | - | 0.2359 | - | 0.01133 | - |
+| slow_1p35V_125C | RESET_B->Q (combinational) | 0.0648 | 0.3482 | - | 0.3169 | - | 0.008146 | - |
+| slow_1p35V_125C | RESET_B->Q_N (combinational) | 0.0648 | 0.3482 | - | 0.3169 | - | 0.008277 | - |
+| fast_1p65V_m40C | RESET_B->Q (combinational) | 0.0648 | 0.2061 | - | 0.1857 | - | 0.01728 | - |
+| fast_1p65V_m40C | RESET_B->Q_N (combinational) | 0.0648 | 0.2061 | - | 0.1857 | - | 0.01748 | - |
 
 ### cell_rise RESET_B->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03284 | 0.09737 | 0.143 | 0.2174 | 0.3327 | 0.5307 | 0.8617 |
-| 0.0966 | 0.06296 | 0.1289 | 0.1733 | 0.2446 | 0.3654 | 0.5635 | 0.8941 |
-| 0.174 | 0.08578 | 0.1626 | 0.2051 | 0.2772 | 0.3965 | 0.5967 | 0.9268 |
-| 0.3294 | 0.1172 | 0.222 | 0.2728 | 0.3442 | 0.4642 | 0.6632 | 0.9937 |
-| 0.6408 | 0.1401 | 0.3091 | 0.3768 | 0.4762 | 0.5975 | 0.7966 | 1.127 |
-| 1.263 | 0.1819 | 0.4147 | 0.5247 | 0.6692 | 0.8471 | 1.072 | 1.403 |
-| 2.5074 | 0.2115 | 0.5517 | 0.7097 | 0.9175 | 1.187 | 1.521 | 1.939 |
+| 0.0186 | 0.03358 | 0.09727 | 0.1406 | 0.212 | 0.3313 | 0.53 | 0.8607 |
+| 0.0966 | 0.06365 | 0.1302 | 0.1738 | 0.2454 | 0.3649 | 0.5637 | 0.8945 |
+| 0.174 | 0.08289 | 0.1636 | 0.2071 | 0.2788 | 0.3984 | 0.5972 | 0.9281 |
+| 0.3294 | 0.1086 | 0.2249 | 0.2747 | 0.3463 | 0.4658 | 0.6647 | 0.9956 |
+| 0.6408 | 0.1406 | 0.3104 | 0.3841 | 0.478 | 0.6017 | 0.8005 | 1.131 |
+| 1.263 | 0.1783 | 0.4212 | 0.5306 | 0.6708 | 0.849 | 1.073 | 1.403 |
+| 2.5074 | 0.2179 | 0.5574 | 0.7157 | 0.9229 | 1.19 | 1.524 | 1.941 |
 
 ### cell_rise RESET_B->Q_N, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03329 | 0.0974 | 0.1429 | 0.2174 | 0.3327 | 0.5307 | 0.8617 |
-| 0.0966 | 0.06295 | 0.129 | 0.1733 | 0.2446 | 0.3655 | 0.5636 | 0.8941 |
-| 0.174 | 0.08583 | 0.1626 | 0.205 | 0.2769 | 0.3964 | 0.5953 | 0.927 |
-| 0.3294 | 0.1169 | 0.222 | 0.2727 | 0.3442 | 0.4642 | 0.6632 | 0.9937 |
-| 0.6408 | 0.14 | 0.3091 | 0.3769 | 0.4762 | 0.5975 | 0.7966 | 1.127 |
-| 1.263 | 0.1818 | 0.4145 | 0.5248 | 0.6693 | 0.847 | 1.072 | 1.403 |
-| 2.5074 | 0.2115 | 0.5516 | 0.7097 | 0.9175 | 1.186 | 1.521 | 1.939 |
+| 0.0186 | 0.03357 | 0.09726 | 0.1406 | 0.2119 | 0.3313 | 0.53 | 0.8607 |
+| 0.0966 | 0.06364 | 0.1302 | 0.1738 | 0.2454 | 0.3649 | 0.5637 | 0.8945 |
+| 0.174 | 0.08288 | 0.1636 | 0.2071 | 0.2788 | 0.3983 | 0.5972 | 0.9281 |
+| 0.3294 | 0.1086 | 0.2249 | 0.2746 | 0.3463 | 0.4658 | 0.6647 | 0.9956 |
+| 0.6408 | 0.1406 | 0.3104 | 0.3841 | 0.478 | 0.6017 | 0.8005 | 1.131 |
+| 1.263 | 0.1783 | 0.4212 | 0.5306 | 0.6708 | 0.849 | 1.073 | 1.403 |
+| 2.5074 | 0.2178 | 0.5573 | 0.7157 | 0.9229 | 1.19 | 1.524 | 1.941 |
 
 ## Leakage (pW)
 
 | corner | cell_leakage_power | per state |
 |---|---|---|
 | typ_1p20V_25C | 157.9 | !RESET_B&Q&Q_N 129.9, RESET_B&!Q&Q_N 171.9, RESET_B&Q&!Q_N 171.9 |
-| slow_1p08V_125C | 802.1 | !RESET_B&Q&Q_N 274.4, RESET_B&!Q&Q_N 1066, RESET_B&Q&!Q_N 1066 |
-| fast_1p32V_m40C | 303.3 | !RESET_B&Q&Q_N 395.7, RESET_B&!Q&Q_N 257.1, RESET_B&Q&!Q_N 257.1 |
+| slow_1p08V_125C | 802.4 | !RESET_B&Q&Q_N 274.2, RESET_B&!Q&Q_N 1066, RESET_B&Q&!Q_N 1066 |
+| fast_1p32V_m40C | 303.3 | !RESET_B&Q&Q_N 395.5, RESET_B&!Q&Q_N 257.1, RESET_B&Q&!Q_N 257.1 |
+| typ_1p50V_25C | 430.9 | !RESET_B&Q&Q_N 456.6, RESET_B&!Q&Q_N 418.1, RESET_B&Q&!Q_N 418.1 |
+| slow_1p35V_125C | 1267 | !RESET_B&Q&Q_N 454.6, RESET_B&!Q&Q_N 1673, RESET_B&Q&!Q_N 1673 |
+| fast_1p65V_m40C | 1226 | !RESET_B&Q&Q_N 1715, RESET_B&!Q&Q_N 981.5, RESET_B&Q&!Q_N 981.5 |
