@@ -28,7 +28,7 @@ proc spit {p x} { set f [open $p w]; puts -nonewline $f $x; close $f }
 
 #--- convergence ------------------------------------------------------------
 if {![info exists ::env(CELAB_CHAR_JOBS)]} {
-    set ::env(CELAB_CHAR_JOBS) [exec sh -c {nproc}]
+    set ::env(CELAB_CHAR_JOBS) [::celab::main::cores]
 }
 test lib-conv {every table point of every corner agrees with the fine run} -body {
     set t0 [clock milliseconds]

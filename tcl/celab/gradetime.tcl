@@ -47,7 +47,7 @@ proc ::celab::cmd::grade-timing {args} {
     if {[lindex $args 0] eq "-out"} { set out [file normalize [lindex $args 1]]; set args [lrange $args 2 end] }
     set cells [expr {[llength $args] ? $args : {celab_shield_1}}]
     set cpus ?
-    catch { set cpus [string trim [exec nproc]] }
+    catch { set cpus [::celab::main::cores] }
     set load ?
     catch { set f [open /proc/loadavg]; set load [lrange [read $f] 0 2]; close $f }
     set rows {}
@@ -133,7 +133,7 @@ proc ::celab::cmd::class-timing {args} {
         close $fa; close $fb
     }
     lassign $ta ca wa; lassign $ts cs ws
-    set cpus [string trim [exec nproc]]
+    set cpus [::celab::main::cores]
     set f [open ${-out} w]
     puts $f "# A class graded at once\n"
     puts $f "Written by `tclsh bin/celab class-timing -n ${-n} -cell $cell` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, $cpus CPUs."

@@ -359,7 +359,9 @@ proc ::celab::main::pool_read {ch k} {
 # result: integer >= 1
 #-----------------------------------------------------------------------
 proc ::celab::main::cores {} {
-    if {[catch {exec nproc} n] || ![string is integer -strict $n] || $n < 1} { return 1 }
+    # GNU nproc answers OMP_NUM_THREADS / OMP_THREAD_LIMIT when they are set
+    # (1 here, set above for ngspice): ask it without them
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] || ![string is integer -strict $n] || $n < 1} { return 1 }
     return $n
 }
 
