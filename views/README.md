@@ -158,15 +158,51 @@ t = 0). Their "kit sim" rows are empty; the "kit lib" rows give the kit's own va
 
 ## Regeneration time
 
-Issue-12 settings, all eleven cells, six corners, 4 ngspice at once (2026-12-16, machine shared,
-load average 20 to 47): `tclsh bin/celab lib` stopped after 3623 s wall, 7628 s user CPU with
-161 of about 290 decks done (the 24 setup/hold decks and the stateful arcs of every corner,
-all decks of typ_1p20V_25C and slow_1p08V_125C); celab_arbstage_1's fast_1p32V_m40C decks
-took 15 min wall each at that load. Writing typ and slow from those decks afterwards
-(`-corners`, every deck reused): 10.9 s. The figures below are of the old settings.
+Issue-12 settings as committed (Gear, load-scaled settle), all eleven cells, six corners,
+5 ngspice at once, `taskset -c 3-7` on a machine shared with other sessions (load average
+11 to 30), 2026-12-16, every deck run afresh into a new folder:
+`tclsh bin/celab views-regen` (= `bin/celab lib -out build/views_regen <cells>`): 1090.9 s
+wall, 1188.5 s CPU (1172.5 user + 16.0 sys), beside the convergence run below; again
+afresh after a fix to the cell list (`view_cells`): 529.8 s wall, 1143.7 s CPU, and the six
+files byte-equal to the committed ones (`cmp`).
+`tclsh bin/celab libcompare` at the six corners and `bin/celab datasheet` (kit cells through
+the same characteriser): 233.0 s wall, 281.6 s CPU.
 
+## Tables against the monotonicity check (tests/lib.test lib-tables-*)
 
-All eleven cells, three corners (2026-12-16, 4 ngspice at once, machine shared with other
+Every table of every corner rises with load and has no negative delay, except:
+celab_mtrng_1 CLK->Q at every corner (44 rows: falls with load at the 1 fF column, negative
+at the 2.5 ns CLK slew at fast and at 1.50 V; see below), and celab_rostage_1/_2 A->Y
+cell_rise [6][0] at fast_1p65V_m40C (-0.0049 / -0.0107 ns: with a 2.5 ns input ramp at
+1.65 V and 1 fF the output crosses 50 % before the input does). The kit's
+sg13g2_nand2_1 at that corner writes 0.02499 ns at [4..6][0] (the same value thrice: it
+looks floored), so it does not show the sign. Every internal energy table of every corner
+is positive (lib-energy-*).
+
+## Convergence (bin/celab conv, tests/lib.test lib-conv)
+
+Every timing arc of every cell at every corner run again with the fine settings (maximum step
+and trtol / 4, reltol 1e-4): 174 decks, 1464.9 s wall, 1906.7 s CPU (5 at once, beside the
+regeneration above); comparing again with every deck done: 13 s. 5488 table points a corner.
+Worst error against the fine run (every cell but celab_mtrng_1, which passes at no corner):
+
+| corner | worst delay | worst transition | points over tolerance (all celab_mtrng_1) | mtrng worst delay |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.28 % (shield_1 B->Y when A, [0][6]) | 0.50 % (arbstage_1 A->XA, [6][1]) | 8 | 5.40 % ([6][0], 0.142 ns) |
+| slow_1p08V_125C | 0.19 % | 0.62 % | 4 | 1.71 % |
+| fast_1p32V_m40C | 0.23 % | 0.46 % | 26 | 35.8 % ([6][1], 0.009 ns) |
+| typ_1p50V_25C | 0.27 % | 0.45 % | 22 | 18.2 % ([6][1], 0.022 ns) |
+| slow_1p35V_125C | 0.25 % | 0.47 % | 12 | 4.19 % |
+| fast_1p65V_m40C | 1.16 % (3.2 ps: within 2 ps) | 0.53 % | 16 | 10.0 % ([6][2], -0.032 ns) |
+
+celab_mtrng_1's CLK->Q is a metastable resolution started by the CLK fall: its time depends
+on the charge the switches inject and on the Miller kickback of Q onto the latch, so it moves
+with the step (and with the 1 fF load: its tables fall with load at light load) and crosses
+below zero at slow CLK slews (the latch starts resolving before CLK crosses 50 %). The
+characteriser cannot fix that; a stated mismatch inside the latch (a labelled node for a
+bias current) or an output stage that isolates Q would.
+
+Before issue 12: All eleven cells, three corners (2026-12-16, 4 ngspice at once, machine shared with other
 sessions): `time tclsh bin/celab lib -out build/full2` 107.7 s wall, 8.7 min user CPU, load
 average 15.1 at the start; the same decks again (`build/full3`) 503 s wall, 25.3 min CPU at
 load 18.1; inside `tests/views.test` (`tclsh tests/all.tcl views`, 19 passed, 0 failed)
