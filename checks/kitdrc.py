@@ -55,7 +55,10 @@ def incomplete(run_dir):
         return "run.log names no rule table"
     for t in tables:
         logs = glob.glob(os.path.join(run_dir, "*_%s.log" % t))
-        done = False
+        # run_drc.py logs this after a flag deck (antenna, sg13g2_maximal)
+        # returned without an exception; the antenna deck's own log has no
+        # "completed in" line
+        done = ("Completed running %s checks." % t.capitalize()) in log
         for p in logs:
             with open(p, errors="replace") as f:
                 done = done or "completed in" in f.read()

@@ -486,7 +486,7 @@ proc ::celab::cmd::block {args} {
         file delete -force $work
         file mkdir $work
         set log [file join $out orfs.log]
-        set ncores [::celab::main::cores]
+        set ncores [string trim [exec nproc]]
         set cfg [::celab::flow::path flow config.mk]
         # OpenROAD's own threads (NUM_CORES), not main.tcl's one-thread cap for ngspice
         if {[catch {exec env -u OMP_THREAD_LIMIT -u OMP_NUM_THREADS make -C $::env(FLOW_HOME) DESIGN_CONFIG=$cfg WORK_HOME=$work \
@@ -522,7 +522,7 @@ proc ::celab::cmd::block {args} {
     set deck [file join [::celab::main::pdk] libs.tech klayout tech drc run_drc.py]
     set t1 [clock milliseconds]
     catch {exec $::env(PYTHON_EXE) $deck --path=[file join $out $top.gds] --topcell=$top --no_density --antenna \
-               --mp=[::celab::main::cores] --run_dir=$ddir >& [file join $ddir run.log]}
+               --mp=[string trim [exec nproc]] --run_dir=$ddir >& [file join $ddir run.log]}
     set n -1; set rules {}
     set db [glob -nocomplain [file join $ddir *.lyrdb]]
     set why [::celab::main::drc_incomplete $ddir]
