@@ -164,7 +164,11 @@ Issue-12 settings as committed (Gear, load-scaled settle), all eleven cells, six
 `tclsh bin/celab views-regen` (= `bin/celab lib -out build/views_regen <cells>`): 1090.9 s
 wall, 1188.5 s CPU (1172.5 user + 16.0 sys), beside the convergence run below; again
 afresh after a fix to the cell list (`view_cells`): 529.8 s wall, 1143.7 s CPU, and the six
-files byte-equal to the committed ones (`cmp`).
+files byte-equal to the committed ones (`cmp`). Fewer corners, afresh, load average 4 to 9:
+`bin/celab lib -out build/lib3 -corners "typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C"`
+215.2 s wall, 782.6 s CPU (the three files byte-equal to views/); `-corners typ_1p20V_25C`
+43.3 s wall, 163.8 s CPU. (Before issue 12: three corners 121 s wall, 240 s CPU on 2 cores,
+measured by the lead with OMP_THREAD_LIMIT=1.)
 `tclsh bin/celab libcompare` at the six corners and `bin/celab datasheet` (kit cells through
 the same characteriser): 233.0 s wall, 281.6 s CPU.
 
@@ -183,7 +187,8 @@ is positive (lib-energy-*).
 
 Every timing arc of every cell at every corner run again with the fine settings (maximum step
 and trtol / 4, reltol 1e-4): 174 decks, 1464.9 s wall, 1906.7 s CPU (5 at once, beside the
-regeneration above); comparing again with every deck done: 13 s. 5488 table points a corner.
+regeneration above); comparing again with every deck done: 13 s; typ_1p20V_25C alone,
+afresh: 116.6 s wall, 347.6 s CPU. 5488 table points a corner.
 Worst error against the fine run (every cell but celab_mtrng_1, which passes at no corner):
 
 | corner | worst delay | worst transition | points over tolerance (all celab_mtrng_1) | mtrng worst delay |
