@@ -189,15 +189,21 @@ proc ::celab::celab_alarm_1::draw {} {
 }
 
 # ----------------------------------------------------------------------
-# case made by tests/cases/make_cases.tcl from cells/celab_alarm_1/celab_alarm_1.tcl: the first NMOS generated 0.10 um narrower than asked
+# case made by tests/cases/make_cases.tcl from cells/celab_alarm_1/celab_alarm_1.tcl: the first NMOS generated 0.10 um narrower than asked, its Activ centred where the asked one would be (so that contacts the generator centres stay where the wiring expects them)
 
-namespace eval ::celab::case { variable narrow 1 }
+namespace eval ::celab::case { variable narrow 1; variable inst "" }
 rename ::magic::gencell ::celab::case::gencell_ref
 proc ::magic::gencell {gen inst args} {
     if {[string match *sg13_lv_nmos $gen] && $::celab::case::narrow && [dict exists $args w]} {
         set ::celab::case::narrow 0
+        set ::celab::case::inst $inst
         dict set args w [expr {[dict get $args w] - 0.10}]
     }
     ::celab::case::gencell_ref $gen $inst {*}$args
+}
+rename ::celab::util::place ::celab::case::place_ref
+proc ::celab::util::place {inst x y {orient N}} {
+    if {$inst eq $::celab::case::inst} { set y [expr {$y + 0.05}] }
+    ::celab::case::place_ref $inst $x $y $orient
 }
 
