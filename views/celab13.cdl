@@ -18,6 +18,60 @@ MN2 Q_N RESET_B net2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN3 net2 Q VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 .ENDS
 
+* ---- cells/celab_alarm_2/celab_alarm_2.cdl
+* celab_alarm_2 -- reference schematic (hand-written, kit CDL style)
+* Sticky alarm, x2 drive: cross-coupled NAND2 pair, every device doubled.
+* Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q).
+* Series stacks as drawn: input device next to the output, feedback device
+* next to VSS (KLayout LVS does not swap series devices); each NAND's two
+* stacks have their own middle node (net1a/net1b, net2a/net2b).
+.SUBCKT celab_alarm_2 Q Q_N RESET_B SET_B VDD VSS
+*.PININFO RESET_B:I SET_B:I Q:O Q_N:O VDD:B VSS:B
+MP0a Q SET_B VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP0b Q SET_B VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP1a Q Q_N VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP1b Q Q_N VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP2a Q_N Q VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP2b Q_N Q VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP3a Q_N RESET_B VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP3b Q_N RESET_B VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MN0a Q SET_B net1a VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1a net1a Q_N VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN0b Q SET_B net1b VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1b net1b Q_N VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2a Q_N RESET_B net2a VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3a net2a Q VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2b Q_N RESET_B net2b VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3b net2b Q VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+
+* ---- cells/celab_alarm_hv_1/celab_alarm_hv_1.cdl
+* celab_alarm_hv_1 -- reference schematic (hand-written, kit CDL style)
+* Sticky alarm at 3.3 V: cross-coupled NAND2 pair of thick-oxide devices.
+* Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q).
+* Series stacks as drawn: input device next to the output, feedback device
+* next to the shared VSS column (KLayout LVS does not swap series devices).
+.SUBCKT celab_alarm_hv_1 Q Q_N RESET_B SET_B VDD VSS
+*.PININFO RESET_B:I SET_B:I Q:O Q_N:O VDD:B VSS:B
+MP0 Q SET_B VDD VDD sg13_hv_pmos m=1 w=1.48u l=450.00n ng=1
+MP1 Q Q_N VDD VDD sg13_hv_pmos m=1 w=1.48u l=450.00n ng=1
+MP2 Q_N Q VDD VDD sg13_hv_pmos m=1 w=1.48u l=450.00n ng=1
+MP3 Q_N RESET_B VDD VDD sg13_hv_pmos m=1 w=1.48u l=450.00n ng=1
+MN0 Q SET_B net1 VSS sg13_hv_nmos m=1 w=740.00n l=450.00n ng=1
+MN1 net1 Q_N VSS VSS sg13_hv_nmos m=1 w=740.00n l=450.00n ng=1
+MN2 Q_N RESET_B net2 VSS sg13_hv_nmos m=1 w=740.00n l=450.00n ng=1
+MN3 net2 Q VSS VSS sg13_hv_nmos m=1 w=740.00n l=450.00n ng=1
+.ENDS
+
+* ---- cells/celab_antenna_1/celab_antenna_1.cdl
+* celab_antenna_1 -- reference schematic (hand-written, kit CDL style)
+* One N+/substrate antenna diode from pin A to VSS (kit sg13g2_antennanp's
+* DD1 is the same device, w=l=0.78 um); W x L = the diode Activ.
+.SUBCKT celab_antenna_1 A VDD VSS
+*.PININFO A:I VDD:B VSS:B
+DD0 VSS A dantenna m=1 w=530n l=530n a=280.9f p=2.12u
+.ENDS
+
 * ---- cells/celab_arbiter_1/celab_arbiter_1.cdl
 * celab_arbiter_1 -- reference schematic (hand-written, kit CDL style)
 * SR arbiter: cross-coupled NAND2 pair. Q_N = !(A & Q), Q = !(B & Q_N).
@@ -79,6 +133,26 @@ MNB4 XB ZB VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 *.PININFO VDD:B VSS:B
 MN0 VSS VDD VSS VSS sg13_lv_nmos m=1 w=740.00n l=520.00n ng=1
 MP0 VDD VSS VDD VDD sg13_lv_pmos m=1 w=1.12u l=520.00n ng=1
+.ENDS
+
+* ---- cells/celab_decap_4/celab_decap_4.cdl
+* celab_decap_4 -- reference schematic (hand-written, kit CDL style)
+* NMOS gate on VDD, PMOS gate on VSS; W = T(decap4_wn) / T(decap4_wp),
+* L = gate length that 4 sites leave between the contact columns.
+.SUBCKT celab_decap_4 VDD VSS
+*.PININFO VDD:B VSS:B
+MN0 VSS VDD VSS VSS sg13_lv_nmos m=1 w=420.00n l=1.00u ng=1
+MP0 VDD VSS VDD VDD sg13_lv_pmos m=1 w=1.12u l=1.00u ng=1
+.ENDS
+
+* ---- cells/celab_decap_8/celab_decap_8.cdl
+* celab_decap_8 -- reference schematic (hand-written, kit CDL style)
+* NMOS gate on VDD, PMOS gate on VSS; W = T(decap8_wn) / T(decap8_wp),
+* L = gate length that 7 sites leave between the contact columns.
+.SUBCKT celab_decap_8 VDD VSS
+*.PININFO VDD:B VSS:B
+MN0 VSS VDD VSS VSS sg13_lv_nmos m=1 w=420.00n l=2.44u ng=1
+MP0 VDD VSS VDD VDD sg13_lv_pmos m=1 w=1.12u l=2.44u ng=1
 .ENDS
 
 * ---- cells/celab_glitch_1/celab_glitch_1.cdl
@@ -164,6 +238,33 @@ MN0a Y A net1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN0b Y A net1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 .ENDS
 
+* ---- cells/celab_rostage_4/celab_rostage_4.cdl
+* celab_rostage_4 -- reference schematic (hand-written, kit CDL style)
+* Ring-oscillator stage, x4 drive: Y = !(EN & A), four fingers per input.
+* Series NMOS stack as drawn: the A fingers (MN0a..d) are next to the output Y,
+* the EN fingers (MN1a..d) next to VSS; all eight share the stack node net1.
+* One line per finger (ng=1): the kit's LVS merges parallel fingers, netgen
+* needs ng=1 lines.
+.SUBCKT celab_rostage_4 Y A EN VDD VSS
+*.PININFO A:I EN:I Y:O VDD:B VSS:B
+MP1a Y EN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1b Y EN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1c Y EN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1d Y EN VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP0a Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP0b Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP0c Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP0d Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN1a net1 EN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1b net1 EN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1c net1 EN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1d net1 EN VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN0a Y A net1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN0b Y A net1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN0c Y A net1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN0d Y A net1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+
 * ---- cells/celab_shield_1/celab_shield_1.cdl
 * celab_shield_1 -- reference schematic (hand-written, kit CDL style)
 * Y = A XNOR B: NAND2 (A, B) -> N1, then OAI21 Y = !((A | B) & N1).
@@ -181,6 +282,32 @@ MN1 N1 B N2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN2 Y N1 N3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN3 N3 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN4 N3 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+
+* ---- cells/celab_shield_2/celab_shield_2.cdl
+* celab_shield_2 -- reference schematic (hand-written, kit CDL style)
+* Y = A XNOR B, x2 drive: NAND2 (A, B) -> N1 (x1), then OAI21
+* Y = !((A | B) & N1) with every device doubled.
+* Series stacks as drawn: NAND NMOS VSS-A-N2-B-N1 (A next to VSS);
+* OAI PMOS VDD-A-P4a-B-Y and VDD-A-P4b-B-Y (B next to Y); OAI NMOS Y-N1-N3-(A||B)-VSS.
+.SUBCKT celab_shield_2 Y A B VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MP0 N1 A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP1 N1 B VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP2a Y N1 VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP2b Y N1 VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP3a Y B P4a VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP4a P4a A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP3b Y B P4b VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP4b P4b A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MN0 N2 A VSS VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN1 N1 B N2 VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN2a Y N1 N3 VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN2b Y N1 N3 VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN3a N3 B VSS VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN3b N3 B VSS VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN4a N3 A VSS VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+MN4b N3 A VSS VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
 .ENDS
 
 * ---- cells/celab_srpuf_1/celab_srpuf_1.cdl

@@ -77,6 +77,182 @@ module celab_alarm_1 (Q, Q_N, RESET_B, SET_B);
 endmodule
 `endcelldefine
 
+// ---- cells/celab_alarm_2/celab_alarm_2.v
+// celab13 lab cell model, in the style of the kit's sg13g2_stdcell.v / sg13g2_udp.v
+
+`timescale 1ns/10ps
+`ifdef _udp_def_celab_nandlatch_
+`else
+`define _udp_def_celab_nandlatch_
+// State of a cross-coupled NAND2 pair  q1 = !(s_b & q0), q0 = !(r_b & q1):
+// the value q1 keeps once both inputs are high. Both inputs low is not a
+// stored state (both outputs are 1): the state is x until one input rises,
+// and the input that is released last decides. Two inputs changing in the
+// same simulation instant are applied one after the other in the order the
+// simulator picks (Icarus: the order of the assignments), so the model's
+// answer to a same-instant race is arbitrary, not a prediction.
+primitive celab_udp_nandlatch (q, s_b, r_b);
+	output q;
+	reg q;
+	input s_b, r_b;
+
+	table
+	//	s_b r_b : q : q+
+		0 1 : ? : 1;
+		1 0 : ? : 0;
+		0 0 : ? : x;
+		1 1 : ? : -;
+		x 1 : 1 : 1;
+		1 x : 0 : 0;
+	endtable
+endprimitive
+`endif
+
+// type: alarm
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2 (celab13 lab cell)
+//   module name      : celab_alarm_2
+//   cell_description : Sticky alarm latch, Low-Active SET_B and RESET_B,
+//                      cross-coupled NAND2 pair.
+//                      Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q).
+//                      SET_B low: Q = 1, Q_N = 0, kept after SET_B rises.
+//                      RESET_B low: Q = 0, Q_N = 1.
+//                      Both low: Q = Q_N = 1 (not complementary); the input
+//                      released last decides the state kept; both released
+//                      in the same instant: a race (model answer depends on
+//                      the simulator's event order).
+//*****************************************************************
+
+module celab_alarm_2 (Q, Q_N, RESET_B, SET_B);
+
+	output Q, Q_N;
+	input RESET_B, SET_B;
+
+	// Function
+
+	wire int_fwire_st, int_fwire_ns, int_fwire_nr, int_fwire_nst;
+
+	celab_udp_nandlatch (int_fwire_st, SET_B, RESET_B);
+	not (int_fwire_ns, SET_B);
+	or (Q, int_fwire_ns, int_fwire_st);
+	not (int_fwire_nr, RESET_B);
+	not (int_fwire_nst, int_fwire_st);
+	or (Q_N, int_fwire_nr, int_fwire_nst);
+
+	// Timing
+
+	specify
+		(SET_B => Q) = (0.0,0.0);
+		(SET_B => Q_N) = (0.0,0.0);
+		(RESET_B => Q) = (0.0,0.0);
+		(RESET_B => Q_N) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// ---- cells/celab_alarm_hv_1/celab_alarm_hv_1.v
+// celab13 lab cell model, in the style of the kit's sg13g2_stdcell.v / sg13g2_udp.v
+
+`timescale 1ns/10ps
+`ifdef _udp_def_celab_nandlatch_
+`else
+`define _udp_def_celab_nandlatch_
+// State of a cross-coupled NAND2 pair  q1 = !(s_b & q0), q0 = !(r_b & q1):
+// the value q1 keeps once both inputs are high. Both inputs low is not a
+// stored state (both outputs are 1): the state is x until one input rises,
+// and the input that is released last decides. Two inputs changing in the
+// same simulation instant are applied one after the other in the order the
+// simulator picks (Icarus: the order of the assignments), so the model's
+// answer to a same-instant race is arbitrary, not a prediction.
+primitive celab_udp_nandlatch (q, s_b, r_b);
+	output q;
+	reg q;
+	input s_b, r_b;
+
+	table
+	//	s_b r_b : q : q+
+		0 1 : ? : 1;
+		1 0 : ? : 0;
+		0 0 : ? : x;
+		1 1 : ? : -;
+		x 1 : 1 : 1;
+		1 x : 0 : 0;
+	endtable
+endprimitive
+`endif
+
+// type: alarm
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2 (celab13 lab cell, 3.3 V thick-oxide row)
+//   module name      : celab_alarm_hv_1
+//   cell_description : Sticky alarm latch (3.3 V, sg13_hv devices), Low-Active SET_B and RESET_B,
+//                      cross-coupled NAND2 pair.
+//                      Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q).
+//                      SET_B low: Q = 1, Q_N = 0, kept after SET_B rises.
+//                      RESET_B low: Q = 0, Q_N = 1.
+//                      Both low: Q = Q_N = 1 (not complementary); the input
+//                      released last decides the state kept; both released
+//                      in the same instant: a race (model answer depends on
+//                      the simulator's event order).
+//*****************************************************************
+
+module celab_alarm_hv_1 (Q, Q_N, RESET_B, SET_B);
+
+	output Q, Q_N;
+	input RESET_B, SET_B;
+
+	// Function
+
+	wire int_fwire_st, int_fwire_ns, int_fwire_nr, int_fwire_nst;
+
+	celab_udp_nandlatch (int_fwire_st, SET_B, RESET_B);
+	not (int_fwire_ns, SET_B);
+	or (Q, int_fwire_ns, int_fwire_st);
+	not (int_fwire_nr, RESET_B);
+	not (int_fwire_nst, int_fwire_st);
+	or (Q_N, int_fwire_nr, int_fwire_nst);
+
+	// Timing
+
+	specify
+		(SET_B => Q) = (0.0,0.0);
+		(SET_B => Q_N) = (0.0,0.0);
+		(RESET_B => Q) = (0.0,0.0);
+		(RESET_B => Q_N) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// ---- cells/celab_antenna_1/celab_antenna_1.v
+// type: antenna
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : celab13 (IHP SG13G2 lab cells)
+//   module name      : celab_antenna_1
+//   cell_description : Antenna diode, N+/substrate from A to VSS (no logic)
+//*****************************************************************
+
+module celab_antenna_1 (A);
+
+	input A;
+
+	// Timing
+
+`ifndef FUNCTIONAL
+	specify
+	endspecify
+`endif
+
+endmodule
+`endcelldefine
+
 // ---- cells/celab_arbiter_1/celab_arbiter_1.v
 // celab13 lab cell model, in the style of the kit's sg13g2_stdcell.v / sg13g2_udp.v
 
@@ -237,6 +413,50 @@ endmodule
 //*****************************************************************
 
 module celab_decap_1 ();
+
+	// Timing
+
+`ifndef FUNCTIONAL
+	specify
+	endspecify
+`endif
+
+endmodule
+`endcelldefine
+
+// ---- cells/celab_decap_4/celab_decap_4.v
+// type: decap
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : celab13 (IHP SG13G2 lab cells)
+//   module name      : celab_decap_4
+//   cell_description : Decoupling capacitance, 4 sites (no logic)
+//*****************************************************************
+
+module celab_decap_4 ();
+
+	// Timing
+
+`ifndef FUNCTIONAL
+	specify
+	endspecify
+`endif
+
+endmodule
+`endcelldefine
+
+// ---- cells/celab_decap_8/celab_decap_8.v
+// type: decap
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : celab13 (IHP SG13G2 lab cells)
+//   module name      : celab_decap_8
+//   cell_description : Decoupling capacitance, 7 sites (no logic)
+//*****************************************************************
+
+module celab_decap_8 ();
 
 	// Timing
 
@@ -451,6 +671,40 @@ module celab_rostage_2 (Y, A, EN);
 endmodule
 `endcelldefine
 
+// ---- cells/celab_rostage_4/celab_rostage_4.v
+// type: rostage 
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : celab_rostage_4
+//   cell_description : ring-oscillator stage, Y = !(EN & A), x4 drive
+//*****************************************************************
+
+module celab_rostage_4 (Y, A, EN);
+		
+	output Y;
+	input A, EN;
+
+	// Function
+
+	wire int_fwire_0;
+
+	and (int_fwire_0, A, EN);
+	not (Y, int_fwire_0);
+
+        // Timing
+
+	specify
+		(posedge A => (Y : A)) = (0.0,0.0);
+		(negedge A => (Y : A)) = (0.0,0.0);
+		(posedge EN => (Y : EN)) = (0.0,0.0);
+		(negedge EN => (Y : EN)) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
 // ---- cells/celab_shield_1/celab_shield_1.v
 // type: xnor2 
 `timescale 1ns/10ps
@@ -463,6 +717,61 @@ endmodule
 //*****************************************************************
 
 module celab_shield_1 (Y, A, B);
+		
+	output Y;
+	input A, B;
+
+	// Function
+
+	wire int_fwire_0;
+
+	xor (int_fwire_0, A, B);
+	not (Y, int_fwire_0);
+        
+        // Timing
+
+	specify
+		if ((B == 1'b1))
+			(posedge A => (Y : A)) = (0.0,0.0);
+		if ((B == 1'b1))
+			(negedge A => (Y : A)) = (0.0,0.0);
+		ifnone 
+			(negedge A => (Y:A)) = (0.0,0.0);
+		ifnone 
+			(posedge A => (Y:A)) = (0.0,0.0);
+		if ((B == 1'b0))
+			(posedge A => (Y : A)) = (0.0,0.0);
+		if ((B == 1'b0))
+			(negedge A => (Y : A)) = (0.0,0.0);
+		if ((A == 1'b1))
+			(posedge B => (Y : B)) = (0.0,0.0);
+		if ((A == 1'b1))
+			(negedge B => (Y : B)) = (0.0,0.0);
+		ifnone 
+			(negedge B => (Y:B)) = (0.0,0.0);
+		ifnone 
+			(posedge B => (Y:B)) = (0.0,0.0);
+		if ((A == 1'b0))
+			(posedge B => (Y : B)) = (0.0,0.0);
+		if ((A == 1'b0))
+			(negedge B => (Y : B)) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// ---- cells/celab_shield_2/celab_shield_2.v
+// type: xnor2 
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : celab_shield_2
+//   cell_description : shield compare, Y = A XNOR B (A driven shield
+//                      wire, B returned shield wire), x2 drive
+//*****************************************************************
+
+module celab_shield_2 (Y, A, B);
 		
 	output Y;
 	input A, B;

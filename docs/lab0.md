@@ -33,10 +33,43 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 
   ![celab_alarm_1](../build/png/celab_alarm_1.png)
 
-- template: not run (`bin/celab check celab_alarm_1`)
-- DRC: not run (`bin/celab drc celab_alarm_1`)
+- template: `CHECK celab_alarm_1 6 pass`
+- DRC: `DRC celab_alarm_1 0`
 - LVS: `LVS celab_alarm_1 klayout=match netgen=match`
 - handout: `cells/celab_alarm_1/README.md`
+
+### celab_alarm_2
+
+- layout: `build/png/celab_alarm_2.png` (make it with `python3 checks/lab0_doc.py --png`)
+
+  ![celab_alarm_2](../build/png/celab_alarm_2.png)
+
+- template: `CHECK celab_alarm_2 11 pass`
+- DRC: `DRC celab_alarm_2 0`
+- LVS: `LVS celab_alarm_2 klayout=match netgen=match`
+- handout: `cells/celab_alarm_2/README.md`
+
+### celab_alarm_hv_1
+
+- layout: `build/png/celab_alarm_hv_1.png` (make it with `python3 checks/lab0_doc.py --png`)
+
+  ![celab_alarm_hv_1](../build/png/celab_alarm_hv_1.png)
+
+- template: not run (`bin/celab check celab_alarm_hv_1`)
+- DRC: not run (`bin/celab drc celab_alarm_hv_1`)
+- LVS: `LVS celab_alarm_hv_1 klayout=match netgen=match`
+- handout: `cells/celab_alarm_hv_1/README.md`
+
+### celab_antenna_1
+
+- layout: `build/png/celab_antenna_1.png` (make it with `python3 checks/lab0_doc.py --png`)
+
+  ![celab_antenna_1](../build/png/celab_antenna_1.png)
+
+- template: `CHECK celab_antenna_1 4 pass`
+- DRC: `DRC celab_antenna_1 0`
+- LVS: `LVS celab_antenna_1 klayout=match netgen=match`
+- handout: `cells/celab_antenna_1/README.md`
 
 ### celab_arbiter_1
 
@@ -44,8 +77,8 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 
   ![celab_arbiter_1](../build/png/celab_arbiter_1.png)
 
-- template: not run (`bin/celab check celab_arbiter_1`)
-- DRC: not run (`bin/celab drc celab_arbiter_1`)
+- template: `CHECK celab_arbiter_1 6 pass`
+- DRC: `DRC celab_arbiter_1 0`
 - LVS: `LVS celab_arbiter_1 klayout=match netgen=match`
 - handout: `cells/celab_arbiter_1/README.md`
 
@@ -55,8 +88,8 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 
   ![celab_arbstage_1](../build/png/celab_arbstage_1.png)
 
-- template: not run (`bin/celab check celab_arbstage_1`)
-- DRC: not run (`bin/celab drc celab_arbstage_1`)
+- template: `CHECK celab_arbstage_1 19 pass`
+- DRC: `DRC celab_arbstage_1 0`
 - LVS: `LVS celab_arbstage_1 klayout=match netgen=match`
 - handout: `cells/celab_arbstage_1/README.md`
 
@@ -66,17 +99,32 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 
   ![celab_decap_1](../build/png/celab_decap_1.png)
 
-- template: not run (`bin/celab check celab_decap_1`)
-- DRC: not run (`bin/celab drc celab_decap_1`)
+- template: `CHECK celab_decap_1 3 pass`
+- DRC: `DRC celab_decap_1 0`
 - LVS: `LVS celab_decap_1 klayout=match netgen=match`
-- bench (`bin/celab bench celab_decap_1`):
-
-```
-BENCH celab_decap_1 vdd=1.20 f_hz=1e+06 c_ff=13.225 sites=3 c_ff_per_site=4.408 leak_pa=256.83 kit=sg13g2_decap_4 kit_c_ff=17.921 kit_sites=4 kit_c_ff_per_site=4.480 kit_leak_pa=329.67
-PASS decap C per site = 0.98 x kit sg13g2_decap_4 (bound >= 0.9, T(decap_min_ratio))
-PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_max_leak_ratio))
-```
 - handout: `cells/celab_decap_1/README.md`
+
+### celab_decap_4
+
+- layout: `build/png/celab_decap_4.png` (make it with `python3 checks/lab0_doc.py --png`)
+
+  ![celab_decap_4](../build/png/celab_decap_4.png)
+
+- template: `CHECK celab_decap_4 4 pass`
+- DRC: `DRC celab_decap_4 0`
+- LVS: `LVS celab_decap_4 klayout=match netgen=match`
+- handout: `cells/celab_decap_4/README.md`
+
+### celab_decap_8
+
+- layout: `build/png/celab_decap_8.png` (make it with `python3 checks/lab0_doc.py --png`)
+
+  ![celab_decap_8](../build/png/celab_decap_8.png)
+
+- template: `CHECK celab_decap_8 7 pass`
+- DRC: `DRC celab_decap_8 0`
+- LVS: `LVS celab_decap_8 klayout=match netgen=match`
+- handout: `cells/celab_decap_8/README.md`
 
 ### celab_glitch_1
 
@@ -84,8 +132,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_glitch_1](../build/png/celab_glitch_1.png)
 
-- template: not run (`bin/celab check celab_glitch_1`)
-- DRC: not run (`bin/celab drc celab_glitch_1`)
+- template: `CHECK celab_glitch_1 16 pass`
+- DRC: `DRC celab_glitch_1 0`
 - LVS: `LVS celab_glitch_1 klayout=match netgen=match`
 - handout: `cells/celab_glitch_1/README.md`
 
@@ -95,8 +143,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_mtrng_1](../build/png/celab_mtrng_1.png)
 
-- template: not run (`bin/celab check celab_mtrng_1`)
-- DRC: not run (`bin/celab drc celab_mtrng_1`)
+- template: `CHECK celab_mtrng_1 12 pass`
+- DRC: `DRC celab_mtrng_1 0`
 - LVS: `LVS celab_mtrng_1 klayout=match netgen=match`
 - handout: `cells/celab_mtrng_1/README.md`
 
@@ -106,8 +154,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_rostage_1](../build/png/celab_rostage_1.png)
 
-- template: not run (`bin/celab check celab_rostage_1`)
-- DRC: not run (`bin/celab drc celab_rostage_1`)
+- template: `CHECK celab_rostage_1 4 pass`
+- DRC: `DRC celab_rostage_1 0`
 - LVS: `LVS celab_rostage_1 klayout=match netgen=match`
 - handout: `cells/celab_rostage_1/README.md`
 
@@ -117,10 +165,21 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_rostage_2](../build/png/celab_rostage_2.png)
 
-- template: not run (`bin/celab check celab_rostage_2`)
-- DRC: not run (`bin/celab drc celab_rostage_2`)
+- template: `CHECK celab_rostage_2 6 pass`
+- DRC: `DRC celab_rostage_2 0`
 - LVS: `LVS celab_rostage_2 klayout=match netgen=match`
 - handout: `cells/celab_rostage_2/README.md`
+
+### celab_rostage_4
+
+- layout: `build/png/celab_rostage_4.png` (make it with `python3 checks/lab0_doc.py --png`)
+
+  ![celab_rostage_4](../build/png/celab_rostage_4.png)
+
+- template: `CHECK celab_rostage_4 10 pass`
+- DRC: `DRC celab_rostage_4 0`
+- LVS: `LVS celab_rostage_4 klayout=match netgen=match`
+- handout: `cells/celab_rostage_4/README.md`
 
 ### celab_shield_1
 
@@ -128,10 +187,21 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_shield_1](../build/png/celab_shield_1.png)
 
-- template: not run (`bin/celab check celab_shield_1`)
-- DRC: not run (`bin/celab drc celab_shield_1`)
+- template: `CHECK celab_shield_1 8 pass`
+- DRC: `DRC celab_shield_1 0`
 - LVS: `LVS celab_shield_1 klayout=match netgen=match`
 - handout: `cells/celab_shield_1/README.md`
+
+### celab_shield_2
+
+- layout: `build/png/celab_shield_2.png` (make it with `python3 checks/lab0_doc.py --png`)
+
+  ![celab_shield_2](../build/png/celab_shield_2.png)
+
+- template: `CHECK celab_shield_2 11 pass`
+- DRC: `DRC celab_shield_2 0`
+- LVS: `LVS celab_shield_2 klayout=match netgen=match`
+- handout: `cells/celab_shield_2/README.md`
 
 ### celab_srpuf_1
 
@@ -139,8 +209,8 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_srpuf_1](../build/png/celab_srpuf_1.png)
 
-- template: not run (`bin/celab check celab_srpuf_1`)
-- DRC: not run (`bin/celab drc celab_srpuf_1`)
+- template: `CHECK celab_srpuf_1 6 pass`
+- DRC: `DRC celab_srpuf_1 0`
 - LVS: `LVS celab_srpuf_1 klayout=match netgen=match`
 - handout: `cells/celab_srpuf_1/README.md`
 
@@ -150,20 +220,10 @@ PASS decap leakage per site = 1.04 x kit sg13g2_decap_4 (bound <= 1.25, T(decap_
 
   ![celab_tap_1](../build/png/celab_tap_1.png)
 
-- template: not run (`bin/celab check celab_tap_1`)
-- DRC: not run (`bin/celab drc celab_tap_1`)
+- template: `CHECK celab_tap_1 2 pass`
+- DRC: `DRC celab_tap_1 0`
 - LVS: `LVS celab_tap_1 klayout=n/a(no-devices) netgen=n/a(no-devices)`
   (no devices: both LVS engines check nothing, so this line proves nothing; the cell is proven by DRC, the template check and its bench)
-- bench (`bin/celab bench celab_tap_1`):
-
-```
-BENCH celab_tap_1 vdd=1.20 tap_leak_pa=0 row_leak_pa=256.829 decap_leak_pa=256.829 tied=yes
-PASS tap alone: 0 device/resistor elements between its nets, ports {VDD VSS}
-PASS row tap|tapless|tap: tapless NMOS body -> sub (VSS net sub), PMOS body -> celab_tap_1_1/VDD (VDD net celab_tap_1_1/VDD)
-PASS control: tapless cell alone: NMOS body on sub, PMOS body on w_n48_350# (not VSS/VDD: untied without the tap)
-PASS row current 256.829 pA vs celab_decap_1 (own ties) 256.829 pA: |diff| 0.000 pA (bound 2.568 pA = T(tap_leak_tol) x decap)
-NOTE not shown: the NWell/p-substrate junction and well/tie resistances (not extracted; no kit ngspice model for a plain NWell diode)
-```
 - handout: `cells/celab_tap_1/README.md`
 
 ## Measured: abutment and tap reach
@@ -177,77 +237,7 @@ not run ($PYTHON_EXE checks/abut.py)
 Tap reach (`build/tap_reach.txt`):
 
 ```
-DIGEST 7876a74520a53b029f4ce404b15fa30e021c75c0
-# tap reach of celab_tap_1 measured with the kit DRC (run_drc.py --no_density)
-# rows: celab_tap_1 | n x celab_tapless (celab_decap_1 with its ties removed) | celab_tap_1
-# rule: LU.a / LU.b max. space from P+/N+ Activ to a well/substrate tie (rules PDF 7.2)
-TAPLESS celab_decap_1 alone errors=2 LU.a:1,LU.b:1
-RUN n=0 tap_to_tap_um=0.480 gap_um=0.000 errors=0 
-RUN n=1 tap_to_tap_um=1.920 gap_um=1.440 errors=0 
-RUN n=2 tap_to_tap_um=3.360 gap_um=2.880 errors=0 
-RUN n=3 tap_to_tap_um=4.800 gap_um=4.320 errors=0 
-RUN n=4 tap_to_tap_um=6.240 gap_um=5.760 errors=0 
-RUN n=5 tap_to_tap_um=7.680 gap_um=7.200 errors=0 
-RUN n=6 tap_to_tap_um=9.120 gap_um=8.640 errors=0 
-RUN n=7 tap_to_tap_um=10.560 gap_um=10.080 errors=0 
-RUN n=8 tap_to_tap_um=12.000 gap_um=11.520 errors=0 
-RUN n=9 tap_to_tap_um=13.440 gap_um=12.960 errors=0 
-RUN n=10 tap_to_tap_um=14.880 gap_um=14.400 errors=0 
-RUN n=11 tap_to_tap_um=16.320 gap_um=15.840 errors=0 
-RUN n=12 tap_to_tap_um=17.760 gap_um=17.280 errors=0 
-RUN n=13 tap_to_tap_um=19.200 gap_um=18.720 errors=0 
-RUN n=14 tap_to_tap_um=20.640 gap_um=20.160 errors=0 
-RUN n=15 tap_to_tap_um=22.080 gap_um=21.600 errors=0 
-RUN n=16 tap_to_tap_um=23.520 gap_um=23.040 errors=0 
-RUN n=17 tap_to_tap_um=24.960 gap_um=24.480 errors=0 
-RUN n=18 tap_to_tap_um=26.400 gap_um=25.920 errors=0 
-RUN n=19 tap_to_tap_um=27.840 gap_um=27.360 errors=0 
-RUN n=20 tap_to_tap_um=29.280 gap_um=28.800 errors=0 
-RUN n=21 tap_to_tap_um=30.720 gap_um=30.240 errors=0 
-RUN n=22 tap_to_tap_um=32.160 gap_um=31.680 errors=0 
-RUN n=23 tap_to_tap_um=33.600 gap_um=33.120 errors=0 
-RUN n=24 tap_to_tap_um=35.040 gap_um=34.560 errors=0 
-RUN n=25 tap_to_tap_um=36.480 gap_um=36.000 errors=0 
-RUN n=26 tap_to_tap_um=37.920 gap_um=37.440 errors=0 
-RUN n=27 tap_to_tap_um=39.360 gap_um=38.880 errors=0 
-RUN n=28 tap_to_tap_um=40.800 gap_um=40.320 errors=2 LU.a:2
-RUN n=29 tap_to_tap_um=42.240 gap_um=41.760 errors=5 LU.a:4,LU.b:1
-RUN n=30 tap_to_tap_um=43.680 gap_um=43.200 errors=8 LU.a:6,LU.b:2
-RUN n=31 tap_to_tap_um=45.120 gap_um=44.640 errors=11 LU.a:8,LU.b:3
-RUN n=32 tap_to_tap_um=46.560 gap_um=46.080 errors=14 LU.a:10,LU.b:4
-RUN n=33 tap_to_tap_um=48.000 gap_um=47.520 errors=17 LU.a:12,LU.b:5
-RUN n=34 tap_to_tap_um=49.440 gap_um=48.960 errors=20 LU.a:14,LU.b:6
-RUN n=35 tap_to_tap_um=50.880 gap_um=50.400 errors=23 LU.a:16,LU.b:7
-RUN n=36 tap_to_tap_um=52.320 gap_um=51.840 errors=26 LU.a:18,LU.b:8
-RUN n=37 tap_to_tap_um=53.760 gap_um=53.280 errors=29 LU.a:20,LU.b:9
-RUN n=38 tap_to_tap_um=55.200 gap_um=54.720 errors=32 LU.a:22,LU.b:10
-RUN n=39 tap_to_tap_um=56.640 gap_um=56.160 errors=35 LU.a:24,LU.b:11
-RUN n=40 tap_to_tap_um=58.080 gap_um=57.600 errors=38 LU.a:26,LU.b:12
-RUN n=41 tap_to_tap_um=59.520 gap_um=59.040 errors=41 LU.a:28,LU.b:13
-RUN n=42 tap_to_tap_um=60.960 gap_um=60.480 errors=44 LU.a:30,LU.b:14
-RUN n=43 tap_to_tap_um=62.400 gap_um=61.920 errors=47 LU.a:32,LU.b:15
-RUN n=44 tap_to_tap_um=63.840 gap_um=63.360 errors=50 LU.a:34,LU.b:16
-RUN n=45 tap_to_tap_um=65.280 gap_um=64.800 errors=53 LU.a:36,LU.b:17
-RUN n=46 tap_to_tap_um=66.720 gap_um=66.240 errors=56 LU.a:38,LU.b:18
-RUN n=47 tap_to_tap_um=68.160 gap_um=67.680 errors=59 LU.a:40,LU.b:19
-RUN n=48 tap_to_tap_um=69.600 gap_um=69.120 errors=62 LU.a:42,LU.b:20
-RUN n=49 tap_to_tap_um=71.040 gap_um=70.560 errors=65 LU.a:44,LU.b:21
-RUN n=50 tap_to_tap_um=72.480 gap_um=72.000 errors=68 LU.a:46,LU.b:22
-RUN n=51 tap_to_tap_um=73.920 gap_um=73.440 errors=71 LU.a:48,LU.b:23
-RUN n=52 tap_to_tap_um=75.360 gap_um=74.880 errors=74 LU.a:50,LU.b:24
-RUN n=53 tap_to_tap_um=76.800 gap_um=76.320 errors=77 LU.a:52,LU.b:25
-RUN n=54 tap_to_tap_um=78.240 gap_um=77.760 errors=80 LU.a:54,LU.b:26
-RUN n=55 tap_to_tap_um=79.680 gap_um=79.200 errors=83 LU.a:56,LU.b:27
-RUN n=56 tap_to_tap_um=81.120 gap_um=80.640 errors=86 LU.a:58,LU.b:28
-RUN n=57 tap_to_tap_um=82.560 gap_um=82.080 errors=89 LU.a:60,LU.b:29
-RUN n=58 tap_to_tap_um=84.000 gap_um=83.520 errors=92 LU.a:62,LU.b:30
-RUN n=59 tap_to_tap_um=85.440 gap_um=84.960 errors=95 LU.a:64,LU.b:31
-RUN n=60 tap_to_tap_um=86.880 gap_um=86.400 errors=98 LU.a:66,LU.b:32
-RUN n=61 tap_to_tap_um=88.320 gap_um=87.840 errors=101 LU.a:68,LU.b:33
-RUN n=62 tap_to_tap_um=89.760 gap_um=89.280 errors=104 LU.a:70,LU.b:34
-RUN n=63 tap_to_tap_um=91.200 gap_um=90.720 errors=107 LU.a:72,LU.b:35
-RUN n=64 tap_to_tap_um=92.640 gap_um=92.160 errors=110 LU.a:74,LU.b:36
-TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_um=40.800 fail_gap_um=40.320 fail_rules=LU.a:2 step_um=1.440
+not run ($PYTHON_EXE checks/tap_reach.py)
 ```
 
 ## Every template value (tech/celab.tcl)
@@ -395,7 +385,7 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `ring_stages` | 11 | odd number of NAND stages in the ring-oscillator bench |
 | `ring_time` | 20.0 | ns, enabled time of the ring bench (frequency from the last half) |
 | `rostage1_sites` | 4 | celab_rostage_1 width in sites (kit sg13g2_nand2_1 is 4) |
-| `rostage1_ndiff_y1` | 0.57 | celab_rostage_1 NMOS Activ bottom: the gencell's middle (n1) contact Metal1 ends 0.07 below the Activ top, and the Y jog above it needs M1.b 0.18 + 0.16 + M1.b 0.18 below the A pad (Cnt.e 0.14 under the PMOS): 0.02 lower than T(ndiff_y1) |
+| `rostage1_ndiff_y1` | 0.57 | NMOS Activ bottom of the gencell NAND2 answer (tests/cases/forms): the gencell's middle (n1) contact Metal1 ends 0.07 below the Activ top, and the Y jog above it needs M1.b 0.18 + 0.16 + M1.b 0.18 below the A pad (Cnt.e 0.14 under the PMOS): 0.02 lower than T(ndiff_y1) |
 | `rostage2_sites` | 6 | celab_rostage_2 width in sites (kit sg13g2_nand2_2 is 6) |
 | `rostage2_fingers` | 2 | gate fingers per input in celab_rostage_2 (double drive) |
 
@@ -403,7 +393,7 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 
 | name | value | reason |
 |---|---|---|
-| `latch_sites` | 6 | width of the NAND pair in sites: 2.58 um of Activ from Cnt/Gat/M1 rules + 2 x activ_x_margin fits 6 (kit: two nand2_1 = 8) |
+| `latch_sites` | 6 | width of the NAND pair in sites: 2.34 um of Activ (kit generator nf=4, 0.51 um column pitch) and the band wiring from Cnt/Gat/M1 rules fit 6 (kit: two nand2_1 = 8) |
 | `via1_border` | 0.005 | Magic via1 paint past the 0.19 cut (cifout squares-grid border 5 nm = Mn.c) |
 | `via1_m2_enc` | 0.005 | Metal2 enclosure of Via1 (Mn.c) |
 | `via1_m2_end` | 0.05 | Metal2 endcap enclosure of Via1 (Mn.c1) |
@@ -439,8 +429,8 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | `mtrng_trk_mid` | 1.89 | middle of the band between the equaliser end caps: A (Metal2) and B (Metal1) cross here, equally far from CLK and CLK_N poly |
 | `mtrng_trk_side` | 1.44 | side track (Metal2) for A -> Q buffer and B -> dummy, 0.45 below the middle track (M2 pitch 0.41); also the N-side via of A's strap |
 | `decap_f` | 1e6 | Hz, small-signal frequency of the decap bench (C = /Im I/ / 2 pi f; far below the gate RC corner) |
-| `decap_min_ratio` | 0.9 | decap bench bound: C per site >= this x the kit sg13g2_decap_4 C per site (same bench) |
-| `decap_max_leak_ratio` | 1.25 | decap bench bound: leakage per site <= this x the kit sg13g2_decap_4 leakage per site |
+| `decap_min_ratio` | 0.9 | decap bench bound: C per site >= this x the kit decap's C per site (sg13g2_decap_4, or _8 for celab_decap_8; same bench) |
+| `decap_max_leak_ratio` | 1.25 | decap bench bound: leakage per site <= this x the kit decap's leakage per site (sg13g2_decap_4, or _8) |
 | `tap_leak_tol` | 0.01 | tap bench: /row current - celab_decap_1 current/ <= this x decap current (taps add no modelled path) |
 | `damage_step` | 0.10 | um, size of the scripted template damages (tests/lab0.test: rail 0.1 narrower, NWell edge moved) |
 | `char_tstep` | 0.2 | ns, .tran step (also the max step): 5 ps made a 4-transistor point take 16 s CPU, 0.2 ns 0.9 s with delays within 1.3% (adaptive step refines the edges; charge by integrator, not sampled) |
@@ -505,4 +495,103 @@ TAPREACH pass_n=27 tap_to_tap_um=39.360 gap_um=38.880 fail_n=28 fail_tap_to_tap_
 | name | value | reason |
 |---|---|---|
 | `kitcopy_frac` | 0.05 | XOR area / larger area, per layer (Activ, GatPoly, Metal1), at or below which on all three a layout is a copy of a kit cell (measured, tests/xor.test: every reference has a layer at 0.167 or more; a kit cell with a box, a 5 nm move or a via added at most 0.012) |
+
+### i11a: gencell references (celab_rostage_1/2, celab_shield_1, celab_arbstage_1)
+
+| name | value | reason |
+|---|---|---|
+| `cont_2cut_h` | 0.50 | um, contact span of a gencell drawn with diffcov < 100 (diffcov = this / (w - 2 cont_activ_enc)): two cuts (2 Cnt.a 0.16 + Cnt.b 0.18), centred on the Activ; on a x1 PMOS its Metal1 then starts at y 2.37 (0.24 above the full span) and leaves a Via1-tall pin pad below it in the band |
+| `ncont_short_h` | 0.16 | um, NMOS contact span of a gencell stack whose middle node is strapped past its other columns (diffcov = this / (nmos_w - 2 cont_activ_enc)): one cut (Cnt.a), centred, so straps pass one Metal1 space above and below it |
+| `rostage2_ndiff_y1` | 0.49 | NMOS Activ bottom of celab_rostage_2: the n1 strap under the centred one-cut contacts needs VSS rail + M1.b 0.18 + M1.a 0.16 + M1.b 0.18 below the cut (0.44..0.60 under 0.78); gate-to-ptap 0.34 >= 0.33 (Magic drc(full)) |
+
+### issue 11: NAND pair from the kit's device generators (celab_arbiter_1, celab_srpuf_1, celab_alarm_1)
+
+| name | value | reason |
+|---|---|---|
+| `pair_ndiffcov` | 0 | % NMOS diffusion contact coverage of the gencell pair: 0 gives the generator's minimum, one 0.16 cut centred on the Activ (y 0.88..1.04), so the output link passes above the contacted stack node n1 (Metal1 from 1.22) |
+| `pair_ptrim` | 0.02 | um the PMOS contacts of the gencell pair stop short of the full-coverage span at each end (diffcov from it): the cross track one M1.b above the low gate contact (Cnt.e from the NMOS) ends 1.97, PMOS Metal1 must start 2.15 |
+| `pin_via_w` | 0.21 | Metal1 width that a Via1 with its side enclosure fits: Via1 0.19 + 2 x V1.c 0.01 (output straps that carry a pin) |
+
+### issue 11: celab_mtrng_1 from the kit's device generators, Metal1 only
+
+| name | value | reason |
+|---|---|---|
+| `mtrng_clk_y1` | 0.22 | bottom GatPoly runner (CLK: CLK inverter gate -> equaliser NMOS gate) under the NMOS row: Gat.d 0.07 above the ptap Activ (0.15); T(gate_l) high |
+| `mtrng_ckn_y2` | 3.56 | top GatPoly runner (CLK_N -> equaliser PMOS gate) over the PMOS row: Gat.d 0.07 below the ntap Activ (3.63); T(gate_l) high |
+| `mtrng_tg_polycov` | 99 | % poly contact coverage given to the equaliser NMOS generator cell: no gate contact is drawn (topc 0 botc 0), it only changes the cell's name hash, which with the default 100 equals the latch NMOS's (w 0.30 nf 2; Magic's magic::get_gencell_hash keeps 30 bits of the parameter values) so one cell replaced the other |
+| `psd_gate_sp` | 0.30 | pSD space to an NFET gate (pSD.j) and pSD enclosure of a PFET gate (pSD.i): bounds the equaliser devices of celab_mtrng_1 by the tie and PMOS pSD strips |
+
+### issue 13: decaps in the kit's sizes, drives, antenna diode (i13c)
+
+| name | value | reason |
+|---|---|---|
+| `decap4_sites` | 4 | celab_decap_4 width in sites (kit sg13g2_decap_4 is 4; gate length follows from it as in celab_decap_1) |
+| `decap8_sites` | 7 | celab_decap_8 width in sites (kit sg13g2_decap_8 is 7) |
+| `decap4_wn` | 0.42 | celab_decap_4 NMOS W, the kit decap's: the NMOS leaks about 5x the PMOS per um2 of gate (bench sweep at L 1.0: NMOS W +0.32 um added 143 pA, PMOS W +0.32 um 26 pA); W 0.74 gave leakage per site 1.46 x kit decap_4, over T(decap_max_leak_ratio); 0.42 gives C per site 1.14 x, leakage 1.03 x |
+| `decap4_wp` | 1.12 | celab_decap_4 PMOS W: the widest the PMOS row holds (T(pmos_w), NWell enclosure below it); the cheap capacitance in leakage |
+| `decap8_wn` | 0.42 | celab_decap_8 NMOS W (as decap4_wn; bench sweep at 7 sites: 0.50 gave leakage per site 1.32 x kit decap_8, 0.42 gives C 1.36 x, leakage 1.20 x) |
+| `decap8_wp` | 1.12 | celab_decap_8 PMOS W (as decap4_wp) |
+| `rostage4_sites` | 10 | celab_rostage_4 width: 8 gate fingers in one row of contact columns, 2e + 9 Cnt + 16 Cnt.f + 8 L = 4.38 um of Activ + 2 x 0.21 (the kit has no nand2_4; its nand2_2 is 6 sites for 4 fingers) |
+| `rostage4_fingers` | 4 | gate fingers per input in celab_rostage_4 (x4 drive) |
+| `rostage4_ncov` | 40 | NMOS generator diffcov (%): the contact columns cover 40% of the Activ height (one cut), centred, so that an n1 strap runs above the VSS cuts and another below the Y cuts (M1.b 0.18 to each) |
+| `rostage4_pcov` | 55 | PMOS generator diffcov (%): 55% keeps two cuts a column (0.54 um of contact) and leaves the Y strap under the VDD cuts and 0.23 um of pin band above the n1 strap |
+| `shield2_sites` | 11 | celab_shield_2 width: NAND2 (2 fingers) and OAI21 x2 (6 fingers) in two Activs, 1.32 + Act.b 0.21 + 3.36 = 4.89 um + margins (the kit has no xnor2_2; xnor2_1 is 8 sites) |
+| `shield2_nmos_w` | 0.72 | celab_shield_2 NMOS finger W (the kit nand2_2's): with T(shield2_ndiff_y1) the NMOS top stays NW.d 0.31 below the NWell (1.43 <= 1.44) |
+| `shield2_ndiff_y1` | 0.71 | celab_shield_2 NMOS Activ bottom: the A GatPoly bar runs below the NMOS (ptap + Gat.d 0.07 = 0.22, bar Gat.a 0.13, Gat.b 0.18 to the other gates' end caps, end cap 0.18) |
+| `shield2_pmos_w` | 1.00 | celab_shield_2 PMOS finger W: the B GatPoly bar runs above the PMOS (ntap - Gat.d = 3.56, bar 0.13, Gat.b 0.18, end cap 0.18 puts the PMOS top at 3.06); NW enclosure keeps the bottom at 2.06 |
+| `shield2_pdiff_y2` | 3.06 | celab_shield_2 PMOS Activ top (see shield2_pmos_w) |
+| `shield2_ncov` | 30 | celab_shield_2 OAI NMOS generator diffcov (%): one cut a column, centred, so that the N3 straps pass above and below |
+| `shield2_pcov` | 21 | celab_shield_2 OAI PMOS generator diffcov (%): one cut a column, centred, so that the Y strap passes below the VDD cuts and the pins keep 0.26 um of band |
+| `antenna_sites` | 4 | celab_antenna_1 width: the kit's dantenna generator draws its own substrate ring (Act.b 0.21 + Cnt 0.16 + 2 Cnt.c 0.07 = 0.51 um a side) around the N+ diode; 4 sites leave 1.92 - 2 x 0.12 - 2 x 0.51 = 0.66 um of diode width (3 sites 0.18, below the generator's 0.45 minimum); kit sg13g2_antennanp is 3 |
+| `nw_ptap_sp` | 0.24 | NWell space to a substrate tie in P+Activ (NW.f): a bound on the top of the dantenna's substrate ring |
+| `psd_space` | 0.31 | pSD space (pSD.b): the dantenna ring's pSD below the template's PMOS pSD strip (T(psd_p_y1)); the tighter bound on the ring top |
+| `dantenna_psd_enc` | 0.03 | pSD of the dantenna generator's ring past its Activ (measured on build/gds/celab_antenna_1.gds: Activ top 1.51, pSD top 1.54) |
+| `antenna_edge` | 0.185 | dantenna ring Activ to the cell edge: its pSD (0.03 past) half of pSD.b 0.31 from the edge, so two such cells side by side keep pSD.b (0.12 gave pSD.b in the abutment array) |
+| `L_recog` | 99 | Recog (kit layer map 99): with T(recog_diode_dtype) the diode recognition layer the kit's LVS reads (recog_diode = 99/31, drawn by the dantenna generator) |
+| `recog_diode_dtype` | 31 | Recog.diode purpose (kit layer map 99/31; checks/antenna_diff.py) |
+| `antenna_fwd_v` | 0.6 | V below VSS on A in the antenna bench: the diode's forward (discharge) direction |
+| `antenna_min_fwd_ratio` | 0.9 | antenna bench bound: forward current >= this x the kit antennanp's N diode current scaled by diode area (layout over kit CDL); fails on a missing, reversed or smaller diode |
+| `alarm2_sites` | 11 | celab_alarm_2 width: two NAND2 x2 (4 fingers each) as two generator devices one Act.b apart, 2 x 2.34 + 0.21 = 4.89 um of Activ + margins; the gap between them holds the two feedback-gate contacts side by side |
+| `alarm2_ndiff_y1` | 0.48 | celab_alarm_2 NMOS Activ bottom, lower than the template's (0.59): the band holds two GatPoly-contact rows (Cnt.e 0.14 from both Activs) and a strap; pSD.j keeps the NMOS gates 0.30 from the tie pSD (0.18), so 0.48 (0.44 gave pSD.j) |
+| `alarm2_pmos_w` | 1.00 | celab_alarm_2 PMOS finger W: the feedback GatPoly bars run above the PMOS (as T(shield2_pmos_w)) |
+| `alarm2_pdiff_y2` | 3.06 | celab_alarm_2 PMOS Activ top (as T(shield2_pdiff_y2)) |
+| `alarm2_ncov` | 27 | celab_alarm_2 NMOS generator diffcov (%): one cut a column (0.16 um of 0.60) |
+| `alarm2_pcov` | 20 | celab_alarm_2 PMOS generator diffcov (%): one cut a column, the generator's minimum |
+
+### celab_alarm_hv_1: the 3.3 V thick-oxide row template (issue 13 item 4)
+
+| name | value | reason |
+|---|---|---|
+| `hv_cells` | {celab_alarm_hv_1} | cells on the 3.3 V template (they abut only each other) |
+| `hv_vdd` | 3.30 | V, typical HV supply (sg13_hv devices are 3.3 V devices; kit IO typ 3.3 V) |
+| `hv_vdd_slow` | 3.00 | V, slow corner HV supply (3.3 V - 10 %, as 1.08 V is 1.2 V - 10 %) |
+| `hv_nmos` | sg13_hv_nmos | kit thick-oxide NMOS model/device name (ThickGateOx) |
+| `hv_pmos` | sg13_hv_pmos | kit thick-oxide PMOS model/device name (ThickGateOx) |
+| `hv_mos_typ` | mos_tt | cornerMOShv.lib section for the typical corner |
+| `hv_mos_slow` | mos_ss | cornerMOShv.lib section for the slow corner |
+| `hv_site_w` | 0.48 | HV site width: the Metal2 routing pitch (a site edge is on a vertical track, as CoreSite); no HV rule sets a finer or coarser horizontal pitch: Act.b and Gat.b1 at the cell edge are met by hv_activ_x_margin |
+| `hv_row_h` | 4.62 | HV row height: NMOS Activ bottom 0.58 + W 0.74 + NW.d1 0.62 + NW.c1 0.62 + PMOS W 1.48 + pSD.i1 0.40 + pSD.d1 0.03 + half the 0.30 ntap = 4.62 = 11 Metal1 tracks of 0.42 |
+| `hv_vdd_y` | 4.62 | HV VDD rail centre = hv_row_h |
+| `hv_gate_l` | 0.45 | HV gate length: Gat.a3 3.3 V NFET 0.45 (>= Gat.a4 3.3 V PFET 0.40): one length lets each gate run straight from NMOS to PMOS |
+| `hv_nmos_w` | 0.74 | HV NMOS width (as the 1.2 V x1 NMOS, inv_1 MN0) |
+| `hv_pmos_w` | 1.48 | HV PMOS width: 2 x the NMOS (thick-oxide PMOS is weaker) and fills the 11th Metal1 track |
+| `hv_ndiff_y1` | 0.58 | HV NMOS Activ bottom: ptap pSD strip top 0.18 + pSD.j1 0.40 (pSD space to NFET gate inside ThickGateOx) |
+| `hv_nwell_y1` | 1.94 | HV NWell bottom: NMOS Activ top 1.32 + NW.d1 0.62 (NWell space to N+Activ inside ThickGateOx) |
+| `hv_pdiff_y1` | 2.56 | HV PMOS Activ bottom: NWell bottom + NW.c1 0.62 (NWell enclosure of P+Activ inside ThickGateOx) |
+| `hv_pdiff_y2` | 4.04 | HV PMOS Activ top = hv_pdiff_y1 + hv_pmos_w |
+| `hv_psd_p_y1` | 2.16 | HV pSD over the PMOS area, bottom: PMOS gate bottom - pSD.i1 0.40 (pSD enclosure of PFET gate inside ThickGateOx; 0.84 above the NMOS gates >= pSD.j1) |
+| `hv_psd_p_y2` | 4.44 | HV pSD over the PMOS area, top: PMOS gate top + pSD.i1 0.40 |
+| `hv_ntap_y1` | 4.47 | HV ntap Activ bottom: pSD strip top + pSD.d1 0.03 (pSD space to N+Activ in NWell); 0.15 below VDD as the 1.2 V tie |
+| `hv_ntap_y2` | 4.77 | HV ntap Activ top: 0.15 above VDD (0.30 tie, as the 1.2 V template) |
+| `hv_nwell_y2` | 5.39 | HV NWell top: ntap top + NW.e1 0.62 (NWell enclosure of an N+ tie inside ThickGateOx); merges with the flipped row's NWell |
+| `hv_nwell_x_ext` | 0.62 | HV NWell past the cell edge: NW.e1 0.62 around the ntap Activ that runs to the edge (and NW.c1 for the PMOS) |
+| `hv_activ_x_margin` | 0.105 | HV device Activ to cell edge: half of Act.b 0.21 (two cells abutted); the gate is then 0.445 from the edge (> Gat.b1 0.25 / 2) |
+| `hv_tgo_x_ext` | 0.27 | ThickGateOx past the cell edge: TGO.a 0.27 over the tie Activ that runs to the edge |
+| `hv_tgo_y1` | -0.42 | ThickGateOx bottom: ptap Activ bottom -0.15 - TGO.a 0.27 |
+| `hv_tgo_y2` | 5.04 | ThickGateOx top: ntap Activ top 4.77 + TGO.a 0.27 (rows sharing a rail overlap: TGO.e merge) |
+| `L_thkox` | 44 | ThickGateOx (kit layer map 44/0) |
+| `hv_sites` | 8 | celab_alarm_hv_1 width: the kit generator's nf=4 strip is 3.62 um (5 contacts + 4 x 0.45 gates at 0.83 pitch) + 2 x hv_activ_x_margin = 3.84 = 8 sites |
+| `hv_pin_h` | 0.30 | HV input pin pad height: Via1 0.19 + 2 x V1.c1 0.05 = 0.29, on the grid pair |
+| `hv_pin_w` | 0.30 | HV input pin pad width: 0.30 x hv_pin_h 0.30 = 0.09 um2 = M1.d (0.26 wide failed M1.d in kit DRC) |
+| `hv_site_name` | celab_hv_site | LEF SITE of the 3.3 V rows (views/celab13.lef defines it: CLASS CORE, SYMMETRY Y as the kit's CoreSite, SIZE hv_site_w BY hv_row_h) |
 

@@ -62,7 +62,11 @@ left NAND input `SET_B` / output `Q`, right NAND input `RESET_B` / output `Q_N`:
     PMOS  VDD | SET_B | Q | Q_N(fb) | VDD | Q(fb) | Q_N | RESET_B | VDD
 
 Input next to the output in each series stack; the CDL lists the stacks in
-that order (KLayout LVS does not swap series devices). All routing Metal1.
+that order (KLayout LVS does not swap series devices; unchanged). The
+transistors are the kit's device generators, drawn as in `celab_arbiter_1`
+(one `sg13_lv_nmos` and one `sg13_lv_pmos`, `nf 4`, `conn_gates 0`; see
+`cells/celab_arbiter_1/reference.md`). All routing and pins Metal1, no
+Metal2 in the cell.
 
 ### What the grader checks
 
@@ -85,20 +89,13 @@ that order (KLayout LVS does not swap series devices). All routing Metal1.
 | `bin/celab drc` | `DRC celab_alarm_1 0` |
 | `bin/celab lvs` | `klayout=match netgen=match` |
 | `bin/celab check` | `CHECK celab_alarm_1 6 pass` |
-| `checks/abut.py` | `ABUT celab_alarm_1 0` |
 | Magic `drc(full)` | no errors |
 | `bin/celab sim` | pass, typ and slow (18 sampled steps) |
+| `bin/celab grade celab_alarm_1 <staff .tcl>` | `GRADE celab_alarm_1 pass sites=6 ref=6` (abutment array clean) |
+| worst delay, typ, index [3][3] | SET_B->Q_N cell_fall 0.444 ns (painted: 0.443 ns) |
 
-Files: `celab_alarm_1.tcl` (sources `../celab_arbiter_1/celab_arbiter_1.tcl`),
+Files: `celab_alarm_1.tcl` (its own copy of `::celab::nandpair::draw`),
 `celab_alarm_1.cdl`, `celab_alarm_1.v`, `bench/celab_alarm_1.seq`.
-
-### Devices painted, not placed with the kit's generators (yet)
-
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: the same NAND pair as celab_arbiter_1 (see its notes): the generator's contact on the shared stack nodes n1/n2 sits under the output link. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
 
 ## Size
 
@@ -108,8 +105,8 @@ measured by `bin/celab check`.
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
 |---|---|---|---|---|
-| RESET_B | input | 0.003404 | 0.003297 | 0.003561 |
-| SET_B | input | 0.003404 | 0.003297 | 0.003561 |
+| RESET_B | input | 0.003436 | 0.003327 | 0.003594 |
+| SET_B | input | 0.003436 | 0.003327 | 0.003594 |
 | Q | output | - | - | - |
 | Q_N | output | - | - | - |
 | VDD | inout | - | - | - |
@@ -140,71 +137,71 @@ latch (IQ,IQN) {
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | SET_B->Q (preset) | 0.0648 | 0.3442 | - | 0.3012 | - | 0.02386 | - |
-| typ_1p20V_25C | RESET_B->Q (clear) | 0.0648 | - | 0.4415 | - | 0.4072 | - | 0.01448 |
-| typ_1p20V_25C | RESET_B->Q_N (preset) | 0.0648 | 0.3443 | - | 0.3012 | - | 0.02456 | - |
-| typ_1p20V_25C | SET_B->Q_N (clear) | 0.0648 | - | 0.4428 | - | 0.4074 | - | 0.01427 |
-| slow_1p08V_125C | SET_B->Q (preset) | 0.0648 | 0.4632 | - | 0.4394 | - | 0.008867 | - |
-| slow_1p08V_125C | RESET_B->Q (clear) | 0.0648 | - | 0.7054 | - | 0.6453 | - | 0.01138 |
-| slow_1p08V_125C | RESET_B->Q_N (preset) | 0.0648 | 0.4632 | - | 0.4395 | - | 0.008747 | - |
-| slow_1p08V_125C | SET_B->Q_N (clear) | 0.0648 | - | 0.7057 | - | 0.6453 | - | 0.01122 |
-| fast_1p32V_m40C | SET_B->Q (preset) | 0.0648 | 0.2624 | - | 0.2178 | - | 0.0189 | - |
-| fast_1p32V_m40C | RESET_B->Q (clear) | 0.0648 | - | 0.3259 | - | 0.288 | - | 0.02033 |
-| fast_1p32V_m40C | RESET_B->Q_N (preset) | 0.0648 | 0.2624 | - | 0.2178 | - | 0.01911 | - |
-| fast_1p32V_m40C | SET_B->Q_N (clear) | 0.0648 | - | 0.3263 | - | 0.2881 | - | 0.02009 |
+| typ_1p20V_25C | SET_B->Q (preset) | 0.0648 | 0.3444 | - | 0.3043 | - | 0.02392 | - |
+| typ_1p20V_25C | RESET_B->Q (clear) | 0.0648 | - | 0.4431 | - | 0.4075 | - | 0.01466 |
+| typ_1p20V_25C | RESET_B->Q_N (preset) | 0.0648 | 0.3444 | - | 0.3043 | - | 0.02468 | - |
+| typ_1p20V_25C | SET_B->Q_N (clear) | 0.0648 | - | 0.4442 | - | 0.4077 | - | 0.01443 |
+| slow_1p08V_125C | SET_B->Q (preset) | 0.0648 | 0.4636 | - | 0.4415 | - | 0.009469 | - |
+| slow_1p08V_125C | RESET_B->Q (clear) | 0.0648 | - | 0.705 | - | 0.6465 | - | 0.0115 |
+| slow_1p08V_125C | RESET_B->Q_N (preset) | 0.0648 | 0.4636 | - | 0.4414 | - | 0.009283 | - |
+| slow_1p08V_125C | SET_B->Q_N (clear) | 0.0648 | - | 0.6998 | - | 0.6474 | - | 0.01127 |
+| fast_1p32V_m40C | SET_B->Q (preset) | 0.0648 | 0.2624 | - | 0.2194 | - | 0.02133 | - |
+| fast_1p32V_m40C | RESET_B->Q (clear) | 0.0648 | - | 0.3284 | - | 0.2895 | - | 0.02061 |
+| fast_1p32V_m40C | RESET_B->Q_N (preset) | 0.0648 | 0.2624 | - | 0.2194 | - | 0.02108 | - |
+| fast_1p32V_m40C | SET_B->Q_N (clear) | 0.0648 | - | 0.3287 | - | 0.2895 | - | 0.02035 |
 
 ### cell_rise SET_B->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03169 | 0.0966 | 0.143 | 0.2131 | 0.3307 | 0.529 | 0.8616 |
-| 0.0966 | 0.06151 | 0.1291 | 0.1739 | 0.2445 | 0.3644 | 0.5627 | 0.8948 |
-| 0.174 | 0.08285 | 0.162 | 0.2056 | 0.2791 | 0.3954 | 0.5949 | 0.9268 |
-| 0.3294 | 0.1033 | 0.2218 | 0.2725 | 0.3442 | 0.4659 | 0.6649 | 0.9942 |
-| 0.6408 | 0.1358 | 0.3025 | 0.3796 | 0.4734 | 0.5986 | 0.7971 | 1.128 |
-| 1.263 | 0.1313 | 0.417 | 0.5063 | 0.6592 | 0.8433 | 1.071 | 1.402 |
-| 2.5074 | 0.2168 | 0.5531 | 0.7117 | 0.9184 | 1.187 | 1.521 | 1.939 |
+| 0.0186 | 0.03217 | 0.09638 | 0.1433 | 0.2132 | 0.3313 | 0.5295 | 0.8618 |
+| 0.0966 | 0.06177 | 0.1292 | 0.1741 | 0.2446 | 0.3649 | 0.5631 | 0.8951 |
+| 0.174 | 0.08354 | 0.1622 | 0.2057 | 0.2792 | 0.3957 | 0.5951 | 0.9271 |
+| 0.3294 | 0.1037 | 0.222 | 0.2728 | 0.3444 | 0.4662 | 0.6651 | 0.9942 |
+| 0.6408 | 0.1359 | 0.3031 | 0.3802 | 0.4736 | 0.5987 | 0.7973 | 1.128 |
+| 1.263 | 0.1316 | 0.4175 | 0.5077 | 0.66 | 0.8439 | 1.071 | 1.402 |
+| 2.5074 | 0.218 | 0.554 | 0.7124 | 0.919 | 1.188 | 1.522 | 1.939 |
 
 ### cell_fall RESET_B->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.09462 | 0.1898 | 0.255 | 0.361 | 0.536 | 0.8277 | 1.315 |
-| 0.0966 | 0.121 | 0.2152 | 0.2801 | 0.3879 | 0.5627 | 0.853 | 1.341 |
-| 0.174 | 0.1429 | 0.2395 | 0.3029 | 0.4109 | 0.5858 | 0.8773 | 1.366 |
-| 0.3294 | 0.1906 | 0.2745 | 0.3353 | 0.4415 | 0.6199 | 0.9141 | 1.402 |
-| 0.6408 | 0.2555 | 0.3191 | 0.4023 | 0.5032 | 0.6603 | 0.9588 | 1.449 |
-| 1.263 | 0.2066 | 0.415 | 0.472 | 0.5692 | 0.7386 | 1.029 | 1.514 |
-| 2.5074 | 0.2267 | 0.4427 | 0.5113 | 0.6221 | 0.7966 | 1.088 | 1.576 |
+| 0.0186 | 0.09487 | 0.1904 | 0.2555 | 0.3637 | 0.537 | 0.8293 | 1.316 |
+| 0.0966 | 0.1221 | 0.2168 | 0.2811 | 0.389 | 0.5637 | 0.8541 | 1.342 |
+| 0.174 | 0.1443 | 0.2406 | 0.3047 | 0.4103 | 0.5866 | 0.8778 | 1.366 |
+| 0.3294 | 0.1856 | 0.2757 | 0.3387 | 0.4431 | 0.6212 | 0.9153 | 1.403 |
+| 0.6408 | 0.2548 | 0.3273 | 0.4047 | 0.5039 | 0.6815 | 0.9763 | 1.464 |
+| 1.263 | 0.2037 | 0.416 | 0.4717 | 0.5692 | 0.7367 | 1.027 | 1.512 |
+| 2.5074 | 0.3436 | 0.4452 | 0.5171 | 0.6267 | 0.8019 | 1.093 | 1.581 |
 
 ### cell_rise RESET_B->Q_N, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03174 | 0.09661 | 0.143 | 0.2132 | 0.3307 | 0.529 | 0.8616 |
-| 0.0966 | 0.06154 | 0.1291 | 0.1739 | 0.2445 | 0.3644 | 0.5627 | 0.8949 |
-| 0.174 | 0.08047 | 0.162 | 0.2056 | 0.2791 | 0.3954 | 0.5949 | 0.9268 |
-| 0.3294 | 0.1033 | 0.2218 | 0.2725 | 0.3443 | 0.4659 | 0.6649 | 0.9942 |
-| 0.6408 | 0.1359 | 0.3025 | 0.3796 | 0.4734 | 0.5986 | 0.7971 | 1.128 |
-| 1.263 | 0.1323 | 0.417 | 0.5063 | 0.6592 | 0.8433 | 1.071 | 1.402 |
-| 2.5074 | 0.2173 | 0.5531 | 0.7117 | 0.9185 | 1.187 | 1.521 | 1.939 |
+| 0.0186 | 0.03206 | 0.09643 | 0.1433 | 0.2133 | 0.3312 | 0.5294 | 0.8618 |
+| 0.0966 | 0.0618 | 0.1292 | 0.1741 | 0.2446 | 0.3648 | 0.5631 | 0.8951 |
+| 0.174 | 0.08101 | 0.1622 | 0.2057 | 0.2792 | 0.3957 | 0.5951 | 0.9271 |
+| 0.3294 | 0.1037 | 0.222 | 0.2728 | 0.3444 | 0.4662 | 0.6652 | 0.9942 |
+| 0.6408 | 0.136 | 0.3031 | 0.3803 | 0.4736 | 0.5987 | 0.7973 | 1.128 |
+| 1.263 | 0.1328 | 0.4175 | 0.5079 | 0.66 | 0.8439 | 1.071 | 1.402 |
+| 2.5074 | 0.2186 | 0.554 | 0.7124 | 0.919 | 1.188 | 1.522 | 1.939 |
 
 ### cell_fall SET_B->Q_N, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.09424 | 0.1896 | 0.2547 | 0.3602 | 0.5355 | 0.8269 | 1.315 |
-| 0.0966 | 0.121 | 0.2152 | 0.2801 | 0.3879 | 0.5627 | 0.853 | 1.341 |
-| 0.174 | 0.1428 | 0.2388 | 0.3008 | 0.4104 | 0.5862 | 0.8782 | 1.367 |
-| 0.3294 | 0.1908 | 0.2746 | 0.3354 | 0.4428 | 0.6214 | 0.9157 | 1.403 |
-| 0.6408 | 0.2553 | 0.3256 | 0.4064 | 0.4849 | 0.6665 | 0.9635 | 1.452 |
-| 1.263 | 0.2047 | 0.4143 | 0.4705 | 0.5672 | 0.735 | 1.025 | 1.51 |
-| 2.5074 | 0.1701 | 0.4422 | 0.5125 | 0.6232 | 0.7983 | 1.089 | 1.578 |
+| 0.0186 | 0.09447 | 0.1899 | 0.255 | 0.3631 | 0.5368 | 0.8287 | 1.316 |
+| 0.0966 | 0.122 | 0.2166 | 0.2811 | 0.389 | 0.5636 | 0.854 | 1.342 |
+| 0.174 | 0.1441 | 0.2399 | 0.3035 | 0.4118 | 0.5868 | 0.8783 | 1.367 |
+| 0.3294 | 0.1858 | 0.2759 | 0.337 | 0.4442 | 0.6226 | 0.9166 | 1.404 |
+| 0.6408 | 0.2521 | 0.3322 | 0.4084 | 0.5064 | 0.6834 | 0.9777 | 1.465 |
+| 1.263 | 0.2011 | 0.4147 | 0.4698 | 0.5658 | 0.7325 | 1.023 | 1.509 |
+| 2.5074 | 0.3426 | 0.4449 | 0.5186 | 0.6282 | 0.8036 | 1.095 | 1.583 |
 
 ## Leakage (pW)
 
 | corner | cell_leakage_power | per state |
 |---|---|---|
 | typ_1p20V_25C | 167 | !RESET_B&!SET_B&Q&Q_N 129.9, !RESET_B&SET_B&!Q&Q_N 180.7, RESET_B&!SET_B&Q&!Q_N 180.7, RESET_B&SET_B&!Q&Q_N 171.9, RESET_B&SET_B&Q&!Q_N 171.9 |
-| slow_1p08V_125C | 877.1 | !RESET_B&!SET_B&Q&Q_N 274.4, !RESET_B&SET_B&!Q&Q_N 989.5, RESET_B&!SET_B&Q&!Q_N 989.5, RESET_B&SET_B&!Q&Q_N 1066, RESET_B&SET_B&Q&!Q_N 1066 |
+| slow_1p08V_125C | 877 | !RESET_B&!SET_B&Q&Q_N 274.4, !RESET_B&SET_B&!Q&Q_N 989.5, RESET_B&!SET_B&Q&!Q_N 989.5, RESET_B&SET_B&!Q&Q_N 1066, RESET_B&SET_B&Q&!Q_N 1066 |
 | fast_1p32V_m40C | 311.1 | !RESET_B&!SET_B&Q&Q_N 395.7, !RESET_B&SET_B&!Q&Q_N 322.8, RESET_B&!SET_B&Q&!Q_N 322.8, RESET_B&SET_B&!Q&Q_N 257.1, RESET_B&SET_B&Q&!Q_N 257.1 |

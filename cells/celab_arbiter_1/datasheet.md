@@ -67,7 +67,12 @@ L = 0.13 um (template x1 widths).
 
 ### Layout (6 sites, 2.88 x 3.78 um; reference two `sg13g2_nand2_1` = 8 sites)
 
-One NMOS and one PMOS Activ strip, mirror-symmetric about the cell centre:
+The transistors are the kit's device generators: one `sg13_lv_nmos` and one
+`sg13_lv_pmos`, each `nf 4` with separate gates (`conn_gates 0`), `viasrc
+viadrn viagate 0`, no gate contacts of their own (`topc 0 botc 0`), placed by
+`celab::util::place` with the Activ (2.34 um, five contact columns at the
+generator's 0.51 um pitch) centred in the cell; `celab::util::finish`
+flattens them. Mirror-symmetric about the cell centre:
 
     NMOS  Q_N | A | n1 | Q(fb) | VSS | Q_N(fb) | n2 | B | Q
     PMOS  VDD | A | Q_N | Q(fb) | VDD | Q_N(fb) | Q | B | VDD
@@ -76,28 +81,50 @@ One NMOS and one PMOS Activ strip, mirror-symmetric about the cell centre:
 - Each series stack has its **input next to the output** and the feedback
   gate next to VSS. KLayout LVS does not swap series transistors: the CDL
   lists `MN0 Q_N A net1`, `MN1 net1 Q VSS`, `MN2 Q B net2`, `MN3 net2 Q_N VSS`
-  in that order, and both LVS tools (KLayout and netgen) match it.
-- Cross-coupling in the band between the devices on Metal1 only: the left
-  output runs on a high track to the right feedback gate's contact (placed
-  high, Cnt.e from the PMOS Activ); the right output runs on a low track to the
-  left feedback gate's contact (placed low, Cnt.e from the NMOS Activ). The
-  shared VSS/VDD columns stop one Metal1 space short of these tracks.
-- Every x position derives from Cnt.c/Cnt.f/gate length/M1.b/Gat.b; the
-  mirror axis sits half a Gat.b space past the left feedback pad, which is
-  what fixes the width (2.58 um of Activ, fits 6 sites).
-- Generator: `::celab::nandpair::draw` in `celab_arbiter_1.tcl` (shared
-  with `celab_srpuf_1` and `celab_alarm_1`, which source this file).
+  in that order (unchanged), and both LVS tools match it.
+- The generator contacts every finger boundary, so the stack nodes n1 and n2
+  carry a contact. The NMOS is generated with `diffcov 0`
+  (`T(pair_ndiffcov)`): every NMOS column gets the generator's minimum, one
+  0.16 um cut centred on the 0.74 um Activ (Metal1 y 0.88..1.04), and each
+  output link (end NMOS column to the strap down from the PMOS output column)
+  runs on Metal1 one M1.b above them (y 1.22..1.38), over n1/n2. n1's and
+  n2's one-cut Metal1 is below M1.d (0.09 um2): it is extended down over the
+  Activ to the minimum area. The PMOS contacts stop `T(pair_ptrim)` = 0.02 um
+  short of full coverage at each end (`diffcov` computed from it), so that the
+  high cross track (y 1.81..1.97) keeps M1.b to them.
+- Cross-coupling in the band on Metal1 only: the left output's strap runs on
+  a high track to the right feedback gate's contact (placed high, Cnt.e from
+  the PMOS Activ); the right output's strap on a low track to the left
+  feedback gate's contact (placed low, Cnt.e from the NMOS Activ). The two
+  feedback pads sit one Gat.b (0.18) apart across the mirror axis; each output
+  strap (0.21 um wide: a Via1 fits the output pin on it) one M1.b left of the
+  left landing (mirrored on the right), narrowed to 0.16 above the pin band to
+  keep M1.b from the generator's VDD column Metal1 (which is 0.05 wider than
+  its cuts on each side); each input pin one M1.b outside the strap.
+- The middle VSS column's Metal1 rises to one M1.b under the low cross track,
+  as the VDD column's ends one M1.b over the high track, so that both cross
+  tracks see the same rail metal (balances `Q` and `Q_N`, see Symmetry).
+- No Metal2 in the cell. Pins: `A`, `B` 0.26 x 0.41 um, `Q`, `Q_N`
+  0.21 x 0.41 um, all Metal1 (y 1.56..1.97).
+- Generator: `::celab::nandpair::draw` in `celab_arbiter_1.tcl`;
+  `celab_srpuf_1` and `celab_alarm_1` carry their own copy of it (a
+  submission is one file).
 
 #### Symmetry
 
 The devices of the two halves are mirror images (same W/L, same contact
-columns, same pads), so neither side is favoured by drawing. The routing is
-not perfectly mirrored (one cross track high, one low). Magic's extraction
-(`ext2spice cthresh 0`, `build/ext/celab_arbiter_1/celab_arbiter_1_pex.spice`,
-sum of every capacitor on the net) gives `Q` 1.119 fF and `Q_N` 1.116 fF,
-`A` and `B` 0.413 fF each; drain/source areas of mirrored devices are equal.
-A fair arbiter needs this: a systematic bias
-shifts the time difference at which the arbiter is 50/50 away from zero.
+columns, same pads), so neither side is favoured by drawing; the extracted
+`ad/as` of mirrored devices are equal. The routing is not perfectly mirrored
+(one cross track high, one low). Magic's extraction (`ext2spice cthresh 0`,
+`build/ext/celab_arbiter_1/celab_arbiter_1_pex.spice`, sum of every capacitor
+on the net) gives `Q` 1.212 fF and `Q_N` 1.211 fF, `A` and `B` 0.451 fF each
+(the painted layout of main: 1.119 / 1.116 fF, 0.413 fF). Without the VSS
+column's rise (below) it was 1.188 / 1.207 fF: the high track ran one M1.b
+under the VDD column's Metal1, the low track 0.38 um over the VSS column's. A fair arbiter
+needs this: a systematic bias shifts the time difference at which the
+arbiter is 50/50 away from zero; `tclsh bin/celab bits celab_arbiter_1`
+(`reports/bits_celab_arbiter_1.md`) shows that a one-finger skew still
+decides the bit on either side at both corners.
 
 ### Template reminder
 
@@ -125,21 +152,23 @@ NWell, ties and pSD from `celab::util::begin`/`finish`; every number from
 | `bin/celab drc` | `DRC celab_arbiter_1 0` |
 | `bin/celab lvs` | `klayout=match netgen=match` |
 | `bin/celab check` | `CHECK celab_arbiter_1 6 pass` |
-| `checks/abut.py` | `ABUT celab_arbiter_1 0` |
+| `bin/celab grade celab_arbiter_1 cells/celab_arbiter_1/celab_arbiter_1.tcl` | `GRADE celab_arbiter_1 pass sites=6 ref=6` (abutment array clean) |
 | Magic `drc(full)` (`drc check`, `drc listall why`) | no errors |
 | `bin/celab sim` | pass, typ and slow corners |
+| worst delay, typ, index [3][3] (`bin/celab lib -corners typ_1p20V_25C`) | A->Q cell_fall 0.444 ns (painted layout of main: 0.443 ns) |
+
+The `resolved` step of the bench (A and B together) injects
+`T(sim_resolve_na)` 300 nA into `Q`. On this drawing (VSS column balanced
+against the VDD column) `Q_N` reads 0.2151 V after the 3 ns step at mos_ss,
+0.9 mV inside the 0.216 V limit (`bin/celab sim`, build/sim/celab_arbiter_1/slow,
+step s12); the painted drawing of main read 0.212 V. An earlier version of this
+drawing (before the balance) read 0.223 V and failed. The margin is thin: the
+bench's mismatch and limit stay as they are, and a change to this layout must
+be simulated at mos_ss again.
 
 Files: `celab_arbiter_1.tcl`, `celab_arbiter_1.cdl`, `celab_arbiter_1.v`
 (kit-style model with the UDP `celab_udp_nandlatch`),
 `bench/celab_arbiter_1.seq`.
-
-### Devices painted, not placed with the kit's generators (yet)
-
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: the cross-coupled NAND pair's output link runs over the NMOS top from the output column to the PMOS output column, right above the shared stack node n1 (no contact there in the painted layout). A `sg13_lv_nmos nf 4` generator cell puts a contact and Metal1 on n1 and n2, which that link would short to the output; the link would have to move into the band, where the two cross-coupling tracks and both input pads already are. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
 
 ## Size
 
@@ -149,8 +178,8 @@ measured by `bin/celab check`.
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
 |---|---|---|---|---|
-| A | input | 0.004336 | 0.004144 | 0.004542 |
-| B | input | 0.004336 | 0.004144 | 0.004542 |
+| A | input | 0.004362 | 0.00417 | 0.004568 |
+| B | input | 0.004362 | 0.00417 | 0.004568 |
 | Q | output | - | - | - |
 | Q_N | output | - | - | - |
 | VDD | inout | - | - | - |
@@ -181,95 +210,95 @@ latch (IQ,IQN) {
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | B->Q (combinational) | 0.0648 | 0.3405 | 0.4281 | 0.3231 | 0.417 | 0.008185 | 0.002544 |
-| typ_1p20V_25C | A->Q (clear) | 0.0648 | - | 0.4428 | - | 0.4074 | - | 0.01427 |
-| typ_1p20V_25C | A->Q_N (combinational) | 0.0648 | 0.3404 | 0.4281 | 0.3213 | 0.4176 | 0.00709 | 0.002657 |
-| typ_1p20V_25C | B->Q_N (clear) | 0.0648 | - | 0.4415 | - | 0.4072 | - | 0.01448 |
-| slow_1p08V_125C | B->Q (combinational) | 0.0648 | 0.4606 | 0.626 | 0.444 | 0.6401 | 0.004964 | 0.00213 |
-| slow_1p08V_125C | A->Q (clear) | 0.0648 | - | 0.7057 | - | 0.6453 | - | 0.01122 |
-| slow_1p08V_125C | A->Q_N (combinational) | 0.0648 | 0.4606 | 0.626 | 0.4434 | 0.6401 | 0.004893 | 0.002213 |
-| slow_1p08V_125C | B->Q_N (clear) | 0.0648 | - | 0.7054 | - | 0.6453 | - | 0.01138 |
-| fast_1p32V_m40C | B->Q (combinational) | 0.0648 | 0.2594 | 0.3268 | 0.2309 | 0.2892 | 0.008102 | 0.003443 |
-| fast_1p32V_m40C | A->Q (clear) | 0.0648 | - | 0.3263 | - | 0.2881 | - | 0.02009 |
-| fast_1p32V_m40C | A->Q_N (combinational) | 0.0648 | 0.2594 | 0.3268 | 0.2306 | 0.2868 | 0.007902 | 0.003571 |
-| fast_1p32V_m40C | B->Q_N (clear) | 0.0648 | - | 0.3259 | - | 0.288 | - | 0.02033 |
+| typ_1p20V_25C | B->Q (combinational) | 0.0648 | 0.3405 | 0.4283 | 0.3202 | 0.4176 | 0.009602 | 0.002643 |
+| typ_1p20V_25C | A->Q (clear) | 0.0648 | - | 0.4442 | - | 0.4077 | - | 0.01443 |
+| typ_1p20V_25C | A->Q_N (combinational) | 0.0648 | 0.3404 | 0.4283 | 0.317 | 0.4184 | 0.009567 | 0.002769 |
+| typ_1p20V_25C | B->Q_N (clear) | 0.0648 | - | 0.4431 | - | 0.4075 | - | 0.01466 |
+| slow_1p08V_125C | B->Q (combinational) | 0.0648 | 0.461 | 0.6262 | 0.4439 | 0.6406 | 0.004983 | 0.002201 |
+| slow_1p08V_125C | A->Q (clear) | 0.0648 | - | 0.6998 | - | 0.6474 | - | 0.01127 |
+| slow_1p08V_125C | A->Q_N (combinational) | 0.0648 | 0.4613 | 0.6263 | 0.4465 | 0.6407 | 0.004942 | 0.002295 |
+| slow_1p08V_125C | B->Q_N (clear) | 0.0648 | - | 0.705 | - | 0.6465 | - | 0.0115 |
+| fast_1p32V_m40C | B->Q (combinational) | 0.0648 | 0.2596 | 0.3269 | 0.2305 | 0.2918 | 0.007894 | 0.003544 |
+| fast_1p32V_m40C | A->Q (clear) | 0.0648 | - | 0.3287 | - | 0.2895 | - | 0.02035 |
+| fast_1p32V_m40C | A->Q_N (combinational) | 0.0648 | 0.2595 | 0.3269 | 0.2302 | 0.2884 | 0.007758 | 0.003689 |
+| fast_1p32V_m40C | B->Q_N (clear) | 0.0648 | - | 0.3284 | - | 0.2895 | - | 0.02061 |
 
 ### cell_rise B->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03249 | 0.09571 | 0.1416 | 0.2147 | 0.3314 | 0.5291 | 0.8595 |
-| 0.0966 | 0.05873 | 0.1273 | 0.1719 | 0.2433 | 0.3668 | 0.5625 | 0.8895 |
-| 0.174 | 0.07553 | 0.1599 | 0.2035 | 0.2746 | 0.3971 | 0.5918 | 0.9231 |
-| 0.3294 | 0.09431 | 0.2197 | 0.2701 | 0.3405 | 0.4589 | 0.6583 | 0.9895 |
-| 0.6408 | 0.1196 | 0.2955 | 0.3787 | 0.4693 | 0.5961 | 0.7945 | 1.125 |
-| 1.263 | 0.1567 | 0.4103 | 0.5213 | 0.6658 | 0.8452 | 1.07 | 1.401 |
-| 2.5074 | 0.2077 | 0.5452 | 0.7047 | 0.9133 | 1.183 | 1.518 | 1.937 |
+| 0.0186 | 0.03263 | 0.09565 | 0.1415 | 0.2154 | 0.3307 | 0.5287 | 0.8597 |
+| 0.0966 | 0.05909 | 0.1276 | 0.1724 | 0.2428 | 0.3667 | 0.5628 | 0.8898 |
+| 0.174 | 0.07531 | 0.16 | 0.2037 | 0.2748 | 0.3935 | 0.5919 | 0.9232 |
+| 0.3294 | 0.09459 | 0.2199 | 0.2704 | 0.3405 | 0.461 | 0.6584 | 0.9894 |
+| 0.6408 | 0.1212 | 0.296 | 0.379 | 0.4697 | 0.5963 | 0.7947 | 1.125 |
+| 1.263 | 0.1582 | 0.4111 | 0.5218 | 0.6662 | 0.8455 | 1.07 | 1.401 |
+| 2.5074 | 0.21 | 0.5463 | 0.7055 | 0.9139 | 1.183 | 1.519 | 1.937 |
 
 ### cell_fall B->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.04559 | 0.1396 | 0.2023 | 0.3106 | 0.4852 | 0.7763 | 1.263 |
-| 0.0966 | 0.07374 | 0.1673 | 0.2317 | 0.3385 | 0.5111 | 0.8035 | 1.29 |
-| 0.174 | 0.09157 | 0.1977 | 0.2623 | 0.3673 | 0.5418 | 0.8325 | 1.318 |
-| 0.3294 | 0.1176 | 0.2584 | 0.3233 | 0.4281 | 0.6033 | 0.8939 | 1.377 |
-| 0.6408 | 0.1794 | 0.3482 | 0.4375 | 0.5529 | 0.7281 | 1.019 | 1.506 |
-| 1.263 | 0.2294 | 0.4857 | 0.6064 | 0.7669 | 0.9788 | 1.275 | 1.76 |
-| 2.5074 | 0.3001 | 0.6656 | 0.8406 | 1.069 | 1.369 | 1.757 | 2.268 |
+| 0.0186 | 0.04582 | 0.1399 | 0.2025 | 0.3108 | 0.4854 | 0.7765 | 1.263 |
+| 0.0966 | 0.07408 | 0.1674 | 0.2319 | 0.3385 | 0.5111 | 0.8037 | 1.29 |
+| 0.174 | 0.09182 | 0.1977 | 0.2624 | 0.3675 | 0.5421 | 0.8327 | 1.319 |
+| 0.3294 | 0.1188 | 0.2589 | 0.3236 | 0.4283 | 0.6034 | 0.8939 | 1.378 |
+| 0.6408 | 0.172 | 0.3481 | 0.437 | 0.5531 | 0.7284 | 1.019 | 1.507 |
+| 1.263 | 0.2298 | 0.4865 | 0.6068 | 0.7673 | 0.9791 | 1.275 | 1.76 |
+| 2.5074 | 0.302 | 0.6666 | 0.8414 | 1.069 | 1.369 | 1.757 | 2.269 |
 
 ### cell_fall A->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.09424 | 0.1896 | 0.2547 | 0.3602 | 0.5355 | 0.8269 | 1.315 |
-| 0.0966 | 0.121 | 0.2152 | 0.2801 | 0.3879 | 0.5627 | 0.853 | 1.341 |
-| 0.174 | 0.1428 | 0.2388 | 0.3008 | 0.4104 | 0.5862 | 0.8782 | 1.367 |
-| 0.3294 | 0.1908 | 0.2746 | 0.3354 | 0.4428 | 0.6214 | 0.9157 | 1.403 |
-| 0.6408 | 0.2553 | 0.3256 | 0.4064 | 0.4849 | 0.6665 | 0.9635 | 1.452 |
-| 1.263 | 0.2047 | 0.4143 | 0.4705 | 0.5672 | 0.735 | 1.025 | 1.51 |
-| 2.5074 | 0.1701 | 0.4422 | 0.5125 | 0.6232 | 0.7983 | 1.089 | 1.578 |
+| 0.0186 | 0.09447 | 0.1899 | 0.255 | 0.3631 | 0.5368 | 0.8287 | 1.316 |
+| 0.0966 | 0.122 | 0.2166 | 0.2811 | 0.389 | 0.5636 | 0.854 | 1.342 |
+| 0.174 | 0.1441 | 0.2399 | 0.3035 | 0.4118 | 0.5868 | 0.8783 | 1.367 |
+| 0.3294 | 0.1858 | 0.2759 | 0.337 | 0.4442 | 0.6226 | 0.9166 | 1.404 |
+| 0.6408 | 0.2521 | 0.3322 | 0.4084 | 0.5064 | 0.6834 | 0.9777 | 1.465 |
+| 1.263 | 0.2011 | 0.4147 | 0.4698 | 0.5658 | 0.7325 | 1.023 | 1.509 |
+| 2.5074 | 0.3426 | 0.4449 | 0.5186 | 0.6282 | 0.8036 | 1.095 | 1.583 |
 
 ### cell_rise A->Q_N, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03246 | 0.09564 | 0.1415 | 0.2148 | 0.3311 | 0.5289 | 0.8595 |
-| 0.0966 | 0.06008 | 0.1273 | 0.1719 | 0.2429 | 0.3669 | 0.5626 | 0.8893 |
-| 0.174 | 0.07483 | 0.1598 | 0.2035 | 0.2763 | 0.3941 | 0.5917 | 0.923 |
-| 0.3294 | 0.09388 | 0.2167 | 0.2702 | 0.3404 | 0.4603 | 0.6573 | 0.9893 |
-| 0.6408 | 0.1195 | 0.2955 | 0.3786 | 0.4698 | 0.5961 | 0.7945 | 1.125 |
-| 1.263 | 0.1567 | 0.4103 | 0.5213 | 0.6658 | 0.8452 | 1.07 | 1.401 |
-| 2.5074 | 0.2076 | 0.5452 | 0.7047 | 0.9132 | 1.183 | 1.518 | 1.937 |
+| 0.0186 | 0.0326 | 0.09559 | 0.1414 | 0.2155 | 0.3304 | 0.5285 | 0.8597 |
+| 0.0966 | 0.06029 | 0.1275 | 0.1722 | 0.2423 | 0.3661 | 0.5628 | 0.8901 |
+| 0.174 | 0.07461 | 0.1605 | 0.2037 | 0.2758 | 0.3937 | 0.5919 | 0.9232 |
+| 0.3294 | 0.09422 | 0.2171 | 0.2707 | 0.3404 | 0.4616 | 0.6598 | 0.9889 |
+| 0.6408 | 0.1213 | 0.296 | 0.379 | 0.4701 | 0.5963 | 0.7947 | 1.125 |
+| 1.263 | 0.1582 | 0.4111 | 0.5218 | 0.6662 | 0.8455 | 1.07 | 1.401 |
+| 2.5074 | 0.21 | 0.5463 | 0.7055 | 0.9139 | 1.183 | 1.519 | 1.937 |
 
 ### cell_fall A->Q_N, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.04558 | 0.1395 | 0.2022 | 0.3104 | 0.4852 | 0.7763 | 1.263 |
-| 0.0966 | 0.07375 | 0.1673 | 0.2316 | 0.3387 | 0.5112 | 0.8035 | 1.29 |
-| 0.174 | 0.09166 | 0.1977 | 0.2622 | 0.3675 | 0.5419 | 0.8325 | 1.318 |
-| 0.3294 | 0.1177 | 0.2583 | 0.3234 | 0.4281 | 0.6033 | 0.8939 | 1.377 |
-| 0.6408 | 0.1799 | 0.3482 | 0.4376 | 0.5529 | 0.7282 | 1.019 | 1.506 |
-| 1.263 | 0.2292 | 0.4857 | 0.6064 | 0.7669 | 0.9788 | 1.275 | 1.76 |
-| 2.5074 | 0.3 | 0.6656 | 0.8406 | 1.069 | 1.369 | 1.757 | 2.268 |
+| 0.0186 | 0.04583 | 0.1398 | 0.2025 | 0.3107 | 0.4854 | 0.7765 | 1.263 |
+| 0.0966 | 0.0741 | 0.1674 | 0.2318 | 0.3388 | 0.5111 | 0.8037 | 1.29 |
+| 0.174 | 0.09192 | 0.1977 | 0.2624 | 0.3677 | 0.5422 | 0.8327 | 1.319 |
+| 0.3294 | 0.1189 | 0.2588 | 0.3237 | 0.4283 | 0.6034 | 0.8939 | 1.378 |
+| 0.6408 | 0.1704 | 0.3481 | 0.437 | 0.5531 | 0.7284 | 1.019 | 1.507 |
+| 1.263 | 0.2293 | 0.4865 | 0.6068 | 0.7673 | 0.9791 | 1.275 | 1.76 |
+| 2.5074 | 0.302 | 0.6666 | 0.8415 | 1.069 | 1.369 | 1.757 | 2.269 |
 
 ### cell_fall B->Q_N, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.09462 | 0.1898 | 0.255 | 0.361 | 0.536 | 0.8277 | 1.315 |
-| 0.0966 | 0.121 | 0.2152 | 0.2801 | 0.3879 | 0.5627 | 0.853 | 1.341 |
-| 0.174 | 0.1429 | 0.2395 | 0.3029 | 0.4109 | 0.5858 | 0.8773 | 1.366 |
-| 0.3294 | 0.1906 | 0.2745 | 0.3353 | 0.4415 | 0.6199 | 0.9141 | 1.402 |
-| 0.6408 | 0.2555 | 0.3191 | 0.4023 | 0.5032 | 0.6603 | 0.9588 | 1.449 |
-| 1.263 | 0.2066 | 0.415 | 0.472 | 0.5692 | 0.7386 | 1.029 | 1.514 |
-| 2.5074 | 0.2267 | 0.4427 | 0.5113 | 0.6221 | 0.7966 | 1.088 | 1.576 |
+| 0.0186 | 0.09487 | 0.1904 | 0.2555 | 0.3637 | 0.537 | 0.8293 | 1.316 |
+| 0.0966 | 0.1221 | 0.2168 | 0.2811 | 0.389 | 0.5637 | 0.8541 | 1.342 |
+| 0.174 | 0.1443 | 0.2406 | 0.3047 | 0.4103 | 0.5866 | 0.8778 | 1.366 |
+| 0.3294 | 0.1856 | 0.2757 | 0.3387 | 0.4431 | 0.6212 | 0.9153 | 1.403 |
+| 0.6408 | 0.2548 | 0.3273 | 0.4047 | 0.5039 | 0.6815 | 0.9763 | 1.464 |
+| 1.263 | 0.2037 | 0.416 | 0.4717 | 0.5692 | 0.7367 | 1.027 | 1.512 |
+| 2.5074 | 0.3436 | 0.4452 | 0.5171 | 0.6267 | 0.8019 | 1.093 | 1.581 |
 
 ## Leakage (pW)
 
 | corner | cell_leakage_power | per state |
 |---|---|---|
 | typ_1p20V_25C | 167 | !A&!B&Q&Q_N 129.9, !A&B&!Q&Q_N 180.7, A&!B&Q&!Q_N 180.7, A&B&!Q&Q_N 171.9, A&B&Q&!Q_N 171.9 |
-| slow_1p08V_125C | 877.1 | !A&!B&Q&Q_N 274.4, !A&B&!Q&Q_N 989.5, A&!B&Q&!Q_N 989.5, A&B&!Q&Q_N 1066, A&B&Q&!Q_N 1066 |
+| slow_1p08V_125C | 877 | !A&!B&Q&Q_N 274.4, !A&B&!Q&Q_N 989.5, A&!B&Q&!Q_N 989.5, A&B&!Q&Q_N 1066, A&B&Q&!Q_N 1066 |
 | fast_1p32V_m40C | 311.1 | !A&!B&Q&Q_N 395.7, !A&B&!Q&Q_N 322.8, A&!B&Q&!Q_N 322.8, A&B&!Q&Q_N 257.1, A&B&Q&!Q_N 257.1 |

@@ -191,9 +191,29 @@ KLayout LVS does not swap series devices.
 
 The transistors of this reference are still painted by `celab::util`
 (`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: not analysed in this change (14 devices with shared columns serving devices of different widths, `T(cont_gate_step)`). The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
+`sg13_lv_pmos` as issue 11 asks, and the band still carries four horizontal
+Metal2 tracks (CLK and Q low, M in the middle, CN high; Via1 pads on the
+gates). Not converted in branch i11b for lack of time (the NAND-pair cells
+and `celab_mtrng_1` came first). Measured instead: the devices alone, placed
+with the generators in their two rows and not wired
+(`tests/cases/forms/celab_glitch_1/gencell_variant.tcl`), build in **15
+sites** and not in 14 (`devices need 7.020 um > 6.72 um`): a generator shares
+a contact column only between devices of one width and length, so each width
+step costs an Act.b gap (NMOS row 0.42 x4 | 0.42 | 0.74 x2 | 0.30 L 1.0). The
+site count of a wired generator-built version (16 painted) was **not
+measured**: the wiring below has to fit in the one site that is left. What the
+conversion meets, from the other cells of issue 11:
+- the uncontacted stack node `X1` (MN1/MN2) gets a contact from the
+  generator: with `diffcov 0` it is one centred cut, which wiring can pass
+  above as in `celab_arbiter_1`;
+- the generator's 0.11 um contact-to-gate spacing leaves no room for a Via1
+  gate pad beside an output strap (this layout uses 0.29 um,
+  `T(cont_gate_wide)`), so the Metal2 tracks have to give way to GatPoly
+  runners under/over the rows and GatPoly lines under the straps, as in
+  `celab_mtrng_1`;
+- the 1.0 um slave keeper (MN6/MP6) is a generator device like any other
+  (`l 1.0`).
+The painted one is measured by `bin/celab check` (16 sites).
 
 ## Size
 

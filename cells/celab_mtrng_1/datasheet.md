@@ -48,7 +48,7 @@ Devices (`celab_mtrng_1.cdl`, all L = 0.13 um):
 |---|---|---|---|
 | latch inverters MN2/MP2, MN4/MP4 | 0.30 | 0.42 | weak, so the equaliser wins; 0.30 is the least Activ that takes a contact (Cnt.a + 2 Cnt.c); 0.42/0.30 puts the trip point near VDD/2 |
 | Q buffer MN5/MP5 and dummy MN1/MP1 | 0.30 | 0.42 | same as the latch: equal load on A and B, and they share the latch's rail contacts |
-| equaliser MN3/MP3 | 0.70 | 0.70 | as wide as the room for its gate pad below/above it allows (NW.d, M1.b to the rails) |
+| equaliser MN3/MP3 | 0.70 | 0.70 | wide, so that it holds A = B against the latch at every corner (sizing argument below) |
 | CLK inverter MN0/MP0 | 0.50 | 0.70 | drives the equaliser PMOS gate |
 
 Width: 12 sites (5.76 um). No kit cell does this; for scale, `dlhq_1` is 17.
@@ -78,42 +78,65 @@ figure for sf quoted above is with the final latch sizes and a 1.0 um NMOS.
 
 ### Floor plan and symmetry
 
-One NMOS row and one PMOS row, left to right (lower case = gate, upper case =
-contact column):
+The transistors are the kit's device generators (`sg13_lv_nmos` /
+`sg13_lv_pmos`, separate gates, `viasrc viadrn viagate 0`, `topc botc 0`),
+four NMOS/PMOS pairs in a row, each its own Activ, Act.b apart (lower case =
+gate, upper case = contact column):
 
-    NMOS  VSS clk CLK_N | QD b VSS a B  clk   A b VSS a Q
-    PMOS  VDD clk CLK_N | QD b VDD a B clk_n  A b VDD a Q
+    NMOS  VSS clk CLK_N | QD b VSS b A | A' clk   B' | B a VSS a Q
+    PMOS  VDD clk CLK_N | QD b VDD b A | A' clk_n B' | B a VDD a Q
 
-The core (`QD` ... `Q`) is mirror-symmetric about the equaliser gate, with
-`A` and `B` swapped: dummy ↔ buffer, left latch inverter ↔ right latch
-inverter, and the same device sizes, contact positions and side track (A's
-Metal2 to the buffer gate and B's Metal2 to the dummy gate run at the same
-height). The CLK inverter sits outside the core at the left end. The `CLK`
-Metal2 track (below the NMOS row) and the `CLK_N` Metal2 track (above the
-PMOS row) are extended to the core's right edge so that both halves lie
-under the same clock wiring.
+CLK inverter (`nf 1`), dummy + left latch inverter (`nf 2`), equaliser
+(`nf 1`, W 0.70, its own columns `A'`, `B'`), right latch inverter + Q buffer
+(`nf 2`). The core (`QD` ... `Q`) is mirror-symmetric about the equaliser
+gate with `A` and `B` swapped: dummy <-> buffer, left latch inverter <->
+right latch inverter, same devices and contact positions.
 
-The one place the mirror cannot hold is the cross-coupling: `A` must reach
-the left latch gate and `B` the right one, so the two wires cross over the
-equaliser. They cross **on the same middle track**, `A` on Metal2 and `B` on
-Metal1 under it (A's strap is on Metal2 through the band for that), equally
-far from the equaliser's `CLK` poly end cap below and `CLK_N` end cap above.
-A first version put `A` and `B` on two different band tracks; the extraction
-then showed `A` coupled 0.176 fF to `CLK` and `B` 0.171 fF to `CLK_N`
-(opposite edges: a built-in bias). With the shared track, Magic's extraction
-(`bin/celab extract`, `_pex.spice`) gives:
+**No Metal2 in the cell.** Every wire is Metal1 or GatPoly:
+- Outputs are Metal1 straps from the NMOS to the PMOS contact column; `A` is
+  joined to `A'` (and `B` to `B'`) by Metal1 at both device rows.
+- Cross-coupling: the gates of the left pair (dummy, left latch inverter,
+  both `B`) are one GatPoly line that runs right under the `A`/`A'` straps to
+  a contact under the `B'` strap; the gates of the right pair (`A`) one that
+  runs left under `B`/`B'` to a contact under the `A'` strap. Each line runs
+  along one edge of its pad and clears the other pad by Gat.b, in the band
+  between the equaliser's gate end caps (its gates do not enter the band).
+- `CLK`: the CLK inverter's gate runs down to a GatPoly runner under the
+  NMOS row (`T(mtrng_clk_y1)`, Gat.d above the ptap) that reaches the
+  equaliser NMOS gate; `CLK_N`: the inverter's output strap goes up to a
+  GatPoly contact over its PMOS on a runner over the PMOS row
+  (`T(mtrng_ckn_y2)`) that reaches the equaliser PMOS gate. Both runners
+  continue to the core's right edge, so that both halves lie over/under the
+  same clock wiring. The latch NMOS/PMOS rows sit Gat.b + Gat.c from the
+  runners (NMOS 0.71..1.01, PMOS 2.65..3.07); the equaliser NMOS starts
+  pSD.j 0.30 above the tie pSD (0.48..1.18), its PMOS ends pSD.i 0.30 below
+  the PMOS pSD top (2.60..3.30).
+- Pins `CLK` (on the CLK inverter gate, 0.21 x 0.43 um) and `Q` (on its
+  strap, 0.21 x 0.43 um) are Metal1 in the band.
+
+Magic's extraction (`bin/celab extract`, `_pex.spice`, sum of every
+capacitor; A = `a_487_142#`, the net on the Q inverter's gate; B =
+`a_359_106#`): A 1.405 fF and B 1.400 fF in total, and
 
 | coupling | to A | to B |
 |---|---|---|
-| CLK | 0.151 fF | 0.166 fF |
-| CLK_N | 0.140 fF | 0.086 fF |
+| CLK | 0.042 fF | 0.081 fF |
+| CLK_N | 0.057 fF | 0.049 fF |
 
-so `A` is kicked by about -0.01 fF x VDD and `B` by about -0.08 fF x VDD when
-`CLK` falls: a residual bias towards `B = 0`, `A = 1`. In the noise-free
-ngspice run of the extracted cell this residue decides every resolution the
-same way. In silicon, mismatch of the 0.30 um devices (tens of mV) is far
-larger than this kick; finding and removing the last 0.08 fF is a good
-extension exercise (open point).
+so when `CLK` falls `A` is kicked by about +0.015 fF x VDD and `B` by about
+-0.032 fF x VDD: a residual bias of 0.047 fF x VDD between the nodes (the
+painted layout of main: 0.07). The skew bench (`tclsh bin/celab bits
+celab_mtrng_1`, `reports/bits_celab_mtrng_1.md`) flips between 100 and
+200 nA into A at typ and between 0 and 100 nA at mos_ss, and every offset
+resolves; with no offset the extracted cell resolves to `Q = 1` at both
+corners, as the painted one did.
+
+One generator detail: the equaliser NMOS is made with `polycov
+T(mtrng_tg_polycov)` = 99 (it draws no gate contact, so nothing drawn
+changes). With the default 100, Magic's generator cell name (a 30-bit hash
+of the parameter values, `magic::get_gencell_hash`) came out the same as the
+latch NMOS's (`w 0.30 nf 2`) and one cell silently replaced the other (seen:
+the equaliser extracted as a 0.30 um two-finger device).
 
 ### Verilog model (`celab_mtrng_1.v`)
 
@@ -150,13 +173,22 @@ sampled only with `CLK = 0`.
   A/B coupling table from your own extraction; a bias well under 0.1 fF
   scores full marks.
 
-### Devices painted, not placed with the kit's generators (yet)
+### Measured status (this layout)
 
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: not analysed in this change (its latch devices are 0.30/0.42 um wide with matched, mirrored halves). The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
+| check | result |
+|---|---|
+| sites | 12; the same generator with `variable sites 11` grades `GRADE celab_mtrng_1 pass-smaller sites=11 ref=12` (DRC alone and abutted, both LVS, sim; the reference keeps the lab target of 12) |
+| `bin/celab drc` | `DRC celab_mtrng_1 0` |
+| `bin/celab lvs` | `klayout=match netgen=match` |
+| `bin/celab check` | `CHECK celab_mtrng_1 12 pass` |
+| Magic `drc(full)` | no errors |
+| `bin/celab sim` | pass at typ and slow |
+| `bin/celab grade celab_mtrng_1 <staff .tcl>` | `GRADE celab_mtrng_1 pass sites=12 ref=12` |
+| worst delay, typ, index [3][3] (`bin/celab lib -corners typ_1p20V_25C`) | CLK->Q cell_rise 0.701 ns (painted layout of main: 0.607 ns) |
+
+The clock-to-Q delay of this cell is its resolution time from the
+equalised point, which grows as the drawn imbalance between A and B shrinks
+(0.047 fF x VDD here, 0.07 in the painted layout).
 
 ## Size
 
@@ -166,7 +198,7 @@ measured by `bin/celab check`.
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
 |---|---|---|---|---|
-| CLK | input | 0.004866 | 0.004707 | 0.005058 |
+| CLK | input | 0.004491 | 0.004364 | 0.004675 |
 | Q | output | - | - | - |
 | VDD | inout | - | - | - |
 | VSS | inout | - | - | - |
@@ -188,38 +220,38 @@ ff (IQ,IQN) {
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | CLK->Q (falling_edge) | 0.0648 | 0.6067 | 0.6067 | 0.6214 | 0.6214 | 0.02471 | 0.02471 |
-| slow_1p08V_125C | CLK->Q (falling_edge) | 0.0648 | 1.349 | 1.349 | 1.35 | 1.35 | 0.01612 | 0.01612 |
-| fast_1p32V_m40C | CLK->Q (falling_edge) | 0.0648 | 0.5289 | 0.5289 | 0.5888 | 0.5888 | 0.05133 | 0.05133 |
+| typ_1p20V_25C | CLK->Q (falling_edge) | 0.0648 | 0.7011 | 0.7011 | 0.6541 | 0.6541 | 0.02315 | 0.02315 |
+| slow_1p08V_125C | CLK->Q (falling_edge) | 0.0648 | 1.331 | 1.331 | 1.352 | 1.352 | 0.01499 | 0.01499 |
+| fast_1p32V_m40C | CLK->Q (falling_edge) | 0.0648 | 0.4594 | 0.4594 | 0.4349 | 0.4349 | 0.05096 | 0.05096 |
 
 ### cell_rise CLK->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.4085 | 0.5678 | 0.6424 | 0.7912 | 1.037 | 1.465 | 2.164 |
-| 0.0966 | 0.4234 | 0.573 | 0.6553 | 0.8026 | 1.049 | 1.468 | 2.174 |
-| 0.174 | 0.4609 | 0.4921 | 0.5867 | 0.7191 | 0.9768 | 1.398 | 2.101 |
-| 0.3294 | 0.3107 | 0.4357 | 0.4977 | 0.6067 | 0.7778 | 1.078 | 1.569 |
-| 0.6408 | 0.1459 | 0.3995 | 0.4307 | 0.5265 | 0.7406 | 0.9972 | 1.492 |
-| 1.263 | -0.01584 | 0.1917 | 0.272 | 0.3758 | 0.5503 | 0.8403 | 1.336 |
-| 2.5074 | -0.05981 | 0.2146 | 0.3075 | 0.4494 | 0.6989 | 1.118 | 1.82 |
+| 0.0186 | 0.4733 | 0.5594 | 0.641 | 0.789 | 1.035 | 1.456 | 2.162 |
+| 0.0966 | 0.4959 | 0.5618 | 0.6447 | 0.7886 | 1.035 | 1.417 | 2.159 |
+| 0.174 | 0.4585 | 0.4717 | 0.5522 | 0.6968 | 0.9454 | 1.368 | 2.074 |
+| 0.3294 | 0.3796 | 0.5328 | 0.6003 | 0.7011 | 0.8743 | 1.163 | 1.66 |
+| 0.6408 | 0.2874 | 0.621 | 0.6737 | 0.7903 | 0.9229 | 1.216 | 1.742 |
+| 1.263 | 0.1815 | 0.6463 | 0.7724 | 1.037 | 0.9944 | 1.277 | 1.762 |
+| 2.5074 | -0.1203 | 0.114 | 0.1992 | 0.3184 | 0.501 | 0.7961 | 1.295 |
 
 ### cell_fall CLK->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.4085 | 0.5678 | 0.6424 | 0.7912 | 1.037 | 1.465 | 2.164 |
-| 0.0966 | 0.4234 | 0.573 | 0.6553 | 0.8026 | 1.049 | 1.468 | 2.174 |
-| 0.174 | 0.4609 | 0.4921 | 0.5867 | 0.7191 | 0.9768 | 1.398 | 2.101 |
-| 0.3294 | 0.3107 | 0.4357 | 0.4977 | 0.6067 | 0.7778 | 1.078 | 1.569 |
-| 0.6408 | 0.1459 | 0.3995 | 0.4307 | 0.5265 | 0.7406 | 0.9972 | 1.492 |
-| 1.263 | -0.01584 | 0.1917 | 0.272 | 0.3758 | 0.5503 | 0.8403 | 1.336 |
-| 2.5074 | -0.05981 | 0.2146 | 0.3075 | 0.4494 | 0.6989 | 1.118 | 1.82 |
+| 0.0186 | 0.4733 | 0.5594 | 0.641 | 0.789 | 1.035 | 1.456 | 2.162 |
+| 0.0966 | 0.4959 | 0.5618 | 0.6447 | 0.7886 | 1.035 | 1.417 | 2.159 |
+| 0.174 | 0.4585 | 0.4717 | 0.5522 | 0.6968 | 0.9454 | 1.368 | 2.074 |
+| 0.3294 | 0.3796 | 0.5328 | 0.6003 | 0.7011 | 0.8743 | 1.163 | 1.66 |
+| 0.6408 | 0.2874 | 0.621 | 0.6737 | 0.7903 | 0.9229 | 1.216 | 1.742 |
+| 1.263 | 0.1815 | 0.6463 | 0.7724 | 1.037 | 0.9944 | 1.277 | 1.762 |
+| 2.5074 | -0.1203 | 0.114 | 0.1992 | 0.3184 | 0.501 | 0.7961 | 1.295 |
 
 ## Leakage (pW)
 
 | corner | cell_leakage_power | per state |
 |---|---|---|
-| typ_1p20V_25C | 11510000.0 | !CLK 104900.0, CLK 22920000.0 |
-| slow_1p08V_125C | 4358000.0 | !CLK 97660.0, CLK 8618000.0 |
-| fast_1p32V_m40C | 32910000.0 | !CLK -150800.0, CLK 65970000.0 |
+| typ_1p20V_25C | 11470000.0 | !CLK 25940.0, CLK 22920000.0 |
+| slow_1p08V_125C | 4305000.0 | !CLK -6713, CLK 8618000.0 |
+| fast_1p32V_m40C | 32870000.0 | !CLK -225500.0, CLK 65970000.0 |

@@ -10,7 +10,10 @@ Layout: `build/png/celab_rostage_1.png` (made by checks/png.py from build/gds/ce
 ## Results
 
 ```
+DRC celab_rostage_1 0
 LVS celab_rostage_1 klayout=match netgen=match
+CHECK celab_rostage_1 4 pass
+SIM celab_rostage_1 pass all 4 vectors, 8 single-input transitions match at typ and slow corners
 GRADE celab_rostage_1 pass sites=4 ref=4
 ```
 
@@ -71,12 +74,28 @@ swapped fails KLayout LVS, and it failed netgen in the same test too.)
   rails; `finish` adds the kit-style pSD strips. Do not draw these yourself.
 - Every number in the draw proc comes from `tech/celab.tcl` (`T(...)`): this
   cell derives all x positions from contact size, contact-to-gate spacing,
-  Activ enclosure and gate length, and centres the device row in the cell.
-- Input pins are Metal1 pads in the band between the NMOS and PMOS rows,
-  `T(pin_y1)`..`T(pin_y2)` (y 1.47..1.90), as the kit's. Metal1 of the NMOS
-  contact columns ends one Metal1 space (`T(m1_space)`) below that band.
-- Gate poly pads sit on the *outside* of the gates so that the `Y` wire can
-  run straight down between the two input pins.
+  Activ enclosure and gate length (as the generator spaces its fingers), and
+  centres the device row in the cell.
+- The four transistors are the kit's device generators: one
+  `sg13g2::sg13_lv_nmos` and one `sg13g2::sg13_lv_pmos`, each `nf 2
+  conn_gates 0` (two fingers with separate gates sharing the middle
+  diffusion: the series stack on the NMOS side, two parallel devices on the
+  PMOS side), `viasrc/viadrn/viagate 0`, `topc 0 botc 0`, `doports 0`;
+  `celab::util::place` puts their Activ at the x of the centred row, NMOS
+  Activ bottom `T(rostage1_ndiff_y1)` (y 0.57), PMOS Activ top
+  `T(pdiff_y2)`. The gates are joined through the band in GatPoly.
+- The generator contacts every diffusion column, the stack node `n1` too:
+  NMOS columns `VSS | n1 | Y` all carry cuts and Metal1 up to y 1.24.
+  The PMOS is drawn with `diffcov` so that its contacts span only
+  `T(cont_2cut_h)` = 0.50 um (two cuts) centred on the Activ, y 2.37..2.87
+  instead of 2.13..3.11: that frees the band up to y 2.19 for Metal1.
+- `Y` comes down the middle PMOS column, jogs right one Metal1 space above
+  the `n1` contact (y 1.42..1.58) and goes down the right NMOS column.
+- Pins, every one 0.43 um tall (a Via1 with its enclosure fits on each):
+  `EN` x 0.36..0.62, y 1.47..1.90 (`T(pin_y1)`..`T(pin_y2)`), left of its
+  gate; `Y` x 0.83..1.09, y 1.47..1.90 on the middle wire; `A` x 1.27..1.80,
+  y 1.76..2.19, right of its gate, between the `Y` jog and the short PMOS
+  contacts (measured on build/gds/celab_rostage_1.gds, pin layer 8/2).
 
 ### What the grader checks
 
@@ -92,34 +111,24 @@ swapped fails KLayout LVS, and it failed netgen in the same test too.)
    Verilog model `celab_rostage_1.v`.
 7. Area: **target ≤ 4 sites** (1.92 × 3.78 um, as `sg13g2_nand2_1`).
 
-### Measured status (this layout, 4 sites)
+### Measured status (this layout, 4 sites; generator-built)
 
 | check | command | result |
 |---|---|---|
-| sites | `bin/celab check` | 4 (7.26 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_rostage_1 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_rostage_1 4 pass` |
-| abutment | `checks/abut.py celab_rostage_1` | `ABUT celab_rostage_1 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 4 vectors, 8 transitions, typ and slow |
+| sites | `bin/celab check celab_rostage_1` | 4 (7.26 um²) |
+| kit DRC | `bin/celab drc celab_rostage_1` | `DRC celab_rostage_1 0` |
+| LVS | `bin/celab lvs celab_rostage_1` | `klayout=match netgen=match` |
+| template | `bin/celab check celab_rostage_1` | `CHECK celab_rostage_1 4 pass` |
+| function | `bin/celab sim celab_rostage_1` | pass: 4 vectors, 8 single-input transitions, typ and slow |
+| Magic DRC, `drc(full)` | `drc check`; `drc listall why` on build/gds/celab_rostage_1.gds | no errors |
+| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_rostage_1 cells/celab_rostage_1/celab_rostage_1.tcl`, and a copy graded from /tmp/x/celab_rostage_1/copy.tcl | `pass sites=4 ref=4` both |
+| broken cases | `bin/celab grade-all celab_rostage_1 tests/cases/celab_rostage_1` | every case fails (or passes) as its `.expect` says |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | A->Y fall 0.4132 ns (painted layout: A->Y fall 0.4131 ns) |
+| router access (the block, views regenerated from this layout) | `bin/celab lef`, `bin/celab lib`, `bin/celab block` | OpenROAD places and routes `celab_cr8x8` with no DRT-0073 (detailed route ends with 0 violations), block LVS match, STA met at the three corners; the merged kit DRC found 1 M1.b, between a `celab_decap_1` filler (inserted by ORFS after routing, 5_3_fillcell) and a router Metal1 patch on the neighbouring `sg13g2_and2_1` pin, not in this cell |
 
 Files: `celab_rostage_1.tcl` (generator), `celab_rostage_1.cdl` (reference
-schematic), `celab_rostage_1.v` (Verilog model, kit style).
-
-### Why the devices are painted, not placed with the kit's generator
-
-A version placing two nf=2 `sg13g2::sg13_lv_nmos`/`sg13_lv_pmos` gencells was drawn
-(4 sites, DRC 0, both LVS engines match, template, sim and abutment pass; delay A->Y
-0.4132 ns against 0.4131 ns painted, typ). It cannot be routed: the generator puts a
-contact and Metal1 on the stack's middle node, the output wire has to jog above it,
-and the A pin pad left between that jog and the VDD strap is 0.19 um tall, less than
-the 0.21 um a Via1 needs (V1.a 0.19 + 2 x V1.c 0.01). OpenROAD's detailed router stops
-on it in the block (`[ERROR DRT-0073] No access point for ro0/A (celab_rostage_1)`,
-tests/flow.test). The painted stack has no middle-node contact and keeps the pad
-1.47..1.90 um. The gencell version is kept as a student answer in
-`tests/cases/forms/celab_rostage_1/answer.tcl` (it grades pass: the grade does not
-route a block).
+schematic), `alt/stack_swapped.cdl` (the other stack order, accepted),
+`celab_rostage_1.v` (Verilog model, kit style).
 
 ## Size
 
@@ -129,8 +138,8 @@ route a block).
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
 |---|---|---|---|---|
-| A | input | 0.004342 | 0.00415 | 0.004548 |
-| EN | input | 0.004169 | 0.003976 | 0.00438 |
+| A | input | 0.004465 | 0.004273 | 0.004671 |
+| EN | input | 0.004144 | 0.003951 | 0.004355 |
 | Y | output | - | - | - |
 | VDD | inout | - | - | - |
 | VSS | inout | - | - | - |
@@ -143,60 +152,60 @@ route a block).
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y (combinational) | 0.0648 | 0.3346 | 0.4131 | 0.3075 | 0.4004 | 0.006381 | -0.0007222 |
-| typ_1p20V_25C | EN->Y (combinational) | 0.0648 | 0.338 | 0.4055 | 0.3081 | 0.392 | 0.007766 | -0.0007382 |
-| slow_1p08V_125C | A->Y (combinational) | 0.0648 | 0.4505 | 0.6034 | 0.4284 | 0.6156 | 0.00507 | -0.000431 |
-| slow_1p08V_125C | EN->Y (combinational) | 0.0648 | 0.4554 | 0.6014 | 0.4365 | 0.6158 | 0.006126 | -0.0004232 |
-| fast_1p32V_m40C | A->Y (combinational) | 0.0648 | 0.2556 | 0.3171 | 0.2149 | 0.2907 | 0.008532 | -0.0005467 |
-| fast_1p32V_m40C | EN->Y (combinational) | 0.0648 | 0.2585 | 0.3054 | 0.2173 | 0.2995 | 0.0106 | -0.0009448 |
+| typ_1p20V_25C | A->Y (combinational) | 0.0648 | 0.3353 | 0.4132 | 0.3085 | 0.4 | 0.006785 | -0.0009093 |
+| typ_1p20V_25C | EN->Y (combinational) | 0.0648 | 0.3383 | 0.4061 | 0.3134 | 0.3924 | 0.007975 | -0.0008324 |
+| slow_1p08V_125C | A->Y (combinational) | 0.0648 | 0.451 | 0.6037 | 0.4282 | 0.6154 | 0.005308 | -0.0005808 |
+| slow_1p08V_125C | EN->Y (combinational) | 0.0648 | 0.4555 | 0.602 | 0.4368 | 0.6155 | 0.006181 | -0.0004935 |
+| fast_1p32V_m40C | A->Y (combinational) | 0.0648 | 0.255 | 0.3172 | 0.214 | 0.2898 | 0.009009 | -0.0007074 |
+| fast_1p32V_m40C | EN->Y (combinational) | 0.0648 | 0.2586 | 0.3044 | 0.2174 | 0.2967 | 0.01069 | -0.001048 |
 
 ### cell_rise A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.02357 | 0.08771 | 0.1332 | 0.2054 | 0.3231 | 0.5208 | 0.851 |
-| 0.0966 | 0.04869 | 0.1199 | 0.1645 | 0.2353 | 0.3591 | 0.5538 | 0.8835 |
-| 0.174 | 0.05967 | 0.1531 | 0.1956 | 0.2679 | 0.3879 | 0.5863 | 0.9162 |
-| 0.3294 | 0.06778 | 0.2105 | 0.2621 | 0.3346 | 0.4551 | 0.6527 | 0.9829 |
-| 0.6408 | 0.0796 | 0.2846 | 0.3604 | 0.461 | 0.5883 | 0.7874 | 1.117 |
-| 1.263 | 0.108 | 0.3817 | 0.5022 | 0.6505 | 0.8324 | 1.061 | 1.392 |
-| 2.5074 | 0.1141 | 0.5068 | 0.6754 | 0.8902 | 1.165 | 1.505 | 1.927 |
+| 0.0186 | 0.0238 | 0.08779 | 0.1332 | 0.2065 | 0.3224 | 0.5204 | 0.8513 |
+| 0.0966 | 0.04922 | 0.1201 | 0.1645 | 0.2376 | 0.3563 | 0.5534 | 0.8843 |
+| 0.174 | 0.06065 | 0.1534 | 0.196 | 0.2681 | 0.3868 | 0.5865 | 0.9168 |
+| 0.3294 | 0.0675 | 0.2108 | 0.2634 | 0.3353 | 0.4535 | 0.652 | 0.9834 |
+| 0.6408 | 0.09879 | 0.2846 | 0.3666 | 0.4612 | 0.5886 | 0.7879 | 1.117 |
+| 1.263 | 0.1088 | 0.3822 | 0.5026 | 0.6495 | 0.8328 | 1.061 | 1.392 |
+| 2.5074 | 0.1153 | 0.5074 | 0.6759 | 0.8907 | 1.165 | 1.505 | 1.927 |
 
 ### cell_fall A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03113 | 0.1264 | 0.1911 | 0.2958 | 0.469 | 0.7623 | 1.248 |
-| 0.0966 | 0.05341 | 0.1541 | 0.2187 | 0.3221 | 0.4979 | 0.7883 | 1.276 |
-| 0.174 | 0.07072 | 0.1836 | 0.2468 | 0.3528 | 0.5279 | 0.8182 | 1.304 |
-| 0.3294 | 0.08455 | 0.2363 | 0.3099 | 0.4131 | 0.5886 | 0.8799 | 1.363 |
-| 0.6408 | 0.1186 | 0.3304 | 0.4184 | 0.5393 | 0.7143 | 1.005 | 1.492 |
-| 1.263 | 0.1504 | 0.4576 | 0.5822 | 0.7502 | 0.9641 | 1.261 | 1.746 |
-| 2.5074 | 0.2182 | 0.626 | 0.8088 | 1.044 | 1.348 | 1.741 | 2.255 |
+| 0.0186 | 0.03135 | 0.1265 | 0.1914 | 0.2961 | 0.4693 | 0.7625 | 1.249 |
+| 0.0966 | 0.0541 | 0.1544 | 0.2186 | 0.3226 | 0.4983 | 0.7887 | 1.276 |
+| 0.174 | 0.07213 | 0.1838 | 0.247 | 0.3531 | 0.5279 | 0.8182 | 1.304 |
+| 0.3294 | 0.08651 | 0.2365 | 0.31 | 0.4132 | 0.5887 | 0.8799 | 1.363 |
+| 0.6408 | 0.1177 | 0.3289 | 0.4179 | 0.5395 | 0.7146 | 1.006 | 1.492 |
+| 1.263 | 0.1517 | 0.4551 | 0.583 | 0.7528 | 0.9643 | 1.261 | 1.746 |
+| 2.5074 | 0.2188 | 0.6265 | 0.8092 | 1.044 | 1.348 | 1.741 | 2.255 |
 
 ### cell_rise EN->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.02687 | 0.09005 | 0.1352 | 0.2097 | 0.3241 | 0.5222 | 0.8539 |
-| 0.0966 | 0.05221 | 0.1233 | 0.1676 | 0.2396 | 0.3577 | 0.556 | 0.8871 |
-| 0.174 | 0.06491 | 0.1566 | 0.1992 | 0.272 | 0.3906 | 0.5889 | 0.9194 |
-| 0.3294 | 0.08043 | 0.2146 | 0.2673 | 0.338 | 0.4588 | 0.6576 | 0.986 |
-| 0.6408 | 0.1198 | 0.296 | 0.3714 | 0.4659 | 0.5919 | 0.7919 | 1.12 |
-| 1.263 | 0.1288 | 0.3956 | 0.5114 | 0.6548 | 0.8384 | 1.065 | 1.396 |
-| 2.5074 | 0.1589 | 0.5279 | 0.6914 | 0.9024 | 1.174 | 1.512 | 1.931 |
+| 0.0186 | 0.02688 | 0.09014 | 0.1355 | 0.2096 | 0.3245 | 0.5228 | 0.8541 |
+| 0.0966 | 0.05228 | 0.1227 | 0.1674 | 0.2396 | 0.3602 | 0.557 | 0.8863 |
+| 0.174 | 0.06593 | 0.1566 | 0.1993 | 0.2718 | 0.3916 | 0.5899 | 0.9194 |
+| 0.3294 | 0.09038 | 0.2146 | 0.2673 | 0.3383 | 0.4567 | 0.6558 | 0.9865 |
+| 0.6408 | 0.1203 | 0.2962 | 0.3714 | 0.466 | 0.592 | 0.7919 | 1.12 |
+| 1.263 | 0.1287 | 0.3956 | 0.5085 | 0.6582 | 0.8384 | 1.065 | 1.396 |
+| 2.5074 | 0.1587 | 0.5281 | 0.6915 | 0.9026 | 1.174 | 1.512 | 1.931 |
 
 ### cell_fall EN->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03579 | 0.1304 | 0.1918 | 0.2994 | 0.4745 | 0.7649 | 1.252 |
-| 0.0966 | 0.06289 | 0.1552 | 0.2199 | 0.3241 | 0.4999 | 0.7921 | 1.279 |
-| 0.174 | 0.0864 | 0.182 | 0.2468 | 0.3513 | 0.5286 | 0.8205 | 1.307 |
-| 0.3294 | 0.1032 | 0.2306 | 0.3002 | 0.4055 | 0.5813 | 0.8748 | 1.361 |
-| 0.6408 | 0.1071 | 0.3184 | 0.403 | 0.5239 | 0.7003 | 0.9928 | 1.48 |
-| 1.263 | 0.1525 | 0.44 | 0.5609 | 0.7145 | 0.9241 | 1.224 | 1.712 |
-| 2.5074 | 0.2328 | 0.6157 | 0.7776 | 0.9942 | 1.277 | 1.652 | 2.171 |
+| 0.0186 | 0.03559 | 0.1302 | 0.193 | 0.2988 | 0.4743 | 0.7651 | 1.252 |
+| 0.0966 | 0.0621 | 0.1559 | 0.2201 | 0.3249 | 0.4998 | 0.7922 | 1.279 |
+| 0.174 | 0.0872 | 0.1823 | 0.2467 | 0.3516 | 0.5276 | 0.821 | 1.307 |
+| 0.3294 | 0.1049 | 0.2294 | 0.3011 | 0.4061 | 0.5811 | 0.8747 | 1.361 |
+| 0.6408 | 0.09778 | 0.3193 | 0.4031 | 0.5241 | 0.7005 | 0.993 | 1.48 |
+| 1.263 | 0.1525 | 0.4401 | 0.5611 | 0.7147 | 0.9243 | 1.224 | 1.712 |
+| 2.5074 | 0.2308 | 0.6152 | 0.7776 | 0.9942 | 1.277 | 1.652 | 2.171 |
 
 ## Leakage (pW)
 

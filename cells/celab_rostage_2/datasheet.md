@@ -53,16 +53,28 @@ Gate order left to right: `EN EN A A`.
   `n1` to `Y`. **`A` is next to the output, `EN` next to `VSS`**, as in
   `celab_rostage_1` and for the same reason: `EN` is static while the ring
   runs, so `n1` sits at VSS and each edge of `A` only moves the output node.
-  The three `n1` columns are joined in Metal1: a strap above the single
-  bottom VSS cut on the left, a strap below the single top `Y` cut on the
-  right.
-- PMOS contact columns: `VDD | EN | Y | EN | VDD | A | Y | A | VDD`. The
-  middle VDD column keeps one cut at the top so that a Metal1 strap joining
-  the two `Y` columns runs under it; the `Y` wire then goes straight down
-  through the band to the NMOS `Y` cut.
+  The two rows are the kit's device generators: one `sg13g2::sg13_lv_nmos`
+  and one `sg13g2::sg13_lv_pmos`, each `nf 4 conn_gates 0` (four fingers,
+  separate gates, shared diffusion), `viasrc/viadrn/viagate 0`, `topc 0
+  botc 0`, `doports 0`, placed by `celab::util::place`. The generator
+  contacts every column, so the NMOS is drawn with `diffcov` giving one
+  centred cut per column (`T(ncont_short_h)` = 0.16 um, y 0.78..0.94) on an
+  Activ lowered to `T(rostage2_ndiff_y1)` (y 0.49..1.23): the three `n1`
+  columns are joined by a Metal1 strap one space above the `VSS` contact on
+  the left (y 1.12..1.28) and one a space below the `Y` contact on the right
+  (y 0.44..0.60, a space above the VSS rail).
+- PMOS contact columns: `VDD | EN | Y | EN | VDD | A | Y | A | VDD`, drawn
+  with `diffcov` for two centred cuts (`T(cont_2cut_h)` = 0.50 um, y
+  2.37..2.87), so a Metal1 strap joining the two `Y` columns runs a space
+  below the middle VDD contact (y 2.03..2.19); the `Y` wire then goes
+  straight down through the band to the NMOS `Y` contact.
 - Inputs: a GatPoly bar in the band joins each input's two fingers; the `EN`
   contact sits between the `EN` fingers, the `A` contact outside the right
-  `A` finger (the `Y` wire passes over the `A` poly bar).
+  `A` finger (the `Y` wire passes over the `A` poly bar). Pins (pin layer
+  8/2 on build/gds/celab_rostage_2.gds): `EN` x 0.80..1.06, `A` x
+  2.29..2.55, both y 1.46..1.85 (between the `n1` strap and the `Y` strap);
+  `Y` x 1.82..2.08, y 1.47..1.90. Every pin has room for a Via1 with its
+  enclosure.
 
 KLayout LVS does not swap series transistors: the CDL names the `A` fingers
 (MN0a/b) between `Y` and `net1`, the `EN` fingers (MN1a/b) between `net1`
@@ -78,7 +90,7 @@ netgen needs `ng=1` lines).
   derived from contact size, contact-to-gate spacing, Activ enclosure and
   gate length, device row centred in the cell. Finger count
   `T(rostage2_fingers)` = 2 (the draw proc is written for 2 and says so).
-- Input pins: Metal1 pads in the band `T(pin_y1)`..`T(pin_y2)`.
+- Input pins: Metal1 pads in the band between the `n1` and `Y` straps.
 
 ### What the grader checks
 
@@ -90,28 +102,23 @@ netgen needs `ng=1` lines).
 6. `tclsh bin/celab sim celab_rostage_2`: extracted netlist vs `celab_rostage_2.v`.
 7. Area: **target ≤ 6 sites** (2.88 × 3.78 um, as `sg13g2_nand2_2`).
 
-### Measured status (this layout, 6 sites)
+### Measured status (this layout, 6 sites; generator-built)
 
 | check | command | result |
 |---|---|---|
-| sites | `bin/celab check` | 6 (10.89 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_rostage_2 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_rostage_2 6 pass` |
-| abutment | `checks/abut.py celab_rostage_2` | `ABUT celab_rostage_2 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 4 vectors, 8 transitions, typ and slow |
+| sites | `bin/celab check celab_rostage_2` | 6 (10.89 um²) |
+| kit DRC | `bin/celab drc celab_rostage_2` | `DRC celab_rostage_2 0` |
+| LVS | `bin/celab lvs celab_rostage_2` | `klayout=match netgen=match` |
+| template | `bin/celab check celab_rostage_2` | `CHECK celab_rostage_2 6 pass` |
+| function | `bin/celab sim celab_rostage_2` | pass: 4 vectors, 8 single-input transitions, typ and slow |
+| Magic DRC, `drc(full)` | `drc check`; `drc listall why` on build/gds/celab_rostage_2.gds | no errors |
+| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_rostage_2 cells/celab_rostage_2/celab_rostage_2.tcl`, and a copy graded from /tmp/x/celab_rostage_2/copy.tcl | `pass sites=6 ref=6` both |
+| broken cases | `bin/celab grade-all celab_rostage_2 tests/cases/celab_rostage_2` | every case fails (or passes) as its `.expect` says |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | A->Y fall 0.4095 ns (painted layout: A->Y fall 0.4094 ns) |
 
 Files: `celab_rostage_2.tcl` (generator), `celab_rostage_2.cdl` (reference
-schematic), `celab_rostage_2.v` (Verilog model, kit style).
-
-### Devices painted, not placed with the kit's generators (yet)
-
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: the painted layout keeps single cuts in the VSS (NMOS) and middle VDD (PMOS) columns so that the n1 and Y straps pass beside them; the generator draws every column fully contacted, which closes those passages. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
+schematic), `alt/stack_swapped.cdl` (the other stack order, accepted),
+`celab_rostage_2.v` (Verilog model, kit style).
 
 ## Size
 
@@ -121,8 +128,8 @@ measured by `bin/celab check`.
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
 |---|---|---|---|---|
-| A | input | 0.008222 | 0.007838 | 0.008634 |
-| EN | input | 0.007982 | 0.007593 | 0.008404 |
+| A | input | 0.008183 | 0.007799 | 0.008595 |
+| EN | input | 0.008033 | 0.007644 | 0.008456 |
 | Y | output | - | - | - |
 | VDD | inout | - | - | - |
 | VSS | inout | - | - | - |
@@ -135,60 +142,60 @@ measured by `bin/celab check`.
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y (combinational) | 0.1296 | 0.3324 | 0.4094 | 0.3017 | 0.3899 | 0.01153 | -0.00124 |
-| typ_1p20V_25C | EN->Y (combinational) | 0.1296 | 0.337 | 0.4052 | 0.3115 | 0.3896 | 0.01498 | -0.00135 |
-| slow_1p08V_125C | A->Y (combinational) | 0.1296 | 0.4478 | 0.5992 | 0.4285 | 0.6127 | 0.009064 | -0.0008794 |
-| slow_1p08V_125C | EN->Y (combinational) | 0.1296 | 0.4543 | 0.601 | 0.4381 | 0.6125 | 0.01171 | -0.0008011 |
-| fast_1p32V_m40C | A->Y (combinational) | 0.1296 | 0.2555 | 0.3155 | 0.2122 | 0.2876 | 0.016 | -0.001287 |
-| fast_1p32V_m40C | EN->Y (combinational) | 0.1296 | 0.2582 | 0.3049 | 0.2158 | 0.2963 | 0.02002 | -0.002347 |
+| typ_1p20V_25C | A->Y (combinational) | 0.1296 | 0.3325 | 0.4095 | 0.3021 | 0.3902 | 0.01161 | -0.001199 |
+| typ_1p20V_25C | EN->Y (combinational) | 0.1296 | 0.3372 | 0.4057 | 0.3115 | 0.3899 | 0.01518 | -0.001353 |
+| slow_1p08V_125C | A->Y (combinational) | 0.1296 | 0.4479 | 0.5994 | 0.429 | 0.613 | 0.009127 | -0.0008474 |
+| slow_1p08V_125C | EN->Y (combinational) | 0.1296 | 0.4547 | 0.6019 | 0.4385 | 0.6126 | 0.01187 | -0.0007991 |
+| fast_1p32V_m40C | A->Y (combinational) | 0.1296 | 0.2555 | 0.3156 | 0.2126 | 0.2869 | 0.01608 | -0.001236 |
+| fast_1p32V_m40C | EN->Y (combinational) | 0.1296 | 0.2584 | 0.3046 | 0.2157 | 0.2952 | 0.02037 | -0.002356 |
 
 ### cell_rise A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.002 | 0.0468 | 0.078 | 0.1296 | 0.216 | 0.36 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.02208 | 0.08712 | 0.1311 | 0.2035 | 0.3217 | 0.5193 | 0.8495 |
-| 0.0966 | 0.04391 | 0.1182 | 0.1628 | 0.2349 | 0.3523 | 0.551 | 0.8822 |
-| 0.174 | 0.05559 | 0.1521 | 0.1944 | 0.2678 | 0.3869 | 0.5852 | 0.9148 |
-| 0.3294 | 0.07451 | 0.2067 | 0.2614 | 0.3324 | 0.4523 | 0.6516 | 0.9817 |
-| 0.6408 | 0.06937 | 0.2859 | 0.3662 | 0.4601 | 0.5869 | 0.7849 | 1.116 |
-| 1.263 | 0.1008 | 0.3777 | 0.4994 | 0.6482 | 0.8285 | 1.06 | 1.39 |
-| 2.5074 | 0.1025 | 0.5017 | 0.6714 | 0.887 | 1.162 | 1.503 | 1.925 |
+| 0.0186 | 0.0222 | 0.08726 | 0.1292 | 0.2033 | 0.3226 | 0.5195 | 0.8495 |
+| 0.0966 | 0.04325 | 0.1184 | 0.1631 | 0.2352 | 0.3522 | 0.5511 | 0.8823 |
+| 0.174 | 0.05621 | 0.1518 | 0.1945 | 0.2678 | 0.387 | 0.585 | 0.9149 |
+| 0.3294 | 0.06283 | 0.2069 | 0.2616 | 0.3325 | 0.4528 | 0.652 | 0.9817 |
+| 0.6408 | 0.07051 | 0.2793 | 0.3653 | 0.4603 | 0.587 | 0.7848 | 1.116 |
+| 1.263 | 0.1016 | 0.3781 | 0.4996 | 0.6484 | 0.8287 | 1.06 | 1.39 |
+| 2.5074 | 0.1037 | 0.5022 | 0.6717 | 0.8873 | 1.162 | 1.503 | 1.925 |
 
 ### cell_fall A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.002 | 0.0468 | 0.078 | 0.1296 | 0.216 | 0.36 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.02889 | 0.1229 | 0.1887 | 0.2923 | 0.4682 | 0.7598 | 1.246 |
-| 0.0966 | 0.05318 | 0.1512 | 0.2142 | 0.3231 | 0.4948 | 0.7858 | 1.273 |
-| 0.174 | 0.06796 | 0.1807 | 0.2444 | 0.3511 | 0.5252 | 0.8157 | 1.302 |
-| 0.3294 | 0.08302 | 0.2349 | 0.3078 | 0.4094 | 0.5856 | 0.8775 | 1.361 |
-| 0.6408 | 0.1092 | 0.3303 | 0.42 | 0.5372 | 0.712 | 1.003 | 1.49 |
-| 1.263 | 0.1357 | 0.4551 | 0.5829 | 0.7475 | 0.9627 | 1.259 | 1.743 |
-| 2.5074 | 0.2141 | 0.622 | 0.8025 | 1.038 | 1.345 | 1.738 | 2.252 |
+| 0.0186 | 0.02896 | 0.1231 | 0.1887 | 0.2925 | 0.4682 | 0.7599 | 1.246 |
+| 0.0966 | 0.05361 | 0.1512 | 0.2144 | 0.3233 | 0.4948 | 0.7858 | 1.273 |
+| 0.174 | 0.0673 | 0.1809 | 0.2445 | 0.3512 | 0.5253 | 0.8158 | 1.302 |
+| 0.3294 | 0.0854 | 0.2341 | 0.3079 | 0.4095 | 0.5857 | 0.8776 | 1.361 |
+| 0.6408 | 0.1133 | 0.328 | 0.4197 | 0.5373 | 0.7121 | 1.003 | 1.49 |
+| 1.263 | 0.137 | 0.4554 | 0.5816 | 0.7477 | 0.9628 | 1.259 | 1.743 |
+| 2.5074 | 0.2154 | 0.6224 | 0.804 | 1.038 | 1.345 | 1.739 | 2.252 |
 
 ### cell_rise EN->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.002 | 0.0468 | 0.078 | 0.1296 | 0.216 | 0.36 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0261 | 0.09 | 0.1355 | 0.2081 | 0.3258 | 0.5236 | 0.8538 |
-| 0.0966 | 0.05011 | 0.1229 | 0.1673 | 0.2402 | 0.357 | 0.5547 | 0.8865 |
-| 0.174 | 0.06287 | 0.1558 | 0.1992 | 0.2712 | 0.3933 | 0.5893 | 0.9196 |
-| 0.3294 | 0.08748 | 0.2134 | 0.2674 | 0.337 | 0.4575 | 0.6569 | 0.9857 |
-| 0.6408 | 0.1148 | 0.2899 | 0.3695 | 0.4667 | 0.5917 | 0.7901 | 1.12 |
-| 1.263 | 0.1263 | 0.3941 | 0.5105 | 0.6535 | 0.8378 | 1.064 | 1.395 |
-| 2.5074 | 0.1513 | 0.5261 | 0.6901 | 0.9015 | 1.173 | 1.511 | 1.931 |
+| 0.0186 | 0.02632 | 0.09023 | 0.1357 | 0.2085 | 0.326 | 0.5238 | 0.8541 |
+| 0.0966 | 0.0506 | 0.1232 | 0.1675 | 0.2404 | 0.3573 | 0.555 | 0.8868 |
+| 0.174 | 0.07023 | 0.1559 | 0.1994 | 0.2716 | 0.3917 | 0.5895 | 0.9188 |
+| 0.3294 | 0.08794 | 0.2137 | 0.2677 | 0.3372 | 0.4578 | 0.6571 | 0.9861 |
+| 0.6408 | 0.1166 | 0.289 | 0.3698 | 0.4671 | 0.592 | 0.7904 | 1.121 |
+| 1.263 | 0.1272 | 0.3948 | 0.511 | 0.655 | 0.8382 | 1.065 | 1.395 |
+| 2.5074 | 0.1538 | 0.5271 | 0.6909 | 0.9021 | 1.174 | 1.511 | 1.931 |
 
 ### cell_fall EN->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.002 | 0.0468 | 0.078 | 0.1296 | 0.216 | 0.36 | 0.6 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03495 | 0.1291 | 0.1937 | 0.2973 | 0.4732 | 0.7647 | 1.252 |
-| 0.0966 | 0.06271 | 0.1553 | 0.2196 | 0.3242 | 0.4991 | 0.7914 | 1.278 |
-| 0.174 | 0.08943 | 0.1817 | 0.2462 | 0.3509 | 0.5271 | 0.8202 | 1.306 |
-| 0.3294 | 0.1046 | 0.2283 | 0.3002 | 0.4052 | 0.581 | 0.8745 | 1.361 |
-| 0.6408 | 0.09545 | 0.3186 | 0.4028 | 0.5237 | 0.7001 | 0.9925 | 1.48 |
-| 1.263 | 0.1476 | 0.4385 | 0.5601 | 0.7139 | 0.9238 | 1.224 | 1.711 |
-| 2.5074 | 0.2233 | 0.6123 | 0.7752 | 0.9926 | 1.276 | 1.652 | 2.17 |
+| 0.0186 | 0.0354 | 0.1295 | 0.1941 | 0.2976 | 0.4736 | 0.7651 | 1.252 |
+| 0.0966 | 0.06306 | 0.1558 | 0.2201 | 0.3247 | 0.4994 | 0.7918 | 1.278 |
+| 0.174 | 0.09068 | 0.1823 | 0.2467 | 0.3512 | 0.5271 | 0.8206 | 1.307 |
+| 0.3294 | 0.1061 | 0.2291 | 0.3008 | 0.4057 | 0.5812 | 0.8748 | 1.361 |
+| 0.6408 | 0.09707 | 0.3196 | 0.4033 | 0.5241 | 0.7006 | 0.993 | 1.48 |
+| 1.263 | 0.149 | 0.4391 | 0.5605 | 0.7146 | 0.9242 | 1.224 | 1.712 |
+| 2.5074 | 0.2242 | 0.6129 | 0.7759 | 0.9932 | 1.277 | 1.652 | 2.171 |
 
 ## Leakage (pW)
 

@@ -62,14 +62,28 @@ Since `(A | B) & !(A & B)` is `A ^ B`, `Y` is the XNOR. The kit's
 
 ### Layout (8 sites, 3.84 × 3.78 um)
 
-Gate columns, left to right: **A B N1 B A**. With that order the PMOS row is
-one Euler path and needs no Activ break:
+Gate columns, left to right: **A B N1 B A**:
 
-    PMOS  VDD -A- N1 -B- VDD -N1- Y -B- P4 -A- VDD
-    NMOS  VSS -A- N2 -B- N1 | Y -N1- N3 -B- VSS -A- N3
+    PMOS  VDD -A- N1 -B- VDD | VDD -N1- Y -B- P4 -A- VDD
+    NMOS  VSS -A- N2 -B- N1  | Y   -N1- N3 -B- VSS -A- N3
+
+The ten transistors are the kit's device generators, four devices placed by
+`celab::util::place`: the NAND is one `sg13g2::sg13_lv_nmos` and one
+`sg13g2::sg13_lv_pmos` with `nf 2`, the OAI one of each with `nf 3`, all
+`conn_gates 0` (separate gates, shared diffusion), `viasrc/viadrn/viagate 0`,
+`topc 0 botc 0`, `doports 0`. The generator spaces the fingers of a device
+at one pitch (contact, gate, contact: 0.51 um) and contacts every column, so
+`N2` and `P4` carry contacts (not wired) and the PMOS row is two Activs, the
+NAND's and the OAI's, each ending in a `VDD` column (the painted layout had
+one PMOS Activ with one `VDD` contact in a wide gap there). Both rows are
+drawn with `diffcov` so that every contact spans two cuts,
+`T(cont_2cut_h)` = 0.50 um, centred on its Activ (NMOS y 0.71..1.21, PMOS
+y 2.37..2.87): the pad row and the `N1`/`Y` strap row of the band pass
+between them.
 
 The NMOS pull-down graph has four odd nodes (N1, VSS, N3, Y), so it cannot be
-one unbroken Activ strip: it is broken once, between the N1 and Y columns.
+one unbroken Activ strip: it is broken once, between the N1 and Y columns
+(0.23 um, `Act.b` 0.21).
 `N1` and `Y` are both local (each is a short Metal1 path from a PMOS column
 across the band to an NMOS column), which is why the N1 gate sits in the
 middle.
@@ -101,7 +115,14 @@ Wiring:
   enclosure, Metal1 space and GatPoly space (`T(...)`); the draw proc stops
   with an error if the NMOS break falls below `Act.b` or the row does not fit.
 - Pad Metal1 is made tall enough for `M1.d` (0.09 um²) rather than wide, so
-  the pads keep their 0.18 um space to the neighbouring columns.
+  the pads keep their 0.18 um space to the neighbouring columns. The `B` pad
+  sits between gate `A` and the `N1` column, which the generator's pitch
+  puts 0.02 um closer than the painted layout did: its Metal1 runs from a
+  space past the `A` pad to a space before the `N1` column (x 0.75..1.03),
+  which still holds the Via1 and `M1.d`.
+- Pins (merged Metal1 under the label, build/gds/celab_shield_1.gds): `A`
+  x 0.31..0.57 and `B` x 0.75..1.03, both y 1.405..1.755, each carrying its
+  Via1; `Y` x 2.20..2.46, y 1.935..2.865 on the PMOS `Y` column.
 
 ### Template reminder
 
@@ -125,18 +146,20 @@ Wiring:
    Verilog model `celab_shield_1.v`.
 7. Area: **target ≤ 8 sites** (3.84 × 3.78 um, as `sg13g2_xnor2_1`).
 
-### Measured status (this layout, 8 sites)
+### Measured status (this layout, 8 sites; generator-built)
 
 | check | command | result |
 |---|---|---|
-| sites | `bin/celab check` | 8 (14.52 um²) |
-| kit DRC | `bin/celab drc` | `DRC celab_shield_1 0` |
-| LVS | `bin/celab lvs` | `klayout=match netgen=match` |
-| template | `bin/celab check` | `CHECK celab_shield_1 8 pass` |
-| abutment | `checks/abut.py celab_shield_1` | `ABUT celab_shield_1 0` |
-| Magic DRC, `drc(full)` | `drc check`; `drc listall why` | no errors |
-| function | `bin/celab sim` | pass: 4 vectors, 8 single-input transitions, typ and slow |
-| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.536 / 0.428 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.783 / 0.637 (kit 0.778 / 0.634); leakage typ 157.7 pW (kit 144.6) |
+| sites | `bin/celab check celab_shield_1` | 8 (14.52 um²) |
+| kit DRC | `bin/celab drc celab_shield_1` | `DRC celab_shield_1 0` |
+| LVS | `bin/celab lvs celab_shield_1` | `klayout=match netgen=match` |
+| template | `bin/celab check celab_shield_1` | `CHECK celab_shield_1 8 pass` |
+| function | `bin/celab sim celab_shield_1` | pass: 4 vectors, 8 single-input transitions, typ and slow |
+| Magic DRC, `drc(full)` | `drc check`; `drc listall why` on build/gds/celab_shield_1.gds | no errors |
+| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_shield_1 cells/celab_shield_1/celab_shield_1.tcl`, and a copy graded from /tmp/x/celab_shield_1/copy.tcl | `pass sites=8 ref=8` both |
+| broken cases | `bin/celab grade-all celab_shield_1 tests/cases/celab_shield_1` | every case fails (or passes) as its `.expect` says |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | B->Y rise 0.5351 ns (painted layout: B->Y rise 0.5341 ns) |
+| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.537 / 0.429 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.785 / 0.639 (kit 0.778 / 0.634); leakage typ 157.7 pW (kit 144.6) |
 
 Files: `celab_shield_1.tcl` (generator), `celab_shield_1.cdl` (reference
 schematic), `celab_shield_1.v` (Verilog model, kit style),
@@ -149,13 +172,41 @@ the kit's NAND stage uses 0.84 um PMOS and 0.64 um NMOS.
 Picture: `build/png/celab_shield_1.png` (build output, not committed), made with
 `python3 checks/png.py build/gds/celab_shield_1.gds celab_shield_1 build/png/celab_shield_1.png 1200`.
 
-### Devices painted, not placed with the kit's generators (yet)
+### Metal2 kept: no Metal1-only wiring found within 8 sites
 
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: internal series nodes (P4 on the PMOS, N2 and N3 on the NMOS) are uncontacted shared diffusion in the painted layout; the generator contacts every finger boundary, and its Activ is unbroken where the painted NMOS breaks once. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
+Issue 11 asks for the cell's wiring on Metal1 (the horizontal Metal2 straps
+block the router's vertical Metal2). With the generator's devices that was
+not found within 8 sites, and no Metal1-only version was built, so its site
+count is **not measured**. What stands in the way, on this template:
+
+- Each input drives one NAND gate and one OAI gate. In the gate orders
+  worked through (`A B N1 B A`, `B A A B N1`, `A B B A N1`, `N1 B A A B`,
+  `A B N1 A B`) at least one pair's two gates enclose the `N1` or `Y`
+  connection (a Metal1 path from a PMOS column across the band to an NMOS
+  column), or `N1` has to run from the NAND to a far N1 gate across a pair:
+  a Metal1 join across the band then crosses it. (Paper analysis, not an
+  exhaustive search.)
+- Above the PMOS contacts every `VDD` column runs up to the rail, below the
+  NMOS contacts every `VSS` column runs down: the five PMOS of the cell have
+  four `VDD` terminals, so a `VDD` column always lies inside a pair's span;
+  the `VSS` column between the OAI's `B` and `A` gates lies inside the outer
+  pair's span.
+- The one free passage: the inner pair (`B`, gates 2 and 4 of `A B N1 B A`)
+  has no `VSS` column in its span, so it could be joined under the NMOS row
+  (GatPoly contacts below an NMOS Activ raised to y 0.70, Metal1 at
+  0.40..0.56 a space above the VSS rail). The outer pair (`A`) would then
+  need a GatPoly bar under the NMOS passing the other gates' end caps:
+  ptap top 0.15 + Gat.d 0.07 + Gat.a 0.13 + Gat.b 0.18 + Gat.c 0.18 puts the
+  NMOS Activ bottom at 0.71, and NW.d (0.31 from the NWell edge at 1.75)
+  caps the top of a 0.74 um NMOS at 1.44, its bottom at 0.70. Above the
+  PMOS the NWell enclosure (0.31, PMOS bottom at 2.06) leaves a 1.12 um
+  PMOS no room for a bar under the N-tap.
+- The kit's `sg13g2_xnor2_1` (8 sites, Metal1 only) uses a 0.64 um NMOS and
+  0.84 um PMOS in its NAND stage and routes GatPoly under the raised NMOS;
+  this lab's template widths (0.74 / 1.12) do not leave that room.
+
+So `A`, `B` and `N3` still cross over in Metal2 as in the painted layout
+(three horizontal Metal2 shapes, six Via1).
 
 ## Size
 
@@ -165,8 +216,8 @@ measured by `bin/celab check`.
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
 |---|---|---|---|---|
-| A | input | 0.008164 | 0.007798 | 0.008582 |
-| B | input | 0.007389 | 0.007087 | 0.007711 |
+| A | input | 0.008205 | 0.007838 | 0.008622 |
+| B | input | 0.007459 | 0.007156 | 0.007781 |
 | Y | output | - | - | - |
 | VDD | inout | - | - | - |
 | VSS | inout | - | - | - |
@@ -179,60 +230,60 @@ measured by `bin/celab check`.
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y (combinational) | 0.0648 | 0.5317 | 0.431 | 0.5713 | 0.4064 | 0.0105 | 0.01654 |
-| typ_1p20V_25C | B->Y (combinational) | 0.0648 | 0.5341 | 0.426 | 0.574 | 0.3958 | 0.009584 | 0.01411 |
-| slow_1p08V_125C | A->Y (combinational) | 0.0648 | 0.7834 | 0.6472 | 0.8693 | 0.627 | 0.008451 | 0.01166 |
-| slow_1p08V_125C | B->Y (combinational) | 0.0648 | 0.7776 | 0.6577 | 0.8735 | 0.6353 | 0.007702 | 0.01018 |
-| fast_1p32V_m40C | A->Y (combinational) | 0.0648 | 0.361 | 0.315 | 0.383 | 0.3064 | 0.0141 | 0.0199 |
-| fast_1p32V_m40C | B->Y (combinational) | 0.0648 | 0.3749 | 0.3106 | 0.3873 | 0.2893 | 0.0121 | 0.01941 |
+| typ_1p20V_25C | A->Y (combinational) | 0.0648 | 0.5321 | 0.4315 | 0.5737 | 0.4065 | 0.01058 | 0.01671 |
+| typ_1p20V_25C | B->Y (combinational) | 0.0648 | 0.5351 | 0.4264 | 0.5747 | 0.3962 | 0.009664 | 0.01421 |
+| slow_1p08V_125C | A->Y (combinational) | 0.0648 | 0.7845 | 0.6448 | 0.8692 | 0.6276 | 0.008543 | 0.01281 |
+| slow_1p08V_125C | B->Y (combinational) | 0.0648 | 0.7787 | 0.6571 | 0.8755 | 0.6363 | 0.00777 | 0.01037 |
+| fast_1p32V_m40C | A->Y (combinational) | 0.0648 | 0.3627 | 0.327 | 0.3904 | 0.302 | 0.01455 | 0.02214 |
+| fast_1p32V_m40C | B->Y (combinational) | 0.0648 | 0.3741 | 0.3112 | 0.3889 | 0.2897 | 0.01257 | 0.0196 |
 
 ### cell_rise A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07752 | 0.1948 | 0.2876 | 0.4327 | 0.679 | 1.091 | 1.779 |
-| 0.0966 | 0.1067 | 0.2185 | 0.3087 | 0.4594 | 0.7044 | 1.117 | 1.805 |
-| 0.174 | 0.117 | 0.243 | 0.3355 | 0.4819 | 0.7309 | 1.143 | 1.83 |
-| 0.3294 | 0.1366 | 0.2917 | 0.3825 | 0.5317 | 0.7791 | 1.192 | 1.879 |
-| 0.6408 | 0.1607 | 0.3695 | 0.4766 | 0.6289 | 0.8752 | 1.289 | 1.976 |
-| 1.263 | 0.2386 | 0.4888 | 0.6205 | 0.8081 | 1.074 | 1.488 | 2.176 |
-| 2.5074 | 0.3329 | 0.6434 | 0.8253 | 1.069 | 1.406 | 1.876 | 2.572 |
+| 0.0186 | 0.07852 | 0.1956 | 0.2853 | 0.433 | 0.6796 | 1.092 | 1.779 |
+| 0.0966 | 0.108 | 0.2212 | 0.3091 | 0.4589 | 0.7052 | 1.118 | 1.806 |
+| 0.174 | 0.1199 | 0.2438 | 0.3353 | 0.4854 | 0.7325 | 1.144 | 1.831 |
+| 0.3294 | 0.1539 | 0.2915 | 0.383 | 0.5321 | 0.7794 | 1.192 | 1.879 |
+| 0.6408 | 0.1788 | 0.3703 | 0.4762 | 0.6284 | 0.8784 | 1.289 | 1.978 |
+| 1.263 | 0.2353 | 0.49 | 0.6217 | 0.8099 | 1.075 | 1.489 | 2.177 |
+| 2.5074 | 0.3359 | 0.6448 | 0.8265 | 1.07 | 1.407 | 1.877 | 2.573 |
 
 ### cell_fall A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07145 | 0.1658 | 0.2302 | 0.3374 | 0.5128 | 0.803 | 1.291 |
-| 0.0966 | 0.09701 | 0.1919 | 0.2559 | 0.3623 | 0.539 | 0.8306 | 1.317 |
-| 0.174 | 0.1094 | 0.2162 | 0.2882 | 0.3844 | 0.5598 | 0.8527 | 1.331 |
-| 0.3294 | 0.1344 | 0.2633 | 0.3259 | 0.431 | 0.6066 | 0.8986 | 1.386 |
-| 0.6408 | 0.2226 | 0.3453 | 0.4202 | 0.5394 | 0.7162 | 1.008 | 1.496 |
-| 1.263 | 0.2012 | 0.4696 | 0.5769 | 0.732 | 0.9399 | 1.24 | 1.728 |
-| 2.5074 | 0.3182 | 0.6428 | 0.805 | 1.018 | 1.295 | 1.668 | 2.186 |
+| 0.0186 | 0.07244 | 0.1666 | 0.231 | 0.3384 | 0.5135 | 0.8039 | 1.291 |
+| 0.0966 | 0.0978 | 0.1928 | 0.2565 | 0.363 | 0.5395 | 0.8309 | 1.317 |
+| 0.174 | 0.1194 | 0.2169 | 0.2799 | 0.3851 | 0.5609 | 0.8534 | 1.34 |
+| 0.3294 | 0.1297 | 0.264 | 0.3265 | 0.4315 | 0.6076 | 0.9 | 1.387 |
+| 0.6408 | 0.226 | 0.3466 | 0.4211 | 0.5402 | 0.7171 | 1.009 | 1.497 |
+| 1.263 | 0.2058 | 0.4709 | 0.578 | 0.7329 | 0.9407 | 1.241 | 1.728 |
+| 2.5074 | 0.3189 | 0.6443 | 0.8065 | 1.019 | 1.296 | 1.669 | 2.187 |
 
 ### cell_rise B->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07393 | 0.1875 | 0.2745 | 0.4254 | 0.6712 | 1.083 | 1.771 |
-| 0.0966 | 0.09902 | 0.2093 | 0.3046 | 0.4525 | 0.6977 | 1.111 | 1.799 |
-| 0.174 | 0.1191 | 0.2379 | 0.3313 | 0.4809 | 0.7269 | 1.139 | 1.827 |
-| 0.3294 | 0.1387 | 0.2957 | 0.3865 | 0.5341 | 0.783 | 1.195 | 1.884 |
-| 0.6408 | 0.1801 | 0.397 | 0.5016 | 0.6504 | 0.8981 | 1.309 | 1.996 |
-| 1.263 | 0.2308 | 0.5233 | 0.6749 | 0.8725 | 1.134 | 1.545 | 2.23 |
-| 2.5074 | 0.3432 | 0.6945 | 0.8993 | 1.175 | 1.538 | 2.015 | 2.7 |
+| 0.0186 | 0.07441 | 0.1881 | 0.2751 | 0.426 | 0.6718 | 1.084 | 1.772 |
+| 0.0966 | 0.09989 | 0.2127 | 0.3067 | 0.4524 | 0.6998 | 1.113 | 1.8 |
+| 0.174 | 0.1198 | 0.2397 | 0.3323 | 0.4803 | 0.7277 | 1.14 | 1.827 |
+| 0.3294 | 0.1426 | 0.297 | 0.3871 | 0.5351 | 0.7833 | 1.197 | 1.884 |
+| 0.6408 | 0.1815 | 0.398 | 0.5016 | 0.6514 | 0.8988 | 1.311 | 1.998 |
+| 1.263 | 0.2353 | 0.5243 | 0.6749 | 0.8722 | 1.135 | 1.545 | 2.231 |
+| 2.5074 | 0.3438 | 0.6962 | 0.9008 | 1.176 | 1.539 | 2.016 | 2.701 |
 
 ### cell_fall B->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07064 | 0.1586 | 0.2217 | 0.3249 | 0.4999 | 0.7913 | 1.277 |
-| 0.0966 | 0.09576 | 0.1854 | 0.2487 | 0.3521 | 0.5279 | 0.8179 | 1.305 |
-| 0.174 | 0.1089 | 0.21 | 0.2724 | 0.3772 | 0.5511 | 0.8423 | 1.328 |
-| 0.3294 | 0.116 | 0.2617 | 0.3223 | 0.426 | 0.6008 | 0.8906 | 1.376 |
-| 0.6408 | 0.1648 | 0.3216 | 0.4136 | 0.5296 | 0.7074 | 1 | 1.488 |
-| 1.263 | 0.174 | 0.4494 | 0.5639 | 0.7189 | 0.9299 | 1.231 | 1.719 |
-| 2.5074 | 0.3012 | 0.6119 | 0.7828 | 0.999 | 1.281 | 1.657 | 2.177 |
+| 0.0186 | 0.07098 | 0.159 | 0.2223 | 0.3245 | 0.5 | 0.7925 | 1.279 |
+| 0.0966 | 0.09614 | 0.1858 | 0.2492 | 0.3523 | 0.5282 | 0.8184 | 1.306 |
+| 0.174 | 0.1091 | 0.2103 | 0.2737 | 0.3775 | 0.5514 | 0.8427 | 1.328 |
+| 0.3294 | 0.1167 | 0.2621 | 0.3227 | 0.4264 | 0.6012 | 0.891 | 1.376 |
+| 0.6408 | 0.1684 | 0.3231 | 0.4145 | 0.5305 | 0.7083 | 1.001 | 1.489 |
+| 1.263 | 0.1756 | 0.4505 | 0.5652 | 0.7198 | 0.9307 | 1.232 | 1.72 |
+| 2.5074 | 0.3023 | 0.6131 | 0.784 | 1 | 1.282 | 1.658 | 2.178 |
 
 ## Leakage (pW)
 

@@ -67,10 +67,37 @@ left output `Q`, right output `Q_N`:
     NMOS  Q | RESET_B | n1 | Q_N(fb) | VSS | Q(fb) | n2 | RESET_B | Q_N
     PMOS  VDD | RESET_B | Q | Q_N(fb) | VDD | Q(fb) | Q_N | RESET_B | VDD
 
-The two `RESET_B` pads are joined by a Metal2 strap (Via1 at the top of each
-pad, Metal2 0.20 um high across the cell) because the two output straps cut
-the band on Metal1. The pin `RESET_B` is the lower part of the left pad
-(Metal1, below the Via1).
+The devices are the kit's device generators, as in `celab_arbiter_1` (one
+`sg13_lv_nmos` and one `sg13_lv_pmos`, `nf 4`, `conn_gates 0`, NMOS one
+centred cut per column with the output links on Metal1 above the contacted
+stack nodes n1/n2; see `cells/celab_arbiter_1/reference.md`). The stack
+order is unchanged (input `RESET_B` next to the output), so is the CDL.
+
+The two `RESET_B` pads are joined by a Metal2 strap (one Via1 at the top of
+each pad, Metal2 0.20 um high across the cell, y 1.725..1.925 in the GDS): the pin
+`RESET_B` is the whole left pad, 0.26 x 0.41 um of Metal1 (y 1.56..1.97), its
+Via1 inside it.
+
+**Why the strap is still Metal2 (issue 11 asks for Metal1).** Each output's
+Metal1 runs from its end NMOS column (the link) up the strap into its PMOS
+column, and the left output path, the PMOS VDD column above the left pad and
+the cell edge enclose the left `RESET_B` pad (the right one likewise); under
+the NMOS the middle VSS column runs down to the rail. A Metal1 path from one
+input pad to the other has to cross an output or a supply net whatever the
+width, and GatPoly cannot cross the feedback gates in the band. What remains
+is GatPoly under a device row, as `celab_mtrng_1` does for its clocks:
+`tests/cases/forms/celab_srpuf_1/metal1_variant.tcl` is this drawing with the
+Metal2 strap replaced by a GatPoly runner under the NMOS row (y 0.22..0.35,
+Gat.d above the ptap) joining the two input gates, the NMOS raised to 0.71 um
+so that the feedback gates' end caps keep Gat.b from the runner. Measured
+(`tclsh bin/celab grade celab_srpuf_1
+tests/cases/forms/celab_srpuf_1/metal1_variant.tcl`, and built in place of
+the reference: `bin/celab lvs` klayout=match netgen=match, `bin/celab sim`
+pass at typ and slow): 6 sites, and the kit DRC fails only **NW.d**, 3
+errors: the raised NMOS Activ top (1.45 um) is 0.30 um from the NWell
+(1.75 um), 0.01 um short of 0.31. More sites do not help (the shortfall is in
+height), so with the template's NWell edge no width of this floor plan wires
+`RESET_B` without Metal2; the reference keeps the strap.
 
 #### Symmetry argument
 
@@ -79,10 +106,17 @@ the band on Metal1. The pin `RESET_B` is the lower part of the left pad
   drain/source areas (extracted `ad`/`as` equal), same gate pads.
 - The only drawn asymmetry is the cross-coupling: `Q` to the right feedback
   gate on a high track, `Q_N` to the left one on a low track. Extracted
-  (`ext2spice cthresh 0`, sum of all capacitors on the net): `Q` 1.15589 fF,
-  `Q_N` 1.15592 fF.
-- How much that residual bias is worth, measured with ngspice on the
-  extracted netlist (typ, 1 fF loads): the nominal pair falls to `Q=1`;
+  (`ext2spice cthresh 0`, sum of all capacitors on the net): `Q` 1.252 fF,
+  `Q_N` 1.250 fF (the painted layout of main: 1.15589 / 1.15592 fF; before
+  the VSS column's Metal1 was raised to mirror the VDD column's over the
+  other cross track, as in `celab_arbiter_1`: 1.248 / 1.225 fF).
+  `tclsh bin/celab bits celab_srpuf_1`: the unskewed pair falls to `Q=1` at
+  typ after 3.02 ns (painted: 3.13 ns) and is still unresolved at mos_ss (so
+  was the painted one), and a one-finger skew of either half decides the bit
+  both ways at both corners (`reports/bits_celab_srpuf_1.md`).
+- How much that residual bias was worth in the painted layout of main,
+  measured with ngspice on the extracted netlist (typ, 1 fF loads; not
+  measured again on the generator layout): the nominal pair falls to `Q=1`;
   widening the one feedback NMOS that pulls `Q` down (`MN1`) from 0.74 to
   0.76 um (+2.7 %) already flips it to `Q=0`, and a one-finger skew (1.48 um)
   does so by a wide margin. So the drawn imbalance is smaller than a 2.7 %
@@ -115,24 +149,16 @@ adds one finger to one feedback device; a PUF cell must stay mirror-exact.
 | `bin/celab drc` | `DRC celab_srpuf_1 0` |
 | `bin/celab lvs` | `klayout=match netgen=match` |
 | `bin/celab check` | `CHECK celab_srpuf_1 6 pass` |
-| `checks/abut.py` | `ABUT celab_srpuf_1 0` |
 | Magic `drc(full)` | no errors |
 | `bin/celab sim` | pass (reset steps), typ and slow |
-| `bin/celab grade celab_srpuf_1 <staff .tcl>` | `GRADE celab_srpuf_1 pass sites=6 ref=6` |
+| `bin/celab grade celab_srpuf_1 <staff .tcl>` | `GRADE celab_srpuf_1 pass sites=6 ref=6` (abutment array clean) |
+| worst delay, typ, index [3][3] | RESET_B->Q cell_rise 0.344 ns (painted: 0.344 ns) |
 
-Known limit: the Metal2 strap crosses the whole cell at y 1.655..1.855 um and
+Known limit: the Metal2 strap crosses the whole cell at y 1.725..1.925 um (x 0.225..2.655) and
 blocks Metal2 over it for the router.
 
-Files: `celab_srpuf_1.tcl` (sources `../celab_arbiter_1/celab_arbiter_1.tcl`),
+Files: `celab_srpuf_1.tcl` (its own copy of `::celab::nandpair::draw`),
 `celab_srpuf_1.cdl`, `celab_srpuf_1.v`, `bench/celab_srpuf_1.seq`.
-
-### Devices painted, not placed with the kit's generators (yet)
-
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks. Why: the same NAND pair as celab_arbiter_1 (see its notes): the generator's contact on the shared stack nodes n1/n2 sits under the output link. The site count of a
-generator-built version was not measured (UNMET.md); the painted one is
-measured by `bin/celab check`.
 
 ## Size
 
@@ -142,7 +168,7 @@ measured by `bin/celab check`.
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
 |---|---|---|---|---|
-| RESET_B | input | 0.007244 | 0.006948 | 0.007561 |
+| RESET_B | input | 0.007328 | 0.007032 | 0.007645 |
 | Q | output | - | - | - |
 | Q_N | output | - | - | - |
 | VDD | inout | - | - | - |
@@ -173,36 +199,36 @@ latch (IQ,IQN) {
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | RESET_B->Q (preset) | 0.0648 | 0.3442 | - | 0.305 | - | 0.01101 | - |
-| typ_1p20V_25C | RESET_B->Q_N (preset) | 0.0648 | 0.3442 | - | 0.3048 | - | 0.01112 | - |
-| slow_1p08V_125C | RESET_B->Q (preset) | 0.0648 | 0.4652 | - | 0.4503 | - | 0.008195 | - |
-| slow_1p08V_125C | RESET_B->Q_N (preset) | 0.0648 | 0.4654 | - | 0.4485 | - | 0.008251 | - |
-| fast_1p32V_m40C | RESET_B->Q (preset) | 0.0648 | 0.2642 | - | 0.2236 | - | 0.0123 | - |
-| fast_1p32V_m40C | RESET_B->Q_N (preset) | 0.0648 | 0.2643 | - | 0.2229 | - | 0.01239 | - |
+| typ_1p20V_25C | RESET_B->Q (preset) | 0.0648 | 0.3443 | - | 0.304 | - | 0.01137 | - |
+| typ_1p20V_25C | RESET_B->Q_N (preset) | 0.0648 | 0.3443 | - | 0.3038 | - | 0.01147 | - |
+| slow_1p08V_125C | RESET_B->Q (preset) | 0.0648 | 0.4659 | - | 0.4469 | - | 0.00839 | - |
+| slow_1p08V_125C | RESET_B->Q_N (preset) | 0.0648 | 0.4659 | - | 0.4457 | - | 0.008453 | - |
+| fast_1p32V_m40C | RESET_B->Q (preset) | 0.0648 | 0.2644 | - | 0.2222 | - | 0.01449 | - |
+| fast_1p32V_m40C | RESET_B->Q_N (preset) | 0.0648 | 0.2641 | - | 0.2261 | - | 0.0154 | - |
 
 ### cell_rise RESET_B->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03284 | 0.09737 | 0.143 | 0.2174 | 0.3327 | 0.5307 | 0.8617 |
-| 0.0966 | 0.06296 | 0.1289 | 0.1733 | 0.2446 | 0.3654 | 0.5635 | 0.8941 |
-| 0.174 | 0.08578 | 0.1626 | 0.2051 | 0.2772 | 0.3965 | 0.5967 | 0.9268 |
-| 0.3294 | 0.1172 | 0.222 | 0.2728 | 0.3442 | 0.4642 | 0.6632 | 0.9937 |
-| 0.6408 | 0.1401 | 0.3091 | 0.3768 | 0.4762 | 0.5975 | 0.7966 | 1.127 |
-| 1.263 | 0.1819 | 0.4147 | 0.5247 | 0.6692 | 0.8471 | 1.072 | 1.403 |
-| 2.5074 | 0.2115 | 0.5517 | 0.7097 | 0.9175 | 1.187 | 1.521 | 1.939 |
+| 0.0186 | 0.0333 | 0.0973 | 0.1432 | 0.2176 | 0.3323 | 0.5306 | 0.862 |
+| 0.0966 | 0.06314 | 0.1292 | 0.1735 | 0.2445 | 0.3659 | 0.5639 | 0.8943 |
+| 0.174 | 0.08613 | 0.1623 | 0.2059 | 0.2788 | 0.3998 | 0.5966 | 0.9268 |
+| 0.3294 | 0.1175 | 0.2224 | 0.2728 | 0.3443 | 0.4645 | 0.6635 | 0.9939 |
+| 0.6408 | 0.1395 | 0.3095 | 0.3774 | 0.4766 | 0.5977 | 0.7968 | 1.127 |
+| 1.263 | 0.1809 | 0.4148 | 0.5257 | 0.6698 | 0.847 | 1.072 | 1.403 |
+| 2.5074 | 0.2147 | 0.5525 | 0.7106 | 0.9182 | 1.187 | 1.522 | 1.939 |
 
 ### cell_rise RESET_B->Q_N, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.03329 | 0.0974 | 0.1429 | 0.2174 | 0.3327 | 0.5307 | 0.8617 |
-| 0.0966 | 0.06295 | 0.129 | 0.1733 | 0.2446 | 0.3655 | 0.5636 | 0.8941 |
-| 0.174 | 0.08583 | 0.1626 | 0.205 | 0.2769 | 0.3964 | 0.5953 | 0.927 |
-| 0.3294 | 0.1169 | 0.222 | 0.2727 | 0.3442 | 0.4642 | 0.6632 | 0.9937 |
-| 0.6408 | 0.14 | 0.3091 | 0.3769 | 0.4762 | 0.5975 | 0.7966 | 1.127 |
-| 1.263 | 0.1818 | 0.4145 | 0.5248 | 0.6693 | 0.847 | 1.072 | 1.403 |
-| 2.5074 | 0.2115 | 0.5516 | 0.7097 | 0.9175 | 1.186 | 1.521 | 1.939 |
+| 0.0186 | 0.0335 | 0.09734 | 0.1432 | 0.2175 | 0.3324 | 0.5306 | 0.8619 |
+| 0.0966 | 0.06313 | 0.1292 | 0.1736 | 0.2445 | 0.3659 | 0.5639 | 0.8944 |
+| 0.174 | 0.08617 | 0.1623 | 0.2059 | 0.2788 | 0.3997 | 0.5965 | 0.9267 |
+| 0.3294 | 0.1172 | 0.2224 | 0.2727 | 0.3443 | 0.4644 | 0.6635 | 0.9939 |
+| 0.6408 | 0.1395 | 0.3095 | 0.3775 | 0.4767 | 0.5977 | 0.7968 | 1.127 |
+| 1.263 | 0.1809 | 0.4146 | 0.5258 | 0.6699 | 0.8468 | 1.072 | 1.403 |
+| 2.5074 | 0.2146 | 0.5524 | 0.7106 | 0.9182 | 1.187 | 1.522 | 1.939 |
 
 ## Leakage (pW)
 
