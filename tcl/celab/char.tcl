@@ -391,7 +391,8 @@ proc ::celab::char::kit_desc {kit} {
             dict set func $p $fn
         }
     }
-    if {![llength $outs]} { return $d }
+    # no output (decap, fill, antenna diode): a physical cell, its inputs kept
+    if {![llength $outs]} { dict set d inputs $ins; return $d }
     if {[regexp {\y(ff|latch) \(} $b]} { dict set d kind seq; dict set d inputs $ins; dict set d outputs $outs; return $d }
     set truth [dict create]
     foreach v [vecs [llength $ins]] {

@@ -18,6 +18,10 @@ says `fail`, `pass` or `pass-smaller`.
 | 9 | `celab_alarm_1` | sticky alarm latch, SET_B / RESET_B |
 | 9b | `celab_glitch_1` | canary capture flop that fails first under a supply dip |
 | 10 | `celab_decap_1` | decoupling capacitor |
+| drives | `celab_rostage_4`, `celab_shield_2`, `celab_alarm_2` | ring stage x4, shield compare x2, alarm latch with a stronger Q / Q_N |
+| fill | `celab_decap_4`, `celab_decap_8` | decaps in the kit's widths (4 and 7 sites) |
+| antenna | `celab_antenna_1` | antenna diode on pin A (the kit's `dantenna` generator) |
+| 3.3 V | `celab_alarm_hv_1` | the alarm latch in thick oxide (`sg13_hv_nmos/_pmos`), on its own 4.62 um row (`celab_hv_site`) |
 
 Every lab cell has its handout, an assignment, in `cells/<cell>/README.md`, the staff notes
 on how its reference is drawn in `cells/<cell>/reference.md`, and a generated datasheet in
@@ -33,8 +37,8 @@ make test     # every check in tests/*.test; the last line is "N passed, N faile
 ```
 
 Both need only what this machine kind ships: Magic 8.3, netgen, KLayout 0.30 with
-`$PYTHON_EXE` (the kit's `run_drc.py` / `run_lvs.py`), ngspice 45, Icarus, Yosys, OpenSTA,
-OpenROAD, and the kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk` in CI).
+`$PYTHON_EXE` (the kit's `run_drc.py` / `run_lvs.py`), ngspice 45, xschem, Icarus, Yosys, OpenSTA,
+OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), and the kit in `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk` in CI).
 Nothing is installed by the project.
 
 Everything generated goes to `build/` (ignored by git): `build/gds/<cell>.gds` (top cell
@@ -44,7 +48,7 @@ check), `build/table.md` (the table `make` prints).
 
 `make` prints one row per cell (sites, DRC, LVS in both engines, template check,
 post-extraction simulation, grade of the staff reference) and a last line
-`11 of 11 staff references grade pass`; it exits non-zero when a reference does not grade
+`18 of 18 staff references grade pass`; it exits non-zero when a reference does not grade
 `pass` and names it. The DRC of every cell is one batched kit run; then it checks `JOBS`
 cells at once (default: `nproc`), each cell's steps in order. `make test` prints each test
 file's tcltest summary, `== <file>: N passed, N failed, T s`, the total time, the list of
@@ -73,6 +77,11 @@ tclsh bin/celab class-timing [-n 40] # grade-all of a class against separate gra
 make release VERSION=x.y.z           # git tag, refused while UNMET.md has a row
 tclsh bin/celab lef                  # views/celab13.lef from the built cells
 tclsh bin/celab lib                  # views/celab13_<corner>.lib from ngspice on the extracted cells
+tclsh bin/celab views-regen          # the Liberty regenerated once into build/views_regen (what the tests compare)
+tclsh bin/celab libviews             # views/celab13.cdl and views/celab13.v from every cell's .cdl / .v
+tclsh bin/celab schematic [-force]   # cells/<cell>/<cell>.sch/.sym (xschem, kit sg13g2_pr symbols) from the CDL
+tclsh bin/celab xschem-lvs [cell]    # xschem's netlist of the schematic against the CDL (netgen, kit setup)
+make views                           # lef, lib, libviews, schematic
 make block                           # the 8x8 challenge-response block through OpenROAD-flow-scripts
 tclsh bin/celab damage               # the damage table (build/damage.md)
 tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell>.md)
@@ -113,6 +122,14 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   `tests/cases/` holds the broken and valid answers it must grade.
 - **views**: LEF and Liberty regenerated from source must equal `views/`; OpenSTA and
   OpenROAD read them; one arc per cell re-simulated off the table grid within 10 %.
+  `views/celab13.cdl` and `views/celab13.v` are assembled from the cells and compared the
+  same way (Icarus compiles the Verilog with the kit's, netgen reads the CDL:
+  `tests/libviews.test`). Every cell's xschem schematic, netlisted by xschem with the kit's
+  rc, matches its CDL in netgen (`tests/xschem.test`). `flow/orfs.mk` adds the library to
+  OpenROAD-flow-scripts' ihp-sg13g2 platform (LEF, Liberty per corner, GDS, DONT_USE for the
+  security cells, tap and fill); `tests/orfs.test` routes a small design of its own with it
+  to 0 kit DRC errors. The 3.3 V cell has its own Liberty corners (`typ_3p30V_25C`,
+  `slow_3p00V_125C`) and LEF site.
 - **XOR** (`checks/xor_kit.py`, `checks/kitcopy.py`): no lab cell is a copy of a kit cell
   (every reference has a layer at 0.167 or more of XOR; the threshold is 0.05); a kit cell
   renamed, mirrored, rotated, with a box added, a shape moved by 5 nm or a via added is
@@ -124,15 +141,32 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 - Transistors are the kit's device generators: a reference places them with
   `magic::gencell sg13g2::sg13_lv_nmos` / `sg13_lv_pmos` (`viasrc/viadrn/viagate 0`:
   the default Via1/Metal2 pads fail the Metal2 rules; multi-finger devices with
-  `conn_gates 0` for series stacks, which do share diffusion) and
+  `conn_gates 0` for series stacks, which do share diffusion; `diffcov` below 100 to
+  shorten a contact column so a strap or a Via1-tall pin passes it) and
   `celab::util::place` puts them on the template; `celab::util::finish` flattens
   them into the cell, so the GDS and every check see one flat cell. The generator
   contacts every shared diffusion, so a stack's middle node carries a contact and
-  Metal1 the wiring must keep clear of. Done so far for `celab_decap_1` (`celab_tap_1`
-  has no devices); the other references still paint their devices and say why in
-  `cells/<cell>/reference.md` (a generator-built `celab_rostage_1` left pin A too thin
-  for a via and the block router stopped on it). Extraction gives the
-  kit's `sg13_lv_nmos`/`sg13_lv_pmos` either way.
+  Metal1 the wiring must keep clear of. Every reference with devices is built that way
+  except `celab_glitch_1`, which still paints its devices (a devices-only generator
+  variant needs 15 sites, measured; a wired one was not drawn: its `reference.md`).
+  The 3.3 V cell uses `sg13_hv_nmos` / `sg13_hv_pmos`, the antenna cell `dantenna`.
+  Horizontal Metal2 is left in `celab_shield_1`, `celab_arbstage_1` (no Metal1-only
+  wiring found within 8 and 19 sites), `celab_srpuf_1` (a Metal1-only variant fails
+  NW.d by 0.01 um, measured) and `celab_glitch_1` (`UNMET.md`).
+- ngspice is built with OpenMP and sets two threads itself; libgomp's threads spin at
+  their barriers, and with more runs than cores a spinning thread waits out whole time
+  slices (measured: four glitch setup decks on 2 cores ran 6 CPU-minutes each against
+  4.5 s alone). `tcl/celab/main.tcl` sets `OMP_THREAD_LIMIT=1` for every run (results
+  identical to the last digit); `::celab::main::cores` asks `nproc` without it.
+- The kit's `run_drc.py` runs its rule tables in separate processes and only logs a
+  table whose process failed; its markers are then missing from the report. Every kit
+  DRC run is checked complete (`checks/kitdrc.py incomplete`: every table logged its end)
+  and run once more, or fails, when it is not.
+- Fill cells go in before detailed routing (`flow/fill_before_route.tcl`, ORFS
+  `PRE_DETAIL_ROUTE_TCL`): filled after routing, a decap (the kit's `sg13g2_decap_4`,
+  Metal1 0.13 um from its edges, or `celab_decap_1`, 0.14 um) met a router via patch of
+  a neighbour at the shared edge (M1.b in the block's DRC). The platform's own flow fills
+  after routing: a note for the kit's flow, not waived here.
 - Magic writes parasitic capacitors in a hash order that differs between builds;
   `bin/celab extract` sorts them so that one layout always gives one netlist (and one
   Liberty, which CI compares byte for byte).
