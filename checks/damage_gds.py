@@ -269,6 +269,10 @@ def d_cut(cl):
                     if any(nodes[i] & nodes[j] for i in range(len(nodes)) for j in range(i + 1, len(nodes))):
                         continue
                     pn = any("p" in k and "n" not in k for k in kinds) and any("n" in k for k in kinds)
+                    # strict: one piece holds only pull-up, another only pull-down
+                    # diffusion (with parallel fingers a piece may keep both, and
+                    # the node still switches)
+                    strict = pn and any("n" in k and "p" not in k for k in kinds)
                     # drive cut off from the loads: the widest diffusion under a
                     # contact of a piece that holds no gate or Via1 contact (no
                     # load). A narrow cut-off driver is a keeper (feedback, weak):
@@ -280,21 +284,21 @@ def d_cut(cl):
                         if "g" in ks or "v" in ks:
                             continue
                         off = max([off] + [dwidth[n] for n in ns if n is not None and n[0] == "d"])
-                    score = (0 if pn else 1, 0 if not tx else 1, -off, cut.area())
-                    cands.append((score, cutbox, cut, [t.text_string for t in tx], pn))
+                    score = (0 if strict else 1 if pn else 2, 0 if not tx else 1, -off, cut.area())
+                    cands.append((score, cutbox, cut, [t.text_string for t in tx], strict))
                     break
     if not cands:
         raise NA("no Metal1 net can be cut between two of its contacts")
     cands.sort(key=lambda c: c[0])
-    _, cutbox, cut, tx, pn = cands[0]
+    _, cutbox, cut, tx, strict = cands[0]
     for dt in (0, PIN):
         sh = cl.c.shapes(cl.li(L_M1, dt))
         r = db.Region(sh).merged() - cut
         sh.clear()
         sh.insert(r)
     what = "inner node" if not tx else "node %s" % ",".join(tx)
-    how = "pull-up from pull-down" if pn else "two contacts"
-    return "Metal1 %s cut (%s separated): band %s removed" % (what, how, cl.box_um(cutbox))
+    how = "pull-up from pull-down separated" if strict else "two contacts separated; pull-up and pull-down still joined"
+    return "Metal1 %s cut (%s): band %s removed" % (what, how, cl.box_um(cutbox))
 
 
 def main():

@@ -22,7 +22,7 @@ proc slurp {p} { set f [open $p]; set x [read $f]; close $f; return $x }
 proc orfs {work log args} {
     file mkdir [file dirname $log]
     set t0 [clock milliseconds]
-    set st [catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=$::CFG WORK_HOME=$work \
+    set st [catch {exec {*}$::celab::main::uncapped make -C $::env(FLOW_HOME) DESIGN_CONFIG=$::CFG WORK_HOME=$work \
                        NUM_CORES=$::CORES {*}$args >& $log}]
     return [list $st [expr {([clock milliseconds] - $t0) / 1000.0}] $log]
 }

@@ -489,7 +489,7 @@ proc ::celab::cmd::block {args} {
         set ncores [::celab::main::cores]
         set cfg [::celab::flow::path flow config.mk]
         # OpenROAD's own threads (NUM_CORES), not main.tcl's one-thread cap for ngspice
-        if {[catch {exec env -u OMP_THREAD_LIMIT -u OMP_NUM_THREADS make -C $::env(FLOW_HOME) DESIGN_CONFIG=$cfg WORK_HOME=$work \
+        if {[catch {exec {*}$::celab::main::uncapped make -C $::env(FLOW_HOME) DESIGN_CONFIG=$cfg WORK_HOME=$work \
                         CELAB_ROOT=$::celab::main::root NUM_CORES=$ncores {*}$args >& $log} e]} {
             puts "BLOCK orfs fail (see $log)"
             return 1

@@ -536,6 +536,13 @@ proc ::celab::damage::run {{cells {}} {n 4}} {
                     lappend rows [list $dmg $c $chk "not applicable" $na($dmg,$c)]
                     continue
                 }
+                if {$dmg eq "cut" && $chk eq "sim" && [info exists R(cut,$c,sim)]
+                        && [string first "pull-up from pull-down separated" [lindex $R(cut,$c,sim) 1]] < 0} {
+                    # no single Metal1 cut parts the node's pull-up from its
+                    # pull-down (parallel fingers): a drive fault, no logic change
+                    lappend rows [list $dmg $c $chk "not applicable" "[lindex $R(cut,$c,sim) 1]: the node still switches; LVS must catch the cut"]
+                    continue
+                }
                 if {$dmg eq "cut" && $chk eq "sim"} {
                     set why [sim_sees_both $c]
                     if {$why ne ""} {

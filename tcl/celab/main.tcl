@@ -21,6 +21,12 @@ namespace eval ::celab::main {
 # (results identical to the last digit, measured on the same deck).
 set ::env(OMP_THREAD_LIMIT) 1
 set ::env(OMP_NUM_THREADS) 1
+namespace eval ::celab::main {
+    # command prefix for tools with threads of their own (OpenROAD's router
+    # stops with DRT-0623 "OMP threading is not working" under the cap, nproc
+    # counts 1): the environment without the cap
+    variable uncapped {env -u OMP_THREAD_LIMIT -u OMP_NUM_THREADS}
+}
 namespace eval ::celab::cmd {}   ;# bin/celab subcommands added by the other files
 
 #-----------------------------------------------------------------------
@@ -370,7 +376,7 @@ proc ::celab::main::pool_read {ch k} {
 proc ::celab::main::cores {} {
     # GNU nproc obeys OMP_NUM_THREADS / OMP_THREAD_LIMIT, which this file sets
     # to 1 for ngspice: ask it without them (the cores this process may use)
-    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] || ![string is integer -strict $n] || $n < 1} { return 1 }
+    if {[catch {exec {*}$::celab::main::uncapped nproc} n] || ![string is integer -strict $n] || $n < 1} { return 1 }
     return $n
 }
 
