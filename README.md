@@ -189,27 +189,32 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 - `cells/<cell>/` — generator `<cell>.tcl`, reference schematic `<cell>.cdl`, Verilog model
   `<cell>.v`, `bench/`, the student handout `README.md` (the assignment) and the staff
   notes `reference.md`.
-- `checks/` — KLayout Python checks; `tests/` — tcltest files, `tests/cases/` broken answers.
+- `cells/<cell>/<cell>.sch`, `.sym` — xschem schematic and symbol (kit `sg13g2_pr` symbols), made
+  from the CDL by `bin/celab schematic`.
+- `views/` — `celab13.lef`, `celab13_<corner>.lib` (three 1.2 V corners, two 3.3 V corners),
+  `celab13.cdl`, `celab13.v`: committed, regenerated and compared by `make test`.
+- `flow/` — the block (Yosys techmap, ORFS config), `orfs.mk` (the library in ORFS's
+  ihp-sg13g2 platform), `fill_before_route.tcl`.
+- `checks/` — KLayout Python checks; `tests/` — tcltest files, `tests/cases/` broken and
+  valid answers (and the small ORFS design of `tests/orfs.test`).
 
 ## Run times (measured on this machine kind)
 
-The machine is shared with other jobs; each figure says what ran beside it. The CI
-figures are `bash .ci/run` on a fresh clone of main (CI=true), as CI runs it.
+The machine has 8 cores; each figure says what ran beside it. The CI figures are
+`bash .ci/run` on a fresh clone of main (CI=true), as CI runs it, pinned with `taskset`.
 
 | step | time | when measured |
 |---|---|---|
-| `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, commit 7b9aed5) | does not fit 60 min: after 64 min 1 of 11 test files had finished (batch.test 1189 s); bits.test (the glitch dip grid) and damage.test (its Liberty regenerations) were still running. A row of `UNMET.md` | 2026-12-16; for its first 27 min a 4-core CI run and `make` ran on the other cores |
-| `.ci/run` on 4 cores (`taskset -c 2-5`, fresh clone, commit 7b9aed5), per test file (two at a time) | bits 383 s, batch 383 s, damage 800 s, flow 868 s (all passed); stopped after these four (32 min). The other files on the same commit, 6 cores, three at a time (`taskset -c 2-7`, cells built): lab0 880 s, views 994 s, grade 1204 s (161 passed), sim 480 s, xor 50 s, unmet 1 s | 2026-12-16, beside the 2-core run and `make` |
-| `.ci/run` on 4 cores, session 2 (commit 0adae7e, before the batched DRC) | 17 min 3 s wall (92 min CPU); 518 passed | 2026-12-16, load ~10 |
-| kit DRC per layout, batched against separate runs (`tests/batch.test`) | 2.2 s against 22.6 s CPU a layout: 0.097 (24 layouts run separately: 543 s CPU; 35 in one batch: 77 s) | the 4-core CI run above |
-| `grade-all` of a 40-submission class against 40 separate `grade` calls (`tclsh bin/celab class-timing`, `reports/class_timing.md`) | 589 s against 799 s wall (0.74), 1072 against 1440 s CPU (0.75); every submission graded alike | 2 cores (`taskset -c 6,7`) beside the two CI runs |
-| tap reach sweep (`checks/tap_reach.py`: rows n = 0..64 in one batch) | 143 s CPU (was ~16 separate runs) | 2 cores, load ~40 |
-| `make` (build, one batched DRC, LVS, template, sim, grade of every cell, `JOBS=nproc`) | 3 min 42 s from a fresh clone; prints the table and `11 of 11 staff references grade pass` | 2026-12-16, commit 7b9aed5, 4 cores (`taskset -c 4-7`) beside the 2-core CI run |
-| `make cells` (11 cells, Magic) | 5 s | |
-| one grade (`bin/celab grade`) of a staff reference | 18 to 25 s (DRC 10 to 13 s, LVS 4 to 5 s): `reports/grade_timing.md` (session 2; the DRC of a grade is now one run of the cell alone and abutted) | 4 cores pinned |
-| `tclsh bin/celab lib` (11 cells x 3 corners, T(char_jobs) 4) | 45 s at load 6.6; 108 s at load 15; 503 to 590 s at load 16 to 18 | 2026-12-16 |
-| `tclsh bin/celab bits celab_glitch_1` (216 grid points x 2 paths, both corners) | 135 s | load ~10 |
-| `make block` (Yosys, ORFS place and route, merged DRC and LVS, OpenSTA at 3 corners) | 418 s in session 2's 4-core CI run; `tests/flow.test` 868 s in this session's 4-core run | |
+| `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, commit 5087594) | 40 min 18 s wall, 78 CPU-min; 946 passed, 0 failed (one test skipped, named in `UNMET.md`). Per file (two at a time, longest first): grade 1669 s, flow 866 s, batch 651 s, lab0 354 s, orfs 320 s, sim 241 s, damage 211 s, bits 71 s, views 21 s, xor 15 s, xschem 1 s, libviews, unmet under 1 s | 2026-12-16 19:09, beside the 4-core run (cores 2-5), `class-timing` and `make` (cores 6-7) |
+| `.ci/run` on 4 cores (`taskset -c 2-5`, fresh clone, commit 5087594) | 22 min 53 s wall, 79 CPU-min; 946 passed, 0 failed (one test skipped, named in `UNMET.md`). Per file (two at a time, longest first): grade 756 s, flow 543 s, orfs 191 s, batch 277 s, lab0 252 s, sim 198 s, damage 143 s, bits 84 s, views 21 s, xor 16 s, xschem 2 s, libviews, unmet under 1 s | the same time, beside the 2-core run |
+| `.ci/run` on 2 cores, commit 5d7ea96 (11 cells, after the ngspice thread cap) | 29 min 39 s wall, 50.6 CPU-min; 587 passed, 1 failed (`view_cells`, fixed in the next commit) | 2026-12-16 17:15, helpers working on cores 3-7 |
+| `.ci/run` on 2 cores, commit 7b9aed5 (before the cap) | after 64 min 1 of 11 test files had finished | 2026-12-16, session 3 |
+| kit DRC per layout, batched against separate runs (`tests/batch.test`) | 1.3 s against 12.2 s CPU a layout: 0.110 (41 layouts run separately: 502 s CPU; 59 in one batch: 79 s); asserted below 0.25 | the 4-core CI run above |
+| `grade-all` of a 40-submission class against 40 separate `grade` calls (`tclsh bin/celab class-timing`, `reports/class_timing.md`) | 213 s against 492 s wall, 377 against 883 s CPU: 0.43; every submission graded alike | 2026-12-16 19:10, 2 cores (`taskset -c 6,7`) beside the two CI runs |
+| `make` from a fresh clone (build, one batched DRC, LVS, template, sim, grade of 18 cells) | 5 min 24 s wall (9.4 CPU-min); prints the table and `18 of 18 staff references grade pass` | 2026-12-16 19:25, 2 cores (`taskset -c 6,7`) beside the two CI runs |
+| `make views` (LEF, 18 cells x 5 corner files of Liberty, `celab13.cdl/.v`, schematics) | 70 s wall, 255 CPU-s | 8 cores, quiet |
+| `tclsh bin/celab views-regen` (11 cells, 3 corners; what `make test` runs before the tests) | 121 s wall, 240 CPU-s | 2 cores, before the new cells |
+| `make block` (Yosys, ORFS place and route, merged DRC and LVS, OpenSTA at 3 corners) | 631 s on 3 cores; `tests/flow.test` 543 s in the 4-core CI run | |
 
 `make test` runs two test files at a time (`CELAB_TEST_JOBS`, default 2); inside a file the
 runs are spread over `nproc` processes.

@@ -8,7 +8,6 @@ meets its figure, with the measurement.
 
 | what | target | measured | where tested |
 |---|---|---|---|
-| `.ci/run` from a fresh clone pinned to 2 cores (`taskset -c 0,1`) | within 60 min | after 64 min 1 of 11 test files had finished (batch.test, 1189 s; bits.test's glitch dip grid and damage.test's Liberty regenerations still running), commit 7b9aed5; other runs on the other cores for most of it. Session 2, before the batched DRC: not finished in 44 min | README "Run times"; no test |
 | `celab_glitch_1` CLK slew at the fast corner | captures with every CLK slew of the kit's Liberty index (to 1.263 ns) | fails to capture a 0 above 0.6408 ns CLK slew (fast); Liberty says `max_transition 0.6408` | views.test, flow-4.5 (block STA fails on any slew violator) |
 | References placing their transistors with the kit's device generators (issue 11, item 1) | every reference (or its notes say why not, with the site count both ways measured) | 16 of 17 references with devices are generator-built (all but `celab_glitch_1`). `celab_glitch_1` still paints: a devices-only generator variant (`tests/cases/forms/celab_glitch_1/gencell_variant.tcl`, not wired) needs 15 sites against the painted 16; a wired one was not drawn, so its site count is not measured | cells/celab_glitch_1/reference.md; no test counts the painted cells |
 | No horizontal Metal2 straps or obstructions in the lab cells (issue 11, item 1) | cell wiring and pins on Metal1 where the cell allows | `celab_mtrng_1`, `celab_arbiter_1`, `celab_alarm_1` and every new cell are Metal1-only; left: `celab_shield_1` (8 sites) and `celab_arbstage_1` (19): no Metal1-only wiring found (an input pair crosses the N1/Y links in every gate order worked through; a poly bar under the NMOS row is 0.01 um short of NW.d), the site count such a version would need is not measured; `celab_srpuf_1`: a Metal1-only variant (`tests/cases/forms/celab_srpuf_1/metal1_variant.tcl`, 6 sites, both LVS and sim pass) fails NW.d 3 times (0.30 against 0.31 um); `celab_glitch_1` unchanged | cells/<cell>/reference.md; no test |
