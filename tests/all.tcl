@@ -19,16 +19,8 @@ set files [concat [lmap n $first { set f [file join $here $n.test]; expr {$f in 
 set jobs [expr {[info exists ::env(CELAB_TEST_JOBS)] ? $::env(CELAB_TEST_JOBS) : 2}]
 set passed 0; set failed 0; set bad {}; set running 0
 
-# unmet_names: is a test named in the "where tested" column of UNMET.md?
-proc unmet_names {name} {
-    set p [file join $::here .. UNMET.md]
-    if {![file exists $p]} { return 0 }
-    set f [open $p]; set x [read $f]; close $f
-    foreach l [split $x \n] {
-        if {[regexp {^\|.*\|([^|]*)\|\s*$} $l -> where] && $name in [regexp -all -inline {[A-Za-z0-9_.:-]+} $where]} { return 1 }
-    }
-    return 0
-}
+# unmet_names: is a test named in UNMET.md (tests/unmet.tcl)
+source [file join $here unmet.tcl]
 
 proc finish {f chan t0} {
     global passed failed bad running

@@ -7,6 +7,7 @@ set W [file join $::ROOT build unmettest]
 file delete -force $W
 file mkdir [file join $W tests]
 file copy [file join $::ROOT tests all.tcl] [file join $W tests all.tcl]
+file copy [file join $::ROOT tests unmet.tcl] [file join $W tests unmet.tcl]
 file copy [file join $::ROOT UNMET.md] [file join $W UNMET.md]
 set f [open [file join $W tests probe.test] w]
 puts $f {package require tcltest

@@ -98,12 +98,7 @@ test views-lib-damage-compare {a Liberty delay halved is caught by the compare} 
 # A cell whose re-simulation at a corner is a figure not yet met has its own
 # test, views-resim-<corner>-<cell>, named in UNMET.md and skipped; every
 # other cell is re-simulated in views-resim-<corner>.
-proc unmet_names {name} {
-    foreach l [split [slurp [file join $::ROOT UNMET.md]] \n] {
-        if {[regexp {^\|.*\|([^|]*)\|\s*$} $l -> where] && $name in [regexp -all -inline {[A-Za-z0-9_.:-]+} $where]} { return 1 }
-    }
-    return 0
-}
+source [file join $::ROOT tests unmet.tcl]
 testConstraint unmetFigure 0
 foreach cn $CORNERS {
     set lib [slurp [file join $::ROOT views celab13_$cn.lib]]
