@@ -205,11 +205,12 @@ The machine has 8 cores; each figure says what ran beside it. The CI figures are
 
 | step | time | when measured |
 |---|---|---|
+| `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, commit 12ef76a: tests/unmet.tcl added, otherwise as below) | 38 min 28 s wall, 75 CPU-min; 945 passed, 1 failed: batch-3.2, the batched DRC cost 0.314 of a separate run per layout (its batch ran 197 s CPU beside lab0.test's own 54-layout batch; every other run measured 0.096 to 0.110): a row of `UNMET.md` | 2026-12-16 19:58, nothing else running |
 | `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, commit 5087594) | 40 min 18 s wall, 78 CPU-min; 946 passed, 0 failed (one test skipped, named in `UNMET.md`). Per file (two at a time, longest first): grade 1669 s, flow 866 s, batch 651 s, lab0 354 s, orfs 320 s, sim 241 s, damage 211 s, bits 71 s, views 21 s, xor 15 s, xschem 1 s, libviews, unmet under 1 s | 2026-12-16 19:09, beside the 4-core run (cores 2-5), `class-timing` and `make` (cores 6-7) |
 | `.ci/run` on 4 cores (`taskset -c 2-5`, fresh clone, commit 5087594) | 22 min 53 s wall, 79 CPU-min; 946 passed, 0 failed (one test skipped, named in `UNMET.md`). Per file (two at a time, longest first): grade 756 s, flow 543 s, orfs 191 s, batch 277 s, lab0 252 s, sim 198 s, damage 143 s, bits 84 s, views 21 s, xor 16 s, xschem 2 s, libviews, unmet under 1 s | the same time, beside the 2-core run |
 | `.ci/run` on 2 cores, commit 5d7ea96 (11 cells, after the ngspice thread cap) | 29 min 39 s wall, 50.6 CPU-min; 587 passed, 1 failed (`view_cells`, fixed in the next commit) | 2026-12-16 17:15, helpers working on cores 3-7 |
 | `.ci/run` on 2 cores, commit 7b9aed5 (before the cap) | after 64 min 1 of 11 test files had finished | 2026-12-16, session 3 |
-| kit DRC per layout, batched against separate runs (`tests/batch.test`) | 1.3 s against 12.2 s CPU a layout: 0.110 (41 layouts run separately: 502 s CPU; 59 in one batch: 79 s); asserted below 0.25 | the 4-core CI run above |
+| kit DRC per layout, batched against separate runs (`tests/batch.test`) | 1.3 s against 12.2 s CPU a layout: 0.110 (41 layouts run separately: 502 s CPU; 59 in one batch: 79 s); asserted below 0.25. Other runs: 0.105 and 0.314 (2 cores), 0.096 (8 cores) | the 4-core CI run above |
 | `grade-all` of a 40-submission class against 40 separate `grade` calls (`tclsh bin/celab class-timing`, `reports/class_timing.md`) | 213 s against 492 s wall, 377 against 883 s CPU: 0.43; every submission graded alike | 2026-12-16 19:10, 2 cores (`taskset -c 6,7`) beside the two CI runs |
 | `make` from a fresh clone (build, one batched DRC, LVS, template, sim, grade of 18 cells) | 5 min 24 s wall (9.4 CPU-min); prints the table and `18 of 18 staff references grade pass` | 2026-12-16 19:25, 2 cores (`taskset -c 6,7`) beside the two CI runs |
 | `make views` (LEF, 18 cells x 5 corner files of Liberty, `celab13.cdl/.v`, schematics) | 70 s wall, 255 CPU-s | 8 cores, quiet |
