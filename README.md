@@ -160,8 +160,8 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   identical to the last digit); `::celab::main::cores` asks `nproc` without it.
 - The kit's `run_drc.py` runs its rule tables in separate processes and only logs a
   table whose process failed; its markers are then missing from the report. Every kit
-  DRC run is checked complete (`checks/kitdrc.py incomplete`: every table logged its end)
-  and run once more, or fails, when it is not.
+  DRC run is checked complete (`checks/kitdrc.py incomplete`: every table logged its end):
+  a cell's or a batch's run is run once more and then fails, the block's DRC fails.
 - Fill cells go in before detailed routing (`flow/fill_before_route.tcl`, ORFS
   `PRE_DETAIL_ROUTE_TCL`): filled after routing, a decap (the kit's `sg13g2_decap_4`,
   Metal1 0.13 um from its edges, or `celab_decap_1`, 0.14 um) met a router via patch of
