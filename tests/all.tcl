@@ -27,11 +27,17 @@ proc finish {f chan t0} {
     fconfigure $chan -blocking 1
     set out [expr {[info exists ::buf($chan)] ? $::buf($chan) : ""}][read $chan]
     unset -nocomplain ::buf($chan)
-    set st [catch {close $chan}]
+    set st [catch {close $chan} msg opts]
     puts $out
     set p 0; set q 0
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> tot p s q]} {
-        set q 1; puts "[file tail $f]: no tcltest summary (crashed?)"
+        # why, where CI's tail shows it: the exit (or signal) and the last lines
+        set how [expr {$st ? [dict get $opts -errorcode] : "exit 0"}]
+        set tail [join [lrange [split [string trim $out] \n] end-5 end] "\n    "]
+        set q 1; puts "[file tail $f]: no tcltest summary ($how); its last lines:\n    $tail"
+        set why [lindex [split [string trim $out] \n] end]
+        regexp {([^\n]*)\n\s+while executing} $out -> why
+        lappend ::crashed "[file tail $f] ($how): $why"
     }
     # skipped tests (tcltest -verbose s: "++++ <name> SKIPPED: <constraint>")
     foreach {- name why} [regexp -all -inline -line {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $out] {
@@ -69,6 +75,7 @@ if {[file exists $p]} {
     puts [string trim [join [lmap l [split $x \n] { expr {[string match "|*" $l] ? $l : [continue]} }] \n]]
     puts "----"
 }
+foreach c [expr {[info exists ::crashed] ? $::crashed : {}}] { puts "stopped without a summary: $c" }
 puts [format "test time: %.0f s" [expr {([clock milliseconds] - $::T0) / 1000.0}]]
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

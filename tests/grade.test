@@ -390,4 +390,22 @@ test grade-8.6 {a DRC failure lists each error with its rule, the deck's text an
         [file exists [file join [dict get $r dir] celab_rostage_1.png]] [file exists [file join [dict get $r dir] drc markers.txt]]
 } -result {1 1 1}
 
+test grade-9.1 {a batched DRC that fails loses no grade: each submission runs its own DRC} -setup {
+    # the batch of this class fails (as a twice-incomplete run would); a
+    # single submission's own run (two jobs) is left as it is
+    rename ::celab::main::drc_batch ::celab::main::drc_batch_real
+    proc ::celab::main::drc_batch {jobs dir} {
+        if {[llength $jobs] > 2} { error "batched DRC failed: batch0: simulated" }
+        ::celab::main::drc_batch_real $jobs $dir
+    }
+} -body {
+    set F [grade_batch [list [list fb:ref celab_rostage_1 [file join $::ROOT cells celab_rostage_1 celab_rostage_1.tcl]] \
+                             [list fb:spacing celab_rostage_1 [file join $CASES celab_rostage_1 drc_spacing.tcl]]]]
+    list [lrange [verdict [dict get $F fb:ref]] 0 1] [lrange [verdict [dict get $F fb:spacing]] 0 1] \
+        [file exists [file join [dict get $F fb:ref dir] drc batch0 result.txt]]
+} -cleanup {
+    rename ::celab::main::drc_batch {}
+    rename ::celab::main::drc_batch_real ::celab::main::drc_batch
+} -result {{pass -} {fail drc} 1}
+
 cleanupTests

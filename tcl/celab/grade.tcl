@@ -1187,19 +1187,26 @@ proc ::celab::grade::batch {jobs {n ""}} {
     }
     if {[llength $djobs]} {
         set d [file join [file dirname [lindex $jobs 0 3]] drc-batch]
-        ::celab::main::drc_batch $djobs $d
-        # each submission's two jobs, under the names its drc step reads
-        set f [open [file join $d result.txt]]; fconfigure $f -encoding utf-8
-        foreach l [split [read $f] \n] {
-            if {[regexp {^(JOB|MARKER) (s\d+)_(alone|abut)( .*)$} $l -> w s job rest]} {
-                append drcout($s) "$w $job$rest\n"
+        # a batch that fails (twice incomplete, a crash) loses no grade: each
+        # submission without a batched result runs its own DRC in its drc step
+        if {[catch {::celab::main::drc_batch $djobs $d} err]} {
+            puts stderr "grade: batched DRC failed ($err): each submission runs its own"
+        } else {
+            # each submission's two jobs, under the names its drc step reads
+            set f [open [file join $d result.txt]]; fconfigure $f -encoding utf-8
+            foreach l [split [read $f] \n] {
+                if {[regexp {^(JOB|MARKER) (s\d+)_(alone|abut)( .*)$} $l -> w s job rest]} {
+                    append drcout($s) "$w $job$rest\n"
+                }
             }
-        }
-        close $f
-        foreach s [array names who] {
-            file mkdir [file join $who($s) drc]
-            set f [open [file join $who($s) drc result.txt] w]; fconfigure $f -encoding utf-8
-            puts -nonewline $f $drcout($s); close $f
+            close $f
+            foreach s [array names who] {
+                if {![regexp -line {^JOB alone } [expr {[info exists drcout($s)] ? $drcout($s) : ""}]] ||
+                    ![regexp -line {^JOB abut } $drcout($s)]} { continue }
+                file mkdir [file join $who($s) drc]
+                set f [open [file join $who($s) drc result.txt] w]; fconfigure $f -encoding utf-8
+                puts -nonewline $f $drcout($s); close $f
+            }
         }
     }
     set cmds [dict create]
