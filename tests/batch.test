@@ -57,6 +57,15 @@ proc timed {args} {
 }
 lassign [timed $PY [file join $::ROOT checks batchdrc.py] --single $sf [file join $W single]] single_st single_out CS WS
 lassign [timed $PY [file join $::ROOT checks batchdrc.py] $jf [file join $W batch]] batch_st batch_out CB WB
+# a kit run that ended incomplete is run again by checks/kitdrc.py (its
+# stderr says so): such a batch's CPU holds two runs, so it is timed once
+# more, and both figures are printed
+set RETRIED [regexp -all {incomplete \([^\n]*running it again} $batch_out]
+if {$RETRIED} {
+    puts "batch.test: the batch's kit run was incomplete and ran again ($RETRIED x, [format %.0f $CB] s CPU): timed once more"
+    lassign [timed $PY [file join $::ROOT checks batchdrc.py] $jf [file join $W batch]] batch_st batch_out CB WB
+}
+puts "batch.test: kit runs repeated as incomplete: single [regexp -all {running it again} $single_out], batch [regexp -all {running it again} $batch_out]"
 set RATIO [expr {($CB / [llength $jobs]) / ($CS / [llength $SJOBS])}]
 puts [format "batch.test: separate runs: %d layouts, %.0f s CPU (%.1f s a layout), %.0f s wall; one batch: %d layouts, %.0f s CPU (%.1f s a layout), %.0f s wall; batched/single per layout %.3f" \
     [llength $SJOBS] $CS [expr {$CS / [llength $SJOBS]}] $WS [llength $jobs] $CB [expr {$CB / [llength $jobs]}] $WB $RATIO]
