@@ -777,13 +777,28 @@ proc ::celab::grade::drc_result {stv} {
 #-----------------------------------------------------------------------
 proc ::celab::grade::marks_text {marks {most 6}} {
     set out {}
-    foreach m [lrange $marks 0 [expr {$most - 1}]] {
-        lassign $m rule cell x y text
+    set places [marks_unique $marks]
+    foreach p [lrange $places 0 [expr {$most - 1}]] {
+        lassign $p rule cell x y text k
         regsub {^[0-9.]+\s+} $text {} text
-        lappend out "$rule at $x,$y um in $cell[expr {$text eq "" ? "" : " ($text)"}]"
+        set times [expr {$k > 1 ? ", $k times (each placement of $cell)" : ""}]
+        lappend out "$rule at $x,$y um in $cell$times[expr {$text eq "" ? "" : " ($text)"}]"
     }
-    set n [llength $marks]
-    return "[join $out {; }][expr {$n > $most ? " (+[expr {$n - $most}] more in report.md)" : ""}]"
+    set n [llength $places]
+    return "[join $out {; }][expr {$n > $most ? " (+[expr {$n - $most}] more places in report.md)" : ""}]"
+}
+
+#-----------------------------------------------------------------------
+# marks_unique: DRC markers grouped by place: an error inside a cell placed
+#       four times (the abutment array's N, FS, FN, S rows) is reported in
+#       that cell's coordinates four times, one place for a student
+#   marks  list of {rule cell x y text}
+# result: list of {rule cell x y text count}, in first-seen order
+#-----------------------------------------------------------------------
+proc ::celab::grade::marks_unique {marks} {
+    set seen [dict create]
+    foreach m $marks { dict incr seen $m }
+    dict values [dict map {m k} $seen { list {*}$m $k }]
 }
 
 #-----------------------------------------------------------------------
@@ -1114,10 +1129,10 @@ proc ::celab::grade::report_md {cell res} {
         foreach {job what} {alone "the cell alone" abut "the cell beside kit cells (abutment array)"} {
             set marks [dict get $res drc $job marks]
             if {![llength $marks]} { continue }
-            append out "\n## DRC errors: $what\n\n| rule | x um | y um | in cell | rule text (kit deck) |\n|---|---|---|---|---|\n"
-            foreach m $marks {
-                lassign $m rule cell x y text
-                append out "| $rule | $x | $y | $cell | [string map {| \\|} $text] |\n"
+            append out "\n## DRC errors: $what\n\n| rule | x um | y um | in cell | times | rule text (kit deck) |\n|---|---|---|---|---|---|\n"
+            foreach m [marks_unique $marks] {
+                lassign $m rule cell x y text k
+                append out "| $rule | $x | $y | $cell | $k | [string map {| \\|} $text] |\n"
             }
         }
     }
