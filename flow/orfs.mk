@@ -26,6 +26,10 @@
 #   TAP_CELL_NAME, TAPCELL_TCL   celab_tap_1 every CELAB_TAP_DISTANCE um after
 #                    the platform's cut_rows (flow/tapcell.tcl)
 #   FILL_CELLS       the lab decaps, then the kit's decap and fill cells
+#   PLATFORM_TCL     flow/diode.tcl, only when CELAB_DIODE names a diode cell
+#                    (CELAB_DIODE = celab_antenna_1): ORFS's repair_antennas
+#                    then inserts that cell; unset, OpenROAD takes the kit's
+#                    sg13g2_antennanp (the first CORE ANTENNACELL it reads)
 # Set CELAB_TAP = 0 to keep the platform's tapcell script (rows cut, no taps:
 # every lab and kit cell carries its own ties), CELAB_FILL = 0 to keep the
 # platform's fill cells.
@@ -81,4 +85,16 @@ ifeq ($(CELAB_FILL),1)
   # placed before detailed routing so the router sees the decaps' Metal1
   # (flow/fill_before_route.tcl says why)
   export PRE_DETAIL_ROUTE_TCL = $(CELAB_ROOT)/flow/fill_before_route.tcl
+endif
+
+# antenna diode: empty = OpenROAD's choice, the kit's sg13g2_antennanp (the
+# first CORE ANTENNACELL master read; ORFS names none); a cell name, e.g.
+# celab_antenna_1, is given to every repair_antennas ORFS runs (flow/diode.tcl,
+# sourced by each OpenROAD stage as PLATFORM_TCL; a design's own PLATFORM_TCL
+# is sourced before it).  Set it before including this file.
+CELAB_DIODE ?=
+ifneq ($(CELAB_DIODE),)
+  export CELAB_DIODE
+  export CELAB_PLATFORM_TCL := $(PLATFORM_TCL)
+  export PLATFORM_TCL        = $(CELAB_ROOT)/flow/diode.tcl
 endif

@@ -1,0 +1,5 @@
+# tests/cases/orfs_antenna/celab_ant_demo.sdc -- 10 ns clock, 20 % I/O delays
+set clk_period 10.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_input_delay  [expr {0.2 * $clk_period}] -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]

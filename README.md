@@ -128,7 +128,11 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   rc, matches its CDL in netgen (`tests/xschem.test`). `flow/orfs.mk` adds the library to
   OpenROAD-flow-scripts' ihp-sg13g2 platform (LEF, Liberty per corner, GDS, DONT_USE for the
   security cells, tap and fill); `tests/orfs.test` routes a small design of its own with it
-  to 0 kit DRC errors. The 3.3 V cell has its own Liberty corners (`typ_3p30V_25C`,
+  to 0 kit DRC errors. With `CELAB_DIODE = celab_antenna_1` ORFS's antenna repair inserts
+  the lab diode in place of the kit's `sg13g2_antennanp` (`flow/diode.tcl`);
+  `tests/orfs_antenna.test` routes a design with four antenna violations both ways: 4 diodes
+  of the expected cell each, 0 violations left, 0 errors in the kit's
+  `run_drc.py --antenna --no_density` (flow/README.md). The 3.3 V cell has its own Liberty corners (`typ_3p30V_25C`,
   `slow_3p00V_125C`) and LEF site.
 - **XOR** (`checks/xor_kit.py`, `checks/kitcopy.py`): no lab cell is a copy of a kit cell
   (every reference has a layer at 0.167 or more of XOR; the threshold is 0.05); a kit cell
@@ -194,9 +198,9 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 - `views/` — `celab13.lef`, `celab13_<corner>.lib` (three 1.2 V corners, two 3.3 V corners),
   `celab13.cdl`, `celab13.v`: committed, regenerated and compared by `make test`.
 - `flow/` — the block (Yosys techmap, ORFS config), `orfs.mk` (the library in ORFS's
-  ihp-sg13g2 platform), `fill_before_route.tcl`.
+  ihp-sg13g2 platform), `fill_before_route.tcl`, `diode.tcl` (the lab antenna diode).
 - `checks/` — KLayout Python checks; `tests/` — tcltest files, `tests/cases/` broken and
-  valid answers (and the small ORFS design of `tests/orfs.test`).
+  valid answers (and the small ORFS designs of `tests/orfs.test` and `tests/orfs_antenna.test`).
 
 ## Run times (measured on this machine kind)
 
@@ -215,6 +219,7 @@ The machine has 8 cores; each figure says what ran beside it. The CI figures are
 | `make` from a fresh clone (build, one batched DRC, LVS, template, sim, grade of 18 cells) | 5 min 24 s wall (9.4 CPU-min); prints the table and `18 of 18 staff references grade pass` | 2026-12-16 19:25, 2 cores (`taskset -c 6,7`) beside the two CI runs |
 | `make views` (LEF, 18 cells x 5 corner files of Liberty, `celab13.cdl/.v`, schematics) | 70 s wall, 255 CPU-s | 8 cores, quiet |
 | `tclsh bin/celab views-regen` (11 cells, 3 corners; what `make test` runs before the tests) | 121 s wall, 240 CPU-s | 2 cores, before the new cells |
+| `tclsh tests/all.tcl orfs_antenna` (two ORFS runs and two kit DRCs with `--antenna`) | 147 s wall, 167 s CPU; 227 s wall, 251 s CPU at load 12 | 2026-12-16 21:18 and 21:27, 2 cores (`taskset -c 6,7`), other helpers on the other cores |
 | `make block` (Yosys, ORFS place and route, merged DRC and LVS, OpenSTA at 3 corners) | 631 s on 3 cores; `tests/flow.test` 543 s in the 4-core CI run | |
 
 `make test` runs two test files at a time (`CELAB_TEST_JOBS`, default 2); inside a file the
