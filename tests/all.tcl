@@ -13,7 +13,7 @@ foreach p $pats { foreach f [glob -nocomplain [file join $here $p.test]] { lappe
 set files [lsort -unique $files]
 # the longest files first, so that the last to start is a short one (on 2
 # cores grade.test alone ran 20 min, and it started fifth in name order)
-set first {grade flow orfs batch lab0 lib}
+set first {grade flow orfs orfs_antenna batch lab0 lib}
 set files [concat [lmap n $first { set f [file join $here $n.test]; expr {$f in $files ? $f : [continue]} }] \
                [lmap f $files { expr {[file rootname [file tail $f]] in $first ? [continue] : $f} }]]
 set jobs [expr {[info exists ::env(CELAB_TEST_JOBS)] ? $::env(CELAB_TEST_JOBS) : 2}]

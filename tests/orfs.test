@@ -66,11 +66,12 @@ test orfs-2.route {detailed routing ends with 0 violations} -body {
     list $n [file size [file join $W reports ihp-sg13g2 $TOP base 5_route_drc.rpt]]
 } -result {0 0}
 
+# one process (--mp=1, as the block's DRC): --mp=N reads the layout once a rule table
 set DRCDIR [file join $W kit_drc]
 file mkdir $DRCDIR
 set t0 [clock milliseconds]
 catch {exec $::env(PYTHON_EXE) [file join [::celab::main::pdk] libs.tech klayout tech drc run_drc.py] \
-           --path=[file join $RES 6_final.gds] --topcell=$TOP --no_density --mp=$CORES \
+           --path=[file join $RES 6_final.gds] --topcell=$TOP --no_density --mp=1 \
            --run_dir=$DRCDIR >& [file join $DRCDIR run.log]}
 puts "kit DRC of $TOP: [expr {([clock milliseconds] - $t0) / 1000.0}] s wall"
 

@@ -521,8 +521,11 @@ proc ::celab::cmd::block {args} {
     set ddir [file join $out drc]; file delete -force $ddir; file mkdir $ddir
     set deck [file join [::celab::main::pdk] libs.tech klayout tech drc run_drc.py]
     set t1 [clock milliseconds]
+    # one process (--mp=1): with --mp=N every rule table's process reads the
+    # layout again (tests/cases/orfs_antenna: 33 s CPU against 96 to 116 s
+    # with --mp=2, measured); the same deck and rules, only fewer processes
     catch {exec $::env(PYTHON_EXE) $deck --path=[file join $out $top.gds] --topcell=$top --no_density \
-               --mp=[::celab::main::cores] --run_dir=$ddir >& [file join $ddir run.log]}
+               --mp=1 --run_dir=$ddir >& [file join $ddir run.log]}
     set n -1; set rules {}
     set db [glob -nocomplain [file join $ddir *.lyrdb]]
     set why [::celab::main::drc_incomplete $ddir]
