@@ -693,7 +693,7 @@ MACRO celab_glitch_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN celab_glitch_1 0 0 ;
-  SIZE 7.68 BY 3.78 ;
+  SIZE 7.2 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -701,15 +701,7 @@ MACRO celab_glitch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.675 1.09 1.965 1.41 ;
-        RECT 4.435 1.09 4.725 1.41 ;
-        RECT 0.56 1.09 0.85 1.655 ;
-      LAYER Metal2 ;
-        RECT 0.56 1.15 4.725 1.35 ;
-      LAYER Via1 ;
-        RECT 0.61 1.155 0.8 1.345 ;
-        RECT 1.725 1.155 1.915 1.345 ;
-        RECT 4.485 1.155 4.675 1.345 ;
+        RECT 0.53 1.99 0.74 2.43 ;
     END
   END CLK
   PIN D
@@ -717,8 +709,7 @@ MACRO celab_glitch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.84 0.615 3.05 1.515 ;
-        RECT 2.865 0.61 3.025 0.615 ;
+        RECT 2.18 0.78 2.44 1.76 ;
     END
   END D
   PIN Q
@@ -726,13 +717,10 @@ MACRO celab_glitch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.59 1.09 5.88 1.41 ;
-        RECT 7.22 0.61 7.43 3.16 ;
-      LAYER Metal2 ;
-        RECT 5.59 1.15 7.47 1.35 ;
-      LAYER Via1 ;
-        RECT 5.64 1.155 5.83 1.345 ;
-        RECT 7.23 1.155 7.42 1.345 ;
+        RECT 5.02 1.51 5.82 1.77 ;
+        RECT 4.76 2.13 5.02 3.11 ;
+        RECT 4.78 1.26 5.02 2.13 ;
+        RECT 4.73 0.66 5.02 1.26 ;
     END
   END Q
   PIN VDD
@@ -741,10 +729,17 @@ MACRO celab_glitch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.06 2.9 1.22 3.56 ;
-        RECT 3.375 2.56 3.535 3.56 ;
-        RECT 0 3.56 7.68 4 ;
-        RECT 6.375 2.9 6.535 3.56 ;
+        RECT 0.7 3.11 0.86 3.56 ;
+        RECT 0.65 2.61 0.91 3.11 ;
+        RECT 1.21 2.72 1.37 3.56 ;
+        RECT 1.16 2.56 1.42 2.72 ;
+        RECT 2.23 3 2.39 3.56 ;
+        RECT 2.18 2.5 2.44 3 ;
+        RECT 4.3 3.11 4.46 3.56 ;
+        RECT 4.25 2.13 4.51 3.11 ;
+        RECT 0 3.56 7.2 4 ;
+        RECT 5.32 2.72 5.48 3.56 ;
+        RECT 5.27 2.56 5.53 2.72 ;
     END
   END VDD
   PIN VSS
@@ -753,36 +748,42 @@ MACRO celab_glitch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 6.375 0.22 6.535 0.87 ;
-        RECT 0 -0.22 7.68 0.22 ;
-        RECT 1.06 0.22 1.22 0.99 ;
-        RECT 3.375 0.22 3.535 1.31 ;
+        RECT 5.27 0.66 5.53 0.82 ;
+        RECT 5.32 0.22 5.48 0.66 ;
+        RECT 0 -0.22 7.2 0.22 ;
+        RECT 0.65 0.78 0.91 1.06 ;
+        RECT 0.7 0.22 0.86 0.78 ;
+        RECT 4.22 0.66 4.48 1.26 ;
+        RECT 4.27 0.22 4.43 0.66 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.28 1.615 1.57 1.935 ;
-      RECT 2.545 2.14 2.835 2.46 ;
-      RECT 4.435 2.14 4.725 2.46 ;
-      RECT 0.165 0.61 0.375 3.16 ;
-      RECT 2.15 0.61 2.36 1.695 ;
-      RECT 1.755 1.695 3.565 1.855 ;
-      RECT 3.565 1.615 3.855 1.935 ;
-      RECT 1.755 1.855 1.965 3.16 ;
-      RECT 4.04 0.61 4.25 3.16 ;
-      RECT 4.91 0.61 5.12 1.62 ;
-      RECT 4.91 1.62 6.745 1.78 ;
-      RECT 6.745 1.54 7.035 1.86 ;
-      RECT 4.91 1.78 5.12 3.16 ;
-    LAYER Metal2 ;
-      RECT 1.28 1.675 4.29 1.875 ;
-      RECT 0.125 2.2 4.725 2.4 ;
-    LAYER Via1 ;
-      RECT 1.33 1.68 1.52 1.87 ;
-      RECT 4.05 1.68 4.24 1.87 ;
-      RECT 0.175 2.205 0.365 2.395 ;
-      RECT 2.595 2.205 2.785 2.395 ;
-      RECT 4.485 2.205 4.675 2.395 ;
+      RECT 1.16 0.71 1.42 1.06 ;
+      RECT 3.71 0.6 3.97 1.26 ;
+      RECT 2.69 0.44 3.97 0.6 ;
+      RECT 2.06 1.99 2.74 2.25 ;
+      RECT 2.69 2.5 2.95 3 ;
+      RECT 2.74 1.06 2.9 2.5 ;
+      RECT 2.69 0.6 2.95 1.06 ;
+      RECT 3.41 1.51 4.6 1.77 ;
+      RECT 3.2 2.5 3.46 3 ;
+      RECT 3.25 1.06 3.41 2.5 ;
+      RECT 3.2 0.78 3.46 1.06 ;
+      RECT 0.35 1.51 1.54 1.77 ;
+      RECT 0.14 2.61 0.4 3.11 ;
+      RECT 0.19 1.06 0.35 2.61 ;
+      RECT 0.14 0.78 0.4 1.06 ;
+      RECT 1.67 3.22 1.93 3.38 ;
+      RECT 1.72 2.72 1.88 3.22 ;
+      RECT 1.67 2.56 1.93 2.72 ;
+      RECT 1.72 1.06 1.88 2.56 ;
+      RECT 1.67 0.78 1.93 1.06 ;
+      RECT 6.65 3.22 6.91 3.38 ;
+      RECT 6.7 2.72 6.86 3.22 ;
+      RECT 6.65 2.56 6.91 2.72 ;
+      RECT 6.7 0.82 6.86 2.56 ;
+      RECT 6.65 0.66 6.91 0.82 ;
   END
 END celab_glitch_1
 
