@@ -159,7 +159,7 @@ set ::celab::T(bits_tstep)     0.005           ;# ns, bits bench .tran step (met
 set ::celab::T(bits_ioff)      {-2000 -1000 -500 -200 -100 0 100 200 500 1000 2000} ;# nA, mtrng bench: offset current into latch node A (imbalance sweep)
 set ::celab::T(bits_balance)   200             ;# nA, mtrng bench: |offset| range (symmetric around 0) over which the fraction of 1s is counted
 #--- celab_glitch_1: canary capture flop, ratioed NMOS-pass master write ---
-set ::celab::T(glitch_sites)   15              ;# celab_glitch_1 width: 14 generator devices in one row each, NMOS 0.42 nf 4 | 0.42 | 0.74 nf 2 | 0.30 L 1.0 Act.b apart = 6.81 um of Activ + margins = 7.05 um (measured: the generator ends at 7.05; kit sg13g2_dfrbp_1 is 29)
+set ::celab::T(glitch_sites)   15              ;# celab_glitch_1 width: 14 generator devices; NMOS row 0.42 nf 4, 0.42, 0.74 nf 2, 0.30 L 1.0, Act.b apart, the keeper 0.03 um right (the output PMOS above it clears the master inverter gate, Gat.d): Activ 0.12 to 6.93 um + 0.12 margin = 7.05 um (measured; 14 sites are 6.72; kit sg13g2_dfrbp_1 is 29)
 set ::celab::T(glitch_wn)      0.42            ;# NMOS W of the clock inverter, master pass device, clocked keeper stack and slave pass (kit dfrbp_1 internal NMOS)
 set ::celab::T(glitch_wk)      0.30            ;# keeper / master-inverter PMOS W and slave keeper W: Cnt.a 0.16 + 2 x Cnt.c 0.07 (smallest contacted Activ)
 set ::celab::T(glitch_keep_l)  1.00            ;# slave keeper gate length: at 0.50 the keeper held S at 0.56 V against the master inverter through the pass gate (tt op point), Q fell 1.3 ns after CLK and a 1 ns CLK pulse wrote nothing; 1.0 gives CLK->Q fall 0.48 ns tt, 0.68 ns ss (schematic)

@@ -185,6 +185,10 @@ proc ::celab::celab_glitch_1::draw {} {
     set p6b  [expr {$pyl - $wk}]               ;# MP6 bottom
     set nmt  [expr {$nyr2 - $e}]               ;# raised NMOS contact Metal1 top
     set nmb  [expr {$nyr + $e}]                ;#   and bottom
+    # Metal1 and GatPoly joined to the raised NMOS reach into their contact
+    # Metal1 to its centre line and into their gate end caps to the Activ edge
+    # (they stay joined, without a notch, to a device drawn narrower)
+    set ncm  [expr {$nyr + $wn / 2.0}]
     #--- band levels: the CN line, the M line over it
     set ycn [expr {$nyr2 + $ec + $gs}]         ;# CN GatPoly bottom (Gat.b over the CLK gate end caps)
     set ycc [expr {$ycn + $pe}]                ;# CN pad cut bottom
@@ -195,10 +199,10 @@ proc ::celab::celab_glitch_1::draw {} {
     #--- CLK: runner under the NMOS row from the inverter gate to the slave
     #    pass gate; the inverter gate straight up to its PMOS
     rect poly $gclk0 $r1 [expr {$gtg + $L}] $r2
-    foreach g [list $gclk0 $gclk2 $gtg] { rect poly $g $r1 [expr {$g + $L}] [expr {$nyr - $ec}] }
-    rect poly $gclk0 [expr {$nyr2 + $ec}] [expr {$gclk0 + $L}] [expr {$p0b - $ec}]
+    foreach g [list $gclk0 $gclk2 $gtg] { rect poly $g $r1 [expr {$g + $L}] $nyr }
+    rect poly $gclk0 $nyr2 [expr {$gclk0 + $L}] [expr {$p0b - $ec}]
     #--- supply columns
-    foreach xv [list $cVS1 $cVS2 $cVS3] yt [list $nmb [expr {$ny + $e}] [expr {$ny + $e}]] {
+    foreach xv [list $cVS1 $cVS2 $cVS3] yt [list $ncm [expr {$ny + $e}] [expr {$ny + $e}]] {
         rect m1 $xv $T(vss_y) [expr {$xv + $c}] $yt
     }
     foreach xv [list [lindex [cols $T(activ_x_margin) $L 1] 1] $cVD1 $cVD2 $cVD3 $cVS3] \
@@ -212,32 +216,32 @@ proc ::celab::celab_glitch_1::draw {} {
     #--- CN: strap, Metal1 track to a pad left of the MW strap, GatPoly line
     #    under MW and M to the pass gate (up from the NMOS) and the slave
     #    PMOS gate (down from the PMOS)
-    rect m1 $cCN $nmb [expr {$cCN + $c}] [expr {$py - $e}]
+    rect m1 $cCN $ncm [expr {$cCN + $c}] [expr {$py - $e}]
     set cnx [expr {$cMW - $ms - $c}]
     rect m1 $cCN [expr {$ycc - $me}] [expr {$cnx + $c}] [expr {$ycc + $c + $me}]
     pcon $cnx $ycc v
     rect poly [expr {$cnx - $pe}] $ycn [expr {$gtg + $L}] [expr {$ycn + $L}]
-    rect poly $gcn [expr {$nyr2 + $ec}] [expr {$gcn + $L}] [expr {$ycn + $L}]
+    rect poly $gcn $nyr2 [expr {$gcn + $L}] [expr {$ycn + $L}]
     rect poly $gtg $ycn [expr {$gtg + $L}] [expr {$p45b - $ec}]
     if {$cnx - $pe < $gm + $L + $gs - 1e-6} { error "celab_glitch_1: CN pad too close to the MN1 gate" }
     #--- M: the keeper gates joined by a GatPoly line over the CN pad, on under
     #    the MW strap to a pad; Metal1 on to the M strap
     set mx [expr {$cMW + $c + $ms}]
-    rect poly $gm [expr {$nyr2 + $ec}] [expr {$gm + $L}] [expr {$ym + $L}]
+    rect poly $gm $nyr2 [expr {$gm + $L}] [expr {$ym + $L}]
     rect poly $gm $ym [expr {$mx + $c + $pe}] [expr {$ym + $L}]
     rect poly $gm1p $ym [expr {$gm1p + $L}] [expr {$p1b - $ec}]
     pcon $mx $ymc v
     rect m1 $mx [expr {$ymc - $me}] [expr {$cM + $c}] [expr {$ymc + $c + $me}]
-    rect m1 $cM $nmb [expr {$cM + $c}] [expr {$pyr - $e}]
+    rect m1 $cM $ncm [expr {$cM + $c}] [expr {$pyr - $e}]
     if {$mx + $c + $pe > $gmwp - $gs + 1e-6} { error "celab_glitch_1: M pad too close to the MP4 gate" }
     # the two NMOS M columns joined under the NMOS row
-    rect m1 [expr {$cM - $me}] $bt1 [expr {$cM + $c + $me}] $nmb
+    rect m1 [expr {$cM - $me}] $bt1 [expr {$cM + $c + $me}] $ncm
     rect m1 [expr {$cM - $me}] $bt1 [expr {$cM2 + $c + $me}] $bt2
     rect m1 [expr {$cM2 - $me}] $bt1 [expr {$cM2 + $c + $me}] [expr {$ny + $e}]
     #--- MW: strap from the NMOS column to the MP1 column and up to a pad
     #    over the PMOS row; a runner from there to the MP4 gate and to the MN4
     #    gate, which rises through the band and the PMOS row
-    rect m1 $cMW $nmb [expr {$cMW + $c}] [expr {$tcy + $c}]
+    rect m1 $cMW $ncm [expr {$cMW + $c}] [expr {$tcy + $c}]
     pcon $cMW $tcy h
     rect poly [expr {$cMW - $pe}] $t1 [expr {$gmw + $L}] $t2
     rect poly $gmwp [expr {$pyr + $ec}] [expr {$gmwp + $L}] $t2
@@ -246,7 +250,7 @@ proc ::celab::celab_glitch_1::draw {} {
     #    (NMOS and PMOS gates joined through the band); the keeper's S columns
     #    strapped and joined to the output inverter gate by a runner over the
     #    PMOS row
-    rect m1 $cS $nmb [expr {$cS + $c}] [expr {$pyr - $e}]
+    rect m1 $cS $ncm [expr {$cS + $c}] [expr {$pyr - $e}]
     set sx [expr {min($gs7 + $L, $cQ - $ms) - $c}]
     rect m1 $cS [expr {$ycc - $me}] $sx [expr {$ycc + $c + $me}]
     pcon $sx $ycc v

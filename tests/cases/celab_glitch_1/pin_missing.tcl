@@ -8,15 +8,28 @@
 # dips and the flop stops capturing 1s near 0.8 V (tt), while ordinary gates
 # still work: the canary fails first (sweep in README.md).
 #
-# Layout: two device chains side by side (lower case = gate, upper case =
-# contact column, "x1" an uncontacted shared diffusion):
-#   chain 1  NMOS  CN clk VSS m x1 clk MW cn D
-#            PMOS  CN clk VDD m MW
-#   chain 2  NMOS  VSS mw M clk S q VSS s Q
-#            PMOS  VDD mw M cn  S q VDD s Q
-# Band tracks: CLK and Q on Metal2 low (glitch_y_lo), M on Metal2 and MW on
-# Metal1 in the middle (glitch_y_mid), CN on Metal2 high (glitch_y_hi);
-# S on Metal1 (glitch_y_s) to the output inverter gate.
+# Layout: the fourteen transistors are the kit's device generators
+# (magic::gencell sg13g2::sg13_lv_nmos / sg13_lv_pmos, separate gates), one
+# generator cell per width and length, Act.b apart (lower case = gate, upper
+# case = contact column):
+#   NMOS  CN clk VSS m X1 clk MW cn D | M clk S | M mw VSS s Q | VSS q S
+#   PMOS  CN clk VDD | VDD m MW | VDD mw M cn S  | VDD s Q | VDD q S
+# Wiring on Metal1 and GatPoly only (no Metal2):
+#   - CLK: a GatPoly runner under the NMOS row joins the three NMOS CLK gates
+#     (the 0.42 um devices stand on it: their Activ is raised); the clock
+#     inverter's gate runs straight up to its PMOS; the CLK pin is a pad on it.
+#   - CN: the clock inverter's strap, a Metal1 track to a pad, then a GatPoly
+#     line through the band under the MW and M straps to the pass device gate
+#     (cn, NMOS) and the slave PMOS gate (cn, from above).
+#   - M: a GatPoly line over the CN one joins the keeper gates (MN1, MP1) and
+#     runs under the MW strap to a pad, Metal1 on to the M strap; the two NMOS
+#     M columns are joined under the NMOS row (a Metal1 track).
+#   - MW: the MW strap up to a pad over the PMOS row, a GatPoly runner over the
+#     PMOS row to the master inverter gates (MP4 from above, MN4 through a gap
+#     in the PMOS row).
+#   - S: the slave strap on Metal1 to the output inverter gate; the keeper's S
+#     column joins the output inverter gate by a runner over the PMOS row.
+#   - Q: its strap (the Q pin) on Metal1 to a pad on the keeper gate.
 
 namespace eval ::celab::celab_glitch_1 {
     variable sites $::celab::T(glitch_sites)  ;# width in sites
@@ -24,82 +37,53 @@ namespace eval ::celab::celab_glitch_1 {
 }
 
 #-----------------------------------------------------------------------
-# gpad: a gate contact pad centred on a gate, optionally with Via1
-#   gx     gate left edge in um
-#   l      gate length in um
-#   cy     pad (contact, via) centre y in um
-#   via    1 = Via1 and Metal2 landing on the pad, 0 = Metal1 pad only
-# result: list {x1 y1 x2 y2} of the Metal2 landing (of the Metal1 pad if via 0)
-#-----------------------------------------------------------------------
-proc ::celab::celab_glitch_1::gpad {gx l cy {via 1}} {
-    upvar #0 ::celab::T T
-    namespace import -force ::celab::util::*
-    set cx [expr {$gx + $l / 2.0}]
-    set p  [expr {$T(pc_pad) / 2.0}]
-    set c  [expr {$T(cont) / 2.0}]
-    set mw [expr {$T(pad_m1_w) / 2.0}]
-    set mh [expr {$T(pad_m1_h) / 2.0}]
-    rect poly [expr {$cx - $p}] [expr {$cy - $p}] [expr {$cx + $p}] [expr {$cy + $p}]
-    rect pc   [expr {$cx - $c}] [expr {$cy - $c}] [expr {$cx + $c}] [expr {$cy + $c}]
-    rect m1   [expr {$cx - $mw}] [expr {$cy - $mh}] [expr {$cx + $mw}] [expr {$cy + $mh}]
-    if {!$via} { return [list [expr {$cx - $mw}] [expr {$cy - $mh}] [expr {$cx + $mw}] [expr {$cy + $mh}]] }
-    return [via1 $cx $cy h h]
-}
-
-#-----------------------------------------------------------------------
-# dev: one transistor's Activ (from the left contact column to the right
-#      one, each enclosed by Cnt.c) and its gate with end caps
+# dev: one generator device with separate gates, its Activ lower-left at x y
 #   type   nmos | pmos
-#   xl xr  left / right contact column left edges in um (or the diffusion
-#          edge minus Cnt.c and cont for an uncontacted side: caller's box)
-#   g l    gate left edge and length in um
-#   w      device width in um (NMOS from ndiff_y1 up, PMOS from pdiff_y2 down)
-# result: list {y1 y2} of the device's Activ
+#   name   instance name
+#   w l nf width, length (um) and fingers
+#   x y    Activ lower-left corner in um
+# result: list {x1 y1 x2 y2} of its Activ in um
 #-----------------------------------------------------------------------
-proc ::celab::celab_glitch_1::dev {type xl xr g l w} {
-    upvar #0 ::celab::T T
-    namespace import -force ::celab::util::*
-    set e $T(cont_activ_enc)
-    if {$type eq "nmos"} {
-        set y1 $T(ndiff_y1); set y2 [expr {$y1 + $w}]; set d ndiff
-    } else {
-        set y2 $T(pdiff_y2); set y1 [expr {$y2 - $w}]; set d pdiff
-    }
-    rect $d [expr {$xl - $e}] $y1 [expr {$xr + $T(cont) + $e}] $y2
-    gate $type $g $l $y1 $y2
-    return [list $y1 $y2]
+proc ::celab::celab_glitch_1::dev {type name w l nf x y} {
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf conn_gates 0 \
+        viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0
+    return [::celab::util::place $name $x $y]
 }
 
 #-----------------------------------------------------------------------
-# col: a contact column over the narrower of the devices beside it
-#   type   ndc | pdc
-#   x      column left edge in um
-#   w      narrower device width in um
-# result: list {y1 y2} of the column's Metal1 (contacts + M1.c1 end caps)
+# cols: contact column left edges of a generator device
+#   x1     its Activ left edge in um
+#   l nf   gate length and fingers
+# result: list of nf + 1 column left edges in um
 #-----------------------------------------------------------------------
-proc ::celab::celab_glitch_1::col {type x w} {
+proc ::celab::celab_glitch_1::cols {x1 l nf} {
     upvar #0 ::celab::T T
-    namespace import -force ::celab::util::*
-    set e $T(cont_activ_enc)
-    if {$type eq "ndc"} {
-        set y1 [expr {$T(ndiff_y1) + $e}]; set y2 [expr {$T(ndiff_y1) + $w - $e}]
-    } else {
-        set y2 [expr {$T(pdiff_y2) - $e}]; set y1 [expr {$T(pdiff_y2) - $w + $e}]
+    set p [expr {$T(cont) + 2 * $T(cont_gate_sp) + $l}]
+    set r {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend r [::celab::util::um [expr {$x1 + $T(cont_activ_enc) + $i * $p}]]
     }
-    dcont $type $x $y1 $y2
-    return [list [expr {$y1 - $T(m1_end_enc)}] [expr {$y2 + $T(m1_end_enc)}]]
+    return $r
 }
 
 #-----------------------------------------------------------------------
-# even: bottom of a pin pad below a given top, at or above y1, such that the
-#       pad height is an even number of grid steps (the label sits at the
-#       pad centre, which then stays on the grid)
-#   y1 y2  lowest allowed bottom and the top in um
-# result: bottom in um
+# pcon: a GatPoly contact: the cut, its GatPoly enclosure and its Metal1
+#   cx cy  cut lower-left corner in um
+#   dir    h | v: Metal1 end enclosure (M1.c1) on the left/right or on the
+#          bottom/top sides of the cut (none on the other two)
+# result: none
 #-----------------------------------------------------------------------
-proc ::celab::celab_glitch_1::even {y1 y2} {
-    set g2 [expr {2 * $::celab::T(grid)}]
-    return [::celab::util::um [expr {$y2 - $g2 * floor(($y2 - $y1) / $g2 + 1e-6)}]]
+proc ::celab::celab_glitch_1::pcon {cx cy dir} {
+    upvar #0 ::celab::T T
+    namespace import -force ::celab::util::*
+    set c $T(cont); set pe $T(cont_poly_enc); set me $T(m1_end_enc)
+    rect poly [expr {$cx - $pe}] [expr {$cy - $pe}] [expr {$cx + $c + $pe}] [expr {$cy + $c + $pe}]
+    rect pc $cx $cy [expr {$cx + $c}] [expr {$cy + $c}]
+    if {$dir eq "h"} {
+        rect m1 [expr {$cx - $me}] $cy [expr {$cx + $c + $me}] [expr {$cy + $c}]
+    } else {
+        rect m1 $cx [expr {$cy - $me}] [expr {$cx + $c}] [expr {$cy + $c + $me}]
+    }
 }
 
 #-----------------------------------------------------------------------
@@ -114,119 +98,191 @@ proc ::celab::celab_glitch_1::draw {} {
     set e  $T(cont_activ_enc)
     set c  $T(cont)
     set s  $T(cont_gate_sp)
-    set sw $T(cont_gate_wide)
     set L  $T(gate_l)
     set LK $T(glitch_keep_l)
-    set hs [expr {($T(strap_w) - $c) / 2.0}]
+    set pe $T(cont_poly_enc)
+    set me $T(m1_end_enc)
+    set ms $T(m1_space)
+    set gs $T(poly_space)
+    set gd $T(poly_activ_sp)
+    set ec $T(poly_endcap)
+    set sp $T(activ_space)
+    set pp $T(pc_pad)
     set wn $T(glitch_wn); set wp $T(glitch_wp); set wk $T(glitch_wk)
     set wn1 $T(nmos_w);   set wp1 $T(pmos_w)
-    set ylo $T(glitch_y_lo); set ymid $T(glitch_y_mid); set yhi $T(glitch_y_hi); set ys $T(glitch_y_s)
-    set hw [expr {$T(rail_w) / 2.0}]
-    #--- x, chain 1: CN clk VSS m x1 clk MW cn D (PMOS CN clk VDD m MW)
-    set a0  [expr {$T(activ_x_margin) + $e}]
-    set g0  [expr {$a0 + $c + $sw}]
-    set a1  [expr {$g0 + $L + $sw}]                      ;# CLK pad clears the VSS column
-    set g1  [expr {$a1 + $c + $T(cont_gate_step)}]
-    set aP  [expr {$g1 + $L + $sw}]                      ;# MW, PMOS only
-    # x1: uncontacted; the next gate's pad clears g1's poly by Gat.b
-    set g2  [expr {$g1 + $L + $T(poly_space) + $T(pc_pad) / 2.0 - $L / 2.0}]
-    set a3  [expr {$g2 + $L + $sw}]
-    set g3  [expr {$a3 + $c + $sw}]
-    set a4  [expr {$g3 + $L + $s}]
-    #--- chain 2: VSS mw M clk/cn S q VSS s Q
-    set b0  [expr {$a4 + $c + 2 * $e + $T(activ_space)}]
-    set h0  [expr {$b0 + $c + $s}]
-    set b1  [expr {$h0 + $L + $sw}]
-    set h1  [expr {$b1 + $c + $sw}]
-    set b2  [expr {$h1 + $L + $sw}]
-    set h2  [expr {$b2 + $c + $T(cont_gate_step)}]      ;# long gate: its centred pad clears the S strap
-    set b3  [expr {$h2 + $LK + $T(cont_gate_step)}]
-    set h3  [expr {$b3 + $c + $sw}]
-    set b4  [expr {$h3 + $L + $sw}]
-    set xend [expr {$b4 + $c + $e + $T(activ_x_margin)}]
-    puts "celab_glitch_1: Activ end [format %.3f $xend] um of $w um"
+    set hr [expr {$T(rail_w) / 2.0}]
+    #--- y: the runners under the NMOS row and over the PMOS row, the rows
+    set r1 [expr {$T(ptap_y2) + $gd}];  set r2 [expr {$r1 + $L}]      ;# CLK runner
+    set t2 [expr {$T(ntap_y1) - $gd}];  set t1 [expr {$t2 - $L}]      ;# MW and S runners
+    set nyr [expr {$r2 + $gs + $ec}]          ;# 0.42 um NMOS over the CLK runner
+    set ny  $T(ndiff_y1)                      ;# 0.74 / 0.30 um NMOS (not over it)
+    set pyr [expr {$t1 - $gs - $ec}]          ;# PMOS top under a runner
+    set py  $T(pdiff_y2)                      ;# PMOS top elsewhere
+    set tcy [expr {$T(vdd_y) - $hr - $ms - $c}]                       ;# top pad cut bottom
+    set pyl [expr {$tcy - $pe - $gs - $ec}]   ;# PMOS top beside a top pad
+    set bt1 [expr {$T(vss_y) + $hr + $T(m1_space_run)}];  set bt2 [expr {$bt1 + $T(m1_w)}]   ;# M track under the NMOS row (M1.e along the rail)
+    if {$nyr + $e < $bt2 + $ms - 1e-6} { error "celab_glitch_1: NMOS contacts too close to the M track" }
+    #--- x: NMOS row, four generator cells Act.b apart
+    set x $T(activ_x_margin)
+    lassign [dev nmos MNA $wn $L 4 $x $nyr] - - xa
+    lassign [cols $x $L 4] cCN cVS1 cX1 cMW cD
+    set x [expr {$xa + $sp}]
+    set x5 $x
+    lassign [dev nmos MN5 $wn $L 1 $x $nyr] - - xa
+    lassign [cols $x $L 1] cM cS
+    set x [expr {$xa + $sp}]
+    set xc $x
+    lassign [cols $x $L 2] cM2 cVS2 cQ
+    #--- PMOS row: MP0 from the left margin, MP1 after it, MP4/MP5 aligned
+    #    with the slave NMOS (columns M, S over M, S)
+    set x $T(activ_x_margin)
+    lassign [dev pmos MP0 $wp $L 1 $x [expr {$py - $wp}]] - - xa
+    set x [expr {$xa + $sp}]
+    lassign [dev pmos MP1 $wk $L 1 $x [expr {$pyl - $wk}]] - - xa
+    lassign [cols $x $L 1] cVD1 cMWp
+    set p [expr {$c + 2 * $s + $L}]
+    set x45 [expr {$x5 - $p}]
+    if {$x45 < $xa + $sp - 1e-6} { error "celab_glitch_1: MP4/MP5 overlap MP1" }
+    dev pmos MP45 $wp $L 2 $x45 [expr {$pyr - $wp}]
+    lassign [cols $x45 $L 2] cVD2 - -
+    #--- the master/output NMOS (nf 2, 0.74); MP7 over the output half, clear
+    #    of the master inverter gate that rises through the PMOS row (Gat.d)
+    lassign [dev nmos MNC $wn1 $L 2 $xc $ny] - - xa
+    set gmw [expr {$cM2 + $c + $s}]
+    set x7 [expr {max($cVS2 - $e, $gmw + $L + $gd)}]
+    lassign [dev pmos MP7 $wp1 $L 1 $x7 [expr {$py - $wp1}]] - - xa7
+    lassign [cols $x7 $L 1] cVD3 cQp
+    #--- the slave keeper (L 1.0, 0.30), NMOS and PMOS aligned
+    set x6 [expr {max($xa, $xa7) + $sp}]
+    lassign [dev nmos MN6 $wk $LK 1 $x6 $ny] - - xn6
+    lassign [dev pmos MP6 $wk $LK 1 $x6 [expr {$pyl - $wk}]] - - xp6
+    lassign [cols $x6 $LK 1] cVS3 cS2
+    #--- the top S pad over the keeper PMOS S column (the keeper PMOS is
+    #    lowered so that its gate end cap keeps Gat.b below the pad)
+    set gq [expr {$cVS3 + $c + $s}]
+    set spx $cS2
+    set xend [expr {max($xn6, $xp6, $spx + $c + $pe) + $T(activ_x_margin)}]
+    puts "celab_glitch_1: devices end [format %.3f $xend] um of $w um"
     if {$xend > $w + 1e-6} { error "celab_glitch_1: needs [format %.3f $xend] um > $w um" }
-    #--- devices (Activ per device, gates with end caps)
-    set ny1 $T(ndiff_y1); set py2 $T(pdiff_y2)
-    dev nmos $a0 $a1 $g0 $L $wn                         ;# MN0 CN = !CLK
-    dev pmos $a0 $a1 $g0 $L $wp                         ;# MP0
-    dev nmos $a1 $a3 $g1 $L $wn                         ;# MN1 X1-M-VSS and MN2 MW-CLK-X1 (one Activ)
-    gate nmos $g2 $L $ny1 [expr {$ny1 + $wn}]
-    dev pmos $a1 $aP $g1 $L $wk                         ;# MP1 keeper pull-up MW-M-VDD
-    dev nmos $a3 $a4 $g3 $L $wn                         ;# MN3 pass MW-CN-D
-    dev nmos $b0 $b1 $h0 $L $wn1                        ;# MN4 master inverter M = !MW
-    dev pmos $b0 $b1 $h0 $L $wp                         ;# MP4
-    dev nmos $b1 $b2 $h1 $L $wn                         ;# MN5 slave pass (CLK)
-    dev pmos $b1 $b2 $h1 $L $wp                         ;# MP5 slave pass (CN)
-    dev nmos $b2 $b3 $h2 $LK $wk                        ;# MN6 slave keeper S = !Q
-    dev pmos $b2 $b3 $h2 $LK $wk                        ;# MP6
-    dev nmos $b3 $b4 $h3 $L $wn1                        ;# MN7 output Q = !S
-    dev pmos $b3 $b4 $h3 $L $wp1                        ;# MP7
-    #--- shared gates: one poly from NMOS to PMOS
-    foreach {g l nw pw} [list $g0 $L $wn $wp $g1 $L $wn $wk $h0 $L $wn1 $wp $h2 $LK $wk $wk $h3 $L $wn1 $wp1] {
-        rect poly $g [expr {$ny1 + $nw}] [expr {$g + $l}] [expr {$py2 - $pw}]
+    #--- gate x (left edges)
+    set gclk0 [expr {$cCN + $c + $s}]
+    set gm    [expr {$cVS1 + $c + $s}]
+    set gclk2 [expr {$cX1 + $c + $s}]
+    set gcn   [expr {$cMW + $c + $s}]
+    set gtg   [expr {$cM + $c + $s}]
+    set gs7   [expr {$cVS2 + $c + $s}]
+    set gm1p  [expr {$cVD1 + $c + $s}]
+    set gmwp  [expr {$cVD2 + $c + $s}]
+    set gs7p  [expr {$cVD3 + $c + $s}]
+    #--- y of the rows' edges and their contact Metal1
+    set nyr2 [expr {$nyr + $wn}]
+    set ny1c [expr {$ny + $wn1}]               ;# 0.74 NMOS top
+    set ny6  [expr {$ny + $wk}]                ;# keeper NMOS top
+    set p0b  [expr {$py - $wp}]                ;# MP0 bottom
+    set p1b  [expr {$pyl - $wk}]               ;# MP1 bottom
+    set p45b [expr {$pyr - $wp}]               ;# MP4/5 bottom
+    set p7b  [expr {$py - $wp1}]               ;# MP7 bottom
+    set p6b  [expr {$pyl - $wk}]               ;# MP6 bottom
+    set nmt  [expr {$nyr2 - $e}]               ;# raised NMOS contact Metal1 top
+    set nmb  [expr {$nyr + $e}]                ;#   and bottom
+    # Metal1 and GatPoly joined to the raised NMOS reach into their contact
+    # Metal1 to its centre line and into their gate end caps to the Activ edge
+    # (they stay joined, without a notch, to a device drawn narrower)
+    set ncm  [expr {$nyr + $wn / 2.0}]
+    #--- band levels: the CN line, the M line over it
+    set ycn [expr {$nyr2 + $ec + $gs}]         ;# CN GatPoly bottom (Gat.b over the CLK gate end caps)
+    set ycc [expr {$ycn + $pe}]                ;# CN pad cut bottom
+    set ym  [expr {$ycn + $pp + $gs}]          ;# M GatPoly bottom (Gat.b over the CN pad)
+    set ymc [expr {$ym + $pe}]                 ;# M pad and CLK pad cut bottom
+    if {$ycc < $nyr2 + $T(cont_poly_act) - 1e-6} { error "celab_glitch_1: CN pad too close to the NMOS" }
+    if {$ymc + $c > $p45b - $T(cont_poly_act) + 1e-6} { error "celab_glitch_1: M pad too close to the PMOS" }
+    #--- CLK: runner under the NMOS row from the inverter gate to the slave
+    #    pass gate; the inverter gate straight up to its PMOS
+    rect poly $gclk0 $r1 [expr {$gtg + $L}] $r2
+    foreach g [list $gclk0 $gclk2 $gtg] { rect poly $g $r1 [expr {$g + $L}] $nyr }
+    rect poly $gclk0 $nyr2 [expr {$gclk0 + $L}] [expr {$p0b - $ec}]
+    #--- supply columns
+    foreach xv [list $cVS1 $cVS2 $cVS3] yt [list $ncm [expr {$ny + $e}] [expr {$ny + $e}]] {
+        rect m1 $xv $T(vss_y) [expr {$xv + $c}] $yt
     }
-    #--- rail columns
-    foreach {x nw pw} [list $a1 $wn $wk $b0 $wn1 $wp $b3 $wk $wk] {
-        lassign [col ndc $x $nw] n1 n2
-        rect m1 $x $T(vss_y) [expr {$x + $c}] $n2
-        lassign [col pdc $x $pw] p1 p2
-        rect m1 $x $p1 [expr {$x + $c}] $T(vdd_y)
+    foreach xv [list [lindex [cols $T(activ_x_margin) $L 1] 1] $cVD1 $cVD2 $cVD3 $cVS3] \
+            yb [list [expr {$py - $e}] [expr {$pyl - $e}] [expr {$pyr - $e}] [expr {$py - $e}] [expr {$pyl - $e}]] {
+        rect m1 $xv $yb [expr {$xv + $c}] $T(vdd_y)
     }
-    #--- strapped columns (NMOS to PMOS): CN, M, S, Q
-    foreach {x nw pw} [list $a0 $wn $wp $b1 $wn $wp $b2 $wk $wk $b4 $wn1 $wp1] {
-        lassign [col ndc $x $nw] n1 n2
-        lassign [col pdc $x $pw] p1 p2
-        rect m1 [expr {$x - $hs}] $n1 [expr {$x + $c + $hs}] $p2
-    }
-    #--- MW: NMOS column a3 and PMOS column aP, Metal1 on the middle track
-    #    to the master inverter gate pad
-    set hm [expr {$T(m1_w) / 2.0}]
-    lassign [col ndc $a3 $wn] n1 n2
-    rect m1 [expr {$a3 - $hs}] $n1 [expr {$a3 + $c + $hs}] [expr {$ymid + $hm}]
-    lassign [col pdc $aP $wk] p1 p2
-    rect m1 [expr {$aP - $hs}] [expr {$ymid - $hm}] [expr {$aP + $c + $hs}] $p2
-    set pm [gpad $h0 $L $ymid 0]
-    rect m1 [expr {$aP - $hs}] [expr {$ymid - $hm}] [lindex $pm 2] [expr {$ymid + $hm}]
-    #--- D: the pass device's outer column, pin on its Metal1 below the MW track
-    lassign [col ndc $a4 $wn] n1 n2
-    set dtop [expr {$ymid - $hm - $T(m1_space)}]
-    #--- CLK: Metal2 on the low track, chain 1 inverter gate, keeper stack
-    #    gate, slave NMOS pass gate
-    set k0 [gpad $g0 $L $ylo]
-    set k2 [gpad $g2 $L $ylo]
-    rect poly $g2 [expr {$ny1 + $wn}] [expr {$g2 + $L}] $ylo
-    set k1 [gpad $h1 $L $ylo]
-    rect poly $h1 [expr {$ny1 + $wn}] [expr {$h1 + $L}] $ylo
-    rect m2 [lindex $k0 0] [lindex $k0 1] [lindex $k1 2] [lindex $k0 3]
-    #--- CN: Metal2 on the high track, from its strap to the pass gate and
-    #    the slave PMOS pass gate
-    set cA0 [expr {$a0 + $c / 2.0}]
-    set v0 [via1 $cA0 $yhi v h]
-    set n3 [gpad $g3 $L $yhi]
-    rect poly $g3 [expr {$ny1 + $wn}] [expr {$g3 + $L}] $yhi
-    set p1 [gpad $h1 $L $yhi]
-    rect poly $h1 $yhi [expr {$h1 + $L}] [expr {$py2 - $wp}]
-    rect m2 [lindex $v0 0] [lindex $v0 1] [lindex $p1 2] [lindex $v0 3]
-    #--- M: Metal2 on the middle track from the keeper gate pad to its strap
-    set m0 [gpad $g1 $L $ymid]
-    set vm [via1 [expr {$b1 + $c / 2.0}] $ymid v h]
-    rect m2 [lindex $m0 0] [lindex $m0 1] [lindex $vm 2] [lindex $m0 3]
-    #--- S: Metal1 from its strap to the output inverter gate
-    set ps [gpad $h3 $L $ys 0]
-    rect m1 $b2 [expr {$ys - $hm}] [lindex $ps 2] [expr {$ys + $hm}]
-    #--- Q: Metal2 on the low track from its strap to the slave keeper gate
-    set q0 [gpad $h2 $LK $ylo]
-    set vq [via1 [expr {$b4 + $c / 2.0}] $ylo v h]
-    rect m2 [lindex $q0 0] [lindex $q0 1] [lindex $vq 2] [lindex $q0 3]
+    #--- X1: the generator contacts the stack node; its one-cut Metal1 is
+    #    extended over the Activ to the minimum area (M1.d)
+    set nh [expr {$T(m1_area) / ($c + 2 * $me)}]
+    rect m1 [expr {$cX1 - $me}] [um [expr {$nmt - $nh - $T(grid) / 2.0}]] [expr {$cX1 + $c + $me}] $nmt
+    #--- CN: strap, Metal1 track to a pad left of the MW strap, GatPoly line
+    #    under MW and M to the pass gate (up from the NMOS) and the slave
+    #    PMOS gate (down from the PMOS)
+    rect m1 $cCN $ncm [expr {$cCN + $c}] [expr {$py - $e}]
+    set cnx [expr {$cMW - $ms - $c}]
+    rect m1 $cCN [expr {$ycc - $me}] [expr {$cnx + $c}] [expr {$ycc + $c + $me}]
+    pcon $cnx $ycc v
+    rect poly [expr {$cnx - $pe}] $ycn [expr {$gtg + $L}] [expr {$ycn + $L}]
+    rect poly $gcn $nyr2 [expr {$gcn + $L}] [expr {$ycn + $L}]
+    rect poly $gtg $ycn [expr {$gtg + $L}] [expr {$p45b - $ec}]
+    if {$cnx - $pe < $gm + $L + $gs - 1e-6} { error "celab_glitch_1: CN pad too close to the MN1 gate" }
+    #--- M: the keeper gates joined by a GatPoly line over the CN pad, on under
+    #    the MW strap to a pad; Metal1 on to the M strap
+    set mx [expr {$cMW + $c + $ms}]
+    rect poly $gm $nyr2 [expr {$gm + $L}] [expr {$ym + $L}]
+    rect poly $gm $ym [expr {$mx + $c + $pe}] [expr {$ym + $L}]
+    rect poly $gm1p $ym [expr {$gm1p + $L}] [expr {$p1b - $ec}]
+    pcon $mx $ymc v
+    rect m1 $mx [expr {$ymc - $me}] [expr {$cM + $c}] [expr {$ymc + $c + $me}]
+    rect m1 $cM $ncm [expr {$cM + $c}] [expr {$pyr - $e}]
+    if {$mx + $c + $pe > $gmwp - $gs + 1e-6} { error "celab_glitch_1: M pad too close to the MP4 gate" }
+    # the two NMOS M columns joined under the NMOS row
+    rect m1 [expr {$cM - $me}] $bt1 [expr {$cM + $c + $me}] $ncm
+    rect m1 [expr {$cM - $me}] $bt1 [expr {$cM2 + $c + $me}] $bt2
+    rect m1 [expr {$cM2 - $me}] $bt1 [expr {$cM2 + $c + $me}] [expr {$ny + $e}]
+    #--- MW: strap from the NMOS column to the MP1 column and up to a pad
+    #    over the PMOS row; a runner from there to the MP4 gate and to the MN4
+    #    gate, which rises through the band and the PMOS row
+    rect m1 $cMW $ncm [expr {$cMW + $c}] [expr {$tcy + $c}]
+    pcon $cMW $tcy h
+    rect poly [expr {$cMW - $pe}] $t1 [expr {$gmw + $L}] $t2
+    rect poly $gmwp [expr {$pyr + $ec}] [expr {$gmwp + $L}] $t2
+    rect poly $gmw [expr {$ny1c + $ec}] [expr {$gmw + $L}] $t2
+    #--- S: the slave strap, Metal1 to a pad on the output inverter gate
+    #    (NMOS and PMOS gates joined through the band); the keeper's S columns
+    #    strapped and joined to the output inverter gate by a runner over the
+    #    PMOS row
+    rect m1 $cS $ncm [expr {$cS + $c}] [expr {$pyr - $e}]
+    set sx [expr {min($gs7 + $L, $cQ - $ms) - $c}]
+    rect m1 $cS [expr {$ycc - $me}] $sx [expr {$ycc + $c + $me}]
+    pcon $sx $ycc v
+    rect poly $gs7 [expr {$ny1c + $ec}] [expr {$gs7p + $L}] [expr {$p7b - $ec}]
+    if {$sx - $pe < $gmw + $L + $gs - 1e-6} { error "celab_glitch_1: S pad too close to the MN4 gate" }
+    rect m1 $cS2 [expr {$ny + $e}] [expr {$cS2 + $c}] [expr {$tcy + $c}]
+    pcon $spx $tcy h
+    rect poly $gs7p [expr {$py + $ec}] [expr {$gs7p + $L}] $t2
+    rect poly $gs7p $t1 [expr {$spx + $c + $pe}] $t2
+    #--- Q: strap (Via1 wide, the pin) and Metal1 to a pad on the keeper gate
+    #    (NMOS and PMOS gates joined through the band)
+    set qw $T(pin_via_w)
+    set qx1 [expr {min($cQ, $cQp)}];  set qx2 [expr {max($cQ, $cQp) + $qw}]
+    rect m1 $qx1 [expr {$ny + $e}] $qx2 [expr {$py - $e}]
+    set qx [expr {$gq + $pe}]
+    rect m1 $cQ [expr {$ycc - $me}] [expr {$qx + $c}] [expr {$ycc + $c + $me}]
+    rect poly $gq [expr {$ny6 + $ec}] [expr {$gq + $LK}] [expr {$p6b - $ec}]
+    pcon $qx $ycc v
     #--- pins (last: no later paint over the labelled Metal1)
-    set pmw [expr {$T(pad_m1_w) / 2.0}]
-    set cg0 [expr {$g0 + $L / 2.0}]
-    set py [expr {$ylo + $T(via1) / 2.0 + $T(via1_m1_side)}]
-    pin CLK [expr {$cg0 - $pmw}] $py [expr {$cg0 + $pmw}] [expr {$py + $T(pc_pad)}] input
-    pin D [expr {$a4 - $hs}] [even $n1 $dtop] [expr {$a4 + $c + $hs}] $dtop input
-    set qy [expr {$ylo + $T(via1) / 2.0 + $T(via1_m1_enc)}]
-    pin Q [expr {$b4 - $hs}] [even $qy [expr {$ys + $hm}]] [expr {$b4 + $c + $hs}] [expr {$ys + $hm}] output
+    #    CLK: pad on the inverter gate, right of it, one M1.b from the CN strap
+    set kx1 [expr {$cCN + $c + $ms}]
+    set kx2 [expr {$kx1 + $qw}]
+    set kcx [um [expr {($kx1 + $kx2 - $c) / 2.0}]]
+    rect poly $gclk0 [expr {$ymc - $pe}] [expr {$kcx + $c + $pe}] [expr {$ymc + $c + $pe}]
+    rect pc $kcx $ymc [expr {$kcx + $c}] [expr {$ymc + $c}]
+    if {$kcx + $c + $pe > $gm - $gs + 1e-6} { error "celab_glitch_1: CLK pad too close to the MN1 gate" }
+    set ky2 [expr {$p0b + $e - $ms}]
+    pin CLK $kx1 [expr {$ymc - $me}] $kx2 [um $ky2] input
+    #    D: the pass device's outer column, up into the band under the M pad
+    pin D [expr {$cD - $me}] $nmb [expr {$cD + $c + $me}] [um [expr {$ymc - 2 * $me - $ms}]] input
+    #    Q: its strap in the band
+    pin Q $qx1 [expr {$ny1c - $e}] $qx2 [expr {$p7b + $e}] output
 }
 
 # ----------------------------------------------------------------------

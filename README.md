@@ -146,13 +146,13 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   `celab::util::place` puts them on the template; `celab::util::finish` flattens
   them into the cell, so the GDS and every check see one flat cell. The generator
   contacts every shared diffusion, so a stack's middle node carries a contact and
-  Metal1 the wiring must keep clear of. Every reference with devices is built that way
-  except `celab_glitch_1`, which still paints its devices (a devices-only generator
-  variant needs 15 sites, measured; a wired one was not drawn: its `reference.md`).
+  Metal1 the wiring must keep clear of. Every reference with devices is built that way;
+  none paints a transistor (`celab_glitch_1`, the last, measured 16 sites painted and
+  15 generator-built, Metal1 only: its `reference.md`).
   The 3.3 V cell uses `sg13_hv_nmos` / `sg13_hv_pmos`, the antenna cell `dantenna`.
   Horizontal Metal2 is left in `celab_shield_1`, `celab_arbstage_1` (no Metal1-only
-  wiring found within 8 and 19 sites), `celab_srpuf_1` (a Metal1-only variant fails
-  NW.d by 0.01 um, measured) and `celab_glitch_1` (`UNMET.md`).
+  wiring found within 8 and 19 sites) and `celab_srpuf_1` (a Metal1-only variant fails
+  NW.d by 0.01 um, measured) (`UNMET.md`).
 - ngspice is built with OpenMP and sets two threads itself; libgomp's threads spin at
   their barriers, and with more runs than cores a spinning thread waits out whole time
   slices (measured: four glitch setup decks on 2 cores ran 6 CPU-minutes each against

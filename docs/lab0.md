@@ -132,7 +132,7 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 
   ![celab_glitch_1](../build/png/celab_glitch_1.png)
 
-- template: `CHECK celab_glitch_1 16 pass`
+- template: `CHECK celab_glitch_1 15 pass`
 - DRC: `DRC celab_glitch_1 0`
 - LVS: `LVS celab_glitch_1 klayout=match netgen=match`
 - handout: `cells/celab_glitch_1/README.md`
@@ -329,6 +329,7 @@ not run ($PYTHON_EXE checks/tap_reach.py)
 | `m1_end_enc` | 0.05 | Metal1 end-of-line enclosure of Cont (M1.c1) |
 | `m1_area` | 0.09 | Metal1 minimum area um2 (M1.d) |
 | `m1_pitch` | 0.42 | Metal1 routing pitch (kit tech LEF) |
+| `m1_space_run` | 0.22 | Metal1 spacing beside a line wider than 0.15 um over a parallel run of more than 1.0 um (M1.e; a track along a rail) |
 | `m2_w` | 0.20 | Metal2 minimum width (M2.a) |
 | `m2_space` | 0.21 | Metal2 spacing (M2.b) |
 | `m2_pitch` | 0.48 | Metal2 routing pitch (kit tech LEF) |
@@ -444,15 +445,10 @@ not run ($PYTHON_EXE checks/tap_reach.py)
 
 | name | value | reason |
 |---|---|---|
-| `glitch_sites` | 16 | celab_glitch_1 width: 14 devices in two chains, 7.6 um of Activ + margins with the 1.0 um slave keeper (kit sg13g2_dfrbp_1 is 29) |
+| `glitch_sites` | 15 | celab_glitch_1 width: 14 generator devices; NMOS row 0.42 nf 4, 0.42, 0.74 nf 2, 0.30 L 1.0, Act.b apart, the keeper 0.03 um right (the output PMOS above it clears the master inverter gate, Gat.d): Activ 0.12 to 6.93 um + 0.12 margin = 7.05 um (measured; 14 sites are 6.72; kit sg13g2_dfrbp_1 is 29) |
 | `glitch_wn` | 0.42 | NMOS W of the clock inverter, master pass device, clocked keeper stack and slave pass (kit dfrbp_1 internal NMOS) |
 | `glitch_wk` | 0.30 | keeper / master-inverter PMOS W and slave keeper W: Cnt.a 0.16 + 2 x Cnt.c 0.07 (smallest contacted Activ) |
 | `glitch_keep_l` | 1.00 | slave keeper gate length: at 0.50 the keeper held S at 0.56 V against the master inverter through the pass gate (tt op point), Q fell 1.3 ns after CLK and a 1 ns CLK pulse wrote nothing; 1.0 gives CLK->Q fall 0.48 ns tt, 0.68 ns ss (schematic) |
-| `glitch_y_lo` | 1.25 | band track for CLK and Q (Metal2): contact 0.16 above N Activ 0.42 tops (>= Cnt.e 0.14) |
-| `glitch_y_mid` | 1.775 | band track for M (Metal2) and MW (Metal1): contact >= Cnt.e above N Activ 0.74 tops (1.33) |
-| `glitch_y_hi` | 2.30 | band track for CN (Metal2): contact 0.16 below P Activ 0.64 bottoms (2.54) |
-| `glitch_y_s` | 1.70 | output inverter gate pad (node S): between N 0.74 top 1.33 and P 1.12 bottom 2.06, each >= Cnt.e |
-| `cont_gate_step` | 0.14 | Cont to gate where the contact column also serves a wider device: Cnt.c 0.07 + Gat.d 0.07 (gate poly end cap to the wider Activ) |
 | `glitch_wp` | 0.64 | master inverter PMOS W of celab_glitch_1: with 0.30 the slave keeper held S against it through the pass gate (extracted sim failed at tt and ss) |
 
 ### glitch bench, fair leads (tcl/celab/bits.tcl glitch)

@@ -25,19 +25,19 @@ Setup times (no dip) and the leads used:
 
 | corner | canary setup ns | reference setup ns | canary lead ns | reference lead ns |
 |---|---|---|---|---|
-| mos_tt 1.20 V 25 C | 0.527 | 0.200 | 0.791 | 0.300 |
-| mos_ss 1.08 V 125 C | 1.025 | 0.327 | 1.538 | 0.491 |
+| mos_tt 1.20 V 25 C | 0.513 | 0.200 | 0.769 | 0.300 |
+| mos_ss 1.08 V 125 C | 0.996 | 0.327 | 1.494 | 0.491 |
 
 Thresholds:
 
 | corner | dip width ns (tail after CLK) | canary threshold V | reference threshold V | canary first | canary regains 1 at V | reference regains 1 at V |
 |---|---|---|---|---|---|---|
-| mos_tt 1.20 V 25 C | 1.041 (0.2) | 0.100 | 0.200 | yes | - | - |
-| mos_tt 1.20 V 25 C | 1.341 (0.5) | 0.100 | 0.200 | yes | - | - |
-| mos_tt 1.20 V 25 C | 1.841 (1.0) | 0.100 | 0.200 | yes | - | - |
-| mos_ss 1.08 V 125 C | 1.788 (0.2) | 0.080 | 0.160 | yes | - | - |
-| mos_ss 1.08 V 125 C | 2.088 (0.5) | 0.080 | 0.160 | yes | - | - |
-| mos_ss 1.08 V 125 C | 2.588 (1.0) | 0.080 | 0.160 | yes | - | - |
+| mos_tt 1.20 V 25 C | 1.019 (0.2) | 0.100 | 0.200 | yes | - | - |
+| mos_tt 1.20 V 25 C | 1.319 (0.5) | 0.100 | 0.200 | yes | - | - |
+| mos_tt 1.20 V 25 C | 1.819 (1.0) | 0.100 | 0.200 | yes | - | - |
+| mos_ss 1.08 V 125 C | 1.744 (0.2) | 0.080 | 0.160 | yes | - | - |
+| mos_ss 1.08 V 125 C | 2.044 (0.5) | 0.080 | 0.160 | yes | - | - |
+| mos_ss 1.08 V 125 C | 2.544 (1.0) | 0.080 | 0.160 | yes | - | - |
 
 Grid (Q read at each depth 0.02, 0.04, ... 0.70 V, left to right; 1 = captured, 0 / ? = lost):
 
@@ -58,4 +58,4 @@ Grid (Q read at each depth 0.02, 0.04, ... 0.70 V, left to right; 1 = captured, 
 
 Result: pass (canary mis-captures at a shallower dip than the reference at every width and corner).
 
-Runtime: 135 s (both corners).
+Runtime: 121 s (both corners).

@@ -35,7 +35,7 @@ Pin names and directions must be exactly these; the function is `celab_glitch_1.
 
 ## Size target
 
-The staff reference is **16 sites** (7.68 x 3.78 um). The same width grades `pass`, fewer sites `pass-smaller`, more sites `fail`.
+The staff reference is **15 sites** (7.20 x 3.78 um). The same width grades `pass`, fewer sites `pass-smaller`, more sites `fail`.
 
 ## What to hand in
 
@@ -116,7 +116,7 @@ A minimal generator that builds and is graded (it fails at LVS: its devices are 
 
 ```tcl
 namespace eval ::celab::celab_glitch_1 {
-    variable sites 16   ;# your width in sites
+    variable sites 15   ;# your width in sites
 }
 
 proc ::celab::celab_glitch_1::draw {} {

@@ -72,8 +72,8 @@ lab's glitch bench lead time), the canary misses a 1 after a dip of 0.1 V
 (478 ps at 1.10 V), while the nominal flop still makes it at 0.80 V
 (340 ps). The canary's setup time at nominal supply is about 2x an ordinary
 flop's (D -> M); measured through the glitch bench (two kit buffers, to a
-settled `Q`) it is 0.527 ns against the kit `dfrbp_1` path's 0.200 ns at tt
-and 1.025 against 0.327 ns at ss (`reports/bits_celab_glitch_1.md`); that is
+settled `Q`) it is 0.513 ns against the kit `dfrbp_1` path's 0.200 ns at tt
+and 0.996 against 0.327 ns at ss (`reports/bits_celab_glitch_1.md`); that is
 the price of the alarm.
 
 ## Supply dip against a kit capture path (graded, `tests/bits.test`)
@@ -91,12 +91,12 @@ Result of the last run (copied from the report; the report is the source):
 
 | corner | dip width ns (tail after CLK) | canary threshold V | reference threshold V | canary first |
 |---|---|---|---|---|
-| mos_tt 1.20 V 25 C | 1.041 (0.2) | 0.100 | 0.200 | yes |
-| mos_tt 1.20 V 25 C | 1.341 (0.5) | 0.100 | 0.200 | yes |
-| mos_tt 1.20 V 25 C | 1.841 (1.0) | 0.100 | 0.200 | yes |
-| mos_ss 1.08 V 125 C | 1.788 (0.2) | 0.080 | 0.160 | yes |
-| mos_ss 1.08 V 125 C | 2.088 (0.5) | 0.080 | 0.160 | yes |
-| mos_ss 1.08 V 125 C | 2.588 (1.0) | 0.080 | 0.160 | yes |
+| mos_tt 1.20 V 25 C | 1.019 (0.2) | 0.100 | 0.200 | yes |
+| mos_tt 1.20 V 25 C | 1.319 (0.5) | 0.100 | 0.200 | yes |
+| mos_tt 1.20 V 25 C | 1.819 (1.0) | 0.100 | 0.200 | yes |
+| mos_ss 1.08 V 125 C | 1.744 (0.2) | 0.080 | 0.160 | yes |
+| mos_ss 1.08 V 125 C | 2.044 (0.5) | 0.080 | 0.160 | yes |
+| mos_ss 1.08 V 125 C | 2.544 (1.0) | 0.080 | 0.160 | yes |
 
 No path reads 1 again at any depth past its threshold.
 
@@ -124,22 +124,69 @@ The Liberty therefore limits `CLK` `max_transition` at that corner to the slew b
 to improve on the reference can remove this overlap (a faster local `CN`, or a clocked
 slave keeper); the grader does not test it.
 
-## Layout (16 sites, 7.68 um; kit `dfrbp_1` is 29)
+Measured again for the generator-built layout (branch i11g): the characteriser
+(0.2 ns time step, `T(char_tstep)`) now loses the 0 already at 0.6408 ns into
+1 fF, so its Liberty would say `max_transition 0.3294` at the fast corner. The
+same decks (`arc0_CLK_Q_0/1` of `bin/celab lib` at fast_1p32V_m40C) run with a
+10 ps step and nothing else changed capture the 0 and the 1 at all 49 slew x
+load points (to 2.5074 ns CLK slew), for this layout and for the painted one:
+the limit is the characteriser's time step at slow edges, not the cell's
+(reported to the lead; the characteriser is not changed on this branch).
 
-Two device chains side by side (lower case = gate, upper case = contact
-column, `x1` = shared diffusion without contact):
+## Layout (15 sites, 7.20 um; kit `dfrbp_1` is 29)
 
-    chain 1  NMOS  CN clk VSS m x1 clk MW cn D
-             PMOS  CN clk VDD m MW
-    chain 2  NMOS  VSS mw M clk S q VSS s Q
-             PMOS  VDD mw M cn  S q VDD s Q
+Every transistor is the kit's device generator (`magic::gencell
+sg13g2::sg13_lv_nmos` / `sg13_lv_pmos`, `conn_gates 0`, `viasrc/viadrn/viagate 0`,
+`topc 0 botc 0`), one generator cell per width and length, Act.b apart; no
+device is painted. Lower case = gate, upper case = contact column:
 
-Band tracks: `CLK` (and, further right, `Q`) on Metal2 at `glitch_y_lo`;
-`M` on Metal2 and `MW` on Metal1 at `glitch_y_mid`; `CN` on Metal2 at
-`glitch_y_hi`; `S` on Metal1 to the output inverter gate. Pins on Metal1:
-`CLK` on its gate pad, `D` on the pass device's outer column, `Q` on its
-strap. Every number comes from `tech/celab.tcl` (`glitch_*`, `cont_gate_step`).
-The CDL lists the keeper stack in drawn order (VSS – MN1 – x1 – MN2 – MW):
+    NMOS  CN clk VSS m X1 clk MW cn D | M clk S | M mw VSS s Q | VSS q S
+          (0.42 nf 4)                  (0.42)    (0.74 nf 2)    (0.30, L 1.0)
+    PMOS  CN clk VDD | VDD m MW | VDD mw M cn S | VDD s Q | VDD q S
+          (0.64)       (0.30)     (0.64 nf 2)     (1.12)    (0.30, L 1.0)
+
+The PMOS `M` and `S` columns stand over the slave pass device's, the
+keeper's columns over the keeper's; the output PMOS stands 0.03 um right of
+its NMOS (Gat.d to the master inverter gate that rises past it). The stack
+node `X1` gets a contact from the generator (one cut, its Metal1 extended to
+M1.d); nothing is wired to it.
+
+Wiring is Metal1 and GatPoly only (no Via1, no Metal2), pins on Metal1:
+
+- `CLK`: a GatPoly runner under the NMOS row (Gat.d above the substrate tie)
+  joins the three NMOS CLK gates (MN0, MN2, MN5); the 0.42 um NMOS stand on
+  it, their Activ raised so that the other gates' end caps keep Gat.b. The
+  runner cannot pass under the 0.74 um master/output NMOS (raised, its top
+  would be 0.30 um from the NWell, NW.d 0.31), so the slave pass device sits
+  next to the master strip and the 0.74 um strip after it. The clock
+  inverter's gate runs straight up to MP0; the `CLK` pin is a pad on it.
+- `CN`: the clock inverter strap, a Metal1 track to a pad left of the `MW`
+  strap, then a GatPoly line through the band, under the `MW` and `M`
+  straps, to the pass device gate MN3 (up from the NMOS) and the slave PMOS
+  gate MP5 (down from the PMOS).
+- `M`: a GatPoly line over the `CN` pad joins the keeper gates (MN1 from
+  below, MP1 from above) and runs under the `MW` strap to a pad; Metal1 from
+  there to the `M` strap. The two NMOS `M` columns (slave pass device,
+  master inverter) are joined by a Metal1 track under the NMOS row (M1.e
+  0.22 um from the rail).
+- `MW`: the strap from the NMOS column to the MP1 column and up to a pad over
+  the PMOS row; a GatPoly runner over the PMOS row (Gat.d below the NWell
+  tie) to the MP4 gate and to the MN4 gate, which rises through the band and
+  the PMOS row. The PMOS under the runners are lowered so their end caps keep
+  Gat.b below them; MP1 and the keeper PMOS, whose gates stand beside the two
+  pads over the PMOS row, lower still.
+- `S`: the slave strap, Metal1 to a pad on the output inverter gate (NMOS
+  and PMOS gates joined through the band); the keeper's `S` columns are
+  strapped at the right end and joined to the output inverter gate by a
+  second runner over the PMOS row, from a pad over the keeper PMOS column.
+- `Q`: its strap (the `Q` pin, Via1 wide) and Metal1 to a pad on the keeper
+  gate.
+- `D`: the pass device's outer column, up into the band under the `M` pad.
+
+The band tracks follow from the rules (Cnt.e, Gat.b, M1.b from the rows and
+from each other), not from per-cell values; the values of `tech/celab.tcl`
+it reads are the template's and `glitch_*` (device sizes), `m1_space_run`.
+The CDL lists the keeper stack in drawn order (VSS – MN1 – X1 – MN2 – MW):
 KLayout LVS does not swap series devices.
 
 ## Grading
@@ -147,7 +194,7 @@ KLayout LVS does not swap series devices.
     tclsh bin/celab build celab_glitch_1
     tclsh bin/celab drc celab_glitch_1     # DRC celab_glitch_1 0
     tclsh bin/celab lvs celab_glitch_1     # klayout=match netgen=match
-    tclsh bin/celab check celab_glitch_1   # template: pass, 16 sites
+    tclsh bin/celab check celab_glitch_1   # template: pass, 15 sites
     tclsh bin/celab sim celab_glitch_1     # bench/celab_glitch_1.seq, pass at typ and slow (extracted, with C)
 
 - DRC 0 in the kit deck and Magic `drc(full)` 0 as a second opinion
@@ -162,33 +209,23 @@ KLayout LVS does not swap series devices.
   extracted flop failed at tt and ss; hence 0.64; with the keeper at
   L = 0.50 it still held `S` at 0.56 V against the master (tt operating
   point), `Q` fell 1.3 ns after `CLK` and a 1 ns clock pulse wrote nothing:
-  hence L = 1.00, CLK -> Q fall 0.53 ns tt / 0.76 ns ss extracted); the keeper
+  hence L = 1.00, CLK -> Q fall 0.53 ns tt / 0.76 ns ss extracted from the
+  painted layout); the keeper
   pull-down must be clocked, or it fights the write of a 1 directly.
 
-## Devices painted, not placed with the kit's generators (yet)
+## From the kit's generators (issue 11): site count both ways
 
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks, and the band still carries four horizontal
-Metal2 tracks (CLK and Q low, M in the middle, CN high; Via1 pads on the
-gates). Not converted in branch i11b for lack of time (the NAND-pair cells
-and `celab_mtrng_1` came first). Measured instead: the devices alone, placed
-with the generators in their two rows and not wired
-(`tests/cases/forms/celab_glitch_1/gencell_variant.tcl`), build in **15
-sites** and not in 14 (`devices need 7.020 um > 6.72 um`): a generator shares
-a contact column only between devices of one width and length, so each width
-step costs an Act.b gap (NMOS row 0.42 x4 | 0.42 | 0.74 x2 | 0.30 L 1.0). The
-site count of a wired generator-built version (16 painted) was **not
-measured**: the wiring below has to fit in the one site that is left. What the
-conversion meets, from the other cells of issue 11:
-- the uncontacted stack node `X1` (MN1/MN2) gets a contact from the
-  generator: with `diffcov 0` it is one centred cut, which wiring can pass
-  above as in `celab_arbiter_1`;
-- the generator's 0.11 um contact-to-gate spacing leaves no room for a Via1
-  gate pad beside an output strap (this layout uses 0.29 um,
-  `T(cont_gate_wide)`), so the Metal2 tracks have to give way to GatPoly
-  runners under/over the rows and GatPoly lines under the straps, as in
-  `celab_mtrng_1`;
-- the 1.0 um slave keeper (MN6/MP6) is a generator device like any other
-  (`l 1.0`).
-The painted one is measured by `bin/celab check` (16 sites).
+No device of this reference is painted. Measured with `tclsh bin/celab check
+celab_glitch_1`:
+
+| layout | devices | wiring | sites |
+|---|---|---|---|
+| painted (`celab::util` `gate`/`dcont`, main at commit b09937f) | painted, contact columns shared across width steps | four horizontal Metal2 tracks (CLK, Q, M, CN), Via1 gate pads | 16 |
+| generator-built (this reference) | `magic::gencell` | Metal1 and GatPoly only | 15 |
+
+The devices alone, placed with the generators in their rows and not wired
+(`tests/cases/forms/celab_glitch_1/gencell_variant.tcl`), also build in 15
+sites and not in 14 (`devices need 7.020 um > 6.72 um`): a generator shares a
+contact column only between devices of one width and length, so each width
+step costs an Act.b gap. The wired reference's NMOS row ends at 6.93 um, its
+top `S` pad at 6.93 um, so with the 0.12 um margin it needs 7.05 um: 15 sites.

@@ -25,7 +25,8 @@ wiring, to measure how many sites the devices alone need (issue 11; its
 header gives the rows). `tclsh bin/celab grade celab_glitch_1
 tests/cases/forms/celab_glitch_1/gencell_variant.tcl` builds it in 15 sites
 (template fails: no pins) and stops at build with 14 ("devices need 7.020 um
-> 6.72 um").
+> 6.72 um"). The wired, generator-built reference (`cells/celab_glitch_1`) is 15
+sites as well.
 
 `celab_srpuf_1/metal1_variant.tcl` is not an answer either: the staff
 `celab_srpuf_1` with its Metal2 `RESET_B` strap replaced by a GatPoly runner
