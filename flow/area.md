@@ -14,7 +14,7 @@ celab_tap_1 / celab_decap_1 are placed by the physical flow, not counted here.
 | celab_alarm_1 | 1 | 10.89 | 10.89 |
 | celab_arbiter_1 | 8 | 10.89 | 87.09 |
 | celab_arbstage_1 | 64 | 34.47 | 2206.31 |
-| celab_glitch_1 | 1 | 29.03 | 29.03 |
+| celab_glitch_1 | 1 | 27.22 | 27.22 |
 | celab_mtrng_1 | 1 | 21.77 | 21.77 |
 | celab_rostage_1 | 2 | 7.26 | 14.52 |
 | celab_rostage_2 | 1 | 10.89 | 10.89 |
@@ -37,7 +37,7 @@ celab_tap_1 / celab_decap_1 are placed by the physical flow, not counted here.
 | sg13g2_or2_1 | 1 | 9.07 | 9.07 |
 | sg13g2_tiehi | 1 | 7.26 | 7.26 |
 | sg13g2_xor2_1 | 8 | 14.52 | 116.12 |
-| **total** | | | **5040.40** |
+| **total** | | | **5038.59** |
 
 ## mapped onto kit cells only (flow/kit_techmap.v)
 
@@ -64,4 +64,4 @@ celab_tap_1 / celab_decap_1 are placed by the physical flow, not counted here.
 | sg13g2_xor2_1 | 8 | 14.52 | 116.12 |
 | **total** | | | **5336.15** |
 
-Lab-cell mapping / kit-only mapping: 0.945
+Lab-cell mapping / kit-only mapping: 0.944
