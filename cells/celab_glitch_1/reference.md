@@ -131,7 +131,9 @@ same decks (`arc0_CLK_Q_0/1` of `bin/celab lib` at fast_1p32V_m40C) run with a
 10 ps step and nothing else changed capture the 0 and the 1 at all 49 slew x
 load points (to 2.5074 ns CLK slew), for this layout and for the painted one:
 the limit is the characteriser's time step at slow edges, not the cell's
-(reported to the lead; the characteriser is not changed on this branch).
+(reported to the lead; the characteriser is not changed on this branch). In
+the block (`make block`, OpenSTA at fast_1p32V_m40C on its SPEF) the canary's
+`CLK` slew is 0.026 ns, under either limit.
 
 ## Layout (15 sites, 7.20 um; kit `dfrbp_1` is 29)
 
