@@ -63,7 +63,11 @@ clock pin's `max_transition` is that slew (`bin/celab lib` prints it). Seen on 2
 celab_glitch_1 at fast_1p32V_m40C does not capture a 0 with a 1.263 ns CLK slew at
 0.001 pF (the slave's old value is written back into the master through the open
 transmission gate while CN falls slowly; at 2.5074 ns it captures), so its CLK
-max_transition at that corner is 0.6408 ns.
+max_transition at that corner is 0.6408 ns. The generator-built celab_glitch_1 (branch
+i11g) loses the 0 at 0.6408 ns already (max_transition 0.3294 once regenerated); the same
+decks run with a 10 ps step instead of `char_tstep` (0.2 ns) capture 0 and 1 at every slew
+and load, painted and generator-built: the lost edge comes from the time step
+(cells/celab_glitch_1/reference.md).
 
 Input capacitance: input charge over an edge at grid point [3][3] as for the combinational
 cells (D of celab_glitch_1: a data edge at `meas_slew`, far from the clock).
