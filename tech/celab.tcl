@@ -224,6 +224,11 @@ set ::celab::T(shield2_pmos_w) 1.00            ;# celab_shield_2 PMOS finger W: 
 set ::celab::T(shield2_pdiff_y2) 3.06          ;# celab_shield_2 PMOS Activ top (see shield2_pmos_w)
 set ::celab::T(shield2_ncov)   30              ;# celab_shield_2 OAI NMOS generator diffcov (%): one cut a column, centred, so that the N3 straps pass above and below
 set ::celab::T(shield2_pcov)   21              ;# celab_shield_2 OAI PMOS generator diffcov (%): one cut a column, centred, so that the Y strap passes below the VDD cuts and the pins keep 0.26 um of band
+set ::celab::T(shield1_nmos_w) 0.73            ;# celab_shield_1 NMOS W, Metal1 only: the A GatPoly runner under the NMOS (ptap 0.15 + Gat.d 0.07, Gat.a 0.13, Gat.b 0.18 to the other gates' end caps, Gat.c 0.18) puts the NMOS bottom at 0.71 and NW.d (0.31 below the NWell at 1.75) its top at 1.44: 0.74 does not fit
+set ::celab::T(shield1_ndiff_y1) 0.71          ;# celab_shield_1 NMOS Activ bottom (see shield1_nmos_w)
+set ::celab::T(shield1_pmos_w) 1.01            ;# celab_shield_1 OAI PMOS W: the B GatPoly runner over the PMOS (ntap - Gat.d = 3.56, Gat.a 0.13, Gat.b 0.18 to the N1 gate's end cap, Gat.c 0.18) caps the OAI PMOS top at 3.07; NW enclosure keeps its bottom at 2.06. The NAND PMOS keeps T(pmos_w): the runner starts at its B gate
+set ::celab::T(shield1_ncov)   30              ;# celab_shield_1 OAI NMOS generator diffcov (%): one cut a column, centred, so that the N3 strap passes over the VSS cut
+set ::celab::T(shield1_pcov)   21              ;# celab_shield_1 OAI PMOS generator diffcov (%): one cut a column, centred, so that the Y jog passes under the Y cut and the B pin keeps the band under it
 set ::celab::T(antenna_sites)  4               ;# celab_antenna_1 width: the kit's dantenna generator draws its own substrate ring (Act.b 0.21 + Cnt 0.16 + 2 Cnt.c 0.07 = 0.51 um a side) around the N+ diode; 4 sites leave 1.92 - 2 x 0.12 - 2 x 0.51 = 0.66 um of diode width (3 sites 0.18, below the generator's 0.45 minimum); kit sg13g2_antennanp is 3
 set ::celab::T(nw_ptap_sp)     0.24            ;# NWell space to a substrate tie in P+Activ (NW.f): a bound on the top of the dantenna's substrate ring
 set ::celab::T(psd_space)      0.31            ;# pSD space (pSD.b): the dantenna ring's pSD below the template's PMOS pSD strip (T(psd_p_y1)); the tighter bound on the ring top

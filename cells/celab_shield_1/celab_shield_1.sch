@@ -34,7 +34,7 @@ N 660 70 660 50 {lab=VDD}
 C {lab_pin.sym} 660 50 0 1 {name=l7 sig_type=std_logic lab=VDD}
 N 660 100 750 100 {lab=VDD}
 C {lab_pin.sym} 750 100 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 100 0 0 {name=MP2 m=1 w=1.12u l=130.00n ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 100 0 0 {name=MP2 m=1 w=1.01u l=130.00n ng=1 model=sg13_lv_pmos spiceprefix=X}
 N 940 130 940 150 {lab=Y}
 C {lab_pin.sym} 940 150 0 1 {name=l9 sig_type=std_logic lab=Y}
 N 900 100 880 100 {lab=N1}
@@ -43,7 +43,7 @@ N 940 70 940 50 {lab=VDD}
 C {lab_pin.sym} 940 50 0 1 {name=l11 sig_type=std_logic lab=VDD}
 N 940 100 1030 100 {lab=VDD}
 C {lab_pin.sym} 1030 100 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MP3 m=1 w=1.12u l=130.00n ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MP3 m=1 w=1.01u l=130.00n ng=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 130 1220 150 {lab=Y}
 C {lab_pin.sym} 1220 150 0 1 {name=l13 sig_type=std_logic lab=Y}
 N 1180 100 1160 100 {lab=B}
@@ -52,7 +52,7 @@ N 1220 70 1220 50 {lab=P4}
 C {lab_pin.sym} 1220 50 0 1 {name=l15 sig_type=std_logic lab=P4}
 N 1220 100 1310 100 {lab=VDD}
 C {lab_pin.sym} 1310 100 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 100 0 0 {name=MP4 m=1 w=1.12u l=130.00n ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 100 0 0 {name=MP4 m=1 w=1.01u l=130.00n ng=1 model=sg13_lv_pmos spiceprefix=X}
 N 1500 130 1500 150 {lab=P4}
 C {lab_pin.sym} 1500 150 0 1 {name=l17 sig_type=std_logic lab=P4}
 N 1460 100 1440 100 {lab=A}
@@ -61,7 +61,7 @@ N 1500 70 1500 50 {lab=VDD}
 C {lab_pin.sym} 1500 50 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 1500 100 1590 100 {lab=VDD}
 C {lab_pin.sym} 1590 100 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 360 0 0 {name=MN0 m=1 w=740.00n l=130.00n ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 360 0 0 {name=MN0 m=1 w=730.00n l=130.00n ng=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 330 380 310 {lab=N2}
 C {lab_pin.sym} 380 310 0 1 {name=l21 sig_type=std_logic lab=N2}
 N 340 360 320 360 {lab=A}
@@ -70,7 +70,7 @@ N 380 390 380 410 {lab=VSS}
 C {lab_pin.sym} 380 410 0 1 {name=l23 sig_type=std_logic lab=VSS}
 N 380 360 470 360 {lab=VSS}
 C {lab_pin.sym} 470 360 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 360 0 0 {name=MN1 m=1 w=740.00n l=130.00n ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 360 0 0 {name=MN1 m=1 w=730.00n l=130.00n ng=1 model=sg13_lv_nmos spiceprefix=X}
 N 660 330 660 310 {lab=N1}
 C {lab_pin.sym} 660 310 0 1 {name=l25 sig_type=std_logic lab=N1}
 N 620 360 600 360 {lab=B}
@@ -79,7 +79,7 @@ N 660 390 660 410 {lab=N2}
 C {lab_pin.sym} 660 410 0 1 {name=l27 sig_type=std_logic lab=N2}
 N 660 360 750 360 {lab=VSS}
 C {lab_pin.sym} 750 360 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 360 0 0 {name=MN2 m=1 w=740.00n l=130.00n ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 360 0 0 {name=MN2 m=1 w=730.00n l=130.00n ng=1 model=sg13_lv_nmos spiceprefix=X}
 N 940 330 940 310 {lab=Y}
 C {lab_pin.sym} 940 310 0 1 {name=l29 sig_type=std_logic lab=Y}
 N 900 360 880 360 {lab=N1}
@@ -88,7 +88,7 @@ N 940 390 940 410 {lab=N3}
 C {lab_pin.sym} 940 410 0 1 {name=l31 sig_type=std_logic lab=N3}
 N 940 360 1030 360 {lab=VSS}
 C {lab_pin.sym} 1030 360 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=MN3 m=1 w=740.00n l=130.00n ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=MN3 m=1 w=730.00n l=130.00n ng=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 330 1220 310 {lab=N3}
 C {lab_pin.sym} 1220 310 0 1 {name=l33 sig_type=std_logic lab=N3}
 N 1180 360 1160 360 {lab=B}
@@ -97,7 +97,7 @@ N 1220 390 1220 410 {lab=VSS}
 C {lab_pin.sym} 1220 410 0 1 {name=l35 sig_type=std_logic lab=VSS}
 N 1220 360 1310 360 {lab=VSS}
 C {lab_pin.sym} 1310 360 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 360 0 0 {name=MN4 m=1 w=740.00n l=130.00n ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 360 0 0 {name=MN4 m=1 w=730.00n l=130.00n ng=1 model=sg13_lv_nmos spiceprefix=X}
 N 1500 330 1500 310 {lab=N3}
 C {lab_pin.sym} 1500 310 0 1 {name=l37 sig_type=std_logic lab=N3}
 N 1460 360 1440 360 {lab=A}

@@ -1,18 +1,32 @@
 # celab_shield_1 -- shield compare: Y = A XNOR B.
 # A is the driven shield wire, B the wire returned from the far end of the
 # shield; Y stays 1 while both agree and falls to 0 when the shield is cut or
-# forced.  Ten transistors: a NAND2 (A, B -> N1) and an OAI21
-# Y = !((A | B) & N1), gate columns in the order A B N1 B A:
-#   PMOS  VDD -A- N1 -B- VDD -N1- Y -B- P4 -A- VDD    (one unbroken Activ)
-#   NMOS  VSS -A- N2 -B- N1 | Y -N1- N3 -B- VSS -A- N3 (Activ broken once)
-# The ten transistors are the kit's device generators: NAND and OAI each one
-# sg13_lv_nmos and one sg13_lv_pmos gencell (nf=2 / nf=3, separate gates), so
-# N2 and P4 carry contacts too. Metal1 carries N1, Y and the pins; Metal2
-# joins the two A gates, the two B gates and the two N3 columns.
+# forced.  Ten transistors, all from the kit's device generators: a NAND2
+# (A, B -> N1) and an OAI21 Y = !((A | B) & N1), gate columns A B | N1 B A:
+#   NAND  P  VDD -A- N1 -B- VDD          N  VSS -A- N2 -B- N1
+#   OAI   P  VDD -N1- Y -B- P4 -A- VDD   N  Y -N1- N3 -B- VSS -A- N3
+# Poly and Metal1 only (issue 11): the two A gates are joined by a GatPoly
+# runner under the NMOS row, the two B gates by one over the PMOS row (as
+# celab_shield_2); Metal1 carries N1, N3, Y and the pins. For the runners the
+# NMOS are T(shield1_nmos_w) and the OAI PMOS T(shield1_pmos_w) wide.
 
 namespace eval ::celab::celab_shield_1 {
     variable sites 8            ;# width in sites (kit sg13g2_xnor2_1: 8)
     variable pins  {A B Y}      ;# signal pins in port order
+}
+
+#-----------------------------------------------------------------------
+# span: Metal1 of a generator contact column (the contact span, the Activ
+#       height less 2e times diffcov/100, centred), widened to the grid
+#   y1 y2  device Activ bottom and top in um;  cov  diffcov in %
+# result: list {bottom top} in um
+#-----------------------------------------------------------------------
+proc ::celab::celab_shield_1::span {y1 y2 cov} {
+    upvar #0 ::celab::T T
+    set h [expr {($y2 - $y1 - 2 * $T(cont_activ_enc)) * $cov / 200.0}]
+    set m [expr {($y1 + $y2) / 2.0}]
+    set g $T(grid)
+    return [list [expr {floor(($m - $h) / $g + 1e-6) * $g}] [expr {ceil(($m + $h) / $g - 1e-6) * $g}]]
 }
 
 #-----------------------------------------------------------------------
@@ -26,145 +40,145 @@ proc ::celab::celab_shield_1::draw {} {
     set w [::celab::util::begin celab_shield_1 $sites 1]
     set e  $T(cont_activ_enc)
     set c  $T(cont)
-    set gs $T(cont_gate_sp)
+    set s  $T(cont_gate_sp)
     set l  $T(gate_l)
     set me $T(m1_end_enc)
     set ms $T(m1_space)
+    set mw $T(m1_w)
     set pe $T(cont_poly_enc)
-    set p  $T(pc_pad)
-    set ny1 $T(ndiff_y1); set ny2 [expr {$ny1 + $T(nmos_w)}]
-    set py2 $T(pdiff_y2); set py1 [expr {$py2 - $T(pmos_w)}]
-    set half [expr {$T(via1) / 2.0}]
+    set ps $T(poly_space)
+    set g2 [expr {2 * $T(grid)}]
+    set wn $T(shield1_nmos_w)
+    set ny1 $T(shield1_ndiff_y1);  set ny2 [expr {$ny1 + $wn}]
+    set wa $T(pmos_w)                                   ;# NAND PMOS (no runner over it)
+    set pa2 $T(pdiff_y2);  set pa1 [expr {$pa2 - $wa}]
+    set wo $T(shield1_pmos_w)                           ;# OAI PMOS (the B runner passes over N1's)
+    set po1 $pa1;  set po2 [expr {$po1 + $wo}]
+    set pitch [expr {$c + 2 * $s + $l}]
+    set wcol [expr {$c + 2 * $me}]                      ;# contact column Metal1 width
 
-    #--- band between the rows: one row of poly contacts, vias on them
-    set pcy  [expr {$ny2 + $T(cont_poly_act)}]          ;# poly contact bottom
-    set vcy  [expr {$pcy + $c / 2.0}]                   ;# via centre on the pads
-    set padb [expr {$vcy - $half - $T(via1_m1_enc)}]    ;# pad Metal1 bottom
-    # pad Metal1 top: past the via endcap and tall enough for M1.d
-    set padw [expr {$c + 2 * $me}]
-    set padt [expr {max($vcy + $half + $T(via1_m1_enc), $padb + ceil($T(m1_area) / $padw / $T(grid)) * $T(grid))}]
-    set hy1  [expr {$padt + $ms}]                       ;# band strap (N1, Y) bottom
-    set hy2  [expr {$hy1 + $T(m1_w)}]                   ;# band strap top
+    #--- x: NAND Activ (2 gates), a gap, OAI Activ (3 gates), centred. The
+    #    gap holds the N1 gate contact (a GatPoly space right of gate B) and
+    #    one M1.b to the OAI's Y column
+    set ln [expr {2 * $e + 3 * $c + 2 * (2 * $s + $l)}]
+    set lo [expr {2 * $e + 4 * $c + 3 * (2 * $s + $l)}]
+    # N1 contact: pad a GatPoly space right of gate B, Metal1 from the NAND
+    # N1 column to the cut's right end cap; the Y column one M1.b further
+    set n1cx [expr {$ln - $e - $c - $s + $ps + $pe}]    ;# from the NAND Activ left edge
+    set n1mr [expr {$n1cx + $c + $me}]
+    set gap [expr {max($T(activ_space), $n1mr + $ms + $me - $e - $ln)}]
+    set ax1 [um [expr {($w - $ln - $gap - $lo) / 2.0}]]
+    if {$ax1 < $T(activ_x_margin)} { error "celab_shield_1: does not fit in $sites sites" }
+    set bx1 [um [expr {$ax1 + $ln + $gap}]]
+    set a {}; set b {}
+    for {set i 0} {$i < 3} {incr i} { lappend a [um [expr {$ax1 + $e + $i * $pitch}]] }
+    for {set i 0} {$i < 4} {incr i} { lappend b [um [expr {$bx1 + $e + $i * $pitch}]] }
+    lassign $a a0 a1 a2
+    lassign $b b0 b1 b2 b3
+    set gA [expr {$a0 + $c + $s}];  set gB [expr {$a1 + $c + $s}]
+    set h0 [expr {$b0 + $c + $s}];  set h1 [expr {$b1 + $c + $s}];  set h2 [expr {$b2 + $c + $s}]
+    set n1cx [um [expr {$ax1 + $n1cx}]]
+    set n1mr [expr {$n1cx + $c + $me}]
 
-    #--- columns, left to right (x of the left edge); each group of gates
-    #    is one generator device, whose fingers are contact-gate-contact
-    #    at a fixed pitch
-    set pitch [expr {$c + 2 * $gs + $l}]
-    set ax1 $T(activ_x_margin)
-    set d0  [expr {$ax1 + $e}]                          ;# P: VDD, N: VSS
-    set g1  [expr {$d0 + $c + $gs}]                     ;# A (NAND)
-    set d1  [expr {$d0 + $pitch}]                       ;# P: N1, N: N2
-    set g2  [expr {$g1 + $pitch}]                       ;# B (NAND)
-    set n1  [expr {$d1 + $pitch}]                       ;# P: VDD, N: N1
-    set n1a [expr {$n1 + $c + $e}]                      ;# NAND Activ right edge
-    # B pad left of its gate, a poly space right of gate A; its Metal1 runs
-    # from a space past the A pad to a space before the N1 column
-    set bpx [expr {$g1 + $l + $T(poly_space)}]
-    set bcx [expr {$bpx + $pe}]
-    # N1 gate pad right of the N1 column, a poly space from gate B
-    set npx [expr {$g2 + $l + $T(poly_space)}]
-    set ncx [expr {$npx + $pe}]
-    set yc  [expr {$ncx + $c + $me + $ms}]              ;# P: VDD, N: Y (OAI left column)
-    set ya  [expr {$yc - $e}]                           ;# OAI Activ left edge
-    if {$ya - $n1a < $T(activ_space)} { error "celab_shield_1: Activ break below Act.b" }
-    set g3  [expr {$yc + $c + $gs}]                     ;# N1 gate
-    set d3  [expr {$yc + $pitch}]                       ;# P: Y, N: N3
-    set g4  [expr {$g3 + $pitch}]                       ;# B (OAI)
-    set d4  [expr {$d3 + $pitch}]                       ;# P: P4, N: VSS
-    set g5  [expr {$g4 + $pitch}]                       ;# A (OAI)
-    set d5  [expr {$d4 + $pitch}]                       ;# P: VDD, N: N3
-    set ax2 [expr {$d5 + $c + $e}]
-    if {$ax2 > $w - $T(activ_x_margin)} { error "celab_shield_1: does not fit in $sites sites" }
-
-    #--- the devices: NAND (A, B) and OAI (N1, B, A), each an NMOS and a
-    #    PMOS gencell; contacts two cuts tall, centred (diffcov), so that
-    #    the pads and straps of the band clear them
+    #--- devices
     set dev [list l $l conn_gates 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 doports 0]
-    set ncov [expr {100.0 * $T(cont_2cut_h) / ($T(nmos_w) - 2 * $e)}]
-    set pcov [expr {100.0 * $T(cont_2cut_h) / ($T(pmos_w) - 2 * $e)}]
-    foreach {name nf x} [list A 2 $ax1 O 3 $ya] {
-        magic::gencell sg13g2::sg13_lv_nmos MN$name w $T(nmos_w) nf $nf {*}$dev diffcov $ncov
-        place MN$name $x $ny1
-        magic::gencell sg13g2::sg13_lv_pmos MP$name w $T(pmos_w) nf $nf {*}$dev diffcov $pcov
-        place MP$name $x $py1
+    magic::gencell sg13g2::sg13_lv_nmos MNA w $wn nf 2 {*}$dev
+    place MNA $ax1 $ny1
+    magic::gencell sg13g2::sg13_lv_pmos MPA w $wa nf 2 {*}$dev
+    place MPA $ax1 $pa1
+    magic::gencell sg13g2::sg13_lv_nmos MNO w $wn nf 3 diffcov $T(shield1_ncov) {*}$dev
+    place MNO $bx1 $ny1
+    magic::gencell sg13g2::sg13_lv_pmos MPO w $wo nf 3 diffcov $T(shield1_pcov) {*}$dev
+    place MPO $bx1 $po1
+    foreach g [list $gA $gB] { rect poly $g $ny2 [expr {$g + $l}] $pa1 }
+    foreach g [list $h0 $h1 $h2] { rect poly $g $ny2 [expr {$g + $l}] $po1 }
+
+    #--- GatPoly runners: A under the NMOS, B over the PMOS
+    set ab1 [expr {$T(ptap_y2) + $T(poly_activ_sp)}];  set ab2 [expr {$ab1 + $l}]
+    set bb2 [expr {$T(ntap_y1) - $T(poly_activ_sp)}];  set bb1 [expr {$bb2 - $l}]
+    if {$ab2 + $ps + $T(poly_endcap) > $ny1 + $T(grid) / 2.0 || $po2 + $T(poly_endcap) + $ps > $bb1 + $T(grid) / 2.0 \
+            || $pa2 + $T(poly_activ_sp) > $bb1 + $T(grid) / 2.0 || $ny2 > $T(nwell_y1) - $T(nw_nact_sp) + $T(grid) / 2.0} {
+        error "celab_shield_1: no room for the input runners"
     }
-    foreach g [list $g1 $g2 $g3 $g4 $g5] { rect poly $g $ny2 [expr {$g + $l}] $py1 }
-    # the generator's contact spans
-    set ncb [um [expr {($ny1 + $ny2 - $T(cont_2cut_h)) / 2.0}]]
-    set nct [expr {$ncb + $T(cont_2cut_h)}]
-    set pcb [um [expr {($py1 + $py2 - $T(cont_2cut_h)) / 2.0}]]
-    set pct [expr {$pcb + $T(cont_2cut_h)}]
-    if {$nct + $ms > $padb + $T(grid) / 2.0} { error "celab_shield_1: NMOS contacts reach the pad row" }
-    if {$hy2 + $ms > $pcb + $T(grid) / 2.0} { error "celab_shield_1: PMOS contacts reach the band strap" }
+    foreach g [list $gA $h2] { rect poly $g $ab1 [expr {$g + $l}] $ny1 }
+    rect poly $gA $ab1 [expr {$h2 + $l}] $ab2
+    rect poly $gB $pa2 [expr {$gB + $l}] $bb2
+    rect poly $h1 $po2 [expr {$h1 + $l}] $bb2
+    rect poly $gB $bb1 [expr {$h1 + $l}] $bb2
 
-    #--- NMOS: VSS columns to the rail
-    foreach x [list $d0 $d4] { rect m1 $x $T(vss_y) [expr {$x + $c}] $nct }
-    #--- PMOS: VDD columns to the rail
-    foreach x [list $d0 $n1 $yc $d5] { rect m1 $x $pcb [expr {$x + $c}] $T(vdd_y) }
+    #--- contact column Metal1 (as the generator draws it)
+    set nfb [expr {$ny1 + $e}];  set nft [expr {$ny2 - $e}]     ;# NAND NMOS, full
+    set pfb [expr {$pa1 + $e}];  set pft [expr {$pa2 - $e}]     ;# NAND PMOS, full
+    lassign [span $ny1 $ny2 $T(shield1_ncov)] nmb nmt           ;# OAI NMOS, one cut
+    lassign [span $po1 $po2 $T(shield1_pcov)] pmb pmt           ;# OAI PMOS, one cut
+    set col {{x y1 y2} {
+        upvar 1 c c me me
+        ::celab::util::rect m1 [expr {$x - $me}] $y1 [expr {$x + $c + $me}] $y2
+    }}
 
-    #--- N1: PMOS d1 -> band strap -> NMOS column -> N1 gate pad
-    rect m1 $d1 $hy1 [expr {$n1 + $c}] $hy2
-    rect m1 $d1 $hy1 [expr {$d1 + $c}] $pct
-    rect m1 $n1 $ncb [expr {$n1 + $c}] $hy2
-    rect poly $npx [expr {$pcy - $pe}] [expr {$g3 + $l}] [expr {$pcy + $c + $pe}]
-    rect pc $ncx $pcy [expr {$ncx + $c}] [expr {$pcy + $c}]
-    rect m1 $n1 $pcy [expr {$ncx + $c + $me}] [expr {$pcy + $c}]
-
-    #--- Y: NMOS column -> band strap -> PMOS d3 (output pin on the PMOS side)
-    rect m1 $yc $ncb [expr {$yc + $c}] $hy2
-    rect m1 $yc $hy1 [expr {$d3 + $c}] $hy2
-    rect m1 $d3 $hy1 [expr {$d3 + $c}] $pct
-
-    #--- input pads: A and B on the NAND gates (pins), B and A on the OAI
-    #    gates; each pad carries a Via1 for the Metal2 joins
-    set apx [expr {$g1 + $l - $p}]                      ;# A pad ends at gate A's right edge
-    set pads [list A $apx B $bpx - [expr {$g4 + $l - $p}] - $g5]
-    set vx {}
-    foreach {name px} $pads {
-        rect poly $px [expr {$pcy - $pe}] [expr {$px + $p}] [expr {$pcy + $c + $pe}]
-        set cx [expr {$px + $pe}]
-        rect pc $cx $pcy [expr {$cx + $c}] [expr {$pcy + $c}]
-        set x1 [expr {$cx - $me}]
-        set x2 [expr {$cx + $c + $me}]
-        if {$name eq "B"} {                             ;# between the A pad and the N1 column
-            set x1 [expr {$apx + $pe + $c + $me + $ms}]
-            set x2 [expr {$n1 - $ms}]
-            if {$x1 > $cx || $x2 < $cx + $c || ($x2 - $x1) * ($padt - $padb) < $T(m1_area)} { error "celab_shield_1: no room for the B pad" }
-        }
-        if {$name ne "-"} {
-            pin $name $x1 $padb $x2 $padt input
-        } else {
-            rect m1 $x1 $padb $x2 $padt
-        }
-        lappend vx [expr {$cx + $c / 2.0}]
+    #--- y of the band: N3 strap over the OAI VSS cut, the contact row, the
+    #    Y jog under the OAI PMOS cuts
+    set u1 [expr {$nmt + $ms}];  set u2 [expr {$u1 + $mw}]
+    set cy [expr {max($ny2 + $T(cont_poly_act), $u2 + $ms, $nft + $ms)}]   ;# GatPoly contact bottom
+    set yj2 [expr {$pmb - $ms}];  set yj1 [expr {$yj2 - $mw}]
+    if {$cy + $c > $pa1 - $T(cont_poly_act) + $T(grid) / 2.0 || $cy + $c + $ms > $yj1 + $T(grid) / 2.0 } {
+        error "celab_shield_1: band levels do not fit"
     }
-    lassign $vx va1 vb1 vb2 va2
-    # B: Metal2 along the band between the B pads
-    set mb [via1 $vb1 $vcy v h]
-    via1 $vb2 $vcy v h
-    rect m2 [lindex $mb 0] [lindex $mb 1] [expr {$vb2 + $half + $T(via1_m2_end)}] [lindex $mb 3]
-    # A: Metal2 down from each A pad to a track over the NMOS row, below B's
-    set m2h [expr {$T(m2_w) / 2.0}]
-    set at2 [expr {[lindex $mb 1] - $T(m2_space)}]
-    set at1 [expr {$at2 - $T(m2_w)}]
-    foreach x [list $va1 $va2] {
-        set ma [via1 $x $vcy v v]
-        rect m2 [expr {$x - $m2h}] $at1 [expr {$x + $m2h}] [lindex $ma 3]
-    }
-    rect m2 [expr {$va1 - $m2h}] $at1 [expr {$va2 + $m2h}] $at2
-    # N3: Metal2 below A's track, on vias at the bottom of the N3 columns
-    set n3y [expr {$at1 - $T(m2_space) - max($T(m2_w) / 2.0, $half + $T(via1_m2_enc))}]
-    set n3v {}
-    foreach x [list $d3 $d5] {
-        lappend n3v [via1 [expr {$x + $c / 2.0}] $n3y v h]
-    }
-    if {[lindex $n3v 0 3] + $T(m2_space) > $at1} { error "celab_shield_1: N3 and A Metal2 tracks too close" }
-    rect m2 [lindex $n3v 0 0] [lindex $n3v 0 1] [lindex $n3v 1 2] [lindex $n3v 1 3]
 
-    #--- output pin on the PMOS Y column
-    # (height rounded so that the label at the pin centre lies on the grid)
-    set ytop [expr {$hy1 + 2 * [um [expr {($pct - $hy1) / 2.0}]]}]
-    pin Y [expr {$d3 - $me}] $hy1 [expr {$d3 + $c + $me}] $ytop output
+    #--- supplies
+    apply $col $a0 $T(vss_y) $nft
+    apply $col $b2 $T(vss_y) $nmt
+    foreach x [list $a0 $a2] { apply $col $x $pfb $T(vdd_y) }
+    foreach x [list $b0 $b3] { apply $col $x $pmb $T(vdd_y) }
+    # P4 (OAI PMOS column 2, series node): its one-cut Metal1 is below M1.d,
+    # so it is drawn up to a space below the VDD rail
+    apply $col $b2 $pmb [expr {$T(vdd_y) - $T(rail_w) / 2.0 - $ms}]
+
+    #--- N3: OAI NMOS columns 1 and 3, a strap over the VSS cut
+    foreach x [list $b1 $b3] { apply $col $x $nmb $u2 }
+    rect m1 [expr {$b1 - $me}] $u1 [expr {$b3 + $c + $me}] $u2
+
+    #--- N1: NAND PMOS column 1 down to the contact row, across gate B to the
+    #    NAND NMOS column 2 and on to the N1 gate contact in the gap; GatPoly
+    #    from there to the N1 gate of the OAI (under the Y column's Metal1)
+    apply $col $a1 $cy $pft
+    apply $col $a2 $nfb [expr {$cy + $c}]
+    rect m1 [expr {$a1 - $me}] $cy $n1mr [expr {$cy + $c}]
+    rect poly [expr {$n1cx - $pe}] [expr {$cy - $pe}] [expr {$h0 + $l}] [expr {$cy + $c + $pe}]
+    rect pc $n1cx $cy [expr {$n1cx + $c}] [expr {$cy + $c}]
+    if {$n1cx - $pe < $gB + $l + $ps - $T(grid) / 2.0 || $n1mr + $ms > $b0 - $me + $T(grid) / 2.0} {
+        error "celab_shield_1: no room for the N1 gate contact"
+    }
+
+    #--- Y: OAI NMOS column 0 up to a jog over gate N1 into PMOS column 1
+    apply $col $b0 $nmb $yj2
+    rect m1 [expr {$b0 - $me}] $yj1 [expr {$b1 + $c + $me}] $yj2
+    apply $col $b1 $yj1 $pmt
+
+    #--- A: pad on the NAND A gate, left of the N1 column (pin)
+    set acr [expr {$a1 - $me - $ms}]
+    set acx [expr {$acr - $c}]
+    rect poly [expr {$acx - $pe}] [expr {$cy - $pe}] [expr {$gA + $l}] [expr {$cy + $c + $pe}]
+    rect pc $acx $cy $acr [expr {$cy + $c}]
+    set pb1 [expr {$nft + $ms}]
+    set pb2 [um [expr {$pb1 + $g2 * floor(($pfb - $ms - $pb1) / $g2 + 1e-6)}]]
+    pin A [expr {$acx - $T(m1_wire)}] $pb1 $acr $pb2 input
+
+    #--- B: pad on the OAI B gate, over the N3 strap and a space under the
+    #    Y jog (pin)
+    set bcx [um [expr {$h1 + ($l - $c) / 2.0}]]
+    rect poly [expr {$bcx - $pe}] [expr {$cy - $pe}] [expr {$bcx + $c + $pe}] [expr {$cy + $c + $pe}]
+    rect pc $bcx $cy [expr {$bcx + $c}] [expr {$cy + $c}]
+    set bl [expr {$bcx - $me}]
+    set br [um [expr {$bl + $g2 * floor(($b3 + $c + $me - $bl) / $g2 + 1e-6)}]]
+    set bt [um [expr {$cy + $g2 * floor(($yj1 - $ms - $cy) / $g2 + 1e-6)}]]
+    if {$bl < $b0 + $c + $me + $ms || $bt < $cy + $c} { error "celab_shield_1: no room for the B pin" }
+    pin B $bl $cy $br $bt input
+
+    #--- Y pin on the column-0 wire through the band
+    set yb [expr {$u1}]
+    set yt [um [expr {$yb + $g2 * floor(($yj1 - $yb) / $g2 + 1e-6)}]]
+    pin Y [expr {$b0 - $me}] $yb [expr {$b0 + $c + $me}] $yt output
 }
 
 # ----------------------------------------------------------------------

@@ -28,43 +28,60 @@ Logically the cell is the kit's `sg13g2_xnor2_1`.
 
 ## Circuit (reference `celab_shield_1.cdl`)
 
-Ten transistors, all the template's x1 sizes (PMOS W = 1.12 um, NMOS
-W = 0.74 um, L = 0.13 um: `T(pmos_w)`, `T(nmos_w)`, `T(gate_l)`):
+Ten transistors, L = 0.13 um (`T(gate_l)`):
 
-- NAND2: `N1 = !(A & B)` (MP0, MP1 parallel; MN0, MN1 series).
+- NAND2: `N1 = !(A & B)` (MP0, MP1 parallel, W 1.12 um; MN0, MN1 series).
 - OAI21: `Y = !((A | B) & N1)` (MP2 on N1 in parallel with the series MP3/MP4
   on B and A; MN2 on N1 in series with the parallel MN3/MN4 on B and A).
 
 Since `(A | B) & !(A & B)` is `A ^ B`, `Y` is the XNOR. The kit's
 `sg13g2_xnor2_1` uses the same two stages (with other widths).
 
+Widths: every NMOS W = 0.73 um (`T(shield1_nmos_w)`), the NAND PMOS
+W = 1.12 um (`T(pmos_w)`), the OAI PMOS W = 1.01 um (`T(shield1_pmos_w)`).
+Until issue 11 the cell used the template's x1 widths everywhere (NMOS 0.74,
+PMOS 1.12) and joined its inputs in Metal2; the Metal1-only wiring below
+needs the narrower devices (why, and what it costs, under "Metal1 only").
+
 ## Layout (8 sites, 3.84 × 3.78 um)
 
-Gate columns, left to right: **A B N1 B A**:
+Gate columns, left to right: **A B | N1 B A**:
 
-    PMOS  VDD -A- N1 -B- VDD | VDD -N1- Y -B- P4 -A- VDD
-    NMOS  VSS -A- N2 -B- N1  | Y   -N1- N3 -B- VSS -A- N3
+    NAND  PMOS  VDD -A- N1 -B- VDD        NMOS  VSS -A- N2 -B- N1
+    OAI   PMOS  VDD -N1- Y -B- P4 -A- VDD NMOS  Y -N1- N3 -B- VSS -A- N3
 
 The ten transistors are the kit's device generators, four devices placed by
 `celab::util::place`: the NAND is one `sg13g2::sg13_lv_nmos` and one
 `sg13g2::sg13_lv_pmos` with `nf 2`, the OAI one of each with `nf 3`, all
 `conn_gates 0` (separate gates, shared diffusion), `viasrc/viadrn/viagate 0`,
-`topc 0 botc 0`, `doports 0`. The generator spaces the fingers of a device
-at one pitch (contact, gate, contact: 0.51 um) and contacts every column, so
-`N2` and `P4` carry contacts (not wired) and the PMOS row is two Activs, the
-NAND's and the OAI's, each ending in a `VDD` column (the painted layout had
-one PMOS Activ with one `VDD` contact in a wide gap there). Both rows are
-drawn with `diffcov` so that every contact spans two cuts,
-`T(cont_2cut_h)` = 0.50 um, centred on its Activ (NMOS y 0.71..1.21, PMOS
-y 2.37..2.87): the pad row and the `N1`/`Y` strap row of the band pass
-between them.
+`topc 0 botc 0`, `doports 0`. The NAND's devices keep the generator's full
+contact columns; the OAI's are drawn with `diffcov` (`T(shield1_ncov)`,
+`T(shield1_pcov)`) so that each column is one cut, centred, and Metal1 passes
+above and below it. Each row is two Activs with a 0.28 um break between
+the NAND and the OAI: the NMOS pull-down graph has four odd nodes (N1, VSS,
+N3, Y), and the break also holds the N1 gate contact (below).
 
-The NMOS pull-down graph has four odd nodes (N1, VSS, N3, Y), so it cannot be
-one unbroken Activ strip: it is broken once, between the N1 and Y columns
-(0.23 um, `Act.b` 0.21).
-`N1` and `Y` are both local (each is a short Metal1 path from a PMOS column
-across the band to an NMOS column), which is why the N1 gate sits in the
-middle.
+The layout is **GatPoly and Metal1 only** (no Via1, no Metal2):
+
+- `A`: the NAND's A gate and the OAI's A gate (the outer columns) are joined
+  by a GatPoly runner under the NMOS row, y 0.22..0.35 (`T(ptap_y2)` +
+  Gat.d), as `celab_shield_2` does.
+- `B`: the NAND's B gate and the OAI's B gate are joined by a GatPoly runner
+  over the PMOS row, y 3.43..3.56 (Gat.d below the N-tap), passing over the
+  OAI's N1 gate.
+- `N1`: the NAND PMOS N1 column comes down to the gate-contact row, runs
+  across gate B to the NAND NMOS N1 column and on to a GatPoly contact in
+  the Activ break; GatPoly from there runs right to the OAI's N1 gate, under
+  the Metal1 of the OAI's Y column.
+- `Y`: the OAI NMOS Y column (left end) rises to a jog under the OAI PMOS
+  cuts, over the N1 gate into the PMOS Y column.
+- `N3`: the two OAI NMOS N3 columns are joined by a strap one M1.b over the
+  VSS cut between them.
+- `P4` (series node) has a contact and Metal1 drawn up to M1.d, not wired.
+- Pins (merged Metal1 under the label, build/gds/celab_shield_1.gds): `A`
+  x 0.135..0.555, y 1.55..1.95 (pad on the NAND A gate's contact); `B`
+  x 2.59..3.61, y 1.685..1.945 (over the N3 strap, on the OAI B gate's
+  contact); `Y` the Y wire, x 1.825..2.595, y 0.985..2.66.
 
 Series stack order, as drawn and as written in the CDL:
 
@@ -77,30 +94,44 @@ CDL that puts A and B the other way round in either series pair fails it
 even though the logic is the same. Netgen, the second LVS, is given the same
 CDL.
 
-Wiring:
+Every x and y follows from contact size, contact-to-gate space, Activ
+enclosure, Metal1 and GatPoly spaces and the two runners (`T(...)`); the draw
+proc stops with an error if the runners, the band levels, the N1 contact or
+the B pin do not fit.
 
-- One row of poly contacts between the NMOS and PMOS rows (contact 0.14 um
-  from both Activs, `T(cont_poly_act)`), and one Metal1 strap row above it
-  (a Metal1 space higher) that carries `N1` and `Y` across.
-- Input pins `A` and `B` are the Metal1 pads on the NAND gates (left). The
-  OAI gates (right) get the same signals through Metal2: `B` runs along the
-  contact row from pad to pad; `A` drops from its pads to a track over the
-  NMOS row, under the `B` strap. The two `N3` columns are joined by a Metal2
-  strap below the `A` track. Pins stay on Metal1; Metal2 is internal only.
-- The `N1` gate (middle column) is contacted by a GatPoly stub reaching left
-  to a pad that merges with the `N1` NMOS column.
-- Every x position follows from contact size, contact-to-gate space, Activ
-  enclosure, Metal1 space and GatPoly space (`T(...)`); the draw proc stops
-  with an error if the NMOS break falls below `Act.b` or the row does not fit.
-- Pad Metal1 is made tall enough for `M1.d` (0.09 um²) rather than wide, so
-  the pads keep their 0.18 um space to the neighbouring columns. The `B` pad
-  sits between gate `A` and the `N1` column, which the generator's pitch
-  puts 0.02 um closer than the painted layout did: its Metal1 runs from a
-  space past the `A` pad to a space before the `N1` column (x 0.75..1.03),
-  which still holds the Via1 and `M1.d`.
-- Pins (merged Metal1 under the label, build/gds/celab_shield_1.gds): `A`
-  x 0.31..0.57 and `B` x 0.75..1.03, both y 1.405..1.755, each carrying its
-  Via1; `Y` x 2.20..2.46, y 1.935..2.865 on the PMOS `Y` column.
+### Metal1 only: what it needs and what it costs
+
+Issue 11 asks for the cell's wiring on Metal1 (the old horizontal Metal2
+straps blocked the router's vertical Metal2). Each input drives one NAND
+gate and one OAI gate, and in every gate order worked through one input pair
+encloses the `N1` or `Y` link (a Metal1 path from a PMOS column across the
+band to an NMOS column), or lies across a `VDD` / `VSS` column (see the
+notes of main before issue 11). So both inputs leave the band: one GatPoly
+runner under the NMOS and one over the PMOS. Their heights set the device
+widths (rules from SG13G2_os_layout_rules.pdf, the kit DRC confirms them):
+
+- under the NMOS: ptap top 0.15 + Gat.d 0.07 + runner Gat.a 0.13 + Gat.b 0.18
+  to the end caps of the gates it passes + Gat.c 0.18 puts the NMOS bottom at
+  0.71; NW.d (0.31 from the NWell edge at 1.75) caps its top at 1.44, so
+  W ≤ 0.73 (0.74 fails NW.d, measured on `celab_srpuf_1`'s variant);
+- over the PMOS: N-tap bottom 3.63 − Gat.d 0.07 − 0.13 − Gat.b 0.18 − Gat.c
+  0.18 caps the top of the PMOS the runner passes at 3.07, and the NWell
+  enclosure of P+Activ keeps its bottom at 2.06: W ≤ 1.01. The runner passes
+  over the OAI's N1 gate only, but that PMOS shares its Y column with the
+  series pair (one generator device, `nf 3`): narrowing only MP2 (two
+  generator devices sharing the Y column) puts the taller Activ 0.04 um from
+  the N1 gate's end cap (kit DRC: 1 Gat.d error, measured), and an Activ break
+  there needs 0.51 um more than the 0.17 um this width has left.
+
+Measured (`tclsh bin/celab lib` at typ, table index [3][3]: 0.3294 ns slew,
+0.0648 pF; runs in another folder, `-out`): worst arc B->Y rise
+**0.579 ns** against 0.535 ns with Metal2 and the x1 widths (+8 %); falls
+are unchanged (B->Y 0.427 ns against 0.426). Of the narrower devices only
+the series pull-up MP3/MP4 matters: with MP2 alone at 1.01 um (the layout
+with the 1 Gat.d error) the worst arc was 0.536 ns. So a Metal1-only cell at
+the old delay needs one more site (9) for an OAI PMOS break (not drawn);
+this reference keeps 8 sites, as the kit's `sg13g2_xnor2_1`, and takes the
+8 % on its rise.
 
 ## Template reminder
 
@@ -108,8 +139,6 @@ Wiring:
 - `celab::util::begin` draws rails, NWell and ties; `finish` adds the pSD
   strips. Do not draw these yourself.
 - Every number in the draw proc comes from `tech/celab.tcl`.
-- `celab::util::via1` (util.tcl) places a Via1 with its Metal1 and Metal2
-  landings (V1.c/V1.c1, Mn.c/Mn.c1).
 
 ## What the grader checks
 
@@ -124,7 +153,7 @@ Wiring:
    Verilog model `celab_shield_1.v`.
 7. Area: **target ≤ 8 sites** (3.84 × 3.78 um, as `sg13g2_xnor2_1`).
 
-## Measured status (this layout, 8 sites; generator-built)
+## Measured status (this layout, 8 sites; generator-built, GatPoly and Metal1 only)
 
 | check | command | result |
 |---|---|---|
@@ -134,54 +163,20 @@ Wiring:
 | template | `bin/celab check celab_shield_1` | `CHECK celab_shield_1 8 pass` |
 | function | `bin/celab sim celab_shield_1` | pass: 4 vectors, 8 single-input transitions, typ and slow |
 | Magic DRC, `drc(full)` | `drc check`; `drc listall why` on build/gds/celab_shield_1.gds | no errors |
-| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_shield_1 cells/celab_shield_1/celab_shield_1.tcl`, and a copy graded from /tmp/x/celab_shield_1/copy.tcl | `pass sites=8 ref=8` both |
-| broken cases | `bin/celab grade-all celab_shield_1 tests/cases/celab_shield_1` | every case fails (or passes) as its `.expect` says |
-| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | B->Y rise 0.5351 ns (painted layout: B->Y rise 0.5341 ns) |
-| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.537 / 0.429 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.785 / 0.639 (kit 0.778 / 0.634); leakage typ 157.7 pW (kit 144.6) |
+| Metal2 / Via1 | KLayout, shapes on 10/0 and 19/0 of build/gds/celab_shield_1.gds | 0 / 0 (before issue 11: 5 Metal2 shapes, 3 merged, and 6 Via1) |
+| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_shield_1 cells/celab_shield_1/celab_shield_1.tcl`, and a copy graded from /tmp/m1copy/celab_shield_1/copy.tcl | `pass sites=8 ref=8` both |
+| broken cases | `tclsh tests/cases/make_cases.tcl -force celab_shield_1`; `bin/celab grade-all celab_shield_1 tests/cases/celab_shield_1` | every case fails as its `.expect` says (drc M1.b, area graded down, lvs shorted, lvs LVS, template missing A) |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib -out DIR -corners typ_1p20V_25C celab_shield_1`, `cell_rise`/`cell_fall` | B->Y rise 0.579 ns (Metal2 layout with the x1 widths: B->Y rise 0.535 ns) |
+| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.579 / 0.428 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.847 / 0.638 (kit 0.778 / 0.634); leakage typ 150.6 pW (kit 144.6) |
 
 Files: `celab_shield_1.tcl` (generator), `celab_shield_1.cdl` (reference
 schematic), `celab_shield_1.v` (Verilog model, kit style),
 `bench/celab_shield_1.kit` (kit pairing for `bin/celab compare`; full
 table in `reports/celab_shield_1_compare.md`). The lab cell is measured on
 its extraction with wiring capacitance, the kit cell on its schematic
-netlist. The higher leakage follows from the template's uniform x1 widths:
-the kit's NAND stage uses 0.84 um PMOS and 0.64 um NMOS.
+netlist. The slower rise is the OAI's narrower series pull-up (1.01 um,
+above); the higher leakage follows from the NAND's template widths: the
+kit's NAND stage uses 0.84 um PMOS and 0.64 um NMOS.
 
 Picture: `build/png/celab_shield_1.png` (build output, not committed), made with
 `python3 checks/png.py build/gds/celab_shield_1.gds celab_shield_1 build/png/celab_shield_1.png 1200`.
-
-## Metal2 kept: no Metal1-only wiring found within 8 sites
-
-Issue 11 asks for the cell's wiring on Metal1 (the horizontal Metal2 straps
-block the router's vertical Metal2). With the generator's devices that was
-not found within 8 sites, and no Metal1-only version was built, so its site
-count is **not measured**. What stands in the way, on this template:
-
-- Each input drives one NAND gate and one OAI gate. In the gate orders
-  worked through (`A B N1 B A`, `B A A B N1`, `A B B A N1`, `N1 B A A B`,
-  `A B N1 A B`) at least one pair's two gates enclose the `N1` or `Y`
-  connection (a Metal1 path from a PMOS column across the band to an NMOS
-  column), or `N1` has to run from the NAND to a far N1 gate across a pair:
-  a Metal1 join across the band then crosses it. (Paper analysis, not an
-  exhaustive search.)
-- Above the PMOS contacts every `VDD` column runs up to the rail, below the
-  NMOS contacts every `VSS` column runs down: the five PMOS of the cell have
-  four `VDD` terminals, so a `VDD` column always lies inside a pair's span;
-  the `VSS` column between the OAI's `B` and `A` gates lies inside the outer
-  pair's span.
-- The one free passage: the inner pair (`B`, gates 2 and 4 of `A B N1 B A`)
-  has no `VSS` column in its span, so it could be joined under the NMOS row
-  (GatPoly contacts below an NMOS Activ raised to y 0.70, Metal1 at
-  0.40..0.56 a space above the VSS rail). The outer pair (`A`) would then
-  need a GatPoly bar under the NMOS passing the other gates' end caps:
-  ptap top 0.15 + Gat.d 0.07 + Gat.a 0.13 + Gat.b 0.18 + Gat.c 0.18 puts the
-  NMOS Activ bottom at 0.71, and NW.d (0.31 from the NWell edge at 1.75)
-  caps the top of a 0.74 um NMOS at 1.44, its bottom at 0.70. Above the
-  PMOS the NWell enclosure (0.31, PMOS bottom at 2.06) leaves a 1.12 um
-  PMOS no room for a bar under the N-tap.
-- The kit's `sg13g2_xnor2_1` (8 sites, Metal1 only) uses a 0.64 um NMOS and
-  0.84 um PMOS in its NAND stage and routes GatPoly under the raised NMOS;
-  this lab's template widths (0.74 / 1.12) do not leave that room.
-
-So `A`, `B` and `N3` still cross over in Metal2 as in the painted layout
-(three horizontal Metal2 shapes, six Via1).
