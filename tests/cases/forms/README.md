@@ -30,5 +30,12 @@ tests/cases/forms/celab_glitch_1/gencell_variant.tcl` builds it in 15 sites
 `celab_srpuf_1/metal1_variant.tcl` is not an answer either: the staff
 `celab_srpuf_1` with its Metal2 `RESET_B` strap replaced by a GatPoly runner
 under a raised NMOS row (issue 11). It builds in 6 sites, matches in both LVS
-engines and passes the bench, and fails the kit DRC on NW.d only (the raised
-NMOS is 0.30 um from the NWell, 0.31 needed): `cells/celab_srpuf_1/reference.md`.
+engines and fails the kit DRC on NW.d (the raised NMOS is 0.30 um from the
+NWell, 0.31 needed); built in place of the reference it also fails the
+bench's slow-corner release step (`Q_N` 0.218 V against 0.216, measured on
+branch i11m1): `cells/celab_srpuf_1/reference.md`.
+`celab_srpuf_1/metal1_w073_variant.tcl` is the same drawing with the NMOS
+0.73 um wide, the widest NW.d leaves (not an answer: the lab's CDL says 0.74).
+Built in place of the reference with the CDL's NMOS at 0.73 um it passes the
+kit DRC, both LVS engines and the template check, has no Metal2 and no
+Via1, and fails the bench's slow-corner release step (`Q_N` 0.230 V).
