@@ -150,9 +150,13 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   except `celab_glitch_1`, which still paints its devices (a devices-only generator
   variant needs 15 sites, measured; a wired one was not drawn: its `reference.md`).
   The 3.3 V cell uses `sg13_hv_nmos` / `sg13_hv_pmos`, the antenna cell `dantenna`.
-  Horizontal Metal2 is left in `celab_shield_1`, `celab_arbstage_1` (no Metal1-only
-  wiring found within 8 and 19 sites), `celab_srpuf_1` (a Metal1-only variant fails
-  NW.d by 0.01 um, measured) and `celab_glitch_1` (`UNMET.md`).
+  Horizontal Metal2 is left in `celab_arbstage_1` (no Metal1-only wiring found
+  within 19 sites), `celab_srpuf_1` (Metal1-only variants fail NW.d by 0.01 um at
+  the CDL's NMOS width and, at 0.73 um, the bench's slow-corner release step,
+  measured) and `celab_glitch_1` (`UNMET.md`). `celab_shield_1` is GatPoly and
+  Metal1 only since issue 11: its inputs run on GatPoly runners under the NMOS
+  and over the PMOS row, which narrow the devices under them (NMOS 0.73 um,
+  OAI PMOS 1.01 um; worst typ delay 0.579 ns against 0.535, measured).
 - ngspice is built with OpenMP and sets two threads itself; libgomp's threads spin at
   their barriers, and with more runs than cores a spinning thread waits out whole time
   slices (measured: four glitch setup decks on 2 cores ran 6 CPU-minutes each against
