@@ -1078,15 +1078,7 @@ MACRO celab_shield_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.31 1.405 0.57 1.755 ;
-        RECT 3.05 1.405 3.31 1.755 ;
-      LAYER Metal2 ;
-        RECT 0.34 1.24 0.54 1.695 ;
-        RECT 3.08 1.04 3.28 1.695 ;
-        RECT 0.34 1.04 3.08 1.24 ;
-      LAYER Via1 ;
-        RECT 0.345 1.455 0.535 1.645 ;
-        RECT 3.085 1.455 3.275 1.645 ;
+        RECT 0.135 1.55 0.555 1.95 ;
     END
   END A
   PIN B
@@ -1094,13 +1086,7 @@ MACRO celab_shield_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.75 1.405 1.03 1.755 ;
-        RECT 2.37 1.405 2.63 1.755 ;
-      LAYER Metal2 ;
-        RECT 0.775 1.45 2.645 1.65 ;
-      LAYER Via1 ;
-        RECT 0.825 1.455 1.015 1.645 ;
-        RECT 2.405 1.455 2.595 1.645 ;
+        RECT 2.59 1.685 3.61 1.945 ;
     END
   END B
   PIN Y
@@ -1108,10 +1094,9 @@ MACRO celab_shield_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.2 1.935 2.46 2.87 ;
-        RECT 1.74 1.21 1.9 1.935 ;
-        RECT 1.69 0.71 1.95 1.21 ;
-        RECT 1.74 1.935 2.2 2.095 ;
+        RECT 2.335 2.13 2.595 2.66 ;
+        RECT 1.825 0.985 2.085 2.13 ;
+        RECT 1.825 2.13 2.335 2.29 ;
     END
   END Y
   PIN VDD
@@ -1120,15 +1105,11 @@ MACRO celab_shield_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.19 2.87 0.35 3.56 ;
-        RECT 0.14 2.37 0.4 2.87 ;
-        RECT 1.21 2.87 1.37 3.56 ;
-        RECT 1.16 2.37 1.42 2.87 ;
-        RECT 1.74 2.87 1.9 3.56 ;
-        RECT 1.69 2.37 1.95 2.87 ;
+        RECT 0.225 2.13 0.485 3.56 ;
+        RECT 1.245 2.13 1.505 3.56 ;
+        RECT 1.825 2.47 2.085 3.56 ;
         RECT 0 3.56 3.84 4 ;
-        RECT 3.27 2.87 3.43 3.56 ;
-        RECT 3.22 2.37 3.48 2.87 ;
+        RECT 3.355 2.47 3.615 3.56 ;
     END
   END VDD
   PIN VSS
@@ -1137,32 +1118,21 @@ MACRO celab_shield_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.14 0.71 0.4 1.21 ;
-        RECT 0.19 0.22 0.35 0.71 ;
-        RECT 2.71 0.71 2.97 1.21 ;
-        RECT 2.76 0.22 2.92 0.71 ;
+        RECT 2.845 0.22 3.105 1.165 ;
         RECT 0 -0.22 3.84 0.22 ;
+        RECT 0.225 0.22 0.485 1.37 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.65 0.71 0.91 1.21 ;
-      RECT 2.2 0.71 2.46 1.21 ;
-      RECT 2.225 0.585 2.435 0.71 ;
-      RECT 3.22 0.71 3.48 1.21 ;
-      RECT 3.245 0.585 3.455 0.71 ;
-      RECT 0.86 1.935 1.37 2.095 ;
-      RECT 1.37 1.47 1.56 1.63 ;
-      RECT 1.21 1.21 1.37 1.935 ;
-      RECT 0.65 2.37 0.91 2.87 ;
-      RECT 0.7 1.935 0.86 2.37 ;
-      RECT 1.16 0.71 1.42 1.21 ;
-      RECT 2.71 2.37 2.97 2.87 ;
-    LAYER Metal2 ;
-      RECT 2.185 0.63 3.495 0.83 ;
-    LAYER Via1 ;
-      RECT 2.235 0.635 2.425 0.825 ;
-      RECT 3.255 0.635 3.445 0.825 ;
+      RECT 0.735 0.78 0.995 1.37 ;
+      RECT 2.335 0.985 2.595 1.345 ;
+      RECT 2.335 1.345 3.355 1.505 ;
+      RECT 3.355 0.985 3.615 1.505 ;
+      RECT 0.735 1.685 1.645 1.845 ;
+      RECT 0.735 1.845 0.995 3.11 ;
+      RECT 1.245 0.78 1.505 1.685 ;
+      RECT 2.845 2.47 3.105 3.38 ;
   END
 END celab_shield_1
 
