@@ -1078,7 +1078,7 @@ MACRO celab_shield_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.55 0.555 1.95 ;
+        RECT 0.12 1.55 0.54 1.95 ;
     END
   END A
   PIN B
@@ -1086,7 +1086,7 @@ MACRO celab_shield_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.59 1.685 3.61 1.945 ;
+        RECT 2.605 1.685 3.625 1.945 ;
     END
   END B
   PIN Y
@@ -1094,9 +1094,10 @@ MACRO celab_shield_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.335 2.13 2.595 2.66 ;
-        RECT 1.825 0.985 2.085 2.13 ;
-        RECT 1.825 2.13 2.335 2.29 ;
+        RECT 2.35 2.66 2.61 2.775 ;
+        RECT 2.32 2.13 2.61 2.66 ;
+        RECT 1.81 0.985 2.07 2.13 ;
+        RECT 1.81 2.13 2.32 2.29 ;
     END
   END Y
   PIN VDD
@@ -1105,11 +1106,11 @@ MACRO celab_shield_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.225 2.13 0.485 3.56 ;
-        RECT 1.245 2.13 1.505 3.56 ;
-        RECT 1.825 2.47 2.085 3.56 ;
+        RECT 0.21 2.13 0.47 3.56 ;
+        RECT 1.23 2.13 1.49 3.56 ;
+        RECT 1.81 2.47 2.07 3.56 ;
         RECT 0 3.56 3.84 4 ;
-        RECT 3.355 2.47 3.615 3.56 ;
+        RECT 3.37 2.465 3.63 3.56 ;
     END
   END VDD
   PIN VSS
@@ -1118,21 +1119,21 @@ MACRO celab_shield_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.845 0.22 3.105 1.165 ;
+        RECT 2.86 0.22 3.12 1.165 ;
         RECT 0 -0.22 3.84 0.22 ;
-        RECT 0.225 0.22 0.485 1.37 ;
+        RECT 0.21 0.22 0.47 1.37 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.735 0.78 0.995 1.37 ;
-      RECT 2.335 0.985 2.595 1.345 ;
-      RECT 2.335 1.345 3.355 1.505 ;
-      RECT 3.355 0.985 3.615 1.505 ;
-      RECT 0.735 1.685 1.645 1.845 ;
-      RECT 0.735 1.845 0.995 3.11 ;
-      RECT 1.245 0.78 1.505 1.685 ;
-      RECT 2.845 2.47 3.105 3.38 ;
+      RECT 0.72 0.78 0.98 1.37 ;
+      RECT 2.32 0.985 2.61 1.345 ;
+      RECT 2.32 1.345 3.37 1.505 ;
+      RECT 3.37 0.985 3.63 1.505 ;
+      RECT 0.72 1.685 1.63 1.845 ;
+      RECT 0.72 1.845 0.98 3.11 ;
+      RECT 1.23 0.78 1.49 1.685 ;
+      RECT 2.86 2.465 3.12 3.38 ;
   END
 END celab_shield_1
 

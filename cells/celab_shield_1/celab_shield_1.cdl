@@ -7,8 +7,8 @@
 MP0 N1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP1 N1 B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MP2 Y N1 VDD VDD sg13_lv_pmos m=1 w=1.01u l=130.00n ng=1
-MP3 Y B P4 VDD sg13_lv_pmos m=1 w=1.01u l=130.00n ng=1
-MP4 P4 A VDD VDD sg13_lv_pmos m=1 w=1.01u l=130.00n ng=1
+MP3 Y B P4 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP4 P4 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MN0 N2 A VSS VSS sg13_lv_nmos m=1 w=730.00n l=130.00n ng=1
 MN1 N1 B N2 VSS sg13_lv_nmos m=1 w=730.00n l=130.00n ng=1
 MN2 Y N1 N3 VSS sg13_lv_nmos m=1 w=730.00n l=130.00n ng=1

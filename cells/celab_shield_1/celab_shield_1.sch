@@ -43,7 +43,7 @@ N 940 70 940 50 {lab=VDD}
 C {lab_pin.sym} 940 50 0 1 {name=l11 sig_type=std_logic lab=VDD}
 N 940 100 1030 100 {lab=VDD}
 C {lab_pin.sym} 1030 100 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MP3 m=1 w=1.01u l=130.00n ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MP3 m=1 w=1.12u l=130.00n ng=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 130 1220 150 {lab=Y}
 C {lab_pin.sym} 1220 150 0 1 {name=l13 sig_type=std_logic lab=Y}
 N 1180 100 1160 100 {lab=B}
@@ -52,7 +52,7 @@ N 1220 70 1220 50 {lab=P4}
 C {lab_pin.sym} 1220 50 0 1 {name=l15 sig_type=std_logic lab=P4}
 N 1220 100 1310 100 {lab=VDD}
 C {lab_pin.sym} 1310 100 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 100 0 0 {name=MP4 m=1 w=1.01u l=130.00n ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 100 0 0 {name=MP4 m=1 w=1.12u l=130.00n ng=1 model=sg13_lv_pmos spiceprefix=X}
 N 1500 130 1500 150 {lab=P4}
 C {lab_pin.sym} 1500 150 0 1 {name=l17 sig_type=std_logic lab=P4}
 N 1460 100 1440 100 {lab=A}

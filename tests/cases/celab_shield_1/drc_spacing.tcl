@@ -8,7 +8,7 @@
 # Poly and Metal1 only (issue 11): the two A gates are joined by a GatPoly
 # runner under the NMOS row, the two B gates by one over the PMOS row (as
 # celab_shield_2); Metal1 carries N1, N3, Y and the pins. For the runners the
-# NMOS are T(shield1_nmos_w) and the OAI PMOS T(shield1_pmos_w) wide.
+# NMOS are T(shield1_nmos_w) and the OAI's N1-gate PMOS T(shield1_pmos_w) wide.
 
 namespace eval ::celab::celab_shield_1 {
     variable sites 8            ;# width in sites (kit sg13g2_xnor2_1: 8)
@@ -61,7 +61,13 @@ proc ::celab::celab_shield_1::draw {} {
     #    gap holds the N1 gate contact (a GatPoly space right of gate B) and
     #    one M1.b to the OAI's Y column
     set ln [expr {2 * $e + 3 * $c + 2 * (2 * $s + $l)}]
-    set lo [expr {2 * $e + 4 * $c + 3 * (2 * $s + $l)}]
+    # the OAI is two generator devices per row, the N1 gate's (nf 1) and the
+    # B-A pair's (nf 2), sharing the N3 / Y column; the pair sits this much
+    # right of a shared column so that its taller PMOS Activ keeps Gat.d from
+    # the N1 gate's end cap (the generator puts the gate s from its contact,
+    # the Activ e past it)
+    set step [expr {$T(poly_activ_sp) - ($s - $e)}]
+    set lo [expr {2 * $e + 4 * $c + 3 * (2 * $s + $l) + $step}]
     # N1 contact: pad a GatPoly space right of gate B, Metal1 from the NAND
     # N1 column to the cut's right end cap; the Y column one M1.b further
     set n1cx [expr {$ln - $e - $c - $s + $ps + $pe}]    ;# from the NAND Activ left edge
@@ -74,9 +80,11 @@ proc ::celab::celab_shield_1::draw {} {
     for {set i 0} {$i < 3} {incr i} { lappend a [um [expr {$ax1 + $e + $i * $pitch}]] }
     for {set i 0} {$i < 4} {incr i} { lappend b [um [expr {$bx1 + $e + $i * $pitch}]] }
     lassign $a a0 a1 a2
-    lassign $b b0 b1 b2 b3
+    lassign $b b0 b1
+    set b1s [um [expr {$b1 + $step}]]                   ;# the pair's first column
+    set b2 [um [expr {$b1s + $pitch}]];  set b3 [um [expr {$b2 + $pitch}]]
     set gA [expr {$a0 + $c + $s}];  set gB [expr {$a1 + $c + $s}]
-    set h0 [expr {$b0 + $c + $s}];  set h1 [expr {$b1 + $c + $s}];  set h2 [expr {$b2 + $c + $s}]
+    set h0 [expr {$b0 + $c + $s}];  set h1 [expr {$b1s + $c + $s}];  set h2 [expr {$b2 + $c + $s}]
     set n1cx [um [expr {$ax1 + $n1cx}]]
     set n1mr [expr {$n1cx + $c + $me}]
 
@@ -86,12 +94,22 @@ proc ::celab::celab_shield_1::draw {} {
     place MNA $ax1 $ny1
     magic::gencell sg13g2::sg13_lv_pmos MPA w $wa nf 2 {*}$dev
     place MPA $ax1 $pa1
-    magic::gencell sg13g2::sg13_lv_nmos MNO w $wn nf 3 diffcov $T(shield1_ncov) {*}$dev
-    place MNO $bx1 $ny1
-    magic::gencell sg13g2::sg13_lv_pmos MPO w $wo nf 3 diffcov $T(shield1_pcov) {*}$dev
-    place MPO $bx1 $po1
+    magic::gencell sg13g2::sg13_lv_nmos MNN w $wn nf 1 diffcov $T(shield1_ncov) {*}$dev
+    place MNN $bx1 $ny1
+    magic::gencell sg13g2::sg13_lv_nmos MNO w $wn nf 2 diffcov $T(shield1_ncov) {*}$dev
+    place MNO [expr {$b1s - $e}] $ny1
+    # PMOS: the N1 gate's narrower (the B runner passes over it), the B-A
+    # series pair at the NAND's width. Their contacts on the shared Y column
+    # merge into one: the pair's (centred on its taller Activ) reaches down
+    # to the N1 device's bottom, so that both cover one common 0.16 um band
+    lassign [span $po1 $po2 $T(shield1_pcov)] pmb pmt
+    set qcov [expr {int(ceil(100.0 * ($pa1 + $pa2 - 2 * $pmb) / ($wa - 2 * $e)))}]
+    magic::gencell sg13g2::sg13_lv_pmos MPN w $wo nf 1 diffcov $T(shield1_pcov) {*}$dev
+    place MPN $bx1 $po1
+    magic::gencell sg13g2::sg13_lv_pmos MPO w $wa nf 2 diffcov $qcov {*}$dev
+    place MPO [expr {$b1s - $e}] $pa1
     foreach g [list $gA $gB] { rect poly $g $ny2 [expr {$g + $l}] $pa1 }
-    foreach g [list $h0 $h1 $h2] { rect poly $g $ny2 [expr {$g + $l}] $po1 }
+    foreach g [list $h0 $h1 $h2] { rect poly $g $ny2 [expr {$g + $l}] $pa1 }
 
     #--- GatPoly runners: A under the NMOS, B over the PMOS
     set ab1 [expr {$T(ptap_y2) + $T(poly_activ_sp)}];  set ab2 [expr {$ab1 + $l}]
@@ -103,14 +121,15 @@ proc ::celab::celab_shield_1::draw {} {
     foreach g [list $gA $h2] { rect poly $g $ab1 [expr {$g + $l}] $ny1 }
     rect poly $gA $ab1 [expr {$h2 + $l}] $ab2
     rect poly $gB $pa2 [expr {$gB + $l}] $bb2
-    rect poly $h1 $po2 [expr {$h1 + $l}] $bb2
+    rect poly $h1 $pa2 [expr {$h1 + $l}] $bb2
     rect poly $gB $bb1 [expr {$h1 + $l}] $bb2
 
     #--- contact column Metal1 (as the generator draws it)
     set nfb [expr {$ny1 + $e}];  set nft [expr {$ny2 - $e}]     ;# NAND NMOS, full
     set pfb [expr {$pa1 + $e}];  set pft [expr {$pa2 - $e}]     ;# NAND PMOS, full
     lassign [span $ny1 $ny2 $T(shield1_ncov)] nmb nmt           ;# OAI NMOS, one cut
-    lassign [span $po1 $po2 $T(shield1_pcov)] pmb pmt           ;# OAI PMOS, one cut
+    lassign [span $pa1 $pa2 $qcov] qmb qmt                      ;# OAI B-A PMOS, one cut
+    if {$qmb > $pmb + $T(grid) / 2.0 || $qmt - $qmb >= 2 * $c + $T(cont_space)} { error "celab_shield_1: OAI PMOS contacts do not merge" }
     set col {{x y1 y2} {
         upvar 1 c c me me
         ::celab::util::rect m1 [expr {$x - $me}] $y1 [expr {$x + $c + $me}] $y2
@@ -129,13 +148,14 @@ proc ::celab::celab_shield_1::draw {} {
     apply $col $a0 $T(vss_y) $nft
     apply $col $b2 $T(vss_y) $nmt
     foreach x [list $a0 $a2] { apply $col $x $pfb $T(vdd_y) }
-    foreach x [list $b0 $b3] { apply $col $x $pmb $T(vdd_y) }
+    apply $col $b0 $pmb $T(vdd_y)
+    apply $col $b3 $qmb $T(vdd_y)
     # P4 (OAI PMOS column 2, series node): its one-cut Metal1 is below M1.d,
     # so it is drawn up to a space below the VDD rail
-    apply $col $b2 $pmb [expr {$T(vdd_y) - $T(rail_w) / 2.0 - $ms}]
+    apply $col $b2 $qmb [expr {$T(vdd_y) - $T(rail_w) / 2.0 - $ms}]
 
     #--- N3: OAI NMOS columns 1 and 3, a strap over the VSS cut
-    foreach x [list $b1 $b3] { apply $col $x $nmb $u2 }
+    foreach x [list $b1 $b1s $b3] { apply $col $x $nmb $u2 }
     rect m1 [expr {$b1 - $me}] $u1 [expr {$b3 + $c + $me}] $u2
 
     #--- N1: NAND PMOS column 1 down to the contact row, across gate B to the
@@ -152,8 +172,9 @@ proc ::celab::celab_shield_1::draw {} {
 
     #--- Y: OAI NMOS column 0 up to a jog over gate N1 into PMOS column 1
     apply $col $b0 $nmb $yj2
-    rect m1 [expr {$b0 - $me}] $yj1 [expr {$b1 + $c + $me}] $yj2
+    rect m1 [expr {$b0 - $me}] $yj1 [expr {$b1s + $c + $me}] $yj2
     apply $col $b1 $yj1 $pmt
+    apply $col $b1s $yj1 $qmt
 
     #--- A: pad on the NAND A gate, left of the N1 column (pin)
     set acr [expr {$a1 - $me - $ms}]

@@ -155,8 +155,8 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   the CDL's NMOS width and, at 0.73 um, the bench's slow-corner release step,
   measured) and `celab_glitch_1` (`UNMET.md`). `celab_shield_1` is GatPoly and
   Metal1 only since issue 11: its inputs run on GatPoly runners under the NMOS
-  and over the PMOS row, which narrow the devices under them (NMOS 0.73 um,
-  OAI PMOS 1.01 um; worst typ delay 0.579 ns against 0.535, measured).
+  and over the PMOS row, which narrow the devices under them (NMOS 0.73 um, the
+  OAI's N1-gate PMOS 1.01 um; worst typ delay 0.536 ns against 0.535, measured).
 - ngspice is built with OpenMP and sets two threads itself; libgomp's threads spin at
   their barriers, and with more runs than cores a spinning thread waits out whole time
   slices (measured: four glitch setup decks on 2 cores ran 6 CPU-minutes each against

@@ -9,8 +9,8 @@ leakage = VDD x average VDD current over every static input state.
 
 | | sites | um2 | corner | rise ns | fall ns | leakage pW |
 |---|---|---|---|---|---|---|
-| celab_shield_1 | 8 | 14.52 | mos_tt 1.20 V 25 C | 0.579 | 0.428 | 150.6 |
-| celab_shield_1 | 8 | 14.52 | mos_ss 1.08 V 125 C | 0.847 | 0.638 | 861.5 |
+| celab_shield_1 | 8 | 14.52 | mos_tt 1.20 V 25 C | 0.536 | 0.430 | 154.3 |
+| celab_shield_1 | 8 | 14.52 | mos_ss 1.08 V 125 C | 0.780 | 0.642 | 888.7 |
 | sg13g2_xnor2_1 | 8 | 14.52 | mos_tt 1.20 V 25 C | 0.532 | 0.425 | 144.6 |
 | sg13g2_xnor2_1 | 8 | 14.52 | mos_ss 1.08 V 125 C | 0.778 | 0.634 | 842.3 |
 
@@ -18,5 +18,5 @@ Arcs (input -> output, output edge, ns):
 
 | corner | lab | kit |
 |---|---|---|
-| typ | A->Y fall 0.428, A->Y rise 0.570, B->Y fall 0.421, B->Y rise 0.579 | A->Y fall 0.425, A->Y rise 0.526, B->Y fall 0.416, B->Y rise 0.532 |
-| slow | A->Y fall 0.638, A->Y rise 0.846, B->Y fall 0.628, B->Y rise 0.847 | A->Y fall 0.634, A->Y rise 0.778, B->Y fall 0.619, B->Y rise 0.774 |
+| typ | A->Y fall 0.430, A->Y rise 0.527, B->Y fall 0.423, B->Y rise 0.536 | A->Y fall 0.425, A->Y rise 0.526, B->Y fall 0.416, B->Y rise 0.532 |
+| slow | A->Y fall 0.642, A->Y rise 0.779, B->Y fall 0.630, B->Y rise 0.780 | A->Y fall 0.634, A->Y rise 0.778, B->Y fall 0.619, B->Y rise 0.774 |

@@ -37,8 +37,9 @@ Ten transistors, L = 0.13 um (`T(gate_l)`):
 Since `(A | B) & !(A & B)` is `A ^ B`, `Y` is the XNOR. The kit's
 `sg13g2_xnor2_1` uses the same two stages (with other widths).
 
-Widths: every NMOS W = 0.73 um (`T(shield1_nmos_w)`), the NAND PMOS
-W = 1.12 um (`T(pmos_w)`), the OAI PMOS W = 1.01 um (`T(shield1_pmos_w)`).
+Widths: every NMOS W = 0.73 um (`T(shield1_nmos_w)`), MP2 (the OAI's
+N1-gate PMOS) W = 1.01 um (`T(shield1_pmos_w)`), the other PMOS W = 1.12 um
+(`T(pmos_w)`).
 Until issue 11 the cell used the template's x1 widths everywhere (NMOS 0.74,
 PMOS 1.12) and joined its inputs in Metal2; the Metal1-only wiring below
 needs the narrower devices (why, and what it costs, under "Metal1 only").
@@ -50,14 +51,23 @@ Gate columns, left to right: **A B | N1 B A**:
     NAND  PMOS  VDD -A- N1 -B- VDD        NMOS  VSS -A- N2 -B- N1
     OAI   PMOS  VDD -N1- Y -B- P4 -A- VDD NMOS  Y -N1- N3 -B- VSS -A- N3
 
-The ten transistors are the kit's device generators, four devices placed by
+The ten transistors are the kit's device generators, six devices placed by
 `celab::util::place`: the NAND is one `sg13g2::sg13_lv_nmos` and one
-`sg13g2::sg13_lv_pmos` with `nf 2`, the OAI one of each with `nf 3`, all
-`conn_gates 0` (separate gates, shared diffusion), `viasrc/viadrn/viagate 0`,
-`topc 0 botc 0`, `doports 0`. The NAND's devices keep the generator's full
-contact columns; the OAI's are drawn with `diffcov` (`T(shield1_ncov)`,
-`T(shield1_pcov)`) so that each column is one cut, centred, and Metal1 passes
-above and below it. Each row is two Activs with a 0.28 um break between
+`sg13g2::sg13_lv_pmos` with `nf 2`; the OAI is, in each row, an `nf 1`
+device for the N1 gate and an `nf 2` device for the B-A pair, sharing the
+N3 (NMOS) / Y (PMOS) column; all `conn_gates 0` (separate gates, shared
+diffusion), `viasrc/viadrn/viagate 0`, `topc 0 botc 0`, `doports 0`. The
+pair sits 0.03 um right of the shared column (Gat.d 0.07 − (Cnt.f 0.11 −
+Cnt.c 0.07)): its PMOS is taller than the N1 gate's and its Activ then keeps
+Gat.d from that gate's end cap (with no offset the kit DRC gave 1 Gat.d
+error, measured); the two contacts of the shared column merge into one
+0.19 um wide, in which Magic places one cut. The NAND's devices keep the
+generator's full contact columns; the OAI's are drawn with `diffcov`
+(`T(shield1_ncov)`, `T(shield1_pcov)`, and the pair's PMOS coverage made to
+reach down as far as the N1 device's, so that the merged Y contact holds a
+cut: with both centred the two spans overlapped less than a cut and the
+GDS had none there, KLayout LVS mismatch, netgen match, measured) so that
+each column is one cut and Metal1 passes above and below it. Each row is two Activs with a 0.28 um break between
 the NAND and the OAI: the NMOS pull-down graph has four odd nodes (N1, VSS,
 N3, Y), and the break also holds the N1 gate contact (below).
 
@@ -79,9 +89,9 @@ The layout is **GatPoly and Metal1 only** (no Via1, no Metal2):
   VSS cut between them.
 - `P4` (series node) has a contact and Metal1 drawn up to M1.d, not wired.
 - Pins (merged Metal1 under the label, build/gds/celab_shield_1.gds): `A`
-  x 0.135..0.555, y 1.55..1.95 (pad on the NAND A gate's contact); `B`
-  x 2.59..3.61, y 1.685..1.945 (over the N3 strap, on the OAI B gate's
-  contact); `Y` the Y wire, x 1.825..2.595, y 0.985..2.66.
+  x 0.12..0.54, y 1.55..1.95 (pad on the NAND A gate's contact); `B`
+  x 2.605..3.625, y 1.685..1.945 (over the N3 strap, on the OAI B gate's
+  contact); `Y` the Y wire, x 1.81..2.61, y 0.985..2.775.
 
 Series stack order, as drawn and as written in the CDL:
 
@@ -117,21 +127,16 @@ widths (rules from SG13G2_os_layout_rules.pdf, the kit DRC confirms them):
 - over the PMOS: N-tap bottom 3.63 − Gat.d 0.07 − 0.13 − Gat.b 0.18 − Gat.c
   0.18 caps the top of the PMOS the runner passes at 3.07, and the NWell
   enclosure of P+Activ keeps its bottom at 2.06: W ≤ 1.01. The runner passes
-  over the OAI's N1 gate only, but that PMOS shares its Y column with the
-  series pair (one generator device, `nf 3`): narrowing only MP2 (two
-  generator devices sharing the Y column) puts the taller Activ 0.04 um from
-  the N1 gate's end cap (kit DRC: 1 Gat.d error, measured), and an Activ break
-  there needs 0.51 um more than the 0.17 um this width has left.
+  over the OAI's N1 gate only (it starts at the NAND's B gate and ends at
+  the OAI's), so only MP2 is narrowed; the series pull-up MP3/MP4 keeps
+  1.12 um in its own generator device (above).
 
 Measured (`tclsh bin/celab lib` at typ, table index [3][3]: 0.3294 ns slew,
 0.0648 pF; runs in another folder, `-out`): worst arc B->Y rise
-**0.579 ns** against 0.535 ns with Metal2 and the x1 widths (+8 %); falls
-are unchanged (B->Y 0.427 ns against 0.426). Of the narrower devices only
-the series pull-up MP3/MP4 matters: with MP2 alone at 1.01 um (the layout
-with the 1 Gat.d error) the worst arc was 0.536 ns. So a Metal1-only cell at
-the old delay needs one more site (9) for an OAI PMOS break (not drawn);
-this reference keeps 8 sites, as the kit's `sg13g2_xnor2_1`, and takes the
-8 % on its rise.
+**0.536 ns** against 0.535 ns with Metal2 and the x1 widths. A first
+drawing with the whole OAI PMOS at 1.01 um (one `nf 3` device) gave
+0.579 ns (+8 %): the slow arc is the series pull-up, which keeps its width
+here.
 
 ## Template reminder
 
@@ -166,16 +171,15 @@ this reference keeps 8 sites, as the kit's `sg13g2_xnor2_1`, and takes the
 | Metal2 / Via1 | KLayout, shapes on 10/0 and 19/0 of build/gds/celab_shield_1.gds | 0 / 0 (before issue 11: 5 Metal2 shapes, 3 merged, and 6 Via1) |
 | grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_shield_1 cells/celab_shield_1/celab_shield_1.tcl`, and a copy graded from /tmp/m1copy/celab_shield_1/copy.tcl | `pass sites=8 ref=8` both |
 | broken cases | `tclsh tests/cases/make_cases.tcl -force celab_shield_1`; `bin/celab grade-all celab_shield_1 tests/cases/celab_shield_1` | every case fails as its `.expect` says (drc M1.b, area graded down, lvs shorted, lvs LVS, template missing A) |
-| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib -out DIR -corners typ_1p20V_25C celab_shield_1`, `cell_rise`/`cell_fall` | B->Y rise 0.579 ns (Metal2 layout with the x1 widths: B->Y rise 0.535 ns) |
-| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.579 / 0.428 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.847 / 0.638 (kit 0.778 / 0.634); leakage typ 150.6 pW (kit 144.6) |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib -out DIR -corners typ_1p20V_25C celab_shield_1`, `cell_rise`/`cell_fall` | B->Y rise 0.536 ns (Metal2 layout with the x1 widths: B->Y rise 0.535 ns) |
+| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.536 / 0.430 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.780 / 0.642 (kit 0.778 / 0.634); leakage typ 154.3 pW (kit 144.6) |
 
 Files: `celab_shield_1.tcl` (generator), `celab_shield_1.cdl` (reference
 schematic), `celab_shield_1.v` (Verilog model, kit style),
 `bench/celab_shield_1.kit` (kit pairing for `bin/celab compare`; full
 table in `reports/celab_shield_1_compare.md`). The lab cell is measured on
 its extraction with wiring capacitance, the kit cell on its schematic
-netlist. The slower rise is the OAI's narrower series pull-up (1.01 um,
-above); the higher leakage follows from the NAND's template widths: the
+netlist. The higher leakage follows from the template's x1 widths: the
 kit's NAND stage uses 0.84 um PMOS and 0.64 um NMOS.
 
 Picture: `build/png/celab_shield_1.png` (build output, not committed), made with
