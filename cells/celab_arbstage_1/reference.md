@@ -227,7 +227,8 @@ Issue 11, branch i11m1 (measured on the two other cells, not on this one):
 `celab_shield_1` became GatPoly and Metal1 only in 8 sites by taking its two
 long nets out of the band on GatPoly runners, one under the NMOS row and one
 over the PMOS row, at the price of narrower devices under them (NMOS
-0.73 um for NW.d, PMOS 1.01 um for the N-tap's Gat.d; rise +8 %). The same
+0.73 um for NW.d, the one PMOS under the upper runner 1.01 um for the
+N-tap's Gat.d; worst typ delay 0.536 ns against 0.535). The same
 two runners could carry `A` and `B` here (on different layers they may
 cross), but in this layout's gate orders `CN` (centre to both outer `CN`
 gates) and each mux's `m` (three PMOS columns across a `VDD` column and the
