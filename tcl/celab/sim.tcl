@@ -26,7 +26,12 @@
 #                                   Q_N pair complementary; the model is not asked.
 #                                   A bench with such steps injects T(sim_resolve_na)
 #                                   into the first output as the mismatch (a
-#                                   noiseless symmetric netlist never resolves)
+#                                   noiseless symmetric netlist never resolves).
+#                                   A race gets two steps: the edge that starts
+#                                   it unsampled, then 'resolved' (a balanced
+#                                   srpuf_1 pair read Q_N 0.217 to 0.230 V after
+#                                   one step at mos_ss, over the 0.216 V bound,
+#                                   and 2e-5 V after two: measured)
 #     1 1 held                      'held': full swing and the same outputs as at
 #                                   the last 'resolved' step (the bit is kept)
 #   Inputs that change in a step all ramp together at the start of the step, so

@@ -9,7 +9,7 @@ above 0.8 VDD after EN falls.
 
 | ring | corner | frequency MHz | swing V | oscillates | stops | ngspice s |
 |---|---|---|---|---|---|---|
-| celab_rostage_1 | mos_tt 1.20 V 25 C | 992 | 1.35 | yes | yes | 1.6 |
-| celab_rostage_1 | mos_ss 1.08 V 125 C | 620 | 1.22 | yes | yes | 1.5 |
-| sg13g2_nand2_1 | mos_tt 1.20 V 25 C | 1138 | 1.35 | yes | yes | 1.5 |
-| sg13g2_nand2_1 | mos_ss 1.08 V 125 C | 710 | 1.22 | yes | yes | 1.4 |
+| celab_rostage_1 | mos_tt 1.20 V 25 C | 973 | 1.35 | yes | yes | 2.1 |
+| celab_rostage_1 | mos_ss 1.08 V 125 C | 608 | 1.22 | yes | yes | 2.1 |
+| sg13g2_nand2_1 | mos_tt 1.20 V 25 C | 1138 | 1.35 | yes | yes | 2.3 |
+| sg13g2_nand2_1 | mos_ss 1.08 V 125 C | 710 | 1.22 | yes | yes | 1.9 |

@@ -99,8 +99,13 @@ devices (ngspice on this reference's extracted netlist, slow deck of
 (`T(sim_resolve_na)` 300 nA into `Q`) resolves a mirror-exact pair at
 mos_ss only when the layout's own bias points the same way; a better
 balanced layout, as the Metal1-only ones are (extracted `Q` 1.155 fF, `Q_N`
-1.156 fF), fails it. The reference keeps the Metal2 strap until that bench
-figure is settled (not changed here: it is a check's stimulus).
+1.156 fF), fails it. Settled since: the race now gets two bench steps (the release
+step unsampled, then `resolved`), and the W 0.73 variant built in place of
+the reference with the CDL's NMOS at 0.73 um passes `bin/celab sim` at typ
+and slow (`Q_N` 2e-5 V at mos_ss, measured). The reference still keeps the
+Metal2 strap: a Metal1-only drawing needs the NMOS at 0.73 um (NW.d), a
+change of the lab's netlist that every answer drawn to 0.74 um would then
+fail in LVS (netgen compares W within 1 %).
 
 ### Symmetry argument
 
