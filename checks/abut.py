@@ -9,12 +9,15 @@ four rows stacked as a placer stacks them, sharing rails:
     row 1  FS  (mirror about x, MX)       shares row 0's VDD rail
     row 2  FN  (mirror about y, M90)      shares row 1's VSS rail
     row 3  S   (R180)                     shares row 2's VDD rail
-Each row is  inv_1 | L | nand2_1 | L L | inv_1 | L | nand2_1  (L = the lab cell),
-shifted by one place per row so that the lab cell has kit cells and itself
-above, below and on both sides. The kit cells sg13g2_inv_1 and sg13g2_nand2_1
+Each row is  inv_1 | L | nand2_1 | L L | inv_1 | L M L | nand2_1  (L = the lab
+cell in the row's orientation, M = the lab cell mirrored left-right in that
+row, as a placer flips a cell: the SYMMETRY Y of the site allows it), shifted
+by one place per row so that the lab cell has kit cells and itself above,
+below and on both sides, and meets itself right edge to right edge (L M) and
+left edge to left edge (M L). The kit cells sg13g2_inv_1 and sg13g2_nand2_1
 are read from the kit's GDS in place at run time (the array is build output).
 A cell of the 3.3 V template (T(hv_cells)) does not abut the kit's 1.2 V rows:
-its array is four cells of itself a row, rows of hv_row_h, same orientations.
+its array is L L M L a row (itself only), rows of hv_row_h, same orientations.
 Then runs the kit DRC (run_drc.py --no_density) on each array, 4 in parallel.
 Prints "ABUT <cell> <errors> <rule:count,...>" per cell and writes it to
 build/abut/<cell>/result.txt and (all cells) build/abut/abut.txt; exit 0 when every array has 0 errors.
@@ -29,6 +32,9 @@ import klayout.db as db  # noqa: E402
 
 KIT = ["sg13g2_inv_1", "sg13g2_nand2_1"]
 ORIENT = ["N", "FS", "FN", "S"]
+# the row's orientation mirrored left-right (a flipped cell in that row)
+FLIP = {"N": "FN", "FS": "S", "FN": "N", "S": "FS"}
+MIRROR = "~"    # a name in a row sequence that starts with it: that cell flipped
 
 
 def place(top, cell, orient, x, y0, w, h):
@@ -53,16 +59,19 @@ def fill(ly, top, lab, kit, cell=None):
     cells = dict(kit)
     cells[lab.name] = lab
     widths = {n: kitdrc.width_dbu(ly, c) for n, c in cells.items()}
+    m = MIRROR + lab.name
     if T["template"] == "hv":
-        seq = [lab.name] * 4
+        seq = [lab.name, lab.name, m, lab.name]
     else:
-        seq = [KIT[0], lab.name, KIT[1], lab.name, lab.name, KIT[0], lab.name, KIT[1]]
+        seq = [KIT[0], lab.name, KIT[1], lab.name, lab.name, KIT[0], lab.name, m, lab.name, KIT[1]]
     h = int(round(T["row_h"] / ly.dbu))
     for r, o in enumerate(ORIENT):
         row = seq[r:] + seq[:r]
         x = 0
         for n in row:
-            place(top, cells[n], o, x, r * h, widths[n], h)
+            flip = n.startswith(MIRROR)
+            n = n[len(MIRROR):] if flip else n
+            place(top, cells[n], FLIP[o] if flip else o, x, r * h, widths[n], h)
             x += widths[n]
 
 

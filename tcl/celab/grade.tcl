@@ -29,6 +29,7 @@ namespace eval ::celab::grade {
     variable gen_seconds 10        ;# wall time of the generator's Tcl in the safe interp
     variable gen_commands 2000000  ;# Tcl commands the generator may run
     variable magic_seconds 60      ;# watchdog on any Magic process of the grader
+    variable series_hint_runs 7    ;# KLayout LVS runs at most to find a failed layout's stack order (every subset of 3 series pairs)
     # commands a generator may not call (hidden in the safe interp or removed)
     variable refused {exec open file socket source load unload cd pwd glob exit
         fconfigure encoding interp after vwait update fcopy chan close read gets
@@ -245,6 +246,20 @@ proc ::grade_gencell {gen {inst ""} args} {
     }
     if {[incr ::grade_devices] > @GENMAX@} { error "CELAB-TOP: more than @GENMAX@ devices placed" }
     magic::gencell sg13g2::[namespace tail $gen] $inst {*}$args
+    if {[instance list exists $inst] eq ""} {
+        # Magic puts a new device at the box, and refuses ("Can't place a
+        # cell on an exact copy of itself") when a device of the same
+        # parameters already sits there: after "place A", the box is on A,
+        # so a second device of A's parameters was never made.  Make it
+        # again beside the cell; the generator's place moves it.
+        select top cell
+        lassign [box values] bx1 by1 bx2 by2
+        select clear
+        set gx [format %.3fum [expr {$bx2 + 10.0}]]
+        set gy [format %.3fum $by1]
+        box values $gx $gy $gx $gy
+        magic::gencell sg13g2::[namespace tail $gen] $inst {*}$args
+    }
     if {[instance list exists $inst] eq ""} { error "CELAB-TOP: magic::gencell $gen $inst placed nothing" }
     return 0
 }
@@ -503,6 +518,39 @@ proc ::celab::grade::spice_ports {path cell} {
     regexp -nocase -line "^\\.subckt\\s+$cell\\s*(.*)\$" $x -> ports
     set n [llength [regexp -all -inline -nocase -line {^\s*[MXRCDQ]\S*\s} $x]]
     return [dict create ports [lsearch -all -inline -not -regexp $ports {=}] devices $n]
+}
+
+#-----------------------------------------------------------------------
+# device_nodes: the nets on a device terminal in a SPICE or CDL netlist
+#   text  netlist text (M, X and D lines; continuation lines joined)
+# result: list of net names (with repeats)
+#-----------------------------------------------------------------------
+proc ::celab::grade::device_nodes {text} {
+    set used {}
+    foreach l [split [string map [list "\n+" " "] $text] \n] {
+        if {![regexp -nocase {^\s*[MXD]\S*\s+(.*)$} $l -> rest]} { continue }
+        # terminals: the words before the first name=value, less the model
+        set nodes {}
+        foreach w [regexp -all -inline {\S+} $rest] { if {[string first = $w] >= 0} { break }; lappend nodes $w }
+        lappend used {*}[lrange $nodes 0 end-1]
+    }
+    return $used
+}
+
+#-----------------------------------------------------------------------
+# unwired_pins: the ports of an extracted netlist that are on no device
+#       terminal while the reference wires them to one (a pin pad left
+#       unconnected: its label makes it a port of its own, so no port is
+#       missing, yet nothing is wired to it)
+#   path  Magic's extracted SPICE;  cell  its subcircuit;  ref  reference CDL
+# result: port names, in port order
+#-----------------------------------------------------------------------
+proc ::celab::grade::unwired_pins {path cell ref} {
+    set used [device_nodes [slurp $path]]
+    set want [device_nodes [slurp $ref]]
+    return [lmap p [dict get [spice_ports $path $cell] ports] {
+        expr {$p in $used || $p ni $want ? [continue] : $p}
+    }]
 }
 
 #-----------------------------------------------------------------------
@@ -875,6 +923,10 @@ proc ::celab::grade::step_lvs {stv} {
     } else {
         set why "netgen LVS: [dict get $r nreason] (KLayout matched)"
     }
+    set alone [unwired_pins [dict get $e lvs] $cell [dict get $rc path]]
+    if {[llength $alone]} {
+        set why "[expr {[llength $alone] > 1 ? "pins" : "pin"}] [join $alone {, }] reach[expr {[llength $alone] > 1 ? "" : "es"}] no device in the extracted layout (a contact, via or wire missing between the pin and a gate or diffusion?); $why"
+    }
     append why [series_hint $st [dict get $rc path]]
     # the bench needs every pin on its own net (shorted rails or pins: no run)
     if {![llength $missing]} { append why [sim_hint $st] }
@@ -961,20 +1013,42 @@ proc ::celab::grade::series_pairs {text} {
 proc ::celab::grade::series_hint {st cdl} {
     set text [slurp $cdl]
     set lines [split [string map [list "\n+" " "] $text] \n]
-    set k 0
+    # the pairs whose two gates differ (swapping equal gates changes nothing)
+    set pairs {}
     foreach p [lrange [series_pairs $text] 0 3] {
         lassign $p i j
-        set a [lindex $lines $i]; set b [lindex $lines $j]
-        set ga [lindex $a 2]; set gb [lindex $b 2]
-        if {$ga eq $gb} { continue }
+        if {[lindex $lines $i 2] ne [lindex $lines $j 2]} { lappend pairs $p }
+    }
+    # one stack in the other order, then two, three ... (a cell with two
+    # stacks, both drawn the other way round, matches only with both
+    # swapped); at most series_hint_runs KLayout runs
+    set subsets {}
+    set n [llength $pairs]
+    for {set size 1} {$size <= $n} {incr size} {
+        for {set m 1} {$m < (1 << $n)} {incr m} {
+            set s {}
+            for {set b 0} {$b < $n} {incr b} { if {$m & (1 << $b)} { lappend s [lindex $pairs $b] } }
+            if {[llength $s] == $size} { lappend subsets $s }
+        }
+    }
+    set k 0
+    variable series_hint_runs
+    foreach s [lrange $subsets 0 [expr {$series_hint_runs - 1}]] {
         set v $lines
-        lset v $i [lreplace $a 2 2 $gb]; lset v $j [lreplace $b 2 2 $ga]
+        set what {}
+        foreach p $s {
+            lassign $p i j
+            set a [lindex $lines $i]; set b [lindex $lines $j]
+            set ga [lindex $a 2]; set gb [lindex $b 2]
+            lset v $i [lreplace $a 2 2 $gb]; lset v $j [lreplace $b 2 2 $ga]
+            lappend what "gates $ga and $gb swapped in the series stack of [lindex $a 0]/[lindex $b 0]"
+        }
         set f [file join [dict get $st dir] lvs series[incr k].cdl]
         spit $f [join $v \n]
         set r [::celab::main::lvs_klayout [dict get $st gds] $f [dict get $st cell] [file join [dict get $st dir] lvs series$k]]
         if {[dict get $r match]} {
             set acc [lmap c [accepted [dict get $st cell] $cdl] {file tail $c}]
-            return "; the layout matches the reference with gates $ga and $gb swapped in the series stack of [lindex $a 0]/[lindex $b 0]: your stack order differs (KLayout compares series devices in order; this lab accepts [join $acc {, }])"
+            return "; the layout matches the reference with [join $what {, and }]: your stack order differs (KLayout compares series devices in order; this lab accepts [join $acc {, }])"
         }
     }
     return ""

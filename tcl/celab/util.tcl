@@ -127,6 +127,19 @@ proc ::celab::util::tie_contacts {type y} {
 proc ::celab::util::pin {name x1 y1 x2 y2 {dir input}} {
     variable pins
     rect m1 $x1 $y1 $x2 $y2
+    # the label's text goes to the centre of its box and its 8/2 pin shape
+    # is that box: a pad an odd number of grid steps wide or high would put
+    # the text half a step off the grid (the template check fails it), so
+    # the box is then one step narrower (lower) than the pad, inside it
+    set g $::celab::T(grid)
+    set c {}
+    foreach {a b} [list $x1 $x2 $y1 $y2] {
+        set ia [expr {round($a / $g)}]
+        set ib [expr {round($b / $g)}]
+        if {($ib - $ia) % 2} { incr ib -1 }
+        lappend c [format %.3fum [expr {$ia * $g}]] [format %.3fum [expr {$ib * $g}]]
+    }
+    box values [lindex $c 0] [lindex $c 2] [lindex $c 1] [lindex $c 3]
     label $name c m1
     port make
     port class $dir
