@@ -19,6 +19,8 @@ are read from the kit's GDS in place at run time (the array is build output).
 A cell of the 3.3 V template (T(hv_cells)) does not abut the kit's 1.2 V rows:
 its array is L L M L a row (itself only), rows of hv_row_h, same orientations.
 Then runs the kit DRC (run_drc.py --no_density) on each array, 4 in parallel.
+abut.py --where GDS CELL X Y ... says, for points of a cell's array (DRC
+markers), which placements of the cell they fall on and where in the cell.
 Prints "ABUT <cell> <errors> <rule:count,...>" per cell and writes it to
 build/abut/<cell>/result.txt and (all cells) build/abut/abut.txt; exit 0 when every array has 0 errors.
 """
@@ -92,7 +94,55 @@ def build(cell, outdir):
     return path, top_name
 
 
+ORIENT_TEXT = {"N": "as drawn", "FS": "flipped upside down (FS)",
+               "FN": "mirrored left-right (FN)", "S": "rotated 180 degrees (S)"}
+
+
+def where(gds, cell, points, reach=0.5):
+    """where points of a cell's abutment array fall on the placements of the
+    cell: the array is built as fill() builds it (the kit cells from the kit,
+    the cell from gds); points: [(x, y)] in um, array coordinates.
+    Result: one text a point: each placement of the cell within reach um of
+    the point (nearest first, at most two), its orientation and the point in
+    the cell's own coordinates; "" when none is that near."""
+    kit = kitdrc.read(kitdrc.kit_gds())
+    lab = kitdrc.read(gds)
+    ly = db.Layout()
+    ly.dbu = kit.dbu
+    kc = {n: kitdrc.copy_cell(ly, kit, n) for n in kit_for(cell)}
+    lc = kitdrc.copy_cell(ly, lab, cell)
+    top = ly.create_cell("abut_" + cell)
+    fill(ly, top, lc, kc, cell)
+    names = {db.Trans.R0.rot: "N", db.Trans.M0.rot: "FS",
+             db.Trans.M90.rot: "FN", db.Trans.R180.rot: "S"}
+    r = int(round(reach / ly.dbu))
+    out = []
+    for x, y in points:
+        pt = db.Point(int(round(x / ly.dbu)), int(round(y / ly.dbu)))
+        near = []
+        for inst in top.each_inst():
+            if inst.cell_index != lc.cell_index():
+                continue
+            b = inst.bbox()
+            if not b.enlarged(r, r).contains(pt):
+                continue
+            d = 0 if b.contains(pt) else min(abs(pt.x - b.left), abs(pt.x - b.right),
+                                             abs(pt.y - b.bottom), abs(pt.y - b.top))
+            loc = inst.trans.inverted() * pt
+            near.append((d, "%s %s at its own %.3f,%.3f" % (
+                cell, ORIENT_TEXT[names[inst.trans.rot]], loc.x * ly.dbu, loc.y * ly.dbu)))
+        near.sort()
+        out.append("; ".join(t for _, t in near[:2]))
+    return out
+
+
 def main(argv):
+    if len(argv) >= 3 and argv[1] == "--where":
+        # abut.py --where GDS CELL X Y [X Y ...]: one line a point (see where())
+        nums = [float(v) for v in argv[4:]]
+        for line in where(argv[2], argv[3], list(zip(nums[0::2], nums[1::2]))):
+            print(line)
+        return 0
     cells = argv[1:] or [c for c in kitdrc.lab_cells()
                          if os.path.exists(os.path.join(kitdrc.ROOT, "build", "gds", c + ".gds"))]
     base = os.path.join(kitdrc.ROOT, "build", "abut")

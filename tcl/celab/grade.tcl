@@ -864,6 +864,29 @@ proc ::celab::grade::step_drc {stv} {
 }
 
 #-----------------------------------------------------------------------
+# abut_where: DRC markers of the abutment array (cell abut_<cell>, array
+#       coordinates) told in the cell's own terms: each one's cell field
+#       gets the placements of the cell it falls on (checks/abut.py --where)
+#   st     grade state (gds, cell);  marks  list of {rule cell x y text}
+# result: the marks, those in the array cell with "abut_<cell> (<where>)"
+#-----------------------------------------------------------------------
+proc ::celab::grade::abut_where {st marks} {
+    set arr abut_[dict get $st cell]
+    set pts {}
+    foreach m $marks { if {[lindex $m 1] eq $arr} { lappend pts [lindex $m 2] [lindex $m 3] } }
+    if {![llength $pts]} { return $marks }
+    if {[catch {exec $::env(PYTHON_EXE) [file join $::celab::main::root checks abut.py] --where \
+                    [dict get $st gds] [dict get $st cell] {*}$pts 2>@1} out]} { return $marks }
+    set lines [split $out \n]
+    set k 0
+    return [lmap m $marks {
+        if {[lindex $m 1] ne $arr} { set m }
+        set w [lindex $lines $k]; incr k
+        expr {$w eq "" ? $m : [lreplace $m 1 1 "$arr ($w)"]}
+    }]
+}
+
+#-----------------------------------------------------------------------
 # step_abut: the kit DRC on the cell abutted with kit inv_1/nand2_1 in four
 #       rows (N, FS, FN, S: normal, mirrored and flipped), checks/abut.py
 # result: row {abut pass|fail reason figures}
@@ -872,6 +895,12 @@ proc ::celab::grade::step_abut {stv} {
     upvar 1 $stv st
     set r [dict get [drc_result st] abut]
     set n [dict get $r count]
+    if {$n} {
+        # markers between placements are in the array's coordinates: say on
+        # which placements of the cell they fall, and where in the cell
+        dict set r marks [abut_where $st [dict get $r marks]]
+        dict set st drc abut $r
+    }
     # a 3.3 V cell's array is itself only (checks/abut.py): it does not abut the kit's 1.2 V rows
     set who [expr {[dict get $st cell] in $::celab::T(hv_cells) ? "itself only (3.3 V rows)" : "kit inv_1/nand2_1 and the cell itself"}]
     if {$n} {
@@ -904,9 +933,15 @@ proc ::celab::grade::step_lvs {stv} {
     set missing [lmap p $refpins { expr {$p in [dict get $sp ports] ? [continue] : $p} }]
     if {[dict get $rc devices] == 0} { return [lvs_nodevices $st $e $rc $sp $missing] }
     set k 0
+    set best ""
     foreach cdl [accepted $cell [dict get $rc path]] {
         set r [lvs_pair $st $e $cdl [file join $dir lvs [incr k]]]
-        if {$k == 1} { set first $r }
+        # the failure told is against the accepted netlist the layout comes
+        # nearest (an engine matched, or netgen matched all but device
+        # sizes), the reference on a tie: a layout in an alt/ stack order
+        # with a wrong W is told its W, not the stack order
+        set score [expr {2 * [dict get $r kmatch] + 2 * [dict get $r nmatch] + [string match "device sizes differ*" [dict get $r nreason]]}]
+        if {$best eq "" || $score > [lindex $best 0]} { set best [list $score $r] }
         if {[dict get $r kmatch] && [dict get $r nmatch]} { break }
     }
     set fig "klayout=[expr {[dict get $r kmatch] ? "match" : "mismatch"}] netgen=[expr {[dict get $r nmatch] ? "match" : "mismatch"}] devices=[dict get $r kdev]"
@@ -914,14 +949,15 @@ proc ::celab::grade::step_lvs {stv} {
         set acc [expr {$k > 1 ? " (a netlist the lab accepts beside [file tail [dict get $rc path]])" : ""}]
         return [list lvs pass "matches [file join {*}[lrange [file split $cdl] end-1 end]]$acc" $fig]
     }
-    set r $first
+    set r [lindex $best 1]
+    set detail [expr {[llength [dict get $r ndetail]] ? " ([join [lrange [dict get $r ndetail] 0 3] {; }])" : ""}]
     if {[llength $missing]} {
         set why "extracted ports [join [dict get $sp ports] { }]: [join $missing {, }] missing (shorted to another pin or not connected)"
     } elseif {![dict get $r kmatch]} {
-        set why "KLayout LVS: [dict get $r kreason] against [file tail [dict get $rc path]]"
-        if {![dict get $r nmatch]} { append why "; netgen: [dict get $r nreason]" }
+        set why "KLayout LVS: [dict get $r kreason] against [file tail [dict get $r cdl]]"
+        if {![dict get $r nmatch]} { append why "; netgen: [dict get $r nreason]$detail" }
     } else {
-        set why "netgen LVS: [dict get $r nreason] (KLayout matched)"
+        set why "netgen LVS: [dict get $r nreason]$detail against [file tail [dict get $r cdl]] (KLayout matched)"
     }
     set alone [unwired_pins [dict get $e lvs] $cell [dict get $rc path]]
     if {[llength $alone]} {
@@ -954,7 +990,8 @@ proc ::celab::grade::lvs_pair {st e cdl d} {
     set kdev [expr {[file exists $cir] ? [llength [regexp -all -inline -nocase -line {^\s*[MXRCDQ]\S*\s} [slurp $cir]]] : -1}]
     set n [::celab::main::lvs_netgen [dict get $e lvs] $cdl $cell [file join $d netgen]]
     return [dict create kmatch [dict get $k match] nmatch [dict get $n match] \
-                kreason [dict get $k reason] nreason [dict get $n reason] kdev $kdev]
+                kreason [dict get $k reason] nreason [dict get $n reason] kdev $kdev \
+                ndetail [expr {[dict exists $n detail] ? [dict get $n detail] : {}}] cdl $cdl]
 }
 
 #-----------------------------------------------------------------------

@@ -421,7 +421,17 @@ proc ::celab::main::lvs_netgen {spice cdl top dir} {
     set reason [expr {$match ? "circuits match" : ($props ? "device sizes differ (netgen property errors)" : "circuits do not match")}]
     if {!$match && [regexp {Netlists do not match} $x]} { set reason "netlists do not match (devices or nets differ)" }
     if {!$match && [regexp {pin lists are not equivalent|Cell pin lists.*altered} $x]} { append reason "; pins differ" }
-    return [dict create match $match reason $reason report $out]
+    # the property errors themselves (circuit 1 is the layout): which device,
+    # which parameter, both values
+    set detail {}
+    foreach {- dev par a b} [regexp -all -inline {\S+ vs\. \S+?:(\S+?):\n\s*(\w+) circuit1: (\S+)\s+circuit2: (\S+)} $x] {
+        if {[string is double -strict $a] && [string is double -strict $b] && $par in {w l}} {
+            lappend detail [format "%s %s %.3g um in the layout, %.3g um in the netlist" $dev [string toupper $par] [expr {$a * 1e6}] [expr {$b * 1e6}]]
+        } else {
+            lappend detail "$dev $par $a in the layout, $b in the netlist"
+        }
+    }
+    return [dict create match $match reason $reason report $out detail $detail]
 }
 
 #-----------------------------------------------------------------------

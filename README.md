@@ -112,14 +112,21 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   intake, build (safe interpreter; kit cells refused by name and, by geometry, a copy of a
   kit cell: `checks/kitcopy.py`, eight orientations, per-layer XOR of Activ, GatPoly and
   Metal1 within `T(kitcopy_frac)`), template, drc (each error's rule, the deck's text and
-  x,y), abut (the same beside kit cells and itself in N, FS, FN, S rows), lvs (against the
-  reference CDL or a netlist the lab accepts in `cells/<cell>/alt/`; a failure says when
-  series devices are only in another order, and runs the extracted layout through the
+  x,y), abut (the same beside kit cells, itself and its own copy mirrored left-right, left
+  edge to left edge and right to right, as a placer flips cells, in N, FS, FN, S rows; a
+  marker between placements is told on the placements of the cell it falls on, in the
+  cell's own coordinates: `checks/abut.py --where`), lvs (against the
+  reference CDL or a netlist the lab accepts in `cells/<cell>/alt/`; a failure names a pin
+  that reaches no device, says when series devices are only in another order (one stack
+  or several swapped), and runs the extracted layout through the
   bench to name the first wrong vector), sim, area; then `report.md` and a picture with a
   layer legend, pin labels and the DRC markers. Cells whose bit is decided by mismatch are
   simulated for what every correct answer does (`resolved`/`held` steps in their `.seq`:
   full swing, complementary, kept), not for the way one layout falls.
-  `tests/cases/` holds the broken and valid answers it must grade.
+  `tests/cases/` holds the broken and valid answers it must grade; the `indep_*` ones were
+  written from the handouts only, without the staff generators (a second gencell of equal
+  parameters, an odd-width pin pad, a pad near one edge, a pad without its contact, both
+  latch stacks in the other order).
 - **views**: LEF and Liberty regenerated from source must equal `views/`; OpenSTA and
   OpenROAD read them; one arc per cell re-simulated off the table grid within 10 %.
   `views/celab13.cdl` and `views/celab13.v` are assembled from the cells and compared the

@@ -20,7 +20,7 @@ Every lab cell is drawn on the template below, which is the kit's own standard-c
 | kit DRC | `bin/celab drc <cell>` | run_drc.py --no_density reports 0 errors |
 | LVS | `bin/celab lvs <cell>` | KLayout run_lvs.py and Magic+netgen both match cells/<cell>/<cell>.cdl |
 | template | `bin/celab check <cell>` (checks/template_check.py) | boundary, rails, NWell, pSD strips, ties, pins and grid as above; prints `FAIL <what>: <reason>` |
-| abutment | `$PYTHON_EXE checks/abut.py` | the cell between sg13g2_inv_1 and sg13g2_nand2_1 in N, FS, FN and S rows sharing rails: 0 DRC errors |
+| abutment | `$PYTHON_EXE checks/abut.py` | the cell between sg13g2_inv_1 and sg13g2_nand2_1, beside itself and its own mirrored copy (left edge to left edge, right to right), in N, FS, FN and S rows sharing rails: 0 DRC errors |
 | tap reach | `$PYTHON_EXE checks/tap_reach.py` | rows of tapless cells between two celab_tap_1: longest row with 0 LU.a/LU.b errors |
 | bench | `bin/celab bench <cell>` | the cell's bench bounds hold (decap C and leakage vs the kit; tap ties) |
 | tests | `tclsh tests/lab0.test` | all of the above for every cell, and damaged copies fail |
