@@ -379,11 +379,12 @@ test grade-8.4 {a TRNG latch whose imbalance resolves to 0 passes (the reference
     if {[file exists $lg]} { regexp -line {^s2_q\s+=\s+(\S+)} [read_dict $lg] -> q }
     list [lindex [verdict $r] 0] [regexp {Q expected 1} [dict get $r report]] [expr {$q ne "" && $q < 0.1}]
 } -result {pass 0 1}
-test grade-8.5 {a cell clean alone but with M1.b errors beside kit cells and itself fails at abut, with places} -body {
+test grade-8.5 {a cell clean alone but with M1.b errors beside kit cells and itself fails at abut, with places, told on the cell's placements in its own coordinates} -body {
     set r [dict get $R broken:celab_rostage_1:edge_pin]
-    list [lrange [verdict $r] 0 1] [regexp {abut \| fail \| 4 DRC error\(s\) in the abutment array .*M1\.b at [0-9.]+,[0-9.]+ um} [dict get $r report]] \
-        [regexp {## DRC errors: the cell beside kit cells} [dict get $r report]]
-} -result {{fail abut} 1 1}
+    list [lrange [verdict $r] 0 1] [regexp {abut \| fail \| 12 DRC error\(s\) in the abutment array .*M1\.b at [0-9.]+,[0-9.]+ um} [dict get $r report]] \
+        [regexp {## DRC errors: the cell beside kit cells} [dict get $r report]] \
+        [regexp {in abut_celab_rostage_1 \(celab_rostage_1 [a-z -]+( \([A-Z]+\))? at its own -?[0-9.]+,-?[0-9.]+; celab_rostage_1 mirrored left-right \(FN\) at its own} [dict get $r report]]
+} -result {{fail abut} 1 1 1}
 test grade-8.6 {a DRC failure lists each error with its rule, the deck's text and x,y; the picture is drawn} -body {
     set r [dict get $R broken:celab_rostage_1:drc_spacing]
     list [regexp {drc \| fail \| 1 DRC error\(s\): M1.b at [0-9.]+,[0-9.]+ um in celab_rostage_1 \(M1.b: Min. Metal1 space} [dict get $r report]] \

@@ -102,7 +102,10 @@ proc cases {cell} {
     ::celab::util::rect m1 $x1 $T(ndiff_y1) $x2 $T(pin_y1)
     ::celab::util::rect m1 $x1 [expr {$T(pin_y1) + $T(m1_space) / 2.0}] $x2 $T(pdiff_y2)}]]" \
         [dict create cell $cell grade fail check drc reason "M1.b"]]
+    # the strap is T(m1_w) wide: its right edge stays T(m1_w) from the cell
+    # edge, so the cell abuts (a mirrored copy of itself too) and fails at lvs
     dict set c lvs_short [list "$ref\n$head: a Metal1 strap from the VSS rail to the VDD rail in an extra site\n$wider[after_draw $cell [string map $rowmap {
+    set x2 [expr {$x1 + $T(m1_w)}]
     ::celab::util::rect m1 $x1 $T(vss_y) $x2 $T(vdd_y)}]]" \
         [dict create cell $cell grade fail check lvs reason "shorted"]]
     if {[regexp {dcont\s+ndc} $ref]} {

@@ -102,6 +102,7 @@ proc ::celab::celab_rostage_1::draw {} {
     set x1 [expr {$::celab::case::xs + $T(tie_cont_x0)}]
     set x2 [expr {$x1 + $T(m1_wire)}]
 
+    set x2 [expr {$x1 + $T(m1_w)}]
     ::celab::util::rect m1 $x1 $T(vss_y) $x2 $T(vdd_y)
 }
 
