@@ -33,6 +33,13 @@ the simulator's event order; the bench drives it and never samples it). Model
 | `Q_N` | output | complement (except both-low) |
 | `VDD`, `VSS` | inout | rails (template) |
 
+Stack order (graded by LVS): in each NMOS series stack the input device
+(`SET_B` / `RESET_B`) sits next to the output and the feedback device (the other
+output) next to VSS, as the reference netlist `celab_alarm_1.cdl` has it. KLayout's
+LVS does not swap series devices and this lab accepts this order only: a
+latch stacked the other way is logically right but fails LVS, and the
+report says that your stack order differs.
+
 ## Pins
 
 | pin | direction |

@@ -39,6 +39,13 @@ gate fingers: PMOS W 1.00 um, NMOS W 0.74 um, L 0.13 um, 16 transistors. Each
 NAND's series stacks keep the input next to the output and the feedback
 device next to VSS, each stack with its own middle node (as the CDL).
 
+Stack order (graded by LVS): in each NMOS series stack the input device
+(`SET_B` / `RESET_B`) sits next to the output and the feedback device (the other
+output) next to VSS, as the reference netlist `celab_alarm_2.cdl` has it. KLayout's
+LVS does not swap series devices and this lab accepts this order only: a
+latch stacked the other way is logically right but fails LVS, and the
+report says that your stack order differs.
+
 ## Pins
 
 | pin | direction |

@@ -51,6 +51,13 @@ Every value is in `tech/celab.tcl` with its rule:
 | ThickGateOx | x -0.27..w+0.27, y -0.42..5.04 | TGO.a 0.27 past the tie Activ |
 | Activ to the cell edge `hv_activ_x_margin` | >= 0.105 um | half of Act.b 0.21 |
 
+Stack order (graded by LVS): in each NMOS series stack the input device
+(`SET_B` / `RESET_B`) sits next to the output and the feedback device (the other
+output) next to VSS, as the reference netlist `celab_alarm_hv_1.cdl` has it. KLayout's
+LVS does not swap series devices and this lab accepts this order only: a
+latch stacked the other way is logically right but fails LVS, and the
+report says that your stack order differs.
+
 ## Pins
 
 | pin | direction |

@@ -45,6 +45,13 @@ applies them (Icarus: the order of the assignments; in the bench it gave
 Devices (`celab_arbiter_1.cdl`): 4 PMOS W = 1.12 um, 4 NMOS W = 0.74 um, all
 L = 0.13 um (template x1 widths).
 
+Stack order (graded by LVS): in each NMOS series stack the input device
+(`A` / `B`) sits next to the output and the feedback device (the other
+output) next to VSS, as the reference netlist `celab_arbiter_1.cdl` has it. KLayout's
+LVS does not swap series devices and this lab accepts this order only: a
+latch stacked the other way is logically right but fails LVS, and the
+report says that your stack order differs.
+
 ## Pins
 
 | pin | direction |

@@ -39,6 +39,13 @@ asymmetry is left, not by the model.
 | `Q_N` | output | its complement (after release) |
 | `VDD`, `VSS` | inout | rails (template) |
 
+Stack order (graded by LVS): in each NMOS series stack the input device
+(`RESET_B`) sits next to the output and the feedback device (the other
+output) next to VSS, as the reference netlist `celab_srpuf_1.cdl` has it. KLayout's
+LVS does not swap series devices and this lab accepts this order only: a
+latch stacked the other way is logically right but fails LVS, and the
+report says that your stack order differs.
+
 ## Pins
 
 | pin | direction |
