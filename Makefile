@@ -60,11 +60,16 @@ test: cells
 block: cells
 	tclsh bin/celab block
 
+# LVS first (the characteriser takes only LVS-clean cells and stops, naming
+# the cell, when one is not); then LEF, Liberty at every corner, reports
 views: cells
+	-$(MAKE) -k -j$(JOBS) $(CELLS:%=lvs-%)
 	$(CELAB) lef
 	$(CELAB) lib
 	$(CELAB) libviews
 	$(CELAB) schematic
+	for c in typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C; do $(CELAB) libcompare -corner $$c > /dev/null || exit 1; done
+	$(CELAB) datasheet
 
 # tag v$(VERSION); refused while UNMET.md lists a figure not yet met
 release:

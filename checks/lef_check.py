@@ -13,10 +13,16 @@ Each "RECT" of a PIN's port must be covered by the pin's region on the RECT's
 LAYER (nothing outside it); a pin with no label in the GDS, a RECT on any other
 layer, or a RECT on a layer where the pin has no shape is an error. A GDS label
 that is not a LEF pin is printed as a NOTE (not counted).
-A pin's ANTENNADIFFAREA must equal the Activ of the diodes (Activ inside the
-kit's Recog.diode layer T(L_recog)/T(recog_diode_dtype)) that a Cont joins to
-the pin's Metal1, within 0.0001 um2; a pin joined to a diode with no
-ANTENNADIFFAREA is an error too (a router would not know the diode is there).
+
+Antenna data: every signal pin's net is grown further, to a fixed point,
+through Cont (T(L_cont)) to GatPoly and to Activ not under GatPoly (source/
+drain) and back up through Cont to Metal1: its gate area is GatPoly over Activ
+on the net, its diffusion area the source/drain on the net. An INPUT with gate
+area must carry ANTENNAGATEAREA, an OUTPUT with diffusion area
+ANTENNADIFFAREA (so does any pin with diffusion on its net: the diode of
+celab_antenna_1, a router must know it is there), and every ANTENNAGATEAREA / ANTENNADIFFAREA written must equal
+the GDS value to 0.0001 um2 (the LEF has 4 decimals) (checks/antenna.py, which the LEF writer uses,
+traces the nets with KLayout's LayoutToNetlist instead).
 
 Prints one line per problem and "LEFCHECK <n macros> <n rects> <n errors>";
 exit status 1 when any error was found.
@@ -28,12 +34,11 @@ import klayout.db as db
 import celab_tech
 
 
-ANTDIFF = {}   # (macro, pin) -> ANTENNADIFFAREA read from the LEF
-
-
-def parse_lef(path):
-    """dict macro -> dict pin -> list of (layer, x1, y1, x2, y2) in um;
-    ANTENNADIFFAREA values go to ANTDIFF."""
+def parse_lef(path, ant=None):
+    """dict macro -> dict pin -> list of (layer, x1, y1, x2, y2) in um; fills
+    ant (if given) with macro -> pin -> {DIRECTION, ANTENNAGATEAREA, ANTENNADIFFAREA}."""
+    if ant is None:
+        ant = {}
     macros = {}
     macro = pin = layer = None
     with open(path) as f:
@@ -53,10 +58,10 @@ def parse_lef(path):
                 pin = None
             elif w[0] == "END" and len(w) > 1 and w[1] == macro:
                 macro = pin = None
-            elif w[0] == "ANTENNADIFFAREA" and macro and pin:
-                ANTDIFF[(macro, pin)] = float(w[1])
             elif w[0] == "LAYER":
                 layer = w[1]
+            elif w[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA", "DIRECTION") and macro and pin:
+                ant.setdefault(macro, {}).setdefault(pin, {})[w[0]] = w[1] if w[0] == "DIRECTION" else float(w[1])
             elif w[0] == "RECT" and macro and pin:
                 x1, y1, x2, y2 = (float(v) for v in w[1:5])
                 macros[macro][pin].append((layer, x1, y1, x2, y2))
@@ -76,8 +81,6 @@ def pin_regions(gds, top, T):
         return db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
 
     metal = region(T["L_metal1"]).merged()
-    diodes = (region(T["L_activ"]) & region(T["L_recog"], T["recog_diode_dtype"])).merged()
-    cont = region(T["L_cont"])
     via1 = region(T["L_via1"])
     metal2 = region(T["L_metal2"]).merged()
     out = {}
@@ -102,20 +105,40 @@ def pin_regions(gds, top, T):
                 d["Metal1"] += m1
                 d["Via1"] += v
                 d["Metal2"] += m2
-                m1l = metal.interacting(db.Region(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1)))
-                cuts = cont.interacting(m1l) & m1l
-                d["diode"] = d.get("diode", 0.0) + sum(q.area() for q in diodes.interacting(cuts).each())
             it.next()
     for d in out.values():
         for k in ("Metal1", "Via1", "Metal2"):
             d[k] = d[k].merged()
-        d["diode"] = d.get("diode", 0.0) * ly.dbu * ly.dbu
+    # antenna: grow each signal net down through Cont to GatPoly and S/D Activ
+    activ = region(T["L_activ"])
+    poly = region(T["L_gatpoly"]).merged()
+    cont = region(T["L_cont"])
+    sd = (activ - poly).merged()
+    dbu2 = ly.dbu * ly.dbu
+    for name, d in out.items():
+        if name in ("VDD", "VSS"):
+            continue
+        m1, m2 = d["Metal1"], d["Metal2"]
+        g = s = db.Region()
+        while True:
+            n = (m1.count(), m2.count(), g.count(), s.count())
+            c = cont.interacting(m1)
+            g = poly.interacting(c)
+            s = sd.interacting(c)
+            m1 = metal.interacting(cont.interacting(g + s) + via1.interacting(m2)) + m1
+            m1 = metal.interacting(m1)
+            m2 = metal2.interacting(via1.interacting(m1))
+            if (m1.count(), m2.count(), g.count(), s.count()) == n:
+                break
+        d["gate"] = (g & activ).area() * dbu2
+        d["diff"] = s.area() * dbu2
     return out, ly.dbu
 
 
 def main(lef, gdsdir):
     T = celab_tech.load()
-    macros = parse_lef(lef)
+    ant = {}
+    macros = parse_lef(lef, ant)
     errors = nrect = 0
     for macro, pins in sorted(macros.items()):
         gds = os.path.join(gdsdir, macro + ".gds")
@@ -147,15 +170,22 @@ def main(lef, gdsdir):
                           f"(outside part {b.left*dbu:.3f} {b.bottom*dbu:.3f} {b.right*dbu:.3f} {b.top*dbu:.3f})")
                     errors += 1
         for pin in sorted(pins):
-            if pin not in regions:
+            if pin in ("VDD", "VSS") or pin not in regions or "gate" not in regions[pin]:
                 continue
-            have = regions[pin]["diode"]
-            if (macro, pin) in ANTDIFF and abs(ANTDIFF[(macro, pin)] - have) > 1e-4:
-                print(f"ERROR {macro} {pin}: ANTENNADIFFAREA {ANTDIFF[(macro, pin)]}, the GDS has {have:.4f} um2 of diode on the pin")
+            a = ant.get(macro, {}).get(pin, {})
+            want = {"ANTENNAGATEAREA": regions[pin]["gate"], "ANTENNADIFFAREA": regions[pin]["diff"]}
+            need = {"INPUT": "ANTENNAGATEAREA", "OUTPUT": "ANTENNADIFFAREA"}.get(a.get("DIRECTION"))
+            if need and want[need] > 0 and need not in a:
+                print(f"ERROR {macro} {pin}: no {need} (GDS {want[need]:.4f} um2)")
                 errors += 1
-            elif (macro, pin) not in ANTDIFF and have > 0:
-                print(f"ERROR {macro} {pin}: {have:.4f} um2 of diode on the pin in the GDS, no ANTENNADIFFAREA in the LEF")
+            elif need != "ANTENNADIFFAREA" and want["ANTENNADIFFAREA"] > 0 and "ANTENNADIFFAREA" not in a:
+                # a diode (celab_antenna_1) or any diffusion on an input: a router must know it
+                print(f"ERROR {macro} {pin}: {want['ANTENNADIFFAREA']:.4f} um2 of diffusion on the pin in the GDS, no ANTENNADIFFAREA in the LEF")
                 errors += 1
+            for k in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+                if k in a and abs(a[k] - want[k]) > 1e-4:
+                    print(f"ERROR {macro} {pin}: {k} {a[k]} but the GDS gives {want[k]:.4f} um2")
+                    errors += 1
         for label in sorted(regions):
             if label not in pins:
                 print(f"NOTE {macro}: GDS Metal1 label {label} is not a LEF pin (internal net label on the pin text layer?)")

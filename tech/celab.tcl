@@ -14,6 +14,9 @@ set ::celab::T(pdk)            ihp-sg13g2      ;# kit directory under $PDK_ROOT
 set ::celab::T(vdd)            1.20            ;# V, typical supply (kit typ_1p20V_25C)
 set ::celab::T(vdd_slow)       1.08            ;# V, slow corner supply (kit slow_1p08V_125C)
 set ::celab::T(vdd_fast)       1.32            ;# V, fast corner supply (kit fast_1p32V_m40C)
+set ::celab::T(vdd_typ_hi)     1.50            ;# V, typical corner at the raised supply (kit typ_1p50V_25C, mos_tt 25 C)
+set ::celab::T(vdd_slow_hi)    1.35            ;# V, slow corner at the raised supply (kit slow_1p35V_125C, mos_ss 125 C)
+set ::celab::T(vdd_fast_hi)    1.65            ;# V, fast corner at the raised supply (kit fast_1p65V_m40C, mos_ff -40 C)
 set ::celab::T(nmos)           sg13_lv_nmos    ;# kit low-voltage NMOS model/device name
 set ::celab::T(pmos)           sg13_lv_pmos    ;# kit low-voltage PMOS model/device name
 
@@ -151,7 +154,18 @@ set ::celab::T(decap_min_ratio) 0.9            ;# decap bench bound: C per site 
 set ::celab::T(decap_max_leak_ratio) 1.25       ;# decap bench bound: leakage per site <= this x the kit decap's leakage per site (sg13g2_decap_4, or _8)
 set ::celab::T(tap_leak_tol)   0.01            ;# tap bench: |row current - celab_decap_1 current| <= this x decap current (taps add no modelled path)
 set ::celab::T(damage_step)    0.10            ;# um, size of the scripted template damages (tests/lab0.test: rail 0.1 narrower, NWell edge moved)
-set ::celab::T(char_tstep)     0.2             ;# ns, .tran step (also the max step): 5 ps made a 4-transistor point take 16 s CPU, 0.2 ns 0.9 s with delays within 1.3% (adaptive step refines the edges; charge by integrator, not sampled)
+set ::celab::T(char_tstep)     1.0             ;# ns, maximum step (and .tran step) of a delay deck: bounds the step only in the settle time between edges, where nothing is measured; across an edge the truncation-error control (char_reltol, char_trtol) sets it. Measured on 8 decks at slow and fast (shield_1, rostage_1, alarm_1 SET_B->Q_N, arbstage_1 C->XA) against a run at reltol 1e-4, trtol 0.25, 0.05 ns: 1.0 ns gives the same worst errors as 0.5 ns (delay 0.37 %, transition 1.08 %) at 0.68x the CPU of 0.2 ns with reltol 1e-4
+set ::celab::T(char_reltol)    3e-4            ;# ngspice reltol of the delay decks: the default 1e-3 read light-load transitions up to 5x and delays -48 % off a fine run (0.2 ns steps); 1e-3 with trtol 1 is still 2.1 to 3.0 % off on transition and 4.7 % on delay (rostage_1 A->Y at fast_1p65V, [6][0]), 3e-4 is within 1.1 % / 0.4 % (2 ps abs) at 0.68x the CPU of 1e-4 (same 8 decks)
+set ::celab::T(char_trtol)     1               ;# ngspice trtol of the delay decks (default 7): the truncation error allowed per step, so the step follows the output edge being measured; trtol 2 gave 2.02 % on a transition (shield_1 A->Y, slow), over the 2 % bound
+set ::celab::T(char_chgtol)    1e-16           ;# C, ngspice chgtol of the delay decks (default 1e-14): the extracted nodes hold 0.1 to 1 fF (1e-16..1e-15 C at 1.2 V), below the default, which left the truncation control blind to them (celab_shield_1 A->Y at 2.5 ns slew, 1 fF: transition 7 % off the fine run; with 1e-16: 0.4 %, 1.5x the CPU)
+set ::celab::T(char_fine_div)  4               ;# fine run (convergence test, off-grid re-simulation): maximum step divided by this (the issue's definition: 4x finer maximum step, reltol char_fine_reltol); measured within 0.24 % delay / 0.45 % transition of a run at trtol 0.25 and 0.05 ns (the same 8 decks), so it is a fair reference
+set ::celab::T(char_fine_reltol) 1e-4          ;# ngspice reltol of the fine run
+set ::celab::T(char_cons_tstep) 0.2            ;# ns, .tran step of the setup/hold decks (cons_deck): the value before issue 12, its bisection reads a level, not an edge time
+set ::celab::T(char_leak_tstep) 0.2            ;# ns, .tran step of the stateful leakage decks (seq_leak_deck): the value before issue 12
+set ::celab::T(char_imb_na)    1000            ;# nA, the defined imbalance of the metastable CLK->Q decks of celab_mtrng_1 (imb_src): the bench mismatch T(sim_resolve_na) 300 nA does not outweigh the extracted latch's own offset (fast_1p32V_m40C: 6 of 49 points resolved against -300 nA, 0 against -600 nA), and at 600 nA the resolution time was still 11.5 % (down) / 9.5 % (up) off the fine run at slow CLK slews; at 1000 nA 3.8 % / 2.8 %, within 2 ps
+set ::celab::T(char_conv_delay) 0.01           ;# convergence test: table delay within this fraction of the fine run
+set ::celab::T(char_conv_tran) 0.02            ;# convergence test: table transition within this fraction of the fine run ...
+set ::celab::T(char_conv_abs)  0.002           ;# ns, ... or within this (2 ps), whichever is larger (also for delay)
 set ::celab::T(bits_hold)      1.0             ;# ns, bits bench (tcl/celab/bits.tcl): inputs held at 0 before the release edge (outputs settle high)
 set ::celab::T(bits_settle)    5.0             ;# ns, bits bench: time after the release edge to read the bit (NAND pair with sim_load settles in < 1 ns at mos_ss 1.08 V)
 set ::celab::T(bits_tstep)     0.005           ;# ns, bits bench .tran step (metastable start: the step must resolve ps-scale divergence)
@@ -276,3 +290,6 @@ set ::celab::T(hv_sites)       8               ;# celab_alarm_hv_1 width: the ki
 set ::celab::T(hv_pin_h)       0.30            ;# HV input pin pad height: Via1 0.19 + 2 x V1.c1 0.05 = 0.29, on the grid pair
 set ::celab::T(hv_pin_w)       0.30            ;# HV input pin pad width: 0.30 x hv_pin_h 0.30 = 0.09 um2 = M1.d (0.26 wide failed M1.d in kit DRC)
 set ::celab::T(hv_site_name)   celab_hv_site   ;# LEF SITE of the 3.3 V rows (views/celab13.lef defines it: CLASS CORE, SYMMETRY Y as the kit's CoreSite, SIZE hv_site_w BY hv_row_h)
+#--- issue 12 (i12m): integration method ----------------------------------
+set ::celab::T(char_method)    gear            ;# ngspice integration of the delay and stateful leakage decks: the trapezoidal rule rings in capacitor currents, so the supply-charge integrator and the supply current read noise: celab_rostage_1 A->Y fall_power at typ jumped -0.0031..+0.0015 pJ between neighbours with trap, smooth (-0.0012..+0.0076 pJ) with gear, delays within 0.2 % (measured); the held state of celab_mtrng_1 read +78 nA (typ) / -150 nA (fast) supply current with trap at 24 ns and +-8 nA up to 400 ns, -0.1389 nA steady from 24 to 400 ns with gear; CPU 1.52 s against 1.35 s for that deck
+set ::celab::T(char_settle_load) 30.0          ;# ns, added to char_settle at the largest load of a delay deck (in proportion below it): with 8 ns alone the slowest outputs (celab_mtrng_1 Q 6.1 ns, celab_shield_1 Y 3.8 ns 20-80 % at slow, 0.3 pF) had not settled at the reading, and the static current read there held the load's charging tail: energy -0.003 pJ at 0.3 pF (shield_1, typ) where the supply delivers the load; 8 + 30 ns is 8 time constants of the 6.1 ns edge, the tail then < 1 fJ (estimate from tau = t20-80 / ln 4)

@@ -134,7 +134,7 @@ test flow-4.2 {block: every lab logic cell, the lab tap and the kit's cells are 
         [regexp {sg13g2_dfrbpq_1} $x]
 } -result [concat [lrepeat 10 {}] 1]
 
-test flow-4.3 {block: merged GDS has 0 errors in the kit DRC (run_drc.py --no_density)} -body {
+test flow-4.3 {block: merged GDS has 0 errors in the kit DRC with antenna rules (run_drc.py --no_density --antenna)} -body {
     lrange [blockline drc] 0 2
 } -result {BLOCK drc 0}
 

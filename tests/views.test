@@ -61,7 +61,7 @@ test views-lib-complete {views/ holds every lab cell that is built and LVS clean
     set want [dict get [::celab::char::lab_cells] ok]
     lmap c $want {expr {$c in $VIEWCELLS ? [continue] : $c}}
 } -result {}
-test views-lib-seq {every stateful lab cell's Liberty has its state group, timed outputs and (flops) setup and hold} -body {
+test views-lib-seq {every stateful lab cell's Liberty times its outputs; flops have their ff group and setup and hold} -body {
     set bad {}
     foreach c [dict get [::celab::char::lab_cells] ok] {
         set d [::celab::char::lab_desc $c]
@@ -70,7 +70,13 @@ test views-lib-seq {every stateful lab cell's Liberty has its state group, timed
         set t [slurp [viewlib $c]]
         set b [::celab::char::block $t "cell ($c)"]
         set lc [::celab::char::lib_cell_parse $t $c]
-        if {![regexp {\n    (ff|latch) \(IQ,IQN\) \{} $b -> kind]} { lappend bad "$c: no ff/latch group"; continue }
+        # flops (a clock pin) have their ff group; the NAND-pair latches have
+        # none (charseq.tcl: OpenSTA would disable their preset/clear arcs)
+        set kind ""
+        regexp {\n    (ff|latch) \(IQ,IQN\) \{} $b -> kind
+        set clocked [llength [dict get [::celab::char::seq_spec $c] clocks]]
+        if {$clocked && $kind ne "ff"} { lappend bad "$c: no ff group" }
+        if {!$clocked && $kind ne ""} { lappend bad "$c: a state group with preset/clear" }
         foreach o [dict get $d outputs] {
             if {![llength [lsearch -all -inline -index 3 [dict get $lc arcs] $o]]} { lappend bad "$c: $o not timed" }
         }
@@ -199,7 +205,7 @@ proc lefcheck {lef} {
     cd $here
     return [list $st [lindex [regexp -inline -line {^LEFCHECK.*$} $out] 0] $out]
 }
-test views-lefcheck {every LEF pin rectangle lies on its pin's Metal1, Via1 or Metal2 shape in the GDS} -body {
+test views-lefcheck {every LEF pin rectangle lies on its pin's Metal1, Via1 or Metal2 shape in the GDS; antenna areas equal the GDS} -body {
     lassign [lefcheck [file join $::ROOT views celab13.lef]] st line out
     if {$st} { puts $out }
     list $st [lindex $line end]
@@ -248,7 +254,7 @@ test views-lef-antenna {every antenna-diode pin's ANTENNADIFFAREA equals the dio
 test views-lef-antenna-damage {lef_check catches an ANTENNADIFFAREA changed by 0.1 um2 or left out} -body {
     set t [slurp [file join $B celab13.lef]]
     lassign [antenna_pins] c p
-    regexp {ANTENNADIFFAREA (\S+) LAYER} $t -> v
+    regexp "MACRO $c\n.*?  PIN $p\n.*?ANTENNADIFFAREA (\\S+) LAYER" $t -> v
     set out {}
     foreach {name txt} [list changed [string map [list "ANTENNADIFFAREA $v " "ANTENNADIFFAREA [expr {$v + 0.1}] "] $t] \
                              missing [regsub -all -line {^\s*ANTENNADIFFAREA .*\n} $t ""]] {
@@ -257,6 +263,18 @@ test views-lef-antenna-damage {lef_check catches an ANTENNADIFFAREA changed by 0
         lappend out $st [regexp "ERROR $c $p: .*ANTENNADIFFAREA" $o]
     }
     set out
+} -result {1 1 1 1}
+test views-lefcheck-antenna-damage {an ANTENNAGATEAREA 0.01 um2 off and a missing ANTENNADIFFAREA are caught} -body {
+    set t [slurp [file join $::ROOT views celab13.lef]]
+    regexp -indices {ANTENNAGATEAREA ([0-9.]+) } $t -> ix
+    set t1 [string replace $t {*}$ix [format %.4f [expr {[string range $t {*}$ix] + 0.01}]]]
+    spit [file join $D antenna_gate.lef] $t1
+    lassign [lefcheck [file join $D antenna_gate.lef]] st1 - out1
+    set a [string first "    ANTENNADIFFAREA" $t]
+    set t2 [string replace $t $a [string first \n $t $a] ""]
+    spit [file join $D antenna_diff.lef] $t2
+    lassign [lefcheck [file join $D antenna_diff.lef]] st2 - out2
+    list $st1 [regexp {ANTENNAGATEAREA [0-9.]+ but the GDS gives} $out1] $st2 [regexp {no ANTENNADIFFAREA} $out2]
 } -result {1 1 1 1}
 
 # move_rect: the LEF text with the first RECT after "LAYER <layer>" inside a

@@ -20,6 +20,8 @@ MACRO celab_alarm_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.38 1.56 2.64 1.97 ;
@@ -28,6 +30,8 @@ MACRO celab_alarm_1
   PIN SET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.24 1.56 0.5 1.97 ;
@@ -36,6 +40,7 @@ MACRO celab_alarm_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.68 1.22 0.89 1.81 ;
@@ -52,6 +57,7 @@ MACRO celab_alarm_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.07 1.58 1.33 1.63 ;
@@ -109,6 +115,8 @@ MACRO celab_alarm_2
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4524 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.785 1.7 5.065 1.86 ;
@@ -118,6 +126,8 @@ MACRO celab_alarm_2
   PIN SET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4524 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.215 1.12 1.055 1.7 ;
@@ -127,6 +137,7 @@ MACRO celab_alarm_2
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0412 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.235 0.765 1.495 1.36 ;
@@ -141,6 +152,7 @@ MACRO celab_alarm_2
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0412 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.275 2.2 3.535 2.65 ;
@@ -200,6 +212,8 @@ MACRO celab_alarm_hv_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.999 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.015 1.43 3.315 1.73 ;
@@ -208,6 +222,8 @@ MACRO celab_alarm_hv_1
   PIN SET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.999 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.525 1.43 0.825 1.73 ;
@@ -216,6 +232,7 @@ MACRO celab_alarm_hv_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.814 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.18 1.25 0.34 2.07 ;
@@ -229,6 +246,7 @@ MACRO celab_alarm_hv_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.814 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.62 2.63 2.88 3.97 ;
@@ -321,6 +339,8 @@ MACRO celab_arbiter_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.24 1.56 0.5 1.97 ;
@@ -329,6 +349,8 @@ MACRO celab_arbiter_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.38 1.56 2.64 1.97 ;
@@ -337,6 +359,7 @@ MACRO celab_arbiter_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.07 1.58 1.33 1.63 ;
@@ -353,6 +376,7 @@ MACRO celab_arbiter_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.68 1.22 0.89 1.81 ;
@@ -410,6 +434,8 @@ MACRO celab_arbstage_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.98 1.405 2.24 1.755 ;
@@ -426,6 +452,8 @@ MACRO celab_arbstage_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.76 1.405 3.02 1.755 ;
@@ -442,6 +470,8 @@ MACRO celab_arbstage_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.665 1.405 3.925 1.755 ;
@@ -450,6 +480,7 @@ MACRO celab_arbstage_1
   PIN XA
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.31 0.71 0.36 1.21 ;
@@ -462,6 +493,7 @@ MACRO celab_arbstage_1
   PIN XB
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.55 0.71 8.6 1.21 ;
@@ -699,6 +731,8 @@ MACRO celab_glitch_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.247 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.675 1.09 1.965 1.41 ;
@@ -715,6 +749,7 @@ MACRO celab_glitch_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.1428 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.84 0.615 3.05 1.515 ;
@@ -724,6 +759,7 @@ MACRO celab_glitch_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.59 1.09 5.88 1.41 ;
@@ -796,6 +832,8 @@ MACRO celab_mtrng_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.247 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.625 1.575 0.835 2.005 ;
@@ -804,6 +842,7 @@ MACRO celab_mtrng_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2448 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.045 2.72 5.305 3 ;
@@ -878,6 +917,8 @@ MACRO celab_rostage_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.27 1.76 1.8 2.19 ;
@@ -886,6 +927,8 @@ MACRO celab_rostage_1
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.36 1.47 0.62 1.9 ;
@@ -894,6 +937,7 @@ MACRO celab_rostage_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.83 1.42 1.34 1.58 ;
@@ -938,6 +982,8 @@ MACRO celab_rostage_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.29 1.46 2.55 1.85 ;
@@ -946,6 +992,8 @@ MACRO celab_rostage_2
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.8 1.46 1.06 1.85 ;
@@ -954,6 +1002,7 @@ MACRO celab_rostage_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.1324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.8 2.19 1.06 2.87 ;
@@ -1003,6 +1052,8 @@ MACRO celab_rostage_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.22 1.6 3.62 1.83 ;
@@ -1011,6 +1062,8 @@ MACRO celab_rostage_4
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.74 1.6 2.02 1.83 ;
@@ -1019,6 +1072,7 @@ MACRO celab_rostage_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 2.2648 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.78 0.84 3.04 2.01 ;
@@ -1076,6 +1130,8 @@ MACRO celab_shield_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.31 1.405 0.57 1.755 ;
@@ -1092,6 +1148,8 @@ MACRO celab_shield_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.75 1.405 1.03 1.755 ;
@@ -1106,6 +1164,7 @@ MACRO celab_shield_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.2 1.935 2.46 2.87 ;
@@ -1176,6 +1235,8 @@ MACRO celab_shield_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.6708 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.125 1.68 0.545 1.94 ;
@@ -1184,6 +1245,8 @@ MACRO celab_shield_2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.6708 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.575 1.68 4.255 1.94 ;
@@ -1192,6 +1255,7 @@ MACRO celab_shield_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0336 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.255 2.285 2.515 2.655 ;
@@ -1253,6 +1317,8 @@ MACRO celab_srpuf_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.24 1.56 0.5 1.97 ;
@@ -1267,6 +1333,7 @@ MACRO celab_srpuf_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.68 1.22 0.89 1.81 ;
@@ -1283,6 +1350,7 @@ MACRO celab_srpuf_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.07 1.58 1.33 1.63 ;

@@ -459,7 +459,7 @@ proc ::celab::flow::block_sta {dir corner spef} {
 #      the lab's GDS), celab_cr8x8.v (routed netlist, physical cells too)
 #      and celab_cr8x8.cdl (write_cdl with the combined cell CDL);
 #      celab_cr8x8_lvs.cdl = the cell CDL (kit + lab) + celab_cr8x8.cdl
-#   4. kit run_drc.py --no_density on the merged GDS (build/block/drc)
+#   4. kit run_drc.py --no_density --antenna on the merged GDS (build/block/drc)
 #   5. kit run_lvs.py against celab_cr8x8.cdl (build/block/lvs)
 #   6. OpenSTA with the lab Liberty, 3 corners (build/block/sta_*.rpt)
 #   options: -skip_orfs (reuse build/orfs), extra args go to make
@@ -517,11 +517,11 @@ proc ::celab::cmd::block {args} {
     set o [open $lvscdl w]
     foreach f [list $cells $cdl] { set i [open $f]; puts $o [read $i]; close $i }
     close $o
-    # merged DRC: the kit's deck, no rule switched off
+    # merged DRC: the kit's deck, no rule switched off, antenna rules on
     set ddir [file join $out drc]; file delete -force $ddir; file mkdir $ddir
     set deck [file join [::celab::main::pdk] libs.tech klayout tech drc run_drc.py]
     set t1 [clock milliseconds]
-    catch {exec $::env(PYTHON_EXE) $deck --path=[file join $out $top.gds] --topcell=$top --no_density \
+    catch {exec $::env(PYTHON_EXE) $deck --path=[file join $out $top.gds] --topcell=$top --no_density --antenna \
                --mp=[::celab::main::cores] --run_dir=$ddir >& [file join $ddir run.log]}
     set n -1; set rules {}
     set db [glob -nocomplain [file join $ddir *.lyrdb]]

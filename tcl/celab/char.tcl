@@ -1,6 +1,6 @@
 # tcl/celab/char.tcl -- Liberty characterisation of the lab cells with ngspice
 #
-#   celab lib ?-out DIR? ?CELL ...?    characterise every cell at the three kit
+#   celab lib ?-out DIR? ?CELL ...?    characterise every cell at the six kit
 #                                      corners and write DIR/celab13_<corner>.lib
 #                                      (default views/); tables in build/char/
 #   celab resim ?-lib DIR? ?-corner C? one arc per cell re-simulated at a slew and
@@ -27,12 +27,13 @@
 #
 # Conventions (the kit's Liberty header): delay 50%-50%, transition 20%-80%
 # (slew_derate 1, so a table slew s is a linear ramp of s/0.6 from 0 to VDD),
-# internal energy in pJ = supply energy of the transition minus the energy put
-# into the load capacitance (C*VDD^2 on an output rise), leakage in pW,
+# internal energy in pJ = the mean of the energy through VDD and through VSS
+# over the transition, less half the load's C*VDD^2 (edge_energy: the kit's
+# convention, reproduced on kit nand2_1), leakage in pW,
 # capacitance in pF = input charge / VDD on the input edge at grid point [3][3].
 
 namespace eval ::celab::char {
-    variable corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
+    variable corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C fast_1p65V_m40C}
     # the 3.3 V cells (T(hv_cells)) have their own Liberty at these corners,
     # named as the kit names its corners; they are in no 1.2 V Liberty
     variable hv_corners {typ_3p30V_25C slow_3p00V_125C}
@@ -58,6 +59,27 @@ namespace eval ::celab::char {
         celab_antenna_1 {1 sg13g2_antennanp}
     }
 }
+namespace eval ::celab::char {
+    # cell families (name without the _<drive> suffix) and whether a synthesis
+    # tool may pick them for ordinary logic: a reason = dont_use : true
+    # (OpenROAD and ORFS still place them where a netlist instantiates them,
+    # as the lab block does); "" = may be used. A family not listed is
+    # dont_use (never inferred until it is described here)
+    variable dont_use {
+        celab_glitch     {canary flop: fails first under a supply dip by design}
+        celab_srpuf      {PUF bit: its state after reset is mismatch, not logic}
+        celab_arbstage   {arbiter-PUF switch: its delay is the secret}
+        celab_arbiter    {arbiter: a metastable race decision}
+        celab_mtrng      {TRNG latch: resolves at random}
+        celab_rostage    {ring-oscillator stage: its delay is the measurement}
+        celab_alarm      {sticky alarm latch}
+        celab_alarm_hv   {sticky alarm latch}
+        celab_tap        {well tap}
+        celab_decap      {decoupling capacitor}
+        celab_antenna    {antenna diode}
+        celab_shield     {}
+    }
+}
 namespace eval ::celab::cmd {}
 
 proc ::celab::char::T {name} { ::celab::sim::T $name }
@@ -65,8 +87,9 @@ proc ::celab::char::root {} { ::celab::sim::root }
 
 #-----------------------------------------------------------------------
 # corner: model section, supply and temperature of a kit-named corner
-#   name   typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C, or for the
-#          3.3 V cells typ_3p30V_25C | slow_3p00V_125C (cornerMOShv.lib)
+#   name   typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | typ_1p50V_25C |
+#          slow_1p35V_125C | fast_1p65V_m40C (the kit's six Liberty corners), or
+#          for the 3.3 V cells typ_3p30V_25C | slow_3p00V_125C (cornerMOShv.lib)
 # result: dict name lib vdd temp (for ::celab::sim::deck_head; libfile
 #         cornerMOShv.lib at a 3.3 V corner)
 #-----------------------------------------------------------------------
@@ -77,6 +100,9 @@ proc ::celab::char::corner {name} {
         fast_1p32V_m40C { set k {mos_fast vdd_fast temp_fast} }
         typ_3p30V_25C   { set k {hv_mos_typ hv_vdd temp} }
         slow_3p00V_125C { set k {hv_mos_slow hv_vdd_slow temp_slow} }
+        typ_1p50V_25C   { set k {mos_typ vdd_typ_hi temp} }
+        slow_1p35V_125C { set k {mos_slow vdd_slow_hi temp_slow} }
+        fast_1p65V_m40C { set k {mos_fast vdd_fast_hi temp_fast} }
         default { error "unknown corner $name" }
     }
     lassign $k l v t
@@ -185,6 +211,8 @@ proc ::celab::char::lib_cell_parse {text cell} {
                 regexp {related_pin : "(\w+)"} $tt -> from
                 set ttype combinational
                 regexp {timing_type : (\w+);} $tt -> ttype
+                set wh ""
+                regexp {\n        when : "([^"]*)";} $tt -> wh
                 set tabs [dict create]
                 foreach q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_constraint fall_constraint} {
                     foreach qg [groups $tt "$q \\((\\w*)\\)"] {
@@ -202,7 +230,7 @@ proc ::celab::char::lib_cell_parse {text cell} {
                 if {$kind eq "arcs" && [regexp {^(setup|hold|recovery|removal)_} $ttype]} {
                     dict lappend r cons [dict create from $from to $pin type $ttype tables $tabs]
                 } else {
-                    dict lappend r $kind [dict create from $from to $pin type $ttype tables $tabs]
+                    dict lappend r $kind [dict create from $from to $pin type $ttype when $wh tables $tabs]
                 }
             }
         }
@@ -486,7 +514,7 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
     set nl [lmap p [dict get $desc ports] {
         set u [string toupper $p]
         if {$u in $::celab::sim::supplies_hi} { set x vdd } \
-        elseif {$u in $::celab::sim::supplies_lo || $u in {VSUBS SUB}} { set x 0 } \
+        elseif {$u in $::celab::sim::supplies_lo || $u in {VSUBS SUB}} { set x vss } \
         elseif {[string equal -nocase $p $from]} { set x in } \
         elseif {[string equal -nocase $p $to]} { set x out } \
         elseif {[lsearch -nocase -exact $ins $p] >= 0} { string tolower side_$p } \
@@ -494,10 +522,7 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
         else { error "[dict get $desc name]: port $p is not a pin" }
     }]
     append d "Xdut [join $nl { }] [dict get $desc subckt]\n"
-    append d "Cl out 0 1f\n"
-    # charge integrators: v(qs) = charge through Vdd in pC, v(qi) = through Vin
-    # (gain 1e12 into 1 F, so the node voltage is far above ngspice's vntol)
-    append d "Fqs 0 qs Vdd 1e12\nCqs qs 0 1\nRqs qs 0 1e15\nFqi 0 qi Vin 1e12\nCqi qi 0 1\nRqi qi 0 1e15\n.ic v(qs)=0 v(qi)=0\n"
+    append d "Cl out 0 1f\n" [step_src] [sense_src]
     append d ".control\n"
     set pts [dict create]
     set k 0
@@ -505,19 +530,19 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
         set r [expr {$s / $span}]
         set l 0
         foreach c $loads {
-            set t2 [expr {$t1 + $r + [T char_settle]}]
-            set tstop [expr {$t2 + $r + [T char_settle]}]
+            set t2 [expr {$t1 + $r + [settle $c $loads]}]
+            set tstop [expr {$t2 + $r + [settle $c $loads]}]
             dict set pts $k,$l [dict create t1 $t1 t2 $t2 tstop $tstop]
             set id ${k}_$l
             # alter (no reset: a reset re-reads the models, 0.3 s a point)
             append d [format "alter @Vin\[pulse\] = \[ 0 %s %.6gn %.6gn %.6gn %.6gn 1u \]\nalter Cl = %.6gp\n" $vdd $t1 $r $r [expr {$t2 - $t1 - $r}] $c]
-            append d [format "tran %.6gn %.6gn\n" [T char_tstep] $tstop]
+            append d [tran_line $tstop]
             foreach q {1 2} t [list $t1 $t2] e [list $e1 $e2] ie {rise fall} te [list $t2 $tstop] {
                 set va [expr {$e eq "rise" ? $lo : $hi}]; set vb [expr {$e eq "rise" ? $hi : $lo}]
                 set tb [format %.6gn [expr {$te - 0.01}]]
                 append d "meas tran d${q}_$id trig v(in) val=$h td=${t}n $ie=1 targ v(out) val=$h td=${t}n $e=1\n"
                 append d "meas tran t${q}_$id trig v(out) val=$va td=${t}n $e=1 targ v(out) val=$vb td=${t}n $e=1\n"
-                append d [state_meas $q $id $t $tb]
+                append d [state_meas $q $id $t $tb $r]
             }
             incr l
         }
@@ -529,14 +554,107 @@ proc ::celab::char::arc_deck {desc arc corner vec slews loads} {
 
 #-----------------------------------------------------------------------
 # state_meas: the readings after one input edge of a delay deck: the
-#       sense nodes qs/qi at the edge and just before the next, and the
-#       supply current there (shared by char.tcl and charseq.tcl decks)
+#       supply sense node qs at the edge and just before the next, the input
+#       sense node qi at the edge and at the end of its ramp (the input charge
+#       over the edge, the kit's capacitance convention: the Miller charge
+#       that flows after the ramp is not input capacitance), and the supply
+#       current before the next edge (shared by char.tcl and charseq.tcl decks)
 #   q    edge number (1, 2); id   grid point k_l
 #   t    edge time in ns; tb  reading time with its unit (e.g. 9.99n)
+#   r    0-100 % ramp time of the edge in ns
 # result: ngspice .control meas lines
 #-----------------------------------------------------------------------
-proc ::celab::char::state_meas {q id t tb} {
-    return "meas tran qa${q}_$id find v(qs) at=${t}n\nmeas tran qb${q}_$id find v(qs) at=$tb\nmeas tran ca${q}_$id find v(qi) at=${t}n\nmeas tran cb${q}_$id find v(qi) at=$tb\nmeas tran s${q}_$id find i(Vdd) at=$tb\n"
+namespace eval ::celab::char { variable cap_settle 0 }
+proc ::celab::char::state_meas {q id t tb r} {
+    variable cap_settle
+    set te [format %.6gn [expr {$t + $r}]]
+    # cap_settle 1: the old reading, to full settle (tests/lib.test shows the
+    # kit calibration rejects it)
+    if {$cap_settle} { set te $tb }
+    return "meas tran qa${q}_$id find v(qs) at=${t}n\nmeas tran qb${q}_$id find v(qs) at=$tb\nmeas tran ga${q}_$id find v(qg) at=${t}n\nmeas tran gb${q}_$id find v(qg) at=$tb\nmeas tran ca${q}_$id find v(qi) at=${t}n\nmeas tran cb${q}_$id find v(qi) at=$te\nmeas tran s${q}_$id find i(Vdd) at=$tb\n"
+}
+
+#-----------------------------------------------------------------------
+# sense_src: the supply sense of a delay deck: the cell's VSS (and substrate)
+#       on node vss through a 0 V source Vss, and three charge integrators:
+#       v(qs) = charge through Vdd, v(qg) = through Vss, v(qi) = through Vin,
+#       in pC (gain 1e12 into 1 F, so the node voltage is far above
+#       ngspice's vntol)
+# result: deck text
+#-----------------------------------------------------------------------
+proc ::celab::char::sense_src {} {
+    set d "Vss vss 0 0\n"
+    foreach {n v} {qs Vdd qg Vss qi Vin} { append d "Fq$n 0 $n $v 1e12\nCq$n $n 0 1\nRq$n $n 0 1e15\n" }
+    return "$d.ic v(qs)=0 v(qg)=0 v(qi)=0\n"
+}
+
+#-----------------------------------------------------------------------
+# edge_energy: internal energy of one output edge, the kit's convention: the
+#       mean of the charge delivered by VDD and the charge taken by VSS over
+#       the edge, each less the static current over the window, times VDD,
+#       less half the energy the load swing puts through the supplies
+#       (C.VDD^2/2 per full swing). Measured on kit sg13g2_nand2_1 at typ,
+#       [0][0]: fall 0.0024 pJ (kit Liberty 0.00235), rise 0.0021 (0.00167);
+#       the VDD charge alone gave fall -0.00065 pJ (the input edge pushes
+#       charge back into VDD through the PMOS gate)
+#   qa qb ga gb   v(qs), v(qg) at the edge and at the window's end (pC)
+#   s      i(Vdd) at the window's end (A); w  window (ns)
+#   vdd    V; cl  load (pF); swing  the load's swing as a fraction of VDD
+# result: pJ
+#-----------------------------------------------------------------------
+proc ::celab::char::edge_energy {qa qb ga gb s w vdd cl swing} {
+    set st [expr {$s * $w * 1e3}]
+    set qd [expr {-($qb - $qa) + $st}]
+    set qg [expr {($gb - $ga) + $st}]
+    return [expr {($qd + $qg) / 2.0 * $vdd - $cl * $vdd * $vdd * $swing / 2.0}]
+}
+
+#-----------------------------------------------------------------------
+# fine: 1 while the fine settings are in force (bin/celab lib -fine, resim,
+#       the convergence test): maximum step divided by T(char_fine_div),
+#       reltol T(char_fine_reltol); 0: the table settings
+#-----------------------------------------------------------------------
+namespace eval ::celab::char { variable fine 0 }
+proc ::celab::char::div {} {
+    variable fine
+    return [expr {$fine ? double([T char_fine_div]) : 1.0}]
+}
+
+#-----------------------------------------------------------------------
+# step_src: the step control of a delay deck: ngspice's truncation-error
+#       control (reltol, trtol) sets the step from each node's own curvature,
+#       so it is small across the output edge being measured and large in
+#       the settle time between edges, whatever the slew and load; the
+#       integration method T(char_method)
+# result: deck text (.options line)
+#-----------------------------------------------------------------------
+proc ::celab::char::step_src {} {
+    variable fine
+    set rt [expr {$fine ? [T char_fine_reltol] : [T char_reltol]}]
+    return [format ".options method=%s reltol=%s trtol=%.6g chgtol=%s\n" [T char_method] $rt [T char_trtol] [T char_chgtol]]
+}
+
+#-----------------------------------------------------------------------
+# settle: time after an input ramp before the next edge (and the reading of
+#       the supply charge and static current): T(char_settle) plus
+#       T(char_settle_load) at the largest load of the grid, in proportion
+#       to the load (the slowest output settles in proportion to its load)
+#   c      load (pF); loads  the grid's loads
+# result: ns
+#-----------------------------------------------------------------------
+proc ::celab::char::settle {c loads} {
+    return [expr {[T char_settle] + [T char_settle_load] * $c / double([lindex $loads end])}]
+}
+
+#-----------------------------------------------------------------------
+# tran_line: the transient of one grid point: step and maximum step
+#       T(char_tstep) / div
+#   tstop  end of the run (ns)
+# result: ngspice .control line
+#-----------------------------------------------------------------------
+proc ::celab::char::tran_line {tstop} {
+    set s [expr {[T char_tstep] / [div]}]
+    return [format "tran %.6gn %.6gn 0 %.6gn\n" $s $tstop $s]
 }
 
 #-----------------------------------------------------------------------
@@ -591,7 +709,8 @@ proc ::celab::char::leak_deck {desc corner} {
 }
 
 #-----------------------------------------------------------------------
-# run_jobs: run ngspice decks, T(char_jobs) at a time
+# run_jobs: run ngspice decks, njobs at a time (decks already run unchanged
+#       are read again, not rerun)
 #   jobs   list of {dir name text}
 # result: list of measurement dicts (lower-case name -> number), job order;
 #         error naming the log when ngspice failed
@@ -600,25 +719,43 @@ proc ::celab::char::run_jobs {jobs} {
     variable pool
     set init [file join [::celab::main::pdk] libs.tech ngspice .spiceinit]
     set ::env(PDK) [T pdk]
+    # a deck whose text is unchanged and whose ngspice run ended (marker
+    # <name>.done, written only when ngspice exits 0) is not run again: an
+    # interrupted regeneration goes on where it stopped (the results are the
+    # same file either way)
+    set todo {}
+    set k 0
     foreach j $jobs {
         lassign $j dir name text
         file mkdir $dir
-        file copy -force $init [file join $dir .spiceinit]
-        set f [open [file join $dir $name.sp] w]; puts -nonewline $f $text; close $f
+        set sp [file join $dir $name.sp]; set done [file join $dir $name.done]
+        set same 0
+        if {[file exists $sp] && [file exists $done] && [file exists [file join $dir $name.log]]} {
+            set f [open $sp]; set same [expr {[read $f] eq $text}]; close $f
+        }
+        if {!$same} {
+            file delete -force $done
+            file copy -force $init [file join $dir .spiceinit]
+            set f [open $sp w]; puts -nonewline $f $text; close $f
+            lappend todo $k
+        }
+        incr k
     }
+    # one thread per ngspice: the pool is the parallelism
+    set ::env(OMP_NUM_THREADS) 1
     array unset pool
-    set pool(queue) [lsearch -all [lrepeat [llength $jobs] x] x]
+    set pool(queue) $todo
     set pool(running) 0
     set pool(jobs) $jobs
     while {[llength $pool(queue)] || $pool(running)} {
-        while {$pool(running) < [T char_jobs] && [llength $pool(queue)]} {
+        while {$pool(running) < [njobs] && [llength $pool(queue)]} {
             set k [lindex $pool(queue) 0]; set pool(queue) [lrange $pool(queue) 1 end]
             lassign [lindex $jobs $k] dir name
             # sh stays the child and writes "done" to the pipe when ngspice ends, so
             # the pipe's EOF (and the close that reaps it) comes at the job's end: with
             # "exec ngspice > log" the EOF came at once and close waited for the jobs in
             # start order, holding finished jobs' slots (seen: 2 of 4 slots on zombies)
-            set cmd "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo done"
+            set cmd "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1 && touch '$name.done'; echo done"
             set ch [open |[list sh -c $cmd] r]
             fconfigure $ch -blocking 0
             fileevent $ch readable [list ::celab::char::job_done $ch]
@@ -640,6 +777,15 @@ proc ::celab::char::run_jobs {jobs} {
         lappend res $m
     }
     return $res
+}
+#-----------------------------------------------------------------------
+# njobs: ngspice processes at once: CELAB_CHAR_JOBS if set (the convergence
+#       test sets the core count), else T(char_jobs)
+# result: integer
+#-----------------------------------------------------------------------
+proc ::celab::char::njobs {} {
+    if {[info exists ::env(CELAB_CHAR_JOBS)] && [string is integer -strict $::env(CELAB_CHAR_JOBS)]} { return $::env(CELAB_CHAR_JOBS) }
+    return [T char_jobs]
 }
 proc ::celab::char::job_done {ch} {
     variable pool
@@ -702,7 +848,7 @@ proc ::celab::char::assemble {desc cn jobs results} {
         }
     }
     set arcl [arcs $desc]
-    set capr [dict create]; set tabs [dict create]; set meta [dict create]
+    set capr [dict create]; set tabs [dict create]; set meta [dict create]; set conds [dict create]
     foreach j $jobs m $results {
         set tag [lindex $j 3]
         if {$tag eq "leak"} {
@@ -736,6 +882,7 @@ proc ::celab::char::assemble {desc cn jobs results} {
             dict set tabs $n $tab
         }
         set tab [dict get $tabs $n]
+        set vtab [dict create]
         set up [dict get $dk up]
         for {set k 0} {$k < [llength $slews]} {incr k} {
             for {set l 0} {$l < [llength $loads]} {incr l} {
@@ -743,16 +890,15 @@ proc ::celab::char::assemble {desc cn jobs results} {
                 set cl [lindex $loads $l]
                 set pt [dict get $dk pts $k,$l]
                 foreach q {1 2} w [list [expr {[dict get $pt t2] - [dict get $pt t1]}] [expr {[dict get $pt tstop] - [dict get $pt t2]}]] {
-                    foreach x {d t qa qb ca cb s} {
+                    foreach x {d t qa qb ga gb ca cb s} {
                         if {![dict exists $m ${x}${q}_$id]} {
                             error "[dict get $desc name] $cn [dict get $a from]->[dict get $a to]: measurement ${x}${q}_$id failed (slew [lindex $slews $k], load $cl; see [lindex $j 0]/[lindex $j 1].log)"
                         }
                         set $x [dict get $m ${x}${q}_$id]
                     }
                     set orise [expr {($q == 1) == ($up == 1)}]
-                    # supply energy of the edge less the static current, pJ
-                    set e [expr {-(($qb - $qa) - $s * ($w - 0.01) * 1e3) * $vdd}]
-                    if {$orise} { set e [expr {$e - $cl * $vdd * $vdd}] }
+                    # internal energy of the edge, pJ
+                    set e [edge_energy $qa $qb $ga $gb $s [expr {$w - 0.01}] $vdd $cl 1]
                     set dir [expr {$orise ? "rise" : "fall"}]
                     foreach {key val} [list cell_$dir [expr {$d * 1e9}] ${dir}_transition [expr {$t * 1e9}] ${dir}_power $e] {
                         set old [lindex [dict get $tab $key] $k $l]
@@ -760,9 +906,13 @@ proc ::celab::char::assemble {desc cn jobs results} {
                         if {$old eq "" || $val > $old} {
                             set tt [dict get $tab $key]; lset tt $k $l $val; dict set tab $key $tt
                         }
+                        # this side state's own table (the 'when' group)
+                        if {![dict exists $vtab $key]} { dict set vtab $key [lrepeat [llength $slews] [lrepeat [llength $loads] ""]] }
+                        set tt [dict get $vtab $key]; lset tt $k $l $val; dict set vtab $key $tt
                     }
-                    # input capacitance at grid point [3][3] (the kit's reference point)
-                    if {$k == 3 && $l == 3} {
+                    # input capacitance at the kit's reference point (slew
+                    # meas_slew, load meas_load x drive: grid point [3][3])
+                    if {abs([lindex $slews $k] - [T meas_slew]) < 1e-9 && abs($cl - [T meas_load] * [dict get $desc drive]) < 1e-9} {
                         set cin [expr {($q == 1 ? -1 : 1) * ($cb - $ca) / $vdd}]
                         dict lappend capr [dict get $a from] [expr {$q == 1 ? "rise" : "fall"}] $cin
                     }
@@ -771,17 +921,87 @@ proc ::celab::char::assemble {desc cn jobs results} {
         }
         dict set tabs $n $tab
         dict set meta $n [list $a $slews $loads]
+        set v [lindex [dict get $a vecs] $vi]
+        set side [lmap i $ins x $v { expr {$i eq [dict get $a from] ? [continue] : [list $i $x]} }]
+        dict lappend conds $n [dict merge [dict create when [join [lmap p $side {expr {[lindex $p 1] ? [lindex $p 0] : "![lindex $p 0]"}}] &] \
+                                              sdf [join [lmap p $side {string cat [lindex $p 0] " == 1'b" [lindex $p 1]}] { && }] \
+                                              sense [expr {$up ? "positive_unate" : "negative_unate"}]] $vtab]
     }
     foreach n [lsort -integer [dict keys $tabs]] {
         lassign [dict get $meta $n] a slews loads
+        # non_unate arcs (xnor, mux select): one group per side state with
+        # its 'when' (kit style), then the worst of them without condition
+        set cl [expr {[dict get $a sense] eq "non_unate" ? [dict get $conds $n] : {}}]
         dict lappend r arcs [dict merge [dict create from [dict get $a from] to [dict get $a to] \
-                                           sense [dict get $a sense] slews $slews loads $loads] [dict get $tabs $n]]
+                                           sense [dict get $a sense] slews $slews loads $loads conds $cl] [dict get $tabs $n]]
     }
+    set r [cut_negative $r $cn]
     foreach i $ins {
         if {![dict exists $capr $i]} { dict set r pins $i {rise 0 fall 0}; continue }
         set rr {}; set ff {}
         foreach {e v} [dict get $capr $i] { if {$e eq "rise"} { lappend rr $v } else { lappend ff $v } }
-        dict set r pins $i [dict create rise [expr {[tcl::mathfunc::max {*}$rr]}] fall [expr {[tcl::mathfunc::max {*}$ff]}]]
+        # the mean over the side states (the kit's capacitance lies inside its
+        # capacitance_range over the states, near the middle)
+        dict set r pins $i [dict create rise [expr {[tcl::mathop::+ {*}$rr] / double([llength $rr])}] fall [expr {[tcl::mathop::+ {*}$ff] / double([llength $ff])}]]
+    }
+    return $r
+}
+
+#-----------------------------------------------------------------------
+# cut_negative: an input slew at which a combinational arc's output crosses
+#       50 % before its input does (a negative delay: seen at
+#       fast_1p65V_m40C, 2.5 ns input ramp, 1 fF, on the NAND-type cells,
+#       -0.005 to -0.024 ns) is outside what the 50 % delay model describes:
+#       every table of every arc from that input stops at the slew below
+#       and the pin's max_transition is that slew (as a clock slew a flop
+#       cannot follow, charseq.tcl). A negative delay at or below the
+#       reference slew (grid row 3) is an error, never cut
+#   r    result dict (assemble); cn  corner (for the message)
+# result: r, arcs cut, maxtran {pin slew}
+#-----------------------------------------------------------------------
+proc ::celab::char::cut_negative {r cn} {
+    set failk [dict create]
+    foreach a [dict get $r arcs] {
+        set from [dict get $a from]
+        foreach g [concat [list $a] [cond_groups $a]] {
+            foreach q {cell_rise cell_fall} {
+                if {![dict exists $g $q]} continue
+                set k 0
+                foreach row [dict get $g $q] {
+                    if {[llength [lmap v $row {expr {$v ne "" && $v < 0 ? $v : [continue]}}]]} {
+                        if {$k <= 3} { error "[dict get $r name] $cn $from->[dict get $a to]: negative $q at input slew [lindex [dict get $a slews] $k] ($k), at or below the reference point" }
+                        if {![dict exists $failk $from] || $k < [dict get $failk $from]} { dict set failk $from $k }
+                        break
+                    }
+                    incr k
+                }
+            }
+        }
+    }
+    dict set r maxtran {}
+    if {![dict size $failk]} { return $r }
+    set arcs {}
+    foreach a [dict get $r arcs] {
+        set from [dict get $a from]
+        if {[dict exists $failk $from]} {
+            set fk [dict get $failk $from]
+            set qs {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+            foreach q $qs { if {[dict exists $a $q]} { dict set a $q [lrange [dict get $a $q] 0 $fk-1] } }
+            set cl {}
+            foreach g [cond_groups $a] {
+                foreach q $qs { if {[dict exists $g $q]} { dict set g $q [lrange [dict get $g $q] 0 $fk-1] } }
+                lappend cl $g
+            }
+            if {[dict exists $a conds]} { dict set a conds $cl }
+            dict set a slews [lrange [dict get $a slews] 0 $fk-1]
+        }
+        lappend arcs $a
+    }
+    dict set r arcs $arcs
+    dict for {p fk} $failk {
+        set sl [lindex [dict get [grid] slew] $fk-1]
+        dict set r maxtran $p $sl
+        puts "lib: [dict get $r name] $cn: $p max_transition $sl: negative delay from input slew [lindex [dict get [grid] slew] $fk] ns (the output crosses 50 % before the input)"
     }
     return $r
 }
@@ -878,6 +1098,7 @@ proc ::celab::char::lib_cell {r} {
         append t "  \}\n"
         return $t
     }
+    append t [dont_use_attr [dict get $r name]]
     foreach {w v} [dict get $r leak] {
         append t "    leakage_power () \{\n      value : [num $v];\n      when : \"$w\";\n    \}\n"
     }
@@ -889,32 +1110,77 @@ proc ::celab::char::lib_cell {r} {
         append t "      max_capacitance : $maxc;\n"
         foreach a [dict get $r arcs] {
             if {[dict get $a to] ne $o} continue
-            append t "      timing () \{\n        related_pin : \"[dict get $a from]\";\n"
-            append t "        timing_sense : [dict get $a sense];\n        timing_type : combinational;\n"
-            foreach q {cell_rise rise_transition cell_fall fall_transition} {
-                append t [lib_table "        " $q TIMING_DELAY_7x7ds1 [dict get $a slews] [dict get $a loads] [dict get $a $q]]
+            foreach g [concat [cond_groups $a] [list [dict merge $a {when "" sdf ""}]]] {
+                append t "      timing () \{\n        related_pin : \"[dict get $a from]\";\n"
+                if {[dict get $g sdf] ne ""} { append t "        sdf_cond : \"[dict get $g sdf]\";\n" }
+                append t "        timing_sense : [dict get $g sense];\n        timing_type : combinational;\n"
+                if {[dict get $g when] ne ""} { append t "        when : \"[dict get $g when]\";\n" }
+                foreach q {cell_rise rise_transition cell_fall fall_transition} {
+                    if {![dict exists $g $q]} continue
+                    append t [lib_table "        " $q TIMING_DELAY_7x7ds1 [dict get $a slews] [dict get $a loads] [dict get $g $q]]
+                }
+                append t "      \}\n"
             }
-            append t "      \}\n"
         }
         foreach a [dict get $r arcs] {
             if {[dict get $a to] ne $o} continue
-            append t "      internal_power () \{\n        related_pin : \"[dict get $a from]\";\n"
-            foreach q {rise_power fall_power} {
-                append t [lib_table "        " $q POWER_7x7ds1 [dict get $a slews] [dict get $a loads] [dict get $a $q]]
+            foreach g [concat [cond_groups $a] [list [dict merge $a {when "" sdf ""}]]] {
+                append t "      internal_power () \{\n        related_pin : \"[dict get $a from]\";\n"
+                if {[dict get $g when] ne ""} { append t "        when : \"[dict get $g when]\";\n" }
+                foreach q {rise_power fall_power} {
+                    if {![dict exists $g $q]} continue
+                    append t [lib_table "        " $q POWER_7x7ds1 [dict get $a slews] [dict get $a loads] [dict get $g $q]]
+                }
+                append t "      \}\n"
             }
-            append t "      \}\n"
         }
         append t "    \}\n"
     }
     set maxt [num [lindex [dict get [grid] slew] end]]
     foreach i [dict get $r inputs] {
         set cr [dict get $r pins $i rise]; set cf [dict get $r pins $i fall]
-        append t "    pin ($i) \{\n      direction : \"input\";\n      max_transition : $maxt;\n"
+        set mt [expr {[dict exists $r maxtran] && [dict exists [dict get $r maxtran] $i] ? [num [dict get $r maxtran $i]] : $maxt}]
+        append t "    pin ($i) \{\n      direction : \"input\";\n      max_transition : $mt;\n"
         append t "      capacitance : [num [expr {($cr + $cf) / 2.0}]];\n"
         append t "      rise_capacitance : [num $cr];\n      fall_capacitance : [num $cf];\n    \}\n"
     }
     append t "  \}\n"
     return $t
+}
+
+#-----------------------------------------------------------------------
+# cond_groups: the 'when' groups of an arc (assemble: conds), each with only
+#       the tables its side state gives (an xnor side state is unate: one
+#       output direction per input direction, both measured)
+#   a    arc dict
+# result: list of dicts when sdf sense <tables>
+#-----------------------------------------------------------------------
+proc ::celab::char::cond_groups {a} {
+    if {![dict exists $a conds]} { return {} }
+    return [dict get $a conds]
+}
+
+#-----------------------------------------------------------------------
+# is_dont_use: must synthesis never pick this cell (the dont_use table, by
+#       family: the name without its _<drive> suffix; a family not in the
+#       table is dont_use)
+#   cell   cell name
+# result: 1 | 0
+#-----------------------------------------------------------------------
+proc ::celab::char::is_dont_use {cell} {
+    variable dont_use
+    regsub {_[0-9]+$} $cell "" fam
+    if {![dict exists $dont_use $fam]} { return 1 }
+    return [expr {[dict get $dont_use $fam] ne ""}]
+}
+
+#-----------------------------------------------------------------------
+# dont_use_attr: the dont_use line of a logic cell (is_dont_use)
+#   cell   cell name
+# result: Liberty text ("" for a cell synthesis may use)
+#-----------------------------------------------------------------------
+proc ::celab::char::dont_use_attr {cell} {
+    return [expr {[is_dont_use $cell] ? "    dont_use : true;\n" : ""}]
 }
 
 #-----------------------------------------------------------------------
@@ -1060,18 +1326,25 @@ proc ::celab::cmd::lib {args} {
         switch -- [lindex $args 0] {
             -out { set out [file normalize [lindex $args 1]] }
             -corners { set cns [lindex $args 1] }
-            default { error "usage: celab lib ?-out DIR? ?-corners LIST? ?CELL ...?" }
+            -fine { set ::celab::char::fine 1; set args [lrange $args 1 end]; continue }
+            default { error "usage: celab lib ?-out DIR? ?-corners LIST? ?-fine? ?CELL ...?" }
         }
         set args [lrange $args 2 end]
     }
     set t0 [clock milliseconds]
+    # a cell that cannot be characterised stops the run before anything is
+    # written: a library never loses a cell silently
     set sel [::celab::char::lab_cells $args]
-    foreach {c why} [dict get $sel skipped] { puts "lib: $c left out: $why" }
+    set why [dict get $sel skipped]
     set descs {}
     foreach c [dict get $sel ok] {
         set d [::celab::char::lab_desc $c]
-        if {[dict get $d kind] eq "seq" && [::celab::char::seq_spec $c] eq ""} { puts "lib: $c left out: stateful cell without a seqspec (tcl/celab/charseq.tcl)"; continue }
+        if {[dict get $d kind] eq "seq" && [::celab::char::seq_spec $c] eq ""} { lappend why $c "stateful cell without a seqspec (tcl/celab/charseq.tcl)"; continue }
         lappend descs $d
+    }
+    if {[llength $why]} {
+        foreach {c w} $why { puts "lib: $c cannot be characterised: $w" }
+        error "lib: [join [dict keys $why] {, }] cannot be characterised; nothing written (make views builds and runs LVS first)"
     }
     # work folder: build/char for views/, else <out>/char (runs never share decks)
     set base [file join [::celab::char::root] build char]
@@ -1135,6 +1408,8 @@ proc ::celab::cmd::resim {args} {
     }
     set p [file join $dir celab13_$cn.lib]
     set f [open $p]; set text [read $f]; close $f
+    # the fresh runs use the fine settings, not the table's
+    set ::celab::char::fine 1
     set cells [expr {[llength $args] ? $args : [lmap {- c} [regexp -all -inline {cell \((\w+)\)} $text] {set c}]}]
     set c [::celab::char::corner $cn]
     set jobs {}; set todo {}
@@ -1143,6 +1418,10 @@ proc ::celab::cmd::resim {args} {
         if {![llength [dict get $lc arcs]]} continue
         set d [::celab::char::lab_desc $cell]
         lassign [::celab::char::resim_point [dict get $d drive]] s cl
+        # a table that stops below the point's slew (a clock's max_transition,
+        # celab_mtrng_1): halfway between its last two slews
+        set sl [lindex [dict values [dict get [lindex [dict get $lc arcs] 0] tables]] 0 0]
+        if {$s > [lindex $sl end]} { set s [expr {([lindex $sl end-1] + [lindex $sl end]) / 2.0}] }
         set rd [file join [::celab::char::root] build resim $cn $cell]
         set mine {}
         if {[dict get $d kind] eq "seq"} {
@@ -1405,7 +1684,7 @@ proc ::celab::cmd::datasheet {args} {
                 set lc [::celab::char::lib_cell_parse $txt $cell]
                 foreach x [dict get $lc arcs] pw [dict get $lc power] {
                     set tq [lindex [dict keys [dict get $x tables]] 0]
-                    set row "| $cn | [dict get $x from]->[dict get $x to] ([dict get $x type]) | [lindex [dict get $x tables $tq] 1 3] |"
+                    set row "| $cn | [dict get $x from]->[dict get $x to] ([dict get $x type][expr {[dict get $x when] ne "" ? ", when [dict get $x when]" : ""}]) | [lindex [dict get $x tables $tq] 1 3] |"
                     foreach q {cell_rise cell_fall rise_transition fall_transition} {
                         append row " [apply $fm [expr {[dict exists $x tables $q] ? [lindex [dict get $x tables $q] 2 3 3] : ""}]] |"
                     }
@@ -1453,4 +1732,180 @@ proc ::celab::cmd::datasheet {args} {
         puts "wrote $out"
     }
     return 0
+}
+
+#-----------------------------------------------------------------------
+# conv_compare: every delay and transition table point of a Liberty text
+#       against the fine run
+#   tab    the table Liberty text; ref   dict cell -> arcs (res_arcs) of the fine run
+# result: dict n <points compared> bad {<lines over tolerance>} worst_d worst_t
+#         (largest relative errors, %) worst_at {<where>} worst_r (largest
+#         error / tolerance) worst_r_at missing {<arcs>}
+#         tolerance: T(char_conv_delay) on delay, T(char_conv_tran) on
+#         transition, or T(char_conv_abs) ns, whichever is larger
+#-----------------------------------------------------------------------
+proc ::celab::char::conv_compare {tab ref} {
+    set r [dict create n 0 bad {} worst_d 0 worst_t 0 worst_d_at {} worst_t_at {} worst_r 0 worst_r_at {} missing {}]
+    dict for {cell arcl} $ref {
+        set lt [lib_cell_parse $tab $cell]
+        foreach a $arcl {
+            set key "$cell [dict get $a from]->[dict get $a to] [dict get $a type][expr {[dict get $a when] ne "" ? " when [dict get $a when]" : ""}]"
+            set b ""
+            if {[dict size $lt]} {
+                foreach x [dict get $lt arcs] {
+                    if {[dict get $x from] eq [dict get $a from] && [dict get $x to] eq [dict get $a to] && [dict get $x type] eq [dict get $a type] && [dict get $x when] eq [dict get $a when]} { set b $x }
+                }
+            }
+            if {$b eq ""} { dict lappend r missing $key; continue }
+            dict for {q tr} [dict get $a tables] {
+                if {$q ni {cell_rise cell_fall rise_transition fall_transition}} continue
+                if {![dict exists $b tables $q]} { dict lappend r missing "$key $q"; continue }
+                set rel [T [expr {[string match cell_* $q] ? "char_conv_delay" : "char_conv_tran"}]]
+                set wk [expr {[string match cell_* $q] ? "worst_d" : "worst_t"}]
+                set vt [lindex [dict get $b tables $q] 2]
+                set k 0
+                foreach row [lindex $tr 2] {
+                    set l 0
+                    foreach v $row {
+                        set w [lindex $vt $k $l]
+                        dict incr r n
+                        if {$w eq ""} { dict lappend r bad "$key $q \[$k\]\[$l\]: no table value"; incr l; continue }
+                        set e [expr {abs($w - $v)}]
+                        set pct [expr {100.0 * $e / max(abs($v), 1e-9)}]
+                        if {$pct > [dict get $r $wk]} { dict set r $wk $pct; dict set r ${wk}_at "$key $q \[$k\]\[$l\] table $w fine $v" }
+                        # the share of its tolerance a point uses (> 1: over)
+                        set ratio [expr {$e / max($rel * abs($v), [T char_conv_abs])}]
+                        if {$ratio > [dict get $r worst_r]} { dict set r worst_r $ratio; dict set r worst_r_at "$key $q \[$k\]\[$l\] table $w fine $v" }
+                        if {$e > max($rel * abs($v), [T char_conv_abs])} {
+                            dict lappend r bad [format "%s %s \[%d\]\[%d\]: table %s fine %s (%.2f %%)" $key $q $k $l $w $v $pct]
+                        }
+                        incr l
+                    }
+                    incr k
+                }
+            }
+        }
+    }
+    return $r
+}
+
+#-----------------------------------------------------------------------
+# res_arcs: the timing arcs of a result dict (assemble / seq_assemble) in
+#       the form lib_cell_parse gives them (the 'when' groups included)
+#   r      result dict
+# result: list of dicts from to type when tables {q {slews loads values}}
+#-----------------------------------------------------------------------
+proc ::celab::char::res_arcs {r} {
+    set out {}
+    foreach a [dict get $r arcs] {
+        set type [expr {[dict exists $a type] ? [dict get $a type] : "combinational"}]
+        foreach g [concat [cond_groups $a] [list [dict merge $a {when ""}]]] {
+            set tabs [dict create]
+            foreach q {cell_rise cell_fall rise_transition fall_transition} {
+                if {[dict exists $g $q]} { dict set tabs $q [list [dict get $a slews] [dict get $a loads] [dict get $g $q]] }
+            }
+            lappend out [dict create from [dict get $a from] to [dict get $a to] type $type when [dict get $g when] tables $tabs]
+        }
+    }
+    return $out
+}
+
+#-----------------------------------------------------------------------
+# cmd::conv: bin/celab conv ?-lib DIR? ?-corners LIST? ?CELL ...?
+#       the convergence test: every timing arc of every cell of
+#       DIR/celab13_<corner>.lib (default views/, every corner) run again
+#       with the fine settings (no leakage, no setup/hold decks) and
+#       compared point by point (conv_compare)
+# result: 0 when every point is within tolerance, else 1; prints per corner
+#         "CONV <corner> points <n> worst delay <%> (<where>) worst transition
+#         <%> (<where>) over <n>", the points over tolerance, "CONV pass|fail"
+#-----------------------------------------------------------------------
+proc ::celab::cmd::conv {args} {
+    variable ::celab::char::corners
+    set dir [file join [::celab::char::root] views]; set cns $corners
+    while {[string match -* [lindex $args 0]]} {
+        switch -- [lindex $args 0] {
+            -lib { set dir [lindex $args 1] }
+            -corners { set cns [lindex $args 1] }
+            default { error "usage: celab conv ?-lib DIR? ?-corners LIST? ?CELL ...?" }
+        }
+        set args [lrange $args 2 end]
+    }
+    set ::celab::char::fine 1
+    set t0 [clock milliseconds]
+    set texts [dict create]; set jobs {}; set own {}
+    foreach cn $cns {
+        set f [open [file join $dir celab13_$cn.lib]]; dict set texts $cn [read $f]; close $f
+        set cells [expr {[llength $args] ? $args : [lmap {- c} [regexp -all -inline {cell \((\w+)\)} [dict get $texts $cn]] {set c}]}]
+        foreach cell $cells {
+            set d [::celab::char::lab_desc $cell]
+            if {[dict get $d kind] eq "phys"} continue
+            foreach j [::celab::char::plan $d $cn [file join [::celab::char::root] build conv $cn $cell]] {
+                if {[lindex $j 3 0] in {arc seq}} { lappend jobs $j; lappend own [list $cn $cell $d] }
+            }
+        }
+    }
+    set res [::celab::char::run_jobs $jobs]
+    set st 0
+    foreach cn $cns {
+        set ref [dict create]
+        foreach o [lsort -unique [lmap x $own {expr {[lindex $x 0] eq $cn ? [lrange $x 1 2] : [continue]}}]] {
+            lassign $o cell d
+            set idx [lsearch -all -exact -index 1 [lmap x $own {lrange $x 0 1}] $cell]
+            set idx [lmap i $idx {expr {[lindex $own $i 0] eq $cn ? $i : [continue]}}]
+            set js [lmap i $idx {lindex $jobs $i}]; set ms [lmap i $idx {lindex $res $i}]
+            if {[dict get $d kind] eq "seq"} {
+                set r [::celab::char::seq_assemble $d $cn $js $ms 1]
+            } else {
+                set r [::celab::char::assemble $d $cn $js $ms]
+            }
+            dict set ref $cell [::celab::char::res_arcs $r]
+        }
+        set c [::celab::char::conv_compare [dict get $texts $cn] $ref]
+        set nb [llength [dict get $c bad]]
+        puts [format "CONV %s points %d worst delay %.2f%% (%s) worst transition %.2f%% (%s) over %d" $cn [dict get $c n] \
+                  [dict get $c worst_d] [dict get $c worst_d_at] [dict get $c worst_t] [dict get $c worst_t_at] $nb]
+        puts [format "CONV %s tolerance used at most %.2f (%s)" $cn [dict get $c worst_r] [dict get $c worst_r_at]]
+        foreach b [dict get $c bad] { puts "CONV $cn $b" }
+        foreach m [dict get $c missing] { puts "CONV $cn missing in the Liberty: $m" }
+        if {$nb || [llength [dict get $c missing]]} { set st 1 }
+    }
+    puts [format "CONV %s (%d decks, %.1f s wall, %d at once)" [expr {$st ? "fail" : "pass"}] [llength $jobs] \
+              [expr {([clock milliseconds] - $t0) / 1000.0}] [::celab::char::njobs]]
+    return $st
+}
+
+#-----------------------------------------------------------------------
+# kit_cap: input capacitance of a kit cell measured as the lab cells' is
+#       (input charge over the input edge at slew meas_slew, load meas_load,
+#       table settings), beside the kit Liberty's rise/fall_capacitance
+#   kits   kit cell names (combinational)
+#   cn     corner
+# result: list of {cell pin edge sim_pF kit_pF}
+#-----------------------------------------------------------------------
+proc ::celab::char::kit_cap {kits cn} {
+    set jobs {}; set own {}
+    foreach k $kits {
+        set d [kit_desc $k]
+        foreach j [plan $d $cn [file join [root] build kitcap $cn $k] [list [T meas_slew]] [list [T meas_load]]] {
+            if {[lindex $j 3 0] ne "arc"} continue
+            lappend jobs $j; lappend own $k
+        }
+    }
+    set res [run_jobs $jobs]
+    set kt [kit_text $cn]
+    set out {}
+    foreach k $kits {
+        set idx [lsearch -all -exact $own $k]
+        set r [assemble [kit_desc $k] $cn [lmap i $idx {lindex $jobs $i}] [lmap i $idx {lindex $res $i}]]
+        set b [block $kt "cell ($k)"]
+        dict for {p c} [dict get $r pins] {
+            set pb [lindex [lsearch -inline -index 0 [groups $b {pin \((\w+)\)}] $p] 1]
+            foreach e {rise fall} {
+                regexp "\n      ${e}_capacitance : (\[0-9.e+-\]+);" $pb -> kv
+                lappend out [list $k $p $e [dict get $c $e] $kv]
+            }
+        }
+    }
+    return $out
 }

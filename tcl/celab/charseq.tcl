@@ -16,9 +16,11 @@
 #           the inputs start at pre, the clock pins take their level at
 #           char_settle (a capture), the others at 2 x char_settle, and Q is
 #           the captured value (no .ic). celab_mtrng_1's Q is an inverter
-#           outside its latch: its CLK-low state is ngspice's DC point (a
-#           resolved latch; a CLK fall before the reading was tried and its
-#           supply current had not settled 16 ns later)
+#           outside its latch: its CLK-low state is reached by a CLK fall
+#           (pre CLK 1: the latch resolves as in use). ngspice's DC point with
+#           CLK low left the latch metastable (+78 nA at typ, -150 nA at fast
+#           read as its current); with the trapezoidal rule the current after
+#           a CLK fall rang by +-8 nA, with Gear it is steady (T(char_method))
 #   arcs    {from to type sense decks}: every deck is one ngspice process;
 #           init = level of 'from' at t=0 (edge 1 leaves it, edge 2 returns),
 #           side = levels of the other inputs, ic = output levels at t=0,
@@ -34,54 +36,42 @@
 namespace eval ::celab::char {
     variable seqspec
     set seqspec [dict create]
-    # NAND-latch pair Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q): the kit's
-    # set/reset flop style (sg13g2_sdfbbp_1): preset/clear arcs, both active
-    # gives Q = Q_N = 1 (clear_preset_var1/2 H). An SR latch loads no data:
-    # enable "0" (data_in "0" is never loaded). Without enable/data_in the
-    # group is legal Liberty and OpenSTA reads it, but OpenROAD's power
-    # (sta::Power::evalActivity, ORFS floorplan report) crashed with signal 11
+    # NAND-latch pair Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q). No state
+    # group and no function: a latch group must name SET_B / RESET_B as its
+    # preset / clear, and OpenSTA then makes every arc from them a set/clear
+    # arc, keeps one edge of it and disables it unless
+    # sta_preset_clear_arcs_enabled is set (seen: report_checks -from B -to Q
+    # of celab_arbiter_1 found no path). Without a group the arcs are plain
+    # combinational arcs timed at OpenSTA's default settings; the state lives
+    # in the Verilog model. An output without a function is never inferred by
+    # synthesis (and the cells are dont_use as well)
     dict set seqspec celab_alarm_1 {
-        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!RESET_B" preset "!SET_B" clear_preset_var1 H clear_preset_var2 H}}
-        func {Q IQ Q_N IQN}
+        group {}
+        func {}
         clocks {}
         states {
             {RESET_B 0 SET_B 0 Q 1 Q_N 1} {RESET_B 0 SET_B 1 Q 0 Q_N 1} {RESET_B 1 SET_B 0 Q 1 Q_N 0}
             {RESET_B 1 SET_B 1 Q 0 Q_N 1} {RESET_B 1 SET_B 1 Q 1 Q_N 0}
         }
         arcs {
-            {from SET_B to Q type preset sense negative_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 rise}}}}
-            {from RESET_B to Q type clear sense positive_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
-            {from RESET_B to Q_N type preset sense negative_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 rise}}}}
-            {from SET_B to Q_N type clear sense positive_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 fall}}}}
+            {from SET_B to Q type combinational sense negative_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 rise}}}}
+            {from RESET_B to Q type combinational sense positive_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
+            {from RESET_B to Q_N type combinational sense negative_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 rise}}}}
+            {from SET_B to Q_N type combinational sense positive_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 fall}}}}
         }
         cons {}
     }
-    # celab_alarm_2: the same pair at x2 drive, the same arcs
-    dict set seqspec celab_alarm_2 {
-        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!RESET_B" preset "!SET_B" clear_preset_var1 H clear_preset_var2 H}}
-        func {Q IQ Q_N IQN}
-        clocks {}
-        states {
-            {RESET_B 0 SET_B 0 Q 1 Q_N 1} {RESET_B 0 SET_B 1 Q 0 Q_N 1} {RESET_B 1 SET_B 0 Q 1 Q_N 0}
-            {RESET_B 1 SET_B 1 Q 0 Q_N 1} {RESET_B 1 SET_B 1 Q 1 Q_N 0}
-        }
-        arcs {
-            {from SET_B to Q type preset sense negative_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 rise}}}}
-            {from RESET_B to Q type clear sense positive_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
-            {from RESET_B to Q_N type preset sense negative_unate decks {{init 1 side {SET_B 1} ic {Q 1 Q_N 0} edges {1 rise}}}}
-            {from SET_B to Q_N type clear sense positive_unate decks {{init 1 side {RESET_B 1} ic {Q 0 Q_N 1} edges {1 fall}}}}
-        }
-        cons {}
-    }
+    # celab_alarm_2: the same pair at x2 drive, the same arcs and decks
+    dict set seqspec celab_alarm_2 [dict get $seqspec celab_alarm_1]
     # the 3.3 V alarm latch (thick-oxide, its own row): the same latch, arcs and decks
     dict set seqspec celab_alarm_hv_1 [dict get $seqspec celab_alarm_1]
     # the same pair with B in the SET_B place and A in the RESET_B place; the
     # race decision (A rising while B is low, B rising while A is low) is the
-    # NAND arc of each side: A->Q_N and B->Q are combinational negative_unate
-    # (rise: the input falling, fall: the input rising and winning)
+    # NAND arc of each side: A->Q_N and B->Q negative_unate (rise: the input
+    # falling, fall: the input rising and winning); A->Q, B->Q_N the release
     dict set seqspec celab_arbiter_1 {
-        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!A" preset "!B" clear_preset_var1 H clear_preset_var2 H}}
-        func {Q IQ Q_N IQN}
+        group {}
+        func {}
         clocks {}
         states {
             {A 0 B 0 Q 1 Q_N 1} {A 0 B 1 Q 0 Q_N 1} {A 1 B 0 Q 1 Q_N 0}
@@ -90,37 +80,45 @@ namespace eval ::celab::char {
         arcs {
             {from A to Q_N type combinational sense negative_unate decks {{init 0 side {B 0} ic {} edges {1 fall 2 rise}}}}
             {from B to Q type combinational sense negative_unate decks {{init 0 side {A 0} ic {} edges {1 fall 2 rise}}}}
-            {from A to Q type clear sense positive_unate decks {{init 1 side {B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
-            {from B to Q_N type clear sense positive_unate decks {{init 1 side {A 1} ic {Q 0 Q_N 1} edges {1 fall}}}}
+            {from A to Q type combinational sense positive_unate decks {{init 1 side {B 1} ic {Q 1 Q_N 0} edges {1 fall}}}}
+            {from B to Q_N type combinational sense positive_unate decks {{init 1 side {A 1} ic {Q 0 Q_N 1} edges {1 fall}}}}
         }
         cons {}
     }
     # RESET_B low presets both sides; the state after release is set by
-    # mismatch (model: parameter INIT), so only the preset arcs are timed
+    # mismatch (model: parameter INIT), so only the RESET_B fall arcs are timed
     dict set seqspec celab_srpuf_1 {
-        group {{latch (IQ,IQN)} {data_in "0" enable "0" clear "!RESET_B" preset "!RESET_B" clear_preset_var1 H clear_preset_var2 H}}
-        func {Q IQ Q_N IQN}
+        group {}
+        func {}
         clocks {}
         states {{RESET_B 0 Q 1 Q_N 1} {RESET_B 1 Q 0 Q_N 1} {RESET_B 1 Q 1 Q_N 0}}
         arcs {
-            {from RESET_B to Q type preset sense negative_unate decks {{init 1 side {} ic {Q 0 Q_N 1} edges {1 rise}}}}
-            {from RESET_B to Q_N type preset sense negative_unate decks {{init 1 side {} ic {Q 1 Q_N 0} edges {1 rise}}}}
+            {from RESET_B to Q type combinational sense negative_unate decks {{init 1 side {} ic {Q 0 Q_N 1} edges {1 rise}}}}
+            {from RESET_B to Q_N type combinational sense negative_unate decks {{init 1 side {} ic {Q 1 Q_N 0} edges {1 rise}}}}
         }
         cons {}
     }
     # CLK high equalises, CLK falling resolves: a falling-edge register whose
-    # next state is the model's RESOLVE default (1, the value the extracted
-    # layout resolves to in most of the grid in ngspice); Q starts at mid-rail
-    # (mid 1) and resolves either way: cell_rise and cell_fall are both CLK 50 %
-    # to Q at the far slew threshold (80 % or 20 %), the transition is 65-80 %
-    # (35-20 %) scaled to 20-80 %
+    # next state is the model's RESOLVE default (1); Q starts at mid-rail
+    # (mid 1). Without an imbalance the extracted latch resolves either way
+    # from one grid point to the next (36 rise, 13 fall of 49 at typ) and the
+    # table mixed two metastable resolutions (1.7 to 35.8 % off a fine run,
+    # negative delays at fast). Each deck therefore gives the latch a defined
+    # imbalance, the benches' stated mismatch T(sim_resolve_na) into the latch
+    # node that drives Q (imb up: pulled low, Q resolves to 1; imb down: Q
+    # resolves to 0), so every point resolves one known way (49 of 49 at typ,
+    # either sign): cell_rise from the up deck, cell_fall from the down deck,
+    # both CLK 50 % to Q at the far slew threshold (80 % or 20 %); the
+    # transition is 65-80 % (35-20 %) scaled to 20-80 %
     dict set seqspec celab_mtrng_1 {
         group {{ff (IQ,IQN)} {clocked_on "!CLK" next_state "1"}}
         func {Q IQ}
         clocks {CLK}
-        states {{CLK 0} {CLK 1}}
+        states {{CLK 0 pre {CLK 1}} {CLK 1}}
         arcs {
-            {from CLK to Q type falling_edge sense non_unate decks {{init 1 side {} ic {} edges {1 rise} mid 1}}}
+            {from CLK to Q type falling_edge sense non_unate decks {
+                {init 1 side {} ic {} edges {1 rise} mid 1 imb up}
+                {init 1 side {} ic {} edges {1 fall} mid 1 imb down}}}
         }
         cons {}
     }
@@ -175,7 +173,7 @@ proc ::celab::char::seq_node {desc p from to {extra {}}} {
     set ins [dict get $desc inputs]; set pins [concat $ins [dict get $desc outputs]]
     dict for {k v} $extra { if {[string equal -nocase $k $p]} { return $v } }
     if {$u in $::celab::sim::supplies_hi} { return vdd }
-    if {$u in $::celab::sim::supplies_lo || $u in {VSUBS SUB}} { return 0 }
+    if {$u in $::celab::sim::supplies_lo || $u in {VSUBS SUB}} { return vss }
     if {[string equal -nocase $p $from]} { return in }
     if {[string equal -nocase $p $to]} { return out }
     if {[lsearch -nocase -exact $ins $p] >= 0} { return [string tolower side_$p] }
@@ -223,9 +221,9 @@ proc ::celab::char::seq_arc_deck {desc arc deck corner slews loads} {
     }
     set nl [lmap p [dict get $desc ports] { seq_node $desc $p $from $to }]
     append d "Xdut [join $nl { }] [dict get $desc subckt]\n"
-    append d "Cl out 0 1f\n"
-    append d "Fqs 0 qs Vdd 1e12\nCqs qs 0 1\nRqs qs 0 1e15\nFqi 0 qi Vin 1e12\nCqi qi 0 1\nRqi qi 0 1e15\n.ic v(qs)=0 v(qi)=0\n"
+    append d "Cl out 0 1f\n" [step_src] [sense_src]
     append d [seq_ic $desc $vdd $from $to [dict get $deck ic]]
+    if {[dict exists $deck imb]} { append d [imb_src $desc $to [dict get $deck imb]] }
     append d ".control\n"
     set pts [dict create]
     set ie1 [expr {$init ? "fall" : "rise"}]; set ie2 [expr {$init ? "rise" : "fall"}]
@@ -234,12 +232,16 @@ proc ::celab::char::seq_arc_deck {desc arc deck corner slews loads} {
         set r [expr {$s / $span}]
         set l 0
         foreach c $loads {
-            set t2 [expr {$t1 + $r + [T char_settle]}]
-            set tstop [expr {$t2 + $r + [T char_settle]}]
+            set t2 [expr {$t1 + $r + [settle $c $loads]}]
+            set tstop [expr {$t2 + $r + [settle $c $loads]}]
             dict set pts $k,$l [dict create t1 $t1 t2 $t2 tstop $tstop]
             set id ${k}_$l
             append d [format "alter @Vin\[pulse\] = \[ %s %s %.6gn %.6gn %.6gn %.6gn 1u \]\nalter Cl = %.6gp\n" $v0 $v1 $t1 $r $r [expr {$t2 - $t1 - $r}] $c]
-            append d [format "tran %.6gn %.6gn\n" [T char_tstep] $tstop]
+            if {[dict exists $deck imb]} {
+                # the imbalance starts at the clock's 50 % crossing (imb_src)
+                append d [format "alter @I_imb\[pulse\] = \[ 0 %s %.6gn 1p 1p 1u 2u \]\n" [imb_na $deck] $t1]
+            }
+            append d [tran_line $tstop]
             foreach q {1 2} t [list $t1 $t2] ie [list $ie1 $ie2] te [list $t2 $tstop] {
                 set tb [format %.6gn [expr {$te - 0.01}]]
                 if {[dict exists $edges $q]} {
@@ -262,7 +264,7 @@ proc ::celab::char::seq_arc_deck {desc arc deck corner slews loads} {
                         append d "meas tran t${q}_$id trig v(out) val=$va td=${t}n $e=1 targ v(out) val=$vb td=${t}n $e=1\n"
                     }
                 }
-                append d [state_meas $q $id $t $tb]
+                append d [state_meas $q $id $t $tb $r]
             }
             incr l
         }
@@ -270,6 +272,41 @@ proc ::celab::char::seq_arc_deck {desc arc deck corner slews loads} {
     }
     append d ".endc\n.end\n"
     return [dict create text $d pts $pts edges $edges]
+}
+
+#-----------------------------------------------------------------------
+# imb_src: the defined imbalance of a metastable deck: T(sim_resolve_na) (the
+#       mismatch the benches state) into the latch node that drives the
+#       output, i.e. the gate net of the transistors whose drain or source is
+#       the output pin in the extracted netlist (one net, else an error);
+#       up: drawn out of that node (it falls, an inverting output rises),
+#       down: pushed into it. It starts at the clock edge's 50 % crossing
+#       (seq_arc_deck alters its pulse per grid point): applied during
+#       equalisation it moved Q off mid-rail before the edge (1000 nA at typ:
+#       Q above 65 % at the edge, no resolution to measure)
+#   desc   cell description; out  output pin; dir  up | down
+# result: deck text (one current source on the subcircuit's internal node)
+#-----------------------------------------------------------------------
+proc ::celab::char::imb_src {desc out dir} {
+    set f [open [dict get $desc netlist]]; set t [read $f]; close $f
+    set gates {}
+    foreach line [split $t \n] {
+        if {![regexp -nocase {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_\w+mos} $line -> dn gn sn]} continue
+        if {[string equal -nocase $dn $out] || [string equal -nocase $sn $out]} { lappend gates [string tolower $gn] }
+    }
+    set gates [lsort -unique $gates]
+    if {[llength $gates] != 1} { error "[dict get $desc name]: the output $out is driven by gates [join $gates {, }], not one latch node" }
+    # from the node to the cell's VSS (up) or from its VDD into the node
+    # (down): once resolved the current loops through the transistor that
+    # holds the node at that rail, so the supply sense (Vdd, Vss) reads no
+    # static current from it (a source to ground read -0.0066 pJ internal
+    # energy at fast_1p32V, [0][0])
+    set n xdut.[lindex $gates 0]
+    set nodes [expr {$dir eq "up" ? "$n vss" : "vdd $n"}]
+    return "I_imb $nodes PULSE(0 [imb_na [dict create imb $dir]] 1u 1p 1p 1u 2u)\n"
+}
+proc ::celab::char::imb_na {deck} {
+    return [format %gn [T char_imb_na]]
 }
 
 #-----------------------------------------------------------------------
@@ -315,7 +352,12 @@ proc ::celab::char::cons_deck {desc cs corner dslews cslews} {
         if {![dict exists $cs side $i]} { error "[dict get $desc name]: cons_deck has no level for $i" }
         append d "V$i side_[string tolower $i] 0 [expr {[dict get $cs side $i] * $vdd}]\n"
     }
-    set nl [lmap p [dict get $desc ports] { seq_node $desc $p $rel $out [dict create $pin dn] }]
+    # VSS on ground (no supply sense in a constraint deck)
+    set ex [dict create $pin dn]
+    foreach p [dict get $desc ports] {
+        if {[string toupper $p] in [concat $::celab::sim::supplies_lo VSUBS SUB]} { dict set ex $p 0 }
+    }
+    set nl [lmap p [dict get $desc ports] { seq_node $desc $p $rel $out $ex }]
     append d "Xdut [join $nl { }] [dict get $desc subckt]\n"
     append d [format "Cl out 0 %.6gp\n" $load]
     append d "Fqi 0 qi Vd 1e12\nCqi qi 0 1\nRqi qi 0 1e15\n.ic v(qi)=0\n"
@@ -329,8 +371,8 @@ proc ::celab::char::cons_deck {desc cs corner dslews cslews} {
     set td [T char_t0]
     append d [format "alter @Vd\[pulse\] = \[ %s %s %.6gn %.6gn %.6gn 1u 2u \]\n" $dv0 $dv1 $td $r $r]
     append d [format "alter @Vin\[pulse\] = \[ %s %s 1u 0.1n 0.1n 1u 2u \]\n" $cv0 $cv1]
-    append d [format "tran %.6gn %.6gn\n" [T char_tstep] [expr {$td + $r + [T char_cons_settle]}]]
-    append d [format "meas tran cqa find v(qi) at=%.6gn\nmeas tran cqb find v(qi) at=%.6gn\n" $td [expr {$td + $r + [T char_cons_settle] - 0.01}]]
+    append d [format "tran %.6gn %.6gn\n" [T char_cons_tstep] [expr {$td + $r + [T char_cons_settle]}]]
+    append d [format "meas tran cqa find v(qi) at=%.6gn\nmeas tran cqb find v(qi) at=%.6gn\n" $td [expr {$td + $r}]]
     set k 0
     foreach sd $dslews {
         set rd [expr {$sd / $span}]
@@ -354,7 +396,7 @@ proc ::celab::char::cons_deck {desc cs corner dslews cslews} {
             append d "setplot const\nlet x = $hi\n"
             append d [format "let tds = (%.6g + %d * x - %.6g) * 1e-9\n" $tc $ds [expr {$rd / 2.0}]]
             append d [format "alter @Vd\[pulse\] = \[ %s %s \$&tds %.6gn %.6gn 1u 2u \]\n" $dv0 $dv1 $rd $rd]
-            append d [format "tran %.6gn %.6gn\n" [T char_tstep] $tstop]
+            append d [format "tran %.6gn %.6gn\n" [T char_cons_tstep] $tstop]
             append d [format "meas tran dref_%s trig v(in) val=%s td=%.6gn %s=1 targ v(out) val=%s td=%.6gn %s=1\n" \
                           $id $h [expr {$tc - $rc}] [expr {$rising ? "rise" : "fall"}] $h [expr {$tc - $rc}] $ce]
             append d [format "let tchk = %.6g + dref_%s * (1 + %s)\nset tck = \"\$&tchk\"\ndestroy all\n" [expr {$tc * 1e-9}] $id [T char_pushout]]
@@ -364,7 +406,7 @@ proc ::celab::char::cons_deck {desc cs corner dslews cslews} {
             append d [format "  let tds = (%.6g + %d * x - %.6g) * 1e-9\n" $tc $ds [expr {$rd / 2.0}]]
             append d [format "  alter @Vd\[pulse\] = \[ %s %s \$&tds %.6gn %.6gn 1u 2u \]\n" $dv0 $dv1 $rd $rd]
             if {$setup} {
-                append d [format "  tran %.6gn %.6gn\n" [T char_tstep] $tstop]
+                append d [format "  tran %.6gn %.6gn\n" [T char_cons_tstep] $tstop]
                 append d "  meas tran qc find v(out) at=\$tck\n  meas tran qe find v(out) at=$tb\n"
             } else {
                 # hold: the run ends char_cons_settle after the later of the data
@@ -372,7 +414,7 @@ proc ::celab::char::cons_deck {desc cs corner dslews cslews} {
                 append d [format "  let tst = (%.6g + x + %.6g + %s) * 1e-9\n" $tc [expr {$rd / 2.0}] [T char_cons_settle]]
                 append d [format "  if tst < tchkc + %s\n    let tst = tchkc + %s\n  end\n  let tbb = tst - 1e-11\n" \
                               [expr {[T char_cons_settle] * 1e-9}] [expr {[T char_cons_settle] * 1e-9}]]
-                append d [format "  tran %.6gn \$&tst\n" [T char_tstep]]
+                append d [format "  tran %.6gn \$&tst\n" [T char_cons_tstep]]
                 append d "  meas tran qc find v(out) at=\$tck\n  meas tran qe find v(out) at=\$&tbb\n"
             }
             append d "  let pf = 0\n  if qc $cmp $h\n    if qe $cmp $h\n      let pf = 1\n    end\n  end\n"
@@ -446,7 +488,11 @@ proc ::celab::char::seq_leak_deck {desc corner} {
         incr n
     }
     if {[llength $ic]} { append d ".ic [join $ic { }]\n" }
-    append d [format ".tran %.6gn %.6gn\n.end\n" [T char_tstep] $tend]
+    # Gear integration: the trapezoidal rule rings in the capacitor currents
+    # of the held state (tens of nA either sign, read as negative leakage);
+    # Gear damps it and the reading is steady to 4 digits (T(char_method))
+    append d [format ".options method=%s reltol=%s chgtol=%s\n" [T char_method] [T char_reltol] [T char_chgtol]]
+    append d [format ".tran %.6gn %.6gn\n.end\n" [T char_leak_tstep] $tend]
     return $d
 }
 
@@ -569,7 +615,7 @@ proc ::celab::char::seq_assemble {desc cn jobs results {partial 0}} {
                         set pt [dict get $dk pts $k,$l]
                         foreach q {1 2} w [list [expr {[dict get $pt t2] - [dict get $pt t1]}] [expr {[dict get $pt tstop] - [dict get $pt t2]}]] {
                             set mid [expr {[dict exists $dd mid] && [dict get $dd mid]}]
-                            set need {qa qb ca cb s}
+                            set need {qa qb ga gb ca cb s}
                             if {[dict exists $edges $q]} {
                                 if {$mid} {
                                     # resolved either way: the direction it took
@@ -593,7 +639,7 @@ proc ::celab::char::seq_assemble {desc cn jobs results {partial 0}} {
                                 set why "measurement ${miss}${q}_$id failed (slew [lindex $slews $k], load $cl; $where)"
                                 # a clock edge the cell cannot follow (no output edge):
                                 # the clock pin's max_transition ends below that slew
-                                if {!$partial && [dict get $a from] in [dict get $spec clocks] && $k > 3} {
+                                if {[dict get $a from] in [dict get $spec clocks] && $k > 3} {
                                     set fk [expr {[dict exists $r failk [dict get $a from]] ? min($k, [dict get $r failk [dict get $a from]]) : $k}]
                                     dict set r failk [dict get $a from] $fk
                                     dict set r failwhy [dict get $a from] $why
@@ -603,7 +649,7 @@ proc ::celab::char::seq_assemble {desc cn jobs results {partial 0}} {
                             }
                             # input edge q rises when the input starts low (q=1) or high (q=2)
                             set irise [expr {($q == 1) == ($init == 0)}]
-                            if {$k == 3 && $l == 3} {
+                            if {abs([lindex $slews $k] - [T meas_slew]) < 1e-9 && abs($cl - [T meas_load] * [dict get $desc drive]) < 1e-9} {
                                 dict lappend capr [dict get $a from] [expr {$irise ? "rise" : "fall"}] \
                                     [expr {($irise ? -1 : 1) * ($cb - $ca) / $vdd}]
                             }
@@ -612,15 +658,20 @@ proc ::celab::char::seq_assemble {desc cn jobs results {partial 0}} {
                             if {$mid} {
                                 # measured from halfway between 50 % and the far threshold
                                 set t [expr {$t * ([T meas_slew_hi] - [T meas_slew_lo]) / (([T meas_slew_hi] - [T meas_delay_th]) / 2.0)}]
-                                # the resolution time is the time to a valid level either way
-                                set dirs {rise fall}
+                                if {[dict exists $dd imb]} {
+                                    # a defined imbalance: the deck's own direction only
+                                    if {$upd != ([dict get $dd imb] eq "up")} {
+                                        error "$name $cn [dict get $a from]->[dict get $a to]: imbalance [dict get $dd imb] resolved the other way at $id ($where)"
+                                    }
+                                } else {
+                                    # the resolution time is the time to a valid level either way
+                                    set dirs {rise fall}
+                                }
                             }
                             foreach dir $dirs {
-                            set e [expr {-(($qb - $qa) - $s * ($w - 0.01) * 1e3) * $vdd}]
-                            if {$mid} {
-                                # load charged from mid-rail when it resolved up
-                                if {$upd} { set e [expr {$e - $cl * $vdd * $vdd * (1 - [T meas_delay_th])}] }
-                            } elseif {$dir eq "rise"} { set e [expr {$e - $cl * $vdd * $vdd}] }
+                            # internal energy (edge_energy); a resolution from
+                            # mid-rail swings the load by half
+                            set e [edge_energy $qa $qb $ga $gb $s [expr {$w - 0.01}] $vdd $cl [expr {$mid ? 1 - [T meas_delay_th] : 1}]]
                             foreach {key val} [list cell_$dir [expr {$d * 1e9}] ${dir}_transition [expr {$t * 1e9}] ${dir}_power $e] {
                                 if {![dict exists $tab $key]} { dict set tab $key [lrepeat [llength $slews] [lrepeat [llength $loads] ""]] }
                                 set old [lindex [dict get $tab $key] $k $l]
@@ -640,6 +691,29 @@ proc ::celab::char::seq_assemble {desc cn jobs results {partial 0}} {
     foreach n [lsort -integer [dict keys $tabs]] {
         lassign [dict get $meta $n] a slews loads
         set tb [dict get $tabs $n]
+        # a clock slew at which the output moves before the clock's 50 %
+        # crossing (negative delay: celab_mtrng_1's equaliser opens near
+        # 75 % of a falling CLK, so a slow CLK starts the resolution early):
+        # the 50 % delay model does not describe the cell there, so the
+        # tables stop at the slew below, as for a clock the cell cannot follow
+        set from [dict get $a from]
+        if {$from in [dict get $spec clocks]} {
+            foreach q {cell_rise cell_fall} {
+                if {![dict exists $tb $q]} continue
+                set k 0
+                foreach row [dict get $tb $q] {
+                    if {[llength [lmap v $row {expr {$v ne "" && $v < 0 ? $v : [continue]}}]]} {
+                        if {$k <= 3} { error "$name $cn $from->[dict get $a to]: negative $q at clock slew [lindex $slews $k] ($k), at or below the reference point" }
+                        if {![dict exists $r failk $from] || $k < [dict get $r failk $from]} {
+                            dict set r failk $from $k
+                            dict set r failwhy $from "negative $q from clock slew [lindex $slews $k] ns: Q moves before the clock's 50 % crossing"
+                        }
+                        break
+                    }
+                    incr k
+                }
+            }
+        }
         if {[dict exists $r failk [dict get $a from]]} {
             # tables end at the last clock slew with every grid point measured
             set fk [dict get $r failk [dict get $a from]]
@@ -681,6 +755,7 @@ proc ::celab::char::lib_cell_seq {r} {
     append t "    area : [num [dict get $r area]];\n"
     append t "    cell_footprint : \"[dict get $r footprint]\";\n"
     append t "    cell_leakage_power : [num [dict get $r leak_avg]];\n"
+    append t [dont_use_attr [dict get $r name]]
     foreach {w v} [dict get $r leak] {
         append t "    leakage_power () \{\n      value : [num $v];\n      when : \"$w\";\n    \}\n"
     }
@@ -688,7 +763,7 @@ proc ::celab::char::lib_cell_seq {r} {
     set maxc [num [lindex [dict get $a0 loads] end]]
     foreach o [dict get $r outputs] {
         append t "    pin ($o) \{\n      direction : \"output\";\n"
-        append t "      function : \"[dict get $r func $o]\";\n"
+        if {[dict exists $r func $o]} { append t "      function : \"[dict get $r func $o]\";\n" }
         append t "      min_capacitance : [num [lindex [dict get $a0 loads] 0]];\n"
         append t "      max_capacitance : $maxc;\n"
         foreach a [dict get $r arcs] {

@@ -9,7 +9,8 @@ namespace eval ::celab::views {}
 #   cell   cell name
 # result: dict sites <n> class <LEF class> pins {name dir ...} (PININFO order)
 #         antennadiff {pin ...} (the generator's `variable antennadiff`: pins
-#         whose LEF carries ANTENNADIFFAREA, measured by antenna_areas)
+#         that must carry ANTENNADIFFAREA: lef_macro fails when checks/antenna.py
+#         finds no diffusion on them)
 #-----------------------------------------------------------------------
 proc ::celab::views::cell_info {cell} {
     set root $::celab::main::root
@@ -41,6 +42,11 @@ proc ::celab::views::lef_macro {cell} {
     set gds [file join $root build gds $cell.gds]
     set shapes [exec $::env(PYTHON_EXE) [file join $root checks gds_shapes.py] $gds $cell]
     set info [cell_info $cell]
+    # antenna areas of each pin's net (checks/antenna.py)
+    set ant [dict create]
+    foreach line [split [exec $::env(PYTHON_EXE) [file join $root checks antenna.py] $gds $cell] \n] {
+        if {[lindex $line 0] eq "ANT"} { dict set ant [lindex $line 1] [dict create gate [lindex $line 3] diff [lindex $line 5]] }
+    }
     set pinrects [dict create]
     set obs {}
     foreach line [split $shapes \n] {
@@ -60,11 +66,15 @@ proc ::celab::views::lef_macro {cell} {
             append t "    USE [expr {$pin eq "VDD" ? "POWER" : "GROUND"}] ;\n    SHAPE ABUTMENT ;\n"
         } else {
             append t "    USE SIGNAL ;\n"
-            if {$pin in [dict get $info antennadiff]} {
-                if {![info exists adiff]} { set adiff [antenna_areas $gds $cell] }
-                set a [expr {[dict exists $adiff $pin] ? [dict get $adiff $pin] : 0}]
-                if {$a <= 0} { error "$cell: pin $pin is declared antennadiff but no diode Activ is joined to it" }
-                append t "    ANTENNADIFFAREA [fmt $a 4] LAYER Metal1 ;\n"
+            # kit style: the gate area an input drives, the diffusion an output
+            # (or a diode on an input, celab_antenna_1) touches (checks/antenna.py)
+            if {[dict exists $ant $pin]} {
+                set g [dict get $ant $pin gate]; set df [dict get $ant $pin diff]
+                if {$pin in [dict get $info antennadiff] && $df <= 0} { error "$cell: pin $pin is declared antennadiff but no diffusion is joined to it" }
+                if {$dir eq "INPUT" && $g > 0} { append t "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA [fmt $g 4] LAYER Metal1 ;\n" }
+                if {$df > 0} { append t "    ANTENNADIFFAREA [fmt $df 4] LAYER Metal1 ;\n" }
+            } elseif {$pin in [dict get $info antennadiff]} {
+                error "$cell: pin $pin is declared antennadiff but checks/antenna.py found no net under its label"
             }
         }
         append t "    PORT\n"
@@ -86,22 +96,6 @@ proc ::celab::views::lef_macro {cell} {
     }
     append t "END $cell\n"
     return $t
-}
-
-#-----------------------------------------------------------------------
-# antenna_areas: the diode Activ area joined to each signal pin, measured on
-#       the layout (checks/antenna_diff.py: Activ in the kit's Recog.diode
-#       layer, joined to the pin's Metal1 by a Cont)
-#   gds cell   the built cell
-# result: dict pin <area um2>
-#-----------------------------------------------------------------------
-proc ::celab::views::antenna_areas {gds cell} {
-    set out [exec $::env(PYTHON_EXE) [file join $::celab::main::root checks antenna_diff.py] $gds $cell]
-    set d [dict create]
-    foreach line [split $out \n] {
-        if {[lindex $line 0] eq "ANTDIFF"} { dict set d [lindex $line 1] [lindex $line 2] }
-    }
-    return $d
 }
 
 #-----------------------------------------------------------------------
