@@ -57,91 +57,91 @@ library (celab13_slow_3p00V_125C) {
   cell (celab_alarm_hv_1) {
     area : 17.7408;
     cell_footprint : "alarm_hv";
-    cell_leakage_power : 147.256;
+    cell_leakage_power : 147.186;
+    dont_use : true;
     leakage_power () {
-      value : 40.8185;
+      value : 40.7972;
       when : "!RESET_B&!SET_B&Q&Q_N";
     }
     leakage_power () {
-      value : 168.228;
+      value : 168.162;
       when : "!RESET_B&SET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 168.224;
+      value : 168.162;
       when : "RESET_B&!SET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 179.506;
+      value : 179.406;
       when : "RESET_B&SET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 179.501;
+      value : 179.406;
       when : "RESET_B&SET_B&Q&!Q_N";
     }
     pin (Q) {
       direction : "output";
-      function : "IQ";
       min_capacitance : 0.001;
       max_capacitance : 0.3;
       timing () {
         related_pin : "SET_B";
         timing_sense : negative_unate;
-        timing_type : preset;
+        timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.102376, 0.304967, 0.438157, 0.65404, 1.02159, 1.63059, 2.64586", \
-            "0.124232, 0.325012, 0.461114, 0.677618, 1.04521, 1.65463, 2.67033", \
-            "0.151571, 0.350723, 0.48134, 0.70259, 1.06836, 1.6786, 2.69437", \
-            "0.191734, 0.395736, 0.531283, 0.749791, 1.11731, 1.7284, 2.74342", \
-            "0.239947, 0.504108, 0.635316, 0.853351, 1.21965, 1.82887, 2.84404", \
-            "0.321128, 0.657159, 0.830415, 1.06866, 1.4323, 2.03792, 3.05001", \
-            "0.429606, 0.87686, 1.09749, 1.41165, 1.84895, 2.46492, 3.47103" \
+            "0.101911, 0.299157, 0.433062, 0.653006, 1.02001, 1.63068, 2.64742", \
+            "0.123761, 0.322505, 0.457013, 0.677461, 1.04478, 1.6557, 2.67258", \
+            "0.149656, 0.346735, 0.481282, 0.701851, 1.06928, 1.68029, 2.69725", \
+            "0.188599, 0.397582, 0.531651, 0.751883, 1.11917, 1.73009, 2.747", \
+            "0.245209, 0.502401, 0.636493, 0.855425, 1.22151, 1.83146, 2.84766", \
+            "0.327819, 0.6586, 0.830203, 1.0684, 1.43204, 2.03912, 3.0527", \
+            "0.444338, 0.878257, 1.09996, 1.41129, 1.84856, 2.46442, 3.47228" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.120757, 0.386931, 0.54889, 0.800619, 1.19457, 1.83922, 2.89771", \
-            "0.123216, 0.390041, 0.549564, 0.796911, 1.19417, 1.83849, 2.8995", \
-            "0.153557, 0.390656, 0.551388, 0.80148, 1.1923, 1.83909, 2.89797", \
-            "0.213951, 0.402763, 0.549232, 0.801973, 1.19334, 1.83432, 2.89955", \
-            "0.297386, 0.462211, 0.595331, 0.808114, 1.19413, 1.83764, 2.89952", \
-            "0.40149, 0.585585, 0.690362, 0.899521, 1.22946, 1.83893, 2.89688", \
-            "0.514283, 0.780642, 0.925788, 1.1238, 1.42747, 1.9529, 2.91414" \
+            "0.119012, 0.385035, 0.542765, 0.78838, 1.18431, 1.83092, 2.89554", \
+            "0.118783, 0.385, 0.542775, 0.788346, 1.18432, 1.83058, 2.89554", \
+            "0.131419, 0.384956, 0.542749, 0.788359, 1.18431, 1.83085, 2.89557", \
+            "0.170459, 0.390648, 0.542674, 0.788364, 1.1842, 1.8309, 2.89558", \
+            "0.234081, 0.439845, 0.570794, 0.793732, 1.18418, 1.83098, 2.89555", \
+            "0.339823, 0.564119, 0.685577, 0.877307, 1.21547, 1.83069, 2.8956", \
+            "0.493536, 0.763707, 0.904637, 1.1108, 1.41898, 1.94169, 2.9096" \
           );
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
-        timing_type : clear;
+        timing_type : combinational;
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.264095, 0.50591, 0.66605, 0.933245, 1.37782, 2.11854, 3.35337", \
-            "0.278985, 0.525717, 0.685027, 0.952523, 1.39794, 2.13856, 3.37326", \
-            "0.302079, 0.539481, 0.703535, 0.968533, 1.41468, 2.15521, 3.3903", \
-            "0.340875, 0.579331, 0.742316, 1.01002, 1.45527, 2.19726, 3.43233", \
-            "0.4035, 0.642105, 0.803974, 1.0715, 1.51553, 2.2555, 3.49007", \
-            "0.493939, 0.731879, 0.891226, 1.15471, 1.60041, 2.34073, 3.5755", \
-            "0.600681, 0.85554, 1.01369, 1.2796, 1.72358, 2.46468, 3.69927" \
+            "0.252027, 0.496195, 0.658953, 0.926423, 1.37157, 2.11483, 3.35167", \
+            "0.27338, 0.51781, 0.680712, 0.948112, 1.39387, 2.13662, 3.37326", \
+            "0.296815, 0.54092, 0.703993, 0.971855, 1.41726, 2.16068, 3.39742", \
+            "0.336442, 0.57971, 0.742905, 1.01109, 1.45752, 2.19967, 3.43721", \
+            "0.394114, 0.63674, 0.799867, 1.06812, 1.51471, 2.25812, 3.49471", \
+            "0.481122, 0.721479, 0.883702, 1.15142, 1.59884, 2.3411, 3.57672", \
+            "0.605301, 0.846062, 1.00779, 1.27465, 1.72024, 2.46243, 3.70063" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.157165, 0.469776, 0.680823, 1.05266, 1.66464, 2.68993, 4.40054", \
-            "0.146946, 0.473112, 0.68029, 1.05314, 1.66457, 2.68954, 4.40026", \
-            "0.152372, 0.472983, 0.689493, 1.04694, 1.66256, 2.69085, 4.40083", \
-            "0.15566, 0.470766, 0.683837, 1.05348, 1.66612, 2.68813, 4.39929", \
-            "0.230558, 0.48673, 0.682768, 1.05157, 1.66401, 2.69013, 4.40061", \
-            "0.241416, 0.484838, 0.692246, 1.04746, 1.66368, 2.69091, 4.40082", \
-            "0.265432, 0.498294, 0.700183, 1.05811, 1.66792, 2.6899, 4.40046" \
+            "0.139779, 0.455467, 0.678289, 1.04776, 1.66585, 2.69529, 4.41329", \
+            "0.139843, 0.455618, 0.678122, 1.04779, 1.66571, 2.6953, 4.41199", \
+            "0.139882, 0.455301, 0.678374, 1.04777, 1.66585, 2.69529, 4.41196", \
+            "0.142995, 0.455536, 0.678525, 1.04745, 1.66563, 2.69596, 4.41222", \
+            "0.148604, 0.457076, 0.679338, 1.04768, 1.66573, 2.69524, 4.41408", \
+            "0.161929, 0.459792, 0.680041, 1.04754, 1.66644, 2.6961, 4.41343", \
+            "0.184345, 0.469195, 0.686152, 1.05091, 1.66526, 2.69537, 4.41441" \
           );
         }
       }
@@ -151,13 +151,13 @@ library (celab13_slow_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.192301, -0.0178317, 0.0142473, 0.189411, -0.00618556, 0.161367, 0.0899045", \
-            "0.343098, 0.218644, 0.147947, 0.0752524, 0.15464, 0.169742, 0.189525", \
-            "0.161989, 0.0432871, 0.130753, 0.143517, 0.173015, 0.176864, 0.190333", \
-            "0.0266508, 0.120881, 0.0867705, 0.185192, 0.174613, 0.162815, 0.2015", \
-            "0.136929, 0.170784, 0.18273, 0.0957144, 0.139774, 0.219546, 0.190494", \
-            "0.157962, 0.150223, 0.140423, 0.146889, 0.171467, 0.19889, 0.221952", \
-            "0.199734, 0.201471, 0.198043, 0.1975, 0.197171, 0.212977, 0.239374" \
+            "0.097502, 0.103758, 0.109823, 0.12061, 0.139134, 0.169919, 0.220534", \
+            "0.0953814, 0.102843, 0.10926, 0.120322, 0.139058, 0.169979, 0.220687", \
+            "0.0955391, 0.102563, 0.109004, 0.120122, 0.138926, 0.169901, 0.22065", \
+            "0.0987907, 0.103466, 0.109543, 0.120442, 0.1391, 0.170013, 0.220717", \
+            "0.109503, 0.109801, 0.113753, 0.123251, 0.141017, 0.171261, 0.221522", \
+            "0.136594, 0.130947, 0.131945, 0.136116, 0.149394, 0.177075, 0.225494", \
+            "0.184344, 0.182181, 0.179433, 0.178768, 0.182822, 0.198438, 0.240229" \
           );
         }
       }
@@ -167,81 +167,80 @@ library (celab13_slow_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0206755, 0.114592, 0.117929, 0.16124, 0.165663, 0.178449, 0.170717", \
-            "0.184371, 0.116097, 0.10633, 0.134045, 0.147802, 0.146493, 0.129367", \
-            "0.17751, 0.121974, 0.14714, 0.163806, 0.166135, 0.16298, 0.148939", \
-            "0.0916316, 0.146817, 0.153014, 0.127939, 0.144417, 0.139561, 0.128329", \
-            "0.127487, 0.127894, 0.131125, 0.131266, 0.129987, 0.129873, 0.115625", \
-            "0.158589, 0.15232, 0.152837, 0.153427, 0.15413, 0.153755, 0.141314", \
-            "0.199848, 0.204739, 0.204924, 0.204637, 0.204874, 0.204434, 0.195471" \
+            "0.096512, 0.100242, 0.100858, 0.101295, 0.101585, 0.101766, 0.101876", \
+            "0.0943955, 0.0982143, 0.0988911, 0.099375, 0.0996962, 0.0998947, 0.100014", \
+            "0.0946075, 0.0983838, 0.0991701, 0.0997559, 0.100157, 0.100411, 0.100565", \
+            "0.0979504, 0.10126, 0.102153, 0.102881, 0.103412, 0.103765, 0.103989", \
+            "0.108756, 0.110835, 0.111715, 0.112534, 0.113195, 0.113666, 0.113978", \
+            "0.135813, 0.134886, 0.135326, 0.135956, 0.136601, 0.137128, 0.137512", \
+            "0.182945, 0.187107, 0.187776, 0.1875, 0.187697, 0.188072, 0.188449" \
           );
         }
       }
     }
     pin (Q_N) {
       direction : "output";
-      function : "IQN";
       min_capacitance : 0.001;
       max_capacitance : 0.3;
       timing () {
         related_pin : "RESET_B";
         timing_sense : negative_unate;
-        timing_type : preset;
+        timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.102077, 0.303752, 0.43829, 0.654747, 1.02077, 1.63014, 2.64526", \
-            "0.123835, 0.324326, 0.457091, 0.676594, 1.0449, 1.65344, 2.66972", \
-            "0.15126, 0.349815, 0.480702, 0.70199, 1.0694, 1.67802, 2.69373", \
-            "0.191413, 0.396813, 0.529965, 0.749694, 1.11786, 1.72654, 2.74336", \
-            "0.239718, 0.502388, 0.635387, 0.853739, 1.21987, 1.82861, 2.84351", \
-            "0.320913, 0.655397, 0.829086, 1.06815, 1.43189, 2.0374, 3.04949", \
-            "0.429595, 0.875409, 1.10055, 1.4106, 1.84797, 2.46436, 3.4705" \
+            "0.101387, 0.298534, 0.432434, 0.652391, 1.01937, 1.63004, 2.64679", \
+            "0.123349, 0.321948, 0.456421, 0.676841, 1.04417, 1.65506, 2.67195", \
+            "0.149279, 0.346221, 0.480738, 0.701264, 1.06868, 1.67967, 2.69662", \
+            "0.188233, 0.397107, 0.531115, 0.751346, 1.11857, 1.72949, 2.74638", \
+            "0.244935, 0.501974, 0.636036, 0.854926, 1.22097, 1.83089, 2.84708", \
+            "0.327614, 0.658242, 0.829811, 1.06796, 1.43157, 2.03859, 3.05213", \
+            "0.444191, 0.877991, 1.09964, 1.41094, 1.84817, 2.464, 3.47169" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.122168, 0.385302, 0.547305, 0.795205, 1.19422, 1.83787, 2.89707", \
-            "0.123632, 0.390652, 0.550828, 0.801491, 1.19459, 1.83893, 2.8993", \
-            "0.153964, 0.396616, 0.551354, 0.801978, 1.19578, 1.83879, 2.89839", \
-            "0.214262, 0.397747, 0.549851, 0.802114, 1.19526, 1.83865, 2.89913", \
-            "0.297427, 0.465058, 0.592757, 0.811064, 1.19404, 1.83749, 2.89936", \
-            "0.40145, 0.592712, 0.694013, 0.89734, 1.23156, 1.8388, 2.89677", \
-            "0.514876, 0.778295, 0.916898, 1.12427, 1.42553, 1.95135, 2.9136" \
+            "0.119091, 0.385068, 0.542768, 0.788304, 1.18422, 1.83072, 2.89547", \
+            "0.118958, 0.385053, 0.542776, 0.788307, 1.18419, 1.83086, 2.89541", \
+            "0.131551, 0.384965, 0.542761, 0.788309, 1.18408, 1.8305, 2.89442", \
+            "0.17054, 0.390724, 0.54271, 0.788297, 1.18422, 1.83086, 2.89538", \
+            "0.234187, 0.439898, 0.570835, 0.793658, 1.18421, 1.83052, 2.89545", \
+            "0.339933, 0.564094, 0.685576, 0.877281, 1.21541, 1.8309, 2.89545", \
+            "0.493744, 0.763727, 0.904497, 1.11067, 1.4186, 1.94165, 2.90959" \
           );
         }
       }
       timing () {
         related_pin : "SET_B";
         timing_sense : positive_unate;
-        timing_type : clear;
+        timing_type : combinational;
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.262962, 0.506671, 0.667119, 0.933829, 1.37817, 2.11893, 3.35366", \
-            "0.27956, 0.526372, 0.685883, 0.953869, 1.39834, 2.13906, 3.37372", \
-            "0.302524, 0.539621, 0.704208, 0.969223, 1.41535, 2.15586, 3.39096", \
-            "0.340727, 0.579888, 0.742912, 1.01058, 1.45585, 2.19782, 3.43288", \
-            "0.40193, 0.642461, 0.80434, 1.07187, 1.51593, 2.25594, 3.49045", \
-            "0.491923, 0.732221, 0.891557, 1.15509, 1.60081, 2.34113, 3.57591", \
-            "0.59742, 0.8558, 1.01391, 1.27985, 1.72386, 2.46498, 3.69959" \
+            "0.252677, 0.49697, 0.659793, 0.92708, 1.37313, 2.1155, 3.35214", \
+            "0.273905, 0.518297, 0.681161, 0.94866, 1.39375, 2.13698, 3.37381", \
+            "0.297344, 0.541596, 0.70445, 0.972369, 1.41796, 2.16122, 3.39812", \
+            "0.336952, 0.580211, 0.743736, 1.01145, 1.45802, 2.20108, 3.43743", \
+            "0.394518, 0.637179, 0.800668, 1.06836, 1.51527, 2.25811, 3.49412", \
+            "0.481449, 0.721809, 0.884099, 1.15179, 1.59857, 2.34259, 3.57743", \
+            "0.605567, 0.846337, 1.00798, 1.2747, 1.72053, 2.46271, 3.70224" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.149495, 0.469629, 0.682701, 1.05327, 1.66549, 2.68979, 4.40056", \
-            "0.147075, 0.473171, 0.679916, 1.0531, 1.66547, 2.68945, 4.40028", \
-            "0.152623, 0.472889, 0.689632, 1.04701, 1.66265, 2.69099, 4.40097", \
-            "0.156613, 0.470789, 0.684126, 1.05361, 1.66626, 2.68832, 4.39941", \
-            "0.237882, 0.486811, 0.682807, 1.05176, 1.66419, 2.69025, 4.40074", \
-            "0.236641, 0.484965, 0.692429, 1.04758, 1.66381, 2.69105, 4.40096", \
-            "0.266922, 0.498383, 0.70023, 1.05827, 1.66811, 2.69005, 4.4006" \
+            "0.139919, 0.455723, 0.678806, 1.04792, 1.66554, 2.69541, 4.4121", \
+            "0.139981, 0.455699, 0.678647, 1.04795, 1.66602, 2.69569, 4.41214", \
+            "0.140124, 0.455744, 0.678575, 1.04756, 1.66607, 2.69546, 4.41136", \
+            "0.143111, 0.45565, 0.678867, 1.04746, 1.66578, 2.69561, 4.41263", \
+            "0.148574, 0.457152, 0.679449, 1.04789, 1.66581, 2.69592, 4.41322", \
+            "0.162046, 0.459488, 0.679729, 1.04776, 1.66665, 2.69682, 4.41348", \
+            "0.184402, 0.469255, 0.686093, 1.05138, 1.66562, 2.69491, 4.41362" \
           );
         }
       }
@@ -251,13 +250,13 @@ library (celab13_slow_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.198317, -0.0136012, 0.0265238, -0.0618099, 0.227758, 0.312404, 0.0741905", \
-            "0.332813, 0.207972, 0.137642, 0.155263, 0.141674, 0.161976, 0.187087", \
-            "0.0425134, 0.0372756, 0.129675, 0.155879, 0.151628, 0.164986, 0.191404", \
-            "0.0339935, 0.1406, 0.102498, 0.177714, 0.175249, 0.156341, 0.202705", \
-            "0.135311, 0.158894, 0.180492, 0.0977267, 0.138551, 0.217389, 0.188619", \
-            "0.156376, 0.147145, 0.13951, 0.14405, 0.170263, 0.197114, 0.219273", \
-            "0.198082, 0.199559, 0.196277, 0.195652, 0.194883, 0.210865, 0.238132" \
+            "0.0961825, 0.102402, 0.108468, 0.119256, 0.137778, 0.168562, 0.219196", \
+            "0.0941342, 0.101529, 0.107934, 0.118988, 0.13771, 0.168634, 0.219334", \
+            "0.0943156, 0.101269, 0.1077, 0.118803, 0.137591, 0.168559, 0.219309", \
+            "0.0975817, 0.102204, 0.10827, 0.11914, 0.137788, 0.168682, 0.219377", \
+            "0.108309, 0.108581, 0.112512, 0.121986, 0.139723, 0.169953, 0.220202", \
+            "0.135416, 0.129749, 0.130732, 0.134886, 0.148139, 0.175795, 0.22419", \
+            "0.183169, 0.181015, 0.178245, 0.177578, 0.181609, 0.197209, 0.238943" \
           );
         }
       }
@@ -267,13 +266,13 @@ library (celab13_slow_3p00V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.197476, 0.117535, 0.113094, 0.150184, 0.150022, 0.161204, 0.15204", \
-            "0.191359, 0.110736, 0.105628, 0.150551, 0.133334, 0.13307, 0.115502", \
-            "0.180145, 0.131722, 0.152699, 0.167718, 0.169965, 0.166865, 0.152581", \
-            "0.0876405, 0.149448, 0.155332, 0.13096, 0.147485, 0.142836, 0.131443", \
-            "0.128752, 0.129568, 0.132783, 0.132927, 0.131676, 0.131554, 0.117069", \
-            "0.158962, 0.154072, 0.154585, 0.155173, 0.155881, 0.155474, 0.142819", \
-            "0.200604, 0.206509, 0.206684, 0.206395, 0.206634, 0.206184, 0.197051" \
+            "0.0978282, 0.101573, 0.102189, 0.102626, 0.102915, 0.103095, 0.103204", \
+            "0.0956365, 0.099471, 0.100147, 0.100632, 0.100951, 0.101149, 0.10127", \
+            "0.0958272, 0.0996176, 0.100403, 0.100989, 0.10139, 0.101645, 0.1018", \
+            "0.0991508, 0.10247, 0.103367, 0.104096, 0.104629, 0.104982, 0.105204", \
+            "0.10995, 0.112036, 0.112916, 0.113735, 0.114398, 0.114872, 0.115185", \
+            "0.136992, 0.136076, 0.136519, 0.137154, 0.137797, 0.13832, 0.13871", \
+            "0.184124, 0.188305, 0.18896, 0.188689, 0.188887, 0.189264, 0.189643" \
           );
         }
       }
@@ -281,24 +280,16 @@ library (celab13_slow_3p00V_125C) {
     pin (RESET_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00484314;
-      rise_capacitance : 0.00403951;
-      fall_capacitance : 0.00564676;
+      capacitance : 0.00477191;
+      rise_capacitance : 0.00408578;
+      fall_capacitance : 0.00545803;
     }
     pin (SET_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00490928;
-      rise_capacitance : 0.0040824;
-      fall_capacitance : 0.00573615;
-    }
-    latch (IQ,IQN) {
-      data_in : "0";
-      enable : "0";
-      clear : "!RESET_B";
-      preset : "!SET_B";
-      clear_preset_var1 : H;
-      clear_preset_var2 : H;
+      capacitance : 0.00483286;
+      rise_capacitance : 0.00412834;
+      fall_capacitance : 0.00553738;
     }
   }
 }

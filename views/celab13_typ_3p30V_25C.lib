@@ -57,91 +57,91 @@ library (celab13_typ_3p30V_25C) {
   cell (celab_alarm_hv_1) {
     area : 17.7408;
     cell_footprint : "alarm_hv";
-    cell_leakage_power : 2.00728;
+    cell_leakage_power : 2.00628;
+    dont_use : true;
     leakage_power () {
-      value : 0.584369;
+      value : 0.584223;
       when : "!RESET_B&!SET_B&Q&Q_N";
     }
     leakage_power () {
-      value : 2.27802;
+      value : 2.27707;
       when : "!RESET_B&SET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 2.27794;
+      value : 2.27697;
       when : "RESET_B&!SET_B&Q&!Q_N";
     }
     leakage_power () {
-      value : 2.44806;
+      value : 2.44658;
       when : "RESET_B&SET_B&!Q&Q_N";
     }
     leakage_power () {
-      value : 2.44802;
+      value : 2.44657;
       when : "RESET_B&SET_B&Q&!Q_N";
     }
     pin (Q) {
       direction : "output";
-      function : "IQ";
       min_capacitance : 0.001;
       max_capacitance : 0.3;
       timing () {
         related_pin : "SET_B";
         timing_sense : negative_unate;
-        timing_type : preset;
+        timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0687686, 0.199492, 0.286462, 0.421345, 0.652652, 1.04336, 1.69254", \
-            "0.0921355, 0.221067, 0.307119, 0.44396, 0.677645, 1.06741, 1.71528", \
-            "0.116613, 0.246086, 0.332423, 0.4697, 0.700937, 1.09113, 1.73864", \
-            "0.15217, 0.299804, 0.383049, 0.523135, 0.758741, 1.14608, 1.78813", \
-            "0.180227, 0.391049, 0.492474, 0.63339, 0.86063, 1.24897, 1.8907", \
-            "0.279796, 0.528086, 0.646142, 0.831907, 1.08577, 1.46365, 2.10657", \
-            "0.404949, 0.716902, 0.899406, 1.12683, 1.45298, 1.89781, 2.54517" \
+            "0.0685699, 0.196151, 0.282033, 0.422933, 0.657912, 1.04875, 1.69805", \
+            "0.0927854, 0.219898, 0.30613, 0.447364, 0.682622, 1.07366, 1.72311", \
+            "0.11648, 0.245304, 0.331265, 0.472352, 0.707533, 1.09855, 1.74798", \
+            "0.151623, 0.299181, 0.384066, 0.524301, 0.758819, 1.14933, 1.79843", \
+            "0.206471, 0.394097, 0.492433, 0.632785, 0.86533, 1.254, 1.90158", \
+            "0.289282, 0.532486, 0.657967, 0.835934, 1.08514, 1.46993, 2.11343", \
+            "0.413882, 0.737744, 0.90272, 1.13192, 1.45488, 1.90599, 2.55012" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0788963, 0.261412, 0.363379, 0.508994, 0.758657, 1.15966, 1.8194", \
-            "0.0907755, 0.243297, 0.355558, 0.505242, 0.750454, 1.15641, 1.82102", \
-            "0.112396, 0.246404, 0.352061, 0.507707, 0.759911, 1.15541, 1.82125", \
-            "0.17388, 0.279634, 0.360653, 0.508749, 0.758548, 1.16178, 1.82091", \
-            "0.223164, 0.346418, 0.423483, 0.540522, 0.760397, 1.15929, 1.81986", \
-            "0.281076, 0.452353, 0.535696, 0.639837, 0.852015, 1.19132, 1.82003", \
-            "0.451775, 0.610537, 0.724455, 0.866649, 1.06525, 1.36505, 1.91667" \
+            "0.0778501, 0.245797, 0.344746, 0.498215, 0.745521, 1.14933, 1.81441", \
+            "0.0824133, 0.245752, 0.344753, 0.498232, 0.74551, 1.14939, 1.81428", \
+            "0.0994663, 0.246249, 0.344722, 0.49824, 0.745507, 1.14937, 1.81408", \
+            "0.136089, 0.26508, 0.351722, 0.49819, 0.745508, 1.14931, 1.81424", \
+            "0.194475, 0.325924, 0.400809, 0.526296, 0.750047, 1.1495, 1.8143", \
+            "0.281713, 0.434488, 0.516545, 0.636741, 0.829515, 1.17573, 1.81409", \
+            "0.403395, 0.602232, 0.70175, 0.842827, 1.05164, 1.36759, 1.90993" \
           );
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
-        timing_type : clear;
+        timing_type : combinational;
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.172344, 0.331949, 0.435719, 0.610434, 0.898996, 1.37933, 2.18123", \
-            "0.189098, 0.3485, 0.458146, 0.629042, 0.917088, 1.39797, 2.19998", \
-            "0.209909, 0.368789, 0.473675, 0.645657, 0.934541, 1.41636, 2.21821", \
-            "0.24906, 0.407558, 0.513267, 0.683907, 0.97395, 1.45404, 2.2564", \
-            "0.298348, 0.460591, 0.558452, 0.729329, 1.01578, 1.49537, 2.29576", \
-            "0.387008, 0.541786, 0.653554, 0.830536, 1.10934, 1.58782, 2.38895", \
-            "0.519464, 0.674348, 0.781997, 0.956169, 1.23991, 1.71845, 2.52002" \
+            "0.165836, 0.324648, 0.430391, 0.60394, 0.894088, 1.37641, 2.17979", \
+            "0.188936, 0.347709, 0.4537, 0.627531, 0.917356, 1.39977, 2.20352", \
+            "0.21125, 0.369188, 0.475246, 0.649461, 0.939627, 1.42192, 2.22576", \
+            "0.245961, 0.403365, 0.509308, 0.683637, 0.973586, 1.4567, 2.25876", \
+            "0.301264, 0.456646, 0.562219, 0.736116, 1.02674, 1.50917, 2.31339", \
+            "0.386047, 0.540413, 0.645106, 0.817897, 1.10736, 1.59015, 2.39327", \
+            "0.513089, 0.669104, 0.773068, 0.945692, 1.23495, 1.71627, 2.51923" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.100609, 0.314135, 0.454122, 0.684169, 1.07663, 1.732, 2.82768", \
-            "0.0985857, 0.304118, 0.456257, 0.681082, 1.07507, 1.7281, 2.82583", \
-            "0.100951, 0.30839, 0.456823, 0.682992, 1.07143, 1.73121, 2.82781", \
-            "0.151745, 0.317564, 0.454526, 0.677646, 1.07674, 1.73152, 2.82731", \
-            "0.195927, 0.322373, 0.450963, 0.685038, 1.07272, 1.73155, 2.82781", \
-            "0.213567, 0.334206, 0.469137, 0.679746, 1.07357, 1.72819, 2.82582", \
-            "0.207792, 0.359301, 0.483541, 0.698016, 1.0808, 1.73432, 2.82868" \
+            "0.0915033, 0.294259, 0.437304, 0.674247, 1.07076, 1.73243, 2.83365", \
+            "0.0915757, 0.294293, 0.43721, 0.674158, 1.07111, 1.73259, 2.83386", \
+            "0.0925915, 0.294355, 0.437303, 0.673913, 1.07077, 1.7326, 2.83376", \
+            "0.0962742, 0.294834, 0.437518, 0.673912, 1.07092, 1.73196, 2.8346", \
+            "0.103322, 0.295917, 0.437568, 0.67434, 1.0709, 1.73206, 2.83396", \
+            "0.117031, 0.300532, 0.440258, 0.674646, 1.06992, 1.73221, 2.83434", \
+            "0.137148, 0.311823, 0.448033, 0.68061, 1.07302, 1.73036, 2.83235" \
           );
         }
       }
@@ -151,13 +151,13 @@ library (celab13_typ_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.794817, 0.140508, -0.100679, 0.12049, 0.373862, 0.105799, 0.110588", \
-            "0.542004, 0.147755, 0.193443, 0.165954, 0.250861, 0.242658, 0.273134", \
-            "0.321469, 0.257292, 0.182238, 0.154142, 0.256641, 0.258125, 0.290125", \
-            "0.207075, 0.156264, 0.127552, 0.224301, 0.266227, 0.233945, 0.287772", \
-            "0.184352, 0.120628, 0.0312752, 0.175779, 0.133231, 0.250262, 0.329074", \
-            "0.240371, 0.239179, 0.231921, 0.213173, 0.249083, 0.245096, 0.369558", \
-            "0.343496, 0.342956, 0.348833, 0.343632, 0.340136, 0.331746, 0.329746" \
+            "0.121087, 0.131186, 0.139798, 0.154708, 0.180027, 0.221861, 0.29054", \
+            "0.11932, 0.129742, 0.138746, 0.154037, 0.179656, 0.221719, 0.290537", \
+            "0.122512, 0.130417, 0.139103, 0.154205, 0.179728, 0.221761, 0.290562", \
+            "0.133434, 0.136006, 0.142807, 0.156688, 0.181389, 0.222822, 0.291258", \
+            "0.162559, 0.157812, 0.160205, 0.168328, 0.189231, 0.228251, 0.294903", \
+            "0.218, 0.212457, 0.210109, 0.211777, 0.220117, 0.248391, 0.309028", \
+            "0.309646, 0.322919, 0.322435, 0.318396, 0.316404, 0.324635, 0.35819" \
           );
         }
       }
@@ -167,81 +167,80 @@ library (celab13_typ_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.778678, -0.0823801, 0.484522, 0.402527, 0.527814, 0.513934, 0.517922", \
-            "-0.228927, 0.281206, -0.0907075, -0.0599227, -0.0897053, -0.0635749, -0.0759825", \
-            "0.0905753, 0.213578, 0.201118, 0.287232, 0.227758, 0.209891, 0.218715", \
-            "0.160351, 0.143842, 0.17239, 0.18445, 0.137655, 0.167542, 0.152579", \
-            "0.195056, 0.196091, 0.186339, 0.187524, 0.18879, 0.188939, 0.184693", \
-            "0.251184, 0.23767, 0.241611, 0.245395, 0.238625, 0.239379, 0.238434", \
-            "0.343031, 0.344101, 0.349067, 0.358916, 0.353161, 0.352651, 0.351179" \
+            "0.119771, 0.124545, 0.12533, 0.125878, 0.126237, 0.126458, 0.126592", \
+            "0.118134, 0.122862, 0.123812, 0.124507, 0.124974, 0.12527, 0.125447", \
+            "0.121443, 0.125628, 0.126698, 0.12755, 0.128161, 0.128554, 0.128802", \
+            "0.132452, 0.135383, 0.136462, 0.137431, 0.13819, 0.138721, 0.139068", \
+            "0.161625, 0.160531, 0.161208, 0.162012, 0.16278, 0.163389, 0.163821", \
+            "0.216461, 0.217762, 0.216891, 0.216833, 0.217146, 0.217589, 0.217972", \
+            "0.306917, 0.318385, 0.325562, 0.331006, 0.330938, 0.330756, 0.330847" \
           );
         }
       }
     }
     pin (Q_N) {
       direction : "output";
-      function : "IQN";
       min_capacitance : 0.001;
       max_capacitance : 0.3;
       timing () {
         related_pin : "RESET_B";
         timing_sense : negative_unate;
-        timing_type : preset;
+        timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0684463, 0.199242, 0.285386, 0.424571, 0.654344, 1.04293, 1.69301", \
-            "0.0919699, 0.220772, 0.306879, 0.442113, 0.676214, 1.06636, 1.71455", \
-            "0.116389, 0.246529, 0.331497, 0.470688, 0.700872, 1.09097, 1.73876", \
-            "0.151989, 0.298464, 0.38436, 0.525182, 0.753606, 1.14574, 1.79227", \
-            "0.197927, 0.392612, 0.491144, 0.633015, 0.86007, 1.24915, 1.89044", \
-            "0.281743, 0.512948, 0.655429, 0.835604, 1.08512, 1.46325, 2.10616", \
-            "0.411225, 0.732758, 0.880169, 1.11736, 1.44714, 1.89974, 2.54257" \
+            "0.0682625, 0.195756, 0.281639, 0.422531, 0.6575, 1.04833, 1.69763", \
+            "0.0925545, 0.21957, 0.305776, 0.446995, 0.682235, 1.07326, 1.72274", \
+            "0.116249, 0.245005, 0.330946, 0.471998, 0.707159, 1.09816, 1.74757", \
+            "0.151443, 0.298905, 0.383779, 0.523991, 0.758481, 1.14897, 1.79803", \
+            "0.206337, 0.393885, 0.492172, 0.632488, 0.865019, 1.25363, 1.90124", \
+            "0.289206, 0.532356, 0.657837, 0.835689, 1.08484, 1.46962, 2.11308", \
+            "0.413822, 0.737605, 0.902506, 1.13191, 1.45444, 1.90568, 2.54987" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0789213, 0.260171, 0.361776, 0.515588, 0.761998, 1.15643, 1.81829", \
-            "0.0908401, 0.244047, 0.355935, 0.501323, 0.755047, 1.15393, 1.82105", \
-            "0.112605, 0.248293, 0.351728, 0.51235, 0.753138, 1.1558, 1.81925", \
-            "0.174777, 0.278903, 0.356562, 0.515233, 0.750418, 1.16172, 1.8156", \
-            "0.25632, 0.341208, 0.421082, 0.54413, 0.759381, 1.15921, 1.81974", \
-            "0.315315, 0.462533, 0.545103, 0.645369, 0.84977, 1.19199, 1.81999", \
-            "0.436769, 0.620146, 0.706592, 0.858204, 1.07335, 1.36382, 1.92019" \
+            "0.0779028, 0.245827, 0.34472, 0.4982, 0.745464, 1.14928, 1.81432", \
+            "0.0825039, 0.245791, 0.344724, 0.49821, 0.745463, 1.14943, 1.81398", \
+            "0.0995254, 0.246292, 0.344717, 0.498202, 0.745468, 1.1493, 1.81395", \
+            "0.136123, 0.265102, 0.351742, 0.498151, 0.745453, 1.14945, 1.81402", \
+            "0.19456, 0.325925, 0.400807, 0.526284, 0.750022, 1.14933, 1.81417", \
+            "0.281733, 0.434436, 0.516474, 0.636709, 0.829504, 1.17584, 1.8142", \
+            "0.403482, 0.602232, 0.701838, 0.842582, 1.05178, 1.36753, 1.91" \
           );
         }
       }
       timing () {
         related_pin : "SET_B";
         timing_sense : positive_unate;
-        timing_type : clear;
+        timing_type : combinational;
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.170034, 0.332409, 0.436202, 0.609267, 0.899375, 1.37971, 2.18159", \
-            "0.190848, 0.348799, 0.458509, 0.629467, 0.917414, 1.39837, 2.20037", \
-            "0.208539, 0.368192, 0.4723, 0.647138, 0.934956, 1.41677, 2.21877", \
-            "0.252273, 0.407484, 0.513625, 0.684735, 0.974163, 1.45437, 2.25673", \
-            "0.272373, 0.460358, 0.558707, 0.729552, 1.01598, 1.4956, 2.29653", \
-            "0.376902, 0.548701, 0.658565, 0.829412, 1.10863, 1.58808, 2.38958", \
-            "0.517756, 0.679941, 0.783802, 0.955504, 1.23976, 1.71834, 2.52015" \
+            "0.166229, 0.325048, 0.430836, 0.604602, 0.894495, 1.37678, 2.18036", \
+            "0.189259, 0.347981, 0.45388, 0.627884, 0.917878, 1.4002, 2.20312", \
+            "0.211562, 0.369585, 0.475599, 0.64978, 0.939938, 1.42254, 2.22604", \
+            "0.246225, 0.403623, 0.509591, 0.683915, 0.973514, 1.45697, 2.25979", \
+            "0.301486, 0.456892, 0.562453, 0.736276, 1.02661, 1.50974, 2.31365", \
+            "0.38622, 0.540596, 0.645263, 0.818085, 1.10756, 1.5912, 2.39391", \
+            "0.513247, 0.669232, 0.773206, 0.94579, 1.23507, 1.71645, 2.51944" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0933538, 0.314229, 0.456396, 0.682003, 1.07678, 1.73207, 2.82773", \
-            "0.100356, 0.303791, 0.456223, 0.681441, 1.07492, 1.72794, 2.82609", \
-            "0.100629, 0.298536, 0.455633, 0.686119, 1.07159, 1.7314, 2.82798", \
-            "0.153514, 0.318164, 0.454505, 0.677257, 1.07684, 1.7316, 2.82739", \
-            "0.215311, 0.321951, 0.450978, 0.685156, 1.07271, 1.7316, 2.82788", \
-            "0.176453, 0.333706, 0.467947, 0.679331, 1.07376, 1.72852, 2.82595", \
-            "0.222836, 0.366039, 0.483504, 0.699867, 1.08094, 1.73466, 2.82875" \
+            "0.0915516, 0.294348, 0.437381, 0.674188, 1.07085, 1.73183, 2.83401", \
+            "0.0917257, 0.294323, 0.437368, 0.674099, 1.07084, 1.73192, 2.83421", \
+            "0.0926596, 0.294498, 0.437383, 0.674013, 1.07085, 1.73202, 2.83376", \
+            "0.0963682, 0.295124, 0.437606, 0.67411, 1.07113, 1.73198, 2.83489", \
+            "0.103313, 0.296138, 0.437562, 0.674598, 1.07113, 1.73184, 2.83406", \
+            "0.117092, 0.300656, 0.440249, 0.674946, 1.07024, 1.7327, 2.83494", \
+            "0.13729, 0.311878, 0.448112, 0.680973, 1.07346, 1.73066, 2.83267" \
           );
         }
       }
@@ -251,13 +250,13 @@ library (celab13_typ_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.774898, 0.126305, 0.256018, 0.35991, 0.0643826, 0.20865, 0.0916291", \
-            "0.481384, 0.138774, 0.198029, 0.169722, 0.247277, 0.244844, 0.273473", \
-            "0.315053, 0.176461, 0.166812, 0.138121, 0.276338, 0.254623, 0.30714", \
-            "0.202754, 0.0189171, 0.146382, 0.175119, 0.291916, 0.232744, 0.330944", \
-            "0.201977, 0.12481, 0.0287814, 0.172411, 0.130381, 0.247765, 0.326546", \
-            "0.247869, 0.23275, 0.234774, 0.203706, 0.249168, 0.244241, 0.366956", \
-            "0.342872, 0.348979, 0.338264, 0.337311, 0.338215, 0.328468, 0.341614" \
+            "0.119523, 0.129566, 0.138165, 0.153075, 0.178391, 0.220217, 0.288895", \
+            "0.117842, 0.128183, 0.137168, 0.152442, 0.178046, 0.220089, 0.2889", \
+            "0.121061, 0.128895, 0.137557, 0.152629, 0.178138, 0.22014, 0.288938", \
+            "0.131999, 0.134534, 0.141307, 0.155163, 0.179824, 0.221233, 0.289627", \
+            "0.161148, 0.156375, 0.158741, 0.166835, 0.187717, 0.226683, 0.29331", \
+            "0.216578, 0.211048, 0.208691, 0.210316, 0.218622, 0.246873, 0.307479", \
+            "0.308221, 0.321502, 0.321001, 0.317031, 0.314882, 0.323153, 0.356734" \
           );
         }
       }
@@ -267,13 +266,13 @@ library (celab13_typ_3p30V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.126484, -0.0965464, 0.62593, 0.505508, 0.551249, 0.529397, 0.53657", \
-            "0.455827, 0.353873, -0.0954272, -0.0663571, -0.0945844, -0.0687025, -0.0802203", \
-            "0.0675394, 0.318036, 0.238684, 0.271193, 0.233493, 0.229961, 0.257329", \
-            "0.169302, 0.14696, 0.174827, 0.18722, 0.140374, 0.169597, 0.154741", \
-            "0.186124, 0.197881, 0.188387, 0.189622, 0.190786, 0.191008, 0.186673", \
-            "0.240712, 0.242497, 0.247151, 0.246876, 0.240226, 0.239968, 0.239692", \
-            "0.342652, 0.348339, 0.355315, 0.360657, 0.354968, 0.353957, 0.352735" \
+            "0.121326, 0.126123, 0.126909, 0.127456, 0.127814, 0.128035, 0.128167", \
+            "0.119606, 0.124349, 0.125297, 0.125995, 0.126463, 0.126758, 0.126936", \
+            "0.122891, 0.127087, 0.128162, 0.129016, 0.129623, 0.13002, 0.130268", \
+            "0.133884, 0.136828, 0.137909, 0.13888, 0.139642, 0.140173, 0.140521", \
+            "0.163038, 0.161964, 0.162641, 0.16345, 0.164221, 0.164833, 0.165265", \
+            "0.217874, 0.219181, 0.218333, 0.218267, 0.218582, 0.219027, 0.219414", \
+            "0.308338, 0.319832, 0.327013, 0.332452, 0.332356, 0.332197, 0.332303" \
           );
         }
       }
@@ -281,24 +280,16 @@ library (celab13_typ_3p30V_25C) {
     pin (RESET_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00503456;
-      rise_capacitance : 0.00417495;
-      fall_capacitance : 0.00589418;
+      capacitance : 0.0050398;
+      rise_capacitance : 0.00419393;
+      fall_capacitance : 0.00588566;
     }
     pin (SET_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0051405;
-      rise_capacitance : 0.00425761;
-      fall_capacitance : 0.00602339;
-    }
-    latch (IQ,IQN) {
-      data_in : "0";
-      enable : "0";
-      clear : "!RESET_B";
-      preset : "!SET_B";
-      clear_preset_var1 : H;
-      clear_preset_var2 : H;
+      capacitance : 0.0051039;
+      rise_capacitance : 0.00423667;
+      fall_capacitance : 0.00597113;
     }
   }
 }

@@ -77,6 +77,10 @@ tclsh bin/celab class-timing [-n 40] # grade-all of a class against separate gra
 make release VERSION=x.y.z           # git tag, refused while UNMET.md has a row
 tclsh bin/celab lef                  # views/celab13.lef from the built cells
 tclsh bin/celab lib                  # views/celab13_<corner>.lib from ngspice on the extracted cells
+                                     # (stops, naming the cell, when one is not built or not LVS clean)
+tclsh bin/celab conv [-lib DIR] [-corners LIST]  # convergence: every table point against a fine run
+tclsh bin/celab resim [-lib DIR] [-corner C]     # one arc per cell re-simulated off the grid (fine settings)
+tclsh bin/celab libcompare -corner C # reports/compare_<C>.md: lab cells beside the kit's
 tclsh bin/celab views-regen          # the Liberty regenerated once into build/views_regen (what the tests compare)
 tclsh bin/celab libviews             # views/celab13.cdl and views/celab13.v from every cell's .cdl / .v
 tclsh bin/celab schematic [-force]   # cells/<cell>/<cell>.sch/.sym (xschem, kit sg13g2_pr symbols) from the CDL
@@ -130,6 +134,17 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   security cells, tap and fill); `tests/orfs.test` routes a small design of its own with it
   to 0 kit DRC errors. The 3.3 V cell has its own Liberty corners (`typ_3p30V_25C`,
   `slow_3p00V_125C`) and LEF site.
+- **lib** (`tests/lib.test`, issue 12): every table point of the regenerated Liberty at one
+  corner against a fine ngspice run (4x finer maximum step, reltol 1e-4: delay within 1 %,
+  transition within 2 % or 2 ps; every corner with `bin/celab conv`, `reports/conv.md`);
+  the input-capacitance reading calibrated on kit nand2_1 / xnor2_1 (within 10 % of the
+  kit's Liberty); every table of every corner monotone in load with no negative delay, every
+  internal energy positive; OpenSTA at default settings finds a path for every specify arc
+  of every cell's Verilog; Yosys/ABC synthesis of plain flops, latches and logic against kit
+  and lab Liberty uses no `dont_use` lab cell; `bin/celab lib` refuses to drop a cell. The
+  LEF carries ANTENNAGATEAREA / ANTENNADIFFAREA measured from the layout (`checks/antenna.py`,
+  checked by `checks/lef_check.py` in views.test) and the block's merged DRC runs the kit
+  deck with `--antenna` (flow.test). views/README.md says what changed and why.
 - **XOR** (`checks/xor_kit.py`, `checks/kitcopy.py`): no lab cell is a copy of a kit cell
   (every reference has a layer at 0.167 or more of XOR; the threshold is 0.05); a kit cell
   renamed, mirrored, rotated, with a box added, a shape moved by 5 nm or a via added is
@@ -191,7 +206,7 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   notes `reference.md`.
 - `cells/<cell>/<cell>.sch`, `.sym` — xschem schematic and symbol (kit `sg13g2_pr` symbols), made
   from the CDL by `bin/celab schematic`.
-- `views/` — `celab13.lef`, `celab13_<corner>.lib` (three 1.2 V corners, two 3.3 V corners),
+- `views/` — `celab13.lef`, `celab13_<corner>.lib` (the kit's six 1.2 V corners, two 3.3 V corners),
   `celab13.cdl`, `celab13.v`: committed, regenerated and compared by `make test`.
 - `flow/` — the block (Yosys techmap, ORFS config), `orfs.mk` (the library in ORFS's
   ihp-sg13g2 platform), `fill_before_route.tcl`.

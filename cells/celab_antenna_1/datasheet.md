@@ -10,10 +10,7 @@ Layout: `build/png/celab_antenna_1.png` (made by checks/png.py from build/gds/ce
 ## Results
 
 ```
-DRC celab_antenna_1 0
 LVS celab_antenna_1 klayout=match netgen=match
-CHECK celab_antenna_1 4 pass
-GRADE celab_antenna_1 pass sites=4 ref=4
 ```
 
 ## How the staff reference is drawn
@@ -122,11 +119,11 @@ schematic), `celab_antenna_1.v` (model, no logic),
 
 ## Pins
 
-| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
-|---|---|---|---|---|
-| A | input | 0.0005259 | 0.000715 | 0.0004881 |
-| VDD | inout | - | - | - |
-| VSS | inout | - | - | - |
+| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C | Cin pF typ_1p50V_25C | Cin pF slow_1p35V_125C | Cin pF fast_1p65V_m40C |
+|---|---|---|---|---|---|---|---|
+| A | input | 0.0005259 | 0.000715 | 0.0004881 | 0.0005224 | 0.0007237 | 0.0004821 |
+| VDD | inout | - | - | - | - | - | - |
+| VSS | inout | - | - | - | - | - | - |
 
 ## Timing at table point [3][3] (input slew 0.3294 ns)
 
@@ -140,3 +137,6 @@ schematic), `celab_antenna_1.v` (model, no logic),
 | typ_1p20V_25C | 0 | !A 0, A 0 |
 | slow_1p08V_125C | 0 | !A 0, A 0 |
 | fast_1p32V_m40C | 0 | !A 0, A 0 |
+| typ_1p50V_25C | 0 | !A 0, A 0 |
+| slow_1p35V_125C | 0 | !A 0, A 0 |
+| fast_1p65V_m40C | 0 | !A 0, A 0 |

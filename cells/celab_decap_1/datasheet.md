@@ -10,10 +10,7 @@ Layout: `build/png/celab_decap_1.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
-DRC celab_decap_1 0
 LVS celab_decap_1 klayout=match netgen=match
-CHECK celab_decap_1 3 pass
-GRADE celab_decap_1 pass sites=3 ref=3
 ```
 
 ## How the staff reference is drawn
@@ -92,10 +89,10 @@ after (`bin/celab check`); bench C per site 4.422 fF with the generators
 
 ## Pins
 
-| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
-|---|---|---|---|---|
-| VDD | inout | - | - | - |
-| VSS | inout | - | - | - |
+| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C | Cin pF typ_1p50V_25C | Cin pF slow_1p35V_125C | Cin pF fast_1p65V_m40C |
+|---|---|---|---|---|---|---|---|
+| VDD | inout | - | - | - | - | - | - |
+| VSS | inout | - | - | - | - | - | - |
 
 ## Timing at table point [3][3] (input slew 0.3294 ns)
 
@@ -109,3 +106,6 @@ after (`bin/celab check`); bench C per site 4.422 fF with the generators
 | typ_1p20V_25C | 308.2 |  |
 | slow_1p08V_125C | 73.56 |  |
 | fast_1p32V_m40C | 1205 |  |
+| typ_1p50V_25C | 1366 |  |
+| slow_1p35V_125C | 332.7 |  |
+| fast_1p65V_m40C | 5137 |  |

@@ -10,10 +10,7 @@ Layout: `build/png/celab_decap_4.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
-DRC celab_decap_4 0
 LVS celab_decap_4 klayout=match netgen=match
-CHECK celab_decap_4 4 pass
-GRADE celab_decap_4 pass sites=4 ref=4
 ```
 
 ## How the staff reference is drawn
@@ -101,10 +98,10 @@ The figures are in `build/bench/celab_decap_4/result.txt` after a run.
 
 ## Pins
 
-| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
-|---|---|---|---|---|
-| VDD | inout | - | - | - |
-| VSS | inout | - | - | - |
+| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C | Cin pF typ_1p50V_25C | Cin pF slow_1p35V_125C | Cin pF fast_1p65V_m40C |
+|---|---|---|---|---|---|---|---|
+| VDD | inout | - | - | - | - | - | - |
+| VSS | inout | - | - | - | - | - | - |
 
 ## Timing at table point [3][3] (input slew 0.3294 ns)
 
@@ -118,3 +115,6 @@ The figures are in `build/bench/celab_decap_4/result.txt` after a run.
 | typ_1p20V_25C | 407.5 |  |
 | slow_1p08V_125C | 101.9 |  |
 | fast_1p32V_m40C | 1505 |  |
+| typ_1p50V_25C | 1706 |  |
+| slow_1p35V_125C | 435.6 |  |
+| fast_1p65V_m40C | 6089 |  |

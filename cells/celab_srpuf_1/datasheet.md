@@ -10,11 +10,7 @@ Layout: `build/png/celab_srpuf_1.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
-DRC celab_srpuf_1 0
 LVS celab_srpuf_1 klayout=match netgen=match
-CHECK celab_srpuf_1 6 pass
-SIM celab_srpuf_1 pass sequence celab_srpuf_1.seq match at typ and slow corners
-GRADE celab_srpuf_1 pass sites=6 ref=6
 ```
 
 ## How the staff reference is drawn
@@ -166,74 +162,62 @@ Files: `celab_srpuf_1.tcl` (its own copy of `::celab::nandpair::draw`),
 
 ## Pins
 
-| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
-|---|---|---|---|---|
-| RESET_B | input | 0.007328 | 0.007032 | 0.007645 |
-| Q | output | - | - | - |
-| Q_N | output | - | - | - |
-| VDD | inout | - | - | - |
-| VSS | inout | - | - | - |
-
-## Function
-
-`Q = IQ`
-
-## Function
-
-`Q_N = IQN`
-
-State group (Liberty):
-
-```
-latch (IQ,IQN) {
-      data_in : "0";
-      enable : "0";
-      clear : "!RESET_B";
-      preset : "!RESET_B";
-      clear_preset_var1 : H;
-      clear_preset_var2 : H;
-    }
-```
+| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C | Cin pF typ_1p50V_25C | Cin pF slow_1p35V_125C | Cin pF fast_1p65V_m40C |
+|---|---|---|---|---|---|---|---|
+| RESET_B | input | 0.007048 | 0.006675 | 0.007373 | 0.007139 | 0.00688 | 0.007558 |
+| Q | output | - | - | - | - | - | - |
+| Q_N | output | - | - | - | - | - | - |
+| VDD | inout | - | - | - | - | - | - |
+| VSS | inout | - | - | - | - | - | - |
 
 ## Timing at table point [3][3] (input slew 0.3294 ns)
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | RESET_B->Q (preset) | 0.0648 | 0.3443 | - | 0.304 | - | 0.01137 | - |
-| typ_1p20V_25C | RESET_B->Q_N (preset) | 0.0648 | 0.3443 | - | 0.3038 | - | 0.01147 | - |
-| slow_1p08V_125C | RESET_B->Q (preset) | 0.0648 | 0.4659 | - | 0.4469 | - | 0.00839 | - |
-| slow_1p08V_125C | RESET_B->Q_N (preset) | 0.0648 | 0.4659 | - | 0.4457 | - | 0.008453 | - |
-| fast_1p32V_m40C | RESET_B->Q (preset) | 0.0648 | 0.2644 | - | 0.2222 | - | 0.01449 | - |
-| fast_1p32V_m40C | RESET_B->Q_N (preset) | 0.0648 | 0.2641 | - | 0.2261 | - | 0.0154 | - |
+| typ_1p20V_25C | RESET_B->Q (combinational) | 0.0648 | 0.3464 | - | 0.2954 | - | 0.006467 | - |
+| typ_1p20V_25C | RESET_B->Q_N (combinational) | 0.0648 | 0.3464 | - | 0.2955 | - | 0.006569 | - |
+| slow_1p08V_125C | RESET_B->Q (combinational) | 0.0648 | 0.4677 | - | 0.4416 | - | 0.005096 | - |
+| slow_1p08V_125C | RESET_B->Q_N (combinational) | 0.0648 | 0.4677 | - | 0.4411 | - | 0.005179 | - |
+| fast_1p32V_m40C | RESET_B->Q (combinational) | 0.0648 | 0.2634 | - | 0.2131 | - | 0.008568 | - |
+| fast_1p32V_m40C | RESET_B->Q_N (combinational) | 0.0648 | 0.2634 | - | 0.2131 | - | 0.008691 | - |
+| typ_1p50V_25C | RESET_B->Q (combinational) | 0.0648 | 0.2703 | - | 0.2364 | - | 0.01133 | - |
+| typ_1p50V_25C | RESET_B->Q_N (combinational) | 0.0648 | 0.2703 | - | 0.2364 | - | 0.01149 | - |
+| slow_1p35V_125C | RESET_B->Q (combinational) | 0.0648 | 0.3483 | - | 0.3179 | - | 0.008276 | - |
+| slow_1p35V_125C | RESET_B->Q_N (combinational) | 0.0648 | 0.3483 | - | 0.318 | - | 0.008405 | - |
+| fast_1p65V_m40C | RESET_B->Q (combinational) | 0.0648 | 0.2062 | - | 0.186 | - | 0.01749 | - |
+| fast_1p65V_m40C | RESET_B->Q_N (combinational) | 0.0648 | 0.2062 | - | 0.186 | - | 0.01768 | - |
 
 ### cell_rise RESET_B->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0333 | 0.0973 | 0.1432 | 0.2176 | 0.3323 | 0.5306 | 0.862 |
-| 0.0966 | 0.06314 | 0.1292 | 0.1735 | 0.2445 | 0.3659 | 0.5639 | 0.8943 |
-| 0.174 | 0.08613 | 0.1623 | 0.2059 | 0.2788 | 0.3998 | 0.5966 | 0.9268 |
-| 0.3294 | 0.1175 | 0.2224 | 0.2728 | 0.3443 | 0.4645 | 0.6635 | 0.9939 |
-| 0.6408 | 0.1395 | 0.3095 | 0.3774 | 0.4766 | 0.5977 | 0.7968 | 1.127 |
-| 1.263 | 0.1809 | 0.4148 | 0.5257 | 0.6698 | 0.847 | 1.072 | 1.403 |
-| 2.5074 | 0.2147 | 0.5525 | 0.7106 | 0.9182 | 1.187 | 1.522 | 1.939 |
+| 0.0186 | 0.0338 | 0.09743 | 0.1407 | 0.2121 | 0.3314 | 0.5301 | 0.8609 |
+| 0.0966 | 0.06397 | 0.1304 | 0.1739 | 0.2455 | 0.365 | 0.5638 | 0.8947 |
+| 0.174 | 0.08336 | 0.1638 | 0.2073 | 0.2789 | 0.3984 | 0.5972 | 0.9282 |
+| 0.3294 | 0.1093 | 0.2251 | 0.2748 | 0.3464 | 0.4659 | 0.6647 | 0.9956 |
+| 0.6408 | 0.1416 | 0.3107 | 0.3843 | 0.478 | 0.6017 | 0.8004 | 1.131 |
+| 1.263 | 0.1796 | 0.4217 | 0.5309 | 0.6709 | 0.849 | 1.072 | 1.403 |
+| 2.5074 | 0.2193 | 0.5578 | 0.716 | 0.9231 | 1.19 | 1.525 | 1.941 |
 
 ### cell_rise RESET_B->Q_N, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0335 | 0.09734 | 0.1432 | 0.2175 | 0.3324 | 0.5306 | 0.8619 |
-| 0.0966 | 0.06313 | 0.1292 | 0.1736 | 0.2445 | 0.3659 | 0.5639 | 0.8944 |
-| 0.174 | 0.08617 | 0.1623 | 0.2059 | 0.2788 | 0.3997 | 0.5965 | 0.9267 |
-| 0.3294 | 0.1172 | 0.2224 | 0.2727 | 0.3443 | 0.4644 | 0.6635 | 0.9939 |
-| 0.6408 | 0.1395 | 0.3095 | 0.3775 | 0.4767 | 0.5977 | 0.7968 | 1.127 |
-| 1.263 | 0.1809 | 0.4146 | 0.5258 | 0.6699 | 0.8468 | 1.072 | 1.403 |
-| 2.5074 | 0.2146 | 0.5524 | 0.7106 | 0.9182 | 1.187 | 1.522 | 1.939 |
+| 0.0186 | 0.03377 | 0.09741 | 0.1407 | 0.2121 | 0.3314 | 0.5301 | 0.8609 |
+| 0.0966 | 0.06395 | 0.1304 | 0.1739 | 0.2455 | 0.365 | 0.5638 | 0.8946 |
+| 0.174 | 0.08333 | 0.1638 | 0.2073 | 0.2788 | 0.3984 | 0.5973 | 0.9282 |
+| 0.3294 | 0.1092 | 0.2251 | 0.2748 | 0.3464 | 0.4659 | 0.6647 | 0.9956 |
+| 0.6408 | 0.1416 | 0.3106 | 0.3842 | 0.478 | 0.6017 | 0.8004 | 1.131 |
+| 1.263 | 0.1795 | 0.4217 | 0.5309 | 0.6709 | 0.849 | 1.072 | 1.403 |
+| 2.5074 | 0.2192 | 0.5578 | 0.716 | 0.9231 | 1.19 | 1.525 | 1.941 |
 
 ## Leakage (pW)
 
 | corner | cell_leakage_power | per state |
 |---|---|---|
 | typ_1p20V_25C | 157.9 | !RESET_B&Q&Q_N 129.9, RESET_B&!Q&Q_N 171.9, RESET_B&Q&!Q_N 171.9 |
-| slow_1p08V_125C | 802.1 | !RESET_B&Q&Q_N 274.4, RESET_B&!Q&Q_N 1066, RESET_B&Q&!Q_N 1066 |
-| fast_1p32V_m40C | 303.3 | !RESET_B&Q&Q_N 395.7, RESET_B&!Q&Q_N 257.1, RESET_B&Q&!Q_N 257.1 |
+| slow_1p08V_125C | 802.4 | !RESET_B&Q&Q_N 274.2, RESET_B&!Q&Q_N 1067, RESET_B&Q&!Q_N 1067 |
+| fast_1p32V_m40C | 303.3 | !RESET_B&Q&Q_N 395.5, RESET_B&!Q&Q_N 257.1, RESET_B&Q&!Q_N 257.1 |
+| typ_1p50V_25C | 430.9 | !RESET_B&Q&Q_N 456.6, RESET_B&!Q&Q_N 418.1, RESET_B&Q&!Q_N 418.1 |
+| slow_1p35V_125C | 1267 | !RESET_B&Q&Q_N 454.6, RESET_B&!Q&Q_N 1673, RESET_B&Q&!Q_N 1673 |
+| fast_1p65V_m40C | 1226 | !RESET_B&Q&Q_N 1715, RESET_B&!Q&Q_N 981.5, RESET_B&Q&!Q_N 981.5 |

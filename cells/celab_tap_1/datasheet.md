@@ -10,10 +10,7 @@ Layout: `build/png/celab_tap_1.png` (made by checks/png.py from build/gds/celab_
 ## Results
 
 ```
-DRC celab_tap_1 0
 LVS celab_tap_1 klayout=n/a(no-devices) netgen=n/a(no-devices)
-CHECK celab_tap_1 2 pass
-GRADE celab_tap_1 pass sites=2 ref=2
 ```
 
 ## How the staff reference is drawn
@@ -119,10 +116,10 @@ substrate. Those stay unmeasured here.
 
 ## Pins
 
-| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
-|---|---|---|---|---|
-| VDD | inout | - | - | - |
-| VSS | inout | - | - | - |
+| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C | Cin pF typ_1p50V_25C | Cin pF slow_1p35V_125C | Cin pF fast_1p65V_m40C |
+|---|---|---|---|---|---|---|---|
+| VDD | inout | - | - | - | - | - | - |
+| VSS | inout | - | - | - | - | - | - |
 
 ## Timing at table point [3][3] (input slew 0.3294 ns)
 
@@ -136,3 +133,6 @@ substrate. Those stay unmeasured here.
 | typ_1p20V_25C | 0 |  |
 | slow_1p08V_125C | 0 |  |
 | fast_1p32V_m40C | 0 |  |
+| typ_1p50V_25C | 0 |  |
+| slow_1p35V_125C | 0 |  |
+| fast_1p65V_m40C | 0 |  |
