@@ -34,11 +34,12 @@ proc rglib {cn} { file join $::RG celab13_$cn.lib }
 
 #--- convergence ------------------------------------------------------------
 # Every cell, arc and grid point against the fine run. In make test at
-# CONV_CORNERS only: all eight corners cost 4x the CPU of the regeneration
-# (reports/conv.md, bin/celab conv); the corner(s) here are where the table
-# was measured closest to its tolerance (reports/conv.md) and among the
-# cheapest to run. bin/celab conv (no -corners) runs every corner.
-set CONV_CORNERS {fast_1p65V_m40C}
+# CONV_CORNERS only: all eight corners cost 5 to 6 times one (about 1500
+# CPU-s, reports/conv.md); typ_1p50V_25C is where the tables came closest to
+# their tolerance (0.95 of it, celab_mtrng_1; 0.52 for the other cells) and
+# it costs about what any 1.2 V corner costs (reports/conv.md).
+# bin/celab conv (no -corners) runs every corner.
+set CONV_CORNERS {typ_1p50V_25C}
 if {![info exists ::env(CELAB_CHAR_JOBS)]} {
     set ::env(CELAB_CHAR_JOBS) [::celab::main::cores]
 }

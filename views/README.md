@@ -141,10 +141,10 @@ starts from the deck's `.ic` state). The Verilog model of each cell is the truth
 
 | cell | state group | timing arcs (timing_type) | constraints |
 |---|---|---|---|
-| celab_alarm_1 | none (issue 12: a latch group with preset/clear made OpenSTA disable the arcs; the state is in the Verilog model, the outputs have no `function`) | SET_B->Q, RESET_B->Q, RESET_B->Q_N, SET_B->Q_N combinational (unate as measured: the set/reset edges of the NAND pair) | none: no clock (no recovery/removal either) |
+| celab_alarm_1, celab_alarm_2, celab_alarm_hv_1 | none (issue 12: a latch group with preset/clear made OpenSTA disable the arcs; the state is in the Verilog model, the outputs have no `function`) | SET_B->Q, RESET_B->Q, RESET_B->Q_N, SET_B->Q_N combinational (unate as measured: the set/reset edges of the NAND pair) | none: no clock (no recovery/removal either) |
 | celab_arbiter_1 | none, as the alarm | A->Q_N and B->Q combinational negative_unate (fall: the input rising while the other is low, i.e. winning the race; rise: the input falling), A->Q and B->Q_N combinational positive_unate (the release) | none: the race is a metastable decision, not a setup check |
 | celab_srpuf_1 | none, as the alarm | RESET_B->Q, RESET_B->Q_N combinational negative_unate (RESET_B falling presets both) | none. The state after RESET_B rises is set by mismatch (model parameter INIT): not a timing arc, not a function of the inputs |
-| celab_mtrng_1 | `ff (IQ,IQN)`, `clocked_on : "!CLK"`, `next_state : "1"` (the model's RESOLVE default; in the characterisation decks the extracted cell resolves to 1 at more grid points than to 0 at every corner, e.g. 28 of 49 at typ on 2026-12-16, the rest to 0: the bit is random in silicon and near-balanced in the extraction) | CLK->Q falling_edge: Q starts at mid-rail (CLK high equalises) and resolves either way, so cell_rise and cell_fall are both the time from CLK 50 % to Q at the far slew threshold (80 % or 20 %, whichever it reaches) and the transition is measured from halfway between 50 % and that threshold, scaled to 20-80 % | none (CLK high is equalisation, Q is mid-rail then: not described) |
+| celab_mtrng_1 | `ff (IQ,IQN)`, `clocked_on : "!CLK"`, `next_state : "1"` (the model's RESOLVE default; the bit is random in silicon) | CLK->Q falling_edge: Q starts at mid-rail (CLK high equalises); two decks, each with a defined imbalance (`char_imb_na` 1000 nA into the latch node that drives Q from the start of the CLK ramp: up, Q resolves to 1, gives cell_rise; down, to 0, gives cell_fall), delay from CLK 50 % to Q at the far slew threshold (80 % or 20 %), transition from halfway between 50 % and that threshold, scaled to 20-80 %; CLK `max_transition` 0.3294 ns at every corner (at 0.6408 ns Q moves before CLK crosses 50 %) | none (CLK high is equalisation, Q is mid-rail then: not described) |
 | celab_glitch_1 | `ff (IQ,IQN)`, `clocked_on : "CLK"`, `next_state : "D"` (kit sg13g2_dfrbp_1 without reset) | CLK->Q rising_edge non_unate | D vs CLK: setup_rising and hold_rising, rise and fall constraint on the kit's CONSTRAINT_4x4 grid; no asynchronous input, so no recovery/removal |
 
 Setup/hold (`cons_deck`): one ngspice process per {setup, hold} x {D rise, D fall}; per grid
