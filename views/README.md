@@ -86,7 +86,7 @@ Verilog; netgen reads celab13.cdl; damage tests).
   the charge taken by VSS over the edge (each less the static current), times VDD, less half
   the load's C.VDD^2 (`edge_energy` in tcl/celab/char.tcl; the cell's VSS and substrate are on
   a 0 V sense source in every delay deck). The same bench on kit cells beside the kit's
-  Liberty, typ, 49 points per table (ratio ours/kit, min / median / max): inv_1 rise
+  Liberty, typ, 49 points per table (measured on branch i12m with this energy code, reltol 1e-4) (ratio ours/kit, min / median / max): inv_1 rise
   1.02/1.07/1.44, fall 0.94/1.03/1.52; xnor2_1 A rise 0.93/0.96/1.05, fall 1.08/1.12/1.24,
   B rise 0.96/1.00/1.12, fall 1.02/1.11/1.18; nand2_1 A rise 1.08/1.26/1.97, fall
   0.92/1.06/1.41, B rise 1.18/1.74/2.90, fall 0.79/0.85/1.00. The old reading (VDD charge
@@ -129,8 +129,10 @@ Verilog; netgen reads celab13.cdl; damage tests).
 - **Antenna data.** Every input pin carries `ANTENNAMODEL OXIDE1` / `ANTENNAGATEAREA` (gate
   poly over Activ on its net), every output `ANTENNADIFFAREA` (source/drain Activ on its net),
   measured from build/gds by checks/antenna.py (KLayout LayoutToNetlist) and checked by
-  checks/lef_check.py with its own net tracing. The block's merged DRC runs the kit deck with
-  `--antenna`.
+  checks/lef_check.py with its own net tracing (to 0.0001 um2, the LEF's precision; a pin
+  with diffusion and no ANTENNADIFFAREA is an error: celab_antenna_1's input A carries its
+  diode, 0.2809 um2). 24 ANTENNAGATEAREA and 21 ANTENNADIFFAREA in the 18 macros. The
+  block's merged DRC runs the kit deck with `--antenna` (tests/flow.test flow-4.3).
 
 ## Stateful cells: how the Liberty describes them
 
@@ -190,64 +192,52 @@ t = 0). Their "kit sim" rows are empty; the "kit lib" rows give the kit's own va
 
 ## Regeneration time
 
-Issue-12 settings as committed (Gear, load-scaled settle), all eleven cells, six corners,
-5 ngspice at once, `taskset -c 3-7` on a machine shared with other sessions (load average
-11 to 30), 2026-12-16, every deck run afresh into a new folder:
-`tclsh bin/celab views-regen` (= `bin/celab lib -out build/views_regen <cells>`): 1090.9 s
-wall, 1188.5 s CPU (1172.5 user + 16.0 sys), beside the convergence run below; again
-afresh after a fix to the cell list (`view_cells`): 529.8 s wall, 1143.7 s CPU, and the six
-files byte-equal to the committed ones (`cmp`). Fewer corners, afresh, load average 4 to 9:
-`bin/celab lib -out build/lib3 -corners "typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C"`
-215.2 s wall, 782.6 s CPU (the three files byte-equal to views/); `-corners typ_1p20V_25C`
-43.3 s wall, 163.8 s CPU. (Before issue 12: three corners 121 s wall, 240 s CPU on 2 cores,
-measured by the lead with OMP_THREAD_LIMIT=1.)
-`tclsh bin/celab libcompare` at the six corners and `bin/celab datasheet` (kit cells through
-the same characteriser): 233.0 s wall, 281.6 s CPU.
+Issue-12 settings as committed, all 18 cells, six 1.2 V corners and the two 3.3 V ones, every
+deck afresh, `taskset -c 2,3,4`, 3 ngspice at once (CELAB_CHAR_JOBS=3), on a machine shared
+with other sessions (load average 6 to 7), 2026-12-16:
+`tclsh bin/celab lib -out build/r3`: 583.8 s wall, 1158 CPU-s (1140.0 user + 18.2 sys); an
+earlier run of nearly the same decks (build/r2, before the last celab_mtrng_1 change) 628.4 s
+wall, 1393 CPU-s. A third, independent regeneration (the one tests/lib.test made, beside two
+other heavy runs on the same three cores) wrote eight files byte-equal to these (`cmp`).
+Before issue 12 (main's settings, 0.2 ns step with default tolerances, 18 cells, three 1.2 V
+corners and the two 3.3 V ones, the same three cores and conditions): 99.9 s wall, 248 CPU-s.
+Per deck the issue-12 settings cost 0.65x of branch i12m's (reltol 1e-4, 0.2 ns maximum
+step), measured side by side on the same decks (celab_arbstage_1 and celab_shield_2 at typ:
+107 against 165 CPU-s); the rest of the growth is the three new corners and the converged
+steps across every edge (a deck of celab_arbstage_1 is 24 transistors: 35 % of the CPU).
+`tclsh bin/celab libcompare` at the six corners and `bin/celab datasheet`: see the main
+README's run times.
 
 ## Tables against the monotonicity check (tests/lib.test lib-tables-*)
 
-Every table of every corner rises with load and has no negative delay, except:
-celab_mtrng_1 CLK->Q at every corner (44 rows: falls with load at the 1 fF column, negative
-at the 2.5 ns CLK slew at fast and at 1.50 V; see below), and celab_rostage_1/_2 A->Y
-cell_rise [6][0] at fast_1p65V_m40C (-0.0049 / -0.0107 ns: with a 2.5 ns input ramp at
-1.65 V and 1 fF the output crosses 50 % before the input does). The kit's
-sg13g2_nand2_1 at that corner writes 0.02499 ns at [4..6][0] (the same value thrice: it
-looks floored), so it does not show the sign. Every internal energy table of every corner
-is positive (lib-energy-*).
+Every table of every corner rises with load and has no negative delay, and every internal
+energy table of every corner is positive (lib-energy-*), except celab_mtrng_1's CLK->Q
+rise_transition at 1 fF and CLK slews 0.174 / 0.3294 ns at five corners (a figure of
+UNMET.md; its own tests lib-tables-<corner>-celab_mtrng_1 are skipped there). Negative
+delays are stopped by `max_transition` (above): celab_mtrng_1 CLK at every corner,
+celab_rostage_1/_2/_4 A and celab_shield_2 B at fast_1p65V_m40C.
 
 ## Convergence (bin/celab conv, tests/lib.test lib-conv)
 
-Every timing arc of every cell at every corner run again with the fine settings (maximum step
-and trtol / 4, reltol 1e-4): 174 decks, 1464.9 s wall, 1906.7 s CPU (5 at once, beside the
-regeneration above); comparing again with every deck done: 13 s; typ_1p20V_25C alone,
-afresh: 116.6 s wall, 347.6 s CPU. 5488 table points a corner.
-Worst error against the fine run (every cell but celab_mtrng_1, which passes at no corner):
+reports/conv.md: every corner, every cell, arc and grid point, 0 points over tolerance;
+the largest share of the tolerance used is 0.95 (celab_mtrng_1 rise_transition at
+typ_1p50V_25C), 0.53 for the other cells. Worst table error against the fine run:
 
-| corner | worst delay | worst transition | points over tolerance (all celab_mtrng_1) | mtrng worst delay |
-|---|---|---|---|---|
-| typ_1p20V_25C | 0.28 % (shield_1 B->Y when A, [0][6]) | 0.50 % (arbstage_1 A->XA, [6][1]) | 8 | 5.40 % ([6][0], 0.142 ns) |
-| slow_1p08V_125C | 0.19 % | 0.62 % | 4 | 1.71 % |
-| fast_1p32V_m40C | 0.23 % | 0.46 % | 26 | 35.8 % ([6][1], 0.009 ns) |
-| typ_1p50V_25C | 0.27 % | 0.45 % | 22 | 18.2 % ([6][1], 0.022 ns) |
-| slow_1p35V_125C | 0.25 % | 0.47 % | 12 | 4.19 % |
-| fast_1p65V_m40C | 1.16 % (3.2 ps: within 2 ps) | 0.53 % | 16 | 10.0 % ([6][2], -0.032 ns) |
+| corner | worst delay | worst transition |
+|---|---|---|
+| typ_1p20V_25C | 1.38 % (celab_mtrng_1; other cells 0.37 %) | 1.59 % (celab_mtrng_1; others 0.91 %) |
+| slow_1p08V_125C | 0.87 % (celab_mtrng_1; others 0.42 %) | 1.45 % (celab_mtrng_1; others 0.90 %) |
+| fast_1p32V_m40C | 2.18 % = 1.2 ps (celab_mtrng_1; others 0.34 %) | 1.56 % (celab_mtrng_1; others 0.81 %) |
+| typ_1p50V_25C | 1.79 % = 1.1 ps (celab_mtrng_1; others 0.52 %) | 1.89 % (celab_mtrng_1; others 0.91 %) |
+| slow_1p35V_125C | 1.18 % = 1.3 ps (celab_mtrng_1; others 0.42 %) | 1.26 % (celab_mtrng_1; others 1.10 %) |
+| fast_1p65V_m40C | 2.15 % = 0.4 ps (celab_glitch_1 at 1 fF, 2.5 ns CLK slew) | 1.77 % (celab_mtrng_1; others 1.06 %) |
+| typ_3p30V_25C | 0.09 % | 0.29 % |
+| slow_3p00V_125C | 0.10 % | 0.30 % |
 
-celab_mtrng_1's CLK->Q is a metastable resolution started by the CLK fall: its time depends
-on the charge the switches inject and on the Miller kickback of Q onto the latch, so it moves
-with the step (and with the 1 fF load: its tables fall with load at light load) and crosses
-below zero at slow CLK slews (the latch starts resolving before CLK crosses 50 %). The
-characteriser cannot fix that; a stated mismatch inside the latch (a labelled node for a
-bias current) or an output stage that isolates Q would.
+All eight corners: 1536 CPU-s; one 1.2 V corner 200 to 282 CPU-s (40 decks). `make test`
+runs typ_1p50V_25C, the corner closest to its tolerance.
 
-Before issue 12: All eleven cells, three corners (2026-12-16, 4 ngspice at once, machine shared with other
-sessions): `time tclsh bin/celab lib -out build/full2` 107.7 s wall, 8.7 min user CPU, load
-average 15.1 at the start; the same decks again (`build/full3`) 503 s wall, 25.3 min CPU at
-load 18.1; inside `tests/views.test` (`tclsh tests/all.tcl views`, 19 passed, 0 failed)
-45.0 s at load 6.6. The setup/hold decks of celab_glitch_1 (4 per corner, 16 points x 11 runs each)
-are queued first, then the other stateful arcs, then the rest.
-Earlier, six cells: 531 s wall, 1631 s user CPU, load average 10 to 20 from other jobs.
-
-`::celab::char::run_jobs` fix (same run): with `exec ngspice > log` the job pipe ended at
+`::celab::char::run_jobs` (before issue 12): with `exec ngspice > log` the job pipe ended at
 once and the blocking close waited for jobs in start order, so a finished job kept its slot
 (ps: 2 of 4 slots on finished leakage decks); the job shell now writes "done" when ngspice
 ends (a sleep test: 5 jobs of 6,1,1,1,1 s on 2 slots took 8.8 s before, 6.1 s after).
