@@ -777,13 +777,28 @@ proc ::celab::grade::drc_result {stv} {
 #-----------------------------------------------------------------------
 proc ::celab::grade::marks_text {marks {most 6}} {
     set out {}
-    foreach m [lrange $marks 0 [expr {$most - 1}]] {
-        lassign $m rule cell x y text
+    set places [marks_unique $marks]
+    foreach p [lrange $places 0 [expr {$most - 1}]] {
+        lassign $p rule cell x y text k
         regsub {^[0-9.]+\s+} $text {} text
-        lappend out "$rule at $x,$y um in $cell[expr {$text eq "" ? "" : " ($text)"}]"
+        set times [expr {$k > 1 ? ", $k times (each placement of $cell)" : ""}]
+        lappend out "$rule at $x,$y um in $cell$times[expr {$text eq "" ? "" : " ($text)"}]"
     }
-    set n [llength $marks]
-    return "[join $out {; }][expr {$n > $most ? " (+[expr {$n - $most}] more in report.md)" : ""}]"
+    set n [llength $places]
+    return "[join $out {; }][expr {$n > $most ? " (+[expr {$n - $most}] more places in report.md)" : ""}]"
+}
+
+#-----------------------------------------------------------------------
+# marks_unique: DRC markers grouped by place: an error inside a cell placed
+#       four times (the abutment array's N, FS, FN, S rows) is reported in
+#       that cell's coordinates four times, one place for a student
+#   marks  list of {rule cell x y text}
+# result: list of {rule cell x y text count}, in first-seen order
+#-----------------------------------------------------------------------
+proc ::celab::grade::marks_unique {marks} {
+    set seen [dict create]
+    foreach m $marks { dict incr seen $m }
+    dict values [dict map {m k} $seen { list {*}$m $k }]
 }
 
 #-----------------------------------------------------------------------
@@ -1114,10 +1129,10 @@ proc ::celab::grade::report_md {cell res} {
         foreach {job what} {alone "the cell alone" abut "the cell beside kit cells (abutment array)"} {
             set marks [dict get $res drc $job marks]
             if {![llength $marks]} { continue }
-            append out "\n## DRC errors: $what\n\n| rule | x um | y um | in cell | rule text (kit deck) |\n|---|---|---|---|---|\n"
-            foreach m $marks {
-                lassign $m rule cell x y text
-                append out "| $rule | $x | $y | $cell | [string map {| \\|} $text] |\n"
+            append out "\n## DRC errors: $what\n\n| rule | x um | y um | in cell | times | rule text (kit deck) |\n|---|---|---|---|---|---|\n"
+            foreach m [marks_unique $marks] {
+                lassign $m rule cell x y text k
+                append out "| $rule | $x | $y | $cell | $k | [string map {| \\|} $text] |\n"
             }
         }
     }
@@ -1187,19 +1202,26 @@ proc ::celab::grade::batch {jobs {n ""}} {
     }
     if {[llength $djobs]} {
         set d [file join [file dirname [lindex $jobs 0 3]] drc-batch]
-        ::celab::main::drc_batch $djobs $d
-        # each submission's two jobs, under the names its drc step reads
-        set f [open [file join $d result.txt]]; fconfigure $f -encoding utf-8
-        foreach l [split [read $f] \n] {
-            if {[regexp {^(JOB|MARKER) (s\d+)_(alone|abut)( .*)$} $l -> w s job rest]} {
-                append drcout($s) "$w $job$rest\n"
+        # a batch that fails (twice incomplete, a crash) loses no grade: each
+        # submission without a batched result runs its own DRC in its drc step
+        if {[catch {::celab::main::drc_batch $djobs $d} err]} {
+            puts stderr "grade: batched DRC failed ($err): each submission runs its own"
+        } else {
+            # each submission's two jobs, under the names its drc step reads
+            set f [open [file join $d result.txt]]; fconfigure $f -encoding utf-8
+            foreach l [split [read $f] \n] {
+                if {[regexp {^(JOB|MARKER) (s\d+)_(alone|abut)( .*)$} $l -> w s job rest]} {
+                    append drcout($s) "$w $job$rest\n"
+                }
             }
-        }
-        close $f
-        foreach s [array names who] {
-            file mkdir [file join $who($s) drc]
-            set f [open [file join $who($s) drc result.txt] w]; fconfigure $f -encoding utf-8
-            puts -nonewline $f $drcout($s); close $f
+            close $f
+            foreach s [array names who] {
+                if {![regexp -line {^JOB alone } [expr {[info exists drcout($s)] ? $drcout($s) : ""}]] ||
+                    ![regexp -line {^JOB abut } $drcout($s)]} { continue }
+                file mkdir [file join $who($s) drc]
+                set f [open [file join $who($s) drc result.txt] w]; fconfigure $f -encoding utf-8
+                puts -nonewline $f $drcout($s); close $f
+            }
         }
     }
     set cmds [dict create]
