@@ -750,7 +750,7 @@ MACRO celab_glitch_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.9672 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.02 1.51 5.82 1.77 ;

@@ -719,10 +719,12 @@ proc ::celab::char::run_jobs {jobs} {
     variable pool
     set init [file join [::celab::main::pdk] libs.tech ngspice .spiceinit]
     set ::env(PDK) [T pdk]
-    # a deck whose text is unchanged and whose ngspice run ended (marker
-    # <name>.done, written only when ngspice exits 0) is not run again: an
-    # interrupted regeneration goes on where it stopped (the results are the
-    # same file either way)
+    # a deck whose text is unchanged, whose ngspice run ended (marker
+    # <name>.done, written only when ngspice exits 0) and whose included
+    # netlists are older than that marker is not run again: an interrupted
+    # regeneration goes on where it stopped (the results are the same file
+    # either way). The deck names the extracted netlist by path only, so a
+    # cell extracted again (a new layout) must run again
     set todo {}
     set k 0
     foreach j $jobs {
@@ -732,6 +734,9 @@ proc ::celab::char::run_jobs {jobs} {
         set same 0
         if {[file exists $sp] && [file exists $done] && [file exists [file join $dir $name.log]]} {
             set f [open $sp]; set same [expr {[read $f] eq $text}]; close $f
+            foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
+                if {![file exists $inc] || [file mtime $inc] >= [file mtime $done]} { set same 0 }
+            }
         }
         if {!$same} {
             file delete -force $done

@@ -8,7 +8,6 @@ meets its figure, with the measurement.
 
 | what | target | measured | where tested |
 |---|---|---|---|
-| `celab_glitch_1` CLK slew at the fast corner | captures with every CLK slew of the kit's Liberty index (to 1.263 ns) | fails to capture a 0 above 0.6408 ns CLK slew (fast); Liberty says `max_transition 0.6408`. Generator-built layout (branch i11g): the characteriser loses the 0 at 0.6408 ns already (`max_transition 0.3294` when the Liberty is regenerated); its own decks with a 10 ps step instead of T(char_tstep) 0.2 ns capture 0 and 1 at every slew to 2.5074 ns and every load, painted and generator-built (cells/celab_glitch_1/reference.md) | views.test, flow-4.5 (block STA fails on any slew violator) |
 | No horizontal Metal2 straps or obstructions in the lab cells (issue 11, item 1) | cell wiring and pins on Metal1 where the cell allows | `celab_mtrng_1`, `celab_arbiter_1`, `celab_alarm_1`, `celab_glitch_1` and every new cell are Metal1-only; left: `celab_shield_1` (8 sites) and `celab_arbstage_1` (19): no Metal1-only wiring found (an input pair crosses the N1/Y links in every gate order worked through; a poly bar under the NMOS row is 0.01 um short of NW.d), the site count such a version would need is not measured; `celab_srpuf_1`: a Metal1-only variant (`tests/cases/forms/celab_srpuf_1/metal1_variant.tcl`, 6 sites, both LVS and sim pass) fails NW.d 3 times (0.30 against 0.31 um) | cells/<cell>/reference.md; no test |
 | `celab_mtrng_1` CLK->Q rise_transition falls with load at 1 fF (issue 12, item 2) | every table of every corner monotone in load (tests/lib.test) | at 1 fF, CLK slews 0.174 and 0.3294 ns, the rise transition reads longer than at 23 fF: typ_1p20V 0.422 / 0.506 against 0.334 / 0.333 ns; also slow_1p08V, fast_1p32V, typ_1p50V, slow_1p35V (one or two rows each; fast_1p65V and every other cell clean). The resolution from mid-rail under the 1000 nA imbalance starts while a slow CLK still holds the equaliser partly on, and at 1 fF Q follows that slow start between 65 and 80 %, the window its transition is read in | lib-tables-typ_1p20V_25C-celab_mtrng_1 lib-tables-slow_1p08V_125C-celab_mtrng_1 lib-tables-fast_1p32V_m40C-celab_mtrng_1 lib-tables-typ_1p50V_25C-celab_mtrng_1 lib-tables-slow_1p35V_125C-celab_mtrng_1 |
 | Batched kit DRC per layout on 2 cores (issue 14) | under a quarter of a separate run's CPU in every CI run | 0.105 and 0.314 in two 2-core CI runs (the second: the batch took 197 s CPU instead of 80 s, beside lab0.test's own batched DRC; KLayout runs 8 threads on 2 cores); 0.110 on 4 cores, 0.096 on 8 | batch-3.2 (not skipped) |

@@ -44,3 +44,9 @@ that. `tclsh bin/celab conv` (no -corners) runs every corner.
 The fine settings as a reference: against a run at reltol 1e-4, trtol 0.25 and 0.05 ns
 (16x finer than the table's step) on 8 decks at typ, slow and fast, the fine run is within
 0.24 % on delay and 0.45 % on transition.
+
+After main's generator-built celab_glitch_1 was merged (its layout and Liberty changed), its
+12 decks were run again at the six 1.2 V corners (`bin/celab conv celab_glitch_1`, 74.5
+CPU-s): 0 points over, worst delay 1.37 % = 0.4 ps (fast_1p65V_m40C, cell_rise [6][0]),
+worst transition 0.19 %, at most 0.23 of the tolerance. The tables above for celab_glitch_1
+are the painted cell's.

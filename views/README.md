@@ -179,7 +179,12 @@ max_transition at that corner is 0.6408 ns. The generator-built celab_glitch_1 (
 i11g) loses the 0 at 0.6408 ns already (max_transition 0.3294 once regenerated); the same
 decks run with a 10 ps step instead of `char_tstep` (0.2 ns) capture 0 and 1 at every slew
 and load, painted and generator-built: the lost edge comes from the time step
-(cells/celab_glitch_1/reference.md).
+(cells/celab_glitch_1/reference.md). With the issue-12 step control (truncation error
+across the edge, `char_reltol` 3e-4) the generator-built celab_glitch_1 captures 0 and 1 at
+every CLK slew to 2.5074 ns at all six corners: its CLK `max_transition` is the grid's
+2.5074 ns (regenerated 2026-12-16 on branch i12n after main's i11g merge), and its CLK->Q
+tables agree with the fine run within 0.23 of their tolerance at every corner.
+The mechanism now stops celab_mtrng_1's CLK tables (negative delays, above).
 
 Input capacitance: input charge over an edge at grid point [3][3] as for the combinational
 cells (D of celab_glitch_1: a data edge at `meas_slew`, far from the clock).
@@ -234,7 +239,7 @@ typ_1p50V_25C), 0.53 for the other cells. Worst table error against the fine run
 | fast_1p32V_m40C | 2.18 % = 1.2 ps (celab_mtrng_1; others 0.34 %) | 1.56 % (celab_mtrng_1; others 0.81 %) |
 | typ_1p50V_25C | 1.79 % = 1.1 ps (celab_mtrng_1; others 0.52 %) | 1.89 % (celab_mtrng_1; others 0.91 %) |
 | slow_1p35V_125C | 1.18 % = 1.3 ps (celab_mtrng_1; others 0.42 %) | 1.26 % (celab_mtrng_1; others 1.10 %) |
-| fast_1p65V_m40C | 2.15 % = 0.4 ps (celab_glitch_1 at 1 fF, 2.5 ns CLK slew) | 1.77 % (celab_mtrng_1; others 1.06 %) |
+| fast_1p65V_m40C | 2.15 % = 0.4 ps (the painted celab_glitch_1 at 1 fF, 2.5 ns CLK slew; generator-built: 1.37 % = 0.4 ps) | 1.77 % (celab_mtrng_1; others 1.06 %) |
 | typ_3p30V_25C | 0.09 % | 0.29 % |
 | slow_3p00V_125C | 0.10 % | 0.30 % |
 

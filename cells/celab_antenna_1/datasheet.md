@@ -108,6 +108,7 @@ diode models `libs.tech/ngspice/models/diodes.lib`), beside `sg13g2_antennanp`:
 | grade | `tclsh bin/celab grade celab_antenna_1 cells/celab_antenna_1/celab_antenna_1.tcl` | `GRADE celab_antenna_1 pass sites=4 ref=4` (drc 0, abut 0, lvs match both, sim n/a: no output) |
 | bench | `tclsh bin/celab bench celab_antenna_1` | 2 PASS |
 | cases | `tclsh bin/celab grade-all celab_antenna_1 tests/cases/celab_antenna_1` | larger: area; drc_spacing: drc M1.b; lvs_short: lvs; lvs_diode (diode 0.05 um shorter): lvs, both engines; pin_missing: template |
+| as the diode of ORFS's antenna repair | `tclsh tests/all.tcl orfs_antenna` (`CELAB_DIODE=celab_antenna_1`, flow/README.md) | 4 antenna violations after global route, 4 `celab_antenna_1` inserted, 0 violations after repair, kit `run_drc.py --antenna --no_density` 0 errors; the same with the kit's `sg13g2_antennanp` |
 
 Files: `celab_antenna_1.tcl` (generator), `celab_antenna_1.cdl` (reference
 schematic), `celab_antenna_1.v` (model, no logic),

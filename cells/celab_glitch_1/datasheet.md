@@ -90,8 +90,8 @@ lab's glitch bench lead time), the canary misses a 1 after a dip of 0.1 V
 (478 ps at 1.10 V), while the nominal flop still makes it at 0.80 V
 (340 ps). The canary's setup time at nominal supply is about 2x an ordinary
 flop's (D -> M); measured through the glitch bench (two kit buffers, to a
-settled `Q`) it is 0.527 ns against the kit `dfrbp_1` path's 0.200 ns at tt
-and 1.025 against 0.327 ns at ss (`reports/bits_celab_glitch_1.md`); that is
+settled `Q`) it is 0.513 ns against the kit `dfrbp_1` path's 0.200 ns at tt
+and 0.996 against 0.327 ns at ss (`reports/bits_celab_glitch_1.md`); that is
 the price of the alarm.
 
 ### Supply dip against a kit capture path (graded, `tests/bits.test`)
@@ -109,12 +109,12 @@ Result of the last run (copied from the report; the report is the source):
 
 | corner | dip width ns (tail after CLK) | canary threshold V | reference threshold V | canary first |
 |---|---|---|---|---|
-| mos_tt 1.20 V 25 C | 1.041 (0.2) | 0.100 | 0.200 | yes |
-| mos_tt 1.20 V 25 C | 1.341 (0.5) | 0.100 | 0.200 | yes |
-| mos_tt 1.20 V 25 C | 1.841 (1.0) | 0.100 | 0.200 | yes |
-| mos_ss 1.08 V 125 C | 1.788 (0.2) | 0.080 | 0.160 | yes |
-| mos_ss 1.08 V 125 C | 2.088 (0.5) | 0.080 | 0.160 | yes |
-| mos_ss 1.08 V 125 C | 2.588 (1.0) | 0.080 | 0.160 | yes |
+| mos_tt 1.20 V 25 C | 1.019 (0.2) | 0.100 | 0.200 | yes |
+| mos_tt 1.20 V 25 C | 1.319 (0.5) | 0.100 | 0.200 | yes |
+| mos_tt 1.20 V 25 C | 1.819 (1.0) | 0.100 | 0.200 | yes |
+| mos_ss 1.08 V 125 C | 1.744 (0.2) | 0.080 | 0.160 | yes |
+| mos_ss 1.08 V 125 C | 2.044 (0.5) | 0.080 | 0.160 | yes |
+| mos_ss 1.08 V 125 C | 2.544 (1.0) | 0.080 | 0.160 | yes |
 
 No path reads 1 again at any depth past its threshold.
 
@@ -142,22 +142,71 @@ The Liberty therefore limits `CLK` `max_transition` at that corner to the slew b
 to improve on the reference can remove this overlap (a faster local `CN`, or a clocked
 slave keeper); the grader does not test it.
 
-### Layout (16 sites, 7.68 um; kit `dfrbp_1` is 29)
+Measured again for the generator-built layout (branch i11g): the characteriser
+(0.2 ns time step, `T(char_tstep)`) now loses the 0 already at 0.6408 ns into
+1 fF, so its Liberty would say `max_transition 0.3294` at the fast corner. The
+same decks (`arc0_CLK_Q_0/1` of `bin/celab lib` at fast_1p32V_m40C) run with a
+10 ps step and nothing else changed capture the 0 and the 1 at all 49 slew x
+load points (to 2.5074 ns CLK slew), for this layout and for the painted one:
+the limit is the characteriser's time step at slow edges, not the cell's
+(reported to the lead; the characteriser is not changed on this branch). In
+the block (`make block`, OpenSTA at fast_1p32V_m40C on its SPEF) the canary's
+`CLK` slew is 0.026 ns, under either limit.
 
-Two device chains side by side (lower case = gate, upper case = contact
-column, `x1` = shared diffusion without contact):
+### Layout (15 sites, 7.20 um; kit `dfrbp_1` is 29)
 
-    chain 1  NMOS  CN clk VSS m x1 clk MW cn D
-             PMOS  CN clk VDD m MW
-    chain 2  NMOS  VSS mw M clk S q VSS s Q
-             PMOS  VDD mw M cn  S q VDD s Q
+Every transistor is the kit's device generator (`magic::gencell
+sg13g2::sg13_lv_nmos` / `sg13_lv_pmos`, `conn_gates 0`, `viasrc/viadrn/viagate 0`,
+`topc 0 botc 0`), one generator cell per width and length, Act.b apart; no
+device is painted. Lower case = gate, upper case = contact column:
 
-Band tracks: `CLK` (and, further right, `Q`) on Metal2 at `glitch_y_lo`;
-`M` on Metal2 and `MW` on Metal1 at `glitch_y_mid`; `CN` on Metal2 at
-`glitch_y_hi`; `S` on Metal1 to the output inverter gate. Pins on Metal1:
-`CLK` on its gate pad, `D` on the pass device's outer column, `Q` on its
-strap. Every number comes from `tech/celab.tcl` (`glitch_*`, `cont_gate_step`).
-The CDL lists the keeper stack in drawn order (VSS – MN1 – x1 – MN2 – MW):
+    NMOS  CN clk VSS m X1 clk MW cn D | M clk S | M mw VSS s Q | VSS q S
+          (0.42 nf 4)                  (0.42)    (0.74 nf 2)    (0.30, L 1.0)
+    PMOS  CN clk VDD | VDD m MW | VDD mw M cn S | VDD s Q | VDD q S
+          (0.64)       (0.30)     (0.64 nf 2)     (1.12)    (0.30, L 1.0)
+
+The PMOS `M` and `S` columns stand over the slave pass device's, the
+keeper's columns over the keeper's; the output PMOS stands 0.03 um right of
+its NMOS (Gat.d to the master inverter gate that rises past it). The stack
+node `X1` gets a contact from the generator (one cut, its Metal1 extended to
+M1.d); nothing is wired to it.
+
+Wiring is Metal1 and GatPoly only (no Via1, no Metal2), pins on Metal1:
+
+- `CLK`: a GatPoly runner under the NMOS row (Gat.d above the substrate tie)
+  joins the three NMOS CLK gates (MN0, MN2, MN5); the 0.42 um NMOS stand on
+  it, their Activ raised so that the other gates' end caps keep Gat.b. The
+  runner cannot pass under the 0.74 um master/output NMOS (raised, its top
+  would be 0.30 um from the NWell, NW.d 0.31), so the slave pass device sits
+  next to the master strip and the 0.74 um strip after it. The clock
+  inverter's gate runs straight up to MP0; the `CLK` pin is a pad on it.
+- `CN`: the clock inverter strap, a Metal1 track to a pad left of the `MW`
+  strap, then a GatPoly line through the band, under the `MW` and `M`
+  straps, to the pass device gate MN3 (up from the NMOS) and the slave PMOS
+  gate MP5 (down from the PMOS).
+- `M`: a GatPoly line over the `CN` pad joins the keeper gates (MN1 from
+  below, MP1 from above) and runs under the `MW` strap to a pad; Metal1 from
+  there to the `M` strap. The two NMOS `M` columns (slave pass device,
+  master inverter) are joined by a Metal1 track under the NMOS row (M1.e
+  0.22 um from the rail).
+- `MW`: the strap from the NMOS column to the MP1 column and up to a pad over
+  the PMOS row; a GatPoly runner over the PMOS row (Gat.d below the NWell
+  tie) to the MP4 gate and to the MN4 gate, which rises through the band and
+  the PMOS row. The PMOS under the runners are lowered so their end caps keep
+  Gat.b below them; MP1 and the keeper PMOS, whose gates stand beside the two
+  pads over the PMOS row, lower still.
+- `S`: the slave strap, Metal1 to a pad on the output inverter gate (NMOS
+  and PMOS gates joined through the band); the keeper's `S` columns are
+  strapped at the right end and joined to the output inverter gate by a
+  second runner over the PMOS row, from a pad over the keeper PMOS column.
+- `Q`: its strap (the `Q` pin, Via1 wide) and Metal1 to a pad on the keeper
+  gate.
+- `D`: the pass device's outer column, up into the band under the `M` pad.
+
+The band tracks follow from the rules (Cnt.e, Gat.b, M1.b from the rows and
+from each other), not from per-cell values; the values of `tech/celab.tcl`
+it reads are the template's and `glitch_*` (device sizes), `m1_space_run`.
+The CDL lists the keeper stack in drawn order (VSS – MN1 – X1 – MN2 – MW):
 KLayout LVS does not swap series devices.
 
 ### Grading
@@ -165,7 +214,7 @@ KLayout LVS does not swap series devices.
     tclsh bin/celab build celab_glitch_1
     tclsh bin/celab drc celab_glitch_1     # DRC celab_glitch_1 0
     tclsh bin/celab lvs celab_glitch_1     # klayout=match netgen=match
-    tclsh bin/celab check celab_glitch_1   # template: pass, 16 sites
+    tclsh bin/celab check celab_glitch_1   # template: pass, 15 sites
     tclsh bin/celab sim celab_glitch_1     # bench/celab_glitch_1.seq, pass at typ and slow (extracted, with C)
 
 - DRC 0 in the kit deck and Magic `drc(full)` 0 as a second opinion
@@ -180,47 +229,37 @@ KLayout LVS does not swap series devices.
   extracted flop failed at tt and ss; hence 0.64; with the keeper at
   L = 0.50 it still held `S` at 0.56 V against the master (tt operating
   point), `Q` fell 1.3 ns after `CLK` and a 1 ns clock pulse wrote nothing:
-  hence L = 1.00, CLK -> Q fall 0.53 ns tt / 0.76 ns ss extracted); the keeper
+  hence L = 1.00, CLK -> Q fall 0.53 ns tt / 0.76 ns ss extracted from the
+  painted layout); the keeper
   pull-down must be clocked, or it fights the write of a 1 directly.
 
-### Devices painted, not placed with the kit's generators (yet)
+### From the kit's generators (issue 11): site count both ways
 
-The transistors of this reference are still painted by `celab::util`
-(`gate`, `dcont`), not placed with `magic::gencell sg13g2::sg13_lv_nmos` /
-`sg13_lv_pmos` as issue 11 asks, and the band still carries four horizontal
-Metal2 tracks (CLK and Q low, M in the middle, CN high; Via1 pads on the
-gates). Not converted in branch i11b for lack of time (the NAND-pair cells
-and `celab_mtrng_1` came first). Measured instead: the devices alone, placed
-with the generators in their two rows and not wired
-(`tests/cases/forms/celab_glitch_1/gencell_variant.tcl`), build in **15
-sites** and not in 14 (`devices need 7.020 um > 6.72 um`): a generator shares
-a contact column only between devices of one width and length, so each width
-step costs an Act.b gap (NMOS row 0.42 x4 | 0.42 | 0.74 x2 | 0.30 L 1.0). The
-site count of a wired generator-built version (16 painted) was **not
-measured**: the wiring below has to fit in the one site that is left. What the
-conversion meets, from the other cells of issue 11:
-- the uncontacted stack node `X1` (MN1/MN2) gets a contact from the
-  generator: with `diffcov 0` it is one centred cut, which wiring can pass
-  above as in `celab_arbiter_1`;
-- the generator's 0.11 um contact-to-gate spacing leaves no room for a Via1
-  gate pad beside an output strap (this layout uses 0.29 um,
-  `T(cont_gate_wide)`), so the Metal2 tracks have to give way to GatPoly
-  runners under/over the rows and GatPoly lines under the straps, as in
-  `celab_mtrng_1`;
-- the 1.0 um slave keeper (MN6/MP6) is a generator device like any other
-  (`l 1.0`).
-The painted one is measured by `bin/celab check` (16 sites).
+No device of this reference is painted. Measured with `tclsh bin/celab check
+celab_glitch_1`:
+
+| layout | devices | wiring | sites |
+|---|---|---|---|
+| painted (`celab::util` `gate`/`dcont`, main at commit b09937f) | painted, contact columns shared across width steps | four horizontal Metal2 tracks (CLK, Q, M, CN), Via1 gate pads | 16 |
+| generator-built (this reference) | `magic::gencell` | Metal1 and GatPoly only | 15 |
+
+The devices alone, placed with the generators in their rows and not wired
+(`tests/cases/forms/celab_glitch_1/gencell_variant.tcl`), also build in 15
+sites and not in 14 (`devices need 7.020 um > 6.72 um`): a generator shares a
+contact column only between devices of one width and length, so each width
+step costs an Act.b gap. The wired reference's NMOS row ends at 6.93 um, its
+top `S` pad at 6.93 um, so with the 0.12 um margin it needs 7.05 um: 15 sites.
 
 ## Size
 
-16 sites x 0.48 um, height 3.78 um: 29.03 um2
+15 sites x 0.48 um, height 3.78 um: 27.22 um2
 
 ## Pins
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C | Cin pF typ_1p50V_25C | Cin pF slow_1p35V_125C | Cin pF fast_1p65V_m40C |
 |---|---|---|---|---|---|---|---|
-| CLK | input | 0.005349 | 0.005156 | 0.005518 | 0.005402 | 0.005248 | 0.005564 |
-| D | input | 0.006944 | 0.005089 | 0.008078 | 0.008135 | 0.007057 | 0.01133 |
+| CLK | input | 0.004608 | 0.004415 | 0.00478 | 0.004663 | 0.004507 | 0.004827 |
+| D | input | 0.006992 | 0.005198 | 0.008126 | 0.009145 | 0.007243 | 0.01073 |
 | Q | output | - | - | - | - | - | - |
 | VDD | inout | - | - | - | - | - | - |
 | VSS | inout | - | - | - | - | - | - |
@@ -242,61 +281,61 @@ ff (IQ,IQN) {
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | CLK->Q (rising_edge) | 0.0648 | 0.4224 | 0.6264 | 0.3125 | 0.3068 | 0.02062 | 0.03528 |
-| slow_1p08V_125C | CLK->Q (rising_edge) | 0.0648 | 0.6098 | 0.8748 | 0.4816 | 0.4759 | 0.01587 | 0.02449 |
-| fast_1p32V_m40C | CLK->Q (rising_edge) | 0.0648 | 0.2955 | 0.4216 | 0.2055 | 0.2122 | 0.02736 | 0.04634 |
-| typ_1p50V_25C | CLK->Q (rising_edge) | 0.0648 | 0.2886 | 0.3879 | 0.2292 | 0.213 | 0.03516 | 0.05282 |
-| slow_1p35V_125C | CLK->Q (rising_edge) | 0.0648 | 0.4167 | 0.5485 | 0.3345 | 0.319 | 0.02619 | 0.03703 |
-| fast_1p65V_m40C | CLK->Q (rising_edge) | 0.0648 | 0.1972 | 0.2711 | 0.1576 | 0.1529 | 0.04947 | 0.07268 |
+| typ_1p20V_25C | CLK->Q (rising_edge) | 0.0648 | 0.4301 | 0.6257 | 0.3104 | 0.3049 | 0.02015 | 0.03456 |
+| slow_1p08V_125C | CLK->Q (rising_edge) | 0.0648 | 0.6197 | 0.8737 | 0.478 | 0.472 | 0.01542 | 0.02379 |
+| fast_1p32V_m40C | CLK->Q (rising_edge) | 0.0648 | 0.3018 | 0.4191 | 0.204 | 0.2111 | 0.02692 | 0.04551 |
+| typ_1p50V_25C | CLK->Q (rising_edge) | 0.0648 | 0.2954 | 0.3851 | 0.2275 | 0.212 | 0.03461 | 0.05164 |
+| slow_1p35V_125C | CLK->Q (rising_edge) | 0.0648 | 0.4245 | 0.5447 | 0.332 | 0.3167 | 0.02559 | 0.03594 |
+| fast_1p65V_m40C | CLK->Q (rising_edge) | 0.0648 | 0.2039 | 0.2681 | 0.1566 | 0.1526 | 0.04908 | 0.07134 |
 
 ## Setup and hold at constraint point [1][1] (data and clock slew 0.51636 ns)
 
 | corner | pin | related | type | rise_constraint ns | fall_constraint ns |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | D | CLK | setup_rising | 0.4043 | 0.3428 |
-| typ_1p20V_25C | D | CLK | hold_rising | -0.3682 | -0.3271 |
-| slow_1p08V_125C | D | CLK | setup_rising | 0.7393 | 0.3564 |
-| slow_1p08V_125C | D | CLK | hold_rising | -0.5527 | -0.3203 |
-| fast_1p32V_m40C | D | CLK | setup_rising | 0.2676 | 0.3564 |
-| fast_1p32V_m40C | D | CLK | hold_rising | -0.2041 | -0.3066 |
-| typ_1p50V_25C | D | CLK | setup_rising | 0.2197 | 0.3223 |
-| typ_1p50V_25C | D | CLK | hold_rising | -0.1631 | -0.3135 |
-| slow_1p35V_125C | D | CLK | setup_rising | 0.2812 | 0.3428 |
-| slow_1p35V_125C | D | CLK | hold_rising | -0.2725 | -0.3271 |
-| fast_1p65V_m40C | D | CLK | setup_rising | 0.1719 | 0.3154 |
-| fast_1p65V_m40C | D | CLK | hold_rising | -0.0332 | -0.3203 |
+| typ_1p20V_25C | D | CLK | setup_rising | 0.3906 | 0.3564 |
+| typ_1p20V_25C | D | CLK | hold_rising | -0.3477 | -0.334 |
+| slow_1p08V_125C | D | CLK | setup_rising | 0.6982 | 0.3701 |
+| slow_1p08V_125C | D | CLK | hold_rising | -0.5186 | -0.3477 |
+| fast_1p32V_m40C | D | CLK | setup_rising | 0.2676 | 0.3359 |
+| fast_1p32V_m40C | D | CLK | hold_rising | -0.2246 | -0.3271 |
+| typ_1p50V_25C | D | CLK | setup_rising | 0.2266 | 0.3291 |
+| typ_1p50V_25C | D | CLK | hold_rising | -0.1836 | -0.3135 |
+| slow_1p35V_125C | D | CLK | setup_rising | 0.2881 | 0.3496 |
+| slow_1p35V_125C | D | CLK | hold_rising | -0.2588 | -0.334 |
+| fast_1p65V_m40C | D | CLK | setup_rising | 0.1377 | 0.3154 |
+| fast_1p65V_m40C | D | CLK | hold_rising | -0.04004 | -0.3203 |
 
 ### cell_rise CLK->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.1072 | 0.1787 | 0.2243 | 0.2985 | 0.4217 | 0.6262 | 0.9666 |
-| 0.0966 | 0.1419 | 0.2132 | 0.259 | 0.3334 | 0.4567 | 0.6614 | 1.002 |
-| 0.174 | 0.1754 | 0.2463 | 0.2921 | 0.3666 | 0.4901 | 0.695 | 1.036 |
-| 0.3294 | 0.2319 | 0.3025 | 0.348 | 0.4224 | 0.5459 | 0.7506 | 1.091 |
-| 0.6408 | 0.3164 | 0.3896 | 0.4352 | 0.5096 | 0.6326 | 0.8374 | 1.178 |
-| 1.263 | 0.437 | 0.5206 | 0.5672 | 0.642 | 0.7661 | 0.9717 | 1.313 |
-| 2.5074 | 0.6076 | 0.7137 | 0.7661 | 0.8443 | 0.9711 | 1.18 | 1.525 |
+| 0.0186 | 0.112 | 0.184 | 0.2297 | 0.304 | 0.4271 | 0.6315 | 0.972 |
+| 0.0966 | 0.1466 | 0.2184 | 0.2642 | 0.3386 | 0.4619 | 0.6666 | 1.007 |
+| 0.174 | 0.1803 | 0.2517 | 0.2976 | 0.3721 | 0.4956 | 0.7003 | 1.041 |
+| 0.3294 | 0.2386 | 0.3101 | 0.3557 | 0.4301 | 0.5535 | 0.7583 | 1.099 |
+| 0.6408 | 0.3249 | 0.4003 | 0.4462 | 0.5206 | 0.6436 | 0.8484 | 1.189 |
+| 1.263 | 0.4465 | 0.5342 | 0.5816 | 0.6569 | 0.7813 | 0.9868 | 1.328 |
+| 2.5074 | 0.6159 | 0.7286 | 0.7828 | 0.8623 | 0.9899 | 1.199 | 1.545 |
 
 ### cell_fall CLK->Q, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.2475 | 0.3553 | 0.4155 | 0.508 | 0.6554 | 0.8945 | 1.287 |
-| 0.0966 | 0.2833 | 0.3905 | 0.4508 | 0.5434 | 0.691 | 0.9302 | 1.323 |
-| 0.174 | 0.3157 | 0.4225 | 0.4827 | 0.5754 | 0.7231 | 0.9624 | 1.356 |
-| 0.3294 | 0.3672 | 0.4736 | 0.5338 | 0.6264 | 0.7742 | 1.014 | 1.407 |
-| 0.6408 | 0.4357 | 0.54 | 0.5997 | 0.6921 | 0.8397 | 1.079 | 1.472 |
-| 1.263 | 0.5278 | 0.6333 | 0.6932 | 0.7854 | 0.9323 | 1.17 | 1.563 |
-| 2.5074 | 0.6585 | 0.7655 | 0.8262 | 0.9193 | 1.067 | 1.306 | 1.699 |
+| 0.0186 | 0.2441 | 0.3543 | 0.415 | 0.5079 | 0.6557 | 0.8951 | 1.288 |
+| 0.0966 | 0.2801 | 0.39 | 0.4508 | 0.5438 | 0.6918 | 0.9313 | 1.325 |
+| 0.174 | 0.3123 | 0.4219 | 0.4827 | 0.5759 | 0.724 | 0.9636 | 1.357 |
+| 0.3294 | 0.3623 | 0.4716 | 0.5325 | 0.6257 | 0.774 | 1.014 | 1.407 |
+| 0.6408 | 0.4242 | 0.5321 | 0.5927 | 0.6859 | 0.8342 | 1.074 | 1.468 |
+| 1.263 | 0.5074 | 0.616 | 0.6769 | 0.77 | 0.918 | 1.157 | 1.551 |
+| 2.5074 | 0.6276 | 0.7374 | 0.799 | 0.8929 | 1.042 | 1.282 | 1.675 |
 
 ## Leakage (pW)
 
 | corner | cell_leakage_power | per state |
 |---|---|---|
-| typ_1p20V_25C | 700.7 | !CLK&!D&!Q 284.5, !CLK&!D&Q 411.9, !CLK&D&!Q 325.3, !CLK&D&Q 366.2, CLK&!D&!Q 297.5, CLK&!D&Q 1816, CLK&D&!Q 297.5, CLK&D&Q 1807 |
-| slow_1p08V_125C | 1736 | !CLK&!D&!Q 1634, !CLK&!D&Q 867.8, !CLK&D&!Q 2007, !CLK&D&Q 727.5, CLK&!D&!Q 1840, CLK&!D&Q 2513, CLK&D&!Q 1840, CLK&D&Q 2455 |
-| fast_1p32V_m40C | 1156 | !CLK&!D&!Q 455.7, !CLK&!D&Q 1233, !CLK&D&!Q 476.2, !CLK&D&Q 1206, CLK&!D&!Q 416.5, CLK&!D&Q 2524, CLK&D&!Q 416.5, CLK&D&Q 2521 |
-| typ_1p50V_25C | 1523 | !CLK&!D&!Q 709.1, !CLK&!D&Q 1508, !CLK&D&!Q 778.3, !CLK&D&Q 1439, CLK&!D&!Q 685, CLK&!D&Q 3198, CLK&D&!Q 685, CLK&D&Q 3185 |
-| slow_1p35V_125C | 2593 | !CLK&!D&!Q 2406, !CLK&!D&Q 1516, !CLK&D&!Q 2984, !CLK&D&Q 1320, CLK&!D&!Q 2722, CLK&!D&Q 3580, CLK&D&!Q 2722, CLK&D&Q 3497 |
-| fast_1p65V_m40C | 3765 | !CLK&!D&!Q 1832, !CLK&!D&Q 5072, !CLK&D&!Q 1886, !CLK&D&Q 5043, CLK&!D&!Q 1554, CLK&!D&Q 6590, CLK&D&!Q 1554, CLK&D&Q 6586 |
+| typ_1p20V_25C | 780.7 | !CLK&!D&!Q 284.5, !CLK&!D&Q 411.9, !CLK&D&!Q 325.3, !CLK&D&Q 366.2, CLK&!D&!Q 297.5, CLK&!D&Q 2136, CLK&D&!Q 297.5, CLK&D&Q 2127 |
+| slow_1p08V_125C | 1824 | !CLK&!D&!Q 1634, !CLK&!D&Q 867.8, !CLK&D&!Q 2007, !CLK&D&Q 727.3, CLK&!D&!Q 1841, CLK&!D&Q 2865, CLK&D&!Q 1841, CLK&D&Q 2808 |
+| fast_1p32V_m40C | 1228 | !CLK&!D&!Q 455.7, !CLK&!D&Q 1233, !CLK&D&!Q 476.2, !CLK&D&Q 1206, CLK&!D&!Q 416.5, CLK&!D&Q 2811, CLK&D&!Q 416.5, CLK&D&Q 2809 |
+| typ_1p50V_25C | 1619 | !CLK&!D&!Q 709.1, !CLK&!D&Q 1508, !CLK&D&!Q 778.3, !CLK&D&Q 1439, CLK&!D&!Q 685, CLK&!D&Q 3581, CLK&D&!Q 685, CLK&D&Q 3568 |
+| slow_1p35V_125C | 2701 | !CLK&!D&!Q 2406, !CLK&!D&Q 1516, !CLK&D&!Q 2984, !CLK&D&Q 1320, CLK&!D&!Q 2722, CLK&!D&Q 4010, CLK&D&!Q 2722, CLK&D&Q 3928 |
+| fast_1p65V_m40C | 3853 | !CLK&!D&!Q 1832, !CLK&!D&Q 5072, !CLK&D&!Q 1886, !CLK&D&Q 5043, CLK&!D&!Q 1554, CLK&!D&Q 6943, CLK&D&!Q 1554, CLK&D&Q 6940 |
