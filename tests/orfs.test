@@ -4,9 +4,10 @@
 # through ORFS with only `include flow/orfs.mk` for the library, to a routed
 # GDS with 0 detailed-route violations and 0 errors in the kit's DRC
 # (run_drc.py --no_density, no rule switched off); lab taps and decaps are
-# placed by the flow; no security cell is inferred. Damage: without the
-# fragment's DONT_USE_CELLS Yosys maps the reset-less flops to the canary flop
-# celab_glitch_1; a missing cell GDS stops make naming it.
+# placed by the flow; no security cell is inferred, even without the
+# fragment's DONT_USE_CELLS (the Liberty's dont_use, issue 12). Damage: without
+# both Yosys maps the reset-less flops to the canary flop celab_glitch_1; a
+# missing cell GDS stops make naming it.
 # Needs FLOW_HOME (ORFS), the kit, views/celab13.lef and views/celab13_*.lib,
 # and build/gds (built here when missing). Cores: CELAB_ORFS_CORES (default 2).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -99,10 +100,30 @@ test orfs-3.dontuse {the synthesised netlist has no lab cell but the instanced o
 } -result {celab_shield_1 1}
 
 #--- damage ------------------------------------------------------------------
-test orfs-4.damage-dontuse {without the fragment's DONT_USE_CELLS Yosys maps the reset-less flops to celab_glitch_1} -body {
+test orfs-4.liberty-dontuse {without the fragment's DONT_USE_CELLS the Liberty's own dont_use (issue 12) keeps the reset-less flops off celab_glitch_1} -body {
     set w [file join $::ROOT build orfs_demo_nodu]
     file delete -force $w
     set r [orfs $w [file join $w make.log] CELAB_DONT_USE= synth]
+    if {[lindex $r 0]} { error "synth failed (see [lindex $r 2])" }
+    set m [masters [file join $w results ihp-sg13g2 $TOP base 1_2_yosys.v]]
+    expr {[dict exists $m celab_glitch_1] ? [dict get $m celab_glitch_1] : 0}
+} -result 0
+test orfs-4.damage-dontuse {without DONT_USE_CELLS and without the Liberty's dont_use Yosys maps the reset-less flops to celab_glitch_1} -body {
+    # a copy of the tree's views and flow with every "dont_use : true" line
+    # taken out of the Liberty (CELAB_ROOT points the fragment at it)
+    set fake [file join $::ROOT build orfs_demo_nodu_lib]
+    file delete -force $fake
+    file mkdir [file join $fake views] [file join $fake build] [file join $fake tests cases]
+    file copy [file join $::ROOT flow] [file join $fake flow]
+    file copy [file join $::ROOT tests cases orfs] [file join $fake tests cases orfs]
+    file link -symbolic [file join $fake build gds] [file join $::ROOT build gds]
+    foreach f [glob [file join $::ROOT views *]] {
+        set t [slurp $f]
+        if {[string match *.lib $f]} { set t [string map [list "    dont_use : true;\n" ""] $t] }
+        set o [open [file join $fake views [file tail $f]] w]; puts -nonewline $o $t; close $o
+    }
+    set w [file join $fake work]
+    set r [orfs $w [file join $fake make.log] CELAB_ROOT=$fake CELAB_DONT_USE= synth]
     if {[lindex $r 0]} { error "synth failed (see [lindex $r 2])" }
     set m [masters [file join $w results ihp-sg13g2 $TOP base 1_2_yosys.v]]
     expr {[dict exists $m celab_glitch_1] ? [dict get $m celab_glitch_1] : 0}
