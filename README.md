@@ -232,8 +232,12 @@ The machine has 8 cores; each figure says what ran beside it. The CI figures are
 | kit DRC per layout, batched against separate runs (`tests/batch.test`) | 1.3 s against 12.2 s CPU a layout: 0.110 (41 layouts run separately: 502 s CPU; 59 in one batch: 79 s); asserted below 0.25. Other runs: 0.105 and 0.314 (2 cores), 0.096 (8 cores) | the 4-core CI run above |
 | `grade-all` of a 40-submission class against 40 separate `grade` calls (`tclsh bin/celab class-timing`, `reports/class_timing.md`) | 213 s against 492 s wall, 377 against 883 s CPU: 0.43; every submission graded alike | 2026-12-16 19:10, 2 cores (`taskset -c 6,7`) beside the two CI runs |
 | `make` from a fresh clone (build, one batched DRC, LVS, template, sim, grade of 18 cells) | 5 min 24 s wall (9.4 CPU-min); prints the table and `18 of 18 staff references grade pass` | 2026-12-16 19:25, 2 cores (`taskset -c 6,7`) beside the two CI runs |
-| `make views` (LEF, 18 cells x 5 corner files of Liberty, `celab13.cdl/.v`, schematics) | 70 s wall, 255 CPU-s | 8 cores, quiet |
+| `make views` (LEF, 18 cells x 5 corner files of Liberty, `celab13.cdl/.v`, schematics; before issue 12: now 8 corner files, the compare reports and datasheets, see the `bin/celab lib` row) | 70 s wall, 255 CPU-s | 8 cores, quiet |
 | `tclsh bin/celab views-regen` (11 cells, 3 corners; what `make test` runs before the tests) | 121 s wall, 240 CPU-s | 2 cores, before the new cells |
+| `tclsh bin/celab lib` (18 cells, the kit's six corners and the two 3.3 V ones, issue-12 settings, every deck afresh; what `views-regen` runs) | 584 s wall, 1158 CPU-s (an earlier run of nearly the same decks: 628 s, 1393 CPU-s); main's settings before issue 12, 18 cells, 3 + 2 corners, same cores and hour: 100 s wall, 248 CPU-s | 2026-12-16 22:02, 3 cores (`taskset -c 2,3,4`), load average 6 to 7 from other sessions |
+| `tests/lib.test` (regeneration already made; convergence at typ_1p50V_25C afresh, kit-cap calibration, table checks at 8 corners, OpenSTA arcs at 8 corners, two Yosys runs) | 315 s wall, 266 CPU-s; 35 passed, 5 skipped (named in UNMET.md) | 2026-12-16 23:00, 3 cores beside a CI run on the same cores |
+| `tests/views.test` (regeneration already made; re-simulation at 8 corners afresh) | 58 s wall, 53 CPU-s; 37 passed | 2026-12-16 23:15, 3 cores beside a CI run |
+| `tclsh bin/celab conv` (every corner, `reports/conv.md`) | 1536 CPU-s (200 to 282 per 1.2 V corner) | 2026-12-16 22:10-22:43, 3 cores, beside other runs |
 | `tclsh tests/all.tcl orfs_antenna` (two ORFS runs and two kit DRCs with `--antenna`) | 147 s wall, 167 s CPU; 227 s wall, 251 s CPU at load 12 | 2026-12-16 21:18 and 21:27, 2 cores (`taskset -c 6,7`), other helpers on the other cores |
 | `make block` (Yosys, ORFS place and route, merged DRC and LVS, OpenSTA at 3 corners) | 631 s on 3 cores; `tests/flow.test` 543 s in the 4-core CI run | |
 
