@@ -1461,21 +1461,28 @@ proc ::celab::cmd::resim {args} {
             set r [::celab::char::assemble $d $cn [lmap i $mine {lindex $jobs $i}] [lmap i $mine {lindex $res $i}]]
         }
         set sim [lindex [dict get $r arcs] 0]
-        set la ""
-        foreach x [dict get $lc arcs] {
-            if {[dict get $x from] eq [dict get $a from] && [dict get $x to] eq [dict get $a to]} { set la $x }
-        }
-        if {$la eq ""} { puts "RESIM $cell: no arc [dict get $a from]->[dict get $a to] in $p"; set st 1; continue }
-        set qs [lmap q {cell_rise cell_fall} { expr {[dict exists $sim $q] && [dict exists $la tables $q] ? $q : [continue]} }]
-        if {![llength $qs]} { puts "RESIM $cell: no delay table of [dict get $a from]->[dict get $a to]"; set st 1; continue }
-        foreach q $qs {
-            set sv [lindex [dict get $sim $q] 0 0]
-            set tv [::celab::char::bilinear [dict get $la tables $q] $s $cl]
-            set err [expr {abs($tv - $sv) / $sv}]
-            if {$err > $worst} { set worst $err }
-            if {$err > [::celab::char::T char_resim_tol]} { set st 1 }
-            puts [format "RESIM %s %s->%s %s slew %.4g load %.4g sim %.5f table %.5f err %.1f%%" $cell \
-                      [dict get $a from] [dict get $a to] $q $s $cl $sv $tv [expr {100 * $err}]]
+        # the arc without condition (the worst side state) and, for a
+        # non-unate arc, every 'when' group against its own side state
+        set groups [list "" $sim]
+        foreach g [::celab::char::cond_groups $sim] { lappend groups [dict get $g when] $g }
+        foreach {wh sg} $groups {
+            set la ""
+            foreach x [dict get $lc arcs] {
+                if {[dict get $x from] eq [dict get $a from] && [dict get $x to] eq [dict get $a to] && [dict get $x when] eq $wh} { set la $x }
+            }
+            set tag "[dict get $a from]->[dict get $a to][expr {$wh ne "" ? " when $wh" : ""}]"
+            if {$la eq ""} { puts "RESIM $cell: no arc $tag in $p"; set st 1; continue }
+            set qs [lmap q {cell_rise cell_fall} { expr {[dict exists $sg $q] && [dict exists $la tables $q] ? $q : [continue]} }]
+            if {![llength $qs]} { puts "RESIM $cell: no delay table of $tag"; set st 1; continue }
+            foreach q $qs {
+                set sv [lindex [dict get $sg $q] 0 0]
+                set tv [::celab::char::bilinear [dict get $la tables $q] $s $cl]
+                set err [expr {abs($tv - $sv) / $sv}]
+                if {$err > $worst} { set worst $err }
+                if {$err > [::celab::char::T char_resim_tol]} { set st 1 }
+                puts [format "RESIM %s %s %s slew %.4g load %.4g sim %.5f table %.5f err %.1f%%" $cell \
+                          $tag $q $s $cl $sv $tv [expr {100 * $err}]]
+            }
         }
     }
     puts [format "RESIM worst %.1f%% %s" [expr {100 * $worst}] [expr {$st ? "fail" : "pass"}]]
