@@ -46,7 +46,9 @@ Verilog; netgen reads celab13.cdl; damage tests).
   (tests/lib.test `lib-conv`) re-runs every arc of every cell with the fine settings (the
   maximum step / `char_fine_div` 4 and reltol `char_fine_reltol` 1e-4) and compares every
   table point: delay within 1 %, transition within 2 % (or 2 ps). The off-grid
-  re-simulation (`bin/celab resim`, views.test) uses the same fine settings, not the table's.
+  re-simulation (`bin/celab resim`, views.test) uses the same fine settings, not the table's,
+  and checks every `when` group of a non-unate arc against its own side state as well as the
+  unconditional worst one.
   The setup/hold and stateful leakage decks keep their old 0.2 ns step (`char_cons_tstep`,
   `char_leak_tstep`).
 - **celab_mtrng_1 CLK->Q, a defined imbalance.** The latch's resolution from the
@@ -250,3 +252,19 @@ runs typ_1p50V_25C, the corner closest to its tolerance.
 once and the blocking close waited for jobs in start order, so a finished job kept its slot
 (ps: 2 of 4 slots on finished leakage decks); the job shell now writes "done" when ngspice
 ends (a sleep test: 5 jobs of 6,1,1,1,1 s on 2 slots took 8.8 s before, 6.1 s after).
+
+## CI cost of issue 12 (measured 2026-12-16, this branch)
+
+What issue 12 adds to `make test`, CPU-s measured on 3 cores of the shared machine: the
+regeneration at 8 corners replaces main's at 5 (1158 to 1393 against 248: +910 to +1145),
+tests/lib.test 266 (convergence at one corner about 200 to 280 of it), views.test's
+re-simulation at 8 corners instead of 5 (views.test 53 in all), one more Yosys run in
+orfs.test (6), the antenna table in the block's DRC (the whole one-process DRC of the block
+with `--antenna`: 89 CPU-s). In all about 1200 to 1450 CPU-s: at the 1200 CPU-s budget or
+up to a fifth over it; the spread is the machine's (the same decks measured 1.2x apart an
+hour apart). A fresh-clone `.ci/run` of commit a2ab733 on 3 cores beside other heavy runs:
+59 min 52 s wall, 6278 CPU-s, 986 passed, 5 failed (flow-4.3/4.6: the block's antenna DRC
+with `--mp` 3 read as incomplete, fixed by main's one-process DRC merged since; orfs-4.damage:
+the Liberty's own dont_use already kept the canary flop out, the test now says so and damages
+both; damage.test's libdelay on celab_shield_1/_2: the re-simulation did not read `when`
+tables, fixed).
