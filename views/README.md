@@ -268,3 +268,8 @@ with `--mp` 3 read as incomplete, fixed by main's one-process DRC merged since; 
 the Liberty's own dont_use already kept the canary flop out, the test now says so and damages
 both; damage.test's libdelay on celab_shield_1/_2: the re-simulation did not read `when`
 tables, fixed).
+After those fixes, on this branch (3 cores): flow.test 18 passed (the block's merged GDS
+0 errors in the kit DRC with `--antenna`, one process, complete: run.log says "Completed
+running Antenna checks."), orfs.test 9 passed, damage.test 149 passed, views.test 37
+passed, lib.test 35 passed (5 skipped, named in UNMET.md). A whole `make test` was not run
+again after them.
