@@ -77,6 +77,10 @@ tclsh bin/celab class-timing [-n 40] # grade-all of a class against separate gra
 make release VERSION=x.y.z           # git tag, refused while UNMET.md has a row
 tclsh bin/celab lef                  # views/celab13.lef from the built cells
 tclsh bin/celab lib                  # views/celab13_<corner>.lib from ngspice on the extracted cells
+                                     # (stops, naming the cell, when one is not built or not LVS clean)
+tclsh bin/celab conv [-lib DIR] [-corners LIST]  # convergence: every table point against a fine run
+tclsh bin/celab resim [-lib DIR] [-corner C]     # one arc per cell re-simulated off the grid (fine settings)
+tclsh bin/celab libcompare -corner C # reports/compare_<C>.md: lab cells beside the kit's
 tclsh bin/celab views-regen          # the Liberty regenerated once into build/views_regen (what the tests compare)
 tclsh bin/celab libviews             # views/celab13.cdl and views/celab13.v from every cell's .cdl / .v
 tclsh bin/celab schematic [-force]   # cells/<cell>/<cell>.sch/.sym (xschem, kit sg13g2_pr symbols) from the CDL
@@ -141,6 +145,17 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   of the expected cell each, 0 violations left, 0 errors in the kit's
   `run_drc.py --antenna --no_density` (flow/README.md). The 3.3 V cell has its own Liberty corners (`typ_3p30V_25C`,
   `slow_3p00V_125C`) and LEF site.
+- **lib** (`tests/lib.test`, issue 12): every table point of the regenerated Liberty at one
+  corner against a fine ngspice run (4x finer maximum step, reltol 1e-4: delay within 1 %,
+  transition within 2 % or 2 ps; every corner with `bin/celab conv`, `reports/conv.md`);
+  the input-capacitance reading calibrated on kit nand2_1 / xnor2_1 (within 10 % of the
+  kit's Liberty); every table of every corner monotone in load with no negative delay, every
+  internal energy positive; OpenSTA at default settings finds a path for every specify arc
+  of every cell's Verilog; Yosys/ABC synthesis of plain flops, latches and logic against kit
+  and lab Liberty uses no `dont_use` lab cell; `bin/celab lib` refuses to drop a cell. The
+  LEF carries ANTENNAGATEAREA / ANTENNADIFFAREA measured from the layout (`checks/antenna.py`,
+  checked by `checks/lef_check.py` in views.test) and the block's merged DRC runs the kit
+  deck with `--antenna` (flow.test). views/README.md says what changed and why.
 - **XOR** (`checks/xor_kit.py`, `checks/kitcopy.py`): no lab cell is a copy of a kit cell
   (every reference has a layer at 0.167 or more of XOR; the threshold is 0.05); a kit cell
   renamed, mirrored, rotated, with a box added, a shape moved by 5 nm or a via added is
@@ -206,7 +221,7 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   notes `reference.md`.
 - `cells/<cell>/<cell>.sch`, `.sym` — xschem schematic and symbol (kit `sg13g2_pr` symbols), made
   from the CDL by `bin/celab schematic`.
-- `views/` — `celab13.lef`, `celab13_<corner>.lib` (three 1.2 V corners, two 3.3 V corners),
+- `views/` — `celab13.lef`, `celab13_<corner>.lib` (the kit's six 1.2 V corners, two 3.3 V corners),
   `celab13.cdl`, `celab13.v`: committed, regenerated and compared by `make test`.
 - `flow/` — the block (Yosys techmap, ORFS config), `orfs.mk` (the library in ORFS's
   ihp-sg13g2 platform), `fill_before_route.tcl`, `diode.tcl` (the lab antenna diode).
@@ -228,8 +243,12 @@ The machine has 8 cores; each figure says what ran beside it. The CI figures are
 | kit DRC per layout, batched against separate runs (`tests/batch.test`) | 1.3 s against 12.2 s CPU a layout: 0.110 (41 layouts run separately: 502 s CPU; 59 in one batch: 79 s); asserted below 0.25. Other runs: 0.105 and 0.314 (2 cores), 0.096 (8 cores) | the 4-core CI run above |
 | `grade-all` of a 40-submission class against 40 separate `grade` calls (`tclsh bin/celab class-timing`, `reports/class_timing.md`) | 213 s against 492 s wall, 377 against 883 s CPU: 0.43; every submission graded alike | 2026-12-16 19:10, 2 cores (`taskset -c 6,7`) beside the two CI runs |
 | `make` from a fresh clone (build, one batched DRC, LVS, template, sim, grade of 18 cells) | 5 min 24 s wall (9.4 CPU-min); prints the table and `18 of 18 staff references grade pass` | 2026-12-16 19:25, 2 cores (`taskset -c 6,7`) beside the two CI runs |
-| `make views` (LEF, 18 cells x 5 corner files of Liberty, `celab13.cdl/.v`, schematics) | 70 s wall, 255 CPU-s | 8 cores, quiet |
+| `make views` (LEF, 18 cells x 5 corner files of Liberty, `celab13.cdl/.v`, schematics; before issue 12: now 8 corner files, the compare reports and datasheets, see the `bin/celab lib` row) | 70 s wall, 255 CPU-s | 8 cores, quiet |
 | `tclsh bin/celab views-regen` (11 cells, 3 corners; what `make test` runs before the tests) | 121 s wall, 240 CPU-s | 2 cores, before the new cells |
+| `tclsh bin/celab lib` (18 cells, the kit's six corners and the two 3.3 V ones, issue-12 settings, every deck afresh; what `views-regen` runs) | 584 s wall, 1158 CPU-s (an earlier run of nearly the same decks: 628 s, 1393 CPU-s); main's settings before issue 12, 18 cells, 3 + 2 corners, same cores and hour: 100 s wall, 248 CPU-s | 2026-12-16 22:02, 3 cores (`taskset -c 2,3,4`), load average 6 to 7 from other sessions |
+| `tests/lib.test` (regeneration already made; convergence at typ_1p50V_25C afresh, kit-cap calibration, table checks at 8 corners, OpenSTA arcs at 8 corners, two Yosys runs) | 315 s wall, 266 CPU-s; 35 passed, 5 skipped (named in UNMET.md) | 2026-12-16 23:00, 3 cores beside a CI run on the same cores |
+| `tests/views.test` (regeneration already made; re-simulation at 8 corners afresh) | 58 s wall, 53 CPU-s; 37 passed | 2026-12-16 23:15, 3 cores beside a CI run |
+| `tclsh bin/celab conv` (every corner, `reports/conv.md`) | 1536 CPU-s (200 to 282 per 1.2 V corner) | 2026-12-16 22:10-22:43, 3 cores, beside other runs |
 | `tclsh tests/all.tcl orfs_antenna` (two ORFS runs and two kit DRCs with `--antenna`) | 147 s wall, 167 s CPU; 227 s wall, 251 s CPU at load 12 | 2026-12-16 21:18 and 21:27, 2 cores (`taskset -c 6,7`), other helpers on the other cores |
 | `make block` (Yosys, ORFS place and route, merged DRC and LVS, OpenSTA at 3 corners) | 631 s on 3 cores; `tests/flow.test` 543 s in the 4-core CI run | |
 

@@ -10,10 +10,7 @@ Layout: `build/png/celab_antenna_1.png` (made by checks/png.py from build/gds/ce
 ## Results
 
 ```
-DRC celab_antenna_1 0
 LVS celab_antenna_1 klayout=match netgen=match
-CHECK celab_antenna_1 4 pass
-GRADE celab_antenna_1 pass sites=4 ref=4
 ```
 
 ## How the staff reference is drawn
@@ -111,6 +108,7 @@ diode models `libs.tech/ngspice/models/diodes.lib`), beside `sg13g2_antennanp`:
 | grade | `tclsh bin/celab grade celab_antenna_1 cells/celab_antenna_1/celab_antenna_1.tcl` | `GRADE celab_antenna_1 pass sites=4 ref=4` (drc 0, abut 0, lvs match both, sim n/a: no output) |
 | bench | `tclsh bin/celab bench celab_antenna_1` | 2 PASS |
 | cases | `tclsh bin/celab grade-all celab_antenna_1 tests/cases/celab_antenna_1` | larger: area; drc_spacing: drc M1.b; lvs_short: lvs; lvs_diode (diode 0.05 um shorter): lvs, both engines; pin_missing: template |
+| as the diode of ORFS's antenna repair | `tclsh tests/all.tcl orfs_antenna` (`CELAB_DIODE=celab_antenna_1`, flow/README.md) | 4 antenna violations after global route, 4 `celab_antenna_1` inserted, 0 violations after repair, kit `run_drc.py --antenna --no_density` 0 errors; the same with the kit's `sg13g2_antennanp` |
 
 Files: `celab_antenna_1.tcl` (generator), `celab_antenna_1.cdl` (reference
 schematic), `celab_antenna_1.v` (model, no logic),
@@ -122,11 +120,11 @@ schematic), `celab_antenna_1.v` (model, no logic),
 
 ## Pins
 
-| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C |
-|---|---|---|---|---|
-| A | input | 0.0005259 | 0.000715 | 0.0004881 |
-| VDD | inout | - | - | - |
-| VSS | inout | - | - | - |
+| pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C | Cin pF typ_1p50V_25C | Cin pF slow_1p35V_125C | Cin pF fast_1p65V_m40C |
+|---|---|---|---|---|---|---|---|
+| A | input | 0.0005259 | 0.000715 | 0.0004881 | 0.0005224 | 0.0007237 | 0.0004821 |
+| VDD | inout | - | - | - | - | - | - |
+| VSS | inout | - | - | - | - | - | - |
 
 ## Timing at table point [3][3] (input slew 0.3294 ns)
 
@@ -140,3 +138,6 @@ schematic), `celab_antenna_1.v` (model, no logic),
 | typ_1p20V_25C | 0 | !A 0, A 0 |
 | slow_1p08V_125C | 0 | !A 0, A 0 |
 | fast_1p32V_m40C | 0 | !A 0, A 0 |
+| typ_1p50V_25C | 0 | !A 0, A 0 |
+| slow_1p35V_125C | 0 | !A 0, A 0 |
+| fast_1p65V_m40C | 0 | !A 0, A 0 |
