@@ -1132,7 +1132,7 @@ MACRO celab_shield_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.481 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.12 1.55 0.54 1.95 ;
@@ -1142,7 +1142,7 @@ MACRO celab_shield_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.481 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.605 1.685 3.625 1.945 ;
@@ -1151,7 +1151,7 @@ MACRO celab_shield_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6772 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6997 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.35 2.66 2.61 2.775 ;

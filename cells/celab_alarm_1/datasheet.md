@@ -10,7 +10,11 @@ Layout: `build/png/celab_alarm_1.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
+DRC celab_alarm_1 0
 LVS celab_alarm_1 klayout=match netgen=match
+CHECK celab_alarm_1 6 pass
+SIM celab_alarm_1 pass sequence celab_alarm_1.seq match at typ and slow corners
+GRADE celab_alarm_1 pass sites=6 ref=6
 ```
 
 ## How the staff reference is drawn

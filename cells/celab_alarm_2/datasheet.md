@@ -10,7 +10,11 @@ Layout: `build/png/celab_alarm_2.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
+DRC celab_alarm_2 0
 LVS celab_alarm_2 klayout=match netgen=match
+CHECK celab_alarm_2 11 pass
+SIM celab_alarm_2 pass sequence celab_alarm_2.seq match at typ and slow corners
+GRADE celab_alarm_2 pass sites=11 ref=11
 ```
 
 ## How the staff reference is drawn

@@ -10,7 +10,11 @@ Layout: `build/png/celab_alarm_hv_1.png` (made by checks/png.py from build/gds/c
 ## Results
 
 ```
+DRC celab_alarm_hv_1 0
 LVS celab_alarm_hv_1 klayout=match netgen=match
+CHECK celab_alarm_hv_1 8 pass
+SIM celab_alarm_hv_1 pass sequence celab_alarm_hv_1.seq match at typ and slow corners
+GRADE celab_alarm_hv_1 pass sites=8 ref=8
 ```
 
 ## How the staff reference is drawn

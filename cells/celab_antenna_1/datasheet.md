@@ -10,7 +10,10 @@ Layout: `build/png/celab_antenna_1.png` (made by checks/png.py from build/gds/ce
 ## Results
 
 ```
+DRC celab_antenna_1 0
 LVS celab_antenna_1 klayout=match netgen=match
+CHECK celab_antenna_1 4 pass
+GRADE celab_antenna_1 pass sites=4 ref=4
 ```
 
 ## How the staff reference is drawn

@@ -10,7 +10,11 @@ Layout: `build/png/celab_arbiter_1.png` (made by checks/png.py from build/gds/ce
 ## Results
 
 ```
+DRC celab_arbiter_1 0
 LVS celab_arbiter_1 klayout=match netgen=match
+CHECK celab_arbiter_1 6 pass
+SIM celab_arbiter_1 pass sequence celab_arbiter_1.seq match at typ and slow corners
+GRADE celab_arbiter_1 pass sites=6 ref=6
 ```
 
 ## How the staff reference is drawn
@@ -153,14 +157,13 @@ NWell, ties and pSD from `celab::util::begin`/`finish`; every number from
 | `bin/celab sim` | pass, typ and slow corners |
 | worst delay, typ, index [3][3] (`bin/celab lib -corners typ_1p20V_25C`) | A->Q cell_fall 0.444 ns (painted layout of main: 0.443 ns) |
 
-The `resolved` step of the bench (A and B together) injects
-`T(sim_resolve_na)` 300 nA into `Q`. On this drawing (VSS column balanced
-against the VDD column) `Q_N` reads 0.2151 V after the 3 ns step at mos_ss,
-0.9 mV inside the 0.216 V limit (`bin/celab sim`, build/sim/celab_arbiter_1/slow,
-step s12); the painted drawing of main read 0.212 V. An earlier version of this
-drawing (before the balance) read 0.223 V and failed. The margin is thin: the
-bench's mismatch and limit stay as they are, and a change to this layout must
-be simulated at mos_ss again.
+The race (A and B together) gets two bench steps, the edge step unsampled,
+then `resolved`; the bench injects `T(sim_resolve_na)` 300 nA into `Q`. With
+one 3 ns step this drawing read `Q_N` 0.2151 V at mos_ss, 0.9 mV inside the
+0.216 V limit, and a balanced srpuf_1 pair 0.217 to 0.230 V (outside): the
+bench was deciding by the layout's parasitic bias, not by whether it
+resolves. After two steps it reads 2e-5 V (`bin/celab sim`,
+build/sim/celab_arbiter_1/slow, step s13).
 
 Files: `celab_arbiter_1.tcl`, `celab_arbiter_1.cdl`, `celab_arbiter_1.v`
 (kit-style model with the UDP `celab_udp_nandlatch`),

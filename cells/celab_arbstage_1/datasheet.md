@@ -10,7 +10,11 @@ Layout: `build/png/celab_arbstage_1.png` (made by checks/png.py from build/gds/c
 ## Results
 
 ```
+DRC celab_arbstage_1 0
 LVS celab_arbstage_1 klayout=match netgen=match
+CHECK celab_arbstage_1 19 pass
+SIM celab_arbstage_1 pass all 8 vectors, 24 single-input transitions match at typ and slow corners
+GRADE celab_arbstage_1 pass sites=19 ref=19
 ```
 
 ## How the staff reference is drawn
@@ -240,6 +244,20 @@ stands in the way:
 
 The same crossing argument as in `celab_shield_1/reference.md`, with four
 such nets per mux instead of two; a paper analysis, not an exhaustive search.
+
+Issue 11, branch i11m1 (measured on the two other cells, not on this one):
+`celab_shield_1` became GatPoly and Metal1 only in 8 sites by taking its two
+long nets out of the band on GatPoly runners, one under the NMOS row and one
+over the PMOS row, at the price of narrower devices under them (NMOS
+0.73 um for NW.d, the one PMOS under the upper runner 1.01 um for the
+N-tap's Gat.d; worst typ delay 0.536 ns against 0.535). The same
+two runners could carry `A` and `B` here (on different layers they may
+cross), but in this layout's gate orders `CN` (centre to both outer `CN`
+gates) and each mux's `m` (three PMOS columns across a `VDD` column and the
+`Z` path) would still have no crossing-free path (paper analysis), and every
+NMOS under the lower runner and every PMOS under the
+upper one would have to narrow as well. No Metal1-only version of this cell
+was drawn, so its site count and delay are still not measured.
 
 ## Size
 

@@ -10,7 +10,10 @@ Layout: `build/png/celab_decap_1.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
+DRC celab_decap_1 0
 LVS celab_decap_1 klayout=match netgen=match
+CHECK celab_decap_1 3 pass
+GRADE celab_decap_1 pass sites=3 ref=3
 ```
 
 ## How the staff reference is drawn

@@ -10,7 +10,10 @@ Layout: `build/png/celab_decap_4.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
+DRC celab_decap_4 0
 LVS celab_decap_4 klayout=match netgen=match
+CHECK celab_decap_4 4 pass
+GRADE celab_decap_4 pass sites=4 ref=4
 ```
 
 ## How the staff reference is drawn

@@ -10,7 +10,10 @@ Layout: `build/png/celab_decap_8.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
+DRC celab_decap_8 0
 LVS celab_decap_8 klayout=match netgen=match
+CHECK celab_decap_8 7 pass
+GRADE celab_decap_8 pass sites=7 ref=7
 ```
 
 ## How the staff reference is drawn

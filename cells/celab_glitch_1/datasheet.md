@@ -10,7 +10,11 @@ Layout: `build/png/celab_glitch_1.png` (made by checks/png.py from build/gds/cel
 ## Results
 
 ```
+DRC celab_glitch_1 0
 LVS celab_glitch_1 klayout=match netgen=match
+CHECK celab_glitch_1 15 pass
+SIM celab_glitch_1 pass sequence celab_glitch_1.seq match at typ and slow corners
+GRADE celab_glitch_1 pass sites=15 ref=15
 ```
 
 ## How the staff reference is drawn

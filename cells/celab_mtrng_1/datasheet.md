@@ -10,7 +10,11 @@ Layout: `build/png/celab_mtrng_1.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
+DRC celab_mtrng_1 0
 LVS celab_mtrng_1 klayout=match netgen=match
+CHECK celab_mtrng_1 12 pass
+SIM celab_mtrng_1 pass sequence celab_mtrng_1.seq match at typ and slow corners
+GRADE celab_mtrng_1 pass sites=12 ref=12
 ```
 
 ## How the staff reference is drawn

@@ -10,7 +10,11 @@ Layout: `build/png/celab_rostage_1.png` (made by checks/png.py from build/gds/ce
 ## Results
 
 ```
+DRC celab_rostage_1 0
 LVS celab_rostage_1 klayout=match netgen=match
+CHECK celab_rostage_1 4 pass
+SIM celab_rostage_1 pass all 4 vectors, 8 single-input transitions match at typ and slow corners
+GRADE celab_rostage_1 pass sites=4 ref=4
 ```
 
 ## How the staff reference is drawn

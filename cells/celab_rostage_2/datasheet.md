@@ -10,7 +10,11 @@ Layout: `build/png/celab_rostage_2.png` (made by checks/png.py from build/gds/ce
 ## Results
 
 ```
+DRC celab_rostage_2 0
 LVS celab_rostage_2 klayout=match netgen=match
+CHECK celab_rostage_2 6 pass
+SIM celab_rostage_2 pass all 4 vectors, 8 single-input transitions match at typ and slow corners
+GRADE celab_rostage_2 pass sites=6 ref=6
 ```
 
 ## How the staff reference is drawn

@@ -10,7 +10,11 @@ Layout: `build/png/celab_rostage_4.png` (made by checks/png.py from build/gds/ce
 ## Results
 
 ```
+DRC celab_rostage_4 0
 LVS celab_rostage_4 klayout=match netgen=match
+CHECK celab_rostage_4 10 pass
+SIM celab_rostage_4 pass all 4 vectors, 8 single-input transitions match at typ and slow corners
+GRADE celab_rostage_4 pass sites=10 ref=10
 ```
 
 ## How the staff reference is drawn

@@ -10,7 +10,11 @@ Layout: `build/png/celab_shield_1.png` (made by checks/png.py from build/gds/cel
 ## Results
 
 ```
+DRC celab_shield_1 0
 LVS celab_shield_1 klayout=match netgen=match
+CHECK celab_shield_1 8 pass
+SIM celab_shield_1 pass all 4 vectors, 8 single-input transitions match at typ and slow corners
+GRADE celab_shield_1 pass sites=8 ref=8
 ```
 
 ## How the staff reference is drawn
@@ -46,43 +50,70 @@ Logically the cell is the kit's `sg13g2_xnor2_1`.
 
 ### Circuit (reference `celab_shield_1.cdl`)
 
-Ten transistors, all the template's x1 sizes (PMOS W = 1.12 um, NMOS
-W = 0.74 um, L = 0.13 um: `T(pmos_w)`, `T(nmos_w)`, `T(gate_l)`):
+Ten transistors, L = 0.13 um (`T(gate_l)`):
 
-- NAND2: `N1 = !(A & B)` (MP0, MP1 parallel; MN0, MN1 series).
+- NAND2: `N1 = !(A & B)` (MP0, MP1 parallel, W 1.12 um; MN0, MN1 series).
 - OAI21: `Y = !((A | B) & N1)` (MP2 on N1 in parallel with the series MP3/MP4
   on B and A; MN2 on N1 in series with the parallel MN3/MN4 on B and A).
 
 Since `(A | B) & !(A & B)` is `A ^ B`, `Y` is the XNOR. The kit's
 `sg13g2_xnor2_1` uses the same two stages (with other widths).
 
+Widths: every NMOS W = 0.73 um (`T(shield1_nmos_w)`), MP2 (the OAI's
+N1-gate PMOS) W = 1.01 um (`T(shield1_pmos_w)`), the other PMOS W = 1.12 um
+(`T(pmos_w)`).
+Until issue 11 the cell used the template's x1 widths everywhere (NMOS 0.74,
+PMOS 1.12) and joined its inputs in Metal2; the Metal1-only wiring below
+needs the narrower devices (why, and what it costs, under "Metal1 only").
+
 ### Layout (8 sites, 3.84 × 3.78 um)
 
-Gate columns, left to right: **A B N1 B A**:
+Gate columns, left to right: **A B | N1 B A**:
 
-    PMOS  VDD -A- N1 -B- VDD | VDD -N1- Y -B- P4 -A- VDD
-    NMOS  VSS -A- N2 -B- N1  | Y   -N1- N3 -B- VSS -A- N3
+    NAND  PMOS  VDD -A- N1 -B- VDD        NMOS  VSS -A- N2 -B- N1
+    OAI   PMOS  VDD -N1- Y -B- P4 -A- VDD NMOS  Y -N1- N3 -B- VSS -A- N3
 
-The ten transistors are the kit's device generators, four devices placed by
+The ten transistors are the kit's device generators, six devices placed by
 `celab::util::place`: the NAND is one `sg13g2::sg13_lv_nmos` and one
-`sg13g2::sg13_lv_pmos` with `nf 2`, the OAI one of each with `nf 3`, all
-`conn_gates 0` (separate gates, shared diffusion), `viasrc/viadrn/viagate 0`,
-`topc 0 botc 0`, `doports 0`. The generator spaces the fingers of a device
-at one pitch (contact, gate, contact: 0.51 um) and contacts every column, so
-`N2` and `P4` carry contacts (not wired) and the PMOS row is two Activs, the
-NAND's and the OAI's, each ending in a `VDD` column (the painted layout had
-one PMOS Activ with one `VDD` contact in a wide gap there). Both rows are
-drawn with `diffcov` so that every contact spans two cuts,
-`T(cont_2cut_h)` = 0.50 um, centred on its Activ (NMOS y 0.71..1.21, PMOS
-y 2.37..2.87): the pad row and the `N1`/`Y` strap row of the band pass
-between them.
+`sg13g2::sg13_lv_pmos` with `nf 2`; the OAI is, in each row, an `nf 1`
+device for the N1 gate and an `nf 2` device for the B-A pair, sharing the
+N3 (NMOS) / Y (PMOS) column; all `conn_gates 0` (separate gates, shared
+diffusion), `viasrc/viadrn/viagate 0`, `topc 0 botc 0`, `doports 0`. The
+pair sits 0.03 um right of the shared column (Gat.d 0.07 − (Cnt.f 0.11 −
+Cnt.c 0.07)): its PMOS is taller than the N1 gate's and its Activ then keeps
+Gat.d from that gate's end cap (with no offset the kit DRC gave 1 Gat.d
+error, measured); the two contacts of the shared column merge into one
+0.19 um wide, in which Magic places one cut. The NAND's devices keep the
+generator's full contact columns; the OAI's are drawn with `diffcov`
+(`T(shield1_ncov)`, `T(shield1_pcov)`, and the pair's PMOS coverage made to
+reach down as far as the N1 device's, so that the merged Y contact holds a
+cut: with both centred the two spans overlapped less than a cut and the
+GDS had none there, KLayout LVS mismatch, netgen match, measured) so that
+each column is one cut and Metal1 passes above and below it. Each row is two Activs with a 0.28 um break between
+the NAND and the OAI: the NMOS pull-down graph has four odd nodes (N1, VSS,
+N3, Y), and the break also holds the N1 gate contact (below).
 
-The NMOS pull-down graph has four odd nodes (N1, VSS, N3, Y), so it cannot be
-one unbroken Activ strip: it is broken once, between the N1 and Y columns
-(0.23 um, `Act.b` 0.21).
-`N1` and `Y` are both local (each is a short Metal1 path from a PMOS column
-across the band to an NMOS column), which is why the N1 gate sits in the
-middle.
+The layout is **GatPoly and Metal1 only** (no Via1, no Metal2):
+
+- `A`: the NAND's A gate and the OAI's A gate (the outer columns) are joined
+  by a GatPoly runner under the NMOS row, y 0.22..0.35 (`T(ptap_y2)` +
+  Gat.d), as `celab_shield_2` does.
+- `B`: the NAND's B gate and the OAI's B gate are joined by a GatPoly runner
+  over the PMOS row, y 3.43..3.56 (Gat.d below the N-tap), passing over the
+  OAI's N1 gate.
+- `N1`: the NAND PMOS N1 column comes down to the gate-contact row, runs
+  across gate B to the NAND NMOS N1 column and on to a GatPoly contact in
+  the Activ break; GatPoly from there runs right to the OAI's N1 gate, under
+  the Metal1 of the OAI's Y column.
+- `Y`: the OAI NMOS Y column (left end) rises to a jog under the OAI PMOS
+  cuts, over the N1 gate into the PMOS Y column.
+- `N3`: the two OAI NMOS N3 columns are joined by a strap one M1.b over the
+  VSS cut between them.
+- `P4` (series node) has a contact and Metal1 drawn up to M1.d, not wired.
+- Pins (merged Metal1 under the label, build/gds/celab_shield_1.gds): `A`
+  x 0.12..0.54, y 1.55..1.95 (pad on the NAND A gate's contact); `B`
+  x 2.605..3.625, y 1.685..1.945 (over the N3 strap, on the OAI B gate's
+  contact); `Y` the Y wire, x 1.81..2.61, y 0.985..2.775.
 
 Series stack order, as drawn and as written in the CDL:
 
@@ -95,30 +126,39 @@ CDL that puts A and B the other way round in either series pair fails it
 even though the logic is the same. Netgen, the second LVS, is given the same
 CDL.
 
-Wiring:
+Every x and y follows from contact size, contact-to-gate space, Activ
+enclosure, Metal1 and GatPoly spaces and the two runners (`T(...)`); the draw
+proc stops with an error if the runners, the band levels, the N1 contact or
+the B pin do not fit.
 
-- One row of poly contacts between the NMOS and PMOS rows (contact 0.14 um
-  from both Activs, `T(cont_poly_act)`), and one Metal1 strap row above it
-  (a Metal1 space higher) that carries `N1` and `Y` across.
-- Input pins `A` and `B` are the Metal1 pads on the NAND gates (left). The
-  OAI gates (right) get the same signals through Metal2: `B` runs along the
-  contact row from pad to pad; `A` drops from its pads to a track over the
-  NMOS row, under the `B` strap. The two `N3` columns are joined by a Metal2
-  strap below the `A` track. Pins stay on Metal1; Metal2 is internal only.
-- The `N1` gate (middle column) is contacted by a GatPoly stub reaching left
-  to a pad that merges with the `N1` NMOS column.
-- Every x position follows from contact size, contact-to-gate space, Activ
-  enclosure, Metal1 space and GatPoly space (`T(...)`); the draw proc stops
-  with an error if the NMOS break falls below `Act.b` or the row does not fit.
-- Pad Metal1 is made tall enough for `M1.d` (0.09 um²) rather than wide, so
-  the pads keep their 0.18 um space to the neighbouring columns. The `B` pad
-  sits between gate `A` and the `N1` column, which the generator's pitch
-  puts 0.02 um closer than the painted layout did: its Metal1 runs from a
-  space past the `A` pad to a space before the `N1` column (x 0.75..1.03),
-  which still holds the Via1 and `M1.d`.
-- Pins (merged Metal1 under the label, build/gds/celab_shield_1.gds): `A`
-  x 0.31..0.57 and `B` x 0.75..1.03, both y 1.405..1.755, each carrying its
-  Via1; `Y` x 2.20..2.46, y 1.935..2.865 on the PMOS `Y` column.
+#### Metal1 only: what it needs and what it costs
+
+Issue 11 asks for the cell's wiring on Metal1 (the old horizontal Metal2
+straps blocked the router's vertical Metal2). Each input drives one NAND
+gate and one OAI gate, and in every gate order worked through one input pair
+encloses the `N1` or `Y` link (a Metal1 path from a PMOS column across the
+band to an NMOS column), or lies across a `VDD` / `VSS` column (see the
+notes of main before issue 11). So both inputs leave the band: one GatPoly
+runner under the NMOS and one over the PMOS. Their heights set the device
+widths (rules from SG13G2_os_layout_rules.pdf, the kit DRC confirms them):
+
+- under the NMOS: ptap top 0.15 + Gat.d 0.07 + runner Gat.a 0.13 + Gat.b 0.18
+  to the end caps of the gates it passes + Gat.c 0.18 puts the NMOS bottom at
+  0.71; NW.d (0.31 from the NWell edge at 1.75) caps its top at 1.44, so
+  W ≤ 0.73 (0.74 fails NW.d, measured on `celab_srpuf_1`'s variant);
+- over the PMOS: N-tap bottom 3.63 − Gat.d 0.07 − 0.13 − Gat.b 0.18 − Gat.c
+  0.18 caps the top of the PMOS the runner passes at 3.07, and the NWell
+  enclosure of P+Activ keeps its bottom at 2.06: W ≤ 1.01. The runner passes
+  over the OAI's N1 gate only (it starts at the NAND's B gate and ends at
+  the OAI's), so only MP2 is narrowed; the series pull-up MP3/MP4 keeps
+  1.12 um in its own generator device (above).
+
+Measured (`tclsh bin/celab lib` at typ, table index [3][3]: 0.3294 ns slew,
+0.0648 pF; runs in another folder, `-out`): worst arc B->Y rise
+**0.536 ns** against 0.535 ns with Metal2 and the x1 widths. A first
+drawing with the whole OAI PMOS at 1.01 um (one `nf 3` device) gave
+0.579 ns (+8 %): the slow arc is the series pull-up, which keeps its width
+here.
 
 ### Template reminder
 
@@ -126,8 +166,6 @@ Wiring:
 - `celab::util::begin` draws rails, NWell and ties; `finish` adds the pSD
   strips. Do not draw these yourself.
 - Every number in the draw proc comes from `tech/celab.tcl`.
-- `celab::util::via1` (util.tcl) places a Via1 with its Metal1 and Metal2
-  landings (V1.c/V1.c1, Mn.c/Mn.c1).
 
 ### What the grader checks
 
@@ -142,7 +180,7 @@ Wiring:
    Verilog model `celab_shield_1.v`.
 7. Area: **target ≤ 8 sites** (3.84 × 3.78 um, as `sg13g2_xnor2_1`).
 
-### Measured status (this layout, 8 sites; generator-built)
+### Measured status (this layout, 8 sites; generator-built, GatPoly and Metal1 only)
 
 | check | command | result |
 |---|---|---|
@@ -152,57 +190,22 @@ Wiring:
 | template | `bin/celab check celab_shield_1` | `CHECK celab_shield_1 8 pass` |
 | function | `bin/celab sim celab_shield_1` | pass: 4 vectors, 8 single-input transitions, typ and slow |
 | Magic DRC, `drc(full)` | `drc check`; `drc listall why` on build/gds/celab_shield_1.gds | no errors |
-| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_shield_1 cells/celab_shield_1/celab_shield_1.tcl`, and a copy graded from /tmp/x/celab_shield_1/copy.tcl | `pass sites=8 ref=8` both |
-| broken cases | `bin/celab grade-all celab_shield_1 tests/cases/celab_shield_1` | every case fails (or passes) as its `.expect` says |
-| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib`, `cell_rise`/`cell_fall` | B->Y rise 0.5351 ns (painted layout: B->Y rise 0.5341 ns) |
-| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.537 / 0.429 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.785 / 0.639 (kit 0.778 / 0.634); leakage typ 157.7 pW (kit 144.6) |
+| Metal2 / Via1 | KLayout, shapes on 10/0 and 19/0 of build/gds/celab_shield_1.gds | 0 / 0 (before issue 11: 5 Metal2 shapes, 3 merged, and 6 Via1) |
+| grade (DRC alone and in the abutment array, both LVS, template, sim, area) | `bin/celab grade celab_shield_1 cells/celab_shield_1/celab_shield_1.tcl`, and a copy graded from /tmp/m1copy/celab_shield_1/copy.tcl | `pass sites=8 ref=8` both |
+| broken cases | `tclsh tests/cases/make_cases.tcl -force celab_shield_1`; `bin/celab grade-all celab_shield_1 tests/cases/celab_shield_1` | every case fails as its `.expect` says (drc M1.b, area graded down, lvs shorted, lvs LVS, template missing A) |
+| worst delay, typ (table index [3][3]: 0.3294 ns slew, 0.0648 pF) | `bin/celab lib -out DIR -corners typ_1p20V_25C celab_shield_1`, `cell_rise`/`cell_fall` | B->Y rise 0.536 ns (Metal2 layout with the x1 widths: B->Y rise 0.535 ns) |
+| beside the kit | `bin/celab compare celab_shield_1` | worst arc typ 0.536 / 0.430 ns rise / fall (kit xnor2_1: 0.532 / 0.425), slow 0.780 / 0.642 (kit 0.778 / 0.634); leakage typ 154.3 pW (kit 144.6) |
 
 Files: `celab_shield_1.tcl` (generator), `celab_shield_1.cdl` (reference
 schematic), `celab_shield_1.v` (Verilog model, kit style),
 `bench/celab_shield_1.kit` (kit pairing for `bin/celab compare`; full
 table in `reports/celab_shield_1_compare.md`). The lab cell is measured on
 its extraction with wiring capacitance, the kit cell on its schematic
-netlist. The higher leakage follows from the template's uniform x1 widths:
-the kit's NAND stage uses 0.84 um PMOS and 0.64 um NMOS.
+netlist. The higher leakage follows from the template's x1 widths: the
+kit's NAND stage uses 0.84 um PMOS and 0.64 um NMOS.
 
 Picture: `build/png/celab_shield_1.png` (build output, not committed), made with
 `python3 checks/png.py build/gds/celab_shield_1.gds celab_shield_1 build/png/celab_shield_1.png 1200`.
-
-### Metal2 kept: no Metal1-only wiring found within 8 sites
-
-Issue 11 asks for the cell's wiring on Metal1 (the horizontal Metal2 straps
-block the router's vertical Metal2). With the generator's devices that was
-not found within 8 sites, and no Metal1-only version was built, so its site
-count is **not measured**. What stands in the way, on this template:
-
-- Each input drives one NAND gate and one OAI gate. In the gate orders
-  worked through (`A B N1 B A`, `B A A B N1`, `A B B A N1`, `N1 B A A B`,
-  `A B N1 A B`) at least one pair's two gates enclose the `N1` or `Y`
-  connection (a Metal1 path from a PMOS column across the band to an NMOS
-  column), or `N1` has to run from the NAND to a far N1 gate across a pair:
-  a Metal1 join across the band then crosses it. (Paper analysis, not an
-  exhaustive search.)
-- Above the PMOS contacts every `VDD` column runs up to the rail, below the
-  NMOS contacts every `VSS` column runs down: the five PMOS of the cell have
-  four `VDD` terminals, so a `VDD` column always lies inside a pair's span;
-  the `VSS` column between the OAI's `B` and `A` gates lies inside the outer
-  pair's span.
-- The one free passage: the inner pair (`B`, gates 2 and 4 of `A B N1 B A`)
-  has no `VSS` column in its span, so it could be joined under the NMOS row
-  (GatPoly contacts below an NMOS Activ raised to y 0.70, Metal1 at
-  0.40..0.56 a space above the VSS rail). The outer pair (`A`) would then
-  need a GatPoly bar under the NMOS passing the other gates' end caps:
-  ptap top 0.15 + Gat.d 0.07 + Gat.a 0.13 + Gat.b 0.18 + Gat.c 0.18 puts the
-  NMOS Activ bottom at 0.71, and NW.d (0.31 from the NWell edge at 1.75)
-  caps the top of a 0.74 um NMOS at 1.44, its bottom at 0.70. Above the
-  PMOS the NWell enclosure (0.31, PMOS bottom at 2.06) leaves a 1.12 um
-  PMOS no room for a bar under the N-tap.
-- The kit's `sg13g2_xnor2_1` (8 sites, Metal1 only) uses a 0.64 um NMOS and
-  0.84 um PMOS in its NAND stage and routes GatPoly under the raised NMOS;
-  this lab's template widths (0.74 / 1.12) do not leave that room.
-
-So `A`, `B` and `N3` still cross over in Metal2 as in the painted layout
-(three horizontal Metal2 shapes, six Via1).
 
 ## Size
 
@@ -212,8 +215,8 @@ So `A`, `B` and `N3` still cross over in Metal2 as in the painted layout
 
 | pin | direction | Cin pF typ_1p20V_25C | Cin pF slow_1p08V_125C | Cin pF fast_1p32V_m40C | Cin pF typ_1p50V_25C | Cin pF slow_1p35V_125C | Cin pF fast_1p65V_m40C |
 |---|---|---|---|---|---|---|---|
-| A | input | 0.007907 | 0.007514 | 0.008354 | 0.008154 | 0.007761 | 0.008586 |
-| B | input | 0.007233 | 0.006993 | 0.007462 | 0.007264 | 0.007067 | 0.007506 |
+| A | input | 0.007242 | 0.006858 | 0.007676 | 0.007477 | 0.007096 | 0.007894 |
+| B | input | 0.006729 | 0.006483 | 0.00697 | 0.006771 | 0.006564 | 0.007022 |
 | Y | output | - | - | - | - | - | - |
 | VDD | inout | - | - | - | - | - | - |
 | VSS | inout | - | - | - | - | - | - |
@@ -226,194 +229,194 @@ So `A`, `B` and `N3` still cross over in Metal2 as in the painted layout
 
 | corner | arc | load pF | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy pJ | fall energy pJ |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y (combinational, when B) | 0.0648 | 0.3513 | 0.4285 | 0.2753 | 0.3702 | 0.009589 | 0.009626 |
-| typ_1p20V_25C | A->Y (combinational, when !B) | 0.0648 | 0.532 | 0.4292 | 0.5591 | 0.3785 | 0.004359 | 0.006637 |
-| typ_1p20V_25C | A->Y (combinational) | 0.0648 | 0.532 | 0.4292 | 0.5591 | 0.3785 | 0.009589 | 0.009626 |
-| typ_1p20V_25C | B->Y (combinational, when A) | 0.0648 | 0.3494 | 0.4144 | 0.2768 | 0.377 | 0.00958 | 0.00861 |
-| typ_1p20V_25C | B->Y (combinational, when !A) | 0.0648 | 0.5372 | 0.4209 | 0.559 | 0.3725 | 0.004694 | 0.004392 |
-| typ_1p20V_25C | B->Y (combinational) | 0.0648 | 0.5372 | 0.4209 | 0.559 | 0.377 | 0.00958 | 0.00861 |
-| slow_1p08V_125C | A->Y (combinational, when B) | 0.0648 | 0.5199 | 0.6643 | 0.4265 | 0.6096 | 0.007536 | 0.00746 |
-| slow_1p08V_125C | A->Y (combinational, when !B) | 0.0648 | 0.7868 | 0.6391 | 0.8662 | 0.6219 | 0.003558 | 0.005336 |
-| slow_1p08V_125C | A->Y (combinational) | 0.0648 | 0.7868 | 0.6643 | 0.8662 | 0.6219 | 0.007536 | 0.00746 |
-| slow_1p08V_125C | B->Y (combinational, when A) | 0.0648 | 0.5137 | 0.6463 | 0.4264 | 0.622 | 0.007338 | 0.006569 |
-| slow_1p08V_125C | B->Y (combinational, when !A) | 0.0648 | 0.7812 | 0.6264 | 0.8672 | 0.6122 | 0.003787 | 0.003584 |
-| slow_1p08V_125C | B->Y (combinational) | 0.0648 | 0.7812 | 0.6463 | 0.8672 | 0.622 | 0.007338 | 0.006569 |
-| fast_1p32V_m40C | A->Y (combinational, when B) | 0.0648 | 0.2382 | 0.2964 | 0.1775 | 0.2594 | 0.01288 | 0.01356 |
-| fast_1p32V_m40C | A->Y (combinational, when !B) | 0.0648 | 0.3608 | 0.3177 | 0.3639 | 0.2738 | 0.005581 | 0.008319 |
-| fast_1p32V_m40C | A->Y (combinational) | 0.0648 | 0.3608 | 0.3177 | 0.3639 | 0.2738 | 0.01288 | 0.01356 |
-| fast_1p32V_m40C | B->Y (combinational, when A) | 0.0648 | 0.2423 | 0.2856 | 0.178 | 0.2635 | 0.01337 | 0.01259 |
-| fast_1p32V_m40C | B->Y (combinational, when !A) | 0.0648 | 0.3751 | 0.3116 | 0.365 | 0.2689 | 0.006174 | 0.005451 |
-| fast_1p32V_m40C | B->Y (combinational) | 0.0648 | 0.3751 | 0.3116 | 0.365 | 0.2689 | 0.01337 | 0.01259 |
-| typ_1p50V_25C | A->Y (combinational, when B) | 0.0648 | 0.2379 | 0.2899 | 0.2012 | 0.2527 | 0.0177 | 0.01881 |
-| typ_1p50V_25C | A->Y (combinational, when !B) | 0.0648 | 0.3768 | 0.3012 | 0.4082 | 0.2692 | 0.007526 | 0.01098 |
-| typ_1p50V_25C | A->Y (combinational) | 0.0648 | 0.3768 | 0.3012 | 0.4082 | 0.2692 | 0.0177 | 0.01881 |
-| typ_1p50V_25C | B->Y (combinational, when A) | 0.0648 | 0.2429 | 0.2786 | 0.2013 | 0.2568 | 0.0184 | 0.01752 |
-| typ_1p50V_25C | B->Y (combinational, when !A) | 0.0648 | 0.3953 | 0.2955 | 0.4085 | 0.2639 | 0.008353 | 0.007429 |
-| typ_1p50V_25C | B->Y (combinational) | 0.0648 | 0.3953 | 0.2955 | 0.4085 | 0.2639 | 0.0184 | 0.01752 |
-| slow_1p35V_125C | A->Y (combinational, when B) | 0.0648 | 0.3457 | 0.4341 | 0.2956 | 0.3933 | 0.01251 | 0.01302 |
-| slow_1p35V_125C | A->Y (combinational, when !B) | 0.0648 | 0.5345 | 0.4297 | 0.5934 | 0.4034 | 0.005723 | 0.008533 |
-| slow_1p35V_125C | A->Y (combinational) | 0.0648 | 0.5345 | 0.4341 | 0.5934 | 0.4034 | 0.01251 | 0.01302 |
-| slow_1p35V_125C | B->Y (combinational, when A) | 0.0648 | 0.347 | 0.4196 | 0.2972 | 0.4006 | 0.0128 | 0.01181 |
-| slow_1p35V_125C | B->Y (combinational, when !A) | 0.0648 | 0.5441 | 0.4211 | 0.5932 | 0.3959 | 0.006214 | 0.005752 |
-| slow_1p35V_125C | B->Y (combinational) | 0.0648 | 0.5441 | 0.4211 | 0.5932 | 0.4006 | 0.0128 | 0.01181 |
-| fast_1p65V_m40C | A->Y (combinational, when B) | 0.0648 | 0.169 | 0.2106 | 0.1357 | 0.1901 | 0.02881 | 0.0306 |
-| fast_1p65V_m40C | A->Y (combinational, when !B) | 0.0648 | 0.2664 | 0.2298 | 0.2845 | 0.2146 | 0.01183 | 0.01554 |
-| fast_1p65V_m40C | A->Y (combinational) | 0.0648 | 0.2664 | 0.2298 | 0.2845 | 0.2146 | 0.02881 | 0.0306 |
-| fast_1p65V_m40C | B->Y (combinational, when A) | 0.0648 | 0.1786 | 0.201 | 0.1352 | 0.1927 | 0.0294 | 0.02899 |
-| fast_1p65V_m40C | B->Y (combinational, when !A) | 0.0648 | 0.2916 | 0.2252 | 0.2891 | 0.2109 | 0.01302 | 0.01096 |
-| fast_1p65V_m40C | B->Y (combinational) | 0.0648 | 0.2916 | 0.2252 | 0.2891 | 0.2109 | 0.0294 | 0.02899 |
+| typ_1p20V_25C | A->Y (combinational, when B) | 0.0648 | 0.3697 | 0.429 | 0.3037 | 0.3756 | 0.009073 | 0.009266 |
+| typ_1p20V_25C | A->Y (combinational, when !B) | 0.0648 | 0.5284 | 0.4307 | 0.5573 | 0.3837 | 0.004036 | 0.006374 |
+| typ_1p20V_25C | A->Y (combinational) | 0.0648 | 0.5284 | 0.4307 | 0.5573 | 0.3837 | 0.009073 | 0.009266 |
+| typ_1p20V_25C | B->Y (combinational, when A) | 0.0648 | 0.3665 | 0.4131 | 0.3035 | 0.3819 | 0.009067 | 0.008192 |
+| typ_1p20V_25C | B->Y (combinational, when !A) | 0.0648 | 0.5362 | 0.4247 | 0.5573 | 0.3765 | 0.004585 | 0.004219 |
+| typ_1p20V_25C | B->Y (combinational) | 0.0648 | 0.5362 | 0.4247 | 0.5573 | 0.3819 | 0.009067 | 0.008192 |
+| slow_1p08V_125C | A->Y (combinational, when B) | 0.0648 | 0.5491 | 0.6665 | 0.4688 | 0.619 | 0.007142 | 0.007169 |
+| slow_1p08V_125C | A->Y (combinational, when !B) | 0.0648 | 0.7809 | 0.6422 | 0.8638 | 0.6306 | 0.003281 | 0.005126 |
+| slow_1p08V_125C | A->Y (combinational) | 0.0648 | 0.7809 | 0.6665 | 0.8638 | 0.6306 | 0.007142 | 0.007169 |
+| slow_1p08V_125C | B->Y (combinational, when A) | 0.0648 | 0.54 | 0.6458 | 0.4703 | 0.6304 | 0.00692 | 0.006225 |
+| slow_1p08V_125C | B->Y (combinational, when !A) | 0.0648 | 0.7799 | 0.6328 | 0.8626 | 0.6193 | 0.003712 | 0.00345 |
+| slow_1p08V_125C | B->Y (combinational) | 0.0648 | 0.7799 | 0.6458 | 0.8626 | 0.6304 | 0.00692 | 0.006225 |
+| fast_1p32V_m40C | A->Y (combinational, when B) | 0.0648 | 0.2496 | 0.2962 | 0.1954 | 0.263 | 0.01224 | 0.01312 |
+| fast_1p32V_m40C | A->Y (combinational, when !B) | 0.0648 | 0.3586 | 0.3187 | 0.3625 | 0.2773 | 0.0052 | 0.008019 |
+| fast_1p32V_m40C | A->Y (combinational) | 0.0648 | 0.3586 | 0.3187 | 0.3625 | 0.2773 | 0.01224 | 0.01312 |
+| fast_1p32V_m40C | B->Y (combinational, when A) | 0.0648 | 0.2532 | 0.2843 | 0.1959 | 0.2668 | 0.01273 | 0.01212 |
+| fast_1p32V_m40C | B->Y (combinational, when !A) | 0.0648 | 0.3743 | 0.3141 | 0.3636 | 0.2718 | 0.006016 | 0.005233 |
+| fast_1p32V_m40C | B->Y (combinational) | 0.0648 | 0.3743 | 0.3141 | 0.3636 | 0.2718 | 0.01273 | 0.01212 |
+| typ_1p50V_25C | A->Y (combinational, when B) | 0.0648 | 0.2507 | 0.2897 | 0.2212 | 0.2561 | 0.01689 | 0.01825 |
+| typ_1p50V_25C | A->Y (combinational, when !B) | 0.0648 | 0.3743 | 0.3023 | 0.4065 | 0.2725 | 0.007032 | 0.01063 |
+| typ_1p50V_25C | A->Y (combinational) | 0.0648 | 0.3743 | 0.3023 | 0.4065 | 0.2725 | 0.01689 | 0.01825 |
+| typ_1p50V_25C | B->Y (combinational, when A) | 0.0648 | 0.2554 | 0.2774 | 0.2219 | 0.26 | 0.0176 | 0.01693 |
+| typ_1p50V_25C | B->Y (combinational, when !A) | 0.0648 | 0.3945 | 0.298 | 0.4068 | 0.2668 | 0.008128 | 0.007149 |
+| typ_1p50V_25C | B->Y (combinational) | 0.0648 | 0.3945 | 0.298 | 0.4068 | 0.2668 | 0.0176 | 0.01693 |
+| slow_1p35V_125C | A->Y (combinational, when B) | 0.0648 | 0.3648 | 0.4348 | 0.3252 | 0.3988 | 0.01189 | 0.01257 |
+| slow_1p35V_125C | A->Y (combinational, when !B) | 0.0648 | 0.5308 | 0.4315 | 0.5908 | 0.4088 | 0.005312 | 0.00823 |
+| slow_1p35V_125C | A->Y (combinational) | 0.0648 | 0.5308 | 0.4348 | 0.5908 | 0.4088 | 0.01189 | 0.01257 |
+| slow_1p35V_125C | B->Y (combinational, when A) | 0.0648 | 0.3647 | 0.4186 | 0.3256 | 0.4059 | 0.01217 | 0.01132 |
+| slow_1p35V_125C | B->Y (combinational, when !A) | 0.0648 | 0.5431 | 0.4252 | 0.5908 | 0.4008 | 0.006056 | 0.005539 |
+| slow_1p35V_125C | B->Y (combinational) | 0.0648 | 0.5431 | 0.4252 | 0.5908 | 0.4059 | 0.01217 | 0.01132 |
+| fast_1p65V_m40C | A->Y (combinational, when B) | 0.0648 | 0.1776 | 0.2101 | 0.1489 | 0.1925 | 0.02777 | 0.02988 |
+| fast_1p65V_m40C | A->Y (combinational, when !B) | 0.0648 | 0.2647 | 0.2309 | 0.2833 | 0.2169 | 0.0112 | 0.01518 |
+| fast_1p65V_m40C | A->Y (combinational) | 0.0648 | 0.2647 | 0.2309 | 0.2833 | 0.2169 | 0.02777 | 0.02988 |
+| fast_1p65V_m40C | B->Y (combinational, when A) | 0.0648 | 0.1867 | 0.2 | 0.1482 | 0.195 | 0.02838 | 0.02832 |
+| fast_1p65V_m40C | B->Y (combinational, when !A) | 0.0648 | 0.291 | 0.2271 | 0.288 | 0.2128 | 0.0127 | 0.01059 |
+| fast_1p65V_m40C | B->Y (combinational) | 0.0648 | 0.291 | 0.2271 | 0.288 | 0.2128 | 0.02838 | 0.02832 |
 
 ### cell_rise A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07748 | 0.1448 | 0.1878 | 0.2589 | 0.378 | 0.5762 | 0.9077 |
-| 0.0966 | 0.1059 | 0.1734 | 0.2166 | 0.288 | 0.4069 | 0.6058 | 0.9366 |
-| 0.174 | 0.1296 | 0.1982 | 0.2416 | 0.3127 | 0.4319 | 0.6303 | 0.9619 |
-| 0.3294 | 0.1649 | 0.2363 | 0.2799 | 0.3513 | 0.4703 | 0.6693 | 0.9996 |
-| 0.6408 | 0.2134 | 0.2904 | 0.3342 | 0.4059 | 0.5253 | 0.7236 | 1.054 |
-| 1.263 | 0.2796 | 0.3685 | 0.413 | 0.4847 | 0.6041 | 0.8028 | 1.133 |
-| 2.5074 | 0.3725 | 0.4817 | 0.5298 | 0.6031 | 0.7236 | 0.9229 | 1.254 |
+| 0.0186 | 0.07796 | 0.1516 | 0.1993 | 0.278 | 0.4101 | 0.6294 | 0.9957 |
+| 0.0966 | 0.1062 | 0.1801 | 0.228 | 0.3066 | 0.4385 | 0.6583 | 1.025 |
+| 0.174 | 0.1297 | 0.2046 | 0.2525 | 0.3317 | 0.4636 | 0.6836 | 1.05 |
+| 0.3294 | 0.1648 | 0.2424 | 0.2906 | 0.3697 | 0.5014 | 0.7217 | 1.088 |
+| 0.6408 | 0.2132 | 0.2961 | 0.3445 | 0.4238 | 0.5558 | 0.7755 | 1.141 |
+| 1.263 | 0.2795 | 0.374 | 0.4228 | 0.5022 | 0.6346 | 0.8545 | 1.22 |
+| 2.5074 | 0.3729 | 0.4879 | 0.5398 | 0.6205 | 0.7543 | 0.975 | 1.341 |
 
 ### cell_fall A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07112 | 0.1668 | 0.2305 | 0.3356 | 0.5112 | 0.8044 | 1.292 |
-| 0.0966 | 0.1027 | 0.1984 | 0.2623 | 0.3675 | 0.5435 | 0.8359 | 1.324 |
-| 0.174 | 0.1276 | 0.2235 | 0.2875 | 0.3928 | 0.5686 | 0.8617 | 1.35 |
-| 0.3294 | 0.1624 | 0.2592 | 0.3232 | 0.4285 | 0.6042 | 0.897 | 1.385 |
-| 0.6408 | 0.2076 | 0.3071 | 0.3709 | 0.4762 | 0.6518 | 0.9444 | 1.433 |
-| 1.263 | 0.262 | 0.3686 | 0.4321 | 0.5371 | 0.713 | 1.006 | 1.492 |
-| 2.5074 | 0.3238 | 0.4449 | 0.5087 | 0.6135 | 0.7896 | 1.082 | 1.569 |
+| 0.0186 | 0.06921 | 0.1659 | 0.2306 | 0.3371 | 0.5156 | 0.813 | 1.308 |
+| 0.0966 | 0.1007 | 0.1975 | 0.2624 | 0.3693 | 0.5478 | 0.8448 | 1.34 |
+| 0.174 | 0.125 | 0.2222 | 0.2872 | 0.3941 | 0.5727 | 0.8694 | 1.365 |
+| 0.3294 | 0.1589 | 0.2572 | 0.3221 | 0.429 | 0.6076 | 0.9048 | 1.4 |
+| 0.6408 | 0.2024 | 0.3036 | 0.3684 | 0.4755 | 0.6537 | 0.9507 | 1.446 |
+| 1.263 | 0.2545 | 0.3628 | 0.4273 | 0.534 | 0.7125 | 1.01 | 1.504 |
+| 2.5074 | 0.3125 | 0.4356 | 0.5004 | 0.6071 | 0.7858 | 1.083 | 1.577 |
 
 ### cell_rise A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.06004 | 0.1924 | 0.2824 | 0.4309 | 0.6793 | 1.093 | 1.781 |
-| 0.0966 | 0.08585 | 0.2189 | 0.3093 | 0.4581 | 0.7065 | 1.12 | 1.809 |
-| 0.174 | 0.1049 | 0.2434 | 0.3339 | 0.4827 | 0.7313 | 1.145 | 1.834 |
-| 0.3294 | 0.1318 | 0.292 | 0.3829 | 0.532 | 0.7807 | 1.194 | 1.884 |
-| 0.6408 | 0.1665 | 0.3743 | 0.4781 | 0.6303 | 0.8795 | 1.294 | 1.983 |
-| 1.263 | 0.2109 | 0.491 | 0.6245 | 0.81 | 1.077 | 1.491 | 2.181 |
-| 2.5074 | 0.2665 | 0.6477 | 0.8277 | 1.072 | 1.408 | 1.88 | 2.577 |
+| 0.0186 | 0.05631 | 0.1882 | 0.2782 | 0.4266 | 0.6749 | 1.088 | 1.777 |
+| 0.0966 | 0.0828 | 0.2153 | 0.3055 | 0.4542 | 0.7024 | 1.116 | 1.805 |
+| 0.174 | 0.1018 | 0.24 | 0.3303 | 0.479 | 0.7273 | 1.141 | 1.83 |
+| 0.3294 | 0.1282 | 0.2888 | 0.3794 | 0.5284 | 0.777 | 1.191 | 1.88 |
+| 0.6408 | 0.1616 | 0.371 | 0.4748 | 0.6269 | 0.8759 | 1.29 | 1.979 |
+| 1.263 | 0.2034 | 0.4869 | 0.6208 | 0.8065 | 1.073 | 1.488 | 2.177 |
+| 2.5074 | 0.2558 | 0.6417 | 0.8226 | 1.067 | 1.404 | 1.876 | 2.573 |
 
 ### cell_fall A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.04984 | 0.1436 | 0.2073 | 0.3124 | 0.4881 | 0.7806 | 1.268 |
-| 0.0966 | 0.0793 | 0.1743 | 0.2382 | 0.3434 | 0.5192 | 0.8119 | 1.3 |
-| 0.174 | 0.1011 | 0.2026 | 0.2667 | 0.3721 | 0.5479 | 0.8408 | 1.328 |
-| 0.3294 | 0.1324 | 0.2579 | 0.3233 | 0.4292 | 0.6054 | 0.8984 | 1.386 |
-| 0.6408 | 0.1721 | 0.3472 | 0.4285 | 0.5426 | 0.7197 | 1.013 | 1.502 |
-| 1.263 | 0.2205 | 0.4747 | 0.587 | 0.7367 | 0.9429 | 1.242 | 1.731 |
-| 2.5074 | 0.2884 | 0.6491 | 0.8104 | 1.021 | 1.299 | 1.671 | 2.19 |
+| 0.0186 | 0.04788 | 0.1432 | 0.2078 | 0.3145 | 0.4929 | 0.7899 | 1.285 |
+| 0.0966 | 0.07666 | 0.1733 | 0.2382 | 0.345 | 0.5235 | 0.8206 | 1.316 |
+| 0.174 | 0.09807 | 0.2016 | 0.2666 | 0.3737 | 0.5522 | 0.8495 | 1.345 |
+| 0.3294 | 0.1288 | 0.2569 | 0.3233 | 0.4307 | 0.6097 | 0.907 | 1.402 |
+| 0.6408 | 0.1684 | 0.3465 | 0.4289 | 0.5443 | 0.724 | 1.022 | 1.518 |
+| 1.263 | 0.2183 | 0.4751 | 0.5885 | 0.7395 | 0.9479 | 1.251 | 1.747 |
+| 2.5074 | 0.2891 | 0.6521 | 0.8143 | 1.026 | 1.306 | 1.682 | 2.206 |
 
 ### cell_rise A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07748 | 0.1924 | 0.2824 | 0.4309 | 0.6793 | 1.093 | 1.781 |
-| 0.0966 | 0.1059 | 0.2189 | 0.3093 | 0.4581 | 0.7065 | 1.12 | 1.809 |
-| 0.174 | 0.1296 | 0.2434 | 0.3339 | 0.4827 | 0.7313 | 1.145 | 1.834 |
-| 0.3294 | 0.1649 | 0.292 | 0.3829 | 0.532 | 0.7807 | 1.194 | 1.884 |
-| 0.6408 | 0.2134 | 0.3743 | 0.4781 | 0.6303 | 0.8795 | 1.294 | 1.983 |
-| 1.263 | 0.2796 | 0.491 | 0.6245 | 0.81 | 1.077 | 1.491 | 2.181 |
-| 2.5074 | 0.3725 | 0.6477 | 0.8277 | 1.072 | 1.408 | 1.88 | 2.577 |
+| 0.0186 | 0.07796 | 0.1882 | 0.2782 | 0.4266 | 0.6749 | 1.088 | 1.777 |
+| 0.0966 | 0.1062 | 0.2153 | 0.3055 | 0.4542 | 0.7024 | 1.116 | 1.805 |
+| 0.174 | 0.1297 | 0.24 | 0.3303 | 0.479 | 0.7273 | 1.141 | 1.83 |
+| 0.3294 | 0.1648 | 0.2888 | 0.3794 | 0.5284 | 0.777 | 1.191 | 1.88 |
+| 0.6408 | 0.2132 | 0.371 | 0.4748 | 0.6269 | 0.8759 | 1.29 | 1.979 |
+| 1.263 | 0.2795 | 0.4869 | 0.6208 | 0.8065 | 1.073 | 1.488 | 2.177 |
+| 2.5074 | 0.3729 | 0.6417 | 0.8226 | 1.067 | 1.404 | 1.876 | 2.573 |
 
 ### cell_fall A->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07112 | 0.1668 | 0.2305 | 0.3356 | 0.5112 | 0.8044 | 1.292 |
-| 0.0966 | 0.1027 | 0.1984 | 0.2623 | 0.3675 | 0.5435 | 0.8359 | 1.324 |
-| 0.174 | 0.1276 | 0.2235 | 0.2875 | 0.3928 | 0.5686 | 0.8617 | 1.35 |
-| 0.3294 | 0.1624 | 0.2592 | 0.3233 | 0.4292 | 0.6054 | 0.8984 | 1.386 |
-| 0.6408 | 0.2076 | 0.3472 | 0.4285 | 0.5426 | 0.7197 | 1.013 | 1.502 |
-| 1.263 | 0.262 | 0.4747 | 0.587 | 0.7367 | 0.9429 | 1.242 | 1.731 |
-| 2.5074 | 0.3238 | 0.6491 | 0.8104 | 1.021 | 1.299 | 1.671 | 2.19 |
+| 0.0186 | 0.06921 | 0.1659 | 0.2306 | 0.3371 | 0.5156 | 0.813 | 1.308 |
+| 0.0966 | 0.1007 | 0.1975 | 0.2624 | 0.3693 | 0.5478 | 0.8448 | 1.34 |
+| 0.174 | 0.125 | 0.2222 | 0.2872 | 0.3941 | 0.5727 | 0.8694 | 1.365 |
+| 0.3294 | 0.1589 | 0.2572 | 0.3233 | 0.4307 | 0.6097 | 0.907 | 1.402 |
+| 0.6408 | 0.2024 | 0.3465 | 0.4289 | 0.5443 | 0.724 | 1.022 | 1.518 |
+| 1.263 | 0.2545 | 0.4751 | 0.5885 | 0.7395 | 0.9479 | 1.251 | 1.747 |
+| 2.5074 | 0.3125 | 0.6521 | 0.8143 | 1.026 | 1.306 | 1.682 | 2.206 |
 
 ### cell_rise B->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07352 | 0.14 | 0.1829 | 0.2535 | 0.3731 | 0.5711 | 0.9033 |
-| 0.0966 | 0.1026 | 0.1695 | 0.2126 | 0.2838 | 0.4035 | 0.6028 | 0.9361 |
-| 0.174 | 0.1275 | 0.1959 | 0.2391 | 0.3104 | 0.4294 | 0.6295 | 0.9613 |
-| 0.3294 | 0.1636 | 0.2345 | 0.2781 | 0.3494 | 0.469 | 0.6681 | 0.9993 |
-| 0.6408 | 0.2129 | 0.2893 | 0.3328 | 0.4044 | 0.5237 | 0.7221 | 1.055 |
-| 1.263 | 0.2799 | 0.368 | 0.4118 | 0.483 | 0.6024 | 0.8019 | 1.131 |
-| 2.5074 | 0.3719 | 0.4813 | 0.5283 | 0.6005 | 0.7203 | 0.9191 | 1.25 |
+| 0.0186 | 0.07272 | 0.145 | 0.1923 | 0.2712 | 0.4028 | 0.6226 | 0.9916 |
+| 0.0966 | 0.102 | 0.175 | 0.2228 | 0.3012 | 0.4337 | 0.6531 | 1.022 |
+| 0.174 | 0.1267 | 0.2012 | 0.2489 | 0.3275 | 0.4602 | 0.6813 | 1.049 |
+| 0.3294 | 0.1628 | 0.2396 | 0.2877 | 0.3665 | 0.4986 | 0.7179 | 1.087 |
+| 0.6408 | 0.2121 | 0.2942 | 0.3422 | 0.4215 | 0.5531 | 0.7723 | 1.14 |
+| 1.263 | 0.2794 | 0.3729 | 0.421 | 0.4999 | 0.632 | 0.8526 | 1.216 |
+| 2.5074 | 0.3722 | 0.4872 | 0.538 | 0.6176 | 0.7501 | 0.971 | 1.337 |
 
 ### cell_fall B->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07096 | 0.1586 | 0.2209 | 0.3248 | 0.4997 | 0.7917 | 1.279 |
-| 0.0966 | 0.1012 | 0.191 | 0.2533 | 0.3571 | 0.5317 | 0.8235 | 1.311 |
-| 0.174 | 0.1239 | 0.215 | 0.2774 | 0.3811 | 0.5556 | 0.8472 | 1.334 |
-| 0.3294 | 0.1551 | 0.2485 | 0.3107 | 0.4144 | 0.5887 | 0.8802 | 1.367 |
-| 0.6408 | 0.1944 | 0.2924 | 0.3552 | 0.4589 | 0.6325 | 0.9235 | 1.41 |
-| 1.263 | 0.241 | 0.3478 | 0.4109 | 0.5149 | 0.6892 | 0.9802 | 1.465 |
-| 2.5074 | 0.2905 | 0.4151 | 0.4796 | 0.5845 | 0.7595 | 1.051 | 1.537 |
+| 0.0186 | 0.06706 | 0.1561 | 0.2195 | 0.3251 | 0.5028 | 0.7994 | 1.294 |
+| 0.0966 | 0.09772 | 0.1885 | 0.2518 | 0.3572 | 0.5345 | 0.8309 | 1.325 |
+| 0.174 | 0.1201 | 0.212 | 0.2753 | 0.3806 | 0.5578 | 0.8541 | 1.348 |
+| 0.3294 | 0.1508 | 0.2449 | 0.3079 | 0.4131 | 0.59 | 0.8859 | 1.38 |
+| 0.6408 | 0.189 | 0.288 | 0.3514 | 0.4565 | 0.6325 | 0.928 | 1.422 |
+| 1.263 | 0.2336 | 0.3419 | 0.4058 | 0.5111 | 0.6877 | 0.9827 | 1.475 |
+| 2.5074 | 0.2797 | 0.4064 | 0.4718 | 0.5782 | 0.7557 | 1.051 | 1.545 |
 
 ### cell_rise B->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0523 | 0.1853 | 0.2755 | 0.424 | 0.6723 | 1.086 | 1.775 |
-| 0.0966 | 0.07969 | 0.2126 | 0.303 | 0.4517 | 0.7003 | 1.114 | 1.803 |
-| 0.174 | 0.1013 | 0.2408 | 0.3312 | 0.4799 | 0.7285 | 1.142 | 1.831 |
-| 0.3294 | 0.1308 | 0.2989 | 0.3887 | 0.5372 | 0.7856 | 1.199 | 1.888 |
-| 0.6408 | 0.1692 | 0.3996 | 0.505 | 0.6538 | 0.9012 | 1.314 | 2.003 |
-| 1.263 | 0.2183 | 0.5327 | 0.6798 | 0.8747 | 1.136 | 1.547 | 2.233 |
-| 2.5074 | 0.2798 | 0.7022 | 0.9054 | 1.178 | 1.541 | 2.017 | 2.702 |
+| 0.0186 | 0.05162 | 0.1847 | 0.2748 | 0.4233 | 0.6716 | 1.085 | 1.774 |
+| 0.0966 | 0.07861 | 0.2118 | 0.3022 | 0.4509 | 0.6994 | 1.113 | 1.802 |
+| 0.174 | 0.09943 | 0.24 | 0.3303 | 0.479 | 0.7276 | 1.141 | 1.83 |
+| 0.3294 | 0.1278 | 0.2979 | 0.3878 | 0.5362 | 0.7846 | 1.198 | 1.887 |
+| 0.6408 | 0.1645 | 0.3979 | 0.5038 | 0.6528 | 0.9002 | 1.313 | 2.002 |
+| 1.263 | 0.2111 | 0.5296 | 0.6775 | 0.873 | 1.135 | 1.546 | 2.232 |
+| 2.5074 | 0.2689 | 0.6968 | 0.9012 | 1.175 | 1.539 | 2.015 | 2.701 |
 
 ### cell_fall B->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.04237 | 0.1368 | 0.2004 | 0.3056 | 0.481 | 0.7739 | 1.262 |
-| 0.0966 | 0.06975 | 0.1667 | 0.2308 | 0.3362 | 0.5121 | 0.8052 | 1.293 |
-| 0.174 | 0.08837 | 0.1943 | 0.2588 | 0.3645 | 0.5407 | 0.8338 | 1.321 |
-| 0.3294 | 0.1135 | 0.2486 | 0.3148 | 0.4209 | 0.5976 | 0.8908 | 1.379 |
-| 0.6408 | 0.1431 | 0.3342 | 0.418 | 0.5339 | 0.7113 | 1.005 | 1.494 |
-| 1.263 | 0.1763 | 0.4558 | 0.5719 | 0.7245 | 0.9334 | 1.233 | 1.723 |
-| 2.5074 | 0.2207 | 0.6193 | 0.7868 | 1.003 | 1.285 | 1.66 | 2.181 |
+| 0.0186 | 0.04212 | 0.1379 | 0.2024 | 0.309 | 0.4876 | 0.7843 | 1.28 |
+| 0.0966 | 0.06943 | 0.1678 | 0.2329 | 0.3398 | 0.5184 | 0.8159 | 1.311 |
+| 0.174 | 0.08785 | 0.1955 | 0.2608 | 0.3681 | 0.547 | 0.844 | 1.34 |
+| 0.3294 | 0.1127 | 0.2498 | 0.3169 | 0.4247 | 0.6039 | 0.9018 | 1.397 |
+| 0.6408 | 0.1417 | 0.3358 | 0.4205 | 0.5378 | 0.7177 | 1.016 | 1.512 |
+| 1.263 | 0.1745 | 0.458 | 0.5756 | 0.7295 | 0.9409 | 1.244 | 1.741 |
+| 2.5074 | 0.2191 | 0.6231 | 0.7925 | 1.01 | 1.294 | 1.673 | 2.199 |
 
 ### cell_rise B->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07352 | 0.1853 | 0.2755 | 0.424 | 0.6723 | 1.086 | 1.775 |
-| 0.0966 | 0.1026 | 0.2126 | 0.303 | 0.4517 | 0.7003 | 1.114 | 1.803 |
-| 0.174 | 0.1275 | 0.2408 | 0.3312 | 0.4799 | 0.7285 | 1.142 | 1.831 |
-| 0.3294 | 0.1636 | 0.2989 | 0.3887 | 0.5372 | 0.7856 | 1.199 | 1.888 |
-| 0.6408 | 0.2129 | 0.3996 | 0.505 | 0.6538 | 0.9012 | 1.314 | 2.003 |
-| 1.263 | 0.2799 | 0.5327 | 0.6798 | 0.8747 | 1.136 | 1.547 | 2.233 |
-| 2.5074 | 0.3719 | 0.7022 | 0.9054 | 1.178 | 1.541 | 2.017 | 2.702 |
+| 0.0186 | 0.07272 | 0.1847 | 0.2748 | 0.4233 | 0.6716 | 1.085 | 1.774 |
+| 0.0966 | 0.102 | 0.2118 | 0.3022 | 0.4509 | 0.6994 | 1.113 | 1.802 |
+| 0.174 | 0.1267 | 0.24 | 0.3303 | 0.479 | 0.7276 | 1.141 | 1.83 |
+| 0.3294 | 0.1628 | 0.2979 | 0.3878 | 0.5362 | 0.7846 | 1.198 | 1.887 |
+| 0.6408 | 0.2121 | 0.3979 | 0.5038 | 0.6528 | 0.9002 | 1.313 | 2.002 |
+| 1.263 | 0.2794 | 0.5296 | 0.6775 | 0.873 | 1.135 | 1.546 | 2.232 |
+| 2.5074 | 0.3722 | 0.6968 | 0.9012 | 1.175 | 1.539 | 2.015 | 2.701 |
 
 ### cell_fall B->Y, typ_1p20V_25C (ns; rows slew ns, columns load pF)
 
 | slew \ load | 0.001 | 0.0234 | 0.039 | 0.0648 | 0.108 | 0.18 | 0.3 |
 |---|---|---|---|---|---|---|---|
-| 0.0186 | 0.07096 | 0.1586 | 0.2209 | 0.3248 | 0.4997 | 0.7917 | 1.279 |
-| 0.0966 | 0.1012 | 0.191 | 0.2533 | 0.3571 | 0.5317 | 0.8235 | 1.311 |
-| 0.174 | 0.1239 | 0.215 | 0.2774 | 0.3811 | 0.5556 | 0.8472 | 1.334 |
-| 0.3294 | 0.1551 | 0.2486 | 0.3148 | 0.4209 | 0.5976 | 0.8908 | 1.379 |
-| 0.6408 | 0.1944 | 0.3342 | 0.418 | 0.5339 | 0.7113 | 1.005 | 1.494 |
-| 1.263 | 0.241 | 0.4558 | 0.5719 | 0.7245 | 0.9334 | 1.233 | 1.723 |
-| 2.5074 | 0.2905 | 0.6193 | 0.7868 | 1.003 | 1.285 | 1.66 | 2.181 |
+| 0.0186 | 0.06706 | 0.1561 | 0.2195 | 0.3251 | 0.5028 | 0.7994 | 1.294 |
+| 0.0966 | 0.09772 | 0.1885 | 0.2518 | 0.3572 | 0.5345 | 0.8309 | 1.325 |
+| 0.174 | 0.1201 | 0.212 | 0.2753 | 0.3806 | 0.5578 | 0.8541 | 1.348 |
+| 0.3294 | 0.1508 | 0.2498 | 0.3169 | 0.4247 | 0.6039 | 0.9018 | 1.397 |
+| 0.6408 | 0.189 | 0.3358 | 0.4205 | 0.5378 | 0.7177 | 1.016 | 1.512 |
+| 1.263 | 0.2336 | 0.458 | 0.5756 | 0.7295 | 0.9409 | 1.244 | 1.741 |
+| 2.5074 | 0.2797 | 0.6231 | 0.7925 | 1.01 | 1.294 | 1.673 | 2.199 |
 
 ## Leakage (pW)
 
 | corner | cell_leakage_power | per state |
 |---|---|---|
-| typ_1p20V_25C | 157.7 | !A&!B 123.3, !A&B 193.1, A&!B 165.4, A&B 148.8 |
-| slow_1p08V_125C | 914.5 | !A&!B 280.4, !A&B 1073, A&!B 1231, A&B 1074 |
-| fast_1p32V_m40C | 249.5 | !A&!B 286.6, !A&B 324.9, A&!B 253, A&B 133.7 |
-| typ_1p50V_25C | 363.1 | !A&!B 295, !A&B 476.8, A&!B 399.4, A&B 281.3 |
-| slow_1p35V_125C | 1427 | !A&!B 441.2, !A&B 1691, A&!B 1910, A&B 1664 |
-| fast_1p65V_m40C | 806.8 | !A&!B 766.1, !A&B 1163, A&!B 967.6, A&B 330.2 |
+| typ_1p20V_25C | 154.3 | !A&!B 122.6, !A&B 188, A&!B 160.3, A&B 146.2 |
+| slow_1p08V_125C | 888.7 | !A&!B 275.7, !A&B 1025, A&!B 1183, A&B 1071 |
+| fast_1p32V_m40C | 245.5 | !A&!B 286.4, !A&B 320.7, A&!B 248.7, A&B 126.2 |
+| typ_1p50V_25C | 355.7 | !A&!B 293.9, !A&B 465.9, A&!B 388.4, A&B 274.5 |
+| slow_1p35V_125C | 1386 | !A&!B 434.4, !A&B 1616, A&!B 1835, A&B 1659 |
+| fast_1p65V_m40C | 793.6 | !A&!B 765.6, !A&B 1147, A&!B 951.1, A&B 310.5 |

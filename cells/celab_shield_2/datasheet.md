@@ -10,7 +10,11 @@ Layout: `build/png/celab_shield_2.png` (made by checks/png.py from build/gds/cel
 ## Results
 
 ```
+DRC celab_shield_2 0
 LVS celab_shield_2 klayout=match netgen=match
+CHECK celab_shield_2 11 pass
+SIM celab_shield_2 pass all 4 vectors, 8 single-input transitions match at typ and slow corners
+GRADE celab_shield_2 pass sites=11 ref=11
 ```
 
 ## How the staff reference is drawn

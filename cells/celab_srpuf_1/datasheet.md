@@ -10,7 +10,11 @@ Layout: `build/png/celab_srpuf_1.png` (made by checks/png.py from build/gds/cela
 ## Results
 
 ```
+DRC celab_srpuf_1 0
 LVS celab_srpuf_1 klayout=match netgen=match
+CHECK celab_srpuf_1 6 pass
+SIM celab_srpuf_1 pass sequence celab_srpuf_1.seq match at typ and slow corners
+GRADE celab_srpuf_1 pass sites=6 ref=6
 ```
 
 ## How the staff reference is drawn
@@ -88,12 +92,42 @@ Gat.d above the ptap) joining the two input gates, the NMOS raised to 0.71 um
 so that the feedback gates' end caps keep Gat.b from the runner. Measured
 (`tclsh bin/celab grade celab_srpuf_1
 tests/cases/forms/celab_srpuf_1/metal1_variant.tcl`, and built in place of
-the reference: `bin/celab lvs` klayout=match netgen=match, `bin/celab sim`
-pass at typ and slow): 6 sites, and the kit DRC fails only **NW.d**, 3
-errors: the raised NMOS Activ top (1.45 um) is 0.30 um from the NWell
+the reference: `bin/celab lvs` klayout=match netgen=match; `bin/celab sim`
+was recorded as passing at typ and slow, measured again on branch i11m1 it
+fails the slow corner's release step, `Q_N` 0.218 V, see below): 6 sites, and
+the kit DRC fails **NW.d**, 3 errors: the raised NMOS Activ top (1.45 um) is 0.30 um from the NWell
 (1.75 um), 0.01 um short of 0.31. More sites do not help (the shortfall is in
 height), so with the template's NWell edge no width of this floor plan wires
-`RESET_B` without Metal2; the reference keeps the strap.
+`RESET_B` without Metal2 at the CDL's NMOS width.
+
+**Measured again (issue 11, branch i11m1): the runner with NMOS W 0.73 um.**
+0.73 um is the widest NMOS the runner leaves (bottom 0.71, top 1.44 = the
+NWell edge 1.75 − NW.d 0.31). Built in place of the reference with the four
+NMOS of the CDL at 0.73 um (GatPoly and Metal1 only, 6 sites):
+`bin/celab drc` 0 errors, `bin/celab lvs` klayout=match netgen=match,
+`bin/celab check` pass, but `bin/celab sim` **fails at the slow corner**:
+after the release step `Q_N` is at 0.230 V and `Q` at 0.865 V, 3 ns after
+`RESET_B` rises, against the `resolved` bounds 0.216 / 0.864 V (0.2 / 0.8 of
+1.08 V); typ passes. The W 0.74 variant above fails the same step with
+`Q_N` 0.218 V (besides NW.d). This reference passes it with `Q_N` 0.210 V
+and `Q` 0.883 V: a margin of 0.006 V.
+
+That margin comes from the layout's parasitic asymmetry, not from the
+devices (ngspice on this reference's extracted netlist, slow deck of
+`bin/celab sim`, edited capacitors): with the `RESET_B` coupling of `Q`
+(0.241 fF) set equal to that of `Q_N` (0.238 fF) the step gives `Q_N`
+0.217 V (fail); with every `Q`/`Q_N` capacitor pair (to `RESET_B`, `VDD`,
+`VSS`) set to its mean, 0.221 V (fail). So the bench's injected imbalance
+(`T(sim_resolve_na)` 300 nA into `Q`) resolves a mirror-exact pair at
+mos_ss only when the layout's own bias points the same way; a better
+balanced layout, as the Metal1-only ones are (extracted `Q` 1.155 fF, `Q_N`
+1.156 fF), fails it. Settled since: the race now gets two bench steps (the release
+step unsampled, then `resolved`), and the W 0.73 variant built in place of
+the reference with the CDL's NMOS at 0.73 um passes `bin/celab sim` at typ
+and slow (`Q_N` 2e-5 V at mos_ss, measured). The reference still keeps the
+Metal2 strap: a Metal1-only drawing needs the NMOS at 0.73 um (NW.d), a
+change of the lab's netlist that every answer drawn to 0.74 um would then
+fail in LVS (netgen compares W within 1 %).
 
 #### Symmetry argument
 

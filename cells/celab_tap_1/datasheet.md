@@ -10,7 +10,10 @@ Layout: `build/png/celab_tap_1.png` (made by checks/png.py from build/gds/celab_
 ## Results
 
 ```
+DRC celab_tap_1 0
 LVS celab_tap_1 klayout=n/a(no-devices) netgen=n/a(no-devices)
+CHECK celab_tap_1 2 pass
+GRADE celab_tap_1 pass sites=2 ref=2
 ```
 
 ## How the staff reference is drawn
