@@ -64,10 +64,11 @@ export ADDITIONAL_GDS       += $(CELAB_GDS)
 # latches and NAND pairs whose bit depends on mismatch or on holding state;
 # the HV alarm does not fit the 1.2 V rows; tap and decap have no function.
 # (Glob patterns: Yosys and OpenROAD both accept them; new drives are covered.)
-# The ring stages (NAND) and shield compares (XNOR) stay usable as logic.
+# The ring stages are NANDs whose delay is the measurement (dont_use in the
+# Liberty too: tcl/celab/char.tcl); the shield compares (XNOR) stay usable as logic.
 # The antenna diode is NOT here: repair_antennas must be able to pick it.
 CELAB_DONT_USE ?= celab_glitch_* celab_srpuf_* celab_arbstage_* celab_arbiter_* \
-                  celab_mtrng_* celab_alarm_* celab_tap_* celab_decap_*
+                  celab_mtrng_* celab_alarm_* celab_rostage_* celab_tap_* celab_decap_*
 export DONT_USE_CELLS += $(CELAB_DONT_USE)
 
 CELAB_TAP ?= 1

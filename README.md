@@ -126,7 +126,9 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   bench to name the first wrong vector), sim, area; then `report.md` and a picture with a
   layer legend, pin labels and the DRC markers. Cells whose bit is decided by mismatch are
   simulated for what every correct answer does (`resolved`/`held` steps in their `.seq`:
-  full swing, complementary, kept), not for the way one layout falls.
+  full swing, complementary, kept), not for the way one layout falls; a race gets two
+  bench steps, the edge unsampled, then `resolved` (after one 3 ns step at mos_ss a
+  balanced `celab_srpuf_1` pair was still at 0.217 to 0.230 V: measured).
   `tests/cases/` holds the broken and valid answers it must grade; the `indep_*` ones were
   written from the handouts only, without the staff generators (a second gencell of equal
   parameters, an odd-width pin pad, a pad near one edge, a pad without its contact, both
