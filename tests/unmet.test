@@ -9,13 +9,18 @@ file mkdir [file join $W tests]
 file copy [file join $::ROOT tests all.tcl] [file join $W tests all.tcl]
 file copy [file join $::ROOT tests unmet.tcl] [file join $W tests unmet.tcl]
 file copy [file join $::ROOT UNMET.md] [file join $W UNMET.md]
+# the copy gets one row of its own, naming the probe's listed test (the real
+# list's rows come and go as figures are met)
+set f [open [file join $W UNMET.md] a]
+puts $f "| probe figure | met | not yet | probe-listed |"
+close $f
 set f [open [file join $W tests probe.test] w]
 puts $f {package require tcltest
 namespace import ::tcltest::*
 ::tcltest::configure -verbose [concat [::tcltest::configure -verbose] skip]
 testConstraint off 0
 test probe-unlisted {skipped, named by no row} -constraints off -body {} -result {}
-test flow-4.5 {skipped, named by a row of UNMET.md} -constraints off -body {} -result {}
+test probe-listed {skipped, named by a row of UNMET.md} -constraints off -body {} -result {}
 test probe-ok {runs} -body {} -result {}
 cleanupTests}
 close $f
@@ -23,12 +28,12 @@ close $f
 test unmet-1.1 {a skipped test that no UNMET.md row names fails the run; a named one does not} -body {
     catch {exec tclsh [file join $W tests all.tcl] 2>@1} out
     list [regexp -line {probe-unlisted SKIPPED \(off\) but UNMET.md has no row naming it} $out] \
-         [regexp {flow-4.5 SKIPPED[^\n]*counted} $out] [lsearch -inline -regexp [split $out \n] {^\d+ passed, \d+ failed$}]
+         [regexp {probe-listed SKIPPED[^\n]*counted} $out] [lsearch -inline -regexp [split $out \n] {^\d+ passed, \d+ failed$}]
 } -result {1 0 {1 passed, 1 failed}}
 
 test unmet-1.2 {the runner prints UNMET.md (every row) before its last line} -body {
     catch {exec tclsh [file join $W tests all.tcl] 2>@1} out
-    set f [open [file join $::ROOT UNMET.md]]; set x [read $f]; close $f
+    set f [open [file join $W UNMET.md]]; set x [read $f]; close $f
     set rows [regexp -all -inline -line {^\| (?!what \||---).*$} $x]
     list [regexp "UNMET.md: [llength $rows] figure" $out] [expr {[llength [lmap r $rows { expr {[string first $r $out] >= 0 ? 1 : [continue]} }]] == [llength $rows]}]
 } -result {1 1}
