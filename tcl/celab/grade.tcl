@@ -963,7 +963,12 @@ proc ::celab::grade::step_lvs {stv} {
     if {[llength $alone]} {
         set why "[expr {[llength $alone] > 1 ? "pins" : "pin"}] [join $alone {, }] reach[expr {[llength $alone] > 1 ? "" : "es"}] no device in the extracted layout (a contact, via or wire missing between the pin and a gate or diffusion?); $why"
     }
-    append why [series_hint $st [dict get $rc path]]
+    # the stack-order hint (up to series_hint_runs KLayout runs) only where
+    # order alone can be the fault: no pin shorted or unwired, and no device
+    # size off in netgen (a swap of gates changes neither)
+    if {![llength $missing] && ![llength $alone] && ![string match "device sizes differ*" [dict get $r nreason]]} {
+        append why [series_hint $st [dict get $rc path]]
+    }
     # the bench needs every pin on its own net (shorted rails or pins: no run)
     if {![llength $missing]} { append why [sim_hint $st] }
     return [list lvs fail $why "klayout=[expr {[dict get $r kmatch] ? "match" : "mismatch"}] netgen=[expr {[dict get $r nmatch] ? "match" : "mismatch"}] devices=[dict get $r kdev]"]
