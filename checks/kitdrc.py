@@ -2,8 +2,8 @@
 """checks/kitdrc.py -- run the kit's sign-off DRC and read its report; small
 GDS assembly helpers shared by abut.py and tap_reach.py (KLayout Python).
 
-The deck is run exactly as bin/celab drc runs it: run_drc.py --no_density,
-no rule switched off, no option changed.
+The deck is run exactly as bin/celab drc runs it: run_drc.py --no_density
+--mp=1 (one process), no rule switched off, no rule option changed.
 """
 import glob
 import os
@@ -85,8 +85,12 @@ def run_drc(gds, top, run_dir):
         shutil.rmtree(run_dir, ignore_errors=True)
         os.makedirs(run_dir)
         with open(os.path.join(run_dir, "run.log"), "w") as log:
+            # one process (--mp=1): without it run_drc.py starts os.cpu_count()
+            # workers, and with 2 (a 2-core machine) a 61-layout batch took
+            # 116 s CPU against 66 to 75 s in one process, same 35 markers
+            # (measured); the deck and its rules are unchanged
             subprocess.run([py, deck, "--path=" + gds, "--topcell=" + top, "--no_density",
-                            "--run_dir=" + run_dir], stdout=log, stderr=subprocess.STDOUT)
+                            "--mp=1", "--run_dir=" + run_dir], stdout=log, stderr=subprocess.STDOUT)
         why = incomplete(run_dir)
         if not why:
             break

@@ -229,8 +229,9 @@ proc ::celab::main::drc {gds top dir} {
     foreach attempt {1 2} {
         file delete -force $dir
         file mkdir $dir
+        # one process (--mp=1), as checks/kitdrc.py runs it (says why)
         catch {exec $::env(PYTHON_EXE) $deck --path=$gds --topcell=$top --no_density \
-                   --run_dir=$dir >& [file join $dir run.log]}
+                   --mp=1 --run_dir=$dir >& [file join $dir run.log]}
         # a rule table whose process failed is missing from the merged report
         set why [drc_incomplete $dir]
         if {$why eq ""} break

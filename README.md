@@ -93,7 +93,9 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
 
 ## What each check means
 
-- **DRC**: the kit's KLayout deck, `run_drc.py --no_density`, with no rule switched off.
+- **DRC**: the kit's KLayout deck, `run_drc.py --no_density --mp=1`, with no rule switched off
+  (`--mp=1`: one process; with `os.cpu_count()` workers, its default, a batch on a 2-core
+  machine cost 1.6x the CPU for the same markers, measured).
   0 errors alone and in the abutment array with kit cells. Many layouts are checked in
   one run (`checks/batchdrc.py`): each in its own slot, `T(batch_gap)` = 100 um apart
   (more than Padb.b 70 um, the largest distance a rule of the deck measures between
