@@ -225,7 +225,7 @@ tclsh bin/celab bits <cell>|all      # bit-behaviour reports (reports/bits_<cell
   notes `reference.md`.
 - `cells/<cell>/<cell>.sch`, `.sym` — xschem schematic and symbol (kit `sg13g2_pr` symbols), made
   from the CDL by `bin/celab schematic`.
-- `views/` — `celab13.lef`, `celab13_<corner>.lib` (the kit's six 1.2 V corners, two 3.3 V corners),
+- `views/` — `celab13.lef`, `celab13_<corner>.lib` (the kit's six corners at 1.20 and 1.50 V, and the 3.3 V cell's two),
   `celab13.cdl`, `celab13.v`: committed, regenerated and compared by `make test`.
 - `flow/` — the block (Yosys techmap, ORFS config), `orfs.mk` (the library in ORFS's
   ihp-sg13g2 platform), `fill_before_route.tcl`, `diode.tcl` (the lab antenna diode).
@@ -239,22 +239,17 @@ The machine has 8 cores; each figure says what ran beside it. The CI figures are
 
 | step | time | when measured |
 |---|---|---|
-| `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, commit 12ef76a: tests/unmet.tcl added, otherwise as below) | 38 min 28 s wall, 75 CPU-min; 945 passed, 1 failed: batch-3.2, the batched DRC cost 0.314 of a separate run per layout (its batch ran 197 s CPU beside lab0.test's own 54-layout batch; every other run measured 0.096 to 0.110): a row of `UNMET.md` | 2026-12-16 19:58, nothing else running |
-| `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, commit 5087594) | 40 min 18 s wall, 78 CPU-min; 946 passed, 0 failed (one test skipped, named in `UNMET.md`). Per file (two at a time, longest first): grade 1669 s, flow 866 s, batch 651 s, lab0 354 s, orfs 320 s, sim 241 s, damage 211 s, bits 71 s, views 21 s, xor 15 s, xschem 1 s, libviews, unmet under 1 s | 2026-12-16 19:09, beside the 4-core run (cores 2-5), `class-timing` and `make` (cores 6-7) |
-| `.ci/run` on 4 cores (`taskset -c 2-5`, fresh clone, commit 5087594) | 22 min 53 s wall, 79 CPU-min; 946 passed, 0 failed (one test skipped, named in `UNMET.md`). Per file (two at a time, longest first): grade 756 s, flow 543 s, orfs 191 s, batch 277 s, lab0 252 s, sim 198 s, damage 143 s, bits 84 s, views 21 s, xor 16 s, xschem 2 s, libviews, unmet under 1 s | the same time, beside the 2-core run |
-| `.ci/run` on 2 cores, commit 5d7ea96 (11 cells, after the ngspice thread cap) | 29 min 39 s wall, 50.6 CPU-min; 587 passed, 1 failed (`view_cells`, fixed in the next commit) | 2026-12-16 17:15, helpers working on cores 3-7 |
-| `.ci/run` on 2 cores, commit 7b9aed5 (before the cap) | after 64 min 1 of 11 test files had finished | 2026-12-16, session 3 |
-| kit DRC per layout, batched against separate runs (`tests/batch.test`) | 1.3 s against 12.2 s CPU a layout: 0.110 (41 layouts run separately: 502 s CPU; 59 in one batch: 79 s); asserted below 0.25. Other runs: 0.105 and 0.314 (2 cores), 0.096 (8 cores) | the 4-core CI run above |
-| `grade-all` of a 40-submission class against 40 separate `grade` calls (`tclsh bin/celab class-timing`, `reports/class_timing.md`) | 213 s against 492 s wall, 377 against 883 s CPU: 0.43; every submission graded alike | 2026-12-16 19:10, 2 cores (`taskset -c 6,7`) beside the two CI runs |
-| `make` from a fresh clone (build, one batched DRC, LVS, template, sim, grade of 18 cells) | 5 min 24 s wall (9.4 CPU-min); prints the table and `18 of 18 staff references grade pass` | 2026-12-16 19:25, 2 cores (`taskset -c 6,7`) beside the two CI runs |
-| `make views` (LEF, 18 cells x 5 corner files of Liberty, `celab13.cdl/.v`, schematics; before issue 12: now 8 corner files, the compare reports and datasheets, see the `bin/celab lib` row) | 70 s wall, 255 CPU-s | 8 cores, quiet |
-| `tclsh bin/celab views-regen` (11 cells, 3 corners; what `make test` runs before the tests) | 121 s wall, 240 CPU-s | 2 cores, before the new cells |
-| `tclsh bin/celab lib` (18 cells, the kit's six corners and the two 3.3 V ones, issue-12 settings, every deck afresh; what `views-regen` runs) | 584 s wall, 1158 CPU-s (an earlier run of nearly the same decks: 628 s, 1393 CPU-s); main's settings before issue 12, 18 cells, 3 + 2 corners, same cores and hour: 100 s wall, 248 CPU-s | 2026-12-16 22:02, 3 cores (`taskset -c 2,3,4`), load average 6 to 7 from other sessions |
-| `tests/lib.test` (regeneration already made; convergence at typ_1p50V_25C afresh, kit-cap calibration, table checks at 8 corners, OpenSTA arcs at 8 corners, two Yosys runs) | 315 s wall, 266 CPU-s; 35 passed, 5 skipped (named in UNMET.md) | 2026-12-16 23:00, 3 cores beside a CI run on the same cores |
-| `tests/views.test` (regeneration already made; re-simulation at 8 corners afresh) | 58 s wall, 53 CPU-s; 37 passed | 2026-12-16 23:15, 3 cores beside a CI run |
+| `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, commit 89dfb48: every merge of session 5, before the last four commits) | 54 min 5 s wall (3245 s; 10 min of it before the tests: build, LVS, the eight-corner Liberty regeneration), 104 CPU-min; 1008 passed, 1 failed (unmet-1.1, which leant on a row issue 12 met; fixed in 9604a98). Per file (two at a time, longest first): grade 1916 s, batch 778 s, flow 674 s, lab0 394 s, orfs_antenna 345 s, damage 226 s, lib 210 s, orfs 209 s, bits 74 s, views 38 s | 2026-12-16 23:56, beside the 4-core run (cores 2-5), `make` and `class-timing` (cores 6-7) |
+| `.ci/run` on 4 cores (`taskset -c 2-5`, fresh clone, commit 89dfb48) | 29 min 52 s wall (1792 s), 106 CPU-min; 1008 passed, 1 failed (unmet-1.1, as above). Per file: grade 864 s, flow 512 s, batch 308 s, lab0 268 s, orfs 213 s, sim 207 s, orfs_antenna 202 s, damage 108 s, lib 95 s, bits 69 s, views 36 s | the same time, beside the 2-core run |
+| `.ci/run` on 6 cores (`taskset -c 2-7`, fresh clone, commit 9604a98: unmet.test mended) | all 15 test files passed (per file: grade 604 s, flow 444 s, lab0 304 s, batch 271 s, orfs_antenna 250 s, orfs 136 s, damage 119 s) | 2026-12-17 00:29, beside the 2-core run |
+| kit DRC per layout, batched against separate runs (`tests/batch.test`) | 1.5 s against 12.9 s CPU a layout: 0.113 (43 layouts run separately: 556 s CPU; 61 in one batch: 89 s); 0.125 (4 cores), 0.123 (6 cores); asserted below 0.25. Session 4: 0.105 and once 0.314 (2 cores), the row of `UNMET.md` | the 2-core CI run above |
+| `grade-all` of a 40-submission class against 40 separate `grade` calls (`tclsh bin/celab class-timing`, `reports/class_timing.md`) | 277 s against 554 s wall, 481 against 1004 s CPU: 0.48 CPU, 0.50 wall; every submission graded alike | 2026-12-17 00:15, 2 cores (`taskset -c 6,7`) beside the CI runs |
+| `make` from a fresh clone (build, one batched DRC, LVS, template, sim, grade of 18 cells) | 5 min 23 s wall (9.4 CPU-min); prints the table and `18 of 18 staff references grade pass` | 2026-12-17 00:02, 2 cores (`taskset -c 6,7`) beside the CI runs |
+| `make views` (build, LVS, LEF, Liberty of 18 cells at the six kit corners and the 3.3 V cell's two, `celab13.cdl/.v`, schematics, compare reports, datasheets) | 6 min 51 s wall, 23.5 CPU-min | 2026-12-16 23:49, 8 cores, quiet |
+| `tclsh bin/celab lib` (18 cells, eight corners, issue-12 settings, every deck afresh; what `views-regen` runs before the tests) | 584 s wall, 1158 CPU-s (another run: 628 s, 1393 CPU-s); the settings before issue 12, 3 + 2 corners: 100 s wall, 248 CPU-s | 2026-12-16 22:02, 3 cores, load 6 to 7 |
+| `tests/lib.test` (convergence at typ_1p50V_25C afresh, kit-cap calibration, tables at 8 corners, OpenSTA arcs, Yosys dont_use) | 210 s wall in the 2-core CI run; 95 s in the 4-core run | as above |
 | `tclsh bin/celab conv` (every corner, `reports/conv.md`) | 1536 CPU-s (200 to 282 per 1.2 V corner) | 2026-12-16 22:10-22:43, 3 cores, beside other runs |
-| `tclsh tests/all.tcl orfs_antenna` (two ORFS runs and two kit DRCs with `--antenna`) | 147 s wall, 167 s CPU; 227 s wall, 251 s CPU at load 12 | 2026-12-16 21:18 and 21:27, 2 cores (`taskset -c 6,7`), other helpers on the other cores |
-| `make block` (Yosys, ORFS place and route, merged DRC and LVS, OpenSTA at 3 corners) | 631 s on 3 cores; `tests/flow.test` 543 s in the 4-core CI run | |
+| `make block` (Yosys, ORFS place and route, merged DRC with `--antenna` and LVS, OpenSTA at 3 corners) | `tests/flow.test` 674 s (2-core CI), 512 s (4-core CI) | as above |
 
 `make test` runs two test files at a time (`CELAB_TEST_JOBS`, default 2); inside a file the
 runs are spread over `nproc` processes.

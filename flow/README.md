@@ -126,3 +126,15 @@ Timing: 20 ns clock (flow/celab_cr8x8.sdc); kit-cell paths have setup slack
 15.1 ns (typ), 14.6 ns (slow), 15.4 ns (fast), hold slack >= 0.156 ns; the
 lab cells without Liberty (all but celab_rostage_1, tap, decap in
 views/celab13_*.lib at 01:33) are reported INCOMPLETE, so timing is not yet closed.
+
+## The library in a design we did not write
+
+OpenROAD-flow-scripts' own `designs/ihp-sg13g2/gcd`, its config included unchanged and
+`flow/orfs.mk` added after it (`include .../gcd/config.mk` then `include .../flow/orfs.mk`,
+`make -C $FLOW_HOME DESIGN_CONFIG=... WORK_HOME=/tmp/...`), 2026-12-16 21:15, one core,
+views of before issue 12 (no `dont_use` in the Liberty): Yosys mapped logic to 37
+`celab_rostage_1` and 27 `celab_shield_1`; routed with 0 antenna violations, `wns 0.00`,
+`tns 0.00`; the kit's `run_drc.py --no_density` on `6_final.gds`: 0 errors (114 s CPU).
+Since issue 12 the ring stages carry `dont_use` (their delay is the measurement) and this
+fragment lists them too; the shield compares (XNOR) stay usable. Not a test of `make test`
+(an ORFS run and a DRC of a 1,600-cell block cost about 6 CPU-minutes).
