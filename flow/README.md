@@ -137,4 +137,4 @@ views of before issue 12 (no `dont_use` in the Liberty): Yosys mapped logic to 3
 `tns 0.00`; the kit's `run_drc.py --no_density` on `6_final.gds`: 0 errors (114 s CPU).
 Since issue 12 the ring stages carry `dont_use` (their delay is the measurement) and this
 fragment lists them too; the shield compares (XNOR) stay usable. Not a test of `make test`
-(an ORFS run and a DRC of a 1,600-cell block cost about 6 CPU-minutes).
+(an ORFS run of gcd plus its 114 s CPU DRC).
