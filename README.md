@@ -239,6 +239,8 @@ The machine has 8 cores; each figure says what ran beside it. The CI figures are
 
 | step | time | when measured |
 |---|---|---|
+| `.ci/run` on 2 cores (`taskset -c 6,7`, fresh clone, commit 0bb9b28: the tests of the final tree) | 56 min 28 s wall, 109 CPU-min; 1009 passed, 0 failed. Its first 13 min shared cores 6,7 with a 6-core CI run (pre-test phase 13 min against 10 in the run below); grade 1699 s, batch 741 s (batched/single 0.113) | 2026-12-17 00:42 |
+| `.ci/run` on 6 cores (`taskset -c 0-5`, fresh clone, final commit 4ac50da) | 27 min 57 s wall, 115 CPU-min; 1009 passed, 0 failed | 2026-12-17 01:12, beside the 2-core run |
 | `.ci/run` on 2 cores (`taskset -c 0,1`, fresh clone, commit 89dfb48: every merge of session 5, before the last four commits) | 54 min 5 s wall (3245 s; 10 min of it before the tests: build, LVS, the eight-corner Liberty regeneration), 104 CPU-min; 1008 passed, 1 failed (unmet-1.1, which leant on a row issue 12 met; fixed in 9604a98). Per file (two at a time, longest first): grade 1916 s, batch 778 s, flow 674 s, lab0 394 s, orfs_antenna 345 s, damage 226 s, lib 210 s, orfs 209 s, bits 74 s, views 38 s | 2026-12-16 23:56, beside the 4-core run (cores 2-5), `make` and `class-timing` (cores 6-7) |
 | `.ci/run` on 4 cores (`taskset -c 2-5`, fresh clone, commit 89dfb48) | 29 min 52 s wall (1792 s), 106 CPU-min; 1008 passed, 1 failed (unmet-1.1, as above). Per file: grade 864 s, flow 512 s, batch 308 s, lab0 268 s, orfs 213 s, sim 207 s, orfs_antenna 202 s, damage 108 s, lib 95 s, bits 69 s, views 36 s | the same time, beside the 2-core run |
 | `.ci/run` on 6 cores (`taskset -c 2-7`, fresh clone, commit 9604a98: unmet.test mended) | all 15 test files passed (per file: grade 604 s, flow 444 s, lab0 304 s, batch 271 s, orfs_antenna 250 s, orfs 136 s, damage 119 s) | 2026-12-17 00:29, beside the 2-core run |
